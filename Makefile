@@ -1,0 +1,33 @@
+# ulvbootlabs: `make all` sets up and builds/signs off/reports the whole library; `make test` runs the tests.
+PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV   := build/venv
+BIN    := $(VENV)/bin
+JOBS   ?= $(shell nproc)
+
+.PHONY: all setup library test taps clean
+
+all: library
+
+$(BIN)/ulvbootlabs: pyproject.toml
+	@command -v $(PYTHON) >/dev/null || { echo "need $(PYTHON)"; exit 1; }
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install -q --upgrade pip
+	$(BIN)/pip install -q -e '.[test]'
+	@# Hdl21 + sky130-hdl21 in the same venv; if they will not install, the plain CDL writer takes over.
+	$(BIN)/pip install -q -e '.[hdl]' || echo "NOTE: Hdl21 did not install; netlists come from the plain CDL writer"
+	@touch $@
+
+setup: $(BIN)/ulvbootlabs
+
+library: setup
+	$(BIN)/ulvbootlabs build -j $(JOBS)
+
+taps: setup
+	$(BIN)/ulvbootlabs taps
+
+# The tests rebuild and sign off every cell, then run the unit and planted-fault tests.
+test: library
+	$(BIN)/pytest -q -n $(JOBS) tests
+
+clean:
+	rm -rf build

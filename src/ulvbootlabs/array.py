@@ -1,0 +1,86 @@
+"""Abutment array: every cell abutted to every other (both orders, itself included), rows flipped in pairs
+so they share rails, taps at both ends of every row and never further apart than the derived tap gap."""
+from __future__ import annotations
+
+from . import BUILD
+from .cells import CELLS
+from .stick import parse
+from .tech import TapPlan, row, tap_plan
+from .verify import drc
+from .verify.tools import magic
+
+TOP = "ulvb_abutment_array"
+
+
+def plan() -> TapPlan:
+    """The tap plan for the library's own tap cell."""
+    st = parse(CELLS / "tap" / "tap.stick")
+    return tap_plan(max(st.sites_by.values()))
+
+
+def pair_sequence(n: int) -> list[int]:
+    """An Eulerian circuit of the complete digraph with loops: every ordered pair (a, b) is adjacent once."""
+    if n == 0:
+        return []
+    out_edges = {a: list(range(n)) for a in range(n)}
+    stack, seq = [0], []
+    while stack:
+        v = stack[-1]
+        if out_edges[v]:
+            stack.append(out_edges[v].pop())
+        else:
+            seq.append(stack.pop())
+    return seq[::-1]
+
+
+def rows_of(seq: list[str], width: dict[str, float], gap: float) -> list[list[str]]:
+    """Cut the sequence into rows no wider than gap; each row repeats the last cell of the row before,
+    so every adjacent pair of the sequence stands abutted in some row."""
+    rows, cur, w = [], [], 0.0
+    for name in seq:
+        if cur and w + width[name] > gap:
+            rows.append(cur)
+            cur, w = [cur[-1]], width[cur[-1]]
+        cur.append(name)
+        w += width[name]
+    if len(cur) > 1 or not rows:
+        rows.append(cur)
+    return rows
+
+
+def placements(rows: list[list[str]], width: dict[str, float], taps: dict[str, tuple[str, float]],
+               build_of: dict[str, str]):
+    H = row().height
+    out, maxw = [], 0.0
+    for k, names in enumerate(rows):
+        y, flip = k * H, k % 2 == 1
+        tap, tw = taps[build_of[names[0]]]
+        x = 0.0
+        for name in [tap, *names, tap]:
+            out.append((name, round(x, 3), y, flip))
+            x += tw if name == tap else width[name]
+        maxw = max(maxw, x)
+    return out, maxw, len(rows) * H
+
+
+def check(results, taps, base=BUILD) -> tuple[str, bool, str]:
+    ok_cells = [r for r in results if r.steps.get("layout", (False,))[0] and r.cell != "tap"]
+    missing = [r.name for r in results if r.cell != "tap" and not r.steps.get("layout", (False,))[0]]
+    if missing:
+        return ("abutment array", False, f"cells with no layout: {', '.join(missing)}")
+    names = [r.name for r in ok_cells]
+    width = {r.name: r.width for r in ok_cells}
+    build_of = {r.name: r.build for r in ok_cells}
+    seq = [names[i] for i in pair_sequence(len(names))]
+    rows = rows_of(seq, width, plan().max_gap)
+    pl, w, h = placements(rows, width, taps, build_of)
+    mag, gds = base / "mag", base / "gds" / f"{TOP}.gds"
+    magic(drc.place_script(TOP, pl, w, h, gds), mag, f"wrap_{TOP}")
+    work = base / "work" / TOP
+    work.mkdir(parents=True, exist_ok=True)
+    m = drc.magic_drc(TOP, mag)
+    k = drc.klayout_drc(gds, TOP, work)
+    pairs = len(seq) - 1
+    text = (f"{len(names)} cells, {pairs} abutted pairs, {len(rows)} rows (flipped in pairs); "
+            f"{m.summary()}; {k.summary()}")
+    return ("abutment array", m.clean and k.clean and pairs == len(names) ** 2, text)

@@ -1,0 +1,102 @@
+"""ulvbootlabs: one command, with a subcommand per stage."""
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+
+from . import BUILD
+from .cells import library
+from .tech import BUILDS
+
+
+def _jobs(n: int | None) -> int:
+    return n or max(1, min(os.cpu_count() or 2, 8))
+
+
+def cmd_build(a) -> int:
+    from . import array, flow, kitxor
+    from .report import table
+
+    cells = library(a.cells or None)
+    builds = a.builds or list(BUILDS)
+    taps = [c for c in library(["tap"])]
+    t0 = time.time()
+    results, tapinfo = [], {}
+    todo = [(c, b) for c in cells if c.kind != "tap" for b in builds]
+    total = len(todo) + len(builds)
+    done = 0
+    with ProcessPoolExecutor(_jobs(a.jobs)) as ex:
+        # taps first: every other cell is signed off between two of them
+        for fut in as_completed([ex.submit(flow.signoff, taps[0], b, None) for b in builds]):
+            r = fut.result()
+            tapinfo[r.build] = (r.name, r.width)
+            done += 1
+            print(f"[{done}/{total}] {r.name}: {'ok' if r.ok else 'FAIL'} ({time.time() - t0:.0f} s)", flush=True)
+            if "tap" in {c.name for c in cells}:
+                results.append(r)
+        futs = {ex.submit(flow.signoff, c, b, tapinfo[b]): (c, b) for c, b in todo}
+        for fut in as_completed(futs):
+            r = fut.result()
+            results.append(r)
+            done += 1
+            bad = [s for s, (ok, _) in r.steps.items() if not ok]
+            print(f"[{done}/{total}] {r.name}: {'ok' if r.ok else 'FAIL ' + ', '.join(bad)} ({time.time() - t0:.0f} s)",
+                  flush=True)
+    results.sort(key=lambda r: (r.build, r.cell))
+    extra = []
+    if not a.cells:
+        extra.append(array.check(results, tapinfo))
+        print(f"abutment array: {'clean' if extra[-1][1] else 'FAIL'} {extra[-1][2]}", flush=True)
+        extra.append(kitxor.check(results))
+        print(f"kit XOR: {'pass' if extra[-1][1] else 'FAIL'} {extra[-1][2]}", flush=True)
+    text = table(results, extra)
+    BUILD.mkdir(exist_ok=True)
+    (BUILD / "report.md").write_text(text)
+    (BUILD / "taps.md").write_text(array.plan().report())
+    print(text)
+    print(array.plan().report())
+    print(f"wrote {BUILD / 'report.md'} in {time.time() - t0:.0f} s")
+    return 0 if all(r.ok for r in results) and all(ok for _, ok, _ in extra) else 1
+
+
+def cmd_taps(a) -> int:
+    from .array import plan
+    print(plan().report())
+    return 0
+
+
+def cmd_check_stick(a) -> int:
+    from .stick import StickError, parse
+    rc = 0
+    for f in a.files:
+        try:
+            parse(f)
+            print(f"{f}: ok")
+        except StickError as e:
+            print(e)
+            rc = 1
+    return rc
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="ulvbootlabs", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    b = sub.add_parser("build", help="build, sign off and report every cell (both builds)")
+    b.add_argument("cells", nargs="*", help="only these cells (default: the whole library)")
+    b.add_argument("--build", dest="builds", action="append", choices=list(BUILDS))
+    b.add_argument("-j", "--jobs", type=int)
+    b.set_defaults(func=cmd_build)
+    t = sub.add_parser("taps", help="print the tap distance derivation")
+    t.set_defaults(func=cmd_taps)
+    s = sub.add_parser("check-stick", help="parse stick diagrams and report errors by file:line:column")
+    s.add_argument("files", nargs="+")
+    s.set_defaults(func=cmd_check_stick)
+    a = ap.parse_args(argv)
+    return a.func(a)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,193 @@
+"""Parse a text stick diagram into grids of symbols, one per build, and pins.
+
+Column j (1-based; x = 0.23*j um) is character j-1 of a grid line; row i (y = 0.17 + 0.34*i um)
+counts from the bottom, so the first grid line of a section is the top row (i = 14).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..tech import BUILDS, row
+
+# symbol -> what it draws (docs/stick-format.md holds the same table for people)
+SYMBOLS = {
+    ".": "nothing",
+    "d": "diffusion (n below the nwell edge, p above)",
+    "G": "gate: poly crossing diffusion (device set by region and build)",
+    "x": "diffusion contact: diffusion + licon + li1",
+    "t": "tap diffusion (p-tap below the nwell edge, n-tap above)",
+    "T": "tap contact: tap diffusion + licon + li1",
+    "|": "poly (vertical run)",
+    "-": "poly (horizontal run)",
+    "#": "poly filling its row (wide poly: long gates, gate extensions)",
+    "+": "poly and li1 crossing (not connected)",
+    "*": "poly and met1 crossing",
+    "o": "poly contact: poly + licon + li1 (+ npc)",
+    "=": "li1 strap",
+    "v": "li1 + mcon + met1",
+    "m": "met1",
+}
+PIN_CLASSES = ("input", "output", "inout")
+DIFFISH = set("dGx")
+POLYISH = set("G|-o+#*")
+LI = set("xTo=v+")
+
+
+class StickError(Exception):
+    """A stick-diagram error located at file:line:column."""
+
+    def __init__(self, path: str, line: int, col: int, msg: str):
+        self.path, self.line, self.col, self.msg = path, line, col, msg
+        super().__init__(f"{path}:{line}:{col}: {msg}")
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str
+    col: int
+    row: int
+
+
+@dataclass
+class Stick:
+    path: str
+    grids: dict[str, list[str]]  # build (or "all") -> rows, index 0 = bottom row
+    sites_by: dict[str, int]
+    pins_by: dict[str, list[Pin]] = field(default_factory=dict)
+    origin: dict = field(default_factory=dict)  # (build, col, row) -> (line, col) in the file
+
+    def key(self, build: str) -> str:
+        return build if build in self.grids else "all"
+
+    def grid(self, build: str) -> list[str]:
+        return self.grids[self.key(build)]
+
+    def sites(self, build: str) -> int:
+        return self.sites_by[self.key(build)]
+
+    def pins(self, build: str) -> list[Pin]:
+        return self.pins_by[self.key(build)]
+
+    def at(self, build: str, col: int, r: int) -> str:
+        g = self.grid(build)
+        if 0 <= r < len(g) and 1 <= col <= len(g[0]):
+            return g[r][col - 1]
+        return "."
+
+
+def parse(path: str | Path) -> Stick:
+    p = Path(path)
+    try:
+        text = p.read_text()
+    except (OSError, UnicodeDecodeError) as e:
+        raise StickError(str(p), 0, 0, f"cannot read stick diagram ({getattr(e, 'strerror', None) or e})") from None
+    return parse_text(text, str(p))
+
+
+def _sites(path: str, n: int, word: list[str]) -> int:
+    if len(word) != 2 or not word[1].isdigit() or int(word[1]) < 1:
+        raise StickError(path, n, 1, "expected 'sites N' with N a positive whole number")
+    return int(word[1])
+
+
+def parse_text(text: str, path: str = "<stick>") -> Stick:
+    tracks = row().tracks
+    sites = {}
+    section = None
+    sections: dict[str, list[tuple[int, str]]] = {}
+    pins: dict[str | None, list[tuple[int, list[str]]]] = {None: []}
+    for n, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].rstrip()
+        if not line.strip():
+            continue
+        word = line.split()
+        if word[0] == "sites":
+            sites[section] = _sites(path, n, word)
+        elif word[0] == "pin":
+            pins.setdefault(section, []).append((n, word))
+        elif line.startswith("["):
+            name = line.strip()[1:-1] if line.strip().endswith("]") else None
+            if name not in ("all", *BUILDS):
+                raise StickError(path, n, 1, f"unknown section {line.strip()!r}; "
+                                 f"use [all] or one of {', '.join('[' + b + ']' for b in BUILDS)}")
+            if name in sections:
+                raise StickError(path, n, 1, f"section [{name}] appears twice")
+            section = name
+            sections[section] = []
+        else:
+            if section is None:
+                raise StickError(path, n, 1, "grid line before any [section] header")
+            sections[section].append((n, raw.rstrip()))
+    if not sections:
+        raise StickError(path, 1, 1, "no grid section ([all], [sleep-lean] or [fast])")
+    if "all" in sections and len(sections) > 1:
+        raise StickError(path, 1, 1, "[all] cannot be combined with per-build sections")
+    if "all" not in sections and set(sections) != set(BUILDS):
+        raise StickError(path, 1, 1, f"per-build sections must cover every build: {', '.join(BUILDS)}")
+    grids, origin, sites_by = {}, {}, {}
+    for name, lines in sections.items():
+        if name not in sites and None not in sites:
+            raise StickError(path, lines[0][0] if lines else 1, 1, f"missing 'sites N' line for [{name}]")
+        sites_by[name] = sites.get(name, sites.get(None))
+        width = 2 * sites_by[name] - 1
+        if len(lines) != tracks:
+            where = lines[-1][0] if lines else 1
+            raise StickError(path, where, 1, f"section [{name}] has {len(lines)} grid rows; the row template needs {tracks}")
+        rows = []
+        for k, (n, s) in enumerate(lines):
+            if len(s) != width:
+                raise StickError(path, n, min(len(s), width) + 1,
+                                 f"ragged row: {len(s)} columns, expected {width} (2 x sites - 1)")
+            for c, ch in enumerate(s, 1):
+                if ch not in SYMBOLS:
+                    raise StickError(path, n, c, f"unknown symbol {ch!r}; known: {''.join(SYMBOLS)}")
+                origin[(name, c, tracks - 1 - k)] = (n, c)
+            rows.append(s)
+        grids[name] = rows[::-1]
+    st = Stick(path, grids, sites_by, {}, origin)
+    _check_contacts(st)
+    for name in sections:
+        st.pins_by[name] = [_pin(st, name, n, w) for n, w in pins[None] + pins.get(name, [])]
+    names = {b: sorted(p.name for p in ps) for b, ps in st.pins_by.items()}
+    if len({tuple(v) for v in names.values()}) > 1:
+        raise StickError(path, 1, 1, f"builds declare different pins: {names}")
+    return st
+
+
+def _neighbours(st: Stick, b: str, c: int, r: int) -> str:
+    return "".join(st.at(b, c + dc, r + dr) for dc, dr in ((1, 0), (-1, 0), (0, 1), (0, -1)))
+
+
+def _check_contacts(st: Stick) -> None:
+    for b, g in st.grids.items():
+        for r, s in enumerate(g):
+            for c, ch in enumerate(s, 1):
+                line, col = st.origin[(b, c, r)]
+                nb = _neighbours(st, b, c, r)
+                if ch == "x" and not set(nb) & DIFFISH:
+                    raise StickError(st.path, line, col, "contact on nothing: 'x' has no diffusion or gate beside it")
+                if ch == "o" and not set(nb) & POLYISH:
+                    raise StickError(st.path, line, col, "contact on nothing: 'o' has no poly beside it")
+                if ch == "G" and not set(nb[:2]) & DIFFISH:
+                    raise StickError(st.path, line, col, "gate 'G' has no diffusion left or right of it")
+                if ch in "xGdoT" and c % 2 == 1 and (c == 1 or c == len(s)):
+                    raise StickError(st.path, line, col,
+                                     f"{ch!r} in the cell's edge column: only li1/met1 may sit within half a spacing of the edge")
+
+
+def _pin(st: Stick, b: str, n: int, w: list[str]) -> Pin:
+    if len(w) != 5 or not w[3].isdigit() or not w[4].isdigit():
+        raise StickError(st.path, n, 1, "expected 'pin NAME input|output|inout COLUMN ROW'")
+    name, direction, c, r = w[1], w[2], int(w[3]), int(w[4])
+    if direction not in PIN_CLASSES:
+        raise StickError(st.path, n, 1, f"pin {name}: direction {direction!r} is not one of {', '.join(PIN_CLASSES)}")
+    if not (1 <= c <= 2 * st.sites_by[b] - 1 and 0 <= r < row().tracks):
+        raise StickError(st.path, n, 1, f"pin {name}: column {c}, row {r} is outside the cell")
+    if c % 2 == 0:
+        raise StickError(st.path, n, 1, f"pin {name}: column {c} is off the site grid "
+                         "(pins sit on odd columns, x = 0.23 + k*0.46 um)")
+    if st.at(b, c, r) not in LI:
+        raise StickError(st.path, n, 1, f"pin {name}: no li1 at column {c}, row {r} in [{b}]")
+    return Pin(name, direction, c, r)

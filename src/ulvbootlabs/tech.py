@@ -1,0 +1,118 @@
+"""The row template and rule values, read from tech/row.toml (the one place they are written)."""
+from __future__ import annotations
+
+import math
+import os
+import tomllib
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+from . import ROOT
+
+GRID = 0.005  # manufacturing grid, um
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = PDK_ROOT / "sky130A"
+MAGICRC = PDK / "libs.tech/magic/sky130A.magicrc"
+NETGEN_SETUP = PDK / "libs.tech/netgen/sky130A_setup.tcl"
+KLAYOUT_DRC = PDK / "libs.tech/klayout/drc/sky130A_mr.drc"
+SPICE_LIB = PDK / "libs.tech/combined/sky130.lib.spice"
+KIT_GDS = PDK / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+
+# Builds: library name and the kit device each stick-diagram gate becomes, per region.
+BUILDS = {
+    "sleep-lean": {"lib": "ulvb_lean", "n": "nfet_01v8", "p": "pfet_01v8_hvt"},
+    "fast": {"lib": "ulvb_fast", "n": "nfet_01v8_lvt", "p": "pfet_01v8"},
+}
+
+# Corners signed off at 0.45 V. Near threshold the cold corner is the slow one (see README).
+CORNERS = {"tt": ("tt", 25.0), "ss": ("ss", -40.0)}
+VDD = 0.45
+
+
+@dataclass(frozen=True)
+class Rule:
+    name: str
+    value: float
+    rule_id: str
+
+
+@lru_cache
+def _raw() -> dict:
+    return tomllib.loads((ROOT / "tech/row.toml").read_text())
+
+
+def rule(name: str) -> float:
+    return _raw()["rules"][name][0]
+
+
+def rules() -> list[Rule]:
+    return [Rule(k, v[0], v[1]) for k, v in _raw()["rules"].items()]
+
+
+@dataclass(frozen=True)
+class Row:
+    site: str
+    site_width: float
+    tracks: int
+    track_pitch: float
+    rail_width: float
+    li_rail_width: float
+    nwell_y: float
+    nwell_overhang: float
+    col_pitch: float
+    row_pitch: float
+
+    @property
+    def height(self) -> float:
+        return round(self.tracks * self.track_pitch, 3)
+
+    @property
+    def nwell_row(self) -> int:
+        """First stick row inside the nwell."""
+        return round(self.nwell_y / self.row_pitch)
+
+
+@lru_cache
+def row() -> Row:
+    r = _raw()
+    return Row(**r["row"], col_pitch=r["stick"]["col_pitch"], row_pitch=r["stick"]["row_pitch"])
+
+
+def snap(v: float) -> float:
+    return round(round(v / GRID) * GRID, 3)
+
+
+@dataclass(frozen=True)
+class TapPlan:
+    lu_distance: float
+    margin: float
+    tap_width: float
+    max_gap: float  # longest run of cells allowed between two tap cells, whole sites
+    tap_pitch: float  # distance between tap cell origins in a row (OpenROAD tapcell -distance)
+
+    def report(self) -> str:
+        return "\n".join([
+            "# Tap distance derivation",
+            "",
+            f"- Kit rule LU.2/LU.3: every diffusion within {self.lu_distance} um of a tap contact.",
+            f"- Margin for the tap contact's offset inside its cell and Magic's stepped reach: {self.margin} um.",
+            f"- A cell between two taps is at most half the gap from the nearer one, so "
+            f"gap <= 2 x ({self.lu_distance} - {self.margin}) - tap width {self.tap_width}"
+            f" = {2 * (self.lu_distance - self.margin) - self.tap_width:.3f} um,"
+            f" rounded down to whole sites: {self.max_gap} um.",
+            f"- Tap pitch (origin to origin): {self.tap_pitch} um.",
+            "",
+        ])
+
+
+def tap_plan(tap_sites: int = 1) -> TapPlan:
+    r = row()
+    lu = rule("latchup_distance")
+    margin = _raw()["taps"]["margin"]
+    tap_w = tap_sites * r.site_width
+    gap = 2 * (lu - margin) - tap_w
+    gap_sites = math.floor(gap / r.site_width + 1e-9)
+    max_gap = round(gap_sites * r.site_width, 3)
+    return TapPlan(lu, margin, round(tap_w, 3), max_gap, round(max_gap + tap_w, 3))

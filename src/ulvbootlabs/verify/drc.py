@@ -1,0 +1,75 @@
+"""DRC: Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid). Nothing is filtered or waived."""
+from __future__ import annotations
+
+import re
+import xml.etree.ElementTree as ET
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..tech import KLAYOUT_DRC, row
+from .tools import magic, run, template
+
+
+@dataclass
+class DrcResult:
+    tool: str
+    count: int
+    rules: Counter = field(default_factory=Counter)
+    error: str = ""
+
+    @property
+    def clean(self) -> bool:
+        return self.count == 0 and not self.error
+
+    def summary(self) -> str:
+        if self.error:
+            return f"{self.tool}: {self.error}"
+        if self.clean:
+            return f"{self.tool}: clean"
+        return f"{self.tool}: {self.count} errors: " + "; ".join(f"{n} x {r}" for r, n in self.rules.most_common(6))
+
+
+def magic_drc(cell: str, workdir: Path, after: str = "") -> DrcResult:
+    log = magic(template("drc.tcl", cell=cell, after=after), workdir, f"drc_{cell}")
+    m = re.search(r"ULVB_DRC_COUNT (\d+)", log)
+    if not m:
+        return DrcResult("magic", -1, error=f"Magic did not report a DRC count (see {workdir}/drc_{cell}.log)")
+    rules = Counter(re.findall(r"ULVB_DRC_ERROR \{(.*?)\}", log))
+    count = int(m.group(1))
+    # error tiles can be fewer lines than boxes; a cell with any box listed is never clean
+    return DrcResult("magic", max(count, sum(rules.values())), rules)
+
+
+def klayout_drc(gds: Path, top: str, workdir: Path) -> DrcResult:
+    report = (workdir / f"{top}.lyrdb").resolve()
+    if report.exists():
+        report.unlink()
+    cmd = ["klayout", "-b", "-r", str(KLAYOUT_DRC), "-rd", f"input={gds.resolve()}", "-rd", f"top_cell={top}",
+           "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"]
+    run(cmd, workdir, workdir / f"klayout_{top}.log")
+    if not report.exists():
+        return DrcResult("klayout", -1, error=f"KLayout wrote no report (see {workdir}/klayout_{top}.log)")
+    items = ET.parse(report).getroot().find("items")
+    cats = Counter((i.findtext("category") or "?").strip("'") for i in items) if items is not None else Counter()
+    return DrcResult("klayout", sum(cats.values()), cats)
+
+
+def place_script(top: str, placements: list[tuple[str, float, float, bool]], width: float, height: float,
+                 gds: Path) -> str:
+    """Tcl for a wrapper of cell instances. Each placement: (cell, x, y, flipped about x); y is the row's base."""
+    lines = []
+    for k, (cell, x, y, flip) in enumerate(placements):
+        lines.append(f"box {x:g}um {y:g}um {x:g}um {y:g}um")
+        lines.append(f"getcell {cell}" + (" v" if flip else ""))
+        lines.append(f"identify i{k}")
+    return template("place.tcl", cell=top, placements="\n".join(lines), w100=round(width * 100),
+                    h100=round(height * 100), mag=top, gds=gds)
+
+
+def between_taps(cell: str, tap: str, cell_w: float, tap_w: float) -> list[tuple[str, float, float, bool]]:
+    return [(tap, 0.0, 0.0, False), (cell, tap_w, 0.0, False), (tap, round(tap_w + cell_w, 3), 0.0, False)]
+
+
+def row_height() -> float:
+    return row().height

@@ -1,0 +1,175 @@
+"""ngspice on the Magic-extracted netlist (with parasitics): logic function, tie levels, decap value."""
+from __future__ import annotations
+
+import itertools
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..cells import Cell
+from ..tech import CORNERS, SPICE_LIB, VDD
+from .tools import run
+
+HIGH, LOW = 0.9, 0.1  # fractions of VDD a settled logic level must reach
+LOAD_FF = 5.0         # load on each output (fF)
+RAMP = 10e-9          # input edge, 0-100 % (s)
+PHASE = {"tt": 1e-3, "ss": 100e-3}  # time each input vector is held (s): ss at -40 C is slow
+
+
+@dataclass
+class SimResult:
+    ok: bool
+    why: str
+    values: dict
+
+
+def subckt_ports(netlist: Path, name: str) -> list[str]:
+    text = netlist.read_text().replace("\n+", " ")
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise ValueError(f"no .subckt {name} in {netlist}")
+    return m.group(1).split()
+
+
+def _head(corner: str) -> list[str]:
+    lib, temp = CORNERS[corner]
+    return [f"* ulvbootlabs bench, corner {corner}", f".lib {SPICE_LIB} {lib}", f".temp {temp:g}",
+            ".option gmin=1e-18 reltol=1e-4"]
+
+
+def _supplies(cell: Cell) -> list[str]:
+    out = []
+    for p in cell.power:
+        v = VDD if p in ("VPWR", "VPB") else 0.0
+        out.append(f"V{p} {p} 0 {v}")
+    return out
+
+
+def _inst(cell: Cell, netlist: Path, name: str) -> str:
+    ports = subckt_ports(netlist, name)
+    return f"Xdut {' '.join(ports)} {name}"
+
+
+def py_expr(verilog: str) -> str:
+    return verilog.replace("~", " not ").replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
+
+
+def vectors(inputs: list[str]) -> list[dict[str, int]]:
+    """Every input combination, then back to the first, so each output sees both edges."""
+    combos = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+    return combos + [combos[0]]
+
+
+def _ngspice(deck: str, workdir: Path, tag: str) -> dict[str, float]:
+    sp = workdir / f"{tag}.sp"
+    sp.write_text(deck)
+    p = run(["ngspice", "-b", sp.name], workdir, workdir / f"{tag}.log", timeout=1200)
+    out = {}
+    for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M):
+        out[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+def logic(cell: Cell, netlist: Path, name: str, corner: str, workdir: Path, build: str) -> SimResult:
+    vec = vectors(cell.inputs)
+    ph = PHASE[corner]
+    lines = _head(corner) + [f".include {netlist.resolve()}"] + _supplies(cell) + [_inst(cell, netlist, name)]
+    for a in cell.inputs:
+        pts = []
+        for k, v in enumerate(vec):
+            t0 = k * ph
+            pts += [f"{t0 + (RAMP if k else 0):.9g}", f"{v[a] * VDD:g}", f"{t0 + ph:.9g}", f"{v[a] * VDD:g}"]
+        lines.append(f"V{a} {a} 0 pwl({' '.join(pts)})")
+    for o in cell.outputs:
+        lines.append(f"Cl{o} {o} 0 {LOAD_FF}f")
+    lines.append(f".tran {ph / 2000:.4g} {len(vec) * ph:.6g}")
+    lines.append(".control\nrun")
+    for k in range(len(vec)):
+        for o in cell.outputs:
+            lines.append(f"meas tran {o.lower()}_{k} find v({o}) at={(k + 0.95) * ph:.6g}")
+    timed = len(cell.inputs) == 1 and len(cell.outputs) == 1
+    if timed:  # 50 %-50 % delays of the output's first rise and first fall, each from the input edge before it
+        a, o, h = cell.inputs[0], cell.outputs[0], VDD / 2
+        falls_first = bool(eval(py_expr(cell.function[o]), {}, {a: 0})) and not eval(py_expr(cell.function[o]), {}, {a: 1})
+        for edge in ("rise", "fall"):
+            cross = 1 if (edge == "fall") == falls_first else 2
+            lines.append(f"meas tran t{edge} trig v({a}) val={h:g} cross={cross} targ v({o}) val={h:g} {edge}=1")
+    lines.append(".endc\n.end")
+    got = _ngspice("\n".join(lines) + "\n", workdir, f"logic_{corner}")
+    bad = []
+    for k, v in enumerate(vec):
+        env = dict(v)
+        for o in cell.outputs:
+            want = bool(eval(py_expr(cell.function[o]), {}, env))
+            key = f"{o.lower()}_{k}"
+            if key not in got:
+                return SimResult(False, f"{corner}: ngspice gave no value for {o} (see {workdir}/logic_{corner}.log)", got)
+            ok = got[key] >= HIGH * VDD if want else got[key] <= LOW * VDD
+            if not ok:
+                bad.append(f"{o}={got[key]:.3f} V for {v} (want {int(want)})")
+    if bad:
+        return SimResult(False, f"{corner}: " + "; ".join(bad), got)
+    text = f"{corner}: function ok over {len(vec)} vectors"
+    if timed and "trise" in got and "tfall" in got:
+        ratio = got["trise"] / got["tfall"]
+        text += f"; into {LOAD_FF:g} fF rise {got['trise'] * 1e9:.4g} ns, fall {got['tfall'] * 1e9:.4g} ns (ratio {ratio:.2f})"
+        lim = cell.checks.get("rise_fall_ratio_max", {}).get(corner)
+        if lim and not (1 / lim <= ratio <= lim):
+            return SimResult(False, text + f", outside the stated 1/{lim:g}..{lim:g}", got)
+    return SimResult(True, text, got)
+
+
+def tie_level(cell: Cell, netlist: Path, name: str, corner: str, workdir: Path, build: str) -> SimResult:
+    o = cell.outputs[0]
+    want = cell.checks["level"]  # "high" or "low"
+    lines = _head(corner) + [f".include {netlist.resolve()}"] + _supplies(cell) + [_inst(cell, netlist, name)]
+    lines += [f"Cl{o} {o} 0 {LOAD_FF}f", ".control\nop", f"let vout = v({o})", "print vout", ".endc\n.end"]
+    got = _ngspice("\n".join(lines) + "\n", workdir, f"tie_{corner}")
+    v = got.get("vout")
+    if v is None:
+        return SimResult(False, f"{corner}: no DC level (see {workdir}/tie_{corner}.log)", got)
+    lim = cell.checks["within"] * VDD
+    ok = v >= VDD - lim if want == "high" else v <= lim
+    return SimResult(ok, f"{corner}: {o} = {v * 1000:.2f} mV (stated: within {lim * 1000:.1f} mV of {want})", {"v": v})
+
+
+def decap(cell: Cell, netlist: Path, name: str, corner: str, workdir: Path, build: str) -> SimResult:
+    f = 1e3
+    lines = _head(corner) + [f".include {netlist.resolve()}"]
+    lines += [f"VVPWR VPWR 0 dc {VDD} ac 1", "VVGND VGND 0 0", f"VVPB VPB 0 {VDD}", "VVNB VNB 0 0",
+              _inst(cell, netlist, name), ".control", f"ac lin 1 {f:g} {f:g}",
+              "let c = -imag(i(VVPWR))/(2*pi*frequency)", "print c", ".endc", ".end"]
+    got = _ngspice("\n".join(lines) + "\n", workdir, f"decap_{corner}")
+    c = got.get("c")
+    if c is None:
+        return SimResult(False, f"{corner}: no capacitance (see {workdir}/decap_{corner}.log)", got)
+    stated = cell.checks["cap_ff"][build] * 1e-15
+    tol = cell.checks["tolerance"]
+    ok = abs(c - stated) <= tol * stated
+    return SimResult(ok, f"{corner}: {c * 1e15:.2f} fF between VPWR and VGND (stated {stated * 1e15:g} fF +-{tol:.0%})",
+                     {"c": c})
+
+
+def quiet(cell: Cell, netlist: Path, name: str, corner: str, workdir: Path, build: str) -> SimResult:
+    """Cells with no logic (tap, fill): the supply draws no more than a stated current."""
+    lines = _head(corner) + [f".include {netlist.resolve()}"] + _supplies(cell) + [_inst(cell, netlist, name)]
+    lines += [".control\nop", "let isup = -i(VVPWR)", "print isup", ".endc\n.end"]
+    got = _ngspice("\n".join(lines) + "\n", workdir, f"quiet_{corner}")
+    vals = [got["isup"]] if "isup" in got else []
+    if not vals:
+        return SimResult(False, f"{corner}: no supply current (see {workdir}/quiet_{corner}.log)", got)
+    i = abs(vals[0])
+    lim = cell.checks.get("max_current", 1e-12)
+    return SimResult(i <= lim, f"{corner}: supply current {i:.2e} A (stated <= {lim:g} A)", {"i": i})
+
+
+CHECKS = {"logic": logic, "tie": tie_level, "decap": decap, "tap": quiet, "fill": quiet}
+
+
+def check(cell: Cell, build: str, netlist: Path, name: str, corner: str, workdir: Path) -> SimResult:
+    workdir.mkdir(parents=True, exist_ok=True)
+    try:
+        return CHECKS[cell.kind](cell, netlist, name, corner, workdir, build)
+    except (ValueError, KeyError, OSError) as e:
+        return SimResult(False, f"{corner}: {e}", {})
+

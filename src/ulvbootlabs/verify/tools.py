@@ -1,0 +1,36 @@
+"""Run the sign-off tools in batch and capture what they print."""
+from __future__ import annotations
+
+import subprocess
+from pathlib import Path
+
+from ..tech import MAGICRC
+
+TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
+
+
+class ToolError(RuntimeError):
+    pass
+
+
+def template(name: str, **kw) -> str:
+    return (TEMPLATES / name).read_text().format(**kw)
+
+
+def magic(script: str, cwd: Path, name: str, timeout: int = 900) -> str:
+    """Run a Tcl script in a fresh Magic process (batch, no display); return its log."""
+    cwd.mkdir(parents=True, exist_ok=True)
+    tcl = cwd / f"{name}.tcl"
+    tcl.write_text(script + "\nquit -noprompt\n")
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl)],
+                       cwd=cwd, capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+    log = p.stdout + p.stderr
+    (cwd / f"{name}.log").write_text(log)
+    return log
+
+
+def run(cmd: list[str], cwd: Path, log: Path, timeout: int = 900) -> subprocess.CompletedProcess:
+    cwd.mkdir(parents=True, exist_ok=True)
+    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+    log.write_text(p.stdout + p.stderr)
+    return p

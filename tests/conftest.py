@@ -1,0 +1,43 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from ulvbootlabs import cells, flow
+
+CASES = Path(__file__).parent / "cases"
+
+
+class Base(type(Path())):
+    """A build folder that also knows its tap cells."""
+
+    def __new__(cls, path, taps):
+        self = super().__new__(cls, path)
+        self.taps = taps
+        return self
+
+
+@pytest.fixture(scope="session")
+def base(tmp_path_factory):
+    """A build folder of its own, with both builds' tap cells drawn (wrappers need them)."""
+    b = tmp_path_factory.mktemp("build")
+    tap = cells.load(cells.CELLS / "tap")
+    taps = {}
+    for build in ("fast", "sleep-lean"):
+        r = flow.signoff(tap, build, None, base=b, steps=())
+        taps[build] = (r.name, r.width)
+    return Base(b, taps)
+
+
+def copy_cell(tmp_path: Path, name: str, edits: dict[str, list[tuple[str, str]]] | None = None) -> cells.Cell:
+    """A copy of a library cell folder with text replacements applied (file suffix -> [(old, new)])."""
+    dst = tmp_path / name
+    shutil.copytree(cells.CELLS / name, dst)
+    for suffix, subs in (edits or {}).items():
+        f = dst / f"{name}{suffix}" if suffix.startswith(".") and suffix != ".toml" else dst / "cell.toml"
+        text = f.read_text()
+        for old, new in subs:
+            assert old in text, f"edit target {old!r} not in {f}"
+            text = text.replace(old, new, 1)
+        f.write_text(text)
+    return cells.load(dst)

@@ -1,0 +1,30 @@
+"""Both schematic writers (Hdl21 and the plain CDL fallback) give netlists netgen finds equal."""
+import pytest
+
+from ulvbootlabs import cells, netlist
+from ulvbootlabs.verify.lvs import lvs
+
+JOBS = [(c, b) for c in cells.library() if c.topology != "empty" for b in ("fast", "sleep-lean")]
+
+
+def test_hdl21_is_the_writer_here():
+    assert netlist.writer() == "hdl21", "the Hdl21 venv did not install: setup should have said so"
+
+
+@pytest.mark.parametrize("cell,build", JOBS, ids=[f"{c.name}-{b}" for c, b in JOBS])
+def test_hdl21_and_cdl_netlists_match(tmp_path, cell, build):
+    a, b = tmp_path / "hdl.spice", tmp_path / "cdl.spice"
+    netlist.write(cell, build, a, "hdl21")
+    netlist.write(cell, build, b, "cdl")
+    assert "sky130_fd_pr__" in a.read_text()
+    r = lvs(a, b, cell.full_name(build), tmp_path)
+    assert r.match, r.why
+
+
+def test_netgen_sees_a_size_difference(tmp_path):
+    cell = cells.load(cells.CELLS / "inv_4")
+    a, b = tmp_path / "hdl.spice", tmp_path / "cdl.spice"
+    netlist.write(cell, "fast", a, "hdl21")
+    cell.params["fast"] = dict(cell.params["fast"], wp=1.7)
+    netlist.write(cell, "fast", b, "cdl")
+    assert not lvs(a, b, cell.full_name("fast"), tmp_path).match

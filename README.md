@@ -1,0 +1,84 @@
+# ulvbootlabs
+
+A standard-cell library and graded layout labs for SKY130 (`sky130A`) at near-threshold supplies (0.3-0.5 V),
+for the course staff of a graduate layout class. Every cell is drawn by the project from a text stick diagram,
+in two builds, and signed off with Magic, the kit's KLayout deck, netgen and ngspice.
+
+```sh
+make all     # set up (venv with Hdl21 + sky130-hdl21 + gdstk), build, sign off and report every cell
+make test    # the same, then the unit and planted-fault tests (this is what .ci/run runs)
+```
+
+Both commands need only what the `chip` machine image has (Magic, netgen, KLayout, ngspice, Python 3.11,
+`$PDK_ROOT/sky130A`); the Python packages come from PyPI into `build/venv`. `make all` exits non-zero if any cell
+fails any step. Everything generated goes to `build/` (ignored by git).
+
+## Row template (`tech/row.toml`, the one place these numbers live)
+| item | value |
+|---|---|
+| row | 15 tracks x 0.34 um = **5.10 um** high |
+| SITE | `ulv15t`, **0.46 x 5.10 um**, `SYMMETRY Y`; cell widths are whole sites |
+| rails | VGND and VPWR on met1, **0.62 um** wide, centred on the bottom and top cell edges (flipped rows share them), li1 rail 0.17 um under each, mcon at every site centre |
+| nwell edge | **y = 2.04 um** (6 tracks) in every cell; nwell overhangs the cell by 0.19 um so abutted and flipped rows merge |
+| pins | li1, centred on x = 0.23 + k x 0.46 um and y = 0.17 + k x 0.34 um; power pins VPWR, VGND (met1), VPB (nwell), VNB (on pwell, as the kit does) |
+| devices | nfets in rows 0-5 (below the nwell edge), pfets in rows 6-14 |
+| taps | separate cell `tap` (2 sites); the tap distance is derived from LU.2/LU.3 by `ulvbootlabs taps` (below) |
+
+Tap distance (printed by `make taps`, written to `build/taps.md`): every diffusion must be within 15.0 um of a
+tap contact (LU.2/LU.3); with a 1.0 um margin for the contact's place in the tap cell and Magic's stepped reach,
+the cells between two taps may span 2 x (15.0 - 1.0) - 0.92 = 27.08 um, rounded down to whole sites.
+
+## Builds
+Each cell with transistors comes in two builds, as two libraries that can sit in one block:
+
+| build | library prefix | nfet | pfet |
+|---|---|---|---|
+| sleep-lean | `ulvb_lean__` | nfet_01v8 | pfet_01v8_hvt |
+| fast | `ulvb_fast__` | nfet_01v8_lvt | pfet_01v8 |
+
+At 0.45 V the hvt pfet gives about 14x less current per um than nfet_01v8 (and nfet_01v8 at W = 0.42 um is far
+weaker than at 0.68 um), so the sleep-lean inverters use one 0.68 um nfet finger against four 2.38 um pfet
+fingers; the fast ones 1.02 um against 2.38 um. Post-extraction rise/fall ratio into 5 fF at 0.45 V tt (from
+`make all`, in `build/report.md`'s detail): fast inv_4 1.26, inv_16 1.27; sleep-lean inv_4 1.53, inv_16 1.52
+(stated limit: within 2x). At ss, -40 C the hvt pull-up of the sleep-lean build is ~120x slower than its
+pull-down: that build is for sleep leakage, not speed.
+
+## Corners
+Sign-off simulates at 0.45 V, **tt 25 C** and **ss -40 C**. Near threshold the cold corner is the slow one (the
+threshold rises as it cools and the current is exponential in it), so the slow corner is ss at -40 C, not 100 C.
+
+## Cells (core set so far)
+| cell | what | notes |
+|---|---|---|
+| tap | n-tap to VPWR, p-tap to VGND | 2 sites |
+| tie_hi, tie_lo | constant 1 / 0 through a device whose gate is held by a diode-connected device | DC level within 2 % of the rail, checked at tt and ss |
+| fill_1, fill_2, fill_4, fill_8 | rails and wells | supply current checked at 0 |
+| decap | one nfet, W 1.36 x L 1.99 um, gate on VPWR | stated 16.5 fF (fast) / 14.1 fF (sleep-lean) at 0.45 V, checked +-15 % by AC simulation of the extraction |
+| inv_4, inv_16 | Lab 1 inverters, folded fingers | fast 5 / 11 sites, sleep-lean 7 / 19 sites |
+
+## What `make all` does, per cell and build (in parallel, with progress)
+1. Parses `cells/<cell>/<cell>.stick` ([format](docs/stick-format.md)); Magic paints it and saves `build/mag/<name>.mag`;
+   a fresh Magic writes `build/gds/<name>.gds` (top cell named as the file) and `build/lef/<name>.lef`.
+2. Writes the schematic `build/netlist/<name>.spice` with Hdl21 + sky130-hdl21 from `cells/<cell>/cell.toml`
+   (never from the layout). If Hdl21 will not install, the plain CDL writer takes over and says so.
+3. Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol, offgrid) on the cell placed between two tap cells.
+4. Magic extraction in fresh processes (LVS netlist, C-only and R+C parasitics), netgen LVS against the schematic
+   (pass = "match uniquely" and no property errors).
+5. ngspice on the R+C extraction at tt and ss: every input vector and both edges against the cell's function
+   (the function in `cell.toml`); tie cells' DC level; the decap's capacitance; fill and tap supply current.
+Then for the whole library: both DRC decks on an abutment array (every cell abutted to every other in both
+orders, rows flipped in pairs sharing rails, taps at the derived distance), and a KLayout XOR of diff, poly, li1
+and met1 against every cell of `sky130_fd_sc_hd` (none may be equal). The report is printed and written to
+`build/report.md`.
+
+## Tests (`make test`)
+Stick parser errors (file:line:column), the Magic and gdstk back ends XOR-equal for every cell, the Hdl21 and CDL
+netlists netgen-equal, and planted faults that must fail: an li1 spacing cut below li.3 (both DRC decks), a cell
+without taps (LU.2), the only contact of a node removed (LVS), an inner node cut (post-extraction function),
+wrong stated tie level and decap value, a kit cell XORed against itself.
+
+## Layout
+`tech/` row template and rule values with kit rule IDs; `cells/<cell>/` stick diagram and definition;
+`src/ulvbootlabs/` (`stick/` parser, `layout/` geometry + Magic/gdstk writers, `netlist/` topologies + Hdl21/CDL
+writers, `verify/` DRC/LVS/simulation drivers, `templates/` Tcl and KLayout scripts, `flow.py`, `array.py`,
+`kitxor.py`, `cli.py`); `tests/cases/` inputs we write, `tests/fixtures/` inputs from elsewhere.
