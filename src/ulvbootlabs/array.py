@@ -7,7 +7,7 @@ from .cells import CELLS
 from .stick import parse
 from .tech import TapPlan, row, tap_plan
 from .verify import drc
-from .verify.tools import magic
+from .verify.tools import fresh, magic
 
 TOP = "ulvb_abutment_array"
 
@@ -75,6 +75,7 @@ def check(results, taps, base=BUILD) -> tuple[str, bool, str]:
     rows = rows_of(seq, width, plan().max_gap)
     pl, w, h = placements(rows, width, taps, build_of)
     mag, gds = base / "mag", base / "gds" / f"{TOP}.gds"
+    fresh(mag, TOP)
     magic(drc.place_script(TOP, pl, w, h, gds), mag, f"wrap_{TOP}")
     work = base / "work" / TOP
     work.mkdir(parents=True, exist_ok=True)

@@ -12,7 +12,7 @@ from .layout.magic import paint_tcl
 from .stick import StickError, parse
 from .tech import CORNERS
 from .verify import drc, lvs, sim
-from .verify.tools import magic, template
+from .verify.tools import fresh, magic, template
 
 
 @dataclass
@@ -46,6 +46,7 @@ def draw(cell: Cell, build: str, d: dict[str, Path], mutate=None) -> float:
     if mutate:
         mutate(lay)
     work = d["work"] / name
+    fresh(d["mag"], name)
     magic(paint_tcl(lay, name), d["mag"], f"paint_{name}")  # saved by bare name: a path would rename the cell
     if not (d["mag"] / f"{name}.mag").exists():
         raise RuntimeError(f"Magic did not save {name}.mag (see {d['mag']}/paint_{name}.log)")
@@ -84,6 +85,7 @@ def _drc(res: Result, cell: Cell, tap, d: dict[str, Path], work: Path) -> None:
         top = f"{name}__wrap"
         tap_name, tap_w = tap
         gds = d["gds"] / f"{top}.gds"
+        fresh(d["mag"], top)
         magic(drc.place_script(top, drc.between_taps(name, tap_name, res.width, tap_w), res.width + 2 * tap_w,
                                drc.row_height(), gds), d["mag"], f"wrap_{name}")
     else:

@@ -1,6 +1,7 @@
 """Run the sign-off tools in batch and capture what they print."""
 from __future__ import annotations
 
+import os
 import subprocess
 from pathlib import Path
 
@@ -9,8 +10,9 @@ from ..tech import MAGICRC
 TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
 
 
-class ToolError(RuntimeError):
-    pass
+# One thread per tool process: the flow already runs one process per core, and ngspice's OpenMP threads
+# spinning on a shared core made each run 30x slower on a 2-core machine.
+ENV = dict(os.environ, OMP_NUM_THREADS="1")
 
 
 def template(name: str, **kw) -> str:
@@ -23,14 +25,19 @@ def magic(script: str, cwd: Path, name: str, timeout: int = 900) -> str:
     tcl = cwd / f"{name}.tcl"
     tcl.write_text(script + "\nquit -noprompt\n")
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl)],
-                       cwd=cwd, capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+                       cwd=cwd, capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL, env=ENV)
     log = p.stdout + p.stderr
     (cwd / f"{name}.log").write_text(log)
     return log
 
 
+def fresh(magdir: Path, cell: str) -> None:
+    """Remove a cell's old .mag: Magic's `load` would reopen it and paint over what it holds."""
+    (magdir / f"{cell}.mag").unlink(missing_ok=True)
+
+
 def run(cmd: list[str], cwd: Path, log: Path, timeout: int = 900) -> subprocess.CompletedProcess:
     cwd.mkdir(parents=True, exist_ok=True)
-    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL, env=ENV)
     log.write_text(p.stdout + p.stderr)
     return p
