@@ -53,7 +53,7 @@ def test_wrong_stated_tie_level_fails(base, tmp_path):
 
 
 def test_wrong_stated_decap_fails(base, tmp_path):
-    cell = copy_cell(tmp_path, "decap", {".toml": [("fast = 16.5", "fast = 8.0")]})
+    cell = copy_cell(tmp_path, "decap", {".toml": [("fast = 16.2", "fast = 8.0")]})
     r = flow.signoff(cell, "fast", base.taps["fast"], base=base, steps=("sim",))
     assert not r.steps["sim_tt"][0]
 

@@ -33,16 +33,22 @@ def pair_sequence(n: int) -> list[int]:
     return seq[::-1]
 
 
-def rows_of(seq: list[str], width: dict[str, float], gap: float) -> list[list[str]]:
-    """Cut the sequence into rows no wider than gap; each row repeats the last cell of the row before,
-    so every adjacent pair of the sequence stands abutted in some row."""
+def rows_of(seq: list[str], width: dict[str, float], gap: float, tapped: set[str] = frozenset()) -> list[list[str]]:
+    """Cut the sequence into rows in which no run of cells between two taps is wider than gap (a self-tapped
+    cell counts as a tap at each of its ends); each row repeats the last cell of the row before, so every
+    adjacent pair of the sequence stands abutted in some row."""
     rows, cur, w = [], [], 0.0
+
+    def run_after(name: str) -> float:
+        return 0.0 if name in tapped else width[name]
+
     for name in seq:
-        if cur and w + width[name] > gap:
+        add = 0.0 if name in tapped else width[name]
+        if cur and w + add > gap:
             rows.append(cur)
-            cur, w = [cur[-1]], width[cur[-1]]
+            cur, w = [cur[-1]], run_after(cur[-1])
         cur.append(name)
-        w += width[name]
+        w = 0.0 if name in tapped else w + add
     if len(cur) > 1 or not rows:
         rows.append(cur)
     return rows
@@ -72,7 +78,8 @@ def check(results, taps, base=BUILD) -> tuple[str, bool, str]:
     width = {r.name: r.width for r in ok_cells}
     build_of = {r.name: r.build for r in ok_cells}
     seq = [names[i] for i in pair_sequence(len(names))]
-    rows = rows_of(seq, width, plan().max_gap)
+    tapped = {r.name for r in ok_cells if getattr(r, "self_tapped", False)}
+    rows = rows_of(seq, width, plan().max_gap, tapped)
     pl, w, h = placements(rows, width, taps, build_of)
     mag, gds = base / "mag", base / "gds" / f"{TOP}.gds"
     fresh(mag, TOP)

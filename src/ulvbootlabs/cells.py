@@ -26,6 +26,7 @@ class Cell:
     params: dict[str, dict]  # build -> topology parameters
     checks: dict = field(default_factory=dict)  # stated values for DC/AC tests
     power: list[str] = field(default_factory=lambda: list(POWER))
+    self_tapped: bool = False  # carries its own well taps at both ends
 
     @property
     def stick(self) -> Path:
@@ -48,7 +49,7 @@ def load(folder: Path) -> Cell:
         description=c.get("description", ""), lab=c.get("lab"),
         function=c.get("function", {}), inputs=c.get("inputs", []), outputs=c.get("outputs", []),
         params={b: params.get(b, params.get("all", {})) for b in BUILDS},
-        checks=d.get("check", {}), power=c.get("power", list(POWER)),
+        checks=d.get("check", {}), power=c.get("power", list(POWER)), self_tapped=c.get("self_tapped", False),
     )
 
 

@@ -21,6 +21,7 @@ class Result:
     build: str
     name: str
     width: float = 0.0
+    self_tapped: bool = False
     steps: dict = field(default_factory=dict)  # step -> (ok, text)
 
     @property
@@ -60,7 +61,7 @@ def signoff(cell: Cell, build: str, tap: tuple[str, float] | None, base: Path = 
             steps: tuple[str, ...] = ("drc", "lvs", "sim")) -> Result:
     d = dirs(base)
     name = cell.full_name(build)
-    res = Result(cell.name, build, name)
+    res = Result(cell.name, build, name, self_tapped=cell.self_tapped)
     work = d["work"] / name
     try:
         res.width = draw(cell, build, d, mutate)

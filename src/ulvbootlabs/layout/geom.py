@@ -11,6 +11,7 @@ from ..stick import Stick
 from ..tech import BUILDS, row, rule, snap
 
 Rect = tuple[float, float, float, float]
+CAP_DEVICE = "nfet_01v8_lvt"  # 'K': MOS capacitor gates in every build (most capacitance per um^2 at 0.45 V)
 
 
 @dataclass
@@ -28,8 +29,14 @@ class Layout:
             self.shapes.setdefault(layer, []).append((x0, y0, x1, y1))
 
 
-WIRE = {"poly": set("G|-o+#*"), "li": set("xTo=v+"), "met1": set("vm*")}
-SOLID = set("G#")  # poly symbols that fill their row's height, so side-by-side they form one wide shape
+WIRE = {"poly": set("GK|-o+#*"), "li": set("xTo=v+"), "met1": set("vm*")}
+SOLID = set("GK#")  # poly symbols that fill their row's height, so side-by-side they form one wide shape
+
+
+def _has(st: Stick, build: str, layer: str, j: int, i: int) -> bool:
+    if st.at(build, j, i) in WIRE[layer]:
+        return True
+    return layer == "met1" and st.met1_at(build, j, i) in "mv"
 
 
 def _half(layer: str) -> float:
@@ -46,11 +53,16 @@ def build_layout(st: Stick, build: str, name: str, power=("VPWR", "VGND", "VPB",
     g = st.grid(build)
     lc = rule("licon_size") / 2
     dx = lc + rule("licon_diff_encl1")  # diffusion half-width around a contact column
-    margin = {"diff": rule("diff_space") / 2, "poly": rule("poly_space") / 2}
+    margin = {"diff": rule("diff_space") / 2, "poly": rule("poly_space") / 2, "tap": rule("diff_space") / 2}
+    # Transistor diffusion keeps its threshold implant (lvtn/hvtp, 0.18 around the gate) half a spacing from
+    # the top and bottom edges, so cells in flipped rows that share a rail never face each other closer than
+    # lvtn.2/hvtp.2 allow. (Across the side edges the gates are further in anyway.)
+    vmargin = {"diff": rule("vt_space") / 2 + rule("vt_gate_encl")}
 
     def clip(r: Rect, kind: str) -> Rect:
         m = margin[kind]
-        return (max(r[0], m), max(r[1], m), min(r[2], W - m), min(r[3], H - m))
+        v = vmargin.get(kind, m)
+        return (max(r[0], m), max(r[1], v), min(r[2], W - m), min(r[3], H - v))
 
     for i, line in enumerate(g):
         y = rp / 2 + i * rp
@@ -58,10 +70,10 @@ def build_layout(st: Stick, build: str, name: str, power=("VPWR", "VGND", "VPB",
         for j, ch in enumerate(line, 1):
             x = j * cp
             tile = (x - dx, y - rp / 2, x + dx, y + rp / 2)
-            if ch in "dGx":
+            if ch in "dGKx":
                 lay.add("pdiff" if inwell else "ndiff", clip(tile, "diff"))
             if ch in "tT":
-                lay.add("ntap" if inwell else "ptap", clip(tile, "diff"))
+                lay.add("ntap" if inwell else "ptap", clip(tile, "tap"))
             cut = (x - lc, y - lc, x + lc, y + lc)
             if ch == "x":
                 lay.add("pdiffc" if inwell else "ndiffc", cut)
@@ -73,13 +85,17 @@ def build_layout(st: Stick, build: str, name: str, power=("VPWR", "VGND", "VPB",
                 lay.add("poly", (x - pe, y - rp / 2 + 0.005, x + pe, y + rp / 2 - 0.005))
             if ch == "v":
                 lay.add("mcon", cut)
-            if ch == "G":
+            if ch in "GK":
                 pw = rule("poly_width") / 2
-                x0 = x - cp / 2 if st.at(build, j - 1, i) == "G" else x - pw
-                x1 = x + cp / 2 if st.at(build, j + 1, i) == "G" else x + pw
-                lay.gates.append((dev["p" if inwell else "n"], (snap(x0), snap(y - rp / 2), snap(x1), snap(y + rp / 2))))
+                x0 = x - cp / 2 if st.at(build, j - 1, i) == ch else x - pw
+                x1 = x + cp / 2 if st.at(build, j + 1, i) == ch else x + pw
+                kind = CAP_DEVICE if ch == "K" else dev["p" if inwell else "n"]
+                chan = clip((x0, y - rp / 2, x1, y + rp / 2), "diff")  # the channel is where diffusion is
+                lay.gates.append((kind, tuple(snap(v) for v in chan)))
+            if st.met1_at(build, j, i) == "v":
+                lay.add("mcon", cut)
             for layer, syms in WIRE.items():
-                if ch not in syms:
+                if not _has(st, build, layer, j, i):
                     continue
                 h = _half(layer)
                 hy = h
@@ -92,12 +108,12 @@ def build_layout(st: Stick, build: str, name: str, power=("VPWR", "VGND", "VPB",
                     hy = lc + rule("licon_poly_encl1")
                 if layer == "poly" and ch in SOLID:
                     hy = rp / 2
-                if layer == "met1" and ch == "v":
+                if layer == "met1" and "v" in (ch, st.met1_at(build, j, i)):
                     hy = lc + rule("met1_mcon_encl1")
                 core = (x - hx, y - hy, x + hx, y + hy)
                 lay.add(layer, clip(core, "poly") if layer == "poly" else core)
                 for dc, dr in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-                    if st.at(build, j + dc, i + dr) in syms:
+                    if _has(st, build, layer, j + dc, i + dr):
                         nb = st.at(build, j + dc, i + dr)
                         ah = h
                         if dr == 0 and layer == "poly" and (ch == "o" or (ch in SOLID and nb in SOLID)):

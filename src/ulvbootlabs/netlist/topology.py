@@ -4,7 +4,7 @@ Sizes come from the cell's cell.toml (the designer's schematic), never from its 
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from ..cells import Cell
 from ..tech import BUILDS
@@ -72,13 +72,73 @@ def decap(c: Cell, build: str, p: dict) -> list[Device]:
     return [Device("MN1", n, "VGND", "VPWR", "VGND", "VNB", _w(p["wn"] * p["nfn"]), p["nfn"], p["l"])]
 
 
+CAP = "nfet_01v8_lvt"  # coupling capacitors in both builds: ~6.1 fF/um^2 at 0.45 V, and still inverted when cold
+
+
+def _caps(n: str, p: dict, neg: tuple[str, str], pos: tuple[str, str]) -> list[Device]:
+    """The two MOS coupling capacitors. Cneg/Cbp: gate on x, channel on the node pushed below ground
+    (inverted while x is high). Cpos/Cbn: gate on the node pushed above VDD, channel on x (inverted while x is low)."""
+    (cn_name, vneg), (cp_name, vpos) = neg, pos
+    return [Device(cn_name, CAP, vneg, "x", vneg, "VNB", _w(p["wcn"]), 1, p["lcn"]),
+            Device(cp_name, CAP, "x", vpos, "x", "VNB", _w(p["wcp"]), 1, p["lcp"])]
+
+
+def boot_conv(c: Cell, build: str, p: dict) -> list[Device]:
+    """Conventional bootstrapped driver (Lou and Kuo; Figure 1 of reference 000): 5 nfets, 5 pfets, 2 capacitors.
+    MN4 (gate on x) precharges V2p to ground and MP4 precharges V2n to VDD; while the node is boosted their
+    gate-source voltage is about VDD, which is the leakage path the energy-efficient driver removes."""
+    n, pm = BUILDS[build]["n"], BUILDS[build]["p"]
+    a, y = c.inputs[0], c.outputs[0]
+    wn, wp = p["wsn"], p["wsp"]
+    return [
+        Device("MN1", n, y, "v1n", "VGND", "VNB", _w(p["wn1"] * p["nfn1"]), p["nfn1"]),
+        Device("MP1", pm, y, "v1p", "VPWR", "VPB", _w(p["wp1"] * p["nfp1"]), p["nfp1"]),
+        Device("MN2", n, "v1n", a, "VGND", "VNB", _w(wn), 1, p.get("lsn", 0.15)),
+        Device("MP2", pm, "v1p", a, "VPWR", "VPB", _w(wp), 1, p.get("lsp", 0.15)),
+        Device("MN3", n, "v1p", a, "v2p", "VNB", _w(wn), 1, p.get("lsn", 0.15)),
+        Device("MP3", pm, "v1n", a, "v2n", "VPB", _w(wp), 1, p.get("lsp", 0.15)),
+        Device("MN4", n, "v2p", "x", "VGND", "VNB", _w(wn), 1, p.get("lsn", 0.15)),
+        Device("MP4", pm, "v2n", "x", "VPWR", "VPB", _w(wp), 1, p.get("lsp", 0.15)),
+        Device("MN5", n, "x", a, "VGND", "VNB", _w(p["wn5"])),
+        Device("MP5", pm, "x", a, "VPWR", "VPB", _w(p["wp5"])),
+    ] + _caps(n, p, ("CBP", "v2p"), ("CBN", "v2n"))
+
+
+def boot_ee(c: Cell, build: str, p: dict) -> list[Device]:
+    """Energy-efficient (leakage-free) bootstrapped driver (Lu and Chuang; Figure 2 of reference 000):
+    7 nfets, 7 pfets, 2 capacitors. MN5 and MP5 precharge Vneg1/Vpos1 with their gates on the far boosted node
+    (Vneg2/Vpos2), which MN6/MP6 equalise with it during the boost, so their Vgs stays 0: no discharge path."""
+    n, pm = BUILDS[build]["n"], BUILDS[build]["p"]
+    a, y = c.inputs[0], c.outputs[0]
+    wn, wp = p["wsn"], p["wsp"]
+    return [
+        Device("MN1", n, y, "vn", "VGND", "VNB", _w(p["wn1"] * p["nfn1"]), p["nfn1"]),
+        Device("MP1", pm, y, "vp", "VPWR", "VPB", _w(p["wp1"] * p["nfp1"]), p["nfp1"]),
+        Device("MN2", n, "vn", a, "VGND", "VNB", _w(wn), 1, p.get("lsn", 0.15)),
+        Device("MP2", pm, "vp", a, "VPWR", "VPB", _w(wp), 1, p.get("lsp", 0.15)),
+        Device("MN3", n, "vpos2", a, "VGND", "VNB", _w(wn), 1, p.get("lsn", 0.15)),
+        Device("MP3", pm, "vneg2", a, "VPWR", "VPB", _w(wp), 1, p.get("lsp", 0.15)),
+        Device("MN4", n, "vp", a, "vneg1", "VNB", _w(wn), 1, p.get("lsn", 0.15)),
+        Device("MP4", pm, "vn", a, "vpos1", "VPB", _w(wp), 1, p.get("lsp", 0.15)),
+        Device("MN5", n, "VGND", "vneg2", "vneg1", "VNB", _w(wn), 1, p.get("lsn", 0.15)),
+        Device("MP5", pm, "VPWR", "vpos2", "vpos1", "VPB", _w(wp), 1, p.get("lsp", 0.15)),
+        Device("MN6", n, "vneg2", a, "vneg1", "VNB", _w(wn), 1, p.get("lsn", 0.15)),
+        Device("MP6", pm, "vpos2", a, "vpos1", "VPB", _w(wp), 1, p.get("lsp", 0.15)),
+        Device("MN7", n, "x", a, "VGND", "VNB", _w(p["wn7"])),
+        Device("MP7", pm, "x", a, "VPWR", "VPB", _w(p["wp7"])),
+    ] + _caps(n, p, ("CNEG", "vneg1"), ("CPOS", "vpos1"))
+
+
 def empty(c: Cell, build: str, p: dict) -> list[Device]:
     return []
 
 
-TOPOLOGIES = {f.__name__: f for f in (inverter, buffer, tie_hi, tie_lo, decap, empty)}
+TOPOLOGIES = {f.__name__: f for f in (inverter, buffer, tie_hi, tie_lo, decap, boot_conv, boot_ee, empty)}
 
 
 def circuit(cell: Cell, build: str) -> Circuit:
     devs = TOPOLOGIES[cell.topology](cell, build, cell.params[build])
+    # a cell that ties its own wells has no VPB/VNB pins: the bodies sit on the rails
+    tie = {k: v for k, v in (("VPB", "VPWR"), ("VNB", "VGND")) if k not in cell.power}
+    devs = [replace(d, b=tie.get(d.b, d.b)) for d in devs]
     return Circuit(cell.full_name(build), cell.ports, devs)

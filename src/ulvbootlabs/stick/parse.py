@@ -15,6 +15,7 @@ SYMBOLS = {
     ".": "nothing",
     "d": "diffusion (n below the nwell edge, p above)",
     "G": "gate: poly crossing diffusion (device set by region and build)",
+    "K": "capacitor gate: like G, but always nfet_01v8_lvt (below the nwell edge only)",
     "x": "diffusion contact: diffusion + licon + li1",
     "t": "tap diffusion (p-tap below the nwell edge, n-tap above)",
     "T": "tap contact: tap diffusion + licon + li1",
@@ -28,9 +29,10 @@ SYMBOLS = {
     "v": "li1 + mcon + met1",
     "m": "met1",
 }
+MET1_SYMBOLS = {".": "nothing", "m": "met1", "v": "met1 + mcon down to the li1 below"}
 PIN_CLASSES = ("input", "output", "inout")
-DIFFISH = set("dGx")
-POLYISH = set("G|-o+#*")
+DIFFISH = set("dGKx")
+POLYISH = set("GK|-o+#*")
 LI = set("xTo=v+")
 
 
@@ -57,6 +59,7 @@ class Stick:
     sites_by: dict[str, int]
     pins_by: dict[str, list[Pin]] = field(default_factory=dict)
     origin: dict = field(default_factory=dict)  # (build, col, row) -> (line, col) in the file
+    met1: dict[str, list[str]] = field(default_factory=dict)  # optional met1 overlay grids, like grids
 
     def key(self, build: str) -> str:
         return build if build in self.grids else "all"
@@ -69,6 +72,13 @@ class Stick:
 
     def pins(self, build: str) -> list[Pin]:
         return self.pins_by[self.key(build)]
+
+    def met1_at(self, build: str, col: int, r: int) -> str:
+        """The met1 overlay symbol ('m', 'v' or '.') at a tile."""
+        g = self.met1.get(self.key(build))
+        if g and 0 <= r < len(g) and 1 <= col <= len(g[0]):
+            return g[r][col - 1]
+        return "."
 
     def at(self, build: str, col: int, r: int) -> str:
         g = self.grid(build)
@@ -86,6 +96,33 @@ def parse(path: str | Path) -> Stick:
     return parse_text(text, str(p))
 
 
+def _strip_comment(raw: str) -> str:
+    """'#' starts a comment at the start of a line (then a space) or after a space; in a grid row it is wide poly."""
+    s = raw.strip()
+    if s == "#" or s.startswith("# "):
+        return ""
+    k = raw.find(" #")
+    return (raw[:k] if k >= 0 else raw).rstrip()
+
+
+def _overlay(st: "Stick", name: str, lines: list[tuple[int, str]]) -> list[str]:
+    tracks, width = row().tracks, 2 * st.sites_by[name] - 1
+    if len(lines) != tracks:
+        raise StickError(st.path, lines[-1][0] if lines else 1, 1,
+                         f"section [{name}:met1] has {len(lines)} grid rows; the row template needs {tracks}")
+    rows = []
+    for k, (n, s) in enumerate(lines):
+        if len(s) != width:
+            raise StickError(st.path, n, min(len(s), width) + 1, f"ragged row: {len(s)} columns, expected {width}")
+        for c, ch in enumerate(s, 1):
+            if ch not in MET1_SYMBOLS:
+                raise StickError(st.path, n, c, f"unknown met1 symbol {ch!r}; known: {''.join(MET1_SYMBOLS)}")
+            if ch == "v" and st.grids[name][tracks - 1 - k][c - 1] not in LI:
+                raise StickError(st.path, n, c, "contact on nothing: met1 'v' has no li1 under it")
+        rows.append(s)
+    return rows[::-1]
+
+
 def _sites(path: str, n: int, word: list[str]) -> int:
     if len(word) != 2 or not word[1].isdigit() or int(word[1]) < 1:
         raise StickError(path, n, 1, "expected 'sites N' with N a positive whole number")
@@ -99,19 +136,19 @@ def parse_text(text: str, path: str = "<stick>") -> Stick:
     sections: dict[str, list[tuple[int, str]]] = {}
     pins: dict[str | None, list[tuple[int, list[str]]]] = {None: []}
     for n, raw in enumerate(text.splitlines(), 1):
-        line = raw.split("#", 1)[0].rstrip()
+        line = _strip_comment(raw)
         if not line.strip():
             continue
         word = line.split()
         if word[0] == "sites":
-            sites[section] = _sites(path, n, word)
-        elif word[0] == "pin":
-            pins.setdefault(section, []).append((n, word))
+            sites[section.removesuffix(":met1") if section else None] = _sites(path, n, word)
+        elif word[0] == "pin":  # a pin under [b:met1] belongs to build b
+            pins.setdefault(section.removesuffix(":met1") if section else None, []).append((n, word))
         elif line.startswith("["):
             name = line.strip()[1:-1] if line.strip().endswith("]") else None
-            if name not in ("all", *BUILDS):
-                raise StickError(path, n, 1, f"unknown section {line.strip()!r}; "
-                                 f"use [all] or one of {', '.join('[' + b + ']' for b in BUILDS)}")
+            if (name or "").removesuffix(":met1") not in ("all", *BUILDS):
+                raise StickError(path, n, 1, f"unknown section {line.strip()!r}; use [all] or one of "
+                                 f"{', '.join('[' + b + ']' for b in BUILDS)}, optionally with ':met1'")
             if name in sections:
                 raise StickError(path, n, 1, f"section [{name}] appears twice")
             section = name
@@ -119,7 +156,9 @@ def parse_text(text: str, path: str = "<stick>") -> Stick:
         else:
             if section is None:
                 raise StickError(path, n, 1, "grid line before any [section] header")
-            sections[section].append((n, raw.rstrip()))
+            sections[section].append((n, line.strip()))
+    overlays = {k.removesuffix(":met1"): v for k, v in sections.items() if k.endswith(":met1")}
+    sections = {k: v for k, v in sections.items() if not k.endswith(":met1")}
     if not sections:
         raise StickError(path, 1, 1, "no grid section ([all], [sleep-lean] or [fast])")
     if "all" in sections and len(sections) > 1:
@@ -147,6 +186,10 @@ def parse_text(text: str, path: str = "<stick>") -> Stick:
             rows.append(s)
         grids[name] = rows[::-1]
     st = Stick(path, grids, sites_by, {}, origin)
+    for name, lines in overlays.items():
+        if name not in sections:
+            raise StickError(path, lines[0][0] if lines else 1, 1, f"[{name}:met1] has no [{name}] grid to lie on")
+        st.met1[name] = _overlay(st, name, lines)
     _check_contacts(st)
     for name in sections:
         st.pins_by[name] = [_pin(st, name, n, w) for n, w in pins[None] + pins.get(name, [])]
@@ -170,7 +213,9 @@ def _check_contacts(st: Stick) -> None:
                     raise StickError(st.path, line, col, "contact on nothing: 'x' has no diffusion or gate beside it")
                 if ch == "o" and not set(nb) & POLYISH:
                     raise StickError(st.path, line, col, "contact on nothing: 'o' has no poly beside it")
-                if ch == "G" and not set(nb[:2]) & DIFFISH:
+                if ch == "K" and r >= row().nwell_row:
+                    raise StickError(st.path, line, col, "capacitor gate 'K' above the nwell edge: it is an nfet")
+                if ch in "GK" and not set(nb[:2]) & DIFFISH:
                     raise StickError(st.path, line, col, "gate 'G' has no diffusion left or right of it")
                 if ch in "xGdoT" and c % 2 == 1 and (c == 1 or c == len(s)):
                     raise StickError(st.path, line, col,

@@ -13,7 +13,7 @@ from .tools import run
 HIGH, LOW = 0.9, 0.1  # fractions of VDD a settled logic level must reach
 LOAD_FF = 5.0         # load on each output (fF)
 RAMP = 10e-9          # input edge, 0-100 % (s)
-PHASE = {"tt": 1e-3, "ss": 100e-3}  # time each input vector is held (s): ss at -40 C is slow
+PHASE = {"tt": 1e-3, "ss": 1.0}  # time each input vector is held (s): ss at -40 C is slow (sleep-lean precharge ~0.1 s)
 
 
 @dataclass
@@ -71,29 +71,34 @@ def _ngspice(deck: str, workdir: Path, tag: str) -> dict[str, float]:
 
 
 def logic(cell: Cell, netlist: Path, name: str, corner: str, workdir: Path, build: str) -> SimResult:
+    """Every input vector after a preamble vector (not checked): a bootstrapped driver's boosted nodes are
+    dynamic, set by the edge before, so the check starts as the cell would be used, after an edge."""
     vec = vectors(cell.inputs)
+    stim = [vec[-2]] + vec
     ph = PHASE[corner]
     lines = _head(corner) + [f".include {netlist.resolve()}"] + _supplies(cell) + [_inst(cell, netlist, name)]
     for a in cell.inputs:
         pts = []
-        for k, v in enumerate(vec):
+        for k, v in enumerate(stim):
             t0 = k * ph
             pts += [f"{t0 + (RAMP if k else 0):.9g}", f"{v[a] * VDD:g}", f"{t0 + ph:.9g}", f"{v[a] * VDD:g}"]
         lines.append(f"V{a} {a} 0 pwl({' '.join(pts)})")
     for o in cell.outputs:
         lines.append(f"Cl{o} {o} 0 {LOAD_FF}f")
-    lines.append(f".tran {ph / 2000:.4g} {len(vec) * ph:.6g}")
+    lines.append(f".tran {ph / 2000:.4g} {len(stim) * ph:.6g}")
     lines.append(".control\nrun")
     for k in range(len(vec)):
         for o in cell.outputs:
-            lines.append(f"meas tran {o.lower()}_{k} find v({o}) at={(k + 0.95) * ph:.6g}")
+            lines.append(f"meas tran {o.lower()}_{k} find v({o}) at={(k + 1.95) * ph:.6g}")
     timed = len(cell.inputs) == 1 and len(cell.outputs) == 1
-    if timed:  # 50 %-50 % delays of the output's first rise and first fall, each from the input edge before it
+    if timed:  # 50 %-50 % delays after the preamble: the input falls at ph and rises at 2 ph
         a, o, h = cell.inputs[0], cell.outputs[0], VDD / 2
-        falls_first = bool(eval(py_expr(cell.function[o]), {}, {a: 0})) and not eval(py_expr(cell.function[o]), {}, {a: 1})
+        inverting = not eval(py_expr(cell.function[o]), {}, {a: 1})
         for edge in ("rise", "fall"):
-            cross = 1 if (edge == "fall") == falls_first else 2
-            lines.append(f"meas tran t{edge} trig v({a}) val={h:g} cross={cross} targ v({o}) val={h:g} {edge}=1")
+            t_in = ph if (edge == "rise") == inverting else 2 * ph
+            ie = "fall" if t_in == ph else "rise"
+            td = t_in - ph / 2
+            lines.append(f"meas tran t{edge} trig v({a}) val={h:g} {ie}=1 td={td:.6g} targ v({o}) val={h:g} {edge}=1 td={td:.6g}")
     lines.append(".endc\n.end")
     got = _ngspice("\n".join(lines) + "\n", workdir, f"logic_{corner}")
     bad = []

@@ -1,0 +1,508 @@
+"""Junction safety of the bootstrapped drivers: every diffusion node's excursion beyond the rails, from
+ngspice on the post-extraction netlist, against a forward-bias limit derived from the kit's junction diodes.
+
+The boosted nodes of boot_conv (v1p/v2p below ground, v1n/v2n above VDD) and boot_ee (vp/vneg1/vneg2 and
+vn/vpos1/vpos2) forward-bias the n+/p-well (below ground) or p+/n-well (above VDD) junction of every
+diffusion they touch. `diode_limit` derives how far that may go; `excursions` measures how far it goes.
+
+Run: python -m ulvbootlabs.verify.junction  (writes build/reports/junction.md; exit 1 if a node exceeds).
+"""
+from __future__ import annotations
+
+import math
+import re
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import BUILD
+from ..tech import BUILDS, CORNERS, SPICE_LIB, VDD
+from .sim import RAMP, subckt_ports
+from .tools import run
+
+# tt/ss as signed off (tech.CORNERS); ff at the hot end is added here: hot is where junctions leak most.
+JCORNERS = {**CORNERS, "ff": ("ff", 100.0)}
+VDDS = (0.3, 0.4, 0.45, 0.5)
+DRIVERS = ("boot_conv", "boot_ee")
+LOAD_F = 300e-15  # plain capacitive load on Y (F)
+FRACTION = 0.01   # criterion: junction forward current = this fraction of the weakest output device's on-current
+RAILS = {"vgnd", "vpwr", "vpb", "vnb"}
+
+NDIODE = "sky130_fd_pr__diode_pw2nd_05v5"  # n+ diffusion in p-well (anode = p-well)
+PDIODE = "sky130_fd_pr__diode_pd2nw_05v5"  # p+ diffusion in n-well (cathode = n-well)
+
+# Time each input state is held (s), at 0.45 V; scaled by PHASE_VDD below 0.45 V. Boosted nodes are dynamic:
+# they decay through leakage for as long as a state is held, so "settled" is judged on what is measured: each
+# case is run at its phase and at PHASE_X times it; if any node's excursion differs by more than CONVERGE_V the
+# phase is stretched PHASE_X again (up to MAX_STRETCH runs). The reported excursion is the worst over every
+# phase tried: the driver may be clocked at any of them.
+PHASE = {
+    ("fast", "ff"): 2e-6, ("fast", "tt"): 20e-6, ("fast", "ss"): 2e-3,
+    ("sleep-lean", "ff"): 20e-6, ("sleep-lean", "tt"): 1e-3, ("sleep-lean", "ss"): 1.0,
+}
+PHASE_VDD = {0.3: 30.0, 0.4: 3.0, 0.45: 1.0, 0.5: 1.0}
+PHASE_X = 5.0
+MAX_STRETCH = 4     # runs per case at most (phase, 5x, 25x, 125x)
+CONVERGE_V = 0.005  # excursions agreeing this well between two phase lengths are converged
+SETTLE_V = 0.005    # a node moving more than this over the last 20 % of a phase is still moving (reported only)
+
+
+# ----------------------------------------------------------------------------------------------- netlist
+@dataclass(frozen=True)
+class Fet:
+    name: str
+    d: str
+    g: str
+    s: str
+    b: str
+    model: str
+    params: dict
+
+    @property
+    def kind(self) -> str:
+        return "n" if "nfet" in self.model else "p"
+
+
+def _body(netlist: Path, name: str) -> list[str]:
+    text = netlist.read_text().replace("\n+", " ")
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?$(.*?)^\.ends", text, re.M | re.I | re.S)
+    if not m:
+        raise ValueError(f"no .subckt {name} in {netlist}")
+    return m.group(1).splitlines()
+
+
+def fets(netlist: Path, name: str) -> list[Fet]:
+    """The transistors (X or M lines whose model is a kit nfet/pfet) of one subcircuit."""
+    out = []
+    for line in _body(netlist, name):
+        f = line.split()
+        if not f or f[0][0].upper() not in "XM" or len(f) < 6:
+            continue
+        model = f[5]
+        if "fet" not in model.lower():
+            continue
+        params = {}
+        for kv in f[6:]:
+            if "=" in kv:
+                k, v = kv.split("=", 1)
+                try:
+                    params[k.lower()] = float(re.sub(r"[a-zA-Z]+$", "", v) or 0)
+                except ValueError:
+                    pass
+        out.append(Fet(f[0], f[1], f[2], f[3], f[4], model.lower(), params))
+    return out
+
+
+def diffusion_nodes(netlist: Path, name: str) -> dict[str, str]:
+    """Every net on a transistor's drain or source -> the diffusion types it touches ('n', 'p' or 'np')."""
+    kinds: dict[str, set] = {}
+    for t in fets(netlist, name):
+        for node in (t.d, t.s):
+            kinds.setdefault(node, set()).add(t.kind)
+    return {k: "".join(sorted(v)) for k, v in kinds.items()}
+
+
+def net_of(node: str) -> str:
+    """The extracted net a R+C node belongs to: `a_1903_74.t0` -> `a_1903_74`, `VPWR.n3` -> `VPWR`."""
+    return re.sub(r"\.[tn]\d+$", "", node)
+
+
+# ------------------------------------------------------------------------------------------------ ngspice
+def _head(corner: str) -> list[str]:
+    lib, temp = JCORNERS[corner]
+    return [f"* ulvbootlabs junction bench, corner {corner}", f".lib {SPICE_LIB} {lib}", f".temp {temp:g}",
+            ".option gmin=1e-18 reltol=1e-4"]
+
+
+def _spice(deck: str, workdir: Path, tag: str, timeout: int = 1200) -> str:
+    workdir.mkdir(parents=True, exist_ok=True)
+    sp = workdir / f"{tag}.sp"
+    sp.write_text(deck)
+    p = run(["ngspice", "-b", sp.name], workdir, workdir / f"{tag}.log", timeout=timeout)
+    return p.stdout + p.stderr
+
+
+# ------------------------------------------------------------------------------------------ diode limit
+def junction_geometry(netlists: list[tuple[Path, str]]) -> dict[str, tuple[float, float, str]]:
+    """Largest drawn diffusion (area um^2, perimeter um) on one internal net, per diffusion type, over the
+    C-only extractions (their ad/as/pd/ps hold the whole diffusion; the R+C split gives some terminals 0)."""
+    best = {"n": (0.0, 0.0, ""), "p": (0.0, 0.0, "")}
+    for path, name in netlists:
+        geo: dict[tuple[str, str], list[float]] = {}
+        for t in fets(path, name):
+            for node, a, p in ((t.d, "ad", "pd"), (t.s, "as", "ps")):
+                if node.lower() in RAILS:
+                    continue
+                g = geo.setdefault((t.kind, node), [0.0, 0.0])
+                g[0] += t.params.get(a, 0.0)
+                g[1] += t.params.get(p, 0.0)
+        for (k, node), (a, p) in geo.items():
+            if a > best[k][0]:
+                best[k] = (a, max(p, best[k][1]), f"{name}:{node}")
+            elif p > best[k][1]:
+                best[k] = (best[k][0], p, best[k][2])
+    return best
+
+
+def output_devices(netlists: list[tuple[Path, str]]) -> dict[tuple[str, str], float]:
+    """(cell, model) -> total width of the transistors with the output Y on drain or source."""
+    out: dict[tuple[str, str], float] = {}
+    for path, name in netlists:
+        for t in fets(path, name):
+            if "y" in (t.d.lower(), t.s.lower()):
+                key = (name, t.model)
+                out[key] = out.get(key, 0.0) + t.params.get("w", 0.0)
+    return out
+
+
+def _on_currents(devs: dict[tuple[str, str], float], corner: str, vdd: float, workdir: Path) -> dict:
+    lines = _head(corner)
+    keys = list(devs)
+    for i, (cell, model) in enumerate(keys):
+        sgn = 1 if "nfet" in model else -1
+        lines += [f"V{i} d{i} 0 {sgn * vdd:g}", f"X{i} d{i} d{i} 0 0 {model} w={devs[(cell, model)]:g} l=0.15"]
+    lines += [".control", "op"] + [f"print abs(i(v{i}))" for i in range(len(keys))] + [".endc", ".end"]
+    log = _spice("\n".join(lines) + "\n", workdir, f"ion_{corner}")
+    vals = [float(v) for v in re.findall(r"^abs\(i\(v\d+\)\)\s*=\s*([-+0-9.eE]+)", log, re.M)]
+    if len(vals) != len(keys):
+        raise RuntimeError(f"on-current run failed: see {workdir}/ion_{corner}.log")
+    return dict(zip(keys, vals))
+
+
+def _diode_sweep(corner: str, geo: dict, workdir: Path) -> dict[str, tuple[list[float], list[float]]]:
+    (an, pn, _), (ap, pp, _) = geo["n"], geo["p"]
+    lines = _head(corner) + [
+        f"Xn 0 n {NDIODE} area={an:g} perim={pn:g}", "Vn n 0 0",   # forward when the n+ side is below the well
+        f"Xp p 0 {PDIODE} area={ap:g} perim={pp:g}", "Vp p 0 0",   # forward when the p+ side is above the well
+        f".save @d.xn.d{NDIODE}[id] @d.xp.d{PDIODE}[id]",
+        ".control", "set width=200",
+        "dc Vn 0 -0.8 -0.005", f"wrdata jn_{corner}.dat @d.xn.d{NDIODE}[id]",
+        "dc Vp 0 0.8 0.005", f"wrdata jp_{corner}.dat @d.xp.d{PDIODE}[id]",
+        ".endc", ".end"]
+    _spice("\n".join(lines) + "\n", workdir, f"diode_{corner}")
+    out = {}
+    for k in ("n", "p"):
+        f = workdir / f"j{k}_{corner}.dat"
+        if not f.exists():
+            raise RuntimeError(f"diode sweep failed: see {workdir}/diode_{corner}.log")
+        v, i = [], []
+        for row in f.read_text().split("\n"):
+            c = row.split()
+            if len(c) >= 2:
+                v.append(abs(float(c[0])))
+                i.append(float(c[1]))
+        out[k] = (v, i)
+    return out
+
+
+def _cross(v: list[float], i: list[float], target: float) -> float:
+    """Forward voltage where the current first reaches target (log-linear interpolation)."""
+    for k in range(1, len(v)):
+        if i[k] >= target:
+            if i[k - 1] <= 0:
+                return v[k]
+            f = (math.log(target) - math.log(i[k - 1])) / (math.log(i[k]) - math.log(i[k - 1]))
+            return v[k - 1] + f * (v[k] - v[k - 1])
+    return v[-1]
+
+
+def driver_netlists(ext: Path = BUILD / "ext", flavour: str = "pex") -> list[tuple[Path, str]]:
+    out = []
+    for build in BUILDS.values():
+        for cell in DRIVERS:
+            name = f"{build['lib']}__{cell}"
+            out.append((ext / f"{name}.{flavour}.spice", name))
+    return out
+
+
+def diode_limit(workdir: Path, netlists: list[tuple[Path, str]] | None = None,
+                vdd: float = VDD, hot: str = "ff") -> tuple[float, str]:
+    """The forward bias a diffusion node may take beyond its rail, from the kit's junction diode models.
+
+    Criterion: the forward current of the largest diffusion on one internal net of the drivers reaches
+    FRACTION (1 %) of the on-current (|Vgs| = |Vds| = vdd) of the weakest output-stage device of the drivers,
+    at the same corner and temperature. Below that the junction steals under 1 % of the current the driver
+    moves, so the boost it would clamp, the charge it loses and the carriers it injects are all negligible.
+    Evaluated for both junctions at tt 25 C and at the hottest corner simulated (ff 100 C); the limit is the
+    smallest of the four forward voltages."""
+    workdir = Path(workdir)
+    netlists = netlists or driver_netlists()
+    geo = junction_geometry(netlists)
+    devs = output_devices(netlists)
+    lines = ["Derivation of the junction forward-bias limit", "",
+             f"Junction models: n+/p-well `{NDIODE}` (nodes below ground), p+/n-well `{PDIODE}` (nodes above VDD),",
+             f"from {SPICE_LIB} (continuous/models_diodes.spice); currents read inside the diode (`@d...[id]`).",
+             "Junction geometry (largest drawn diffusion on one internal net of the drivers, C-only extraction):"]
+    for k, label in (("n", "n+"), ("p", "p+")):
+        a, p, where = geo[k]
+        lines.append(f"  {label}: area {a:.4g} um^2, perimeter {p:.4g} um ({where})")
+    lines.append(f"Criterion: junction forward current = {FRACTION:.0%} of the on-current of the weakest output-stage "
+                 f"device (|Vgs| = |Vds| = {vdd:g} V, same corner and temperature).")
+    limits = []
+    for corner in ("tt", hot):
+        lib, temp = JCORNERS[corner]
+        ion = _on_currents(devs, corner, vdd, workdir)
+        (wc, wm), wi = min(ion.items(), key=lambda kv: kv[1])
+        crit = FRACTION * wi
+        iv = _diode_sweep(corner, geo, workdir)
+        lines.append(f"  {corner} {temp:g} C: weakest output device {wm} W={devs[(wc, wm)]:g} um in {wc}: "
+                     f"I_on = {wi:.3g} A -> criterion {crit:.3g} A")
+        for k, label in (("n", "n+/p-well"), ("p", "p+/n-well")):
+            v, i = iv[k]
+            vf = _cross(v, i, crit)
+            i03 = i[min(range(len(v)), key=lambda j: abs(v[j] - 0.3))]
+            a = geo[k][0]
+            lines.append(f"    {label}: reaches {crit:.3g} A ({crit / a:.3g} A/um^2 of drawn area) at {vf * 1000:.0f} mV "
+                         f"(I at 0.3 V = {i03:.3g} A)")
+            limits.append((vf, f"{label} at {corner} {temp:g} C"))
+    lim, where = min(limits)
+    lines.append(f"Limit: {lim * 1000:.0f} mV beyond the rail (smallest of the four: {where}).")
+    return lim, "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------------------- excursions
+def phase_for(build: str, corner: str, vdd: float) -> float:
+    f = PHASE_VDD.get(round(vdd, 3))
+    if f is None:
+        f = 30.0 if vdd < 0.35 else 3.0 if vdd < 0.425 else 1.0
+    return PHASE[(build, corner)] * f
+
+
+def excursions(netlist: Path, name: str, corner: str, vdd: float, workdir: Path, phase: float | None = None,
+               build: str = "sleep-lean", settle: dict | None = None) -> dict[str, tuple[float, float]]:
+    """Min and max voltage of every diffusion node of the extracted subcircuit, over two input cycles after a
+    preamble (A high, then fall, rise, fall, rise), driving LOAD_F on Y. Node names are as in the netlist
+    (R+C terminals like `a_1903_74.t0`). If `settle` is a dict it receives {'drift': V, 'node': name}: the
+    largest movement of any node over the last 20 % of the last two phases."""
+    netlist, workdir = Path(netlist), Path(workdir)
+    ph = phase or phase_for(build, corner, vdd)
+    ports = subckt_ports(netlist, name)
+    nodes = sorted(n for n in diffusion_nodes(netlist, name))
+    lines = _head(corner) + [f".include {netlist.resolve()}", f"Xdut {' '.join(ports)} {name}"]
+    for p in ports:
+        if p.upper() in ("VPWR", "VPB"):
+            lines.append(f"V{p} {p} 0 {vdd:g}")
+        elif p.upper() in ("VGND", "VNB"):
+            lines.append(f"V{p} {p} 0 0")
+    stim = [1, 0, 1, 0, 1]
+    pts = []
+    for k, s in enumerate(stim):
+        t0 = k * ph
+        pts += [f"{t0 + (RAMP if k else 0):.9g}", f"{s * vdd:g}", f"{t0 + ph:.9g}", f"{s * vdd:g}"]
+    lines.append(f"VA A 0 pwl({' '.join(pts)})")
+    lines.append(f"Cl Y 0 {LOAD_F:g}")
+    tstop = len(stim) * ph
+    lines.append(".save " + " ".join(f"v(xdut.{n})" for n in nodes))
+    lines += [".control", "set width=300", f"tran {ph / 2000:.4g} {tstop:.6g} 0 {ph / 50:.4g}"]
+    checks = [(3 + 0.8) * ph, (3 + 0.995) * ph, (4 + 0.8) * ph, (4 + 0.995) * ph]  # before each next edge
+    for i, n in enumerate(nodes):
+        v = f"v(xdut.{n})"
+        lines += [f"let mn = vecmin({v})", f"let mx = vecmax({v})"]
+        ms = []
+        for j, t in enumerate(checks):
+            lines.append(f"meas tran s{i}_{j} find {v} at={t:.9g}")
+            ms.append(f"$&s{i}_{j}")
+        lines.append(f'echo "ULVB {i} $&mn $&mx {" ".join(ms)}"')
+    lines += [".endc", ".end"]
+    tag = f"exc_{name}_{corner}_{vdd:g}"
+    log = _spice("\n".join(lines) + "\n", workdir, tag, timeout=3600)
+    out, drift = {}, (0.0, "")
+    for m in re.finditer(r"^ULVB (\d+) (.*)$", log, re.M):
+        vals = [float(x) for x in m.group(2).split()]
+        if len(vals) != 6:
+            continue
+        n = nodes[int(m.group(1))]
+        out[n] = (vals[0], vals[1])
+        d = max(abs(vals[3] - vals[2]), abs(vals[5] - vals[4]))
+        if d > drift[0]:
+            drift = (d, n)
+    if len(out) != len(nodes):
+        raise RuntimeError(f"ngspice gave {len(out)} of {len(nodes)} nodes (see {workdir}/{tag}.log)")
+    if settle is not None:
+        settle.update(drift=drift[0], node=drift[1], phase=ph)
+    return out
+
+
+def beyond(vmin: float, vmax: float, vdd: float) -> tuple[float, float]:
+    """(below ground, above VDD), each 0 when inside the rails."""
+    return (max(0.0, -vmin), max(0.0, vmax - vdd))
+
+
+# ----------------------------------------------------------------------------------------------- table
+@dataclass
+class Row:
+    cell: str
+    build: str
+    corner: str
+    vdd: float
+    node: str
+    kinds: str
+    below: float
+    above: float
+    limit: float
+
+    @property
+    def ok(self) -> bool:
+        return self.below <= self.limit and self.above <= self.limit
+
+
+def _job(netlist: str, name: str, build: str, corner: str, vdd: float, workdir: str):
+    """One case: runs at growing phase lengths until two successive ones give the same excursions (within
+    CONVERGE_V at every node); returns the worst min/max per node over all runs, and notes."""
+    t = time.time()
+    ph = phase_for(build, corner, vdd)
+    runs = []
+    delta = math.inf
+    while len(runs) < MAX_STRETCH:
+        settle: dict = {}
+        wd = Path(workdir) / f"ph{len(runs)}"
+        ex = excursions(Path(netlist), name, corner, vdd, wd, phase=ph, build=build, settle=settle)
+        runs.append((ph, ex, settle))
+        if len(runs) >= 2:
+            prev = runs[-2][1]
+            delta = max(max(abs(beyond(*ex[n], vdd)[i] - beyond(*prev[n], vdd)[i]) for i in (0, 1)) for n in ex)
+            if delta <= CONVERGE_V:
+                break
+        ph *= PHASE_X
+    worst = {n: (min(r[1][n][0] for r in runs), max(r[1][n][1] for r in runs)) for n in runs[0][1]}
+    note = dict(phases=[r[0] for r in runs], delta=delta, converged=delta <= CONVERGE_V,
+                drift=runs[-1][2]["drift"], node=runs[-1][2]["node"])
+    return worst, note, time.time() - t
+
+
+def table(cells: list[tuple[Path, str, str, str]], limit: float, workdir: Path, corners=("tt", "ss", "ff"),
+          vdds=VDDS, workers: int = 4, log=print) -> tuple[list[Row], list[dict]]:
+    """cells: (netlist, subckt name, cell, build). One row per (cell, build, corner, vdd, diffusion node);
+    also returns per-run notes (phase, settling drift, run time)."""
+    jobs = {}
+    rows: list[Row] = []
+    notes: list[dict] = []
+    with ProcessPoolExecutor(max_workers=workers) as ex:
+        for netlist, name, cell, build in cells:
+            for corner in corners:
+                for vdd in vdds:
+                    wd = Path(workdir) / name / f"{corner}_{vdd:g}"
+                    f = ex.submit(_job, str(netlist), name, build, corner, vdd, str(wd))
+                    jobs[f] = (netlist, name, cell, build, corner, vdd)
+        done = 0
+        for f in as_completed(jobs):
+            netlist, name, cell, build, corner, vdd = jobs[f]
+            done += 1
+            try:
+                exc, settle, dt = f.result()
+            except Exception as e:  # a run that fails is a failed check, not a skipped one
+                log(f"[{done}/{len(jobs)}] {cell} {build} {corner} {vdd:g} V: FAILED TO RUN: {e}")
+                rows.append(Row(cell, build, corner, vdd, "(simulation failed)", "", math.inf, math.inf, limit))
+                continue
+            kinds = diffusion_nodes(Path(netlist), name)
+            worst = (0.0, "")
+            for node, (lo, hi) in exc.items():
+                b, a = beyond(lo, hi, vdd)
+                rows.append(Row(cell, build, corner, vdd, node, kinds[node], b, a, limit))
+                worst = max(worst, (max(b, a), node))
+            notes.append(dict(cell=cell, build=build, corner=corner, vdd=vdd, time=dt, **settle))
+            flag = "" if settle["converged"] else f"  NOT CONVERGED: {settle['delta'] * 1000:.1f} mV between the last two phases"
+            log(f"[{done}/{len(jobs)}] {cell} {build} {corner} {vdd:g} V: {len(exc)} nodes, worst {worst[0] * 1000:.0f} mV "
+                f"beyond a rail at {worst[1]} (phases {', '.join(f'{p:.3g}' for p in settle['phases'])} s; {dt:.1f} s){flag}")
+    return rows, notes
+
+
+# ---------------------------------------------------------------------------------------------- report
+def report_markdown(rows: list[Row], limit: float, derivation: str, notes: list[dict] | None = None) -> str:
+    ok = all(r.ok for r in rows)
+    out = ["# Junction safety of the bootstrapped drivers", "",
+           f"Overall: **{'PASS' if ok else 'FAIL'}**: limit {limit * 1000:.0f} mV of forward bias beyond a rail; "
+           f"{sum(not r.ok for r in rows)} of {len(rows)} (node, corner, VDD) entries exceed it.", "",
+           "```", derivation, "```", "",
+           f"Bench: R+C extraction (build/ext/*.rc.spice), input A high (preamble), then fall, rise, fall, rise; "
+           f"{LOAD_F * 1e15:g} fF on Y; corners " + ", ".join(f"{c} {t:g} C" for c, (_, t) in JCORNERS.items())
+           + f"; VDD {', '.join(f'{v:g}' for v in VDDS)} V. Excursion = how far a node goes below ground or above "
+           "VDD (either direction is compared with the limit, whatever the node's diffusion type). "
+           "Node types: n = touches n+ diffusion, p = p+, np = both.", ""]
+    groups: dict[tuple[str, str], list[Row]] = {}
+    for r in rows:
+        groups.setdefault((r.cell, r.build), []).append(r)
+    out += ["## Worst node per cell and build", "",
+            "| cell | build | worst node (net) | type | below GND (mV) | above VDD (mV) | at | result |",
+            "|---|---|---|---|---|---|---|---|"]
+    for (cell, build), rs in sorted(groups.items()):
+        w = max(rs, key=lambda r: max(r.below, r.above))
+        at = f"{w.corner} {w.vdd:g} V"
+        wb = max(rs, key=lambda r: r.below)
+        wa = max(rs, key=lambda r: r.above)
+        res = "PASS" if all(r.ok for r in rs) else "FAIL"
+        out.append(f"| {cell} | {build} | {w.node} ({net_of(w.node)}) | {w.kinds} | {wb.below * 1000:.0f} "
+                   f"({wb.node}, {wb.corner} {wb.vdd:g} V) | {wa.above * 1000:.0f} ({wa.node}, {wa.corner} {wa.vdd:g} V) "
+                   f"| {at} | {res} |")
+    out += ["", "## Every diffusion net: worst over its terminals, corners and supplies", "",
+            "| cell | build | net | type | below GND (mV) | at | above VDD (mV) | at | result |",
+            "|---|---|---|---|---|---|---|---|---|"]
+    for (cell, build), rs in sorted(groups.items()):
+        nets: dict[str, list[Row]] = {}
+        for r in rs:
+            nets.setdefault(net_of(r.node), []).append(r)
+        for net, nr in sorted(nets.items(), key=lambda kv: -max(max(r.below, r.above) for r in kv[1])):
+            b = max(nr, key=lambda r: r.below)
+            a = max(nr, key=lambda r: r.above)
+            kinds = "".join(sorted(set("".join(r.kinds for r in nr))))
+            res = "PASS" if all(r.ok for r in nr) else "FAIL"
+            out.append(f"| {cell} | {build} | {net} | {kinds} | {b.below * 1000:.0f} | {b.corner} {b.vdd:g} V "
+                       f"| {a.above * 1000:.0f} | {a.corner} {a.vdd:g} V | {res} |")
+    by = {}
+    for r in rows:
+        k = (r.cell, r.build, r.corner, r.vdd)
+        by[k] = max(by.get(k, (0.0, 0.0)), (r.below, 0.0))[:1] + (max(by.get(k, (0.0, 0.0))[1], r.above),)
+    out += ["", "## Worst excursion per run (mV below GND / above VDD)", "",
+            "| cell | build | corner | " + " | ".join(f"{v:g} V" for v in VDDS) + " |",
+            "|---|---|---|" + "---|" * len(VDDS)]
+    for (cell, build) in sorted(groups):
+        for corner in JCORNERS:
+            cells_ = []
+            for v in VDDS:
+                if (cell, build, corner, v) in by:
+                    b, a = by[(cell, build, corner, v)]
+                    cells_.append(f"{b * 1000:.0f} / {a * 1000:.0f}")
+                else:
+                    cells_.append("-")
+            out.append(f"| {cell} | {build} | {corner} | " + " | ".join(cells_) + " |")
+    if notes:
+        out += ["", "## Runs", "",
+                f"Each case is run at growing phases (x{PHASE_X:g}) until the excursions of two successive phases agree "
+                f"within {CONVERGE_V * 1000:g} mV at every node; the worst over all phases is reported. The last column is "
+                f"the largest movement of a node over the last 20 % of the longest phase (a boosted node decaying "
+                f"through leakage; for information).", "",
+                "| cell | build | corner | VDD | phases (s) | change between last two (mV) | still moving (mV, node) | run time (s) |",
+                "|---|---|---|---|---|---|---|---|"]
+        for n in sorted(notes, key=lambda n: (n["cell"], n["build"], n["corner"], n["vdd"])):
+            flag = "" if n["converged"] else " **not converged**"
+            out.append(f"| {n['cell']} | {n['build']} | {n['corner']} | {n['vdd']:g} | "
+                       f"{', '.join(f'{p:.3g}' for p in n['phases'])} | {n['delta'] * 1000:.2f}{flag} | "
+                       f"{n['drift'] * 1000:.1f} ({n['node']}) | {n['time']:.1f} |")
+    return "\n".join(out) + "\n"
+
+
+def main(argv: list[str] | None = None) -> int:
+    t0 = time.time()
+    ext = BUILD / "ext"
+    work = BUILD / "work" / "junction"
+    lim, der = diode_limit(work / "limit")
+    print(der, flush=True)
+    cells = []
+    for build, b in BUILDS.items():
+        for cell in DRIVERS:
+            name = f"{b['lib']}__{cell}"
+            cells.append((ext / f"{name}.rc.spice", name, cell, build))
+    rows, notes = table(cells, lim, work, log=lambda s: print(s, flush=True))
+    md = report_markdown(rows, lim, der, notes)
+    md += f"\nTotal run time {time.time() - t0:.0f} s.\n"
+    out = BUILD / "reports" / "junction.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(md)
+    print(md)
+    return 0 if all(r.ok for r in rows) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

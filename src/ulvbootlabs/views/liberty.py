@@ -1,0 +1,123 @@
+"""Liberty (NLDM) per library and corner, from the characterizer's tables; deterministic text."""
+from __future__ import annotations
+
+from ..cells import Cell
+from ..characterize import Tables
+from ..tech import CORNERS, VDD, row
+
+TIME = 1e-6   # time_unit 1us
+CAP = 1e-12   # capacitive_load_unit pf
+ENERGY = CAP  # internal power tables in pf * V^2 = pJ
+LEAK = 1e-12  # leakage_power_unit 1pW
+
+
+def corner_name(corner: str) -> str:
+    lib, temp = CORNERS[corner]
+    t = f"n{abs(temp):03.0f}" if temp < 0 else f"{temp:03.0f}"
+    return f"{lib}_{t}C_{VDD:.2f}".replace("0.", "0v")
+
+
+def lib_name(lib: str, corner: str) -> str:
+    return f"{lib}__{corner_name(corner)}"
+
+
+def f(v: float) -> str:
+    return f"{v:.4g}"
+
+
+def _row(vals, unit) -> str:
+    return ", ".join(f(v / unit) for v in vals)
+
+
+def _table(kind: str, template: str, t: Tables, vals, unit, ind: str) -> list[str]:
+    out = [f"{ind}{kind} ({template}) {{", f'{ind}  index_1 ("{_row(t.slews, TIME)}");',
+           f'{ind}  index_2 ("{_row(t.loads, CAP)}");', f"{ind}  values ( \\"]
+    rows = [f'{ind}    "{_row(r, unit)}"' for r in vals]
+    out += [",\\\n".join(rows) + " );", f"{ind}}}"]
+    return out
+
+
+def footprint(cell: Cell) -> str:
+    return cell.name.rstrip("0123456789").rstrip("_") or cell.name
+
+
+def liberty_function(expr: str) -> str:
+    return expr.replace("~", "!").replace(" ", "")
+
+
+PG = [("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")]
+
+
+def cell_text(cell: Cell, build: str, width: float, t: Tables) -> list[str]:
+    name = cell.full_name(build)
+    area = round(width * row().height, 4)
+    out = [f"  cell ({name}) {{", f"    area : {area:.4f};", f'    cell_footprint : "{footprint(cell)}";']
+    if cell.kind == "fill":
+        out.append("    is_filler : true;")
+    if cell.kind == "decap":
+        out.append("    is_decap_cell : true;")
+    if cell.kind == "tap":
+        out.append("    is_tap_cell : true;")
+    leaks = t.leakage
+    out.append(f"    cell_leakage_power : {f(sum(leaks.values()) / len(leaks) / LEAK)};")
+    for state, p in sorted(leaks.items()):
+        out.append("    leakage_power () {")
+        if state:
+            pin, v = state.split("=")
+            out.append(f'      when : "{pin if v == "1" else "!" + pin}";')
+        out += [f"      value : {f(p / LEAK)};", "    }"]
+    for pg, kind in PG:
+        if pg in cell.power:
+            out += [f"    pg_pin ({pg}) {{", f"      pg_type : {kind};", f"      voltage_name : {pg};", "    }"]
+    rel = '      related_power_pin : VPWR;\n      related_ground_pin : VGND;'
+    for a in cell.inputs:
+        out += [f"    pin ({a}) {{", "      direction : input;", f"      capacitance : {f(t.input_cap / CAP)};",
+                rel, "    }"]
+    for o in cell.outputs:
+        out += [f"    pin ({o}) {{", "      direction : output;",
+                f'      function : "{liberty_function(cell.function[o])}";', rel]
+        if cell.inputs:
+            out.append(f"      max_capacitance : {f(max(t.loads) / CAP)};")
+            a = cell.inputs[0]
+            out += ["      timing () {", f'        related_pin : "{a}";', f"        timing_sense : {t.sense};",
+                    "        timing_type : combinational;"]
+            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                out += _table(kind, "delay_5x5", t, t.arcs[kind], TIME, "        ")
+            out += ["      }", "      internal_power () {", f'        related_pin : "{a}";']
+            for edge in ("rise", "fall"):
+                out += _table(f"{edge}_power", "energy_5x5", t, t.energy[edge], ENERGY, "        ")
+            out += ["      }"]
+        out.append("    }")
+    out.append("  }")
+    return out
+
+
+def library_text(lib: str, corner: str, cells: list[tuple[Cell, str, float, Tables]]) -> str:
+    name = lib_name(lib, corner)
+    proc, temp = CORNERS[corner]
+    any_t = next((t for _, _, _, t in cells if t.arcs), None)
+    head = [
+        f"library ({name}) {{", "  technology (cmos);", "  delay_model : table_lookup;",
+        '  time_unit : "1us";', '  voltage_unit : "1V";', '  current_unit : "1uA";', '  leakage_power_unit : "1pW";',
+        "  capacitive_load_unit (1, pf);", '  pulling_resistance_unit : "1kohm";',
+        "  nom_process : 1;", f"  nom_temperature : {temp:g};", f"  nom_voltage : {VDD:g};",
+        f"  operating_conditions ({corner_name(corner)}) {{", "    process : 1;", f"    temperature : {temp:g};",
+        f"    voltage : {VDD:g};", "  }", f"  default_operating_conditions : {corner_name(corner)};",
+        "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
+        "  slew_lower_threshold_pct_rise : 10;", "  slew_lower_threshold_pct_fall : 10;",
+        "  slew_upper_threshold_pct_rise : 90;", "  slew_upper_threshold_pct_fall : 90;",
+        "  slew_derate_from_library : 1;",
+        f"  voltage_map (VPWR, {VDD:g});", "  voltage_map (VGND, 0);", f"  voltage_map (VPB, {VDD:g});",
+        "  voltage_map (VNB, 0);",
+        f"  default_max_transition : {f(4 * max(any_t.slews) / TIME) if any_t else 1};",
+    ]
+    if any_t:
+        for tmpl, kind in (("delay_5x5", "lu_table_template"), ("energy_5x5", "power_lut_template")):
+            head += [f"  {kind} ({tmpl}) {{", "    variable_1 : input_net_transition;",
+                     "    variable_2 : total_output_net_capacitance;",
+                     f'    index_1 ("{_row(any_t.slews, TIME)}");', f'    index_2 ("{_row(any_t.loads, CAP)}");', "  }"]
+    body = []
+    for cell, build, width, t in cells:
+        body += cell_text(cell, build, width, t)
+    return "\n".join(head + body + ["}"]) + "\n"

@@ -21,7 +21,7 @@ fails any step. Everything generated goes to `build/` (ignored by git).
 | rails | VGND and VPWR on met1, **0.62 um** wide, centred on the bottom and top cell edges (flipped rows share them), li1 rail 0.17 um under each, mcon at every site centre |
 | nwell edge | **y = 2.04 um** (6 tracks) in every cell; nwell overhangs the cell by 0.19 um so abutted and flipped rows merge |
 | pins | li1, centred on x = 0.23 + k x 0.46 um and y = 0.17 + k x 0.34 um; power pins VPWR, VGND (met1), VPB (nwell), VNB (on pwell, as the kit does) |
-| devices | nfets in rows 0-5 (below the nwell edge), pfets in rows 6-14 |
+| devices | nfets in rows 0-5 (below the nwell edge), pfets in rows 6-14; transistor diffusion keeps 0.37 um from the top and bottom edges (half of lvtn.2/hvtp.2 plus the implant's 0.18 around the gate), so cells in flipped rows never bring their threshold implants closer than 0.38 um across a shared rail — which is why full-row fingers are 0.99 (n, 3 rows), 0.65 (n, 2 rows) and 2.35 um (p, 7 rows) |
 | taps | separate cell `tap` (2 sites); the tap distance is derived from LU.2/LU.3 by `ulvbootlabs taps` (below) |
 
 Tap distance (printed by `make taps`, written to `build/taps.md`): every diffusion must be within 15.0 um of a
@@ -37,24 +37,32 @@ Each cell with transistors comes in two builds, as two libraries that can sit in
 | fast | `ulvb_fast__` | nfet_01v8_lvt | pfet_01v8 |
 
 At 0.45 V the hvt pfet gives about 14x less current per um than nfet_01v8 (and nfet_01v8 at W = 0.42 um is far
-weaker than at 0.68 um), so the sleep-lean inverters use one 0.68 um nfet finger against four 2.38 um pfet
-fingers; the fast ones 1.02 um against 2.38 um. Post-extraction rise/fall ratio into 5 fF at 0.45 V tt (from
-`make all`, in `build/report.md`'s detail): fast inv_4 1.26, inv_16 1.27; sleep-lean inv_4 1.53, inv_16 1.52
-(stated limit: within 2x). At ss, -40 C the hvt pull-up of the sleep-lean build is ~120x slower than its
-pull-down: that build is for sleep leakage, not speed.
+weaker than at 0.65 um), so the sleep-lean inverters use one 0.65 um nfet finger against four 2.35 um pfet
+fingers; the fast ones 0.99 um against 2.35 um. Post-extraction rise/fall ratio into 5 fF at 0.45 V tt (from
+`make all`; each cell's `build/work/<name>/result.json`): fast inv_4 1.22, inv_16 1.24; sleep-lean inv_4 1.44,
+inv_16 1.43 (stated limit: within 2x); clock buffer clkbuf_16 fast 1.04, sleep-lean 1.10 (stated limit 1.15).
+At ss, -40 C the hvt pull-up of the sleep-lean build is ~100x slower than its pull-down: that build is for
+sleep leakage, not speed. The MOS coupling capacitors of the bootstrapped drivers are nfet_01v8_lvt in both
+builds (stick symbol `K`): most capacitance per um^2 at 0.45 V, and still inverted at -40 C.
 
 ## Corners
 Sign-off simulates at 0.45 V, **tt 25 C** and **ss -40 C**. Near threshold the cold corner is the slow one (the
 threshold rises as it cools and the current is exponential in it), so the slow corner is ss at -40 C, not 100 C.
+Each input vector is held 1 ms at tt and 1 s at ss (the sleep-lean drivers need ~0.1 s at ss -40 C to precharge
+their boost nodes through the hvt switches). The function check starts with one unchecked preamble vector:
+a bootstrapped driver's boosted nodes are dynamic and are set by the edge before.
 
-## Cells (core set so far)
+## Cells
 | cell | what | notes |
 |---|---|---|
 | tap | n-tap to VPWR, p-tap to VGND | 2 sites |
 | tie_hi, tie_lo | constant 1 / 0 through a device whose gate is held by a diode-connected device | DC level within 2 % of the rail, checked at tt and ss |
 | fill_1, fill_2, fill_4, fill_8 | rails and wells | supply current checked at 0 |
-| decap | one nfet, W 1.36 x L 1.99 um, gate on VPWR | stated 16.5 fF (fast) / 14.1 fF (sleep-lean) at 0.45 V, checked +-15 % by AC simulation of the extraction |
+| decap | one nfet, W 1.33 x L 1.99 um, gate on VPWR | stated 16.2 fF (fast) / 13.8 fF (sleep-lean) at 0.45 V, checked +-15 % by AC simulation of the extraction (tt: 17.7 / 15.6 fF) |
 | inv_4, inv_16 | Lab 1 inverters, folded fingers | fast 5 / 11 sites, sleep-lean 7 / 19 sites |
+| buf_8, clkbuf_16 | Lab 2 buffer (drive 8) and clock buffer (drive 16, rise/fall matched at tt) | fast 8 / 14 sites, sleep-lean 13 / 25 sites |
+| boot_conv | Lab 3 conventional bootstrapped driver, 5 nfets + 5 pfets + 2 MOS capacitors ([docs](cells/boot_conv/README.md)) | 51 sites; carries its own well taps at both ends |
+| boot_ee | Lab 4 leakage-free bootstrapped driver, 7 nfets + 7 pfets + 2 MOS capacitors ([docs](cells/boot_ee/README.md)) | fast 56, sleep-lean 54 sites; own well taps |
 
 ## What `make all` does, per cell and build (in parallel, with progress)
 1. Parses `cells/<cell>/<cell>.stick` ([format](docs/stick-format.md)); Magic paints it and saves `build/mag/<name>.mag`;
