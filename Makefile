@@ -4,7 +4,7 @@ VENV   := build/venv
 BIN    := $(VENV)/bin
 JOBS   ?= $(shell nproc)
 
-.PHONY: all setup library test taps clean
+.PHONY: all setup library views update-views test taps clean
 
 all: library
 
@@ -19,8 +19,17 @@ $(BIN)/ulvbootlabs: pyproject.toml
 
 setup: $(BIN)/ulvbootlabs
 
+# Build and sign off every cell, then characterize it and check the regenerated views against views/.
 library: setup
 	$(BIN)/ulvbootlabs build -j $(JOBS)
+	$(BIN)/ulvbootlabs views -j $(JOBS)
+
+views: setup
+	$(BIN)/ulvbootlabs views -j $(JOBS)
+
+# After a deliberate change to a cell: regenerate views/ (LEF, Liberty, Verilog) and commit it.
+update-views: setup
+	$(BIN)/ulvbootlabs views -j $(JOBS) --update
 
 taps: setup
 	$(BIN)/ulvbootlabs taps

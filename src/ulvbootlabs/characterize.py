@@ -14,7 +14,7 @@ from pathlib import Path
 
 from .cells import Cell
 from .tech import CORNERS, VDD
-from .verify.sim import _head, _inst, _supplies, py_expr
+from .verify.sim import PHASE, _head, _inst, _supplies, py_expr
 from .verify.tools import run
 
 LOADS = [0.001e-12, 0.005e-12, 0.02e-12, 0.08e-12, 0.32e-12]  # F
@@ -23,7 +23,8 @@ SCALE = {  # (build, corner) -> time scale (s): about the delay of inv_4 into a 
     ("fast", "tt"): 10e-9, ("sleep-lean", "tt"): 200e-9,
     ("fast", "ss"): 1e-6, ("sleep-lean", "ss"): 1e-3,
 }
-HOLD = 400  # each input state is held this many time scales (longer than the slowest edge at the largest load)
+# Each input state is held as long as in the function check (1 ms at tt, 1 s at ss): long enough for the
+# slowest edge at the largest load, and for a bootstrapped driver's precharge to finish before the next edge.
 LO, HI = 0.1, 0.9
 
 
@@ -52,8 +53,7 @@ def _unate(cell: Cell) -> str:
 
 
 def deck(cell: Cell, build: str, corner: str, netlist: Path, name: str, points=None) -> str:
-    s = SCALE[(build, corner)]
-    ph = HOLD * s + max(slews(build, corner)) / 0.8
+    ph = PHASE[corner] + max(slews(build, corner)) / 0.8
     lines = _head(corner) + [f".include {netlist.resolve()}", f".param slew={slews(build, corner)[0]} cl={LOADS[0]}"]
     lines += _supplies(cell) + [_inst(cell, netlist, name)]
     if not cell.inputs:

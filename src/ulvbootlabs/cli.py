@@ -62,6 +62,25 @@ def cmd_build(a) -> int:
     return 0 if all(r.ok for r in results) and all(ok for _, ok, _ in extra) else 1
 
 
+def cmd_views(a) -> int:
+    """Characterize every cell (both builds, tt and ss) and write Liberty, Verilog and LEF to build/views."""
+    import shutil
+
+    from . import views
+    out = views.generate(_jobs(a.jobs))
+    print(f"wrote {out}")
+    if a.update:
+        if views.COMMITTED.exists():
+            shutil.rmtree(views.COMMITTED)
+        shutil.copytree(out, views.COMMITTED)
+        print(f"copied to {views.COMMITTED}")
+    diff = views.differences(out, views.COMMITTED)
+    for d in diff:
+        print(d)
+    print("views: regenerated views equal the committed ones" if not diff else f"views: {len(diff)} files differ")
+    return 0 if not diff else 1
+
+
 def cmd_taps(a) -> int:
     from .array import plan
     print(plan().report())
@@ -89,6 +108,10 @@ def main(argv: list[str] | None = None) -> int:
     b.add_argument("--build", dest="builds", action="append", choices=list(BUILDS))
     b.add_argument("-j", "--jobs", type=int)
     b.set_defaults(func=cmd_build)
+    v = sub.add_parser("views", help="characterize and write Liberty/Verilog/LEF; compare with views/")
+    v.add_argument("-j", "--jobs", type=int)
+    v.add_argument("--update", action="store_true", help="copy the regenerated views into views/ (to commit)")
+    v.set_defaults(func=cmd_views)
     t = sub.add_parser("taps", help="print the tap distance derivation")
     t.set_defaults(func=cmd_taps)
     s = sub.add_parser("check-stick", help="parse stick diagrams and report errors by file:line:column")

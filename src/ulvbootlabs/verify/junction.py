@@ -35,17 +35,20 @@ PDIODE = "sky130_fd_pr__diode_pd2nw_05v5"  # p+ diffusion in n-well (cathode = n
 
 # Time each input state is held (s), at 0.45 V; scaled by PHASE_VDD below 0.45 V. Boosted nodes are dynamic:
 # they decay through leakage for as long as a state is held, so "settled" is judged on what is measured: each
-# case is run at its phase and at PHASE_X times it; if any node's excursion differs by more than CONVERGE_V the
+# case is run at its phase and at PHASE_X times it; if any node's excursion grows by more than CONVERGE_V the
 # phase is stretched PHASE_X again (up to MAX_STRETCH runs). The reported excursion is the worst over every
 # phase tried: the driver may be clocked at any of them.
 PHASE = {
-    ("fast", "ff"): 2e-6, ("fast", "tt"): 20e-6, ("fast", "ss"): 2e-3,
+    ("fast", "ff"): 10e-6, ("fast", "tt"): 100e-6, ("fast", "ss"): 50e-3,
     ("sleep-lean", "ff"): 20e-6, ("sleep-lean", "tt"): 1e-3, ("sleep-lean", "ss"): 1.0,
 }
-PHASE_VDD = {0.3: 30.0, 0.4: 3.0, 0.45: 1.0, 0.5: 1.0}
+PHASE_VDD = {  # (cold: steeper subthreshold slope, so slower at low VDD) measured with this bench, 300 fF
+    "tt": {0.3: 30.0, 0.4: 3.0}, "ff": {0.3: 30.0, 0.4: 3.0}, "ss": {0.3: 150.0, 0.4: 5.0},
+}
 PHASE_X = 5.0
-MAX_STRETCH = 4     # runs per case at most (phase, 5x, 25x, 125x)
-CONVERGE_V = 0.005  # excursions agreeing this well between two phase lengths are converged
+MAX_STRETCH = 3     # counted runs per case at most (phase, 5x, 25x)
+MAX_SHORT = 2       # stretches allowed to reach a phase in which Y switches
+CONVERGE_V = 0.005  # a longer phase growing no excursion by more than this: converged
 SETTLE_V = 0.005    # a node moving more than this over the last 20 % of a phase is still moving (reported only)
 
 
@@ -113,7 +116,8 @@ def net_of(node: str) -> str:
 def _head(corner: str) -> list[str]:
     lib, temp = JCORNERS[corner]
     return [f"* ulvbootlabs junction bench, corner {corner}", f".lib {SPICE_LIB} {lib}", f".temp {temp:g}",
-            ".option gmin=1e-18 reltol=1e-4"]
+            ".option gmin=1e-18 reltol=1e-4 method=gear"]  # gear: trapezoidal rings on these stiff nodes at
+    # long time steps (a 0.3 V run showed Y alternating 0.47 / -0.01 V step to step), which min/max would report
 
 
 def _spice(deck: str, workdir: Path, tag: str, timeout: int = 1200) -> str:
@@ -126,7 +130,7 @@ def _spice(deck: str, workdir: Path, tag: str, timeout: int = 1200) -> str:
 
 # ------------------------------------------------------------------------------------------ diode limit
 def junction_geometry(netlists: list[tuple[Path, str]]) -> dict[str, tuple[float, float, str]]:
-    """Largest drawn diffusion (area um^2, perimeter um) on one internal net, per diffusion type, over the
+    """Largest drawn diffusion (area um^2, perimeter um) on one net other than the rails (Y included), per type, over the
     C-only extractions (their ad/as/pd/ps hold the whole diffusion; the R+C split gives some terminals 0)."""
     best = {"n": (0.0, 0.0, ""), "p": (0.0, 0.0, "")}
     for path, name in netlists:
@@ -221,7 +225,7 @@ def diode_limit(workdir: Path, netlists: list[tuple[Path, str]] | None = None,
                 vdd: float = VDD, hot: str = "ff") -> tuple[float, str]:
     """The forward bias a diffusion node may take beyond its rail, from the kit's junction diode models.
 
-    Criterion: the forward current of the largest diffusion on one internal net of the drivers reaches
+    Criterion: the forward current of the largest diffusion on one non-rail net of the drivers reaches
     FRACTION (1 %) of the on-current (|Vgs| = |Vds| = vdd) of the weakest output-stage device of the drivers,
     at the same corner and temperature. Below that the junction steals under 1 % of the current the driver
     moves, so the boost it would clamp, the charge it loses and the carriers it injects are all negligible.
@@ -234,7 +238,7 @@ def diode_limit(workdir: Path, netlists: list[tuple[Path, str]] | None = None,
     lines = ["Derivation of the junction forward-bias limit", "",
              f"Junction models: n+/p-well `{NDIODE}` (nodes below ground), p+/n-well `{PDIODE}` (nodes above VDD),",
              f"from {SPICE_LIB} (continuous/models_diodes.spice); currents read inside the diode (`@d...[id]`).",
-             "Junction geometry (largest drawn diffusion on one internal net of the drivers, C-only extraction):"]
+             "Junction geometry (largest drawn diffusion on one net other than the rails, C-only extractions):"]
     for k, label in (("n", "n+"), ("p", "p+")):
         a, p, where = geo[k]
         lines.append(f"  {label}: area {a:.4g} um^2, perimeter {p:.4g} um ({where})")
@@ -264,9 +268,8 @@ def diode_limit(workdir: Path, netlists: list[tuple[Path, str]] | None = None,
 
 # ------------------------------------------------------------------------------------------- excursions
 def phase_for(build: str, corner: str, vdd: float) -> float:
-    f = PHASE_VDD.get(round(vdd, 3))
-    if f is None:
-        f = 30.0 if vdd < 0.35 else 3.0 if vdd < 0.425 else 1.0
+    tab = PHASE_VDD[corner]
+    f = 1.0 if vdd >= 0.45 else tab[0.4] if vdd >= 0.4 else tab[0.3]
     return PHASE[(build, corner)] * f
 
 
@@ -294,17 +297,22 @@ def excursions(netlist: Path, name: str, corner: str, vdd: float, workdir: Path,
     lines.append(f"VA A 0 pwl({' '.join(pts)})")
     lines.append(f"Cl Y 0 {LOAD_F:g}")
     tstop = len(stim) * ph
-    lines.append(".save " + " ".join(f"v(xdut.{n})" for n in nodes))
+    # a port on a drain/source (C-only netlists) is the bench's own net of that name; internal nodes are Xdut's
+    probe = {n: f"v({n})" if n.lower() in (q.lower() for q in ports) else f"v(xdut.{n})" for n in nodes}
+    lines.append(".save v(y) " + " ".join(sorted(set(probe.values()))))
     lines += [".control", "set width=300", f"tran {ph / 2000:.4g} {tstop:.6g} 0 {ph / 50:.4g}"]
     checks = [(3 + 0.8) * ph, (3 + 0.995) * ph, (4 + 0.8) * ph, (4 + 0.995) * ph]  # before each next edge
     for i, n in enumerate(nodes):
-        v = f"v(xdut.{n})"
+        v = probe[n]
         lines += [f"let mn = vecmin({v})", f"let mx = vecmax({v})"]
         ms = []
         for j, t in enumerate(checks):
             lines.append(f"meas tran s{i}_{j} find {v} at={t:.9g}")
             ms.append(f"$&s{i}_{j}")
         lines.append(f'echo "ULVB {i} $&mn $&mx {" ".join(ms)}"')
+    for k in range(1, len(stim)):  # how far Y got in each phase after the preamble: did it switch?
+        fn = "max" if stim[k] else "min"
+        lines += [f"meas tran y{k} {fn} v(y) from={k * ph:.9g} to={(k + 1) * ph:.9g}", f'echo "ULVBY {k} $&y{k}"']
     lines += [".endc", ".end"]
     tag = f"exc_{name}_{corner}_{vdd:g}"
     log = _spice("\n".join(lines) + "\n", workdir, tag, timeout=3600)
@@ -320,8 +328,11 @@ def excursions(netlist: Path, name: str, corner: str, vdd: float, workdir: Path,
             drift = (d, n)
     if len(out) != len(nodes):
         raise RuntimeError(f"ngspice gave {len(out)} of {len(nodes)} nodes (see {workdir}/{tag}.log)")
+    ys = {int(m.group(1)): float(m.group(2)) for m in re.finditer(r"^ULVBY (\d+) (\S+)$", log, re.M)}
+    switched = len(ys) == len(stim) - 1 and all(
+        (ys[k] >= 0.9 * vdd) if stim[k] else (ys[k] <= 0.1 * vdd) for k in ys)
     if settle is not None:
-        settle.update(drift=drift[0], node=drift[1], phase=ph)
+        settle.update(drift=drift[0], node=drift[1], phase=ph, switched=switched)
     return out
 
 
@@ -344,31 +355,42 @@ class Row:
     limit: float
 
     @property
+    def forward(self) -> float:
+        """The excursion that forward-biases a junction this node actually has (below GND: n+; above VDD: p+)."""
+        return max(self.below if "n" in self.kinds else 0.0, self.above if "p" in self.kinds else 0.0)
+
+    @property
     def ok(self) -> bool:
         return self.below <= self.limit and self.above <= self.limit
 
 
 def _job(netlist: str, name: str, build: str, corner: str, vdd: float, workdir: str):
-    """One case: runs at growing phase lengths until two successive ones give the same excursions (within
-    CONVERGE_V at every node); returns the worst min/max per node over all runs, and notes."""
+    """One case. A phase too short for Y to reach 10 %/90 % of VDD in every phase is not an operating condition
+    (the boost would stack on an unfinished edge): it is stretched (at most MAX_SHORT times) until Y switches.
+    From there the phase grows until a longer phase no longer makes any node's excursion grow by more than
+    CONVERGE_V (longer holds let boosted nodes leak back toward the rail, which mostly shrinks the next boost).
+    Returns the worst min/max per node over every counted run, and notes."""
     t = time.time()
     ph = phase_for(build, corner, vdd)
-    runs = []
+    runs, short = [], []
     delta = math.inf
-    while len(runs) < MAX_STRETCH:
+    while True:
         settle: dict = {}
-        wd = Path(workdir) / f"ph{len(runs)}"
+        wd = Path(workdir) / f"ph{len(runs) + len(short)}"
         ex = excursions(Path(netlist), name, corner, vdd, wd, phase=ph, build=build, settle=settle)
-        runs.append((ph, ex, settle))
-        if len(runs) >= 2:
-            prev = runs[-2][1]
-            delta = max(max(abs(beyond(*ex[n], vdd)[i] - beyond(*prev[n], vdd)[i]) for i in (0, 1)) for n in ex)
-            if delta <= CONVERGE_V:
-                break
+        if not settle["switched"] and not runs and len(short) < MAX_SHORT:
+            short.append(ph)
+        else:
+            runs.append((ph, ex, settle))
+            if len(runs) >= 2:  # growth of any node's excursion from the previous (shorter) phase
+                prev = runs[-2][1]
+                delta = max(max(beyond(*ex[n], vdd)[i] - beyond(*prev[n], vdd)[i] for i in (0, 1)) for n in ex)
+                if delta <= CONVERGE_V or len(runs) >= MAX_STRETCH:
+                    break
         ph *= PHASE_X
     worst = {n: (min(r[1][n][0] for r in runs), max(r[1][n][1] for r in runs)) for n in runs[0][1]}
-    note = dict(phases=[r[0] for r in runs], delta=delta, converged=delta <= CONVERGE_V,
-                drift=runs[-1][2]["drift"], node=runs[-1][2]["node"])
+    note = dict(phases=[r[0] for r in runs], short=short, delta=delta, converged=delta <= CONVERGE_V,
+                switched=[r[2]["switched"] for r in runs], drift=runs[-1][2]["drift"], node=runs[-1][2]["node"])
     return worst, note, time.time() - t
 
 
@@ -403,23 +425,46 @@ def table(cells: list[tuple[Path, str, str, str]], limit: float, workdir: Path, 
                 rows.append(Row(cell, build, corner, vdd, node, kinds[node], b, a, limit))
                 worst = max(worst, (max(b, a), node))
             notes.append(dict(cell=cell, build=build, corner=corner, vdd=vdd, time=dt, **settle))
-            flag = "" if settle["converged"] else f"  NOT CONVERGED: {settle['delta'] * 1000:.1f} mV between the last two phases"
+            flag = "" if settle["converged"] else f"  NOT CONVERGED: an excursion still grew {settle['delta'] * 1000:.1f} mV at the longest phase"
+            if settle["short"]:
+                flag += f"  (Y did not switch at {', '.join(f'{p:.3g}' for p in settle['short'])} s)"
+            if not all(settle["switched"]):
+                flag += "  Y FAILS TO HOLD/SWITCH in a counted run"
             log(f"[{done}/{len(jobs)}] {cell} {build} {corner} {vdd:g} V: {len(exc)} nodes, worst {worst[0] * 1000:.0f} mV "
                 f"beyond a rail at {worst[1]} (phases {', '.join(f'{p:.3g}' for p in settle['phases'])} s; {dt:.1f} s){flag}")
     return rows, notes
 
 
 # ---------------------------------------------------------------------------------------------- report
+def overall(rows: list[Row], notes: list[dict] | None = None) -> str:
+    """FAIL if any node exceeds the limit; INCONCLUSIVE if none does but some case did not converge; else PASS."""
+    if not rows or not all(r.ok for r in rows):
+        return "FAIL"
+    if notes and not all(n["converged"] for n in notes):
+        return "INCONCLUSIVE"
+    return "PASS"
+
+
 def report_markdown(rows: list[Row], limit: float, derivation: str, notes: list[dict] | None = None) -> str:
-    ok = all(r.ok for r in rows)
+    verdict = overall(rows, notes)
+    unconv = [n for n in notes or [] if not n["converged"]]
+    noswitch = [n for n in notes or [] if not all(n["switched"])]
     out = ["# Junction safety of the bootstrapped drivers", "",
-           f"Overall: **{'PASS' if ok else 'FAIL'}**: limit {limit * 1000:.0f} mV of forward bias beyond a rail; "
-           f"{sum(not r.ok for r in rows)} of {len(rows)} (node, corner, VDD) entries exceed it.", "",
-           "```", derivation, "```", "",
+           f"Overall: **{verdict}**: limit {limit * 1000:.0f} mV of forward bias beyond a rail; "
+           f"{sum(not r.ok for r in rows)} of {len(rows)} (node terminal, corner, VDD) entries exceed it.", ""]
+    if unconv:
+        out += [f"Not converged (an excursion still grew at the longest phase tried; the worst may be larger): "
+                + ", ".join(f"{n['cell']} {n['build']} {n['corner']} {n['vdd']:g} V" for n in unconv) + ".", ""]
+    if noswitch:
+        out += [f"Y did not reach 10 %/90 % of VDD in some phase of a counted run (a driver that cannot hold or "
+                f"complete its output at that phase; not a junction finding, listed for the lead): "
+                + ", ".join(f"{n['cell']} {n['build']} {n['corner']} {n['vdd']:g} V" for n in noswitch) + ".", ""]
+    out += ["```", derivation, "```", "",
            f"Bench: R+C extraction (build/ext/*.rc.spice), input A high (preamble), then fall, rise, fall, rise; "
            f"{LOAD_F * 1e15:g} fF on Y; corners " + ", ".join(f"{c} {t:g} C" for c, (_, t) in JCORNERS.items())
            + f"; VDD {', '.join(f'{v:g}' for v in VDDS)} V. Excursion = how far a node goes below ground or above "
-           "VDD (either direction is compared with the limit, whatever the node's diffusion type). "
+           "VDD; either direction is compared with the limit, whatever the node's diffusion type (the per-net "
+           "table also shows the part that forward-biases a junction the net really has: n+ below GND, p+ above VDD). "
            "Node types: n = touches n+ diffusion, p = p+, np = both.", ""]
     groups: dict[tuple[str, str], list[Row]] = {}
     for r in rows:
@@ -437,8 +482,8 @@ def report_markdown(rows: list[Row], limit: float, derivation: str, notes: list[
                    f"({wb.node}, {wb.corner} {wb.vdd:g} V) | {wa.above * 1000:.0f} ({wa.node}, {wa.corner} {wa.vdd:g} V) "
                    f"| {at} | {res} |")
     out += ["", "## Every diffusion net: worst over its terminals, corners and supplies", "",
-            "| cell | build | net | type | below GND (mV) | at | above VDD (mV) | at | result |",
-            "|---|---|---|---|---|---|---|---|---|"]
+            "| cell | build | net | type | below GND (mV) | at | above VDD (mV) | at | of which forward-biasing its own junction (mV) | result |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
     for (cell, build), rs in sorted(groups.items()):
         nets: dict[str, list[Row]] = {}
         for r in rs:
@@ -449,7 +494,7 @@ def report_markdown(rows: list[Row], limit: float, derivation: str, notes: list[
             kinds = "".join(sorted(set("".join(r.kinds for r in nr))))
             res = "PASS" if all(r.ok for r in nr) else "FAIL"
             out.append(f"| {cell} | {build} | {net} | {kinds} | {b.below * 1000:.0f} | {b.corner} {b.vdd:g} V "
-                       f"| {a.above * 1000:.0f} | {a.corner} {a.vdd:g} V | {res} |")
+                       f"| {a.above * 1000:.0f} | {a.corner} {a.vdd:g} V | {max(r.forward for r in nr) * 1000:.0f} | {res} |")
     by = {}
     for r in rows:
         k = (r.cell, r.build, r.corner, r.vdd)
@@ -469,16 +514,19 @@ def report_markdown(rows: list[Row], limit: float, derivation: str, notes: list[
             out.append(f"| {cell} | {build} | {corner} | " + " | ".join(cells_) + " |")
     if notes:
         out += ["", "## Runs", "",
-                f"Each case is run at growing phases (x{PHASE_X:g}) until the excursions of two successive phases agree "
-                f"within {CONVERGE_V * 1000:g} mV at every node; the worst over all phases is reported. The last column is "
+                f"Each case is run at growing phases (x{PHASE_X:g}, from the first in which Y reaches 10 %/90 % of VDD in "
+                f"every phase) until a longer phase grows no node's excursion by more than {CONVERGE_V * 1000:g} mV (at most "
+                f"{MAX_STRETCH} phases); the worst over all phases is reported. The last column is "
                 f"the largest movement of a node over the last 20 % of the longest phase (a boosted node decaying "
                 f"through leakage; for information).", "",
-                "| cell | build | corner | VDD | phases (s) | change between last two (mV) | still moving (mV, node) | run time (s) |",
-                "|---|---|---|---|---|---|---|---|"]
+                "| cell | build | corner | VDD | too short for Y (s) | phases counted (s) | Y switched in each | growth at the last (mV) | still moving (mV, node) | run time (s) |",
+                "|---|---|---|---|---|---|---|---|---|---|"]
         for n in sorted(notes, key=lambda n: (n["cell"], n["build"], n["corner"], n["vdd"])):
             flag = "" if n["converged"] else " **not converged**"
             out.append(f"| {n['cell']} | {n['build']} | {n['corner']} | {n['vdd']:g} | "
-                       f"{', '.join(f'{p:.3g}' for p in n['phases'])} | {n['delta'] * 1000:.2f}{flag} | "
+                       f"{', '.join(f'{p:.3g}' for p in n['short']) or '-'} | "
+                       f"{', '.join(f'{p:.3g}' for p in n['phases'])} | {''.join('y' if x else 'N' for x in n['switched'])} | "
+                       f"{n['delta'] * 1000:.1f}{flag} | "
                        f"{n['drift'] * 1000:.1f} ({n['node']}) | {n['time']:.1f} |")
     return "\n".join(out) + "\n"
 
@@ -501,7 +549,7 @@ def main(argv: list[str] | None = None) -> int:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(md)
     print(md)
-    return 0 if all(r.ok for r in rows) else 1
+    return 0 if overall(rows, notes) == "PASS" else 1
 
 
 if __name__ == "__main__":

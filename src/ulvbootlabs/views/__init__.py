@@ -29,7 +29,9 @@ def site_lef() -> str:
 
 def _job(cell: Cell, build: str, corner: str):
     name = cell.full_name(build)
-    net = BUILD / "ext" / f"{name}.rc.spice"
+    # C-only parasitics: the R+C netlist has ~10x the nodes (a driver deck took >10 min instead of 13 s); on
+    # inv_4 (fast, tt) the tables from the two agree within 11 % (largest at slow inputs into small loads)
+    net = BUILD / "ext" / f"{name}.pex.spice"
     if not net.exists():
         raise RuntimeError(f"{name}: no extracted netlist {net}; run `ulvbootlabs build` first")
     t = characterize(cell, build, corner, net, name, BUILD / "work" / name / "char")

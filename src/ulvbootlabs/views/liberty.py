@@ -13,7 +13,7 @@ LEAK = 1e-12  # leakage_power_unit 1pW
 
 def corner_name(corner: str) -> str:
     lib, temp = CORNERS[corner]
-    t = f"n{abs(temp):03.0f}" if temp < 0 else f"{temp:03.0f}"
+    t = f"n{abs(temp):.0f}" if temp < 0 else f"{temp:03.0f}"
     return f"{lib}_{t}C_{VDD:.2f}".replace("0.", "0v")
 
 

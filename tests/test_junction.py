@@ -1,0 +1,47 @@
+"""Junction safety check: the limit derived from the kit's diode models is sane, and a planted node kicked far
+below ground fails the check while the same circuit with a small kick passes."""
+from pathlib import Path
+
+import pytest
+
+from ulvbootlabs.verify import junction
+
+CASES = Path(__file__).parent / "cases"
+FAULT = CASES / "junction_fault.spice"
+DRIVERS = junction.driver_netlists()
+
+
+@pytest.fixture(scope="module")
+def limit(tmp_path_factory):
+    if not all(p.exists() for p, _ in DRIVERS):
+        pytest.skip("driver extractions not built (run `ulvbootlabs build` first)")
+    return junction.diode_limit(tmp_path_factory.mktemp("limit"))
+
+
+def test_limit_is_sane(limit):
+    lim, text = limit
+    assert 0.2 < lim < 0.8, text
+    for word in (junction.NDIODE, junction.PDIODE, "Criterion", "Limit"):
+        assert word in text
+
+
+def _worst(name, tmp_path, lim):
+    ex = junction.excursions(FAULT, name, "tt", 0.45, tmp_path / name, phase=1e-5)
+    assert "n1" in ex  # the internal diffusion node is found and measured
+    rows = [junction.Row(name, "test", "tt", 0.45, n, junction.diffusion_nodes(FAULT, name)[n],
+                         *junction.beyond(lo, hi, 0.45), lim) for n, (lo, hi) in ex.items()]
+    return rows, ex["n1"]
+
+
+def test_node_kicked_below_ground_fails(limit, tmp_path):
+    lim, _ = limit
+    rows, (lo, hi) = _worst("junction_fault", tmp_path, lim)
+    assert lo < -lim  # driven well below ground (the junction clamps it short of -0.9 V)
+    assert junction.overall(rows) == "FAIL"
+
+
+def test_small_swing_passes(limit, tmp_path):
+    lim, _ = limit
+    rows, (lo, hi) = _worst("junction_ok", tmp_path, lim)
+    assert -0.2 < lo < -0.02  # it is kicked, just not far
+    assert junction.overall(rows) == "PASS", [(r.node, r.below, r.above) for r in rows if not r.ok]

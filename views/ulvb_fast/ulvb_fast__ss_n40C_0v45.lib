@@ -1,0 +1,891 @@
+library (ulvb_fast__ss_n40C_0v45) {
+  technology (cmos);
+  delay_model : table_lookup;
+  time_unit : "1us";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, pf);
+  pulling_resistance_unit : "1kohm";
+  nom_process : 1;
+  nom_temperature : -40;
+  nom_voltage : 0.45;
+  operating_conditions (ss_n40C_0v45) {
+    process : 1;
+    temperature : -40;
+    voltage : 0.45;
+  }
+  default_operating_conditions : ss_n40C_0v45;
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 10;
+  slew_lower_threshold_pct_fall : 10;
+  slew_upper_threshold_pct_rise : 90;
+  slew_upper_threshold_pct_fall : 90;
+  slew_derate_from_library : 1;
+  voltage_map (VPWR, 0.45);
+  voltage_map (VGND, 0);
+  voltage_map (VPB, 0.45);
+  voltage_map (VNB, 0);
+  default_max_transition : 960;
+  lu_table_template (delay_5x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("1, 4, 15, 60, 240");
+    index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+  }
+  power_lut_template (energy_5x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("1, 4, 15, 60, 240");
+    index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+  }
+  cell (ulvb_fast__tap) {
+    area : 4.6920;
+    cell_footprint : "tap";
+    is_tap_cell : true;
+    cell_leakage_power : 0;
+    leakage_power () {
+      value : 0;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+  }
+  cell (ulvb_fast__boot_conv) {
+    area : 119.6460;
+    cell_footprint : "boot_conv";
+    cell_leakage_power : 0.0002735;
+    leakage_power () {
+      when : "!A";
+      value : 0.0004186;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.0001283;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "37.02, 37.75, 39.44, 52.3, 78.27",\
+            "37.99, 38.84, 40.11, 53.09, 78.43",\
+            "39.92, 40.42, 44.93, 56.89, 82.42",\
+            "62.6, 64.06, 65.51, 77.97, 103.5",\
+            "106.1, 106.6, 110.2, 143.6, 180" );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "24.49, 23.27, 31.06, 40.44, 69.94",\
+            "25.49, 24.57, 29.87, 40.14, 67.77",\
+            "17.35, 17.97, 32.01, 39.17, 66.57",\
+            "25.43, 25.37, 22.37, 37.4, 68.28",\
+            "73.75, 74.61, 80.73, 95.9, 116" );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "163.9, 161.4, 162.6, 170.7, 243.9",\
+            "165.2, 163.2, 164.2, 172, 244.8",\
+            "168.1, 168.3, 169.7, 172.9, 246.4",\
+            "189.9, 190.5, 191.1, 193.3, 262.8",\
+            "285.4, 285.6, 286.3, 288.9, 336.5" );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "261, 186.7, 204.1, 344.1, 379.9",\
+            "257.5, 195.4, 206.3, 344.1, 383.6",\
+            "269.6, 268.9, 273.5, 343.6, 373.4",\
+            "260.7, 263.1, 247.4, 311.3, 346.9",\
+            "256.9, 256.2, 243.6, 299.2, 320.6" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "-0.00229, 0.05996, 0.09145, 0.02342, 0.01565",\
+            "0.006301, 0.04743, 0.09021, 0.01413, 0.01543",\
+            "0.06357, 0.004678, 0.08276, 0.01055, 0.0007025",\
+            "0.03659, 0.003236, 0.1197, 0.02485, 0.01344",\
+            "-0.001651, -0.00331, -0.01761, -0.01687, 0.001671" );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "4.963, 5.018, 5.049, 4.972, 4.883",\
+            "5.03, 5.06, 5.091, 5.061, 4.954",\
+            "5.078, 5.082, 5.117, 5.123, 4.999",\
+            "5.005, 5.016, 5.071, 5.059, 4.939",\
+            "4.976, 4.976, 5.037, 5.029, 4.839" );
+        }
+      }
+    }
+  }
+  cell (ulvb_fast__boot_ee) {
+    area : 131.3760;
+    cell_footprint : "boot_ee";
+    cell_leakage_power : 0.0002222;
+    leakage_power () {
+      when : "!A";
+      value : 0.0004213;
+    }
+    leakage_power () {
+      when : "A";
+      value : 2.311e-05;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "43.81, 46.36, 56.14, 72.64, 130",\
+            "44.7, 47.12, 56.54, 72.92, 128",\
+            "48.08, 53.48, 58.77, 75.93, 128.1",\
+            "69.16, 70.81, 78.37, 95.54, 145.2",\
+            "111.7, 117.7, 138.9, 166.6, 214.3" );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "43.4, 52.25, 46.54, 66.93, 192.7",\
+            "39.68, 51.08, 46.42, 65.51, 185.2",\
+            "43.67, 45.25, 37.2, 62.47, 170.9",\
+            "19.65, 40.21, 42.82, 61.18, 167.9",\
+            "85.25, 92.08, 95.08, 111.7, 161.9" );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "3623, 4217, 3570, 3640, 4347",\
+            "3592, 3892, 3541, 3595, 4057",\
+            "3552, 3578, 3631, 3646, 3714",\
+            "3028, 3105, 3092, 3060, 3138",\
+            "2269, 2270, 2271, 2269, 2299" );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "6409, 6488, 6391, 6404, 6756",\
+            "6427, 6457, 6411, 6421, 6489",\
+            "6297, 6299, 6303, 6305, 6313",\
+            "6166, 6223, 6211, 6190, 6216",\
+            "5185, 5186, 5177, 5133, 5162" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "-0.03997, 0.05924, 0.005311, 0.01202, -0.001376",\
+            "-0.04161, 0.06236, 0.00534, 0.0124, -0.001659",\
+            "0.05202, 0.04918, -0.01885, 0.006151, 0.005226",\
+            "-0.04938, 0.0805, 0.02399, 0.003694, 0.005707",\
+            "-0.005852, -0.01499, -0.0077, 0.007747, 0.005258" );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "1.452, 1.287, 1.451, 1.434, 1.259",\
+            "1.536, 1.45, 1.537, 1.523, 1.414",\
+            "1.688, 1.68, 1.668, 1.663, 1.642",\
+            "2.026, 1.979, 1.979, 2.012, 1.96",\
+            "2.903, 2.905, 2.898, 2.876, 2.862" );
+        }
+      }
+    }
+  }
+  cell (ulvb_fast__buf_8) {
+    area : 18.7680;
+    cell_footprint : "buf";
+    cell_leakage_power : 0.0003251;
+    leakage_power () {
+      when : "!A";
+      value : 0.0004005;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.0002498;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "23.28, 25.54, 31.72, 53.56, 143.8",\
+            "24.56, 26.78, 33.09, 54.93, 145.7",\
+            "29.54, 31.82, 37.81, 59.75, 150",\
+            "51.05, 53.28, 58.72, 80.67, 173.5",\
+            "106.7, 107.7, 118.6, 160, 247.6" );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "26.09, 27.43, 29.63, 74.71, 316.2",\
+            "25.72, 28.17, 28.77, 75.09, 310.7",\
+            "24.96, 26.65, 29.59, 73, 316.9",\
+            "23.2, 26.93, 28.45, 79.94, 282",\
+            "74.62, 76.33, 93.44, 129.2, 327.5" );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "47.99, 51, 59.08, 67.36, 99.74",\
+            "49.15, 52.08, 60.22, 68.59, 101",\
+            "55.65, 61.86, 65.65, 73.72, 105",\
+            "75.22, 77.55, 85.26, 94.35, 126.1",\
+            "157.6, 159.1, 167.3, 179.7, 211.4" );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "56.79, 58.61, 44.4, 49.25, 98.02",\
+            "56.43, 58.32, 44.25, 49.35, 97.75",\
+            "54.63, 55.47, 42.22, 45.91, 102.8",\
+            "51.94, 54.32, 40.92, 42.83, 102.6",\
+            "80.1, 73.47, 59.62, 38.49, 105.3" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.09585, -0.05152, 0.003705, 0.003685, 0.001646",\
+            "0.09634, -0.05504, 0.004388, 0.003654, 0.002015",\
+            "0.09102, 0.05249, 0.001694, 0.003798, 0.001628",\
+            "0.09488, -0.05549, 0.002413, 0.002112, 0.002556",\
+            "0.000225, -0.001036, 0.01617, 0.002333, 0.001995" );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "-0.005557, 0.009965, 0.003575, 0.003651, 0.003663",\
+            "-0.00596, 0.00353, 0.003575, 0.003759, 0.003668",\
+            "-0.003422, 0.003612, 0.003571, 0.003487, 0.003631",\
+            "-0.006624, 0.003428, 0.002844, 0.003863, 0.003738",\
+            "-0.003217, 0.009371, 0.00414, 0.003733, 0.003623" );
+        }
+      }
+    }
+  }
+  cell (ulvb_fast__clkbuf_16) {
+    area : 32.8440;
+    cell_footprint : "clkbuf";
+    cell_leakage_power : 0.0006436;
+    leakage_power () {
+      when : "!A";
+      value : 0.0008051;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.0004821;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "22.72, 23.83, 27.12, 37.21, 82.79",\
+            "24.01, 25.1, 27.96, 38.55, 84.08",\
+            "28.96, 30.12, 32.53, 43.48, 89.1",\
+            "50.52, 51.68, 54.47, 65.08, 110.1",\
+            "106.5, 107, 109.6, 137.8, 188" );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "25.08, 24.15, 18.51, 40.35, 154.9",\
+            "24.53, 24.16, 21.58, 40.57, 155.3",\
+            "24.14, 23.14, 20.61, 39.92, 155.8",\
+            "21.15, 24.85, 17.17, 45.59, 157.4",\
+            "74.42, 75.1, 79.42, 97.1, 183.2" );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "38.76, 38.96, 38.48, 43.44, 59.52",\
+            "40.18, 40.39, 39.67, 44.72, 60.79",\
+            "44.01, 44.17, 44.33, 49.48, 65.58",\
+            "66.48, 66.44, 67.11, 70.66, 86.55",\
+            "107.4, 108.1, 112.8, 140.6, 167.3" );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "21.43, 21.39, 20.11, 23.71, 52.23",\
+            "21.64, 21.57, 19.74, 23.72, 52.2",\
+            "19.81, 19.86, 19.87, 23.08, 52.62",\
+            "21.25, 21.54, 20.97, 23.24, 50.19",\
+            "75.7, 76.89, 87.25, 86.69, 102.1" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "-0.183, 0.1335, -0.01316, 0.009749, 0.004344",\
+            "-0.1835, 0.1367, 0.001255, 0.009974, 0.004345",\
+            "-0.1743, 0.1227, 0.005118, 0.00986, 0.004006",\
+            "0.1912, -0.1441, -0.007361, 0.004797, 0.004989",\
+            "0.001123, -0.0002403, -0.007414, 0.006046, 0.004741" );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "-0.02378, 0.02991, 0.01815, 0.007144, 0.007178",\
+            "-0.01847, 0.03088, 0.01898, 0.007794, 0.007176",\
+            "-0.02377, 0.03488, 0.01896, 0.007993, 0.007639",\
+            "-0.01107, 0.02509, 0.01744, 0.007784, 0.007241",\
+            "0.002929, 0.002713, 0.01334, 0.007366, 0.007063" );
+        }
+      }
+    }
+  }
+  cell (ulvb_fast__decap) {
+    area : 18.7680;
+    cell_footprint : "decap";
+    is_decap_cell : true;
+    cell_leakage_power : 0;
+    leakage_power () {
+      value : 0;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+  }
+  cell (ulvb_fast__fill_1) {
+    area : 2.3460;
+    cell_footprint : "fill";
+    is_filler : true;
+    cell_leakage_power : 0;
+    leakage_power () {
+      value : 0;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+  }
+  cell (ulvb_fast__fill_2) {
+    area : 4.6920;
+    cell_footprint : "fill";
+    is_filler : true;
+    cell_leakage_power : 0;
+    leakage_power () {
+      value : 0;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+  }
+  cell (ulvb_fast__fill_4) {
+    area : 9.3840;
+    cell_footprint : "fill";
+    is_filler : true;
+    cell_leakage_power : 0;
+    leakage_power () {
+      value : 0;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+  }
+  cell (ulvb_fast__fill_8) {
+    area : 18.7680;
+    cell_footprint : "fill";
+    is_filler : true;
+    cell_leakage_power : 0;
+    leakage_power () {
+      value : 0;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+  }
+  cell (ulvb_fast__inv_16) {
+    area : 25.8060;
+    cell_footprint : "inv";
+    cell_leakage_power : 0.0006917;
+    leakage_power () {
+      when : "!A";
+      value : 0.0007625;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.0006209;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "4.568, 5.384, 8.271, 19.52, 65.1",\
+            "5.806, 6.509, 9.408, 20.84, 66.38",\
+            "10.86, 11.5, 14.2, 25.82, 71.86",\
+            "27.15, 28.23, 33.24, 45.73, 90.74",\
+            "87.92, 91.56, 98.22, 112.4, 171.5" );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "8.267, 9.496, 16.67, 42.6, 146.3",\
+            "8.111, 9.383, 15.85, 41.96, 146.7",\
+            "9.705, 11.05, 17.42, 41.16, 137.8",\
+            "20.46, 22.86, 26.02, 51.48, 153.9",\
+            "152.9, 146.1, 120.1, 98.35, 170.2" );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "1.89, 2.175, 3.179, 7.144, 22.78",\
+            "3.288, 3.507, 4.757, 8.423, 24.1",\
+            "7.79, 8.231, 9.647, 14.32, 29.74",\
+            "26.43, 26.56, 27.03, 36.96, 53.22",\
+            "88.68, 92.33, 98.41, 104.1, 143.2" );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "2.42, 3.401, 5.441, 13.91, 46.82",\
+            "2.735, 3.357, 5.206, 12.94, 46.51",\
+            "5.432, 5.476, 7.004, 14.45, 46.03",\
+            "18.54, 18.59, 19.08, 24.39, 50.08",\
+            "150.4, 142.1, 109.5, 78.46, 93.52" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.04969, 0.03227, -0.007882, 0.007092, 0.004625",\
+            "0.05896, 0.004626, -0.01838, 0.007581, 0.00462",\
+            "0.05796, -0.03138, 0.006711, 0.004947, 0.004443",\
+            "-0.02666, -0.04519, 0.01081, 0.005353, 0.004908",\
+            "0.003852, 0.003487, 0.001892, 0.006592, 0.004471" );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.01795, 0.00639, 0.002177, 0.0001933, 0.0005298",\
+            "0.008747, 0.0088, 0.001533, 0.0007418, 0.0005593",\
+            "0.03065, 0.006082, -0.0007948, 0.0004758, 0.0005573",\
+            "-0.0008788, 0.002088, -0.0009238, 0.0005169, 0.0005578",\
+            "0.0004014, 0.0003876, 0.0002885, 0.001013, 0.0005936" );
+        }
+      }
+    }
+  }
+  cell (ulvb_fast__inv_4) {
+    area : 11.7300;
+    cell_footprint : "inv";
+    cell_leakage_power : 0.0001704;
+    leakage_power () {
+      when : "!A";
+      value : 0.0001877;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.0001532;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "5.1, 8.217, 19.99, 66.24, 251.1",\
+            "6.38, 9.498, 20.83, 66.33, 248.5",\
+            "11.41, 14.33, 25.75, 71.44, 253.9",\
+            "27.86, 33.17, 45.94, 91.16, 273",\
+            "90.63, 98.15, 112.4, 172.6, 353" );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "9.267, 17.5, 41.73, 158.3, 620.7",\
+            "9.311, 17.42, 43.74, 152.6, 588.7",\
+            "10.89, 17.04, 39.35, 133.4, 559.6",\
+            "22.33, 28.34, 50.35, 139.1, 569.5",\
+            "148.2, 120.7, 98.36, 173.8, 554" );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "2.07, 3.144, 6.996, 22.77, 85.78",\
+            "3.459, 4.476, 8.424, 24.08, 87.09",\
+            "8.094, 9.655, 13.31, 29.04, 91.57",\
+            "26.51, 27.01, 32.25, 49.21, 111.8",\
+            "91.42, 98.34, 104, 121.8, 192.7" );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "2.592, 5.123, 14.86, 45.4, 178.8",\
+            "2.876, 5.61, 14.49, 45.51, 178.9",\
+            "5.609, 7.578, 15.95, 50.62, 174",\
+            "18.6, 19.11, 23.99, 52.1, 199",\
+            "144.7, 110.2, 78.53, 98.92, 206.3" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "-0.001964, 0.001162, 0.003684, 0.001248, 0.001185",\
+            "0.0003624, 0.001167, 0.003917, 0.0009595, 0.0002529",\
+            "0.0004024, -0.005002, 0.004311, 0.0009377, 0.0001912",\
+            "-0.01026, 0.001218, 0.001164, 0.000938, 0.0002309",\
+            "0.0008951, 0.0004743, 0.001741, 0.001037, 0.0002615" );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("1, 4, 15, 60, 240");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.006787, 0.001876, -0.0001609, 0.0001385, 0.0001346",\
+            "0.005729, -0.0001948, 8.248e-06, 0.0001436, 0.0001348",\
+            "0.00694, 6.627e-05, 0.0003232, 0.0001298, 0.0001332",\
+            "-0.0002562, -0.0004526, 0.0001898, 0.0001322, 0.0001285",\
+            "9.22e-05, 7.421e-05, 1.983e-05, 0.0001256, 0.0001361" );
+        }
+      }
+    }
+  }
+  cell (ulvb_fast__tie_hi) {
+    area : 9.3840;
+    cell_footprint : "tie_hi";
+    cell_leakage_power : 9.758e-08;
+    leakage_power () {
+      value : 9.758e-08;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (HI) {
+      direction : output;
+      function : "1";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+  }
+  cell (ulvb_fast__tie_lo) {
+    area : 9.3840;
+    cell_footprint : "tie_lo";
+    cell_leakage_power : 9.758e-08;
+    leakage_power () {
+      value : 9.758e-08;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (LO) {
+      direction : output;
+      function : "0";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+  }
+}

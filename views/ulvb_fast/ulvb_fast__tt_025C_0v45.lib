@@ -1,0 +1,891 @@
+library (ulvb_fast__tt_025C_0v45) {
+  technology (cmos);
+  delay_model : table_lookup;
+  time_unit : "1us";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, pf);
+  pulling_resistance_unit : "1kohm";
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 0.45;
+  operating_conditions (tt_025C_0v45) {
+    process : 1;
+    temperature : 25;
+    voltage : 0.45;
+  }
+  default_operating_conditions : tt_025C_0v45;
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 10;
+  slew_lower_threshold_pct_fall : 10;
+  slew_upper_threshold_pct_rise : 90;
+  slew_upper_threshold_pct_fall : 90;
+  slew_derate_from_library : 1;
+  voltage_map (VPWR, 0.45);
+  voltage_map (VGND, 0);
+  voltage_map (VPB, 0.45);
+  voltage_map (VNB, 0);
+  default_max_transition : 9.6;
+  lu_table_template (delay_5x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+    index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+  }
+  power_lut_template (energy_5x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+    index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+  }
+  cell (ulvb_fast__tap) {
+    area : 4.6920;
+    cell_footprint : "tap";
+    is_tap_cell : true;
+    cell_leakage_power : 0;
+    leakage_power () {
+      value : 0;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+  }
+  cell (ulvb_fast__boot_conv) {
+    area : 119.6460;
+    cell_footprint : "boot_conv";
+    cell_leakage_power : 9.328;
+    leakage_power () {
+      when : "!A";
+      value : 14.72;
+    }
+    leakage_power () {
+      when : "A";
+      value : 3.935;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.007083;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.2696, 0.2764, 0.3212, 0.4238, 0.6312",\
+            "0.2787, 0.2852, 0.3308, 0.4329, 0.6394",\
+            "0.3097, 0.3287, 0.3736, 0.475, 0.6828",\
+            "0.5284, 0.5447, 0.5888, 0.6905, 0.8964",\
+            "1.337, 1.423, 1.493, 1.603, 1.813" );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.1468, 0.1196, 0.1608, 0.2658, 0.4724",\
+            "0.1677, 0.1242, 0.1626, 0.2639, 0.4702",\
+            "0.1775, 0.1182, 0.1612, 0.2613, 0.4698",\
+            "0.1377, 0.1319, 0.1589, 0.2622, 0.4684",\
+            "0.2863, 0.2186, 0.2062, 0.2868, 0.4721" );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "1.077, 1.049, 1.067, 1.091, 1.151",\
+            "1.093, 1.06, 1.077, 1.1, 1.161",\
+            "1.127, 1.098, 1.115, 1.139, 1.198",\
+            "1.29, 1.288, 1.271, 1.297, 1.359",\
+            "2.039, 2.029, 2.025, 2.054, 2.116" );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.3096, 0.2933, 0.282, 0.2762, 0.2881",\
+            "0.3114, 0.29, 0.2789, 0.2743, 0.2924",\
+            "0.3112, 0.2915, 0.2794, 0.2736, 0.284",\
+            "0.3019, 0.3352, 0.2588, 0.2521, 0.2699",\
+            "0.5124, 0.2805, 0.2547, 0.251, 0.2739" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.007148, 0.00888, 0.008902, 0.00895, 0.009001",\
+            "0.008847, 0.008858, 0.008896, 0.008945, 0.008872",\
+            "0.008862, 0.008843, 0.008887, 0.008944, 0.009102",\
+            "0.008702, 0.008952, 0.008904, 0.008954, 0.008998",\
+            "0.008725, 0.008809, 0.008859, 0.008874, 0.008905" );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "1.47, 1.471, 1.481, 1.475, 1.469",\
+            "1.472, 1.477, 1.484, 1.476, 1.469",\
+            "1.483, 1.477, 1.485, 1.482, 1.474",\
+            "1.481, 1.432, 1.475, 1.47, 1.462",\
+            "1.438, 1.439, 1.438, 1.431, 1.415" );
+        }
+      }
+    }
+  }
+  cell (ulvb_fast__boot_ee) {
+    area : 131.3760;
+    cell_footprint : "boot_ee";
+    cell_leakage_power : 9.47;
+    leakage_power () {
+      when : "!A";
+      value : 14.91;
+    }
+    leakage_power () {
+      when : "A";
+      value : 4.026;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.01042;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.3309, 0.3426, 0.3932, 0.5082, 0.7568",\
+            "0.3468, 0.3538, 0.4023, 0.5161, 0.7631",\
+            "0.3842, 0.3973, 0.4427, 0.5552, 0.7987",\
+            "0.5956, 0.5997, 0.666, 0.7706, 1.013",\
+            "1.454, 1.513, 1.577, 1.688, 1.932" );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.1442, 0.1524, 0.181, 0.3028, 0.5812",\
+            "0.1668, 0.151, 0.1767, 0.3008, 0.5757",\
+            "0.159, 0.1528, 0.1792, 0.301, 0.5709",\
+            "0.1418, 0.1428, 0.1752, 0.3003, 0.5617",\
+            "0.342, 0.2111, 0.1966, 0.3049, 0.5611" );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "1.958, 1.943, 1.989, 2.009, 2.107",\
+            "1.939, 1.942, 1.965, 1.988, 2.084",\
+            "1.921, 1.923, 1.939, 1.962, 2.049",\
+            "2.032, 2.033, 2.041, 2.062, 2.187",\
+            "2.884, 2.773, 2.858, 2.771, 2.857" );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "6.683, 6.477, 6.76, 6.593, 6.716",\
+            "6.708, 6.731, 6.761, 6.663, 6.665",\
+            "6.523, 6.45, 6.546, 6.57, 6.56",\
+            "6.14, 5.961, 6.205, 6.22, 6.347",\
+            "6.211, 5.179, 6.063, 5.387, 5.375" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.009905, 0.008912, 0.009934, 0.009966, 0.00997",\
+            "0.011, 0.008379, 0.01029, 0.009963, 0.009972",\
+            "0.01076, 0.009919, 0.01025, 0.009969, 0.009982",\
+            "0.009885, 0.009925, 0.009901, 0.009962, 0.00964",\
+            "0.009903, 0.009921, 0.009849, 0.009845, 0.009906" );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "2.461, 2.402, 2.476, 2.467, 2.455",\
+            "2.555, 2.563, 2.563, 2.555, 2.545",\
+            "2.694, 2.698, 2.702, 2.698, 2.678",\
+            "2.789, 2.77, 2.805, 2.799, 2.776",\
+            "2.656, 2.587, 2.668, 2.708, 2.688" );
+        }
+      }
+    }
+  }
+  cell (ulvb_fast__buf_8) {
+    area : 18.7680;
+    cell_footprint : "buf";
+    cell_leakage_power : 9.494;
+    leakage_power () {
+      when : "!A";
+      value : 14.55;
+    }
+    leakage_power () {
+      when : "A";
+      value : 4.436;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.002869;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.2187, 0.2395, 0.2836, 0.4162, 0.945",\
+            "0.2317, 0.2524, 0.2956, 0.4289, 0.9559",\
+            "0.2801, 0.3, 0.3435, 0.4763, 1.007",\
+            "0.4836, 0.5024, 0.5458, 0.6782, 1.2",\
+            "0.8291, 1.363, 1.476, 1.613, 2.14" );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.1647, 0.1387, 0.1782, 0.4356, 1.505",\
+            "0.1607, 0.1381, 0.1743, 0.446, 1.573",\
+            "0.1579, 0.1362, 0.1753, 0.4371, 1.527",\
+            "0.1558, 0.1305, 0.176, 0.4467, 1.532",\
+            "0.9296, 0.2742, 0.2283, 0.4422, 1.537" );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.3091, 0.3199, 0.3616, 0.471, 0.879",\
+            "0.3207, 0.3313, 0.3726, 0.4824, 0.8901",\
+            "0.3646, 0.3745, 0.4149, 0.5247, 0.9294",\
+            "0.5518, 0.5593, 0.5987, 0.7095, 1.119",\
+            "0.8857, 1.262, 1.333, 1.453, 1.86" );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.1893, 0.1409, 0.1659, 0.3502, 1.151",\
+            "0.1904, 0.1407, 0.1646, 0.3502, 1.15",\
+            "0.1825, 0.1406, 0.1624, 0.3525, 1.152",\
+            "0.1714, 0.1534, 0.1696, 0.3531, 1.145",\
+            "1.006, 0.4861, 0.2489, 0.388, 1.168" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.006493, 0.007141, 0.006225, 0.006544, 0.006586",\
+            "0.006566, 0.006613, 0.006205, 0.006573, 0.006583",\
+            "0.006492, 0.007242, 0.006199, 0.006459, 0.006576",\
+            "0.0066, 0.005834, 0.006552, 0.006556, 0.006561",\
+            "0.00662, 0.006551, 0.006512, 0.006527, 0.006548" );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.01932, 0.01775, 0.01827, 0.01783, 0.0178",\
+            "0.01777, 0.01748, 0.0176, 0.01791, 0.01783",\
+            "0.01776, 0.01821, 0.0177, 0.01783, 0.01775",\
+            "0.01772, 0.01779, 0.0177, 0.01782, 0.01785",\
+            "0.01792, 0.01771, 0.01769, 0.01771, 0.0178" );
+        }
+      }
+    }
+  }
+  cell (ulvb_fast__clkbuf_16) {
+    area : 32.8440;
+    cell_footprint : "clkbuf";
+    cell_leakage_power : 20.78;
+    leakage_power () {
+      when : "!A";
+      value : 29.1;
+    }
+    leakage_power () {
+      when : "A";
+      value : 12.45;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.007288;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.2158, 0.228, 0.2547, 0.3265, 0.5915",\
+            "0.2285, 0.2407, 0.2671, 0.3389, 0.6042",\
+            "0.2756, 0.2888, 0.3141, 0.3861, 0.6488",\
+            "0.4876, 0.4907, 0.5162, 0.588, 0.8516",\
+            "1.253, 1.34, 1.443, 1.522, 1.781" );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.1495, 0.1256, 0.1363, 0.2506, 0.7918",\
+            "0.1458, 0.1245, 0.1364, 0.2508, 0.7877",\
+            "0.1438, 0.1222, 0.1363, 0.2498, 0.8086",\
+            "0.1361, 0.1205, 0.1412, 0.2538, 0.7744",\
+            "0.9044, 0.3113, 0.1992, 0.2847, 0.7749" );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.2139, 0.2193, 0.2397, 0.2958, 0.5014",\
+            "0.2228, 0.2307, 0.2503, 0.3072, 0.5122",\
+            "0.2656, 0.2746, 0.2941, 0.3503, 0.556",\
+            "0.4521, 0.4583, 0.4859, 0.5345, 0.7407",\
+            "1.033, 1.032, 1.103, 1.194, 1.407" );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.1274, 0.09396, 0.1051, 0.1952, 0.595",\
+            "0.1298, 0.09604, 0.1063, 0.1951, 0.5956",\
+            "0.1211, 0.0962, 0.1029, 0.1968, 0.5957",\
+            "0.1062, 0.09642, 0.1078, 0.1991, 0.5985",\
+            "0.6149, 0.5057, 0.2536, 0.2809, 0.6331" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.01717, 0.01538, 0.01737, 0.01665, 0.01669",\
+            "0.01698, 0.01475, 0.01771, 0.01664, 0.01668",\
+            "0.01645, 0.01496, 0.01653, 0.01661, 0.01666",\
+            "0.01658, 0.01525, 0.01737, 0.01661, 0.01662",\
+            "0.01717, 0.01661, 0.0165, 0.01655, 0.01658" );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.04468, 0.03991, 0.03669, 0.03456, 0.0351",\
+            "0.03566, 0.03574, 0.03581, 0.03565, 0.03552",\
+            "0.0354, 0.03548, 0.03673, 0.03563, 0.0356",\
+            "0.03548, 0.03587, 0.03549, 0.03551, 0.03562",\
+            "0.03533, 0.03563, 0.03535, 0.03535, 0.03546" );
+        }
+      }
+    }
+  }
+  cell (ulvb_fast__decap) {
+    area : 18.7680;
+    cell_footprint : "decap";
+    is_decap_cell : true;
+    cell_leakage_power : 0;
+    leakage_power () {
+      value : 0;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+  }
+  cell (ulvb_fast__fill_1) {
+    area : 2.3460;
+    cell_footprint : "fill";
+    is_filler : true;
+    cell_leakage_power : 0;
+    leakage_power () {
+      value : 0;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+  }
+  cell (ulvb_fast__fill_2) {
+    area : 4.6920;
+    cell_footprint : "fill";
+    is_filler : true;
+    cell_leakage_power : 0;
+    leakage_power () {
+      value : 0;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+  }
+  cell (ulvb_fast__fill_4) {
+    area : 9.3840;
+    cell_footprint : "fill";
+    is_filler : true;
+    cell_leakage_power : 0;
+    leakage_power () {
+      value : 0;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+  }
+  cell (ulvb_fast__fill_8) {
+    area : 18.7680;
+    cell_footprint : "fill";
+    is_filler : true;
+    cell_leakage_power : 0;
+    leakage_power () {
+      value : 0;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+  }
+  cell (ulvb_fast__inv_16) {
+    area : 25.8060;
+    cell_footprint : "inv";
+    cell_leakage_power : 15.2;
+    leakage_power () {
+      when : "!A";
+      value : 1.743;
+    }
+    leakage_power () {
+      when : "A";
+      value : 28.67;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.02124;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.02841, 0.03239, 0.04953, 0.1152, 0.3779",\
+            "0.03977, 0.04407, 0.06184, 0.1279, 0.3879",\
+            "0.07745, 0.09026, 0.1092, 0.1761, 0.4394",\
+            "0.1572, 0.1978, 0.2573, 0.3682, 0.6332",\
+            "0.2765, 0.3055, 0.4962, 0.8581, 1.398" );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.04436, 0.04484, 0.08283, 0.2202, 0.7856",\
+            "0.04413, 0.05199, 0.07786, 0.2178, 0.7528",\
+            "0.07018, 0.07567, 0.09229, 0.2197, 0.7727",\
+            "0.3321, 0.2594, 0.25, 0.312, 0.7869",\
+            "1.358, 0.8965, 0.8801, 1.005, 1.234" );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.02388, 0.02736, 0.0407, 0.0925, 0.2962",\
+            "0.03619, 0.03976, 0.0552, 0.1042, 0.3085",\
+            "0.07972, 0.09545, 0.1094, 0.1591, 0.3568",\
+            "0.2485, 0.2821, 0.3218, 0.389, 0.5831",\
+            "0.8305, 0.8126, 0.9143, 1.164, 1.507" );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.03186, 0.0396, 0.06213, 0.164, 0.566",\
+            "0.02779, 0.0403, 0.06149, 0.1626, 0.5659",\
+            "0.05901, 0.04936, 0.06496, 0.162, 0.5782",\
+            "0.2706, 0.2148, 0.1512, 0.2082, 0.5909",\
+            "1.082, 0.9318, 0.6442, 0.6891, 0.812" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.002826, 0.006758, 0.004611, 0.006356, 0.005949",\
+            "0.001116, 0.008639, 0.009134, 0.005013, 0.00594",\
+            "-0.002005, 0.008387, 0.004369, 0.005463, 0.0058",\
+            "0.005795, 0.006115, 0.005669, 0.005812, 0.005895",\
+            "0.006037, 0.00616, 0.006099, 0.005964, 0.005934" );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.02892, 0.02892, 0.02876, 0.02832, 0.02857",\
+            "0.02879, 0.02791, 0.02929, 0.02849, 0.02856",\
+            "0.02891, 0.02843, 0.02828, 0.02846, 0.02853",\
+            "0.02826, 0.02825, 0.02831, 0.02834, 0.02844",\
+            "0.02875, 0.02862, 0.02844, 0.0284, 0.02833" );
+        }
+      }
+    }
+  }
+  cell (ulvb_fast__inv_4) {
+    area : 11.7300;
+    cell_footprint : "inv";
+    cell_leakage_power : 3.801;
+    leakage_power () {
+      when : "!A";
+      value : 0.4356;
+    }
+    leakage_power () {
+      when : "A";
+      value : 7.167;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.005483;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.03151, 0.04987, 0.1155, 0.378, 1.43",\
+            "0.04305, 0.0609, 0.1275, 0.3895, 1.441",\
+            "0.08284, 0.1045, 0.1714, 0.4364, 1.486",\
+            "0.1888, 0.2481, 0.3669, 0.6282, 1.683",\
+            "0.192, 0.4854, 0.838, 1.386, 2.459" );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.04799, 0.08815, 0.2261, 0.7888, 3.068",\
+            "0.04961, 0.0873, 0.2136, 0.793, 3.066",\
+            "0.07808, 0.1012, 0.2249, 0.7798, 3.048",\
+            "0.4116, 0.2873, 0.3187, 0.7863, 2.962",\
+            "1.605, 1.105, 1.043, 1.236, 3.062" );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.02648, 0.04021, 0.0923, 0.296, 1.108",\
+            "0.03881, 0.05282, 0.1045, 0.3083, 1.121",\
+            "0.08405, 0.1068, 0.1596, 0.3567, 1.174",\
+            "0.2519, 0.3069, 0.3886, 0.5829, 1.368",\
+            "0.8359, 0.9431, 1.163, 1.507, 2.312" );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.04111, 0.06995, 0.1732, 0.569, 2.2",\
+            "0.03913, 0.06812, 0.1706, 0.5688, 2.2",\
+            "0.06501, 0.08199, 0.1636, 0.5782, 2.205",\
+            "0.2378, 0.2064, 0.2155, 0.5909, 2.207",\
+            "1.075, 1.011, 0.6953, 0.8176, 2.211" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.001604, 0.00132, 0.001234, 0.001491, 0.001469",\
+            "0.0004819, 0.001806, 0.001482, 0.00146, 0.001472",\
+            "0.0006248, 0.001658, 0.001596, 0.001479, 0.001482",\
+            "0.001678, 0.001492, 0.001487, 0.001469, 0.001468",\
+            "0.001518, 0.001515, 0.001491, 0.001434, 0.001485" );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.007143, 0.00729, 0.007209, 0.007156, 0.00713",\
+            "0.007096, 0.007068, 0.007114, 0.007139, 0.007129",\
+            "0.007062, 0.007117, 0.007115, 0.007127, 0.007126",\
+            "0.007068, 0.007066, 0.007079, 0.007104, 0.007117",\
+            "0.007176, 0.007128, 0.007084, 0.007075, 0.007089" );
+        }
+      }
+    }
+  }
+  cell (ulvb_fast__tie_hi) {
+    area : 9.3840;
+    cell_footprint : "tie_hi";
+    cell_leakage_power : 1.952e-07;
+    leakage_power () {
+      value : 1.952e-07;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (HI) {
+      direction : output;
+      function : "1";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+  }
+  cell (ulvb_fast__tie_lo) {
+    area : 9.3840;
+    cell_footprint : "tie_lo";
+    cell_leakage_power : 9.758e-08;
+    leakage_power () {
+      value : 9.758e-08;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (LO) {
+      direction : output;
+      function : "0";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+  }
+}

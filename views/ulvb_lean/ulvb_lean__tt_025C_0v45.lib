@@ -1,0 +1,891 @@
+library (ulvb_lean__tt_025C_0v45) {
+  technology (cmos);
+  delay_model : table_lookup;
+  time_unit : "1us";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, pf);
+  pulling_resistance_unit : "1kohm";
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 0.45;
+  operating_conditions (tt_025C_0v45) {
+    process : 1;
+    temperature : 25;
+    voltage : 0.45;
+  }
+  default_operating_conditions : tt_025C_0v45;
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 10;
+  slew_lower_threshold_pct_fall : 10;
+  slew_upper_threshold_pct_rise : 90;
+  slew_upper_threshold_pct_fall : 90;
+  slew_derate_from_library : 1;
+  voltage_map (VPWR, 0.45);
+  voltage_map (VGND, 0);
+  voltage_map (VPB, 0.45);
+  voltage_map (VNB, 0);
+  default_max_transition : 192;
+  lu_table_template (delay_5x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.2, 0.8, 3, 12, 48");
+    index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+  }
+  power_lut_template (energy_5x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.2, 0.8, 3, 12, 48");
+    index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+  }
+  cell (ulvb_lean__tap) {
+    area : 4.6920;
+    cell_footprint : "tap";
+    is_tap_cell : true;
+    cell_leakage_power : 0;
+    leakage_power () {
+      value : 0;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+  }
+  cell (ulvb_lean__boot_conv) {
+    area : 119.6460;
+    cell_footprint : "boot_conv";
+    cell_leakage_power : 0.068;
+    leakage_power () {
+      when : "!A";
+      value : 0.0869;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.0491;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.007303;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "2.531, 2.742, 3.189, 4.142, 5.691",\
+            "2.765, 2.928, 3.377, 4.316, 5.878",\
+            "3.783, 3.979, 4.457, 5.335, 6.879",\
+            "8.331, 8.499, 8.953, 9.888, 11.42",\
+            "24.88, 25.18, 25.88, 27.66, 29.89" );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "1.297, 1.166, 1.539, 2.284, 3.52",\
+            "1.031, 1.204, 1.508, 2.248, 3.455",\
+            "1.258, 1.199, 1.52, 2.26, 3.455",\
+            "1.051, 1.111, 1.545, 2.292, 3.398",\
+            "3.883, 3.808, 3.829, 4.035, 4.678" );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "4.388, 5.055, 5.708, 7.295, 10.67",\
+            "4.586, 5.202, 5.848, 7.413, 10.83",\
+            "5.834, 5.677, 6.337, 7.918, 11.31",\
+            "10.27, 10.36, 10.95, 12.53, 15.99",\
+            "28.14, 28.32, 29.18, 30.87, 34.48" );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "3.692, 2.486, 2.489, 4.299, 7.762",\
+            "3.406, 2.44, 2.464, 4.291, 7.7",\
+            "3.452, 2.219, 2.377, 4.294, 7.703",\
+            "2.088, 1.88, 2.337, 4.233, 7.747",\
+            "3.339, 2.942, 3.22, 4.697, 8.095" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.004329, 0.004333, 0.004338, 0.004352, 0.004414",\
+            "0.004332, 0.004335, 0.004349, 0.004447, 0.004396",\
+            "0.004377, 0.004487, 0.004303, 0.00437, 0.004373",\
+            "0.004207, 0.004251, 0.004247, 0.004286, 0.00429",\
+            "0.004421, 0.004502, 0.004349, 0.004358, 0.004346" );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.01038, 0.0102, 0.01049, 0.01051, 0.01056",\
+            "0.01083, 0.01045, 0.01047, 0.01051, 0.01054",\
+            "0.01045, 0.01044, 0.01044, 0.01048, 0.01053",\
+            "0.009984, 0.01044, 0.01042, 0.01045, 0.01048",\
+            "0.01043, 0.01039, 0.01043, 0.01043, 0.01044" );
+        }
+      }
+    }
+  }
+  cell (ulvb_lean__boot_ee) {
+    area : 126.6840;
+    cell_footprint : "boot_ee";
+    cell_leakage_power : 0.008474;
+    leakage_power () {
+      when : "!A";
+      value : 0.01643;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.0005156;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.01016;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "2.916, 3.133, 3.671, 4.851, 7.032",\
+            "3.107, 3.307, 3.863, 4.994, 7.107",\
+            "4.14, 4.348, 4.789, 6.013, 8.04",\
+            "8.633, 8.826, 9.424, 10.54, 12.59",\
+            "25.41, 25.8, 26.83, 28.61, 31.15" );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "1.399, 1.379, 1.844, 2.941, 5.302",\
+            "1.21, 1.313, 1.812, 2.879, 5.125",\
+            "1.397, 1.315, 1.761, 2.806, 4.961",\
+            "1.274, 1.32, 1.792, 2.848, 4.981",\
+            "3.674, 3.303, 3.533, 4.279, 5.877" );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "6.51, 6.966, 7.757, 9.871, 14.02",\
+            "6.612, 7.034, 7.854, 9.959, 14.09",\
+            "7.281, 7.664, 8.485, 10.59, 14.7",\
+            "11.61, 11.99, 12.77, 14.79, 18.75",\
+            "30.18, 30.53, 31.38, 33.49, 37.51" );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "3.048, 3.098, 3.443, 5.634, 9.144",\
+            "2.948, 3.037, 3.438, 5.639, 9.061",\
+            "3.268, 2.542, 3.461, 5.582, 9.189",\
+            "2.959, 2.384, 3.294, 5.316, 8.82",\
+            "3.591, 3.654, 3.96, 5.574, 8.981" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.004803, 0.004809, 0.00481, 0.004832, 0.004846",\
+            "0.004806, 0.004815, 0.004797, 0.004851, 0.004855",\
+            "0.004875, 0.004873, 0.004863, 0.004869, 0.004852",\
+            "0.004694, 0.004703, 0.004686, 0.004719, 0.004743",\
+            "0.005033, 0.004731, 0.004787, 0.00485, 0.004799" );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.01118, 0.01114, 0.01115, 0.0112, 0.01123",\
+            "0.0111, 0.01113, 0.01113, 0.01117, 0.01121",\
+            "0.01096, 0.01107, 0.01108, 0.01112, 0.01116",\
+            "0.0112, 0.01103, 0.01109, 0.01113, 0.01114",\
+            "0.01099, 0.01101, 0.01107, 0.01111, 0.01114" );
+        }
+      }
+    }
+  }
+  cell (ulvb_lean__buf_8) {
+    area : 30.4980;
+    cell_footprint : "buf";
+    cell_leakage_power : 0.01834;
+    leakage_power () {
+      when : "!A";
+      value : 0.01482;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.02187;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.004043;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "4.416, 4.618, 5.294, 8.582, 21.37",\
+            "4.662, 4.87, 5.573, 8.842, 21.64",\
+            "5.486, 5.491, 6.298, 9.559, 22.37",\
+            "10.28, 10.5, 11.3, 14.56, 27.38",\
+            "28.51, 28.85, 29.81, 32.92, 45.7" );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "3.509, 2.606, 4.22, 10.4, 36.37",\
+            "3.468, 2.598, 4.275, 10.37, 36.39",\
+            "2.756, 2.432, 3.981, 10.54, 36.41",\
+            "2.74, 2.536, 4.261, 10.36, 36.39",\
+            "3.11, 3.425, 4.936, 10.69, 36.37" );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "9.358, 9.694, 10.76, 13.11, 21.86",\
+            "9.616, 9.974, 11, 13.37, 22.11",\
+            "10.37, 10.74, 12.02, 14.01, 22.68",\
+            "15.32, 15.62, 16.64, 19.04, 27.76",\
+            "34.62, 34.87, 35.73, 38.19, 46.91" );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "4.682, 4.783, 4.945, 8.964, 26.11",\
+            "4.683, 4.532, 4.82, 8.983, 26.1",\
+            "4.342, 4.396, 5.234, 8.774, 26.15",\
+            "4.449, 4.982, 4.71, 8.807, 26.05",\
+            "3.902, 3.997, 4.739, 8.934, 26.06" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.002775, 0.002831, 0.002875, 0.002957, 0.002864",\
+            "0.002767, 0.002835, 0.002879, 0.002944, 0.002867",\
+            "0.002866, 0.002867, 0.002884, 0.00276, 0.002865",\
+            "0.002791, 0.002836, 0.002834, 0.002904, 0.002845",\
+            "0.002622, 0.002552, 0.002607, 0.002718, 0.002613" );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.004034, 0.004015, 0.004023, 0.004046, 0.00405",\
+            "0.004036, 0.003984, 0.003999, 0.004037, 0.004046",\
+            "0.003945, 0.003939, 0.003981, 0.004025, 0.004065",\
+            "0.004019, 0.004011, 0.003962, 0.004004, 0.00401",\
+            "0.003785, 0.003866, 0.003893, 0.00393, 0.003911" );
+        }
+      }
+    }
+  }
+  cell (ulvb_lean__clkbuf_16) {
+    area : 58.6500;
+    cell_footprint : "clkbuf";
+    cell_leakage_power : 0.03186;
+    leakage_power () {
+      when : "!A";
+      value : 0.01925;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.04447;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.01027;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "7.57, 7.788, 8.272, 10.02, 16.52",\
+            "7.802, 8.026, 8.53, 10.25, 16.78",\
+            "8.556, 8.675, 9.218, 11.31, 17.79",\
+            "13.46, 13.66, 14.18, 15.92, 22.42",\
+            "32.43, 32.55, 33.07, 34.83, 41.31" );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "3.748, 4.249, 4.064, 7.039, 19.51",\
+            "4.203, 4.262, 4.053, 6.911, 19.5",\
+            "3.82, 3.86, 3.917, 7.053, 19.52",\
+            "4.146, 4.246, 3.97, 6.927, 19.46",\
+            "3.024, 3.535, 3.755, 6.932, 19.52" );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "6.807, 6.955, 7.486, 8.75, 13.12",\
+            "7.07, 7.214, 7.75, 9.009, 13.38",\
+            "7.936, 8.076, 8.419, 9.665, 14.06",\
+            "12.86, 12.96, 13.45, 14.7, 19.11",\
+            "31.96, 32.09, 32.51, 33.78, 38.22" );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "3.773, 3.748, 3.211, 5.142, 13.87",\
+            "3.694, 3.711, 3.191, 5.128, 13.86",\
+            "3.948, 3.813, 3.187, 5.014, 13.82",\
+            "3.143, 3.411, 3.126, 5.129, 13.83",\
+            "2.698, 2.758, 3.118, 5.08, 13.83" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.006478, 0.006025, 0.005529, 0.005596, 0.005489",\
+            "0.005751, 0.005979, 0.005526, 0.005588, 0.005486",\
+            "0.006398, 0.005396, 0.005473, 0.005575, 0.005479",\
+            "0.005464, 0.006569, 0.005466, 0.00577, 0.005432",\
+            "0.005161, 0.005222, 0.005269, 0.005323, 0.005252" );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.008412, 0.008332, 0.008463, 0.008446, 0.008492",\
+            "0.008629, 0.008309, 0.008384, 0.008452, 0.008481",\
+            "0.008425, 0.008366, 0.008379, 0.008451, 0.008464",\
+            "0.008263, 0.008278, 0.008307, 0.008388, 0.008447",\
+            "0.008119, 0.008118, 0.008165, 0.008228, 0.008295" );
+        }
+      }
+    }
+  }
+  cell (ulvb_lean__decap) {
+    area : 18.7680;
+    cell_footprint : "decap";
+    is_decap_cell : true;
+    cell_leakage_power : 0;
+    leakage_power () {
+      value : 0;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+  }
+  cell (ulvb_lean__fill_1) {
+    area : 2.3460;
+    cell_footprint : "fill";
+    is_filler : true;
+    cell_leakage_power : 0;
+    leakage_power () {
+      value : 0;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+  }
+  cell (ulvb_lean__fill_2) {
+    area : 4.6920;
+    cell_footprint : "fill";
+    is_filler : true;
+    cell_leakage_power : 0;
+    leakage_power () {
+      value : 0;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+  }
+  cell (ulvb_lean__fill_4) {
+    area : 9.3840;
+    cell_footprint : "fill";
+    is_filler : true;
+    cell_leakage_power : 0;
+    leakage_power () {
+      value : 0;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+  }
+  cell (ulvb_lean__fill_8) {
+    area : 18.7680;
+    cell_footprint : "fill";
+    is_filler : true;
+    cell_leakage_power : 0;
+    leakage_power () {
+      value : 0;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+  }
+  cell (ulvb_lean__inv_16) {
+    area : 44.5740;
+    cell_footprint : "inv";
+    cell_leakage_power : 0.02521;
+    leakage_power () {
+      when : "!A";
+      value : 0.04155;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.008865;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.02807;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.917, 1.029, 1.418, 3.029, 9.471",\
+            "1.167, 1.261, 1.672, 3.361, 9.77",\
+            "2.256, 2.368, 2.87, 4.519, 10.91",\
+            "6.534, 6.781, 7.479, 9.145, 15.58",\
+            "21.01, 21.74, 23.52, 27.46, 34.47" );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "1.628, 1.764, 2.523, 5.977, 18.72",\
+            "1.623, 1.628, 2.525, 5.833, 18.63",\
+            "1.683, 1.827, 2.421, 5.813, 18.7",\
+            "2.963, 3.173, 3.692, 6.05, 18.69",\
+            "10.44, 10.75, 10.82, 11.57, 20.68" );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.6638, 0.7306, 1.022, 2.125, 6.457",\
+            "0.9604, 0.999, 1.314, 2.373, 6.712",\
+            "2.031, 2.083, 2.444, 3.513, 7.748",\
+            "5.934, 6.097, 6.87, 8.156, 12.43",\
+            "18.4, 19.14, 21.02, 25.12, 31.2" );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.9784, 1.051, 1.69, 4.009, 13.08",\
+            "1.09, 1.161, 1.651, 3.879, 13.08",\
+            "1.183, 1.446, 1.767, 4.061, 13",\
+            "2.817, 2.888, 3.237, 4.79, 13.16",\
+            "11.08, 11.31, 11.69, 12.28, 16.66" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.005902, 0.005856, 0.0059, 0.005897, 0.005817",\
+            "0.005801, 0.00587, 0.005798, 0.005877, 0.005727",\
+            "0.005788, 0.005819, 0.005804, 0.005872, 0.005775",\
+            "0.005644, 0.005573, 0.005632, 0.005642, 0.005593",\
+            "0.005581, 0.00573, 0.005618, 0.005603, 0.00547" );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "-0.0002471, -0.000249, -0.0002293, -0.0002433, -0.0002461",\
+            "-0.000308, -0.0002722, -0.0002437, -0.000294, -0.0002459",\
+            "-0.0003737, -0.0003616, -0.0003247, -0.0002992, -0.0002627",\
+            "-0.0005171, -0.0005163, -0.0004751, -0.000393, -0.0003145",\
+            "-0.0006332, -0.0006248, -0.0005438, -0.0004979, -0.0004042" );
+        }
+      }
+    }
+  }
+  cell (ulvb_lean__inv_4) {
+    area : 16.4220;
+    cell_footprint : "inv";
+    cell_leakage_power : 0.006297;
+    leakage_power () {
+      when : "!A";
+      value : 0.01038;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.002215;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.007171;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "1.001, 1.414, 3.067, 9.465, 35.11",\
+            "1.254, 1.668, 3.288, 9.722, 35.37",\
+            "2.034, 2.785, 4.365, 10.85, 36.53",\
+            "6.718, 7.382, 9.039, 15.37, 41.11",\
+            "21.57, 23.52, 27.46, 34.47, 60.11" );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "1.817, 2.606, 6.014, 18.67, 70.7",\
+            "1.818, 2.52, 5.93, 18.67, 70.7",\
+            "2.352, 2.759, 6.008, 18.67, 70.72",\
+            "3.132, 3.897, 6.255, 18.68, 70.72",\
+            "10.72, 10.89, 11.57, 20.67, 70.72" );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.7138, 1.025, 2.125, 6.457, 23.7",\
+            "0.978, 1.276, 2.376, 6.712, 23.96",\
+            "1.644, 2.369, 3.517, 7.747, 24.56",\
+            "6.055, 6.706, 8.01, 12.43, 29.55",\
+            "18.99, 21.02, 25.12, 31.2, 48.47" );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "1.03, 1.912, 4.169, 13.08, 49.11",\
+            "1.056, 1.743, 4.128, 13.07, 49.11",\
+            "1.959, 1.768, 3.888, 13, 49.14",\
+            "2.87, 3.328, 5.113, 13.16, 49.1",\
+            "11.28, 11.68, 12.26, 16.65, 49.37" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "0.001488, 0.001507, 0.001324, 0.001447, 0.00148",\
+            "0.001483, 0.001503, 0.001417, 0.00144, 0.001474",\
+            "0.001471, 0.001465, 0.001311, 0.001445, 0.001473",\
+            "0.001427, 0.001431, 0.001317, 0.001406, 0.001448",\
+            "0.00143, 0.00152, 0.001389, 0.001374, 0.001356" );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48");
+          index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
+          values ( \
+            "-6.852e-05, -6.974e-05, -6.969e-05, -7.012e-05, -6.987e-05",\
+            "-7.854e-05, -7.53e-05, -6.85e-05, -7.082e-05, -7.002e-05",\
+            "-0.0001052, -9.024e-05, -7.831e-05, -7.506e-05, -7.202e-05",\
+            "-0.0001367, -0.0001278, -0.0001063, -8.788e-05, -7.87e-05",\
+            "-0.0001697, -0.0001554, -0.0001383, -0.0001142, -9.269e-05" );
+        }
+      }
+    }
+  }
+  cell (ulvb_lean__tie_hi) {
+    area : 9.3840;
+    cell_footprint : "tie_hi";
+    cell_leakage_power : 1.952e-07;
+    leakage_power () {
+      value : 1.952e-07;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (HI) {
+      direction : output;
+      function : "1";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+  }
+  cell (ulvb_lean__tie_lo) {
+    area : 9.3840;
+    cell_footprint : "tie_lo";
+    cell_leakage_power : 9.758e-08;
+    leakage_power () {
+      value : 9.758e-08;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (LO) {
+      direction : output;
+      function : "0";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+  }
+}

@@ -1,0 +1,208 @@
+# boot_ee: energy-efficient (leakage-free) bootstrapped driver (Lab 4 reference)
+
+This is a non-inverting driver for large RC loads, **Y = A**. It follows Lu and Chuang, Figure 2 of `references/000`.
+
+It works like `boot_conv` (Lab 3): on a rising input the gate of MP1 (Vp) is pushed below ground, and on a falling input the gate of MN1 (Vn) is pushed above VDD. The difference is that the precharge devices of the boosted nodes (MN5 and MP5) see Vgs = 0 during the boost, so the boosted nodes have no discharge path.
+
+There are two builds:
+
+- `ulvb_fast__boot_ee`: nfet_01v8_lvt / pfet_01v8
+- `ulvb_lean__boot_ee`: nfet_01v8 / pfet_01v8_hvt
+
+The coupling capacitors are nfet_01v8_lvt in both builds. The cell carries its own well taps.
+
+| build | sites (stick) | width | height | area |
+|---|---|---|---|---|
+| fast | 56 | 56 x 0.46 = 25.76 um | 5.10 um | 131.4 um^2 |
+| sleep-lean | 54 | 24.84 um | 5.10 um | 126.7 um^2 |
+
+## Schematic as derived (`topology.boot_ee`, sizes from `cell.toml`)
+
+W is the total width (finger width x fingers). The B column gives the body net that the layout realises.
+
+| device | fast | sleep-lean | D | G | S | B | W/L fast (um) | W/L sleep-lean (um) |
+|---|---|---|---|---|---|---|---|---|
+| MN1 | nfet_01v8_lvt | nfet_01v8 | Y | vn | VGND | VGND | 4 x 0.99 = 3.96 / 0.15 | 2 x 0.65 = 1.30 / 0.15 |
+| MP1 | pfet_01v8 | pfet_01v8_hvt | Y | vp | VPWR | VPWR | 4 x 2.35 = 9.40 / 0.15 | 4 x 2.35 = 9.40 / 0.15 |
+| MN2 | n | n | vn | A | VGND | VGND | 0.65 / 0.15 | 0.65 / 0.15 |
+| MP2 | p | p | vp | A | VPWR | VPWR | 0.68 / 0.38 | 0.68 / 0.15 |
+| MN3 | n | n | vpos2 | A | VGND | VGND | 0.65 / 0.15 | 0.65 / 0.15 |
+| MP3 | p | p | vneg2 | A | VPWR | VPWR | 0.68 / 0.38 | 0.68 / 0.15 |
+| MN4 | n | n | vp | A | vneg1 | **VGND** | 0.65 / 0.15 | 0.65 / 0.15 |
+| MP4 | p | p | vn | A | vpos1 | VPWR | 0.68 / 0.38 | 0.68 / 0.15 |
+| MN5 | n | n | VGND | vneg2 | vneg1 | **VGND** | 0.65 / 0.15 | 0.65 / 0.15 |
+| MP5 | p | p | VPWR | vpos2 | vpos1 | VPWR | 0.68 / 0.38 | 0.68 / 0.15 |
+| MN6 | n | n | vneg2 | A | vneg1 | **VGND** | 0.65 / 0.15 | 0.65 / 0.15 |
+| MP6 | p | p | vpos2 | A | vpos1 | VPWR | 0.68 / 0.38 | 0.68 / 0.15 |
+| MN7 | n | n | x | A | VGND | VGND | 0.65 / 0.15 | 0.65 / 0.15 |
+| MP7 | p | p | x | A | VPWR | VPWR | 1.02 / 0.15 | 2.35 / 0.15 |
+| CNEG | nfet_01v8_lvt | nfet_01v8_lvt | vneg1 | x | vneg1 | VGND | 0.99 / 6.13 | 0.99 / 6.13 |
+| CPOS | nfet_01v8_lvt | nfet_01v8_lvt | x | vpos1 | x | VGND | 0.99 / 6.13 | 0.99 / 6.13 |
+
+```
+A --[MN7/MP7]--> x
+x --gate CNEG channel-- vneg1 --[MN4, g=A]-- vp --> gate MP1 (VPWR -> Y);  vp --[MP2, g=A]-- VPWR
+                        vneg1 --[MN6, g=A]-- vneg2 --[MP3, g=A]-- VPWR
+                        vneg1 --[MN5, g=vneg2]-- VGND
+x --channel CPOS gate-- vpos1 --[MP4, g=A]-- vn --> gate MN1 (Y -> VGND);  vn --[MN2, g=A]-- VGND
+                        vpos1 --[MP6, g=A]-- vpos2 --[MN3, g=A]-- VGND
+                        vpos1 --[MP5, g=vpos2]-- VPWR
+```
+
+## Devices and operating sequence
+
+**Output and input stages**
+- **MN1/MP1**: the output pair.
+- **MN7/MP7**: the inverter A -> x. It drives the bottom plate of CNEG and the channel of CPOS.
+
+**Switches and precharge devices**
+- **MP2/MN2** (gate A): hold the output gates off (vp = VDD while A = 0, vn = 0 while A = 1).
+- **MN4/MP4** (gate A): join the capacitor node to the output gate (vneg1 to vp while A = 1, vpos1 to vn while A = 0).
+- **MN6/MP6** (gate A): join vneg1 to vneg2 (and vpos1 to vpos2) during the boost.
+- **MP3/MN3** (gate A): precharge vneg2 to VDD and vpos2 to 0 before the boost.
+- **MN5/MP5**: precharge vneg1 to 0 and vpos1 to VDD. Their gates are on vneg2 and vpos2.
+
+**Rising input (A 0 -> VDD), paper Figure 4**
+1. Before the edge (A = 0, x = VDD): MP3 holds vneg2 at VDD, so MN5 is on and holds vneg1 at 0. CNEG therefore stores 0.45 x CNEG. MP2 holds vp at VDD.
+2. After the edge: MP2 and MP3 turn off, MN4 and MN6 turn on, and x falls. CNEG couples vneg1 below ground, and vneg1 shares charge with vp and vneg2.
+3. MN5 now has its gate (vneg2) equal to its source (vneg1), so **Vgs = 0**. Unlike MN4 in boot_conv, it does not conduct from VGND into the boosted node.
+4. The falling input works the same way in mirror image, through CPOS, MP4, MP6 and MP5.
+
+**Table 1 of the paper**
+
+| transient | conventional driver | EE driver |
+|---|---|---|
+| Rising | MN4 "turn ON, Vgs ~ VDD > 0, \|Vds\| ~ VDD"; MP2 off, Vsg ~ -2VDD | MN5 "turn OFF, Vgs = 0, \|Vds\| ~ VDD"; MP2 and MP3 off, Vsg ~ -2VDD |
+| Falling | MP4 "Vsg ~ VDD" | MP5 "Vsg = 0"; MN2 and MN3 off, Vgs ~ -2VDD |
+
+**Simulated retention (fast build, bench below)**
+
+| node | boot_ee: peak -> after 200 us | boot_conv: peak -> after 200 us |
+|---|---|---|
+| vp | -0.138 V -> -0.133 V | -0.174 V -> -0.095 V |
+| vn | 0.575 V -> 0.564 V | 0.642 V -> 0.632 V |
+
+With this sizing, boot_ee boosts less deeply than boot_conv, but it holds the boost.
+
+**Static hold**
+
+While A stays at 0, vn is held only dynamically. In the DC operating point (ngspice `.op`, A = 0, tt, 0.45 V):
+
+| build | vn | Y |
+|---|---|---|
+| fast | 0.181 V | 12.0 mV |
+| sleep-lean | 0.330 V | 2.3 uV |
+
+## Body ties in SKY130 bulk
+
+- **nfets**: every nfet, including CNEG and CPOS, sits in the p-substrate/pwell. Its body is VGND, through the cell's own p-taps (`tTt` in rows 1-2 at both ends of the stick).
+- **pfets**: every pfet sits in the row's single nwell (edge at y = 2.04 um). Its body is VPWR, through the n-taps (`tTt` in rows 12-13 at both ends).
+
+**The paper's source-body ties.** The paper draws MN4, MN5 and MN6 with source and body tied. Here their body is VGND, not their source vneg1. The paper's own 65 nm chip did the same.
+
+**Why VGND.** A p-well isolated from the substrate needs a deep n-well. The deep n-well spacing and enclosure rules do not fit a 5.10 um row, and they would break abutment.
+
+**What it costs**
+- (a) When vneg1 sits above ground, the reverse body bias raises Vt.
+- (b) When vneg1/vp are boosted below ground, every n+ diffusion on them is forward biased against the pwell by the boost depth. These are: the MN4/MN5/MN6 source and drain, MN4's drain on vp, and the CNEG channel ends. In simulation the boost depth is 0.14-0.15 V.
+- That forward bias is a leak from VGND into the boosted node. It is also why the boost depth must stay below diode turn-on; the lead's junction-safety check covers that.
+- Likewise, the p+ diffusions on vn/vpos1/vpos2 (MP4, MP5, MP6) are forward biased against the VPWR nwell by the overshoot.
+
+**Measured cost.** This is a what-if on the schematic bench below, with the body of MN4/MN5/MN6 moved from VGND to vneg1:
+
+| build | vp with body at VGND | vp with body at vneg1 | rise delay, body at VGND | rise delay, body at vneg1 |
+|---|---|---|---|---|
+| fast | -0.138 V | -0.158 V | 0.555 us | 0.515 us (7 % lower) |
+| sleep-lean | -0.152 V | -0.176 V | 4.63 us | 4.06 us (12 % lower) |
+
+## Sizing for SKY130 at 0.45 V
+
+The paper's 65 nm sizing was: minimum devices, MP1 at 3x minimum width, inverter 9x/3x, and CNEG/CPOS of 40/30 fF. Ours is re-sized as follows.
+
+### Output devices
+
+The target is a drive comparable to or above sky130_fd_sc_hd__inv_16, which uses 16 x 0.65 um nfet_01v8 and 16 x 1.0 um pfet_01v8_hvt. Our fast build has MN1 = 3.96 um lvt and MP1 = 9.40 um, both with boosted gates.
+
+**Bench setup**
+- Netlist: the schematic from `cell.toml`, at tt, 25 C, VDD 0.45 V.
+- Load: a 4 mm met4 ladder of 627 ohm and 303.5 fF in 4 pi sections.
+- Input: 10 ns edges every 200 us.
+- Delay: 50 % to 50 %, from the input to the far end, measured on the second cycle.
+- inv_16 uses the kit netlist on the same ladder; its columns are output edges.
+
+| driver | Y rise | Y fall |
+|---|---|---|
+| boot_ee fast | **0.555 us** | **1.020 us** |
+| boot_ee sleep-lean | 4.63 us | 8.65 us |
+| boot_conv fast (same bench) | 0.495 us | 0.717 us |
+| sky130_fd_sc_hd__inv_16 | 10.85 us | 1.444 us |
+
+- The fast build beats inv_16 on both edges: 20x on rise and 1.4x on fall.
+- The sleep-lean build is 2.3x better on rise but 6.0x *worse* on fall. Its MN1 is 2 x 0.65 um nfet_01v8, and it does not meet the inv_16 target on the falling edge.
+- At this sizing boot_ee is slower than boot_conv on both edges, which is consistent with its shallower boost.
+
+### Coupling capacitors against the gate capacitance they boost (fast build)
+
+**Coupling capacitance (Cb)**
+- Each capacitor is one nfet_01v8_lvt of 0.99 x 6.13 um, which is 6.07 um^2 of gate.
+- Nominal value: 37.0 fF at 6.1 fF/um^2 (TOOLCHAIN-NOTES section 5).
+- Simulated at |Vgs| = 0.45 V (AC, 1 MHz): 40.6 fF.
+- During the boost the MOS capacitance collapses with its Vgs. The large-signal charge over the actual swing (ngspice transient, gate charge / dVgs) is 29.8 fF for CNEG but only 14.4 fF for CPOS. CPOS is weaker because its channel sits on x = VDD with the body at VGND; its small-signal value at the end of the boost is 6.2 fF.
+
+**Parasitic capacitance (Cpar)**
+- Gate load from drawn areas: MP1 is 1.41 um^2 x 8.2 fF/um^2 = 11.6 fF, and MN1 is 0.594 um^2 = 4.9 fF.
+- Device-model part: ngspice AC at 1 MHz on the schematic with the capacitors removed, at the post-boost bias, with the three joined nodes together.
+- Wiring part: the sum of the C lines touching those nodes in `build/ext/ulvb_fast__boot_ee.pex.spice`. Coupling to x is left out, because it boosts.
+
+| boosted node | Cb (large-signal) | Cpar (models + wiring) | Cb/(Cb+Cpar) | ideal VDD x ratio | simulated |
+|---|---|---|---|---|---|
+| vp + vneg1 + vneg2 (below 0) | 29.8 fF | 12.7 + 2.8 = 15.4 fF | 0.66 | 0.297 V | -0.138 V |
+| vn + vpos1 + vpos2 (above VDD) | 14.4 fF | 9.1 + 3.8 = 12.9 fF | 0.53 | 0.238 V | +0.125 V (0.575 V) |
+
+With the small-signal 40.6 fF, the ratios would be 0.72 and 0.76.
+
+The simulated depth is about half the ideal, for two reasons:
+- Part of each joined group is precharged to the opposite rail before MN4/MN6 (MP4/MP6) join it to the capacitor node, and it takes charge back. vp and vneg2 start at VDD (vp alone is 7.5 fF at that bias); vn and vpos2 start at 0 (vn alone is 4.3 fF).
+- Each group joins three nodes here, against two in boot_conv, and its Cpar is larger (15.4/12.9 fF against 13.8/12.1 fF).
+
+**Sleep-lean build**
+- Cb (large-signal): 30.7 fF for CNEG and 14.7 fF for CPOS.
+- Cpar: 11.7 + 2.7 fF on the negative side and 6.7 + 3.6 fF on the positive side.
+- Simulated boost: -0.152 V and +0.226 V (0.676 V).
+
+**Comparison with the paper**
+- Our capacitors match the paper's 40 fF nominally (37-41 fF), but only give 14-30 fF effective at 0.45 V.
+- Our drawn capacitor gate area is 2 x 6.07 = 12.1 um^2, against the paper's 54.58 um^2.
+- The cell is 131.4 um^2 (fast) and 126.7 um^2 (sleep-lean). The paper's driver-and-capacitor core is 114.38 um^2.
+
+The depth per fF of CPOS is the weak point. Options for more positive boost are a larger CPOS, or an orientation that keeps its channel near ground. Neither is in this revision.
+
+## Floorplan (left to right)
+
+x = column x 0.23 um. Each entry gives the fast position, then the sleep-lean position where it differs.
+
+1. Taps.
+2. **CNEG**: gate columns 8-34, x 1.84-7.82 um.
+3. **MN5**: n only, column 39, 8.97 um.
+4. **Switch pair I2**: 10.12-11.04 um (fast); 10.12-10.58 um (lean).
+   - n side: vneg2 |A MN6| vneg1 |A MN4| vp
+   - p side: vneg2 |A MP3| VPWR |A MP2| vp
+   - The fast pfet gates are 2 columns wide, for L = 0.38 um.
+5. **MN1/MP1**: folded fingers, 12.19-13.57 um (fast); 11.73-13.11 um (lean).
+   - The vp gate strap is in row 6 with its contact on the left; the vn strap is in row 4 with its contact on the right.
+6. **Switch pair I1**: 14.72-15.64 um (fast); 14.26-14.72 um (lean).
+   - n side: vn |A MN2| VGND |A MN3| vpos2
+   - p side: vn |A MP4| vpos1 |A MP6| vpos2
+7. **CPOS**: 16.79-22.77 um (fast); 15.87-21.85 um (lean). **MP5** (p only) sits above its left end.
+8. **Input inverter MN7/MP7**: 23.92 um (fast); 23.00 um (lean).
+9. Taps.
+
+Each switch pair shares one A poly between its n and p devices and joins its two A columns with a poly strap in row 5. vneg2, vp, vn and vpos2 each join their n and p drains through a straight li1 column.
+
+met1 routes:
+- Row 2: vneg1 (CNEG, MN5, MN4/MN6) and x (CPOS ends).
+- Row 4: A (both straps and MN7/MP7).
+- Row 10: vpos1 (MP4/MP6 to MP5).
+- Row 12: x (inverter to the CNEG gate).
+
+Pins: A at (column 45, row 5). Y at (55, 5) in the fast build and (53, 5) in the sleep-lean build.
