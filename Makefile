@@ -4,7 +4,7 @@ VENV   := build/venv
 BIN    := $(VENV)/bin
 JOBS   ?= $(shell nproc)
 
-.PHONY: all setup library views update-views test taps clean
+.PHONY: all setup library views update-views datasheets junction test taps clean
 
 all: library
 
@@ -30,6 +30,16 @@ views: setup
 # After a deliberate change to a cell: regenerate views/ (LEF, Liberty, Verilog) and commit it.
 update-views: setup
 	$(BIN)/ulvbootlabs views -j $(JOBS) --update
+
+# One-page datasheets (docs/datasheets), with the kit's inv_16/buf_8/clkbuf_16 on the same bench.
+datasheets: setup
+	$(BIN)/ulvbootlabs datasheets
+
+# Junction safety of the bootstrapped drivers (tt/ss/ff, 0.3-0.5 V): writes reports/junction.md.
+# Not part of `make test`: the drivers exceed the derived limit at ff 100 C (see the report).
+junction: setup
+	mkdir -p reports
+	$(BIN)/python -m ulvbootlabs.verify.junction; cp build/reports/junction.md reports/junction.md
 
 taps: setup
 	$(BIN)/ulvbootlabs taps

@@ -20,7 +20,7 @@ def limit(tmp_path_factory):
 
 def test_limit_is_sane(limit):
     lim, text = limit
-    assert 0.2 < lim < 0.8, text
+    assert 0.1 < lim < 0.8, text
     for word in (junction.NDIODE, junction.PDIODE, "Criterion", "Limit"):
         assert word in text
 

@@ -126,7 +126,7 @@ def characterize(cell: Cell, build: str, corner: str, netlist: Path, name: str, 
     want = len(points) if points else n_s * n_l
     if found != want:
         raise RuntimeError(f"{found} of {want} table points measured (see {workdir}/{tag}.log)")
-    t.input_cap = min(caps)
+    t.input_cap = sorted(caps)[len(caps) // 2]  # median over the table's points
     a = cell.inputs[0]
     t.leakage = {f"{a}=1": min(l1s), f"{a}=0": min(l0s)}
     return t

@@ -81,6 +81,12 @@ def cmd_views(a) -> int:
     return 0 if not diff else 1
 
 
+def cmd_datasheets(a) -> int:
+    from .views import datasheet
+    print(f"wrote {datasheet.generate(library(a.cells or None))}")
+    return 0
+
+
 def cmd_taps(a) -> int:
     from .array import plan
     print(plan().report())
@@ -112,6 +118,9 @@ def main(argv: list[str] | None = None) -> int:
     v.add_argument("-j", "--jobs", type=int)
     v.add_argument("--update", action="store_true", help="copy the regenerated views into views/ (to commit)")
     v.set_defaults(func=cmd_views)
+    d = sub.add_parser("datasheets", help="one-page datasheet per cell, with the kit's cells on the same bench")
+    d.add_argument("cells", nargs="*")
+    d.set_defaults(func=cmd_datasheets)
     t = sub.add_parser("taps", help="print the tap distance derivation")
     t.set_defaults(func=cmd_taps)
     s = sub.add_parser("check-stick", help="parse stick diagrams and report errors by file:line:column")

@@ -81,7 +81,7 @@ library (ulvb_fast__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0;
+      capacitance : 0.007916;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -183,7 +183,7 @@ library (ulvb_fast__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0;
+      capacitance : 0.01167;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -293,7 +293,7 @@ library (ulvb_fast__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0;
+      capacitance : 0.00311;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -403,7 +403,7 @@ library (ulvb_fast__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0;
+      capacitance : 0.007865;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -638,7 +638,7 @@ library (ulvb_fast__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0;
+      capacitance : 0.02297;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -748,7 +748,7 @@ library (ulvb_fast__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0;
+      capacitance : 0.005685;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }

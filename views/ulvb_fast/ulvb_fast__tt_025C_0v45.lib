@@ -81,7 +81,7 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.007083;
+      capacitance : 0.008061;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -183,7 +183,7 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.01042;
+      capacitance : 0.01201;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -293,7 +293,7 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.002869;
+      capacitance : 0.003352;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -403,7 +403,7 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.007288;
+      capacitance : 0.008308;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -638,7 +638,7 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.02124;
+      capacitance : 0.0247;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -748,7 +748,7 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.005483;
+      capacitance : 0.006199;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }

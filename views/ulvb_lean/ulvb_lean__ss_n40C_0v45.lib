@@ -81,7 +81,7 @@ library (ulvb_lean__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.008595;
+      capacitance : 0.009052;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -183,7 +183,7 @@ library (ulvb_lean__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.01137;
+      capacitance : 0.01182;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -293,7 +293,7 @@ library (ulvb_lean__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.004488;
+      capacitance : 0.004649;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -403,7 +403,7 @@ library (ulvb_lean__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.01102;
+      capacitance : 0.01193;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -638,7 +638,7 @@ library (ulvb_lean__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.03068;
+      capacitance : 0.03267;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -748,7 +748,7 @@ library (ulvb_lean__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.007167;
+      capacitance : 0.008302;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }

@@ -81,7 +81,7 @@ library (ulvb_lean__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.007303;
+      capacitance : 0.008935;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -183,7 +183,7 @@ library (ulvb_lean__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.01016;
+      capacitance : 0.01203;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -293,7 +293,7 @@ library (ulvb_lean__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.004043;
+      capacitance : 0.004668;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -403,7 +403,7 @@ library (ulvb_lean__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.01027;
+      capacitance : 0.01146;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -638,7 +638,7 @@ library (ulvb_lean__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.02807;
+      capacitance : 0.03211;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -748,7 +748,7 @@ library (ulvb_lean__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.007171;
+      capacitance : 0.007988;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }

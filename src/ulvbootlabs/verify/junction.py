@@ -36,8 +36,8 @@ PDIODE = "sky130_fd_pr__diode_pd2nw_05v5"  # p+ diffusion in n-well (cathode = n
 # Time each input state is held (s), at 0.45 V; scaled by PHASE_VDD below 0.45 V. Boosted nodes are dynamic:
 # they decay through leakage for as long as a state is held, so "settled" is judged on what is measured: each
 # case is run at its phase and at PHASE_X times it; if any node's excursion grows by more than CONVERGE_V the
-# phase is stretched PHASE_X again (up to MAX_STRETCH runs). The reported excursion is the worst over every
-# phase tried: the driver may be clocked at any of them.
+# phase is stretched PHASE_X again (up to MAX_STRETCH runs), then checked against edges from DC (see _job).
+# The reported excursion is the worst over every phase tried: the driver may be clocked at any of them.
 PHASE = {
     ("fast", "ff"): 10e-6, ("fast", "tt"): 100e-6, ("fast", "ss"): 50e-3,
     ("sleep-lean", "ff"): 20e-6, ("sleep-lean", "tt"): 1e-3, ("sleep-lean", "ss"): 1.0,
@@ -110,6 +110,61 @@ def diffusion_nodes(netlist: Path, name: str) -> dict[str, str]:
 def net_of(node: str) -> str:
     """The extracted net a R+C node belongs to: `a_1903_74.t0` -> `a_1903_74`, `VPWR.n3` -> `VPWR`."""
     return re.sub(r"\.[tn]\d+$", "", node)
+
+
+def schematic_names(netlist: Path, name: str, cell: str, build: str) -> dict[str, str]:
+    """Extracted net -> schematic net (v1p, v2n, x, ...), by matching the extraction's transistors (parallel
+    fingers merged) to the cell's schematic (netlist/topology.py) on model, size and the nets already named,
+    starting from the ports. Nets it cannot pin down keep their extracted names."""
+    from .. import cells as cells_mod
+    from ..netlist.topology import circuit
+
+    sch = circuit(cells_mod.load(cells_mod.CELLS / cell), build)
+    ports = {p.upper(): p for p in sch.ports}
+    alias = {"VPB": "VPWR", "VNB": "VGND"}
+    merged: dict[tuple, float] = {}
+    for t in fets(netlist, name):
+        key = (t.model.replace("sky130_fd_pr__", ""), round(t.params.get("l", 0.15), 2), t.g, tuple(sorted((t.d, t.s))))
+        merged[key] = merged.get(key, 0.0) + t.params.get("w", 0.0)
+    ext = [(m, l, g, sd, round(w, 2)) for (m, l, g, sd), w in merged.items()]
+    ref = [(d.model, round(d.l, 2), d.g, (d.d, d.s), round(d.w, 2)) for d in sch.devices]
+    names = {n: alias.get(n.upper(), ports.get(n.upper(), "")) for e in ext for n in (e[2], *e[3])}
+    names = {k: v for k, v in names.items() if v}
+    used_ref: set[int] = set()
+    progress = True
+    while progress:
+        progress = False
+        for e in ext:
+            m, l, g, sd, w = e
+            cands = []
+            for j, r in enumerate(ref):
+                if j in used_ref or r[0] != m or r[1] != l or abs(r[4] - w) > 0.02:
+                    continue
+                rg = alias.get(r[2], r[2])
+                if g in names and names[g] != rg:
+                    continue
+                for order in (r[3], r[3][::-1]):
+                    rs = [alias.get(x, x) for x in order]
+                    if all(names.get(x, y) == y for x, y in zip(sd, rs)):
+                        cands.append((j, rg, rs))
+            js = {c[0] for c in cands}
+            if len(js) != 1:
+                continue
+            orients = {tuple(c[2]) for c in cands}
+            j = js.pop()
+            binds = [(g, cands[0][1])]
+            if len(orients) == 1:
+                binds += list(zip(sd, cands[0][2]))
+            elif sd[0] == sd[1]:
+                binds.append((sd[0], cands[0][2][0]))
+            for x, y in binds:
+                if x not in names and y not in names.values():
+                    names[x] = y
+                    progress = True
+            if len(orients) == 1 and all(x in names for x in (g, *sd)):
+                used_ref.add(j)
+                progress = True
+    return {k: v for k, v in names.items() if k != v}
 
 
 # ------------------------------------------------------------------------------------------------ ngspice
@@ -274,11 +329,14 @@ def phase_for(build: str, corner: str, vdd: float) -> float:
 
 
 def excursions(netlist: Path, name: str, corner: str, vdd: float, workdir: Path, phase: float | None = None,
-               build: str = "sleep-lean", settle: dict | None = None) -> dict[str, tuple[float, float]]:
-    """Min and max voltage of every diffusion node of the extracted subcircuit, over two input cycles after a
-    preamble (A high, then fall, rise, fall, rise), driving LOAD_F on Y. Node names are as in the netlist
-    (R+C terminals like `a_1903_74.t0`). If `settle` is a dict it receives {'drift': V, 'node': name}: the
-    largest movement of any node over the last 20 % of the last two phases."""
+               build: str = "sleep-lean", settle: dict | None = None,
+               stim: tuple[int, ...] = (1, 0, 1, 0, 1)) -> dict[str, tuple[float, float]]:
+    """Min and max voltage of every diffusion node (every net on a transistor's drain or source) of the
+    extracted subcircuit, over two input cycles after a preamble (stim: A high from DC, then fall, rise, fall,
+    rise), driving LOAD_F on Y. Node names are as in the netlist (R+C terminals like `a_1903_74.t0`). If
+    `settle` is a dict it receives: drift/node (largest movement of a node over the last 20 % of the last two
+    phases), switched (Y reached 10 %/90 % of VDD in every phase after the preamble), first (min/max of each
+    node in the first phase after the preamble: the edge from DC), phase."""
     netlist, workdir = Path(netlist), Path(workdir)
     ph = phase or phase_for(build, corner, vdd)
     ports = subckt_ports(netlist, name)
@@ -289,7 +347,6 @@ def excursions(netlist: Path, name: str, corner: str, vdd: float, workdir: Path,
             lines.append(f"V{p} {p} 0 {vdd:g}")
         elif p.upper() in ("VGND", "VNB"):
             lines.append(f"V{p} {p} 0 0")
-    stim = [1, 0, 1, 0, 1]
     pts = []
     for k, s in enumerate(stim):
         t0 = k * ph
@@ -304,8 +361,10 @@ def excursions(netlist: Path, name: str, corner: str, vdd: float, workdir: Path,
     checks = [(3 + 0.8) * ph, (3 + 0.995) * ph, (4 + 0.8) * ph, (4 + 0.995) * ph]  # before each next edge
     for i, n in enumerate(nodes):
         v = probe[n]
-        lines += [f"let mn = vecmin({v})", f"let mx = vecmax({v})"]
-        ms = []
+        lines += [f"let mn = vecmin({v})", f"let mx = vecmax({v})",
+                  f"meas tran f{i}_0 min {v} from={ph:.9g} to={2 * ph:.9g}",  # the first edge: from DC
+                  f"meas tran f{i}_1 max {v} from={ph:.9g} to={2 * ph:.9g}"]
+        ms = [f"$&f{i}_0", f"$&f{i}_1"]
         for j, t in enumerate(checks):
             lines.append(f"meas tran s{i}_{j} find {v} at={t:.9g}")
             ms.append(f"$&s{i}_{j}")
@@ -314,15 +373,17 @@ def excursions(netlist: Path, name: str, corner: str, vdd: float, workdir: Path,
         fn = "max" if stim[k] else "min"
         lines += [f"meas tran y{k} {fn} v(y) from={k * ph:.9g} to={(k + 1) * ph:.9g}", f'echo "ULVBY {k} $&y{k}"']
     lines += [".endc", ".end"]
-    tag = f"exc_{name}_{corner}_{vdd:g}"
+    tag = f"exc_{name}_{corner}_{vdd:g}" + ("" if stim[0] else "_lowstart")
     log = _spice("\n".join(lines) + "\n", workdir, tag, timeout=3600)
-    out, drift = {}, (0.0, "")
+    out, first, drift = {}, {}, (0.0, "")
     for m in re.finditer(r"^ULVB (\d+) (.*)$", log, re.M):
         vals = [float(x) for x in m.group(2).split()]
-        if len(vals) != 6:
+        if len(vals) != 8:
             continue
         n = nodes[int(m.group(1))]
         out[n] = (vals[0], vals[1])
+        first[n] = (vals[2], vals[3])
+        vals = vals[2:]
         d = max(abs(vals[3] - vals[2]), abs(vals[5] - vals[4]))
         if d > drift[0]:
             drift = (d, n)
@@ -332,7 +393,7 @@ def excursions(netlist: Path, name: str, corner: str, vdd: float, workdir: Path,
     switched = len(ys) == len(stim) - 1 and all(
         (ys[k] >= 0.9 * vdd) if stim[k] else (ys[k] <= 0.1 * vdd) for k in ys)
     if settle is not None:
-        settle.update(drift=drift[0], node=drift[1], phase=ph, switched=switched)
+        settle.update(drift=drift[0], node=drift[1], phase=ph, switched=switched, first=first)
     return out
 
 
@@ -353,6 +414,12 @@ class Row:
     below: float
     above: float
     limit: float
+    sch: str = ""  # schematic name of the net, where the matcher found it
+
+    @property
+    def label(self) -> str:
+        net = net_of(self.node)
+        return f"{self.sch} ({net})" if self.sch else net
 
     @property
     def forward(self) -> float:
@@ -388,8 +455,27 @@ def _job(netlist: str, name: str, build: str, corner: str, vdd: float, workdir: 
                 if delta <= CONVERGE_V or len(runs) >= MAX_STRETCH:
                     break
         ph *= PHASE_X
+    converged, dc = delta <= CONVERGE_V, None
+    if not converged:
+        # Still growing with the hold: the limit of an endless hold is an edge from DC. The standard run's first
+        # edge (A falls) already starts from DC; add the other (A rises from DC) at the longest phase. If no node
+        # at the longest phase comes within CONVERGE_V of exceeding what the edges from DC give, the growth is
+        # bounded by them (assuming a longer hold never shrinks the boost it precharges).
+        ph = runs[-1][0]
+        settle = {}
+        ex = excursions(Path(netlist), name, corner, vdd, Path(workdir) / "dc", phase=ph, build=build,
+                        settle=settle, stim=(0, 1, 0, 1, 0))
+        fa, fb = runs[-1][2]["first"], settle["first"]  # the falling and the rising edge from DC
+        both = {n: (min(fa[n][0], fb[n][0]), max(fa[n][1], fb[n][1])) for n in ex}
+        longest = runs[-1][1]
+        dc = max(max(beyond(*longest[n], vdd)[i] - beyond(*both[n], vdd)[i] for i in (0, 1)) for n in ex)
+        converged = dc <= CONVERGE_V
+        runs.append((ph, ex, settle))
+        phases = [r[0] for r in runs[:-1]]
+    else:
+        phases = [r[0] for r in runs]
     worst = {n: (min(r[1][n][0] for r in runs), max(r[1][n][1] for r in runs)) for n in runs[0][1]}
-    note = dict(phases=[r[0] for r in runs], short=short, delta=delta, converged=delta <= CONVERGE_V,
+    note = dict(phases=phases, short=short, delta=delta, converged=converged, dc=dc,
                 switched=[r[2]["switched"] for r in runs], drift=runs[-1][2]["drift"], node=runs[-1][2]["node"])
     return worst, note, time.time() - t
 
@@ -401,6 +487,14 @@ def table(cells: list[tuple[Path, str, str, str]], limit: float, workdir: Path, 
     jobs = {}
     rows: list[Row] = []
     notes: list[dict] = []
+    sch: dict[str, dict[str, str]] = {}
+    for netlist, name, cell, build in cells:
+        pex = Path(str(netlist).replace(".rc.spice", ".pex.spice"))
+        try:
+            found = schematic_names(pex if pex.exists() else Path(netlist), name, cell, build)
+        except Exception:  # not a library cell (a test case): extracted names only
+            found = {}
+        sch[name] = {k.rstrip("#"): v for k, v in found.items()}
     with ProcessPoolExecutor(max_workers=workers) as ex:
         for netlist, name, cell, build in cells:
             for corner in corners:
@@ -422,10 +516,12 @@ def table(cells: list[tuple[Path, str, str, str]], limit: float, workdir: Path, 
             worst = (0.0, "")
             for node, (lo, hi) in exc.items():
                 b, a = beyond(lo, hi, vdd)
-                rows.append(Row(cell, build, corner, vdd, node, kinds[node], b, a, limit))
+                rows.append(Row(cell, build, corner, vdd, node, kinds[node], b, a, limit,
+                                sch[name].get(net_of(node), "")))
                 worst = max(worst, (max(b, a), node))
             notes.append(dict(cell=cell, build=build, corner=corner, vdd=vdd, time=dt, **settle))
-            flag = "" if settle["converged"] else f"  NOT CONVERGED: an excursion still grew {settle['delta'] * 1000:.1f} mV at the longest phase"
+            flag = "" if settle["converged"] else (f"  NOT CONVERGED: an excursion still grew {settle['delta'] * 1000:.1f} mV "
+                                                   f"at the longest phase and exceeds the edges from DC by {settle['dc'] * 1000:.1f} mV")
             if settle["short"]:
                 flag += f"  (Y did not switch at {', '.join(f'{p:.3g}' for p in settle['short'])} s)"
             if not all(settle["switched"]):
@@ -453,7 +549,7 @@ def report_markdown(rows: list[Row], limit: float, derivation: str, notes: list[
            f"Overall: **{verdict}**: limit {limit * 1000:.0f} mV of forward bias beyond a rail; "
            f"{sum(not r.ok for r in rows)} of {len(rows)} (node terminal, corner, VDD) entries exceed it.", ""]
     if unconv:
-        out += [f"Not converged (an excursion still grew at the longest phase tried; the worst may be larger): "
+        out += [f"Not converged (an excursion still grew at the longest phase tried and beyond the edges from DC; the worst may be larger): "
                 + ", ".join(f"{n['cell']} {n['build']} {n['corner']} {n['vdd']:g} V" for n in unconv) + ".", ""]
     if noswitch:
         out += [f"Y did not reach 10 %/90 % of VDD in some phase of a counted run (a driver that cannot hold or "
@@ -470,7 +566,7 @@ def report_markdown(rows: list[Row], limit: float, derivation: str, notes: list[
     for r in rows:
         groups.setdefault((r.cell, r.build), []).append(r)
     out += ["## Worst node per cell and build", "",
-            "| cell | build | worst node (net) | type | below GND (mV) | above VDD (mV) | at | result |",
+            "| cell | build | worst net | type | worst below GND (mV) | worst above VDD (mV) | worst at | result |",
             "|---|---|---|---|---|---|---|---|"]
     for (cell, build), rs in sorted(groups.items()):
         w = max(rs, key=lambda r: max(r.below, r.above))
@@ -478,8 +574,8 @@ def report_markdown(rows: list[Row], limit: float, derivation: str, notes: list[
         wb = max(rs, key=lambda r: r.below)
         wa = max(rs, key=lambda r: r.above)
         res = "PASS" if all(r.ok for r in rs) else "FAIL"
-        out.append(f"| {cell} | {build} | {w.node} ({net_of(w.node)}) | {w.kinds} | {wb.below * 1000:.0f} "
-                   f"({wb.node}, {wb.corner} {wb.vdd:g} V) | {wa.above * 1000:.0f} ({wa.node}, {wa.corner} {wa.vdd:g} V) "
+        out.append(f"| {cell} | {build} | {w.label}, terminal {w.node} | {w.kinds} | {wb.below * 1000:.0f} "
+                   f"({wb.label}, {wb.corner} {wb.vdd:g} V) | {wa.above * 1000:.0f} ({wa.label}, {wa.corner} {wa.vdd:g} V) "
                    f"| {at} | {res} |")
     out += ["", "## Every diffusion net: worst over its terminals, corners and supplies", "",
             "| cell | build | net | type | below GND (mV) | at | above VDD (mV) | at | of which forward-biasing its own junction (mV) | result |",
@@ -493,7 +589,7 @@ def report_markdown(rows: list[Row], limit: float, derivation: str, notes: list[
             a = max(nr, key=lambda r: r.above)
             kinds = "".join(sorted(set("".join(r.kinds for r in nr))))
             res = "PASS" if all(r.ok for r in nr) else "FAIL"
-            out.append(f"| {cell} | {build} | {net} | {kinds} | {b.below * 1000:.0f} | {b.corner} {b.vdd:g} V "
+            out.append(f"| {cell} | {build} | {nr[0].label} | {kinds} | {b.below * 1000:.0f} | {b.corner} {b.vdd:g} V "
                        f"| {a.above * 1000:.0f} | {a.corner} {a.vdd:g} V | {max(r.forward for r in nr) * 1000:.0f} | {res} |")
     by = {}
     for r in rows:
@@ -516,17 +612,21 @@ def report_markdown(rows: list[Row], limit: float, derivation: str, notes: list[
         out += ["", "## Runs", "",
                 f"Each case is run at growing phases (x{PHASE_X:g}, from the first in which Y reaches 10 %/90 % of VDD in "
                 f"every phase) until a longer phase grows no node's excursion by more than {CONVERGE_V * 1000:g} mV (at most "
-                f"{MAX_STRETCH} phases); the worst over all phases is reported. The last column is "
+                f"{MAX_STRETCH} phases); if an excursion still grows, the rising edge is also run from DC (the falling one "
+                f"already is: the preamble) and the case counts as converged when the longest phase exceeds the edges "
+                f"from DC by no more than {CONVERGE_V * 1000:g} mV at every node (a hold can at most complete the "
+                f"precharge a DC start has). The worst over all runs is reported. The last column is "
                 f"the largest movement of a node over the last 20 % of the longest phase (a boosted node decaying "
                 f"through leakage; for information).", "",
-                "| cell | build | corner | VDD | too short for Y (s) | phases counted (s) | Y switched in each | growth at the last (mV) | still moving (mV, node) | run time (s) |",
-                "|---|---|---|---|---|---|---|---|---|---|"]
+                "| cell | build | corner | VDD | too short for Y (s) | phases counted (s) | Y switched in each | growth at the last (mV) | edges from DC: longest phase exceeds them by (mV) | still moving (mV, node) | run time (s) |",
+                "|---|---|---|---|---|---|---|---|---|---|---|"]
         for n in sorted(notes, key=lambda n: (n["cell"], n["build"], n["corner"], n["vdd"])):
             flag = "" if n["converged"] else " **not converged**"
             out.append(f"| {n['cell']} | {n['build']} | {n['corner']} | {n['vdd']:g} | "
                        f"{', '.join(f'{p:.3g}' for p in n['short']) or '-'} | "
                        f"{', '.join(f'{p:.3g}' for p in n['phases'])} | {''.join('y' if x else 'N' for x in n['switched'])} | "
-                       f"{n['delta'] * 1000:.1f}{flag} | "
+                       f"{n['delta'] * 1000:.1f} | "
+                       f"{'-' if n['dc'] is None else format(n['dc'] * 1000, '.1f')}{flag} | "
                        f"{n['drift'] * 1000:.1f} ({n['node']}) | {n['time']:.1f} |")
     return "\n".join(out) + "\n"
 

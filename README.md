@@ -79,11 +79,37 @@ orders, rows flipped in pairs sharing rails, taps at the derived distance), and 
 and met1 against every cell of `sky130_fd_sc_hd` (none may be equal). The report is printed and written to
 `build/report.md`.
 
+## Views (`views/`, committed; regenerated and compared by `make all`)
+- `views/ulv15t.lef`: the SITE (0.46 x 5.10, SYMMETRY Y, CLASS CORE), to read after the kit's tech LEF.
+- `views/<lib>/lef/<cell>.lef`: Magic's LEF (pins on li1/met1 with their full shapes, OBS).
+- `views/<lib>/<lib>__tt_025C_0v45.lib` and `__ss_n40C_0v45.lib`: NLDM Liberty from the project's own
+  characterizer (`src/ulvbootlabs/characterize.py`): ngspice on the C-only Magic extraction (the R+C netlist has
+  ~10x the nodes; on inv_4 the two agree within 11 %), 5 input transitions x 5 loads (1 fF to 320 fF), time axes
+  scaled per build and corner (tens of ns for fast at tt up to ms for sleep-lean at ss), delays 50-50 %, slews
+  10-90 %, internal energy, pin capacitance, leakage per input state, pg_pins, cell_footprint, area. Each input
+  state is held as long as in the function check, with a preamble edge, so a driver's boosted nodes are in their
+  steady-state condition when its tables are measured.
+- `views/<lib>/<lib>.v`: behavioural Verilog with specify delays from the tt Liberty.
+- `make update-views` rewrites `views/` after a deliberate change; `make all` fails if the regenerated views differ.
+- Datasheets: `docs/datasheets/<cell>.md` (`make datasheets`): layout pictures, delay and energy against load,
+  both builds and corners, with the kit's sky130_fd_sc_hd__inv_16 / buf_8 / clkbuf_16 simulated on the same bench.
+
+## Junction safety of the bootstrapped drivers (`make junction`, `reports/junction.md`)
+The limit is derived from the kit's diode models (sky130_fd_pr__diode_pw2nd_05v5, _pd2nw_05v5): the forward
+bias at which the largest boosted-node junction carries 1 % of the weakest output device's on-current, at the
+same corner. It is 255 mV at tt 25 C and 149 mV at ff 100 C. The drivers' boosted nodes reach 166-260 mV beyond
+the rails at ff and at 0.5 V: **the drivers do not meet this limit yet** (see the report; this check is not in
+`make test`, and no limit was relaxed).
+
 ## Tests (`make test`)
 Stick parser errors (file:line:column), the Magic and gdstk back ends XOR-equal for every cell, the Hdl21 and CDL
 netlists netgen-equal, and planted faults that must fail: an li1 spacing cut below li.3 (both DRC decks), a cell
 without taps (LU.2), the only contact of a node removed (LVS), an inner node cut (post-extraction function),
-wrong stated tie level and decap value, a kit cell XORed against itself.
+wrong stated tie level and decap value, a kit cell XORed against itself; views: committed LEF/Liberty/Verilog equal
+the regenerated ones, every LEF pin lies on its layout shape (a pin moved off its shape is caught), one arc per
+cell re-simulates within 10 % of its Liberty table (a halved delay is caught), OpenSTA reads every Liberty
+without warnings and times a path through every cell (a library missing a cell is caught); the junction check
+catches a node kicked 0.9 V below ground.
 
 ## Layout
 `tech/` row template and rule values with kit rule IDs; `cells/<cell>/` stick diagram and definition;

@@ -1,0 +1,16 @@
+# decap
+
+Decoupling capacitor: one nfet, W 1.33 um x L 1.99 um, gate on VPWR
+
+Function: none (physical cell); footprint `decap`; height 5.10 um.
+
+![layout of ulvb_fast__decap](decap.fast.png) ![layout of ulvb_lean__decap](decap.lean.png)
+
+| build | corner | area um^2 | input cap fF | rise us | fall us | rise slew us | fall slew us | energy fJ | leakage pW (per input state) |
+|---|---|---|---|---|---|---|---|---|---|
+| sleep-lean | tt | 18.77 | - | - | - | - | - | - | all: 0 |
+| sleep-lean | ss | 18.77 | - | - | - | - | - | - | all: 0 |
+| fast | tt | 18.77 | - | - | - | - | - | - | all: 0 |
+| fast | ss | 18.77 | - | - | - | - | - | - | all: 0 |
+
+Delays, slews and energy at the second table point of each axis: input transition (10-90 %) index 2, load 5 fF; all at 0.45 V, from ngspice on the Magic extraction (C-only parasitics). tt is 25 C, ss -40 C. The kit rows simulate the kit's own netlists on the same bench with the sleep-lean axes.

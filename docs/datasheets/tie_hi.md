@@ -1,0 +1,16 @@
+# tie_hi
+
+Tie-high: constant 1 for unused inputs, through a pfet whose gate is held by a diode-connected nfet
+
+Function: HI = 1; footprint `tie_hi`; height 5.10 um.
+
+![layout of ulvb_fast__tie_hi](tie_hi.fast.png) ![layout of ulvb_lean__tie_hi](tie_hi.lean.png)
+
+| build | corner | area um^2 | input cap fF | rise us | fall us | rise slew us | fall slew us | energy fJ | leakage pW (per input state) |
+|---|---|---|---|---|---|---|---|---|---|
+| sleep-lean | tt | 9.38 | - | - | - | - | - | - | all: 1.95e-07 |
+| sleep-lean | ss | 9.38 | - | - | - | - | - | - | all: 0 |
+| fast | tt | 9.38 | - | - | - | - | - | - | all: 1.95e-07 |
+| fast | ss | 9.38 | - | - | - | - | - | - | all: 9.76e-08 |
+
+Delays, slews and energy at the second table point of each axis: input transition (10-90 %) index 2, load 5 fF; all at 0.45 V, from ngspice on the Magic extraction (C-only parasitics). tt is 25 C, ss -40 C. The kit rows simulate the kit's own netlists on the same bench with the sleep-lean axes.
