@@ -10,9 +10,10 @@ from ..tech import MAGICRC
 TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
 
 
-# One thread per tool process: the flow already runs one process per core, and ngspice's OpenMP threads
-# spinning on a shared core made each run 30x slower on a 2-core machine.
-ENV = dict(os.environ, OMP_NUM_THREADS="1")
+# One thread per tool process, and no spinning waits: the flow already runs one process per core. Two
+# ngspice runs sharing two cores took 134 s each with only OMP_NUM_THREADS=1, and 4 s with waits made
+# passive as well (measured on this machine).
+ENV = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE", GOMP_SPINCOUNT="0", OPENBLAS_NUM_THREADS="1")
 
 
 def template(name: str, **kw) -> str:
