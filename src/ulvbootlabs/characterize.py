@@ -42,6 +42,29 @@ class Tables:
     sense: str = ""  # positive_unate / negative_unate
 
 
+def canonical(netlist: Path, out: Path) -> Path:
+    """A copy of an extracted netlist with its element lines in a fixed order. Magic writes the same elements in
+    a varying order from run to run, and ngspice's results move in the last digits with the order."""
+    lines = netlist.read_text().replace("\n+", " ").splitlines()
+    head, body, tail = [], [], []
+    for ln in lines:
+        low = ln.lower()
+        if not body and not low.startswith((".ends",)) and (not ln.strip() or ln.startswith("*") or low.startswith(".subckt")):
+            head.append(ln)
+        elif low.startswith(".ends") or tail:
+            tail.append(ln)
+        else:
+            body.append(ln)
+    caps = sorted(tuple(sorted(ln.split()[1:3])) + (ln.split()[3],) for ln in body if ln[:1] in "Cc")
+    devs = sorted(ln.split(None, 1)[1] for ln in body if ln[:1] in "Xx")  # by terminals and values, not name
+    others = sorted(ln for ln in body if ln[:1] not in "CcXx")
+    text = (head + [f"X{k} {d}" for k, d in enumerate(devs)] + others
+            + [f"C{k} {a} {b} {v}" for k, (a, b, v) in enumerate(caps)] + tail)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(text) + "\n")
+    return out
+
+
 def slews(build: str, corner: str) -> list[float]:
     return [round(k * SCALE[(build, corner)], 15) for k in SLEW_BASE]
 
@@ -89,6 +112,7 @@ def deck(cell: Cell, build: str, corner: str, netlist: Path, name: str, points=N
 def characterize(cell: Cell, build: str, corner: str, netlist: Path, name: str, workdir: Path,
                  points=None) -> Tables:
     workdir.mkdir(parents=True, exist_ok=True)
+    netlist = canonical(netlist, workdir / f"{name}.canonical.spice")
     tag = f"char_{corner}" + ("_spot" if points else "")
     (workdir / f"{tag}.sp").write_text(deck(cell, build, corner, netlist, name, points))
     p = run(["ngspice", "-b", f"{tag}.sp"], workdir, workdir / f"{tag}.log", timeout=3600)

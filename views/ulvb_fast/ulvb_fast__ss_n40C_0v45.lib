@@ -65,11 +65,11 @@ library (ulvb_fast__ss_n40C_0v45) {
     cell_leakage_power : 0.0002735;
     leakage_power () {
       when : "!A";
-      value : 0.0004186;
+      value : 0.0004066;
     }
     leakage_power () {
       when : "A";
-      value : 0.0001283;
+      value : 0.0001404;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -142,21 +142,21 @@ library (ulvb_fast__ss_n40C_0v45) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-0.00229, 0.05996, 0.09145, 0.02342, 0.01565",\
-            "0.006301, 0.04743, 0.09021, 0.01413, 0.01543",\
-            "0.06357, 0.004678, 0.08276, 0.01055, 0.0007025",\
-            "0.03659, 0.003236, 0.1197, 0.02485, 0.01344",\
-            "-0.001651, -0.00331, -0.01761, -0.01687, 0.001671" );
+            "-0.002298, 0.05995, 0.09143, 0.02341, 0.01564",\
+            "0.006287, 0.04742, 0.0902, 0.01412, 0.01542",\
+            "0.06356, 0.004666, 0.08274, 0.01055, 0.0006899",\
+            "0.03657, 0.003224, 0.1197, 0.02484, 0.01342",\
+            "-0.001662, -0.003321, -0.01762, -0.01688, 0.001657" );
         }
         fall_power (energy_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "4.963, 5.018, 5.049, 4.972, 4.883",\
-            "5.03, 5.06, 5.091, 5.061, 4.954",\
-            "5.078, 5.082, 5.117, 5.123, 4.999",\
-            "5.005, 5.016, 5.071, 5.059, 4.939",\
-            "4.976, 4.976, 5.037, 5.029, 4.839" );
+            "4.963, 5.018, 5.049, 4.972, 4.882",\
+            "5.03, 5.06, 5.091, 5.061, 4.955",\
+            "5.078, 5.082, 5.117, 5.135, 4.999",\
+            "5.005, 5.016, 5.071, 5.059, 4.94",\
+            "4.976, 4.976, 5.037, 5.03, 4.838" );
         }
       }
     }
@@ -164,14 +164,14 @@ library (ulvb_fast__ss_n40C_0v45) {
   cell (ulvb_fast__boot_ee) {
     area : 131.3760;
     cell_footprint : "boot_ee";
-    cell_leakage_power : 0.0002222;
+    cell_leakage_power : 0.0002325;
     leakage_power () {
       when : "!A";
-      value : 0.0004213;
+      value : 0.0004594;
     }
     leakage_power () {
       when : "A";
-      value : 2.311e-05;
+      value : 5.657e-06;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -202,7 +202,7 @@ library (ulvb_fast__ss_n40C_0v45) {
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
             "43.81, 46.36, 56.14, 72.64, 130",\
-            "44.7, 47.12, 56.54, 72.92, 128",\
+            "44.7, 47.13, 56.55, 72.92, 128",\
             "48.08, 53.48, 58.77, 75.93, 128.1",\
             "69.16, 70.81, 78.37, 95.54, 145.2",\
             "111.7, 117.7, 138.9, 166.6, 214.3" );
@@ -211,7 +211,7 @@ library (ulvb_fast__ss_n40C_0v45) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "43.4, 52.25, 46.54, 66.93, 192.7",\
+            "43.41, 52.25, 46.54, 66.93, 192.7",\
             "39.68, 51.08, 46.42, 65.51, 185.2",\
             "43.67, 45.25, 37.2, 62.47, 170.9",\
             "19.65, 40.21, 42.82, 61.18, 167.9",\
@@ -224,14 +224,14 @@ library (ulvb_fast__ss_n40C_0v45) {
             "3623, 4217, 3570, 3640, 4347",\
             "3592, 3892, 3541, 3595, 4057",\
             "3552, 3578, 3631, 3646, 3714",\
-            "3028, 3105, 3092, 3060, 3138",\
+            "3028, 3104, 3092, 3060, 3138",\
             "2269, 2270, 2271, 2269, 2299" );
         }
         fall_transition (delay_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "6409, 6488, 6391, 6404, 6756",\
+            "6408, 6488, 6391, 6404, 6756",\
             "6427, 6457, 6411, 6421, 6489",\
             "6297, 6299, 6303, 6305, 6313",\
             "6166, 6223, 6211, 6190, 6216",\
@@ -244,20 +244,20 @@ library (ulvb_fast__ss_n40C_0v45) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-0.03997, 0.05924, 0.005311, 0.01202, -0.001376",\
-            "-0.04161, 0.06236, 0.00534, 0.0124, -0.001659",\
-            "0.05202, 0.04918, -0.01885, 0.006151, 0.005226",\
-            "-0.04938, 0.0805, 0.02399, 0.003694, 0.005707",\
-            "-0.005852, -0.01499, -0.0077, 0.007747, 0.005258" );
+            "-0.03993, 0.05927, 0.005342, 0.01205, -0.001373",\
+            "-0.04161, 0.06238, 0.00535, 0.01243, -0.001651",\
+            "0.05203, 0.0492, -0.01884, 0.006169, 0.005247",\
+            "-0.04936, 0.08052, 0.02399, 0.003699, 0.00572",\
+            "-0.005837, -0.01498, -0.007692, 0.00776, 0.00527" );
         }
         fall_power (energy_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.452, 1.287, 1.451, 1.434, 1.259",\
+            "1.453, 1.287, 1.451, 1.434, 1.259",\
             "1.536, 1.45, 1.537, 1.523, 1.414",\
             "1.688, 1.68, 1.668, 1.663, 1.642",\
-            "2.026, 1.979, 1.979, 2.012, 1.96",\
+            "2.026, 1.979, 1.98, 2.012, 1.96",\
             "2.903, 2.905, 2.898, 2.876, 2.862" );
         }
       }
@@ -266,14 +266,14 @@ library (ulvb_fast__ss_n40C_0v45) {
   cell (ulvb_fast__buf_8) {
     area : 18.7680;
     cell_footprint : "buf";
-    cell_leakage_power : 0.0003251;
+    cell_leakage_power : 0.0003264;
     leakage_power () {
       when : "!A";
       value : 0.0004005;
     }
     leakage_power () {
       when : "A";
-      value : 0.0002498;
+      value : 0.0002523;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -354,21 +354,21 @@ library (ulvb_fast__ss_n40C_0v45) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.09585, -0.05152, 0.003705, 0.003685, 0.001646",\
-            "0.09634, -0.05504, 0.004388, 0.003654, 0.002015",\
-            "0.09102, 0.05249, 0.001694, 0.003798, 0.001628",\
-            "0.09488, -0.05549, 0.002413, 0.002112, 0.002556",\
-            "0.000225, -0.001036, 0.01617, 0.002333, 0.001995" );
+            "0.09585, -0.05152, 0.003702, 0.003683, 0.001644",\
+            "0.09634, -0.05504, 0.004385, 0.003651, 0.002012",\
+            "0.09101, 0.05249, 0.001691, 0.003794, 0.001625",\
+            "0.09488, -0.0555, 0.00241, 0.00211, 0.002553",\
+            "0.0002226, -0.001039, 0.01617, 0.002331, 0.001993" );
         }
         fall_power (energy_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-0.005557, 0.009965, 0.003575, 0.003651, 0.003663",\
+            "-0.005557, 0.003537, 0.003147, 0.003651, 0.003663",\
             "-0.00596, 0.00353, 0.003575, 0.003759, 0.003668",\
-            "-0.003422, 0.003612, 0.003571, 0.003487, 0.003631",\
-            "-0.006624, 0.003428, 0.002844, 0.003863, 0.003738",\
-            "-0.003217, 0.009371, 0.00414, 0.003733, 0.003623" );
+            "-0.003422, 0.003612, 0.002118, 0.003488, 0.003631",\
+            "-0.006624, 0.009647, 0.002844, 0.003863, 0.003738",\
+            "-0.003217, 0.009371, 0.004141, 0.003734, 0.003623" );
         }
       }
     }
@@ -376,14 +376,14 @@ library (ulvb_fast__ss_n40C_0v45) {
   cell (ulvb_fast__clkbuf_16) {
     area : 32.8440;
     cell_footprint : "clkbuf";
-    cell_leakage_power : 0.0006436;
+    cell_leakage_power : 0.0006445;
     leakage_power () {
       when : "!A";
-      value : 0.0008051;
+      value : 0.0008038;
     }
     leakage_power () {
       when : "A";
-      value : 0.0004821;
+      value : 0.0004851;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -464,21 +464,21 @@ library (ulvb_fast__ss_n40C_0v45) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-0.183, 0.1335, -0.01316, 0.009749, 0.004344",\
-            "-0.1835, 0.1367, 0.001255, 0.009974, 0.004345",\
-            "-0.1743, 0.1227, 0.005118, 0.00986, 0.004006",\
-            "0.1912, -0.1441, -0.007361, 0.004797, 0.004989",\
-            "0.001123, -0.0002403, -0.007414, 0.006046, 0.004741" );
+            "-0.183, 0.1335, -0.01316, 0.00975, 0.00435",\
+            "-0.1835, 0.1367, 0.001254, 0.009974, 0.004351",\
+            "-0.1743, 0.1227, 0.005119, 0.00986, 0.004013",\
+            "0.1912, -0.1441, -0.007361, 0.0048, 0.004994",\
+            "0.001121, -0.0002405, -0.007415, 0.006044, 0.004744" );
         }
         fall_power (energy_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-0.02378, 0.02991, 0.01815, 0.007144, 0.007178",\
-            "-0.01847, 0.03088, 0.01898, 0.007794, 0.007176",\
+            "-0.02378, 0.02991, 0.01815, 0.007144, 0.00718",\
+            "-0.01847, 0.03088, 0.01898, 0.007793, 0.007394",\
             "-0.02377, 0.03488, 0.01896, 0.007993, 0.007639",\
-            "-0.01107, 0.02509, 0.01744, 0.007784, 0.007241",\
-            "0.002929, 0.002713, 0.01334, 0.007366, 0.007063" );
+            "-0.01107, 0.02509, 0.01744, 0.007277, 0.007388",\
+            "0.002929, 0.002712, 0.007753, 0.007364, 0.007062" );
         }
       }
     }
@@ -611,14 +611,14 @@ library (ulvb_fast__ss_n40C_0v45) {
   cell (ulvb_fast__inv_16) {
     area : 25.8060;
     cell_footprint : "inv";
-    cell_leakage_power : 0.0006917;
+    cell_leakage_power : 0.000691;
     leakage_power () {
       when : "!A";
-      value : 0.0007625;
+      value : 0.0007615;
     }
     leakage_power () {
       when : "A";
-      value : 0.0006209;
+      value : 0.0006205;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -699,21 +699,21 @@ library (ulvb_fast__ss_n40C_0v45) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.04969, 0.03227, -0.007882, 0.007092, 0.004625",\
-            "0.05896, 0.004626, -0.01838, 0.007581, 0.00462",\
-            "0.05796, -0.03138, 0.006711, 0.004947, 0.004443",\
-            "-0.02666, -0.04519, 0.01081, 0.005353, 0.004908",\
-            "0.003852, 0.003487, 0.001892, 0.006592, 0.004471" );
+            "0.04969, 0.03227, -0.007881, 0.007092, 0.004625",\
+            "0.05896, 0.004626, -0.01838, 0.007581, 0.004593",\
+            "0.05796, -0.03138, 0.006709, 0.004947, 0.004456",\
+            "-0.02666, -0.04519, 0.01081, 0.005354, 0.004908",\
+            "0.003852, 0.003485, 0.001892, 0.006592, 0.004482" );
         }
         fall_power (energy_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.01795, 0.00639, 0.002177, 0.0001933, 0.0005298",\
-            "0.008747, 0.0088, 0.001533, 0.0007418, 0.0005593",\
-            "0.03065, 0.006082, -0.0007948, 0.0004758, 0.0005573",\
-            "-0.0008788, 0.002088, -0.0009238, 0.0005169, 0.0005578",\
-            "0.0004014, 0.0003876, 0.0002885, 0.001013, 0.0005936" );
+            "0.01795, 0.006391, 0.002176, 0.0001935, 0.0005298",\
+            "0.008747, 0.0088, 0.001533, 0.0007411, 0.0005591",\
+            "0.03066, 0.006082, -0.000795, 0.0004757, 0.0005572",\
+            "-0.0008788, 0.002088, -0.0009239, 0.000517, 0.000558",\
+            "0.0004015, 0.0003876, 0.0002882, 0.001013, 0.0005936" );
         }
       }
     }
@@ -721,14 +721,14 @@ library (ulvb_fast__ss_n40C_0v45) {
   cell (ulvb_fast__inv_4) {
     area : 11.7300;
     cell_footprint : "inv";
-    cell_leakage_power : 0.0001704;
+    cell_leakage_power : 0.0001703;
     leakage_power () {
       when : "!A";
-      value : 0.0001877;
+      value : 0.0001875;
     }
     leakage_power () {
       when : "A";
-      value : 0.0001532;
+      value : 0.0001531;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -809,9 +809,9 @@ library (ulvb_fast__ss_n40C_0v45) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-0.001964, 0.001162, 0.003684, 0.001248, 0.001185",\
-            "0.0003624, 0.001167, 0.003917, 0.0009595, 0.0002529",\
-            "0.0004024, -0.005002, 0.004311, 0.0009377, 0.0001912",\
+            "-0.001964, 0.006535, 0.003684, 0.001249, 0.00119",\
+            "0.0003625, 0.007215, 0.003917, 0.0009595, 0.0002534",\
+            "0.0004025, -0.005002, 0.004311, 0.0009426, 0.0001917",\
             "-0.01026, 0.001218, 0.001164, 0.000938, 0.0002309",\
             "0.0008951, 0.0004743, 0.001741, 0.001037, 0.0002615" );
         }
@@ -831,9 +831,9 @@ library (ulvb_fast__ss_n40C_0v45) {
   cell (ulvb_fast__tie_hi) {
     area : 9.3840;
     cell_footprint : "tie_hi";
-    cell_leakage_power : 9.758e-08;
+    cell_leakage_power : 0;
     leakage_power () {
-      value : 9.758e-08;
+      value : 0;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;

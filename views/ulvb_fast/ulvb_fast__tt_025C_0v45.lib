@@ -153,10 +153,10 @@ library (ulvb_fast__tt_025C_0v45) {
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
             "1.47, 1.471, 1.481, 1.475, 1.469",\
-            "1.472, 1.477, 1.484, 1.476, 1.469",\
-            "1.483, 1.477, 1.485, 1.482, 1.474",\
-            "1.481, 1.432, 1.475, 1.47, 1.462",\
-            "1.438, 1.439, 1.438, 1.431, 1.415" );
+            "1.472, 1.473, 1.484, 1.476, 1.469",\
+            "1.483, 1.48, 1.485, 1.482, 1.474",\
+            "1.475, 1.43, 1.475, 1.47, 1.462",\
+            "1.437, 1.439, 1.438, 1.431, 1.415" );
         }
       }
     }
@@ -255,7 +255,7 @@ library (ulvb_fast__tt_025C_0v45) {
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
             "2.461, 2.402, 2.476, 2.467, 2.455",\
-            "2.555, 2.563, 2.563, 2.555, 2.545",\
+            "2.555, 2.564, 2.563, 2.555, 2.545",\
             "2.694, 2.698, 2.702, 2.698, 2.678",\
             "2.789, 2.77, 2.805, 2.799, 2.776",\
             "2.656, 2.587, 2.668, 2.708, 2.688" );
@@ -364,11 +364,11 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.01932, 0.01775, 0.01827, 0.01783, 0.0178",\
-            "0.01777, 0.01748, 0.0176, 0.01791, 0.01783",\
-            "0.01776, 0.01821, 0.0177, 0.01783, 0.01775",\
-            "0.01772, 0.01779, 0.0177, 0.01782, 0.01785",\
-            "0.01792, 0.01771, 0.01769, 0.01771, 0.0178" );
+            "0.0185, 0.01775, 0.01827, 0.01785, 0.0178",\
+            "0.01786, 0.01761, 0.01769, 0.01791, 0.01783",\
+            "0.01772, 0.01821, 0.0177, 0.01783, 0.01775",\
+            "0.01768, 0.01776, 0.0177, 0.01779, 0.01785",\
+            "0.01794, 0.01772, 0.01769, 0.01771, 0.01778" );
         }
       }
     }
@@ -474,11 +474,11 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.04468, 0.03991, 0.03669, 0.03456, 0.0351",\
-            "0.03566, 0.03574, 0.03581, 0.03565, 0.03552",\
-            "0.0354, 0.03548, 0.03673, 0.03563, 0.0356",\
+            "0.04007, 0.03991, 0.03785, 0.03566, 0.0351",\
+            "0.03566, 0.03574, 0.03581, 0.0354, 0.03552",\
+            "0.0354, 0.03548, 0.03673, 0.03563, 0.03566",\
             "0.03548, 0.03587, 0.03549, 0.03551, 0.03562",\
-            "0.03533, 0.03563, 0.03535, 0.03535, 0.03546" );
+            "0.03533, 0.03559, 0.03535, 0.03535, 0.03546" );
         }
       }
     }
@@ -699,11 +699,11 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.002826, 0.006758, 0.004611, 0.006356, 0.005949",\
-            "0.001116, 0.008639, 0.009134, 0.005013, 0.00594",\
-            "-0.002005, 0.008387, 0.004369, 0.005463, 0.0058",\
-            "0.005795, 0.006115, 0.005669, 0.005812, 0.005895",\
-            "0.006037, 0.00616, 0.006099, 0.005964, 0.005934" );
+            "0.002826, 0.007453, 0.004611, 0.006767, 0.005949",\
+            "0.003541, 0.008639, 0.009134, 0.005468, 0.006138",\
+            "-0.002005, 0.008387, 0.005088, 0.005877, 0.0058",\
+            "0.00571, 0.005807, 0.005669, 0.005859, 0.005895",\
+            "0.006026, 0.0062, 0.006099, 0.005964, 0.005829" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
@@ -809,11 +809,11 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.001604, 0.00132, 0.001234, 0.001491, 0.001469",\
-            "0.0004819, 0.001806, 0.001482, 0.00146, 0.001472",\
-            "0.0006248, 0.001658, 0.001596, 0.001479, 0.001482",\
-            "0.001678, 0.001492, 0.001487, 0.001469, 0.001468",\
-            "0.001518, 0.001515, 0.001491, 0.001434, 0.001485" );
+            "0.001604, 0.001531, 0.001234, 0.001462, 0.001469",\
+            "0.001044, 0.001806, 0.001482, 0.00146, 0.001472",\
+            "0.001478, 0.001658, 0.001723, 0.001479, 0.001489",\
+            "0.001587, 0.001492, 0.001454, 0.001472, 0.001468",\
+            "0.00152, 0.001515, 0.001491, 0.001434, 0.001485" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
@@ -831,9 +831,9 @@ library (ulvb_fast__tt_025C_0v45) {
   cell (ulvb_fast__tie_hi) {
     area : 9.3840;
     cell_footprint : "tie_hi";
-    cell_leakage_power : 1.952e-07;
+    cell_leakage_power : 9.758e-08;
     leakage_power () {
-      value : 1.952e-07;
+      value : 9.758e-08;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;

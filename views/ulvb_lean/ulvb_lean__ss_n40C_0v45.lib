@@ -62,14 +62,14 @@ library (ulvb_lean__ss_n40C_0v45) {
   cell (ulvb_lean__boot_conv) {
     area : 119.6460;
     cell_footprint : "boot_conv";
-    cell_leakage_power : 1.061e-07;
+    cell_leakage_power : 2.051e-05;
     leakage_power () {
       when : "!A";
-      value : 8.132e-08;
+      value : 1.287e-05;
     }
     leakage_power () {
       when : "A";
-      value : 1.309e-07;
+      value : 2.815e-05;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -100,17 +100,17 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
             "959.4, 1028, 1186, 1851, 4622",\
-            "1150, 1228, 1738, 2876, 5975",\
+            "1150, 1228, 1738, 2875, 5975",\
             "7058, 7021, 7067, 8034, 1.009e+04",\
             "2.182e+04, 2.243e+04, 2.356e+04, 2.495e+04, 2.79e+04",\
-            "5.685e+04, 5.835e+04, 6.212e+04, 6.868e+04, 7.698e+04" );
+            "5.685e+04, 5.835e+04, 6.212e+04, 6.868e+04, 7.697e+04" );
         }
         rise_transition (delay_5x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "461.4, 478.5, 1014, 2526, 9263",\
-            "2199, 2318, 2728, 4655, 1.169e+04",\
+            "461.4, 478.5, 1014, 2526, 9262",\
+            "2199, 2318, 2728, 4655, 1.168e+04",\
             "2394, 2505, 2755, 3710, 8008",\
             "4849, 5072, 5007, 6022, 8773",\
             "9183, 9679, 1.313e+04, 1.615e+04, 2.023e+04" );
@@ -142,21 +142,21 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.003837, 0.003824, 0.003826, 0.004178, 0.003778",\
-            "0.003378, 0.003462, 0.003518, 0.003442, 0.002935",\
-            "0.003115, 0.003079, 0.003014, 0.003428, 0.001817",\
-            "0.003479, 0.003536, 0.003249, 0.0005939, 0.001758",\
-            "0.003381, 0.003401, 0.00357, 0.004016, 0.003521" );
+            "0.003806, 0.003794, 0.003796, 0.00415, 0.003746",\
+            "0.003348, 0.003437, 0.003478, 0.003407, 0.002908",\
+            "0.003086, 0.003046, 0.002989, 0.003383, 0.001774",\
+            "0.00344, 0.003492, 0.00323, 0.0005417, 0.00172",\
+            "0.00335, 0.003362, 0.003541, 0.003987, 0.003492" );
         }
         fall_power (energy_5x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.009451, 0.009443, 0.009504, 0.009629, 0.00955",\
-            "0.009441, 0.009457, 0.009577, 0.009592, 0.009497",\
-            "0.009388, 0.009391, 0.009548, 0.009516, 0.009588",\
-            "0.00957, 0.009626, 0.009642, 0.009527, 0.00948",\
-            "0.009613, 0.009558, 0.009514, 0.009616, 0.009617" );
+            "0.009416, 0.009413, 0.009473, 0.009597, 0.009517",\
+            "0.009411, 0.009417, 0.009545, 0.009559, 0.009467",\
+            "0.009362, 0.009344, 0.009516, 0.009486, 0.009557",\
+            "0.009522, 0.009597, 0.009614, 0.009497, 0.009446",\
+            "0.009578, 0.009524, 0.009472, 0.009583, 0.009583" );
         }
       }
     }
@@ -164,14 +164,14 @@ library (ulvb_lean__ss_n40C_0v45) {
   cell (ulvb_lean__boot_ee) {
     area : 126.6840;
     cell_footprint : "boot_ee";
-    cell_leakage_power : 9.204e-06;
+    cell_leakage_power : 1.481e-05;
     leakage_power () {
       when : "!A";
-      value : 1.742e-05;
+      value : 2.943e-05;
     }
     leakage_power () {
       when : "A";
-      value : 9.858e-07;
+      value : 1.873e-07;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -204,7 +204,7 @@ library (ulvb_lean__ss_n40C_0v45) {
             "1598, 1924, 3265, 8454, 2.921e+04",\
             "2887, 3361, 5355, 1.343e+04, 4.634e+04",\
             "7826, 8287, 9249, 1.313e+04, 2.906e+04",\
-            "2.384e+04, 2.431e+04, 2.593e+04, 2.993e+04, 4.658e+04",\
+            "2.384e+04, 2.431e+04, 2.593e+04, 2.993e+04, 4.659e+04",\
             "6.186e+04, 6.341e+04, 6.715e+04, 7.445e+04, 8.896e+04" );
         }
         rise_transition (delay_5x5) {
@@ -214,7 +214,7 @@ library (ulvb_lean__ss_n40C_0v45) {
             "1942, 2494, 5664, 1.927e+04, 7.274e+04",\
             "4315, 5206, 9935, 3.069e+04, 1.162e+05",\
             "3125, 3642, 6282, 1.549e+04, 5.626e+04",\
-            "4380, 5710, 6275, 1.601e+04, 5.96e+04",\
+            "4379, 5710, 6275, 1.601e+04, 5.961e+04",\
             "8621, 1.046e+04, 1.353e+04, 2.04e+04, 5.167e+04" );
         }
         cell_fall (delay_5x5) {
@@ -224,7 +224,7 @@ library (ulvb_lean__ss_n40C_0v45) {
             "3.494e+04, 3.643e+04, 3.926e+04, 4.324e+04, 4.767e+04",\
             "3.621e+04, 3.762e+04, 4.045e+04, 4.449e+04, 4.902e+04",\
             "4.019e+04, 4.153e+04, 4.433e+04, 4.825e+04, 5.269e+04",\
-            "6.344e+04, 6.487e+04, 6.757e+04, 7.152e+04, 7.581e+04",\
+            "6.344e+04, 6.487e+04, 6.757e+04, 7.153e+04, 7.581e+04",\
             "1.618e+05, 1.632e+05, 1.659e+05, 1.698e+05, 1.742e+05" );
         }
         fall_transition (delay_5x5) {
@@ -244,21 +244,21 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.004507, 0.004515, 0.004337, 0.004392, 0.004402",\
-            "0.004009, 0.003944, 0.003992, 0.003941, 0.003951",\
-            "0.00388, 0.003878, 0.00384, 0.003755, 0.003798",\
-            "0.004046, 0.003894, 0.003644, 0.003575, 0.003641",\
-            "0.004089, 0.004055, 0.00407, 0.004116, 0.004043" );
+            "0.004491, 0.004495, 0.004322, 0.004376, 0.004388",\
+            "0.004005, 0.00394, 0.003978, 0.003929, 0.003943",\
+            "0.003863, 0.003856, 0.00383, 0.003749, 0.003798",\
+            "0.004012, 0.003864, 0.003602, 0.003532, 0.003592",\
+            "0.004078, 0.004045, 0.004059, 0.004106, 0.004032" );
         }
         fall_power (energy_5x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.009777, 0.009829, 0.009815, 0.00978, 0.009892",\
-            "0.009797, 0.009811, 0.009766, 0.009827, 0.00983",\
-            "0.009693, 0.009726, 0.009884, 0.009793, 0.009873",\
-            "0.009818, 0.009803, 0.009798, 0.009819, 0.009837",\
-            "0.009726, 0.009739, 0.009844, 0.009768, 0.009839" );
+            "0.009786, 0.009828, 0.009839, 0.009806, 0.009874",\
+            "0.009809, 0.009852, 0.009785, 0.009828, 0.009827",\
+            "0.009732, 0.009722, 0.009888, 0.009818, 0.009854",\
+            "0.009834, 0.009811, 0.009764, 0.009839, 0.009831",\
+            "0.009752, 0.009767, 0.009843, 0.009788, 0.009827" );
         }
       }
     }
@@ -266,14 +266,14 @@ library (ulvb_lean__ss_n40C_0v45) {
   cell (ulvb_lean__buf_8) {
     area : 30.4980;
     cell_footprint : "buf";
-    cell_leakage_power : 4.167e-06;
+    cell_leakage_power : 3.734e-06;
     leakage_power () {
       when : "!A";
-      value : 1.337e-06;
+      value : 3.891e-08;
     }
     leakage_power () {
       when : "A";
-      value : 6.996e-06;
+      value : 7.43e-06;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -354,21 +354,21 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.002803, 0.002893, 0.002868, 0.002856, 0.002865",\
-            "0.002841, 0.002851, 0.002821, 0.002823, 0.002828",\
-            "0.002539, 0.002639, 0.002671, 0.002707, 0.002753",\
-            "0.002606, 0.002567, 0.002543, 0.00255, 0.002572",\
-            "0.002643, 0.002575, 0.002604, 0.002639, 0.002659" );
+            "0.002802, 0.002893, 0.002868, 0.002856, 0.002865",\
+            "0.002841, 0.002852, 0.002821, 0.002824, 0.002828",\
+            "0.002539, 0.00264, 0.002671, 0.002708, 0.002754",\
+            "0.002608, 0.002568, 0.002543, 0.002551, 0.002573",\
+            "0.002643, 0.002575, 0.002604, 0.00264, 0.00266" );
         }
         fall_power (energy_5x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.004094, 0.004112, 0.004133, 0.004135, 0.004146",\
-            "0.004095, 0.004106, 0.004105, 0.004123, 0.004124",\
-            "0.004069, 0.004088, 0.004108, 0.004108, 0.00412",\
-            "0.004043, 0.004047, 0.004076, 0.004089, 0.004111",\
-            "0.004049, 0.004048, 0.004043, 0.004082, 0.004082" );
+            "0.004091, 0.00411, 0.004129, 0.004128, 0.004141",\
+            "0.004094, 0.004105, 0.004104, 0.004119, 0.004124",\
+            "0.004066, 0.004086, 0.004106, 0.004103, 0.004115",\
+            "0.00404, 0.004046, 0.004074, 0.004083, 0.004105",\
+            "0.004048, 0.004046, 0.004038, 0.004078, 0.004077" );
         }
       }
     }
@@ -376,14 +376,14 @@ library (ulvb_lean__ss_n40C_0v45) {
   cell (ulvb_lean__clkbuf_16) {
     area : 58.6500;
     cell_footprint : "clkbuf";
-    cell_leakage_power : 2.158e-05;
+    cell_leakage_power : 1.823e-05;
     leakage_power () {
       when : "!A";
-      value : 6.199e-06;
+      value : 5.902e-06;
     }
     leakage_power () {
       when : "A";
-      value : 3.697e-05;
+      value : 3.056e-05;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -451,11 +451,11 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "8473, 8525, 9412, 9571, 1.14e+04",\
-            "8750, 9012, 8956, 1.041e+04, 1.128e+04",\
+            "8472, 8525, 9411, 9571, 1.14e+04",\
+            "8750, 9011, 8956, 1.041e+04, 1.128e+04",\
             "8468, 8520, 9434, 9574, 1.14e+04",\
             "8464, 8517, 9504, 9591, 1.139e+04",\
-            "8566, 8506, 9327, 9578, 1.138e+04" );
+            "8566, 8505, 9327, 9578, 1.138e+04" );
         }
       }
       internal_power () {
@@ -464,21 +464,21 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.005484, 0.005614, 0.0055, 0.005573, 0.005609",\
-            "0.00562, 0.005699, 0.005507, 0.005592, 0.005599",\
-            "0.005124, 0.005212, 0.005196, 0.005259, 0.005324",\
-            "0.005408, 0.005421, 0.005354, 0.005485, 0.005572",\
-            "0.005047, 0.0051, 0.005204, 0.005253, 0.005325" );
+            "0.005475, 0.005606, 0.005495, 0.005566, 0.005602",\
+            "0.005616, 0.005689, 0.005501, 0.005581, 0.00559",\
+            "0.005118, 0.005206, 0.005187, 0.005248, 0.005312",\
+            "0.005397, 0.005415, 0.005346, 0.00548, 0.005564",\
+            "0.005039, 0.005089, 0.005194, 0.00524, 0.005318" );
         }
         fall_power (energy_5x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.008566, 0.008576, 0.008622, 0.008706, 0.00867",\
-            "0.008558, 0.008596, 0.008646, 0.008656, 0.008618",\
-            "0.008519, 0.008526, 0.008569, 0.008654, 0.008623",\
-            "0.008504, 0.0085, 0.008487, 0.008513, 0.008617",\
-            "0.008498, 0.008518, 0.008532, 0.008495, 0.008553" );
+            "0.008563, 0.008574, 0.00862, 0.008706, 0.00867",\
+            "0.008557, 0.008591, 0.008644, 0.008654, 0.008616",\
+            "0.008518, 0.008524, 0.008567, 0.008653, 0.008623",\
+            "0.008502, 0.008498, 0.008489, 0.008512, 0.008613",\
+            "0.008497, 0.008515, 0.008528, 0.008492, 0.008549" );
         }
       }
     }
@@ -611,14 +611,14 @@ library (ulvb_lean__ss_n40C_0v45) {
   cell (ulvb_lean__inv_16) {
     area : 44.5740;
     cell_footprint : "inv";
-    cell_leakage_power : 2.013e-05;
+    cell_leakage_power : 1.356e-05;
     leakage_power () {
       when : "!A";
-      value : 3.363e-05;
+      value : 2.672e-05;
     }
     leakage_power () {
       when : "A";
-      value : 6.635e-06;
+      value : 3.903e-07;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -657,7 +657,7 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
             "4681, 5278, 7387, 1.606e+04, 5.054e+04",\
-            "5696, 6234, 8478, 1.71e+04, 5.158e+04",\
+            "5696, 6234, 8478, 1.709e+04, 5.158e+04",\
             "1.202e+04, 1.263e+04, 1.477e+04, 2.34e+04, 5.789e+04",\
             "3.689e+04, 3.756e+04, 3.972e+04, 4.836e+04, 8.283e+04",\
             "1.23e+05, 1.255e+05, 1.327e+05, 1.475e+05, 1.821e+05" );
@@ -669,7 +669,7 @@ library (ulvb_lean__ss_n40C_0v45) {
             "7453, 8239, 1.281e+04, 3.002e+04, 9.949e+04",\
             "7379, 8611, 1.259e+04, 2.998e+04, 9.947e+04",\
             "7577, 8307, 1.282e+04, 3.002e+04, 9.949e+04",\
-            "1.088e+04, 1.148e+04, 1.48e+04, 3.035e+04, 9.95e+04",\
+            "1.088e+04, 1.148e+04, 1.48e+04, 3.035e+04, 9.949e+04",\
             "3.944e+04, 3.988e+04, 4.09e+04, 4.693e+04, 1.028e+05" );
         }
         cell_fall (delay_5x5) {
@@ -680,7 +680,7 @@ library (ulvb_lean__ss_n40C_0v45) {
             "1171, 1163, 1148, 1156, 1689",\
             "4614, 4868, 5669, 6461, 7374",\
             "1.383e+04, 1.444e+04, 1.638e+04, 2.019e+04, 2.585e+04",\
-            "2.907e+04, 3.17e+04, 3.92e+04, 5.494e+04, 7.729e+04" );
+            "2.908e+04, 3.171e+04, 3.92e+04, 5.495e+04, 7.729e+04" );
         }
         fall_transition (delay_5x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
@@ -690,7 +690,7 @@ library (ulvb_lean__ss_n40C_0v45) {
             "1962, 1980, 2028, 2133, 2595",\
             "5058, 5121, 5130, 4632, 3725",\
             "1.118e+04, 1.115e+04, 1.186e+04, 1.247e+04, 1.327e+04",\
-            "4.313e+04, 4.37e+04, 4.525e+04, 4.739e+04, 4.902e+04" );
+            "4.312e+04, 4.369e+04, 4.525e+04, 4.739e+04, 4.902e+04" );
         }
       }
       internal_power () {
@@ -699,21 +699,21 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.005451, 0.005536, 0.005548, 0.005625, 0.005727",\
-            "0.005459, 0.005582, 0.005439, 0.005557, 0.005657",\
-            "0.005316, 0.005408, 0.005414, 0.005485, 0.00559",\
-            "0.005243, 0.00521, 0.005402, 0.00536, 0.005434",\
-            "0.005301, 0.00533, 0.005367, 0.005377, 0.005426" );
+            "0.005444, 0.005531, 0.005542, 0.005619, 0.005725",\
+            "0.00545, 0.005571, 0.005433, 0.00555, 0.005654",\
+            "0.005305, 0.005402, 0.005408, 0.00548, 0.005588",\
+            "0.005237, 0.005198, 0.005397, 0.005353, 0.005431",\
+            "0.005297, 0.005327, 0.005364, 0.00537, 0.005424" );
         }
         fall_power (energy_5x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.0001016, 9.433e-05, 5.928e-05, -2.884e-05, -4.661e-05",\
-            "-0.0001349, -0.0001309, -0.0001188, -9.521e-05, -7.548e-05",\
-            "-0.000258, -0.0002511, -0.0002307, -0.0002056, -0.0001292",\
-            "-0.0003097, -0.0003017, -0.0002416, -0.0001896, -0.0001638",\
-            "-0.0003159, -0.0003148, -0.0002962, -0.0002619, -0.000205" );
+            "9.876e-05, 9.117e-05, 5.612e-05, -3.036e-05, -4.7e-05",\
+            "-0.0001387, -0.0001349, -0.0001229, -9.962e-05, -8.261e-05",\
+            "-0.0002621, -0.0002551, -0.0002344, -0.0002097, -0.0001332",\
+            "-0.0003134, -0.0003056, -0.0002433, -0.000192, -0.0001639",\
+            "-0.0003184, -0.0003172, -0.0002978, -0.0002631, -0.0002052" );
         }
       }
     }
@@ -721,10 +721,10 @@ library (ulvb_lean__ss_n40C_0v45) {
   cell (ulvb_lean__inv_4) {
     area : 16.4220;
     cell_footprint : "inv";
-    cell_leakage_power : 2.123e-06;
+    cell_leakage_power : 2.139e-06;
     leakage_power () {
       when : "!A";
-      value : 4.245e-06;
+      value : 4.279e-06;
     }
     leakage_power () {
       when : "A";
@@ -809,21 +809,21 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.001376, 0.001389, 0.001407, 0.001432, 0.001441",\
-            "0.001388, 0.001358, 0.001388, 0.001415, 0.001433",\
+            "0.001376, 0.00139, 0.001407, 0.001432, 0.001441",\
+            "0.001388, 0.001358, 0.001389, 0.001415, 0.001433",\
             "0.001345, 0.001355, 0.001372, 0.001398, 0.001418",\
-            "0.001303, 0.001353, 0.001339, 0.001359, 0.001377",\
+            "0.001303, 0.001353, 0.00134, 0.001359, 0.001377",\
             "0.001329, 0.001344, 0.001345, 0.001358, 0.001374" );
         }
         fall_power (energy_5x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.119e-05, 2.302e-06, -1.761e-05, -2.266e-05, -2.206e-05",\
-            "-4.422e-05, -4.109e-05, -3.587e-05, -3e-05, -3.621e-05",\
-            "-7.43e-05, -6.869e-05, -6.268e-05, -4.499e-05, -4.251e-05",\
-            "-8.726e-05, -7.189e-05, -5.903e-05, -5.19e-05, -4.814e-05",\
-            "-9.045e-05, -8.563e-05, -7.655e-05, -6.199e-05, -5.218e-05" );
+            "1.209e-05, 3.228e-06, -1.686e-05, -2.191e-05, -2.13e-05",\
+            "-4.322e-05, -4.008e-05, -3.487e-05, -2.899e-05, -3.521e-05",\
+            "-7.331e-05, -6.769e-05, -6.168e-05, -4.399e-05, -4.151e-05",\
+            "-8.629e-05, -7.088e-05, -5.809e-05, -5.094e-05, -4.722e-05",\
+            "-8.97e-05, -8.483e-05, -7.583e-05, -6.124e-05, -5.14e-05" );
         }
       }
     }
@@ -831,9 +831,9 @@ library (ulvb_lean__ss_n40C_0v45) {
   cell (ulvb_lean__tie_hi) {
     area : 9.3840;
     cell_footprint : "tie_hi";
-    cell_leakage_power : 0;
+    cell_leakage_power : 9.758e-08;
     leakage_power () {
-      value : 0;
+      value : 9.758e-08;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;

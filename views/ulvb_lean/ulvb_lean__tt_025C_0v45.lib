@@ -62,14 +62,14 @@ library (ulvb_lean__tt_025C_0v45) {
   cell (ulvb_lean__boot_conv) {
     area : 119.6460;
     cell_footprint : "boot_conv";
-    cell_leakage_power : 0.068;
+    cell_leakage_power : 0.06802;
     leakage_power () {
       when : "!A";
-      value : 0.0869;
+      value : 0.08692;
     }
     leakage_power () {
       when : "A";
-      value : 0.0491;
+      value : 0.04912;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -152,11 +152,11 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.01038, 0.0102, 0.01049, 0.01051, 0.01056",\
-            "0.01083, 0.01045, 0.01047, 0.01051, 0.01054",\
-            "0.01045, 0.01044, 0.01044, 0.01048, 0.01053",\
-            "0.009984, 0.01044, 0.01042, 0.01045, 0.01048",\
-            "0.01043, 0.01039, 0.01043, 0.01043, 0.01044" );
+            "0.01038, 0.0102, 0.01049, 0.01052, 0.01056",\
+            "0.01083, 0.01036, 0.01047, 0.01051, 0.01054",\
+            "0.01045, 0.01049, 0.01044, 0.01048, 0.01052",\
+            "0.01041, 0.01044, 0.01042, 0.01045, 0.01048",\
+            "0.01042, 0.01039, 0.01043, 0.01043, 0.01044" );
         }
       }
     }
@@ -164,14 +164,14 @@ library (ulvb_lean__tt_025C_0v45) {
   cell (ulvb_lean__boot_ee) {
     area : 126.6840;
     cell_footprint : "boot_ee";
-    cell_leakage_power : 0.008474;
+    cell_leakage_power : 0.00847;
     leakage_power () {
       when : "!A";
       value : 0.01643;
     }
     leakage_power () {
       when : "A";
-      value : 0.0005156;
+      value : 0.0005112;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -254,11 +254,11 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.01118, 0.01114, 0.01115, 0.0112, 0.01123",\
+            "0.01112, 0.01116, 0.01115, 0.0112, 0.01123",\
             "0.0111, 0.01113, 0.01113, 0.01117, 0.01121",\
-            "0.01096, 0.01107, 0.01108, 0.01112, 0.01116",\
+            "0.01105, 0.01111, 0.01108, 0.01112, 0.01117",\
             "0.0112, 0.01103, 0.01109, 0.01113, 0.01114",\
-            "0.01099, 0.01101, 0.01107, 0.01111, 0.01114" );
+            "0.01099, 0.01099, 0.01107, 0.01111, 0.01114" );
         }
       }
     }
@@ -269,7 +269,7 @@ library (ulvb_lean__tt_025C_0v45) {
     cell_leakage_power : 0.01834;
     leakage_power () {
       when : "!A";
-      value : 0.01482;
+      value : 0.01481;
     }
     leakage_power () {
       when : "A";
@@ -364,11 +364,11 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.004034, 0.004015, 0.004023, 0.004046, 0.00405",\
-            "0.004036, 0.003984, 0.003999, 0.004037, 0.004046",\
-            "0.003945, 0.003939, 0.003981, 0.004025, 0.004065",\
-            "0.004019, 0.004011, 0.003962, 0.004004, 0.00401",\
-            "0.003785, 0.003866, 0.003893, 0.00393, 0.003911" );
+            "0.004034, 0.004015, 0.004017, 0.004046, 0.00405",\
+            "0.004036, 0.003984, 0.003999, 0.004036, 0.004046",\
+            "0.003945, 0.003939, 0.003979, 0.004026, 0.004065",\
+            "0.004019, 0.00401, 0.003962, 0.004003, 0.004013",\
+            "0.003785, 0.003866, 0.003893, 0.003931, 0.003911" );
         }
       }
     }
@@ -376,14 +376,14 @@ library (ulvb_lean__tt_025C_0v45) {
   cell (ulvb_lean__clkbuf_16) {
     area : 58.6500;
     cell_footprint : "clkbuf";
-    cell_leakage_power : 0.03186;
+    cell_leakage_power : 0.03185;
     leakage_power () {
       when : "!A";
       value : 0.01925;
     }
     leakage_power () {
       when : "A";
-      value : 0.04447;
+      value : 0.04446;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -474,11 +474,11 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.008412, 0.008332, 0.008463, 0.008446, 0.008492",\
-            "0.008629, 0.008309, 0.008384, 0.008452, 0.008481",\
+            "0.008487, 0.008221, 0.008385, 0.008454, 0.008491",\
+            "0.008629, 0.008331, 0.008392, 0.008452, 0.008494",\
             "0.008425, 0.008366, 0.008379, 0.008451, 0.008464",\
-            "0.008263, 0.008278, 0.008307, 0.008388, 0.008447",\
-            "0.008119, 0.008118, 0.008165, 0.008228, 0.008295" );
+            "0.008247, 0.008278, 0.008316, 0.008388, 0.008438",\
+            "0.008119, 0.008109, 0.008165, 0.008226, 0.008295" );
         }
       }
     }
@@ -611,10 +611,10 @@ library (ulvb_lean__tt_025C_0v45) {
   cell (ulvb_lean__inv_16) {
     area : 44.5740;
     cell_footprint : "inv";
-    cell_leakage_power : 0.02521;
+    cell_leakage_power : 0.0252;
     leakage_power () {
       when : "!A";
-      value : 0.04155;
+      value : 0.04154;
     }
     leakage_power () {
       when : "A";
@@ -700,10 +700,10 @@ library (ulvb_lean__tt_025C_0v45) {
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
             "0.005902, 0.005856, 0.0059, 0.005897, 0.005817",\
-            "0.005801, 0.00587, 0.005798, 0.005877, 0.005727",\
-            "0.005788, 0.005819, 0.005804, 0.005872, 0.005775",\
-            "0.005644, 0.005573, 0.005632, 0.005642, 0.005593",\
-            "0.005581, 0.00573, 0.005618, 0.005603, 0.00547" );
+            "0.005853, 0.005835, 0.005798, 0.005873, 0.005727",\
+            "0.005862, 0.005847, 0.005792, 0.00587, 0.005775",\
+            "0.005644, 0.005606, 0.005638, 0.00567, 0.005594",\
+            "0.005581, 0.00573, 0.005618, 0.005623, 0.00547" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.2, 0.8, 3, 12, 48");
@@ -721,7 +721,7 @@ library (ulvb_lean__tt_025C_0v45) {
   cell (ulvb_lean__inv_4) {
     area : 16.4220;
     cell_footprint : "inv";
-    cell_leakage_power : 0.006297;
+    cell_leakage_power : 0.006298;
     leakage_power () {
       when : "!A";
       value : 0.01038;
@@ -810,9 +810,9 @@ library (ulvb_lean__tt_025C_0v45) {
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
             "0.001488, 0.001507, 0.001324, 0.001447, 0.00148",\
-            "0.001483, 0.001503, 0.001417, 0.00144, 0.001474",\
-            "0.001471, 0.001465, 0.001311, 0.001445, 0.001473",\
-            "0.001427, 0.001431, 0.001317, 0.001406, 0.001448",\
+            "0.001483, 0.0015, 0.001423, 0.00144, 0.001474",\
+            "0.001466, 0.001476, 0.001309, 0.001445, 0.001473",\
+            "0.001445, 0.001426, 0.001319, 0.001406, 0.001448",\
             "0.00143, 0.00152, 0.001389, 0.001374, 0.001356" );
         }
         fall_power (energy_5x5) {
@@ -831,9 +831,9 @@ library (ulvb_lean__tt_025C_0v45) {
   cell (ulvb_lean__tie_hi) {
     area : 9.3840;
     cell_footprint : "tie_hi";
-    cell_leakage_power : 1.952e-07;
+    cell_leakage_power : 9.758e-08;
     leakage_power () {
-      value : 1.952e-07;
+      value : 9.758e-08;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
