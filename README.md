@@ -101,6 +101,12 @@ same corner. It is 255 mV at tt 25 C and 149 mV at ff 100 C. The drivers' booste
 the rails at ff and at 0.5 V: **the drivers do not meet this limit yet** (see the report; this check is not in
 `make test`, and no limit was relaxed).
 
+## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
+Set-up (venv, pip) about 1 min; `ulvbootlabs build` (28 cells, abutment array, kit XOR) 170-240 s; `ulvbootlabs views`
+(56 characterizations: 14 cells x 2 builds x tt/ss) about 3.5 min; the tests (128) 2.5 min; the whole `.ci/run` 10.5 min. Every tool process runs
+single-threaded with passive waits: with spinning OpenMP waits, two ngspice runs on two cores took 134 s each
+instead of 4 s.
+
 ## Tests (`make test`)
 Stick parser errors (file:line:column), the Magic and gdstk back ends XOR-equal for every cell, the Hdl21 and CDL
 netlists netgen-equal, and planted faults that must fail: an li1 spacing cut below li.3 (both DRC decks), a cell
