@@ -26,8 +26,6 @@ def paint_tcl(lay: Layout, mag_path: str) -> str:
     for layer, mtype in PAINT.items():
         for r in lay.shapes.get(layer, []):
             out.append(f"{_box(r)}; paint {mtype}")
-            if layer == "poly":
-                pass
         if layer == "poly":  # gate types after poly so each channel takes its kit device
             for dev, r in lay.gates:
                 out.append(f"{_box(r)}; paint {GATE[dev]}")
