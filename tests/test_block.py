@@ -117,7 +117,7 @@ def test_timing_reported_at_tt_and_ss(block):
     assert all(got["ss"]["arrival"][o] > got["tt"]["arrival"][o] for o in sta.timed_outputs(SP))
 
 
-@pytest.mark.xfail(strict=True, reason="ss: the fast boot_ee's own Liberty tables give a 6.2 ms output slew, over "
+@pytest.mark.xfail(strict=True, reason="ss: the fast boot_ee's own Liberty tables give a 4.5-4.7 ms output fall slew, over "
                                        "its library's default_max_transition of 960 us (README, Block)")
 def test_no_slew_cap_fanout_limit_violations(block):
     assert not any(sta.parse((BLOCK / f"timing_{k}.rpt").read_text())["limit_violations"] for k in CORNERS)

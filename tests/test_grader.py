@@ -1,5 +1,6 @@
 """The lab grader: reference and stub scores, planted faults that must fail exactly their check, broken
 submissions that must give messages (never a traceback), and the pieces the checks stand on."""
+import json
 import shutil
 from pathlib import Path
 
@@ -51,18 +52,31 @@ def graded(tmp_path, lab, folder, builds=None):
 
 
 # ------------------------------------------------------------------------------------------ references, stubs
-def test_lab4_reference(tmp_path):
-    """The Lab 4 reference (cells/boot_ee, both builds) passes DRC, LVS, swing, hold and leakage in full. Every
-    boosted side reaches its charge balance within 10 % except the fast build's positive side, which falls short
-    (MP5 conducts from the boosted vpos1 to VPWR while vpos2 lags it through MP6): reported to the lead, the mark
-    is not widened. Any other item failing is a regression."""
-    text, items, sc = graded(tmp_path, "lab4", CELLS / "boot_ee")
-    for check in DRC + ("lvs", "swing", "hold", "leakage"):
-        got, pts, its = sc[check]
-        assert its and got == pts, f"{check}: {[i.why for i in its if not i.ok]}"
-    bad = {i.label for i in lost(items, "depth")}
-    assert bad <= {"fast tt pos"}, text
-    assert len(kept(items, "depth")) >= 3, text
+REFERENCES = [(lab, part) for lab in ("lab1", "lab2", "lab3", "lab4")
+              for part in json.loads((LABS / lab / "rubric.json").read_text())["parts"]]
+
+
+@pytest.mark.parametrize("lab,part", REFERENCES, ids=[f"{lab}-{part}" for lab, part in REFERENCES])
+def test_reference_scores_full_marks(tmp_path, lab, part):
+    """Each lab's reference cell (both builds) gets every point: DRC, LVS, swing, and for the drivers the
+    boosted-node depth against charge conservation (10 %), hold and leakage. Any lost item that carries points is a
+    regression (Lab 3's hold is reported without points: the conventional driver is expected to decay)."""
+    text, items, sc = graded(tmp_path, lab, CELLS / part)
+    assert items and not [i for i in items if not i.ok and sc[i.check][1] > 0], text
+    for check, (got, pts, its) in sc.items():
+        assert got == pts, f"{check}: {got} of {pts}\n{text}"
+    if lab in ("lab3", "lab4"):
+        assert len(kept(items, "depth")) == 4, text  # two builds x two boosted sides
+
+
+@pytest.mark.parametrize("lab,part", [("lab3", "boot_conv"), ("lab4", "boot_ee")])
+def test_driver_stub_places_the_reference_devices(lab, part):
+    """The driver stubs hold the reference's devices, contacts and li1 (only the met1 is left to draw): a student
+    who completes the routes can reach full marks, so the stubs follow every resize of the reference."""
+    from ulvbootlabs.stick.parse import parse
+    stub, ref = parse(LABS / lab / "stub" / "stub.stick"), parse(CELLS / part / f"{part}.stick")
+    assert stub.grids == ref.grids and stub.sites_by == ref.sites_by
+    assert stub.pins_by == ref.pins_by
 
 
 def test_lab1_stub_scores_low_with_reasons(tmp_path):

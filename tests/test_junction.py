@@ -47,3 +47,27 @@ def test_small_swing_passes(limit, tmp_path):
     assert -0.2 < lo < -0.02  # it is kicked, just not far
     assert junction.overall(rows) == "PASS", [(r.node, r.below, r.above) for r in rows if not r.ok]
 
+
+
+@pytest.mark.parametrize("name,count", [("ulvb_fast__boot_ee", 16), ("ulvb_lean__boot_conv", 12)])
+def test_whatif_finds_every_device_and_resizes_it(name, count, tmp_path):
+    """The what-if tool names every device of the driver's schematic in its extraction, and changes only the
+    size asked for (an unknown device is refused)."""
+    from ulvbootlabs.verify import whatif
+    if not (whatif.EXT / f"{name}.rc.spice").exists():
+        pytest.skip("driver extractions not built (run `ulvbootlabs build` first)")
+    devs = whatif.devices(name)
+    assert len(devs) == count and all(devs.values()), devs
+    cap = "CPOS" if name.endswith("boot_ee") else "CBN"
+    out = whatif.resized(name, {"MN2": {"l": 0.61}, cap: {"scale_l": 0.5}}, tmp_path / "x.spice")
+    old = {f.name: f for f in junction.fets(whatif.EXT / f"{name}.rc.spice", name)}
+    new = {f.name: f for f in junction.fets(out, name)}
+    for inst, f in new.items():
+        want = dict(old[inst].params)
+        if inst in devs["MN2"]:
+            want["l"] = 0.61
+        if inst in devs[cap]:
+            want["l"] = round(old[inst].params["l"] * 0.5, 4)
+        assert {k: round(v, 4) for k, v in f.params.items()} == {k: round(v, 4) for k, v in want.items()}, inst
+    with pytest.raises(SystemExit):
+        whatif.resized(name, {"MN9": {"l": 0.5}}, tmp_path / "y.spice")

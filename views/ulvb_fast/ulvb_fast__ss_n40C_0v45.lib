@@ -164,14 +164,14 @@ library (ulvb_fast__ss_n40C_0v45) {
   cell (ulvb_fast__boot_ee) {
     area : 131.3760;
     cell_footprint : "boot_ee";
-    cell_leakage_power : 0.0002325;
+    cell_leakage_power : 0.0003739;
     leakage_power () {
       when : "!A";
-      value : 0.0004594;
+      value : 0.0005012;
     }
     leakage_power () {
       when : "A";
-      value : 5.657e-06;
+      value : 0.0002466;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -183,7 +183,7 @@ library (ulvb_fast__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.01167;
+      capacitance : 0.01187;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -201,41 +201,41 @@ library (ulvb_fast__ss_n40C_0v45) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "43.81, 46.36, 56.14, 72.64, 130",\
-            "44.7, 47.13, 56.55, 72.92, 128",\
-            "48.08, 53.48, 58.77, 75.93, 128.1",\
-            "69.16, 70.81, 78.37, 95.54, 145.2",\
-            "111.7, 117.7, 138.9, 166.6, 214.3" );
+            "44.74, 47.03, 56.16, 73.01, 131.4",\
+            "46.02, 47.83, 56.49, 72.66, 128.3",\
+            "48.13, 51.11, 58.62, 75.72, 128.4",\
+            "68.91, 70.7, 78.47, 95.66, 145.6",\
+            "116.5, 121.5, 141.5, 167.4, 215.9" );
         }
         rise_transition (delay_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "43.41, 52.25, 46.54, 66.93, 192.7",\
-            "39.68, 51.08, 46.42, 65.51, 185.2",\
-            "43.67, 45.25, 37.2, 62.47, 170.9",\
-            "19.65, 40.21, 42.82, 61.18, 167.9",\
-            "85.25, 92.08, 95.08, 111.7, 161.9" );
+            "38.55, 51.65, 43.68, 68.91, 190",\
+            "21.84, 48.43, 44.59, 65.54, 182.3",\
+            "44.58, 45.91, 36.51, 63.57, 166.2",\
+            "20.25, 41.07, 44.76, 60.9, 167.4",\
+            "79.44, 86.6, 91.72, 110.1, 164.8" );
         }
         cell_fall (delay_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "3623, 4217, 3570, 3640, 4347",\
-            "3592, 3892, 3541, 3595, 4057",\
-            "3552, 3578, 3631, 3646, 3714",\
-            "3028, 3104, 3092, 3060, 3138",\
-            "2269, 2270, 2271, 2269, 2299" );
+            "2196, 2125, 2179, 2181, 2226",\
+            "2006, 1940, 1967, 1975, 2023",\
+            "1871, 1877, 1879, 1883, 1927",\
+            "1793, 1732, 1757, 1778, 1819",\
+            "1904, 1913, 1903, 1902, 1941" );
         }
         fall_transition (delay_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "6408, 6488, 6391, 6404, 6756",\
-            "6427, 6457, 6411, 6421, 6489",\
-            "6297, 6299, 6303, 6305, 6313",\
-            "6166, 6223, 6211, 6190, 6216",\
-            "5185, 5186, 5177, 5133, 5162" );
+            "4633, 4612, 4632, 4624, 4637",\
+            "4615, 4592, 4607, 4598, 4587",\
+            "4536, 4544, 4545, 4535, 4531",\
+            "4532, 4501, 4507, 4517, 4512",\
+            "4658, 4663, 4657, 4644, 4646" );
         }
       }
       internal_power () {
@@ -244,21 +244,21 @@ library (ulvb_fast__ss_n40C_0v45) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-0.03993, 0.05927, 0.005342, 0.01205, -0.001373",\
-            "-0.04161, 0.06238, 0.00535, 0.01243, -0.001651",\
-            "0.05203, 0.0492, -0.01884, 0.006169, 0.005247",\
-            "-0.04936, 0.08052, 0.02399, 0.003699, 0.00572",\
-            "-0.005837, -0.01498, -0.007692, 0.00776, 0.00527" );
+            "-0.1887, 0.2118, 0.1515, 0.151, 0.151",\
+            "0.0413, -0.006572, -0.05603, -0.05576, 0.006044",\
+            "0.06922, 0.06752, -0.009289, 0.01272, -0.001749",\
+            "-0.04789, 0.0788, 0.02567, 0.005742, 0.007005",\
+            "-0.006187, -0.01586, -0.00334, 0.007688, 0.005599" );
         }
         fall_power (energy_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.453, 1.287, 1.451, 1.434, 1.259",\
-            "1.536, 1.45, 1.537, 1.523, 1.414",\
-            "1.688, 1.68, 1.668, 1.663, 1.642",\
-            "2.026, 1.979, 1.98, 2.012, 1.96",\
-            "2.903, 2.905, 2.898, 2.876, 2.862" );
+            "1.983, 2.02, 2.016, 1.994, 1.97",\
+            "2.186, 2.22, 2.228, 2.211, 2.189",\
+            "2.45, 2.464, 2.469, 2.452, 2.432",\
+            "2.672, 2.696, 2.673, 2.683, 2.663",\
+            "3.002, 3.004, 3.007, 2.987, 2.974" );
         }
       }
     }

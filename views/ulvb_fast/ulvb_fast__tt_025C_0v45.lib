@@ -164,14 +164,14 @@ library (ulvb_fast__tt_025C_0v45) {
   cell (ulvb_fast__boot_ee) {
     area : 131.3760;
     cell_footprint : "boot_ee";
-    cell_leakage_power : 9.47;
+    cell_leakage_power : 10.81;
     leakage_power () {
       when : "!A";
-      value : 14.91;
+      value : 14.86;
     }
     leakage_power () {
       when : "A";
-      value : 4.026;
+      value : 6.753;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -183,7 +183,7 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.01201;
+      capacitance : 0.01276;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -201,41 +201,41 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.3309, 0.3426, 0.3932, 0.5082, 0.7568",\
-            "0.3468, 0.3538, 0.4023, 0.5161, 0.7631",\
-            "0.3842, 0.3973, 0.4427, 0.5552, 0.7987",\
-            "0.5956, 0.5997, 0.666, 0.7706, 1.013",\
-            "1.454, 1.513, 1.577, 1.688, 1.932" );
+            "0.3252, 0.3489, 0.3953, 0.5084, 0.7579",\
+            "0.3356, 0.3578, 0.4029, 0.5165, 0.7644",\
+            "0.3764, 0.3978, 0.4432, 0.5554, 0.7997",\
+            "0.5998, 0.6134, 0.6588, 0.7705, 1.001",\
+            "1.448, 1.511, 1.575, 1.691, 1.932" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.1442, 0.1524, 0.181, 0.3028, 0.5812",\
-            "0.1668, 0.151, 0.1767, 0.3008, 0.5757",\
-            "0.159, 0.1528, 0.1792, 0.301, 0.5709",\
-            "0.1418, 0.1428, 0.1752, 0.3003, 0.5617",\
-            "0.342, 0.2111, 0.1966, 0.3049, 0.5611" );
+            "0.1608, 0.1501, 0.1776, 0.3067, 0.5794",\
+            "0.1636, 0.145, 0.1753, 0.303, 0.575",\
+            "0.1545, 0.1362, 0.1728, 0.3015, 0.5705",\
+            "0.1393, 0.137, 0.1755, 0.2981, 0.5594",\
+            "0.3246, 0.2179, 0.2021, 0.3054, 0.5623" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.958, 1.943, 1.989, 2.009, 2.107",\
-            "1.939, 1.942, 1.965, 1.988, 2.084",\
-            "1.921, 1.923, 1.939, 1.962, 2.049",\
-            "2.032, 2.033, 2.041, 2.062, 2.187",\
-            "2.884, 2.773, 2.858, 2.771, 2.857" );
+            "1.901, 1.905, 1.914, 1.933, 2.023",\
+            "1.854, 1.864, 1.861, 1.881, 1.971",\
+            "1.827, 1.853, 1.843, 1.861, 1.947",\
+            "1.955, 2.006, 1.992, 1.987, 2.096",\
+            "2.834, 2.795, 2.83, 2.796, 2.878" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "6.683, 6.477, 6.76, 6.593, 6.716",\
-            "6.708, 6.731, 6.761, 6.663, 6.665",\
-            "6.523, 6.45, 6.546, 6.57, 6.56",\
-            "6.14, 5.961, 6.205, 6.22, 6.347",\
-            "6.211, 5.179, 6.063, 5.387, 5.375" );
+            "5.973, 5.961, 5.911, 5.747, 5.756",\
+            "5.789, 5.733, 5.662, 5.564, 5.571",\
+            "5.592, 5.603, 5.401, 5.481, 5.47",\
+            "5.166, 5.536, 5.509, 5.262, 5.591",\
+            "5.72, 5.471, 5.768, 5.391, 5.37" );
         }
       }
       internal_power () {
@@ -244,21 +244,21 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.009905, 0.008912, 0.009934, 0.009966, 0.00997",\
-            "0.011, 0.008379, 0.01029, 0.009963, 0.009972",\
-            "0.01076, 0.009919, 0.01025, 0.009969, 0.009982",\
-            "0.009885, 0.009925, 0.009901, 0.009962, 0.00964",\
-            "0.009903, 0.009921, 0.009849, 0.009845, 0.009906" );
+            "0.01398, 0.008711, 0.01257, 0.01257, 0.009205",\
+            "0.01384, 0.0125, 0.01148, 0.01257, 0.01023",\
+            "0.01159, 0.01263, 0.01317, 0.01264, 0.01262",\
+            "0.01247, 0.01243, 0.01201, 0.01245, 0.01216",\
+            "0.01233, 0.01248, 0.01247, 0.01251, 0.01253" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2.461, 2.402, 2.476, 2.467, 2.455",\
-            "2.555, 2.564, 2.563, 2.555, 2.545",\
-            "2.694, 2.698, 2.702, 2.698, 2.678",\
-            "2.789, 2.77, 2.805, 2.799, 2.776",\
-            "2.656, 2.587, 2.668, 2.708, 2.688" );
+            "2.516, 2.516, 2.517, 2.513, 2.499",\
+            "2.626, 2.622, 2.621, 2.619, 2.606",\
+            "2.763, 2.77, 2.766, 2.763, 2.747",\
+            "2.843, 2.85, 2.851, 2.857, 2.86",\
+            "2.733, 2.738, 2.727, 2.739, 2.726" );
         }
       }
     }

@@ -14,7 +14,7 @@ module ulvb_lean__boot_conv (Y, A, VPWR, VGND);
   inout VPWR, VGND;
   assign Y = A;
   specify
-    (A +=> Y) = (2.928, 5.202);
+    (A +=> Y) = (2.824, 5.502);
   endspecify
 endmodule
 `endcelldefine

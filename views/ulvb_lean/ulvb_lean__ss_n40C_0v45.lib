@@ -60,16 +60,16 @@ library (ulvb_lean__ss_n40C_0v45) {
     }
   }
   cell (ulvb_lean__boot_conv) {
-    area : 119.6460;
+    area : 107.9160;
     cell_footprint : "boot_conv";
-    cell_leakage_power : 4.807e-06;
+    cell_leakage_power : 2.231e-06;
     leakage_power () {
       when : "!A";
-      value : 1.594e-06;
+      value : 7.066e-07;
     }
     leakage_power () {
       when : "A";
-      value : 8.021e-06;
+      value : 3.754e-06;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -81,7 +81,7 @@ library (ulvb_lean__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.009293;
+      capacitance : 0.009213;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -99,41 +99,41 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "958.8, 1028, 1186, 1853, 4636",\
-            "1800, 1862, 2206, 2897, 4841",\
-            "4675, 4693, 4773, 5626, 1.012e+04",\
-            "1.57e+04, 1.584e+04, 1.731e+04, 2.401e+04, 2.98e+04",\
-            "5.689e+04, 5.876e+04, 6.103e+04, 6.812e+04, 7.735e+04" );
+            "919.1, 1002, 1166, 1853, 4736",\
+            "1800, 1861, 2203, 2914, 4968",\
+            "4676, 4695, 4779, 5695, 1.023e+04",\
+            "1.568e+04, 1.579e+04, 1.676e+04, 2.288e+04, 2.913e+04",\
+            "5.658e+04, 5.852e+04, 6.08e+04, 6.69e+04, 7.651e+04" );
         }
         rise_transition (delay_5x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "461.7, 478.9, 1015, 2531, 1.022e+04",\
-            "1279, 1426, 1654, 2959, 7957",\
-            "7639, 7669, 7797, 8983, 1.469e+04",\
-            "1.09e+04, 1.113e+04, 1.843e+04, 2.116e+04, 2.083e+04",\
-            "1.976e+04, 1.956e+04, 1.796e+04, 2.287e+04, 2.994e+04" );
+            "466.9, 487.6, 1021, 2580, 1.043e+04",\
+            "1278, 1425, 1685, 3055, 8675",\
+            "7641, 7672, 7806, 9037, 1.548e+04",\
+            "1.081e+04, 1.098e+04, 1.628e+04, 2.118e+04, 2.146e+04",\
+            "1.972e+04, 1.963e+04, 1.804e+04, 2.264e+04, 3.034e+04" );
         }
         cell_fall (delay_5x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2.19e+04, 2.318e+04, 2.691e+04, 3.053e+04, 3.224e+04",\
-            "2.241e+04, 2.332e+04, 2.608e+04, 3.101e+04, 3.336e+04",\
-            "2.982e+04, 3.045e+04, 3.123e+04, 3.184e+04, 3.332e+04",\
-            "5.196e+04, 5.213e+04, 5.285e+04, 5.573e+04, 6.094e+04",\
-            "1.511e+05, 1.52e+05, 1.539e+05, 1.562e+05, 1.595e+05" );
+            "2.727e+04, 2.889e+04, 3.081e+04, 3.23e+04, 3.522e+04",\
+            "2.664e+04, 2.879e+04, 3.151e+04, 3.342e+04, 3.578e+04",\
+            "3.12e+04, 3.151e+04, 3.21e+04, 3.457e+04, 4.054e+04",\
+            "5.305e+04, 5.397e+04, 5.661e+04, 6.112e+04, 6.335e+04",\
+            "1.53e+05, 1.542e+05, 1.56e+05, 1.592e+05, 1.631e+05" );
         }
         fall_transition (delay_5x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.89e+04, 2.015e+04, 2.072e+04, 1.922e+04, 1.221e+04",\
-            "1.514e+04, 1.866e+04, 2.062e+04, 2.021e+04, 1.592e+04",\
-            "1.631e+04, 1.531e+04, 1.181e+04, 1.127e+04, 1.754e+04",\
-            "9058, 9086, 1.301e+04, 1.882e+04, 1.868e+04",\
-            "1.507e+04, 1.564e+04, 1.159e+04, 1.066e+04, 1.356e+04" );
+            "2.062e+04, 2.032e+04, 1.872e+04, 1.232e+04, 2.033e+04",\
+            "2.062e+04, 2.066e+04, 1.981e+04, 1.562e+04, 1.899e+04",\
+            "1.223e+04, 1.167e+04, 1.171e+04, 2.017e+04, 2.119e+04",\
+            "1.477e+04, 1.754e+04, 1.904e+04, 1.853e+04, 1.461e+04",\
+            "1.47e+04, 1.226e+04, 1.271e+04, 1.438e+04, 1.309e+04" );
         }
       }
       internal_power () {
@@ -142,21 +142,21 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.003728, 0.003721, 0.003708, 0.00397, 0.004635",\
-            "0.004123, 0.00424, 0.004175, 0.003675, 0.002478",\
-            "0.003792, 0.003831, 0.004105, 0.00439, 0.004929",\
-            "0.002835, 0.002705, 0.002252, 0.001168, 0.0008716",\
-            "0.003312, 0.003283, 0.002643, -7.645e-05, 0.004386" );
+            "0.00351, 0.003485, 0.003449, 0.003717, 0.004499",\
+            "0.003897, 0.004008, 0.003968, 0.003601, 0.002724",\
+            "0.003551, 0.003606, 0.003907, 0.004163, 0.004587",\
+            "0.002646, 0.002535, 0.002077, 0.0007987, 0.0002961",\
+            "0.002915, 0.002927, 0.002371, -0.0004078, 0.002614" );
         }
         fall_power (energy_5x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.009315, 0.009332, 0.009222, 0.009169, 0.009195",\
-            "0.009436, 0.009402, 0.009344, 0.009377, 0.009331",\
-            "0.008802, 0.008569, 0.008302, 0.008164, 0.008638",\
-            "0.008188, 0.008201, 0.008275, 0.00899, 0.009619",\
-            "0.009454, 0.00943, 0.009478, 0.009507, 0.009421" );
+            "0.008567, 0.008516, 0.008492, 0.008507, 0.008696",\
+            "0.008706, 0.008678, 0.008607, 0.008627, 0.008777",\
+            "0.007694, 0.007611, 0.007663, 0.008296, 0.008969",\
+            "0.007781, 0.007982, 0.008445, 0.008939, 0.008977",\
+            "0.008815, 0.008766, 0.008805, 0.008824, 0.008792" );
         }
       }
     }

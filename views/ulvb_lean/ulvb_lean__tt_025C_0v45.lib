@@ -60,16 +60,16 @@ library (ulvb_lean__tt_025C_0v45) {
     }
   }
   cell (ulvb_lean__boot_conv) {
-    area : 119.6460;
+    area : 107.9160;
     cell_footprint : "boot_conv";
-    cell_leakage_power : 0.06802;
+    cell_leakage_power : 0.0391;
     leakage_power () {
       when : "!A";
-      value : 0.08692;
+      value : 0.02784;
     }
     leakage_power () {
       when : "A";
-      value : 0.04912;
+      value : 0.05035;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -81,7 +81,7 @@ library (ulvb_lean__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.008935;
+      capacitance : 0.008971;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -99,41 +99,41 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2.531, 2.742, 3.189, 4.142, 5.691",\
-            "2.765, 2.928, 3.377, 4.316, 5.878",\
-            "3.783, 3.979, 4.457, 5.335, 6.879",\
-            "8.331, 8.499, 8.953, 9.888, 11.42",\
-            "24.88, 25.18, 25.88, 27.66, 29.89" );
+            "2.434, 2.631, 3.049, 3.923, 5.365",\
+            "2.702, 2.824, 3.268, 4.117, 5.548",\
+            "3.677, 3.871, 4.265, 5.114, 6.543",\
+            "8.239, 8.398, 8.823, 9.7, 11.1",\
+            "24.75, 25.09, 25.7, 27.44, 29.54" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.2, 0.8, 3, 12, 48");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.297, 1.166, 1.539, 2.284, 3.52",\
-            "1.031, 1.204, 1.508, 2.248, 3.455",\
-            "1.258, 1.199, 1.52, 2.26, 3.455",\
-            "1.051, 1.111, 1.545, 2.292, 3.398",\
-            "3.883, 3.808, 3.829, 4.035, 4.678" );
+            "1.216, 1.112, 1.428, 2.114, 3.268",\
+            "1.023, 1.148, 1.422, 2.094, 3.206",\
+            "1.235, 1.136, 1.42, 2.083, 3.192",\
+            "0.9782, 1.094, 1.439, 2.128, 3.178",\
+            "3.916, 3.864, 3.806, 3.845, 4.461" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.2, 0.8, 3, 12, 48");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "4.388, 5.055, 5.708, 7.295, 10.67",\
-            "4.586, 5.202, 5.848, 7.413, 10.83",\
-            "5.834, 5.677, 6.337, 7.918, 11.31",\
-            "10.27, 10.36, 10.95, 12.53, 15.99",\
-            "28.14, 28.32, 29.18, 30.87, 34.48" );
+            "5.426, 5.389, 6.107, 7.748, 11.12",\
+            "5.224, 5.502, 6.221, 7.876, 11.19",\
+            "5.924, 5.96, 6.705, 8.537, 11.69",\
+            "10.42, 10.69, 11.29, 12.93, 16.26",\
+            "28.25, 28.49, 29.42, 31.15, 34.63" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.2, 0.8, 3, 12, 48");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "3.692, 2.486, 2.489, 4.299, 7.762",\
-            "3.406, 2.44, 2.464, 4.291, 7.7",\
-            "3.452, 2.219, 2.377, 4.294, 7.703",\
-            "2.088, 1.88, 2.337, 4.233, 7.747",\
-            "3.339, 2.942, 3.22, 4.697, 8.095" );
+            "3.29, 2.711, 2.754, 4.515, 7.701",\
+            "3.779, 2.687, 2.67, 4.458, 7.738",\
+            "3.758, 2.767, 2.615, 4.441, 7.661",\
+            "1.997, 2.137, 2.595, 4.413, 7.57",\
+            "2.89, 2.821, 3.392, 4.759, 7.847" );
         }
       }
       internal_power () {
@@ -142,21 +142,21 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.004329, 0.004333, 0.004338, 0.004352, 0.004414",\
-            "0.004332, 0.004335, 0.004349, 0.004447, 0.004396",\
-            "0.004377, 0.004487, 0.004303, 0.00437, 0.004373",\
-            "0.004207, 0.004251, 0.004247, 0.004286, 0.00429",\
-            "0.004421, 0.004502, 0.004349, 0.004358, 0.004346" );
+            "0.003679, 0.003763, 0.003677, 0.003748, 0.00371",\
+            "0.003675, 0.003682, 0.003684, 0.003741, 0.003738",\
+            "0.003713, 0.003718, 0.003707, 0.003706, 0.003712",\
+            "0.003548, 0.003516, 0.003582, 0.003591, 0.003626",\
+            "0.003708, 0.003855, 0.003653, 0.003663, 0.003653" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.2, 0.8, 3, 12, 48");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.01038, 0.0102, 0.01049, 0.01052, 0.01056",\
-            "0.01083, 0.01036, 0.01047, 0.01051, 0.01054",\
-            "0.01045, 0.01049, 0.01044, 0.01048, 0.01052",\
-            "0.01041, 0.01044, 0.01042, 0.01045, 0.01048",\
-            "0.01042, 0.01039, 0.01043, 0.01043, 0.01044" );
+            "0.009987, 0.009809, 0.009839, 0.009854, 0.009898",\
+            "0.009751, 0.009867, 0.00981, 0.009846, 0.009888",\
+            "0.009759, 0.009788, 0.009787, 0.009837, 0.009863",\
+            "0.009751, 0.009772, 0.009771, 0.009797, 0.009828",\
+            "0.009734, 0.009723, 0.009782, 0.009778, 0.009775" );
         }
       }
     }

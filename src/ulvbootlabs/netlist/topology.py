@@ -75,6 +75,11 @@ def decap(c: Cell, build: str, p: dict) -> list[Device]:
 CAP = "nfet_01v8_lvt"  # coupling capacitors in both builds: ~6.1 fF/um^2 at 0.45 V, and still inverted when cold
 
 
+def _ls(p: dict, dev: str, kind: str) -> float:
+    """Gate length of a switch: its own entry in the build's `l` table (cell.toml), else the build's lsn/lsp."""
+    return p.get("l", {}).get(dev, p.get("lsn" if kind == "n" else "lsp", 0.15))
+
+
 def _caps(n: str, p: dict, neg: tuple[str, str], pos: tuple[str, str]) -> list[Device]:
     """The two MOS coupling capacitors. Cneg/Cbp: gate on x, channel on the node pushed below ground
     (inverted while x is high). Cpos/Cbn: gate on the node pushed above VDD, channel on x (inverted while x is low)."""
@@ -93,12 +98,12 @@ def boot_conv(c: Cell, build: str, p: dict) -> list[Device]:
     return [
         Device("MN1", n, y, "v1n", "VGND", "VNB", _w(p["wn1"] * p["nfn1"]), p["nfn1"]),
         Device("MP1", pm, y, "v1p", "VPWR", "VPB", _w(p["wp1"] * p["nfp1"]), p["nfp1"]),
-        Device("MN2", n, "v1n", a, "VGND", "VNB", _w(wn), 1, p.get("lsn", 0.15)),
-        Device("MP2", pm, "v1p", a, "VPWR", "VPB", _w(wp), 1, p.get("lsp", 0.15)),
-        Device("MN3", n, "v1p", a, "v2p", "VNB", _w(wn), 1, p.get("lsn", 0.15)),
-        Device("MP3", pm, "v1n", a, "v2n", "VPB", _w(wp), 1, p.get("lsp", 0.15)),
-        Device("MN4", n, "v2p", "x", "VGND", "VNB", _w(wn), 1, p.get("lsn", 0.15)),
-        Device("MP4", pm, "v2n", "x", "VPWR", "VPB", _w(wp), 1, p.get("lsp", 0.15)),
+        Device("MN2", n, "v1n", a, "VGND", "VNB", _w(wn), 1, _ls(p, "MN2", "n")),
+        Device("MP2", pm, "v1p", a, "VPWR", "VPB", _w(wp), 1, _ls(p, "MP2", "p")),
+        Device("MN3", n, "v1p", a, "v2p", "VNB", _w(wn), 1, _ls(p, "MN3", "n")),
+        Device("MP3", pm, "v1n", a, "v2n", "VPB", _w(wp), 1, _ls(p, "MP3", "p")),
+        Device("MN4", n, "v2p", "x", "VGND", "VNB", _w(wn), 1, _ls(p, "MN4", "n")),
+        Device("MP4", pm, "v2n", "x", "VPWR", "VPB", _w(wp), 1, _ls(p, "MP4", "p")),
         Device("MN5", n, "x", a, "VGND", "VNB", _w(p["wn5"])),
         Device("MP5", pm, "x", a, "VPWR", "VPB", _w(p["wp5"])),
     ] + _caps(n, p, ("CBP", "v2p"), ("CBN", "v2n"))
@@ -114,16 +119,16 @@ def boot_ee(c: Cell, build: str, p: dict) -> list[Device]:
     return [
         Device("MN1", n, y, "vn", "VGND", "VNB", _w(p["wn1"] * p["nfn1"]), p["nfn1"]),
         Device("MP1", pm, y, "vp", "VPWR", "VPB", _w(p["wp1"] * p["nfp1"]), p["nfp1"]),
-        Device("MN2", n, "vn", a, "VGND", "VNB", _w(wn), 1, p.get("lsn", 0.15)),
-        Device("MP2", pm, "vp", a, "VPWR", "VPB", _w(wp), 1, p.get("lsp", 0.15)),
-        Device("MN3", n, "vpos2", a, "VGND", "VNB", _w(wn), 1, p.get("lsn", 0.15)),
-        Device("MP3", pm, "vneg2", a, "VPWR", "VPB", _w(wp), 1, p.get("lsp", 0.15)),
-        Device("MN4", n, "vp", a, "vneg1", "VNB", _w(wn), 1, p.get("lsn", 0.15)),
-        Device("MP4", pm, "vn", a, "vpos1", "VPB", _w(wp), 1, p.get("lsp", 0.15)),
-        Device("MN5", n, "VGND", "vneg2", "vneg1", "VNB", _w(wn), 1, p.get("lsn", 0.15)),
-        Device("MP5", pm, "VPWR", "vpos2", "vpos1", "VPB", _w(wp), 1, p.get("lsp", 0.15)),
-        Device("MN6", n, "vneg2", a, "vneg1", "VNB", _w(wn), 1, p.get("lsn", 0.15)),
-        Device("MP6", pm, "vpos2", a, "vpos1", "VPB", _w(wp), 1, p.get("lsp", 0.15)),
+        Device("MN2", n, "vn", a, "VGND", "VNB", _w(wn), 1, _ls(p, "MN2", "n")),
+        Device("MP2", pm, "vp", a, "VPWR", "VPB", _w(wp), 1, _ls(p, "MP2", "p")),
+        Device("MN3", n, "vpos2", a, "VGND", "VNB", _w(wn), 1, _ls(p, "MN3", "n")),
+        Device("MP3", pm, "vneg2", a, "VPWR", "VPB", _w(wp), 1, _ls(p, "MP3", "p")),
+        Device("MN4", n, "vp", a, "vneg1", "VNB", _w(wn), 1, _ls(p, "MN4", "n")),
+        Device("MP4", pm, "vn", a, "vpos1", "VPB", _w(wp), 1, _ls(p, "MP4", "p")),
+        Device("MN5", n, "VGND", "vneg2", "vneg1", "VNB", _w(wn), 1, _ls(p, "MN5", "n")),
+        Device("MP5", pm, "VPWR", "vpos2", "vpos1", "VPB", _w(wp), 1, _ls(p, "MP5", "p")),
+        Device("MN6", n, "vneg2", a, "vneg1", "VNB", _w(wn), 1, _ls(p, "MN6", "n")),
+        Device("MP6", pm, "vpos2", a, "vpos1", "VPB", _w(wp), 1, _ls(p, "MP6", "p")),
         Device("MN7", n, "x", a, "VGND", "VNB", _w(p["wn7"])),
         Device("MP7", pm, "x", a, "VPWR", "VPB", _w(p["wp7"])),
     ] + _caps(n, p, ("CNEG", "vneg1"), ("CPOS", "vpos1"))

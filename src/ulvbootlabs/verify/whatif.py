@@ -1,0 +1,146 @@
+"""What-if sizing of a bootstrapped driver on its own extraction, before redrawing it.
+
+Takes the cell's R+C extraction (build/ext/<name>.rc.spice), changes the size of named devices (schematic names
+MN1.., MP1.., CNEG/CPOS, CBP/CBN, found by their nets), and runs the grader's boosted-node benches (depth against
+charge conservation and hold, tt, 0.45 V) and the junction excursion bench (worst node beyond a rail) on it. The
+layout's wiring stays that of the drawn cell, so the numbers are a guide: a resize is only real once it is drawn
+and signed off. Example:
+
+    python -m ulvbootlabs.verify.whatif ulvb_fast__boot_ee MP6:l=0.15 MN2:l=0.38 CPOS:scale_l=0.9 --corners tt:0.5,ff:0.5
+"""
+from __future__ import annotations
+
+import argparse
+import re
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from .. import BUILD
+from .junction import RAILS, excursions, fets, net_of, schematic_names
+
+EXT = BUILD / "ext"
+ROLES = {  # device -> (n|p, gate net, {drain, source} nets): the schematic of topology.boot_conv / boot_ee
+    "boot_ee": {"MN1": ("n", "vn", {"Y", "VGND"}), "MP1": ("p", "vp", {"Y", "VPWR"}), "MN2": ("n", "A", {"vn", "VGND"}),
+                "MP2": ("p", "A", {"vp", "VPWR"}), "MN3": ("n", "A", {"vpos2", "VGND"}),
+                "MP3": ("p", "A", {"vneg2", "VPWR"}), "MN4": ("n", "A", {"vp", "vneg1"}),
+                "MP4": ("p", "A", {"vn", "vpos1"}), "MN5": ("n", "vneg2", {"VGND", "vneg1"}),
+                "MP5": ("p", "vpos2", {"VPWR", "vpos1"}), "MN6": ("n", "A", {"vneg2", "vneg1"}),
+                "MP6": ("p", "A", {"vpos2", "vpos1"}), "MN7": ("n", "A", {"x", "VGND"}),
+                "MP7": ("p", "A", {"x", "VPWR"}), "CNEG": ("n", "x", {"vneg1"}), "CPOS": ("n", "vpos1", {"x"})},
+    "boot_conv": {"MN1": ("n", "v1n", {"Y", "VGND"}), "MP1": ("p", "v1p", {"Y", "VPWR"}),
+                  "MN2": ("n", "A", {"v1n", "VGND"}), "MP2": ("p", "A", {"v1p", "VPWR"}),
+                  "MN3": ("n", "A", {"v1p", "v2p"}), "MP3": ("p", "A", {"v1n", "v2n"}),
+                  "MN4": ("n", "x", {"v2p", "VGND"}), "MP4": ("p", "x", {"v2n", "VPWR"}),
+                  "MN5": ("n", "A", {"x", "VGND"}), "MP5": ("p", "A", {"x", "VPWR"}),
+                  "CBP": ("n", "x", {"v2p"}), "CBN": ("n", "v2n", {"x"})},
+}
+ALL = [f"{c}:{v}" for c in ("tt", "ss", "ff") for v in (0.3, 0.4, 0.45, 0.5)]
+
+
+def _part(name: str) -> tuple[str, str, str]:
+    part = "boot_ee" if name.endswith("boot_ee") else "boot_conv"
+    return part, "fast" if "_fast__" in name else "sleep-lean", "lab4" if part == "boot_ee" else "lab3"
+
+
+def devices(name: str) -> dict[str, list[str]]:
+    """Schematic device name -> instance names in the R+C extraction (fingers give several)."""
+    part, build, _ = _part(name)
+    names = schematic_names(EXT / f"{name}.pex.spice", name, part, build)
+
+    def nm(node: str) -> str:
+        return names.get(net_of(node), names.get(net_of(node) + "#", net_of(node)))
+    out: dict[str, list[str]] = {}
+    for t in fets(EXT / f"{name}.rc.spice", name):
+        for dev, key in ROLES[part].items():
+            if key == (t.kind, nm(t.g), {nm(t.d), nm(t.s)}):
+                out.setdefault(dev, []).append(t.name)
+    return out
+
+
+def resized(name: str, changes: dict[str, dict[str, float]], out: Path) -> Path:
+    """Copy of the R+C netlist with w=/l= set (or l scaled by scale_l) on the named devices."""
+    inst = devices(name)
+    unknown = set(changes) - set(inst)
+    if unknown:
+        raise SystemExit(f"no device {', '.join(sorted(unknown))} in {name} (has {', '.join(sorted(inst))})")
+    by_inst = {i: ch for dev, ch in changes.items() for i in inst[dev]}
+    lines = []
+    for ln in (EXT / f"{name}.rc.spice").read_text().splitlines():
+        m = re.match(r"^(X\S+) ", ln)
+        for k, v in by_inst.get(m.group(1), {}).items() if m else ():
+            if k == "scale_l":
+                l0 = float(re.search(r" l=([\d.]+)", ln).group(1))
+                ln = re.sub(r" l=[\d.]+", f" l={l0 * v:.4g}", ln)
+            else:
+                ln = re.sub(rf" {k}=[\d.]+", f" {k}={v:g}", ln)
+        lines.append(ln)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def _depth(rc: str, name: str, work: str) -> list[str]:
+    from ..grader import boost, ladder, labs
+    part, build, lab = _part(name)
+    lb = labs.lab(lab)
+    wanted = sorted({n for s in lb.boost.values() for n in [*s["group"], *s["kick"]]})
+    nodes = boost.find_nodes(EXT / f"{name}.pex.spice", Path(rc), name, part, build, wanted)
+    probes = {s["probe"]: nodes[s["probe"]] for s in lb.boost.values()}
+    b = ladder.run_bench(Path(rc), name, "A", "tt", Path(work), [1, 4], ladder.segment(), probes, t_hold=1e-4)
+    out = []
+    for side, spec in lb.boost.items():
+        e = boost.expected(Path(rc), name, nodes, spec, side, "tt", Path(work))
+        p, rail = (2 if spec["edge"] == "rise" else 3), boost.rail_of(spec)
+        pr = b.probes[spec["probe"]]
+        xe, xm = boost.excursion(e.v, rail), boost.excursion(pr[f"min{p}"] if rail == 0 else pr[f"max{p}"], rail)
+        held = boost.excursion(pr[f"hold{p}"], rail) / xm if xm > 0 else float("nan")
+        out.append(f"{side}: {spec['probe']} {xm * 1e3:.1f} mV beyond the rail, charge balance {xe * 1e3:.1f} mV "
+                   f"({abs(xm - xe) / xe:.1%} off), {held:.0%} held after 100 us")
+    d = b.delay[4]
+    out.append(f"delay into 4 segments: rise {d['rise'] * 1e6:.3g} us, fall {d['fall'] * 1e6:.3g} us"
+               if d.get("rise") and d.get("fall") else "delay into 4 segments: the output did not switch")
+    return out
+
+
+def _junction(rc: str, name: str, corner: str, vdd: float, work: str) -> tuple[float, str]:
+    ex = excursions(Path(rc), name, corner, vdd, Path(work), build=_part(name)[1])
+    worst = max((max(-mn, mx - vdd, 0.0), n) for n, (mn, mx) in ex.items()
+                if net_of(n).lower() not in RAILS)
+    return worst[0], f"{corner} {vdd:g} V: {worst[0] * 1e3:.0f} mV at {worst[1]}"
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("cell", help="extracted driver, e.g. ulvb_fast__boot_ee")
+    ap.add_argument("changes", nargs="*", help="DEV:w=..|l=..|scale_l=.. (schematic device names)")
+    ap.add_argument("--corners", default="all", help="corner:vdd list for the junction bench, or 'all' (12 runs)")
+    ap.add_argument("-j", "--jobs", type=int, default=4)
+    a = ap.parse_args(argv)
+    changes: dict[str, dict[str, float]] = {}
+    for c in a.changes:
+        dev, _, kv = c.partition(":")
+        k, _, v = kv.partition("=")
+        if k not in ("w", "l", "scale_l") or not v:
+            raise SystemExit(f"bad change {c!r}: want DEV:w=..|l=..|scale_l=..")
+        changes.setdefault(dev, {})[k] = float(v)
+    tag = "-".join(f"{d}{k}{v:g}" for d, ch in sorted(changes.items()) for k, v in sorted(ch.items())) or "asdrawn"
+    work = BUILD / "whatif" / a.cell / tag
+    rc = resized(a.cell, changes, work / f"{a.cell}.rc.spice")
+    runs = ALL if a.corners == "all" else a.corners.split(",")
+    with ProcessPoolExecutor(a.jobs) as pool:
+        depth = pool.submit(_depth, str(rc), a.cell, str(work))
+        junc = [pool.submit(_junction, str(rc), a.cell, r.split(":")[0], float(r.split(":")[1]), str(work))
+                for r in runs]
+        print(f"{a.cell} {' '.join(a.changes) or '(as drawn)'}: tt 0.45 V")
+        for line in depth.result():
+            print("  " + line)
+        got = [f.result() for f in junc]
+    for _, line in got:
+        print("  junction " + line)
+    worst = max(got)
+    print(f"  worst junction excursion {worst[0] * 1e3:.0f} mV ({worst[1].split(':')[0]})")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -61,8 +61,8 @@ a bootstrapped driver's boosted nodes are dynamic and are set by the edge before
 | decap | one nfet, W 1.33 x L 1.99 um, gate on VPWR | stated 16.2 fF (fast) / 13.8 fF (sleep-lean) at 0.45 V, checked +-15 % by AC simulation of the extraction (tt: 17.7 / 15.6 fF) |
 | inv_4, inv_16 | Lab 1 inverters, folded fingers | fast 5 / 11 sites, sleep-lean 7 / 19 sites |
 | buf_8, clkbuf_16 | Lab 2 buffer (drive 8) and clock buffer (drive 16, rise/fall matched at tt) | fast 8 / 14 sites, sleep-lean 13 / 25 sites |
-| boot_conv | Lab 3 conventional bootstrapped driver, 5 nfets + 5 pfets + 2 MOS capacitors ([docs](cells/boot_conv/README.md)) | fast 41, sleep-lean 37 sites; carries its own well taps at both ends |
-| boot_ee | Lab 4 leakage-free bootstrapped driver, 7 nfets + 7 pfets + 2 MOS capacitors ([docs](cells/boot_ee/README.md)) | fast 48, sleep-lean 42 sites; own well taps |
+| boot_conv | Lab 3 conventional bootstrapped driver, 5 nfets + 5 pfets + 2 MOS capacitors ([docs](cells/boot_conv/README.md)) | fast 51, sleep-lean 46 sites; carries its own well taps at both ends |
+| boot_ee | Lab 4 leakage-free bootstrapped driver, 7 nfets + 7 pfets + 2 MOS capacitors ([docs](cells/boot_ee/README.md)) | fast 56, sleep-lean 54 sites; own well taps |
 
 ## What `make all` does, per cell and build (in parallel, with progress)
 1. Parses `cells/<cell>/<cell>.stick` ([format](docs/stick-format.md)); Magic paints it and saves `build/mag/<name>.mag`;
@@ -105,13 +105,29 @@ both drivers, both builds, is simulated from the R+C extraction at tt 25 C, ss -
 its parameters, fet and diode models (the whole section costs ~10 s of ngspice start-up per run and gives the same
 tables: `python -m ulvbootlabs.verify.junction --full-lib` re-checks).
 
-**The drivers do not meet this limit yet** (195 of 1824 node/corner/supply entries exceed it; worst 240 mV, at
-0.5 V; see the report). The check is not in `make test`, and no limit was relaxed. A resize that meets it was
-drawn and signed off (commit 7e26fd0 in this history: coupling capacitors shortened to 1.53-4.29 um, fast-build join switches
-at L = 0.15 um; worst 110-124 mV): its boost at 0.45 V tt fell to 16-84 mV, the grader's depth and hold checks
-failed on it (lab 4 70/100, lab 3 80/100: boot_ee fast kept 38-49 % of its boost after 100 us), and sleep-lean
-boot_ee at ss -40 C took 1.2 s to rise into 320 fF. A bootstrapped driver whose boost is that shallow is no
-reference for the labs, so the library keeps the first sizing until a design meets both.
+**The drivers do not meet this limit yet** (186 of 1824 node/corner/supply entries exceed it; worst 260 mV,
+sleep-lean boot_ee's vpos1 at ff 0.5 V; every driver exceeds it at 0.5 V and most at 0.45 V; see the report). The
+check is not in `make test`, and no limit was relaxed. What stands in the way, from the report and from
+`python -m ulvbootlabs.verify.whatif` (below):
+- The worst nodes are not the held boost but transients on nodes that are briefly isolated. In fast boot_ee at
+  tt 0.5 V vneg2 goes 195 mV below ground while vp, the node it is joined to, reaches 166 mV: when A falls, MN6
+  turns off before MP3 turns on, and the falling A pushes the isolated vneg2 down through their gate charge. At ff
+  the capacitor node vpos1 overshoots before MP4 has joined it to vn (194 mV).
+- The MOS coupling capacitor makes the boost steep in Cb and in corner: shortening both of fast boot_ee's
+  capacitors by 20 % (`whatif ulvb_fast__boot_ee CNEG:scale_l=0.8 CPOS:scale_l=0.8`) halves the boost at 0.45 V
+  tt (vp 104.6 -> 52.4 mV, vn 86.9 -> 37.2 mV; depth 27 % off and hold 81-85 %, both failing the lab 4 marks) but
+  lowers the worst excursion only from 195 to 182 mV (ff 0.5 V). An earlier resize that met the limit (commit
+  7e26fd0: capacitors 1.53-4.29 um, worst 110-124 mV) left boosts of 16-84 mV and failed the grader (lab 4 70/100,
+  lab 3 80/100). Meeting the limit needs the transients removed (the order in which the switches and x move), not
+  smaller capacitors.
+- The limit is set at ff 100 C by the weakest output device, sleep-lean MN1 (2 x 0.65 um nfet_01v8, the device
+  that also misses the inv_16 drive target). Sizing it for that target would raise the ff limit, by the report's
+  own derivation; that was not done here.
+
+`python -m ulvbootlabs.verify.whatif CELL DEV:w=..|l=..|scale_l=.. [--corners tt:0.5,ff:0.5|all]` resizes named
+devices of a driver's R+C extraction (schematic names, found by their nets) and prints the grader's depth and hold
+at 0.45 V tt and the worst junction excursion per corner, in about a minute: a guide before redrawing (the wiring
+stays the drawn cell's). The two driver revisions of this version (see Grader and labs) were found with it, then drawn and signed off.
 
 ## Block (`make block`, report in `build/block/report.md`)
 ![the routed block](docs/block.png)
@@ -130,7 +146,7 @@ inverter, and tie-hi and tie-lo each feeding an inverter's input; the flow adds 
 | place | global and detailed placement (the self-tapped drivers keep one site from their neighbours, see below); `insert_decap` (three fast decaps and one sleep-lean, to 63.4 fF); `filler_placement` with the fast fill, kept in even rows |
 | route | the sleep-lean fill in odd rows; global and detailed route on met1-met5 (seed 1): **0 violations**; OpenRCX parasitics; DEF, Verilog, SPEF |
 | placement checks | every one of the 28 cells placed; in every row no run of cells between taps (or a self-tapped driver's ends) wider than 26.68 um, and both row ends taps; the routed netlist keeps every instance and connection of the source |
-| timing | OpenSTA with the project's Liberty at tt 25 C and ss -40 C (0.45 V) and the extracted SPEF: arrival at every output driven from an input, no unannotated net. tt: slowest 30.5 us (sleep-lean boot_ee), fast boot_ee 2.6 us; ss: 0.12 s (sleep-lean), fast boot_ee 3.4 ms |
+| timing | OpenSTA with the project's Liberty at tt 25 C and ss -40 C (0.45 V) and the extracted SPEF: arrival at every output driven from an input, no unannotated net. tt: slowest 30.35 us (sleep-lean boot_ee), fast boot_ee 2.54 us; ss: 0.12 s (sleep-lean), fast boot_ee 1.91 ms |
 | merge | KLayout: the DEF with each cell's own GDS (`build/gds`), every cell filled, no stray cell |
 | DRC | Magic `drc(full)` on the flattened merged GDS and the kit's `sky130A_mr.drc` (feol, beol, offgrid): **0 and 0** |
 | LVS | Magic extraction of the merged GDS against OpenROAD's powered Verilog of the routed block, every cell read from its Hdl21 netlist (`build/netlist`): **"Circuits match uniquely"**, no property errors |
@@ -155,8 +171,8 @@ Found while doing this, and fixed in the library:
   ("unsupported table axes"). It is `input_transition_time` now, and the view tests run `report_power` on every
   Liberty (a damaged template is caught). Place and route still load LEF only, and `insert_decap` uses one nominal
   power per instance.
-- **Not passing, and not gating the block:** at ss the fast boot_ee's own tables give a 6.2 ms output fall slew
-  (5.1-6.8 ms for every load), over its library's `default_max_transition` of 960 us, so OpenSTA reports one max
+- **Not passing, and not gating the block:** at ss the fast boot_ee's own tables give a 4.5-4.7 ms output fall slew
+  for every load (4.52 ms in the block), over its library's `default_max_transition` of 960 us, so OpenSTA reports one max
   slew violation (`u_fast_ee/Y`) at ss (none at tt). The report shows it as "FAIL (known; not gating)" and
   `test_no_slew_cap_fanout_limit_violations` is a strict xfail until the cell or its limit changes.
 
@@ -193,9 +209,11 @@ the checks it affects, never a traceback; a floating node (singular matrix) is s
 and said so. Times (2 cores, `taskset -c 2,3`, `-j 2`, both builds, on a machine shared with other jobs): lab4
 boot_ee 98 s, lab3 boot_conv 83 s, lab1 inv_16 62 s, lab2 clkbuf_16 59 s, the lab4 stub 78 s. `make tables`
 (56 benches, 4 jobs on 8 shared cores) 4.5-7 min; it regenerates the same files byte for byte.
-Reference results: labs 1 and 2 full marks; **lab3 boot_conv 95/100 and lab4 boot_ee 96.2/100**: the depth check
-finds the positive boost of boot_conv sleep-lean 16.2 % and of boot_ee fast 14.5 % short of its charge balance
-(charge lost while the node is kicked; see `labs/lab4/handout.md`). The mark is not widened.
+Reference results: every lab's reference scores full marks, both builds (`tests/test_grader.py` grades all six
+reference cells). Lab 3 and 4 needed a second revision for it: boot_conv sleep-lean's CBN was shortened and
+boot_ee fast's MP6 / MN2 / MN3 lengths changed (the cells' READMEs say why). Worst depth now: boot_ee fast's
+positive side, 7.9 % off its charge balance (mark 10 %, not changed); its hold 93 % (mark 90 %). The lab 3 and 4
+stubs hold exactly the reference's devices (a test keeps them in step), so a completed stub can reach full marks.
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
 The whole `.ci/run` on a fresh clone of main: **28 min 6 s**, 159 passed, 1 xfailed (the known ss slew of the
@@ -213,8 +231,8 @@ wrong stated tie level and decap value, a kit cell XORed against itself; views: 
 the regenerated ones, every LEF pin lies on its layout shape (a pin moved off its shape is caught), one arc per
 cell re-simulates within 10 % of its Liberty table (a halved delay is caught), OpenSTA reads every Liberty
 without warnings and times a path through every cell (a library missing a cell is caught); the junction check
-catches a node kicked 0.9 V below ground. The grader (`tests/test_grader.py`, about 6 min on 2 cores): the Lab 4
-reference passes DRC, LVS, swing, hold and leakage (depth: all but the known shortfall above), the Lab 1 stub
+catches a node kicked 0.9 V below ground. The grader (`tests/test_grader.py`): every lab's
+reference scores full marks (both builds), the lab 3/4 stubs place exactly the reference's devices, the Lab 1 stub
 scores low with reasons (and fails both DRC decks on its li.6), and planted faults fail their check: the Lab 4
 node from the coupling capacitor to the output gate cut (swing, and depth), MN5's gate given to x, the
 conventional leakage path (hold), the only contact on the capacitor plate removed (LVS), lvt pull-downs in a

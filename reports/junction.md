@@ -1,8 +1,8 @@
 # Junction safety of the bootstrapped drivers
 
-Overall: **FAIL**: limit 149 mV of forward bias beyond a rail; 195 of 1824 (node terminal, corner, VDD) entries exceed it.
+Overall: **FAIL**: limit 149 mV of forward bias beyond a rail; 186 of 1824 (node terminal, corner, VDD) entries exceed it.
 
-Y did not reach 10 %/90 % of VDD in some phase of a counted run (a driver that cannot hold or complete its output at that phase; not a junction finding, listed for the lead): boot_ee fast ff 0.3 V.
+Y did not reach 10 %/90 % of VDD in some phase of a counted run (a driver that cannot hold or complete its output at that phase; not a junction finding, listed for the lead): boot_ee fast tt 0.3 V, boot_ee fast ss 0.3 V, boot_ee fast ff 0.3 V.
 
 ```
 Derivation of the junction forward-bias limit
@@ -29,8 +29,8 @@ Bench: R+C extraction (build/ext/*.rc.spice), input A high (preamble), then fall
 | cell | build | worst net | type | worst below GND (mV) | worst above VDD (mV) | worst at | result |
 |---|---|---|---|---|---|---|---|
 | boot_conv | fast | v2n (a_353_21), terminal a_353_21.t0 | p | 172 (v1p (a_3375_74), tt 0.5 V) | 231 (v2n (a_353_21), ff 0.5 V) | ff 0.5 V | FAIL |
-| boot_conv | sleep-lean | v2n (a_353_21), terminal a_353_21.t0 | p | 186 (v1p (a_3375_74), tt 0.5 V) | 240 (v2n (a_353_21), tt 0.5 V) | tt 0.5 V | FAIL |
-| boot_ee | fast | vneg2 (a_1767_273), terminal a_1767_273.t0 | n | 195 (vneg2 (a_1767_273), tt 0.5 V) | 183 (vpos2 (a_3097_74), ff 0.5 V) | tt 0.5 V | FAIL |
+| boot_conv | sleep-lean | v1n (a_3281_74), terminal a_3281_74.t0 | n | 187 (v1p (a_2915_74), tt 0.5 V) | 196 (v1n (a_3281_74), tt 0.5 V) | tt 0.5 V | FAIL |
+| boot_ee | fast | vneg2 (a_1767_273), terminal a_1767_273.t0 | n | 195 (vneg2 (a_1767_273), tt 0.5 V) | 194 (vpos1 (a_3005_544), ff 0.5 V) | tt 0.5 V | FAIL |
 | boot_ee | sleep-lean | vpos1 (a_2867_544), terminal a_2867_544.t0 | p | 183 (vneg2 (a_1767_273), tt 0.5 V) | 260 (vpos1 (a_2867_544), ff 0.5 V) | ff 0.5 V | FAIL |
 
 ## Every diffusion net: worst over its terminals, corners and supplies
@@ -45,22 +45,22 @@ Bench: R+C extraction (build/ext/*.rc.spice), input A high (preamble), then fall
 | boot_conv | fast | Y | np | 2 | ss 0.5 V | 9 | ss 0.4 V | 9 | PASS |
 | boot_conv | fast | VGND | n | 0 | ff 0.5 V | 0 | tt 0.3 V | 0 | PASS |
 | boot_conv | fast | VPWR | p | 0 | tt 0.3 V | 0 | ff 0.5 V | 0 | PASS |
-| boot_conv | sleep-lean | v2n (a_353_21) | p | 0 | tt 0.3 V | 240 | tt 0.5 V | 240 | FAIL |
-| boot_conv | sleep-lean | v1n (a_3741_74) | np | 38 | tt 0.5 V | 240 | tt 0.5 V | 240 | FAIL |
-| boot_conv | sleep-lean | v1p (a_3375_74) | np | 186 | tt 0.5 V | 12 | tt 0.45 V | 186 | FAIL |
-| boot_conv | sleep-lean | v2p (a_1903_74) | n | 186 | tt 0.5 V | 0 | tt 0.3 V | 186 | FAIL |
+| boot_conv | sleep-lean | v1n (a_3281_74) | np | 38 | tt 0.5 V | 196 | tt 0.5 V | 196 | FAIL |
+| boot_conv | sleep-lean | v2n (a_353_21) | p | 0 | tt 0.3 V | 196 | tt 0.5 V | 196 | FAIL |
+| boot_conv | sleep-lean | v1p (a_2915_74) | np | 187 | tt 0.5 V | 12 | tt 0.45 V | 187 | FAIL |
+| boot_conv | sleep-lean | v2p (a_1443_74) | n | 187 | tt 0.5 V | 0 | tt 0.3 V | 187 | FAIL |
 | boot_conv | sleep-lean | Y | np | 2 | tt 0.3 V | 37 | ss 0.5 V | 37 | PASS |
-| boot_conv | sleep-lean | x (a_293_74) | np | 9 | tt 0.5 V | 12 | tt 0.5 V | 12 | PASS |
+| boot_conv | sleep-lean | x (a_293_74) | np | 10 | tt 0.5 V | 13 | tt 0.5 V | 13 | PASS |
 | boot_conv | sleep-lean | VPWR | p | 0 | tt 0.3 V | 0 | ff 0.5 V | 0 | PASS |
 | boot_conv | sleep-lean | VGND | n | 0 | ff 0.5 V | 0 | tt 0.3 V | 0 | PASS |
 | boot_ee | fast | vneg2 (a_1767_273) | np | 195 | tt 0.5 V | 55 | ss 0.5 V | 195 | FAIL |
-| boot_ee | fast | vpos2 (a_3097_74) | np | 52 | tt 0.5 V | 183 | ff 0.5 V | 183 | FAIL |
-| boot_ee | fast | vpos1 (a_3005_544) | p | 0 | tt 0.3 V | 183 | ff 0.5 V | 183 | FAIL |
-| boot_ee | fast | vn (a_2423_21) | np | 29 | tt 0.5 V | 170 | ff 0.5 V | 170 | FAIL |
+| boot_ee | fast | vpos1 (a_3005_544) | p | 0 | tt 0.3 V | 194 | ff 0.5 V | 194 | FAIL |
+| boot_ee | fast | vpos2 (a_3097_544) | np | 65 | ss 0.5 V | 194 | ff 0.5 V | 194 | FAIL |
 | boot_ee | fast | vp (a_2177_74) | np | 166 | tt 0.5 V | 12 | ss 0.5 V | 166 | FAIL |
-| boot_ee | fast | vneg1 (a_293_74) | n | 157 | tt 0.5 V | 0 | tt 0.3 V | 157 | FAIL |
-| boot_ee | fast | x (a_353_21) | np | 9 | tt 0.5 V | 13 | ss 0.5 V | 13 | PASS |
-| boot_ee | fast | Y | np | 3 | ss 0.3 V | 10 | ss 0.4 V | 10 | PASS |
+| boot_ee | fast | vn (a_2423_21) | np | 41 | tt 0.5 V | 163 | ff 0.5 V | 163 | FAIL |
+| boot_ee | fast | vneg1 (a_293_74) | n | 159 | tt 0.5 V | 0 | tt 0.3 V | 159 | FAIL |
+| boot_ee | fast | x (a_353_21) | np | 12 | tt 0.5 V | 14 | ss 0.5 V | 14 | PASS |
+| boot_ee | fast | Y | np | 3 | tt 0.5 V | 7 | ss 0.4 V | 7 | PASS |
 | boot_ee | fast | VPWR | p | 0 | tt 0.3 V | 0 | ff 0.5 V | 0 | PASS |
 | boot_ee | fast | VGND | n | 0 | ff 0.5 V | 0 | tt 0.3 V | 0 | PASS |
 | boot_ee | sleep-lean | vpos1 (a_2867_544) | p | 0 | tt 0.3 V | 260 | ff 0.5 V | 260 | FAIL |
@@ -81,12 +81,12 @@ Bench: R+C extraction (build/ext/*.rc.spice), input A high (preamble), then fall
 | boot_conv | fast | tt | 45 / 140 | 103 / 159 | 138 / 165 | 172 / 209 |
 | boot_conv | fast | ss | 12 / 94 | 33 / 128 | 64 / 135 | 123 / 135 |
 | boot_conv | fast | ff | 77 / 162 | 126 / 197 | 146 / 206 | 171 / 231 |
-| boot_conv | sleep-lean | tt | 60 / 84 | 118 / 155 | 152 / 197 | 186 / 240 |
-| boot_conv | sleep-lean | ss | 12 / 0 | 26 / 84 | 78 / 174 | 143 / 226 |
-| boot_conv | sleep-lean | ff | 69 / 95 | 128 / 160 | 156 / 194 | 182 / 228 |
-| boot_ee | fast | tt | 40 / 128 | 124 / 136 | 164 / 136 | 195 / 155 |
-| boot_ee | fast | ss | 8 / 49 | 47 / 115 | 57 / 119 | 81 / 113 |
-| boot_ee | fast | ff | 59 / 144 | 104 / 169 | 124 / 174 | 149 / 183 |
+| boot_conv | sleep-lean | tt | 59 / 68 | 118 / 129 | 152 / 166 | 187 / 196 |
+| boot_conv | sleep-lean | ss | 12 / 0 | 26 / 55 | 77 / 110 | 143 / 158 |
+| boot_conv | sleep-lean | ff | 73 / 80 | 130 / 137 | 157 / 165 | 184 / 195 |
+| boot_ee | fast | tt | 40 / 38 | 123 / 133 | 164 / 147 | 195 / 155 |
+| boot_ee | fast | ss | 5 / 3 | 48 / 97 | 56 / 112 | 79 / 119 |
+| boot_ee | fast | ff | 59 / 21 | 105 / 151 | 127 / 177 | 150 / 194 |
 | boot_ee | sleep-lean | tt | 35 / 59 | 116 / 167 | 162 / 218 | 183 / 235 |
 | boot_ee | sleep-lean | ss | 19 / 5 | 43 / 27 | 48 / 138 | 99 / 202 |
 | boot_ee | sleep-lean | ff | 52 / 111 | 113 / 183 | 140 / 221 | 166 / 260 |
@@ -97,53 +97,53 @@ Each case is run at growing phases (x5, from the first in which Y reaches 10 %/9
 
 | cell | build | corner | VDD | too short for Y (s) | phases counted (s) | Y switched in each | growth at the last (mV) | edges from DC: longest phase exceeds them by (mV) | still moving (mV, node) | run time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| boot_conv | fast | ff | 0.3 | - | 0.0003, 0.0015 | yy | 0.1 | - | 1.5 (a_353_21.t0) | 2.1 |
-| boot_conv | fast | ff | 0.4 | - | 3e-05, 0.00015, 0.00075 | yyy | 0.0 | - | 3.9 (a_353_21.t0) | 3.0 |
-| boot_conv | fast | ff | 0.45 | - | 1e-05, 5e-05 | yy | 0.0 | - | 38.7 (a_3741_74.t0) | 1.8 |
-| boot_conv | fast | ff | 0.5 | - | 1e-05, 5e-05 | yy | 0.0 | - | 40.8 (a_3741_74.t0) | 1.9 |
-| boot_conv | fast | ss | 0.3 | - | 7.5, 37.5 | yy | 0.6 | - | 39.2 (a_3741_74.t0) | 1.5 |
-| boot_conv | fast | ss | 0.4 | - | 0.25, 1.25 | yy | 0.1 | - | 1.3 (a_3741_74.t0) | 1.7 |
-| boot_conv | fast | ss | 0.45 | - | 0.05, 0.25 | yy | 0.0 | - | 0.3 (a_353_21.t0) | 2.0 |
-| boot_conv | fast | ss | 0.5 | - | 0.05, 0.25 | yy | 0.0 | - | 0.3 (a_353_21.t0) | 1.9 |
-| boot_conv | fast | tt | 0.3 | - | 0.003, 0.015 | yy | 1.2 | - | 71.9 (Y.t0) | 1.8 |
-| boot_conv | fast | tt | 0.4 | - | 0.0003, 0.0015 | yy | 0.1 | - | 5.4 (a_1903_74.t0) | 1.6 |
-| boot_conv | fast | tt | 0.45 | - | 0.0001, 0.0005 | yy | 0.0 | - | 6.2 (a_3375_74.t0) | 1.6 |
-| boot_conv | fast | tt | 0.5 | - | 0.0001, 0.0005 | yy | 0.0 | - | 6.8 (a_1903_74.t0) | 2.0 |
-| boot_conv | sleep-lean | ff | 0.3 | - | 0.0006, 0.003 | yy | 0.0 | - | 0.0 (Y.t0) | 1.3 |
-| boot_conv | sleep-lean | ff | 0.4 | - | 6e-05, 0.0003 | yy | 0.1 | - | 30.7 (a_3375_74.t0) | 1.8 |
-| boot_conv | sleep-lean | ff | 0.45 | - | 2e-05, 0.0001 | yy | 0.0 | - | 16.1 (a_3375_74.t0) | 1.5 |
-| boot_conv | sleep-lean | ff | 0.5 | - | 2e-05, 0.0001 | yy | 0.0 | - | 16.9 (a_3375_74.t0) | 1.5 |
-| boot_conv | sleep-lean | ss | 0.3 | - | 150, 750, 3.75e+03 | yyy | 0.0 | - | 0.0 (a_3375_74.t0) | 5.9 |
-| boot_conv | sleep-lean | ss | 0.4 | - | 5, 25, 125 | yyyy | 10.5 | 0.1 | 18.3 (a_3741_74.t0) | 3.8 |
-| boot_conv | sleep-lean | ss | 0.45 | - | 1, 5 | yy | 1.5 | - | 1.5 (a_353_21.t0) | 1.3 |
-| boot_conv | sleep-lean | ss | 0.5 | - | 1, 5, 25 | yyyy | 5.2 | 0.2 | 9.2 (a_353_21.t0) | 3.4 |
-| boot_conv | sleep-lean | tt | 0.3 | - | 0.03, 0.15 | yy | 2.5 | - | 23.0 (a_3741_74.t0) | 2.0 |
-| boot_conv | sleep-lean | tt | 0.4 | - | 0.003, 0.015 | yy | 0.3 | - | 7.8 (a_353_21.t0) | 2.0 |
-| boot_conv | sleep-lean | tt | 0.45 | - | 0.001, 0.005 | yy | 0.2 | - | 6.7 (a_353_21.t0) | 2.1 |
-| boot_conv | sleep-lean | tt | 0.5 | - | 0.001, 0.005 | yy | 0.1 | - | 6.9 (a_353_21.t0) | 2.3 |
-| boot_ee | fast | ff | 0.3 | 0.0003, 0.0015 | 0.0075, 0.0375 | NN | 0.0 | - | 0.0 () | 3.9 |
-| boot_ee | fast | ff | 0.4 | - | 3e-05, 0.00015, 0.00075 | yyy | 0.0 | - | 0.0 (VGND.t4) | 3.4 |
-| boot_ee | fast | ff | 0.45 | - | 1e-05, 5e-05 | yy | 0.7 | - | 81.1 (a_3097_74.t0) | 2.5 |
-| boot_ee | fast | ff | 0.5 | - | 1e-05, 5e-05 | yy | 0.0 | - | 70.8 (a_3097_74.t0) | 2.2 |
-| boot_ee | fast | ss | 0.3 | 7.5 | 37.5, 188 | yy | 3.3 | - | 0.0 (a_3005_544.t0) | 3.1 |
-| boot_ee | fast | ss | 0.4 | - | 0.25, 1.25 | yy | 0.5 | - | 2.1 (a_3097_74.t0) | 1.8 |
-| boot_ee | fast | ss | 0.45 | - | 0.05, 0.25 | yy | 0.0 | - | 0.5 (a_3097_74.t0) | 1.8 |
-| boot_ee | fast | ss | 0.5 | - | 0.05, 0.25 | yy | 0.0 | - | 0.6 (a_2423_21.t0) | 2.1 |
-| boot_ee | fast | tt | 0.3 | 0.003 | 0.015, 0.075 | yy | 3.6 | - | 0.0 (a_3097_74.t0) | 3.1 |
-| boot_ee | fast | tt | 0.4 | - | 0.0003, 0.0015 | yy | 0.1 | - | 8.4 (a_3097_74.t0) | 1.9 |
-| boot_ee | fast | tt | 0.45 | - | 0.0001, 0.0005 | yy | 0.4 | - | 3.1 (a_3097_74.t0) | 1.7 |
-| boot_ee | fast | tt | 0.5 | - | 0.0001, 0.0005 | yy | 0.0 | - | 3.4 (a_3005_544.t0) | 2.4 |
-| boot_ee | sleep-lean | ff | 0.3 | - | 0.0006, 0.003 | yy | 0.0 | - | 0.0 (VGND.t15) | 1.7 |
-| boot_ee | sleep-lean | ff | 0.4 | - | 6e-05, 0.0003 | yy | 0.0 | - | 0.2 (a_2131_74.t0) | 1.9 |
-| boot_ee | sleep-lean | ff | 0.45 | - | 2e-05, 0.0001 | yy | 0.0 | - | 24.7 (a_1767_273.t0) | 2.2 |
-| boot_ee | sleep-lean | ff | 0.5 | - | 2e-05, 0.0001 | yy | 0.0 | - | 26.5 (a_1767_273.t0) | 2.1 |
-| boot_ee | sleep-lean | ss | 0.3 | - | 150, 750, 3.75e+03 | yyy | 0.0 | - | 0.0 (a_2867_544.t0) | 9.8 |
-| boot_ee | sleep-lean | ss | 0.4 | - | 5, 25, 125 | yyy | 4.9 | - | 20.1 (a_2959_74.t0) | 2.6 |
-| boot_ee | sleep-lean | ss | 0.45 | - | 1, 5 | yy | 1.5 | - | 1.8 (a_2331_21.t0) | 1.9 |
-| boot_ee | sleep-lean | ss | 0.5 | - | 1, 5 | yy | 4.9 | - | 2.4 (a_2331_21.t0) | 1.4 |
-| boot_ee | sleep-lean | tt | 0.3 | - | 0.03, 0.15, 0.75 | yyy | 0.0 | - | 0.0 (a_293_74.t0) | 2.2 |
-| boot_ee | sleep-lean | tt | 0.4 | - | 0.003, 0.015 | yy | 0.2 | - | 10.0 (a_2959_74.t0) | 1.6 |
-| boot_ee | sleep-lean | tt | 0.45 | - | 0.001, 0.005 | yy | 0.3 | - | 7.4 (a_2331_21.t0) | 1.8 |
-| boot_ee | sleep-lean | tt | 0.5 | - | 0.001, 0.005 | yy | 0.0 | - | 8.6 (a_2331_21.t0) | 1.9 |
+| boot_conv | fast | ff | 0.3 | - | 0.0003, 0.0015 | yy | 0.1 | - | 1.5 (a_353_21.t0) | 1.3 |
+| boot_conv | fast | ff | 0.4 | - | 3e-05, 0.00015, 0.00075 | yyy | 0.0 | - | 3.9 (a_353_21.t0) | 2.0 |
+| boot_conv | fast | ff | 0.45 | - | 1e-05, 5e-05 | yy | 0.0 | - | 38.7 (a_3741_74.t0) | 1.3 |
+| boot_conv | fast | ff | 0.5 | - | 1e-05, 5e-05 | yy | 0.0 | - | 40.8 (a_3741_74.t0) | 1.2 |
+| boot_conv | fast | ss | 0.3 | - | 7.5, 37.5 | yy | 0.6 | - | 39.2 (a_3741_74.t0) | 1.1 |
+| boot_conv | fast | ss | 0.4 | - | 0.25, 1.25 | yy | 0.1 | - | 1.3 (a_3741_74.t0) | 1.2 |
+| boot_conv | fast | ss | 0.45 | - | 0.05, 0.25 | yy | 0.0 | - | 0.3 (a_3741_74.t0) | 1.2 |
+| boot_conv | fast | ss | 0.5 | - | 0.05, 0.25 | yy | 0.0 | - | 0.3 (a_353_21.t0) | 1.5 |
+| boot_conv | fast | tt | 0.3 | - | 0.003, 0.015 | yy | 1.2 | - | 71.9 (Y.t0) | 1.2 |
+| boot_conv | fast | tt | 0.4 | - | 0.0003, 0.0015 | yy | 0.1 | - | 5.4 (a_1903_74.t0) | 1.3 |
+| boot_conv | fast | tt | 0.45 | - | 0.0001, 0.0005 | yy | 0.0 | - | 6.2 (a_3375_74.t0) | 1.3 |
+| boot_conv | fast | tt | 0.5 | - | 0.0001, 0.0005 | yy | 0.0 | - | 6.8 (a_1903_74.t0) | 1.5 |
+| boot_conv | sleep-lean | ff | 0.3 | - | 0.0006, 0.003 | yy | 0.0 | - | 0.0 (Y.t0) | 1.1 |
+| boot_conv | sleep-lean | ff | 0.4 | - | 6e-05, 0.0003 | yy | 0.0 | - | 30.7 (a_2915_74.t0) | 1.2 |
+| boot_conv | sleep-lean | ff | 0.45 | - | 2e-05, 0.0001 | yy | 0.0 | - | 16.1 (a_2915_74.t0) | 1.2 |
+| boot_conv | sleep-lean | ff | 0.5 | - | 2e-05, 0.0001 | yy | 0.0 | - | 16.9 (a_2915_74.t0) | 1.3 |
+| boot_conv | sleep-lean | ss | 0.3 | - | 150, 750, 3.75e+03 | yyy | 0.0 | - | 0.0 (a_353_21.t0) | 4.5 |
+| boot_conv | sleep-lean | ss | 0.4 | - | 5, 25, 125 | yyyy | 10.6 | 0.1 | 25.8 (a_3281_74.t0) | 2.9 |
+| boot_conv | sleep-lean | ss | 0.45 | - | 1, 5 | yy | 1.5 | - | 1.1 (a_3281_74.t0) | 1.0 |
+| boot_conv | sleep-lean | ss | 0.5 | - | 1, 5, 25 | yyy | 0.0 | - | 5.1 (a_3281_74.t0) | 1.4 |
+| boot_conv | sleep-lean | tt | 0.3 | - | 0.03, 0.15 | yy | 2.7 | - | 28.0 (a_3281_74.t0) | 1.0 |
+| boot_conv | sleep-lean | tt | 0.4 | - | 0.003, 0.015 | yy | 0.1 | - | 8.0 (a_353_21.t0) | 1.1 |
+| boot_conv | sleep-lean | tt | 0.45 | - | 0.001, 0.005 | yy | 0.1 | - | 6.4 (a_3281_74.t0) | 1.3 |
+| boot_conv | sleep-lean | tt | 0.5 | - | 0.001, 0.005 | yy | 0.1 | - | 7.0 (a_3281_74.t0) | 1.3 |
+| boot_ee | fast | ff | 0.3 | 0.0003, 0.0015 | 0.0075, 0.0375 | NN | 0.0 | - | 0.0 () | 2.6 |
+| boot_ee | fast | ff | 0.4 | - | 3e-05, 0.00015, 0.00075 | yyy | 0.0 | - | 0.0 () | 2.1 |
+| boot_ee | fast | ff | 0.45 | - | 1e-05, 5e-05 | yy | 0.2 | - | 27.7 (a_2423_21.t0) | 1.7 |
+| boot_ee | fast | ff | 0.5 | - | 1e-05, 5e-05 | yy | 0.0 | - | 28.3 (a_2423_21.t0) | 1.7 |
+| boot_ee | fast | ss | 0.3 | 7.5, 37.5 | 188, 938 | NN | 0.2 | - | 0.2 (Y.t0) | 3.6 |
+| boot_ee | fast | ss | 0.4 | - | 0.25, 1.25 | yy | 0.6 | - | 6.7 (a_2423_21.t0) | 1.4 |
+| boot_ee | fast | ss | 0.45 | - | 0.05, 0.25 | yy | 0.0 | - | 1.3 (a_2423_21.t0) | 1.7 |
+| boot_ee | fast | ss | 0.5 | - | 0.05, 0.25 | yy | 0.0 | - | 1.3 (a_2423_21.t0) | 1.5 |
+| boot_ee | fast | tt | 0.3 | 0.003, 0.015 | 0.075, 0.375 | NN | 0.0 | - | 0.0 (a_1767_273.t0) | 2.6 |
+| boot_ee | fast | tt | 0.4 | - | 0.0003, 0.0015 | yy | 0.0 | - | 7.1 (a_2423_21.t0) | 1.5 |
+| boot_ee | fast | tt | 0.45 | - | 0.0001, 0.0005 | yy | 0.0 | - | 2.4 (a_2423_21.t0) | 1.9 |
+| boot_ee | fast | tt | 0.5 | - | 0.0001, 0.0005 | yy | 0.0 | - | 3.2 (a_1767_273.t0) | 1.8 |
+| boot_ee | sleep-lean | ff | 0.3 | - | 0.0006, 0.003 | yy | 0.0 | - | 0.0 (VGND.t15) | 1.4 |
+| boot_ee | sleep-lean | ff | 0.4 | - | 6e-05, 0.0003 | yy | 0.0 | - | 0.2 (a_2131_74.t0) | 1.4 |
+| boot_ee | sleep-lean | ff | 0.45 | - | 2e-05, 0.0001 | yy | 0.0 | - | 24.7 (a_1767_273.t0) | 1.4 |
+| boot_ee | sleep-lean | ff | 0.5 | - | 2e-05, 0.0001 | yy | 0.0 | - | 26.5 (a_1767_273.t0) | 1.4 |
+| boot_ee | sleep-lean | ss | 0.3 | - | 150, 750, 3.75e+03 | yyy | 0.0 | - | 0.0 (a_2867_544.t0) | 7.2 |
+| boot_ee | sleep-lean | ss | 0.4 | - | 5, 25, 125 | yyy | 4.9 | - | 20.1 (a_2959_74.t0) | 1.8 |
+| boot_ee | sleep-lean | ss | 0.45 | - | 1, 5 | yy | 1.5 | - | 1.8 (a_2331_21.t0) | 1.1 |
+| boot_ee | sleep-lean | ss | 0.5 | - | 1, 5 | yy | 4.9 | - | 2.4 (a_2331_21.t0) | 1.2 |
+| boot_ee | sleep-lean | tt | 0.3 | - | 0.03, 0.15, 0.75 | yyy | 0.0 | - | 0.0 (a_293_74.t0) | 1.8 |
+| boot_ee | sleep-lean | tt | 0.4 | - | 0.003, 0.015 | yy | 0.2 | - | 10.0 (a_2959_74.t0) | 1.2 |
+| boot_ee | sleep-lean | tt | 0.45 | - | 0.001, 0.005 | yy | 0.3 | - | 7.4 (a_2331_21.t0) | 1.7 |
+| boot_ee | sleep-lean | tt | 0.5 | - | 0.001, 0.005 | yy | 0.0 | - | 8.6 (a_2331_21.t0) | 1.4 |
 
-Total run time 30 s.
+Total run time 43 s.

@@ -9,7 +9,7 @@ capacitors are nfet_01v8_lvt. The cell carries its own well taps (`self_tapped`)
 | build | sites (stick) | width | height | area |
 |---|---|---|---|---|
 | fast | 51 | 51 x 0.46 = 23.46 um | 5.10 um | 119.6 um^2 |
-| sleep-lean | 51 | 23.46 um | 5.10 um | 119.6 um^2 |
+| sleep-lean | 46 | 46 x 0.46 = 21.16 um | 5.10 um | 107.9 um^2 |
 
 ## Schematic as derived (`topology.boot_conv`, sizes from `cell.toml`)
 W is the total width (finger width x fingers). Bodies are the nets that the layout actually realises (see *Body ties*).
@@ -27,7 +27,7 @@ W is the total width (finger width x fingers). Bodies are the nets that the layo
 | MN5 | n | n | x | A | VGND | VGND | 0.65 / 0.15 | 0.65 / 0.15 |
 | MP5 | p | p | x | A | VPWR | VPWR | 1.02 / 0.15 | 2.35 / 0.15 |
 | CBP | nfet_01v8_lvt | nfet_01v8_lvt | v2p | x | v2p | VGND | 0.99 / 6.13 | 0.99 / 6.13 |
-| CBN | nfet_01v8_lvt | nfet_01v8_lvt | x | v2n | x | VGND | 0.99 / 6.13 | 0.99 / 6.13 |
+| CBN | nfet_01v8_lvt | nfet_01v8_lvt | x | v2n | x | VGND | 0.99 / 6.13 | 0.99 / **3.83** |
 
 ```
 A --[MN5/MP5 inverter]--> x
@@ -102,6 +102,15 @@ The fast build is above inv_16 on both edges: 22x on rise and 2.0x on fall. The 
 rise but 5.5x *worse* on fall. Its MN1 is 2 x 0.65 um nfet_01v8, and it does not meet the inv_16 target on the falling
 edge.
 
+**Revision 2 (sleep-lean): CBN shortened from 27 to 17 gate columns (L 6.13 -> 3.83 um; cell 51 -> 46 sites).**
+In sleep-lean, x rises through the hvt pull-up MP5 in tens of microseconds at 0.45 V; all that time MP4 (gate on
+x) is still partly on and returns charge from the rising v2n to VPWR, so the positive boost fell 16.2 % short of
+its charge balance (lab 3 graded 95/100). A smaller CBN loads x less, so x rises faster, and the boost is shallower
+(less above VDD for MP4 to return). `make grade LAB=lab3 CELL=cells/boot_conv` now gives sleep-lean v1n 158.4 mV
+above VDD against 159.5 mV expected (0.7 % off) and v1p 1.5 % off; the fast build is unchanged. The tables in this
+section and above were measured on the first sizing (both CBN at 6.13 um) and are kept as its record; the Liberty
+and datasheet are regenerated from this revision.
+
 **Coupling capacitors against the gate capacitance they boost (fast build).**
 - Each capacitor is one nfet_01v8_lvt of 0.99 x 6.13 um = 6.07 um^2 of gate. Nominally that is 37.0 fF at
   6.1 fF/um^2 (TOOLCHAIN-NOTES section 5). Simulated at |Vgs| = 0.45 V it is 40.6 fF (AC, 1 MHz).
@@ -131,7 +140,8 @@ area, which was driving a minimum-width-x3 MP1. The cell is 119.6 um^2; the pape
 ## Floorplan (left to right, both builds)
 x positions are column x 0.23 um.
 1. Taps.
-2. **CBN** (gate columns 8-34, x 1.84-7.82 um).
+2. **CBN** (gate columns 8-34, x 1.84-7.82 um; sleep-lean: 17 gate columns, 8-24, and everything to its right sits
+   10 columns (2.30 um) further left than the column numbers given here).
 3. Inverter **MN5/MP5** (column 37, 8.51 um).
 4. **CBP** (9.89-15.87 um).
 5. Switch block: n MN3/MN4/MN2 in rows 1-2 and p MP2/MP4/MP3 in rows 12-13, sharing the A/x/A gate columns

@@ -24,16 +24,16 @@ W is the total width (finger width x fingers). The B column gives the body net t
 |---|---|---|---|---|---|---|---|---|
 | MN1 | nfet_01v8_lvt | nfet_01v8 | Y | vn | VGND | VGND | 4 x 0.99 = 3.96 / 0.15 | 2 x 0.65 = 1.30 / 0.15 |
 | MP1 | pfet_01v8 | pfet_01v8_hvt | Y | vp | VPWR | VPWR | 4 x 2.35 = 9.40 / 0.15 | 4 x 2.35 = 9.40 / 0.15 |
-| MN2 | n | n | vn | A | VGND | VGND | 0.65 / 0.15 | 0.65 / 0.15 |
+| MN2 | n | n | vn | A | VGND | VGND | 0.65 / **0.38** | 0.65 / 0.15 |
 | MP2 | p | p | vp | A | VPWR | VPWR | 0.68 / 0.38 | 0.68 / 0.15 |
-| MN3 | n | n | vpos2 | A | VGND | VGND | 0.65 / 0.15 | 0.65 / 0.15 |
+| MN3 | n | n | vpos2 | A | VGND | VGND | 0.65 / **0.38** | 0.65 / 0.15 |
 | MP3 | p | p | vneg2 | A | VPWR | VPWR | 0.68 / 0.38 | 0.68 / 0.15 |
 | MN4 | n | n | vp | A | vneg1 | **VGND** | 0.65 / 0.15 | 0.65 / 0.15 |
 | MP4 | p | p | vn | A | vpos1 | VPWR | 0.68 / 0.38 | 0.68 / 0.15 |
 | MN5 | n | n | VGND | vneg2 | vneg1 | **VGND** | 0.65 / 0.15 | 0.65 / 0.15 |
 | MP5 | p | p | VPWR | vpos2 | vpos1 | VPWR | 0.68 / 0.38 | 0.68 / 0.15 |
 | MN6 | n | n | vneg2 | A | vneg1 | **VGND** | 0.65 / 0.15 | 0.65 / 0.15 |
-| MP6 | p | p | vpos2 | A | vpos1 | VPWR | 0.68 / 0.38 | 0.68 / 0.15 |
+| MP6 | p | p | vpos2 | A | vpos1 | VPWR | 0.68 / **0.15** | 0.68 / 0.15 |
 | MN7 | n | n | x | A | VGND | VGND | 0.65 / 0.15 | 0.65 / 0.15 |
 | MP7 | p | p | x | A | VPWR | VPWR | 1.02 / 0.15 | 2.35 / 0.15 |
 | CNEG | nfet_01v8_lvt | nfet_01v8_lvt | vneg1 | x | vneg1 | VGND | 0.99 / 6.13 | 0.99 / 6.13 |
@@ -116,6 +116,15 @@ While A stays at 0, vn is held only dynamically. In the DC operating point (ngsp
 | sleep-lean | -0.152 V | -0.176 V | 4.63 us | 4.06 us (12 % lower) |
 
 ## Sizing for SKY130 at 0.45 V
+
+**Revision 2 (fast build): MP6 at L = 0.15 um, MN2 and MN3 at L = 0.38 um** (`l = {...}` in `cell.toml`; the
+stick's switch pair I1: p side `xGGxGdx`, n side `xGGxGGx`). With MP6 at 0.38 um, vpos2 lagged vpos1 through the
+boost, MP5 conducted from the boosted vpos1 to VPWR, and the positive boost fell 14.5 % short of its charge
+balance (lab 4 graded 96.2/100). A short MP6 lets vpos2 follow; the long MN2/MN3 cut the leak of the boosted
+vn/vpos2 group to ground, which keeps the hold. `make grade LAB=lab4 CELL=cells/boot_ee` now gives: fast, vn 7.9 %
+off its charge balance, 93 % held after 100 us; vp 1.2 % off, 98 % held (sleep-lean unchanged: 2.4 % / 0.4 % off,
+100 % / 99 % held). The schematic-bench tables below (retention, delays, Cb and Cpar) were measured on the first
+sizing and are kept as its record; the cell's Liberty and datasheet are regenerated from this revision.
 
 The paper's 65 nm sizing was: minimum devices, MP1 at 3x minimum width, inverter 9x/3x, and CNEG/CPOS of 40/30 fF. Ours is re-sized as follows.
 
