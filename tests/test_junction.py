@@ -5,18 +5,18 @@ from pathlib import Path
 
 import pytest
 
-from ulvbootlabs.verify import junction
+from ulvbootlabs.verify import extracted, junction, junction_limit, junction_report
 
 CASES = Path(__file__).parent / "cases"
 FAULT = CASES / "junction_fault.spice"
-DRIVERS = junction.driver_netlists()
+DRIVERS = junction_limit.driver_netlists()
 
 
 @pytest.fixture(scope="module")
 def limit(tmp_path_factory):
     if not all(p.exists() for p, _ in DRIVERS):
         pytest.skip("driver extractions not built (run `ulvbootlabs build` first)")
-    return junction.diode_limit(tmp_path_factory.mktemp("limit"))
+    return junction_limit.diode_limit(tmp_path_factory.mktemp("limit"))
 
 
 def test_limit_is_sane(limit):
@@ -29,7 +29,7 @@ def test_limit_is_sane(limit):
 def _worst(name, tmp_path, lim):
     ex = junction.excursions(FAULT, name, "tt", 0.45, tmp_path / name, phase=1e-5)
     assert "n1" in ex  # the internal diffusion node is found and measured
-    rows = [junction.Row(name, "test", "tt", 0.45, n, junction.diffusion_nodes(FAULT, name)[n],
+    rows = [junction_report.Row(name, "test", "tt", 0.45, n, junction.diffusion_nodes(FAULT, name)[n],
                          *junction.beyond(lo, hi, 0.45), lim) for n, (lo, hi) in ex.items()]
     return rows, ex["n1"]
 
@@ -38,14 +38,14 @@ def test_node_kicked_below_ground_fails(limit, tmp_path):
     lim, _ = limit
     rows, (lo, hi) = _worst("junction_fault", tmp_path, lim)
     assert lo < -lim  # driven well below ground (the junction clamps it short of -0.9 V)
-    assert junction.overall(rows) == "FAIL"
+    assert junction_report.overall(rows) == "FAIL"
 
 
 def test_small_swing_passes(limit, tmp_path):
     lim, _ = limit
     rows, (lo, hi) = _worst("junction_ok", tmp_path, lim)
     assert -0.2 < lo < -0.02  # it is kicked, just not far
-    assert junction.overall(rows) == "PASS", [(r.node, r.below, r.above) for r in rows if not r.ok]
+    assert junction_report.overall(rows) == "PASS", [(r.node, r.below, r.above) for r in rows if not r.ok]
 
 
 
@@ -60,8 +60,8 @@ def test_whatif_finds_every_device_and_resizes_it(name, count, tmp_path):
     assert len(devs) == count and all(devs.values()), devs
     cap = "CPOS" if name.endswith("boot_ee") else "CBN"
     out = whatif.resized(name, {"MN2": {"l": 0.61}, cap: {"scale_l": 0.5}}, tmp_path / "x.spice")
-    old = {f.name: f for f in junction.fets(whatif.EXT / f"{name}.rc.spice", name)}
-    new = {f.name: f for f in junction.fets(out, name)}
+    old = {f.name: f for f in extracted.fets(whatif.EXT / f"{name}.rc.spice", name)}
+    new = {f.name: f for f in extracted.fets(out, name)}
     for inst, f in new.items():
         want = dict(old[inst].params)
         if inst in devs["MN2"]:

@@ -25,7 +25,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..tech import VDD
-from ..verify.junction import fets, net_of, schematic_names
+from ..verify.extracted import fets, net_of, schematic_names
 from .spice import header, spice, subckt_with_ports
 
 T_SET, T_MOVE, T_JOIN, T_START, T_SWEEP = 10e-9, 1e-9, 20e-9, 1e-9, 2e-9

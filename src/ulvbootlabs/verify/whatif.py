@@ -16,7 +16,8 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .. import BUILD
-from .junction import RAILS, excursions, fets, net_of, schematic_names
+from .extracted import fets, net_of, schematic_names
+from .junction import RAILS, excursions
 
 EXT = BUILD / "ext"
 ROLES = {  # device -> (n|p, gate net, {drain, source} nets): the schematic of topology.boot_conv / boot_ee
@@ -57,8 +58,9 @@ def devices(name: str) -> dict[str, list[str]]:
     return out
 
 
-def resized(name: str, changes: dict[str, dict[str, float]], out: Path) -> Path:
-    """Copy of the R+C netlist with w=/l= set (or l scaled by scale_l) on the named devices."""
+def resized(name: str, changes: dict[str, dict], out: Path) -> Path:
+    """Copy of the R+C netlist with w=/l= set, l scaled (scale_l) or the kit device swapped (model) on the named
+    devices."""
     inst = devices(name)
     unknown = set(changes) - set(inst)
     if unknown:
@@ -68,7 +70,9 @@ def resized(name: str, changes: dict[str, dict[str, float]], out: Path) -> Path:
     for ln in (EXT / f"{name}.rc.spice").read_text().splitlines():
         m = re.match(r"^(X\S+) ", ln)
         for k, v in by_inst.get(m.group(1), {}).items() if m else ():
-            if k == "scale_l":
+            if k == "model":
+                ln = re.sub(r"sky130_fd_pr__\w+", f"sky130_fd_pr__{v}", ln)
+            elif k == "scale_l":
                 l0 = float(re.search(r" l=([\d.]+)", ln).group(1))
                 ln = re.sub(r" l=[\d.]+", f" l={l0 * v:.4g}", ln)
             else:
@@ -112,18 +116,18 @@ def _junction(rc: str, name: str, corner: str, vdd: float, work: str) -> tuple[f
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("cell", help="extracted driver, e.g. ulvb_fast__boot_ee")
-    ap.add_argument("changes", nargs="*", help="DEV:w=..|l=..|scale_l=.. (schematic device names)")
+    ap.add_argument("changes", nargs="*", help="DEV:w=..|l=..|scale_l=..|model=.. (schematic device names)")
     ap.add_argument("--corners", default="all", help="corner:vdd list for the junction bench, or 'all' (12 runs)")
     ap.add_argument("-j", "--jobs", type=int, default=4)
     a = ap.parse_args(argv)
-    changes: dict[str, dict[str, float]] = {}
+    changes: dict[str, dict] = {}
     for c in a.changes:
         dev, _, kv = c.partition(":")
         k, _, v = kv.partition("=")
-        if k not in ("w", "l", "scale_l") or not v:
-            raise SystemExit(f"bad change {c!r}: want DEV:w=..|l=..|scale_l=..")
-        changes.setdefault(dev, {})[k] = float(v)
-    tag = "-".join(f"{d}{k}{v:g}" for d, ch in sorted(changes.items()) for k, v in sorted(ch.items())) or "asdrawn"
+        if k not in ("w", "l", "scale_l", "model") or not v:
+            raise SystemExit(f"bad change {c!r}: want DEV:w=..|l=..|scale_l=..|model=pfet_01v8_hvt")
+        changes.setdefault(dev, {})[k] = v if k == "model" else float(v)
+    tag = "-".join(f"{d}{k}{v}" for d, ch in sorted(changes.items()) for k, v in sorted(ch.items())) or "asdrawn"
     work = BUILD / "whatif" / a.cell / tag
     rc = resized(a.cell, changes, work / f"{a.cell}.rc.spice")
     runs = ALL if a.corners == "all" else a.corners.split(",")
