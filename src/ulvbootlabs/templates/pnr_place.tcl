@@ -2,9 +2,7 @@
 source vars.tcl
 set_thread_count $threads
 read_db 1_floorplan.odb
-# The self-tapped drivers keep one site from their neighbours: their own taps' implants stop 0.01 um short of
-# the cell edge, as the tap cell's do, and two such edges abutted leave a 0.02 um implant gap (nsdm.1/psdm.1).
-set_placement_padding -masters $self_tapped -left 1 -right 1
+# The self-tapped drivers abut their neighbours: every cell's implants reach its edge (templates/edge_implant.py).
 foreach f $fixed_left {
     lassign $f inst x y orient
     place_inst -name $inst -location [list $x $y] -orientation $orient -status FIRM

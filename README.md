@@ -143,7 +143,7 @@ inverter, and tie-hi and tie-lo each feeding an inverter's input; the flow adds 
 |---|---|
 | platform | an ORFS-style platform generated into `build/block/platform/ulv15` (`config.mk`; the kit's `sky130_fd_sc_hd__nom.tlef` with the `ulv15t` SITE appended; merged cell LEF and Liberty from `views/`; the GDS list; `tapcell.tcl`, `pdn.tcl`, `make_tracks.tcl`) by `src/ulvbootlabs/pnr/platform.py` |
 | floorplan | 9 rows x 192 sites; `tapcell -distance 13.8` with the fast tap and the sleep-lean tap as end caps: a checkerboard whose pitch in every row is 27.6 um, the derived tap pitch (`make taps`), and a tap at both ends of every row; power grid: 0.62 um met1 followpins on the rails, met4 straps (the VPWR/VGND pins); pins left (inputs) and right (outputs) |
-| place | global and detailed placement (the self-tapped drivers keep one site from their neighbours, see below); `insert_decap` (three fast decaps and one sleep-lean, to 63.4 fF); `filler_placement` with the fast fill, kept in even rows |
+| place | global and detailed placement (the self-tapped drivers fixed at the row starts); `insert_decap` (three fast decaps and one sleep-lean, to 63.4 fF); `filler_placement` with the fast fill, kept in even rows |
 | route | the sleep-lean fill in odd rows; global and detailed route on met1-met5 (seed 1): **0 violations**; OpenRCX parasitics; DEF, Verilog, SPEF |
 | placement checks | every one of the 28 cells placed; in every row no run of cells between taps (or a self-tapped driver's ends) wider than 26.68 um, and both row ends taps; the routed netlist keeps every instance and connection of the source |
 | timing | OpenSTA with the project's Liberty at tt 25 C and ss -40 C (0.45 V) and the extracted SPEF: arrival at every output driven from an input, no unannotated net. tt: slowest 30.35 us (sleep-lean boot_ee), fast boot_ee 2.54 us; ss: 0.12 s (sleep-lean), fast boot_ee 1.91 ms |
@@ -165,8 +165,9 @@ Found while doing this, and fixed in the library:
   the kit's deck). Magic's own GDS writer fills such seams in the parent cell, which is why the abutment array
   passed. Each cell's GDS now carries an implant that stops within 0.02 um of a side edge out to the edge
   (`templates/edge_implant.py`, as the kit's cells draw theirs), and the abutment array is also merged by KLayout
-  from the cells' own GDS and checked (`tests/test_seams.py` plants the seam). The block still pads the drivers by
-  one site and keeps the last checkerboard tap off the end cap; neither is needed for DRC any more.
+  from the cells' own GDS and checked (`tests/test_seams.py` plants the seam). The drivers are no longer padded by a
+  site (the block is clean in both decks without it); the block still keeps the last checkerboard tap off the end
+  cap, which DRC no longer needs.
 - The Liberty's `power_lut_template` used `input_net_transition`; OpenSTA's power calculation stopped on it
   ("unsupported table axes"). It is `input_transition_time` now, and the view tests run `report_power` on every
   Liberty (a damaged template is caught). Place and route still load LEF only, and `insert_decap` uses one nominal
