@@ -14,7 +14,8 @@ met1 over the poly rows to the poly contact in column 9; sleep-lean: li1 in row 
 - Row 5.10 um high (15 tracks of 0.34 um); site `ulv15t` 0.46 um wide: a cell is a whole number of sites.
 - Rails VGND (bottom) and VPWR (top) on met1, 0.62 um, drawn by the template; a li1 strap in stick row 0 or 14
   joins a rail. The nwell edge is at y = 2.04 um: stick rows 0-5 are n (nfets), rows 6-14 p (pfets).
-- Pins on li1, on the site grid (odd stick columns), in both builds at the same place.
+- Pins on li1, on the site grid (odd stick columns). Both builds have the same pins (names and directions); each
+  build places them where its own layout needs them (the builds differ in width).
 - Transistor diffusion keeps 0.37 um from the top and bottom edges; the first and last stick columns carry only
   li1/met1. Taps are separate cells (the grader places your cell between two of them for DRC); the bootstrapped
   drivers carry their own taps at both ends.
