@@ -217,10 +217,10 @@ positive side, 7.9 % off its charge balance (mark 10 %, not changed); its hold 9
 stubs hold exactly the reference's devices (a test keeps them in step), so a completed stub can reach full marks.
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
-The whole `.ci/run` on a fresh clone of main: **28 min 6 s**, 159 passed, 1 xfailed (the known ss slew of the
+The whole `.ci/run` on a fresh clone of main: **37 min 37 s**, 168 passed, 1 xfailed (the known ss slew of the
 block, above). Set-up (venv, pip) about 1 min; `ulvbootlabs build` (28 cells, abutment array twice merged, kit XOR)
-621 s (a few minutes of it with other jobs on the machine); `ulvbootlabs views` (56 characterizations) 387 s; the
-block 35 s (route 6.4 s, DRC 10.5 s, LVS 7.9 s); the tests 592 s (the grader's about 6 min of it). `make junction`
+656 s; `ulvbootlabs views` (56 characterizations) 497 s; the block 48 s (DRC 16.2 s, LVS 12.3 s); the tests
+1001 s (the grader's reference, stub and planted-fault grades are most of it). `make junction`
 (not in the tests) takes 30 s on 8 cores. Every tool process runs single-threaded with passive waits: with
 spinning OpenMP waits, two ngspice runs on two cores took 134 s each instead of 4 s.
 
