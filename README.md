@@ -120,6 +120,11 @@ check is not in `make test`, and no limit was relaxed. What stands in the way, f
   7e26fd0: capacitors 1.53-4.29 um, worst 110-124 mV) left boosts of 16-84 mV and failed the grader (lab 4 70/100,
   lab 3 80/100). Meeting the limit needs the transients removed (the order in which the switches and x move), not
   smaller capacitors.
+- Short switches do remove them, at the price of the hold: `whatif ulvb_fast__boot_ee MP3:l=0.15 MP4:l=0.15
+  MP5:l=0.15 MN5:l=0.38 CNEG:scale_l=0.92 CPOS:scale_l=0.85 MP7:w=2.35` stays within 144 mV in all 12
+  corner/supply cases, but keeps only 61 % (vp) and 70 % (vn) of its boost after 100 us (the short pfet_01v8
+  switches leak), and vp is 17.5 % off its charge balance. With the fast build's devices, junction safety and
+  the lab 4 hold mark pull against each other; no sizing tried meets both.
 - The limit is set at ff 100 C by the weakest output device, sleep-lean MN1 (2 x 0.65 um nfet_01v8, the device
   that also misses the inv_16 drive target). Sizing it for that target would raise the ff limit, by the report's
   own derivation; that was not done here.
