@@ -75,9 +75,13 @@ def decap(c: Cell, build: str, p: dict) -> list[Device]:
 CAP = "nfet_01v8_lvt"  # coupling capacitors in both builds: ~6.1 fF/um^2 at 0.45 V, and still inverted when cold
 
 
-def _ls(p: dict, dev: str, kind: str) -> float:
-    """Gate length of a switch: its own entry in the build's `l` table (cell.toml), else the build's lsn/lsp."""
-    return p.get("l", {}).get(dev, p.get("lsn" if kind == "n" else "lsp", 0.15))
+def _switch(build: str, p: dict, name: str, d: str, g: str, s: str) -> Device:
+    """A minimum switch of the bootstrapped drivers (MN.. nfet, MP.. pfet of the build): width wsn/wsp, length
+    from the build's `l` table in cell.toml (per device), else lsn/lsp, else 0.15."""
+    n = name.startswith("MN")
+    model = BUILDS[build]["n" if n else "p"]
+    length = p.get("l", {}).get(name, p.get("lsn" if n else "lsp", 0.15))
+    return Device(name, model, d, g, s, "VNB" if n else "VPB", _w(p["wsn" if n else "wsp"]), 1, length)
 
 
 def _caps(n: str, p: dict, neg: tuple[str, str], pos: tuple[str, str]) -> list[Device]:
@@ -94,16 +98,15 @@ def boot_conv(c: Cell, build: str, p: dict) -> list[Device]:
     gate-source voltage is about VDD, which is the leakage path the energy-efficient driver removes."""
     n, pm = BUILDS[build]["n"], BUILDS[build]["p"]
     a, y = c.inputs[0], c.outputs[0]
-    wn, wp = p["wsn"], p["wsp"]
     return [
         Device("MN1", n, y, "v1n", "VGND", "VNB", _w(p["wn1"] * p["nfn1"]), p["nfn1"]),
         Device("MP1", pm, y, "v1p", "VPWR", "VPB", _w(p["wp1"] * p["nfp1"]), p["nfp1"]),
-        Device("MN2", n, "v1n", a, "VGND", "VNB", _w(wn), 1, _ls(p, "MN2", "n")),
-        Device("MP2", pm, "v1p", a, "VPWR", "VPB", _w(wp), 1, _ls(p, "MP2", "p")),
-        Device("MN3", n, "v1p", a, "v2p", "VNB", _w(wn), 1, _ls(p, "MN3", "n")),
-        Device("MP3", pm, "v1n", a, "v2n", "VPB", _w(wp), 1, _ls(p, "MP3", "p")),
-        Device("MN4", n, "v2p", "x", "VGND", "VNB", _w(wn), 1, _ls(p, "MN4", "n")),
-        Device("MP4", pm, "v2n", "x", "VPWR", "VPB", _w(wp), 1, _ls(p, "MP4", "p")),
+        _switch(build, p, "MN2", "v1n", a, "VGND"),
+        _switch(build, p, "MP2", "v1p", a, "VPWR"),
+        _switch(build, p, "MN3", "v1p", a, "v2p"),
+        _switch(build, p, "MP3", "v1n", a, "v2n"),
+        _switch(build, p, "MN4", "v2p", "x", "VGND"),
+        _switch(build, p, "MP4", "v2n", "x", "VPWR"),
         Device("MN5", n, "x", a, "VGND", "VNB", _w(p["wn5"])),
         Device("MP5", pm, "x", a, "VPWR", "VPB", _w(p["wp5"])),
     ] + _caps(n, p, ("CBP", "v2p"), ("CBN", "v2n"))
@@ -115,20 +118,19 @@ def boot_ee(c: Cell, build: str, p: dict) -> list[Device]:
     (Vneg2/Vpos2), which MN6/MP6 equalise with it during the boost, so their Vgs stays 0: no discharge path."""
     n, pm = BUILDS[build]["n"], BUILDS[build]["p"]
     a, y = c.inputs[0], c.outputs[0]
-    wn, wp = p["wsn"], p["wsp"]
     return [
         Device("MN1", n, y, "vn", "VGND", "VNB", _w(p["wn1"] * p["nfn1"]), p["nfn1"]),
         Device("MP1", pm, y, "vp", "VPWR", "VPB", _w(p["wp1"] * p["nfp1"]), p["nfp1"]),
-        Device("MN2", n, "vn", a, "VGND", "VNB", _w(wn), 1, _ls(p, "MN2", "n")),
-        Device("MP2", pm, "vp", a, "VPWR", "VPB", _w(wp), 1, _ls(p, "MP2", "p")),
-        Device("MN3", n, "vpos2", a, "VGND", "VNB", _w(wn), 1, _ls(p, "MN3", "n")),
-        Device("MP3", pm, "vneg2", a, "VPWR", "VPB", _w(wp), 1, _ls(p, "MP3", "p")),
-        Device("MN4", n, "vp", a, "vneg1", "VNB", _w(wn), 1, _ls(p, "MN4", "n")),
-        Device("MP4", pm, "vn", a, "vpos1", "VPB", _w(wp), 1, _ls(p, "MP4", "p")),
-        Device("MN5", n, "VGND", "vneg2", "vneg1", "VNB", _w(wn), 1, _ls(p, "MN5", "n")),
-        Device("MP5", pm, "VPWR", "vpos2", "vpos1", "VPB", _w(wp), 1, _ls(p, "MP5", "p")),
-        Device("MN6", n, "vneg2", a, "vneg1", "VNB", _w(wn), 1, _ls(p, "MN6", "n")),
-        Device("MP6", pm, "vpos2", a, "vpos1", "VPB", _w(wp), 1, _ls(p, "MP6", "p")),
+        _switch(build, p, "MN2", "vn", a, "VGND"),
+        _switch(build, p, "MP2", "vp", a, "VPWR"),
+        _switch(build, p, "MN3", "vpos2", a, "VGND"),
+        _switch(build, p, "MP3", "vneg2", a, "VPWR"),
+        _switch(build, p, "MN4", "vp", a, "vneg1"),
+        _switch(build, p, "MP4", "vn", a, "vpos1"),
+        _switch(build, p, "MN5", "VGND", "vneg2", "vneg1"),
+        _switch(build, p, "MP5", "VPWR", "vpos2", "vpos1"),
+        _switch(build, p, "MN6", "vneg2", a, "vneg1"),
+        _switch(build, p, "MP6", "vpos2", a, "vpos1"),
         Device("MN7", n, "x", a, "VGND", "VNB", _w(p["wn7"])),
         Device("MP7", pm, "x", a, "VPWR", "VPB", _w(p["wp7"])),
     ] + _caps(n, p, ("CNEG", "vneg1"), ("CPOS", "vpos1"))

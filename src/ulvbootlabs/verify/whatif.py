@@ -20,21 +20,6 @@ from .extracted import fets, net_of, schematic_names
 from .junction import RAILS, excursions
 
 EXT = BUILD / "ext"
-ROLES = {  # device -> (n|p, gate net, {drain, source} nets): the schematic of topology.boot_conv / boot_ee
-    "boot_ee": {"MN1": ("n", "vn", {"Y", "VGND"}), "MP1": ("p", "vp", {"Y", "VPWR"}), "MN2": ("n", "A", {"vn", "VGND"}),
-                "MP2": ("p", "A", {"vp", "VPWR"}), "MN3": ("n", "A", {"vpos2", "VGND"}),
-                "MP3": ("p", "A", {"vneg2", "VPWR"}), "MN4": ("n", "A", {"vp", "vneg1"}),
-                "MP4": ("p", "A", {"vn", "vpos1"}), "MN5": ("n", "vneg2", {"VGND", "vneg1"}),
-                "MP5": ("p", "vpos2", {"VPWR", "vpos1"}), "MN6": ("n", "A", {"vneg2", "vneg1"}),
-                "MP6": ("p", "A", {"vpos2", "vpos1"}), "MN7": ("n", "A", {"x", "VGND"}),
-                "MP7": ("p", "A", {"x", "VPWR"}), "CNEG": ("n", "x", {"vneg1"}), "CPOS": ("n", "vpos1", {"x"})},
-    "boot_conv": {"MN1": ("n", "v1n", {"Y", "VGND"}), "MP1": ("p", "v1p", {"Y", "VPWR"}),
-                  "MN2": ("n", "A", {"v1n", "VGND"}), "MP2": ("p", "A", {"v1p", "VPWR"}),
-                  "MN3": ("n", "A", {"v1p", "v2p"}), "MP3": ("p", "A", {"v1n", "v2n"}),
-                  "MN4": ("n", "x", {"v2p", "VGND"}), "MP4": ("p", "x", {"v2n", "VPWR"}),
-                  "MN5": ("n", "A", {"x", "VGND"}), "MP5": ("p", "A", {"x", "VPWR"}),
-                  "CBP": ("n", "x", {"v2p"}), "CBN": ("n", "v2n", {"x"})},
-}
 ALL = [f"{c}:{v}" for c in ("tt", "ss", "ff") for v in (0.3, 0.4, 0.45, 0.5)]
 
 
@@ -44,17 +29,26 @@ def _part(name: str) -> tuple[str, str, str]:
 
 
 def devices(name: str) -> dict[str, list[str]]:
-    """Schematic device name -> instance names in the R+C extraction (fingers give several)."""
+    """Schematic device name -> instance names in the R+C extraction (fingers give several): each extracted
+    transistor is matched to the cell's schematic (netlist/topology.py) by kind, gate net and drain/source nets."""
+    from .. import cells as cells_mod
+    from ..netlist.topology import circuit
     part, build, _ = _part(name)
     names = schematic_names(EXT / f"{name}.pex.spice", name, part, build)
+    alias = {"VPB": "VPWR", "VNB": "VGND"}
 
     def nm(node: str) -> str:
         return names.get(net_of(node), names.get(net_of(node) + "#", net_of(node)))
+
+    def key(kind: str, g: str, d: str, s: str) -> tuple:
+        return kind, alias.get(g, g), frozenset(alias.get(x, x) for x in (d, s))
+    sch = circuit(cells_mod.load(cells_mod.CELLS / part), build)
+    roles = {key("n" if "nfet" in d.model else "p", d.g, d.d, d.s): d.name for d in sch.devices}
     out: dict[str, list[str]] = {}
     for t in fets(EXT / f"{name}.rc.spice", name):
-        for dev, key in ROLES[part].items():
-            if key == (t.kind, nm(t.g), {nm(t.d), nm(t.s)}):
-                out.setdefault(dev, []).append(t.name)
+        dev = roles.get(key(t.kind, nm(t.g), nm(t.d), nm(t.s)))
+        if dev:
+            out.setdefault(dev, []).append(t.name)
     return out
 
 
