@@ -14,7 +14,7 @@ module ulvb_fast__boot_conv (Y, A, VPWR, VGND);
   inout VPWR, VGND;
   assign Y = A;
   specify
-    (A +=> Y) = (0.2852, 1.06);
+    (A +=> Y) = (0.2844, 0.7133);
   endspecify
 endmodule
 `endcelldefine

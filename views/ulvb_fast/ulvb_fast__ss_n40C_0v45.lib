@@ -60,16 +60,16 @@ library (ulvb_fast__ss_n40C_0v45) {
     }
   }
   cell (ulvb_fast__boot_conv) {
-    area : 119.6460;
+    area : 103.2240;
     cell_footprint : "boot_conv";
-    cell_leakage_power : 0.0002735;
+    cell_leakage_power : 0.0002809;
     leakage_power () {
       when : "!A";
-      value : 0.0004066;
+      value : 0.0003818;
     }
     leakage_power () {
       when : "A";
-      value : 0.0001404;
+      value : 0.00018;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -81,7 +81,7 @@ library (ulvb_fast__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.007916;
+      capacitance : 0.006841;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -99,41 +99,41 @@ library (ulvb_fast__ss_n40C_0v45) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "37.02, 37.75, 39.44, 52.3, 78.27",\
-            "37.99, 38.84, 40.11, 53.09, 78.43",\
-            "39.92, 40.42, 44.93, 56.89, 82.42",\
-            "62.6, 64.06, 65.51, 77.97, 103.5",\
-            "106.1, 106.6, 110.2, 143.6, 180" );
+            "38.25, 38.9, 43.51, 59.24, 98.07",\
+            "39.32, 40.01, 43.96, 59.37, 96.97",\
+            "39.78, 42.09, 49.61, 62.11, 99.19",\
+            "64.23, 65.34, 68.76, 84.24, 121.7",\
+            "107.1, 108.5, 120.1, 156.1, 197" );
         }
         rise_transition (delay_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "24.49, 23.27, 31.06, 40.44, 69.94",\
-            "25.49, 24.57, 29.87, 40.14, 67.77",\
-            "17.35, 17.97, 32.01, 39.17, 66.57",\
-            "25.43, 25.37, 22.37, 37.4, 68.28",\
-            "73.75, 74.61, 80.73, 95.9, 116" );
+            "22.48, 22.69, 39.27, 53.84, 134.1",\
+            "23.07, 23, 37.55, 52.13, 128.2",\
+            "35.05, 39.42, 32.49, 46.31, 113",\
+            "24.79, 24.54, 33.49, 51.85, 128.7",\
+            "75.3, 77.56, 93.38, 102.7, 150.9" );
         }
         cell_fall (delay_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "163.9, 161.4, 162.6, 170.7, 243.9",\
-            "165.2, 163.2, 164.2, 172, 244.8",\
-            "168.1, 168.3, 169.7, 172.9, 246.4",\
-            "189.9, 190.5, 191.1, 193.3, 262.8",\
-            "285.4, 285.6, 286.3, 288.9, 336.5" );
+            "250.2, 260.5, 309.9, 493.6, 971.8",\
+            "256, 264, 314.1, 500.8, 968",\
+            "246.7, 264.2, 309.9, 500.1, 929.2",\
+            "284.9, 301.7, 360.6, 573.5, 997.1",\
+            "387.2, 407.8, 474.4, 686, 1096" );
         }
         fall_transition (delay_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "261, 186.7, 204.1, 344.1, 379.9",\
-            "257.5, 195.4, 206.3, 344.1, 383.6",\
-            "269.6, 268.9, 273.5, 343.6, 373.4",\
-            "260.7, 263.1, 247.4, 311.3, 346.9",\
-            "256.9, 256.2, 243.6, 299.2, 320.6" );
+            "211.9, 219.8, 458.4, 982, 1932",\
+            "211.9, 220.3, 467.7, 986, 1920",\
+            "198, 209.5, 470, 965.9, 1807",\
+            "199.5, 217.1, 505.1, 1004, 1852",\
+            "211.7, 346.3, 510.8, 1009, 1852" );
         }
       }
       internal_power () {
@@ -142,21 +142,21 @@ library (ulvb_fast__ss_n40C_0v45) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-0.002298, 0.05995, 0.09143, 0.02341, 0.01564",\
-            "0.006287, 0.04742, 0.0902, 0.01412, 0.01542",\
-            "0.06356, 0.004666, 0.08274, 0.01055, 0.0006899",\
-            "0.03657, 0.003224, 0.1197, 0.02484, 0.01342",\
-            "-0.001662, -0.003321, -0.01762, -0.01688, 0.001657" );
+            "0.02377, 0.05657, 0.03279, -0.000527, 0.01034",\
+            "0.01904, 0.0518, 0.0328, -0.00069, 0.01052",\
+            "0.06701, -0.06543, -0.008401, 0.004234, 0.00549",\
+            "0.004686, 0.02822, 0.03888, 0.0001519, 0.008988",\
+            "-0.0007824, -0.003289, 0.03102, 0.004507, 0.001845" );
         }
         fall_power (energy_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "4.963, 5.018, 5.049, 4.972, 4.882",\
-            "5.03, 5.06, 5.091, 5.061, 4.955",\
-            "5.078, 5.082, 5.117, 5.135, 4.999",\
-            "5.005, 5.016, 5.071, 5.059, 4.94",\
-            "4.976, 4.976, 5.037, 5.03, 4.838" );
+            "0.006625, 0.00804, 0.009185, 0.009355, 0.007438",\
+            "0.006915, 0.008302, 0.009127, 0.009308, 0.007481",\
+            "0.006926, 0.008828, 0.009075, 0.009353, 0.008593",\
+            "0.008208, 0.009157, 0.009209, 0.009329, 0.008591",\
+            "0.00867, 0.008695, 0.008783, 0.008718, 0.008649" );
         }
       }
     }

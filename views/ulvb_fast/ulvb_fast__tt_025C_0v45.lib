@@ -60,16 +60,16 @@ library (ulvb_fast__tt_025C_0v45) {
     }
   }
   cell (ulvb_fast__boot_conv) {
-    area : 119.6460;
+    area : 103.2240;
     cell_footprint : "boot_conv";
-    cell_leakage_power : 9.328;
+    cell_leakage_power : 9.799;
     leakage_power () {
       when : "!A";
-      value : 14.72;
+      value : 14.67;
     }
     leakage_power () {
       when : "A";
-      value : 3.935;
+      value : 4.931;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -81,7 +81,7 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.008061;
+      capacitance : 0.007064;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -99,41 +99,41 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.2696, 0.2764, 0.3212, 0.4238, 0.6312",\
-            "0.2787, 0.2852, 0.3308, 0.4329, 0.6394",\
-            "0.3097, 0.3287, 0.3736, 0.475, 0.6828",\
-            "0.5284, 0.5447, 0.5888, 0.6905, 0.8964",\
-            "1.337, 1.423, 1.493, 1.603, 1.813" );
+            "0.2707, 0.2778, 0.3219, 0.4237, 0.631",\
+            "0.2813, 0.2844, 0.3313, 0.432, 0.6386",\
+            "0.3095, 0.327, 0.3734, 0.4733, 0.6789",\
+            "0.5403, 0.5437, 0.5889, 0.6885, 0.8924",\
+            "1.38, 1.421, 1.494, 1.604, 1.812" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.1468, 0.1196, 0.1608, 0.2658, 0.4724",\
-            "0.1677, 0.1242, 0.1626, 0.2639, 0.4702",\
-            "0.1775, 0.1182, 0.1612, 0.2613, 0.4698",\
-            "0.1377, 0.1319, 0.1589, 0.2622, 0.4684",\
-            "0.2863, 0.2186, 0.2062, 0.2868, 0.4721" );
+            "0.1423, 0.1226, 0.16, 0.2667, 0.4863",\
+            "0.1741, 0.123, 0.1635, 0.2628, 0.48",\
+            "0.1679, 0.121, 0.1614, 0.2588, 0.4762",\
+            "0.1355, 0.1303, 0.161, 0.2606, 0.4744",\
+            "0.3427, 0.227, 0.2092, 0.2857, 0.4754" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.077, 1.049, 1.067, 1.091, 1.151",\
-            "1.093, 1.06, 1.077, 1.1, 1.161",\
-            "1.127, 1.098, 1.115, 1.139, 1.198",\
-            "1.29, 1.288, 1.271, 1.297, 1.359",\
-            "2.039, 2.029, 2.025, 2.054, 2.116" );
+            "0.6727, 0.7038, 0.7562, 0.8494, 1.011",\
+            "0.6829, 0.7133, 0.7655, 0.8585, 1.02",\
+            "0.7231, 0.7507, 0.8017, 0.8948, 1.054",\
+            "0.9135, 0.9196, 0.967, 1.059, 1.216",\
+            "1.656, 1.697, 1.739, 1.836, 2.005" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.3096, 0.2933, 0.282, 0.2762, 0.2881",\
-            "0.3114, 0.29, 0.2789, 0.2743, 0.2924",\
-            "0.3112, 0.2915, 0.2794, 0.2736, 0.284",\
-            "0.3019, 0.3352, 0.2588, 0.2521, 0.2699",\
-            "0.5124, 0.2805, 0.2547, 0.251, 0.2739" );
+            "0.3411, 0.2402, 0.241, 0.3143, 0.533",\
+            "0.3401, 0.2396, 0.2404, 0.313, 0.5296",\
+            "0.3388, 0.2389, 0.2349, 0.3098, 0.5224",\
+            "0.2867, 0.217, 0.2319, 0.3024, 0.5057",\
+            "0.2683, 0.2092, 0.2566, 0.3101, 0.5184" );
         }
       }
       internal_power () {
@@ -142,21 +142,21 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.007148, 0.00888, 0.008902, 0.00895, 0.009001",\
-            "0.008847, 0.008858, 0.008896, 0.008945, 0.008872",\
-            "0.008862, 0.008843, 0.008887, 0.008944, 0.009102",\
-            "0.008702, 0.008952, 0.008904, 0.008954, 0.008998",\
-            "0.008725, 0.008809, 0.008859, 0.008874, 0.008905" );
+            "0.01018, 0.01023, 0.01025, 0.009977, 0.0106",\
+            "0.01019, 0.01023, 0.01025, 0.01004, 0.01064",\
+            "0.01019, 0.01023, 0.01025, 0.009934, 0.009851",\
+            "0.01017, 0.01021, 0.01024, 0.01025, 0.01",\
+            "0.01013, 0.01025, 0.0102, 0.01022, 0.01024" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.47, 1.471, 1.481, 1.475, 1.469",\
-            "1.472, 1.473, 1.484, 1.476, 1.469",\
-            "1.483, 1.48, 1.485, 1.482, 1.474",\
-            "1.475, 1.43, 1.475, 1.47, 1.462",\
-            "1.437, 1.439, 1.438, 1.431, 1.415" );
+            "0.0241, 0.02411, 0.02411, 0.02411, 0.0241",\
+            "0.0257, 0.02411, 0.02411, 0.0241, 0.02411",\
+            "0.02409, 0.02449, 0.0241, 0.02406, 0.02409",\
+            "0.02406, 0.02424, 0.02409, 0.02408, 0.02406",\
+            "0.0222, 0.02403, 0.02396, 0.02403, 0.02402" );
         }
       }
     }

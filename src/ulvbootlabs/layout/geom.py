@@ -12,6 +12,8 @@ from ..tech import BUILDS, row, rule, snap
 
 Rect = tuple[float, float, float, float]
 CAP_DEVICE = "nfet_01v8_lvt"  # 'K': MOS capacitor gates in every build (most capacitance per um^2 at 0.45 V)
+HVT_DEVICE = "pfet_01v8_hvt"  # 'H': a pfet that must leak little in every build (the fast build's pfets are svt)
+FIXED = {"K": CAP_DEVICE, "H": HVT_DEVICE}
 
 
 @dataclass
@@ -29,8 +31,8 @@ class Layout:
             self.shapes.setdefault(layer, []).append((x0, y0, x1, y1))
 
 
-WIRE = {"poly": set("GK|-o+#*"), "li": set("xTo=v+"), "met1": set("vm*")}
-SOLID = set("GK#")  # poly symbols that fill their row's height, so side-by-side they form one wide shape
+WIRE = {"poly": set("GKH|-o+#*"), "li": set("xTo=v+"), "met1": set("vm*")}
+SOLID = set("GKH#")  # poly symbols that fill their row's height, so side-by-side they form one wide shape
 
 
 def _has(st: Stick, build: str, layer: str, j: int, i: int) -> bool:
@@ -70,7 +72,7 @@ def build_layout(st: Stick, build: str, name: str, power=("VPWR", "VGND", "VPB",
         for j, ch in enumerate(line, 1):
             x = j * cp
             tile = (x - dx, y - rp / 2, x + dx, y + rp / 2)
-            if ch in "dGKx":
+            if ch in "dGKHx":
                 lay.add("pdiff" if inwell else "ndiff", clip(tile, "diff"))
             if ch in "tT":
                 lay.add("ntap" if inwell else "ptap", clip(tile, "tap"))
@@ -85,11 +87,11 @@ def build_layout(st: Stick, build: str, name: str, power=("VPWR", "VGND", "VPB",
                 lay.add("poly", (x - pe, y - rp / 2 + 0.005, x + pe, y + rp / 2 - 0.005))
             if ch == "v":
                 lay.add("mcon", cut)
-            if ch in "GK":
+            if ch in "GKH":
                 pw = rule("poly_width") / 2
                 x0 = x - cp / 2 if st.at(build, j - 1, i) == ch else x - pw
                 x1 = x + cp / 2 if st.at(build, j + 1, i) == ch else x + pw
-                kind = CAP_DEVICE if ch == "K" else dev["p" if inwell else "n"]
+                kind = FIXED.get(ch) or dev["p" if inwell else "n"]
                 chan = clip((x0, y - rp / 2, x1, y + rp / 2), "diff")  # the channel is where diffusion is
                 lay.gates.append((kind, tuple(snap(v) for v in chan)))
             if st.met1_at(build, j, i) == "v":

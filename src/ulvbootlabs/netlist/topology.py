@@ -77,9 +77,10 @@ CAP = "nfet_01v8_lvt"  # coupling capacitors in both builds: ~6.1 fF/um^2 at 0.4
 
 def _switch(build: str, p: dict, name: str, d: str, g: str, s: str) -> Device:
     """A minimum switch of the bootstrapped drivers (MN.. nfet, MP.. pfet of the build): width wsn/wsp, length
-    from the build's `l` table in cell.toml (per device), else lsn/lsp, else 0.15."""
+    from the build's `l` table in cell.toml (per device), else lsn/lsp, else 0.15; the kit device from the build's
+    `model` table (per device; drawn with the stick's 'H'), else the build's."""
     n = name.startswith("MN")
-    model = BUILDS[build]["n" if n else "p"]
+    model = p.get("model", {}).get(name, BUILDS[build]["n" if n else "p"])
     length = p.get("l", {}).get(name, p.get("lsn" if n else "lsp", 0.15))
     return Device(name, model, d, g, s, "VNB" if n else "VPB", _w(p["wsn" if n else "wsp"]), 1, length)
 

@@ -16,6 +16,7 @@ SYMBOLS = {
     "d": "diffusion (n below the nwell edge, p above)",
     "G": "gate: poly crossing diffusion (device set by region and build)",
     "K": "capacitor gate: like G, but always nfet_01v8_lvt (below the nwell edge only)",
+    "H": "high-Vt gate: like G, but always pfet_01v8_hvt (above the nwell edge only)",
     "x": "diffusion contact: diffusion + licon + li1",
     "t": "tap diffusion (p-tap below the nwell edge, n-tap above)",
     "T": "tap contact: tap diffusion + licon + li1",
@@ -31,8 +32,8 @@ SYMBOLS = {
 }
 MET1_SYMBOLS = {".": "nothing", "m": "met1", "v": "met1 + mcon down to the li1 below"}
 PIN_CLASSES = ("input", "output", "inout")
-DIFFISH = set("dGKx")
-POLYISH = set("GK|-o+#*")
+DIFFISH = set("dGKHx")
+POLYISH = set("GKH|-o+#*")
 LI = set("xTo=v+")
 
 
@@ -215,9 +216,11 @@ def _check_contacts(st: Stick) -> None:
                     raise StickError(st.path, line, col, "contact on nothing: 'o' has no poly beside it")
                 if ch == "K" and r >= row().nwell_row:
                     raise StickError(st.path, line, col, "capacitor gate 'K' above the nwell edge: it is an nfet")
-                if ch in "GK" and not set(nb[:2]) & DIFFISH:
+                if ch == "H" and r < row().nwell_row:
+                    raise StickError(st.path, line, col, "high-Vt gate 'H' below the nwell edge: it is a pfet")
+                if ch in "GKH" and not set(nb[:2]) & DIFFISH:
                     raise StickError(st.path, line, col, "gate 'G' has no diffusion left or right of it")
-                if ch in "xGdoT" and c % 2 == 1 and (c == 1 or c == len(s)):
+                if ch in "xGKHdoT" and c % 2 == 1 and (c == 1 or c == len(s)):
                     raise StickError(st.path, line, col,
                                      f"{ch!r} in the cell's edge column: only li1/met1 may sit within half a spacing of the edge")
 

@@ -61,7 +61,7 @@ a bootstrapped driver's boosted nodes are dynamic and are set by the edge before
 | decap | one nfet, W 1.33 x L 1.99 um, gate on VPWR | stated 16.2 fF (fast) / 13.8 fF (sleep-lean) at 0.45 V, checked +-15 % by AC simulation of the extraction (tt: 17.7 / 15.6 fF) |
 | inv_4, inv_16 | Lab 1 inverters, folded fingers | fast 5 / 11 sites, sleep-lean 7 / 19 sites |
 | buf_8, clkbuf_16 | Lab 2 buffer (drive 8) and clock buffer (drive 16, rise/fall matched at tt) | fast 8 / 14 sites, sleep-lean 13 / 25 sites |
-| boot_conv | Lab 3 conventional bootstrapped driver, 5 nfets + 5 pfets + 2 MOS capacitors ([docs](cells/boot_conv/README.md)) | fast 51, sleep-lean 46 sites; carries its own well taps at both ends |
+| boot_conv | Lab 3 conventional bootstrapped driver, 5 nfets + 5 pfets + 2 MOS capacitors ([docs](cells/boot_conv/README.md)) | fast 44, sleep-lean 46 sites; carries its own well taps at both ends |
 | boot_ee | Lab 4 leakage-free bootstrapped driver, 7 nfets + 7 pfets + 2 MOS capacitors ([docs](cells/boot_ee/README.md)) | fast 56, sleep-lean 54 sites; own well taps |
 
 ## What `make all` does, per cell and build (in parallel, with progress)
@@ -105,14 +105,23 @@ both drivers, both builds, is simulated from the R+C extraction at tt 25 C, ss -
 its parameters, fet and diode models (the whole section costs ~10 s of ngspice start-up per run and gives the same
 tables: `python -m ulvbootlabs.verify.junction --full-lib` re-checks).
 
-**The drivers do not meet this limit yet** (186 of 1824 node/corner/supply entries exceed it; worst 260 mV,
-sleep-lean boot_ee's vpos1 at ff 0.5 V; every driver exceeds it at 0.5 V and most at 0.45 V; see the report). The
-check is not in `make test`, and no limit was relaxed. What stands in the way, from the report and from
-`python -m ulvbootlabs.verify.whatif` (below):
+**Three of the four drivers do not meet this limit yet** (150 of 1824 node/corner/supply entries exceed it; worst
+260 mV, sleep-lean boot_ee's vpos1 at ff 0.5 V; see the report). **Fast boot_conv meets it** (worst 139 mV, v2p at
+ff 0.5 V) since its revision 3 (cells/boot_conv/README.md): smaller capacitors (CBN 3.83 um, CBP 5.21 um), MP3 at
+L 0.15 so v1n joins v2n while CBN kicks it, MP3 high-Vt (the stick's `H`) so it does not leak v2n's precharge away
+at ff 0.3 V, and MP2 at L 0.15 so MP1 turns off fast after the smaller boost. The check is not in `make test`
+(three drivers fail it), and no limit was relaxed. What stands in the way of the other three, from the report and
+from `python -m ulvbootlabs.verify.whatif` (below):
 - The worst nodes are not the held boost but transients on nodes that are briefly isolated. In fast boot_ee at
   tt 0.5 V vneg2 goes 195 mV below ground while vp, the node it is joined to, reaches 166 mV: when A falls, MN6
   turns off before MP3 turns on, and the falling A pushes the isolated vneg2 down through their gate charge. At ff
-  the capacitor node vpos1 overshoots before MP4 has joined it to vn (194 mV).
+  the capacitor node vpos1 overshoots before MP4 has joined it to vn (194 mV). An ideal 2 fF from vneg2 to VPWR
+  (not drawable: a junction that large would lower the derived limit) brings it to 136 mV; only a fast svt MP3
+  does it with the drawn devices, and that leaks the negative boost down to 68-71 % held after 100 us.
+- Sleep-lean boot_conv: a what-if search found the negative side within the limit (CBP 4.75 um, MN5 1.3 um wide,
+  9.4 % off its charge balance), but not the positive side: the hvt MP5 takes ~50 us to raise x, MP4 refills v2n
+  meanwhile, and the boost comes out deeper than its charge balance; ff 0.5 V stayed at or above ~174 mV for every
+  sizing within the lab's 10 % depth mark. An svt MP5 fixes the timing but breaks the lab's 1 pA leakage mark.
 - The MOS coupling capacitor makes the boost steep in Cb and in corner: shortening both of fast boot_ee's
   capacitors by 20 % (`whatif ulvb_fast__boot_ee CNEG:scale_l=0.8 CPOS:scale_l=0.8`) halves the boost at 0.45 V
   tt (vp 104.6 -> 52.4 mV, vn 86.9 -> 37.2 mV; depth 27 % off and hold 81-85 %, both failing the lab 4 marks) but
@@ -237,7 +246,7 @@ wrong stated tie level and decap value, a kit cell XORed against itself; views: 
 the regenerated ones, every LEF pin lies on its layout shape (a pin moved off its shape is caught), one arc per
 cell re-simulates within 10 % of its Liberty table (a halved delay is caught), OpenSTA reads every Liberty
 without warnings and times a path through every cell (a library missing a cell is caught); the junction check
-catches a node kicked 0.9 V below ground. The grader (`tests/test_grader.py`): every lab's
+catches a node kicked 0.9 V below ground. A high-Vt gate `H` drawn in the n region is a stick error. The grader (`tests/test_grader.py`): every lab's
 reference scores full marks (both builds), the lab 3/4 stubs place exactly the reference's devices, the Lab 1 stub
 scores low with reasons (and fails both DRC decks on its li.6), and planted faults fail their check: the Lab 4
 node from the coupling capacitor to the output gate cut (swing, and depth), MN5's gate given to x, the

@@ -30,6 +30,7 @@ pin A input 3 5                pin NAME input|output|inout COLUMN ROW (inside a 
 | `d` | diffusion |
 | `G` | gate: poly over diffusion; nfet below the nwell edge, pfet above; the build picks the kit device |
 | `K` | capacitor gate: like `G`, but always nfet_01v8_lvt in every build (MOS coupling capacitors; n region only) |
+| `H` | high-Vt gate: like `G`, but always pfet_01v8_hvt in every build (a pfet of the fast build that must leak little; p region only) |
 | `x` | diffusion contact: diffusion + licon + li1 |
 | `t` / `T` | tap diffusion / tap contact (p-tap below the nwell edge, n-tap above) |
 | `\|` `-` | poly (either direction; the symbol is only a reading aid) |

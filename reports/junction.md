@@ -1,6 +1,6 @@
 # Junction safety of the bootstrapped drivers
 
-Overall: **FAIL**: limit 149 mV of forward bias beyond a rail; 186 of 1824 (node terminal, corner, VDD) entries exceed it.
+Overall: **FAIL**: limit 149 mV of forward bias beyond a rail; 150 of 1824 (node terminal, corner, VDD) entries exceed it.
 
 Y did not reach 10 %/90 % of VDD in some phase of a counted run (a driver that cannot hold or complete its output at that phase; not a junction finding, listed for the lead): boot_ee fast tt 0.3 V, boot_ee fast ss 0.3 V, boot_ee fast ff 0.3 V.
 
@@ -28,7 +28,7 @@ Bench: R+C extraction (build/ext/*.rc.spice), input A high (preamble), then fall
 
 | cell | build | worst net | type | worst below GND (mV) | worst above VDD (mV) | worst at | result |
 |---|---|---|---|---|---|---|---|
-| boot_conv | fast | v2n (a_353_21), terminal a_353_21.t0 | p | 172 (v1p (a_3375_74), tt 0.5 V) | 231 (v2n (a_353_21), ff 0.5 V) | ff 0.5 V | FAIL |
+| boot_conv | fast | v2p (a_1443_74), terminal a_1443_74.t0 | n | 139 (v2p (a_1443_74), ff 0.5 V) | 138 (v1n (a_3097_74), ff 0.5 V) | ff 0.5 V | PASS |
 | boot_conv | sleep-lean | v1n (a_3281_74), terminal a_3281_74.t0 | n | 187 (v1p (a_2915_74), tt 0.5 V) | 196 (v1n (a_3281_74), tt 0.5 V) | tt 0.5 V | FAIL |
 | boot_ee | fast | vneg2 (a_1767_273), terminal a_1767_273.t0 | n | 195 (vneg2 (a_1767_273), tt 0.5 V) | 194 (vpos1 (a_3005_544), ff 0.5 V) | tt 0.5 V | FAIL |
 | boot_ee | sleep-lean | vpos1 (a_2867_544), terminal a_2867_544.t0 | p | 183 (vneg2 (a_1767_273), tt 0.5 V) | 260 (vpos1 (a_2867_544), ff 0.5 V) | ff 0.5 V | FAIL |
@@ -37,14 +37,14 @@ Bench: R+C extraction (build/ext/*.rc.spice), input A high (preamble), then fall
 
 | cell | build | net | type | below GND (mV) | at | above VDD (mV) | at | of which forward-biasing its own junction (mV) | result |
 |---|---|---|---|---|---|---|---|---|---|
-| boot_conv | fast | v2n (a_353_21) | p | 0 | tt 0.3 V | 231 | ff 0.5 V | 231 | FAIL |
-| boot_conv | fast | v1n (a_3741_74) | np | 27 | tt 0.5 V | 231 | ff 0.5 V | 231 | FAIL |
-| boot_conv | fast | v1p (a_3375_74) | np | 172 | tt 0.5 V | 11 | ss 0.5 V | 172 | FAIL |
-| boot_conv | fast | v2p (a_1903_74) | n | 172 | tt 0.5 V | 0 | tt 0.3 V | 172 | FAIL |
-| boot_conv | fast | x (a_293_74) | np | 7 | ss 0.3 V | 10 | ss 0.5 V | 10 | PASS |
-| boot_conv | fast | Y | np | 2 | ss 0.5 V | 9 | ss 0.4 V | 9 | PASS |
-| boot_conv | fast | VGND | n | 0 | ff 0.5 V | 0 | tt 0.3 V | 0 | PASS |
+| boot_conv | fast | v2p (a_1443_74) | n | 139 | ff 0.5 V | 12 | ff 0.3 V | 139 | PASS |
+| boot_conv | fast | v1p (a_2731_74) | np | 139 | ff 0.5 V | 11 | ss 0.5 V | 139 | PASS |
+| boot_conv | fast | v1n (a_3097_74) | np | 27 | tt 0.5 V | 138 | ff 0.5 V | 138 | PASS |
+| boot_conv | fast | v2n (a_353_21) | p | 39 | ff 0.4 V | 138 | ff 0.5 V | 138 | PASS |
+| boot_conv | fast | x (a_293_74) | np | 8 | ss 0.4 V | 11 | ss 0.5 V | 11 | PASS |
+| boot_conv | fast | Y | np | 7 | ss 0.45 V | 8 | ss 0.4 V | 8 | PASS |
 | boot_conv | fast | VPWR | p | 0 | tt 0.3 V | 0 | ff 0.5 V | 0 | PASS |
+| boot_conv | fast | VGND | n | 0 | ff 0.5 V | 0 | tt 0.3 V | 0 | PASS |
 | boot_conv | sleep-lean | v1n (a_3281_74) | np | 38 | tt 0.5 V | 196 | tt 0.5 V | 196 | FAIL |
 | boot_conv | sleep-lean | v2n (a_353_21) | p | 0 | tt 0.3 V | 196 | tt 0.5 V | 196 | FAIL |
 | boot_conv | sleep-lean | v1p (a_2915_74) | np | 187 | tt 0.5 V | 12 | tt 0.45 V | 187 | FAIL |
@@ -78,9 +78,9 @@ Bench: R+C extraction (build/ext/*.rc.spice), input A high (preamble), then fall
 
 | cell | build | corner | 0.3 V | 0.4 V | 0.45 V | 0.5 V |
 |---|---|---|---|---|---|---|
-| boot_conv | fast | tt | 45 / 140 | 103 / 159 | 138 / 165 | 172 / 209 |
-| boot_conv | fast | ss | 12 / 94 | 33 / 128 | 64 / 135 | 123 / 135 |
-| boot_conv | fast | ff | 77 / 162 | 126 / 197 | 146 / 206 | 171 / 231 |
+| boot_conv | fast | tt | 17 / 95 | 67 / 97 | 103 / 95 | 137 / 100 |
+| boot_conv | fast | ss | 13 / 87 | 17 / 130 | 20 / 126 | 76 / 127 |
+| boot_conv | fast | ff | 35 / 67 | 94 / 94 | 113 / 113 | 139 / 138 |
 | boot_conv | sleep-lean | tt | 59 / 68 | 118 / 129 | 152 / 166 | 187 / 196 |
 | boot_conv | sleep-lean | ss | 12 / 0 | 26 / 55 | 77 / 110 | 143 / 158 |
 | boot_conv | sleep-lean | ff | 73 / 80 | 130 / 137 | 157 / 165 | 184 / 195 |
@@ -97,53 +97,53 @@ Each case is run at growing phases (x5, from the first in which Y reaches 10 %/9
 
 | cell | build | corner | VDD | too short for Y (s) | phases counted (s) | Y switched in each | growth at the last (mV) | edges from DC: longest phase exceeds them by (mV) | still moving (mV, node) | run time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| boot_conv | fast | ff | 0.3 | - | 0.0003, 0.0015 | yy | 0.1 | - | 1.5 (a_353_21.t0) | 1.3 |
-| boot_conv | fast | ff | 0.4 | - | 3e-05, 0.00015, 0.00075 | yyy | 0.0 | - | 3.9 (a_353_21.t0) | 2.0 |
-| boot_conv | fast | ff | 0.45 | - | 1e-05, 5e-05 | yy | 0.0 | - | 38.7 (a_3741_74.t0) | 1.3 |
-| boot_conv | fast | ff | 0.5 | - | 1e-05, 5e-05 | yy | 0.0 | - | 40.8 (a_3741_74.t0) | 1.2 |
-| boot_conv | fast | ss | 0.3 | - | 7.5, 37.5 | yy | 0.6 | - | 39.2 (a_3741_74.t0) | 1.1 |
-| boot_conv | fast | ss | 0.4 | - | 0.25, 1.25 | yy | 0.1 | - | 1.3 (a_3741_74.t0) | 1.2 |
-| boot_conv | fast | ss | 0.45 | - | 0.05, 0.25 | yy | 0.0 | - | 0.3 (a_3741_74.t0) | 1.2 |
-| boot_conv | fast | ss | 0.5 | - | 0.05, 0.25 | yy | 0.0 | - | 0.3 (a_353_21.t0) | 1.5 |
-| boot_conv | fast | tt | 0.3 | - | 0.003, 0.015 | yy | 1.2 | - | 71.9 (Y.t0) | 1.2 |
-| boot_conv | fast | tt | 0.4 | - | 0.0003, 0.0015 | yy | 0.1 | - | 5.4 (a_1903_74.t0) | 1.3 |
-| boot_conv | fast | tt | 0.45 | - | 0.0001, 0.0005 | yy | 0.0 | - | 6.2 (a_3375_74.t0) | 1.3 |
-| boot_conv | fast | tt | 0.5 | - | 0.0001, 0.0005 | yy | 0.0 | - | 6.8 (a_1903_74.t0) | 1.5 |
+| boot_conv | fast | ff | 0.3 | - | 0.0003, 0.0015 | yy | 2.0 | - | 0.0 (a_353_21.t0) | 1.2 |
+| boot_conv | fast | ff | 0.4 | - | 3e-05, 0.00015, 0.00075 | yyyy | 22.1 | 0.0 | 0.2 (a_353_21.t0) | 2.4 |
+| boot_conv | fast | ff | 0.45 | - | 1e-05, 5e-05 | yy | 0.0 | - | 45.1 (a_3097_74.t0) | 1.2 |
+| boot_conv | fast | ff | 0.5 | - | 1e-05, 5e-05 | yy | 0.3 | - | 48.5 (a_3097_74.t0) | 1.2 |
+| boot_conv | fast | ss | 0.3 | - | 7.5, 37.5 | yy | 3.6 | - | 4.7 (Y.t0) | 0.9 |
+| boot_conv | fast | ss | 0.4 | - | 0.25, 1.25 | yy | 0.0 | - | 1.5 (a_3097_74.t0) | 1.0 |
+| boot_conv | fast | ss | 0.45 | - | 0.05, 0.25 | yy | 0.0 | - | 0.3 (a_3097_74.t0) | 1.0 |
+| boot_conv | fast | ss | 0.5 | - | 0.05, 0.25 | yy | 0.0 | - | 0.4 (a_353_21.t0) | 1.2 |
+| boot_conv | fast | tt | 0.3 | - | 0.003, 0.015, 0.075 | yyyy | 7.6 | 0.0 | 5.7 (a_353_21.t0) | 2.2 |
+| boot_conv | fast | tt | 0.4 | - | 0.0003, 0.0015 | yy | 0.1 | - | 60.7 (a_2731_74.t0) | 1.2 |
+| boot_conv | fast | tt | 0.45 | - | 0.0001, 0.0005 | yy | 0.0 | - | 35.0 (a_2731_74.t0) | 1.2 |
+| boot_conv | fast | tt | 0.5 | - | 0.0001, 0.0005 | yy | 0.0 | - | 39.1 (a_2731_74.t0) | 1.1 |
 | boot_conv | sleep-lean | ff | 0.3 | - | 0.0006, 0.003 | yy | 0.0 | - | 0.0 (Y.t0) | 1.1 |
 | boot_conv | sleep-lean | ff | 0.4 | - | 6e-05, 0.0003 | yy | 0.0 | - | 30.7 (a_2915_74.t0) | 1.2 |
 | boot_conv | sleep-lean | ff | 0.45 | - | 2e-05, 0.0001 | yy | 0.0 | - | 16.1 (a_2915_74.t0) | 1.2 |
-| boot_conv | sleep-lean | ff | 0.5 | - | 2e-05, 0.0001 | yy | 0.0 | - | 16.9 (a_2915_74.t0) | 1.3 |
-| boot_conv | sleep-lean | ss | 0.3 | - | 150, 750, 3.75e+03 | yyy | 0.0 | - | 0.0 (a_353_21.t0) | 4.5 |
-| boot_conv | sleep-lean | ss | 0.4 | - | 5, 25, 125 | yyyy | 10.6 | 0.1 | 25.8 (a_3281_74.t0) | 2.9 |
-| boot_conv | sleep-lean | ss | 0.45 | - | 1, 5 | yy | 1.5 | - | 1.1 (a_3281_74.t0) | 1.0 |
-| boot_conv | sleep-lean | ss | 0.5 | - | 1, 5, 25 | yyy | 0.0 | - | 5.1 (a_3281_74.t0) | 1.4 |
-| boot_conv | sleep-lean | tt | 0.3 | - | 0.03, 0.15 | yy | 2.7 | - | 28.0 (a_3281_74.t0) | 1.0 |
-| boot_conv | sleep-lean | tt | 0.4 | - | 0.003, 0.015 | yy | 0.1 | - | 8.0 (a_353_21.t0) | 1.1 |
-| boot_conv | sleep-lean | tt | 0.45 | - | 0.001, 0.005 | yy | 0.1 | - | 6.4 (a_3281_74.t0) | 1.3 |
-| boot_conv | sleep-lean | tt | 0.5 | - | 0.001, 0.005 | yy | 0.1 | - | 7.0 (a_3281_74.t0) | 1.3 |
-| boot_ee | fast | ff | 0.3 | 0.0003, 0.0015 | 0.0075, 0.0375 | NN | 0.0 | - | 0.0 () | 2.6 |
-| boot_ee | fast | ff | 0.4 | - | 3e-05, 0.00015, 0.00075 | yyy | 0.0 | - | 0.0 () | 2.1 |
-| boot_ee | fast | ff | 0.45 | - | 1e-05, 5e-05 | yy | 0.2 | - | 27.7 (a_2423_21.t0) | 1.7 |
-| boot_ee | fast | ff | 0.5 | - | 1e-05, 5e-05 | yy | 0.0 | - | 28.3 (a_2423_21.t0) | 1.7 |
-| boot_ee | fast | ss | 0.3 | 7.5, 37.5 | 188, 938 | NN | 0.2 | - | 0.2 (Y.t0) | 3.6 |
-| boot_ee | fast | ss | 0.4 | - | 0.25, 1.25 | yy | 0.6 | - | 6.7 (a_2423_21.t0) | 1.4 |
+| boot_conv | sleep-lean | ff | 0.5 | - | 2e-05, 0.0001 | yy | 0.0 | - | 16.9 (a_2915_74.t0) | 1.2 |
+| boot_conv | sleep-lean | ss | 0.3 | - | 150, 750, 3.75e+03 | yyy | 0.0 | - | 0.0 (a_353_21.t0) | 6.0 |
+| boot_conv | sleep-lean | ss | 0.4 | - | 5, 25, 125 | yyyy | 10.6 | 0.1 | 25.8 (a_3281_74.t0) | 4.1 |
+| boot_conv | sleep-lean | ss | 0.45 | - | 1, 5 | yy | 1.5 | - | 1.1 (a_3281_74.t0) | 2.1 |
+| boot_conv | sleep-lean | ss | 0.5 | - | 1, 5, 25 | yyy | 0.0 | - | 5.1 (a_3281_74.t0) | 2.7 |
+| boot_conv | sleep-lean | tt | 0.3 | - | 0.03, 0.15 | yy | 2.7 | - | 28.0 (a_3281_74.t0) | 2.2 |
+| boot_conv | sleep-lean | tt | 0.4 | - | 0.003, 0.015 | yy | 0.1 | - | 8.0 (a_353_21.t0) | 2.7 |
+| boot_conv | sleep-lean | tt | 0.45 | - | 0.001, 0.005 | yy | 0.1 | - | 6.4 (a_3281_74.t0) | 2.9 |
+| boot_conv | sleep-lean | tt | 0.5 | - | 0.001, 0.005 | yy | 0.1 | - | 7.0 (a_3281_74.t0) | 2.8 |
+| boot_ee | fast | ff | 0.3 | 0.0003, 0.0015 | 0.0075, 0.0375 | NN | 0.0 | - | 0.0 () | 4.5 |
+| boot_ee | fast | ff | 0.4 | - | 3e-05, 0.00015, 0.00075 | yyy | 0.0 | - | 0.0 () | 4.1 |
+| boot_ee | fast | ff | 0.45 | - | 1e-05, 5e-05 | yy | 0.2 | - | 27.7 (a_2423_21.t0) | 3.1 |
+| boot_ee | fast | ff | 0.5 | - | 1e-05, 5e-05 | yy | 0.0 | - | 28.3 (a_2423_21.t0) | 3.1 |
+| boot_ee | fast | ss | 0.3 | 7.5, 37.5 | 188, 938 | NN | 0.2 | - | 0.2 (Y.t0) | 4.0 |
+| boot_ee | fast | ss | 0.4 | - | 0.25, 1.25 | yy | 0.6 | - | 6.7 (a_2423_21.t0) | 1.3 |
 | boot_ee | fast | ss | 0.45 | - | 0.05, 0.25 | yy | 0.0 | - | 1.3 (a_2423_21.t0) | 1.7 |
-| boot_ee | fast | ss | 0.5 | - | 0.05, 0.25 | yy | 0.0 | - | 1.3 (a_2423_21.t0) | 1.5 |
-| boot_ee | fast | tt | 0.3 | 0.003, 0.015 | 0.075, 0.375 | NN | 0.0 | - | 0.0 (a_1767_273.t0) | 2.6 |
-| boot_ee | fast | tt | 0.4 | - | 0.0003, 0.0015 | yy | 0.0 | - | 7.1 (a_2423_21.t0) | 1.5 |
-| boot_ee | fast | tt | 0.45 | - | 0.0001, 0.0005 | yy | 0.0 | - | 2.4 (a_2423_21.t0) | 1.9 |
-| boot_ee | fast | tt | 0.5 | - | 0.0001, 0.0005 | yy | 0.0 | - | 3.2 (a_1767_273.t0) | 1.8 |
+| boot_ee | fast | ss | 0.5 | - | 0.05, 0.25 | yy | 0.0 | - | 1.3 (a_2423_21.t0) | 1.6 |
+| boot_ee | fast | tt | 0.3 | 0.003, 0.015 | 0.075, 0.375 | NN | 0.0 | - | 0.0 (a_1767_273.t0) | 2.5 |
+| boot_ee | fast | tt | 0.4 | - | 0.0003, 0.0015 | yy | 0.0 | - | 7.1 (a_2423_21.t0) | 1.3 |
+| boot_ee | fast | tt | 0.45 | - | 0.0001, 0.0005 | yy | 0.0 | - | 2.4 (a_2423_21.t0) | 1.5 |
+| boot_ee | fast | tt | 0.5 | - | 0.0001, 0.0005 | yy | 0.0 | - | 3.2 (a_1767_273.t0) | 1.5 |
 | boot_ee | sleep-lean | ff | 0.3 | - | 0.0006, 0.003 | yy | 0.0 | - | 0.0 (VGND.t15) | 1.4 |
-| boot_ee | sleep-lean | ff | 0.4 | - | 6e-05, 0.0003 | yy | 0.0 | - | 0.2 (a_2131_74.t0) | 1.4 |
-| boot_ee | sleep-lean | ff | 0.45 | - | 2e-05, 0.0001 | yy | 0.0 | - | 24.7 (a_1767_273.t0) | 1.4 |
-| boot_ee | sleep-lean | ff | 0.5 | - | 2e-05, 0.0001 | yy | 0.0 | - | 26.5 (a_1767_273.t0) | 1.4 |
-| boot_ee | sleep-lean | ss | 0.3 | - | 150, 750, 3.75e+03 | yyy | 0.0 | - | 0.0 (a_2867_544.t0) | 7.2 |
+| boot_ee | sleep-lean | ff | 0.4 | - | 6e-05, 0.0003 | yy | 0.0 | - | 0.2 (a_2131_74.t0) | 1.5 |
+| boot_ee | sleep-lean | ff | 0.45 | - | 2e-05, 0.0001 | yy | 0.0 | - | 24.7 (a_1767_273.t0) | 1.5 |
+| boot_ee | sleep-lean | ff | 0.5 | - | 2e-05, 0.0001 | yy | 0.0 | - | 26.5 (a_1767_273.t0) | 1.3 |
+| boot_ee | sleep-lean | ss | 0.3 | - | 150, 750, 3.75e+03 | yyy | 0.0 | - | 0.0 (a_2867_544.t0) | 7.0 |
 | boot_ee | sleep-lean | ss | 0.4 | - | 5, 25, 125 | yyy | 4.9 | - | 20.1 (a_2959_74.t0) | 1.8 |
 | boot_ee | sleep-lean | ss | 0.45 | - | 1, 5 | yy | 1.5 | - | 1.8 (a_2331_21.t0) | 1.1 |
-| boot_ee | sleep-lean | ss | 0.5 | - | 1, 5 | yy | 4.9 | - | 2.4 (a_2331_21.t0) | 1.2 |
-| boot_ee | sleep-lean | tt | 0.3 | - | 0.03, 0.15, 0.75 | yyy | 0.0 | - | 0.0 (a_293_74.t0) | 1.8 |
-| boot_ee | sleep-lean | tt | 0.4 | - | 0.003, 0.015 | yy | 0.2 | - | 10.0 (a_2959_74.t0) | 1.2 |
-| boot_ee | sleep-lean | tt | 0.45 | - | 0.001, 0.005 | yy | 0.3 | - | 7.4 (a_2331_21.t0) | 1.7 |
-| boot_ee | sleep-lean | tt | 0.5 | - | 0.001, 0.005 | yy | 0.0 | - | 8.6 (a_2331_21.t0) | 1.4 |
+| boot_ee | sleep-lean | ss | 0.5 | - | 1, 5 | yy | 4.9 | - | 2.4 (a_2331_21.t0) | 1.1 |
+| boot_ee | sleep-lean | tt | 0.3 | - | 0.03, 0.15, 0.75 | yyy | 0.0 | - | 0.0 (a_293_74.t0) | 2.0 |
+| boot_ee | sleep-lean | tt | 0.4 | - | 0.003, 0.015 | yy | 0.2 | - | 10.0 (a_2959_74.t0) | 1.6 |
+| boot_ee | sleep-lean | tt | 0.45 | - | 0.001, 0.005 | yy | 0.3 | - | 7.4 (a_2331_21.t0) | 1.5 |
+| boot_ee | sleep-lean | tt | 0.5 | - | 0.001, 0.005 | yy | 0.0 | - | 8.6 (a_2331_21.t0) | 1.6 |
 
-Total run time 43 s.
+Total run time 26 s.

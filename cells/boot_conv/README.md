@@ -8,7 +8,7 @@ capacitors are nfet_01v8_lvt. The cell carries its own well taps (`self_tapped`)
 
 | build | sites (stick) | width | height | area |
 |---|---|---|---|---|
-| fast | 51 | 51 x 0.46 = 23.46 um | 5.10 um | 119.6 um^2 |
+| fast | 44 | 44 x 0.46 = 20.24 um | 5.10 um | 103.2 um^2 |
 | sleep-lean | 46 | 46 x 0.46 = 21.16 um | 5.10 um | 107.9 um^2 |
 
 ## Schematic as derived (`topology.boot_conv`, sizes from `cell.toml`)
@@ -19,15 +19,15 @@ W is the total width (finger width x fingers). Bodies are the nets that the layo
 | MN1 | nfet_01v8_lvt | nfet_01v8 | Y | v1n | VGND | VGND | 4 x 0.99 = 3.96 / 0.15 | 2 x 0.65 = 1.30 / 0.15 |
 | MP1 | pfet_01v8 | pfet_01v8_hvt | Y | v1p | VPWR | VPWR | 4 x 2.35 = 9.40 / 0.15 | 4 x 2.35 = 9.40 / 0.15 |
 | MN2 | n | n | v1n | A | VGND | VGND | 0.65 / 0.15 | 0.65 / 0.15 |
-| MP2 | p | p | v1p | A | VPWR | VPWR | 0.65 / 0.38 | 0.65 / 0.15 |
+| MP2 | p | p | v1p | A | VPWR | VPWR | 0.65 / **0.15** | 0.65 / 0.15 |
 | MN3 | n | n | v1p | A | v2p | **VGND** | 0.65 / 0.15 | 0.65 / 0.15 |
-| MP3 | p | p | v1n | A | v2n | VPWR | 0.65 / 0.38 | 0.65 / 0.15 |
+| MP3 | **pfet_01v8_hvt** | p | v1n | A | v2n | VPWR | 0.65 / **0.15** | 0.65 / 0.15 |
 | MN4 | n | n | v2p | x | VGND | VGND | 0.65 / 0.15 | 0.65 / 0.15 |
 | MP4 | p | p | v2n | x | VPWR | VPWR | 0.65 / 0.38 | 0.65 / 0.15 |
 | MN5 | n | n | x | A | VGND | VGND | 0.65 / 0.15 | 0.65 / 0.15 |
 | MP5 | p | p | x | A | VPWR | VPWR | 1.02 / 0.15 | 2.35 / 0.15 |
-| CBP | nfet_01v8_lvt | nfet_01v8_lvt | v2p | x | v2p | VGND | 0.99 / 6.13 | 0.99 / 6.13 |
-| CBN | nfet_01v8_lvt | nfet_01v8_lvt | x | v2n | x | VGND | 0.99 / 6.13 | 0.99 / **3.83** |
+| CBP | nfet_01v8_lvt | nfet_01v8_lvt | v2p | x | v2p | VGND | 0.99 / **5.21** | 0.99 / 6.13 |
+| CBN | nfet_01v8_lvt | nfet_01v8_lvt | x | v2n | x | VGND | 0.99 / **3.83** | 0.99 / **3.83** |
 
 ```
 A --[MN5/MP5 inverter]--> x
@@ -111,6 +111,29 @@ above VDD against 159.5 mV expected (0.7 % off) and v1p 1.5 % off; the fast buil
 section and above were measured on the first sizing (both CBN at 6.13 um) and are kept as its record; the Liberty
 and datasheet are regenerated from this revision.
 
+**Revision 3 (fast): sized to the junction limit.** As first drawn, the fast build pushed v2n/v1n up to 231 mV above
+VDD (ff, 100 C, 0.5 V) and v1p/v2p 172 mV below ground, past the 149 mV limit of `reports/junction.md`. Two things
+made it: the held boost itself, and an overshoot of v2n, which CBN kicked before the long (L 0.38) MP3 had joined
+it to v1n. Found with `python -m ulvbootlabs.verify.whatif ulvb_fast__boot_conv MP3:l=0.15 CBN:l=3.83
+CBP:l=5.21` and then drawn:
+- **CBN 17 gate columns (L 3.83 um), CBP 23 (L 5.21 um)**: the held boosts at 0.5 V stay under the limit.
+- **MP3 at L 0.15 um**, so v1n follows v2n during the kick (no overshoot), and the fall is faster.
+- **MP3 is pfet_01v8_hvt** (the stick's `H`). An svt pfet at L 0.15 leaks v2n into v1n while A = 1, against MP4's
+  precharge: at ff, 100 C, 0.3 V, v2n sat at 0.20 V instead of 0.30 V and Y no longer fell. With the hvt device,
+  Y switches in all 12 corner/supply cases. The hvtp implant keeps 0.36 um from MP4's channel (hvtp.4), so MP3's
+  gate sits one column right of the shared A poly, with a jog in poly row 10.
+- **MP2 at L 0.15 um.** It returns v1p to VDD when A falls. With the smaller boosts and MP2 at L 0.38, MP1 stayed
+  half on against MN1 for microseconds: the fall slew into 5 fF was 7.2 us at tt and 8.2 ms at ss (Liberty table
+  point 2,2). With MP2 short it is 0.24 us at tt and 0.22 ms at ss. The cost is the hold of the negative boost:
+  v1p keeps 55 % of it 100 us after the edge (84 % with L 0.38). Lab 3 reports the hold but gives it no points.
+- Result (`make grade LAB=lab3 CELL=cells/boot_conv`): see the lab's grade. At tt 0.45 V (`python -m
+  ulvbootlabs.verify.whatif ulvb_fast__boot_conv`): v1p 102.4 mV below ground, 7.2 % off its charge balance;
+  v1n 57.8 mV above VDD, 6.7 % off. Into 4 ladder segments: rise 0.614 us, fall 0.775 us (was 0.90 us). The cell
+  is 44 sites (was 51). Worst junction excursion: 139-143 mV, see `reports/junction.md`.
+- The boost is shallower than before (v1n 58 mV against 153 mV above VDD at 0.45 V). That is the price of the
+  limit. At light loads the fall is slower at ss than before (datasheet, 5 fF: 264 us against 163 us). The tables
+  below were measured on the first sizing and are kept as its record.
+
 **Coupling capacitors against the gate capacitance they boost (fast build).**
 - Each capacitor is one nfet_01v8_lvt of 0.99 x 6.13 um = 6.07 um^2 of gate. Nominally that is 37.0 fF at
   6.1 fF/um^2 (TOOLCHAIN-NOTES section 5). Simulated at |Vgs| = 0.45 V it is 40.6 fF (AC, 1 MHz).
@@ -138,17 +161,18 @@ area, which was driving a minimum-width-x3 MP1. The cell is 119.6 um^2; the pape
 114.38 um^2.
 
 ## Floorplan (left to right, both builds)
-x positions are column x 0.23 um.
+x positions are column x 0.23 um; the columns are the fast build's.
 1. Taps.
-2. **CBN** (gate columns 8-34, x 1.84-7.82 um; sleep-lean: 17 gate columns, 8-24, and everything to its right sits
-   10 columns (2.30 um) further left than the column numbers given here).
-3. Inverter **MN5/MP5** (column 37, 8.51 um).
-4. **CBP** (9.89-15.87 um).
+2. **CBN** (17 gate columns, 8-24, x 1.84-5.52 um; the same in sleep-lean).
+3. Inverter **MN5/MP5** (column 27, 6.21 um).
+4. **CBP** (23 gate columns, 33-55, x 7.59-12.65 um; sleep-lean: 27 columns, and everything to its right sits
+   4 columns further right than the column numbers given here).
 5. Switch block: n MN3/MN4/MN2 in rows 1-2 and p MP2/MP4/MP3 in rows 12-13, sharing the A/x/A gate columns
-   (17.25-18.86 um; the fast pfets have 2-column L = 0.38 um gates).
+   (fast: MP4 has a 2-column L = 0.38 um gate, MP2 one column; MP3 is one high-Vt column, L = 0.15 um, offset one
+   column right of the A poly for hvtp.4).
 6. v1n/v1p poly contacts.
-7. Output **MN1/MP1** (gate columns 88-94, 20.24-21.62 um; 4 fingers, in sleep-lean 2 nfet fingers). MN1's gates
-   are strapped in poly row 4 and MP1's in row 6; the Y drains are on li1 row 5.
+7. Output **MN1/MP1** (gate columns 74-80; 4 fingers, in sleep-lean 2 nfet fingers). MN1's gates are strapped in
+   poly row 4 and MP1's in row 6; the Y drains are on li1 row 5.
 8. Taps.
 
 met1:
@@ -158,7 +182,4 @@ met1:
 - row 10: v2n to the CBN gate
 - row 12: v1p to the MP1 gate strap
 
-Pins: A at (column 79, row 8) and Y at (91, 5).
-
-*Note: the stick header comment still says 47 sites and gives older column numbers. The `sites 51` line and the
-grid are what is built.*
+Pins: fast A at (column 65, row 8) and Y at (77, 5); sleep-lean A at (69, 8) and Y at (81, 5).
