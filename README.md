@@ -101,7 +101,7 @@ The limit is derived from the kit's diode models (sky130_fd_pr__diode_pw2nd_05v5
 bias at which the largest boosted-node junction carries 1 % of the weakest output device's on-current, at the
 same corner. It is 255 mV at tt 25 C and 149 mV at ff 100 C; 149 mV applies everywhere. Every diffusion node of
 both drivers, both builds, is simulated from the R+C extraction at tt 25 C, ss -40 C and ff 100 C and 0.3, 0.4,
-0.45 and 0.5 V (48 cases; `make junction` took 30 s on 8 cores). Its benches read the kit's corner section cut to
+0.45 and 0.5 V (48 cases; `make junction` took 26 s on 6 cores). Its benches read the kit's corner section cut to
 its parameters, fet and diode models (the whole section costs ~10 s of ngspice start-up per run and gives the same
 tables: `python -m ulvbootlabs.verify.junction --full-lib` re-checks).
 
@@ -231,11 +231,11 @@ positive side, 7.9 % off its charge balance (mark 10 %, not changed); its hold 9
 stubs hold exactly the reference's devices (a test keeps them in step), so a completed stub can reach full marks.
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
-The whole `.ci/run` on a fresh clone of main: **37 min 37 s**, 168 passed, 1 xfailed (the known ss slew of the
-block, above). Set-up (venv, pip) about 1 min; `ulvbootlabs build` (28 cells, abutment array twice merged, kit XOR)
-656 s; `ulvbootlabs views` (56 characterizations) 497 s; the block 48 s (DRC 16.2 s, LVS 12.3 s); the tests
-1001 s (the grader's reference, stub and planted-fault grades are most of it). `make junction`
-(not in the tests) takes 30 s on 8 cores. Every tool process runs single-threaded with passive waits: with
+The whole `.ci/run` on a fresh clone of main (at 7da9776, 2 cores): **33 min 15 s**, 169 passed, 1 xfailed (the
+known ss slew of the block, above). Set-up (venv, pip) about 1 min; `ulvbootlabs build` (28 cells, abutment array
+twice merged, kit XOR) 669 s; `ulvbootlabs views` (56 characterizations) 433 s; the block 38 s; the tests 797 s
+(the grader's reference, stub and planted-fault grades are most of it). `make junction` (not in the tests) took
+26 s on 6 cores. Every tool process runs single-threaded with passive waits: with
 spinning OpenMP waits, two ngspice runs on two cores took 134 s each instead of 4 s.
 
 ## Tests (`make test`)
