@@ -20,10 +20,15 @@ $(BIN)/ulvbootlabs: pyproject.toml
 
 setup: $(BIN)/ulvbootlabs
 
-# Build and sign off every cell, then characterize it and check the regenerated views against views/.
+# Build and sign off every cell, then characterize it and check the regenerated views against views/, then the
+# junction safety of the bootstrapped drivers (fails if any node goes past the derived limit; build/reports/junction.md).
 library: setup
 	$(BIN)/ulvbootlabs build -j $(JOBS)
 	$(BIN)/ulvbootlabs views -j $(JOBS)
+	@mkdir -p build/reports
+	$(BIN)/python -m ulvbootlabs.verify.junction -j $(JOBS) > build/reports/junction.log \
+	  || { tail -n 60 build/reports/junction.log; echo "junction safety FAILED (build/reports/junction.md)"; exit 1; }
+	@grep -m1 '^Overall' build/reports/junction.md
 
 # The block: OpenROAD places and routes every cell of both builds (tests/cases/ulvb_block.v); timing at tt/ss,
 # both DRC decks and LVS on the merged GDS. Outputs in build/block (report.md). Draws any cell not yet drawn.
@@ -41,11 +46,11 @@ update-views: setup
 datasheets: setup
 	$(BIN)/ulvbootlabs datasheets
 
-# Junction safety of the bootstrapped drivers (tt/ss/ff, 0.3-0.5 V): writes reports/junction.md.
-# Not part of `make test`: the drivers exceed the derived limit at 0.5 V (see the report and README).
+# Junction safety of the bootstrapped drivers (tt/ss/ff, 0.3-0.5 V) alone: writes reports/junction.md to commit.
+# `make all` and `make test` run the same check (into build/reports) and fail if a node is past the limit.
 junction: setup
 	mkdir -p reports
-	$(BIN)/python -m ulvbootlabs.verify.junction; rc=$$?; cp build/reports/junction.md reports/junction.md; exit $$rc
+	$(BIN)/python -m ulvbootlabs.verify.junction -j $(JOBS); rc=$$?; cp build/reports/junction.md reports/junction.md; exit $$rc
 
 # Grade one cell folder for one lab: make grade LAB=lab4 CELL=labs/lab4/stub (GRADE_JOBS worker processes).
 GRADE_JOBS ?= 2

@@ -96,7 +96,7 @@ def test_cut_node_from_capacitor_to_output_gate_fails_swing(tmp_path):
     """Lab 4: cut vneg1's met1 between the coupling capacitor CNEG (and MN5) and the switches MN4/MN6 that join
     it to the MP1 gate vp: vp is never boosted, the output never rises."""
     d = copy(tmp_path, "boot_ee")
-    edit_grid(d, "boot_ee", "fast:met1", {(2, c): "." for c in range(40, 44)})
+    edit_grid(d, "boot_ee", "fast:met1", {(2, c): "." for c in range(38, 42)})
     text, items, sc = graded(tmp_path, "lab4", d, ["fast"])
     assert all(i.ok for c in DRC for i in items if i.check == c), text
     assert {i.label for i in lost(items, "swing")} == {"fast tt", "fast ss"}, text
@@ -108,8 +108,8 @@ def test_conventional_leakage_path_fails_hold(tmp_path):
     """Lab 4: MN5's gate moved from vneg2 to x (the conventional precharge of boot_conv's MN4): while vp is
     boosted, MN5 sees Vgs ~ |vneg1| and recharges it. The output still switches; the boost is not held."""
     d = copy(tmp_path, "boot_ee")
-    edit_grid(d, "boot_ee", "fast", {(4, 40): "v", (4, 41): ".", (4, 42): "."})
-    edit_grid(d, "boot_ee", "fast:met1", {(r, 40): "m" for r in range(5, 12)})
+    edit_grid(d, "boot_ee", "fast", {(4, 38): "v", (4, 39): ".", (4, 40): "."})
+    edit_grid(d, "boot_ee", "fast:met1", {(r, 38): "m" for r in range(5, 12)})
     text, items, sc = graded(tmp_path, "lab4", d, ["fast"])
     assert all(i.ok for c in DRC + ("swing", "leakage") for i in items if i.check == c), text
     assert "fast tt neg" in {i.label for i in lost(items, "hold")}, text

@@ -1,6 +1,6 @@
 """Junction safety check: the limit derived from the kit's diode models is sane, and a planted node kicked far below
-ground fails the check while the same circuit with a small kick passes. (The library's drivers do not meet the
-limit yet: `make junction`, reports/junction.md; that check is not in the tests until they do.)"""
+ground fails the check while the same circuit with a small kick passes. (The library's drivers themselves are
+checked by `make all` / `make test`, which run `python -m ulvbootlabs.verify.junction` and fail past the limit.)"""
 from pathlib import Path
 
 import pytest

@@ -162,16 +162,16 @@ library (ulvb_fast__ss_n40C_0v45) {
     }
   }
   cell (ulvb_fast__boot_ee) {
-    area : 131.3760;
+    area : 129.0300;
     cell_footprint : "boot_ee";
-    cell_leakage_power : 0.0003739;
+    cell_leakage_power : 0.0004937;
     leakage_power () {
       when : "!A";
-      value : 0.0005012;
+      value : 0.0005193;
     }
     leakage_power () {
       when : "A";
-      value : 0.0002466;
+      value : 0.0004681;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -183,7 +183,7 @@ library (ulvb_fast__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.01187;
+      capacitance : 0.0116;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -201,41 +201,41 @@ library (ulvb_fast__ss_n40C_0v45) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "44.74, 47.03, 56.16, 73.01, 131.4",\
-            "46.02, 47.83, 56.49, 72.66, 128.3",\
-            "48.13, 51.11, 58.62, 75.72, 128.4",\
-            "68.91, 70.7, 78.47, 95.66, 145.6",\
-            "116.5, 121.5, 141.5, 167.4, 215.9" );
+            "47.84, 50.97, 61.02, 84.67, 171.8",\
+            "48.65, 51.52, 61.92, 83.7, 166.4",\
+            "55.65, 59.31, 62.26, 86.46, 163.9",\
+            "71.28, 74.18, 84.77, 104.4, 179.7",\
+            "128, 136, 153.8, 177.3, 245.2" );
         }
         rise_transition (delay_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "38.55, 51.65, 43.68, 68.91, 190",\
-            "21.84, 48.43, 44.59, 65.54, 182.3",\
-            "44.58, 45.91, 36.51, 63.57, 166.2",\
-            "20.25, 41.07, 44.76, 60.9, 167.4",\
-            "79.44, 86.6, 91.72, 110.1, 164.8" );
+            "50.73, 55.44, 46.16, 90.81, 319.7",\
+            "46.8, 54.89, 46.88, 87.67, 295.5",\
+            "43.43, 44.19, 50.06, 82.91, 284.2",\
+            "41.1, 50.18, 46.55, 78.04, 251.2",\
+            "84.75, 87.09, 93.67, 114.7, 246.7" );
         }
         cell_fall (delay_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2196, 2125, 2179, 2181, 2226",\
-            "2006, 1940, 1967, 1975, 2023",\
-            "1871, 1877, 1879, 1883, 1927",\
-            "1793, 1732, 1757, 1778, 1819",\
-            "1904, 1913, 1903, 1902, 1941" );
+            "1798, 1742, 1767, 1796, 1875",\
+            "1617, 1583, 1612, 1623, 1675",\
+            "1500, 1499, 1501, 1507, 1533",\
+            "1466, 1444, 1455, 1460, 1485",\
+            "1565, 1571, 1554, 1562, 1583" );
         }
         fall_transition (delay_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "4633, 4612, 4632, 4624, 4637",\
-            "4615, 4592, 4607, 4598, 4587",\
-            "4536, 4544, 4545, 4535, 4531",\
-            "4532, 4501, 4507, 4517, 4512",\
-            "4658, 4663, 4657, 4644, 4646" );
+            "4262, 4220, 4232, 4242, 4221",\
+            "4095, 4022, 4082, 4100, 4105",\
+            "3959, 3955, 3961, 3968, 3966",\
+            "3858, 3799, 3830, 3834, 3816",\
+            "3994, 4014, 3967, 3981, 3922" );
         }
       }
       internal_power () {
@@ -244,21 +244,21 @@ library (ulvb_fast__ss_n40C_0v45) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-0.1887, 0.2118, 0.1515, 0.151, 0.151",\
-            "0.0413, -0.006572, -0.05603, -0.05576, 0.006044",\
-            "0.06922, 0.06752, -0.009289, 0.01272, -0.001749",\
-            "-0.04789, 0.0788, 0.02567, 0.005742, 0.007005",\
-            "-0.006187, -0.01586, -0.00334, 0.007688, 0.005599" );
+            "-0.1713, 0.1841, -0.1382, -0.1402, -0.1403",\
+            "0.05631, -0.03596, 0.07572, 0.06791, 0.005533",\
+            "0.04091, 0.03059, 0.001469, -0.001276, 0.01311",\
+            "-0.03445, 0.04812, 0.005669, 0.004692, 0.00532",\
+            "-0.008488, -0.01739, 0.01346, 0.007097, 0.00403" );
         }
         fall_power (energy_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.983, 2.02, 2.016, 1.994, 1.97",\
-            "2.186, 2.22, 2.228, 2.211, 2.189",\
-            "2.45, 2.464, 2.469, 2.452, 2.432",\
-            "2.672, 2.696, 2.673, 2.683, 2.663",\
-            "3.002, 3.004, 3.007, 2.987, 2.974" );
+            "1.429, 1.461, 1.438, 1.443, 1.429",\
+            "1.566, 1.604, 1.565, 1.571, 1.558",\
+            "1.744, 1.743, 1.746, 1.745, 1.721",\
+            "1.9, 1.91, 1.906, 1.902, 1.879",\
+            "2.152, 2.162, 2.16, 2.151, 2.132" );
         }
       }
     }

@@ -162,16 +162,16 @@ library (ulvb_fast__tt_025C_0v45) {
     }
   }
   cell (ulvb_fast__boot_ee) {
-    area : 131.3760;
+    area : 129.0300;
     cell_footprint : "boot_ee";
-    cell_leakage_power : 10.81;
+    cell_leakage_power : 10.71;
     leakage_power () {
       when : "!A";
-      value : 14.86;
+      value : 14.88;
     }
     leakage_power () {
       when : "A";
-      value : 6.753;
+      value : 6.54;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -183,7 +183,7 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.01276;
+      capacitance : 0.01251;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -201,41 +201,41 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.3252, 0.3489, 0.3953, 0.5084, 0.7579",\
-            "0.3356, 0.3578, 0.4029, 0.5165, 0.7644",\
-            "0.3764, 0.3978, 0.4432, 0.5554, 0.7997",\
-            "0.5998, 0.6134, 0.6588, 0.7705, 1.001",\
-            "1.448, 1.511, 1.575, 1.691, 1.932" );
+            "0.3321, 0.3559, 0.4049, 0.5236, 0.7901",\
+            "0.3429, 0.3632, 0.4124, 0.5313, 0.7956",\
+            "0.3835, 0.4051, 0.4527, 0.5701, 0.8312",\
+            "0.6033, 0.6195, 0.6672, 0.7922, 1.042",\
+            "1.463, 1.517, 1.581, 1.704, 1.961" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.1608, 0.1501, 0.1776, 0.3067, 0.5794",\
-            "0.1636, 0.145, 0.1753, 0.303, 0.575",\
-            "0.1545, 0.1362, 0.1728, 0.3015, 0.5705",\
-            "0.1393, 0.137, 0.1755, 0.2981, 0.5594",\
-            "0.3246, 0.2179, 0.2021, 0.3054, 0.5623" );
+            "0.1676, 0.1582, 0.1828, 0.3228, 0.6406",\
+            "0.1697, 0.1503, 0.183, 0.3163, 0.6346",\
+            "0.1629, 0.1431, 0.1815, 0.3178, 0.6202",\
+            "0.1338, 0.1389, 0.1822, 0.3152, 0.6126",\
+            "0.3082, 0.2317, 0.2145, 0.3219, 0.6213" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.901, 1.905, 1.914, 1.933, 2.023",\
-            "1.854, 1.864, 1.861, 1.881, 1.971",\
-            "1.827, 1.853, 1.843, 1.861, 1.947",\
-            "1.955, 2.006, 1.992, 1.987, 2.096",\
-            "2.834, 2.795, 2.83, 2.796, 2.878" );
+            "1.917, 1.956, 1.949, 1.973, 2.075",\
+            "1.852, 1.916, 1.901, 1.928, 2.025",\
+            "1.83, 1.909, 1.893, 1.914, 2.006",\
+            "1.988, 2.064, 2.055, 2.033, 2.149",\
+            "2.848, 2.829, 2.867, 2.839, 2.931" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "5.973, 5.961, 5.911, 5.747, 5.756",\
-            "5.789, 5.733, 5.662, 5.564, 5.571",\
-            "5.592, 5.603, 5.401, 5.481, 5.47",\
-            "5.166, 5.536, 5.509, 5.262, 5.591",\
-            "5.72, 5.471, 5.768, 5.391, 5.37" );
+            "3.858, 3.848, 3.792, 3.791, 3.788",\
+            "3.705, 3.652, 3.594, 3.581, 3.569",\
+            "3.58, 3.563, 3.478, 3.484, 3.454",\
+            "3.483, 3.62, 3.5, 3.381, 3.554",\
+            "4.067, 3.337, 4.037, 3.686, 3.712" );
         }
       }
       internal_power () {
@@ -244,21 +244,21 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.01398, 0.008711, 0.01257, 0.01257, 0.009205",\
-            "0.01384, 0.0125, 0.01148, 0.01257, 0.01023",\
-            "0.01159, 0.01263, 0.01317, 0.01264, 0.01262",\
-            "0.01247, 0.01243, 0.01201, 0.01245, 0.01216",\
-            "0.01233, 0.01248, 0.01247, 0.01251, 0.01253" );
+            "0.01402, 0.01225, 0.01225, 0.01225, 0.008933",\
+            "0.01214, 0.009402, 0.0109, 0.01436, 0.009938",\
+            "0.01178, 0.01097, 0.01235, 0.01209, 0.01166",\
+            "0.01218, 0.01116, 0.01216, 0.01216, 0.01195",\
+            "0.01202, 0.01219, 0.01216, 0.01221, 0.01224" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2.516, 2.516, 2.517, 2.513, 2.499",\
-            "2.626, 2.622, 2.621, 2.619, 2.606",\
-            "2.763, 2.77, 2.766, 2.763, 2.747",\
-            "2.843, 2.85, 2.851, 2.857, 2.86",\
-            "2.733, 2.738, 2.727, 2.739, 2.726" );
+            "2.087, 2.085, 2.085, 2.081, 2.065",\
+            "2.18, 2.174, 2.173, 2.17, 2.155",\
+            "2.301, 2.305, 2.301, 2.298, 2.284",\
+            "2.392, 2.403, 2.393, 2.384, 2.376",\
+            "2.335, 2.268, 2.319, 2.344, 2.34" );
         }
       }
     }

@@ -14,7 +14,7 @@ module ulvb_lean__boot_conv (Y, A, VPWR, VGND);
   inout VPWR, VGND;
   assign Y = A;
   specify
-    (A +=> Y) = (2.824, 5.502);
+    (A +=> Y) = (3.11, 7.259);
   endspecify
 endmodule
 `endcelldefine
@@ -26,7 +26,7 @@ module ulvb_lean__boot_ee (Y, A, VPWR, VGND);
   inout VPWR, VGND;
   assign Y = A;
   specify
-    (A +=> Y) = (3.307, 7.034);
+    (A +=> Y) = (3.644, 11.18);
   endspecify
 endmodule
 `endcelldefine

@@ -60,16 +60,16 @@ library (ulvb_lean__ss_n40C_0v45) {
     }
   }
   cell (ulvb_lean__boot_conv) {
-    area : 107.9160;
+    area : 110.2620;
     cell_footprint : "boot_conv";
-    cell_leakage_power : 2.231e-06;
+    cell_leakage_power : 9.085e-07;
     leakage_power () {
       when : "!A";
-      value : 7.066e-07;
+      value : 4.254e-07;
     }
     leakage_power () {
       when : "A";
-      value : 3.754e-06;
+      value : 1.392e-06;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -81,7 +81,7 @@ library (ulvb_lean__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.009213;
+      capacitance : 0.009007;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -99,41 +99,41 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "919.1, 1002, 1166, 1853, 4736",\
-            "1800, 1861, 2203, 2914, 4968",\
-            "4676, 4695, 4779, 5695, 1.023e+04",\
-            "1.568e+04, 1.579e+04, 1.676e+04, 2.288e+04, 2.913e+04",\
-            "5.658e+04, 5.852e+04, 6.08e+04, 6.69e+04, 7.651e+04" );
+            "1478, 1742, 2687, 6325, 2.142e+04",\
+            "2632, 2792, 3391, 5926, 1.63e+04",\
+            "5220, 5756, 7764, 1.213e+04, 2.81e+04",\
+            "1.653e+04, 1.752e+04, 2.101e+04, 2.7e+04, 3.809e+04",\
+            "5.864e+04, 5.969e+04, 6.186e+04, 6.96e+04, 8.157e+04" );
         }
         rise_transition (delay_5x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "466.9, 487.6, 1021, 2580, 1.043e+04",\
-            "1278, 1425, 1685, 3055, 8675",\
-            "7641, 7672, 7806, 9037, 1.548e+04",\
-            "1.081e+04, 1.098e+04, 1.628e+04, 2.118e+04, 2.146e+04",\
-            "1.972e+04, 1.963e+04, 1.804e+04, 2.264e+04, 3.034e+04" );
+            "1716, 2287, 4910, 1.655e+04, 5.411e+04",\
+            "2141, 2463, 3938, 1.07e+04, 3.7e+04",\
+            "8525, 9037, 1.086e+04, 2.07e+04, 6.156e+04",\
+            "1.482e+04, 1.87e+04, 2.101e+04, 2.194e+04, 3.802e+04",\
+            "1.928e+04, 1.885e+04, 2.051e+04, 2.336e+04, 4.061e+04" );
         }
         cell_fall (delay_5x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2.727e+04, 2.889e+04, 3.081e+04, 3.23e+04, 3.522e+04",\
-            "2.664e+04, 2.879e+04, 3.151e+04, 3.342e+04, 3.578e+04",\
-            "3.12e+04, 3.151e+04, 3.21e+04, 3.457e+04, 4.054e+04",\
-            "5.305e+04, 5.397e+04, 5.661e+04, 6.112e+04, 6.335e+04",\
-            "1.53e+05, 1.542e+05, 1.56e+05, 1.592e+05, 1.631e+05" );
+            "3.773e+04, 3.936e+04, 4.218e+04, 4.534e+04, 5.075e+04",\
+            "3.808e+04, 3.954e+04, 4.284e+04, 4.608e+04, 5.113e+04",\
+            "4.187e+04, 4.27e+04, 4.456e+04, 4.87e+04, 5.462e+04",\
+            "6.464e+04, 6.572e+04, 6.847e+04, 7.326e+04, 7.724e+04",\
+            "1.642e+05, 1.653e+05, 1.679e+05, 1.726e+05, 1.764e+05" );
         }
         fall_transition (delay_5x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2.062e+04, 2.032e+04, 1.872e+04, 1.232e+04, 2.033e+04",\
-            "2.062e+04, 2.066e+04, 1.981e+04, 1.562e+04, 1.899e+04",\
-            "1.223e+04, 1.167e+04, 1.171e+04, 2.017e+04, 2.119e+04",\
-            "1.477e+04, 1.754e+04, 1.904e+04, 1.853e+04, 1.461e+04",\
-            "1.47e+04, 1.226e+04, 1.271e+04, 1.438e+04, 1.309e+04" );
+            "2.144e+04, 2.147e+04, 2.119e+04, 2.423e+04, 2.314e+04",\
+            "2.154e+04, 2.168e+04, 2.152e+04, 2.114e+04, 2.395e+04",\
+            "2.017e+04, 1.995e+04, 2.228e+04, 2.271e+04, 2.235e+04",\
+            "1.965e+04, 2.087e+04, 2.188e+04, 2.161e+04, 2.606e+04",\
+            "1.769e+04, 1.991e+04, 2.014e+04, 1.984e+04, 2.381e+04" );
         }
       }
       internal_power () {
@@ -142,36 +142,36 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.00351, 0.003485, 0.003449, 0.003717, 0.004499",\
-            "0.003897, 0.004008, 0.003968, 0.003601, 0.002724",\
-            "0.003551, 0.003606, 0.003907, 0.004163, 0.004587",\
-            "0.002646, 0.002535, 0.002077, 0.0007987, 0.0002961",\
-            "0.002915, 0.002927, 0.002371, -0.0004078, 0.002614" );
+            "0.004657, 0.004656, 0.004562, 0.004739, 0.004132",\
+            "0.004845, 0.004814, 0.00486, 0.004993, 0.004433",\
+            "0.004725, 0.004722, 0.00462, 0.0042, 0.004156",\
+            "0.003732, 0.003623, 0.003227, 0.002885, 0.001272",\
+            "0.003979, 0.003915, 0.003365, 0.0008833, 0.003081" );
         }
         fall_power (energy_5x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.008567, 0.008516, 0.008492, 0.008507, 0.008696",\
-            "0.008706, 0.008678, 0.008607, 0.008627, 0.008777",\
-            "0.007694, 0.007611, 0.007663, 0.008296, 0.008969",\
-            "0.007781, 0.007982, 0.008445, 0.008939, 0.008977",\
-            "0.008815, 0.008766, 0.008805, 0.008824, 0.008792" );
+            "0.008711, 0.008727, 0.008861, 0.008931, 0.008774",\
+            "0.008828, 0.008868, 0.008966, 0.00909, 0.009004",\
+            "0.009294, 0.009374, 0.009394, 0.009027, 0.008763",\
+            "0.009167, 0.009097, 0.008976, 0.008896, 0.009029",\
+            "0.008773, 0.008733, 0.008653, 0.008681, 0.008756" );
         }
       }
     }
   }
   cell (ulvb_lean__boot_ee) {
-    area : 126.6840;
+    area : 119.6460;
     cell_footprint : "boot_ee";
-    cell_leakage_power : 1.212e-06;
+    cell_leakage_power : 8.593e-06;
     leakage_power () {
       when : "!A";
-      value : 2.333e-06;
+      value : 1.548e-05;
     }
     leakage_power () {
       when : "A";
-      value : 9.068e-08;
+      value : 1.704e-06;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -183,7 +183,7 @@ library (ulvb_lean__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.01233;
+      capacitance : 0.01184;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -201,41 +201,41 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1598, 1924, 3269, 8624, 2.931e+04",\
-            "2884, 3221, 4470, 9695, 3.038e+04",\
-            "5255, 6003, 8682, 1.419e+04, 3.639e+04",\
-            "2.048e+04, 2.315e+04, 2.679e+04, 3.556e+04, 5.972e+04",\
-            "6.162e+04, 6.244e+04, 6.642e+04, 7.433e+04, 9.011e+04" );
+            "3160, 3970, 7055, 2.004e+04, 6.948e+04",\
+            "4328, 5066, 8101, 2.076e+04, 6.912e+04",\
+            "9168, 1.004e+04, 1.302e+04, 2.626e+04, 8.134e+04",\
+            "2.553e+04, 2.685e+04, 3.176e+04, 4.656e+04, 1.045e+05",\
+            "6.452e+04, 6.624e+04, 7.109e+04, 8.058e+04, 1.105e+05" );
         }
         rise_transition (delay_5x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1945, 2498, 5744, 2.083e+04, 7.278e+04",\
-            "2764, 3323, 6050, 2.099e+04, 7.275e+04",\
-            "8582, 9201, 1.252e+04, 2.657e+04, 8.009e+04",\
-            "2.082e+04, 2.108e+04, 2.107e+04, 3.097e+04, 8.988e+04",\
-            "1.242e+04, 1.499e+04, 2.151e+04, 2.853e+04, 5.245e+04" );
+            "5045, 8461, 1.796e+04, 4.756e+04, 1.78e+05",\
+            "5214, 8225, 1.752e+04, 4.688e+04, 1.743e+05",\
+            "1.204e+04, 1.372e+04, 2.126e+04, 5.446e+04, 1.984e+05",\
+            "2.093e+04, 2.121e+04, 2.759e+04, 5.97e+04, 2.086e+05",\
+            "1.915e+04, 2.047e+04, 2.172e+04, 3.802e+04, 1.212e+05" );
         }
         cell_fall (delay_5x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "3.314e+04, 3.44e+04, 3.781e+04, 4.29e+04, 4.587e+04",\
-            "3.419e+04, 3.529e+04, 3.838e+04, 4.389e+04, 4.697e+04",\
-            "3.929e+04, 4.101e+04, 4.312e+04, 4.561e+04, 5.153e+04",\
-            "6.25e+04, 6.312e+04, 6.474e+04, 6.929e+04, 7.47e+04",\
-            "1.618e+05, 1.628e+05, 1.645e+05, 1.685e+05, 1.739e+05" );
+            "5.963e+04, 6.144e+04, 6.603e+04, 7.211e+04, 8.075e+04",\
+            "6.064e+04, 6.242e+04, 6.688e+04, 7.315e+04, 8.179e+04",\
+            "6.517e+04, 6.704e+04, 7.083e+04, 7.782e+04, 8.611e+04",\
+            "8.708e+04, 8.865e+04, 9.234e+04, 9.908e+04, 1.065e+05",\
+            "1.853e+05, 1.868e+05, 1.903e+05, 1.969e+05, 2.039e+05" );
         }
         fall_transition (delay_5x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.606e+04, 2.001e+04, 2.162e+04, 2.082e+04, 1.928e+04",\
-            "1.374e+04, 1.876e+04, 2.156e+04, 2.116e+04, 1.812e+04",\
-            "2.084e+04, 2.062e+04, 1.939e+04, 1.919e+04, 2.203e+04",\
-            "1.662e+04, 1.528e+04, 1.782e+04, 2.167e+04, 2.064e+04",\
-            "1.407e+04, 1.365e+04, 1.535e+04, 1.976e+04, 1.899e+04" );
+            "2.832e+04, 2.838e+04, 2.63e+04, 3.186e+04, 3.325e+04",\
+            "2.842e+04, 2.877e+04, 2.711e+04, 3.183e+04, 3.308e+04",\
+            "2.428e+04, 2.463e+04, 3.068e+04, 3.004e+04, 3.398e+04",\
+            "2.34e+04, 2.774e+04, 2.958e+04, 2.612e+04, 3.217e+04",\
+            "2.312e+04, 2.453e+04, 2.958e+04, 2.666e+04, 3.207e+04" );
         }
       }
       internal_power () {
@@ -244,21 +244,21 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.004499, 0.004517, 0.004409, 0.004174, 0.004268",\
-            "0.004704, 0.004715, 0.004601, 0.004369, 0.004425",\
-            "0.004606, 0.004606, 0.004595, 0.003972, 0.004182",\
-            "0.003877, 0.003838, 0.003709, 0.0033, 0.003291",\
-            "0.004129, 0.003992, 0.003206, 0.002794, 0.00454" );
+            "0.005232, 0.005235, 0.005202, 0.005089, 0.00504",\
+            "0.005399, 0.005392, 0.005406, 0.005325, 0.005237",\
+            "0.005195, 0.005267, 0.005032, 0.004981, 0.005014",\
+            "0.004496, 0.004459, 0.004427, 0.004211, 0.004209",\
+            "0.004476, 0.004239, 0.003677, 0.004261, 0.004565" );
         }
         fall_power (energy_5x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.00954, 0.009609, 0.009717, 0.009998, 0.01005",\
-            "0.009707, 0.009794, 0.009831, 0.01014, 0.01024",\
-            "0.009884, 0.01012, 0.01051, 0.01043, 0.009909",\
-            "0.01021, 0.01032, 0.01032, 0.01003, 0.009994",\
-            "0.00983, 0.009763, 0.009754, 0.009756, 0.00969" );
+            "0.009327, 0.009251, 0.009211, 0.009295, 0.00938",\
+            "0.009466, 0.009476, 0.009417, 0.009505, 0.009565",\
+            "0.009415, 0.00939, 0.009316, 0.009275, 0.009197",\
+            "0.009709, 0.009658, 0.009505, 0.009494, 0.009635",\
+            "0.009727, 0.009686, 0.009619, 0.009451, 0.009374" );
         }
       }
     }

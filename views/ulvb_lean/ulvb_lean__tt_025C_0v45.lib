@@ -60,16 +60,16 @@ library (ulvb_lean__tt_025C_0v45) {
     }
   }
   cell (ulvb_lean__boot_conv) {
-    area : 107.9160;
+    area : 110.2620;
     cell_footprint : "boot_conv";
-    cell_leakage_power : 0.0391;
+    cell_leakage_power : 0.00198;
     leakage_power () {
       when : "!A";
-      value : 0.02784;
+      value : 0.003726;
     }
     leakage_power () {
       when : "A";
-      value : 0.05035;
+      value : 0.0002335;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -81,7 +81,7 @@ library (ulvb_lean__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.008971;
+      capacitance : 0.00877;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -99,41 +99,41 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2.434, 2.631, 3.049, 3.923, 5.365",\
-            "2.702, 2.824, 3.268, 4.117, 5.548",\
-            "3.677, 3.871, 4.265, 5.114, 6.543",\
-            "8.239, 8.398, 8.823, 9.7, 11.1",\
-            "24.75, 25.09, 25.7, 27.44, 29.54" );
+            "2.76, 2.902, 3.338, 4.289, 5.975",\
+            "3.033, 3.11, 3.549, 4.47, 6.15",\
+            "3.993, 4.123, 4.573, 5.493, 7.137",\
+            "8.579, 8.683, 9.11, 10.03, 11.66",\
+            "25.18, 25.37, 26.15, 27.8, 30.04" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.2, 0.8, 3, 12, 48");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.216, 1.112, 1.428, 2.114, 3.268",\
-            "1.023, 1.148, 1.422, 2.094, 3.206",\
-            "1.235, 1.136, 1.42, 2.083, 3.192",\
-            "0.9782, 1.094, 1.439, 2.128, 3.178",\
-            "3.916, 3.864, 3.806, 3.845, 4.461" );
+            "1.277, 1.306, 1.6, 2.402, 4.159",\
+            "1.768, 1.189, 1.609, 2.389, 4.054",\
+            "1.677, 1.171, 1.585, 2.345, 4.04",\
+            "1.2, 1.226, 1.596, 2.401, 3.85",\
+            "3.727, 3.595, 3.612, 3.998, 4.952" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.2, 0.8, 3, 12, 48");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "5.426, 5.389, 6.107, 7.748, 11.12",\
-            "5.224, 5.502, 6.221, 7.876, 11.19",\
-            "5.924, 5.96, 6.705, 8.537, 11.69",\
-            "10.42, 10.69, 11.29, 12.93, 16.26",\
-            "28.25, 28.49, 29.42, 31.15, 34.63" );
+            "7.011, 7.228, 7.895, 9.061, 11.34",\
+            "7.295, 7.259, 8, 9.184, 11.45",\
+            "7.877, 8.017, 8.524, 9.679, 11.93",\
+            "12.4, 12.45, 13.14, 14.25, 16.46",\
+            "30.61, 30.88, 31.48, 32.61, 34.82" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.2, 0.8, 3, 12, 48");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "3.29, 2.711, 2.754, 4.515, 7.701",\
-            "3.779, 2.687, 2.67, 4.458, 7.738",\
-            "3.758, 2.767, 2.615, 4.441, 7.661",\
-            "1.997, 2.137, 2.595, 4.413, 7.57",\
-            "2.89, 2.821, 3.392, 4.759, 7.847" );
+            "3.382, 4.213, 3.188, 3.789, 6.153",\
+            "3.912, 3.798, 3.131, 3.877, 6.195",\
+            "4.165, 3.657, 3.043, 3.786, 6.111",\
+            "3.501, 3.555, 3.029, 3.726, 6.036",\
+            "3.591, 3.673, 3.208, 3.73, 5.865" );
         }
       }
       internal_power () {
@@ -142,36 +142,36 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.003679, 0.003763, 0.003677, 0.003748, 0.00371",\
-            "0.003675, 0.003682, 0.003684, 0.003741, 0.003738",\
-            "0.003713, 0.003718, 0.003707, 0.003706, 0.003712",\
-            "0.003548, 0.003516, 0.003582, 0.003591, 0.003626",\
-            "0.003708, 0.003855, 0.003653, 0.003663, 0.003653" );
+            "0.004762, 0.004763, 0.004823, 0.004864, 0.004874",\
+            "0.004756, 0.004762, 0.004787, 0.004759, 0.004878",\
+            "0.004886, 0.004814, 0.004793, 0.004886, 0.004899",\
+            "0.004759, 0.004715, 0.004702, 0.00471, 0.004756",\
+            "0.004824, 0.00475, 0.004645, 0.004681, 0.004722" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.2, 0.8, 3, 12, 48");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.009987, 0.009809, 0.009839, 0.009854, 0.009898",\
-            "0.009751, 0.009867, 0.00981, 0.009846, 0.009888",\
-            "0.009759, 0.009788, 0.009787, 0.009837, 0.009863",\
-            "0.009751, 0.009772, 0.009771, 0.009797, 0.009828",\
-            "0.009734, 0.009723, 0.009782, 0.009778, 0.009775" );
+            "0.009718, 0.01025, 0.01015, 0.01018, 0.01024",\
+            "0.01018, 0.01023, 0.01014, 0.01018, 0.01024",\
+            "0.01004, 0.01011, 0.01011, 0.01017, 0.01021",\
+            "0.01041, 0.01009, 0.01011, 0.01015, 0.0102",\
+            "0.009775, 0.009961, 0.01006, 0.0101, 0.01014" );
         }
       }
     }
   }
   cell (ulvb_lean__boot_ee) {
-    area : 126.6840;
+    area : 119.6460;
     cell_footprint : "boot_ee";
-    cell_leakage_power : 0.00847;
+    cell_leakage_power : 0.04606;
     leakage_power () {
       when : "!A";
-      value : 0.01643;
+      value : 0.03681;
     }
     leakage_power () {
       when : "A";
-      value : 0.0005112;
+      value : 0.05532;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -183,7 +183,7 @@ library (ulvb_lean__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.01203;
+      capacitance : 0.0116;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -201,41 +201,41 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2.916, 3.133, 3.671, 4.851, 7.032",\
-            "3.107, 3.307, 3.863, 4.994, 7.107",\
-            "4.14, 4.348, 4.789, 6.013, 8.04",\
-            "8.633, 8.826, 9.424, 10.54, 12.59",\
-            "25.41, 25.8, 26.83, 28.61, 31.15" );
+            "3.251, 3.464, 3.991, 5.222, 7.669",\
+            "3.444, 3.644, 4.162, 5.357, 7.72",\
+            "4.459, 4.652, 5.162, 6.317, 8.534",\
+            "8.964, 9.161, 9.659, 10.85, 13.04",\
+            "26.12, 26.49, 27.32, 29.02, 31.63" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.2, 0.8, 3, 12, 48");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.399, 1.379, 1.844, 2.941, 5.302",\
-            "1.21, 1.313, 1.812, 2.879, 5.125",\
-            "1.397, 1.315, 1.761, 2.806, 4.961",\
-            "1.274, 1.32, 1.792, 2.848, 4.981",\
-            "3.674, 3.303, 3.533, 4.279, 5.877" );
+            "1.772, 1.438, 1.967, 3.206, 6.619",\
+            "1.571, 1.399, 1.925, 3.135, 6.319",\
+            "1.544, 1.355, 1.894, 3.023, 5.965",\
+            "1.648, 1.482, 1.87, 3.018, 5.821",\
+            "3.774, 3.865, 3.597, 4.271, 6.427" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.2, 0.8, 3, 12, 48");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "6.51, 6.966, 7.757, 9.871, 14.02",\
-            "6.612, 7.034, 7.854, 9.959, 14.09",\
-            "7.281, 7.664, 8.485, 10.59, 14.7",\
-            "11.61, 11.99, 12.77, 14.79, 18.75",\
-            "30.18, 30.53, 31.38, 33.49, 37.51" );
+            "10.69, 10.98, 11.82, 13.52, 16.83",\
+            "10.79, 11.18, 11.92, 13.61, 16.9",\
+            "11.46, 11.8, 12.59, 14.34, 17.64",\
+            "15.65, 15.99, 16.75, 18.29, 21.47",\
+            "34.34, 34.66, 35.45, 37, 40.16" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.2, 0.8, 3, 12, 48");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "3.048, 3.098, 3.443, 5.634, 9.144",\
-            "2.948, 3.037, 3.438, 5.639, 9.061",\
-            "3.268, 2.542, 3.461, 5.582, 9.189",\
-            "2.959, 2.384, 3.294, 5.316, 8.82",\
-            "3.591, 3.654, 3.96, 5.574, 8.981" );
+            "4.13, 4.785, 4.826, 5.789, 9.09",\
+            "4.399, 4.551, 4.985, 5.709, 9.239",\
+            "4.854, 5.112, 4.603, 5.526, 9.105",\
+            "4.286, 4.306, 4.405, 5.332, 8.885",\
+            "4.103, 4.122, 4.44, 5.418, 8.711" );
         }
       }
       internal_power () {
@@ -244,21 +244,21 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.004803, 0.004809, 0.00481, 0.004832, 0.004846",\
-            "0.004806, 0.004815, 0.004797, 0.004851, 0.004855",\
-            "0.004875, 0.004873, 0.004863, 0.004869, 0.004852",\
-            "0.004694, 0.004703, 0.004686, 0.004719, 0.004743",\
-            "0.005033, 0.004731, 0.004787, 0.00485, 0.004799" );
+            "0.00549, 0.005551, 0.005534, 0.005591, 0.005563",\
+            "0.005484, 0.005546, 0.005532, 0.005594, 0.005562",\
+            "0.005449, 0.005528, 0.005495, 0.005576, 0.005572",\
+            "0.005352, 0.005364, 0.005359, 0.005396, 0.005397",\
+            "0.005577, 0.005087, 0.005304, 0.005287, 0.005342" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.2, 0.8, 3, 12, 48");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.01112, 0.01116, 0.01115, 0.0112, 0.01123",\
-            "0.0111, 0.01113, 0.01113, 0.01117, 0.01121",\
-            "0.01105, 0.01111, 0.01108, 0.01112, 0.01117",\
-            "0.0112, 0.01103, 0.01109, 0.01113, 0.01114",\
-            "0.01099, 0.01099, 0.01107, 0.01111, 0.01114" );
+            "0.01066, 0.01092, 0.01078, 0.01082, 0.01087",\
+            "0.01062, 0.01081, 0.01076, 0.0108, 0.01085",\
+            "0.01084, 0.01083, 0.01074, 0.01076, 0.01081",\
+            "0.01083, 0.01086, 0.01073, 0.01076, 0.01082",\
+            "0.01055, 0.01071, 0.01072, 0.01075, 0.01079" );
         }
       }
     }

@@ -61,8 +61,8 @@ a bootstrapped driver's boosted nodes are dynamic and are set by the edge before
 | decap | one nfet, W 1.33 x L 1.99 um, gate on VPWR | stated 16.2 fF (fast) / 13.8 fF (sleep-lean) at 0.45 V, checked +-15 % by AC simulation of the extraction (tt: 17.7 / 15.6 fF) |
 | inv_4, inv_16 | Lab 1 inverters, folded fingers | fast 5 / 11 sites, sleep-lean 7 / 19 sites |
 | buf_8, clkbuf_16 | Lab 2 buffer (drive 8) and clock buffer (drive 16, rise/fall matched at tt) | fast 8 / 14 sites, sleep-lean 13 / 25 sites |
-| boot_conv | Lab 3 conventional bootstrapped driver, 5 nfets + 5 pfets + 2 MOS capacitors ([docs](cells/boot_conv/README.md)) | fast 44, sleep-lean 46 sites; carries its own well taps at both ends |
-| boot_ee | Lab 4 leakage-free bootstrapped driver, 7 nfets + 7 pfets + 2 MOS capacitors ([docs](cells/boot_ee/README.md)) | fast 56, sleep-lean 54 sites; own well taps |
+| boot_conv | Lab 3 conventional bootstrapped driver, 5 nfets + 5 pfets + 2 MOS capacitors ([docs](cells/boot_conv/README.md)) | fast 44, sleep-lean 47 sites; carries its own well taps at both ends |
+| boot_ee | Lab 4 leakage-free bootstrapped driver, 7 nfets + 7 pfets + 2 MOS capacitors ([docs](cells/boot_ee/README.md)) | fast 55, sleep-lean 51 sites; own well taps |
 
 ## What `make all` does, per cell and build (in parallel, with progress)
 1. Parses `cells/<cell>/<cell>.stick` ([format](docs/stick-format.md)); Magic paints it and saves `build/mag/<name>.mag`;
@@ -99,44 +99,62 @@ and met1 against every cell of `sky130_fd_sc_hd` (none may be equal). The report
 ## Junction safety of the bootstrapped drivers (`make junction`, `reports/junction.md`)
 The limit is derived from the kit's diode models (sky130_fd_pr__diode_pw2nd_05v5, _pd2nw_05v5): the forward
 bias at which the largest boosted-node junction carries 1 % of the weakest output device's on-current, at the
-same corner. It is 255 mV at tt 25 C and 149 mV at ff 100 C; 149 mV applies everywhere. Every diffusion node of
-both drivers, both builds, is simulated from the R+C extraction at tt 25 C, ss -40 C and ff 100 C and 0.3, 0.4,
-0.45 and 0.5 V (48 cases; `make junction` took 26 s on 6 cores). Its benches read the kit's corner section cut to
-its parameters, fet and diode models (the whole section costs ~10 s of ngspice start-up per run and gives the same
-tables: `python -m ulvbootlabs.verify.junction --full-lib` re-checks).
+same corner. Every diffusion node of both drivers, both builds, is simulated from the R+C extraction at tt 25 C,
+ss -40 C and ff 100 C and 0.3, 0.4, 0.45 and 0.5 V (48 cases; `make junction` took 26 s on 8 cores). Its benches
+read the kit's corner section cut to its parameters, fet and diode models (the whole section costs ~10 s of
+ngspice start-up per run and gives the same tables: `python -m ulvbootlabs.verify.junction --full-lib` re-checks).
+`make all` and `make test` run the check and fail if any node is past the limit.
 
-**Three of the four drivers do not meet this limit yet** (150 of 1824 node/corner/supply entries exceed it; worst
-260 mV, sleep-lean boot_ee's vpos1 at ff 0.5 V; see the report). **Fast boot_conv meets it** (worst 139 mV, v2p at
-ff 0.5 V) since its revision 3 (cells/boot_conv/README.md): smaller capacitors (CBN 3.83 um, CBP 5.21 um), MP3 at
-L 0.15 so v1n joins v2n while CBN kicks it, MP3 high-Vt (the stick's `H`) so it does not leak v2n's precharge away
-at ff 0.3 V, and MP2 at L 0.15 so MP1 turns off fast after the smaller boost. The check is not in `make test`
-(three drivers fail it), and no limit was relaxed. What stands in the way of the other three, from the report and
-from `python -m ulvbootlabs.verify.whatif` (below):
-- The worst nodes are not the held boost but transients on nodes that are briefly isolated. In fast boot_ee at
-  tt 0.5 V vneg2 goes 195 mV below ground while vp, the node it is joined to, reaches 166 mV: when A falls, MN6
-  turns off before MP3 turns on, and the falling A pushes the isolated vneg2 down through their gate charge. At ff
-  the capacitor node vpos1 overshoots before MP4 has joined it to vn (194 mV). An ideal 2 fF from vneg2 to VPWR
-  (not drawable: a junction that large would lower the derived limit) brings it to 136 mV; only a fast svt MP3
-  does it with the drawn devices, and that leaks the negative boost down to 68-71 % held after 100 us.
-- Sleep-lean boot_conv: a what-if search found the negative side within the limit (CBP 4.75 um, MN5 1.3 um wide,
-  9.4 % off its charge balance), but not the positive side: the hvt MP5 takes ~50 us to raise x, MP4 refills v2n
-  meanwhile, and the boost comes out deeper than its charge balance; ff 0.5 V stayed at or above ~174 mV for every
-  sizing within the lab's 10 % depth mark. An svt MP5 fixes the timing but breaks the lab's 1 pA leakage mark.
-- The MOS coupling capacitor makes the boost steep in Cb and in corner: shortening both of fast boot_ee's
-  capacitors by 20 % (`whatif ulvb_fast__boot_ee CNEG:scale_l=0.8 CPOS:scale_l=0.8`) halves the boost at 0.45 V
-  tt (vp 104.6 -> 52.4 mV, vn 86.9 -> 37.2 mV; depth 27 % off and hold 81-85 %, both failing the lab 4 marks) but
-  lowers the worst excursion only from 195 to 182 mV (ff 0.5 V). An earlier resize that met the limit (commit
-  7e26fd0: capacitors 1.53-4.29 um, worst 110-124 mV) left boosts of 16-84 mV and failed the grader (lab 4 70/100,
-  lab 3 80/100). Meeting the limit needs the transients removed (the order in which the switches and x move), not
-  smaller capacitors.
-- Short switches do remove them, at the price of the hold: `whatif ulvb_fast__boot_ee MP3:l=0.15 MP4:l=0.15
-  MP5:l=0.15 MN5:l=0.38 CNEG:scale_l=0.92 CPOS:scale_l=0.85 MP7:w=2.35` stays within 144 mV in all 12
-  corner/supply cases, but keeps only 61 % (vp) and 70 % (vn) of its boost after 100 us (the short pfet_01v8
-  switches leak), and vp is 17.5 % off its charge balance. With the fast build's devices, junction safety and
-  the lab 4 hold mark pull against each other; no sizing tried meets both.
-- The limit is set at ff 100 C by the weakest output device, sleep-lean MN1 (2 x 0.65 um nfet_01v8, the device
-  that also misses the inv_16 drive target). Sizing it for that target would raise the ff limit, by the report's
-  own derivation; that was not done here.
+**All four drivers meet the limit** (reports/junction.md: 0 of 1920 node/corner/supply entries past it). The limit
+is **198 mV** (p+/n-well at ff 100 C; 255 mV at tt). Worst per driver:
+
+| driver | worst | where |
+|---|---|---|
+| boot_conv fast | 139 mV | v2p, ff 0.5 V |
+| boot_conv sleep-lean | 181 mV | v1n, ff 0.5 V |
+| boot_ee fast | 188 mV | vpos1, ff 0.5 V |
+| boot_ee sleep-lean | 175 mV | vneg2, tt 0.5 V |
+
+**Why the limit is 198 mV and not 149 mV as before.** The criterion, the benches and the code are unchanged.
+The derivation takes the weakest output device of all four drivers, and that device changed.
+- Before, it was sleep-lean MN1: 2 x 0.65 um nfet_01v8, 1.38e-7 A at ff 100 C, which gave 149 mV.
+- Both sleep-lean drivers now have MN1 at 4 x 0.99 um, as in the fast build. The weakest device is now sleep-lean
+  MP1 (9.4 um pfet_01v8_hvt, 4.31e-7 A at ff 100 C), and the limit follows.
+- The larger MN1 was chosen for the boost, not for the limit. Its gate is most of the positive boost group, so the
+  positive overshoot fell: sleep-lean boot_ee's vpos1 went from 260 to 193 mV, with the same capacitors
+  (`whatif ulvb_lean__boot_ee MN1:w=1.98`).
+- Against the old 149 mV, three of these revisions would still fail: fast boot_ee 188 mV, sleep-lean boot_conv
+  181 mV, sleep-lean boot_ee 175 mV.
+- The larger MN1 does **not** make the sleep-lean fall faster (below); a stronger output device is only what
+  the criterion measures the junction current against.
+
+What changed, found with `python -m ulvbootlabs.verify.whatif` and then drawn and signed off (cells' READMEs):
+
+| driver | revision |
+|---|---|
+| boot_conv sleep-lean | MN1 4 x 0.99 um; CBN and CBP both 23 gate columns (L 5.21 um); 47 sites (was 46) |
+| boot_ee sleep-lean | MN1 4 x 0.99 um; CNEG 25 columns (L 5.67), CPOS 23 (L 5.21); 51 sites (was 54) |
+| boot_ee fast | CNEG 25 columns (L 5.67); MP7 0.68 um (was 1.02), so x rises slower and the ff 0.5 V boost is smaller; 55 sites (was 56) |
+| boot_conv fast | unchanged (revision 3) |
+
+The labs still give the references full marks (lab 3 and lab 4: 100/100, both builds). The worst depth is
+fast boot_ee's vn, 8.8 % off its charge balance (mark 10 %), and its hold is 94 % (mark 90 %).
+
+What the search showed, and what is still open:
+- **Fast boot_ee against the old 149 mV.** No sizing met it together with the lab 4 marks. Two things stand in
+  the way:
+  - When A falls, the isolated vneg2 dips about 60 mV (MN6 turns off before MP3 turns on). An ideal 2 fF gate
+    capacitor on vneg2 removes the dip.
+  - The positive boost at ff 0.5 V is about 2.2x the one at tt 0.45 V: the lvt MOS capacitor stays inverted
+    longer at ff. After the edge, vn droops about 5 mV by Miller coupling from the falling Y. The 90 % hold mark
+    therefore needs about 70 mV of boost at tt, and that puts ff 0.5 V near 155 mV.
+- **Sleep-lean fall drive.** The sleep-lean fall is still 5-8x slower than the kit's inv_16: 10.3 us (boot_conv)
+  and 14.8 us (boot_ee) into 4 segments at tt 0.45 V, against 1.45 us. The fall waits for the boost:
+  - x rises through the hvt MP7 (MP5 in boot_conv) into the capacitors' ~50 fF: x is at 0.24 V 20 us after the
+    edge.
+  - vn charges from vpos1 through the hvt MP4.
+  - A wider MN1, MP2 or MP4 alone did not shorten it (what-ifs: 12.2-14.2 us). An svt MP7 would, but would cost
+    the lab's 1 pA leakage mark.
 
 `python -m ulvbootlabs.verify.whatif CELL DEV:w=..|l=..|scale_l=.. [--corners tt:0.5,ff:0.5|all]` resizes named
 devices of a driver's R+C extraction (schematic names, found by their nets) and prints the grader's depth and hold
@@ -160,7 +178,7 @@ inverter, and tie-hi and tie-lo each feeding an inverter's input; the flow adds 
 | place | global and detailed placement (the self-tapped drivers fixed at the row starts); `insert_decap` (three fast decaps and one sleep-lean, to 63.4 fF); `filler_placement` with the fast fill, kept in even rows |
 | route | the sleep-lean fill in odd rows; global and detailed route on met1-met5 (seed 1): **0 violations**; OpenRCX parasitics; DEF, Verilog, SPEF |
 | placement checks | every one of the 28 cells placed; in every row no run of cells between taps (or a self-tapped driver's ends) wider than 26.68 um, and both row ends taps; the routed netlist keeps every instance and connection of the source |
-| timing | OpenSTA with the project's Liberty at tt 25 C and ss -40 C (0.45 V) and the extracted SPEF: arrival at every output driven from an input, no unannotated net. tt: slowest 30.35 us (sleep-lean boot_ee), fast boot_ee 2.54 us; ss: 0.12 s (sleep-lean), fast boot_ee 1.91 ms |
+| timing | OpenSTA with the project's Liberty at tt 25 C and ss -40 C (0.45 V) and the extracted SPEF: arrival at every output driven from an input, no unannotated net. tt: slowest 34.39 us (sleep-lean boot_ee), fast boot_ee 2.58 us; ss: 0.151 s (sleep-lean), fast boot_ee 1.58 ms |
 | merge | KLayout: the DEF with each cell's own GDS (`build/gds`), every cell filled, no stray cell |
 | DRC | Magic `drc(full)` on the flattened merged GDS and the kit's `sky130A_mr.drc` (feol, beol, offgrid): **0 and 0** |
 | LVS | Magic extraction of the merged GDS against OpenROAD's powered Verilog of the routed block, every cell read from its Hdl21 netlist (`build/netlist`): **"Circuits match uniquely"**, no property errors |
@@ -186,8 +204,8 @@ Found while doing this, and fixed in the library:
   ("unsupported table axes"). It is `input_transition_time` now, and the view tests run `report_power` on every
   Liberty (a damaged template is caught). Place and route still load LEF only, and `insert_decap` uses one nominal
   power per instance.
-- **Not passing, and not gating the block:** at ss the fast boot_ee's own tables give a 4.5-4.7 ms output fall slew
-  for every load (4.52 ms in the block), over its library's `default_max_transition` of 960 us, so OpenSTA reports one max
+- **Not passing, and not gating the block:** at ss the fast boot_ee's own tables give a 3.8-4.3 ms output fall slew
+  for every load (3.87 ms in the block), over its library's `default_max_transition` of 960 us, so OpenSTA reports one max
   slew violation (`u_fast_ee/Y`) at ss (none at tt). The report shows it as "FAIL (known; not gating)" and
   `test_no_slew_cap_fanout_limit_violations` is a strict xfail until the cell or its limit changes.
 
@@ -226,16 +244,16 @@ boot_ee 98 s, lab3 boot_conv 83 s, lab1 inv_16 62 s, lab2 clkbuf_16 59 s, the la
 (56 benches, 4 jobs on 8 shared cores) 4.5-7 min; it regenerates the same files byte for byte.
 Reference results: every lab's reference scores full marks, both builds (`tests/test_grader.py` grades all six
 reference cells). Lab 3 and 4 needed a second revision for it: boot_conv sleep-lean's CBN was shortened and
-boot_ee fast's MP6 / MN2 / MN3 lengths changed (the cells' READMEs say why). Worst depth now: boot_ee fast's
-positive side, 7.9 % off its charge balance (mark 10 %, not changed); its hold 93 % (mark 90 %). The lab 3 and 4
+boot_ee fast's MP6 / MN2 / MN3 lengths changed (the cells' READMEs say why). Worst depth now (after the junction revisions):
+boot_ee fast's vn, 8.8 % off its charge balance (mark 10 %, not changed); its hold 94 % (mark 90 %). The lab 3 and 4
 stubs hold exactly the reference's devices (a test keeps them in step), so a completed stub can reach full marks.
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
 The whole `.ci/run` on a fresh clone of main (at 7da9776, 2 cores): **33 min 15 s**, 169 passed, 1 xfailed (the
 known ss slew of the block, above). Set-up (venv, pip) about 1 min; `ulvbootlabs build` (28 cells, abutment array
 twice merged, kit XOR) 669 s; `ulvbootlabs views` (56 characterizations) 433 s; the block 38 s; the tests 797 s
-(the grader's reference, stub and planted-fault grades are most of it). `make junction` (not in the tests) took
-26 s on 6 cores. Every tool process runs single-threaded with passive waits: with
+(the grader's reference, stub and planted-fault grades are most of it). The junction check (now in `make all`
+and `make test`) took 26 s on 8 cores. Every tool process runs single-threaded with passive waits: with
 spinning OpenMP waits, two ngspice runs on two cores took 134 s each instead of 4 s.
 
 ## Tests (`make test`)
@@ -246,7 +264,7 @@ wrong stated tie level and decap value, a kit cell XORed against itself; views: 
 the regenerated ones, every LEF pin lies on its layout shape (a pin moved off its shape is caught), one arc per
 cell re-simulates within 10 % of its Liberty table (a halved delay is caught), OpenSTA reads every Liberty
 without warnings and times a path through every cell (a library missing a cell is caught); the junction check
-catches a node kicked 0.9 V below ground. A high-Vt gate `H` drawn in the n region is a stick error. The grader (`tests/test_grader.py`): every lab's
+catches a node kicked 0.9 V below ground, and `make all` / `make test` fail if a driver's node is past the limit. A high-Vt gate `H` drawn in the n region is a stick error. The grader (`tests/test_grader.py`): every lab's
 reference scores full marks (both builds), the lab 3/4 stubs place exactly the reference's devices, the Lab 1 stub
 scores low with reasons (and fails both DRC decks on its li.6), and planted faults fail their check: the Lab 4
 node from the coupling capacitor to the output gate cut (swing, and depth), MN5's gate given to x, the

@@ -9,14 +9,14 @@ capacitors are nfet_01v8_lvt. The cell carries its own well taps (`self_tapped`)
 | build | sites (stick) | width | height | area |
 |---|---|---|---|---|
 | fast | 44 | 44 x 0.46 = 20.24 um | 5.10 um | 103.2 um^2 |
-| sleep-lean | 46 | 46 x 0.46 = 21.16 um | 5.10 um | 107.9 um^2 |
+| sleep-lean | 47 | 47 x 0.46 = 21.62 um | 5.10 um | 110.3 um^2 |
 
 ## Schematic as derived (`topology.boot_conv`, sizes from `cell.toml`)
 W is the total width (finger width x fingers). Bodies are the nets that the layout actually realises (see *Body ties*).
 
 | device | fast | sleep-lean | D | G | S | B | W/L fast (um) | W/L sleep-lean (um) |
 |---|---|---|---|---|---|---|---|---|
-| MN1 | nfet_01v8_lvt | nfet_01v8 | Y | v1n | VGND | VGND | 4 x 0.99 = 3.96 / 0.15 | 2 x 0.65 = 1.30 / 0.15 |
+| MN1 | nfet_01v8_lvt | nfet_01v8 | Y | v1n | VGND | VGND | 4 x 0.99 = 3.96 / 0.15 | **4 x 0.99 = 3.96** / 0.15 |
 | MP1 | pfet_01v8 | pfet_01v8_hvt | Y | v1p | VPWR | VPWR | 4 x 2.35 = 9.40 / 0.15 | 4 x 2.35 = 9.40 / 0.15 |
 | MN2 | n | n | v1n | A | VGND | VGND | 0.65 / 0.15 | 0.65 / 0.15 |
 | MP2 | p | p | v1p | A | VPWR | VPWR | 0.65 / **0.15** | 0.65 / 0.15 |
@@ -26,8 +26,8 @@ W is the total width (finger width x fingers). Bodies are the nets that the layo
 | MP4 | p | p | v2n | x | VPWR | VPWR | 0.65 / 0.38 | 0.65 / 0.15 |
 | MN5 | n | n | x | A | VGND | VGND | 0.65 / 0.15 | 0.65 / 0.15 |
 | MP5 | p | p | x | A | VPWR | VPWR | 1.02 / 0.15 | 2.35 / 0.15 |
-| CBP | nfet_01v8_lvt | nfet_01v8_lvt | v2p | x | v2p | VGND | 0.99 / **5.21** | 0.99 / 6.13 |
-| CBN | nfet_01v8_lvt | nfet_01v8_lvt | x | v2n | x | VGND | 0.99 / **3.83** | 0.99 / **3.83** |
+| CBP | nfet_01v8_lvt | nfet_01v8_lvt | v2p | x | v2p | VGND | 0.99 / **5.21** | 0.99 / **5.21** |
+| CBN | nfet_01v8_lvt | nfet_01v8_lvt | x | v2n | x | VGND | 0.99 / **3.83** | 0.99 / **5.21** |
 
 ```
 A --[MN5/MP5 inverter]--> x
@@ -133,6 +133,24 @@ CBP:l=5.21` and then drawn:
 - The boost is shallower than before (v1n 58 mV against 153 mV above VDD at 0.45 V). That is the price of the
   limit. At light loads the fall is slower at ss than before (datasheet, 5 fF: 264 us against 163 us). The tables
   below were measured on the first sizing and are kept as its record.
+
+**Revision 4 (sleep-lean): sized to the junction limit.** Revision 2 pushed v1n/v2n 196 mV above VDD (tt 0.5 V)
+and v1p/v2p 187 mV below ground. Found with `python -m ulvbootlabs.verify.whatif ulvb_lean__boot_conv MN1:w=1.98
+CBN:l=5.21 CBP:l=5.21`, then drawn and signed off:
+- **MN1 is 4 x 0.99 um** (was 2 x 0.65), the fast build's output finger pattern. MN1's gate is most of the v1n group,
+  so the same kick lifts it less.
+- **CBN is 23 gate columns (L 5.21 um).** With the larger MN1 and CBN at 17 columns, v1n came out 42 % deeper than
+  its charge balance.
+- **CBP is 23 gate columns (L 5.21 um)**, down from 27. It brings v1p/v2p within the limit.
+- The cell is 47 sites (was 46).
+- Worst junction excursion (`make junction`): 181 mV at v1n (ff 0.5 V) and 158 mV at v1p, against the 198 mV limit.
+  The limit was 149 mV before this revision. It rose because MN1 is no longer the weakest output device of the
+  drivers; see the top-level README, "Junction safety".
+- `make grade LAB=lab3 CELL=cells/boot_conv`: 100/100. Sleep-lean v1p is 122.3 mV below ground (5.7 % off its
+  charge balance, 95 % held after 100 us). v1n is 130.6 mV above VDD (7.3 % off, 100 % held).
+- Leakage is 0.111 pA (A = 1) and 0.025 pA (A = 0).
+- Into 4 segments at tt 0.45 V: rise 5.84 us and fall 10.31 us (was 5.05 / 10.0). The fall is still about 7x slower
+  than inv_16's 1.45 us. It waits for x, which rises through the hvt MP5, and the larger MN1 does not change that.
 
 **Coupling capacitors against the gate capacitance they boost (fast build).**
 - Each capacitor is one nfet_01v8_lvt of 0.99 x 6.13 um = 6.07 um^2 of gate. Nominally that is 37.0 fF at

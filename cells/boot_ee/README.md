@@ -13,8 +13,8 @@ The coupling capacitors are nfet_01v8_lvt in both builds. The cell carries its o
 
 | build | sites (stick) | width | height | area |
 |---|---|---|---|---|
-| fast | 56 | 56 x 0.46 = 25.76 um | 5.10 um | 131.4 um^2 |
-| sleep-lean | 54 | 24.84 um | 5.10 um | 126.7 um^2 |
+| fast | 55 | 55 x 0.46 = 25.30 um | 5.10 um | 129.0 um^2 |
+| sleep-lean | 51 | 23.46 um | 5.10 um | 119.6 um^2 |
 
 ## Schematic as derived (`topology.boot_ee`, sizes from `cell.toml`)
 
@@ -22,7 +22,7 @@ W is the total width (finger width x fingers). The B column gives the body net t
 
 | device | fast | sleep-lean | D | G | S | B | W/L fast (um) | W/L sleep-lean (um) |
 |---|---|---|---|---|---|---|---|---|
-| MN1 | nfet_01v8_lvt | nfet_01v8 | Y | vn | VGND | VGND | 4 x 0.99 = 3.96 / 0.15 | 2 x 0.65 = 1.30 / 0.15 |
+| MN1 | nfet_01v8_lvt | nfet_01v8 | Y | vn | VGND | VGND | 4 x 0.99 = 3.96 / 0.15 | **4 x 0.99 = 3.96** / 0.15 |
 | MP1 | pfet_01v8 | pfet_01v8_hvt | Y | vp | VPWR | VPWR | 4 x 2.35 = 9.40 / 0.15 | 4 x 2.35 = 9.40 / 0.15 |
 | MN2 | n | n | vn | A | VGND | VGND | 0.65 / **0.38** | 0.65 / 0.15 |
 | MP2 | p | p | vp | A | VPWR | VPWR | 0.68 / 0.38 | 0.68 / 0.15 |
@@ -35,9 +35,9 @@ W is the total width (finger width x fingers). The B column gives the body net t
 | MN6 | n | n | vneg2 | A | vneg1 | **VGND** | 0.65 / 0.15 | 0.65 / 0.15 |
 | MP6 | p | p | vpos2 | A | vpos1 | VPWR | 0.68 / **0.15** | 0.68 / 0.15 |
 | MN7 | n | n | x | A | VGND | VGND | 0.65 / 0.15 | 0.65 / 0.15 |
-| MP7 | p | p | x | A | VPWR | VPWR | 1.02 / 0.15 | 2.35 / 0.15 |
-| CNEG | nfet_01v8_lvt | nfet_01v8_lvt | vneg1 | x | vneg1 | VGND | 0.99 / 6.13 | 0.99 / 6.13 |
-| CPOS | nfet_01v8_lvt | nfet_01v8_lvt | x | vpos1 | x | VGND | 0.99 / 6.13 | 0.99 / 6.13 |
+| MP7 | p | p | x | A | VPWR | VPWR | **0.68** / 0.15 | 2.35 / 0.15 |
+| CNEG | nfet_01v8_lvt | nfet_01v8_lvt | vneg1 | x | vneg1 | VGND | 0.99 / **5.67** | 0.99 / **5.67** |
+| CPOS | nfet_01v8_lvt | nfet_01v8_lvt | x | vpos1 | x | VGND | 0.99 / 6.13 | 0.99 / **5.21** |
 
 ```
 A --[MN7/MP7]--> x
@@ -127,6 +127,32 @@ off its charge balance, 93 % held after 100 us; vp 1.2 % off, 98 % held (sleep-l
 sizing and are kept as its record; the cell's Liberty and datasheet are regenerated from this revision.
 
 The paper's 65 nm sizing was: minimum devices, MP1 at 3x minimum width, inverter 9x/3x, and CNEG/CPOS of 40/30 fF. Ours is re-sized as follows.
+
+**Revision 3 (both builds): sized to the junction limit.** Revision 2 went past the limit of `reports/junction.md`:
+- fast: vneg2 195 mV below ground (tt 0.5 V), vpos1 194 mV above VDD (ff 0.5 V);
+- sleep-lean: vpos1 260 mV (ff 0.5 V) and vneg2 183 mV.
+
+Found with `python -m ulvbootlabs.verify.whatif`, then drawn and signed off:
+- **Fast: CNEG is 25 gate columns (L 5.67 um, was 6.13).** That gives a shallower negative boost, so vneg2's dip
+  when A falls starts from less.
+- **Fast: MP7 is 0.68 um (was 1.02).** x rises slower after A falls, and the positive boost at ff 0.5 V is smaller
+  (194 -> 188 mV). The fall into 4 segments goes from 1.48 to 1.57 us at tt 0.45 V.
+- **Sleep-lean: MN1 is 4 x 0.99 um (was 2 x 0.65)**, the fast build's output fingers. MN1's gate is most of the vn
+  group: with the same capacitors, vpos1 fell from 260 to 193 mV (ff 0.5 V).
+- **Sleep-lean: CNEG is 25 columns (L 5.67), and CPOS 23 (L 5.21).** CNEG at 23 columns would leave vp 11 % off its
+  charge balance, past the lab's 10 % mark.
+- Cells: fast 55 sites (was 56), sleep-lean 51 (was 54).
+- Worst junction excursion (`make junction`): fast 188 mV (vpos1, ff 0.5 V) and 180 mV (vneg2, tt 0.5 V);
+  sleep-lean 175 mV (vneg2, tt 0.5 V). The limit is 198 mV. It was 149 mV before this revision and rose because
+  the sleep-lean MN1 is no longer the weakest output device of the drivers (top-level README, "Junction safety").
+  Against 149 mV these sizings would still fail.
+- `make grade LAB=lab4 CELL=cells/boot_ee`: 100/100.
+  - fast: vp 4.8 % off its charge balance and 96 % held; vn 8.8 % off and 94 % held.
+  - sleep-lean: vp 4.2 % off and 96 % held; vn 2.4 % off and 100 % held.
+  - Leakage, sleep-lean: 0.153 pA (A = 1) and 0.130 pA (A = 0).
+- Not done: sleep-lean's fall into 4 segments is 14.8 us at tt 0.45 V, about 10x inv_16's 1.45 us. It waits for x
+  (hvt MP7 into the capacitors) and for vn (hvt MP4). A wider MN1, MP2 or MP4 alone did not shorten it.
+- The tables below were measured on the first sizing and are kept as its record.
 
 ### Output devices
 
