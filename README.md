@@ -148,13 +148,22 @@ What the search showed, and what is still open:
   - The positive boost at ff 0.5 V is about 2.2x the one at tt 0.45 V: the lvt MOS capacitor stays inverted
     longer at ff. After the edge, vn droops about 5 mV by Miller coupling from the falling Y. The 90 % hold mark
     therefore needs about 70 mV of boost at tt, and that puts ff 0.5 V near 155 mV.
-- **Sleep-lean fall drive.** The sleep-lean fall is still 5-8x slower than the kit's inv_16: 10.3 us (boot_conv)
+- **Sleep-lean fall drive.** The sleep-lean fall is still 7-10x slower than the kit's inv_16: 10.3 us (boot_conv)
   and 14.8 us (boot_ee) into 4 segments at tt 0.45 V, against 1.45 us. The fall waits for the boost:
-  - x rises through the hvt MP7 (MP5 in boot_conv) into the capacitors' ~50 fF: x is at 0.24 V 20 us after the
-    edge.
+  - x rises through the hvt MP7 (MP5 in boot_conv) into the capacitors' ~50 fF. In boot_ee as it was before this
+    revision (the what-if bench), x was at 0.24 V 20 us after the edge.
   - vn charges from vpos1 through the hvt MP4.
-  - A wider MN1, MP2 or MP4 alone did not shorten it (what-ifs: 12.2-14.2 us). An svt MP7 would, but would cost
+  - A wider MN1, MP2 or MP4 alone did not shorten it (what-ifs on that sizing: 12.2-14.2 us). An svt MP7 would, but would cost
     the lab's 1 pA leakage mark.
+  - The output devices themselves out-drive inv_16's once their gates are boosted (`ngspice -b
+    docs/benches/output_drive.sp`, tt 0.45 V, gates at the boosted levels the grader measures):
+
+    | device | sleep-lean boot_conv | sleep-lean boot_ee | inv_16 |
+    |---|---|---|---|
+    | MN1 (pull-down) | 964 nA | 259 nA | 142 nA |
+    | MP1 (pull-up) | 36 nA | 25 nA | 2.8 nA |
+
+    The gap in delay is the hvt predriver, not the output stage.
 
 `python -m ulvbootlabs.verify.whatif CELL DEV:w=..|l=..|scale_l=.. [--corners tt:0.5,ff:0.5|all]` resizes named
 devices of a driver's R+C extraction (schematic names, found by their nets) and prints the grader's depth and hold
@@ -249,11 +258,10 @@ boot_ee fast's vn, 8.8 % off its charge balance (mark 10 %, not changed); its ho
 stubs hold exactly the reference's devices (a test keeps them in step), so a completed stub can reach full marks.
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
-The whole `.ci/run` on a fresh clone of main (at 7da9776, 2 cores): **33 min 15 s**, 169 passed, 1 xfailed (the
+The whole `.ci/run` on a fresh clone of main (at 2447e82, 2 cores): **33 min 19 s**, 169 passed, 1 xfailed (the
 known ss slew of the block, above). Set-up (venv, pip) about 1 min; `ulvbootlabs build` (28 cells, abutment array
-twice merged, kit XOR) 669 s; `ulvbootlabs views` (56 characterizations) 433 s; the block 38 s; the tests 797 s
-(the grader's reference, stub and planted-fault grades are most of it). The junction check (now in `make all`
-and `make test`) took 26 s on 8 cores. Every tool process runs single-threaded with passive waits: with
+twice merged, kit XOR) 615 s; `ulvbootlabs views` (56 characterizations) 433 s; the junction check 46 s; the block
+38 s; the tests 817 s (the grader's reference, stub and planted-fault grades are most of it). Every tool process runs single-threaded with passive waits: with
 spinning OpenMP waits, two ngspice runs on two cores took 134 s each instead of 4 s.
 
 ## Tests (`make test`)
