@@ -219,7 +219,7 @@ def _check_contacts(st: Stick) -> None:
                 if ch == "H" and r < row().nwell_row:
                     raise StickError(st.path, line, col, "high-Vt gate 'H' below the nwell edge: it is a pfet")
                 if ch in "GKH" and not set(nb[:2]) & DIFFISH:
-                    raise StickError(st.path, line, col, "gate 'G' has no diffusion left or right of it")
+                    raise StickError(st.path, line, col, f"gate {ch!r} has no diffusion left or right of it")
                 if ch in "xGKHdoT" and c % 2 == 1 and (c == 1 or c == len(s)):
                     raise StickError(st.path, line, col,
                                      f"{ch!r} in the cell's edge column: only li1/met1 may sit within half a spacing of the edge")
