@@ -29,6 +29,18 @@ BUILDS = {
 # Corners signed off at 0.45 V. Near threshold the cold corner is the slow one (see README).
 CORNERS = {"tt": ("tt", 25.0), "ss": ("ss", -40.0)}
 VDD = 0.45
+# Every corner any check simulates: the signed-off two, and ff at the hot end (where junctions leak most).
+ALL_CORNERS = {**CORNERS, "ff": ("ff", 100.0)}
+
+# Static state (verify/static.py): the cases every cell with a function is checked at, the time each input
+# state is held after its edge, the edges before it, and how close to its rail the output must stay.
+STATIC_CASES = (("tt", 0.30), ("tt", 0.45), ("tt", 0.50), ("ss", 0.45), ("ff", 0.45))
+# Held 1 s at tt; at ss -40 C the kit's off-currents at 0.45 V are 27x (nfet_01v8) to 700x (pfet_01v8) below
+# tt's, so a dynamic node leaks in 1000 s what it leaks in 1.4 s at tt; at ff 100 C they are 30-600x above
+# tt's, and 1 s is kept (tests/test_static.py measures the ratios and checks these holds against them).
+STATIC_HOLD = {"tt": 1.0, "ss": 1000.0, "ff": 1.0}
+STATIC_PREAMBLE_PHASE = {"tt": 0.1, "ss": 2.0, "ff": 0.01}  # s per preamble edge: every edge completes
+STATIC_WITHIN = 0.10  # outputs within 10 % of VDD of their rail
 
 
 @dataclass(frozen=True)
