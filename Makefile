@@ -4,7 +4,7 @@ VENV   := build/venv
 BIN    := $(VENV)/bin
 JOBS   ?= $(shell nproc)
 
-.PHONY: all setup library block views update-views datasheets junction test taps grade tables clean
+.PHONY: all setup library block views update-views datasheets junction test taps grade tables unmet release clean
 
 all: library
 	$(BIN)/ulvbootlabs block -j $(JOBS)
@@ -18,7 +18,15 @@ $(BIN)/ulvbootlabs: pyproject.toml
 	$(BIN)/pip install -q -e '.[hdl]' || echo "NOTE: Hdl21 did not install; netlists come from the plain CDL writer"
 	@touch $@
 
-setup: $(BIN)/ulvbootlabs
+# The kit first, before the venv is made: $(PDK_ROOT)/sky130A must be the kit the project knows (src/ulvbootlabs/kit.py,
+# stdlib only), else one `nokit:` line and a stop. The venv is made only after the check has passed.
+.PHONY: kit
+kit:
+	@test -n "$(PYTHON)" || { echo "need python3.11 (or python3)"; exit 1; }
+	@PYTHONPATH=src $(PYTHON) -m ulvbootlabs.kit
+
+setup: kit
+	@$(MAKE) --no-print-directory $(BIN)/ulvbootlabs
 
 # Build and sign off every cell, then characterize it and check the regenerated views against views/, then the
 # junction safety of the bootstrapped drivers (fails if any node goes past the derived limit; build/reports/junction.md).
@@ -69,6 +77,19 @@ taps: setup
 test: library
 	$(BIN)/ulvbootlabs block -j $(JOBS)
 	$(BIN)/pytest -q -n $(JOBS) tests
+
+# The list of figures not yet met (unmet.toml), with the last run's state of each row.
+unmet: setup
+	@$(BIN)/ulvbootlabs unmet
+
+# A release is cut only while unmet.toml holds no row, and only after the whole test passes: then the commit is
+# packed into build/release.
+release: setup
+	@$(BIN)/ulvbootlabs unmet --release
+	$(MAKE) test
+	@mkdir -p build/release
+	git archive --format=tar.gz -o build/release/ulvbootlabs-$$(git describe --always --dirty).tar.gz HEAD
+	@echo "wrote build/release/ulvbootlabs-$$(git describe --always --dirty).tar.gz"
 
 clean:
 	rm -rf build

@@ -3,9 +3,18 @@ from pathlib import Path
 
 import pytest
 
-from ulvbootlabs import cells, flow
+from ulvbootlabs import cells, flow, kit
 
 CASES = Path(__file__).parent / "cases"
+
+
+@pytest.hookimpl(tryfirst=True)
+def pytest_sessionstart(session):
+    """No kit, no tests: the whole session stops at once with the `nokit:` line (under pytest-xdist the controller
+    stops here, before it starts any worker)."""
+    why = kit.problem()
+    if why:
+        pytest.exit(why, returncode=2)
 
 
 class Base(type(Path())):

@@ -1,6 +1,5 @@
 """The routed block (issue 6): OpenROAD places and routes every cell of both builds in the ulv15t SITE, and the
 merged GDS passes both DRC decks and LVS; planted faults on copies must be caught."""
-import fcntl
 import json
 import re
 import xml.etree.ElementTree as ET
@@ -8,11 +7,11 @@ import xml.etree.ElementTree as ET
 import gdstk
 import pytest
 
-from ulvbootlabs import BUILD
+from ulvbootlabs import BUILD, unmet
 from ulvbootlabs.array import plan
 from ulvbootlabs.pnr import BLOCK, route, signoff, spec, sta
 from ulvbootlabs.pnr import platform as plat
-from ulvbootlabs.pnr.block import run
+from ulvbootlabs.pnr.block import STAGES
 from ulvbootlabs.tech import CORNERS, row, rule
 from ulvbootlabs.verify import drc
 
@@ -21,13 +20,11 @@ SP = spec()
 
 @pytest.fixture(scope="session")
 def block():
-    """The block's result (build/block/result.json); run the flow once if `make block` has not (one worker at a
-    time: pytest-xdist workers share the lock)."""
-    BUILD.mkdir(exist_ok=True)
-    with open(BUILD / "block.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (BLOCK / "result.json").exists():
-            run(jobs=2)
+    """The block's result (build/block/result.json), made by `make block` before pytest: the tests read build/,
+    they never run the flow into it."""
+    if not (BLOCK / "result.json").exists():
+        pytest.fail(f"build/block/result.json missing: run `make block` (make test runs it first); looked in {BLOCK}",
+                    pytrace=False)
     result = json.loads((BLOCK / "result.json").read_text())
     result["stages"] = {s["name"]: s for s in result["stages"]}
     return result
@@ -39,9 +36,11 @@ def pf(block, tmp_path_factory):
     return plat.generate(tmp_path_factory.mktemp("platform") / plat.NAME)
 
 
-def test_every_gating_stage_passes(block):
-    failed = {n: s["summary"] for n, s in block["stages"].items() if s["required"] and not s["ok"]}
-    assert block["ok"] and not failed, failed
+def test_every_stage_passes_or_is_listed_unmet(block):
+    """Every stage ran; each failing check of the block is a row of unmet.toml, and no row of the block passes."""
+    assert len(block["stages"]) == STAGES, list(block["stages"])
+    rec = {"block": {"subjects": [SP.design], "checks": block["checks"]}}
+    assert unmet.reconcile(rec, unmet.rows()) == ([], []) and block["ok"]
 
 
 def test_platform_has_the_site_rails_and_tap_distance(pf):
@@ -117,10 +116,13 @@ def test_timing_reported_at_tt_and_ss(block):
     assert all(got["ss"]["arrival"][o] > got["tt"]["arrival"][o] for o in sta.timed_outputs(SP))
 
 
-@pytest.mark.xfail(strict=True, reason="ss: the fast boot_ee's own Liberty tables give a 4.5-4.7 ms output fall slew, over "
-                                       "its library's default_max_transition of 960 us (README, Block)")
-def test_no_slew_cap_fanout_limit_violations(block):
-    assert not any(sta.parse((BLOCK / f"timing_{k}.rpt").read_text())["limit_violations"] for k in CORNERS)
+def test_slew_cap_fanout_limit_violations_are_exactly_the_listed_ones(block):
+    """A limit violation is a check of its own (corner and pin); each found is a row of unmet.toml, each row of the
+    kind is found. The ss slew of the fast boot_ee is such a row until issue 14 meets it."""
+    found = {k: sta.parse((BLOCK / f"timing_{k}.rpt").read_text())["limit_violations"] for k in CORNERS}
+    ids = {unmet.check_id("block", SP.design, f"timing limit {k} {x.split()[0]}") for k, vs in found.items() for x in vs}
+    listed = {r.check for r in unmet.rows() if r.check.startswith(f"block: {SP.design}: timing limit ")}
+    assert ids == listed, (ids, listed)
 
 
 # Planted faults on copies of the merged GDS and the netlist

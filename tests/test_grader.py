@@ -8,9 +8,10 @@ import pytest
 
 from ulvbootlabs import cli
 from ulvbootlabs.cells import CELLS
-from ulvbootlabs.grader import ladder, tasks
+from ulvbootlabs.grader import checks, ladder, spice, tasks
 from ulvbootlabs.grader.checks import grade
 from ulvbootlabs.grader.labs import LABS, score
+from ulvbootlabs.verify.tools import SafetyNetTimeout
 from ulvbootlabs.views.datasheet import KIT_SPICE
 
 DRC = ("drc_magic", "drc_klayout")
@@ -148,8 +149,15 @@ def _broken(tmp_path, kind: str) -> Path:
     return d
 
 
+@pytest.fixture
+def grade_home(tmp_path, monkeypatch):
+    """`ulvbootlabs grade` puts a grade's files under BUILD/grade/...: in the tests, under tmp_path."""
+    monkeypatch.setattr(checks, "BUILD", tmp_path / "build")
+    return tmp_path / "build"
+
+
 @pytest.mark.parametrize("kind", ["nostick", "garbage", "badtoml", "magic"])
-def test_broken_submission_gives_zeros_with_messages(tmp_path, capsys, kind):
+def test_broken_submission_gives_zeros_with_messages(tmp_path, grade_home, capsys, kind):
     d = _broken(tmp_path, kind)
     # lab1 has two parts: with no readable cell.toml the part cannot be told, and nothing is graded
     lab = "lab1" if kind == "badtoml" else "lab4"
@@ -163,7 +171,7 @@ def test_broken_submission_gives_zeros_with_messages(tmp_path, capsys, kind):
     assert want in out.out
 
 
-def test_unknown_lab_is_a_message(capsys):
+def test_unknown_lab_is_a_message(grade_home, capsys):
     assert cli.main(["grade", "lab9", str(CELLS / "inv_4")]) == 2
     assert "no lab 'lab9'" in capsys.readouterr().out
 
@@ -174,6 +182,35 @@ def test_bench_that_cannot_run_is_a_message(tmp_path):
     out = tasks.bench(str(bad), "bad", "A", "tt", tmp_path, [1], ladder.Segment(1000, 0.3, 157.0, 76e-15), {},
                       None)
     assert not out.ok and out.msg
+
+
+def _slow_benches(monkeypatch):
+    """The planted fault: benches slower than their safety net. The net at 1 s, and every ladder bench loading the
+    kit's whole corner section (~4 s of ngspice start-up, TOOLCHAIN-NOTES section 8) instead of the cut one."""
+    monkeypatch.setattr(spice, "SAFETY_NET", 1)
+    monkeypatch.setattr(ladder, "header", lambda corner, folder, full=False, **kw: spice.header(corner, folder,
+                                                                                               True, **kw))
+
+
+def test_bench_task_past_its_safety_net_raises(tmp_path, monkeypatch):
+    """A bench past its safety net is not a message (a lost mark): tasks.bench raises SafetyNetTimeout naming the
+    bench (planted: _slow_benches)."""
+    _slow_benches(monkeypatch)
+    with pytest.raises(SafetyNetTimeout, match=r"^SAFETY NET: ladder bench ss of sky130_fd_sc_hd__inv_16: "):
+        tasks.bench(str(KIT_SPICE), "sky130_fd_sc_hd__inv_16", "~A", "ss", tmp_path, [1],
+                    ladder.Segment(1000, 0.3, 157.0, 76e-15), {}, None)
+
+
+def test_bench_past_its_safety_net_aborts_the_grade_loudly(tmp_path, grade_home, capsys, monkeypatch):
+    """`ulvbootlabs grade` with benches slower than their safety net (_slow_benches; the forked workers inherit
+    it): a `SAFETY NET:` line naming the bench, exit 3, and no score line (no mark is silently lost)."""
+    _slow_benches(monkeypatch)
+    rc = cli.main(["grade", "lab1", str(CELLS / "inv_4"), "--build", "fast", "-j", "1"])
+    out = capsys.readouterr()
+    lines = out.out.splitlines()
+    assert rc == 3, out.out
+    assert any(ln.startswith("SAFETY NET: ladder bench ") and "ulvb_fast__inv_4" in ln for ln in lines), out.out
+    assert "Score" not in out.out and "Traceback" not in out.out + out.err, out.out
 
 
 # ------------------------------------------------------------------------------------------ what checks stand on

@@ -14,8 +14,10 @@ DRIVERS = junction_limit.driver_netlists()
 
 @pytest.fixture(scope="module")
 def limit(tmp_path_factory):
-    if not all(p.exists() for p, _ in DRIVERS):
-        pytest.skip("driver extractions not built (run `ulvbootlabs build` first)")
+    missing = [str(p) for p, _ in DRIVERS if not p.exists()]
+    if missing:
+        pytest.fail(f"driver extractions missing ({', '.join(missing)}): run `make all` first (make test does)",
+                    pytrace=False)
     return junction_limit.diode_limit(tmp_path_factory.mktemp("limit"))
 
 
@@ -55,7 +57,7 @@ def test_whatif_finds_every_device_and_resizes_it(name, count, tmp_path):
     size asked for (an unknown device is refused)."""
     from ulvbootlabs.verify import whatif
     if not (whatif.EXT / f"{name}.rc.spice").exists():
-        pytest.skip("driver extractions not built (run `ulvbootlabs build` first)")
+        pytest.fail(f"{whatif.EXT / name}.rc.spice missing: run `make all` first (make test does)", pytrace=False)
     devs = whatif.devices(name)
     assert len(devs) == count and all(devs.values()), devs
     cap = "CPOS" if name.endswith("boot_ee") else "CBN"

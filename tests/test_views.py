@@ -2,7 +2,6 @@
 cell re-simulates within 10 % of its table, OpenSTA reads every Liberty and times a path through each cell.
 Needs `make all` (build/ext, build/gds, build/views)."""
 import functools
-import os
 import re
 from pathlib import Path
 
@@ -45,14 +44,18 @@ def test_lef_pin_moved_off_its_shape_is_caught(tmp_path):
     assert problems and problems[0].startswith("A ")
 
 
-@functools.lru_cache
-def spot(cell_name: str, build: str) -> dict[str, float]:
-    """One table point of a one-input cell, re-simulated at tt in a deck of its own."""
-    c = next(c for c, b in LOGIC if c.name == cell_name)
-    name = c.full_name(build)
-    t = characterize(c, build, "tt", BUILD / "ext" / f"{name}.pex.spice", name, BUILD / "work" / name / f"spot{os.getpid()}",
-                     points=[(2, 2)])
-    return {k: t.arcs[k][2][2] for k in ("cell_rise", "cell_fall")}
+@pytest.fixture(scope="session")
+def spot(tmp_path_factory):
+    """spot(cell, build): one table point of a one-input cell, re-simulated at tt in a deck of its own, in a run
+    folder of this pytest(-xdist) worker's own (reads build/ext, writes nothing into build/)."""
+    @functools.lru_cache
+    def one(cell_name: str, build: str) -> dict[str, float]:
+        c = next(c for c, b in LOGIC if c.name == cell_name)
+        name = c.full_name(build)
+        t = characterize(c, build, "tt", BUILD / "ext" / f"{name}.pex.spice", name,
+                         tmp_path_factory.mktemp(f"spot-{name}"), points=[(2, 2)])
+        return {k: t.arcs[k][2][2] for k in ("cell_rise", "cell_fall")}
+    return one
 
 
 def _lib(build: str) -> str:
@@ -61,11 +64,11 @@ def _lib(build: str) -> str:
 
 
 @pytest.mark.parametrize("cell,build", LOGIC, ids=[f"{c.name}-{b}" for c, b in LOGIC])
-def test_one_arc_resimulates_within_10_percent(cell, build):
+def test_one_arc_resimulates_within_10_percent(spot, cell, build):
     assert check.spot_compare(_lib(build), cell.full_name(build), spot(cell.name, build)) == []
 
 
-def test_halved_liberty_delay_is_caught():
+def test_halved_liberty_delay_is_caught(spot):
     c, b = LOGIC[0]
     name = c.full_name(b)
     text = _lib(b)

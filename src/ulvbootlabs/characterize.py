@@ -15,7 +15,7 @@ from pathlib import Path
 from .cells import Cell
 from .tech import CORNERS, VDD
 from .verify.sim import PHASE, _head, _inst, _supplies, py_expr
-from .verify.tools import run
+from .verify.tools import ngspice
 
 LOADS = [0.001e-12, 0.005e-12, 0.02e-12, 0.08e-12, 0.32e-12]  # F
 SLEW_BASE = [1, 4, 15, 60, 240]  # input transitions (10-90 %), in units of the build/corner's time scale
@@ -117,8 +117,7 @@ def characterize(cell: Cell, build: str, corner: str, netlist: Path, name: str, 
     tag = f"char_{corner}" + ("_spot" if points else "")
     # one copy per run: the tt and ss jobs of a cell run at once, and a shared copy was read while rewritten
     netlist = canonical(netlist, workdir / f"{name}.{tag}.canonical.spice")
-    (workdir / f"{tag}.sp").write_text(deck(cell, build, corner, netlist, name, points))
-    p = run(["ngspice", "-b", f"{tag}.sp"], workdir, workdir / f"{tag}.log", timeout=3600)
+    p = ngspice(deck(cell, build, corner, netlist, name, points), workdir, tag)  # default safety net
     t = Tables(cell.name, build, corner, slews(build, corner), list(LOADS))
     if not cell.inputs:
         m = re.search(r"ULVB_LEAK (\S+)", p.stdout)

@@ -7,7 +7,7 @@ import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 
-from . import BUILD
+from . import BUILD, unmet
 from .cells import library
 from .tech import BUILDS
 
@@ -59,7 +59,19 @@ def cmd_build(a) -> int:
     print(text)
     print(array.plan().report())
     print(f"wrote {BUILD / 'report.md'} in {time.time() - t0:.0f} s")
-    return 0 if all(r.ok for r in results) and all(ok for _, ok, _ in extra) else 1
+    checks = {unmet.check_id("build", r.name, s): v for r in results for s, v in r.steps.items()}
+    if not results or any(not r.steps for r in results):
+        checks[unmet.check_id("build", "library", "every cell signed off")] = (False, "a cell has no result")
+    checks.update({unmet.check_id("build", "library", n): (ok, t) for n, ok, t in extra})
+    subjects = [r.name for r in results] + ([] if a.cells else ["library"])
+    return _judge("build", subjects, checks)
+
+
+def _judge(stage: str, subjects: list[str], checks: dict) -> int:
+    """A stage passes when every failing check is a row of unmet.toml and no row of it passes (unmet.py)."""
+    ok, lines = unmet.verdict(stage, subjects, checks)
+    print("\n".join(lines), flush=True)
+    return 0 if ok else 1
 
 
 def cmd_views(a) -> int:
@@ -78,7 +90,8 @@ def cmd_views(a) -> int:
     for d in diff:
         print(d)
     print("views: regenerated views equal the committed ones" if not diff else f"views: {len(diff)} files differ")
-    return 0 if not diff else 1
+    check = unmet.check_id("views", "library", "regenerated views equal the committed ones")
+    return _judge("views", ["library"], {check: (not diff, "; ".join(diff) or "equal")})
 
 
 def cmd_datasheets(a) -> int:
@@ -118,14 +131,43 @@ def cmd_grade(a) -> int:
     from pathlib import Path
     from .grader.checks import grade
     from .grader.labs import SubmissionError, score
+    from .verify.tools import SafetyNetTimeout
     try:
         text, items, lab, _ = grade(a.lab, Path(a.cell), jobs=a.jobs or 2, builds=a.builds)
     except SubmissionError as e:
         print(e)
         return 2
+    except SafetyNetTimeout as e:  # a hung tool run: no score at all, never a silently lost mark
+        print(e if str(e).startswith("SAFETY NET:") else f"SAFETY NET: {e}", flush=True)
+        print("grade aborted: a tool run passed its safety net (a hang to fix, not a result); no score given")
+        return 3
     print(text, flush=True)
     sc = score(lab, items)
     return 0 if all(g >= p - 1e-9 for g, p, _ in sc.values()) else 1
+
+
+def cmd_unmet(a) -> int:
+    """Print the list of figures not yet met, with what the last run measured; --check: fail on a failure the list
+    does not hold or a row that passes; --release: fail while the list holds any row."""
+    try:
+        listed = unmet.rows()
+        print(unmet.text(), end="")
+    except unmet.ListError as e:
+        print(e)
+        return 2
+    rc = 0
+    if a.check:
+        rec = unmet.load()
+        unexpected, stale = unmet.reconcile(rec, listed)
+        missing = [s for s in unmet.STAGES if s not in rec]
+        for line in [f"UNLISTED FAILURE {u}" for u in unexpected] + [f"STALE ROW {s}" for s in stale] + \
+                [f"NOT RUN: stage {s} recorded nothing (run `make all`)" for s in missing]:
+            print(line)
+        rc = 1 if unexpected or stale or missing else 0
+    if a.release and listed:
+        print(f"release refused: {unmet.LIST.name} holds {len(listed)} row(s); a release is cut only when it is empty")
+        rc = 1
+    return rc
 
 
 def cmd_tables(a) -> int:
@@ -165,12 +207,25 @@ def main(argv: list[str] | None = None) -> int:
     g.add_argument("--build", dest="builds", action="append", choices=list(BUILDS), help="only this build")
     g.add_argument("-j", "--jobs", type=int, help="worker processes (default 2)")
     g.set_defaults(func=cmd_grade)
+    u = sub.add_parser("unmet", help="print the list of figures not yet met (unmet.toml) with the last run's state")
+    u.add_argument("--check", action="store_true", help="exit 1 on a failure the list does not hold or a stale row")
+    u.add_argument("--release", action="store_true", help="exit 1 while the list holds any row")
+    u.set_defaults(func=cmd_unmet)
     tb = sub.add_parser("tables", help="regenerate reports/leakage.md and reports/driver-delays.md")
     tb.add_argument("-j", "--jobs", type=int)
     tb.add_argument("--only", choices=["leakage", "delays"], help="one table only")
     tb.set_defaults(func=cmd_tables)
     a = ap.parse_args(argv)
-    return a.func(a)
+    if a.cmd in ("build", "views", "datasheets", "block", "grade", "tables"):  # the subcommands that read the kit
+        from . import kit
+        if not kit.check():  # one `nokit:` line, before anything reads it
+            return 2
+    from .verify.tools import SafetyNetTimeout
+    try:
+        return a.func(a)
+    except SafetyNetTimeout as e:  # a hung tool run (a table run, a Magic run of the flow): loud, never a result
+        print(e if str(e).startswith("SAFETY NET:") else f"SAFETY NET: {e}", flush=True)
+        return 3
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ from .layout.geom import build_layout
 from .layout.magic import paint_tcl
 from .stick import StickError, parse
 from .tech import CORNERS
-from .verify import drc, lvs, sim
+from .verify import drc, lvs, sim, static
 from .verify.tools import TEMPLATES, fresh, magic, run, template
 
 
@@ -65,7 +65,7 @@ def draw(cell: Cell, build: str, d: dict[str, Path], mutate=None) -> float:
 
 
 def signoff(cell: Cell, build: str, tap: tuple[str, float] | None, base: Path = BUILD, mutate=None,
-            steps: tuple[str, ...] = ("drc", "lvs", "sim")) -> Result:
+            steps: tuple[str, ...] = ("drc", "lvs", "sim", "static")) -> Result:
     d = dirs(base)
     name = cell.full_name(build)
     res = Result(cell.name, build, name, self_tapped=cell.self_tapped)
@@ -80,7 +80,7 @@ def signoff(cell: Cell, build: str, tap: tuple[str, float] | None, base: Path = 
     res.set("schematic", True, f"{which} netlist")
     if "drc" in steps:
         _drc(res, cell, tap, d, work)
-    if "lvs" in steps or "sim" in steps:
+    if {"lvs", "sim", "static"} & set(steps):
         _extract_lvs_sim(res, cell, build, d, work, steps)
     (work / "result.json").write_text(json.dumps(asdict(res), indent=1, sort_keys=True))
     return res
@@ -120,8 +120,14 @@ def _extract_lvs_sim(res: Result, cell: Cell, build: str, d: dict[str, Path], wo
     if "lvs" in steps:
         lv = lvs.lvs(lvs_sp, d["netlist"] / f"{name}.spice", name, work)
         res.set("lvs", lv.match, lv.summary())
+    net = rc_sp if rc_sp.exists() else pex_sp
     if "sim" in steps:
-        net = rc_sp if rc_sp.exists() else pex_sp
         for corner in CORNERS:
             s = sim.check(cell, build, net, name, corner, work / "sim")
             res.set(f"sim_{corner}", s.ok, s.why)
+    if "static" in steps and cell.kind in static.KINDS:
+        if not rc_sp.exists():
+            res.set("static", False, "no R+C extraction to check the static state on")
+            return
+        for case in static.check(cell, rc_sp, name, work):
+            res.set(f"static {case.key}", case.ok, case.why)

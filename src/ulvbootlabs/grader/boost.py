@@ -107,7 +107,7 @@ def expected(rc: Path, name: str, nodes: dict[str, str], spec: dict, side: str, 
     def pwl(v0: float, v1: float, ta: float, tb: float) -> str:
         return f"pwl(0 {v0:g} {ta:.4g} {v0:g} {tb:.4g} {v1:g})"
 
-    lines = header(corner, title=f"charge conservation, {side} boost") + [f".include {sub.resolve()}"]
+    lines = header(corner, work, title=f"charge conservation, {side} boost") + [f".include {sub.resolve()}"]
     conn = []
     for p in ports:
         u = p.upper()

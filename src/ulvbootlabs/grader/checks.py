@@ -1,6 +1,8 @@
 """Grade one submission for one lab: draw, DRC (Magic full + KLayout deck), extraction and netgen LVS against the
 lab's Hdl21 netlist, then ngspice on the R+C extraction (ladder bench per corner, charge-conservation bench per
-boosted side), in parallel worker processes with progress; then score against the rubric."""
+boosted side), in parallel worker processes with progress; then score against the rubric. Every file of a grade,
+the met4 segment and the benches' model headers included, goes into the grade's own base folder. A tool past
+its safety net raises SafetyNetTimeout out of grade(): the grade stops, no score is given."""
 from __future__ import annotations
 
 import hashlib
@@ -9,6 +11,7 @@ from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 from .. import BUILD
+from ..verify.tools import SafetyNetTimeout
 from . import leakage, tasks
 from .boost import excursion, rail_of
 from .labs import CHECKS, Item, Lab, Submission, lab, report, submission
@@ -112,9 +115,11 @@ def grade(lab_key: str, folder: Path, jobs: int = 2, builds: list[str] | None = 
     base = Path(base or BUILD / "grade" / lab_key / f"{sub.name}-{tag}")
     seg = None
     try:
-        seg = segment()
+        seg = segment(base / "wire")
         say(f"RC ladder segment: {seg.describe()}")
         info.append(f"RC ladder: {', '.join(str(n) for n in lb.bench['segments'])} segments, each {seg.describe()}")
+    except SafetyNetTimeout:
+        raise
     except Exception as e:  # noqa: BLE001
         say(f"the met4 segment could not be drawn or extracted: {e}")
     function = sub.schematic.function[sub.schematic.outputs[0]]
@@ -134,6 +139,9 @@ def grade(lab_key: str, folder: Path, jobs: int = 2, builds: list[str] | None = 
                 kind, b, *rest = todo.pop(fut)
                 try:
                     out = fut.result()
+                except SafetyNetTimeout:  # a hang: stop the grade (queued tasks are dropped), no score
+                    ex.shutdown(wait=False, cancel_futures=True)
+                    raise
                 except Exception as e:  # noqa: BLE001 - a worker that died
                     out = tasks.Out(False, f"worker failed: {type(e).__name__}: {e}")
                 if kind == "draw":

@@ -1,7 +1,7 @@
 """The RC-ladder load and the driver bench.
 
 The load is N segments (1 to 4) of a minimum-width met4 wire that the project draws in Magic from
-tests/cases/met4_segment.tcl and extracts at run time (into build/grader/wire): each segment is a pi section,
+tests/cases/met4_segment.tcl and extracts at run time (into the grade's own folder): each segment is a pi section,
 C/2 - R - C/2, with Magic's lumped R and C of the net.
 
 The bench drives one copy of the cell per ladder length from one input, each with its own supply source:
@@ -21,14 +21,13 @@ import re
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from .. import BUILD, ROOT
+from .. import ROOT
 from ..tech import VDD
 from ..verify.sim import RAMP, py_expr, subckt_ports
 from ..verify.tools import fresh, magic
 from .spice import SpiceError, header, spice
 
 SEGMENT_TCL = ROOT / "tests" / "cases" / "met4_segment.tcl"
-WIRE = BUILD / "grader" / "wire"
 PHASE = {"tt": 1e-3, "ss": 1.0}  # s at 0.45 V: as the sign-off function check (README, Corners)
 PHASE_VDD = {"tt": {0.3: 30.0, 0.4: 3.0}, "ss": {0.3: 150.0, 0.4: 5.0}}  # stretch below 0.45 V (junction.py)
 STIM = (1, 0, 1, 0)  # input value per phase
@@ -67,11 +66,12 @@ def parse_ext(ext: Path) -> tuple[float, float]:
     return r * rscale / 1000.0, c * cscale * 1e-18
 
 
-def segment(wire_dir: Path = WIRE) -> Segment:
-    """Draw and extract the met4 segment, every run (about 3 s), in build/grader/wire; segment.json records it."""
+def segment(wire_dir: Path) -> Segment:
+    """Draw and extract the met4 segment, every run (about 3 s), in wire_dir (a folder of the caller's own: the
+    grade's base folder); segment.json records it."""
     src = SEGMENT_TCL.read_text()
     wire_dir.mkdir(parents=True, exist_ok=True)
-    with open(wire_dir / ".lock", "w") as lock:  # parallel graders take turns in the one folder
+    with open(wire_dir / ".lock", "w") as lock:  # two grades of one submission share their base folder
         fcntl.flock(lock, fcntl.LOCK_EX)
         return _draw_segment(src, wire_dir, wire_dir / "segment.json")
 
@@ -133,7 +133,7 @@ def run_bench(netlist: Path, name: str, function: str, corner: str, workdir: Pat
     ph = phase or phase_for(corner, vdd)
     ports = subckt_ports(netlist, name)
     inverting = not bool(eval(py_expr(function), {}, {"A": 1}))
-    lines = header(corner, full_models) + ([options] if options else []) + [f".include {netlist.resolve()}"]
+    lines = header(corner, workdir, full_models) + ([options] if options else []) + [f".include {netlist.resolve()}"]
     pts = []
     for k, s in enumerate(STIM):
         t0 = k * ph
@@ -174,7 +174,7 @@ def run_bench(netlist: Path, name: str, function: str, corner: str, workdir: Pat
     for p, state in ((2, "A=1"), (3, "A=0")):
         lines.append(f"meas tran i{p} avg i(VDD{segs[0]}) from={(p + 0.9) * ph:.9g} to={(p + 1) * ph:.9g}")
     lines += [".endc", ".end"]
-    got = spice("\n".join(lines) + "\n", workdir, tag, timeout=1800)
+    got = spice("\n".join(lines) + "\n", workdir, tag)
     if not got:
         raise SpiceError(f"ngspice printed no measurement (see {workdir}/{tag}.log)")
     levels = {n: {p: got.get(f"l{n}_{p}") for p in range(1, len(STIM))} for n in segs}

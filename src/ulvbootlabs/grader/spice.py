@@ -1,67 +1,49 @@
 """ngspice for the grader: a model header per corner and a runner that turns failures into messages.
 
-The header loads only the parameter and transistor-model files of the kit's combined library section (the same
-files, in the same order, as `.lib sky130.lib.spice <corner>` includes for fets): a deck starts in ~0.3 s instead
-of ~4.6 s, with identical results (tests/test_grader.py compares the two on a driver).
+The header loads the kit's corner section cut to its parameters and fet/diode models (verify/models.py), written
+into the bench's own folder: a deck starts in ~0.3 s instead of ~4.6 s, with identical results
+(tests/test_grader.py compares the two on the kit's inv_16; the grader's earlier fet-only header gave
+bit-identical benches on boot_ee at tt and ss).
 """
 from __future__ import annotations
 
-import os
 import re
 from pathlib import Path
 
-from .. import BUILD
 from ..tech import CORNERS, SPICE_LIB
-from ..verify.tools import run
+from ..verify import models
+from ..verify.tools import NGSPICE_SAFETY_NET, SafetyNetTimeout, ngspice
 
-MODELS = BUILD / "grader" / "models"
-COMBINED = SPICE_LIB.parent
+# The safety net of one grader bench (s): a hung run, not a result. Reaching it aborts the whole grade loudly
+# (SafetyNetTimeout passes through tasks.guarded to `ulvbootlabs grade`, which exits 3); it never costs marks.
+SAFETY_NET = NGSPICE_SAFETY_NET
 
 
 class SpiceError(Exception):
     """ngspice failed, did not converge or gave no value: the message says which and where the log is."""
 
 
-def model_file(corner: str) -> Path:
-    lib, _ = CORNERS[corner] if corner in CORNERS else (corner, 25.0)
-    f = MODELS / f"fets_{lib}.spice"
-    text = "\n".join([
-        f"* sky130A {lib}: parameters and fet models only (as in {SPICE_LIB.name}, section {lib})",
-        ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-        ".param process_mc_factor=1", ".param mismatch_factor=1",
-        f".include {COMBINED}/continuous/parameters_fet_{lib}.spice",
-        f".include {COMBINED}/continuous/parameters_res_nom.spice",
-        f".include {COMBINED}/continuous/parameters_cap_nom.spice",
-        f".include {COMBINED}/continuous/models_global.spice",
-        f".include {COMBINED}/continuous/models_fet.spice", ""])
-    f.parent.mkdir(parents=True, exist_ok=True)
-    if not f.exists() or f.read_text() != text:  # atomic: parallel graders may read it meanwhile
-        tmp = f.with_suffix(f".{os.getpid()}.tmp")
-        tmp.write_text(text)
-        os.replace(tmp, f)
-    return f
-
-
-def header(corner: str, full: bool = False, title: str = "ulvbootlabs grader bench") -> list[str]:
-    """Deck head: models of the corner (tt 25 C, ss -40 C), its temperature, gmin 1e-18 (TOOLCHAIN-NOTES section 8)."""
+def header(corner: str, folder: Path, full: bool = False, title: str = "ulvbootlabs grader bench") -> list[str]:
+    """Deck head: models of the corner (tt 25 C, ss -40 C), its temperature, gmin 1e-18 (TOOLCHAIN-NOTES section 8).
+    The cut model section is written into `folder` (the bench's own); full=True loads the whole kit section."""
     lib, temp = CORNERS[corner]
-    models = f".lib {SPICE_LIB} {lib}" if full else f".include {model_file(corner)}"
-    return [f"* {title}, corner {corner}", models, f".temp {temp:g}", ".option gmin=1e-18 reltol=1e-4 abstol=1e-16"]
+    models_line = f".lib {SPICE_LIB} {lib}" if full else f".include {models.section(lib, folder)}"
+    return [f"* {title}, corner {corner}", models_line, f".temp {temp:g}", ".option gmin=1e-18 reltol=1e-4 abstol=1e-16"]
 
 
 NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
 
-def spice(deck: str, workdir: Path, tag: str, timeout: int = 900) -> dict[str, float]:
-    """Run a deck in batch; return every `name = value` it printed (names lower case). Raises SpiceError."""
-    workdir.mkdir(parents=True, exist_ok=True)
-    sp = workdir / f"{tag}.sp"
-    sp.write_text(deck)
-    log = workdir / f"{tag}.log"
+def spice(deck: str, workdir: Path, tag: str, timeout: int | None = None) -> dict[str, float]:
+    """Run a deck in batch; return every `name = value` it printed (names lower case). Raises SpiceError, or
+    SafetyNetTimeout past the safety net (default SAFETY_NET, read at call time)."""
+    sp, log = workdir / f"{tag}.sp", workdir / f"{tag}.log"
     try:
-        p = run(["ngspice", "-b", sp.name], workdir, log, timeout=timeout)
-    except Exception as e:  # timeout, missing binary
-        raise SpiceError(f"ngspice did not finish ({type(e).__name__}: {e}); deck {sp}") from None
+        p = ngspice(deck, workdir, tag, timeout=SAFETY_NET if timeout is None else timeout)
+    except SafetyNetTimeout:
+        raise  # loud: never a lost mark
+    except OSError as e:  # no ngspice binary, a folder that cannot be written
+        raise SpiceError(f"ngspice did not start ({type(e).__name__}: {e}); deck {sp}") from None
     text = p.stdout + p.stderr
     if re.search(r"timestep too small|singular matrix|Transient solution failed|doAnalyses: iteration limit",
                  text, re.I):

@@ -19,6 +19,7 @@ from .. import BUILD, ROOT
 from ..cells import CELLS, load
 from ..characterize import canonical
 from ..tech import BUILDS, CORNERS
+from ..verify.tools import SafetyNetTimeout
 from .ladder import Segment, phase_for, run_bench, segment
 
 OUT = ROOT / "reports"
@@ -121,7 +122,7 @@ def leakage_md(res: dict) -> str:
 
 def generate(jobs: int = 4, only: str | None = None) -> list[Path]:
     t0 = time.time()
-    seg = segment()
+    seg = segment(WORK / "wire")
     todo = []
     if only in (None, "delays"):
         todo += [(c, b, k, v) for c in DRIVERS for b in BUILDS for k in CORNERS for v in VDDS]
@@ -169,5 +170,7 @@ def _sim_only(cell: str, build: str | None, corner: str, vdd: float, seg: Segmen
         b = run_bench(Path(rc), name, fn, corner, WORK / "sim" / f"{name}_{corner}_{vdd:g}", SEGS, seg, vdd=vdd,
                       tag="bench", phase=phase_for(corner, vdd))
         return {"cell": cell, "build": build, "corner": corner, "vdd": vdd, "ok": True, **asdict(b)}
+    except SafetyNetTimeout:
+        raise  # a hung run is not a gap in a table: `ulvbootlabs tables` stops with a SAFETY NET line
     except Exception as e:  # noqa: BLE001 - one failed run is a gap in a table, not a crash
         return {"cell": cell, "build": build, "corner": corner, "vdd": vdd, "ok": False, "why": str(e)}

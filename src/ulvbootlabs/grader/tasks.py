@@ -1,5 +1,7 @@
 """The grader's units of work, each run in a worker process. Every task returns a plain result and turns any
-failure into a message (never raises): one broken step zeroes its own checks and none of the others."""
+failure into a message: one broken step zeroes its own checks and none of the others. The one exception is a
+tool past its safety net (SafetyNetTimeout): that is a hang to fix, not a result, so it is raised to the grade,
+which stops loudly (never a lost mark)."""
 from __future__ import annotations
 
 import functools
@@ -10,6 +12,7 @@ from pathlib import Path
 from .. import netlist
 from ..cells import CELLS, Cell, load
 from ..stick import StickError
+from ..verify.tools import SafetyNetTimeout
 
 
 @dataclass
@@ -32,6 +35,8 @@ def guarded(fn):
     def wrap(*a, **kw) -> Out:
         try:
             return fn(*a, **kw)
+        except SafetyNetTimeout:
+            raise  # loud: the grade stops (checks.grade, cli.cmd_grade), no mark is silently lost
         except Exception as e:  # noqa: BLE001 - the point: a message, never a traceback
             tb = traceback.format_exc(limit=-1).strip().splitlines()
             where = tb[-3].strip() if len(tb) >= 3 else ""
@@ -96,17 +101,24 @@ def bench(rc: str, name: str, function: str, corner: str, workdir: Path, segs: l
         return Out(False, f"the extracted cell has no pin {', '.join(missing)} (ports: {' '.join(ports)})")
     from .spice import SpiceError
     try:
-        b = run_bench(Path(rc), name, function, corner, workdir, segs, seg, probes, t_hold=t_hold,
-                      tag=f"bench_{corner}")
-    except SpiceError as e:
-        if "did not converge" not in str(e):
-            raise
-        # a floating node (an output or gate left unconnected) makes the matrix singular: solve it with a
-        # 1e12 ohm shunt from every node to ground, and say so beside every result of this bench
-        b = run_bench(Path(rc), name, function, corner, workdir, segs, seg, probes, t_hold=t_hold,
-                      tag=f"bench_{corner}_rshunt", options=".option rshunt=1e12")
-        b.note = f"floating nodes: singular matrix ({workdir / f'bench_{corner}.log'}); solved with 1e12 ohm shunts"
+        try:
+            b = run_bench(Path(rc), name, function, corner, workdir, segs, seg, probes, t_hold=t_hold,
+                          tag=f"bench_{corner}")
+        except SpiceError as e:
+            if "did not converge" not in str(e):
+                raise
+            # a floating node (an output or gate left unconnected) makes the matrix singular: solve it with a
+            # 1e12 ohm shunt from every node to ground, and say so beside every result of this bench
+            b = run_bench(Path(rc), name, function, corner, workdir, segs, seg, probes, t_hold=t_hold,
+                          tag=f"bench_{corner}_rshunt", options=".option rshunt=1e12")
+            b.note = f"floating nodes: singular matrix ({workdir / f'bench_{corner}.log'}); solved with 1e12 ohm shunts"
+    except SafetyNetTimeout as e:
+        raise _named(e, f"ladder bench {corner} of {name}") from None
     return Out(True, "", asdict(b))
+
+
+def _named(e: SafetyNetTimeout, bench: str) -> SafetyNetTimeout:
+    return SafetyNetTimeout(f"SAFETY NET: {bench}: {str(e).removeprefix('SAFETY NET: ')}")
 
 
 @guarded
@@ -114,5 +126,8 @@ def charge(rc: str, name: str, nodes: dict, spec: dict, side: str, corner: str, 
            high_on_rise: bool) -> Out:
     from dataclasses import asdict
     from .boost import expected
-    e = expected(Path(rc), name, nodes, spec, side, corner, workdir, function_high_on_rise=high_on_rise)
+    try:
+        e = expected(Path(rc), name, nodes, spec, side, corner, workdir, function_high_on_rise=high_on_rise)
+    except SafetyNetTimeout as err:
+        raise _named(err, f"charge-balance bench {side} {corner} of {name}") from None
     return Out(True, e.describe(), asdict(e))

@@ -51,4 +51,4 @@ class Stage:
     summary: str = ""
     seconds: float = 0.0
     data: dict = field(default_factory=dict)
-    required: bool = True  # False: reported, but not part of the block's pass (a known failure, see README)
+    checks: dict = field(default_factory=dict)  # check name -> (ok, text), where a stage has several (else its ok)

@@ -13,7 +13,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
-from .. import BUILD, ROOT, netlist
+from .. import BUILD, ROOT, netlist, unmet
 from ..cells import Cell, library
 from ..flow import dirs, draw
 from ..tech import BUILDS
@@ -49,16 +49,32 @@ def cells_stage(jobs: int) -> Stage:
     return st
 
 
-def report(stages: list[Stage], total: float) -> str:
+STAGES = 12  # cells, platform, floorplan, place, route, placement checks, timing, limits, merge, DRC, LVS, picture
+
+
+def report(stages: list[Stage], total: float, judged: list[str]) -> str:
     lines = ["# Block sign-off (`ulvbootlabs block`)", "", "| stage | result | time s | detail |", "|---|---|---|---|"]
     for s in stages:
-        verdict = "pass" if s.ok else ("FAIL" if s.required else "FAIL (known; not gating, see README)")
-        lines.append(f"| {s.name} | {verdict} | {s.seconds:g} | {s.summary} |")
-    lines += ["", f"Total {total:.0f} s.", ""]
-    return "\n".join(lines)
+        lines.append(f"| {s.name} | {'pass' if s.ok else 'FAIL'} | {s.seconds:g} | {s.summary} |")
+    lines += ["", f"Total {total:.0f} s.", "", "Against the list of unmet figures (unmet.toml):", ""]
+    return "\n".join(lines + [f"- {j}" for j in judged] + [""])
+
+
+def checks(sp_design: str, stages: list[Stage]) -> dict[str, tuple[bool, str]]:
+    """Every check of the block, by unmet.toml id: a stage's own checks where it has several, else its verdict."""
+    out = {}
+    for s in stages:
+        for name, v in (s.checks or {s.name: (s.ok, s.summary)}).items():
+            out[unmet.check_id("block", sp_design, name)] = v
+    if len(stages) != STAGES:
+        out[unmet.check_id("block", sp_design, "every stage ran")] = (False, f"{len(stages)} of {STAGES} stages ran")
+    return out
 
 
 def run(jobs: int = 2, out: Path = BLOCK, docs: bool = False) -> tuple[bool, list[Stage]]:
+    """Run every stage; the block passes when each failing check is a row of unmet.toml and no row passes (a run
+    into build/block records its checks in build/checks/block.json for that; a run elsewhere only reports)."""
+    record = out.resolve() == BLOCK.resolve()
     t0 = time.time()
     out.mkdir(parents=True, exist_ok=True)
     sp = spec()
@@ -66,9 +82,8 @@ def run(jobs: int = 2, out: Path = BLOCK, docs: bool = False) -> tuple[bool, lis
 
     def step(s: Stage) -> bool:
         stages.append(s)
-        verdict = "pass" if s.ok else ("FAIL" if s.required else "FAIL (known, not gating)")
-        print(f"[block] {s.name}: {verdict} ({s.seconds:g} s) {s.summary}", flush=True)
-        return s.ok or not s.required
+        print(f"[block] {s.name}: {'pass' if s.ok else 'FAIL'} ({s.seconds:g} s) {s.summary}", flush=True)
+        return s.ok
 
     ok = step(cells_stage(jobs))
     ts = time.time()
@@ -90,9 +105,14 @@ def run(jobs: int = 2, out: Path = BLOCK, docs: bool = False) -> tuple[bool, lis
             if pic and docs:
                 shutil.copy(out / f"{sp.design}.png", DOCS_PNG)
     total = time.time() - t0
-    passed = len(stages) == 12 and all(s.ok for s in stages if s.required)
-    (out / "report.md").write_text(report(stages, total))
+    found = checks(sp.design, stages)
+    if record:
+        passed, judged = unmet.verdict("block", [sp.design], found)
+    else:
+        passed, judged = all(ok for ok, _ in found.values()), ["not recorded (a run outside the main job)"]
+    (out / "report.md").write_text(report(stages, total, judged))
     (out / "result.json").write_text(json.dumps({"ok": passed, "seconds": round(total, 1),
-                                                 "stages": [asdict(s) for s in stages]}, indent=1, default=str))
-    print(report(stages, total))
+                                                 "checks": found, "stages": [asdict(s) for s in stages]},
+                                                indent=1, default=str))
+    print(report(stages, total, judged))
     return passed, stages

@@ -87,7 +87,8 @@ def run_lvs(layout: Path, verilog: Path, cells: list[Path], top: str, work: Path
     script.write_text("\n".join(tcl) + "\n")
     log = work / f"lvs_{top}.log"
     run(["netgen", "-batch", "source", str(script.resolve())], work, log)
-    return lvs.verdict(out, log, allow_empty=False)
+    # device counts from the netlists themselves: the extraction (hierarchical) and the Verilog over the cells
+    return lvs.verdict(out, log, top, lvs.count(layout, top), lvs.count(list(cells) + [verilog], top))
 
 
 def check_lvs(sp: Spec, pf: Platform, gds: Path, verilog: Path, work: Path) -> Stage:

@@ -82,13 +82,19 @@ def check(sp: Spec, pf: Platform, out: Path) -> Stage:
 
 
 def limits(timing: Stage) -> Stage:
-    """The Liberty's max slew / capacitance / fanout limits on the routed block, at every corner. Reported, not
-    gating: at ss the fast boot_ee's own tables exceed its library's default_max_transition (README, Block)."""
-    st = Stage("timing limits (max slew/cap/fanout)", required=False)
+    """The Liberty's max slew / capacitance / fanout limits on the routed block, at every corner: one check per
+    corner (it ran) and one per violating pin, so unmet.toml can hold exactly the violations it knows."""
+    st = Stage("timing limits (max slew/cap/fanout)")
     found = {k: timing.data[k]["limit_violations"] for k in CORNERS if k in timing.data}
     st.ok = len(found) == len(CORNERS) and not any(found.values())
     st.summary = "; ".join(f"{k}: " + (", ".join(f"{p} limit {lim} slew {v}" for p, lim, v in
                                                 (x.split() for x in vs)) if vs else "none")
                            for k, vs in found.items())
     st.data = found
+    for k in CORNERS:
+        st.checks[f"timing limits {k}"] = (k in found, f"{len(found.get(k, []))} violations" if k in found
+                                           else "OpenSTA gave no limit report")
+        for x in found.get(k, []):
+            pin, lim, v = x.split()
+            st.checks[f"timing limit {k} {pin}"] = (False, f"{pin}: slew {v} over its limit {lim}")
     return st

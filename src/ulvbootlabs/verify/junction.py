@@ -15,11 +15,11 @@ import re
 import sys
 from pathlib import Path
 
-from .. import BUILD
 from ..tech import CORNERS, SPICE_LIB
+from . import models
 from .extracted import diffusion_nodes
 from .sim import RAMP, subckt_ports
-from .tools import run
+from .tools import ngspice
 
 # tt/ss as signed off (tech.CORNERS); ff at the hot end is added here: hot is where junctions leak most.
 JCORNERS = {**CORNERS, "ff": ("ff", 100.0)}
@@ -59,50 +59,21 @@ SETTLE_V = 0.005    # a node moving more than this over the last 20 % of a phase
 # benches instantiate (the extracted drivers hold only nfet/pfet models, the limit run the two diodes), yet reading
 # them is almost all of an ngspice run here (~10 s of ~10 s per run on a loaded machine, against 0.6 s cut). So
 # each bench reads the same corner section cut to its `.param` lines, the `continuous/parameters_*` files and
-# the continuous fet and diode models (models_global, models_fet, models_diodes), from the same kit directory.
+# the continuous fet and diode models (models_global, models_fet, models_diodes), from the same kit directory,
+# written into the bench's own run folder (verify/models.py).
 # ULVB_JUNCTION_FULL_LIB=1 (`python -m ulvbootlabs.verify.junction --full-lib`) loads the whole section instead,
 # to re-check that both give the same numbers.
-KEEP_MODELS = ("continuous/parameters_", "continuous/models_global.", "continuous/models_fet.",
-               "continuous/models_diodes.")
-
-
-def models_file(lib: str) -> Path:
-    """The kit's `.lib <lib>` section of SPICE_LIB, cut to its parameters and fet/diode models (see KEEP_MODELS)."""
-    text = Path(SPICE_LIB).read_text()
-    m = re.search(rf"^\.lib\s+{re.escape(lib)}\s*$(.*?)^\.endl", text, re.M | re.S)
-    if not m:
-        raise ValueError(f"no .lib {lib} in {SPICE_LIB}")
-    root = Path(SPICE_LIB).parent
-    out = [f"* {SPICE_LIB} section {lib}, cut to KEEP_MODELS by ulvbootlabs.verify.junction"]
-    for line in m.group(1).splitlines():
-        f = line.split()
-        if f and f[0].lower() == ".param":
-            out.append(line)
-        elif f and f[0].lower() == ".include" and f[1].strip('"').startswith(KEEP_MODELS):
-            out.append(f".include {root / f[1].strip(chr(34))}")
-    path = BUILD / "work" / "junction-models" / f"{lib}.spice"
-    body = "\n".join(out) + "\n"
-    if not path.exists() or path.read_text() != body:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        tmp = path.with_suffix(f".{os.getpid()}.tmp")
-        tmp.write_text(body)
-        os.replace(tmp, path)  # atomic: parallel workers may write it at once
-    return path
-
-
-def _head(corner: str) -> list[str]:
+def _head(corner: str, folder: Path) -> list[str]:
     lib, temp = JCORNERS[corner]
-    models = f".lib {SPICE_LIB} {lib}" if os.environ.get("ULVB_JUNCTION_FULL_LIB") == "1" else f".include {models_file(lib)}"
-    return [f"* ulvbootlabs junction bench, corner {corner}", models, f".temp {temp:g}",
+    full = os.environ.get("ULVB_JUNCTION_FULL_LIB") == "1"
+    head = f".lib {SPICE_LIB} {lib}" if full else f".include {models.section(lib, folder)}"
+    return [f"* ulvbootlabs junction bench, corner {corner}", head, f".temp {temp:g}",
             ".option gmin=1e-18 reltol=1e-4 method=gear"]  # gear: trapezoidal rings on these stiff nodes at
     # long time steps (a 0.3 V run showed Y alternating 0.47 / -0.01 V step to step), which min/max would report
 
 
-def _spice(deck: str, workdir: Path, tag: str, timeout: int = 1200) -> str:
-    workdir.mkdir(parents=True, exist_ok=True)
-    sp = workdir / f"{tag}.sp"
-    sp.write_text(deck)
-    p = run(["ngspice", "-b", sp.name], workdir, workdir / f"{tag}.log", timeout=timeout)
+def _spice(deck: str, workdir: Path, tag: str) -> str:
+    p = ngspice(deck, workdir, tag)  # the default safety net: a hang raises SafetyNetTimeout (a failed case)
     return p.stdout + p.stderr
 
 
@@ -126,7 +97,7 @@ def excursions(netlist: Path, name: str, corner: str, vdd: float, workdir: Path,
     ph = phase or phase_for(build, corner, vdd)
     ports = subckt_ports(netlist, name)
     nodes = sorted(n for n in diffusion_nodes(netlist, name))
-    lines = _head(corner) + [f".include {netlist.resolve()}", f"Xdut {' '.join(ports)} {name}"]
+    lines = _head(corner, workdir) + [f".include {netlist.resolve()}", f"Xdut {' '.join(ports)} {name}"]
     for p in ports:
         if p.upper() in ("VPWR", "VPB"):
             lines.append(f"V{p} {p} 0 {vdd:g}")
@@ -159,7 +130,7 @@ def excursions(netlist: Path, name: str, corner: str, vdd: float, workdir: Path,
         lines += [f"meas tran y{k} {fn} v(y) from={k * ph:.9g} to={(k + 1) * ph:.9g}", f'echo "ULVBY {k} $&y{k}"']
     lines += [".endc", ".end"]
     tag = f"exc_{name}_{corner}_{vdd:g}" + ("" if stim[0] else "_lowstart")
-    log = _spice("\n".join(lines) + "\n", workdir, tag, timeout=3600)
+    log = _spice("\n".join(lines) + "\n", workdir, tag)
     out, first, drift = {}, {}, (0.0, "")
     for m in re.finditer(r"^ULVB (\d+) (.*)$", log, re.M):
         vals = [float(x) for x in m.group(2).split()]

@@ -45,7 +45,7 @@ def output_devices(netlists: list[tuple[Path, str]]) -> dict[tuple[str, str], fl
 
 
 def _on_currents(devs: dict[tuple[str, str], float], corner: str, vdd: float, workdir: Path) -> dict:
-    lines = _head(corner)
+    lines = _head(corner, workdir)
     keys = list(devs)
     for i, (cell, model) in enumerate(keys):
         sgn = 1 if "nfet" in model else -1
@@ -60,7 +60,7 @@ def _on_currents(devs: dict[tuple[str, str], float], corner: str, vdd: float, wo
 
 def _diode_sweep(corner: str, geo: dict, workdir: Path) -> dict[str, tuple[list[float], list[float]]]:
     (an, pn, _), (ap, pp, _) = geo["n"], geo["p"]
-    lines = _head(corner) + [
+    lines = _head(corner, workdir) + [
         f"Xn 0 n {NDIODE} area={an:g} perim={pn:g}", "Vn n 0 0",   # forward when the n+ side is below the well
         f"Xp p 0 {PDIODE} area={ap:g} perim={pp:g}", "Vp p 0 0",   # forward when the p+ side is above the well
         f".save @d.xn.d{NDIODE}[id] @d.xp.d{PDIODE}[id]",

@@ -10,9 +10,10 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import BUILD
+from .. import BUILD, unmet
+from ..tech import BUILDS
 from .extracted import diffusion_nodes, net_of, schematic_names
-from .junction import (CONVERGE_V, JCORNERS, LOAD_F, MAX_SHORT, MAX_STRETCH, PHASE_X, VDDS, beyond, excursions,
+from .junction import (CONVERGE_V, DRIVERS, JCORNERS, LOAD_F, MAX_SHORT, MAX_STRETCH, PHASE_X, VDDS, beyond, excursions,
                        phase_for)
 from .junction_limit import diode_limit, driver_cases
 
@@ -270,7 +271,22 @@ def main(argv: list[str] | None = None) -> int:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(md)
     print(md)
-    return 0 if overall(rows, notes) == "PASS" else 1
+    checks = {}
+    for key in sorted({(r.cell, r.build) for r in rows} | {(n["cell"], n["build"]) for n in notes}):
+        rs = [r for r in rows if (r.cell, r.build) == key]
+        ns = [n for n in notes if (n["cell"], n["build"]) == key]
+        v = overall(rs, ns)
+        worst = max((max(r.below, r.above) for r in rs), default=0.0)
+        subject = f"{BUILDS[key[1]]['lib']}__{key[0]}"
+        checks[unmet.check_id("junction", subject, "every diffusion node within the diode limit")] = (
+            v == "PASS", f"{v}: worst {worst * 1000:.0f} mV against {lim * 1000:.0f} mV")
+    subjects = [s.split(": ")[1] for s in checks] + ["library"]
+    want = len(DRIVERS) * len(BUILDS)
+    checks[unmet.check_id("junction", "library", "every driver checked")] = (
+        len(subjects) - 1 == want, f"{len(subjects) - 1} of {want} drivers, {len(rows)} node/corner/supply entries")
+    ok, lines = unmet.verdict("junction", subjects, checks)
+    print("\n".join(lines))
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":

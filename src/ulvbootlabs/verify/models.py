@@ -14,6 +14,7 @@ import re
 from pathlib import Path
 
 from ..tech import SPICE_LIB
+from .tools import _replace
 
 KEEP = ("continuous/parameters_", "continuous/models_global.", "continuous/models_fet.",
         "continuous/models_diodes.")
@@ -42,5 +43,5 @@ def section(lib: str, folder: Path) -> Path:
     path = folder / f"models_{lib}.spice"
     body = section_text(lib)
     if not path.exists() or path.read_text() != body:
-        path.write_text(body)
+        _replace(path, body)
     return path

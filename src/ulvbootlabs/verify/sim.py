@@ -8,7 +8,7 @@ from pathlib import Path
 
 from ..cells import Cell
 from ..tech import CORNERS, SPICE_LIB, VDD
-from .tools import run
+from .tools import NGSPICE_SAFETY_NET, SafetyNetTimeout, ngspice
 
 HIGH, LOW = 0.9, 0.1  # fractions of VDD a settled logic level must reach
 LOAD_FF = 5.0         # load on each output (fF)
@@ -60,10 +60,11 @@ def vectors(inputs: list[str]) -> list[dict[str, int]]:
     return combos + [combos[0]]
 
 
+SAFETY_NET = NGSPICE_SAFETY_NET  # s per sign-off deck: only a hung run reaches it, and it is then a FAIL (check)
+
+
 def _ngspice(deck: str, workdir: Path, tag: str) -> dict[str, float]:
-    sp = workdir / f"{tag}.sp"
-    sp.write_text(deck)
-    p = run(["ngspice", "-b", sp.name], workdir, workdir / f"{tag}.log", timeout=1200)
+    p = ngspice(deck, workdir, tag, timeout=SAFETY_NET)
     out = {}
     for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M):
         out[m.group(1).lower()] = float(m.group(2))
@@ -175,6 +176,9 @@ def check(cell: Cell, build: str, netlist: Path, name: str, corner: str, workdir
     workdir.mkdir(parents=True, exist_ok=True)
     try:
         return CHECKS[cell.kind](cell, netlist, name, corner, workdir, build)
+    except SafetyNetTimeout as e:  # a hung run: never a pass, and said as what it is
+        return SimResult(False, f"SAFETY NET: {corner} {cell.kind} check of {name}: "
+                                f"{str(e).removeprefix('SAFETY NET: ')}", {})
     except (ValueError, KeyError, OSError) as e:
         return SimResult(False, f"{corner}: {e}", {})
 

@@ -29,9 +29,12 @@ from . import models
 from .sim import RAMP, py_expr, subckt_ports
 from .tools import ngspice
 
+KINDS = ("logic", "tie")  # cells with a function
 PREAMBLE = 3      # edges before the checked ones (a bootstrapped driver's boosted nodes are set by the edge before)
 EDGE_GRID = 4     # breakpoints per decade of time after each edge
 LOAD_F = 5e-15    # on each output
+MAX_STEP_FRACTION = 0.05  # largest time step, as a fraction of the hold
+DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt")  # the library's, for the hold derivation
 
 
 @dataclass
@@ -163,7 +166,7 @@ def hold(cell: Cell, netlist: Path, name: str, corner: str, vdd: float, workdir:
             grid = _grid(t, t + ph)
             for a in cell.inputs:
                 pts[a].append(f"{t + RAMP:.12g} {st[a] * vdd:g}")
-                pts[a] += [f"{g:.12g} {st[a] * vdd:g}" for g in grid]
+                pts[a] += [f"{g:.12g} {st[a] * vdd:g}" for g in grid + [t + ph]]  # held to the next edge
             t += ph
             reads.append(t * (1 - 1e-6))
         lines.append(f"Vsup sup 0 {vdd:g}")
@@ -176,7 +179,7 @@ def hold(cell: Cell, netlist: Path, name: str, corner: str, vdd: float, workdir:
         lines.append(f"Vsup sup 0 pwl(0 0 {RAMP:.12g} {vdd:g} {grid})")
         lines += _instance(cell, ports, name, "h", "sup", {})
         t, reads = th, [th * (1 - 1e-6)]
-    lines += [".control", f"tran {RAMP:.4g} {t:.12g} 0 {th / 20:.4g}"]
+    lines += [".control", f"tran {RAMP:.4g} {t:.12g} 0 {th * MAX_STEP_FRACTION:.4g}"]
     order = [sts.index(s) for s, _ in seq[PREAMBLE:]] if cell.inputs else [0]
     for k, r in zip(order, reads):
         lines += [f"meas tran {o.lower()}_s{k} find v({o}_h) at={r:.12g}" for o in cell.outputs]
@@ -191,9 +194,43 @@ def hold(cell: Cell, netlist: Path, name: str, corner: str, vdd: float, workdir:
 
 
 def check(cell: Cell, netlist: Path, name: str, workdir: Path, kinds=("dc", "hold"), cases=None) -> list[Case]:
+    """Every case of STATIC_CASES (or `cases`), DC and hold; a bench that cannot run is a failed case."""
     out = []
     for corner, vdd in cases or STATIC_CASES:
         for kind in kinds:
             fn = dc if kind == "dc" else hold
-            out.append(fn(cell, netlist, name, corner, vdd, workdir / "static"))
+            try:
+                out.append(fn(cell, netlist, name, corner, vdd, workdir / "static"))
+            except (ValueError, KeyError, OSError, RuntimeError) as e:
+                out.append(Case(corner, vdd, kind, False, f"{case_label(corner, vdd)} {kind}: {e}"))
+    return out
+
+
+def off_currents(corner: str, folder: Path, vdd: float = 0.45) -> dict[str, float]:
+    """Off-state current (A) into the drain of a 1 x 0.15 um device of each kind at |Vds| = vdd, Vgs = 0 at the
+    corner: channel, junction and gate leakage together, as a held node loses charge."""
+    lines = _head(corner, vdd, folder) + [f"Vs vs 0 {vdd:g}"]
+    for k, dev in enumerate(DEVICES):
+        if dev.startswith("n"):
+            lines += [f"Vd{k} d{k} 0 {vdd:g}", f"X{k} d{k} 0 0 0 sky130_fd_pr__{dev} w=1 l=0.15"]
+        else:
+            lines += [f"Vd{k} d{k} 0 0", f"X{k} d{k} vs vs vs sky130_fd_pr__{dev} w=1 l=0.15"]
+    lines += [".control", "op"]
+    for k, dev in enumerate(DEVICES):
+        lines += [f"let i{k} = abs(i(Vd{k}))", f"print i{k}"]
+    lines += [".endc", ".end"]
+    got = _parse(ngspice("\n".join(lines) + "\n", folder, f"ioff_{corner}", timeout=600).stdout)
+    if len(got) != len(DEVICES):
+        raise RuntimeError(f"no off-currents from ngspice (see {folder}/ioff_{corner}.log)")
+    return {dev: got[f"i{k}"] for k, dev in enumerate(DEVICES)}
+
+
+def needed_holds(folder: Path) -> dict[str, float]:
+    """The hold each corner needs to leak what 1 s leaks at tt: 1 s x the largest tt/corner off-current ratio of
+    the library's four devices (never below 1 s)."""
+    tt = off_currents("tt", folder / "tt")
+    out = {}
+    for corner in ALL_CORNERS:
+        cur = tt if corner == "tt" else off_currents(corner, folder / corner)
+        out[corner] = max(1.0, max(tt[d] / cur[d] for d in DEVICES))
     return out

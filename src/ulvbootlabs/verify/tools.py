@@ -20,21 +20,27 @@ def template(name: str, **kw) -> str:
     return (TEMPLATES / name).read_text().format(**kw)
 
 
-def magic(script: str, cwd: Path, name: str, timeout: int = 900) -> str:
-    """Run a Tcl script in a fresh Magic process (batch, no display); return its log."""
+def magic(script: str, cwd: Path, name: str, timeout: int = 3600) -> str:
+    """Run a Tcl script in a fresh Magic process (batch, no display); return its log. Past `timeout` (a safety
+    net, not a limit) it raises SafetyNetTimeout."""
     cwd.mkdir(parents=True, exist_ok=True)
     tcl = cwd / f"{name}.tcl"
     tcl.write_text(script + "\nquit -noprompt\n")
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl)],
-                       cwd=cwd, capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL, env=ENV)
-    log = p.stdout + p.stderr
-    (cwd / f"{name}.log").write_text(log)
-    return log
+    p = run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl)], cwd, cwd / f"{name}.log",
+            timeout=timeout)
+    return p.stdout + p.stderr
 
 
 def fresh(magdir: Path, cell: str) -> None:
     """Remove a cell's old .mag: Magic's `load` would reopen it and paint over what it holds."""
     (magdir / f"{cell}.mag").unlink(missing_ok=True)
+
+
+def _replace(path: Path, text: str) -> None:
+    """Write a file whole: a run starting in the same folder meanwhile reads the old or the new text, never half."""
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
 
 
 class SafetyNetTimeout(RuntimeError):
@@ -62,11 +68,18 @@ def run(cmd: list[str], cwd: Path, log: Path, timeout: int = 900) -> subprocess.
 SPICEINIT = "* ulvbootlabs: one thread per ngspice run\nset num_threads=1\n"
 
 
-def ngspice(deck: str, workdir: Path, tag: str, timeout: int = 3600) -> subprocess.CompletedProcess:
-    """Write <tag>.sp and a .spiceinit (one thread) into workdir and run ngspice in batch there; log <tag>.log."""
+# The safety net of an ngspice run (s): far beyond the longest deck of the project (a sleep-lean characterization at
+# ss), so only a hung or runaway run reaches it; it is not a limit on any result.
+NGSPICE_SAFETY_NET = 4 * 3600
+
+
+def ngspice(deck: str, workdir: Path, tag: str, timeout: int | None = None) -> subprocess.CompletedProcess:
+    """Write <tag>.sp and a .spiceinit (one thread) into workdir and run ngspice in batch there; log <tag>.log.
+    timeout: the safety net (default NGSPICE_SAFETY_NET); passing it raises SafetyNetTimeout."""
     workdir.mkdir(parents=True, exist_ok=True)
     init = workdir / ".spiceinit"
     if not init.exists() or init.read_text() != SPICEINIT:
-        init.write_text(SPICEINIT)
+        _replace(init, SPICEINIT)
     (workdir / f"{tag}.sp").write_text(deck)
-    return run(["ngspice", "-b", f"{tag}.sp"], workdir, workdir / f"{tag}.log", timeout=timeout)
+    return run(["ngspice", "-b", f"{tag}.sp"], workdir, workdir / f"{tag}.log",
+               timeout=NGSPICE_SAFETY_NET if timeout is None else timeout)

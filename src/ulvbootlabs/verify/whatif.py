@@ -84,7 +84,8 @@ def _depth(rc: str, name: str, work: str) -> list[str]:
     wanted = sorted({n for s in lb.boost.values() for n in [*s["group"], *s["kick"]]})
     nodes = boost.find_nodes(EXT / f"{name}.pex.spice", Path(rc), name, part, build, wanted)
     probes = {s["probe"]: nodes[s["probe"]] for s in lb.boost.values()}
-    b = ladder.run_bench(Path(rc), name, "A", "tt", Path(work), [1, 4], ladder.segment(), probes, t_hold=1e-4)
+    b = ladder.run_bench(Path(rc), name, "A", "tt", Path(work), [1, 4], ladder.segment(Path(work) / "wire"), probes,
+                         t_hold=1e-4)
     out = []
     for side, spec in lb.boost.items():
         e = boost.expected(Path(rc), name, nodes, spec, side, "tt", Path(work))
@@ -127,8 +128,8 @@ def main(argv: list[str] | None = None) -> int:
     runs = ALL if a.corners == "all" else a.corners.split(",")
     with ProcessPoolExecutor(a.jobs) as pool:
         depth = pool.submit(_depth, str(rc), a.cell, str(work))
-        junc = [pool.submit(_junction, str(rc), a.cell, r.split(":")[0], float(r.split(":")[1]), str(work))
-                for r in runs]
+        junc = [pool.submit(_junction, str(rc), a.cell, r.split(":")[0], float(r.split(":")[1]),
+                            str(work / f"junction_{r.replace(':', '_')}")) for r in runs]  # a run folder each
         print(f"{a.cell} {' '.join(a.changes) or '(as drawn)'}: tt 0.45 V")
         for line in depth.result():
             print("  " + line)

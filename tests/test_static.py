@@ -1,0 +1,101 @@
+"""Static state (verify/static.py): the 10 % limit on both sides, a dynamically held cell that passes the 1 ms
+function check but fails the static check, the library's inverter passing, the hold times against the kit's
+leakage, and the hold bench's answer unchanged by a finer time grid."""
+import json
+from pathlib import Path
+
+import pytest
+
+from ulvbootlabs import BUILD, unmet
+from ulvbootlabs.cells import CELLS, Cell, library, load
+from ulvbootlabs.tech import ALL_CORNERS, BUILDS, STATIC_CASES, STATIC_HOLD, STATIC_WITHIN
+from ulvbootlabs.verify import sim, static
+
+CASES = Path(__file__).parent / "cases"
+DYN = CASES / "static_dyn_inv.spice"
+EPS = 1e-4  # V: just inside / just past the limit
+
+
+def _dyn_cell() -> Cell:
+    return Cell(name="dyn_inv", folder=CASES, kind="logic", topology="-", description="", lab=None,
+                function={"Y": "~A"}, inputs=["A"], outputs=["Y"], params={}, power=["VPWR", "VGND"])
+
+
+@pytest.mark.parametrize("corner,vdd", STATIC_CASES)
+def test_ten_percent_limit_on_both_rails(corner, vdd):
+    """Y = ~A: A=0 wants Y >= 90 % of VDD, A=1 wants Y <= 10 %; just inside passes, just past fails, each side."""
+    cell = _dyn_cell()
+    hi, lo = (1 - STATIC_WITHIN) * vdd, STATIC_WITHIN * vdd
+    assert static._verdict(cell, vdd, {"y_s0": hi + EPS, "y_s1": lo - EPS}, STATIC_WITHIN)[0] == []
+    for got, bad in [({"y_s0": hi - EPS, "y_s1": lo - EPS}, "A=0"), ({"y_s0": hi + EPS, "y_s1": lo + EPS}, "A=1"),
+                     ({"y_s1": lo - EPS}, "A=0")]:
+        why = static._verdict(cell, vdd, got, STATIC_WITHIN)[0]
+        assert len(why) == 1 and bad in why[0], why
+
+
+def test_dynamically_held_inverter_passes_1ms_check_but_fails_static(tmp_path):
+    """The planted fault: a pull-up gate only kicked by a capacitor. The sign-off's 1 ms function check passes it;
+    the static check fails it, at DC and after the 1 s hold (its output decays in ~0.1 s)."""
+    cell = _dyn_cell()
+    quick = sim.logic(cell, DYN, "dyn_inv", "tt", tmp_path / "logic", "fast")
+    assert quick.ok, quick.why
+    cases = static.check(cell, DYN, "dyn_inv", tmp_path, cases=[("tt", 0.45)])
+    assert [c.kind for c in cases if not c.ok] == ["dc", "hold"], [c.why for c in cases]
+    held = next(c for c in cases if c.kind == "hold")
+    assert "A=0" in held.why and held.values["Y A=0"] < 0.1 and held.values["Y A=1"] < 0.045
+
+
+@pytest.mark.parametrize("build", list(BUILDS))
+def test_library_inverter_passes_every_case(tmp_path, build):
+    cell = load(CELLS / "inv_4")
+    name = cell.full_name(build)
+    rc = BUILD / "ext" / f"{name}.rc.spice"
+    assert rc.exists(), f"{rc} missing: run `make all` first (make test does)"
+    cases = static.check(cell, rc, name, tmp_path)
+    assert len(cases) == 2 * len(STATIC_CASES) and all(c.ok for c in cases), [c.why for c in cases if not c.ok]
+
+
+def test_tie_cell_powers_up_and_holds(tmp_path):
+    cell = load(CELLS / "tie_lo")
+    name = cell.full_name("sleep-lean")
+    cases = static.check(cell, BUILD / "ext" / f"{name}.rc.spice", name, tmp_path, cases=[("ss", 0.45)])
+    assert all(c.ok for c in cases) and len(cases) == 2, [c.why for c in cases]
+
+
+def test_finer_time_grid_gives_the_same_hold(tmp_path, monkeypatch):
+    """The hold bench's steps come from its breakpoint grid: twice the grid (and a tenth of the largest step)
+    must not move a driver's held output by more than 2 mV (sleep-lean boot_ee, tt 0.45 V, boosted gates)."""
+    cell = load(CELLS / "boot_ee")
+    name = cell.full_name("sleep-lean")
+    rc = BUILD / "ext" / f"{name}.rc.spice"
+    base = static.hold(cell, rc, name, "tt", 0.45, tmp_path / "base")
+    monkeypatch.setattr(static, "EDGE_GRID", 2 * static.EDGE_GRID)
+    monkeypatch.setattr(static, "MAX_STEP_FRACTION", static.MAX_STEP_FRACTION / 10)
+    fine = static.hold(cell, rc, name, "tt", 0.45, tmp_path / "fine")
+    assert base.values.keys() == fine.values.keys()
+    for k in base.values:
+        assert abs(base.values[k] - fine.values[k]) <= 2e-3, (k, base.values[k], fine.values[k])
+
+
+def test_holds_cover_the_kit_leakage_at_each_corner(tmp_path):
+    """Each corner's hold leaks at least the charge 1 s does at tt: hold >= 1 s x (tt off-current / corner's),
+    for the worst of the four devices. At ss -40 C this asks for more than 100 s (so a 100 s hold is caught)."""
+    need = static.needed_holds(tmp_path)
+    assert set(need) == set(ALL_CORNERS)
+    for corner, t in need.items():
+        assert STATIC_HOLD[corner] >= t, (corner, STATIC_HOLD[corner], t)
+    assert need["ss"] > 100.0 and need["tt"] == 1.0
+
+
+def test_report_has_every_static_case_of_every_cell_with_a_function():
+    """The main job's record (build/checks/build.json) holds DC and hold for every case, cell and build."""
+    rec = unmet.load().get("build")
+    assert rec, "build/checks/build.json missing: run `make all` first (make test does)"
+    for cell in library():
+        for b in BUILDS:
+            name = cell.full_name(b)
+            got = {k for k in rec["checks"] if k.startswith(f"build: {name}: static ")}
+            want = {unmet.check_id("build", name, f"static {k} {static.case_label(c, v)}")
+                    for c, v in STATIC_CASES for k in ("dc", "hold")} if cell.kind in static.KINDS else set()
+            assert got == want, (name, sorted(got ^ want))
+    assert "## Static state" in (BUILD / "report.md").read_text()

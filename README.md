@@ -10,8 +10,22 @@ make test    # the same, then the unit and planted-fault tests (this is what .ci
 ```
 
 Both commands need only what the `chip` machine image has (Magic, netgen, KLayout, ngspice, OpenROAD, OpenSTA,
-Python 3.11, `$PDK_ROOT/sky130A`, `$FLOW_HOME`); the Python packages come from PyPI into `build/venv`. `make all`
-exits non-zero if any cell or the block fails any step. Everything generated goes to `build/` (ignored by git).
+Python 3.11, `$PDK_ROOT/sky130A`, `$FLOW_HOME`); the Python packages come from PyPI into `build/venv`; `.ci/run`
+installs the Debian packages it uses that are missing (after `apt-get update`) and passes with an empty HOME.
+`make all` exits non-zero if any cell or the block fails a check that the [list of unmet figures](#unmet-figures-unmettoml)
+does not hold (or if that list holds a row whose check passes). Everything generated goes to `build/` (ignored by
+git). With `PDK_ROOT` pointing at anything but the sky130A kit the project knows, every command and the tests stop
+at once with a line starting `nokit:`.
+
+## Unmet figures (`unmet.toml`)
+The one place a known failure may stand: a row per figure not yet met (its check id, what, cell, build, corner,
+measured, target, and the issue meant to meet it). Every stage of the main job records each check it ran in
+`build/checks/<stage>.json` (build, views, junction, block); a stage fails on a failing check the list does not
+hold, and on a row whose check now passes or no longer exists; `tests/test_unmet.py` checks the same on the whole
+run, with planted disagreements beside it. There is no skip, xfail or "not gating" anywhere else. `.ci/run`
+prints the list last (`make unmet` prints it with the last run's state of each row); `make release` refuses while
+the list holds a row. Today it holds the fast bootstrapped drivers' static-state failures and the block's ss slew
+(issue 14) and the sleep-lean drivers' ss DC operating point (issue 16).
 
 ## Row template (`tech/row.toml`, the one place these numbers live)
 | item | value |
@@ -71,13 +85,43 @@ a bootstrapped driver's boosted nodes are dynamic and are set by the edge before
    (never from the layout). If Hdl21 will not install, the plain CDL writer takes over and says so.
 3. Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol, offgrid) on the cell placed between two tap cells.
 4. Magic extraction in fresh processes (LVS netlist, C-only and R+C parasitics), netgen LVS against the schematic
-   (pass = "match uniquely" and no property errors).
+   (pass = "match uniquely" and no property errors). Whether each side has devices is read from the two netlists
+   (`verify/lvs.count`), not from netgen's wording: a layout with no devices never matches a schematic that has
+   some (netgen calls such a cell "Not checked"), and a cell with no devices (fill, tap) matches only when the
+   extraction has none either and the pins agree. The same verdict serves the grader and the block.
 5. ngspice on the R+C extraction at tt and ss: every input vector and both edges against the cell's function
    (the function in `cell.toml`); tie cells' DC level; the decap's capacitance; fill and tap supply current.
+6. The static state of every cell with a function (below).
 Then for the whole library: both DRC decks on an abutment array (every cell abutted to every other in both
 orders, rows flipped in pairs sharing rails, taps at the derived distance), and a KLayout XOR of diff, poly, li1
 and met1 against every cell of `sky130_fd_sc_hd` (none may be equal). The report is printed and written to
 `build/report.md`.
+
+## Static state (`verify/static.py`, in every sign-off)
+A bootstrapped driver's boosted gates are held only dynamically, and near threshold a dynamic node decides a
+cell's output for milliseconds: a 1 ms function check passes a driver that loses its output later. So every
+cell with a function (inverters, buffers, drivers, tie cells), both builds, is also checked on its R+C extraction
+at **tt 25 C 0.30, 0.45 and 0.50 V, ss -40 C 0.45 V and ff 100 C 0.45 V**:
+- **DC**: the operating point of every input state (one copy of the cell per state in one deck); every output
+  within 10 % of VDD of the rail its function gives.
+- **hold**: from DC in the last state, three preamble edges (0.1 s apart at tt, 2 s at ss, 10 ms at ff), then an
+  edge into each input state, each held **1 s at tt, 1000 s at ss, 1 s at ff**, and every output read at the end
+  of its hold, within 10 % of its rail. Tie cells: the supply ramps up from 0 V and is held as long. The holds
+  follow the kit's leakage: at ss -40 C the off-state drain currents (channel, junction and gate) of the four
+  devices at 0.45 V are 1.1x to 700x below tt's, so 1000 s at ss leaks at least what 1 s leaks at tt; at ff they
+  are higher than at tt (`tests/test_static.py` measures the ratios and checks the holds against them).
+- Time steps come from breakpoints: the input carries extra PWL corners at geometric distances after each edge
+  (4 per decade, from the 10 ns ramp to the hold), so every edge is resolved on its own time scale; a test runs a
+  driver's hold on twice the grid and a tenth of the largest step and finds the same outputs within 2 mV.
+- **Where it runs**: every case, DC and hold, in every sign-off (`make all`, `make test`, so in CI): all 16 cells
+  take about 21 s on three cores (5 s for a driver). A case that fails is FAIL in the report's "static state"
+  column and its own table ("Static state" in `build/report.md`), and must be a row of `unmet.toml`.
+
+What it finds today (the rows of `unmet.toml`): the fast boot_conv and boot_ee fail DC and hold in every case (with
+A held low Y returns to VDD: at tt 0.45 V it is at 0.44 V within 50 ms of the falling edge, and the DC operating
+point with A = 0 gives Y = 0.44 V); the sleep-lean drivers hold at every case but their DC operating point at ss
+-40 C is mid-rail (Y = 0.15 V for boot_conv and 0.11 V for boot_ee with A = 0). Every inverter, buffer and tie
+cell passes every case.
 
 ## Views (`views/`, committed; regenerated and compared by `make all`)
 - `views/ulv15t.lef`: the SITE (0.46 x 5.10, SYMMETRY Y, CLASS CORE), to read after the kit's tech LEF.
@@ -213,10 +257,11 @@ Found while doing this, and fixed in the library:
   ("unsupported table axes"). It is `input_transition_time` now, and the view tests run `report_power` on every
   Liberty (a damaged template is caught). Place and route still load LEF only, and `insert_decap` uses one nominal
   power per instance.
-- **Not passing, and not gating the block:** at ss the fast boot_ee's own tables give a 3.8-4.3 ms output fall slew
-  for every load (3.87 ms in the block), over its library's `default_max_transition` of 960 us, so OpenSTA reports one max
-  slew violation (`u_fast_ee/Y`) at ss (none at tt). The report shows it as "FAIL (known; not gating)" and
-  `test_no_slew_cap_fanout_limit_violations` is a strict xfail until the cell or its limit changes.
+- **Not passing:** at ss the fast boot_ee's own tables give a 3.8-4.3 ms output fall slew for every load (3.87 ms
+  in the block), over its library's `default_max_transition` of 960 us, so OpenSTA reports one max slew violation
+  (`u_fast_ee/Y`) at ss (none at tt). Each limit violation is a check of its own (corner and pin); this one is a
+  row of `unmet.toml` (issue 14), and `test_slew_cap_fanout_limit_violations_are_exactly_the_listed_ones` fails on
+  any other.
 
 Stage times inside `.ci/run` on 2 cores (`taskset -c 2,3`, cells already drawn): floorplan 0.8 s, place 0.3 s,
 route 6.4 s, timing 0.2 s, merge 3.8 s, DRC 10.5 s, LVS 7.9 s, picture 3.6 s. `make block` on a fresh clone
