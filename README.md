@@ -327,6 +327,29 @@ score zero with a message and no traceback. The block (`tests/test_block.py`, ab
 abutted in a KLayout merge are clean, and without the edge implant the deck catches the gap (`tests/test_seams.py`);
 OpenSTA's `report_power` reads every Liberty, and a power template on the wrong axis is caught.
 
+Static state (`tests/test_static.py`): the 10 % limit just inside and just past on both rails at every case; a
+dynamically held inverter (`tests/cases/static_dyn_inv.spice`: its pull-up gate only kicked by a capacitor) passes
+the 1 ms function check and fails the static check at DC and after the hold; inv_4 passes every case in both
+builds; a tie cell powers up and holds; the hold on a finer time grid agrees within 2 mV; the holds cover the
+kit's tt/ss/ff leakage ratios; the run's record holds every case of every cell with a function. LVS
+(`tests/test_lvs.py`): inv_4 with only its pin straps (`tests/cases/inv_4_pins_only.stick`) fails LVS in sign-off
+(both builds) and gets 0 LVS points in the grader; fill_4 with a stray transistor fails; verdicts on captured
+netgen reports (`tests/fixtures/netgen/`). The list (`tests/test_unmet.py`): the run's checks agree with
+`unmet.toml`, and an unlisted failure, a row that passes, a row whose check is gone and a broken list file (naming
+its row) are caught; `make release` refuses. Hygiene (`tests/test_hygiene.py`): an ngspice run through the
+project's runner never shows more than one thread in `/proc` (the same deck without the runner's `.spiceinit`
+shows two); no ngspice is started anywhere else; a 1 s safety net raises and the grader then exits 3 with a
+`SAFETY NET:` line and no score, and the sign-off reports FAIL; with `PDK_ROOT` an empty folder `ulvbootlabs`,
+pytest (also under `-n 2`) and `make setup` stop at once with `nokit:`. Fixtures (`tests/test_fixtures.py`): every
+file of `tests/cases` and `tests/fixtures` is on a clean clone, and an ignored fixture not forced is caught.
+
+Runner hygiene: every ngspice run goes through `verify/tools.ngspice`, which writes `set num_threads=1` into a
+`.spiceinit` in the run's own folder (ngspice-45 starts two OpenMP threads whatever OMP_NUM_THREADS says); model
+sections are cut into each bench's folder; tests write only into their own tmp folders (one per xdist worker) and
+read what `make all` left in `build/`; outcomes are bounded by counts (edges, grid points, stretches, segments),
+and a time limit is only a safety net whose expiry is an error (`SAFETY NET:`), never a pass or a lost mark; the
+only seed is the router's (`or_seed` 1, `tests/cases/ulvb_block.toml`).
+
 ## Layout
 `tech/` row template and rule values with kit rule IDs; `cells/<cell>/` stick diagram and definition;
 `src/ulvbootlabs/` (`stick/` parser, `layout/` geometry + Magic/gdstk writers, `netlist/` topologies + Hdl21/CDL
