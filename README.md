@@ -303,11 +303,13 @@ boot_ee fast's vn, 8.8 % off its charge balance (mark 10 %, not changed); its ho
 stubs hold exactly the reference's devices (a test keeps them in step), so a completed stub can reach full marks.
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
-The whole `.ci/run` on a fresh clone of main (at 2447e82, 2 cores): **33 min 19 s**, 169 passed, 1 xfailed (the
-known ss slew of the block, above). Set-up (venv, pip) about 1 min; `ulvbootlabs build` (28 cells, abutment array
-twice merged, kit XOR) 615 s; `ulvbootlabs views` (56 characterizations) 433 s; the junction check 46 s; the block
-38 s; the tests 817 s (the grader's reference, stub and planted-fault grades are most of it). Every tool process runs single-threaded with passive waits: with
-spinning OpenMP waits, two ngspice runs on two cores took 134 s each instead of 4 s.
+The whole `.ci/run` on a fresh clone of main (at 17abd58, 2 cores, `taskset -c 2,3`, HOME an empty
+folder): `make test` **18 min 24 s** (1104 s), 225 passed, none skipped; about 1 min of set-up (venv, pip) before
+it. `ulvbootlabs build` (28 cells with the static-state check, abutment array twice merged, kit XOR) 325 s;
+`ulvbootlabs views` (56 characterizations) about 200 s; the junction check 25 s; the block 23 s; the tests 486 s
+(the grader's reference, stub and planted-fault grades are most of it). Runs before issue 13 took 33-40 min on the
+same 2-core setting; since then every ngspice run is single-threaded (`set num_threads=1`, above; before, each
+ran two OpenMP threads), but no run separated how much of the difference that makes.
 
 ## Tests (`make test`)
 Stick parser errors (file:line:column), the Magic and gdstk back ends XOR-equal for every cell, the Hdl21 and CDL
