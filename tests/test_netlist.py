@@ -28,3 +28,24 @@ def test_netgen_sees_a_size_difference(tmp_path):
     cell.params["fast"] = dict(cell.params["fast"], wp=1.7)
     netlist.write(cell, "fast", b, "cdl")
     assert not lvs(a, b, cell.full_name("fast"), tmp_path).match
+
+
+def test_driver_device_counts():
+    """Lab 3 is Lou and Kuo's 5 nfets + 5 pfets + 2 capacitors; the fast build adds the static keeper MN6/MP6
+    (gate x, drains on Y), because without it its output drifts to the far rail while the input is held
+    (verify/static.py). Lab 4 is 7 + 7 + 2 in both builds."""
+    from ulvbootlabs.netlist.topology import circuit
+
+    def counts(part, build):
+        devs = circuit(cells.load(cells.CELLS / part), build).devices
+        caps = [d for d in devs if d.name.startswith("C")]
+        return (sum(1 for d in devs if d.name.startswith("MN")), sum(1 for d in devs if d.name.startswith("MP")),
+                len(caps)), {d.name: d for d in devs}
+
+    (n, p, c), fast = counts("boot_conv", "fast")
+    assert (n, p, c) == (6, 6, 2)
+    assert (fast["MN6"].g, fast["MN6"].d, fast["MN6"].s) == ("x", "Y", "VGND")
+    assert (fast["MP6"].g, fast["MP6"].d, fast["MP6"].s) == ("x", "Y", "VPWR")
+    assert counts("boot_conv", "sleep-lean")[0] == (5, 5, 2)
+    for build in ("fast", "sleep-lean"):
+        assert counts("boot_ee", build)[0] == (7, 7, 2)

@@ -99,3 +99,18 @@ def test_report_has_every_static_case_of_every_cell_with_a_function():
                     for c, v in STATIC_CASES for k in ("dc", "hold")} if cell.kind in static.KINDS else set()
             assert got == want, (name, sorted(got ^ want))
     assert "## Static state" in (BUILD / "report.md").read_text()
+
+
+def test_dc_that_needs_the_pseudo_transient_gets_a_dc_point(tmp_path):
+    """The fast boot_conv at ss -40 C: Newton, gmin and source stepping fail (its output gates are held only by
+    ~1e-14 A of leakage). ngspice's own fallback, a 10 us pseudo-transient, stops long before those nodes settle
+    and gave Y ~ 0.17-0.19 V in both states: no DC point. Over the corner's hold it reaches the DC point, says so,
+    and both states are at their rails; the 10 us span still fails (the planted fault of the fix)."""
+    cell = load(CELLS / "boot_conv")
+    name = cell.full_name("fast")
+    rc = BUILD / "ext" / f"{name}.rc.spice"
+    assert rc.exists(), f"{rc} missing: run `make all` first (make test does)"
+    good = static.dc(cell, rc, name, "ss", 0.45, tmp_path / "long")
+    assert good.ok and "by pseudo-transient over 1000 s" in good.why, good.why
+    short = static.dc(cell, rc, name, "ss", 0.45, tmp_path / "short", span=10e-6)
+    assert not short.ok and "by pseudo-transient over 1e-05 s" in short.why, short.why

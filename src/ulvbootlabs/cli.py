@@ -171,9 +171,12 @@ def cmd_unmet(a) -> int:
 
 
 def cmd_tables(a) -> int:
-    from .grader import tables
-    for f in tables.generate(jobs=_jobs(a.jobs), only=a.only):
-        print(f"wrote {f}")
+    from .grader import drivers, tables
+    if a.only in (None, "leakage", "delays"):
+        for f in tables.generate(jobs=_jobs(a.jobs), only=a.only):
+            print(f"wrote {f}")
+    if a.only in (None, "drivers"):
+        print(f"wrote {drivers.generate(jobs=_jobs(a.jobs))}")
     return 0
 
 
@@ -211,9 +214,9 @@ def main(argv: list[str] | None = None) -> int:
     u.add_argument("--check", action="store_true", help="exit 1 on a failure the list does not hold or a stale row")
     u.add_argument("--release", action="store_true", help="exit 1 while the list holds any row")
     u.set_defaults(func=cmd_unmet)
-    tb = sub.add_parser("tables", help="regenerate reports/leakage.md and reports/driver-delays.md")
+    tb = sub.add_parser("tables", help="regenerate reports/leakage.md, reports/driver-delays.md and reports/drivers.md")
     tb.add_argument("-j", "--jobs", type=int)
-    tb.add_argument("--only", choices=["leakage", "delays"], help="one table only")
+    tb.add_argument("--only", choices=["leakage", "delays", "drivers"], help="one table only")
     tb.set_defaults(func=cmd_tables)
     a = ap.parse_args(argv)
     if a.cmd in ("build", "views", "datasheets", "block", "grade", "tables"):  # the subcommands that read the kit

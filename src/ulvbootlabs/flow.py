@@ -10,7 +10,7 @@ from .cells import Cell
 from .layout.geom import build_layout
 from .layout.magic import paint_tcl
 from .stick import StickError, parse
-from .tech import CORNERS
+from .tech import CORNERS, ENERGY_SEGS, VDD
 from .verify import drc, lvs, sim, static
 from .verify.tools import TEMPLATES, fresh, magic, run, template
 
@@ -65,7 +65,7 @@ def draw(cell: Cell, build: str, d: dict[str, Path], mutate=None) -> float:
 
 
 def signoff(cell: Cell, build: str, tap: tuple[str, float] | None, base: Path = BUILD, mutate=None,
-            steps: tuple[str, ...] = ("drc", "lvs", "sim", "static")) -> Result:
+            steps: tuple[str, ...] = ("drc", "lvs", "sim", "static", "energy")) -> Result:
     d = dirs(base)
     name = cell.full_name(build)
     res = Result(cell.name, build, name, self_tapped=cell.self_tapped)
@@ -80,7 +80,7 @@ def signoff(cell: Cell, build: str, tap: tuple[str, float] | None, base: Path = 
     res.set("schematic", True, f"{which} netlist")
     if "drc" in steps:
         _drc(res, cell, tap, d, work)
-    if {"lvs", "sim", "static"} & set(steps):
+    if {"lvs", "sim", "static", "energy"} & set(steps):
         _extract_lvs_sim(res, cell, build, d, work, steps)
     (work / "result.json").write_text(json.dumps(asdict(res), indent=1, sort_keys=True))
     return res
@@ -131,3 +131,25 @@ def _extract_lvs_sim(res: Result, cell: Cell, build: str, d: dict[str, Path], wo
             return
         for case in static.check(cell, rc_sp, name, work):
             res.set(f"static {case.key}", case.ok, case.why)
+    if "energy" in steps and cell.topology in ENERGY_TOPOLOGIES:
+        _energy(res, cell, rc_sp, work)
+
+
+ENERGY_TOPOLOGIES = ("boot_conv", "boot_ee")  # the drivers: energy per cycle against the kit's inv_16
+
+
+def _energy(res: Result, cell: Cell, rc_sp: Path, work: Path) -> None:
+    """Energy per cycle into the lab's met4 ladder at tt, VDD, against the kit's inv_16 in the same run (grader/energy.py)."""
+    from .grader import energy, ladder
+    from .grader.spice import SpiceError
+    step = f"energy tt 0.45V {ENERGY_SEGS} segments"
+    if not rc_sp.exists():
+        res.set(step, False, "no R+C extraction to measure the energy on")
+        return
+    try:
+        e = energy.bench(rc_sp, res.name, cell.function[cell.outputs[0]], "tt", VDD, ladder.segment(work / "wire"),
+                         work / "energy")
+    except (SpiceError, ValueError, OSError, RuntimeError) as err:
+        res.set(step, False, str(err))
+        return
+    res.set(step, *energy.verdict(e))

@@ -34,7 +34,7 @@ ALL_CORNERS = {**CORNERS, "ff": ("ff", 100.0)}
 
 # Static state (verify/static.py): the cases every cell with a function is checked at, the time each input
 # state is held after its edge, the edges before it, and how close to its rail the output must stay.
-STATIC_CASES = (("tt", 0.30), ("tt", 0.45), ("tt", 0.50), ("ss", 0.45), ("ff", 0.45))
+STATIC_CASES = (("tt", 0.30), ("tt", 0.45), ("tt", 0.50), ("ss", 0.30), ("ss", 0.45), ("ff", 0.45))
 # Held 1 s at tt. At ss -40 C the kit's off-state drain currents at 0.45 V (channel, junction and gate together,
 # 1 x 0.15 um, Vgs = 0) are 1.1x (pfet_01v8_hvt) to 700x (pfet_01v8) below tt's, so a held node leaks in 1000 s
 # what it leaks in 1.4 s or more at tt; at ff 100 C they are above tt's, and 1 s is kept. tests/test_static.py
@@ -42,6 +42,11 @@ STATIC_CASES = (("tt", 0.30), ("tt", 0.45), ("tt", 0.50), ("ss", 0.45), ("ff", 0
 STATIC_HOLD = {"tt": 1.0, "ss": 1000.0, "ff": 1.0}
 STATIC_PREAMBLE_PHASE = {"tt": 0.1, "ss": 2.0, "ff": 0.01}  # s per preamble edge: every edge completes
 STATIC_WITHIN = 0.10  # outputs within 10 % of VDD of their rail
+
+# Energy per cycle of the bootstrapped drivers (grader/energy.py): into ENERGY_SEGS segments of the lab's met4
+# ladder at tt 0.45 V, at most ENERGY_RATIO_LIMIT x the kit's sky130_fd_sc_hd__inv_16 in the same run.
+ENERGY_SEGS = 4
+ENERGY_RATIO_LIMIT = 1.5
 
 
 @dataclass(frozen=True)

@@ -14,7 +14,7 @@ module ulvb_fast__boot_conv (Y, A, VPWR, VGND);
   inout VPWR, VGND;
   assign Y = A;
   specify
-    (A +=> Y) = (0.2844, 0.7133);
+    (A +=> Y) = (0.2961, 0.7487);
   endspecify
 endmodule
 `endcelldefine

@@ -60,16 +60,16 @@ library (ulvb_fast__ss_n40C_0v45) {
     }
   }
   cell (ulvb_fast__boot_conv) {
-    area : 103.2240;
+    area : 107.9160;
     cell_footprint : "boot_conv";
-    cell_leakage_power : 0.0002809;
+    cell_leakage_power : 0.0003521;
     leakage_power () {
       when : "!A";
-      value : 0.0003818;
+      value : 0.0005972;
     }
     leakage_power () {
       when : "A";
-      value : 0.00018;
+      value : 0.000107;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -81,7 +81,7 @@ library (ulvb_fast__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.006841;
+      capacitance : 0.00684;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -99,41 +99,41 @@ library (ulvb_fast__ss_n40C_0v45) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "38.25, 38.9, 43.51, 59.24, 98.07",\
-            "39.32, 40.01, 43.96, 59.37, 96.97",\
-            "39.78, 42.09, 49.61, 62.11, 99.19",\
-            "64.23, 65.34, 68.76, 84.24, 121.7",\
-            "107.1, 108.5, 120.1, 156.1, 197" );
+            "38.29, 39.49, 45.92, 61.77, 98.86",\
+            "39.41, 40.5, 46.29, 61.85, 97.87",\
+            "41.28, 43.93, 51.65, 64.54, 100.8",\
+            "64.94, 66.08, 70.85, 86.81, 122.6",\
+            "109, 112.2, 126.6, 159.1, 198.5" );
         }
         rise_transition (delay_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "22.48, 22.69, 39.27, 53.84, 134.1",\
-            "23.07, 23, 37.55, 52.13, 128.2",\
-            "35.05, 39.42, 32.49, 46.31, 113",\
-            "24.79, 24.54, 33.49, 51.85, 128.7",\
-            "75.3, 77.56, 93.38, 102.7, 150.9" );
+            "23.67, 24.25, 45.2, 55.91, 125.9",\
+            "24.45, 24.14, 42.42, 54.23, 119.4",\
+            "40.5, 43.03, 34.82, 47.12, 110.3",\
+            "25.77, 24.89, 38.67, 52.85, 116.3",\
+            "78.34, 86.29, 94.61, 106.1, 141.5" );
         }
         cell_fall (delay_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "250.2, 260.5, 309.9, 493.6, 971.8",\
-            "256, 264, 314.1, 500.8, 968",\
-            "246.7, 264.2, 309.9, 500.1, 929.2",\
-            "284.9, 301.7, 360.6, 573.5, 997.1",\
-            "387.2, 407.8, 474.4, 686, 1096" );
+            "158.9, 162.7, 187.9, 259.7, 447",\
+            "160.3, 164.1, 189.1, 261.4, 448.4",\
+            "159.6, 165.9, 194, 261, 451.3",\
+            "181.3, 186.9, 214.8, 285.7, 482.5",\
+            "268.6, 272, 295.7, 378.1, 575.2" );
         }
         fall_transition (delay_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "211.9, 219.8, 458.4, 982, 1932",\
-            "211.9, 220.3, 467.7, 986, 1920",\
-            "198, 209.5, 470, 965.9, 1807",\
-            "199.5, 217.1, 505.1, 1004, 1852",\
-            "211.7, 346.3, 510.8, 1009, 1852" );
+            "86.25, 126.8, 224.8, 223.5, 604.2",\
+            "86.29, 125.2, 224.6, 223.9, 604",\
+            "89.14, 165.4, 216.7, 225.6, 597.8",\
+            "81.7, 152.2, 216.1, 220.3, 610.3",\
+            "85.69, 87.8, 209.3, 240.3, 627.9" );
         }
       }
       internal_power () {
@@ -142,21 +142,21 @@ library (ulvb_fast__ss_n40C_0v45) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.02377, 0.05657, 0.03279, -0.000527, 0.01034",\
-            "0.01904, 0.0518, 0.0328, -0.00069, 0.01052",\
-            "0.06701, -0.06543, -0.008401, 0.004234, 0.00549",\
-            "0.004686, 0.02822, 0.03888, 0.0001519, 0.008988",\
-            "-0.0007824, -0.003289, 0.03102, 0.004507, 0.001845" );
+            "-0.03596, 0.07336, 0.0384, -0.0004635, 0.009201",\
+            "-0.03305, 0.07247, 0.03934, -0.0004203, 0.01038",\
+            "0.06391, 0.06761, -0.01522, 0.0029, 0.005255",\
+            "-0.0151, 0.05514, 0.03931, -0.0001443, 0.009396",\
+            "-0.003161, -0.00872, 0.04221, 0.001098, 0.005202" );
         }
         fall_power (energy_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.006625, 0.00804, 0.009185, 0.009355, 0.007438",\
-            "0.006915, 0.008302, 0.009127, 0.009308, 0.007481",\
-            "0.006926, 0.008828, 0.009075, 0.009353, 0.008593",\
-            "0.008208, 0.009157, 0.009209, 0.009329, 0.008591",\
-            "0.00867, 0.008695, 0.008783, 0.008718, 0.008649" );
+            "-0.008723, -0.005668, 0.01318, 0.009492, 0.009108",\
+            "-0.008645, -0.005548, 0.009154, 0.009023, 0.009109",\
+            "-0.01143, -0.005715, 0.009145, 0.009071, 0.009172",\
+            "-0.0106, -0.005559, 0.009273, 0.009062, 0.009183",\
+            "-0.003603, -0.003279, 0.009644, 0.008862, 0.00923" );
         }
       }
     }

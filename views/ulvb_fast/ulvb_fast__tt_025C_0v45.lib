@@ -60,16 +60,16 @@ library (ulvb_fast__tt_025C_0v45) {
     }
   }
   cell (ulvb_fast__boot_conv) {
-    area : 103.2240;
+    area : 107.9160;
     cell_footprint : "boot_conv";
-    cell_leakage_power : 9.799;
+    cell_leakage_power : 11.33;
     leakage_power () {
       when : "!A";
-      value : 14.67;
+      value : 17.58;
     }
     leakage_power () {
       when : "A";
-      value : 4.931;
+      value : 5.093;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -81,7 +81,7 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.007064;
+      capacitance : 0.007059;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -99,41 +99,41 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.2707, 0.2778, 0.3219, 0.4237, 0.631",\
-            "0.2813, 0.2844, 0.3313, 0.432, 0.6386",\
-            "0.3095, 0.327, 0.3734, 0.4733, 0.6789",\
-            "0.5403, 0.5437, 0.5889, 0.6885, 0.8924",\
-            "1.38, 1.421, 1.494, 1.604, 1.812" );
+            "0.2799, 0.2866, 0.3347, 0.4395, 0.6536",\
+            "0.295, 0.2961, 0.3437, 0.4482, 0.6609",\
+            "0.3277, 0.3386, 0.3855, 0.489, 0.7023",\
+            "0.5379, 0.5553, 0.5993, 0.7023, 0.913",\
+            "1.35, 1.432, 1.508, 1.617, 1.83" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.1423, 0.1226, 0.16, 0.2667, 0.4863",\
-            "0.1741, 0.123, 0.1635, 0.2628, 0.48",\
-            "0.1679, 0.121, 0.1614, 0.2588, 0.4762",\
-            "0.1355, 0.1303, 0.161, 0.2606, 0.4744",\
-            "0.3427, 0.227, 0.2092, 0.2857, 0.4754" );
+            "0.1705, 0.1535, 0.1787, 0.2823, 0.5049",\
+            "0.2056, 0.1512, 0.1755, 0.2813, 0.5013",\
+            "0.2087, 0.1478, 0.1752, 0.2779, 0.4948",\
+            "0.1568, 0.1523, 0.1752, 0.2774, 0.4949",\
+            "0.2816, 0.2487, 0.2187, 0.3011, 0.4953" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.6727, 0.7038, 0.7562, 0.8494, 1.011",\
-            "0.6829, 0.7133, 0.7655, 0.8585, 1.02",\
-            "0.7231, 0.7507, 0.8017, 0.8948, 1.054",\
-            "0.9135, 0.9196, 0.967, 1.059, 1.216",\
-            "1.656, 1.697, 1.739, 1.836, 2.005" );
+            "0.7088, 0.7445, 0.794, 0.8874, 1.052",\
+            "0.7185, 0.7487, 0.8012, 0.8964, 1.059",\
+            "0.7594, 0.7889, 0.84, 0.9332, 1.095",\
+            "0.9405, 0.9539, 1.003, 1.096, 1.254",\
+            "1.689, 1.72, 1.774, 1.869, 2.031" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.3411, 0.2402, 0.241, 0.3143, 0.533",\
-            "0.3401, 0.2396, 0.2404, 0.313, 0.5296",\
-            "0.3388, 0.2389, 0.2349, 0.3098, 0.5224",\
-            "0.2867, 0.217, 0.2319, 0.3024, 0.5057",\
-            "0.2683, 0.2092, 0.2566, 0.3101, 0.5184" );
+            "0.3777, 0.2774, 0.2581, 0.3214, 0.543",\
+            "0.3729, 0.2734, 0.2514, 0.3236, 0.5306",\
+            "0.3738, 0.2703, 0.2529, 0.319, 0.5331",\
+            "0.3086, 0.2484, 0.247, 0.3146, 0.5084",\
+            "0.3314, 0.2595, 0.2674, 0.3235, 0.5225" );
         }
       }
       internal_power () {
@@ -142,21 +142,21 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.01018, 0.01023, 0.01025, 0.009977, 0.0106",\
-            "0.01019, 0.01023, 0.01025, 0.01004, 0.01064",\
-            "0.01019, 0.01023, 0.01025, 0.009934, 0.009851",\
-            "0.01017, 0.01021, 0.01024, 0.01025, 0.01",\
-            "0.01013, 0.01025, 0.0102, 0.01022, 0.01024" );
+            "0.01071, 0.01014, 0.0108, 0.01062, 0.0109",\
+            "0.01036, 0.01039, 0.0108, 0.01067, 0.0109",\
+            "0.01072, 0.01038, 0.0108, 0.01081, 0.0109",\
+            "0.01077, 0.01031, 0.0108, 0.01084, 0.01088",\
+            "0.01111, 0.01102, 0.0109, 0.01084, 0.01088" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.0241, 0.02411, 0.02411, 0.02411, 0.0241",\
-            "0.0257, 0.02411, 0.02411, 0.0241, 0.02411",\
-            "0.02409, 0.02449, 0.0241, 0.02406, 0.02409",\
-            "0.02406, 0.02424, 0.02409, 0.02408, 0.02406",\
-            "0.0222, 0.02403, 0.02396, 0.02403, 0.02402" );
+            "0.02737, 0.0274, 0.02744, 0.02748, 0.0275",\
+            "0.02736, 0.02788, 0.02739, 0.02748, 0.02749",\
+            "0.02735, 0.02779, 0.02748, 0.0275, 0.02751",\
+            "0.0287, 0.02735, 0.02738, 0.02745, 0.02744",\
+            "0.02377, 0.02731, 0.02731, 0.02732, 0.02741" );
         }
       }
     }

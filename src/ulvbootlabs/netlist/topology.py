@@ -96,7 +96,10 @@ def _caps(n: str, p: dict, neg: tuple[str, str], pos: tuple[str, str]) -> list[D
 def boot_conv(c: Cell, build: str, p: dict) -> list[Device]:
     """Conventional bootstrapped driver (Lou and Kuo; Figure 1 of reference 000): 5 nfets, 5 pfets, 2 capacitors.
     MN4 (gate on x) precharges V2p to ground and MP4 precharges V2n to VDD; while the node is boosted their
-    gate-source voltage is about VDD, which is the leakage path the energy-efficient driver removes."""
+    gate-source voltage is about VDD, which is the leakage path the energy-efficient driver removes.
+    A build whose cell.toml gives wnk/wpk adds a static keeper, MN6/MP6: an inverter from x onto Y. The output
+    gates V1n/V1p are held only by charge while the input is held, so without it the output drifts to the far
+    rail within milliseconds (verify/static.py); with it the cell has 6 nfets and 6 pfets."""
     n, pm = BUILDS[build]["n"], BUILDS[build]["p"]
     a, y = c.inputs[0], c.outputs[0]
     return [
@@ -110,7 +113,15 @@ def boot_conv(c: Cell, build: str, p: dict) -> list[Device]:
         _switch(build, p, "MP4", "v2n", "x", "VPWR"),
         Device("MN5", n, "x", a, "VGND", "VNB", _w(p["wn5"])),
         Device("MP5", pm, "x", a, "VPWR", "VPB", _w(p["wp5"])),
-    ] + _caps(n, p, ("CBP", "v2p"), ("CBN", "v2n"))
+    ] + _keeper(n, pm, p, y) + _caps(n, p, ("CBP", "v2p"), ("CBN", "v2n"))
+
+
+def _keeper(n: str, pm: str, p: dict, y: str) -> list[Device]:
+    """The static keeper of boot_conv (only where cell.toml sizes it): MN6/MP6, gate x, drains on the output."""
+    if "wnk" not in p and "wpk" not in p:
+        return []
+    return [Device("MN6", n, y, "x", "VGND", "VNB", _w(p["wnk"])),
+            Device("MP6", pm, y, "x", "VPWR", "VPB", _w(p["wpk"]))]
 
 
 def boot_ee(c: Cell, build: str, p: dict) -> list[Device]:

@@ -5,7 +5,11 @@ for milliseconds, so a 1 ms function check can pass a cell that loses its output
 (corner and supply, `tech.STATIC_CASES`), on the R+C extraction:
 
 - dc:   the DC operating point of every input state (one copy of the cell per state, in one deck): each output
-        within STATIC_WITHIN of the rail the function gives. Tie cells: their one state.
+        within STATIC_WITHIN of the rail the function gives. Tie cells: their one state. Where Newton iteration,
+        gmin stepping and source stepping all fail (a driver's output gates are held only by leakage, ~1e-14 A at
+        ss -40 C), ngspice falls back to a pseudo-transient from a zero state ('optran'); its default span,
+        10 us, ends long before such a node settles and gave mid-rail snapshots that are no DC point. The span is
+        set to the corner's hold (HOLD[corner], OPTRAN_STEPS steps) and the text says when it was used.
 - hold: after PREAMBLE edges, an edge into each input state, then the state held HOLD[corner] s; each output
         read at the end of the hold, within STATIC_WITHIN of its rail. Tie cells: the supply ramps up from 0 V,
         then is held as long.
@@ -34,6 +38,7 @@ PREAMBLE = 3      # edges before the checked ones (a bootstrapped driver's boost
 EDGE_GRID = 4     # breakpoints per decade of time after each edge
 LOAD_F = 5e-15    # on each output
 MAX_STEP_FRACTION = 0.05  # largest time step, as a fraction of the hold
+OPTRAN_STEPS = 10000      # time steps of the DC pseudo-transient fallback over the corner's hold
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt")  # the library's, for the hold derivation
 
 
@@ -113,7 +118,8 @@ def _parse(log: str) -> dict[str, float]:
             for m in re.finditer(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", log, re.M)}
 
 
-def dc(cell: Cell, netlist: Path, name: str, corner: str, vdd: float, workdir: Path) -> Case:
+def dc(cell: Cell, netlist: Path, name: str, corner: str, vdd: float, workdir: Path, span: float | None = None) -> Case:
+    """span: the pseudo-transient fallback's time (default the corner's hold; see the module doc)."""
     ports = subckt_ports(netlist, name)
     lines = _head(corner, vdd, workdir) + [f".include {netlist.resolve()}", f"Vsup sup 0 {vdd:g}"]
     for k, st in enumerate(states(cell)):
@@ -122,7 +128,8 @@ def dc(cell: Cell, netlist: Path, name: str, corner: str, vdd: float, workdir: P
             lines.append(f"V{a}_s{k} {a}_s{k} 0 {v * vdd:g}")
             nets[a] = f"{a}_s{k}"
         lines += _instance(cell, ports, name, f"s{k}", "sup", nets)
-    lines += [".control", "op"]
+    span = span or STATIC_HOLD[corner]
+    lines += [".control", f"optran 1 1 1 {span / OPTRAN_STEPS:.4g} {span:.4g} 0", "op"]
     for k, _ in enumerate(states(cell)):
         for o in cell.outputs:
             lines += [f"let {o.lower()}_s{k} = v({o}_s{k})", f"print {o.lower()}_s{k}"]
@@ -133,9 +140,15 @@ def dc(cell: Cell, netlist: Path, name: str, corner: str, vdd: float, workdir: P
     if not got:
         return Case(corner, vdd, "dc", False, f"{case_label(corner, vdd)} DC: no operating point "
                                                 f"(see {workdir}/{tag}.log)")
+    log = p.stdout + p.stderr
+    if re.search(r"Transient op (failed|not successful)", log, re.I):
+        return Case(corner, vdd, "dc", False, f"{case_label(corner, vdd)} DC: no operating point, the "
+                                                f"pseudo-transient failed too (see {workdir}/{tag}.log)")
+    how = (f" (by pseudo-transient over {span:g} s: Newton, gmin and source stepping failed)"
+           if "Transient op finished" in log else "")
     bad, values = _verdict(cell, vdd, got, STATIC_WITHIN)
-    text = f"{case_label(corner, vdd)} DC: " + ("; ".join(bad) if bad else
-                                                 ", ".join(f"{k} {v * 1000:.0f} mV" for k, v in values.items()))
+    text = f"{case_label(corner, vdd)} DC{how}: " + ("; ".join(bad) if bad else
+                                                      ", ".join(f"{k} {v * 1000:.0f} mV" for k, v in values.items()))
     return Case(corner, vdd, "dc", not bad, text, values)
 
 

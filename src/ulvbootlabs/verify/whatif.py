@@ -2,7 +2,10 @@
 
 Takes the cell's R+C extraction (build/ext/<name>.rc.spice), changes the size of named devices (schematic names
 MN1.., MP1.., CNEG/CPOS, CBP/CBN, found by their nets), and runs the grader's boosted-node benches (depth against
-charge conservation and hold, tt, 0.45 V) and the junction excursion bench (worst node beyond a rail) on it. The
+charge conservation and hold, tt, 0.45 V), the energy bench (switching energy per cycle into 4 segments against the
+kit's inv_16, grader/energy.py), the ss output transitions of the Liberty table (characterize.py) and the junction
+excursion bench (worst node beyond a rail) on it; with --static,
+also the static-state check (DC and hold at every case of tech.STATIC_CASES, verify/static.py). The
 layout's wiring stays that of the drawn cell, so the numbers are a guide: a resize is only real once it is drawn
 and signed off. Example:
 
@@ -17,6 +20,7 @@ from pathlib import Path
 
 from .. import BUILD
 from .extracted import fets, net_of, schematic_names
+from ..tech import STATIC_CASES
 from .junction import RAILS, excursions
 
 EXT = BUILD / "ext"
@@ -101,6 +105,30 @@ def _depth(rc: str, name: str, work: str) -> list[str]:
     return out
 
 
+def _energy(rc: str, name: str, work: str) -> str:
+    from ..grader import energy, ladder
+    e = energy.bench(Path(rc), name, "A", "tt", 0.45, ladder.segment(Path(work) / "wire"), Path(work) / "energy")
+    return "energy " + energy.verdict(e)[1]
+
+
+def _slew(rc: str, name: str, work: str) -> str:
+    from .. import cells as cells_mod
+    from ..characterize import characterize
+    part, build, _ = _part(name)
+    t = characterize(cells_mod.load(cells_mod.CELLS / part), build, "ss", Path(rc), name, Path(work) / "char_ss")
+    worst = {e: max(max(r) for r in t.arcs[f"{e}_transition"]) for e in ("rise", "fall")}
+    return f"ss -40 C 0.45 V: largest output transition over the Liberty table: rise {worst['rise'] * 1e6:.3g} us, " \
+           f"fall {worst['fall'] * 1e6:.3g} us"
+
+
+def _static(rc: str, name: str, corner: str, vdd: float, work: str) -> list[str]:
+    from .. import cells as cells_mod
+    from . import static
+    cell = cells_mod.load(cells_mod.CELLS / _part(name)[0])
+    return [("pass " if c.ok else "FAIL ") + c.kind + " " + c.why
+            for c in static.check(cell, Path(rc), name, Path(work), cases=[(corner, vdd)])]
+
+
 def _junction(rc: str, name: str, corner: str, vdd: float, work: str) -> tuple[float, str]:
     ex = excursions(Path(rc), name, corner, vdd, Path(work), build=_part(name)[1])
     worst = max((max(-mn, mx - vdd, 0.0), n) for n, (mn, mx) in ex.items()
@@ -114,6 +142,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("changes", nargs="*", help="DEV:w=..|l=..|scale_l=..|model=.. (schematic device names)")
     ap.add_argument("--corners", default="all", help="corner:vdd list for the junction bench, or 'all' (12 runs)")
     ap.add_argument("-j", "--jobs", type=int, default=4)
+    ap.add_argument("--static", action="store_true", help="also the static-state check at every STATIC_CASES case")
     a = ap.parse_args(argv)
     changes: dict[str, dict] = {}
     for c in a.changes:
@@ -128,11 +157,20 @@ def main(argv: list[str] | None = None) -> int:
     runs = ALL if a.corners == "all" else a.corners.split(",")
     with ProcessPoolExecutor(a.jobs) as pool:
         depth = pool.submit(_depth, str(rc), a.cell, str(work))
+        en = pool.submit(_energy, str(rc), a.cell, str(work))
+        slew = pool.submit(_slew, str(rc), a.cell, str(work))
+        st = [pool.submit(_static, str(rc), a.cell, c, v, str(work / f"static_{c}_{v:g}")) for c, v in STATIC_CASES
+              ] if a.static else []
         junc = [pool.submit(_junction, str(rc), a.cell, r.split(":")[0], float(r.split(":")[1]),
                             str(work / f"junction_{r.replace(':', '_')}")) for r in runs]  # a run folder each
         print(f"{a.cell} {' '.join(a.changes) or '(as drawn)'}: tt 0.45 V")
         for line in depth.result():
             print("  " + line)
+        print("  " + en.result())
+        print("  " + slew.result())
+        for f in st:
+            for line in f.result():
+                print("  static " + line)
         got = [f.result() for f in junc]
     for _, line in got:
         print("  junction " + line)

@@ -24,8 +24,8 @@ measured, target, and the issue meant to meet it). Every stage of the main job r
 hold, and on a row whose check now passes or no longer exists; `tests/test_unmet.py` checks the same on the whole
 run, with planted disagreements beside it. There is no skip, xfail or "not gating" anywhere else. `.ci/run`
 prints the list last (`make unmet` prints it with the last run's state of each row); `make release` refuses while
-the list holds a row. Today it holds the fast bootstrapped drivers' static-state failures and the block's ss slew
-(issue 14) and the sleep-lean drivers' ss DC operating point (issue 16).
+the list holds a row. Today it holds the fast boot_ee's static-state failures, its energy per cycle and the
+block's ss slew (issue 14).
 
 ## Row template (`tech/row.toml`, the one place these numbers live)
 | item | value |
@@ -75,7 +75,7 @@ a bootstrapped driver's boosted nodes are dynamic and are set by the edge before
 | decap | one nfet, W 1.33 x L 1.99 um, gate on VPWR | stated 16.2 fF (fast) / 13.8 fF (sleep-lean) at 0.45 V, checked +-15 % by AC simulation of the extraction (tt: 17.7 / 15.6 fF) |
 | inv_4, inv_16 | Lab 1 inverters, folded fingers | fast 5 / 11 sites, sleep-lean 7 / 19 sites |
 | buf_8, clkbuf_16 | Lab 2 buffer (drive 8) and clock buffer (drive 16, rise/fall matched at tt) | fast 8 / 14 sites, sleep-lean 13 / 25 sites |
-| boot_conv | Lab 3 conventional bootstrapped driver, 5 nfets + 5 pfets + 2 MOS capacitors ([docs](cells/boot_conv/README.md)) | fast 44, sleep-lean 47 sites; carries its own well taps at both ends |
+| boot_conv | Lab 3 conventional bootstrapped driver, 5 nfets + 5 pfets + 2 MOS capacitors; the fast build adds a static keeper (6 + 6) ([docs](cells/boot_conv/README.md)) | fast 46, sleep-lean 47 sites; carries its own well taps at both ends |
 | boot_ee | Lab 4 leakage-free bootstrapped driver, 7 nfets + 7 pfets + 2 MOS capacitors ([docs](cells/boot_ee/README.md)) | fast 55, sleep-lean 51 sites; own well taps |
 
 ## What `make all` does, per cell and build (in parallel, with progress)
@@ -101,9 +101,14 @@ and met1 against every cell of `sky130_fd_sc_hd` (none may be equal). The report
 A bootstrapped driver's boosted gates are held only dynamically, and near threshold a dynamic node decides a
 cell's output for milliseconds: a 1 ms function check passes a driver that loses its output later. So every
 cell with a function (inverters, buffers, drivers, tie cells), both builds, is also checked on its R+C extraction
-at **tt 25 C 0.30, 0.45 and 0.50 V, ss -40 C 0.45 V and ff 100 C 0.45 V**:
+at **tt 25 C 0.30, 0.45 and 0.50 V, ss -40 C 0.30 and 0.45 V and ff 100 C 0.45 V**:
 - **DC**: the operating point of every input state (one copy of the cell per state in one deck); every output
-  within 10 % of VDD of the rail its function gives.
+  within 10 % of VDD of the rail its function gives. Where Newton iteration, gmin stepping and source stepping all
+  fail (a driver's output gates, held only by ~1e-14 A of leakage at ss -40 C), ngspice falls back to a
+  pseudo-transient from a zero state; its default span, 10 us, ends long before such nodes settle, and its
+  snapshot had been read as a DC point (Y = 0.11-0.19 V in both states: the sleep-lean drivers' ss rows of the
+  list before issue 14). The span is now the corner's hold (1000 s at ss, 10 000 steps), the report says when it
+  was used, and a test shows the 10 us span failing where the hold's span reaches the DC point.
 - **hold**: from DC in the last state, three preamble edges (0.1 s apart at tt, 2 s at ss, 10 ms at ff), then an
   edge into each input state, each held **1 s at tt, 1000 s at ss, 1 s at ff**, and every output read at the end
   of its hold, within 10 % of its rail. Tie cells: the supply ramps up from 0 V and is held as long. The holds
@@ -117,11 +122,46 @@ at **tt 25 C 0.30, 0.45 and 0.50 V, ss -40 C 0.45 V and ff 100 C 0.45 V**:
   take about 21 s on three cores (5 s for a driver). A case that fails is FAIL in the report's "static state"
   column and its own table ("Static state" in `build/report.md`), and must be a row of `unmet.toml`.
 
-What it finds today (the rows of `unmet.toml`): the fast boot_conv and boot_ee fail DC and hold in every case (with
-A held low Y returns to VDD: at tt 0.45 V it is at 0.44 V within 50 ms of the falling edge, and the DC operating
-point with A = 0 gives Y = 0.44 V); the sleep-lean drivers hold at every case but their DC operating point at ss
--40 C is mid-rail (Y = 0.15 V for boot_conv and 0.11 V for boot_ee with A = 0). Every inverter, buffer and tie
-cell passes every case.
+What it finds today (the rows of `unmet.toml`): the fast boot_ee fails DC and hold in every case (with A held low
+Y returns to VDD: at tt 0.45 V it is at 0.44 V within 50 ms of the falling edge, and the DC operating point with
+A = 0 gives Y = 0.44 V). The fast boot_conv held its output the same way until issue 14 gave it a static keeper;
+it now passes every case. Every other cell, the sleep-lean drivers included, passes every case.
+
+## The drivers against inv_16: energy, slew, static hold (`reports/drivers.md`, issue 14)
+`ulvbootlabs tables --only drivers` (part of `make tables`) measures each bootstrapped driver and build against
+the kit's `sky130_fd_sc_hd__inv_16` on the same benches, on the R+C extraction, tt 25 C 0.45 V unless said:
+delay into 1 and 4 segments of the lab's met4 ladder, switching energy per cycle into 4 segments (measured in one
+ngspice run with inv_16, `grader/energy.py`), leakage per input state, the largest ss -40 C output transition
+over the Liberty table, and the static hold at tt 0.30 V (1 s) and ss -40 C 0.30 V (1000 s).
+
+**Energy per cycle** (`grader/energy.py`): one transient holds the cell and the kit's inv_16, each on its own
+supply, input source and 4-segment ladder, driven by the same input (high, fall, rise, fall; 1 ms per level at tt).
+The switching energy of an edge is VDD x the integral of the supply current over its phase less the phase's
+leakage (the current averaged over its last 10 %), as Liberty's internal power leaves leakage out; a 1 ms phase
+at 30-100 pA would otherwise add 15-45 fJ per edge that depends only on how long the bench holds the input. The
+total with the leakage left in is kept beside it. **Every sign-off runs it on the four drivers** (build step
+`energy tt 0.45V 4 segments`): at most **1.5x inv_16** (`tech.ENERGY_RATIO_LIMIT`). Tests: the limit from both
+sides, a far end that does not switch, both sides' energy between C V^2 and 1.5 C V^2 of the ladder (a missed or
+double-counted edge falls outside), and the planted fault, the fast boot_ee's MP2 at L 0.38 um (more than 5x).
+
+Before (the cells at 96011ea, `reports/drivers-before.md`) and after (`reports/drivers.md`):
+
+| cell, build | | delay 1 seg rise / fall (us) | delay 4 seg rise / fall (us) | energy / cycle (fJ) | x inv_16 | leakage A=1 / A=0 (pA) | ss slew rise / fall (us) | static hold tt 0.30 V / ss 0.30 V |
+|---|---|---|---|---|---|---|---|---|
+| boot_conv fast | before | 0.413 / 0.668 | 0.614 / 0.775 | 75.2 | 1.17 | 10.9 / 32.6 | 225 / **1120** | **fails / fails** |
+| boot_conv fast | after (keeper) | 0.430 / 0.709 | 0.638 / 0.823 | 76.0 | 1.18 | 11.3 / 39.1 | 212 / 605 | holds / holds |
+| boot_ee fast | before = after | 0.484 / 1.49 | 0.721 / 1.57 | **2112** | **32.9** | 14.5 / 33.1 | 377 / **2510** | **fails / fails** |
+| boot_conv sleep-lean | unchanged | 4.16 / 8.15 | 5.84 / 10.3 | 75.7 | 1.18 | 0.092 / 0.0067 | 4.0e5 / 2.6e4 | holds / holds |
+| boot_ee sleep-lean | unchanged | 4.70 / 11.9 | 6.84 / 14.8 | 76.8 | 1.19 | 0.158 / 0.134 | 4.2e5 / 3.2e4 | holds / holds |
+| sky130_fd_sc_hd__inv_16 (kit) | | 3.14 / 0.419 | 10.9 / 1.45 | 64.3 | 1.00 | 0.177 / 0.518 | - | - |
+
+The library's max_transition at ss is 960 us (fast) and 0.96 s (sleep-lean). inv_16 inverts: its columns are its
+output edges. **The fast boot_conv** now carries a static keeper (MN6/MP6, an inverter from x onto Y, 0.65 um
+each; [its README](cells/boot_conv/README.md)): it holds its output in every static case, at +3-6 % delay, +6 pA
+with A held low, the same energy, and its ss fall slew comes inside max_transition. **The fast boot_ee is not yet
+redesigned** (its rows stay in `unmet.toml`): see [its README](cells/boot_ee/README.md), "Issue 14: what the
+sizing leads give on the extraction", for the conflict found between the energy and ss slew marks and Lab 4's
+boost-hold mark.
 
 ## Views (`views/`, committed; regenerated and compared by `make all`)
 - `views/ulv15t.lef`: the SITE (0.46 x 5.10, SYMMETRY Y, CLASS CORE), to read after the kit's tech LEF.

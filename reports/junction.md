@@ -1,6 +1,6 @@
 # Junction safety of the bootstrapped drivers
 
-Overall: **PASS**: limit 198 mV of forward bias beyond a rail; 0 of 1920 (node terminal, corner, VDD) entries exceed it.
+Overall: **PASS**: limit 191 mV of forward bias beyond a rail; 0 of 1968 (node terminal, corner, VDD) entries exceed it.
 
 Y did not reach 10 %/90 % of VDD in some phase of a counted run (a driver that cannot hold or complete its output at that phase; not a junction finding, listed for the lead): boot_ee fast tt 0.3 V, boot_ee fast ss 0.3 V, boot_ee fast ff 0.3 V.
 
@@ -11,15 +11,15 @@ Junction models: n+/p-well `sky130_fd_pr__diode_pw2nd_05v5` (nodes below ground)
 from /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice (continuous/models_diodes.spice; corner section cut to its parameters, fet and diode models); currents read inside the diode (`@d...[id]`).
 Junction geometry (largest drawn diffusion on one net other than the rails, C-only extractions):
   n+: area 1.983 um^2, perimeter 16.3 um (ulvb_fast__boot_ee:a_293_74#)
-  p+: area 1.457 um^2, perimeter 10.64 um (ulvb_lean__boot_conv:Y)
+  p+: area 1.652 um^2, perimeter 12.54 um (ulvb_fast__boot_conv:Y)
 Criterion: junction forward current = 1% of the on-current of the weakest output-stage device (|Vgs| = |Vds| = 0.45 V, same corner and temperature).
   tt 25 C: weakest output device sky130_fd_pr__pfet_01v8_hvt W=9.4 um in ulvb_lean__boot_conv: I_on = 1.73e-09 A -> criterion 1.73e-11 A
     n+/p-well: reaches 1.73e-11 A (8.73e-12 A/um^2 of drawn area) at 255 mV (I at 0.3 V = 6.67e-11 A)
-    p+/n-well: reaches 1.73e-11 A (1.19e-11 A/um^2 of drawn area) at 293 mV (I at 0.3 V = 2.11e-11 A)
+    p+/n-well: reaches 1.73e-11 A (1.05e-11 A/um^2 of drawn area) at 287 mV (I at 0.3 V = 2.48e-11 A)
   ff 100 C: weakest output device sky130_fd_pr__pfet_01v8_hvt W=9.4 um in ulvb_lean__boot_conv: I_on = 4.31e-07 A -> criterion 4.31e-09 A
     n+/p-well: reaches 4.31e-09 A (2.18e-09 A/um^2 of drawn area) at 206 mV (I at 0.3 V = 4.14e-08 A)
-    p+/n-well: reaches 4.31e-09 A (2.96e-09 A/um^2 of drawn area) at 198 mV (I at 0.3 V = 4.45e-08 A)
-Limit: 198 mV beyond the rail (smallest of the four: p+/n-well at ff 100 C).
+    p+/n-well: reaches 4.31e-09 A (2.61e-09 A/um^2 of drawn area) at 191 mV (I at 0.3 V = 5.24e-08 A)
+Limit: 191 mV beyond the rail (smallest of the four: p+/n-well at ff 100 C).
 ```
 
 Bench: R+C extraction (build/ext/*.rc.spice), input A high (preamble), then fall, rise, fall, rise; 300 fF on Y; corners tt 25 C, ss -40 C, ff 100 C; VDD 0.3, 0.4, 0.45, 0.5 V. Excursion = how far a node goes below ground or above VDD; either direction is compared with the limit, whatever the node's diffusion type (the per-net table also shows the part that forward-biases a junction the net really has: n+ below GND, p+ above VDD). Node types: n = touches n+ diffusion, p = p+, np = both.
@@ -28,7 +28,7 @@ Bench: R+C extraction (build/ext/*.rc.spice), input A high (preamble), then fall
 
 | cell | build | worst net | type | worst below GND (mV) | worst above VDD (mV) | worst at | result |
 |---|---|---|---|---|---|---|---|
-| boot_conv | fast | v2p (a_1443_74), terminal a_1443_74.t0 | n | 139 (v2p (a_1443_74), ff 0.5 V) | 138 (v1n (a_3097_74), ff 0.5 V) | ff 0.5 V | PASS |
+| boot_conv | fast | v2p (a_1443_74), terminal a_1443_74.t0 | n | 138 (v2p (a_1443_74), ff 0.5 V) | 135 (v2n (a_353_21), ff 0.5 V) | ff 0.5 V | PASS |
 | boot_conv | sleep-lean | v1n (a_3373_74), terminal a_3373_74.t0 | n | 158 (v1p (a_3007_74), ff 0.5 V) | 181 (v1n (a_3373_74), ff 0.5 V) | ff 0.5 V | PASS |
 | boot_ee | fast | vpos1 (a_2913_544), terminal a_2913_544.t0 | p | 180 (vneg2 (a_1675_273), tt 0.5 V) | 188 (vpos1 (a_2913_544), ff 0.5 V) | ff 0.5 V | PASS |
 | boot_ee | sleep-lean | vneg2 (a_1675_273), terminal a_1675_273.t0 | n | 175 (vneg2 (a_1675_273), tt 0.5 V) | 160 (vpos1 (a_2775_544), ff 0.5 V) | tt 0.5 V | PASS |
@@ -37,14 +37,14 @@ Bench: R+C extraction (build/ext/*.rc.spice), input A high (preamble), then fall
 
 | cell | build | net | type | below GND (mV) | at | above VDD (mV) | at | of which forward-biasing its own junction (mV) | result |
 |---|---|---|---|---|---|---|---|---|---|
-| boot_conv | fast | v2p (a_1443_74) | n | 139 | ff 0.5 V | 12 | ff 0.3 V | 139 | PASS |
-| boot_conv | fast | v1p (a_2731_74) | np | 139 | ff 0.5 V | 11 | ss 0.5 V | 139 | PASS |
-| boot_conv | fast | v1n (a_3097_74) | np | 27 | tt 0.5 V | 138 | ff 0.5 V | 138 | PASS |
-| boot_conv | fast | v2n (a_353_21) | p | 39 | ff 0.4 V | 138 | ff 0.5 V | 138 | PASS |
-| boot_conv | fast | x (a_293_74) | np | 8 | ss 0.4 V | 11 | ss 0.5 V | 11 | PASS |
-| boot_conv | fast | Y | np | 7 | ss 0.45 V | 8 | ss 0.4 V | 8 | PASS |
-| boot_conv | fast | VPWR | p | 0 | tt 0.3 V | 0 | ff 0.5 V | 0 | PASS |
+| boot_conv | fast | v2p (a_1443_74) | n | 138 | ff 0.5 V | 11 | ff 0.3 V | 138 | PASS |
+| boot_conv | fast | v1p (a_2731_74) | np | 138 | ff 0.5 V | 11 | ss 0.5 V | 138 | PASS |
+| boot_conv | fast | v2n (a_353_21) | p | 38 | ff 0.4 V | 135 | ff 0.5 V | 135 | PASS |
+| boot_conv | fast | v1n (a_3097_74) | np | 26 | tt 0.5 V | 135 | ff 0.5 V | 135 | PASS |
+| boot_conv | fast | x (a_293_74) | np | 8 | ss 0.4 V | 10 | ss 0.5 V | 10 | PASS |
+| boot_conv | fast | Y | np | 9 | ss 0.3 V | 9 | ss 0.4 V | 9 | PASS |
 | boot_conv | fast | VGND | n | 0 | ff 0.5 V | 0 | tt 0.3 V | 0 | PASS |
+| boot_conv | fast | VPWR | p | 0 | tt 0.3 V | 0 | ff 0.5 V | 0 | PASS |
 | boot_conv | sleep-lean | v1n (a_3373_74) | np | 22 | tt 0.5 V | 181 | ff 0.5 V | 181 | PASS |
 | boot_conv | sleep-lean | v2n (a_353_21) | p | 0 | ss 0.4 V | 181 | ff 0.5 V | 181 | PASS |
 | boot_conv | sleep-lean | v1p (a_3007_74) | np | 158 | ff 0.5 V | 11 | tt 0.45 V | 158 | PASS |
@@ -78,9 +78,9 @@ Bench: R+C extraction (build/ext/*.rc.spice), input A high (preamble), then fall
 
 | cell | build | corner | 0.3 V | 0.4 V | 0.45 V | 0.5 V |
 |---|---|---|---|---|---|---|
-| boot_conv | fast | tt | 17 / 95 | 67 / 97 | 103 / 95 | 137 / 100 |
-| boot_conv | fast | ss | 13 / 87 | 17 / 130 | 20 / 126 | 76 / 127 |
-| boot_conv | fast | ff | 35 / 67 | 94 / 94 | 113 / 113 | 139 / 138 |
+| boot_conv | fast | tt | 15 / 92 | 66 / 94 | 101 / 93 | 135 / 97 |
+| boot_conv | fast | ss | 12 / 87 | 17 / 128 | 20 / 127 | 74 / 125 |
+| boot_conv | fast | ff | 35 / 65 | 84 / 92 | 113 / 110 | 138 / 135 |
 | boot_conv | sleep-lean | tt | 38 / 47 | 92 / 104 | 123 / 139 | 155 / 165 |
 | boot_conv | sleep-lean | ss | 7 / 0 | 17 / 18 | 27 / 52 | 96 / 96 |
 | boot_conv | sleep-lean | ff | 56 / 78 | 108 / 125 | 134 / 152 | 158 / 181 |
@@ -97,53 +97,53 @@ Each case is run at growing phases (x5, from the first in which Y reaches 10 %/9
 
 | cell | build | corner | VDD | too short for Y (s) | phases counted (s) | Y switched in each | growth at the last (mV) | edges from DC: longest phase exceeds them by (mV) | still moving (mV, node) | run time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| boot_conv | fast | ff | 0.3 | - | 0.0003, 0.0015 | yy | 2.0 | - | 0.0 (a_353_21.t0) | 1.2 |
-| boot_conv | fast | ff | 0.4 | - | 3e-05, 0.00015, 0.00075 | yyyy | 22.1 | 0.0 | 0.2 (a_353_21.t0) | 2.9 |
-| boot_conv | fast | ff | 0.45 | - | 1e-05, 5e-05 | yy | 0.0 | - | 45.1 (a_3097_74.t0) | 1.4 |
-| boot_conv | fast | ff | 0.5 | - | 1e-05, 5e-05 | yy | 0.3 | - | 48.5 (a_3097_74.t0) | 1.6 |
-| boot_conv | fast | ss | 0.3 | - | 7.5, 37.5 | yy | 3.6 | - | 4.7 (Y.t0) | 1.2 |
-| boot_conv | fast | ss | 0.4 | - | 0.25, 1.25 | yy | 0.0 | - | 1.5 (a_3097_74.t0) | 1.2 |
-| boot_conv | fast | ss | 0.45 | - | 0.05, 0.25 | yy | 0.0 | - | 0.3 (a_3097_74.t0) | 1.2 |
-| boot_conv | fast | ss | 0.5 | - | 0.05, 0.25 | yy | 0.0 | - | 0.4 (a_353_21.t0) | 1.4 |
-| boot_conv | fast | tt | 0.3 | - | 0.003, 0.015, 0.075 | yyyy | 7.6 | 0.0 | 5.7 (a_353_21.t0) | 2.6 |
-| boot_conv | fast | tt | 0.4 | - | 0.0003, 0.0015 | yy | 0.1 | - | 60.7 (a_2731_74.t0) | 1.3 |
-| boot_conv | fast | tt | 0.45 | - | 0.0001, 0.0005 | yy | 0.0 | - | 35.0 (a_2731_74.t0) | 1.3 |
-| boot_conv | fast | tt | 0.5 | - | 0.0001, 0.0005 | yy | 0.0 | - | 39.1 (a_2731_74.t0) | 1.5 |
-| boot_conv | sleep-lean | ff | 0.3 | - | 0.0006, 0.003 | yy | 0.0 | - | 0.6 (Y.t0) | 1.4 |
-| boot_conv | sleep-lean | ff | 0.4 | - | 6e-05, 0.0003 | yy | 0.1 | - | 31.2 (a_3007_74.t0) | 1.5 |
-| boot_conv | sleep-lean | ff | 0.45 | - | 2e-05, 0.0001 | yy | 0.0 | - | 16.5 (a_3007_74.t1) | 1.5 |
-| boot_conv | sleep-lean | ff | 0.5 | - | 2e-05, 0.0001 | yy | 0.0 | - | 17.4 (a_3007_74.t1) | 1.7 |
-| boot_conv | sleep-lean | ss | 0.3 | - | 150, 750 | yy | 2.9 | - | 0.0 (a_353_21.t0) | 1.9 |
-| boot_conv | sleep-lean | ss | 0.4 | - | 5, 25, 125 | yyyy | 12.1 | 0.1 | 15.8 (a_3373_74.t0) | 4.0 |
-| boot_conv | sleep-lean | ss | 0.45 | - | 1, 5 | yy | 1.3 | - | 0.2 (a_3373_74.t0) | 1.2 |
-| boot_conv | sleep-lean | ss | 0.5 | - | 1, 5, 25 | yyy | 0.0 | - | 2.9 (a_3373_74.t0) | 1.7 |
-| boot_conv | sleep-lean | tt | 0.3 | - | 0.03, 0.15, 0.75 | yyy | 0.6 | - | 3.6 (a_353_21.t0) | 2.1 |
-| boot_conv | sleep-lean | tt | 0.4 | - | 0.003, 0.015 | yy | 0.3 | - | 6.0 (a_3373_74.t0) | 1.9 |
-| boot_conv | sleep-lean | tt | 0.45 | - | 0.001, 0.005 | yy | 0.1 | - | 5.7 (a_1719_74.t0) | 1.9 |
-| boot_conv | sleep-lean | tt | 0.5 | - | 0.001, 0.005 | yy | 0.1 | - | 6.3 (a_1719_74.t0) | 2.0 |
-| boot_ee | fast | ff | 0.3 | 0.0003, 0.0015 | 0.0075, 0.0375 | NN | 0.0 | - | 0.0 () | 2.9 |
-| boot_ee | fast | ff | 0.4 | - | 3e-05, 0.00015, 0.00075 | yyy | 0.0 | - | 0.0 () | 2.4 |
-| boot_ee | fast | ff | 0.45 | - | 1e-05, 5e-05 | yy | 0.1 | - | 27.7 (a_2331_21.t0) | 1.6 |
-| boot_ee | fast | ff | 0.5 | - | 1e-05, 5e-05 | yy | 0.0 | - | 28.3 (a_2331_21.t0) | 1.8 |
-| boot_ee | fast | ss | 0.3 | 7.5, 37.5 | 188, 938 | NN | 0.2 | - | 0.2 (Y.t0) | 3.5 |
-| boot_ee | fast | ss | 0.4 | - | 0.25, 1.25 | yy | 0.5 | - | 6.7 (a_2331_21.t0) | 1.3 |
-| boot_ee | fast | ss | 0.45 | - | 0.05, 0.25 | yy | 0.0 | - | 1.3 (a_2331_21.t0) | 1.3 |
-| boot_ee | fast | ss | 0.5 | - | 0.05, 0.25 | yy | 0.0 | - | 1.3 (a_2331_21.t0) | 1.6 |
-| boot_ee | fast | tt | 0.3 | 0.003, 0.015 | 0.075, 0.375 | NN | 0.0 | - | 0.0 (a_1675_273.t0) | 2.8 |
-| boot_ee | fast | tt | 0.4 | - | 0.0003, 0.0015 | yy | 0.0 | - | 7.1 (a_2331_21.t0) | 1.5 |
-| boot_ee | fast | tt | 0.45 | - | 0.0001, 0.0005 | yy | 0.0 | - | 2.4 (a_2331_21.t0) | 1.8 |
-| boot_ee | fast | tt | 0.5 | - | 0.0001, 0.0005 | yy | 0.0 | - | 2.5 (a_1675_273.t0) | 1.8 |
-| boot_ee | sleep-lean | ff | 0.3 | - | 0.0006, 0.003 | yy | 0.0 | - | 0.0 () | 1.6 |
-| boot_ee | sleep-lean | ff | 0.4 | - | 6e-05, 0.0003 | yy | 0.0 | - | 0.2 (a_2039_74.t0) | 1.7 |
-| boot_ee | sleep-lean | ff | 0.45 | - | 2e-05, 0.0001 | yy | 0.0 | - | 23.9 (a_1675_273.t0) | 1.8 |
-| boot_ee | sleep-lean | ff | 0.5 | - | 2e-05, 0.0001 | yy | 0.0 | - | 25.8 (a_1675_273.t0) | 1.7 |
-| boot_ee | sleep-lean | ss | 0.3 | 150 | 750, 3.75e+03 | yy | 0.2 | - | 0.0 (a_2867_74.t0) | 9.5 |
-| boot_ee | sleep-lean | ss | 0.4 | - | 5, 25, 125 | yyy | 4.9 | - | 18.0 (a_2867_74.t0) | 2.5 |
-| boot_ee | sleep-lean | ss | 0.45 | - | 1, 5 | yy | 3.9 | - | 1.1 (a_2775_544.t0) | 1.4 |
-| boot_ee | sleep-lean | ss | 0.5 | - | 1, 5, 25 | yyy | 0.0 | - | 6.6 (a_2239_21.t0) | 2.1 |
-| boot_ee | sleep-lean | tt | 0.3 | - | 0.03, 0.15, 0.75 | yyy | 1.6 | - | 0.0 (a_1675_273.t0) | 2.9 |
-| boot_ee | sleep-lean | tt | 0.4 | - | 0.003, 0.015 | yy | 1.2 | - | 6.7 (a_2239_21.t0) | 2.4 |
-| boot_ee | sleep-lean | tt | 0.45 | - | 0.001, 0.005 | yy | 0.0 | - | 5.1 (a_2039_74.t0) | 2.1 |
-| boot_ee | sleep-lean | tt | 0.5 | - | 0.001, 0.005 | yy | 0.2 | - | 6.7 (a_2039_74.t0) | 2.3 |
+| boot_conv | fast | ff | 0.3 | - | 0.0003, 0.0015 | yy | 1.9 | - | 0.0 (VGND.t1) | 0.7 |
+| boot_conv | fast | ff | 0.4 | - | 3e-05, 0.00015, 0.00075 | yyyy | 20.3 | 0.0 | 0.2 (a_353_21.t0) | 1.4 |
+| boot_conv | fast | ff | 0.45 | - | 1e-05, 5e-05 | yy | 0.0 | - | 45.5 (a_3097_74.t1) | 0.8 |
+| boot_conv | fast | ff | 0.5 | - | 1e-05, 5e-05 | yy | 0.0 | - | 48.4 (a_3097_74.t0) | 0.8 |
+| boot_conv | fast | ss | 0.3 | - | 7.5, 37.5 | yy | 0.0 | - | 3.9 (a_353_21.t0) | 0.7 |
+| boot_conv | fast | ss | 0.4 | - | 0.25, 1.25 | yy | 0.0 | - | 1.5 (a_3097_74.t0) | 0.7 |
+| boot_conv | fast | ss | 0.45 | - | 0.05, 0.25 | yy | 0.0 | - | 0.3 (a_3097_74.t0) | 0.6 |
+| boot_conv | fast | ss | 0.5 | - | 0.05, 0.25 | yy | 0.0 | - | 0.4 (a_353_21.t0) | 0.6 |
+| boot_conv | fast | tt | 0.3 | - | 0.003, 0.015 | yy | 0.1 | - | 35.7 (a_3097_74.t0) | 0.8 |
+| boot_conv | fast | tt | 0.4 | - | 0.0003, 0.0015 | yy | 0.1 | - | 60.6 (a_2731_74.t0) | 0.7 |
+| boot_conv | fast | tt | 0.45 | - | 0.0001, 0.0005 | yy | 0.0 | - | 34.8 (a_2731_74.t0) | 0.9 |
+| boot_conv | fast | tt | 0.5 | - | 0.0001, 0.0005 | yy | 0.0 | - | 38.9 (a_2731_74.t0) | 0.9 |
+| boot_conv | sleep-lean | ff | 0.3 | - | 0.0006, 0.003 | yy | 0.0 | - | 0.6 (Y.t0) | 0.8 |
+| boot_conv | sleep-lean | ff | 0.4 | - | 6e-05, 0.0003 | yy | 0.1 | - | 31.2 (a_3007_74.t0) | 0.8 |
+| boot_conv | sleep-lean | ff | 0.45 | - | 2e-05, 0.0001 | yy | 0.0 | - | 16.5 (a_3007_74.t1) | 0.7 |
+| boot_conv | sleep-lean | ff | 0.5 | - | 2e-05, 0.0001 | yy | 0.0 | - | 17.4 (a_3007_74.t1) | 0.9 |
+| boot_conv | sleep-lean | ss | 0.3 | - | 150, 750 | yy | 2.9 | - | 0.0 (a_353_21.t0) | 0.8 |
+| boot_conv | sleep-lean | ss | 0.4 | - | 5, 25, 125 | yyyy | 12.1 | 0.1 | 15.8 (a_3373_74.t0) | 1.8 |
+| boot_conv | sleep-lean | ss | 0.45 | - | 1, 5 | yy | 1.3 | - | 0.2 (a_3373_74.t0) | 0.6 |
+| boot_conv | sleep-lean | ss | 0.5 | - | 1, 5, 25 | yyy | 0.0 | - | 2.9 (a_3373_74.t0) | 0.8 |
+| boot_conv | sleep-lean | tt | 0.3 | - | 0.03, 0.15, 0.75 | yyy | 0.6 | - | 3.6 (a_353_21.t0) | 0.8 |
+| boot_conv | sleep-lean | tt | 0.4 | - | 0.003, 0.015 | yy | 0.3 | - | 6.0 (a_3373_74.t0) | 0.6 |
+| boot_conv | sleep-lean | tt | 0.45 | - | 0.001, 0.005 | yy | 0.1 | - | 5.7 (a_1719_74.t0) | 0.6 |
+| boot_conv | sleep-lean | tt | 0.5 | - | 0.001, 0.005 | yy | 0.1 | - | 6.3 (a_1719_74.t0) | 0.7 |
+| boot_ee | fast | ff | 0.3 | 0.0003, 0.0015 | 0.0075, 0.0375 | NN | 0.0 | - | 0.0 () | 1.5 |
+| boot_ee | fast | ff | 0.4 | - | 3e-05, 0.00015, 0.00075 | yyy | 0.0 | - | 0.0 () | 1.1 |
+| boot_ee | fast | ff | 0.45 | - | 1e-05, 5e-05 | yy | 0.1 | - | 27.7 (a_2331_21.t0) | 0.9 |
+| boot_ee | fast | ff | 0.5 | - | 1e-05, 5e-05 | yy | 0.0 | - | 28.3 (a_2331_21.t0) | 0.9 |
+| boot_ee | fast | ss | 0.3 | 7.5, 37.5 | 188, 938 | NN | 0.2 | - | 0.2 (Y.t0) | 1.6 |
+| boot_ee | fast | ss | 0.4 | - | 0.25, 1.25 | yy | 0.5 | - | 6.7 (a_2331_21.t0) | 0.8 |
+| boot_ee | fast | ss | 0.45 | - | 0.05, 0.25 | yy | 0.0 | - | 1.3 (a_2331_21.t0) | 0.8 |
+| boot_ee | fast | ss | 0.5 | - | 0.05, 0.25 | yy | 0.0 | - | 1.3 (a_2331_21.t0) | 0.8 |
+| boot_ee | fast | tt | 0.3 | 0.003, 0.015 | 0.075, 0.375 | NN | 0.0 | - | 0.0 (a_1675_273.t0) | 1.4 |
+| boot_ee | fast | tt | 0.4 | - | 0.0003, 0.0015 | yy | 0.0 | - | 7.1 (a_2331_21.t0) | 0.8 |
+| boot_ee | fast | tt | 0.45 | - | 0.0001, 0.0005 | yy | 0.0 | - | 2.4 (a_2331_21.t0) | 0.9 |
+| boot_ee | fast | tt | 0.5 | - | 0.0001, 0.0005 | yy | 0.0 | - | 2.5 (a_1675_273.t0) | 0.9 |
+| boot_ee | sleep-lean | ff | 0.3 | - | 0.0006, 0.003 | yy | 0.0 | - | 0.0 () | 0.8 |
+| boot_ee | sleep-lean | ff | 0.4 | - | 6e-05, 0.0003 | yy | 0.0 | - | 0.2 (a_2039_74.t0) | 0.7 |
+| boot_ee | sleep-lean | ff | 0.45 | - | 2e-05, 0.0001 | yy | 0.0 | - | 23.9 (a_1675_273.t0) | 0.9 |
+| boot_ee | sleep-lean | ff | 0.5 | - | 2e-05, 0.0001 | yy | 0.0 | - | 25.8 (a_1675_273.t0) | 0.9 |
+| boot_ee | sleep-lean | ss | 0.3 | 150 | 750, 3.75e+03 | yy | 0.2 | - | 0.0 (a_2867_74.t0) | 4.8 |
+| boot_ee | sleep-lean | ss | 0.4 | - | 5, 25, 125 | yyy | 4.9 | - | 18.0 (a_2867_74.t0) | 1.3 |
+| boot_ee | sleep-lean | ss | 0.45 | - | 1, 5 | yy | 3.9 | - | 1.1 (a_2775_544.t0) | 0.7 |
+| boot_ee | sleep-lean | ss | 0.5 | - | 1, 5, 25 | yyy | 0.0 | - | 6.6 (a_2239_21.t0) | 1.0 |
+| boot_ee | sleep-lean | tt | 0.3 | - | 0.03, 0.15, 0.75 | yyy | 1.6 | - | 0.0 (a_1675_273.t0) | 1.1 |
+| boot_ee | sleep-lean | tt | 0.4 | - | 0.003, 0.015 | yy | 1.2 | - | 6.7 (a_2239_21.t0) | 0.8 |
+| boot_ee | sleep-lean | tt | 0.45 | - | 0.001, 0.005 | yy | 0.0 | - | 5.1 (a_2039_74.t0) | 0.9 |
+| boot_ee | sleep-lean | tt | 0.5 | - | 0.001, 0.005 | yy | 0.2 | - | 6.7 (a_2039_74.t0) | 0.9 |
 
-Total run time 26 s.
+Total run time 12 s.

@@ -14,8 +14,8 @@ Supply current (pA, drawn from VPWR) at 0.45 V with the input held high (A=1) an
 | buf_8 | fast | 9.9 | 32.3 | 0.000942 | 0.000737 |
 | clkbuf_16 | sleep-lean | 0.127 | 0.0795 | 0.0176 | 0.0183 |
 | clkbuf_16 | fast | 27.8 | 64.7 | 0.00302 | 0.00242 |
-| boot_conv | sleep-lean | 0.0912 | 0.00562 | 0.0575 | 0.0664 |
-| boot_conv | fast | 10.9 | 32.6 | 0.0429 | 0.0519 |
+| boot_conv | sleep-lean | 0.0912 | 0.00567 | 0.0575 | 0.0665 |
+| boot_conv | fast | 11.3 | 39.1 | 0.0628 | 0.0717 |
 | boot_ee | sleep-lean | 0.155 | 0.132 | 0.015 | 0.0251 |
 | boot_ee | fast | 14.5 | 33.1 | 0.0296 | 0.0387 |
 | sky130_fd_sc_hd__inv_16 (kit) | - | 0.177 | 0.518 | 0.16 | 0.16 |

@@ -8,7 +8,7 @@ capacitors are nfet_01v8_lvt. The cell carries its own well taps (`self_tapped`)
 
 | build | sites (stick) | width | height | area |
 |---|---|---|---|---|
-| fast | 44 | 44 x 0.46 = 20.24 um | 5.10 um | 103.2 um^2 |
+| fast | 46 | 46 x 0.46 = 21.16 um | 5.10 um | 107.9 um^2 |
 | sleep-lean | 47 | 47 x 0.46 = 21.62 um | 5.10 um | 110.3 um^2 |
 
 ## Schematic as derived (`topology.boot_conv`, sizes from `cell.toml`)
@@ -26,6 +26,8 @@ W is the total width (finger width x fingers). Bodies are the nets that the layo
 | MP4 | p | p | v2n | x | VPWR | VPWR | 0.65 / 0.38 | 0.65 / 0.15 |
 | MN5 | n | n | x | A | VGND | VGND | 0.65 / 0.15 | 0.65 / 0.15 |
 | MP5 | p | p | x | A | VPWR | VPWR | 1.02 / 0.15 | 2.35 / 0.15 |
+| MN6 (keeper) | nfet_01v8_lvt | - | Y | x | VGND | VGND | **0.65 / 0.15** | (none) |
+| MP6 (keeper) | pfet_01v8 | - | Y | x | VPWR | VPWR | **0.65 / 0.15** | (none) |
 | CBP | nfet_01v8_lvt | nfet_01v8_lvt | v2p | x | v2p | VGND | 0.99 / **5.21** | 0.99 / **5.21** |
 | CBN | nfet_01v8_lvt | nfet_01v8_lvt | x | v2n | x | VGND | 0.99 / **3.83** | 0.99 / **5.21** |
 

@@ -6,6 +6,13 @@ to the output gate), MN4/MP4 (gate x: precharge), and two MOS coupling capacitor
 CBP (gate x, channel v2p) and CBN (gate v2n, channel x). Devices, nets and sizes: `cells/boot_conv/cell.toml`
 and `cells/boot_conv/README.md` (the table "Schematic as derived"). The cell carries its own taps.
 
+**The fast build has two more devices: a static keeper MN6/MP6** (gate x, drains on Y, sources on the rails: an
+inverter from x onto Y, 0.65 um each, right of the output stage). Lou and Kuo's driver is 5 nfets + 5 pfets; in
+SKY130 near threshold its output gates v1n/v1p are held only by charge while the input is held, and the fast
+build's output drifted to the far rail in ~20 ms (`verify/static.py`; issue 14). So the fast build is 6 nfets +
+6 pfets + 2 capacitors and the sleep-lean build keeps the paper's 5 + 5 (its hvt/svt devices hold the output in
+every static case). The stub places the keeper like every other device; you route its gate (x) and drains (Y).
+
 **Boosted nodes** (schematic names, found in your extraction by matching its transistors to the schematic):
 
 | side | input edge | group (precharge) | kick | probe | rail |
