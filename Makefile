@@ -83,9 +83,9 @@ unmet: setup
 	@$(BIN)/ulvbootlabs unmet
 
 # A release is cut only while unmet.toml holds no row, and only after the whole test passes: then the commit is
-# packed into build/release.
+# packed into build/release. UNMET_LIST=FILE judges another list (tests/test_unmet.py plants one with a row).
 release: setup
-	@$(BIN)/ulvbootlabs unmet --release
+	@$(BIN)/ulvbootlabs unmet --release $(if $(UNMET_LIST),--list $(UNMET_LIST))
 	$(MAKE) test
 	@mkdir -p build/release
 	git archive --format=tar.gz -o build/release/ulvbootlabs-$$(git describe --always --dirty).tar.gz HEAD

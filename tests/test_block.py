@@ -118,7 +118,7 @@ def test_timing_reported_at_tt_and_ss(block):
 
 def test_slew_cap_fanout_limit_violations_are_exactly_the_listed_ones(block):
     """A limit violation is a check of its own (corner and pin); each found is a row of unmet.toml, each row of the
-    kind is found. The ss slew of the fast boot_ee is such a row until issue 14 meets it."""
+    kind is found. The fast boot_ee's ss slew was such a row until issue 14 met it; today there is none."""
     found = {k: sta.parse((BLOCK / f"timing_{k}.rpt").read_text())["limit_violations"] for k in CORNERS}
     ids = {unmet.check_id("block", SP.design, f"timing limit {k} {x.split()[0]}") for k, vs in found.items() for x in vs}
     listed = {r.check for r in unmet.rows() if r.check.startswith(f"block: {SP.design}: timing limit ")}

@@ -3,6 +3,8 @@ not switch, the bench against C V^2 of the ladder it charges, and the planted fa
 through a long pfet: the crowbar that made ulvb_fast__boot_ee draw 2 pJ per fall)."""
 from pathlib import Path
 
+import pytest
+
 from ulvbootlabs import BUILD
 from ulvbootlabs.grader import energy, ladder
 from ulvbootlabs.tech import ENERGY_RATIO_LIMIT, ENERGY_SEGS
@@ -38,11 +40,11 @@ def _bench(rc: Path, name: str, work: Path) -> energy.Energy:
     return energy.bench(rc, name, "A", "tt", 0.45, ladder.segment(work / "wire"), work)
 
 
-def test_bench_holds_the_ladder_cv2_and_passes_the_keeper_driver(tmp_path):
+@pytest.mark.parametrize("name", ["ulvb_fast__boot_conv", "ulvb_fast__boot_ee"])
+def test_bench_holds_the_ladder_cv2_and_the_fast_drivers_pass(tmp_path, name):
     """A cycle charges the ladder once from the supply (the rise draws C V^2, the fall none), so each side's
     switching energy lies between C V^2 and 1.5 C V^2: half of it (one edge) or twice it (both edges counted as
-    charging) would fall outside. The fast boot_conv (with its keeper) passes the gate."""
-    name = "ulvb_fast__boot_conv"
+    charging) would fall outside. Both fast drivers pass the gate."""
     e = _bench(EXT / f"{name}.rc.spice", name, tmp_path)
     seg = ladder.segment(tmp_path / "wire")
     cv2 = ENERGY_SEGS * seg.c_f * 0.45 ** 2
@@ -57,9 +59,12 @@ def test_bench_holds_the_ladder_cv2_and_passes_the_keeper_driver(tmp_path):
 
 def test_crowbar_fails(tmp_path):
     """The planted fault: ulvb_fast__boot_ee with its MP2 (which returns the pull-up's gate vp to VDD when A
-    falls) at L = 0.38 um, the sizing before issue 14: MP1 stays on against MN1 and the fall draws picojoules."""
+    falls; a stack of three pfets since issue 14) at L = 0.38 um, the length before issue 14: MP1 stays on
+    against MN1 and the fall draws picojoules."""
     name = "ulvb_fast__boot_ee"
-    rc = whatif.resized(name, {"MP2": {"l": 0.38}}, tmp_path / f"{name}.rc.spice")
+    mp2 = [d for d in whatif.devices(name) if d.startswith("MP2")]
+    assert len(mp2) == 3, mp2
+    rc = whatif.resized(name, {d: {"l": 0.38} for d in mp2}, tmp_path / f"{name}.rc.spice")
     e = _bench(rc, name, tmp_path)
     ok, why = energy.verdict(e)
     assert not ok and e.ratio > 5, why

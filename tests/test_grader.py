@@ -119,8 +119,8 @@ def test_conventional_leakage_path_fails_hold(tmp_path):
 def test_only_contact_on_capacitor_plate_removed_fails_lvs(tmp_path):
     """Lab 4: the poly contact (and the via above it) joining CNEG's gate plate to x removed: the plate floats."""
     d = copy(tmp_path, "boot_ee")
-    edit_grid(d, "boot_ee", "fast", {(6, 9): "|"})
-    edit_grid(d, "boot_ee", "fast:met1", {(6, 9): "m"})
+    edit_grid(d, "boot_ee", "fast", {(6, 8): "|"})
+    edit_grid(d, "boot_ee", "fast:met1", {(6, 8): "m"})
     text, items, sc = graded(tmp_path, "lab4", d, ["fast"])
     assert all(i.ok for c in DRC for i in items if i.check == c), text
     assert [i.label for i in lost(items, "lvs")] == ["fast"], text

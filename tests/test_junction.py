@@ -51,7 +51,7 @@ def test_small_swing_passes(limit, tmp_path):
 
 
 
-@pytest.mark.parametrize("name,count", [("ulvb_fast__boot_ee", 16), ("ulvb_lean__boot_conv", 12)])
+@pytest.mark.parametrize("name,count", [("ulvb_fast__boot_ee", 19), ("ulvb_lean__boot_conv", 12)])
 def test_whatif_finds_every_device_and_resizes_it(name, count, tmp_path):
     """The what-if tool names every device of the driver's schematic in its extraction, and changes only the
     size asked for (an unknown device is refused)."""

@@ -33,7 +33,8 @@ def test_netgen_sees_a_size_difference(tmp_path):
 def test_driver_device_counts():
     """Lab 3 is Lou and Kuo's 5 nfets + 5 pfets + 2 capacitors; the fast build adds the static keeper MN6/MP6
     (gate x, drains on Y), because without it its output drifts to the far rail while the input is held
-    (verify/static.py). Lab 4 is 7 + 7 + 2 in both builds."""
+    (verify/static.py). Lab 4 is Lu and Chuang's 7 + 7 + 2; the fast build has MP2 as three pfets in series
+    (vp - p2b - p2c - VPWR, all gate A) and the keeper MN8 (gate x, Y to VGND): 8 + 9 + 2."""
     from ulvbootlabs.netlist.topology import circuit
 
     def counts(part, build):
@@ -47,5 +48,9 @@ def test_driver_device_counts():
     assert (fast["MN6"].g, fast["MN6"].d, fast["MN6"].s) == ("x", "Y", "VGND")
     assert (fast["MP6"].g, fast["MP6"].d, fast["MP6"].s) == ("x", "Y", "VPWR")
     assert counts("boot_conv", "sleep-lean")[0] == (5, 5, 2)
-    for build in ("fast", "sleep-lean"):
-        assert counts("boot_ee", build)[0] == (7, 7, 2)
+    assert counts("boot_ee", "sleep-lean")[0] == (7, 7, 2)
+    (n, p, c), ee = counts("boot_ee", "fast")
+    assert (n, p, c) == (8, 9, 2)
+    assert [(ee[k].d, ee[k].g, ee[k].s) for k in ("MP2", "MP2B", "MP2C")] == [
+        ("vp", "A", "p2b"), ("p2b", "A", "p2c"), ("p2c", "A", "VPWR")]
+    assert (ee["MN8"].d, ee["MN8"].g, ee["MN8"].s) == ("Y", "x", "VGND")

@@ -74,17 +74,21 @@ def test_broken_list_is_a_message_naming_file_and_row(tmp_path, text, want):
     assert str(e.value).startswith(str(f)) and want in str(e.value), str(e.value)
 
 
+ONE_ROW = Path(__file__).parent / "cases" / "unmet_one_row.toml"
+
+
 def test_release_refuses_while_the_list_has_rows(tmp_path, monkeypatch, capsys):
-    assert unmet.rows(), "the list is empty: this test then checks only the empty case"
-    assert cli.main(["unmet", "--release"]) == 1
+    """A planted list with one row refuses the release; an empty list allows it (whatever unmet.toml holds today)."""
+    monkeypatch.setattr(unmet, "LIST", unmet.LIST)  # restored after the test: --list rebinds it
+    assert len(unmet.rows(ONE_ROW)) == 1
+    assert cli.main(["unmet", "--release", "--list", str(ONE_ROW)]) == 1
     assert "release refused" in capsys.readouterr().out
     empty = tmp_path / "unmet.toml"
     empty.write_text("# nothing unmet\n")
-    monkeypatch.setattr(unmet, "LIST", empty)
-    assert cli.main(["unmet", "--release"]) == 0
+    assert cli.main(["unmet", "--release", "--list", str(empty)]) == 0
 
 
-def test_make_release_refuses():
-    p = subprocess.run(["make", "-s", "release"], cwd=ROOT, capture_output=True, text=True,
+def test_make_release_refuses_a_list_with_a_row():
+    p = subprocess.run(["make", "-s", "release", f"UNMET_LIST={ONE_ROW}"], cwd=ROOT, capture_output=True, text=True,
                        stdin=subprocess.DEVNULL)
     assert p.returncode != 0 and "release refused" in p.stdout + p.stderr, p.stdout + p.stderr

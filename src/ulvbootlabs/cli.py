@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+from pathlib import Path
 import os
 import sys
 import time
@@ -148,7 +149,10 @@ def cmd_grade(a) -> int:
 
 def cmd_unmet(a) -> int:
     """Print the list of figures not yet met, with what the last run measured; --check: fail on a failure the list
-    does not hold or a row that passes; --release: fail while the list holds any row."""
+    does not hold or a row that passes; --release: fail while the list holds any row. --list: another list file
+    (the tests plant one)."""
+    if a.list:
+        unmet.LIST = Path(a.list).resolve()
     try:
         listed = unmet.rows()
         print(unmet.text(), end="")
@@ -213,6 +217,7 @@ def main(argv: list[str] | None = None) -> int:
     u = sub.add_parser("unmet", help="print the list of figures not yet met (unmet.toml) with the last run's state")
     u.add_argument("--check", action="store_true", help="exit 1 on a failure the list does not hold or a stale row")
     u.add_argument("--release", action="store_true", help="exit 1 while the list holds any row")
+    u.add_argument("--list", help="read this list instead of unmet.toml (for tests)")
     u.set_defaults(func=cmd_unmet)
     tb = sub.add_parser("tables", help="regenerate reports/leakage.md, reports/driver-delays.md and reports/drivers.md")
     tb.add_argument("-j", "--jobs", type=int)

@@ -21,9 +21,9 @@ hor_layer = "met3"
 ver_layer = "met2"
 
 [place]
-# The four bootstrapped drivers stand fixed at the left end of rows 1, 3, 5 and 7 (after the end cap and one
-# site), where tapcell's checkerboard leaves a full tap gap; their outputs cross the block to the pins on the
-# right edge (long routes).
+# The four bootstrapped drivers stand fixed at the left end of rows 1, 3, 5 and 7, abutting the end cap, where
+# tapcell's checkerboard leaves a full tap gap (26.68 um: the fast boot_ee is that wide since issue 14); their
+# outputs cross the block to the pins on the right edge (long routes).
 fixed_left = { u_fast_conv = 1, u_fast_ee = 3, u_lean_conv = 5, u_lean_ee = 7 }
 
 [decap]

@@ -26,7 +26,7 @@ module ulvb_fast__boot_ee (Y, A, VPWR, VGND);
   inout VPWR, VGND;
   assign Y = A;
   specify
-    (A +=> Y) = (0.3632, 1.916);
+    (A +=> Y) = (0.3752, 0.4504);
   endspecify
 endmodule
 `endcelldefine

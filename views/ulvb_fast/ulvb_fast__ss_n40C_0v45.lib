@@ -162,16 +162,16 @@ library (ulvb_fast__ss_n40C_0v45) {
     }
   }
   cell (ulvb_fast__boot_ee) {
-    area : 129.0300;
+    area : 136.0680;
     cell_footprint : "boot_ee";
-    cell_leakage_power : 0.0004937;
+    cell_leakage_power : 0.0005375;
     leakage_power () {
       when : "!A";
-      value : 0.0005193;
+      value : 0.0005204;
     }
     leakage_power () {
       when : "A";
-      value : 0.0004681;
+      value : 0.0005547;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -183,7 +183,7 @@ library (ulvb_fast__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0116;
+      capacitance : 0.01243;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -201,41 +201,41 @@ library (ulvb_fast__ss_n40C_0v45) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "47.84, 50.97, 61.02, 84.67, 171.8",\
-            "48.65, 51.52, 61.92, 83.7, 166.4",\
-            "55.65, 59.31, 62.26, 86.46, 163.9",\
-            "71.28, 74.18, 84.77, 104.4, 179.7",\
-            "128, 136, 153.8, 177.3, 245.2" );
+            "49.05, 54.7, 59.04, 83.82, 158",\
+            "51.51, 52.98, 61.41, 82.65, 153.1",\
+            "51.9, 55.37, 64.23, 84.86, 151.6",\
+            "71.97, 74.96, 85.05, 102.9, 166.8",\
+            "124.1, 132.2, 152.3, 174.8, 232.6" );
         }
         rise_transition (delay_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "50.73, 55.44, 46.16, 90.81, 319.7",\
-            "46.8, 54.89, 46.88, 87.67, 295.5",\
-            "43.43, 44.19, 50.06, 82.91, 284.2",\
-            "41.1, 50.18, 46.55, 78.04, 251.2",\
-            "84.75, 87.09, 93.67, 114.7, 246.7" );
+            "52.73, 53.17, 48.31, 86.75, 272.4",\
+            "33.4, 32.54, 63.81, 80.45, 245",\
+            "53.09, 55.02, 43.92, 78.09, 218.2",\
+            "48.33, 52.96, 46.21, 71.87, 211.9",\
+            "93.63, 94.16, 98.74, 115.6, 203.8" );
         }
         cell_fall (delay_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1798, 1742, 1767, 1796, 1875",\
-            "1617, 1583, 1612, 1623, 1675",\
-            "1500, 1499, 1501, 1507, 1533",\
-            "1466, 1444, 1455, 1460, 1485",\
-            "1565, 1571, 1554, 1562, 1583" );
+            "71.48, 72.91, 75.73, 86.5, 116.7",\
+            "71.81, 73.41, 76.5, 85.83, 115.5",\
+            "74.47, 75.8, 78.52, 88.93, 117.7",\
+            "91.13, 93.36, 94.97, 105.5, 134.7",\
+            "157.6, 159.2, 166.1, 181, 211.5" );
         }
         fall_transition (delay_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "4262, 4220, 4232, 4242, 4221",\
-            "4095, 4022, 4082, 4100, 4105",\
-            "3959, 3955, 3961, 3968, 3966",\
-            "3858, 3799, 3830, 3834, 3816",\
-            "3994, 4014, 3967, 3981, 3922" );
+            "56.58, 54.44, 47.8, 68.41, 106.8",\
+            "58.02, 56.38, 50.78, 64.07, 101.9",\
+            "53.06, 51.05, 44.89, 62.61, 98.12",\
+            "56.78, 56.44, 47.51, 52.74, 90.76",\
+            "83.96, 91.68, 91.79, 58.78, 95.15" );
         }
       }
       internal_power () {
@@ -244,21 +244,21 @@ library (ulvb_fast__ss_n40C_0v45) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-0.1713, 0.1841, -0.1382, -0.1402, -0.1403",\
-            "0.05631, -0.03596, 0.07572, 0.06791, 0.005533",\
-            "0.04091, 0.03059, 0.001469, -0.001276, 0.01311",\
-            "-0.03445, 0.04812, 0.005669, 0.004692, 0.00532",\
-            "-0.008488, -0.01739, 0.01346, 0.007097, 0.00403" );
+            "0.3468, 0.3352, -0.2904, -0.2931, 0.299",\
+            "0.05285, 0.03666, 0.0505, 0.05678, 0.005802",\
+            "-0.03812, 0.04464, 0.002087, 0.0003094, 0.01192",\
+            "-0.04015, 0.04963, 0.006124, 0.005278, 0.006544",\
+            "-0.01262, -0.02096, 0.01198, 0.007854, 0.007559" );
         }
         fall_power (energy_5x5) {
           index_1 ("1, 4, 15, 60, 240");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.429, 1.461, 1.438, 1.443, 1.429",\
-            "1.566, 1.604, 1.565, 1.571, 1.558",\
-            "1.744, 1.743, 1.746, 1.745, 1.721",\
-            "1.9, 1.91, 1.906, 1.902, 1.879",\
-            "2.152, 2.162, 2.16, 2.151, 2.132" );
+            "0.02549, 0.02883, 0.02635, 0.01238, 0.01204",\
+            "0.02153, 0.02554, 0.02572, 0.01255, 0.01173",\
+            "0.02829, 0.01065, 0.02904, 0.01066, 0.01029",\
+            "0.00296, 0.01037, 0.02423, 0.01051, 0.01064",\
+            "-0.01806, 0.01036, 0.0113, 0.01131, 0.01115" );
         }
       }
     }

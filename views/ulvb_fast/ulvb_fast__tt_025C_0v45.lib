@@ -162,16 +162,16 @@ library (ulvb_fast__tt_025C_0v45) {
     }
   }
   cell (ulvb_fast__boot_ee) {
-    area : 129.0300;
+    area : 136.0680;
     cell_footprint : "boot_ee";
-    cell_leakage_power : 10.71;
+    cell_leakage_power : 12.58;
     leakage_power () {
       when : "!A";
-      value : 14.88;
+      value : 14.85;
     }
     leakage_power () {
       when : "A";
-      value : 6.54;
+      value : 10.31;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -183,7 +183,7 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.01251;
+      capacitance : 0.01357;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -201,41 +201,41 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.3321, 0.3559, 0.4049, 0.5236, 0.7901",\
-            "0.3429, 0.3632, 0.4124, 0.5313, 0.7956",\
-            "0.3835, 0.4051, 0.4527, 0.5701, 0.8312",\
-            "0.6033, 0.6195, 0.6672, 0.7922, 1.042",\
-            "1.463, 1.517, 1.581, 1.704, 1.961" );
+            "0.3628, 0.3645, 0.4174, 0.5383, 0.8069",\
+            "0.3618, 0.3752, 0.4254, 0.5463, 0.8126",\
+            "0.3953, 0.4169, 0.4645, 0.5838, 0.8486",\
+            "0.6072, 0.629, 0.6768, 0.7945, 1.054",\
+            "1.473, 1.527, 1.592, 1.708, 1.976" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.1676, 0.1582, 0.1828, 0.3228, 0.6406",\
-            "0.1697, 0.1503, 0.183, 0.3163, 0.6346",\
-            "0.1629, 0.1431, 0.1815, 0.3178, 0.6202",\
-            "0.1338, 0.1389, 0.1822, 0.3152, 0.6126",\
-            "0.3082, 0.2317, 0.2145, 0.3219, 0.6213" );
+            "0.2271, 0.1936, 0.2105, 0.334, 0.6501",\
+            "0.2097, 0.189, 0.2093, 0.3319, 0.6424",\
+            "0.2073, 0.1808, 0.2045, 0.3283, 0.6215",\
+            "0.2008, 0.1757, 0.2018, 0.3254, 0.6158",\
+            "0.3198, 0.2637, 0.2372, 0.3342, 0.6288" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.917, 1.956, 1.949, 1.973, 2.075",\
-            "1.852, 1.916, 1.901, 1.928, 2.025",\
-            "1.83, 1.909, 1.893, 1.914, 2.006",\
-            "1.988, 2.064, 2.055, 2.033, 2.149",\
-            "2.848, 2.829, 2.867, 2.839, 2.931" );
+            "0.439, 0.4495, 0.4834, 0.5807, 0.7729",\
+            "0.4338, 0.4504, 0.4878, 0.5841, 0.7729",\
+            "0.4721, 0.4848, 0.5217, 0.6162, 0.8025",\
+            "0.6515, 0.6562, 0.6882, 0.7817, 0.9754",\
+            "1.281, 1.402, 1.457, 1.559, 1.749" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "3.858, 3.848, 3.792, 3.791, 3.788",\
-            "3.705, 3.652, 3.594, 3.581, 3.569",\
-            "3.58, 3.563, 3.478, 3.484, 3.454",\
-            "3.483, 3.62, 3.5, 3.381, 3.554",\
-            "4.067, 3.337, 4.037, 3.686, 3.712" );
+            "0.2808, 0.1819, 0.2084, 0.3045, 0.4754",\
+            "0.2822, 0.1896, 0.2077, 0.2981, 0.466",\
+            "0.2719, 0.19, 0.2069, 0.2946, 0.461",\
+            "0.2396, 0.1763, 0.2059, 0.2934, 0.4574",\
+            "0.4232, 0.3741, 0.2718, 0.3425, 0.525" );
         }
       }
       internal_power () {
@@ -244,21 +244,21 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.01402, 0.01225, 0.01225, 0.01225, 0.008933",\
-            "0.01214, 0.009402, 0.0109, 0.01436, 0.009938",\
-            "0.01178, 0.01097, 0.01235, 0.01209, 0.01166",\
-            "0.01218, 0.01116, 0.01216, 0.01216, 0.01195",\
-            "0.01202, 0.01219, 0.01216, 0.01221, 0.01224" );
+            "0.02038, 0.01318, 0.01339, 0.01642, 0.01331",\
+            "0.0162, 0.01623, 0.01599, 0.01641, 0.01647",\
+            "0.01661, 0.0163, 0.01577, 0.01647, 0.01667",\
+            "0.01617, 0.01621, 0.01627, 0.01637, 0.01618",\
+            "0.01642, 0.01648, 0.01643, 0.01643, 0.01649" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2.087, 2.085, 2.085, 2.081, 2.065",\
-            "2.18, 2.174, 2.173, 2.17, 2.155",\
-            "2.301, 2.305, 2.301, 2.298, 2.284",\
-            "2.392, 2.403, 2.393, 2.384, 2.376",\
-            "2.335, 2.268, 2.319, 2.344, 2.34" );
+            "0.02776, 0.0278, 0.02785, 0.02728, 0.02708",\
+            "0.02931, 0.02795, 0.02767, 0.02733, 0.02709",\
+            "0.02642, 0.02808, 0.02792, 0.02741, 0.02712",\
+            "0.02989, 0.02811, 0.02781, 0.02737, 0.02724",\
+            "0.02859, 0.02955, 0.02861, 0.02792, 0.02743" );
         }
       }
     }

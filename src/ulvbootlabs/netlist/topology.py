@@ -127,14 +127,24 @@ def _keeper(n: str, pm: str, p: dict, y: str) -> list[Device]:
 def boot_ee(c: Cell, build: str, p: dict) -> list[Device]:
     """Energy-efficient (leakage-free) bootstrapped driver (Lu and Chuang; Figure 2 of reference 000):
     7 nfets, 7 pfets, 2 capacitors. MN5 and MP5 precharge Vneg1/Vpos1 with their gates on the far boosted node
-    (Vneg2/Vpos2), which MN6/MP6 equalise with it during the boost, so their Vgs stays 0: no discharge path."""
+    (Vneg2/Vpos2), which MN6/MP6 equalise with it during the boost, so their Vgs stays 0: no discharge path.
+    A build may give (cell.toml):
+    - mp2_stack = k: MP2 (vp to VPWR, gate A) as k pfets in series (MP2, MP2B, MP2C; MP2's length and kit
+      device), which cuts its off-state leak into the held negative boost (the stack's inner nodes p2b, p2c);
+    - wnk: the static keeper MN8 (gate x, drain Y, source VGND), which holds Y low while A is held low and the
+      vn group is held only by MP5's diode at 0.30 V."""
     n, pm = BUILDS[build]["n"], BUILDS[build]["p"]
     a, y = c.inputs[0], c.outputs[0]
-    return [
+    k = int(p.get("mp2_stack", 1))
+    chain = ["vp"] + [f"p2{chr(ord('a') + i)}" for i in range(1, k)] + ["VPWR"]
+    mp2 = _switch(build, p, "MP2", "vp", a, "VPWR")
+    stack = [replace(mp2, name="MP2" + ("" if i == 0 else chr(ord("A") + i)), d=chain[i], s=chain[i + 1])
+             for i in range(k)]
+    devs = [
         Device("MN1", n, y, "vn", "VGND", "VNB", _w(p["wn1"] * p["nfn1"]), p["nfn1"]),
         Device("MP1", pm, y, "vp", "VPWR", "VPB", _w(p["wp1"] * p["nfp1"]), p["nfp1"]),
         _switch(build, p, "MN2", "vn", a, "VGND"),
-        _switch(build, p, "MP2", "vp", a, "VPWR"),
+        *stack,
         _switch(build, p, "MN3", "vpos2", a, "VGND"),
         _switch(build, p, "MP3", "vneg2", a, "VPWR"),
         _switch(build, p, "MN4", "vp", a, "vneg1"),
@@ -145,7 +155,10 @@ def boot_ee(c: Cell, build: str, p: dict) -> list[Device]:
         _switch(build, p, "MP6", "vpos2", a, "vpos1"),
         Device("MN7", n, "x", a, "VGND", "VNB", _w(p["wn7"])),
         Device("MP7", pm, "x", a, "VPWR", "VPB", _w(p["wp7"])),
-    ] + _caps(n, p, ("CNEG", "vneg1"), ("CPOS", "vpos1"))
+    ]
+    if "wnk" in p:
+        devs.append(Device("MN8", n, y, "x", "VGND", "VNB", _w(p["wnk"])))
+    return devs + _caps(n, p, ("CNEG", "vneg1"), ("CPOS", "vpos1"))
 
 
 def empty(c: Cell, build: str, p: dict) -> list[Device]:

@@ -24,8 +24,8 @@ measured, target, and the issue meant to meet it). Every stage of the main job r
 hold, and on a row whose check now passes or no longer exists; `tests/test_unmet.py` checks the same on the whole
 run, with planted disagreements beside it. There is no skip, xfail or "not gating" anywhere else. `.ci/run`
 prints the list last (`make unmet` prints it with the last run's state of each row); `make release` refuses while
-the list holds a row. Today it holds the fast boot_ee's static-state failures, its energy per cycle and the
-block's ss slew (issue 14).
+the list holds a row. Today it is empty: issue 14 met the last rows (the fast drivers' static state, energy and
+the block's ss slew); `tests/test_unmet.py` plants a list with a row to show that `make release` refuses it.
 
 ## Row template (`tech/row.toml`, the one place these numbers live)
 | item | value |
@@ -76,7 +76,7 @@ a bootstrapped driver's boosted nodes are dynamic and are set by the edge before
 | inv_4, inv_16 | Lab 1 inverters, folded fingers | fast 5 / 11 sites, sleep-lean 7 / 19 sites |
 | buf_8, clkbuf_16 | Lab 2 buffer (drive 8) and clock buffer (drive 16, rise/fall matched at tt) | fast 8 / 14 sites, sleep-lean 13 / 25 sites |
 | boot_conv | Lab 3 conventional bootstrapped driver, 5 nfets + 5 pfets + 2 MOS capacitors; the fast build adds a static keeper (6 + 6) ([docs](cells/boot_conv/README.md)) | fast 46, sleep-lean 47 sites; carries its own well taps at both ends |
-| boot_ee | Lab 4 leakage-free bootstrapped driver, 7 nfets + 7 pfets + 2 MOS capacitors ([docs](cells/boot_ee/README.md)) | fast 55, sleep-lean 51 sites; own well taps |
+| boot_ee | Lab 4 leakage-free bootstrapped driver, 7 nfets + 7 pfets + 2 MOS capacitors; the fast build has MP2 as three pfets in series and a keeper nfet (8 + 9) ([docs](cells/boot_ee/README.md)) | fast 60, sleep-lean 51 sites; own well taps |
 
 ## What `make all` does, per cell and build (in parallel, with progress)
 1. Parses `cells/<cell>/<cell>.stick` ([format](docs/stick-format.md)); Magic paints it and saves `build/mag/<name>.mag`;
@@ -122,10 +122,9 @@ at **tt 25 C 0.30, 0.45 and 0.50 V, ss -40 C 0.30 and 0.45 V and ff 100 C 0.45 V
   take about 21 s on three cores (5 s for a driver). A case that fails is FAIL in the report's "static state"
   column and its own table ("Static state" in `build/report.md`), and must be a row of `unmet.toml`.
 
-What it finds today (the rows of `unmet.toml`): the fast boot_ee fails DC and hold in every case (with A held low
-Y returns to VDD: at tt 0.45 V it is at 0.44 V within 50 ms of the falling edge, and the DC operating point with
-A = 0 gives Y = 0.44 V). The fast boot_conv held its output the same way until issue 14 gave it a static keeper;
-it now passes every case. Every other cell, the sleep-lean drivers included, passes every case.
+What it finds today: every cell passes every case. Before issue 14 the fast boot_conv and boot_ee failed DC and
+hold in every case (with A held low Y returned to VDD: at tt 0.45 V it was at 0.44 V within 50 ms of the falling
+edge, and the DC operating point with A = 0 gave Y = 0.44 V); both now hold (the drivers' section below).
 
 ## The drivers against inv_16: energy, slew, static hold (`reports/drivers.md`, issue 14)
 `ulvbootlabs tables --only drivers` (part of `make tables`) measures each bootstrapped driver and build against
@@ -150,18 +149,22 @@ Before (the cells at 96011ea, `reports/drivers-before.md`) and after (`reports/d
 |---|---|---|---|---|---|---|---|---|
 | boot_conv fast | before | 0.413 / 0.668 | 0.614 / 0.775 | 75.2 | 1.17 | 10.9 / 32.6 | 225 / **1120** | **fails / fails** |
 | boot_conv fast | after (keeper) | 0.430 / 0.709 | 0.638 / 0.823 | 76.0 | 1.18 | 11.3 / 39.1 | 212 / 605 | holds / holds |
-| boot_ee fast | before = after | 0.484 / 1.49 | 0.721 / 1.57 | **2112** | **32.9** | 14.5 / 33.1 | 377 / **2510** | **fails / fails** |
+| boot_ee fast | before | 0.484 / 1.49 | 0.721 / 1.57 | **2112** | **32.9** | 14.5 / 33.1 | 377 / **2510** | **fails / fails** |
+| boot_ee fast | after (revision 4) | 0.493 / 0.487 | 0.729 / 0.644 | 79.3 | 1.23 | 22.9 / 33.0 | 302 / 95.3 | holds / holds |
 | boot_conv sleep-lean | unchanged | 4.16 / 8.15 | 5.84 / 10.3 | 75.7 | 1.18 | 0.092 / 0.0067 | 4.0e5 / 2.6e4 | holds / holds |
 | boot_ee sleep-lean | unchanged | 4.70 / 11.9 | 6.84 / 14.8 | 76.8 | 1.19 | 0.158 / 0.134 | 4.2e5 / 3.2e4 | holds / holds |
 | sky130_fd_sc_hd__inv_16 (kit) | | 3.14 / 0.419 | 10.9 / 1.45 | 64.3 | 1.00 | 0.177 / 0.518 | - | - |
 
 The library's max_transition at ss is 960 us (fast) and 0.96 s (sleep-lean). inv_16 inverts: its columns are its
-output edges. **The fast boot_conv** now carries a static keeper (MN6/MP6, an inverter from x onto Y, 0.65 um
-each; [its README](cells/boot_conv/README.md)): it holds its output in every static case, at +3-6 % delay, +6 pA
-with A held low, the same energy, and its ss fall slew comes inside max_transition. **The fast boot_ee is not yet
-redesigned** (its rows stay in `unmet.toml`): see [its README](cells/boot_ee/README.md), "Issue 14: what the
-sizing leads give on the extraction", for the conflict found between the energy and ss slew marks and Lab 4's
-boost-hold mark.
+output edges. What changed (issue 14):
+- **fast boot_conv**: a static keeper MN6/MP6 (an inverter from x onto Y, 0.65 um each; 46 sites, was 44). Lab 3's
+  fast build is 6 nfets + 6 pfets + 2 capacitors ([its README](cells/boot_conv/README.md), Revision 5).
+- **fast boot_ee**: MP2 as three L 0.15 um pfets in series, MP5 high-Vt at L 0.15, MP4 L 0.15, MP7 1.02 um, CNEG
+  26 gate columns and a keeper nfet MN8 (gate x, Y to VGND); 58 sites (was 55). Lab 4's fast build is 8 nfets +
+  9 pfets + 2 capacitors ([its README](cells/boot_ee/README.md), Revision 4, with the what-if table that led to
+  it: one short pfet cannot both turn MP1 off in time and keep the held boost).
+- Both lab references still score 100/100 (hold included: fast boot_ee vp keeps 91 % of its boost after 100 us,
+  vn 97 %); junction safety passes (`reports/junction.md`); the handouts and stubs carry the new devices.
 
 ## Views (`views/`, committed; regenerated and compared by `make all`)
 - `views/ulv15t.lef`: the SITE (0.46 x 5.10, SYMMETRY Y, CLASS CORE), to read after the kit's tech LEF.
@@ -271,7 +274,7 @@ inverter, and tie-hi and tie-lo each feeding an inverter's input; the flow adds 
 | place | global and detailed placement (the self-tapped drivers fixed at the row starts); `insert_decap` (three fast decaps and one sleep-lean, to 63.4 fF); `filler_placement` with the fast fill, kept in even rows |
 | route | the sleep-lean fill in odd rows; global and detailed route on met1-met5 (seed 1): **0 violations**; OpenRCX parasitics; DEF, Verilog, SPEF |
 | placement checks | every one of the 28 cells placed; in every row no run of cells between taps (or a self-tapped driver's ends) wider than 26.68 um, and both row ends taps; the routed netlist keeps every instance and connection of the source |
-| timing | OpenSTA with the project's Liberty at tt 25 C and ss -40 C (0.45 V) and the extracted SPEF: arrival at every output driven from an input, no unannotated net. tt: slowest 34.39 us (sleep-lean boot_ee), fast boot_ee 2.58 us; ss: 0.151 s (sleep-lean), fast boot_ee 1.58 ms |
+| timing | OpenSTA with the project's Liberty at tt 25 C and ss -40 C (0.45 V) and the extracted SPEF: arrival at every output driven from an input, no unannotated net. tt: slowest 34.42 us (sleep-lean boot_ee), fast boot_ee 1.19 us (2.58 us before issue 14); ss: 0.152 s (sleep-lean), fast boot_ee 197 us (1.58 ms before) |
 | merge | KLayout: the DEF with each cell's own GDS (`build/gds`), every cell filled, no stray cell |
 | DRC | Magic `drc(full)` on the flattened merged GDS and the kit's `sky130A_mr.drc` (feol, beol, offgrid): **0 and 0** |
 | LVS | Magic extraction of the merged GDS against OpenROAD's powered Verilog of the routed block, every cell read from its Hdl21 netlist (`build/netlist`): **"Circuits match uniquely"**, no property errors |
@@ -297,11 +300,12 @@ Found while doing this, and fixed in the library:
   ("unsupported table axes"). It is `input_transition_time` now, and the view tests run `report_power` on every
   Liberty (a damaged template is caught). Place and route still load LEF only, and `insert_decap` uses one nominal
   power per instance.
-- **Not passing:** at ss the fast boot_ee's own tables give a 3.8-4.3 ms output fall slew for every load (3.87 ms
-  in the block), over its library's `default_max_transition` of 960 us, so OpenSTA reports one max slew violation
-  (`u_fast_ee/Y`) at ss (none at tt). Each limit violation is a check of its own (corner and pin); this one is a
-  row of `unmet.toml` (issue 14), and `test_slew_cap_fanout_limit_violations_are_exactly_the_listed_ones` fails on
-  any other.
+- At ss the fast boot_ee's own tables gave a 3.8-4.3 ms output fall slew at every load (3.87 ms in the block),
+  over its library's `default_max_transition` of 960 us: OpenSTA reported a max slew violation at `u_fast_ee/Y`.
+  Issue 14's redesign brings its ss table inside 303 us (rise) and 95 us (fall), and the block has no limit
+  violation at tt or ss. Each limit violation is a check of its own (corner and pin) that would have to be a row
+  of `unmet.toml`; `test_slew_cap_fanout_limit_violations_are_exactly_the_listed_ones` fails on any other. The
+  drivers now abut the end cap (the fast boot_ee is 26.68 um, the full tap gap; a one-site spacer had been left).
 
 Stage times inside `.ci/run` on 2 cores (`taskset -c 2,3`, cells already drawn): floorplan 0.8 s, place 0.3 s,
 route 6.4 s, timing 0.2 s, merge 3.8 s, DRC 10.5 s, LVS 7.9 s, picture 3.6 s. `make block` on a fresh clone

@@ -1,8 +1,6 @@
 # Junction safety of the bootstrapped drivers
 
-Overall: **PASS**: limit 191 mV of forward bias beyond a rail; 0 of 1968 (node terminal, corner, VDD) entries exceed it.
-
-Y did not reach 10 %/90 % of VDD in some phase of a counted run (a driver that cannot hold or complete its output at that phase; not a junction finding, listed for the lead): boot_ee fast tt 0.3 V, boot_ee fast ss 0.3 V, boot_ee fast ff 0.3 V.
+Overall: **PASS**: limit 191 mV of forward bias beyond a rail; 0 of 2040 (node terminal, corner, VDD) entries exceed it.
 
 ```
 Derivation of the junction forward-bias limit
@@ -10,7 +8,7 @@ Derivation of the junction forward-bias limit
 Junction models: n+/p-well `sky130_fd_pr__diode_pw2nd_05v5` (nodes below ground), p+/n-well `sky130_fd_pr__diode_pd2nw_05v5` (nodes above VDD),
 from /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice (continuous/models_diodes.spice; corner section cut to its parameters, fet and diode models); currents read inside the diode (`@d...[id]`).
 Junction geometry (largest drawn diffusion on one net other than the rails, C-only extractions):
-  n+: area 1.983 um^2, perimeter 16.3 um (ulvb_fast__boot_ee:a_293_74#)
+  n+: area 1.983 um^2, perimeter 16.3 um (ulvb_fast__boot_ee:a_247_74#)
   p+: area 1.652 um^2, perimeter 12.54 um (ulvb_fast__boot_conv:Y)
 Criterion: junction forward current = 1% of the on-current of the weakest output-stage device (|Vgs| = |Vds| = 0.45 V, same corner and temperature).
   tt 25 C: weakest output device sky130_fd_pr__pfet_01v8_hvt W=9.4 um in ulvb_lean__boot_conv: I_on = 1.73e-09 A -> criterion 1.73e-11 A
@@ -30,7 +28,7 @@ Bench: R+C extraction (build/ext/*.rc.spice), input A high (preamble), then fall
 |---|---|---|---|---|---|---|---|
 | boot_conv | fast | v2p (a_1443_74), terminal a_1443_74.t0 | n | 138 (v2p (a_1443_74), ff 0.5 V) | 135 (v2n (a_353_21), ff 0.5 V) | ff 0.5 V | PASS |
 | boot_conv | sleep-lean | v1n (a_3373_74), terminal a_3373_74.t0 | n | 158 (v1p (a_3007_74), ff 0.5 V) | 181 (v1n (a_3373_74), ff 0.5 V) | ff 0.5 V | PASS |
-| boot_ee | fast | vpos1 (a_2913_544), terminal a_2913_544.t0 | p | 180 (vneg2 (a_1675_273), tt 0.5 V) | 188 (vpos1 (a_2913_544), ff 0.5 V) | ff 0.5 V | PASS |
+| boot_ee | fast | vneg2 (a_1675_273), terminal a_1675_273.t0 | p | 180 (vneg2 (a_1675_273), tt 0.5 V) | 177 (vn (a_2469_21), ff 0.5 V) | tt 0.5 V | PASS |
 | boot_ee | sleep-lean | vneg2 (a_1675_273), terminal a_1675_273.t0 | n | 175 (vneg2 (a_1675_273), tt 0.5 V) | 160 (vpos1 (a_2775_544), ff 0.5 V) | tt 0.5 V | PASS |
 
 ## Every diffusion net: worst over its terminals, corners and supplies
@@ -53,14 +51,16 @@ Bench: R+C extraction (build/ext/*.rc.spice), input A high (preamble), then fall
 | boot_conv | sleep-lean | x (a_293_74) | np | 10 | tt 0.5 V | 13 | tt 0.5 V | 13 | PASS |
 | boot_conv | sleep-lean | VPWR | p | 0 | tt 0.3 V | 0 | ff 0.5 V | 0 | PASS |
 | boot_conv | sleep-lean | VGND | n | 0 | ff 0.5 V | 0 | tt 0.3 V | 0 | PASS |
-| boot_ee | fast | vpos1 (a_2913_544) | p | 0 | tt 0.3 V | 188 | ff 0.5 V | 188 | PASS |
-| boot_ee | fast | vpos2 (a_3005_544) | np | 65 | ss 0.5 V | 188 | ff 0.5 V | 188 | PASS |
 | boot_ee | fast | vneg2 (a_1675_273) | np | 180 | tt 0.5 V | 55 | ss 0.5 V | 180 | PASS |
-| boot_ee | fast | vn (a_2331_21) | np | 41 | tt 0.5 V | 163 | ff 0.5 V | 163 | PASS |
-| boot_ee | fast | vp (a_2085_74) | np | 147 | tt 0.5 V | 12 | ss 0.5 V | 147 | PASS |
-| boot_ee | fast | vneg1 (a_293_74) | n | 142 | tt 0.5 V | 0 | tt 0.3 V | 142 | PASS |
-| boot_ee | fast | x (a_353_21) | np | 12 | tt 0.5 V | 14 | ss 0.5 V | 14 | PASS |
-| boot_ee | fast | Y | np | 3 | tt 0.5 V | 9 | ss 0.4 V | 9 | PASS |
+| boot_ee | fast | vn (a_2469_21) | np | 35 | ss 0.5 V | 177 | ff 0.5 V | 177 | PASS |
+| boot_ee | fast | vpos2 (a_3143_544) | np | 74 | ss 0.5 V | 177 | ff 0.5 V | 177 | PASS |
+| boot_ee | fast | vpos1 (a_3005_544) | p | 0 | tt 0.3 V | 177 | ff 0.5 V | 177 | PASS |
+| boot_ee | fast | vneg1 (a_247_74) | n | 143 | tt 0.5 V | 0 | tt 0.3 V | 143 | PASS |
+| boot_ee | fast | vp (a_2085_74) | np | 134 | tt 0.5 V | 16 | ff 0.5 V | 134 | PASS |
+| boot_ee | fast | p2b (a_2177_544) | p | 0 | tt 0.3 V | 102 | tt 0.5 V | 102 | PASS |
+| boot_ee | fast | p2c (a_2085_544) | p | 0 | tt 0.3 V | 101 | tt 0.5 V | 101 | PASS |
+| boot_ee | fast | x (a_307_21) | np | 13 | tt 0.5 V | 13 | ss 0.5 V | 13 | PASS |
+| boot_ee | fast | Y | np | 9 | ss 0.4 V | 10 | ss 0.4 V | 10 | PASS |
 | boot_ee | fast | VPWR | p | 0 | tt 0.3 V | 0 | ff 0.5 V | 0 | PASS |
 | boot_ee | fast | VGND | n | 0 | ff 0.5 V | 0 | tt 0.3 V | 0 | PASS |
 | boot_ee | sleep-lean | vneg2 (a_1675_273) | np | 175 | tt 0.5 V | 54 | ss 0.5 V | 175 | PASS |
@@ -84,9 +84,9 @@ Bench: R+C extraction (build/ext/*.rc.spice), input A high (preamble), then fall
 | boot_conv | sleep-lean | tt | 38 / 47 | 92 / 104 | 123 / 139 | 155 / 165 |
 | boot_conv | sleep-lean | ss | 7 / 0 | 17 / 18 | 27 / 52 | 96 / 96 |
 | boot_conv | sleep-lean | ff | 56 / 78 | 108 / 125 | 134 / 152 | 158 / 181 |
-| boot_ee | fast | tt | 40 / 38 | 105 / 133 | 147 / 145 | 180 / 155 |
-| boot_ee | fast | ss | 6 / 3 | 48 / 98 | 55 / 112 | 69 / 119 |
-| boot_ee | fast | ff | 49 / 23 | 92 / 145 | 120 / 174 | 134 / 188 |
+| boot_ee | fast | tt | 45 / 58 | 95 / 86 | 147 / 131 | 180 / 167 |
+| boot_ee | fast | ss | 34 / 31 | 51 / 60 | 63 / 69 | 74 / 88 |
+| boot_ee | fast | ff | 18 / 45 | 78 / 107 | 107 / 142 | 133 / 177 |
 | boot_ee | sleep-lean | tt | 33 / 35 | 104 / 82 | 150 / 123 | 175 / 152 |
 | boot_ee | sleep-lean | ss | 19 / 5 | 43 / 8 | 48 / 48 | 73 / 72 |
 | boot_ee | sleep-lean | ff | 44 / 56 | 102 / 101 | 127 / 130 | 152 / 160 |
@@ -97,53 +97,53 @@ Each case is run at growing phases (x5, from the first in which Y reaches 10 %/9
 
 | cell | build | corner | VDD | too short for Y (s) | phases counted (s) | Y switched in each | growth at the last (mV) | edges from DC: longest phase exceeds them by (mV) | still moving (mV, node) | run time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| boot_conv | fast | ff | 0.3 | - | 0.0003, 0.0015 | yy | 1.9 | - | 0.0 (VGND.t1) | 0.7 |
-| boot_conv | fast | ff | 0.4 | - | 3e-05, 0.00015, 0.00075 | yyyy | 20.3 | 0.0 | 0.2 (a_353_21.t0) | 1.4 |
-| boot_conv | fast | ff | 0.45 | - | 1e-05, 5e-05 | yy | 0.0 | - | 45.5 (a_3097_74.t1) | 0.8 |
-| boot_conv | fast | ff | 0.5 | - | 1e-05, 5e-05 | yy | 0.0 | - | 48.4 (a_3097_74.t0) | 0.8 |
-| boot_conv | fast | ss | 0.3 | - | 7.5, 37.5 | yy | 0.0 | - | 3.9 (a_353_21.t0) | 0.7 |
-| boot_conv | fast | ss | 0.4 | - | 0.25, 1.25 | yy | 0.0 | - | 1.5 (a_3097_74.t0) | 0.7 |
-| boot_conv | fast | ss | 0.45 | - | 0.05, 0.25 | yy | 0.0 | - | 0.3 (a_3097_74.t0) | 0.6 |
-| boot_conv | fast | ss | 0.5 | - | 0.05, 0.25 | yy | 0.0 | - | 0.4 (a_353_21.t0) | 0.6 |
-| boot_conv | fast | tt | 0.3 | - | 0.003, 0.015 | yy | 0.1 | - | 35.7 (a_3097_74.t0) | 0.8 |
-| boot_conv | fast | tt | 0.4 | - | 0.0003, 0.0015 | yy | 0.1 | - | 60.6 (a_2731_74.t0) | 0.7 |
+| boot_conv | fast | ff | 0.3 | - | 0.0003, 0.0015 | yy | 1.9 | - | 0.0 (VGND.t1) | 0.9 |
+| boot_conv | fast | ff | 0.4 | - | 3e-05, 0.00015, 0.00075 | yyyy | 20.3 | 0.0 | 0.2 (a_353_21.t0) | 1.9 |
+| boot_conv | fast | ff | 0.45 | - | 1e-05, 5e-05 | yy | 0.0 | - | 45.5 (a_3097_74.t1) | 1.0 |
+| boot_conv | fast | ff | 0.5 | - | 1e-05, 5e-05 | yy | 0.0 | - | 48.4 (a_3097_74.t0) | 1.0 |
+| boot_conv | fast | ss | 0.3 | - | 7.5, 37.5 | yy | 0.0 | - | 3.9 (a_353_21.t0) | 0.8 |
+| boot_conv | fast | ss | 0.4 | - | 0.25, 1.25 | yy | 0.0 | - | 1.5 (a_3097_74.t0) | 0.9 |
+| boot_conv | fast | ss | 0.45 | - | 0.05, 0.25 | yy | 0.0 | - | 0.3 (a_3097_74.t0) | 0.8 |
+| boot_conv | fast | ss | 0.5 | - | 0.05, 0.25 | yy | 0.0 | - | 0.4 (a_353_21.t0) | 1.0 |
+| boot_conv | fast | tt | 0.3 | - | 0.003, 0.015 | yy | 0.1 | - | 35.7 (a_3097_74.t0) | 0.9 |
+| boot_conv | fast | tt | 0.4 | - | 0.0003, 0.0015 | yy | 0.1 | - | 60.6 (a_2731_74.t0) | 0.9 |
 | boot_conv | fast | tt | 0.45 | - | 0.0001, 0.0005 | yy | 0.0 | - | 34.8 (a_2731_74.t0) | 0.9 |
 | boot_conv | fast | tt | 0.5 | - | 0.0001, 0.0005 | yy | 0.0 | - | 38.9 (a_2731_74.t0) | 0.9 |
-| boot_conv | sleep-lean | ff | 0.3 | - | 0.0006, 0.003 | yy | 0.0 | - | 0.6 (Y.t0) | 0.8 |
-| boot_conv | sleep-lean | ff | 0.4 | - | 6e-05, 0.0003 | yy | 0.1 | - | 31.2 (a_3007_74.t0) | 0.8 |
-| boot_conv | sleep-lean | ff | 0.45 | - | 2e-05, 0.0001 | yy | 0.0 | - | 16.5 (a_3007_74.t1) | 0.7 |
-| boot_conv | sleep-lean | ff | 0.5 | - | 2e-05, 0.0001 | yy | 0.0 | - | 17.4 (a_3007_74.t1) | 0.9 |
-| boot_conv | sleep-lean | ss | 0.3 | - | 150, 750 | yy | 2.9 | - | 0.0 (a_353_21.t0) | 0.8 |
-| boot_conv | sleep-lean | ss | 0.4 | - | 5, 25, 125 | yyyy | 12.1 | 0.1 | 15.8 (a_3373_74.t0) | 1.8 |
-| boot_conv | sleep-lean | ss | 0.45 | - | 1, 5 | yy | 1.3 | - | 0.2 (a_3373_74.t0) | 0.6 |
-| boot_conv | sleep-lean | ss | 0.5 | - | 1, 5, 25 | yyy | 0.0 | - | 2.9 (a_3373_74.t0) | 0.8 |
-| boot_conv | sleep-lean | tt | 0.3 | - | 0.03, 0.15, 0.75 | yyy | 0.6 | - | 3.6 (a_353_21.t0) | 0.8 |
-| boot_conv | sleep-lean | tt | 0.4 | - | 0.003, 0.015 | yy | 0.3 | - | 6.0 (a_3373_74.t0) | 0.6 |
-| boot_conv | sleep-lean | tt | 0.45 | - | 0.001, 0.005 | yy | 0.1 | - | 5.7 (a_1719_74.t0) | 0.6 |
-| boot_conv | sleep-lean | tt | 0.5 | - | 0.001, 0.005 | yy | 0.1 | - | 6.3 (a_1719_74.t0) | 0.7 |
-| boot_ee | fast | ff | 0.3 | 0.0003, 0.0015 | 0.0075, 0.0375 | NN | 0.0 | - | 0.0 () | 1.5 |
-| boot_ee | fast | ff | 0.4 | - | 3e-05, 0.00015, 0.00075 | yyy | 0.0 | - | 0.0 () | 1.1 |
-| boot_ee | fast | ff | 0.45 | - | 1e-05, 5e-05 | yy | 0.1 | - | 27.7 (a_2331_21.t0) | 0.9 |
-| boot_ee | fast | ff | 0.5 | - | 1e-05, 5e-05 | yy | 0.0 | - | 28.3 (a_2331_21.t0) | 0.9 |
-| boot_ee | fast | ss | 0.3 | 7.5, 37.5 | 188, 938 | NN | 0.2 | - | 0.2 (Y.t0) | 1.6 |
-| boot_ee | fast | ss | 0.4 | - | 0.25, 1.25 | yy | 0.5 | - | 6.7 (a_2331_21.t0) | 0.8 |
-| boot_ee | fast | ss | 0.45 | - | 0.05, 0.25 | yy | 0.0 | - | 1.3 (a_2331_21.t0) | 0.8 |
-| boot_ee | fast | ss | 0.5 | - | 0.05, 0.25 | yy | 0.0 | - | 1.3 (a_2331_21.t0) | 0.8 |
-| boot_ee | fast | tt | 0.3 | 0.003, 0.015 | 0.075, 0.375 | NN | 0.0 | - | 0.0 (a_1675_273.t0) | 1.4 |
-| boot_ee | fast | tt | 0.4 | - | 0.0003, 0.0015 | yy | 0.0 | - | 7.1 (a_2331_21.t0) | 0.8 |
-| boot_ee | fast | tt | 0.45 | - | 0.0001, 0.0005 | yy | 0.0 | - | 2.4 (a_2331_21.t0) | 0.9 |
-| boot_ee | fast | tt | 0.5 | - | 0.0001, 0.0005 | yy | 0.0 | - | 2.5 (a_1675_273.t0) | 0.9 |
-| boot_ee | sleep-lean | ff | 0.3 | - | 0.0006, 0.003 | yy | 0.0 | - | 0.0 () | 0.8 |
-| boot_ee | sleep-lean | ff | 0.4 | - | 6e-05, 0.0003 | yy | 0.0 | - | 0.2 (a_2039_74.t0) | 0.7 |
-| boot_ee | sleep-lean | ff | 0.45 | - | 2e-05, 0.0001 | yy | 0.0 | - | 23.9 (a_1675_273.t0) | 0.9 |
-| boot_ee | sleep-lean | ff | 0.5 | - | 2e-05, 0.0001 | yy | 0.0 | - | 25.8 (a_1675_273.t0) | 0.9 |
-| boot_ee | sleep-lean | ss | 0.3 | 150 | 750, 3.75e+03 | yy | 0.2 | - | 0.0 (a_2867_74.t0) | 4.8 |
-| boot_ee | sleep-lean | ss | 0.4 | - | 5, 25, 125 | yyy | 4.9 | - | 18.0 (a_2867_74.t0) | 1.3 |
-| boot_ee | sleep-lean | ss | 0.45 | - | 1, 5 | yy | 3.9 | - | 1.1 (a_2775_544.t0) | 0.7 |
-| boot_ee | sleep-lean | ss | 0.5 | - | 1, 5, 25 | yyy | 0.0 | - | 6.6 (a_2239_21.t0) | 1.0 |
-| boot_ee | sleep-lean | tt | 0.3 | - | 0.03, 0.15, 0.75 | yyy | 1.6 | - | 0.0 (a_1675_273.t0) | 1.1 |
-| boot_ee | sleep-lean | tt | 0.4 | - | 0.003, 0.015 | yy | 1.2 | - | 6.7 (a_2239_21.t0) | 0.8 |
-| boot_ee | sleep-lean | tt | 0.45 | - | 0.001, 0.005 | yy | 0.0 | - | 5.1 (a_2039_74.t0) | 0.9 |
-| boot_ee | sleep-lean | tt | 0.5 | - | 0.001, 0.005 | yy | 0.2 | - | 6.7 (a_2039_74.t0) | 0.9 |
+| boot_conv | sleep-lean | ff | 0.3 | - | 0.0006, 0.003 | yy | 0.0 | - | 0.6 (Y.t0) | 0.9 |
+| boot_conv | sleep-lean | ff | 0.4 | - | 6e-05, 0.0003 | yy | 0.1 | - | 31.2 (a_3007_74.t0) | 0.9 |
+| boot_conv | sleep-lean | ff | 0.45 | - | 2e-05, 0.0001 | yy | 0.0 | - | 16.5 (a_3007_74.t1) | 1.0 |
+| boot_conv | sleep-lean | ff | 0.5 | - | 2e-05, 0.0001 | yy | 0.0 | - | 17.4 (a_3007_74.t1) | 1.0 |
+| boot_conv | sleep-lean | ss | 0.3 | - | 150, 750 | yy | 2.9 | - | 0.0 (a_353_21.t0) | 1.1 |
+| boot_conv | sleep-lean | ss | 0.4 | - | 5, 25, 125 | yyyy | 12.1 | 0.1 | 15.8 (a_3373_74.t0) | 2.3 |
+| boot_conv | sleep-lean | ss | 0.45 | - | 1, 5 | yy | 1.3 | - | 0.2 (a_3373_74.t0) | 0.8 |
+| boot_conv | sleep-lean | ss | 0.5 | - | 1, 5, 25 | yyy | 0.0 | - | 2.9 (a_3373_74.t0) | 1.1 |
+| boot_conv | sleep-lean | tt | 0.3 | - | 0.03, 0.15, 0.75 | yyy | 0.6 | - | 3.6 (a_353_21.t0) | 1.2 |
+| boot_conv | sleep-lean | tt | 0.4 | - | 0.003, 0.015 | yy | 0.3 | - | 6.0 (a_3373_74.t0) | 0.9 |
+| boot_conv | sleep-lean | tt | 0.45 | - | 0.001, 0.005 | yy | 0.1 | - | 5.7 (a_1719_74.t0) | 0.9 |
+| boot_conv | sleep-lean | tt | 0.5 | - | 0.001, 0.005 | yy | 0.1 | - | 6.3 (a_1719_74.t0) | 1.0 |
+| boot_ee | fast | ff | 0.3 | - | 0.0003, 0.0015 | yy | 0.0 | - | 0.0 (VGND.t1) | 1.1 |
+| boot_ee | fast | ff | 0.4 | - | 3e-05, 0.00015 | yy | 0.1 | - | 0.2 (a_3005_544.t0) | 1.2 |
+| boot_ee | fast | ff | 0.45 | - | 1e-05, 5e-05 | yy | 0.2 | - | 22.3 (a_2469_21.t0) | 1.3 |
+| boot_ee | fast | ff | 0.5 | - | 1e-05, 5e-05 | yy | 0.1 | - | 24.1 (a_2469_21.t0) | 1.3 |
+| boot_ee | fast | ss | 0.3 | - | 7.5, 37.5 | yy | 0.0 | - | 0.8 (a_3005_544.t0) | 0.9 |
+| boot_ee | fast | ss | 0.4 | - | 0.25, 1.25 | yy | 0.0 | - | 6.2 (a_2469_21.t0) | 1.0 |
+| boot_ee | fast | ss | 0.45 | - | 0.05, 0.25 | yy | 0.0 | - | 3.0 (a_2177_544.t0) | 1.0 |
+| boot_ee | fast | ss | 0.5 | - | 0.05, 0.25 | yy | 0.0 | - | 2.9 (a_2177_544.t0) | 1.1 |
+| boot_ee | fast | tt | 0.3 | - | 0.003, 0.015 | yy | 0.2 | - | 1.5 (a_2469_21.t0) | 1.0 |
+| boot_ee | fast | tt | 0.4 | - | 0.0003, 0.0015 | yy | 0.0 | - | 14.0 (a_2085_74.t0) | 1.1 |
+| boot_ee | fast | tt | 0.45 | - | 0.0001, 0.0005 | yy | 0.0 | - | 5.7 (a_2085_74.t0) | 1.1 |
+| boot_ee | fast | tt | 0.5 | - | 0.0001, 0.0005 | yy | 0.0 | - | 6.0 (a_1675_273.t0) | 1.2 |
+| boot_ee | sleep-lean | ff | 0.3 | - | 0.0006, 0.003 | yy | 0.0 | - | 0.0 () | 1.0 |
+| boot_ee | sleep-lean | ff | 0.4 | - | 6e-05, 0.0003 | yy | 0.0 | - | 0.2 (a_2039_74.t0) | 1.1 |
+| boot_ee | sleep-lean | ff | 0.45 | - | 2e-05, 0.0001 | yy | 0.0 | - | 23.9 (a_1675_273.t0) | 1.1 |
+| boot_ee | sleep-lean | ff | 0.5 | - | 2e-05, 0.0001 | yy | 0.0 | - | 25.8 (a_1675_273.t0) | 1.2 |
+| boot_ee | sleep-lean | ss | 0.3 | 150 | 750, 3.75e+03 | yy | 0.2 | - | 0.0 (a_2867_74.t0) | 6.1 |
+| boot_ee | sleep-lean | ss | 0.4 | - | 5, 25, 125 | yyy | 4.9 | - | 18.0 (a_2867_74.t0) | 1.6 |
+| boot_ee | sleep-lean | ss | 0.45 | - | 1, 5 | yy | 3.9 | - | 1.1 (a_2775_544.t0) | 0.9 |
+| boot_ee | sleep-lean | ss | 0.5 | - | 1, 5, 25 | yyy | 0.0 | - | 6.6 (a_2239_21.t0) | 1.4 |
+| boot_ee | sleep-lean | tt | 0.3 | - | 0.03, 0.15, 0.75 | yyy | 1.6 | - | 0.0 (a_1675_273.t0) | 1.4 |
+| boot_ee | sleep-lean | tt | 0.4 | - | 0.003, 0.015 | yy | 1.2 | - | 6.7 (a_2239_21.t0) | 1.1 |
+| boot_ee | sleep-lean | tt | 0.45 | - | 0.001, 0.005 | yy | 0.0 | - | 5.1 (a_2039_74.t0) | 1.1 |
+| boot_ee | sleep-lean | tt | 0.5 | - | 0.001, 0.005 | yy | 0.2 | - | 6.7 (a_2039_74.t0) | 1.1 |
 
-Total run time 12 s.
+Total run time 30 s.

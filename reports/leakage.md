@@ -17,5 +17,5 @@ Supply current (pA, drawn from VPWR) at 0.45 V with the input held high (A=1) an
 | boot_conv | sleep-lean | 0.0912 | 0.00567 | 0.0575 | 0.0665 |
 | boot_conv | fast | 11.3 | 39.1 | 0.0628 | 0.0717 |
 | boot_ee | sleep-lean | 0.155 | 0.132 | 0.015 | 0.0251 |
-| boot_ee | fast | 14.5 | 33.1 | 0.0296 | 0.0387 |
+| boot_ee | fast | 22.9 | 33 | 0.0525 | 0.0616 |
 | sky130_fd_sc_hd__inv_16 (kit) | - | 0.177 | 0.518 | 0.16 | 0.16 |

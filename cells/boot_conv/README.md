@@ -154,6 +154,29 @@ CBN:l=5.21 CBP:l=5.21`, then drawn and signed off:
 - Into 4 segments at tt 0.45 V: rise 5.84 us and fall 10.31 us (was 5.05 / 10.0). The fall is still about 7x slower
   than inv_16's 1.45 us. It waits for x, which rises through the hvt MP5, and the larger MN1 does not change that.
 
+**Revision 5 (fast, issue 14): a static keeper.** While A is held, v1n (A = 0) and v1p (A = 1) are held only by
+their charge: v1n hangs from v2n through MP3, and v2n's only path to VDD is MP4, which x turns off. The fast build's
+output drifted to the far rail (with A held low, Y back at 0.44 V within ~20 ms at tt 0.45 V; a DC operating point
+with A = 0 gave Y = 0.44 V), and its ss fall transition reached 1.12 ms, over the library's 960 us max_transition.
+- **MN6/MP6** (nfet_01v8_lvt / pfet_01v8, 0.65 um each, gate x, drains on Y): an inverter from x onto Y, right of
+  the output stage, its source diffusion merged with MN1/MP1's last source. It holds Y at its rail in every static
+  case (`verify/static.py`: tt 0.30/0.45/0.50 V, ss -40 C 0.30/0.45 V, ff 100 C 0.45 V), and the boosted output
+  stage still does the switching.
+- Cost (`reports/drivers.md`, tt 0.45 V, 4 segments): delay rise 0.638 us (was 0.614), fall 0.823 us (was 0.775);
+  switching energy 76.0 fJ per cycle (75.2), 1.18x inv_16; leakage with A held low 39.1 pA (32.6); the ss fall
+  transition is 605 us (was 1120 us), inside max_transition.
+- The cell is 46 sites (was 44). `make grade LAB=lab3 CELL=cells/boot_conv`: 100/100. Lab 3's fast build is 6 nfets
+  + 6 pfets + 2 capacitors; the sleep-lean build keeps the paper's 5 + 5, and holds without a keeper.
+
+| fast boot_conv | delay 1 seg rise / fall (us) | delay 4 seg rise / fall (us) | energy / cycle (fJ) | x inv_16 | leakage A=1 / A=0 (pA) | ss slew rise / fall (us) | static hold tt 0.30 V (1 s) / ss 0.30 V (1000 s) |
+|---|---|---|---|---|---|---|---|
+| before (revision 4) | 0.413 / 0.668 | 0.614 / 0.775 | 75.2 | 1.17 | 10.9 / 32.6 | 225 / 1120 | fails / fails |
+| after (revision 5, keeper) | 0.430 / 0.709 | 0.638 / 0.823 | 76.0 | 1.18 | 11.3 / 39.1 | 212 / 605 | holds / holds |
+| sky130_fd_sc_hd__inv_16 | 3.14 / 0.419 | 10.9 / 1.45 | 64.3 | 1.00 | 0.177 / 0.518 | - | - |
+
+(`reports/drivers.md` and `reports/drivers-before.md`: tt 0.45 V, the lab's met4 ladder; inv_16 inverts, so its
+columns are its output edges.)
+
 **Coupling capacitors against the gate capacitance they boost (fast build).**
 - Each capacitor is one nfet_01v8_lvt of 0.99 x 6.13 um = 6.07 um^2 of gate. Nominally that is 37.0 fF at
   6.1 fF/um^2 (TOOLCHAIN-NOTES section 5). Simulated at |Vgs| = 0.45 V it is 40.6 fF (AC, 1 MHz).

@@ -13,7 +13,7 @@ The coupling capacitors are nfet_01v8_lvt in both builds. The cell carries its o
 
 | build | sites (stick) | width | height | area |
 |---|---|---|---|---|
-| fast | 55 | 55 x 0.46 = 25.30 um | 5.10 um | 129.0 um^2 |
+| fast | 58 | 58 x 0.46 = 26.68 um | 5.10 um | 136.1 um^2 |
 | sleep-lean | 51 | 23.46 um | 5.10 um | 119.6 um^2 |
 
 ## Schematic as derived (`topology.boot_ee`, sizes from `cell.toml`)
@@ -25,28 +25,33 @@ W is the total width (finger width x fingers). The B column gives the body net t
 | MN1 | nfet_01v8_lvt | nfet_01v8 | Y | vn | VGND | VGND | 4 x 0.99 = 3.96 / 0.15 | **4 x 0.99 = 3.96** / 0.15 |
 | MP1 | pfet_01v8 | pfet_01v8_hvt | Y | vp | VPWR | VPWR | 4 x 2.35 = 9.40 / 0.15 | 4 x 2.35 = 9.40 / 0.15 |
 | MN2 | n | n | vn | A | VGND | VGND | 0.65 / **0.38** | 0.65 / 0.15 |
-| MP2 | p | p | vp | A | VPWR | VPWR | 0.68 / 0.38 | 0.68 / 0.15 |
+| MP2 | p | p | vp | A | **p2b** (fast; sleep-lean VPWR) | VPWR | 0.68 / **0.15** | 0.68 / 0.15 |
+| MP2B (fast) | pfet_01v8 | - | p2b | A | p2c | VPWR | **0.68 / 0.15** | (none) |
+| MP2C (fast) | pfet_01v8 | - | p2c | A | VPWR | VPWR | **0.68 / 0.15** | (none) |
 | MN3 | n | n | vpos2 | A | VGND | VGND | 0.65 / **0.38** | 0.65 / 0.15 |
 | MP3 | p | p | vneg2 | A | VPWR | VPWR | 0.68 / 0.38 | 0.68 / 0.15 |
 | MN4 | n | n | vp | A | vneg1 | **VGND** | 0.65 / 0.15 | 0.65 / 0.15 |
-| MP4 | p | p | vn | A | vpos1 | VPWR | 0.68 / 0.38 | 0.68 / 0.15 |
+| MP4 | p | p | vn | A | vpos1 | VPWR | 0.68 / **0.15** | 0.68 / 0.15 |
 | MN5 | n | n | VGND | vneg2 | vneg1 | **VGND** | 0.65 / 0.15 | 0.65 / 0.15 |
-| MP5 | p | p | VPWR | vpos2 | vpos1 | VPWR | 0.68 / 0.38 | 0.68 / 0.15 |
+| MP5 | **pfet_01v8_hvt** | p | VPWR | vpos2 | vpos1 | VPWR | 0.68 / **0.15** | 0.68 / 0.15 |
 | MN6 | n | n | vneg2 | A | vneg1 | **VGND** | 0.65 / 0.15 | 0.65 / 0.15 |
 | MP6 | p | p | vpos2 | A | vpos1 | VPWR | 0.68 / **0.15** | 0.68 / 0.15 |
 | MN7 | n | n | x | A | VGND | VGND | 0.65 / 0.15 | 0.65 / 0.15 |
-| MP7 | p | p | x | A | VPWR | VPWR | **0.68** / 0.15 | 2.35 / 0.15 |
-| CNEG | nfet_01v8_lvt | nfet_01v8_lvt | vneg1 | x | vneg1 | VGND | 0.99 / **5.67** | 0.99 / **5.67** |
+| MP7 | p | p | x | A | VPWR | VPWR | **1.02** / 0.15 | 2.35 / 0.15 |
+| MN8 (fast, keeper) | nfet_01v8_lvt | - | Y | x | VGND | VGND | **0.65 / 0.15** | (none) |
+| CNEG | nfet_01v8_lvt | nfet_01v8_lvt | vneg1 | x | vneg1 | VGND | 0.99 / **5.90** | 0.99 / **5.67** |
 | CPOS | nfet_01v8_lvt | nfet_01v8_lvt | x | vpos1 | x | VGND | 0.99 / 6.13 | 0.99 / **5.21** |
 
 ```
 A --[MN7/MP7]--> x
 x --gate CNEG channel-- vneg1 --[MN4, g=A]-- vp --> gate MP1 (VPWR -> Y);  vp --[MP2, g=A]-- VPWR
+                                                        (fast: vp --[MP2]-- p2b --[MP2B]-- p2c --[MP2C]-- VPWR)
                         vneg1 --[MN6, g=A]-- vneg2 --[MP3, g=A]-- VPWR
                         vneg1 --[MN5, g=vneg2]-- VGND
 x --channel CPOS gate-- vpos1 --[MP4, g=A]-- vn --> gate MN1 (Y -> VGND);  vn --[MN2, g=A]-- VGND
                         vpos1 --[MP6, g=A]-- vpos2 --[MN3, g=A]-- VGND
                         vpos1 --[MP5, g=vpos2]-- VPWR
+x --[MN8, fast keeper]-- Y: MN8 (gate x) holds Y at VGND while A is held low
 ```
 
 ## Devices and operating sequence
@@ -212,7 +217,58 @@ The simulated depth is about half the ideal, for two reasons:
 
 The depth per fF of CPOS is the weak point. Options for more positive boost are a larger CPOS, or an orientation that keeps its channel near ground. Neither is in this revision.
 
+## Revision 4 (fast, issue 14): a driver that holds its output and stops burning picojoules
+Before: with A held low Y drifted back to VDD (0.44 V within ~20 ms at tt 0.45 V; a DC operating point with
+A = 0 gave Y = 0.44 V), the switching energy into 4 ladder segments was 2112 fJ per cycle (32.9x the kit's
+inv_16 in the same run), and the ss -40 C fall transition was 2.5 ms, over the library's 960 us max_transition.
+Two causes, found on the extraction:
+- **Static:** with A = 0 the vn group (vn, vpos1, vpos2) is held only through MP5, whose gate sits on the
+  group itself: a diode from VPWR. At L 0.38 um it carries less than the lvt MN3's leak to ground, so vpos1 sags
+  to 0.2 V, MP4 (its source on vpos1) no longer passes it on, and vn falls to ground: MN1 off, MP1's leak pulls Y up.
+- **Energy and ss slew:** MP2 at L 0.38 um (72 pA on at 0.45 V, against 17 nA at L 0.15) returns vp to VDD so
+  slowly after A falls that MP1 fights the freshly boosted MN1 for microseconds.
+
+What the sizing leads give on the extraction (`python -m ulvbootlabs.verify.whatif ulvb_fast__boot_ee <changes>
+--static`; tt 0.45 V, 4 segments; hold = boost kept 100 us after the edge, Lab 4's mark is 90 %):
+
+| changes (before revision 4) | static | energy (x inv_16) | ss fall slew | vp / vn hold |
+|---|---|---|---|---|
+| as drawn (revision 3) | fails 12 of 12 | 32.9x | 2510 us | 96 % / 94 % |
+| MP2, MP4, MP5 L 0.15; MP7 1.02 (the issue's lead) | passes | 1.20x | 101 us | **59 % / 75 %** |
+| MP5 L 0.15 only | passes | 34.0x | 1360 us | 98 % / 74 % |
+| the lead with MP2 high-Vt (L 0.15) | passes | **3.73x** | 182 us | 98 % / 75 % |
+
+So one short svt pfet cannot be both: the same device whose on-current turns MP1 off in time leaks 8 pA
+(Vgs = 0, 0.53 V across it) into the held negative boost, a ~22 fF group, and MP5 the same way into the positive
+one. An hvt MP2 keeps the boost but is 27x weaker and the crowbar returns. Revision 4, drawn (`cell.toml`):
+- **MP2 as three L 0.15 pfets in series** (MP2, MP2B, MP2C; one diffusion, three gates joined by poly one row
+  above it): the stack's off-state leak is a fraction of one device's, and its on-current still turns MP1 off
+  within the edge (fall 12 fJ per cycle against 10 fJ for a single device).
+- **MP5 high-Vt at L 0.15** (`H`): the same off-state leak as the svt L 0.38 device, 8.7x its on-current at
+  0.45 V: the diode holds the vn group at 0.45 V and above, and the positive boost is kept (97 %).
+- **MN8, a static keeper** (nfet, gate x, Y to VGND): at 0.30 V the hvt diode leaves vn too low for MN1 to hold
+  Y against MP1's leak (without MN8: Y = 110 mV at the tt 0.30 V DC point); MN8 holds it. No pfet keeper is needed: with A = 1 the vp group is
+  held near ground by MN5's diode and MP1 holds Y.
+- MP4 L 0.15, MP7 1.02 um (3 rows), CNEG 26 gate columns (5.90 um; more negative boost to keep).
+- The cell is 58 sites (was 55): 26.68 um, the widest a cell may be and still sit between two of the block's
+  tap cells (a first drawing of 60 sites overlapped a tap cell in the block's placement).
+
+After (as drawn and extracted; `python -m ulvbootlabs.verify.whatif ulvb_fast__boot_ee --static --corners all`):
+static state passes in every case; vp 91.3 mV below ground (1.3 % off its charge balance, **91 % held** after
+100 us), vn 92.6 mV above VDD (8.7 % off, 97 % held); energy 79.1 fJ per cycle, **1.23x inv_16**; ss fall slew
+95 us, rise 303 us; delay into 4 segments rise 0.73 us, fall 0.645 us (was 0.721 / 1.57 us); worst junction
+excursion 180 mV (tt 0.5 V, vneg2). The margins that are thin: vp's hold (91 % against 90 %) and the junction
+(against the derived limit, `reports/junction.md`). Against the kit's inv_16 on the same benches (`reports/drivers.md`, `reports/drivers-before.md`):
+
+| fast boot_ee | delay 1 seg rise / fall (us) | delay 4 seg rise / fall (us) | energy / cycle (fJ) | x inv_16 | leakage A=1 / A=0 (pA) | ss slew rise / fall (us) | static hold tt 0.30 V (1 s) / ss 0.30 V (1000 s) |
+|---|---|---|---|---|---|---|---|
+| before (revision 3) | 0.484 / 1.49 | 0.721 / 1.57 | 2112 | 32.9 | 14.5 / 33.1 | 377 / 2510 | fails / fails |
+| after (revision 4) | 0.493 / 0.487 | 0.729 / 0.644 | 79.3 | 1.23 | 22.9 / 33.0 | 302 / 95.3 | holds / holds |
+| sky130_fd_sc_hd__inv_16 | 3.14 / 0.419 | 10.9 / 1.45 | 64.3 | 1.00 | 0.177 / 0.518 | - | - |
+
 ## Floorplan (left to right)
+Column numbers in this section are revision 3's (55 sites). Revision 4 adds a CNEG column (+1), the MP2 stack right
+of MP3 (+3) and MN8 right of MN7 (+3); `cells/boot_ee/boot_ee.stick` has the drawing.
 
 x = column x 0.23 um. Each entry gives the fast position, then the sleep-lean position where it differs.
 

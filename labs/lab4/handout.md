@@ -5,6 +5,19 @@ that join vneg1 to vneg2 (vpos1 to vpos2) during the boost, so the precharge dev
 vneg2/vpos2, see Vgs = 0 while the node is boosted: no discharge path. Devices, nets and sizes:
 `cells/boot_ee/cell.toml` and `cells/boot_ee/README.md`. The cell carries its own taps.
 
+**The fast build has 8 nfets and 9 pfets** (the sleep-lean build keeps the paper's 7 + 7). In SKY130 near
+threshold the paper's sizing does not hold its output and burns picojoules (issue 14; `cells/boot_ee/README.md`,
+"Revision 4"), so the fast build adds:
+- **MP2 as three pfets in series** (MP2, MP2B, MP2C, all gate A, L 0.15 um, from vp to VPWR through the inner
+  nodes p2b, p2c): short enough to turn MP1 off at once when A falls (a long MP2 left MP1 fighting MN1 for
+  microseconds: 2 pJ per cycle), and stacked so that their off-state leak does not discharge the held negative
+  boost (one short pfet kept only 59 % of it after 100 us). Draw them as one diffusion with three gates joined
+  by poly above the diffusion, one row clear of it.
+- **MN8, a static keeper**: an nfet from Y to VGND with its gate on x. With A held low the vn group is held only
+  by MP5's diode; at 0.30 V that leaves vn too low for MN1 to hold Y, and MN8 holds it.
+- MP5 is high-Vt (`H`, L 0.15), MP4 L 0.15, MP7 1.02 um, CNEG 26 gate columns.
+The stub places all of them; you route their gates, drains and sources like every other device.
+
 **Boosted nodes**:
 
 | side | input edge | group (precharge) | kick | probe | rail |
