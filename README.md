@@ -92,6 +92,8 @@ a bootstrapped driver's boosted nodes are dynamic and are set by the edge before
 5. ngspice on the R+C extraction at tt and ss: every input vector and both edges against the cell's function
    (the function in `cell.toml`); tie cells' DC level; the decap's capacitance; fill and tap supply current.
 6. The static state of every cell with a function (below).
+7. For the four bootstrapped drivers, the switching energy per cycle into 4 met4 segments against the kit's
+   inv_16 in the same run, at most 1.5x (below, "The drivers against inv_16").
 Then for the whole library: both DRC decks on an abutment array (every cell abutted to every other in both
 orders, rows flipped in pairs sharing rails, taps at the derived distance), and a KLayout XOR of diff, poly, li1
 and met1 against every cell of `sky130_fd_sc_hd` (none may be equal). The report is printed and written to
@@ -165,6 +167,8 @@ output edges. What changed (issue 14):
   it: one short pfet cannot both turn MP1 off in time and keep the held boost).
 - Both lab references still score 100/100 (hold included: fast boot_ee vp keeps 91 % of its boost after 100 us,
   vn 97 %); junction safety passes (`reports/junction.md`); the handouts and stubs carry the new devices.
+- The fast boot_ee's Liberty `fall_power` (tt, the internal energy of the output fall over the table) dropped from
+  2.07-2.40 pJ to 0.026-0.030 pJ (`views/ulvb_fast/ulvb_fast__tt_025C_0v45.lib`).
 
 ## Views (`views/`, committed; regenerated and compared by `make all`)
 - `views/ulv15t.lef`: the SITE (0.46 x 5.10, SYMMETRY Y, CLASS CORE), to read after the kit's tech LEF.
@@ -347,13 +351,13 @@ boot_ee fast's vn, 8.8 % off its charge balance (mark 10 %, not changed); its ho
 stubs hold exactly the reference's devices (a test keeps them in step), so a completed stub can reach full marks.
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
-The whole `.ci/run` on a fresh clone of main (at 17abd58, 2 cores, `taskset -c 2,3`, HOME an empty
-folder): `make test` **18 min 24 s** (1104 s), 225 passed, none skipped; about 1 min of set-up (venv, pip) before
-it. `ulvbootlabs build` (28 cells with the static-state check, abutment array twice merged, kit XOR) 325 s;
-`ulvbootlabs views` (56 characterizations) about 200 s; the junction check 25 s; the block 23 s; the tests 486 s
-(the grader's reference, stub and planted-fault grades are most of it). Runs before issue 13 took 33-40 min on the
-same 2-core setting; since then every ngspice run is single-threaded (`set num_threads=1`, above; before, each
-ran two OpenMP threads), but no run separated how much of the difference that makes.
+The whole `.ci/run` on a fresh clone of main (at b09aa11, issue 14; 2 cores, `taskset -c 2,3`, HOME an empty
+folder): **21 min 52 s** wall, of which `make test` **21 min 51 s** (1311 s), 233 passed, none skipped.
+`ulvbootlabs build` (28 cells with the static-state check at six cases and the drivers' energy step, abutment
+array twice merged, kit XOR) 464 s; `ulvbootlabs views` (56 characterizations) 232 s; the junction check and the
+block under a minute each (block 27 s); the tests 517 s (the grader's reference, stub and planted-fault grades are
+most of it). After issue 13 (at 17abd58) `make test` took 18 min 24 s on the same setting; issue 14 added the
+ss -40 C 0.30 V static case for every cell (a 1000 s hold each), the energy step and its tests.
 
 ## Tests (`make test`)
 Stick parser errors (file:line:column), the Magic and gdstk back ends XOR-equal for every cell, the Hdl21 and CDL
@@ -377,12 +381,17 @@ Static state (`tests/test_static.py`): the 10 % limit just inside and just past 
 dynamically held inverter (`tests/cases/static_dyn_inv.spice`: its pull-up gate only kicked by a capacitor) passes
 the 1 ms function check and fails the static check at DC and after the hold; inv_4 passes every case in both
 builds; a tie cell powers up and holds; the hold on a finer time grid agrees within 2 mV; the holds cover the
-kit's tt/ss/ff leakage ratios; the run's record holds every case of every cell with a function. LVS
+kit's tt/ss/ff leakage ratios; the run's record holds every case of every cell with a function; the fast
+boot_conv's ss DC point, where Newton, gmin and source stepping fail, is reached over the hold's pseudo-transient
+and passes, while ngspice's own 10 us span fails it. Energy (`tests/test_energy.py`): the 1.5x limit just inside
+and just past, a far end that does not switch (cell or kit), each fast driver's and inv_16's switching energy
+between C V^2 and 1.5 C V^2 of the ladder (on the edge that charges it), and the planted fault (the fast boot_ee's
+MP2 stack at L 0.38: more than 5x). Netlists: the drivers' device counts and the keepers' and stack's nets. LVS
 (`tests/test_lvs.py`): inv_4 with only its pin straps (`tests/cases/inv_4_pins_only.stick`) fails LVS in sign-off
 (both builds) and gets 0 LVS points in the grader; fill_4 with a stray transistor fails; verdicts on captured
 netgen reports (`tests/fixtures/netgen/`). The list (`tests/test_unmet.py`): the run's checks agree with
 `unmet.toml`, and an unlisted failure, a row that passes, a row whose check is gone and a broken list file (naming
-its row) are caught; `make release` refuses. Hygiene (`tests/test_hygiene.py`): an ngspice run through the
+its row) are caught; `make release` refuses a planted list with a row (`tests/cases/unmet_one_row.toml`). Hygiene (`tests/test_hygiene.py`): an ngspice run through the
 project's runner never shows more than one thread in `/proc` (the same deck without the runner's `.spiceinit`
 shows two); no ngspice is started anywhere else; a 1 s safety net raises and the grader then exits 3 with a
 `SAFETY NET:` line and no score, and the sign-off reports FAIL; with `PDK_ROOT` an empty folder `ulvbootlabs`,
