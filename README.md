@@ -76,7 +76,7 @@ a bootstrapped driver's boosted nodes are dynamic and are set by the edge before
 | inv_4, inv_16 | Lab 1 inverters, folded fingers | fast 5 / 11 sites, sleep-lean 7 / 19 sites |
 | buf_8, clkbuf_16 | Lab 2 buffer (drive 8) and clock buffer (drive 16, rise/fall matched at tt) | fast 8 / 14 sites, sleep-lean 13 / 25 sites |
 | boot_conv | Lab 3 conventional bootstrapped driver, 5 nfets + 5 pfets + 2 MOS capacitors; the fast build adds a static keeper (6 + 6) ([docs](cells/boot_conv/README.md)) | fast 46, sleep-lean 47 sites; carries its own well taps at both ends |
-| boot_ee | Lab 4 leakage-free bootstrapped driver, 7 nfets + 7 pfets + 2 MOS capacitors; the fast build has MP2 as three pfets in series and a keeper nfet (8 + 9) ([docs](cells/boot_ee/README.md)) | fast 60, sleep-lean 51 sites; own well taps |
+| boot_ee | Lab 4 leakage-free bootstrapped driver, 7 nfets + 7 pfets + 2 MOS capacitors; the fast build has MP2 as three pfets in series and a keeper nfet (8 + 9) ([docs](cells/boot_ee/README.md)) | fast 58, sleep-lean 51 sites; own well taps |
 
 ## What `make all` does, per cell and build (in parallel, with progress)
 1. Parses `cells/<cell>/<cell>.stick` ([format](docs/stick-format.md)); Magic paints it and saves `build/mag/<name>.mag`;
@@ -196,17 +196,19 @@ read the kit's corner section cut to its parameters, fet and diode models (the w
 ngspice start-up per run and gives the same tables: `python -m ulvbootlabs.verify.junction --full-lib` re-checks).
 `make all` and `make test` run the check and fail if any node is past the limit.
 
-**All four drivers meet the limit** (reports/junction.md: 0 of 1920 node/corner/supply entries past it). The limit
-is **198 mV** (p+/n-well at ff 100 C; 255 mV at tt). Worst per driver:
+**All four drivers meet the limit** (reports/junction.md: 0 of 2040 node/corner/supply entries past it). The limit
+is **191 mV** (p+/n-well at ff 100 C; 255 mV at tt); it was 198 mV before issue 14, whose keeper made the largest
+p+ diffusion on one net the fast boot_conv's Y (1.65 um^2, was 1.46), and the same 1 % criterion over a larger
+junction gives a lower bias. Worst per driver (after issue 14):
 
 | driver | worst | where |
 |---|---|---|
-| boot_conv fast | 139 mV | v2p, ff 0.5 V |
+| boot_conv fast | 138 mV | v2p, ff 0.5 V |
 | boot_conv sleep-lean | 181 mV | v1n, ff 0.5 V |
-| boot_ee fast | 188 mV | vpos1, ff 0.5 V |
+| boot_ee fast | 180 mV | vneg2, tt 0.5 V (the MP2 stack's inner nodes stay below it) |
 | boot_ee sleep-lean | 175 mV | vneg2, tt 0.5 V |
 
-**Why the limit is 198 mV and not 149 mV as before.** The criterion, the benches and the code are unchanged.
+**Why the limit was 198 mV (after issue 12) and not 149 mV as before.** The criterion, the benches and the code are unchanged.
 The derivation takes the weakest output device of all four drivers, and that device changed.
 - Before, it was sleep-lean MN1: 2 x 0.65 um nfet_01v8, 1.38e-7 A at ff 100 C, which gave 149 mV.
 - Both sleep-lean drivers now have MN1 at 4 x 0.99 um, as in the fast build. The weakest device is now sleep-lean
