@@ -57,7 +57,7 @@ def _bench(cell: str | None, build: str | None, rc: str | None) -> dict:
     b = run_bench(Path(rc), name, fn, "tt", WORK / "sim" / name, [1, 4], seg, phase=phase_for("tt", VDD))
     e = energy.bench(Path(rc), name, fn, "tt", VDD, seg, WORK / "energy" / name)
     return {"delay": b.delay, "leak": b.leak, "energy": e.cell["cycle"], "kit_energy": e.kit["cycle"],
-            "ratio": e.ratio, "switched": e.switched["cell"]}
+            "ratio": e.ratio, "switched": e.switched["cell"], "total": e.cell["total"], "kit_total": e.kit["total"]}
 
 
 def _slew(cell: str, build: str, rc: str) -> dict:
@@ -89,7 +89,8 @@ def markdown(res: dict, kit: dict) -> str:
              "netlist on the same benches (it inverts: its rise/fall are its output edges).", "",
              "- delay: 50 % of the input to 50 % of the far end of 1 / 4 segments of the lab's met4 ladder (us).",
              "- energy: switching energy per cycle (rise + fall) into 4 segments, leakage out, in one run with "
-             "inv_16 (fJ); x inv_16: the ratio (the sign-off's limit is 1.5x).",
+             "inv_16 (fJ); x inv_16: the ratio (the sign-off's limit is 1.5x); with leakage: the supply energy of the "
+             "same two phases with the leakage left in (1 ms per input level, a 500 Hz cycle), and its ratio.",
              "- leakage: supply current with the input held high / low after an edge (pA).",
              "- ss slew: the largest output transition over the Liberty table at ss -40 C, 0.45 V (us), rise / fall; "
              "the library's max_transition at ss is " + ", ".join(f"{max_transition(b) * 1e6:.0f} us ({b})"
@@ -97,8 +98,9 @@ def markdown(res: dict, kit: dict) -> str:
              "- static hold: the output still at its rail after each input state is held 1 s at tt 0.30 V and "
              "1000 s at ss -40 C 0.30 V (verify/static.py).", "",
              "| cell | build | delay 1 seg rise / fall | delay 4 seg rise / fall | energy / cycle (fJ) | x inv_16 | "
-             "leakage A=1 / A=0 (pA) | ss slew rise / fall (us) | static hold tt 0.30 V / ss 0.30 V |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "with leakage (fJ, x inv_16) | leakage A=1 / A=0 (pA) | ss slew rise / fall (us) | "
+             "static hold tt 0.30 V / ss 0.30 V |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for cell in DRIVERS:
         for build in BUILDS:
             r = res.get((cell, build))
@@ -108,13 +110,16 @@ def markdown(res: dict, kit: dict) -> str:
             holds = " / ".join(("holds" if ok else "FAILS") for ok, _ in r["hold"])
             lines.append(f"| {cell} | {build} | {_us(d[1]['rise'])} / {_us(d[1]['fall'])} | {_us(d[4]['rise'])} / "
                          f"{_us(d[4]['fall'])} | {r['energy'] * 1e15:.1f} | {r['ratio']:.2f} | "
+                         f"{r['total'] * 1e15:.1f} ({r['total'] / r['kit_total']:.2f}x) | "
                          f"{lk['A=1'] * 1e12:.3g} / {lk['A=0'] * 1e12:.3g} | "
                          f"{_us(r['slew']['rise'])} / {_us(r['slew']['fall'])} | {holds} |")
     d, lk = kit["delay"], kit["leak"]
     e = next((r["kit_energy"] for r in res.values()), None)
+    et = next((r["kit_total"] for r in res.values()), None)
     lines.append(f"| {KIT} (kit) | - | {_us(d[1]['rise'])} / {_us(d[1]['fall'])} | {_us(d[4]['rise'])} / "
-                 f"{_us(d[4]['fall'])} | {e * 1e15:.1f} | 1.00 | {lk['A=1'] * 1e12:.3g} / {lk['A=0'] * 1e12:.3g} | "
-                 f"- | - |" if e is not None else f"| {KIT} (kit) | - | - | - | - | - | - | - | - |")
+                 f"{_us(d[4]['fall'])} | {e * 1e15:.1f} | 1.00 | {et * 1e15:.1f} (1.00x) | "
+                 f"{lk['A=1'] * 1e12:.3g} / {lk['A=0'] * 1e12:.3g} | - | - |" if e is not None
+                 else f"| {KIT} (kit) | - | - | - | - | - | - | - | - | - |")
     lines += ["", "Static hold, as measured:", ""]
     for cell in DRIVERS:
         for build in BUILDS:

@@ -140,22 +140,26 @@ supply, input source and 4-segment ladder, driven by the same input (high, fall,
 The switching energy of an edge is VDD x the integral of the supply current over its phase less the phase's
 leakage (the current averaged over its last 10 %), as Liberty's internal power leaves leakage out; a 1 ms phase
 at 30-100 pA would otherwise add 15-45 fJ per edge that depends only on how long the bench holds the input. The
-total with the leakage left in is kept beside it. **Every sign-off runs it on the four drivers** (build step
+total with the leakage left in is kept beside it ("with leakage, 500 Hz": the bench's 1 ms per input level). The
+gate is on the switching energy: with the leakage in, the fast drivers come to 1.53x (boot_conv) and 1.62x
+(boot_ee) of inv_16 at this 500 Hz cycle, because their lvt/svt devices leak 11-39 pA against inv_16's 0.2-0.5 pA;
+the leakage stands in its own column (and `reports/leakage.md`), and at a 500 Hz cycle it is the fast build's
+leakage, not its switching, that the difference measures. **Every sign-off runs it on the four drivers** (build step
 `energy tt 0.45V 4 segments`): at most **1.5x inv_16** (`tech.ENERGY_RATIO_LIMIT`). Tests: the limit from both
 sides, a far end that does not switch, both sides' energy between C V^2 and 1.5 C V^2 of the ladder (a missed or
 double-counted edge falls outside), and the planted fault, the fast boot_ee's MP2 at L 0.38 um (more than 5x).
 
 Before (the cells at 96011ea, `reports/drivers-before.md`) and after (`reports/drivers.md`):
 
-| cell, build | | delay 1 seg rise / fall (us) | delay 4 seg rise / fall (us) | energy / cycle (fJ) | x inv_16 | leakage A=1 / A=0 (pA) | ss slew rise / fall (us) | static hold tt 0.30 V / ss 0.30 V |
-|---|---|---|---|---|---|---|---|---|
-| boot_conv fast | before | 0.413 / 0.668 | 0.614 / 0.775 | 75.2 | 1.17 | 10.9 / 32.6 | 225 / **1120** | **fails / fails** |
-| boot_conv fast | after (keeper) | 0.430 / 0.709 | 0.638 / 0.823 | 76.0 | 1.18 | 11.3 / 39.1 | 212 / 605 | holds / holds |
-| boot_ee fast | before | 0.484 / 1.49 | 0.721 / 1.57 | **2112** | **32.9** | 14.5 / 33.1 | 377 / **2510** | **fails / fails** |
-| boot_ee fast | after (revision 4) | 0.493 / 0.487 | 0.729 / 0.644 | 79.3 | 1.23 | 22.9 / 33.0 | 302 / 95.3 | holds / holds |
-| boot_conv sleep-lean | unchanged | 4.16 / 8.15 | 5.84 / 10.3 | 75.7 | 1.18 | 0.092 / 0.0067 | 4.0e5 / 2.6e4 | holds / holds |
-| boot_ee sleep-lean | unchanged | 4.70 / 11.9 | 6.84 / 14.8 | 76.8 | 1.19 | 0.158 / 0.134 | 4.2e5 / 3.2e4 | holds / holds |
-| sky130_fd_sc_hd__inv_16 (kit) | | 3.14 / 0.419 | 10.9 / 1.45 | 64.3 | 1.00 | 0.177 / 0.518 | - | - |
+| cell, build | | delay 1 seg rise / fall (us) | delay 4 seg rise / fall (us) | energy / cycle (fJ) | x inv_16 | with leakage, 500 Hz (fJ) | leakage A=1 / A=0 (pA) | ss slew rise / fall (us) | static hold tt 0.30 V / ss 0.30 V |
+|---|---|---|---|---|---|---|---|---|---|
+| boot_conv fast | before | 0.413 / 0.668 | 0.614 / 0.775 | 75.2 | 1.17 | 94.8 (1.47x) | 10.9 / 32.6 | 225 / **1120** | **fails / fails** |
+| boot_conv fast | after (keeper) | 0.430 / 0.709 | 0.638 / 0.823 | 76.0 | 1.18 | 98.7 (1.53x) | 11.3 / 39.1 | 212 / 605 | holds / holds |
+| boot_ee fast | before | 0.484 / 1.49 | 0.721 / 1.57 | **2112** | **32.9** | 2134 (33.0x) | 14.5 / 33.1 | 377 / **2510** | **fails / fails** |
+| boot_ee fast | after (revision 4) | 0.493 / 0.487 | 0.729 / 0.644 | 79.3 | 1.23 | 104.5 (1.62x) | 22.9 / 33.0 | 302 / 95.3 | holds / holds |
+| boot_conv sleep-lean | unchanged | 4.16 / 8.15 | 5.84 / 10.3 | 75.7 | 1.18 | 75.7 (1.17x) | 0.092 / 0.0067 | 4.0e5 / 2.6e4 | holds / holds |
+| boot_ee sleep-lean | unchanged | 4.70 / 11.9 | 6.84 / 14.8 | 76.8 | 1.19 | 76.9 (1.19x) | 0.158 / 0.134 | 4.2e5 / 3.2e4 | holds / holds |
+| sky130_fd_sc_hd__inv_16 (kit) | | 3.14 / 0.419 | 10.9 / 1.45 | 64.3 | 1.00 | 64.6 (1.00x) | 0.177 / 0.518 | - | - |
 
 The library's max_transition at ss is 960 us (fast) and 0.96 s (sleep-lean). inv_16 inverts: its columns are its
 output edges. What changed (issue 14):

@@ -168,11 +168,11 @@ with A = 0 gave Y = 0.44 V), and its ss fall transition reached 1.12 ms, over th
 - The cell is 46 sites (was 44). `make grade LAB=lab3 CELL=cells/boot_conv`: 100/100. Lab 3's fast build is 6 nfets
   + 6 pfets + 2 capacitors; the sleep-lean build keeps the paper's 5 + 5, and holds without a keeper.
 
-| fast boot_conv | delay 1 seg rise / fall (us) | delay 4 seg rise / fall (us) | energy / cycle (fJ) | x inv_16 | leakage A=1 / A=0 (pA) | ss slew rise / fall (us) | static hold tt 0.30 V (1 s) / ss 0.30 V (1000 s) |
-|---|---|---|---|---|---|---|---|
-| before (revision 4) | 0.413 / 0.668 | 0.614 / 0.775 | 75.2 | 1.17 | 10.9 / 32.6 | 225 / 1120 | fails / fails |
-| after (revision 5, keeper) | 0.430 / 0.709 | 0.638 / 0.823 | 76.0 | 1.18 | 11.3 / 39.1 | 212 / 605 | holds / holds |
-| sky130_fd_sc_hd__inv_16 | 3.14 / 0.419 | 10.9 / 1.45 | 64.3 | 1.00 | 0.177 / 0.518 | - | - |
+| fast boot_conv | delay 1 seg rise / fall (us) | delay 4 seg rise / fall (us) | energy / cycle (fJ) | x inv_16 | with leakage, 500 Hz (fJ) | leakage A=1 / A=0 (pA) | ss slew rise / fall (us) | static hold tt 0.30 V (1 s) / ss 0.30 V (1000 s) |
+|---|---|---|---|---|---|---|---|---|---|
+| before (revision 4) | 0.413 / 0.668 | 0.614 / 0.775 | 75.2 | 1.17 | 94.8 (1.47x) | 10.9 / 32.6 | 225 / 1120 | fails / fails |
+| after (revision 5, keeper) | 0.430 / 0.709 | 0.638 / 0.823 | 76.0 | 1.18 | 98.7 (1.53x) | 11.3 / 39.1 | 212 / 605 | holds / holds |
+| sky130_fd_sc_hd__inv_16 | 3.14 / 0.419 | 10.9 / 1.45 | 64.3 | 1.00 | 64.6 (1.00x) | 0.177 / 0.518 | - | - |
 
 (`reports/drivers.md` and `reports/drivers-before.md`: tt 0.45 V, the lab's met4 ladder; inv_16 inverts, so its
 columns are its output edges.)

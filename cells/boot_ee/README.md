@@ -260,11 +260,11 @@ static state passes in every case; vp 91.3 mV below ground (1.3 % off its charge
 excursion 180 mV (tt 0.5 V, vneg2). The margins that are thin: vp's hold (91 % against 90 %) and the junction
 (against the derived limit, `reports/junction.md`). Against the kit's inv_16 on the same benches (`reports/drivers.md`, `reports/drivers-before.md`):
 
-| fast boot_ee | delay 1 seg rise / fall (us) | delay 4 seg rise / fall (us) | energy / cycle (fJ) | x inv_16 | leakage A=1 / A=0 (pA) | ss slew rise / fall (us) | static hold tt 0.30 V (1 s) / ss 0.30 V (1000 s) |
-|---|---|---|---|---|---|---|---|
-| before (revision 3) | 0.484 / 1.49 | 0.721 / 1.57 | 2112 | 32.9 | 14.5 / 33.1 | 377 / 2510 | fails / fails |
-| after (revision 4) | 0.493 / 0.487 | 0.729 / 0.644 | 79.3 | 1.23 | 22.9 / 33.0 | 302 / 95.3 | holds / holds |
-| sky130_fd_sc_hd__inv_16 | 3.14 / 0.419 | 10.9 / 1.45 | 64.3 | 1.00 | 0.177 / 0.518 | - | - |
+| fast boot_ee | delay 1 seg rise / fall (us) | delay 4 seg rise / fall (us) | energy / cycle (fJ) | x inv_16 | with leakage, 500 Hz (fJ) | leakage A=1 / A=0 (pA) | ss slew rise / fall (us) | static hold tt 0.30 V (1 s) / ss 0.30 V (1000 s) |
+|---|---|---|---|---|---|---|---|---|---|
+| before (revision 3) | 0.484 / 1.49 | 0.721 / 1.57 | 2112 | 32.9 | 2134 (33.0x) | 14.5 / 33.1 | 377 / 2510 | fails / fails |
+| after (revision 4) | 0.493 / 0.487 | 0.729 / 0.644 | 79.3 | 1.23 | 104.5 (1.62x) | 22.9 / 33.0 | 302 / 95.3 | holds / holds |
+| sky130_fd_sc_hd__inv_16 | 3.14 / 0.419 | 10.9 / 1.45 | 64.3 | 1.00 | 64.6 (1.00x) | 0.177 / 0.518 | - | - |
 
 ## Floorplan (left to right)
 Column numbers in this section are revision 3's (55 sites). Revision 4 adds a CNEG column (+1), the MP2 stack right
