@@ -33,16 +33,9 @@ HOLD_CASES = (("tt", 0.30), ("ss", 0.30))
 
 
 def _extract(cell: str, build: str) -> str:
-    from .. import flow
-    c = load(CELLS / cell)
-    d = flow.dirs(WORK)
-    flow.draw(c, build, d)
-    name = c.full_name(build)
-    flow._extract_lvs_sim(flow.Result(c.name, build, name), c, build, d, d["work"] / name, ())
-    rc = d["ext"] / f"{name}.rc.spice"
-    if not rc.exists():
-        raise RuntimeError(f"no R+C extraction of {name} (see {d['mag']})")
-    return str(canonical(rc, WORK / "canon" / f"{name}.rc.spice"))
+    from .tables import _extract as extract
+    rc, name = extract(cell, build, WORK)
+    return str(canonical(Path(rc), WORK / "canon" / f"{name}.rc.spice"))
 
 
 def _bench(cell: str | None, build: str | None, rc: str | None) -> dict:

@@ -22,7 +22,7 @@ from pathlib import Path
 
 from ..tech import ENERGY_RATIO_LIMIT, ENERGY_SEGS
 from ..verify.sim import RAMP, py_expr, subckt_ports
-from .ladder import HIGH, LOW, STIM, Segment, ladder, phase_for
+from .ladder import HIGH, LOW, STIM, Segment, connect, ladder, phase_for
 from .spice import SpiceError, header, spice
 
 KIT = "sky130_fd_sc_hd__inv_16"
@@ -45,15 +45,6 @@ class Energy:
         return self.cell["cycle"] / self.kit["cycle"]
 
 
-def _conn(ports: list[str], sup: str, a: str, y: str) -> str:
-    out = []
-    for p in ports:
-        u = p.upper()
-        out.append(sup if u in ("VPWR", "VPB") else "0" if u in ("VGND", "VNB") else a if u == "A"
-                   else y if u in ("Y", "X") else p)
-    return " ".join(out)
-
-
 def deck(netlist: Path, name: str, kit_netlist: Path, corner: str, vdd: float, seg: Segment, folder: Path,
          nseg: int = ENERGY_SEGS, phase: float | None = None) -> str:
     ph = phase or phase_for(corner, vdd)
@@ -66,7 +57,7 @@ def deck(netlist: Path, name: str, kit_netlist: Path, corner: str, vdd: float, s
     far = {}
     for tag, sub, nl in (("c", name, netlist), ("k", KIT, kit_netlist)):
         lines += [f"VA{tag} a{tag} 0 pwl({' '.join(pts)})", f"VDD{tag} vdd{tag} 0 {vdd:g}",
-                  f"X{tag} {_conn(subckt_ports(nl, sub), f'vdd{tag}', f'a{tag}', f'y{tag}')} {sub}"]
+                  f"X{tag} {connect(subckt_ports(nl, sub), f'vdd{tag}', f'a{tag}', f'y{tag}')} {sub}"]
         lad, far[tag] = ladder(nseg, seg, f"y{tag}", f"w{tag}")
         lines += lad
     lines.append(".save v(ac) v(ak) " + " ".join(f"v({f})" for f in far.values()) + " i(VDDc) i(VDDk) i(VAc) i(VAk)")

@@ -101,6 +101,16 @@ def ladder(n: int, seg: Segment, near: str, tag: str) -> tuple[list[str], str]:
     return lines, node
 
 
+def connect(ports: list[str], sup: str, a: str, y: str) -> str:
+    """A driver's ports on the bench's nets: supply and well to `sup` / ground, input to `a`, output to `y`."""
+    out = []
+    for p in ports:
+        u = p.upper()
+        out.append(sup if u in ("VPWR", "VPB") else "0" if u in ("VGND", "VNB") else a if u == "A"
+                   else y if u in ("Y", "X") else p)
+    return " ".join(out)
+
+
 def phase_for(corner: str, vdd: float) -> float:
     tab = PHASE_VDD[corner]
     f = 1.0 if vdd >= 0.45 - 1e-9 else tab[0.4] if vdd >= 0.4 - 1e-9 else tab[0.3]
@@ -141,12 +151,7 @@ def run_bench(netlist: Path, name: str, function: str, corner: str, workdir: Pat
     lines.append(f"VA A 0 pwl({' '.join(pts)})")
     far = {}
     for n in segs:
-        conn = []
-        for p in ports:
-            u = p.upper()
-            conn.append(f"vdd{n}" if u in ("VPWR", "VPB") else "0" if u in ("VGND", "VNB")
-                        else "A" if u == "A" else f"y{n}" if u in ("Y", "X") else p)
-        lines += [f"VDD{n} vdd{n} 0 {vdd:g}", f"Xd{n} {' '.join(conn)} {name}"]
+        lines += [f"VDD{n} vdd{n} 0 {vdd:g}", f"Xd{n} {connect(ports, f'vdd{n}', 'A', f'y{n}')} {name}"]
         lad, far[n] = ladder(n, seg, f"y{n}", f"w{n}")
         lines += lad
     pseg = probe_seg or max(segs)

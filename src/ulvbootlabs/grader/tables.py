@@ -31,10 +31,11 @@ SEGS = [1, 2, 3, 4]
 KIT = "sky130_fd_sc_hd__inv_16"
 
 
-def _extract(cell: str, build: str) -> tuple[str, str]:
+def _extract(cell: str, build: str, work: Path = WORK) -> tuple[str, str]:
+    """Draw and extract one cell and build into `work` (the table's own folder); the R+C netlist and its name."""
     from .. import flow
     c = load(CELLS / cell)
-    d = flow.dirs(WORK)
+    d = flow.dirs(work)
     flow.draw(c, build, d)
     name = c.full_name(build)
     res = flow.Result(c.name, build, name)

@@ -19,8 +19,8 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .. import BUILD
-from .extracted import fets, net_of, schematic_names
 from ..tech import STATIC_CASES
+from .extracted import fets, net_of, schematic_names
 from .junction import RAILS, excursions
 
 EXT = BUILD / "ext"
