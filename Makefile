@@ -1,22 +1,32 @@
-# ulvbootlabs: `make all` sets up and builds/signs off/reports the whole library; `make test` runs the tests.
+# ulvbootlabs: `make all` sets up and builds/signs off/reports the whole library, then judges the map of the brief;
+# `make test` runs the same, then the tests.
 PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV   := build/venv
 BIN    := $(VENV)/bin
 JOBS   ?= $(shell nproc)
 
-.PHONY: all setup library block views update-views datasheets junction test taps grade tables unmet release clean
+.PHONY: all setup library block views update-views datasheets junction test taps grade tables brief unmet release clean
 
 all: library
 	$(BIN)/ulvbootlabs block -j $(JOBS)
+	$(BIN)/ulvbootlabs brief
 
 $(BIN)/ulvbootlabs: pyproject.toml
 	@command -v $(PYTHON) >/dev/null || { echo "need $(PYTHON)"; exit 1; }
-	$(PYTHON) -m venv $(VENV)
+	$(PYTHON) -m venv --clear $(VENV)
 	$(BIN)/pip install -q --upgrade pip
 	$(BIN)/pip install -q -e '.[test]'
-	@# Hdl21 + sky130-hdl21 in the same venv; if they will not install, the plain CDL writer takes over.
-	$(BIN)/pip install -q -e '.[hdl]' || echo "NOTE: Hdl21 did not install; netlists come from the plain CDL writer"
 	@touch $@
+
+# Hdl21 + sky130-hdl21 in a venv of their own (the netlist writer runs in it; src/ulvbootlabs/netlist/hdl.py).
+# If they will not install, no stamp is written and the plain CDL writer takes over (said here and by `build`).
+HDL_VENV := build/hdl-venv
+HDL_PKGS := hdl21==7.0.0 sky130-hdl21==7.0.0
+$(HDL_VENV)/installed:
+	@command -v $(PYTHON) >/dev/null || { echo "need $(PYTHON)"; exit 1; }
+	$(PYTHON) -m venv $(HDL_VENV)
+	$(HDL_VENV)/bin/pip install -q $(HDL_PKGS) && touch $@ \
+	  || echo "NOTE: Hdl21 did not install into $(HDL_VENV); netlists come from the plain CDL writer"
 
 # The kit first, before the venv is made: $(PDK_ROOT)/sky130A must be the kit the project knows (src/ulvbootlabs/kit.py,
 # stdlib only), else one `nokit:` line and a stop. The venv is made only after the check has passed.
@@ -26,7 +36,7 @@ kit:
 	@PYTHONPATH=src $(PYTHON) -m ulvbootlabs.kit
 
 setup: kit
-	@$(MAKE) --no-print-directory $(BIN)/ulvbootlabs
+	@$(MAKE) --no-print-directory $(BIN)/ulvbootlabs $(HDL_VENV)/installed
 
 # Build and sign off every cell, then characterize it and check the regenerated views against views/, then the
 # junction safety of the bootstrapped drivers (fails if any node goes past the derived limit; build/reports/junction.md).
@@ -76,7 +86,13 @@ taps: setup
 # The tests rebuild and sign off every cell and the block, then run the unit and planted-fault tests.
 test: library
 	$(BIN)/ulvbootlabs block -j $(JOBS)
+	$(BIN)/ulvbootlabs brief
 	$(BIN)/pytest -q -n $(JOBS) tests
+
+# The map of the brief (tech/brief.toml: every item of the statement of work and the house rules of verification)
+# judged on the last run's records, one check per row; `make all` and `make test` run it after the other stages.
+brief: setup
+	$(BIN)/ulvbootlabs brief
 
 # The list of figures not yet met (unmet.toml), with the last run's state of each row.
 unmet: setup

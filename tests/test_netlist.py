@@ -11,6 +11,36 @@ def test_hdl21_is_the_writer_here():
     assert netlist.writer() == "hdl21", "the Hdl21 venv did not install: setup should have said so"
 
 
+def test_hdl21_lives_in_a_venv_of_its_own():
+    """Hdl21 and sky130-hdl21 import in build/hdl-venv and not in the project's venv (the one pytest runs in); the
+    probe that the main job records says the same, and fails when handed a Python that has Hdl21."""
+    import importlib.util
+    import subprocess
+    import sys
+
+    from ulvbootlabs import brief
+    assert importlib.util.find_spec("hdl21") is None, f"{sys.executable} can import hdl21"
+    assert subprocess.run([str(netlist.HDL_PYTHON), "-c", "import hdl21, sky130_hdl21"]).returncode == 0
+    ok, why = brief.PROBES["hdl21-own-venv"](None)
+    assert ok, why
+    ok, why = brief._hdl21_own_venv(None, python=str(netlist.HDL_PYTHON))
+    assert not ok and "project's own venv" in why
+
+
+def test_without_the_hdl_venv_the_cdl_writer_takes_over(tmp_path, monkeypatch):
+    """No stamp (the Hdl21 venv did not install): the plain CDL writer writes the schematic, and netgen finds it
+    equal to the Hdl21 one."""
+    cell = cells.load(cells.CELLS / "boot_ee")
+    want = tmp_path / "hdl.spice"
+    assert netlist.write(cell, "fast", want) == "hdl21"
+    monkeypatch.setattr(netlist, "HDL_STAMP", tmp_path / "no-such-stamp")
+    got = tmp_path / "fallback.spice"
+    assert netlist.writer() == "cdl" and netlist.write(cell, "fast", got) == "cdl"
+    assert "plain CDL writer" in got.read_text()
+    r = lvs(want, got, cell.full_name("fast"), tmp_path)
+    assert r.match, r.why
+
+
 @pytest.mark.parametrize("cell,build", JOBS, ids=[f"{c.name}-{b}" for c, b in JOBS])
 def test_hdl21_and_cdl_netlists_match(tmp_path, cell, build):
     a, b = tmp_path / "hdl.spice", tmp_path / "cdl.spice"

@@ -114,3 +114,84 @@ def test_opensta_check_fails_on_unusable_power_tables(tmp_path):
     bad.write_text(damaged)
     ok, why = sta.check(bad, [(c, "fast") for c in library()], tmp_path)
     assert not ok and "unsupported table axes" in why, why
+
+
+def verilog_faults(text: str, cell, build: str, lib_text: str) -> list[str]:
+    """The committed Verilog model of one cell against what sign-off simulates (the function of cell.toml, the one
+    the post-extraction check holds every output to) and against the tt Liberty: the assign of every output, and a
+    specify arc whose sense follows the function and whose rise/fall are the Liberty's at the quoted table point."""
+    from ulvbootlabs.views.verilog import SPOT
+    name = cell.full_name(build)
+    m = re.search(rf"module {name} \((.*?)\);(.*?)endmodule", text, re.S)
+    if not m:
+        return [f"no module {name}"]
+    body, out = m.group(2), []
+    for o, fn in cell.function.items():
+        want = {"1": "1'b1", "0": "1'b0"}.get(fn, fn)
+        got = re.findall(rf"assign {o} = (.*?);", body)
+        if got != [want]:
+            out.append(f"{name}: assign {o} = {got} against the simulated function {fn!r}")
+    if cell.inputs:
+        arc = re.search(r"specify\s*\((\w+) ([+-])=> (\w+)\) = \(([-0-9.e]+), ([-0-9.e]+)\);\s*endspecify", body)
+        if not arc:
+            return out + [f"{name}: no specify arc"]
+        a, sense, o, rise, fall = arc.groups()
+        want_sense = "-" if cell.function[o].strip().startswith(("~", "!")) else "+"
+        if (a, o, sense) != (cell.inputs[0], cell.outputs[0], want_sense):
+            out.append(f"{name}: specify ({a} {sense}=> {o}), wants ({cell.inputs[0]} {want_sense}=> {o})")
+        i, j = SPOT
+        for kind, v in (("cell_rise", rise), ("cell_fall", fall)):
+            table = check.liberty_table(lib_text, name, kind)[i][j]
+            if abs(float(v) - table) > 1e-3 * abs(table):
+                out.append(f"{name}: specify {kind} {v} us against the Liberty's {table} us")
+    return out
+
+
+def _verilog(build: str) -> str:
+    lib = BUILDS[build]["lib"]
+    return (views.COMMITTED / lib / f"{lib}.v").read_text()
+
+
+@pytest.mark.parametrize("cell,build", ALL, ids=[f"{c.name}-{b}" for c, b in ALL])
+def test_verilog_models_the_simulated_function(cell, build):
+    assert verilog_faults(_verilog(build), cell, build, _lib(build)) == []
+
+
+def test_verilog_with_a_wrong_assign_sense_or_delay_is_caught():
+    c = next(c for c, b in LOGIC if c.function[c.outputs[0]] == "~A")
+    name, text, lib = c.full_name("fast"), _verilog("fast"), _lib("fast")
+    module = re.search(rf"module {name} .*?endmodule", text, re.S).group(0)
+    for old, new, what in (("assign Y = ~A;", "assign Y = A;", "assign"), ("(A -=> Y)", "(A +=> Y)", "specify"),
+                           ("(A -=> Y) = (", "(A -=> Y) = (2", "cell_rise")):
+        assert old in module
+        bad = verilog_faults(text.replace(module, module.replace(old, new)), c, "fast", lib)
+        assert any(what in b for b in bad), (what, bad)
+
+
+def datasheet_faults(text: str, cell) -> list[str]:
+    """A datasheet of a cell with a function has rows of the kit's inv_16, buf_8 and clkbuf_16 at tt and ss, on the
+    same bench at the supply its own rows state."""
+    from ulvbootlabs.tech import VDD
+    out = []
+    if cell.inputs:
+        for kit in ("inv_16", "buf_8", "clkbuf_16"):
+            for corner in ("tt", "ss"):
+                if not re.search(rf"^\| kit {kit} {corner} \| \(kit\) \|", text, re.M):
+                    out.append(f"{cell.name}: no row of the kit's {kit} at {corner}")
+        if f"all at {VDD} V" not in text:
+            out.append(f"{cell.name}: the page does not state the one supply ({VDD} V) of its rows")
+    return out
+
+
+@pytest.mark.parametrize("cell", library(), ids=lambda c: c.name)
+def test_datasheets_compare_with_the_three_kit_cells(cell):
+    from ulvbootlabs.views.datasheet import OUT
+    assert datasheet_faults((OUT / f"{cell.name}.md").read_text(), cell) == []
+
+
+def test_datasheet_without_a_kit_cell_is_caught():
+    from ulvbootlabs.views.datasheet import OUT
+    c = next(c for c in library() if c.name == "boot_ee")
+    text = (OUT / "boot_ee.md").read_text()
+    damaged = "\n".join(line for line in text.splitlines() if not line.startswith("| kit buf_8 ss"))
+    assert datasheet_faults(damaged, c) == ["boot_ee: no row of the kit's buf_8 at ss"]

@@ -174,6 +174,19 @@ def cmd_unmet(a) -> int:
     return rc
 
 
+def cmd_brief(a) -> int:
+    """The map of the brief (tech/brief.toml): one check per row, judged against unmet.toml."""
+    from . import brief
+    return brief.run(Path(a.map) if a.map else brief.MAP, Path(a.records) if a.records else unmet.RECORDS)
+
+
+def cmd_ci_time(a) -> int:
+    from .brief import ci_time
+    ok, text = ci_time(a.seconds)
+    print(text)
+    return 0 if ok else 1
+
+
 def cmd_tables(a) -> int:
     from .grader import drivers, tables
     if a.only in (None, "leakage", "delays"):
@@ -219,6 +232,13 @@ def main(argv: list[str] | None = None) -> int:
     u.add_argument("--release", action="store_true", help="exit 1 while the list holds any row")
     u.add_argument("--list", help="read this list instead of unmet.toml (for tests)")
     u.set_defaults(func=cmd_unmet)
+    br = sub.add_parser("brief", help="judge every row of the map of the brief (tech/brief.toml) on the last run")
+    br.add_argument("--map", help="another map file (for tests)")
+    br.add_argument("--records", help="another folder of stage records (for tests; default build/checks)")
+    br.set_defaults(func=cmd_brief)
+    ct = sub.add_parser("ci-time", help="exit 1 when SECONDS is past the statement's CI time limit")
+    ct.add_argument("seconds", type=float)
+    ct.set_defaults(func=cmd_ci_time)
     tb = sub.add_parser("tables", help="regenerate reports/leakage.md, reports/driver-delays.md and reports/drivers.md")
     tb.add_argument("-j", "--jobs", type=int)
     tb.add_argument("--only", choices=["leakage", "delays", "drivers"], help="one table only")

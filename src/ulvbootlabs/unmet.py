@@ -1,6 +1,6 @@
 """The one list of figures not yet met: `unmet.toml` at the repository root.
 
-Every stage of the main job (build, views, junction, block) records each check it ran, by id, in
+Every stage of the main job (build, views, junction, block, brief) records each check it ran, by id, in
 build/checks/<stage>.json: {"subjects": [...], "checks": {id: [ok, text]}}. An id reads
 "<stage>: <subject>: <check>" (e.g. "build: ulvb_fast__boot_ee: static dc tt 25C 0.45V"); the subject is what the
 stage ran on (a cell, "library", a view library, a driver, the block's design). Against the list:
@@ -23,7 +23,7 @@ from . import BUILD, ROOT
 
 LIST = ROOT / "unmet.toml"
 RECORDS = BUILD / "checks"
-STAGES = ("build", "views", "junction", "block")  # the main job's stages, in order
+STAGES = ("build", "views", "junction", "block", "brief")  # the main job's stages, in order (brief reads the rest)
 FIELDS = ("check", "what", "cell", "build", "corner", "measured", "target", "issue")
 
 
@@ -134,9 +134,10 @@ def unjudged(recorded: dict[str, dict], listed: list[Row]) -> list[str]:
     return [r.check for r in listed if r.stage not in recorded or r.subject not in recorded[r.stage]["subjects"]]
 
 
-def verdict(stage: str, subjects: list[str], checks: dict[str, tuple[bool, str]]) -> tuple[bool, list[str]]:
+def verdict(stage: str, subjects: list[str], checks: dict[str, tuple[bool, str]],
+            folder: Path = RECORDS) -> tuple[bool, list[str]]:
     """Record a stage's checks and judge them against the list: (ok, lines to print)."""
-    record(stage, subjects, checks)
+    record(stage, subjects, checks, folder)
     try:
         listed = rows()
     except ListError as e:
@@ -155,7 +156,7 @@ def text(folder: Path = RECORDS) -> str:
     out = [f"Figures not yet met ({LIST.name}): {len(listed)} row(s)"]
     for r in listed:
         got = rec.get(r.stage, {}).get("checks", {}).get(r.check)
-        now = "not run" if got is None else ("PASSES: a stale row" if got[0] else "fails")
+        now = "not run" if got is None else ("PASSES: a stale row" if got[0] else f"fails: {got[1]}")
         out += [f"- [issue {r.issue}] {r.check}  ({r.cell}, {r.build}, {r.corner})",
                 f"    {r.what}: measured {r.measured}; target {r.target}; this run: {now}"]
     return "\n".join(out) + "\n"

@@ -72,10 +72,7 @@ def page(cell: Cell, widths: dict[str, float]) -> str:
              f"({cell.name}.lean.png)", ""]
     rows = ["| build | corner | area um^2 | input cap fF | rise us | fall us | rise slew us | fall slew us "
             "| energy fJ | leakage pW (per input state) |", "|---|---|---|---|---|---|---|---|---|---|"]
-    kit = {}
-    if cell.inputs:
-        kitname = {"inv": "inv_16", "buf": "buf_8", "clkbuf": "clkbuf_16"}.get(footprint(cell), "inv_16")
-        kit = {f"kit {kitname} {k}": kit_tables(kitname, k) for k in CORNERS}
+    kit = {f"kit {n} {k}": kit_tables(n, k) for n in KIT for k in CORNERS} if cell.inputs else {}
     for b in BUILDS:
         for k in CORNERS:
             t = tabs[b][k]

@@ -68,7 +68,7 @@ cycle after a DC start is also wrong: Y starts at 0.442 V with A = 0.
 - All pfets sit in the row's single nwell (edge at y = 2.04 um). Their body is VPWR, reached through the n-taps:
   `tTt` in rows 12-13 at both ends.
 - In the paper's figure, MN3 and MN4 have source and body tied. Here MN3's body is VGND, not its source v2p. (MN4's body is tied
-  to its VGND terminal, but while v2p is below ground, v2p is its electrical source.) This is also what the paper's own 65 nm test chip did.
+  to its VGND terminal, but while v2p is below ground, v2p is its electrical source.) This is also what the paper's test chip did.
 - Why VGND and not the source: a p-well isolated from the substrate needs a deep n-well. Its spacing and
   enclosure rules do not fit a 5.10 um row, and it would break abutment with the rest of the row.
 - What it costs:
@@ -84,7 +84,7 @@ cycle after a DC start is also wrong: Y starts at 0.442 V with A = 0.
     -0.193 V vs -0.185 V, and 3.98 us vs 4.13 us.
 
 ## Sizing for SKY130 at 0.45 V
-The paper's sizing (65 nm) used minimum devices, MP1 at 3x minimum width, an inverter of 9x/3x, and Cbp/Cbn of
+The paper's sizing for its test chip used minimum devices, MP1 at 3x minimum width, an inverter of 9x/3x, and Cbp/Cbn of
 40/30 fF. We re-sized as follows.
 
 **Output devices: drive comparable to or above sky130_fd_sc_hd__inv_16.**

@@ -103,7 +103,7 @@ While A stays at 0, vn is held only dynamically. In the DC operating point (ngsp
 - **nfets**: every nfet, including CNEG and CPOS, sits in the p-substrate/pwell. Its body is VGND, through the cell's own p-taps (`tTt` in rows 1-2 at both ends of the stick).
 - **pfets**: every pfet sits in the row's single nwell (edge at y = 2.04 um). Its body is VPWR, through the n-taps (`tTt` in rows 12-13 at both ends).
 
-**The paper's source-body ties.** The paper draws MN4, MN5 and MN6 with source and body tied. Here their body is VGND, not their source vneg1. The paper's own 65 nm chip did the same.
+**The paper's source-body ties.** The paper draws MN4, MN5 and MN6 with source and body tied. Here their body is VGND, not their source vneg1. The paper's test chip did the same.
 
 **Why VGND.** A p-well isolated from the substrate needs a deep n-well. The deep n-well spacing and enclosure rules do not fit a 5.10 um row, and they would break abutment.
 
@@ -131,7 +131,7 @@ off its charge balance, 93 % held after 100 us; vp 1.2 % off, 98 % held (sleep-l
 100 % / 99 % held). The schematic-bench tables below (retention, delays, Cb and Cpar) were measured on the first
 sizing and are kept as its record; the cell's Liberty and datasheet are regenerated from this revision.
 
-The paper's 65 nm sizing was: minimum devices, MP1 at 3x minimum width, inverter 9x/3x, and CNEG/CPOS of 40/30 fF. Ours is re-sized as follows.
+The paper's sizing for its test chip was: minimum devices, MP1 at 3x minimum width, inverter 9x/3x, and CNEG/CPOS of 40/30 fF. Ours is re-sized as follows.
 
 **Revision 3 (both builds): sized to the junction limit.** Revision 2 went past the limit of `reports/junction.md`:
 - fast: vneg2 195 mV below ground (tt 0.5 V), vpos1 194 mV above VDD (ff 0.5 V);
