@@ -201,11 +201,14 @@ def judge(rows_: list[Row], pr: Project) -> dict[str, tuple[bool, str]]:
             good.append(f"{n_checks} recorded checks")
         for t in r.tests:
             file, name = t.split("::", 1)
-            (good if name in pr.test_names(file) else bad).append(
-                f"test {t}" + ("" if name in pr.test_names(file) else " does not exist"))
-        if r.target:
-            (good if r.target in targets else bad).append(
-                f"make {r.target}" + ("" if r.target in targets else ": the Makefile has no such target"))
+            if name in pr.test_names(file):
+                good.append(f"test {t}")
+            else:
+                bad.append(f"test {t} does not exist")
+        if r.target in targets:
+            good.append(f"make {r.target}")
+        elif r.target:
+            bad.append(f"make {r.target}: the Makefile has no such target")
         for o in (p for x in r.outputs for p in _each_cell(x, pr.cells)):
             present = (pr.root / o).is_file()
             tracked = pr.tracked is None or o in pr.tracked
@@ -271,9 +274,9 @@ CI_MINUTES = 60  # the statement's CI paragraph: CI ends within 60 minutes
 
 
 def ci_time(seconds: float) -> tuple[bool, str]:
-    """.ci/run's own gate on how long `make test` took."""
+    """.ci/run's own gate on how long the run took."""
     ok = seconds <= CI_MINUTES * 60
-    return ok, (f"CI: make test took {seconds:.0f} s ({seconds / 60:.1f} min), "
+    return ok, (f"CI: the run took {seconds:.0f} s ({seconds / 60:.1f} min), "
                 f"{'within' if ok else 'PAST'} the statement's {CI_MINUTES} min")
 
 

@@ -3,7 +3,8 @@
 Every stage of the main job (build, views, junction, block, brief) records each check it ran, by id, in
 build/checks/<stage>.json: {"subjects": [...], "checks": {id: [ok, text]}}. An id reads
 "<stage>: <subject>: <check>" (e.g. "build: ulvb_fast__boot_ee: static dc tt 25C 0.45V"); the subject is what the
-stage ran on (a cell, "library", a view library, a driver, the block's design). Against the list:
+stage ran on (a cell, "library", a view library, a driver, the block's design, a row of the map of the brief). Against
+the list:
 
 - a check that fails and is not a row of the list is an error (the stage exits 1, and the test fails);
 - a row whose subject the stage ran, but whose check passed or was not produced, is an error too (the row is

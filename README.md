@@ -14,7 +14,7 @@ Python 3.11, `$PDK_ROOT/sky130A`, `$FLOW_HOME`); the Python packages come from P
 matplotlib, pytest) into `build/venv`, and Hdl21 with sky130-hdl21 into a venv of their own, `build/hdl-venv`, in
 whose Python the schematic writer runs (if they will not install there, the plain CDL writer takes over and
 `make setup` says so). `.ci/run` installs the Debian packages it uses that are missing (after `apt-get update`),
-passes with an empty HOME, fails if `make test` took longer than 60 minutes, and prints the list of unmet figures last.
+passes with an empty HOME, fails if the run took longer than 60 minutes, and prints the list of unmet figures last.
 `make all` exits non-zero if any cell or the block fails a check that the [list of unmet figures](#unmet-figures-unmettoml-and-the-map-of-the-brief-techbrieftoml)
 does not hold (or if that list holds a row whose check passes). Everything generated goes to `build/` (ignored by
 git). With `PDK_ROOT` pointing at anything but the sky130A kit the project knows, every command and the tests stop
@@ -354,12 +354,12 @@ charge balance (mark 10 %); its hold is 91 % for vp and 97 % for vn (mark 90 %).
 stubs hold exactly the reference's devices (a test keeps them in step), so a completed stub can reach full marks.
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
-The whole `.ci/run` on a fresh clone of main (2 cores, `taskset -c 2,3`, HOME an empty folder): **21 min 52 s**
-wall, of which `make test` **21 min 51 s** (1311 s), 233 passed, none skipped.
+The whole `.ci/run` on a fresh clone of main (2 cores, `taskset -c 2,3`, HOME an empty folder, this machine's
+packages already installed): **17 min 10 s** wall, of which `make test` **1029 s**, 413 passed, none skipped.
 `ulvbootlabs build` (28 cells with the static-state check at six cases and the drivers' energy step, abutment
-array twice merged, kit XOR) 464 s; `ulvbootlabs views` (56 characterizations) 232 s; the junction check and the
-block under a minute each (block 27 s); the tests 517 s (the grader's reference, stub and planted-fault grades are
-most of it).
+array twice merged, kit XOR) 352 s; `ulvbootlabs views` (56 characterizations) 184 s; the block 17 s; the tests
+411 s (the grader's reference, stub and planted-fault grades are most of it). `.ci/run` fails a run past the
+statement's 60 minutes (`ulvbootlabs ci-time`).
 
 ## Tests (`make test`)
 Stick parser errors (file:line:column), the Magic and gdstk back ends XOR-equal for every cell, the Hdl21 and CDL
