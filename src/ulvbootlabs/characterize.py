@@ -1,33 +1,58 @@
-"""A small NLDM characterizer: ngspice on the R+C extraction, one deck per cell, build and corner.
+"""A small NLDM characterizer: ngspice on the C-only extraction, one deck per cell, build and corner.
 
-Single-input cells: the input first falls (a preamble edge that also sets a bootstrapped driver's boosted
-nodes, so its tables are those of a driver in steady operation), then rises and falls again; both measured
-edges are timed 50 %-50 %, output transitions 10 %-90 %, supply charge gives the switching energy, and the
-supply current late in each held state gives leakage. Cells with no inputs get leakage only.
+The conventions (stated in every Liberty's header, `views/liberty.py`, and checked by the independent bench in
+`libcheck/`, which shares none of this code):
+
+- An input of table slew s is a linear ramp lasting s / 0.8 (0-100 %). Each input level is held
+  ph = tech.LIB_HOLD[(build, corner)]: the input is high from the DC point, falls at ph (a preamble edge that also
+  sets a bootstrapped driver's boosted nodes, so its tables are those of a driver in steady operation), rises at
+  2 ph and falls at 3 ph (the measured edges), and the run ends at 4 ph.
+- Delays 50 % of the input to 50 % of the output; transitions 10-90 % of the output (slew_derate 1).
+- Internal energy of an edge: VDD x the integral over [t_e, t_e + ph] of (I(t) - I_end), I the current drawn from
+  the cell's supply pins (VPWR and VPB), t_e the start of the input ramp, I_end its mean over the last 10 % of the
+  phase (the state's leakage then), less C_load VDD^2 on an output rise (the charge the load takes from VPWR):
+  leakage is left out, as Liberty's internal power does.
+- Pin capacitance: the charge the input source delivers during its ramp (0-100 %), / VDD, on the input rise and
+  fall at the middle table point; `capacitance` is their mean. (Over a whole hold, the rise and fall charges
+  are equal by charge conservation; over the ramp they differ by when the output moves.)
+- Leakage per input state: VDD x (I_VPWR + I_VPB) at the DC operating point (the steady state); where Newton,
+  gmin and source stepping fail (a driver's boosted gates at ss -40 C), at the end of the static check's hold
+  (tech.STATIC_HOLD) after an edge into the state.
+
+Time steps come from the edge, not from the hold: a dummy source carries a breakpoint grid of GRID_PER_DECADE
+points per decade, geometric from SCALE/100 after each edge start to the end of the phase (ngspice puts a time
+point on every corner and keeps its step under the distance to the next), so every edge is resolved on its own
+time scale (TOOLCHAIN-NOTES section 9), and the input carries RAMP_POINTS corners along each ramp, so an output
+edge inside a slow input's ramp is resolved on the ramp's scale; `tests/test_characterize.py` halves the spacing
+and finds the same table.
 """
 from __future__ import annotations
 
 import json
+import math
 import re
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from .cells import Cell
-from .tech import CORNERS, VDD
-from .verify.sim import PHASE, _head, _inst, _supplies, py_expr
+from .tech import LIB_HOLD, STATIC_HOLD, VDD
+from .verify.sim import _head, _inst, py_expr
 from .verify.tools import ngspice
 
 LOADS = [0.001e-12, 0.005e-12, 0.02e-12, 0.08e-12, 0.32e-12]  # F
-SLEW_BASE = [1, 4, 15, 60, 240]  # input transitions (10-90 %), in units of the build/corner's time scale
+# Input transitions (10-90 %), in units of the build/corner's time scale: up to 960, so the axis covers the
+# output transitions the library's own cells drive into the largest load (the slowest, fast boot_conv at ss into
+# 320 fF, is ~640 x its scale), and max_transition, the largest index, is inside the characterized range.
+SLEW_BASE = [1, 4, 15, 60, 240, 960]
 SCALE = {  # (build, corner) -> time scale (s): about the delay of inv_4 into a few fF
     ("fast", "tt"): 10e-9, ("sleep-lean", "tt"): 200e-9,
     ("fast", "ss"): 1e-6, ("sleep-lean", "ss"): 1e-3,
 }
-# Each input state is held as long as in the function check (1 ms at tt, 1 s at ss), and 5 s for the
-# sleep-lean build at ss: long enough for the slowest edge at the largest load (sleep-lean boot_ee at ss -40 C
-# rises 10-90 % into 320 fF in ~3 s), and for a bootstrapped driver's precharge to finish before the next edge.
-HOLD = {("sleep-lean", "ss"): 5.0}  # s, where longer than the function check's PHASE
+MID = (2, 2)  # the table point of the pin capacitance
 LO, HI = 0.1, 0.9
+GRID_PER_DECADE = 50  # breakpoints per decade of time after each edge start
+RAMP_POINTS = 100  # corners along each input ramp: a slow input's output edge lies inside its ramp
+OPTRAN_STEPS = 10000  # time steps of the DC pseudo-transient fallback over the corner's static hold
 
 
 @dataclass
@@ -39,9 +64,12 @@ class Tables:
     loads: list[float]
     arcs: dict = field(default_factory=dict)  # "cell_rise" etc. -> [[value per load] per slew] (s)
     energy: dict = field(default_factory=dict)  # "rise"/"fall" -> table of internal energy (J)
-    input_cap: float = 0.0  # F
+    input_cap: float = 0.0  # F, mean of the rise and fall capacitance
+    input_cap_rise: float = 0.0  # F
+    input_cap_fall: float = 0.0  # F
     leakage: dict = field(default_factory=dict)  # input state ("A=0") -> W
     sense: str = ""  # positive_unate / negative_unate
+    dc_fallback: list = field(default_factory=list)  # states whose DC point needed the pseudo-transient
 
 
 def canonical(netlist: Path, out: Path) -> Path:
@@ -77,84 +105,171 @@ def _unate(cell: Cell) -> str:
     return "positive_unate" if hi else "negative_unate"
 
 
-def deck(cell: Cell, build: str, corner: str, netlist: Path, name: str, points=None) -> str:
-    ph = HOLD.get((build, corner), PHASE[corner]) + max(slews(build, corner)) / 0.8
-    lines = _head(corner) + [f".include {netlist.resolve()}", f".param slew={slews(build, corner)[0]} cl={LOADS[0]}"]
+def _supplies(cell: Cell, tag: str = "") -> list[str]:
+    return [f"V{p}{tag} {p}{tag} 0 {VDD if p in ('VPWR', 'VPB') else 0.0}" for p in cell.power]
+
+
+def _drawn(cell: Cell, tag: str = "") -> str:
+    """The current drawn from the cell's supply pins at VDD (VPWR, and VPB where the cell has it), as an
+    ngspice expression (a source's current is negative when it delivers)."""
+    return " + ".join(f"-i(V{p}{tag})" for p in ("VPWR", "VPB") if p in cell.power)
+
+
+def grid(t0: float, t1: float, start: float, per_decade: int = GRID_PER_DECADE) -> list[float]:
+    """Breakpoints after an edge starting at t0: geometric from t0 + start to t1, per_decade per decade."""
+    steps = (start * 10 ** (k / per_decade) for k in range(int(math.ceil(per_decade * math.log10((t1 - t0) / start)))))
+    return [t0 + d for d in steps if d < t1 - t0]
+
+
+def deck(cell: Cell, build: str, corner: str, netlist: Path, name: str, points=None,
+         per_decade: int | None = None, ramp_points: int | None = None) -> str:
+    ph = LIB_HOLD[(build, corner)]
+    sl = slews(build, corner)
+    lines = _head(corner) + [f".include {netlist.resolve()}", f".param slew={sl[0]} cl={LOADS[0]}"]
     lines += _supplies(cell) + [_inst(cell, netlist, name)]
-    if not cell.inputs:
-        lines += [".control", "op", "let p = -i(VVPWR)*" + f"{VDD}", 'echo "ULVB_LEAK $&p"', ".endc", ".end"]
-        return "\n".join(lines) + "\n"
     a, o = cell.inputs[0], cell.outputs[0]
     v, h = VDD, VDD / 2
-    r = "slew/0.8"
-    lines.append(f"V{a} {a} 0 pwl(0 {v} {ph} {v} {{{ph}+{r}}} 0 {2 * ph} 0 {{{2 * ph}+{r}}} {v} "
-                 f"{3 * ph} {v} {{{3 * ph}+{r}}} 0 {4 * ph} 0)")
+    n = ramp_points or RAMP_POINTS
+    pwl = [f"0 {v}"]
+    for k, (t0, v0, v1) in enumerate(((ph, v, 0.0), (2 * ph, 0.0, v), (3 * ph, v, 0.0)), 1):
+        pwl += [f"{t0:.12g} {v0:g}"] + [f"{{{t0:.12g}+slew/0.8*{m / n:.6g}}} {v0 + (v1 - v0) * m / n:.6g}"
+                                         for m in range(1, n + 1)]
+    pwl.append(f"{4 * ph:.12g} 0")
+    lines.append(f"V{a} {a} 0 pwl({' '.join(pwl)})")
     lines.append(f"Cl {o} 0 {{cl}}")
+    bps = [t for k in (1, 2, 3)
+           for t in grid(k * ph, (k + 1) * ph, SCALE[(build, corner)] / 100, per_decade or GRID_PER_DECADE)]
+    lines += [f"Vbp bp 0 pwl(0 0 {' '.join(f'{t:.12g} 0' for t in bps)} {4 * ph:.12g} 0)", "Rbp bp 0 1"]
     pos = _unate(cell) == "positive_unate"
     e1, e2 = ("rise", "fall") if pos else ("fall", "rise")  # output edge after the input's rise, fall
     pts = points or [(i, j) for i in range(len(SLEW_BASE)) for j in range(len(LOADS))]
     ctl = [".control", "set noaskquit"]
     for i, j in pts:
-        sl, cl = slews(build, corner)[i], LOADS[j]
-        ctl += [f"alterparam slew = {sl}", f"alterparam cl = {cl}", "reset", f"tran {ph / 400:.4g} {4 * ph:.6g}"]
-        for k, (edge, t0, trig) in enumerate(((e1, 2 * ph, "rise=1"), (e2, 3 * ph, "fall=2")), 1):
+        ctl += [f"alterparam slew = {sl[i]}", f"alterparam cl = {LOADS[j]}", "reset",
+                f"tran {ph / 400:.4g} {4 * ph:.6g}", f"let isup = {_drawn(cell)}", f"let iin = -i(V{a})"]
+        for k, (edge, t0, trig) in enumerate(((e1, 2 * ph, "rise=1"), (e2, 3 * ph, "fall=1")), 1):
             first, last = (LO, HI) if edge == "rise" else (HI, LO)
-            ctl += [f"meas tran d{k} trig v({a}) val={h} {trig} targ v({o}) val={h} cross=1 td={t0:.6g}",
+            t1, t9 = t0 + ph, t0 + 0.9 * ph
+            ctl += [f"meas tran d{k} trig v({a}) val={h} {trig} td={t0:.6g} targ v({o}) val={h} cross=1 td={t0:.6g}",
                     f"meas tran t{k} trig v({o}) val={first * v:.4g} cross=1 td={t0:.6g} "
                     f"targ v({o}) val={last * v:.4g} cross=1 td={t0:.6g}",
-                    f"meas tran q{k} integ i(VVPWR) from={t0:.6g} to={t0 + ph:.6g}"]
-        ctl += [f"meas tran qa integ i(V{a}) from={2 * ph:.6g} to={2 * ph + 2 * sl / 0.8:.6g}",
-                f"meas tran l1 avg i(VVPWR) from={2.9 * ph:.6g} to={3 * ph:.6g}",
-                f"meas tran l0 avg i(VVPWR) from={3.9 * ph:.6g} to={4 * ph:.6g}",
-                f'echo "ULVB {i} {j} {e1} {e2} $&d1 $&t1 $&q1 $&d2 $&t2 $&q2 $&qa $&l1 $&l0"']
+                    f"meas tran q{k} integ isup from={t0:.6g} to={t1:.6g}",
+                    f"meas tran l{k} avg isup from={t9:.6g} to={t1:.6g}",
+                    f"meas tran qa{k} integ iin from={t0:.6g} to={t0 + sl[i] / 0.8:.6g}"]
+        ctl.append(f'echo "ULVB {i} {j} {e1} {e2} $&d1 $&t1 $&q1 $&l1 $&qa1 $&d2 $&t2 $&q2 $&l2 $&qa2"')
     lines += ctl + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def leakage_deck(cell: Cell, corner: str, netlist: Path, name: str) -> str:
+    """The DC operating point of every input state, one copy of the cell per state on its own supplies."""
+    # abstol 1e-16 A: ngspice's default (1e-12 A) counts a current as converged within a pA, far above a cell's
+    # leakage at ss -40 C (fA); gmin stays 1e-18 S (TOOLCHAIN-NOTES section 8)
+    lines = _head(corner) + [".option abstol=1e-16", f".include {netlist.resolve()}"]
+    ports = _inst(cell, netlist, name).split()[1:-1]
+    states = [{}] if not cell.inputs else [{cell.inputs[0]: 1}, {cell.inputs[0]: 0}]
+    for k, st in enumerate(states):
+        lines += _supplies(cell, f"_s{k}")
+        nets = [f"{p}_s{k}" for p in ports]
+        for a, val in st.items():
+            lines.append(f"V{a}_s{k} {a}_s{k} 0 {val * VDD:g}")
+        lines += [f"X{k} {' '.join(nets)} {name}"] + [f"Cl{o}_s{k} {o}_s{k} 0 {LOADS[0]}" for o in cell.outputs]
+    span = STATIC_HOLD[corner]
+    lines += [".control", f"optran 1 1 1 {span / OPTRAN_STEPS:.4g} {span:.4g} 0", "op"]
+    for k, st in enumerate(states):
+        label = ",".join(f"{a}={val}" for a, val in st.items())
+        lines += [f"let p{k} = ({_drawn(cell, f'_s{k}')}) * {VDD}", f'echo "ULVB_LEAK {k} {label} $&p{k}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def held_deck(cell: Cell, corner: str, netlist: Path, name: str) -> str:
+    """Each input state held STATIC_HOLD[corner] after an edge into it (from the DC point of the other state), one
+    copy of the cell per state; the supply power averaged over the hold's last 10 %."""
+    a = cell.inputs[0]
+    hold = STATIC_HOLD[corner]
+    pre, ramp = hold / 10, 10e-9
+    lines = _head(corner) + [".option abstol=1e-16", f".include {netlist.resolve()}"]
+    ports = _inst(cell, netlist, name).split()[1:-1]
+    bps = " ".join(f"{t:.12g} 0" for t in grid(pre, pre + hold, ramp))
+    lines += [f"Vbp bp 0 pwl(0 0 {bps} {pre + hold:.12g} 0)", "Rbp bp 0 1"]
+    for k, val in enumerate((1, 0)):
+        lines += _supplies(cell, f"_s{k}")
+        lines.append(f"V{a}_s{k} {a}_s{k} 0 pwl(0 {(1 - val) * VDD:g} {pre:.12g} {(1 - val) * VDD:g} "
+                     f"{pre + ramp:.12g} {val * VDD:g})")
+        lines += [f"X{k} {' '.join(f'{p}_s{k}' for p in ports)} {name}"]
+        lines += [f"Cl{o}_s{k} {o}_s{k} 0 {LOADS[0]}" for o in cell.outputs]
+    # the starting point needs the same pseudo-transient as the DC deck; the edge and the hold then settle the state
+    lines += [".control", f"optran 1 1 1 {hold / OPTRAN_STEPS:.4g} {hold:.4g} 0",
+              f"tran {ramp:.4g} {pre + hold:.12g} 0 {hold / 50:.4g}"]
+    for k, val in enumerate((1, 0)):
+        lines += [f"let p{k} = ({_drawn(cell, f'_s{k}')}) * {VDD}",
+                  f"meas tran m{k} avg p{k} from={pre + 0.9 * hold:.12g} to={pre + hold:.12g}",
+                  f'echo "ULVB_LEAK {k} {a}={val} $&m{k}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leakage(cell: Cell, corner: str, netlist: Path, name: str, workdir: Path, tag: str) -> tuple[dict, bool]:
+    """Leakage per input state at the DC point; where ngspice's DC needs its pseudo-transient fallback (a
+    driver's boosted gates at ss -40 C, held by fA), whose end point moves with its step count (0.0056 to
+    0.0145 pW against a held 0.00055 pW on the fast boot_conv), from the state held STATIC_HOLD after an edge."""
+    want = 1 if not cell.inputs else 2
+    pat = r"^ULVB_LEAK (\d+) (\S*) (\S+)$"
+    p = ngspice(leakage_deck(cell, corner, netlist, name), workdir, tag)
+    log = p.stdout + p.stderr
+    got = {m.group(2): float(m.group(3)) for m in re.finditer(pat, p.stdout, re.M)}
+    fallback = "Transient op finished" in log or bool(re.search(r"Transient op (failed|not successful)", log, re.I))
+    if fallback and cell.inputs:
+        p = ngspice(held_deck(cell, corner, netlist, name), workdir, f"{tag}_held")
+        got = {m.group(2): float(m.group(3)) for m in re.finditer(pat, p.stdout, re.M)}
+    if len(got) != want:
+        raise RuntimeError(f"no leakage from ngspice (see {workdir}/{tag}.log)")
+    return got, fallback
+
+
 def characterize(cell: Cell, build: str, corner: str, netlist: Path, name: str, workdir: Path,
-                 points=None) -> Tables:
+                 points=None, per_decade: int | None = None, ramp_points: int | None = None) -> Tables:
     workdir.mkdir(parents=True, exist_ok=True)
     tag = f"char_{corner}" + ("_spot" if points else "")
     # one copy per run: the tt and ss jobs of a cell run at once, and a shared copy was read while rewritten
     netlist = canonical(netlist, workdir / f"{name}.{tag}.canonical.spice")
-    p = ngspice(deck(cell, build, corner, netlist, name, points), workdir, tag)  # default safety net
     t = Tables(cell.name, build, corner, slews(build, corner), list(LOADS))
+    t.leakage, fb = leakage(cell, corner, netlist, name, workdir, f"{tag}_leak")
+    t.dc_fallback = sorted(t.leakage) if fb else []
     if not cell.inputs:
-        m = re.search(r"ULVB_LEAK (\S+)", p.stdout)
-        if not m:
-            raise RuntimeError(f"no leakage from ngspice (see {workdir}/{tag}.log)")
-        t.leakage[""] = abs(float(m.group(1)))
         return t
+    p = ngspice(deck(cell, build, corner, netlist, name, points, per_decade, ramp_points), workdir, tag)  # default safety net
     t.sense = _unate(cell)
     n_s, n_l = len(SLEW_BASE), len(LOADS)
-    grid = lambda: [[None] * n_l for _ in range(n_s)]  # noqa: E731
+    grid_ = lambda: [[None] * n_l for _ in range(n_s)]  # noqa: E731
     for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        t.arcs[key] = grid()
-    t.energy = {"rise": grid(), "fall": grid()}
-    caps, l1s, l0s = [], [], []
+        t.arcs[key] = grid_()
+    t.energy = {"rise": grid_(), "fall": grid_()}
+    ph = LIB_HOLD[(build, corner)]
     found = 0
     for line in p.stdout.splitlines():
         if not line.startswith("ULVB "):
             continue
         w = line.split()
         i, j, e1, e2 = int(w[1]), int(w[2]), w[3], w[4]
-        d1, t1, q1, d2, t2, q2, qa, l1, l0 = (float(x) for x in w[5:14])
+        vals = [float(x) for x in w[5:15]]
         cl = LOADS[j]
-        for edge, d, tr, q in ((e1, d1, t1, q1), (e2, d2, t2, q2)):
+        for (edge, (d, tr, q, lk, qa)), k in zip(((e1, vals[:5]), (e2, vals[5:])), (1, 2)):
             t.arcs[f"cell_{edge}"][i][j] = d
-            t.arcs[f"{edge}_transition"][i][j] = tr / (HI - LO) * (HI - LO)  # 10-90 % as measured
-            drawn = -q * VDD  # energy from VPWR over the edge's half period
-            t.energy[edge][i][j] = drawn - (cl * VDD * VDD if edge == "rise" else 0.0)
-        caps.append(abs(qa) / VDD)
-        l1s.append(abs(l1) * VDD)
-        l0s.append(abs(l0) * VDD)
+            t.arcs[f"{edge}_transition"][i][j] = tr
+            t.energy[edge][i][j] = VDD * (q - lk * ph) - (cl * VDD * VDD if edge == "rise" else 0.0)
+            if (i, j) == MID:  # the input rose on the first measured edge, fell on the second
+                c = qa / VDD
+                if k == 1:
+                    t.input_cap_rise = c
+                else:
+                    t.input_cap_fall = -c
         found += 1
     want = len(points) if points else n_s * n_l
     if found != want:
         raise RuntimeError(f"{found} of {want} table points measured (see {workdir}/{tag}.log)")
-    t.input_cap = sorted(caps)[len(caps) // 2]  # median over the table's points
-    a = cell.inputs[0]
-    t.leakage = {f"{a}=1": min(l1s), f"{a}=0": min(l0s)}
+    t.input_cap = (t.input_cap_rise + t.input_cap_fall) / 2
     return t
 
 

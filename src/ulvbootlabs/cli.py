@@ -8,7 +8,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import BUILD, unmet
+from . import BUILD, ROOT, unmet
 from .cells import library
 from .tech import BUILDS
 
@@ -80,6 +80,7 @@ def cmd_views(a) -> int:
     import shutil
 
     from . import views
+    from .views import check as vcheck
     out = views.generate(_jobs(a.jobs))
     print(f"wrote {out}")
     if a.update:
@@ -91,8 +92,56 @@ def cmd_views(a) -> int:
     for d in diff:
         print(d)
     print("views: regenerated views equal the committed ones" if not diff else f"views: {len(diff)} files differ")
-    check = unmet.check_id("views", "library", "regenerated views equal the committed ones")
-    return _judge("views", ["library"], {check: (not diff, "; ".join(diff) or "equal")})
+    checks = {unmet.check_id("views", "library", "regenerated views equal the committed ones"):
+              (not diff, "; ".join(diff) or "equal")}
+    subjects = ["library"]
+    for lib in sorted(out.rglob("*.lib")):  # physics and limits of every table (views/check.py)
+        faults = vcheck.table_faults(lib.read_text())
+        subjects.append(lib.stem)
+        checks[unmet.check_id("views", lib.stem, "tables keep physics and limits")] = (
+            not faults, "; ".join(faults[:5]) + (f" (+{len(faults) - 5})" if len(faults) > 5 else "") or "kept")
+    checks.update(_independent_bench(_jobs(a.jobs), a.update, subjects))
+    return _judge("views", subjects, checks)
+
+
+def _independent_bench(jobs: int, update: bool, subjects: list[str]) -> dict:
+    """The committed Liberty against the independent bench (libcheck), every cell and build, tt and ss; the
+    bench's report and the leakage table it feeds, regenerated and compared with reports/ byte for byte."""
+    from . import views
+    from .grader import tables
+    from .libcheck import compare, report, runs
+    t0 = time.time()
+    todo = runs.plan(views.COMMITTED, library())
+    print(f"independent bench: {len(todo)} runs on {jobs} workers", flush=True)
+    runs.run(todo, jobs)
+    meas = runs.load_saved()
+    rows = compare.compare_all(views.COMMITTED, meas)
+    print(f"independent bench: {len(rows)} comparisons, {sum(not r.ok for r in rows)} outside tolerance "
+          f"({time.time() - t0:.0f} s)", flush=True)
+    checks = {}
+    for c in library():
+        for b in BUILDS:
+            name = c.full_name(b)
+            mine = [r for r in rows if r.cell == c.name and r.build == b]
+            bad = [f"{r.entry} {r.corner} {r.point}: Liberty {report.fmt(r.liberty)} bench {report.fmt(r.measured)}"
+                   for r in mine if not r.ok]
+            subjects.append(name)
+            checks[unmet.check_id("views", name, "liberty agrees with the independent bench")] = (
+                bool(mine) and not bad, "; ".join(bad[:5]) or f"{len(mine)} entries within tolerance")
+    lib_rows = [r for r in rows if r.cell == "-"]
+    checks[unmet.check_id("views", "library", "library entries agree with the independent bench")] = (
+        bool(lib_rows) and all(r.ok for r in lib_rows), f"{len(lib_rows)} entries")
+    for name, text in (("liberty-check.md", report.render(views.COMMITTED, meas, rows)),
+                       ("leakage.md", tables.leakage_md())):
+        (BUILD / "reports").mkdir(parents=True, exist_ok=True)
+        (BUILD / "reports" / name).write_text(text)
+        committed = ROOT / "reports" / name
+        if update:
+            committed.write_text(text)
+        same = committed.exists() and committed.read_text() == text
+        checks[unmet.check_id("views", "library", f"reports/{name} regenerates byte for byte")] = (
+            same, "equal" if same else f"differs from build/reports/{name}")
+    return checks
 
 
 def cmd_datasheets(a) -> int:

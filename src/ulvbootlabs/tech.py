@@ -29,6 +29,12 @@ BUILDS = {
 # Corners signed off at 0.45 V. Near threshold the cold corner is the slow one (see README).
 CORNERS = {"tt": ("tt", 25.0), "ss": ("ss", -40.0)}
 VDD = 0.45
+# Liberty (characterize.py, and the independent bench libcheck/ that checks it): every input level of a table
+# point is held LIB_HOLD[(build, corner)] s; edges start at 1, 2 and 3 holds (a preamble fall, then the measured
+# rise and fall), each a linear ramp of slew / 0.8 (0-100 %). Long enough for the slowest edge at the largest load
+# (sleep-lean boot_ee at ss -40 C rises 10-90 % into 320 fF in ~3 s) and for a bootstrapped driver's precharge to
+# finish before the next edge, so its tables are those of a driver in steady operation.
+LIB_HOLD = {("fast", "tt"): 1e-3, ("sleep-lean", "tt"): 1e-3, ("fast", "ss"): 1.0, ("sleep-lean", "ss"): 5.0}
 # Every corner any check simulates: the signed-off two, and ff at the hot end (where junctions leak most).
 ALL_CORNERS = {**CORNERS, "ff": ("ff", 100.0)}
 

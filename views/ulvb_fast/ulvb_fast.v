@@ -1,4 +1,4 @@
-// ulvb_fast: behavioural models; specify delays in us from the tt 0.45 V Liberty (input transition index 2, load index 2)
+// ulvb_fast: behavioural models; specify delays in us from the tt 0.45 V Liberty (input transition index 3, load index 3)
 `timescale 1us/1ps
 
 `celldefine
@@ -14,7 +14,7 @@ module ulvb_fast__boot_conv (Y, A, VPWR, VGND);
   inout VPWR, VGND;
   assign Y = A;
   specify
-    (A +=> Y) = (0.2961, 0.7487);
+    (A +=> Y) = (0.3955, 0.8465);
   endspecify
 endmodule
 `endcelldefine
@@ -26,7 +26,7 @@ module ulvb_fast__boot_ee (Y, A, VPWR, VGND);
   inout VPWR, VGND;
   assign Y = A;
   specify
-    (A +=> Y) = (0.3752, 0.4504);
+    (A +=> Y) = (0.4711, 0.5319);
   endspecify
 endmodule
 `endcelldefine
@@ -38,7 +38,7 @@ module ulvb_fast__buf_8 (X, A, VPWR, VGND, VPB, VNB);
   inout VPWR, VGND, VPB, VNB;
   assign X = A;
   specify
-    (A +=> X) = (0.2524, 0.3313);
+    (A +=> X) = (0.3543, 0.4221);
   endspecify
 endmodule
 `endcelldefine
@@ -50,7 +50,7 @@ module ulvb_fast__clkbuf_16 (X, A, VPWR, VGND, VPB, VNB);
   inout VPWR, VGND, VPB, VNB;
   assign X = A;
   specify
-    (A +=> X) = (0.2407, 0.2307);
+    (A +=> X) = (0.3255, 0.3008);
   endspecify
 endmodule
 `endcelldefine
@@ -92,7 +92,7 @@ module ulvb_fast__inv_16 (Y, A, VPWR, VGND, VPB, VNB);
   inout VPWR, VGND, VPB, VNB;
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.04407, 0.03976);
+    (A -=> Y) = (0.1099, 0.1111);
   endspecify
 endmodule
 `endcelldefine
@@ -104,7 +104,7 @@ module ulvb_fast__inv_4 (Y, A, VPWR, VGND, VPB, VNB);
   inout VPWR, VGND, VPB, VNB;
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.0609, 0.05282);
+    (A -=> Y) = (0.1753, 0.1623);
   endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,16 @@
 library (ulvb_fast__ss_n40C_0v45) {
+  /* ulvbootlabs, characterized by ngspice on the Magic C-only extraction (src/ulvbootlabs/characterize.py)
+     and checked against an independent bench (src/ulvbootlabs/libcheck, reports/liberty-check.md).
+     Each input level is held 1 s; the input is high from the DC point, falls at 1 hold (preamble), rises
+     at 2 and falls at 3 holds (the measured edges), each a linear ramp of slew / 0.8.
+     Delays 50 % in to 50 % out; transitions 10-90 %.
+     Internal energy (rise_power, fall_power, pJ): VDD x the integral, over the hold after the edge starts, of the
+     current drawn from VPWR and VPB less that current's mean over the hold's last 10 % (leakage left out), less
+     C_load x VDD^2 on an output rise. Pin capacitance: the input's charge during its ramp / VDD at the middle
+     table point, rise and fall; capacitance is their mean. Leakage: VDD x (I(VPWR) + I(VPB)) at the DC
+     operating point of each input state (the steady state; where DC needs ngspice's pseudo-transient, at the end
+     of a 1 s (tt) or 1000 s (ss) hold after an edge into the state). max_transition is the largest input-slew index;
+     max_capacitance the largest load whose output transitions stay within it. */
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1us";
@@ -30,16 +42,16 @@ library (ulvb_fast__ss_n40C_0v45) {
   voltage_map (VPB, 0.45);
   voltage_map (VNB, 0);
   default_max_transition : 960;
-  lu_table_template (delay_5x5) {
+  lu_table_template (delay_6x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1, 4, 15, 60, 240");
+    index_1 ("1, 4, 15, 60, 240, 960");
     index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
   }
-  power_lut_template (energy_5x5) {
+  power_lut_template (energy_6x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1, 4, 15, 60, 240");
+    index_1 ("1, 4, 15, 60, 240, 960");
     index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
   }
   cell (ulvb_fast__tap) {
@@ -62,14 +74,14 @@ library (ulvb_fast__ss_n40C_0v45) {
   cell (ulvb_fast__boot_conv) {
     area : 107.9160;
     cell_footprint : "boot_conv";
-    cell_leakage_power : 0.0003521;
+    cell_leakage_power : 0.000563;
     leakage_power () {
       when : "!A";
-      value : 0.0005972;
+      value : 0.0005655;
     }
     leakage_power () {
       when : "A";
-      value : 0.000107;
+      value : 0.0005605;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -81,7 +93,9 @@ library (ulvb_fast__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00684;
+      capacitance : 0.006134;
+      rise_capacitance : 0.00616;
+      fall_capacitance : 0.006108;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -95,68 +109,74 @@ library (ulvb_fast__ss_n40C_0v45) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        cell_rise (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "38.29, 39.49, 45.92, 61.77, 98.86",\
-            "39.41, 40.5, 46.29, 61.85, 97.87",\
-            "41.28, 43.93, 51.65, 64.54, 100.8",\
-            "64.94, 66.08, 70.85, 86.81, 122.6",\
-            "109, 112.2, 126.6, 159.1, 198.5" );
+            "36.49, 38.64, 44.77, 60.38, 97.78",\
+            "37.34, 39.44, 45.43, 60.6, 96.37",\
+            "42.34, 44.38, 50.2, 64.88, 98.82",\
+            "65.79, 67.79, 73.46, 87.73, 120.3",\
+            "161.7, 163.6, 169.1, 182.8, 213.4",\
+            "502, 506.2, 516.5, 538.7, 580.5" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        rise_transition (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "23.67, 24.25, 45.2, 55.91, 125.9",\
-            "24.45, 24.14, 42.42, 54.23, 119.4",\
-            "40.5, 43.03, 34.82, 47.12, 110.3",\
-            "25.77, 24.89, 38.67, 52.85, 116.3",\
-            "78.34, 86.29, 94.61, 106.1, 141.5" );
+            "15.62, 17.82, 24.9, 44.73, 113.6",\
+            "15.27, 17.4, 24.24, 43.27, 107.4",\
+            "14.87, 16.97, 23.5, 41.61, 100.3",\
+            "14.58, 16.68, 23.01, 40.33, 94.75",\
+            "14.59, 16.87, 22.88, 38.91, 87.37",\
+            "39.68, 41.39, 47.11, 63.19, 103.4" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        cell_fall (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "158.9, 162.7, 187.9, 259.7, 447",\
-            "160.3, 164.1, 189.1, 261.4, 448.4",\
-            "159.6, 165.9, 194, 261, 451.3",\
-            "181.3, 186.9, 214.8, 285.7, 482.5",\
-            "268.6, 272, 295.7, 378.1, 575.2" );
+            "148.7, 157.7, 186.6, 258.8, 483.9",\
+            "150.1, 159.2, 188, 260.1, 484.7",\
+            "155.5, 164.4, 193.3, 265.2, 488.9",\
+            "177.2, 186.2, 214.9, 286.6, 508.7",\
+            "264.9, 273.7, 302.2, 373.5, 592.7",\
+            "618, 627, 655.2, 726.9, 943.5" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        fall_transition (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "86.25, 126.8, 224.8, 223.5, 604.2",\
-            "86.29, 125.2, 224.6, 223.9, 604",\
-            "89.14, 165.4, 216.7, 225.6, 597.8",\
-            "81.7, 152.2, 216.1, 220.3, 610.3",\
-            "85.69, 87.8, 209.3, 240.3, 627.9" );
+            "50.02, 62.93, 98.08, 211.1, 640",\
+            "50.09, 62.85, 97.9, 210.9, 638.7",\
+            "49.97, 62.83, 97.72, 210.5, 636.5",\
+            "49.93, 62.82, 97.73, 210, 632.7",\
+            "50.2, 63.01, 97.77, 209.3, 625.6",\
+            "53.98, 64.85, 102.2, 210, 619.5" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        rise_power (energy_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-0.03596, 0.07336, 0.0384, -0.0004635, 0.009201",\
-            "-0.03305, 0.07247, 0.03934, -0.0004203, 0.01038",\
-            "0.06391, 0.06761, -0.01522, 0.0029, 0.005255",\
-            "-0.0151, 0.05514, 0.03931, -0.0001443, 0.009396",\
-            "-0.003161, -0.00872, 0.04221, 0.001098, 0.005202" );
+            "0.004259, 0.004291, 0.004362, 0.004435, 0.004467",\
+            "0.004268, 0.004302, 0.004375, 0.004451, 0.00448",\
+            "0.004272, 0.004303, 0.004374, 0.004452, 0.004485",\
+            "0.004264, 0.004295, 0.004362, 0.004431, 0.004479",\
+            "0.004237, 0.00425, 0.004307, 0.00437, 0.004448",\
+            "0.004254, 0.004258, 0.004266, 0.004306, 0.004363" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        fall_power (energy_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-0.008723, -0.005668, 0.01318, 0.009492, 0.009108",\
-            "-0.008645, -0.005548, 0.009154, 0.009023, 0.009109",\
-            "-0.01143, -0.005715, 0.009145, 0.009071, 0.009172",\
-            "-0.0106, -0.005559, 0.009273, 0.009062, 0.009183",\
-            "-0.003603, -0.003279, 0.009644, 0.008862, 0.00923" );
+            "0.008435, 0.008452, 0.008491, 0.008531, 0.008546",\
+            "0.00843, 0.00845, 0.008487, 0.008529, 0.008544",\
+            "0.008429, 0.008447, 0.008484, 0.008527, 0.008547",\
+            "0.008415, 0.008434, 0.00847, 0.008514, 0.008536",\
+            "0.008377, 0.008392, 0.008421, 0.00846, 0.008492",\
+            "0.008314, 0.008328, 0.008351, 0.008391, 0.008436" );
         }
       }
     }
@@ -164,14 +184,14 @@ library (ulvb_fast__ss_n40C_0v45) {
   cell (ulvb_fast__boot_ee) {
     area : 136.0680;
     cell_footprint : "boot_ee";
-    cell_leakage_power : 0.0005375;
+    cell_leakage_power : 0.0008591;
     leakage_power () {
       when : "!A";
-      value : 0.0005204;
+      value : 0.0006667;
     }
     leakage_power () {
       when : "A";
-      value : 0.0005547;
+      value : 0.001052;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -183,7 +203,9 @@ library (ulvb_fast__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.01243;
+      capacitance : 0.01186;
+      rise_capacitance : 0.01224;
+      fall_capacitance : 0.01148;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -197,68 +219,74 @@ library (ulvb_fast__ss_n40C_0v45) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        cell_rise (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "49.05, 54.7, 59.04, 83.82, 158",\
-            "51.51, 52.98, 61.41, 82.65, 153.1",\
-            "51.9, 55.37, 64.23, 84.86, 151.6",\
-            "71.97, 74.96, 85.05, 102.9, 166.8",\
-            "124.1, 132.2, 152.3, 174.8, 232.6" );
+            "47.08, 49.65, 57.52, 80.38, 152.6",\
+            "47.14, 49.6, 57.1, 78.63, 144.1",\
+            "52.17, 54.57, 61.87, 82.71, 144.7",\
+            "75.95, 78.3, 85.45, 105.9, 166.2",\
+            "172.5, 174.9, 181.9, 201.9, 260.5",\
+            "533.6, 537.4, 547.6, 572.6, 634.3" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        rise_transition (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "52.73, 53.17, 48.31, 86.75, 272.4",\
-            "33.4, 32.54, 63.81, 80.45, 245",\
-            "53.09, 55.02, 43.92, 78.09, 218.2",\
-            "48.33, 52.96, 46.21, 71.87, 211.9",\
-            "93.63, 94.16, 98.74, 115.6, 203.8" );
+            "20.63, 23.92, 34.99, 73.82, 235.4",\
+            "19.68, 22.75, 33.03, 68.08, 211.9",\
+            "19.18, 22.18, 32.04, 65.09, 199.4",\
+            "19.09, 21.92, 31.74, 63.8, 193.1",\
+            "19.22, 22.24, 31.51, 62.82, 187.1",\
+            "37.61, 39.8, 48.11, 76.6, 191.5" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        cell_fall (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "71.48, 72.91, 75.73, 86.5, 116.7",\
-            "71.81, 73.41, 76.5, 85.83, 115.5",\
-            "74.47, 75.8, 78.52, 88.93, 117.7",\
-            "91.13, 93.36, 94.97, 105.5, 134.7",\
-            "157.6, 159.2, 166.1, 181, 211.5" );
+            "62.28, 64.21, 69.67, 83.8, 116.2",\
+            "62.8, 64.7, 70.06, 83.94, 115.4",\
+            "67.41, 69.27, 74.53, 88.18, 118.9",\
+            "88.66, 90.5, 95.7, 109.2, 139.4",\
+            "176.2, 178, 183.2, 196.5, 226.5",\
+            "493.1, 496.4, 504.7, 523.3, 563.6" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        fall_transition (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "56.58, 54.44, 47.8, 68.41, 106.8",\
-            "58.02, 56.38, 50.78, 64.07, 101.9",\
-            "53.06, 51.05, 44.89, 62.61, 98.12",\
-            "56.78, 56.44, 47.51, 52.74, 90.76",\
-            "83.96, 91.68, 91.79, 58.78, 95.15" );
+            "21.29, 23.08, 29.23, 47.68, 94.44",\
+            "21.06, 22.82, 28.74, 46.59, 91.52",\
+            "20.89, 22.65, 28.41, 45.75, 89.2",\
+            "20.93, 22.52, 28.3, 45.18, 87.47",\
+            "21.31, 23.53, 28.37, 45.21, 86.79",\
+            "46.69, 47.55, 51.88, 68.17, 114.8" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        rise_power (energy_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.3468, 0.3352, -0.2904, -0.2931, 0.299",\
-            "0.05285, 0.03666, 0.0505, 0.05678, 0.005802",\
-            "-0.03812, 0.04464, 0.002087, 0.0003094, 0.01192",\
-            "-0.04015, 0.04963, 0.006124, 0.005278, 0.006544",\
-            "-0.01262, -0.02096, 0.01198, 0.007854, 0.007559" );
+            "0.004904, 0.004914, 0.004962, 0.005031, 0.005063",\
+            "0.004905, 0.004922, 0.004975, 0.005064, 0.005085",\
+            "0.0049, 0.004912, 0.004965, 0.005069, 0.005104",\
+            "0.004879, 0.004887, 0.004912, 0.005, 0.005091",\
+            "0.00484, 0.004844, 0.004856, 0.004885, 0.004995",\
+            "0.004827, 0.004824, 0.00483, 0.004838, 0.004932" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        fall_power (energy_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.02549, 0.02883, 0.02635, 0.01238, 0.01204",\
-            "0.02153, 0.02554, 0.02572, 0.01255, 0.01173",\
-            "0.02829, 0.01065, 0.02904, 0.01066, 0.01029",\
-            "0.00296, 0.01037, 0.02423, 0.01051, 0.01064",\
-            "-0.01806, 0.01036, 0.0113, 0.01131, 0.01115" );
+            "0.0102, 0.01021, 0.01023, 0.01027, 0.01025",\
+            "0.01019, 0.0102, 0.01023, 0.01027, 0.01026",\
+            "0.01019, 0.0102, 0.01022, 0.01027, 0.01027",\
+            "0.01018, 0.01018, 0.01021, 0.01025, 0.01028",\
+            "0.01016, 0.01016, 0.01017, 0.0102, 0.01023",\
+            "0.01029, 0.01026, 0.01022, 0.01018, 0.01018" );
         }
       }
     }
@@ -266,14 +294,14 @@ library (ulvb_fast__ss_n40C_0v45) {
   cell (ulvb_fast__buf_8) {
     area : 18.7680;
     cell_footprint : "buf";
-    cell_leakage_power : 0.0003264;
+    cell_leakage_power : 0.0004516;
     leakage_power () {
       when : "!A";
-      value : 0.0004005;
+      value : 0.0004247;
     }
     leakage_power () {
       when : "A";
-      value : 0.0002523;
+      value : 0.0004785;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -293,7 +321,9 @@ library (ulvb_fast__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00311;
+      capacitance : 0.002829;
+      rise_capacitance : 0.002856;
+      fall_capacitance : 0.002803;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -307,68 +337,74 @@ library (ulvb_fast__ss_n40C_0v45) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        cell_rise (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "23.28, 25.54, 31.72, 53.56, 143.8",\
-            "24.56, 26.78, 33.09, 54.93, 145.7",\
-            "29.54, 31.82, 37.81, 59.75, 150",\
-            "51.05, 53.28, 58.72, 80.67, 173.5",\
-            "106.7, 107.7, 118.6, 160, 247.6" );
+            "22.06, 23.74, 29.62, 52.46, 143.4",\
+            "23.68, 25.36, 31.24, 54.09, 145.1",\
+            "29.61, 31.29, 37.16, 60.02, 151",\
+            "53.84, 55.51, 61.37, 84.21, 175.2",\
+            "150.2, 151.9, 157.7, 180.5, 271.5",\
+            "466.9, 471.2, 481, 505.4, 595.1" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        rise_transition (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "26.09, 27.43, 29.63, 74.71, 316.2",\
-            "25.72, 28.17, 28.77, 75.09, 310.7",\
-            "24.96, 26.65, 29.59, 73, 316.9",\
-            "23.2, 26.93, 28.45, 79.94, 282",\
-            "74.62, 76.33, 93.44, 129.2, 327.5" );
+            "9.685, 12.59, 24, 71.16, 261.2",\
+            "9.685, 12.59, 24, 71.17, 261.2",\
+            "9.695, 12.6, 24, 71.16, 261.2",\
+            "9.756, 12.65, 24.07, 71.17, 261.2",\
+            "11.02, 14.24, 24.53, 71.45, 261.2",\
+            "34.98, 36.77, 43.39, 80.7, 263.6" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        cell_fall (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "47.99, 51, 59.08, 67.36, 99.74",\
-            "49.15, 52.08, 60.22, 68.59, 101",\
-            "55.65, 61.86, 65.65, 73.72, 105",\
-            "75.22, 77.55, 85.26, 94.35, 126.1",\
-            "157.6, 159.1, 167.3, 179.7, 211.4" );
+            "51.47, 53.36, 57.84, 68.04, 100.1",\
+            "52.95, 54.84, 59.32, 69.52, 101.5",\
+            "58.4, 60.29, 64.77, 74.97, 107",\
+            "80.78, 82.68, 87.15, 97.37, 129.4",\
+            "171, 172.9, 177.4, 187.8, 219.7",\
+            "494.8, 499.4, 509.3, 525.7, 560" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        fall_transition (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "56.79, 58.61, 44.4, 49.25, 98.02",\
-            "56.43, 58.32, 44.25, 49.35, 97.75",\
-            "54.63, 55.47, 42.22, 45.91, 102.8",\
-            "51.94, 54.32, 40.92, 42.83, 102.6",\
-            "80.1, 73.47, 59.62, 38.49, 105.3" );
+            "15.18, 16.43, 20.01, 33.56, 93.81",\
+            "15.19, 16.45, 20, 33.56, 93.81",\
+            "15.26, 16.43, 20.01, 33.57, 93.84",\
+            "15.3, 16.53, 20.21, 33.69, 93.83",\
+            "16.93, 17.34, 20.43, 34.07, 93.91",\
+            "41.07, 42.02, 44.14, 51.81, 102" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        rise_power (energy_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.09585, -0.05152, 0.003702, 0.003683, 0.001644",\
-            "0.09634, -0.05504, 0.004385, 0.003651, 0.002012",\
-            "0.09101, 0.05249, 0.001691, 0.003794, 0.001625",\
-            "0.09488, -0.0555, 0.00241, 0.00211, 0.002553",\
-            "0.0002226, -0.001039, 0.01617, 0.002331, 0.001993" );
+            "0.002309, 0.002325, 0.002352, 0.002373, 0.002384",\
+            "0.002308, 0.002324, 0.002351, 0.002376, 0.002387",\
+            "0.002305, 0.002321, 0.002345, 0.002371, 0.002389",\
+            "0.002285, 0.002297, 0.002318, 0.002345, 0.00237",\
+            "0.002241, 0.002249, 0.002273, 0.002312, 0.002345",\
+            "0.002199, 0.002209, 0.002229, 0.002258, 0.002323" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        fall_power (energy_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-0.005557, 0.003537, 0.003147, 0.003651, 0.003663",\
-            "-0.00596, 0.00353, 0.003575, 0.003759, 0.003668",\
-            "-0.003422, 0.003612, 0.002118, 0.003488, 0.003631",\
-            "-0.006624, 0.009647, 0.002844, 0.003863, 0.003738",\
-            "-0.003217, 0.009371, 0.004141, 0.003734, 0.003623" );
+            "0.002787, 0.002802, 0.00283, 0.002855, 0.002863",\
+            "0.002784, 0.0028, 0.002829, 0.002855, 0.002862",\
+            "0.00278, 0.002795, 0.002824, 0.002852, 0.002861",\
+            "0.002768, 0.002781, 0.002805, 0.002834, 0.00285",\
+            "0.002736, 0.002745, 0.002764, 0.002793, 0.002824",\
+            "0.002698, 0.002707, 0.002726, 0.002754, 0.002785" );
         }
       }
     }
@@ -376,14 +412,14 @@ library (ulvb_fast__ss_n40C_0v45) {
   cell (ulvb_fast__clkbuf_16) {
     area : 32.8440;
     cell_footprint : "clkbuf";
-    cell_leakage_power : 0.0006445;
+    cell_leakage_power : 0.0009301;
     leakage_power () {
       when : "!A";
-      value : 0.0008038;
+      value : 0.0008306;
     }
     leakage_power () {
       when : "A";
-      value : 0.0004851;
+      value : 0.00103;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -403,7 +439,9 @@ library (ulvb_fast__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.007865;
+      capacitance : 0.007195;
+      rise_capacitance : 0.007227;
+      fall_capacitance : 0.007163;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -417,68 +455,74 @@ library (ulvb_fast__ss_n40C_0v45) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        cell_rise (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "22.72, 23.83, 27.12, 37.21, 82.79",\
-            "24.01, 25.1, 27.96, 38.55, 84.08",\
-            "28.96, 30.12, 32.53, 43.48, 89.1",\
-            "50.52, 51.68, 54.47, 65.08, 110.1",\
-            "106.5, 107, 109.6, 137.8, 188" );
+            "21.58, 22.44, 25.47, 36.99, 82.52",\
+            "23.19, 24.06, 27.09, 38.61, 84.15",\
+            "29.11, 29.98, 33, 44.52, 90.07",\
+            "53.34, 54.2, 57.22, 68.71, 114.3",\
+            "149.6, 150.5, 153.5, 165, 210.5",\
+            "464.9, 467.4, 473.8, 488.7, 533.9" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        rise_transition (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "25.08, 24.15, 18.51, 40.35, 154.9",\
-            "24.53, 24.16, 21.58, 40.57, 155.3",\
-            "24.14, 23.14, 20.61, 39.92, 155.8",\
-            "21.15, 24.85, 17.17, 45.59, 157.4",\
-            "74.42, 75.1, 79.42, 97.1, 183.2" );
+            "9.25, 10.67, 16.25, 39.55, 134.5",\
+            "9.246, 10.67, 16.26, 39.55, 134.4",\
+            "9.267, 10.68, 16.26, 39.55, 134.4",\
+            "9.311, 10.81, 16.37, 39.62, 134.4",\
+            "10.6, 11.8, 17.24, 39.96, 134.5",\
+            "34.74, 35.6, 38.96, 54.47, 139.2" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        cell_fall (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "38.76, 38.96, 38.48, 43.44, 59.52",\
-            "40.18, 40.39, 39.67, 44.72, 60.79",\
-            "44.01, 44.17, 44.33, 49.48, 65.58",\
-            "66.48, 66.44, 67.11, 70.66, 86.55",\
-            "107.4, 108.1, 112.8, 140.6, 167.3" );
+            "35.44, 36.18, 38.27, 43.59, 59.86",\
+            "36.93, 37.67, 39.76, 45.08, 61.35",\
+            "42.38, 43.13, 45.21, 50.54, 66.81",\
+            "64.81, 65.55, 67.65, 72.99, 89.26",\
+            "155.2, 155.9, 158.1, 163.6, 179.8",\
+            "451.5, 454.1, 460.9, 473.6, 495.2" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        fall_transition (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "21.43, 21.39, 20.11, 23.71, 52.23",\
-            "21.64, 21.57, 19.74, 23.72, 52.2",\
-            "19.81, 19.86, 19.87, 23.08, 52.62",\
-            "21.25, 21.54, 20.97, 23.24, 50.19",\
-            "75.7, 76.89, 87.25, 86.69, 102.1" );
+            "10.3, 10.83, 12.69, 19.56, 49.38",\
+            "10.28, 10.86, 12.67, 19.55, 49.38",\
+            "10.33, 10.84, 12.68, 19.56, 49.37",\
+            "10.55, 11.07, 12.81, 19.63, 49.42",\
+            "11.79, 11.87, 13.79, 19.92, 49.76",\
+            "40.03, 40.51, 41.79, 45.28, 65.75" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        rise_power (energy_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-0.183, 0.1335, -0.01316, 0.00975, 0.00435",\
-            "-0.1835, 0.1367, 0.001254, 0.009974, 0.004351",\
-            "-0.1743, 0.1227, 0.005119, 0.00986, 0.004013",\
-            "0.1912, -0.1441, -0.007361, 0.0048, 0.004994",\
-            "0.001121, -0.0002405, -0.007415, 0.006044, 0.004744" );
+            "0.004369, 0.004389, 0.004429, 0.004486, 0.004516",\
+            "0.004367, 0.004387, 0.004428, 0.004489, 0.004521",\
+            "0.004357, 0.004374, 0.004415, 0.00447, 0.00451",\
+            "0.004314, 0.004328, 0.004359, 0.00441, 0.004462",\
+            "0.004223, 0.004239, 0.004268, 0.004331, 0.004399",\
+            "0.004142, 0.004153, 0.004181, 0.004233, 0.004305" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        fall_power (energy_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-0.02378, 0.02991, 0.01815, 0.007144, 0.00718",\
-            "-0.01847, 0.03088, 0.01898, 0.007793, 0.007394",\
-            "-0.02377, 0.03488, 0.01896, 0.007993, 0.007639",\
-            "-0.01107, 0.02509, 0.01744, 0.007277, 0.007388",\
-            "0.002929, 0.002712, 0.007753, 0.007364, 0.007062" );
+            "0.005721, 0.005739, 0.005782, 0.005833, 0.005856",\
+            "0.005717, 0.005736, 0.005779, 0.005834, 0.005856",\
+            "0.005708, 0.005726, 0.005766, 0.005822, 0.005852",\
+            "0.005672, 0.005689, 0.005718, 0.005769, 0.005817",\
+            "0.005574, 0.005587, 0.005634, 0.005684, 0.005747",\
+            "0.005522, 0.005532, 0.005561, 0.005608, 0.005669" );
         }
       }
     }
@@ -611,14 +655,14 @@ library (ulvb_fast__ss_n40C_0v45) {
   cell (ulvb_fast__inv_16) {
     area : 25.8060;
     cell_footprint : "inv";
-    cell_leakage_power : 0.000691;
+    cell_leakage_power : 0.000662;
     leakage_power () {
       when : "!A";
-      value : 0.0007615;
+      value : 0.0007377;
     }
     leakage_power () {
       when : "A";
-      value : 0.0006205;
+      value : 0.0005863;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -638,7 +682,9 @@ library (ulvb_fast__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.02297;
+      capacitance : 0.02196;
+      rise_capacitance : 0.02247;
+      fall_capacitance : 0.02146;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -652,68 +698,74 @@ library (ulvb_fast__ss_n40C_0v45) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        cell_rise (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "4.568, 5.384, 8.271, 19.52, 65.1",\
-            "5.806, 6.509, 9.408, 20.84, 66.38",\
-            "10.86, 11.5, 14.2, 25.82, 71.86",\
-            "27.15, 28.23, 33.24, 45.73, 90.74",\
-            "87.92, 91.56, 98.22, 112.4, 171.5" );
+            "4.586, 5.374, 8.268, 19.68, 65.17",\
+            "6.023, 6.817, 9.729, 21.17, 66.66",\
+            "11.45, 12.24, 15.15, 26.62, 72.14",\
+            "32.75, 34.08, 37.64, 49.05, 94.59",\
+            "94.2, 98.98, 111.7, 137, 184.6",\
+            "249.6, 266.9, 312.6, 401.9, 530" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        rise_transition (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "8.267, 9.496, 16.67, 42.6, 146.3",\
-            "8.111, 9.383, 15.85, 41.96, 146.7",\
-            "9.705, 11.05, 17.42, 41.16, 137.8",\
-            "20.46, 22.86, 26.02, 51.48, 153.9",\
-            "152.9, 146.1, 120.1, 98.35, 170.2" );
+            "6.443, 8.027, 13.97, 37.73, 132.8",\
+            "6.445, 8.028, 13.97, 37.73, 132.8",\
+            "6.564, 8.088, 13.97, 37.73, 132.8",\
+            "13.46, 14.31, 18.35, 38.97, 132.8",\
+            "52.59, 54.34, 58.84, 68.96, 142.2",\
+            "206, 211.2, 223.8, 246.1, 279.9" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        cell_fall (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.89, 2.175, 3.179, 7.144, 22.78",\
-            "3.288, 3.507, 4.757, 8.423, 24.1",\
-            "7.79, 8.231, 9.647, 14.32, 29.74",\
-            "26.43, 26.56, 27.03, 36.96, 53.22",\
-            "88.68, 92.33, 98.41, 104.1, 143.2" );
+            "1.982, 2.249, 3.233, 7.132, 22.68",\
+            "3.587, 3.856, 4.845, 8.748, 24.3",\
+            "9.504, 9.772, 10.76, 14.68, 30.24",\
+            "30.64, 31.59, 34.07, 38.94, 54.51",\
+            "93.17, 97.12, 107.4, 126.5, 151.6",\
+            "256.9, 272.9, 314.5, 391.9, 492.6" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        fall_transition (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2.42, 3.401, 5.441, 13.91, 46.82",\
-            "2.735, 3.357, 5.206, 12.94, 46.51",\
-            "5.432, 5.476, 7.004, 14.45, 46.03",\
-            "18.54, 18.59, 19.08, 24.39, 50.08",\
-            "150.4, 142.1, 109.5, 78.46, 93.52" );
+            "2.13, 2.655, 4.623, 12.49, 43.99",\
+            "2.131, 2.656, 4.624, 12.5, 43.98",\
+            "2.597, 3.057, 4.8, 12.5, 43.99",\
+            "9.411, 9.783, 10.65, 15.49, 44.16",\
+            "41.04, 42.17, 44.81, 48.26, 61.21",\
+            "175, 179, 187, 197, 203.9" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        rise_power (energy_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.04969, 0.03227, -0.007881, 0.007092, 0.004625",\
-            "0.05896, 0.004626, -0.01838, 0.007581, 0.004593",\
-            "0.05796, -0.03138, 0.006709, 0.004947, 0.004456",\
-            "-0.02666, -0.04519, 0.01081, 0.005354, 0.004908",\
-            "0.003852, 0.003485, 0.001892, 0.006592, 0.004482" );
+            "0.004624, 0.00463, 0.004642, 0.004651, 0.004658",\
+            "0.00457, 0.004586, 0.004612, 0.004641, 0.004657",\
+            "0.004499, 0.004513, 0.004555, 0.004608, 0.004648",\
+            "0.004423, 0.004441, 0.004475, 0.004544, 0.004617",\
+            "0.004362, 0.004374, 0.004405, 0.00447, 0.004556",\
+            "0.004378, 0.004377, 0.004383, 0.004411, 0.004492" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        fall_power (energy_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.01795, 0.006391, 0.002176, 0.0001935, 0.0005298",\
-            "0.008747, 0.0088, 0.001533, 0.0007411, 0.0005591",\
-            "0.03066, 0.006082, -0.000795, 0.0004757, 0.0005572",\
-            "-0.0008788, 0.002088, -0.0009239, 0.000517, 0.000558",\
-            "0.0004015, 0.0003876, 0.0002882, 0.001013, 0.0005936" );
+            "-0.0007501, -0.0007463, -0.00074, -0.0007353, -0.0007341",\
+            "-0.0007858, -0.0007755, -0.0007573, -0.0007406, -0.0007354",\
+            "-0.000855, -0.0008384, -0.000803, -0.0007619, -0.0007416",\
+            "-0.0009322, -0.0009175, -0.0008805, -0.0008178, -0.0007623",\
+            "-0.0009945, -0.0009828, -0.0009527, -0.0008958, -0.0008223",\
+            "-0.0009996, -0.0009966, -0.0009856, -0.0009535, -0.0008957" );
         }
       }
     }
@@ -721,14 +773,14 @@ library (ulvb_fast__ss_n40C_0v45) {
   cell (ulvb_fast__inv_4) {
     area : 11.7300;
     cell_footprint : "inv";
-    cell_leakage_power : 0.0001703;
+    cell_leakage_power : 0.000185;
     leakage_power () {
       when : "!A";
-      value : 0.0001875;
+      value : 0.0002037;
     }
     leakage_power () {
       when : "A";
-      value : 0.0001531;
+      value : 0.0001663;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -748,7 +800,9 @@ library (ulvb_fast__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.005685;
+      capacitance : 0.005406;
+      rise_capacitance : 0.005455;
+      fall_capacitance : 0.005358;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -762,68 +816,74 @@ library (ulvb_fast__ss_n40C_0v45) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        cell_rise (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "5.1, 8.217, 19.99, 66.24, 251.1",\
-            "6.38, 9.498, 20.83, 66.33, 248.5",\
-            "11.41, 14.33, 25.75, 71.44, 253.9",\
-            "27.86, 33.17, 45.94, 91.16, 273",\
-            "90.63, 98.15, 112.4, 172.6, 353" );
+            "5.14, 8.229, 19.64, 65.12, 247",\
+            "6.583, 9.691, 21.12, 66.62, 248.5",\
+            "12.01, 15.12, 26.58, 72.1, 254",\
+            "33.71, 37.61, 49.01, 94.55, 276.5",\
+            "97.69, 111.6, 136.9, 184.6, 366.4",\
+            "262.4, 312.2, 401.7, 529.9, 726.7" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        rise_transition (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "9.267, 17.5, 41.73, 158.3, 620.7",\
-            "9.311, 17.42, 43.74, 152.6, 588.7",\
-            "10.89, 17.04, 39.35, 133.4, 559.6",\
-            "22.33, 28.34, 50.35, 139.1, 569.5",\
-            "148.2, 120.7, 98.36, 173.8, 554" );
+            "7.595, 13.93, 37.69, 132.7, 512.9",\
+            "7.595, 13.93, 37.69, 132.7, 512.9",\
+            "7.678, 13.94, 37.69, 132.7, 513",\
+            "14.11, 18.36, 38.95, 132.7, 513",\
+            "54.04, 58.94, 69, 142.2, 513",\
+            "210.2, 224, 246.3, 279.9, 556.2" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        cell_fall (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2.07, 3.144, 6.996, 22.77, 85.78",\
-            "3.459, 4.476, 8.424, 24.08, 87.09",\
-            "8.094, 9.655, 13.31, 29.04, 91.57",\
-            "26.51, 27.01, 32.25, 49.21, 111.8",\
-            "91.42, 98.34, 104, 121.8, 192.7" );
+            "2.169, 3.22, 7.117, 22.67, 84.86",\
+            "3.776, 4.832, 8.734, 24.29, 86.48",\
+            "9.693, 10.75, 14.66, 30.22, 92.42",\
+            "31.33, 34.05, 38.93, 54.5, 116.7",\
+            "96.06, 107.3, 126.4, 151.6, 213.8",\
+            "268.7, 314.2, 391.7, 492.5, 602.4" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        fall_transition (delay_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2.592, 5.123, 14.86, 45.4, 178.8",\
-            "2.876, 5.61, 14.49, 45.51, 178.9",\
-            "5.609, 7.578, 15.95, 50.62, 174",\
-            "18.6, 19.11, 23.99, 52.1, 199",\
-            "144.7, 110.2, 78.53, 98.92, 206.3" );
+            "2.512, 4.611, 12.48, 43.97, 169.9",\
+            "2.514, 4.612, 12.48, 43.97, 169.9",\
+            "2.95, 4.795, 12.49, 43.98, 169.9",\
+            "9.737, 10.68, 15.5, 44.14, 169.9",\
+            "42.05, 44.93, 48.33, 61.23, 171",\
+            "178.3, 187.3, 197.2, 204, 244.8" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        rise_power (energy_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-0.001964, 0.006535, 0.003684, 0.001249, 0.00119",\
-            "0.0003625, 0.007215, 0.003917, 0.0009595, 0.0002534",\
-            "0.0004025, -0.005002, 0.004311, 0.0009426, 0.0001917",\
-            "-0.01026, 0.001218, 0.001164, 0.000938, 0.0002309",\
-            "0.0008951, 0.0004743, 0.001741, 0.001037, 0.0002615" );
+            "0.001158, 0.001161, 0.001164, 0.001166, 0.001172",\
+            "0.001146, 0.001154, 0.001161, 0.001165, 0.001173",\
+            "0.001129, 0.00114, 0.001153, 0.001163, 0.001172",\
+            "0.00111, 0.001121, 0.001137, 0.001155, 0.001169",\
+            "0.001095, 0.001103, 0.001119, 0.00114, 0.001164",\
+            "0.001096, 0.001098, 0.001105, 0.001125, 0.001159" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("1, 4, 15, 60, 240");
+        fall_power (energy_6x5) {
+          index_1 ("1, 4, 15, 60, 240, 960");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.006787, 0.001876, -0.0001609, 0.0001385, 0.0001346",\
-            "0.005729, -0.0001948, 8.248e-06, 0.0001436, 0.0001348",\
-            "0.00694, 6.627e-05, 0.0003232, 0.0001298, 0.0001332",\
-            "-0.0002562, -0.0004526, 0.0001898, 0.0001322, 0.0001285",\
-            "9.22e-05, 7.421e-05, 1.983e-05, 0.0001256, 0.0001361" );
+            "-0.0001992, -0.0001978, -0.000197, -0.0001966, -0.0001966",\
+            "-0.0002072, -0.0002016, -0.0001983, -0.0001971, -0.0001967",\
+            "-0.0002229, -0.0002131, -0.000203, -0.0001986, -0.0001973",\
+            "-0.0002422, -0.0002322, -0.0002164, -0.0002036, -0.0001987",\
+            "-0.0002583, -0.0002503, -0.0002364, -0.0002176, -0.0002038",\
+            "-0.0002609, -0.0002582, -0.0002504, -0.0002363, -0.0002178" );
         }
       }
     }
@@ -831,9 +891,9 @@ library (ulvb_fast__ss_n40C_0v45) {
   cell (ulvb_fast__tie_hi) {
     area : 9.3840;
     cell_footprint : "tie_hi";
-    cell_leakage_power : 0;
+    cell_leakage_power : 4.684e-06;
     leakage_power () {
-      value : 0;
+      value : 4.684e-06;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -861,9 +921,9 @@ library (ulvb_fast__ss_n40C_0v45) {
   cell (ulvb_fast__tie_lo) {
     area : 9.3840;
     cell_footprint : "tie_lo";
-    cell_leakage_power : 9.758e-08;
+    cell_leakage_power : 4.586e-06;
     leakage_power () {
-      value : 9.758e-08;
+      value : 4.586e-06;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;

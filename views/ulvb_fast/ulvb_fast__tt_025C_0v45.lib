@@ -1,4 +1,16 @@
 library (ulvb_fast__tt_025C_0v45) {
+  /* ulvbootlabs, characterized by ngspice on the Magic C-only extraction (src/ulvbootlabs/characterize.py)
+     and checked against an independent bench (src/ulvbootlabs/libcheck, reports/liberty-check.md).
+     Each input level is held 0.001 s; the input is high from the DC point, falls at 1 hold (preamble), rises
+     at 2 and falls at 3 holds (the measured edges), each a linear ramp of slew / 0.8.
+     Delays 50 % in to 50 % out; transitions 10-90 %.
+     Internal energy (rise_power, fall_power, pJ): VDD x the integral, over the hold after the edge starts, of the
+     current drawn from VPWR and VPB less that current's mean over the hold's last 10 % (leakage left out), less
+     C_load x VDD^2 on an output rise. Pin capacitance: the input's charge during its ramp / VDD at the middle
+     table point, rise and fall; capacitance is their mean. Leakage: VDD x (I(VPWR) + I(VPB)) at the DC
+     operating point of each input state (the steady state; where DC needs ngspice's pseudo-transient, at the end
+     of a 1 s (tt) or 1000 s (ss) hold after an edge into the state). max_transition is the largest input-slew index;
+     max_capacitance the largest load whose output transitions stay within it. */
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1us";
@@ -30,16 +42,16 @@ library (ulvb_fast__tt_025C_0v45) {
   voltage_map (VPB, 0.45);
   voltage_map (VNB, 0);
   default_max_transition : 9.6;
-  lu_table_template (delay_5x5) {
+  lu_table_template (delay_6x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+    index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
     index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
   }
-  power_lut_template (energy_5x5) {
+  power_lut_template (energy_6x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+    index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
     index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
   }
   cell (ulvb_fast__tap) {
@@ -62,14 +74,14 @@ library (ulvb_fast__tt_025C_0v45) {
   cell (ulvb_fast__boot_conv) {
     area : 107.9160;
     cell_footprint : "boot_conv";
-    cell_leakage_power : 11.33;
+    cell_leakage_power : 10.95;
     leakage_power () {
       when : "!A";
-      value : 17.58;
+      value : 17.53;
     }
     leakage_power () {
       when : "A";
-      value : 5.093;
+      value : 4.377;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -81,7 +93,9 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.007059;
+      capacitance : 0.006283;
+      rise_capacitance : 0.006306;
+      fall_capacitance : 0.00626;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -95,68 +109,74 @@ library (ulvb_fast__tt_025C_0v45) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        cell_rise (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.2799, 0.2866, 0.3347, 0.4395, 0.6536",\
-            "0.295, 0.2961, 0.3437, 0.4482, 0.6609",\
-            "0.3277, 0.3386, 0.3855, 0.489, 0.7023",\
-            "0.5379, 0.5553, 0.5993, 0.7023, 0.913",\
-            "1.35, 1.432, 1.508, 1.617, 1.83" );
+            "0.2748, 0.2916, 0.3356, 0.4406, 0.6558",\
+            "0.286, 0.3026, 0.3463, 0.4507, 0.6643",\
+            "0.3358, 0.3523, 0.3955, 0.4989, 0.7104",\
+            "0.559, 0.5753, 0.618, 0.7206, 0.9303",\
+            "1.447, 1.467, 1.516, 1.623, 1.836",\
+            "4.008, 4.063, 4.207, 4.479, 4.929" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        rise_transition (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.1705, 0.1535, 0.1787, 0.2823, 0.5049",\
-            "0.2056, 0.1512, 0.1755, 0.2813, 0.5013",\
-            "0.2087, 0.1478, 0.1752, 0.2779, 0.4948",\
-            "0.1568, 0.1523, 0.1752, 0.2774, 0.4949",\
-            "0.2816, 0.2487, 0.2187, 0.3011, 0.4953" );
+            "0.1196, 0.1314, 0.1691, 0.2752, 0.4917",\
+            "0.1186, 0.1304, 0.168, 0.2734, 0.4874",\
+            "0.1171, 0.1291, 0.1667, 0.2711, 0.4813",\
+            "0.1164, 0.1284, 0.167, 0.27, 0.477",\
+            "0.1686, 0.1769, 0.2045, 0.2908, 0.4845",\
+            "0.5891, 0.6225, 0.6793, 0.7854, 1.039" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        cell_fall (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.7088, 0.7445, 0.794, 0.8874, 1.052",\
-            "0.7185, 0.7487, 0.8012, 0.8964, 1.059",\
-            "0.7594, 0.7889, 0.84, 0.9332, 1.095",\
-            "0.9405, 0.9539, 1.003, 1.096, 1.254",\
-            "1.689, 1.72, 1.774, 1.869, 2.031" );
+            "0.7188, 0.7403, 0.7914, 0.8862, 1.048",\
+            "0.7306, 0.7521, 0.803, 0.8976, 1.059",\
+            "0.7744, 0.7959, 0.8465, 0.9402, 1.1",\
+            "0.9623, 0.9834, 1.033, 1.126, 1.282",\
+            "1.742, 1.762, 1.813, 1.904, 2.061",\
+            "4.265, 4.32, 4.445, 4.656, 4.959" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        fall_transition (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.3777, 0.2774, 0.2581, 0.3214, 0.543",\
-            "0.3729, 0.2734, 0.2514, 0.3236, 0.5306",\
-            "0.3738, 0.2703, 0.2529, 0.319, 0.5331",\
-            "0.3086, 0.2484, 0.247, 0.3146, 0.5084",\
-            "0.3314, 0.2595, 0.2674, 0.3235, 0.5225" );
+            "0.1977, 0.2101, 0.2417, 0.312, 0.515",\
+            "0.1979, 0.2097, 0.2411, 0.311, 0.5132",\
+            "0.1966, 0.2092, 0.2399, 0.3089, 0.5063",\
+            "0.198, 0.2083, 0.2382, 0.3054, 0.496",\
+            "0.1988, 0.2122, 0.2414, 0.3065, 0.4952",\
+            "0.5462, 0.5623, 0.6025, 0.6869, 0.8821" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        rise_power (energy_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.01071, 0.01014, 0.0108, 0.01062, 0.0109",\
-            "0.01036, 0.01039, 0.0108, 0.01067, 0.0109",\
-            "0.01072, 0.01038, 0.0108, 0.01081, 0.0109",\
-            "0.01077, 0.01031, 0.0108, 0.01084, 0.01088",\
-            "0.01111, 0.01102, 0.0109, 0.01084, 0.01088" );
+            "0.005603, 0.005619, 0.005672, 0.005751, 0.005791",\
+            "0.00561, 0.005625, 0.005677, 0.005756, 0.005794",\
+            "0.005613, 0.005627, 0.005675, 0.00575, 0.005793",\
+            "0.005603, 0.005613, 0.005646, 0.005703, 0.005757",\
+            "0.005754, 0.005736, 0.005705, 0.005697, 0.005718",\
+            "0.007008, 0.006931, 0.006739, 0.006431, 0.006145" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        fall_power (energy_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.02737, 0.0274, 0.02744, 0.02748, 0.0275",\
-            "0.02736, 0.02788, 0.02739, 0.02748, 0.02749",\
-            "0.02735, 0.02779, 0.02748, 0.0275, 0.02751",\
-            "0.0287, 0.02735, 0.02738, 0.02745, 0.02744",\
-            "0.02377, 0.02731, 0.02731, 0.02732, 0.02741" );
+            "0.00974, 0.009762, 0.009809, 0.009856, 0.009873",\
+            "0.009737, 0.009759, 0.009807, 0.009854, 0.009871",\
+            "0.00973, 0.009752, 0.0098, 0.009849, 0.009865",\
+            "0.009705, 0.009725, 0.009771, 0.00982, 0.009841",\
+            "0.00963, 0.009644, 0.009678, 0.009728, 0.009764",\
+            "0.009552, 0.009555, 0.009567, 0.009599, 0.009639" );
         }
       }
     }
@@ -164,14 +184,14 @@ library (ulvb_fast__tt_025C_0v45) {
   cell (ulvb_fast__boot_ee) {
     area : 136.0680;
     cell_footprint : "boot_ee";
-    cell_leakage_power : 12.58;
+    cell_leakage_power : 12.74;
     leakage_power () {
       when : "!A";
-      value : 14.85;
+      value : 14.99;
     }
     leakage_power () {
       when : "A";
-      value : 10.31;
+      value : 10.49;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -183,7 +203,9 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.01357;
+      capacitance : 0.01232;
+      rise_capacitance : 0.01256;
+      fall_capacitance : 0.01208;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -197,68 +219,74 @@ library (ulvb_fast__tt_025C_0v45) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        cell_rise (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.3628, 0.3645, 0.4174, 0.5383, 0.8069",\
-            "0.3618, 0.3752, 0.4254, 0.5463, 0.8126",\
-            "0.3953, 0.4169, 0.4645, 0.5838, 0.8486",\
-            "0.6072, 0.629, 0.6768, 0.7945, 1.054",\
-            "1.473, 1.527, 1.592, 1.708, 1.976" );
+            "0.3504, 0.3686, 0.4172, 0.5386, 0.8059",\
+            "0.358, 0.3759, 0.4239, 0.5438, 0.8069",\
+            "0.406, 0.4237, 0.4711, 0.5895, 0.8487",\
+            "0.6297, 0.6472, 0.6942, 0.8117, 1.069",\
+            "1.536, 1.554, 1.602, 1.72, 1.978",\
+            "4.351, 4.406, 4.544, 4.797, 5.242" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        rise_transition (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.2271, 0.1936, 0.2105, 0.334, 0.6501",\
-            "0.2097, 0.189, 0.2093, 0.3319, 0.6424",\
-            "0.2073, 0.1808, 0.2045, 0.3283, 0.6215",\
-            "0.2008, 0.1757, 0.2018, 0.3254, 0.6158",\
-            "0.3198, 0.2637, 0.2372, 0.3342, 0.6288" );
+            "0.1466, 0.1584, 0.198, 0.3266, 0.6333",\
+            "0.1447, 0.1563, 0.1955, 0.3219, 0.6195",\
+            "0.143, 0.1543, 0.1931, 0.3179, 0.6071",\
+            "0.143, 0.1549, 0.1936, 0.3174, 0.6027",\
+            "0.1802, 0.1835, 0.212, 0.3263, 0.6099",\
+            "0.6017, 0.6265, 0.6678, 0.7518, 1.041" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        cell_fall (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.439, 0.4495, 0.4834, 0.5807, 0.7729",\
-            "0.4338, 0.4504, 0.4878, 0.5841, 0.7729",\
-            "0.4721, 0.4848, 0.5217, 0.6162, 0.8025",\
-            "0.6515, 0.6562, 0.6882, 0.7817, 0.9754",\
-            "1.281, 1.402, 1.457, 1.559, 1.749" );
+            "0.4327, 0.4458, 0.4845, 0.583, 0.775",\
+            "0.4406, 0.4534, 0.4914, 0.5885, 0.7782",\
+            "0.4821, 0.4946, 0.5319, 0.6273, 0.8142",\
+            "0.6721, 0.6844, 0.7212, 0.8155, 1.001",\
+            "1.445, 1.458, 1.497, 1.597, 1.789",\
+            "3.403, 3.426, 3.496, 3.686, 4.11" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        fall_transition (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.2808, 0.1819, 0.2084, 0.3045, 0.4754",\
-            "0.2822, 0.1896, 0.2077, 0.2981, 0.466",\
-            "0.2719, 0.19, 0.2069, 0.2946, 0.461",\
-            "0.2396, 0.1763, 0.2059, 0.2934, 0.4574",\
-            "0.4232, 0.3741, 0.2718, 0.3425, 0.525" );
+            "0.1502, 0.162, 0.1999, 0.2953, 0.4674",\
+            "0.15, 0.1615, 0.1988, 0.293, 0.461",\
+            "0.15, 0.1611, 0.1977, 0.2901, 0.4544",\
+            "0.1515, 0.1638, 0.1996, 0.2893, 0.4518",\
+            "0.1845, 0.1951, 0.231, 0.3178, 0.4769",\
+            "0.5702, 0.582, 0.6246, 0.7811, 1.134" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        rise_power (energy_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.02038, 0.01318, 0.01339, 0.01642, 0.01331",\
-            "0.0162, 0.01623, 0.01599, 0.01641, 0.01647",\
-            "0.01661, 0.0163, 0.01577, 0.01647, 0.01667",\
-            "0.01617, 0.01621, 0.01627, 0.01637, 0.01618",\
-            "0.01642, 0.01648, 0.01643, 0.01643, 0.01649" );
+            "0.00588, 0.005887, 0.005941, 0.006077, 0.006117",\
+            "0.00587, 0.005877, 0.005929, 0.006076, 0.006143",\
+            "0.005852, 0.005859, 0.005909, 0.006042, 0.006138",\
+            "0.005847, 0.005851, 0.005883, 0.00599, 0.006091",\
+            "0.00602, 0.006008, 0.005987, 0.006014, 0.006128",\
+            "0.007209, 0.007149, 0.007005, 0.006763, 0.006589" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        fall_power (energy_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.02776, 0.0278, 0.02785, 0.02728, 0.02708",\
-            "0.02931, 0.02795, 0.02767, 0.02733, 0.02709",\
-            "0.02642, 0.02808, 0.02792, 0.02741, 0.02712",\
-            "0.02989, 0.02811, 0.02781, 0.02737, 0.02724",\
-            "0.02859, 0.02955, 0.02861, 0.02792, 0.02743" );
+            "0.01304, 0.01295, 0.01273, 0.01242, 0.01222",\
+            "0.01316, 0.01306, 0.01282, 0.01248, 0.01224",\
+            "0.01332, 0.01322, 0.01295, 0.01255, 0.01228",\
+            "0.01346, 0.01335, 0.01306, 0.01262, 0.01229",\
+            "0.01396, 0.01383, 0.01347, 0.01288, 0.01236",\
+            "0.01833, 0.01812, 0.01747, 0.01601, 0.01419" );
         }
       }
     }
@@ -266,14 +294,14 @@ library (ulvb_fast__tt_025C_0v45) {
   cell (ulvb_fast__buf_8) {
     area : 18.7680;
     cell_footprint : "buf";
-    cell_leakage_power : 9.494;
+    cell_leakage_power : 9.504;
     leakage_power () {
       when : "!A";
       value : 14.55;
     }
     leakage_power () {
       when : "A";
-      value : 4.436;
+      value : 4.455;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -293,7 +321,9 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.003352;
+      capacitance : 0.002956;
+      rise_capacitance : 0.002936;
+      fall_capacitance : 0.002976;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -307,68 +337,74 @@ library (ulvb_fast__tt_025C_0v45) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        cell_rise (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.2187, 0.2395, 0.2836, 0.4162, 0.945",\
-            "0.2317, 0.2524, 0.2956, 0.4289, 0.9559",\
-            "0.2801, 0.3, 0.3435, 0.4763, 1.007",\
-            "0.4836, 0.5024, 0.5458, 0.6782, 1.2",\
-            "0.8291, 1.363, 1.476, 1.613, 2.14" );
+            "0.2258, 0.2416, 0.2835, 0.417, 0.9384",\
+            "0.2409, 0.2567, 0.2987, 0.4322, 0.9536",\
+            "0.2965, 0.3123, 0.3543, 0.4878, 1.009",\
+            "0.5252, 0.5411, 0.583, 0.7165, 1.238",\
+            "1.408, 1.431, 1.483, 1.617, 2.138",\
+            "3.838, 3.919, 4.101, 4.393, 4.944" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        rise_transition (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.1647, 0.1387, 0.1782, 0.4356, 1.505",\
-            "0.1607, 0.1381, 0.1743, 0.446, 1.573",\
-            "0.1579, 0.1362, 0.1753, 0.4371, 1.527",\
-            "0.1558, 0.1305, 0.176, 0.4467, 1.532",\
-            "0.9296, 0.2742, 0.2283, 0.4422, 1.537" );
+            "0.09734, 0.1112, 0.1653, 0.4129, 1.471",\
+            "0.09752, 0.1113, 0.1652, 0.413, 1.471",\
+            "0.09764, 0.1113, 0.1654, 0.4132, 1.471",\
+            "0.1, 0.113, 0.1672, 0.4134, 1.471",\
+            "0.1726, 0.1788, 0.2108, 0.4277, 1.473",\
+            "0.676, 0.7039, 0.7401, 0.8175, 1.604" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        cell_fall (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.3091, 0.3199, 0.3616, 0.471, 0.879",\
-            "0.3207, 0.3313, 0.3726, 0.4824, 0.8901",\
-            "0.3646, 0.3745, 0.4149, 0.5247, 0.9294",\
-            "0.5518, 0.5593, 0.5987, 0.7095, 1.119",\
-            "0.8857, 1.262, 1.333, 1.453, 1.86" );
+            "0.3083, 0.3233, 0.3618, 0.4723, 0.8791",\
+            "0.3212, 0.3362, 0.3747, 0.4852, 0.892",\
+            "0.3686, 0.3835, 0.4221, 0.5325, 0.9394",\
+            "0.5629, 0.578, 0.6164, 0.7268, 1.134",\
+            "1.275, 1.299, 1.352, 1.471, 1.876",\
+            "2.527, 2.605, 2.778, 3.057, 3.541" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        fall_transition (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.1893, 0.1409, 0.1659, 0.3502, 1.151",\
-            "0.1904, 0.1407, 0.1646, 0.3502, 1.15",\
-            "0.1825, 0.1406, 0.1624, 0.3525, 1.152",\
-            "0.1714, 0.1534, 0.1696, 0.3531, 1.145",\
-            "1.006, 0.4861, 0.2489, 0.388, 1.168" );
+            "0.1025, 0.1138, 0.1559, 0.3405, 1.133",\
+            "0.1024, 0.1141, 0.1559, 0.3405, 1.133",\
+            "0.1026, 0.1139, 0.156, 0.3407, 1.133",\
+            "0.1036, 0.1153, 0.1576, 0.3415, 1.133",\
+            "0.1903, 0.1968, 0.2212, 0.3704, 1.138",\
+            "0.68, 0.704, 0.7384, 0.8102, 1.375" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        rise_power (energy_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.006493, 0.007141, 0.006225, 0.006544, 0.006586",\
-            "0.006566, 0.006613, 0.006205, 0.006573, 0.006583",\
-            "0.006492, 0.007242, 0.006199, 0.006459, 0.006576",\
-            "0.0066, 0.005834, 0.006552, 0.006556, 0.006561",\
-            "0.00662, 0.006551, 0.006512, 0.006527, 0.006548" );
+            "0.002338, 0.002358, 0.002396, 0.002432, 0.002448",\
+            "0.002334, 0.002354, 0.002394, 0.002432, 0.002446",\
+            "0.002324, 0.002343, 0.00238, 0.002418, 0.002438",\
+            "0.002302, 0.002315, 0.002343, 0.002379, 0.002411",\
+            "0.002321, 0.002324, 0.002334, 0.002366, 0.002409",\
+            "0.002731, 0.002704, 0.002653, 0.002606, 0.002579" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        fall_power (energy_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.0185, 0.01775, 0.01827, 0.01785, 0.0178",\
-            "0.01786, 0.01761, 0.01769, 0.01791, 0.01783",\
-            "0.01772, 0.01821, 0.0177, 0.01783, 0.01775",\
-            "0.01768, 0.01776, 0.0177, 0.01779, 0.01785",\
-            "0.01794, 0.01772, 0.01769, 0.01771, 0.01778" );
+            "0.002787, 0.00281, 0.002863, 0.002929, 0.002955",\
+            "0.002785, 0.002808, 0.002861, 0.002928, 0.002954",\
+            "0.002778, 0.0028, 0.002851, 0.002917, 0.002947",\
+            "0.002754, 0.002771, 0.00281, 0.002865, 0.002909",\
+            "0.002733, 0.002738, 0.002756, 0.002796, 0.002847",\
+            "0.003041, 0.003006, 0.002949, 0.00291, 0.002916" );
         }
       }
     }
@@ -376,14 +412,14 @@ library (ulvb_fast__tt_025C_0v45) {
   cell (ulvb_fast__clkbuf_16) {
     area : 32.8440;
     cell_footprint : "clkbuf";
-    cell_leakage_power : 20.78;
+    cell_leakage_power : 20.8;
     leakage_power () {
       when : "!A";
       value : 29.1;
     }
     leakage_power () {
       when : "A";
-      value : 12.45;
+      value : 12.49;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -403,7 +439,9 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.008308;
+      capacitance : 0.007535;
+      rise_capacitance : 0.007455;
+      fall_capacitance : 0.007614;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -417,68 +455,74 @@ library (ulvb_fast__tt_025C_0v45) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        cell_rise (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.2158, 0.228, 0.2547, 0.3265, 0.5915",\
-            "0.2285, 0.2407, 0.2671, 0.3389, 0.6042",\
-            "0.2756, 0.2888, 0.3141, 0.3861, 0.6488",\
-            "0.4876, 0.4907, 0.5162, 0.588, 0.8516",\
-            "1.253, 1.34, 1.443, 1.522, 1.781" );
+            "0.2216, 0.2303, 0.2553, 0.327, 0.5886",\
+            "0.2366, 0.2453, 0.2702, 0.342, 0.6036",\
+            "0.2919, 0.3006, 0.3255, 0.3973, 0.6589",\
+            "0.5204, 0.529, 0.554, 0.6258, 0.8874",\
+            "1.401, 1.414, 1.449, 1.527, 1.788",\
+            "3.838, 3.883, 4.005, 4.24, 4.6" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        rise_transition (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.1495, 0.1256, 0.1363, 0.2506, 0.7918",\
-            "0.1458, 0.1245, 0.1364, 0.2508, 0.7877",\
-            "0.1438, 0.1222, 0.1363, 0.2498, 0.8086",\
-            "0.1361, 0.1205, 0.1412, 0.2538, 0.7744",\
-            "0.9044, 0.3113, 0.1992, 0.2847, 0.7749" );
+            "0.09427, 0.1014, 0.1273, 0.2433, 0.762",\
+            "0.09425, 0.1014, 0.1273, 0.2433, 0.7621",\
+            "0.09471, 0.1015, 0.1275, 0.2436, 0.7619",\
+            "0.09791, 0.1031, 0.1295, 0.2452, 0.7622",\
+            "0.1712, 0.1741, 0.1864, 0.2727, 0.7686",\
+            "0.6579, 0.6753, 0.7072, 0.7471, 1.019" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        cell_fall (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.2139, 0.2193, 0.2397, 0.2958, 0.5014",\
-            "0.2228, 0.2307, 0.2503, 0.3072, 0.5122",\
-            "0.2656, 0.2746, 0.2941, 0.3503, 0.556",\
-            "0.4521, 0.4583, 0.4859, 0.5345, 0.7407",\
-            "1.033, 1.032, 1.103, 1.194, 1.407" );
+            "0.2157, 0.2219, 0.2405, 0.2972, 0.5017",\
+            "0.2286, 0.2348, 0.2534, 0.3101, 0.5147",\
+            "0.2761, 0.2823, 0.3008, 0.3575, 0.5621",\
+            "0.4708, 0.4769, 0.4955, 0.5521, 0.7569",\
+            "1.09, 1.103, 1.139, 1.215, 1.424",\
+            "1.911, 1.954, 2.067, 2.287, 2.621" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        fall_transition (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.1274, 0.09396, 0.1051, 0.1952, 0.595",\
-            "0.1298, 0.09604, 0.1063, 0.1951, 0.5956",\
-            "0.1211, 0.0962, 0.1029, 0.1968, 0.5957",\
-            "0.1062, 0.09642, 0.1078, 0.1991, 0.5985",\
-            "0.6149, 0.5057, 0.2536, 0.2809, 0.6331" );
+            "0.071, 0.07683, 0.09859, 0.1911, 0.5853",\
+            "0.07105, 0.07677, 0.09866, 0.191, 0.5852",\
+            "0.0711, 0.07714, 0.09866, 0.1912, 0.5853",\
+            "0.07283, 0.07925, 0.101, 0.1929, 0.5856",\
+            "0.185, 0.1881, 0.1999, 0.2608, 0.6111",\
+            "0.6457, 0.6607, 0.6874, 0.7289, 0.9412" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        rise_power (energy_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.01717, 0.01538, 0.01737, 0.01665, 0.01669",\
-            "0.01698, 0.01475, 0.01771, 0.01664, 0.01668",\
-            "0.01645, 0.01496, 0.01653, 0.01661, 0.01666",\
-            "0.01658, 0.01525, 0.01737, 0.01661, 0.01662",\
-            "0.01717, 0.01661, 0.0165, 0.01655, 0.01658" );
+            "0.004424, 0.004446, 0.004503, 0.004589, 0.004636",\
+            "0.00441, 0.004433, 0.00449, 0.004579, 0.004631",\
+            "0.004377, 0.0044, 0.004455, 0.004536, 0.004597",\
+            "0.004324, 0.004342, 0.004381, 0.004449, 0.004516",\
+            "0.004372, 0.004375, 0.004387, 0.004439, 0.004516",\
+            "0.005256, 0.005225, 0.005151, 0.005048, 0.00498" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        fall_power (energy_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.04007, 0.03991, 0.03785, 0.03566, 0.0351",\
-            "0.03566, 0.03574, 0.03581, 0.0354, 0.03552",\
-            "0.0354, 0.03548, 0.03673, 0.03563, 0.03566",\
-            "0.03548, 0.03587, 0.03549, 0.03551, 0.03562",\
-            "0.03533, 0.03559, 0.03535, 0.03535, 0.03546" );
+            "0.005761, 0.005791, 0.005871, 0.005998, 0.00607",\
+            "0.005756, 0.005786, 0.005866, 0.005995, 0.006069",\
+            "0.005739, 0.005768, 0.005842, 0.00596, 0.006045",\
+            "0.005664, 0.005684, 0.005737, 0.005835, 0.005941",\
+            "0.005646, 0.005651, 0.00567, 0.00573, 0.005829",\
+            "0.006382, 0.006342, 0.006256, 0.006157, 0.006136" );
         }
       }
     }
@@ -638,7 +682,9 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0247;
+      capacitance : 0.02296;
+      rise_capacitance : 0.02276;
+      fall_capacitance : 0.02316;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -652,68 +698,74 @@ library (ulvb_fast__tt_025C_0v45) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        cell_rise (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.02841, 0.03239, 0.04953, 0.1152, 0.3779",\
-            "0.03977, 0.04407, 0.06184, 0.1279, 0.3879",\
-            "0.07745, 0.09026, 0.1092, 0.1761, 0.4394",\
-            "0.1572, 0.1978, 0.2573, 0.3682, 0.6332",\
-            "0.2765, 0.3055, 0.4962, 0.8581, 1.398" );
+            "0.02848, 0.03307, 0.04978, 0.1153, 0.3759",\
+            "0.04113, 0.04573, 0.06253, 0.1282, 0.3889",\
+            "0.08795, 0.09328, 0.1099, 0.1755, 0.4364",\
+            "0.1926, 0.2126, 0.266, 0.3703, 0.631",\
+            "0.2665, 0.3283, 0.5016, 0.8671, 1.402",\
+            "-0.1772, -0.03623, 0.3905, 1.433, 3.217" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        rise_transition (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.04436, 0.04484, 0.08283, 0.2202, 0.7856",\
-            "0.04413, 0.05199, 0.07786, 0.2178, 0.7528",\
-            "0.07018, 0.07567, 0.09229, 0.2197, 0.7727",\
-            "0.3321, 0.2594, 0.25, 0.312, 0.7869",\
-            "1.358, 0.8965, 0.8801, 1.005, 1.234" );
+            "0.03508, 0.04397, 0.07728, 0.2105, 0.7437",\
+            "0.03508, 0.04398, 0.07729, 0.2106, 0.7436",\
+            "0.05329, 0.05946, 0.08615, 0.2111, 0.7437",\
+            "0.2068, 0.2152, 0.235, 0.3014, 0.7573",\
+            "0.6964, 0.7353, 0.8306, 0.9792, 1.201",\
+            "1.95, 2.078, 2.44, 3.158, 3.957" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        cell_fall (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.02388, 0.02736, 0.0407, 0.0925, 0.2962",\
-            "0.03619, 0.03976, 0.0552, 0.1042, 0.3085",\
-            "0.07972, 0.09545, 0.1094, 0.1591, 0.3568",\
-            "0.2485, 0.2821, 0.3218, 0.389, 0.5831",\
-            "0.8305, 0.8126, 0.9143, 1.164, 1.507" );
+            "0.02436, 0.02792, 0.04088, 0.09169, 0.2938",\
+            "0.03896, 0.04258, 0.05573, 0.1068, 0.3091",\
+            "0.0945, 0.09803, 0.1111, 0.1625, 0.3651",\
+            "0.2798, 0.2928, 0.3266, 0.3917, 0.5946",\
+            "0.7651, 0.812, 0.9377, 1.183, 1.514",\
+            "2.016, 2.143, 2.512, 3.333, 4.571" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        fall_transition (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.03186, 0.0396, 0.06213, 0.164, 0.566",\
-            "0.02779, 0.0403, 0.06149, 0.1626, 0.5659",\
-            "0.05901, 0.04936, 0.06496, 0.162, 0.5782",\
-            "0.2706, 0.2148, 0.1512, 0.2082, 0.5909",\
-            "1.082, 0.9318, 0.6442, 0.6891, 0.812" );
+            "0.02661, 0.03331, 0.05842, 0.1589, 0.5606",\
+            "0.02662, 0.03331, 0.05842, 0.1589, 0.5606",\
+            "0.03406, 0.03927, 0.06099, 0.1589, 0.5608",\
+            "0.1311, 0.1349, 0.1435, 0.1999, 0.5628",\
+            "0.5119, 0.5315, 0.5743, 0.6268, 0.7838",\
+            "1.628, 1.714, 1.94, 2.308, 2.584" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        rise_power (energy_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.002826, 0.007453, 0.004611, 0.006767, 0.005949",\
-            "0.003541, 0.008639, 0.009134, 0.005468, 0.006138",\
-            "-0.002005, 0.008387, 0.005088, 0.005877, 0.0058",\
-            "0.00571, 0.005807, 0.005669, 0.005859, 0.005895",\
-            "0.006026, 0.0062, 0.006099, 0.005964, 0.005829" );
+            "0.004767, 0.004779, 0.004796, 0.004809, 0.004817",\
+            "0.004688, 0.004711, 0.004754, 0.004793, 0.004813",\
+            "0.004596, 0.004618, 0.004672, 0.004749, 0.0048",\
+            "0.004587, 0.004592, 0.004613, 0.004676, 0.004762",\
+            "0.004986, 0.00496, 0.004897, 0.004801, 0.004773",\
+            "0.007226, 0.007137, 0.006886, 0.006355, 0.005647" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        fall_power (energy_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.02892, 0.02892, 0.02876, 0.02832, 0.02857",\
-            "0.02879, 0.02791, 0.02929, 0.02849, 0.02856",\
-            "0.02891, 0.02843, 0.02828, 0.02846, 0.02853",\
-            "0.02826, 0.02825, 0.02831, 0.02834, 0.02844",\
-            "0.02875, 0.02862, 0.02844, 0.0284, 0.02833" );
+            "-0.0008647, -0.0008482, -0.0008212, -0.0008008, -0.0007987",\
+            "-0.0009961, -0.000965, -0.0009008, -0.0008345, -0.0008094",\
+            "-0.001147, -0.001119, -0.001047, -0.0009272, -0.0008456",\
+            "-0.001222, -0.001212, -0.001176, -0.001085, -0.0009521",\
+            "-0.0009768, -0.001002, -0.001057, -0.001117, -0.001101",\
+            "0.0008371, 0.0007223, 0.0004158, -0.0001516, -0.0007636" );
         }
       }
     }
@@ -748,7 +800,9 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.006199;
+      capacitance : 0.005666;
+      rise_capacitance : 0.005629;
+      fall_capacitance : 0.005702;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -762,68 +816,74 @@ library (ulvb_fast__tt_025C_0v45) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        cell_rise (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.03151, 0.04987, 0.1155, 0.378, 1.43",\
-            "0.04305, 0.0609, 0.1275, 0.3895, 1.441",\
-            "0.08284, 0.1045, 0.1714, 0.4364, 1.486",\
-            "0.1888, 0.2481, 0.3669, 0.6282, 1.683",\
-            "0.192, 0.4854, 0.838, 1.386, 2.459" );
+            "0.03171, 0.04955, 0.115, 0.3757, 1.418",\
+            "0.04438, 0.0623, 0.1279, 0.3886, 1.431",\
+            "0.09181, 0.1096, 0.1753, 0.4362, 1.478",\
+            "0.2072, 0.2655, 0.37, 0.6308, 1.673",\
+            "0.3118, 0.5003, 0.8664, 1.402, 2.453",\
+            "-0.07395, 0.3876, 1.431, 3.216, 5.522" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        rise_transition (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.04799, 0.08815, 0.2261, 0.7888, 3.068",\
-            "0.04961, 0.0873, 0.2136, 0.793, 3.066",\
-            "0.07808, 0.1012, 0.2249, 0.7798, 3.048",\
-            "0.4116, 0.2873, 0.3187, 0.7863, 2.962",\
-            "1.605, 1.105, 1.043, 1.236, 3.062" );
+            "0.04154, 0.07708, 0.2103, 0.7435, 2.876",\
+            "0.04157, 0.07708, 0.2103, 0.7434, 2.876",\
+            "0.05785, 0.0861, 0.211, 0.7435, 2.876",\
+            "0.2136, 0.2353, 0.3016, 0.7572, 2.876",\
+            "0.7257, 0.8305, 0.9795, 1.202, 2.951",\
+            "2.044, 2.438, 3.157, 3.957, 4.815" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        cell_fall (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.02648, 0.04021, 0.0923, 0.296, 1.108",\
-            "0.03881, 0.05282, 0.1045, 0.3083, 1.121",\
-            "0.08405, 0.1068, 0.1596, 0.3567, 1.174",\
-            "0.2519, 0.3069, 0.3886, 0.5829, 1.368",\
-            "0.8359, 0.9431, 1.163, 1.507, 2.312" );
+            "0.02686, 0.0407, 0.0915, 0.2936, 1.102",\
+            "0.04151, 0.05556, 0.1066, 0.3089, 1.117",\
+            "0.09699, 0.111, 0.1623, 0.3649, 1.173",\
+            "0.2893, 0.3263, 0.3916, 0.5944, 1.403",\
+            "0.7996, 0.9368, 1.183, 1.514, 2.323",\
+            "2.11, 2.51, 3.332, 4.57, 6.005" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        fall_transition (delay_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.04111, 0.06995, 0.1732, 0.569, 2.2",\
-            "0.03913, 0.06812, 0.1706, 0.5688, 2.2",\
-            "0.06501, 0.08199, 0.1636, 0.5782, 2.205",\
-            "0.2378, 0.2064, 0.2155, 0.5909, 2.207",\
-            "1.075, 1.011, 0.6953, 0.8176, 2.211" );
+            "0.03149, 0.05826, 0.1587, 0.5605, 2.168",\
+            "0.0315, 0.05827, 0.1587, 0.5604, 2.167",\
+            "0.0379, 0.06091, 0.1587, 0.5606, 2.168",\
+            "0.1343, 0.1438, 0.2, 0.5627, 2.168",\
+            "0.5273, 0.5747, 0.6273, 0.7839, 2.182",\
+            "1.692, 1.939, 2.308, 2.585, 3.132" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        rise_power (energy_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.001604, 0.001531, 0.001234, 0.001462, 0.001469",\
-            "0.001044, 0.001806, 0.001482, 0.00146, 0.001472",\
-            "0.001478, 0.001658, 0.001723, 0.001479, 0.001489",\
-            "0.001587, 0.001492, 0.001454, 0.001472, 0.001468",\
-            "0.00152, 0.001515, 0.001491, 0.001434, 0.001485" );
+            "0.001197, 0.001202, 0.001205, 0.001207, 0.00121",\
+            "0.00118, 0.001191, 0.001201, 0.001206, 0.001211",\
+            "0.001157, 0.001171, 0.00119, 0.001203, 0.001211",\
+            "0.001152, 0.001157, 0.001172, 0.001193, 0.001209",\
+            "0.001246, 0.001228, 0.001204, 0.001196, 0.001208",\
+            "0.001794, 0.001726, 0.001593, 0.001416, 0.001306" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4");
+        fall_power (energy_6x5) {
+          index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.007143, 0.00729, 0.007209, 0.007156, 0.00713",\
-            "0.007096, 0.007068, 0.007114, 0.007139, 0.007129",\
-            "0.007062, 0.007117, 0.007115, 0.007127, 0.007126",\
-            "0.007068, 0.007066, 0.007079, 0.007104, 0.007117",\
-            "0.007176, 0.007128, 0.007084, 0.007075, 0.007089" );
+            "-0.000224, -0.0002165, -0.0002115, -0.0002109, -0.0002168",\
+            "-0.0002536, -0.0002361, -0.0002198, -0.0002136, -0.0002176",\
+            "-0.0002913, -0.000272, -0.0002426, -0.0002225, -0.0002209",\
+            "-0.0003131, -0.0003037, -0.0002813, -0.0002488, -0.0002323",\
+            "-0.0002579, -0.0002734, -0.0002888, -0.0002853, -0.0002656",\
+            "0.0001791, 9.553e-05, -4.676e-05, -0.0002003, -0.0002916" );
         }
       }
     }
@@ -831,9 +891,9 @@ library (ulvb_fast__tt_025C_0v45) {
   cell (ulvb_fast__tie_hi) {
     area : 9.3840;
     cell_footprint : "tie_hi";
-    cell_leakage_power : 9.758e-08;
+    cell_leakage_power : -2.439e-06;
     leakage_power () {
-      value : 9.758e-08;
+      value : -2.439e-06;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -861,9 +921,9 @@ library (ulvb_fast__tt_025C_0v45) {
   cell (ulvb_fast__tie_lo) {
     area : 9.3840;
     cell_footprint : "tie_lo";
-    cell_leakage_power : 9.758e-08;
+    cell_leakage_power : -2.244e-06;
     leakage_power () {
-      value : 9.758e-08;
+      value : -2.244e-06;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;

@@ -1,4 +1,4 @@
-// ulvb_lean: behavioural models; specify delays in us from the tt 0.45 V Liberty (input transition index 2, load index 2)
+// ulvb_lean: behavioural models; specify delays in us from the tt 0.45 V Liberty (input transition index 3, load index 3)
 `timescale 1us/1ps
 
 `celldefine
@@ -14,7 +14,7 @@ module ulvb_lean__boot_conv (Y, A, VPWR, VGND);
   inout VPWR, VGND;
   assign Y = A;
   specify
-    (A +=> Y) = (3.11, 7.259);
+    (A +=> Y) = (4.695, 8.991);
   endspecify
 endmodule
 `endcelldefine
@@ -26,7 +26,7 @@ module ulvb_lean__boot_ee (Y, A, VPWR, VGND);
   inout VPWR, VGND;
   assign Y = A;
   specify
-    (A +=> Y) = (3.644, 11.18);
+    (A +=> Y) = (5.257, 12.61);
   endspecify
 endmodule
 `endcelldefine
@@ -38,7 +38,7 @@ module ulvb_lean__buf_8 (X, A, VPWR, VGND, VPB, VNB);
   inout VPWR, VGND, VPB, VNB;
   assign X = A;
   specify
-    (A +=> X) = (4.87, 9.974);
+    (A +=> X) = (6.8, 12.15);
   endspecify
 endmodule
 `endcelldefine
@@ -50,7 +50,7 @@ module ulvb_lean__clkbuf_16 (X, A, VPWR, VGND, VPB, VNB);
   inout VPWR, VGND, VPB, VNB;
   assign X = A;
   specify
-    (A +=> X) = (8.026, 7.214);
+    (A +=> X) = (9.748, 8.968);
   endspecify
 endmodule
 `endcelldefine
@@ -92,7 +92,7 @@ module ulvb_lean__inv_16 (Y, A, VPWR, VGND, VPB, VNB);
   inout VPWR, VGND, VPB, VNB;
   assign Y = ~A;
   specify
-    (A -=> Y) = (1.261, 0.999);
+    (A -=> Y) = (2.886, 2.467);
   endspecify
 endmodule
 `endcelldefine
@@ -104,7 +104,7 @@ module ulvb_lean__inv_4 (Y, A, VPWR, VGND, VPB, VNB);
   inout VPWR, VGND, VPB, VNB;
   assign Y = ~A;
   specify
-    (A -=> Y) = (1.668, 1.276);
+    (A -=> Y) = (4.502, 3.557);
   endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,16 @@
 library (ulvb_lean__ss_n40C_0v45) {
+  /* ulvbootlabs, characterized by ngspice on the Magic C-only extraction (src/ulvbootlabs/characterize.py)
+     and checked against an independent bench (src/ulvbootlabs/libcheck, reports/liberty-check.md).
+     Each input level is held 5 s; the input is high from the DC point, falls at 1 hold (preamble), rises
+     at 2 and falls at 3 holds (the measured edges), each a linear ramp of slew / 0.8.
+     Delays 50 % in to 50 % out; transitions 10-90 %.
+     Internal energy (rise_power, fall_power, pJ): VDD x the integral, over the hold after the edge starts, of the
+     current drawn from VPWR and VPB less that current's mean over the hold's last 10 % (leakage left out), less
+     C_load x VDD^2 on an output rise. Pin capacitance: the input's charge during its ramp / VDD at the middle
+     table point, rise and fall; capacitance is their mean. Leakage: VDD x (I(VPWR) + I(VPB)) at the DC
+     operating point of each input state (the steady state; where DC needs ngspice's pseudo-transient, at the end
+     of a 1 s (tt) or 1000 s (ss) hold after an edge into the state). max_transition is the largest input-slew index;
+     max_capacitance the largest load whose output transitions stay within it. */
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1us";
@@ -30,16 +42,16 @@ library (ulvb_lean__ss_n40C_0v45) {
   voltage_map (VPB, 0.45);
   voltage_map (VNB, 0);
   default_max_transition : 9.6e+05;
-  lu_table_template (delay_5x5) {
+  lu_table_template (delay_6x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+    index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
     index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
   }
-  power_lut_template (energy_5x5) {
+  power_lut_template (energy_6x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+    index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
     index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
   }
   cell (ulvb_lean__tap) {
@@ -62,14 +74,14 @@ library (ulvb_lean__ss_n40C_0v45) {
   cell (ulvb_lean__boot_conv) {
     area : 110.2620;
     cell_footprint : "boot_conv";
-    cell_leakage_power : 9.085e-07;
+    cell_leakage_power : -1.753e-05;
     leakage_power () {
       when : "!A";
-      value : 4.254e-07;
+      value : -2.15e-05;
     }
     leakage_power () {
       when : "A";
-      value : 1.392e-06;
+      value : -1.356e-05;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -81,7 +93,9 @@ library (ulvb_lean__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.009007;
+      capacitance : 0.00798;
+      rise_capacitance : 0.009;
+      fall_capacitance : 0.006961;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -95,68 +109,74 @@ library (ulvb_lean__ss_n40C_0v45) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        cell_rise (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1478, 1742, 2687, 6325, 2.142e+04",\
-            "2632, 2792, 3391, 5926, 1.63e+04",\
-            "5220, 5756, 7764, 1.213e+04, 2.81e+04",\
-            "1.653e+04, 1.752e+04, 2.101e+04, 2.7e+04, 3.809e+04",\
-            "5.864e+04, 5.969e+04, 6.186e+04, 6.96e+04, 8.157e+04" );
+            "1250, 1403, 1966, 4203, 1.318e+04",\
+            "2789, 2912, 3363, 5155, 1.233e+04",\
+            "7862, 8000, 8403, 9960, 1.626e+04",\
+            "2.272e+04, 2.314e+04, 2.415e+04, 2.612e+04, 3.209e+04",\
+            "5.81e+04, 5.943e+04, 6.281e+04, 6.915e+04, 7.89e+04",\
+            "1.094e+05, 1.129e+05, 1.221e+05, 1.431e+05, 1.774e+05" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        rise_transition (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1716, 2287, 4910, 1.655e+04, 5.411e+04",\
-            "2141, 2463, 3938, 1.07e+04, 3.7e+04",\
-            "8525, 9037, 1.086e+04, 2.07e+04, 6.156e+04",\
-            "1.482e+04, 1.87e+04, 2.101e+04, 2.194e+04, 3.802e+04",\
-            "1.928e+04, 1.885e+04, 2.051e+04, 2.336e+04, 4.061e+04" );
+            "892.6, 1279, 2737, 8595, 3.237e+04",\
+            "721.8, 1028, 2188, 6855, 2.576e+04",\
+            "932.1, 1149, 2046, 5998, 2.253e+04",\
+            "2796, 3134, 3872, 6792, 2.23e+04",\
+            "8837, 9886, 1.257e+04, 1.671e+04, 3.078e+04",\
+            "2.674e+04, 2.936e+04, 3.759e+04, 5.516e+04, 8.075e+04" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        cell_fall (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "3.773e+04, 3.936e+04, 4.218e+04, 4.534e+04, 5.075e+04",\
-            "3.808e+04, 3.954e+04, 4.284e+04, 4.608e+04, 5.113e+04",\
-            "4.187e+04, 4.27e+04, 4.456e+04, 4.87e+04, 5.462e+04",\
-            "6.464e+04, 6.572e+04, 6.847e+04, 7.326e+04, 7.724e+04",\
-            "1.642e+05, 1.653e+05, 1.679e+05, 1.726e+05, 1.764e+05" );
+            "3.84e+04, 3.96e+04, 4.222e+04, 4.638e+04, 5.151e+04",\
+            "3.915e+04, 4.034e+04, 4.295e+04, 4.709e+04, 5.219e+04",\
+            "4.363e+04, 4.481e+04, 4.739e+04, 5.147e+04, 5.65e+04",\
+            "6.681e+04, 6.799e+04, 7.052e+04, 7.454e+04, 7.95e+04",\
+            "1.649e+05, 1.661e+05, 1.685e+05, 1.725e+05, 1.773e+05",\
+            "5.338e+05, 5.367e+05, 5.43e+05, 5.52e+05, 5.616e+05" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        fall_transition (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2.144e+04, 2.147e+04, 2.119e+04, 2.423e+04, 2.314e+04",\
-            "2.154e+04, 2.168e+04, 2.152e+04, 2.114e+04, 2.395e+04",\
-            "2.017e+04, 1.995e+04, 2.228e+04, 2.271e+04, 2.235e+04",\
-            "1.965e+04, 2.087e+04, 2.188e+04, 2.161e+04, 2.606e+04",\
-            "1.769e+04, 1.991e+04, 2.014e+04, 1.984e+04, 2.381e+04" );
+            "1.301e+04, 1.344e+04, 1.431e+04, 1.543e+04, 1.671e+04",\
+            "1.299e+04, 1.342e+04, 1.427e+04, 1.538e+04, 1.662e+04",\
+            "1.291e+04, 1.331e+04, 1.41e+04, 1.52e+04, 1.638e+04",\
+            "1.288e+04, 1.332e+04, 1.405e+04, 1.532e+04, 1.634e+04",\
+            "1.377e+04, 1.408e+04, 1.671e+04, 1.636e+04, 1.665e+04",\
+            "3.612e+04, 3.597e+04, 3.507e+04, 3.303e+04, 3.108e+04" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        rise_power (energy_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.004657, 0.004656, 0.004562, 0.004739, 0.004132",\
-            "0.004845, 0.004814, 0.00486, 0.004993, 0.004433",\
-            "0.004725, 0.004722, 0.00462, 0.0042, 0.004156",\
-            "0.003732, 0.003623, 0.003227, 0.002885, 0.001272",\
-            "0.003979, 0.003915, 0.003365, 0.0008833, 0.003081" );
+            "0.004236, 0.004248, 0.004257, 0.00428, 0.004307",\
+            "0.004231, 0.004232, 0.004254, 0.004281, 0.004306",\
+            "0.004187, 0.004195, 0.004215, 0.004228, 0.004273",\
+            "0.004137, 0.004147, 0.004151, 0.004187, 0.004225",\
+            "0.004088, 0.004118, 0.004126, 0.004149, 0.004159",\
+            "0.004113, 0.004114, 0.004128, 0.00413, 0.004145" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        fall_power (energy_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.008711, 0.008727, 0.008861, 0.008931, 0.008774",\
-            "0.008828, 0.008868, 0.008966, 0.00909, 0.009004",\
-            "0.009294, 0.009374, 0.009394, 0.009027, 0.008763",\
-            "0.009167, 0.009097, 0.008976, 0.008896, 0.009029",\
-            "0.008773, 0.008733, 0.008653, 0.008681, 0.008756" );
+            "0.00884, 0.00885, 0.008867, 0.00889, 0.008906",\
+            "0.008798, 0.008806, 0.008829, 0.008851, 0.00887",\
+            "0.008786, 0.008794, 0.008817, 0.008846, 0.00887",\
+            "0.008799, 0.008805, 0.00882, 0.008842, 0.008864",\
+            "0.00881, 0.008805, 0.008819, 0.008853, 0.00888",\
+            "0.008927, 0.00892, 0.008901, 0.008894, 0.008907" );
         }
       }
     }
@@ -164,14 +184,14 @@ library (ulvb_lean__ss_n40C_0v45) {
   cell (ulvb_lean__boot_ee) {
     area : 119.6460;
     cell_footprint : "boot_ee";
-    cell_leakage_power : 8.593e-06;
+    cell_leakage_power : 4.507e-05;
     leakage_power () {
       when : "!A";
-      value : 1.548e-05;
+      value : 4.542e-05;
     }
     leakage_power () {
       when : "A";
-      value : 1.704e-06;
+      value : 4.473e-05;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -183,7 +203,9 @@ library (ulvb_lean__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.01184;
+      capacitance : 0.01057;
+      rise_capacitance : 0.01183;
+      fall_capacitance : 0.009309;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -197,68 +219,74 @@ library (ulvb_lean__ss_n40C_0v45) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        cell_rise (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "3160, 3970, 7055, 2.004e+04, 6.948e+04",\
-            "4328, 5066, 8101, 2.076e+04, 6.912e+04",\
-            "9168, 1.004e+04, 1.302e+04, 2.626e+04, 8.134e+04",\
-            "2.553e+04, 2.685e+04, 3.176e+04, 4.656e+04, 1.045e+05",\
-            "6.452e+04, 6.624e+04, 7.109e+04, 8.058e+04, 1.105e+05" );
+            "3317, 4234, 7615, 2.102e+04, 7.455e+04",\
+            "4696, 5528, 8605, 2.082e+04, 6.96e+04",\
+            "9519, 1.028e+04, 1.309e+04, 2.425e+04, 6.881e+04",\
+            "2.515e+04, 2.583e+04, 2.806e+04, 3.75e+04, 7.786e+04",\
+            "6.49e+04, 6.645e+04, 7.054e+04, 7.973e+04, 1.102e+05",\
+            "1.324e+05, 1.36e+05, 1.456e+05, 1.669e+05, 2.07e+05" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        rise_transition (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "5045, 8461, 1.796e+04, 4.756e+04, 1.78e+05",\
-            "5214, 8225, 1.752e+04, 4.688e+04, 1.743e+05",\
-            "1.204e+04, 1.372e+04, 2.126e+04, 5.446e+04, 1.984e+05",\
-            "2.093e+04, 2.121e+04, 2.759e+04, 5.97e+04, 2.086e+05",\
-            "1.915e+04, 2.047e+04, 2.172e+04, 3.802e+04, 1.212e+05" );
+            "5375, 7702, 1.642e+04, 5.134e+04, 1.912e+05",\
+            "4897, 7014, 1.495e+04, 4.673e+04, 1.74e+05",\
+            "4433, 6370, 1.363e+04, 4.267e+04, 1.588e+05",\
+            "4538, 5906, 1.165e+04, 3.762e+04, 1.433e+05",\
+            "1.01e+04, 1.175e+04, 1.623e+04, 3.266e+04, 1.205e+05",\
+            "2.76e+04, 3.059e+04, 3.966e+04, 6.099e+04, 1.166e+05" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        cell_fall (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "5.963e+04, 6.144e+04, 6.603e+04, 7.211e+04, 8.075e+04",\
-            "6.064e+04, 6.242e+04, 6.688e+04, 7.315e+04, 8.179e+04",\
-            "6.517e+04, 6.704e+04, 7.083e+04, 7.782e+04, 8.611e+04",\
-            "8.708e+04, 8.865e+04, 9.234e+04, 9.908e+04, 1.065e+05",\
-            "1.853e+05, 1.868e+05, 1.903e+05, 1.969e+05, 2.039e+05" );
+            "5.997e+04, 6.18e+04, 6.579e+04, 7.217e+04, 8.026e+04",\
+            "6.053e+04, 6.234e+04, 6.628e+04, 7.259e+04, 8.057e+04",\
+            "6.466e+04, 6.644e+04, 7.029e+04, 7.644e+04, 8.417e+04",\
+            "8.771e+04, 8.947e+04, 9.326e+04, 9.929e+04, 1.069e+05",\
+            "1.857e+05, 1.874e+05, 1.911e+05, 1.972e+05, 2.046e+05",\
+            "5.751e+05, 5.78e+05, 5.835e+05, 5.915e+05, 6.002e+05" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        fall_transition (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2.832e+04, 2.838e+04, 2.63e+04, 3.186e+04, 3.325e+04",\
-            "2.842e+04, 2.877e+04, 2.711e+04, 3.183e+04, 3.308e+04",\
-            "2.428e+04, 2.463e+04, 3.068e+04, 3.004e+04, 3.398e+04",\
-            "2.34e+04, 2.774e+04, 2.958e+04, 2.612e+04, 3.217e+04",\
-            "2.312e+04, 2.453e+04, 2.958e+04, 2.666e+04, 3.207e+04" );
+            "2.075e+04, 2.138e+04, 2.272e+04, 2.481e+04, 2.773e+04",\
+            "2.064e+04, 2.127e+04, 2.253e+04, 2.459e+04, 2.738e+04",\
+            "2.032e+04, 2.093e+04, 2.208e+04, 2.394e+04, 2.651e+04",\
+            "2.025e+04, 2.08e+04, 2.192e+04, 2.36e+04, 2.621e+04",\
+            "2.085e+04, 2.146e+04, 2.302e+04, 2.491e+04, 2.649e+04",\
+            "3.729e+04, 3.615e+04, 3.431e+04, 3.107e+04, 3.005e+04" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        rise_power (energy_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.005232, 0.005235, 0.005202, 0.005089, 0.00504",\
-            "0.005399, 0.005392, 0.005406, 0.005325, 0.005237",\
-            "0.005195, 0.005267, 0.005032, 0.004981, 0.005014",\
-            "0.004496, 0.004459, 0.004427, 0.004211, 0.004209",\
-            "0.004476, 0.004239, 0.003677, 0.004261, 0.004565" );
+            "0.004703, 0.00471, 0.004718, 0.004737, 0.004767",\
+            "0.004716, 0.004725, 0.004735, 0.004762, 0.004778",\
+            "0.004693, 0.004733, 0.004739, 0.004761, 0.00479",\
+            "0.004666, 0.004665, 0.004673, 0.004683, 0.004709",\
+            "0.004617, 0.004623, 0.00464, 0.004661, 0.004686",\
+            "0.004598, 0.0046, 0.004623, 0.004645, 0.004656" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        fall_power (energy_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.009327, 0.009251, 0.009211, 0.009295, 0.00938",\
-            "0.009466, 0.009476, 0.009417, 0.009505, 0.009565",\
-            "0.009415, 0.00939, 0.009316, 0.009275, 0.009197",\
-            "0.009709, 0.009658, 0.009505, 0.009494, 0.009635",\
-            "0.009727, 0.009686, 0.009619, 0.009451, 0.009374" );
+            "0.009278, 0.009287, 0.009305, 0.009313, 0.009307",\
+            "0.009245, 0.00926, 0.009276, 0.009278, 0.009278",\
+            "0.009229, 0.009238, 0.009257, 0.009273, 0.009277",\
+            "0.00921, 0.009222, 0.00925, 0.009251, 0.009274",\
+            "0.009213, 0.009213, 0.009222, 0.009241, 0.009254",\
+            "0.009217, 0.00922, 0.009229, 0.009222, 0.009368" );
         }
       }
     }
@@ -266,14 +294,14 @@ library (ulvb_lean__ss_n40C_0v45) {
   cell (ulvb_lean__buf_8) {
     area : 30.4980;
     cell_footprint : "buf";
-    cell_leakage_power : 8.376e-06;
+    cell_leakage_power : -1.249e-05;
     leakage_power () {
       when : "!A";
-      value : 5.714e-06;
+      value : -1.327e-05;
     }
     leakage_power () {
       when : "A";
-      value : 1.104e-05;
+      value : -1.171e-05;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -293,7 +321,9 @@ library (ulvb_lean__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.004823;
+      capacitance : 0.004445;
+      rise_capacitance : 0.004779;
+      fall_capacitance : 0.004112;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -307,68 +337,74 @@ library (ulvb_lean__ss_n40C_0v45) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        cell_rise (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "5399, 6546, 1.084e+04, 2.843e+04, 9.735e+04",\
-            "6626, 7731, 1.215e+04, 2.927e+04, 9.809e+04",\
-            "1.035e+04, 1.139e+04, 1.546e+04, 3.261e+04, 1.011e+05",\
-            "3.025e+04, 3.191e+04, 3.711e+04, 5.396e+04, 1.224e+05",\
-            "7.175e+04, 7.288e+04, 7.736e+04, 9.387e+04, 1.622e+05" );
+            "5165, 6338, 1.069e+04, 2.795e+04, 9.682e+04",\
+            "6718, 7891, 1.224e+04, 2.951e+04, 9.84e+04",\
+            "1.167e+04, 1.284e+04, 1.719e+04, 3.446e+04, 1.034e+05",\
+            "2.744e+04, 2.859e+04, 3.288e+04, 5.007e+04, 1.189e+05",\
+            "7.083e+04, 7.207e+04, 7.646e+04, 9.348e+04, 1.619e+05",\
+            "1.61e+05, 1.634e+05, 1.701e+05, 1.89e+05, 2.571e+05" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        rise_transition (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "8948, 9933, 2.077e+04, 5.418e+04, 1.934e+05",\
-            "9160, 1.03e+04, 2.055e+04, 5.411e+04, 1.923e+05",\
-            "1.319e+04, 1.507e+04, 2.313e+04, 5.341e+04, 1.924e+05",\
-            "1.391e+04, 1.585e+04, 2.474e+04, 5.614e+04, 1.924e+05",\
-            "2.027e+04, 2.043e+04, 2.832e+04, 5.613e+04, 1.921e+05" );
+            "7372, 9690, 1.839e+04, 5.317e+04, 1.923e+05",\
+            "7372, 9689, 1.839e+04, 5.317e+04, 1.923e+05",\
+            "7376, 9690, 1.839e+04, 5.317e+04, 1.923e+05",\
+            "7653, 9913, 1.85e+04, 5.321e+04, 1.923e+05",\
+            "1.042e+04, 1.244e+04, 2.038e+04, 5.401e+04, 1.924e+05",\
+            "2.741e+04, 2.925e+04, 3.523e+04, 6.401e+04, 1.963e+05" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        cell_fall (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "3.311e+04, 3.394e+04, 3.646e+04, 4.191e+04, 4.638e+04",\
-            "3.439e+04, 3.516e+04, 3.758e+04, 4.313e+04, 4.761e+04",\
-            "3.839e+04, 3.978e+04, 4.202e+04, 4.484e+04, 5.149e+04",\
-            "6.418e+04, 6.492e+04, 6.726e+04, 7.275e+04, 7.721e+04",\
-            "1.651e+05, 1.66e+05, 1.686e+05, 1.735e+05, 1.779e+05" );
+            "3.474e+04, 3.569e+04, 3.803e+04, 4.224e+04, 4.795e+04",\
+            "3.628e+04, 3.724e+04, 3.957e+04, 4.379e+04, 4.949e+04",\
+            "4.225e+04, 4.319e+04, 4.553e+04, 4.974e+04, 5.545e+04",\
+            "6.695e+04, 6.791e+04, 7.022e+04, 7.444e+04, 8.016e+04",\
+            "1.661e+05, 1.671e+05, 1.694e+05, 1.736e+05, 1.792e+05",\
+            "5.398e+05, 5.422e+05, 5.477e+05, 5.567e+05, 5.672e+05" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        fall_transition (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.628e+04, 1.935e+04, 2.155e+04, 2.156e+04, 2.57e+04",\
-            "1.475e+04, 1.86e+04, 2.147e+04, 2.167e+04, 2.549e+04",\
-            "2.062e+04, 2.064e+04, 2.03e+04, 2.202e+04, 2.281e+04",\
-            "1.413e+04, 1.83e+04, 2.129e+04, 2.158e+04, 2.534e+04",\
-            "1.721e+04, 1.86e+04, 1.977e+04, 1.938e+04, 2.403e+04" );
+            "1.107e+04, 1.152e+04, 1.251e+04, 1.4e+04, 1.583e+04",\
+            "1.108e+04, 1.151e+04, 1.25e+04, 1.401e+04, 1.582e+04",\
+            "1.111e+04, 1.151e+04, 1.253e+04, 1.405e+04, 1.584e+04",\
+            "1.119e+04, 1.163e+04, 1.272e+04, 1.441e+04, 1.611e+04",\
+            "1.27e+04, 1.281e+04, 1.539e+04, 1.546e+04, 1.643e+04",\
+            "3.09e+04, 3.08e+04, 3.101e+04, 3.006e+04, 2.843e+04" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        rise_power (energy_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.002917, 0.002981, 0.002714, 0.002752, 0.002901",\
-            "0.002945, 0.003009, 0.002806, 0.002771, 0.002911",\
-            "0.002984, 0.003003, 0.002646, 0.002685, 0.002888",\
-            "0.002713, 0.002647, 0.002675, 0.002621, 0.00261",\
-            "0.002116, 0.002007, 0.002632, 0.002695, 0.00261" );
+            "0.003072, 0.003091, 0.003105, 0.003121, 0.003151",\
+            "0.003065, 0.00305, 0.003063, 0.003101, 0.003117",\
+            "0.003028, 0.003028, 0.003072, 0.003079, 0.003089",\
+            "0.002971, 0.002998, 0.003008, 0.003083, 0.00307",\
+            "0.00293, 0.002939, 0.002952, 0.003014, 0.003023",\
+            "0.002929, 0.002949, 0.00295, 0.002977, 0.002999" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        fall_power (energy_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.004107, 0.004132, 0.00419, 0.004255, 0.004237",\
-            "0.004108, 0.00413, 0.004189, 0.004255, 0.004249",\
-            "0.004164, 0.004207, 0.004268, 0.004261, 0.004187",\
-            "0.004196, 0.004178, 0.004175, 0.004229, 0.004227",\
-            "0.004042, 0.004042, 0.004037, 0.004048, 0.004108" );
+            "0.003767, 0.003775, 0.003794, 0.003811, 0.003819",\
+            "0.003754, 0.003764, 0.003783, 0.0038, 0.003805",\
+            "0.003741, 0.003755, 0.003771, 0.003788, 0.003793",\
+            "0.003733, 0.003735, 0.003753, 0.003777, 0.003786",\
+            "0.003689, 0.003678, 0.003701, 0.003763, 0.003781",\
+            "0.003695, 0.003703, 0.003714, 0.003727, 0.003759" );
         }
       }
     }
@@ -376,14 +412,14 @@ library (ulvb_lean__ss_n40C_0v45) {
   cell (ulvb_lean__clkbuf_16) {
     area : 58.6500;
     cell_footprint : "clkbuf";
-    cell_leakage_power : 2.503e-05;
+    cell_leakage_power : 0.0004221;
     leakage_power () {
       when : "!A";
-      value : 8.762e-06;
+      value : 0.0004153;
     }
     leakage_power () {
       when : "A";
-      value : 4.129e-05;
+      value : 0.000429;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -403,7 +439,9 @@ library (ulvb_lean__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.01211;
+      capacitance : 0.01144;
+      rise_capacitance : 0.01221;
+      fall_capacitance : 0.01068;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -417,68 +455,74 @@ library (ulvb_lean__ss_n40C_0v45) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        cell_rise (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "5330, 5858, 8116, 1.705e+04, 5.118e+04",\
-            "6833, 7397, 9605, 1.84e+04, 5.259e+04",\
-            "1.043e+04, 1.096e+04, 1.292e+04, 2.144e+04, 5.561e+04",\
-            "3.319e+04, 3.42e+04, 3.668e+04, 4.482e+04, 7.892e+04",\
-            "8.536e+04, 8.594e+04, 8.81e+04, 9.724e+04, 1.306e+05" );
+            "5198, 5787, 7976, 1.664e+04, 5.11e+04",\
+            "6778, 7366, 9553, 1.821e+04, 5.269e+04",\
+            "1.233e+04, 1.292e+04, 1.511e+04, 2.377e+04, 5.825e+04",\
+            "3.07e+04, 3.128e+04, 3.344e+04, 4.202e+04, 7.646e+04",\
+            "8.45e+04, 8.515e+04, 8.741e+04, 9.6e+04, 1.301e+05",\
+            "2.161e+05, 2.175e+05, 2.215e+05, 2.325e+05, 2.674e+05" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        rise_transition (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "8915, 9550, 1.617e+04, 3.146e+04, 1.002e+05",\
-            "8795, 9385, 1.582e+04, 3.136e+04, 9.992e+04",\
-            "1.301e+04, 1.342e+04, 1.845e+04, 3.12e+04, 9.974e+04",\
-            "1.316e+04, 1.435e+04, 1.848e+04, 3.533e+04, 9.96e+04",\
-            "2.01e+04, 2.01e+04, 2.513e+04, 3.519e+04, 1.007e+05" );
+            "6973, 8133, 1.248e+04, 2.987e+04, 9.943e+04",\
+            "6971, 8131, 1.248e+04, 2.987e+04, 9.943e+04",\
+            "6985, 8137, 1.247e+04, 2.987e+04, 9.943e+04",\
+            "7222, 8350, 1.262e+04, 2.993e+04, 9.946e+04",\
+            "9933, 1.094e+04, 1.483e+04, 3.119e+04, 9.988e+04",\
+            "2.681e+04, 2.749e+04, 3.024e+04, 4.362e+04, 1.063e+05" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        cell_fall (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2.293e+04, 2.34e+04, 2.5e+04, 2.885e+04, 3.153e+04",\
-            "2.411e+04, 2.454e+04, 2.602e+04, 2.999e+04, 3.291e+04",\
-            "3.055e+04, 3.072e+04, 3.113e+04, 3.281e+04, 3.479e+04",\
-            "5.473e+04, 5.516e+04, 5.66e+04, 6.028e+04, 6.284e+04",\
-            "1.56e+05, 1.563e+05, 1.574e+05, 1.607e+05, 1.636e+05" );
+            "2.521e+04, 2.559e+04, 2.666e+04, 2.901e+04, 3.262e+04",\
+            "2.678e+04, 2.716e+04, 2.823e+04, 3.059e+04, 3.419e+04",\
+            "3.277e+04, 3.314e+04, 3.422e+04, 3.657e+04, 4.016e+04",\
+            "5.751e+04, 5.789e+04, 5.895e+04, 6.13e+04, 6.491e+04",\
+            "1.567e+05, 1.571e+05, 1.581e+05, 1.604e+05, 1.64e+05",\
+            "5.135e+05, 5.149e+05, 5.187e+05, 5.261e+05, 5.36e+05" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        fall_transition (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.928e+04, 1.963e+04, 2.021e+04, 2.02e+04, 1.775e+04",\
-            "1.894e+04, 1.939e+04, 2.014e+04, 2.033e+04, 1.822e+04",\
-            "1.448e+04, 1.413e+04, 1.282e+04, 1.35e+04, 2.051e+04",\
-            "1.769e+04, 1.805e+04, 1.861e+04, 1.863e+04, 1.648e+04",\
-            "1.242e+04, 1.37e+04, 1.489e+04, 1.4e+04, 1.293e+04" );
+            "7593, 7783, 8287, 9234, 1.049e+04",\
+            "7613, 7777, 8298, 9228, 1.049e+04",\
+            "7620, 7786, 8314, 9279, 1.051e+04",\
+            "7783, 8058, 8382, 9581, 1.061e+04",\
+            "8973, 8883, 8757, 1.037e+04, 1.111e+04",\
+            "3.108e+04, 3.081e+04, 3.034e+04, 3.028e+04, 2.873e+04" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        rise_power (energy_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.005785, 0.005895, 0.005988, 0.005424, 0.005955",\
-            "0.005852, 0.005938, 0.005971, 0.005184, 0.005715",\
-            "0.005911, 0.005988, 0.005771, 0.00552, 0.005812",\
-            "0.005398, 0.005419, 0.005629, 0.004911, 0.005457",\
-            "0.006272, 0.00661, 0.00703, 0.005926, 0.006588" );
+            "0.00587, 0.005872, 0.005891, 0.005929, 0.005972",\
+            "0.005796, 0.005826, 0.005836, 0.00588, 0.005946",\
+            "0.005732, 0.005744, 0.005798, 0.005837, 0.005881",\
+            "0.005642, 0.005641, 0.005687, 0.005749, 0.005803",\
+            "0.005506, 0.005523, 0.005548, 0.005556, 0.005673",\
+            "0.005287, 0.005305, 0.005319, 0.005347, 0.005417" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        fall_power (energy_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.008443, 0.00846, 0.008508, 0.008503, 0.008521",\
-            "0.008429, 0.008436, 0.008486, 0.008499, 0.008516",\
-            "0.008254, 0.008277, 0.008338, 0.008462, 0.008747",\
-            "0.008142, 0.00821, 0.008372, 0.008446, 0.008453",\
-            "0.008211, 0.008215, 0.008247, 0.008334, 0.008352" );
+            "0.007976, 0.007985, 0.008011, 0.008045, 0.008057",\
+            "0.007951, 0.00796, 0.007985, 0.008022, 0.00804",\
+            "0.007926, 0.007929, 0.007956, 0.007995, 0.008011",\
+            "0.007863, 0.00788, 0.007901, 0.007918, 0.007951",\
+            "0.007687, 0.007674, 0.007685, 0.007877, 0.007921",\
+            "0.007667, 0.007673, 0.007675, 0.007716, 0.007751" );
         }
       }
     }
@@ -611,14 +655,14 @@ library (ulvb_lean__ss_n40C_0v45) {
   cell (ulvb_lean__inv_16) {
     area : 44.5740;
     cell_footprint : "inv";
-    cell_leakage_power : 9.344e-06;
+    cell_leakage_power : 0.0001198;
     leakage_power () {
       when : "!A";
-      value : 1.732e-05;
+      value : 0.0001311;
     }
     leakage_power () {
       when : "A";
-      value : 1.369e-06;
+      value : 0.0001085;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -638,7 +682,9 @@ library (ulvb_lean__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.03382;
+      capacitance : 0.03152;
+      rise_capacitance : 0.03356;
+      fall_capacitance : 0.02947;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -652,68 +698,74 @@ library (ulvb_lean__ss_n40C_0v45) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        cell_rise (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "4680, 5276, 7422, 1.634e+04, 5.059e+04",\
-            "5905, 6518, 8603, 1.753e+04, 5.183e+04",\
-            "9568, 1.009e+04, 1.206e+04, 2.056e+04, 5.474e+04",\
-            "3.553e+04, 3.621e+04, 3.85e+04, 4.689e+04, 8.128e+04",\
-            "1.225e+05, 1.247e+05, 1.318e+05, 1.469e+05, 1.816e+05" );
+            "4720, 5311, 7505, 1.618e+04, 5.067e+04",\
+            "6296, 6886, 9077, 1.775e+04, 5.225e+04",\
+            "1.229e+04, 1.288e+04, 1.507e+04, 2.374e+04, 5.824e+04",\
+            "3.703e+04, 3.764e+04, 3.983e+04, 4.848e+04, 8.297e+04",\
+            "1.231e+05, 1.256e+05, 1.327e+05, 1.475e+05, 1.822e+05",\
+            "3.946e+05, 4.046e+05, 4.328e+05, 4.92e+05, 5.754e+05" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        rise_transition (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "8929, 9707, 1.553e+04, 3.158e+04, 9.992e+04",\
-            "8884, 9803, 1.51e+04, 3.166e+04, 9.99e+04",\
-            "1.249e+04, 1.317e+04, 1.826e+04, 3.178e+04, 9.988e+04",\
-            "1.535e+04, 1.592e+04, 1.945e+04, 3.488e+04, 9.993e+04",\
-            "4.294e+04, 4.464e+04, 4.313e+04, 4.932e+04, 1.04e+05" );
+            "7057, 8219, 1.257e+04, 2.996e+04, 9.952e+04",\
+            "7056, 8216, 1.256e+04, 2.996e+04, 9.952e+04",\
+            "7070, 8220, 1.256e+04, 2.995e+04, 9.952e+04",\
+            "1.026e+04, 1.101e+04, 1.44e+04, 3.024e+04, 9.953e+04",\
+            "3.918e+04, 3.96e+04, 4.071e+04, 4.688e+04, 1.03e+05",\
+            "1.594e+05, 1.614e+05, 1.659e+05, 1.721e+05, 1.843e+05" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        cell_fall (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "460, 461.4, 476.7, 593.1, 882.4",\
-            "1708, 1716, 1735, 1776, 2177",\
-            "4867, 4846, 4795, 4735, 4768",\
-            "1.349e+04, 1.383e+04, 1.463e+04, 1.722e+04, 2.54e+04",\
-            "2.88e+04, 3.111e+04, 3.84e+04, 5.45e+04, 7.636e+04" );
+            "565.4, 575.2, 603.8, 679.1, 969.5",\
+            "1814, 1854, 1970, 2223, 2606",\
+            "5195, 5351, 5798, 6754, 8137",\
+            "1.402e+04, 1.466e+04, 1.65e+04, 2.038e+04, 2.594e+04",\
+            "2.911e+04, 3.175e+04, 3.923e+04, 5.497e+04, 7.731e+04",\
+            "1.153e+04, 2.181e+04, 5.129e+04, 1.141e+05, 2.036e+05" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        fall_transition (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "295, 301.5, 351.4, 504.9, 1141",\
-            "1288, 1279, 1264, 1280, 1833",\
-            "7235, 7273, 7367, 7518, 7718",\
-            "1.872e+04, 1.815e+04, 1.6e+04, 2.035e+04, 2.131e+04",\
-            "4.716e+04, 4.76e+04, 4.736e+04, 5.17e+04, 5.067e+04" );
+            "145.5, 151, 175.5, 295.1, 879.6",\
+            "603.5, 622.7, 672.7, 748.5, 1092",\
+            "2375, 2437, 2598, 2843, 3021",\
+            "1.012e+04, 1.032e+04, 1.082e+04, 1.158e+04, 1.215e+04",\
+            "4.309e+04, 4.369e+04, 4.516e+04, 4.736e+04, 4.898e+04",\
+            "1.734e+05, 1.764e+05, 1.831e+05, 1.92e+05, 1.974e+05" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        rise_power (energy_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.005541, 0.00564, 0.005789, 0.00508, 0.005715",\
-            "0.005578, 0.005639, 0.005793, 0.005053, 0.005723",\
-            "0.005501, 0.005611, 0.005532, 0.005197, 0.00559",\
-            "0.005397, 0.005437, 0.005696, 0.0049, 0.005549",\
-            "0.005763, 0.005767, 0.005452, 0.004828, 0.004953" );
+            "0.006452, 0.006454, 0.006536, 0.006557, 0.00659",\
+            "0.00639, 0.0064, 0.006435, 0.006479, 0.006573",\
+            "0.006313, 0.006345, 0.006373, 0.006371, 0.00648",\
+            "0.006216, 0.006238, 0.006297, 0.006284, 0.006392",\
+            "0.006158, 0.006198, 0.006186, 0.006245, 0.006284",\
+            "0.006162, 0.00614, 0.006119, 0.006152, 0.006217" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        fall_power (energy_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2.25e-05, 1.435e-05, -2.143e-05, -0.0001253, -0.0001309",\
-            "-1.228e-05, -5.354e-06, 4.7e-06, 8.398e-06, -9.374e-05",\
-            "-0.0001177, -0.0001102, -9.4e-05, -8.785e-05, -8.113e-05",\
-            "-0.0002607, -0.0002621, -0.0002719, -0.0002474, -0.0002107",\
-            "-0.0003193, -0.0002898, -0.0002369, -0.0002784, -0.0001586" );
+            "-0.001112, -0.001111, -0.001106, -0.001104, -0.001103",\
+            "-0.001134, -0.001129, -0.001121, -0.001113, -0.001105",\
+            "-0.001182, -0.001173, -0.001154, -0.00113, -0.001115",\
+            "-0.001254, -0.001246, -0.001222, -0.001178, -0.001139",\
+            "-0.001317, -0.001312, -0.001296, -0.001257, -0.001199",\
+            "-0.001268, -0.001276, -0.001295, -0.001318, -0.001323" );
         }
       }
     }
@@ -721,14 +773,14 @@ library (ulvb_lean__ss_n40C_0v45) {
   cell (ulvb_lean__inv_4) {
     area : 16.4220;
     cell_footprint : "inv";
-    cell_leakage_power : 8.307e-07;
+    cell_leakage_power : 1.6e-05;
     leakage_power () {
       when : "!A";
-      value : 1.661e-06;
+      value : 2.186e-05;
     }
     leakage_power () {
       when : "A";
-      value : 0;
+      value : 1.015e-05;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -748,7 +800,9 @@ library (ulvb_lean__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.008527;
+      capacitance : 0.007981;
+      rise_capacitance : 0.00851;
+      fall_capacitance : 0.007452;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -762,68 +816,74 @@ library (ulvb_lean__ss_n40C_0v45) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        cell_rise (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "5127, 7418, 1.634e+04, 5.059e+04, 1.883e+05",\
-            "6365, 8599, 1.753e+04, 5.182e+04, 1.895e+05",\
-            "9955, 1.205e+04, 2.056e+04, 5.474e+04, 1.924e+05",\
-            "3.604e+04, 3.85e+04, 4.688e+04, 8.128e+04, 2.189e+05",\
-            "1.242e+05, 1.318e+05, 1.469e+05, 1.816e+05, 3.192e+05" );
+            "5160, 7502, 1.618e+04, 5.066e+04, 1.884e+05",\
+            "6735, 9074, 1.775e+04, 5.225e+04, 1.9e+05",\
+            "1.273e+04, 1.506e+04, 2.373e+04, 5.823e+04, 1.96e+05",\
+            "3.749e+04, 3.982e+04, 4.848e+04, 8.297e+04, 2.207e+05",\
+            "1.25e+05, 1.327e+05, 1.475e+05, 1.822e+05, 3.199e+05",\
+            "4.021e+05, 4.327e+05, 4.92e+05, 5.754e+05, 7.17e+05" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        rise_transition (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "9541, 1.551e+04, 3.157e+04, 9.99e+04, 3.776e+05",\
-            "9614, 1.508e+04, 3.165e+04, 9.989e+04, 3.776e+05",\
-            "1.302e+04, 1.825e+04, 3.177e+04, 9.987e+04, 3.777e+05",\
-            "1.575e+04, 1.944e+04, 3.487e+04, 9.992e+04, 3.776e+05",\
-            "4.442e+04, 4.312e+04, 4.931e+04, 1.04e+05, 3.776e+05" );
+            "7916, 1.256e+04, 2.995e+04, 9.951e+04, 3.778e+05",\
+            "7914, 1.255e+04, 2.994e+04, 9.951e+04, 3.778e+05",\
+            "7916, 1.255e+04, 2.994e+04, 9.95e+04, 3.778e+05",\
+            "1.08e+04, 1.438e+04, 3.023e+04, 9.952e+04, 3.777e+05",\
+            "3.949e+04, 4.07e+04, 4.687e+04, 1.029e+05, 3.777e+05",\
+            "1.609e+05, 1.659e+05, 1.721e+05, 1.843e+05, 3.943e+05" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        cell_fall (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "461, 476.7, 593.1, 882.4, 2031",\
-            "1714, 1735, 1776, 2177, 3428",\
-            "4852, 4796, 4735, 4768, 5713",\
-            "1.376e+04, 1.463e+04, 1.722e+04, 2.54e+04, 2.899e+04",\
-            "3.055e+04, 3.839e+04, 5.45e+04, 7.636e+04, 1.015e+05" );
+            "572.8, 603.8, 679.1, 969.5, 2131",\
+            "1844, 1970, 2223, 2606, 3767",\
+            "5314, 5797, 6754, 8137, 9764",\
+            "1.451e+04, 1.649e+04, 2.038e+04, 2.594e+04, 3.223e+04",\
+            "3.111e+04, 3.922e+04, 5.497e+04, 7.731e+04, 1.025e+05",\
+            "1.929e+04, 5.126e+04, 1.141e+05, 2.036e+05, 3.044e+05" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        fall_transition (delay_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "299.7, 351.2, 504.8, 1141, 3932",\
-            "1280, 1264, 1280, 1833, 4138",\
-            "7262, 7366, 7517, 7718, 9037",\
-            "1.829e+04, 1.599e+04, 2.035e+04, 2.131e+04, 1.476e+04",\
-            "4.764e+04, 4.733e+04, 5.168e+04, 5.067e+04, 5.168e+04" );
+            "149.5, 175.3, 294.9, 879.5, 3339",\
+            "617.6, 672.3, 748.3, 1092, 3344",\
+            "2420, 2596, 2842, 3021, 4193",\
+            "1.027e+04, 1.081e+04, 1.158e+04, 1.215e+04, 1.239e+04",\
+            "4.352e+04, 4.513e+04, 4.734e+04, 4.898e+04, 4.97e+04",\
+            "1.756e+05, 1.83e+05, 1.92e+05, 1.974e+05, 1.995e+05" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        rise_power (energy_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.001388, 0.001431, 0.001258, 0.001403, 0.001419",\
-            "0.001386, 0.001438, 0.001248, 0.001403, 0.001429",\
-            "0.001382, 0.001362, 0.001288, 0.001373, 0.0014",\
-            "0.001338, 0.001403, 0.001212, 0.00136, 0.001388",\
-            "0.001419, 0.001357, 0.00119, 0.001212, 0.001241" );
+            "0.001666, 0.001672, 0.001683, 0.001699, 0.001702",\
+            "0.001644, 0.001649, 0.001663, 0.001682, 0.001693",\
+            "0.00163, 0.001631, 0.001646, 0.001666, 0.001677",\
+            "0.001608, 0.001612, 0.001629, 0.001647, 0.001662",\
+            "0.001592, 0.001598, 0.001609, 0.001631, 0.001638",\
+            "0.0016, 0.001594, 0.001599, 0.001623, 0.001613" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05");
+        fall_power (energy_6x5) {
+          index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-1.132e-05, -2.082e-05, -3.735e-05, -4.787e-05, -4.428e-05",\
-            "-1.683e-05, -1.381e-05, -1.312e-05, -3.681e-05, -4.245e-05",\
-            "-4.239e-05, -3.788e-05, -3.627e-05, -3.457e-05, -4.104e-05",\
-            "-7.894e-05, -8.107e-05, -7.483e-05, -6.451e-05, -4.697e-05",\
-            "-8.947e-05, -7.338e-05, -8.366e-05, -5.164e-05, -5.733e-05" );
+            "-0.000272, -0.0002708, -0.0002702, -0.0002701, -0.000271",\
+            "-0.0002776, -0.0002753, -0.0002733, -0.0002714, -0.000271",\
+            "-0.0002881, -0.0002827, -0.0002767, -0.0002731, -0.0002709",\
+            "-0.0003049, -0.0002984, -0.0002875, -0.0002776, -0.0002735",\
+            "-0.0003181, -0.0003138, -0.0003043, -0.0002903, -0.0002797",\
+            "-0.0003061, -0.0003091, -0.0003121, -0.0003084, -0.0002973" );
         }
       }
     }
@@ -831,9 +891,9 @@ library (ulvb_lean__ss_n40C_0v45) {
   cell (ulvb_lean__tie_hi) {
     area : 9.3840;
     cell_footprint : "tie_hi";
-    cell_leakage_power : 9.758e-08;
+    cell_leakage_power : -8.782e-07;
     leakage_power () {
-      value : 9.758e-08;
+      value : -8.782e-07;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -861,9 +921,9 @@ library (ulvb_lean__ss_n40C_0v45) {
   cell (ulvb_lean__tie_lo) {
     area : 9.3840;
     cell_footprint : "tie_lo";
-    cell_leakage_power : 9.758e-08;
+    cell_leakage_power : 6.83e-07;
     leakage_power () {
-      value : 9.758e-08;
+      value : 6.83e-07;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;

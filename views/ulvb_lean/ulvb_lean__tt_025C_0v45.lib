@@ -1,4 +1,16 @@
 library (ulvb_lean__tt_025C_0v45) {
+  /* ulvbootlabs, characterized by ngspice on the Magic C-only extraction (src/ulvbootlabs/characterize.py)
+     and checked against an independent bench (src/ulvbootlabs/libcheck, reports/liberty-check.md).
+     Each input level is held 0.001 s; the input is high from the DC point, falls at 1 hold (preamble), rises
+     at 2 and falls at 3 holds (the measured edges), each a linear ramp of slew / 0.8.
+     Delays 50 % in to 50 % out; transitions 10-90 %.
+     Internal energy (rise_power, fall_power, pJ): VDD x the integral, over the hold after the edge starts, of the
+     current drawn from VPWR and VPB less that current's mean over the hold's last 10 % (leakage left out), less
+     C_load x VDD^2 on an output rise. Pin capacitance: the input's charge during its ramp / VDD at the middle
+     table point, rise and fall; capacitance is their mean. Leakage: VDD x (I(VPWR) + I(VPB)) at the DC
+     operating point of each input state (the steady state; where DC needs ngspice's pseudo-transient, at the end
+     of a 1 s (tt) or 1000 s (ss) hold after an edge into the state). max_transition is the largest input-slew index;
+     max_capacitance the largest load whose output transitions stay within it. */
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1us";
@@ -30,16 +42,16 @@ library (ulvb_lean__tt_025C_0v45) {
   voltage_map (VPB, 0.45);
   voltage_map (VNB, 0);
   default_max_transition : 192;
-  lu_table_template (delay_5x5) {
+  lu_table_template (delay_6x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.2, 0.8, 3, 12, 48");
+    index_1 ("0.2, 0.8, 3, 12, 48, 192");
     index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
   }
-  power_lut_template (energy_5x5) {
+  power_lut_template (energy_6x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.2, 0.8, 3, 12, 48");
+    index_1 ("0.2, 0.8, 3, 12, 48, 192");
     index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
   }
   cell (ulvb_lean__tap) {
@@ -62,14 +74,14 @@ library (ulvb_lean__tt_025C_0v45) {
   cell (ulvb_lean__boot_conv) {
     area : 110.2620;
     cell_footprint : "boot_conv";
-    cell_leakage_power : 0.00198;
+    cell_leakage_power : 0.05187;
     leakage_power () {
       when : "!A";
-      value : 0.003726;
+      value : 0.02599;
     }
     leakage_power () {
       when : "A";
-      value : 0.0002335;
+      value : 0.07775;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -81,7 +93,9 @@ library (ulvb_lean__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00877;
+      capacitance : 0.007096;
+      rise_capacitance : 0.007217;
+      fall_capacitance : 0.006975;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -95,68 +109,74 @@ library (ulvb_lean__tt_025C_0v45) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        cell_rise (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2.76, 2.902, 3.338, 4.289, 5.975",\
-            "3.033, 3.11, 3.549, 4.47, 6.15",\
-            "3.993, 4.123, 4.573, 5.493, 7.137",\
-            "8.579, 8.683, 9.11, 10.03, 11.66",\
-            "25.18, 25.37, 26.15, 27.8, 30.04" );
+            "2.749, 2.922, 3.371, 4.312, 5.979",\
+            "2.999, 3.17, 3.612, 4.54, 6.174",\
+            "4.088, 4.258, 4.695, 5.611, 7.22",\
+            "8.687, 8.853, 9.289, 10.19, 11.77",\
+            "25.15, 25.48, 26.3, 27.88, 30.06",\
+            "68.19, 69.15, 71.38, 75.95, 83.58" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        rise_transition (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.277, 1.306, 1.6, 2.402, 4.159",\
-            "1.768, 1.189, 1.609, 2.389, 4.054",\
-            "1.677, 1.171, 1.585, 2.345, 4.04",\
-            "1.2, 1.226, 1.596, 2.401, 3.85",\
-            "3.727, 3.595, 3.612, 3.998, 4.952" );
+            "0.948, 1.117, 1.535, 2.346, 3.987",\
+            "0.9393, 1.103, 1.516, 2.306, 3.867",\
+            "0.9316, 1.095, 1.504, 2.281, 3.78",\
+            "0.9438, 1.109, 1.499, 2.278, 3.681",\
+            "2.008, 2.265, 2.875, 3.765, 4.772",\
+            "7.398, 7.78, 8.96, 11.98, 16.22" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        cell_fall (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "7.011, 7.228, 7.895, 9.061, 11.34",\
-            "7.295, 7.259, 8, 9.184, 11.45",\
-            "7.877, 8.017, 8.524, 9.679, 11.93",\
-            "12.4, 12.45, 13.14, 14.25, 16.46",\
-            "30.61, 30.88, 31.48, 32.61, 34.82" );
+            "7.119, 7.38, 7.969, 9.097, 11.39",\
+            "7.287, 7.546, 8.132, 9.255, 11.54",\
+            "8.154, 8.411, 8.991, 10.1, 12.36",\
+            "12.54, 12.79, 13.37, 14.47, 16.7",\
+            "30.75, 31, 31.58, 32.68, 34.88",\
+            "89.86, 90.73, 92.65, 95.64, 99.7" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        fall_transition (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "3.382, 4.213, 3.188, 3.789, 6.153",\
-            "3.912, 3.798, 3.131, 3.877, 6.195",\
-            "4.165, 3.657, 3.043, 3.786, 6.111",\
-            "3.501, 3.555, 3.029, 3.726, 6.036",\
-            "3.591, 3.673, 3.208, 3.73, 5.865" );
+            "2.297, 2.426, 2.741, 3.649, 5.981",\
+            "2.288, 2.415, 2.729, 3.631, 5.947",\
+            "2.276, 2.406, 2.706, 3.596, 5.885",\
+            "2.291, 2.417, 2.697, 3.574, 5.834",\
+            "2.709, 2.683, 2.785, 3.564, 5.82",\
+            "8.992, 9.232, 9.558, 9.725, 11.72" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        rise_power (energy_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.004762, 0.004763, 0.004823, 0.004864, 0.004874",\
-            "0.004756, 0.004762, 0.004787, 0.004759, 0.004878",\
-            "0.004886, 0.004814, 0.004793, 0.004886, 0.004899",\
-            "0.004759, 0.004715, 0.004702, 0.00471, 0.004756",\
-            "0.004824, 0.00475, 0.004645, 0.004681, 0.004722" );
+            "0.004728, 0.004743, 0.004775, 0.004819, 0.004876",\
+            "0.004722, 0.004738, 0.004769, 0.004813, 0.004869",\
+            "0.004706, 0.004721, 0.004748, 0.004786, 0.004836",\
+            "0.004665, 0.004677, 0.004706, 0.004731, 0.00481",\
+            "0.004635, 0.004648, 0.004671, 0.004713, 0.00473",\
+            "0.004714, 0.00472, 0.004736, 0.004762, 0.004804" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        fall_power (energy_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.009718, 0.01025, 0.01015, 0.01018, 0.01024",\
-            "0.01018, 0.01023, 0.01014, 0.01018, 0.01024",\
-            "0.01004, 0.01011, 0.01011, 0.01017, 0.01021",\
-            "0.01041, 0.01009, 0.01011, 0.01015, 0.0102",\
-            "0.009775, 0.009961, 0.01006, 0.0101, 0.01014" );
+            "0.01013, 0.01014, 0.01017, 0.01022, 0.01026",\
+            "0.01013, 0.01014, 0.01017, 0.01022, 0.01026",\
+            "0.01012, 0.01014, 0.01017, 0.01021, 0.01026",\
+            "0.0101, 0.01012, 0.01014, 0.01018, 0.01022",\
+            "0.01012, 0.01013, 0.01015, 0.01017, 0.0102",\
+            "0.01047, 0.01045, 0.01039, 0.01033, 0.0103" );
         }
       }
     }
@@ -164,14 +184,14 @@ library (ulvb_lean__tt_025C_0v45) {
   cell (ulvb_lean__boot_ee) {
     area : 119.6460;
     cell_footprint : "boot_ee";
-    cell_leakage_power : 0.04606;
+    cell_leakage_power : 0.06573;
     leakage_power () {
       when : "!A";
-      value : 0.03681;
+      value : 0.05201;
     }
     leakage_power () {
       when : "A";
-      value : 0.05532;
+      value : 0.07944;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -183,7 +203,9 @@ library (ulvb_lean__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0116;
+      capacitance : 0.009737;
+      rise_capacitance : 0.01005;
+      fall_capacitance : 0.009427;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -197,68 +219,74 @@ library (ulvb_lean__tt_025C_0v45) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        cell_rise (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "3.251, 3.464, 3.991, 5.222, 7.669",\
-            "3.444, 3.644, 4.162, 5.357, 7.72",\
-            "4.459, 4.652, 5.162, 6.317, 8.534",\
-            "8.964, 9.161, 9.659, 10.85, 13.04",\
-            "26.12, 26.49, 27.32, 29.02, 31.63" );
+            "3.236, 3.438, 3.978, 5.18, 7.553",\
+            "3.455, 3.652, 4.178, 5.345, 7.618",\
+            "4.544, 4.738, 5.257, 6.407, 8.632",\
+            "9.164, 9.356, 9.871, 11.01, 13.2",\
+            "26.34, 26.66, 27.49, 29.14, 31.67",\
+            "73.19, 74.03, 76.09, 80.51, 88.24" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        rise_transition (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.772, 1.438, 1.967, 3.206, 6.619",\
-            "1.571, 1.399, 1.925, 3.135, 6.319",\
-            "1.544, 1.355, 1.894, 3.023, 5.965",\
-            "1.648, 1.482, 1.87, 3.018, 5.821",\
-            "3.774, 3.865, 3.597, 4.271, 6.427" );
+            "1.111, 1.324, 1.884, 3.082, 6.258",\
+            "1.086, 1.293, 1.834, 2.982, 5.869",\
+            "1.073, 1.284, 1.815, 2.937, 5.686",\
+            "1.104, 1.293, 1.836, 2.929, 5.56",\
+            "1.92, 2.198, 2.897, 4.024, 6.192",\
+            "6.455, 6.831, 8.213, 11.75, 16.99" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        cell_fall (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "10.69, 10.98, 11.82, 13.52, 16.83",\
-            "10.79, 11.18, 11.92, 13.61, 16.9",\
-            "11.46, 11.8, 12.59, 14.34, 17.64",\
-            "15.65, 15.99, 16.75, 18.29, 21.47",\
-            "34.34, 34.66, 35.45, 37, 40.16" );
+            "10.64, 11.02, 11.88, 13.52, 16.85",\
+            "10.67, 11.05, 11.9, 13.52, 16.81",\
+            "11.41, 11.77, 12.61, 14.19, 17.42",\
+            "15.74, 16.1, 16.92, 18.49, 21.66",\
+            "34.32, 34.69, 35.52, 37.08, 40.24",\
+            "102.4, 103.4, 105.4, 108.3, 112.8" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        fall_transition (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "4.13, 4.785, 4.826, 5.789, 9.09",\
-            "4.399, 4.551, 4.985, 5.709, 9.239",\
-            "4.854, 5.112, 4.603, 5.526, 9.105",\
-            "4.286, 4.306, 4.405, 5.332, 8.885",\
-            "4.103, 4.122, 4.44, 5.418, 8.711" );
+            "3.432, 3.621, 4.095, 5.415, 8.931",\
+            "3.392, 3.579, 4.054, 5.342, 8.81",\
+            "3.343, 3.524, 3.972, 5.243, 8.617",\
+            "3.334, 3.492, 3.952, 5.192, 8.479",\
+            "3.552, 3.647, 4.008, 5.255, 8.546",\
+            "10.77, 10.63, 10.12, 9.966, 12.26" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        rise_power (energy_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.00549, 0.005551, 0.005534, 0.005591, 0.005563",\
-            "0.005484, 0.005546, 0.005532, 0.005594, 0.005562",\
-            "0.005449, 0.005528, 0.005495, 0.005576, 0.005572",\
-            "0.005352, 0.005364, 0.005359, 0.005396, 0.005397",\
-            "0.005577, 0.005087, 0.005304, 0.005287, 0.005342" );
+            "0.005418, 0.005433, 0.005461, 0.005502, 0.005528",\
+            "0.005409, 0.005423, 0.005452, 0.005489, 0.005523",\
+            "0.005374, 0.005386, 0.005409, 0.005441, 0.005476",\
+            "0.005314, 0.005325, 0.005346, 0.005382, 0.005425",\
+            "0.005277, 0.005289, 0.00531, 0.005333, 0.005372",\
+            "0.005354, 0.005365, 0.005385, 0.005416, 0.005465" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        fall_power (energy_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.01066, 0.01092, 0.01078, 0.01082, 0.01087",\
-            "0.01062, 0.01081, 0.01076, 0.0108, 0.01085",\
-            "0.01084, 0.01083, 0.01074, 0.01076, 0.01081",\
-            "0.01083, 0.01086, 0.01073, 0.01076, 0.01082",\
-            "0.01055, 0.01071, 0.01072, 0.01075, 0.01079" );
+            "0.01071, 0.01072, 0.01075, 0.01079, 0.01083",\
+            "0.0107, 0.01071, 0.01074, 0.01078, 0.01083",\
+            "0.01069, 0.0107, 0.01073, 0.01077, 0.01082",\
+            "0.01067, 0.01068, 0.01071, 0.01075, 0.01079",\
+            "0.01068, 0.01068, 0.0107, 0.01073, 0.01077",\
+            "0.01082, 0.01083, 0.01084, 0.01085, 0.01088" );
         }
       }
     }
@@ -266,14 +294,14 @@ library (ulvb_lean__tt_025C_0v45) {
   cell (ulvb_lean__buf_8) {
     area : 30.4980;
     cell_footprint : "buf";
-    cell_leakage_power : 0.01834;
+    cell_leakage_power : 0.01862;
     leakage_power () {
       when : "!A";
-      value : 0.01481;
+      value : 0.01529;
     }
     leakage_power () {
       when : "A";
-      value : 0.02187;
+      value : 0.02195;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -293,7 +321,9 @@ library (ulvb_lean__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.004668;
+      capacitance : 0.004042;
+      rise_capacitance : 0.004086;
+      fall_capacitance : 0.003997;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -307,68 +337,74 @@ library (ulvb_lean__tt_025C_0v45) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        cell_rise (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "4.416, 4.618, 5.294, 8.582, 21.37",\
-            "4.662, 4.87, 5.573, 8.842, 21.64",\
-            "5.486, 5.491, 6.298, 9.559, 22.37",\
-            "10.28, 10.5, 11.3, 14.56, 27.38",\
-            "28.51, 28.85, 29.81, 32.92, 45.7" );
+            "4.26, 4.503, 5.349, 8.587, 21.43",\
+            "4.571, 4.814, 5.661, 8.9, 21.74",\
+            "5.711, 5.954, 6.8, 10.04, 22.88",\
+            "10.37, 10.62, 11.46, 14.7, 27.55",\
+            "28.53, 28.8, 29.68, 32.9, 45.73",\
+            "81.82, 82.57, 84.44, 88.62, 101.5" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        rise_transition (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "3.509, 2.606, 4.22, 10.4, 36.37",\
-            "3.468, 2.598, 4.275, 10.37, 36.39",\
-            "2.756, 2.432, 3.981, 10.54, 36.41",\
-            "2.74, 2.536, 4.261, 10.36, 36.39",\
-            "3.11, 3.425, 4.936, 10.69, 36.37" );
+            "1.902, 2.313, 3.885, 10.33, 36.36",\
+            "1.901, 2.312, 3.885, 10.33, 36.36",\
+            "1.908, 2.315, 3.89, 10.33, 36.36",\
+            "1.94, 2.344, 3.895, 10.34, 36.37",\
+            "2.391, 2.74, 4.233, 10.41, 36.37",\
+            "8.064, 8.397, 9.238, 13.84, 37.54" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        cell_fall (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "9.358, 9.694, 10.76, 13.11, 21.86",\
-            "9.616, 9.974, 11, 13.37, 22.11",\
-            "10.37, 10.74, 12.02, 14.01, 22.68",\
-            "15.32, 15.62, 16.64, 19.04, 27.76",\
-            "34.62, 34.87, 35.73, 38.19, 46.91" );
+            "9.518, 9.831, 10.7, 13.16, 21.89",\
+            "9.828, 10.14, 11.01, 13.47, 22.2",\
+            "10.97, 11.28, 12.15, 14.61, 23.34",\
+            "15.67, 15.98, 16.85, 19.31, 28.05",\
+            "34.52, 34.85, 35.74, 38.2, 46.93",\
+            "103.8, 104.5, 106.2, 109.5, 118.4" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        fall_transition (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "4.682, 4.783, 4.945, 8.964, 26.11",\
-            "4.683, 4.532, 4.82, 8.983, 26.1",\
-            "4.342, 4.396, 5.234, 8.774, 26.15",\
-            "4.449, 4.982, 4.71, 8.807, 26.05",\
-            "3.902, 3.997, 4.739, 8.934, 26.06" );
+            "3.041, 3.32, 4.292, 8.357, 26.02",\
+            "3.045, 3.319, 4.293, 8.36, 26.01",\
+            "3.048, 3.324, 4.295, 8.359, 26.02",\
+            "3.08, 3.357, 4.311, 8.37, 26.02",\
+            "3.305, 3.492, 4.492, 8.445, 26.02",\
+            "7.829, 7.98, 8.44, 11.15, 26.91" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        rise_power (energy_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.002775, 0.002831, 0.002875, 0.002957, 0.002864",\
-            "0.002767, 0.002835, 0.002879, 0.002944, 0.002867",\
-            "0.002866, 0.002867, 0.002884, 0.00276, 0.002865",\
-            "0.002791, 0.002836, 0.002834, 0.002904, 0.002845",\
-            "0.002622, 0.002552, 0.002607, 0.002718, 0.002613" );
+            "0.003036, 0.003049, 0.003072, 0.003088, 0.003098",\
+            "0.003035, 0.003048, 0.003072, 0.00309, 0.003098",\
+            "0.003028, 0.00304, 0.003062, 0.003084, 0.003097",\
+            "0.002996, 0.003006, 0.003027, 0.003055, 0.003081",\
+            "0.002938, 0.002948, 0.00297, 0.00301, 0.003043",\
+            "0.002896, 0.002905, 0.002925, 0.002959, 0.002982" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        fall_power (energy_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.004034, 0.004015, 0.004017, 0.004046, 0.00405",\
-            "0.004036, 0.003984, 0.003999, 0.004036, 0.004046",\
-            "0.003945, 0.003939, 0.003979, 0.004026, 0.004065",\
-            "0.004019, 0.00401, 0.003962, 0.004003, 0.004013",\
-            "0.003785, 0.003866, 0.003893, 0.003931, 0.003911" );
+            "0.003721, 0.003736, 0.003768, 0.003802, 0.003816",\
+            "0.003718, 0.003733, 0.003766, 0.003802, 0.003816",\
+            "0.003712, 0.003727, 0.003758, 0.003797, 0.003812",\
+            "0.003694, 0.003707, 0.003734, 0.003769, 0.003795",\
+            "0.003653, 0.003658, 0.003681, 0.003717, 0.003756",\
+            "0.003609, 0.003618, 0.003636, 0.003671, 0.003711" );
         }
       }
     }
@@ -376,14 +412,14 @@ library (ulvb_lean__tt_025C_0v45) {
   cell (ulvb_lean__clkbuf_16) {
     area : 58.6500;
     cell_footprint : "clkbuf";
-    cell_leakage_power : 0.03185;
+    cell_leakage_power : 0.03279;
     leakage_power () {
       when : "!A";
-      value : 0.01925;
+      value : 0.02037;
     }
     leakage_power () {
       when : "A";
-      value : 0.04446;
+      value : 0.04521;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -403,7 +439,9 @@ library (ulvb_lean__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.01146;
+      capacitance : 0.01033;
+      rise_capacitance : 0.01037;
+      fall_capacitance : 0.01029;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -417,68 +455,74 @@ library (ulvb_lean__tt_025C_0v45) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        cell_rise (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "7.57, 7.788, 8.272, 10.02, 16.52",\
-            "7.802, 8.026, 8.53, 10.25, 16.78",\
-            "8.556, 8.675, 9.218, 11.31, 17.79",\
-            "13.46, 13.66, 14.18, 15.92, 22.42",\
-            "32.43, 32.55, 33.07, 34.83, 41.31" );
+            "7.604, 7.768, 8.302, 10.07, 16.56",\
+            "7.914, 8.078, 8.612, 10.38, 16.87",\
+            "9.051, 9.214, 9.748, 11.51, 18",\
+            "13.71, 13.87, 14.41, 16.17, 22.66",\
+            "32.4, 32.57, 33.1, 34.88, 41.36",\
+            "96.33, 96.75, 97.93, 100.7, 107.7" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        rise_transition (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "3.748, 4.249, 4.064, 7.039, 19.51",\
-            "4.203, 4.262, 4.053, 6.911, 19.5",\
-            "3.82, 3.86, 3.917, 7.053, 19.52",\
-            "4.146, 4.246, 3.97, 6.927, 19.46",\
-            "3.024, 3.535, 3.755, 6.932, 19.52" );
+            "2.643, 2.837, 3.573, 6.618, 19.41",\
+            "2.643, 2.837, 3.574, 6.618, 19.41",\
+            "2.643, 2.845, 3.581, 6.624, 19.41",\
+            "2.662, 2.871, 3.614, 6.644, 19.42",\
+            "2.736, 2.986, 3.656, 6.793, 19.42",\
+            "7.874, 8.023, 8.502, 10.51, 21.19" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        cell_fall (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "6.807, 6.955, 7.486, 8.75, 13.12",\
-            "7.07, 7.214, 7.75, 9.009, 13.38",\
-            "7.936, 8.076, 8.419, 9.665, 14.06",\
-            "12.86, 12.96, 13.45, 14.7, 19.11",\
-            "31.96, 32.09, 32.51, 33.78, 38.22" );
+            "6.957, 7.089, 7.504, 8.771, 13.17",\
+            "7.271, 7.402, 7.818, 9.086, 13.49",\
+            "8.421, 8.553, 8.968, 10.24, 14.64",\
+            "13.13, 13.26, 13.68, 14.95, 19.35",\
+            "31.99, 32.13, 32.57, 33.84, 38.25",\
+            "96.89, 97.28, 98.4, 100.8, 105.9" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        fall_transition (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "3.773, 3.748, 3.211, 5.142, 13.87",\
-            "3.694, 3.711, 3.191, 5.128, 13.86",\
-            "3.948, 3.813, 3.187, 5.014, 13.82",\
-            "3.143, 3.411, 3.126, 5.129, 13.83",\
-            "2.698, 2.758, 3.118, 5.08, 13.83" );
+            "2.203, 2.339, 2.841, 4.878, 13.63",\
+            "2.202, 2.345, 2.842, 4.879, 13.62",\
+            "2.21, 2.342, 2.843, 4.882, 13.63",\
+            "2.244, 2.372, 2.876, 4.898, 13.63",\
+            "2.375, 2.458, 2.951, 4.964, 13.64",\
+            "7.587, 7.719, 7.989, 9.074, 15.79" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        rise_power (energy_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.006478, 0.006025, 0.005529, 0.005596, 0.005489",\
-            "0.005751, 0.005979, 0.005526, 0.005588, 0.005486",\
-            "0.006398, 0.005396, 0.005473, 0.005575, 0.005479",\
-            "0.005464, 0.006569, 0.005466, 0.00577, 0.005432",\
-            "0.005161, 0.005222, 0.005269, 0.005323, 0.005252" );
+            "0.005791, 0.005807, 0.005849, 0.005914, 0.005957",\
+            "0.005787, 0.005803, 0.005846, 0.005913, 0.00596",\
+            "0.005775, 0.005791, 0.005832, 0.005897, 0.00595",\
+            "0.005736, 0.005749, 0.005784, 0.00584, 0.005896",\
+            "0.005628, 0.005642, 0.005672, 0.005746, 0.005812",\
+            "0.005533, 0.005543, 0.005568, 0.005623, 0.005617" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        fall_power (energy_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.008487, 0.008221, 0.008385, 0.008454, 0.008491",\
-            "0.008629, 0.008331, 0.008392, 0.008452, 0.008494",\
-            "0.008425, 0.008366, 0.008379, 0.008451, 0.008464",\
-            "0.008247, 0.008278, 0.008316, 0.008388, 0.008438",\
-            "0.008119, 0.008109, 0.008165, 0.008226, 0.008295" );
+            "0.007944, 0.007962, 0.008006, 0.008071, 0.008106",\
+            "0.007942, 0.00796, 0.008005, 0.008074, 0.00811",\
+            "0.007934, 0.00795, 0.007994, 0.008064, 0.008109",\
+            "0.007895, 0.007907, 0.007941, 0.008002, 0.008062",\
+            "0.007807, 0.007804, 0.007825, 0.007887, 0.00796",\
+            "0.007694, 0.007704, 0.007727, 0.007784, 0.007861" );
         }
       }
     }
@@ -611,14 +655,14 @@ library (ulvb_lean__tt_025C_0v45) {
   cell (ulvb_lean__inv_16) {
     area : 44.5740;
     cell_footprint : "inv";
-    cell_leakage_power : 0.0252;
+    cell_leakage_power : 0.0257;
     leakage_power () {
       when : "!A";
-      value : 0.04154;
+      value : 0.04161;
     }
     leakage_power () {
       when : "A";
-      value : 0.008865;
+      value : 0.009777;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -638,7 +682,9 @@ library (ulvb_lean__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.03211;
+      capacitance : 0.02879;
+      rise_capacitance : 0.02906;
+      fall_capacitance : 0.02852;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -652,68 +698,74 @@ library (ulvb_lean__tt_025C_0v45) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        cell_rise (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.917, 1.029, 1.418, 3.029, 9.471",\
-            "1.167, 1.261, 1.672, 3.361, 9.77",\
-            "2.256, 2.368, 2.87, 4.519, 10.91",\
-            "6.534, 6.781, 7.479, 9.145, 15.58",\
-            "21.01, 21.74, 23.52, 27.46, 34.47" );
+            "0.9165, 1.026, 1.432, 3.042, 9.46",\
+            "1.223, 1.334, 1.742, 3.355, 9.775",\
+            "2.364, 2.475, 2.886, 4.503, 10.93",\
+            "6.967, 7.13, 7.596, 9.213, 15.64",\
+            "21.14, 21.81, 23.67, 27.58, 34.53",\
+            "58.87, 61.46, 68.8, 84.22, 106.2" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        rise_transition (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.628, 1.764, 2.523, 5.977, 18.72",\
-            "1.623, 1.628, 2.525, 5.833, 18.63",\
-            "1.683, 1.827, 2.421, 5.813, 18.7",\
-            "2.963, 3.173, 3.692, 6.05, 18.69",\
-            "10.44, 10.75, 10.82, 11.57, 20.68" );
+            "1.293, 1.511, 2.325, 5.581, 18.61",\
+            "1.294, 1.511, 2.325, 5.581, 18.61",\
+            "1.298, 1.512, 2.326, 5.582, 18.61",\
+            "2.33, 2.459, 3.022, 5.789, 18.61",\
+            "9.748, 9.904, 10.33, 11.27, 20.41",\
+            "40.25, 40.82, 42.23, 44.42, 46.67" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        cell_fall (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.6638, 0.7306, 1.022, 2.125, 6.457",\
-            "0.9604, 0.999, 1.314, 2.373, 6.712",\
-            "2.031, 2.083, 2.444, 3.513, 7.748",\
-            "5.934, 6.097, 6.87, 8.156, 12.43",\
-            "18.4, 19.14, 21.02, 25.12, 31.2" );
+            "0.6759, 0.7494, 1.023, 2.107, 6.431",\
+            "0.9826, 1.057, 1.332, 2.417, 6.742",\
+            "2.116, 2.191, 2.467, 3.557, 7.884",\
+            "6.422, 6.588, 7.062, 8.225, 12.56",\
+            "18.53, 19.21, 21.15, 25.25, 31.25",\
+            "46.35, 49.03, 56.74, 73.12, 96.53" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        fall_transition (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.9784, 1.051, 1.69, 4.009, 13.08",\
-            "1.09, 1.161, 1.651, 3.879, 13.08",\
-            "1.183, 1.446, 1.767, 4.061, 13",\
-            "2.817, 2.888, 3.237, 4.79, 13.16",\
-            "11.08, 11.31, 11.69, 12.28, 16.66" );
+            "0.8852, 1.036, 1.601, 3.864, 12.91",\
+            "0.8853, 1.036, 1.602, 3.864, 12.91",\
+            "0.9272, 1.067, 1.609, 3.864, 12.91",\
+            "2.387, 2.453, 2.734, 4.4, 12.92",\
+            "10.35, 10.55, 11.06, 11.88, 16.43",\
+            "42.88, 43.7, 45.65, 48.39, 50.44" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        rise_power (energy_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.005902, 0.005856, 0.0059, 0.005897, 0.005817",\
-            "0.005853, 0.005835, 0.005798, 0.005873, 0.005727",\
-            "0.005862, 0.005847, 0.005792, 0.00587, 0.005775",\
-            "0.005644, 0.005606, 0.005638, 0.00567, 0.005594",\
-            "0.005581, 0.00573, 0.005618, 0.005623, 0.00547" );
+            "0.006452, 0.006456, 0.006463, 0.00647, 0.006478",\
+            "0.006407, 0.006417, 0.006438, 0.00646, 0.006476",\
+            "0.006325, 0.00634, 0.006378, 0.006431, 0.006469",\
+            "0.006225, 0.006241, 0.006279, 0.006354, 0.006436",\
+            "0.006146, 0.006157, 0.006187, 0.006252, 0.006358",\
+            "0.006192, 0.00619, 0.006188, 0.006202, 0.006115" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        fall_power (energy_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-0.0002471, -0.000249, -0.0002293, -0.0002433, -0.0002461",\
-            "-0.000308, -0.0002722, -0.0002437, -0.000294, -0.0002459",\
-            "-0.0003737, -0.0003616, -0.0003247, -0.0002992, -0.0002627",\
-            "-0.0005171, -0.0005163, -0.0004751, -0.000393, -0.0003145",\
-            "-0.0006332, -0.0006248, -0.0005438, -0.0004979, -0.0004042" );
+            "-0.0008841, -0.000881, -0.0008752, -0.0008693, -0.0008659",\
+            "-0.0009269, -0.000918, -0.0008992, -0.0008793, -0.0008685",\
+            "-0.001017, -0.001001, -0.0009637, -0.0009117, -0.0008791",\
+            "-0.00113, -0.001115, -0.001073, -0.0009933, -0.0009154",\
+            "-0.001209, -0.001199, -0.00117, -0.001103, -0.001003",\
+            "-0.001144, -0.001145, -0.001149, -0.001139, -0.001088" );
         }
       }
     }
@@ -721,14 +773,14 @@ library (ulvb_lean__tt_025C_0v45) {
   cell (ulvb_lean__inv_4) {
     area : 16.4220;
     cell_footprint : "inv";
-    cell_leakage_power : 0.006298;
+    cell_leakage_power : 0.00643;
     leakage_power () {
       when : "!A";
-      value : 0.01038;
+      value : 0.01039;
     }
     leakage_power () {
       when : "A";
-      value : 0.002215;
+      value : 0.002471;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -748,7 +800,9 @@ library (ulvb_lean__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.007988;
+      capacitance : 0.007247;
+      rise_capacitance : 0.007292;
+      fall_capacitance : 0.007202;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -762,68 +816,74 @@ library (ulvb_lean__tt_025C_0v45) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        cell_rise (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.001, 1.414, 3.067, 9.465, 35.11",\
-            "1.254, 1.668, 3.288, 9.722, 35.37",\
-            "2.034, 2.785, 4.365, 10.85, 36.53",\
-            "6.718, 7.382, 9.039, 15.37, 41.11",\
-            "21.57, 23.52, 27.46, 34.47, 60.11" );
+            "0.998, 1.432, 3.041, 9.46, 35.12",\
+            "1.306, 1.742, 3.354, 9.774, 35.44",\
+            "2.447, 2.885, 4.502, 10.93, 36.59",\
+            "7.09, 7.596, 9.212, 15.64, 41.32",\
+            "21.64, 23.66, 27.58, 34.53, 60.21",\
+            "60.82, 68.79, 84.22, 106.2, 135.8" );
         }
-        rise_transition (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        rise_transition (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.817, 2.606, 6.014, 18.67, 70.7",\
-            "1.818, 2.52, 5.93, 18.67, 70.7",\
-            "2.352, 2.759, 6.008, 18.67, 70.72",\
-            "3.132, 3.897, 6.255, 18.68, 70.72",\
-            "10.72, 10.89, 11.57, 20.67, 70.72" );
+            "1.453, 2.321, 5.578, 18.6, 70.7",\
+            "1.453, 2.322, 5.578, 18.6, 70.71",\
+            "1.458, 2.323, 5.578, 18.61, 70.7",\
+            "2.428, 3.019, 5.785, 18.61, 70.71",\
+            "9.856, 10.32, 11.26, 20.41, 70.7",\
+            "40.67, 42.21, 44.41, 46.67, 79.29" );
         }
-        cell_fall (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        cell_fall (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.7138, 1.025, 2.125, 6.457, 23.7",\
-            "0.978, 1.276, 2.376, 6.712, 23.96",\
-            "1.644, 2.369, 3.517, 7.747, 24.56",\
-            "6.055, 6.706, 8.01, 12.43, 29.55",\
-            "18.99, 21.02, 25.12, 31.2, 48.47" );
+            "0.7308, 1.023, 2.107, 6.431, 23.72",\
+            "1.038, 1.331, 2.417, 6.742, 24.03",\
+            "2.172, 2.467, 3.557, 7.884, 25.17",\
+            "6.548, 7.062, 8.224, 12.56, 29.85",\
+            "19.04, 21.15, 25.25, 31.26, 48.55",\
+            "48.38, 56.73, 73.12, 96.53, 123.4" );
         }
-        fall_transition (delay_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        fall_transition (delay_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.03, 1.912, 4.169, 13.08, 49.11",\
-            "1.056, 1.743, 4.128, 13.07, 49.11",\
-            "1.959, 1.768, 3.888, 13, 49.14",\
-            "2.87, 3.328, 5.113, 13.16, 49.1",\
-            "11.28, 11.68, 12.26, 16.65, 49.37" );
+            "0.9969, 1.6, 3.863, 12.91, 49.1",\
+            "0.9969, 1.6, 3.863, 12.91, 49.1",\
+            "1.029, 1.608, 3.863, 12.91, 49.11",\
+            "2.434, 2.732, 4.399, 12.92, 49.11",\
+            "10.5, 11.06, 11.87, 16.43, 49.22",\
+            "43.49, 45.63, 48.38, 50.44, 65.09" );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        rise_power (energy_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.001488, 0.001507, 0.001324, 0.001447, 0.00148",\
-            "0.001483, 0.0015, 0.001423, 0.00144, 0.001474",\
-            "0.001466, 0.001476, 0.001309, 0.001445, 0.001473",\
-            "0.001445, 0.001426, 0.001319, 0.001406, 0.001448",\
-            "0.00143, 0.00152, 0.001389, 0.001374, 0.001356" );
+            "0.001626, 0.001628, 0.00163, 0.001632, 0.001635",\
+            "0.001616, 0.001622, 0.001627, 0.001631, 0.001635",\
+            "0.001596, 0.001607, 0.00162, 0.001629, 0.001635",\
+            "0.001571, 0.001582, 0.001601, 0.001621, 0.001633",\
+            "0.001551, 0.001559, 0.001575, 0.001602, 0.001621",\
+            "0.00156, 0.001559, 0.001562, 0.001541, 0.001592" );
         }
-        fall_power (energy_5x5) {
-          index_1 ("0.2, 0.8, 3, 12, 48");
+        fall_power (energy_6x5) {
+          index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-6.852e-05, -6.974e-05, -6.969e-05, -7.012e-05, -6.987e-05",\
-            "-7.854e-05, -7.53e-05, -6.85e-05, -7.082e-05, -7.002e-05",\
-            "-0.0001052, -9.024e-05, -7.831e-05, -7.506e-05, -7.202e-05",\
-            "-0.0001367, -0.0001278, -0.0001063, -8.788e-05, -7.87e-05",\
-            "-0.0001697, -0.0001554, -0.0001383, -0.0001142, -9.269e-05" );
+            "-0.0002339, -0.0002321, -0.0002306, -0.0002301, -0.00023",\
+            "-0.0002435, -0.0002382, -0.0002328, -0.0002307, -0.0002301",\
+            "-0.0002648, -0.0002545, -0.0002408, -0.0002331, -0.0002309",\
+            "-0.000293, -0.0002816, -0.0002618, -0.0002414, -0.0002333",\
+            "-0.0003139, -0.0003059, -0.000289, -0.0002632, -0.0002418",\
+            "-0.0003002, -0.0003011, -0.0002985, -0.0002856, -0.0002622" );
         }
       }
     }
@@ -831,9 +891,9 @@ library (ulvb_lean__tt_025C_0v45) {
   cell (ulvb_lean__tie_hi) {
     area : 9.3840;
     cell_footprint : "tie_hi";
-    cell_leakage_power : 9.758e-08;
+    cell_leakage_power : 8.782e-07;
     leakage_power () {
-      value : 9.758e-08;
+      value : 8.782e-07;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -861,9 +921,9 @@ library (ulvb_lean__tt_025C_0v45) {
   cell (ulvb_lean__tie_lo) {
     area : 9.3840;
     cell_footprint : "tie_lo";
-    cell_leakage_power : 9.758e-08;
+    cell_leakage_power : -1.659e-06;
     leakage_power () {
-      value : 9.758e-08;
+      value : -1.659e-06;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;

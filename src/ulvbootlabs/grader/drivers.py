@@ -2,15 +2,16 @@
 --only drivers` (part of `make tables`).
 
 One row per driver and build, and the kit's sky130_fd_sc_hd__inv_16 (its own SPICE netlist) on the same benches:
-- delay into 1 and 4 segments (rise, fall; 50 %-50 %, us) and the leakage with the input held high / low (pA):
-  the grader's ladder bench (ladder.py), tt 25 C, 0.45 V;
+- delay into 1 and 4 segments (rise, fall; 50 %-50 %, us): the grader's ladder bench (ladder.py), tt 25 C, 0.45 V;
+- leakage with the input held high / low (pW): the steady state, from the committed tt Liberty (checked by the
+  independent bench), and for inv_16 from the bench's own measurement (build/libcheck);
 - switching energy per cycle into 4 segments (fJ) and its ratio to inv_16's, measured in one run with it
   (energy.py; the gate of the sign-off is tech.ENERGY_RATIO_LIMIT);
-- ss slew: the largest output transition (10-90 %, us) over the Liberty table's slews and loads at ss -40 C,
-  0.45 V (characterize.py, as the views are made), rise and fall; the library's max_transition beside it;
+- ss slew: the largest output transition (10-90 %, us) over the committed ss -40 C, 0.45 V Liberty table's slews
+  and loads, rise and fall; the library's max_transition beside it;
 - static hold: the static-state check's hold at tt 0.30 V (1 s) and ss -40 C 0.30 V (1000 s) (verify/static.py).
 
-Every number is ngspice on the cell's R+C Magic extraction, drawn and extracted here from the cells/ folder of the
+Every other number is ngspice on the cell's R+C Magic extraction, drawn and extracted here from the cells/ folder of the
 checkout it runs in (build/grader/drivers), so the same command on an earlier commit gives that commit's row.
 """
 from __future__ import annotations
@@ -21,7 +22,7 @@ from pathlib import Path
 
 from .. import BUILD, ROOT
 from ..cells import CELLS, load
-from ..characterize import canonical, characterize, slews
+from ..characterize import canonical, slews
 from ..tech import BUILDS, VDD
 from .ladder import phase_for, run_bench, segment
 
@@ -53,10 +54,29 @@ def _bench(cell: str | None, build: str | None, rc: str | None) -> dict:
             "ratio": e.ratio, "switched": e.switched["cell"], "total": e.cell["total"], "kit_total": e.kit["total"]}
 
 
-def _slew(cell: str, build: str, rc: str) -> dict:
-    c = load(CELLS / cell)
-    t = characterize(c, build, "ss", Path(rc), c.full_name(build), WORK / "char" / c.full_name(build))
-    return {e: max(max(r) for r in t.arcs[f"{e}_transition"]) for e in ("rise", "fall")}
+def _liberty(build: str, corner: str) -> str:
+    from ..views import COMMITTED
+    from ..views.liberty import lib_name
+    lib = BUILDS[build]["lib"]
+    return (COMMITTED / lib / f"{lib_name(lib, corner)}.lib").read_text()
+
+
+def _slew(cell: str, build: str) -> dict:
+    """The largest output transition of the committed ss Liberty (s), rise and fall: the library's own figure,
+    which the independent bench checks (reports/liberty-check.md)."""
+    from ..views.check import liberty_table
+    text, name = _liberty(build, "ss"), load(CELLS / cell).full_name(build)
+    return {e: max(max(r) for r in liberty_table(text, name, f"{e}_transition")) * 1e-6 for e in ("rise", "fall")}
+
+
+def _leak(cell: str, build: str) -> dict:
+    """The committed tt Liberty's leakage per input state (W): the steady state, from every supply pin."""
+    import re
+    text, name = _liberty(build, "tt"), load(CELLS / cell).full_name(build)
+    start = text.index(f"cell ({name})")
+    body = text[start: text.find("\n  cell (", start + 1)]
+    got = dict(re.findall(r'when : "(!?A)";\s*value : ([-0-9.eE+]+);', body))
+    return {"A=1": float(got["A"]) * 1e-12, "A=0": float(got["!A"]) * 1e-12}
 
 
 def _hold(cell: str, build: str, rc: str, corner: str, vdd: float) -> tuple[bool, str]:
@@ -71,8 +91,18 @@ def _us(x) -> str:
 
 
 def max_transition(build: str) -> float:
-    """The Liberty's default_max_transition at ss (views/liberty.py: 4 x the table's largest slew)."""
-    return 4 * max(slews(build, "ss"))
+    """The Liberty's default_max_transition at ss (views/liberty.py: the table's largest slew)."""
+    return max(slews(build, "ss"))
+
+
+def _kit_leak() -> dict:
+    """inv_16's steady-state leakage per input state (W), as the independent bench measured it."""
+    import json
+    f = BUILD / "libcheck" / "kit__inv_16.tt.json"
+    if not f.exists():
+        raise RuntimeError(f"no {f}: run the independent bench first (python -m ulvbootlabs.libcheck)")
+    p = json.loads(f.read_text())["leak"]["power"]
+    return {"A=1": p["A"], "A=0": p["!A"]}
 
 
 def markdown(res: dict, kit: dict) -> str:
@@ -84,14 +114,16 @@ def markdown(res: dict, kit: dict) -> str:
              "- energy: switching energy per cycle (rise + fall) into 4 segments, leakage out, in one run with "
              "inv_16 (fJ); x inv_16: the ratio (the sign-off's limit is 1.5x); with leakage: the supply energy of the "
              "same two phases with the leakage left in (1 ms per input level, a 500 Hz cycle), and its ratio.",
-             "- leakage: supply current with the input held high / low after an edge (pA).",
+             "- leakage: power drawn from the supply in the steady state with the input held high / low (pW), from "
+             "the tt Liberty (its leakage_power, which the independent bench checks: reports/liberty-check.md); the "
+             "kit's inv_16 from the same bench (reports/leakage.md).",
              "- ss slew: the largest output transition over the Liberty table at ss -40 C, 0.45 V (us), rise / fall; "
              "the library's max_transition at ss is " + ", ".join(f"{max_transition(b) * 1e6:.0f} us ({b})"
                                                                    for b in BUILDS) + ".",
              "- static hold: the output still at its rail after each input state is held 1 s at tt 0.30 V and "
              "1000 s at ss -40 C 0.30 V (verify/static.py).", "",
              "| cell | build | delay 1 seg rise / fall | delay 4 seg rise / fall | energy / cycle (fJ) | x inv_16 | "
-             "with leakage (fJ, x inv_16) | leakage A=1 / A=0 (pA) | ss slew rise / fall (us) | "
+             "with leakage (fJ, x inv_16) | leakage A=1 / A=0 (pW) | ss slew rise / fall (us) | "
              "static hold tt 0.30 V / ss 0.30 V |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for cell in DRIVERS:
@@ -99,14 +131,14 @@ def markdown(res: dict, kit: dict) -> str:
             r = res.get((cell, build))
             if r is None:
                 continue
-            d, lk = r["delay"], r["leak"]
+            d, lk = r["delay"], r["leak_steady"]
             holds = " / ".join(("holds" if ok else "FAILS") for ok, _ in r["hold"])
             lines.append(f"| {cell} | {build} | {_us(d[1]['rise'])} / {_us(d[1]['fall'])} | {_us(d[4]['rise'])} / "
                          f"{_us(d[4]['fall'])} | {r['energy'] * 1e15:.1f} | {r['ratio']:.2f} | "
                          f"{r['total'] * 1e15:.1f} ({r['total'] / r['kit_total']:.2f}x) | "
                          f"{lk['A=1'] * 1e12:.3g} / {lk['A=0'] * 1e12:.3g} | "
                          f"{_us(r['slew']['rise'])} / {_us(r['slew']['fall'])} | {holds} |")
-    d, lk = kit["delay"], kit["leak"]
+    d, lk = kit["delay"], _kit_leak()
     e = next((r["kit_energy"] for r in res.values()), None)
     et = next((r["kit_total"] for r in res.values()), None)
     lines.append(f"| {KIT} (kit) | - | {_us(d[1]['rise'])} / {_us(d[1]['fall'])} | {_us(d[4]['rise'])} / "
@@ -135,10 +167,11 @@ def generate(jobs: int = 4) -> Path:
             print(f"[{time.time() - t0:5.0f} s] extracted {' '.join(rcs[f])}", flush=True)
         kit = ex.submit(_bench, None, None, None)
         bench = {k: ex.submit(_bench, *k, rc[k]) for k in todo}
-        slew = {k: ex.submit(_slew, *k, rc[k]) for k in todo}
+        slew = {k: _slew(*k) for k in todo}
         hold = {k: [ex.submit(_hold, *k, rc[k], corner, v) for corner, v in HOLD_CASES] for k in todo}
         for k in todo:
-            res[k] = {**bench[k].result(), "slew": slew[k].result(), "hold": [f.result() for f in hold[k]]}
+            res[k] = {**bench[k].result(), "slew": slew[k], "leak_steady": _leak(*k),
+                      "hold": [f.result() for f in hold[k]]}
             print(f"[{time.time() - t0:5.0f} s] measured {' '.join(k)}", flush=True)
         kit_r = kit.result()
     OUT.parent.mkdir(exist_ok=True)

@@ -1,6 +1,8 @@
-"""Sleep leakage: the supply current of the cell with its input held high and held low, averaged over the last
-10 % of a held phase of the ladder bench (tt: 1 ms held, ss: 1 s), after the edge into that state. It includes
-what a boosted node returns to a rail while it decays, so it can be slightly negative for a sleep-lean driver."""
+"""Sleep leakage: the current drawn from every supply pin of the cell (VPWR and VPB share the bench's supply
+source, grader/ladder.py) with its input held high and held low, averaged over the last 10 % of a held phase of
+the ladder bench (tt: 1 ms held, ss: 1 s), after the edge into that state. It includes what a boosted node
+returns to a rail while it decays, so it can be slightly negative for a sleep-lean driver. (The library's
+steady-state figures are in the Liberty and reports/leakage.md, from the independent bench.)"""
 from __future__ import annotations
 
 from .labs import Item, Lab
@@ -23,7 +25,7 @@ def items(lb: Lab, build: str, corner: str, b: dict, scored: bool) -> tuple[list
             ok, why = False, "no supply current measured"
         else:
             ok = lb.passes(metric, i)
-            why = f"{_pa(i)} from VPWR with the input held {'high' if state == 'A=1' else 'low'} (mark {cmp} {_pa(limit)})"
+            why = f"{_pa(i)} from VPWR and VPB with the input held {'high' if state == 'A=1' else 'low'} (mark {cmp} {_pa(limit)})"
         if scored:
             out.append(Item("leakage", label, ok, why))
         else:

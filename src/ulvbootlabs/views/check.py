@@ -71,3 +71,80 @@ def spot_compare(lib_text: str, cell: str, measured: dict[str, float], point=(2,
         if abs(sim - table) > tol * abs(sim):
             bad.append(f"{cell} {kind}[{i}][{j}]: table {table:.4g} s, re-simulated {sim:.4g} s")
     return bad
+
+
+def _cells(text: str) -> list[str]:
+    return re.findall(r"^  cell \((\S+)\) \{", text, re.M)
+
+
+def _attr(body: str, name: str) -> float | None:
+    m = re.search(rf"^\s*{name} : ([-0-9.eE+]+);", body, re.M)
+    return float(m.group(1)) if m else None
+
+
+def _index(text: str, n: int) -> list[float]:
+    m = re.search(rf"lu_table_template \(\w+\) \{{.*?index_{n} \(\"([^\"]*)\"\)", text, re.S)
+    return [float(v) for v in m.group(1).split(",")] if m else []
+
+
+# An edge's internal energy may be negative: a rising input pushes charge into VPWR and VPB through the pull-up's
+# gate (its overlap and channel), which the input's driver, not the supply, paid for. It can return at most what
+# the input took, so no entry may be below -capacitance x VDD^2 of the cell's input pin (measured: down to -0.27x).
+TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# Leakage below this (pW) is at ngspice's resolution here: gmin 1e-18 S across a cell's junctions at 0.45 V puts
+# ~1e-17 W of current into every node; measured, cells with no devices read up to 1.3e-4 pW and the sleep-lean
+# drivers at ss -40 C -2e-5 to 5e-5 pW. A Liberty value may be that far below zero, no further.
+LEAK_FLOOR_PW = 1e-4
+
+
+def table_faults(text: str) -> list[str]:
+    """What physics and the library's own limits say of every table: delays and transitions never fall as the
+    load rises; no internal energy below -ENERGY_FLOOR_PJ; default_max_transition is the largest input-slew index
+    (STA never extrapolates on slew); every max_capacitance within the load axis, and every output transition
+    at a load up to it within max_transition (the slew axis covers what the library's cells drive)."""
+    out = []
+    slews, loads = _index(text, 1), _index(text, 2)
+    mt = _attr(text.split("  cell (", 1)[0], "default_max_transition")
+    if slews and mt is not None and abs(mt - max(slews)) > 1e-9 * max(slews):
+        out.append(f"default_max_transition {mt:g} is not the largest input-slew index {max(slews):g}")
+    for cell in _cells(text):
+        start = text.find(f"cell ({cell})")
+        nxt = text.find("\n  cell (", start + 1)
+        body = text[start: nxt if nxt > 0 else len(text)]
+        for m in re.finditer(r"^\s*(cell_leakage_power|value) : ([-0-9.eE+]+);", body, re.M):
+            if float(m.group(2)) < -LEAK_FLOOR_PW:
+                out.append(f"{cell} {m.group(1)} {m.group(2)} pW below -{LEAK_FLOOR_PW:g} pW (the simulator's floor)")
+        if "timing ()" not in body:
+            continue
+        for kind in TIMING:
+            for i, row in enumerate(liberty_table(text, cell, kind)):
+                # a transition is set by the load where the input is faster than the output; deep in a slow input's
+                # ramp a larger load can shorten the output's 10-90 % (it starts later, when the gate is driven
+                # harder), so transitions are held to it only where the slew is within the smallest load's
+                if "transition" in kind and slews and slews[i] > row[0]:
+                    continue
+                for j in range(1, len(row)):
+                    if row[j] < row[j - 1]:
+                        out.append(f"{cell} {kind}[{i}]: {row[j]:g} at load {j} below {row[j - 1]:g} at load {j - 1}")
+        cin = _attr(body, "capacitance")
+        vdd = _attr(text.split("  cell (", 1)[0], "nom_voltage")
+        floor = -(cin or 0.0) * (vdd or 0.0) ** 2  # pF x V^2 = pJ
+        for kind in ("rise_power", "fall_power"):
+            for i, row in enumerate(liberty_table(text, cell, kind)):
+                for j, v in enumerate(row):
+                    if v < floor:
+                        out.append(f"{cell} {kind}[{i}][{j}]: {v:g} pJ below -capacitance x VDD^2 = {floor:.4g} pJ")
+        cmax = _attr(body, "max_capacitance")
+        limit = _attr(body, "max_transition") or mt
+        if cmax is None or not loads:
+            out.append(f"{cell}: no max_capacitance")
+            continue
+        if cmax > max(loads) * (1 + 1e-9):
+            out.append(f"{cell}: max_capacitance {cmax:g} past the largest load index {max(loads):g}")
+        for kind in ("rise_transition", "fall_transition"):
+            for i, row in enumerate(liberty_table(text, cell, kind)):
+                for j, v in enumerate(row):
+                    if loads[j] <= cmax * (1 + 1e-9) and limit is not None and v > limit * (1 + 1e-3):
+                        out.append(f"{cell} {kind}[{i}][{j}]: {v:g} past max_transition {limit:g} at a load within "
+                                   f"max_capacitance {cmax:g}")
+    return out

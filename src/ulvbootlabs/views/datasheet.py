@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import BUILD, ROOT
 from ..cells import Cell, library
-from ..characterize import Tables, characterize, load, save
+from ..characterize import MID, Tables, characterize, load, save
 from ..tech import BUILDS, CORNERS, PDK, VDD
 from ..verify.tools import TEMPLATES, run
 from .liberty import footprint
@@ -47,8 +47,9 @@ def plot(cell: Cell, tabs: dict, kit: dict, png: Path) -> None:
     loads = None
     for (label, t), style in zip(list(tabs.items()) + list(kit.items()), ["-o", "-s", "--^", "--v", ":x", ":+"]):
         loads = [c * 1e15 for c in t.loads]
-        d = [(r + f) / 2 * 1e6 for r, f in zip(t.arcs["cell_rise"][1], t.arcs["cell_fall"][1])]
-        e = [(r + f) / 2 * 1e15 for r, f in zip(t.energy["rise"][1], t.energy["fall"][1])]
+        i = MID[0]
+        d = [(r + f) / 2 * 1e6 for r, f in zip(t.arcs["cell_rise"][i], t.arcs["cell_fall"][i])]
+        e = [(r + f) / 2 * 1e15 for r, f in zip(t.energy["rise"][i], t.energy["fall"][i])]
         ax[0].loglog(loads, d, style, label=label)
         ax[1].loglog(loads, [max(v, 1e-6) for v in e], style, label=label)
     ax[0].set(xlabel="load (fF)", ylabel="mean delay (us)", title="delay, tt 0.45 V")
@@ -60,7 +61,13 @@ def plot(cell: Cell, tabs: dict, kit: dict, png: Path) -> None:
 
 
 def _mid(t: Tables, kind: str) -> float:
-    return t.arcs[kind][1][1]
+    i, j = MID
+    return t.arcs[kind][i][j]
+
+
+def _energy(t: Tables) -> float:
+    i, j = MID
+    return (t.energy["rise"][i][j] + t.energy["fall"][i][j]) / 2
 
 
 def page(cell: Cell, widths: dict[str, float]) -> str:
@@ -78,7 +85,7 @@ def page(cell: Cell, widths: dict[str, float]) -> str:
             t = tabs[b][k]
             leak = ", ".join(f"{s or 'all'}: {v * 1e12:.3g}" for s, v in sorted(t.leakage.items()))
             if cell.inputs:
-                e = (t.energy["rise"][1][1] + t.energy["fall"][1][1]) / 2
+                e = _energy(t)
                 rows.append(f"| {b} | {k} | {widths[b] * 5.1:.2f} | {t.input_cap * 1e15:.3g} | "
                             f"{_mid(t, 'cell_rise') * 1e6:.4g} | {_mid(t, 'cell_fall') * 1e6:.4g} | "
                             f"{_mid(t, 'rise_transition') * 1e6:.4g} | {_mid(t, 'fall_transition') * 1e6:.4g} | "
@@ -87,14 +94,18 @@ def page(cell: Cell, widths: dict[str, float]) -> str:
                 rows.append(f"| {b} | {k} | {widths[b] * 5.1:.2f} | - | - | - | - | - | - | {leak} |")
     for label, t in kit.items():
         leak = ", ".join(f"{s}: {v * 1e12:.3g}" for s, v in sorted(t.leakage.items()))
-        e = (t.energy["rise"][1][1] + t.energy["fall"][1][1]) / 2
+        e = _energy(t)
         rows.append(f"| {label} | (kit) | - | {t.input_cap * 1e15:.3g} | {_mid(t, 'cell_rise') * 1e6:.4g} | "
                     f"{_mid(t, 'cell_fall') * 1e6:.4g} | {_mid(t, 'rise_transition') * 1e6:.4g} | "
                     f"{_mid(t, 'fall_transition') * 1e6:.4g} | {e * 1e15:.3g} | {leak} |")
-    lines += rows + ["", f"Delays, slews and energy at the second table point of each axis: input transition "
-                         f"(10-90 %) index 2, load {tabs['fast']['tt'].loads[1] * 1e15:g} fF; all at {VDD} V, "
-                         "from ngspice on the Magic extraction (C-only parasitics). tt is 25 C, ss -40 C. The kit "
-                         "rows simulate the kit's own netlists on the same bench with the sleep-lean axes.", ""]
+    i, j = MID
+    lines += rows + ["", f"Delays, slews and energy (the mean of the rise and fall internal energy, leakage left "
+                         f"out) at the middle table point: input transition (10-90 %) index {i + 1} of each library's "
+                         f"axis, load {tabs['fast']['tt'].loads[j] * 1e15:g} fF; leakage in the steady state, drawn "
+                         f"from VPWR and VPB; all at {VDD} V, from ngspice on the Magic extraction (C-only "
+                         "parasitics). tt is 25 C, ss -40 C. The kit rows simulate the kit's own netlists on the same "
+                         "bench with the sleep-lean axes. Every figure is checked against an independent bench "
+                         "(reports/liberty-check.md, tests/test_liberty_check.py).", ""]
     if cell.inputs:
         plot(cell, {f"{b} tt": tabs[b]["tt"] for b in BUILDS}, {k: v for k, v in kit.items() if k.endswith("tt")},
              OUT / f"{cell.name}.plot.png")

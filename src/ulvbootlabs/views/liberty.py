@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from ..cells import Cell
 from ..characterize import Tables
-from ..tech import CORNERS, VDD, row
+from ..tech import CORNERS, LIB_HOLD, VDD, row
 
 TIME = 1e-6   # time_unit 1us
 CAP = 1e-12   # capacitive_load_unit pf
@@ -22,7 +22,7 @@ def lib_name(lib: str, corner: str) -> str:
 
 
 def f(v: float) -> str:
-    return f"{v:.4g}"
+    return f"{v + 0.0:.4g}"  # + 0.0: no "-0"
 
 
 def _row(vals, unit) -> str:
@@ -37,12 +37,51 @@ def _table(kind: str, template: str, t: Tables, vals, unit, ind: str) -> list[st
     return out
 
 
+def template(kind: str, t: Tables) -> str:
+    return f"{kind}_{len(t.slews)}x{len(t.loads)}"
+
+
 def footprint(cell: Cell) -> str:
     return cell.name.rstrip("0123456789").rstrip("_") or cell.name
 
 
 def liberty_function(expr: str) -> str:
     return expr.replace("~", "!").replace(" ", "")
+
+
+def max_transition(t: Tables) -> float:
+    """The library's max_transition (s): the largest input-slew index, so STA never extrapolates on input slew."""
+    return max(t.slews)
+
+
+def max_capacitance(t: Tables) -> float:
+    """An output's max_capacitance (F): the largest load, up to the largest load index, at which the table's
+    largest output transition (either edge, any input slew) stays within max_transition; linear between loads."""
+    limit = max_transition(t)
+    worst = [max(t.arcs[k][i][j] for k in ("rise_transition", "fall_transition") for i in range(len(t.slews)))
+             for j in range(len(t.loads))]
+    if worst[-1] <= limit:
+        return t.loads[-1]
+    j = next(j for j, w in enumerate(worst) if w > limit)
+    if j == 0:
+        raise ValueError(f"{t.cell} {t.build} {t.corner}: output transition {worst[0]:.3g} s past max_transition "
+                         f"{limit:.3g} s at the smallest load; the slew axis does not cover this cell")
+    c0, c1, w0, w1 = t.loads[j - 1], t.loads[j], worst[j - 1], worst[j]
+    return c0 + (c1 - c0) * (limit - w0) / (w1 - w0)
+
+
+HEADER = """  /* ulvbootlabs, characterized by ngspice on the Magic C-only extraction (src/ulvbootlabs/characterize.py)
+     and checked against an independent bench (src/ulvbootlabs/libcheck, reports/liberty-check.md).
+     Each input level is held {hold:g} s; the input is high from the DC point, falls at 1 hold (preamble), rises
+     at 2 and falls at 3 holds (the measured edges), each a linear ramp of slew / 0.8.
+     Delays 50 % in to 50 % out; transitions 10-90 %.
+     Internal energy (rise_power, fall_power, pJ): VDD x the integral, over the hold after the edge starts, of the
+     current drawn from VPWR and VPB less that current's mean over the hold's last 10 % (leakage left out), less
+     C_load x VDD^2 on an output rise. Pin capacitance: the input's charge during its ramp / VDD at the middle
+     table point, rise and fall; capacitance is their mean. Leakage: VDD x (I(VPWR) + I(VPB)) at the DC
+     operating point of each input state (the steady state; where DC needs ngspice's pseudo-transient, at the end
+     of a 1 s (tt) or 1000 s (ss) hold after an edge into the state). max_transition is the largest input-slew index;
+     max_capacitance the largest load whose output transitions stay within it. */"""
 
 
 PG = [("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")]
@@ -72,20 +111,21 @@ def cell_text(cell: Cell, build: str, width: float, t: Tables) -> list[str]:
     rel = '      related_power_pin : VPWR;\n      related_ground_pin : VGND;'
     for a in cell.inputs:
         out += [f"    pin ({a}) {{", "      direction : input;", f"      capacitance : {f(t.input_cap / CAP)};",
-                rel, "    }"]
+                f"      rise_capacitance : {f(t.input_cap_rise / CAP)};",
+                f"      fall_capacitance : {f(t.input_cap_fall / CAP)};", rel, "    }"]
     for o in cell.outputs:
         out += [f"    pin ({o}) {{", "      direction : output;",
                 f'      function : "{liberty_function(cell.function[o])}";', rel]
         if cell.inputs:
-            out.append(f"      max_capacitance : {f(max(t.loads) / CAP)};")
+            out.append(f"      max_capacitance : {f(max_capacitance(t) / CAP)};")
             a = cell.inputs[0]
             out += ["      timing () {", f'        related_pin : "{a}";', f"        timing_sense : {t.sense};",
                     "        timing_type : combinational;"]
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                out += _table(kind, "delay_5x5", t, t.arcs[kind], TIME, "        ")
+                out += _table(kind, template("delay", t), t, t.arcs[kind], TIME, "        ")
             out += ["      }", "      internal_power () {", f'        related_pin : "{a}";']
             for edge in ("rise", "fall"):
-                out += _table(f"{edge}_power", "energy_5x5", t, t.energy[edge], ENERGY, "        ")
+                out += _table(f"{edge}_power", template("energy", t), t, t.energy[edge], ENERGY, "        ")
             out += ["      }"]
         out.append("    }")
     out.append("  }")
@@ -96,8 +136,9 @@ def library_text(lib: str, corner: str, cells: list[tuple[Cell, str, float, Tabl
     name = lib_name(lib, corner)
     proc, temp = CORNERS[corner]
     any_t = next((t for _, _, _, t in cells if t.arcs), None)
+    hold = LIB_HOLD[(cells[0][1], corner)] if cells else 0.0
     head = [
-        f"library ({name}) {{", "  technology (cmos);", "  delay_model : table_lookup;",
+        f"library ({name}) {{", HEADER.format(hold=hold), "  technology (cmos);", "  delay_model : table_lookup;",
         '  time_unit : "1us";', '  voltage_unit : "1V";', '  current_unit : "1uA";', '  leakage_power_unit : "1pW";',
         "  capacitive_load_unit (1, pf);", '  pulling_resistance_unit : "1kohm";',
         "  nom_process : 1;", f"  nom_temperature : {temp:g};", f"  nom_voltage : {VDD:g};",
@@ -110,13 +151,13 @@ def library_text(lib: str, corner: str, cells: list[tuple[Cell, str, float, Tabl
         "  slew_derate_from_library : 1;",
         f"  voltage_map (VPWR, {VDD:g});", "  voltage_map (VGND, 0);", f"  voltage_map (VPB, {VDD:g});",
         "  voltage_map (VNB, 0);",
-        f"  default_max_transition : {f(4 * max(any_t.slews) / TIME) if any_t else 1};",
+        f"  default_max_transition : {f(max_transition(any_t) / TIME) if any_t else 1};",
     ]
     if any_t:
         # power tables index the input by input_transition_time (OpenSTA's power analysis rejects a power
         # template on input_net_transition as "unsupported table axes")
-        for tmpl, kind, var in (("delay_5x5", "lu_table_template", "input_net_transition"),
-                                ("energy_5x5", "power_lut_template", "input_transition_time")):
+        for tmpl, kind, var in ((template("delay", any_t), "lu_table_template", "input_net_transition"),
+                                (template("energy", any_t), "power_lut_template", "input_transition_time")):
             head += [f"  {kind} ({tmpl}) {{", f"    variable_1 : {var};",
                      "    variable_2 : total_output_net_capacitance;",
                      f'    index_1 ("{_row(any_t.slews, TIME)}");', f'    index_2 ("{_row(any_t.loads, CAP)}");', "  }"]

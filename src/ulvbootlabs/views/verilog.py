@@ -2,9 +2,10 @@
 from __future__ import annotations
 
 from ..cells import Cell
-from ..characterize import Tables
+from ..characterize import MID, Tables
 
-SPOT = (1, 1)  # the table point (slew index, load index) quoted in specify blocks
+SPOT = MID  # the table point (slew index, load index) quoted in specify blocks: the middle one, which the
+# independent bench re-simulates (libcheck)
 
 
 def module_text(cell: Cell, build: str, t: Tables | None) -> str:

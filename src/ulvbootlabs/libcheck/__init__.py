@@ -1,0 +1,11 @@
+"""Independent Liberty verification: the project's Liberty files checked against a bench of their own.
+
+The bench shares no code path with the characterizer (ulvbootlabs.characterize, views/, verify.sim,
+verify.static, grader) beyond the extracted netlist and the kit's models: it has its own Liberty reader
+(libparse), its own copy of each netlist with the elements in a fixed order (netlist), its own decks and time-step
+control (deck), its own waveform arithmetic (wave), runs (bench, runs), comparison (compare) and report (report).
+Imports run one way: limits -> bench -> compare -> report.
+
+Run it: `python -m ulvbootlabs.libcheck -j 2`. Measurements go to build/libcheck/*.json (one folder per run
+under build/libcheck/<lib>__<cell>.<corner>/<run>/), the report to reports/liberty-check.md.
+"""

@@ -1,0 +1,83 @@
+"""Where the bench compares and how closely the Liberty must agree with it, each with its reason.
+
+An entry agrees when |Liberty / bench - 1| <= TOL[entry], or when |Liberty - bench| is below the entry's absolute
+floor (floor() below: only the energies and the leakage have one). The numbers were chosen from the measured
+agreement of the bench with a Liberty written to the same conventions (reported in reports/liberty-check.md), and
+each is far tighter than the factor of 2 (x2, x0.5) that a wrong unit, a wrong threshold or a missed edge makes.
+"""
+from __future__ import annotations
+
+from ..tech import VDD
+
+# The middle table point: slew index 2, load index 2 (pin capacitance is specified there).
+MIDDLE = (2, 2)
+
+
+def points(n_slew: int, n_load: int) -> tuple[tuple[int, int], ...]:
+    """Table points compared, (slew index, load index): the smallest, the middle and the largest. The corners are
+    where time steps and thresholds are hardest (the smallest point) and where rise and fall differ most (the
+    largest), so a rise/fall swap shows there even on a cell whose middle point is nearly symmetric."""
+    return ((0, 0), MIDDLE, (n_slew - 1, n_load - 1))
+
+
+# Relative tolerances. Measured agreement with the Liberty of the characterizer written to these conventions
+# (worst row over both builds, both corners and the three points; reports/liberty-check.md lists every row):
+# delays 0.32 %, transitions 2.5 % (sleep-lean ss, largest point: the characterizer's geometric grid is coarse on
+# an output edge that ends long after its input's), internal energy 2.5 % above its floor, pin capacitance 4.4 %
+# (fast inv_16 ss rise; the bench moves 0.004 % when its grid is halved), leakage 0.41 % at tt and within the floor
+# at ss. Each tolerance sits above its worst agreement and far below the 50 % / 100 % of a factor of 2; the delay
+# and transition tolerances also stay below the smallest rise/fall difference of any cell at the compared points
+# (delays 9.3 %, sleep-lean clkbuf_16 tt; transitions 8.3 %, fast boot_ee tt), so a rise/fall swap is caught.
+TOL = {
+    "cell_rise": 0.02, "cell_fall": 0.02,
+    "rise_transition": 0.04, "fall_transition": 0.04,
+    "rise_power": 0.05, "fall_power": 0.05,
+    "rise_capacitance": 0.06, "fall_capacitance": 0.06, "capacitance": 0.06,
+    "leakage_power": 0.05, "cell_leakage_power": 0.05,
+    # Limit: worst output transition at (max_transition, max_capacitance) against max_transition; the
+    # transition at a max_capacitance between two simulated loads is interpolated linearly.
+    "limit": 0.05,
+}
+
+# A steady current read from a transient jitters by ~5e-17 A from one time point to the next (ngspice-45, these
+# models, at any abstol the runs pass with); the benches average it, not away. Energy: the bench's own energies
+# at sleep-lean ss (5 s phases) moved by up to 5.3e-17 J (2.4e-17 A over a phase) when its grid was halved, so an
+# energy agrees within ENERGY_CURRENT x VDD x phase. Leakage: the worst agreement at sleep-lean ss, where both
+# values are ~1e-4 pW, was 4.0e-5 pW (8.9e-17 A), so a leakage agrees within LEAK_CURRENT x VDD.
+ENERGY_CURRENT = 5e-17  # A
+LEAK_CURRENT = 2e-16    # A
+
+
+def floor(entry: str, phase: float) -> float:
+    """Absolute agreement floor (SI) of an entry measured with phases of `phase` s; none but energy and leakage."""
+    if entry in ("rise_power", "fall_power"):
+        return ENERGY_CURRENT * VDD * phase
+    if entry in ("leakage_power", "cell_leakage_power"):
+        return LEAK_CURRENT * VDD
+    return 0.0
+
+
+# A settled output level is within 10 % of VDD of its rail (timing_sense is read from the levels).
+LEVEL = 0.1
+
+
+def explained() -> dict[str, tuple[str, str, str]]:
+    """entry -> (relative tolerance, absolute floor, reason) for the report."""
+    out = {}
+    for entry, tol in TOL.items():
+        if entry in ("rise_power", "fall_power"):
+            fl = f"{ENERGY_CURRENT:g} A x VDD x phase"
+            why = "worst 2.5 %; floor: 2x the bench's own scatter of a steady current over a phase"
+        elif entry in ("leakage_power", "cell_leakage_power"):
+            fl = f"{LEAK_CURRENT * VDD * 1e12:g} pW"
+            why = "worst 0.41 % at tt; floor: 2x the worst difference at sleep-lean ss (~1e-4 pW values)"
+        elif entry.startswith("cell_"):
+            fl, why = "-", "worst 0.32 %; below the smallest rise/fall difference (9.3 %)"
+        elif entry.endswith("transition"):
+            fl, why = "-", "worst 2.5 %; below the smallest rise/fall difference (8.3 %)"
+        elif entry.endswith("capacitance"):
+            fl, why = "-", "worst 4.4 %; the bench's own value moves 0.004 % with a halved grid"
+        else:
+            fl, why = "-", "transitions at the limit load, interpolated between simulated loads"
+        out[entry] = (f"{tol * 100:g} %", fl, why)
+    return out

@@ -1,0 +1,261 @@
+"""Liberty check: the Liberty files in views/ against the independent bench (ulvbootlabs.libcheck).
+
+The comparison and the planted faults run on the measurements the bench saved (build/libcheck/*.json, written by
+`python -m ulvbootlabs.libcheck -j 2`); without them the tests fail and say so. Each fault is made on a copy of
+the Liberty text and must be caught by the rows of the entry it changes, for every cell, build and corner it
+applies to."""
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ulvbootlabs import ROOT
+from ulvbootlabs.cells import library
+from ulvbootlabs.libcheck import bench, compare, libparse as lp, limits, netlist, report, runs, wave
+from ulvbootlabs.tech import BUILDS, CORNERS, LIB_HOLD
+
+VIEWS = Path(os.environ.get("LIBCHECK_LIBS", ROOT / "views"))  # another Liberty tree, e.g. build/views
+LIBS = [(b, k) for b in BUILDS for k in CORNERS]
+ARCS = [c for c in library() if c.inputs and c.outputs]
+NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+PAIRS = (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"), ("rise_power", "fall_power"))
+
+
+@pytest.fixture(scope="module")
+def meas():
+    data = runs.load_saved()
+    want = [f"{c.full_name(b)}.{k}" for c in library() for b, k in LIBS]
+    want += [f"kit__{n}.{k}" for n in runs.KIT for k in CORNERS]
+    missing = [w for w in want if w not in data]
+    if missing:
+        pytest.fail(f"no saved bench measurements for {len(missing)} cells ({', '.join(missing[:4])}, ...): run "
+                    f"the bench first: python -m ulvbootlabs.libcheck -j 2")
+    return data
+
+
+@pytest.fixture(scope="module")
+def texts():
+    return {bk: runs.lib_path(VIEWS, *bk).read_text() for bk in LIBS}
+
+
+def rows_of(text, build, corner, meas):
+    return compare.compare(lp.read(text), build, corner, meas)
+
+
+def test_every_entry_type_agrees_with_an_independent_bench(meas):
+    rows = compare.compare_all(VIEWS, meas)
+    bad = [f"{r.entry} {r.cell} {r.build} {r.corner} {r.point}: Liberty {report.fmt(r.liberty)} bench "
+           f"{report.fmt(r.measured)} ({r.why})" for r in rows if not r.ok]
+    assert not bad, f"{len(bad)} of {len(rows)} rows outside tolerance:\n" + "\n".join(bad)
+    seen = {r.entry for r in rows}
+    every = set(TABLES) | {"rise_capacitance", "fall_capacitance", "capacitance", "leakage_power",
+                           "cell_leakage_power", "timing_sense", "related_pin", "max_capacitance",
+                           "default_max_transition"}
+    assert every <= seen, every - seen
+    per_arc = {(r.cell, r.build, r.corner) for r in rows if r.entry == "cell_rise"}
+    assert per_arc == {(c.name, b, k) for c in ARCS for b, k in LIBS}
+
+
+def test_committed_report_is_the_regenerated_one(meas):
+    assert report.render(VIEWS, meas) == report.OUT.read_text(), \
+        "reports/liberty-check.md differs: python -m ulvbootlabs.libcheck --report-only"
+
+
+# ------------------------------------------------------------------------------------------ planted faults
+def _scaled(text_num: str, f: float) -> str:
+    return re.sub(NUM, lambda n: f"{float(n.group()) * f:.6g}", text_num)
+
+
+def scale_table(text, entry, f):
+    pat = re.compile(rf"(\b{entry}\s*\([^)]*\)\s*\{{[^}}]*?values\s*\()([^)]*)(\))", re.S)
+    return pat.sub(lambda m: m.group(1) + _scaled(m.group(2), f) + m.group(3), text)
+
+
+def scale_attr(text, name, f):
+    return re.sub(rf"(?<![\w]){name}(\s*:\s*)({NUM})", lambda m: f"{name}{m.group(1)}{float(m.group(2)) * f:.6g}",
+                  text)
+
+
+def scale_leakage_values(text, f):
+    pat = re.compile(rf"(leakage_power\s*\(\s*\)\s*\{{[^}}]*?\bvalue\s*:\s*)({NUM})", re.S)
+    return pat.sub(lambda m: m.group(1) + f"{float(m.group(2)) * f:.6g}", text)
+
+
+def swap(text, a, b):
+    return re.sub(rf"\b({a}|{b})\b", lambda m: b if m.group(1) == a else a, text)
+
+
+def set_attr(text, name, value):
+    return re.sub(rf"(?<![\w]){name}(\s*:\s*){NUM}", lambda m: f"{name}{m.group(1)}{value:g}", text)
+
+
+def smallest(text, which):
+    lib = lp.read(text)
+    return min(v for g in lib.templates.values() for v in lp.numbers(",".join(g.attrs[which])))
+
+
+def caught(rows, entries, cell):
+    return any(not r.ok for r in rows if r.entry in entries and r.cell == cell)
+
+
+def _assert_caught(meas, texts, fault, entries, cells=None, applies=None):
+    missed, rest = [], []
+    for (b, k), text in texts.items():
+        rows = rows_of(fault(text), b, k, meas)
+        for c in cells if cells is not None else [c.name for c in ARCS]:
+            if applies is not None and not applies(text, b, k, c):
+                rest.append(f"{c} {b} {k}")
+                continue
+            if not caught(rows, entries, c):
+                missed.append(f"{c} {b} {k}")
+    assert not missed, f"fault not caught by {entries} on: {missed}"
+    return rest
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+@pytest.mark.parametrize("entry", TABLES)
+def test_table_scaled_is_caught(meas, texts, entry, factor):
+    _assert_caught(meas, texts, lambda t: scale_table(t, entry, factor), {entry})
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+@pytest.mark.parametrize("entry", ["capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"])
+def test_pin_attribute_scaled_is_caught(meas, texts, entry, factor):
+    _assert_caught(meas, texts, lambda t: scale_attr(t, entry, factor), {entry})
+
+
+def _leaks(text, b, cell):
+    g = lp.read(text).cells()[next(c for c in library() if c.name == cell).full_name(b)]
+    return lp.leakage(g)
+
+
+def _leak_visible(factor):
+    """A leakage fault can be seen where it moves a value by more than twice the bench's floor."""
+    fl = limits.floor("leakage_power", 0.0) / 1e-12
+    return lambda text, b, k, c: max(abs(v) for v in _leaks(text, b, c).values()) * abs(factor - 1) > 2 * fl
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+@pytest.mark.parametrize("entry", ["leakage_power", "cell_leakage_power"])
+def test_leakage_scaled_is_caught(meas, texts, entry, factor):
+    fault = (lambda t: scale_leakage_values(t, factor)) if entry == "leakage_power" else \
+        (lambda t: scale_attr(t, entry, factor))
+    rest = _assert_caught(meas, texts, fault, {entry}, [c.name for c in library()], _leak_visible(factor))
+    seen = len(library()) * len(LIBS) - len(rest)
+    assert seen >= 2 * len(ARCS), f"leakage faults visible on only {seen} cells"
+    print(f"{entry} x{factor:g}: below twice the floor, not applicable: {', '.join(rest)}")
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_default_max_transition_scaled_is_caught(meas, texts, factor):
+    _assert_caught(meas, texts, lambda t: scale_attr(t, "default_max_transition", factor),
+                   {"default_max_transition"}, ["-"])
+
+
+@pytest.mark.parametrize("pair", PAIRS, ids=lambda p: p[0])
+def test_rise_fall_swap_is_caught_on_every_cell(meas, texts, pair):
+    _assert_caught(meas, texts, lambda t: swap(t, *pair), set(pair))
+
+
+def test_flipped_timing_sense_is_caught(meas, texts):
+    _assert_caught(meas, texts, lambda t: swap(t, "positive_unate", "negative_unate"), {"timing_sense"})
+
+
+def test_swapped_when_states_are_caught(meas, texts):
+    def differ(text, b, k, c):
+        v = _leaks(text, b, c)
+        a, n = v.get("A", 0.0), v.get("!A", 0.0)
+        fl = limits.floor("leakage_power", 0.0) / 1e-12
+        return abs(a - n) > 2 * limits.TOL["leakage_power"] * max(abs(a), abs(n)) and abs(a - n) > 2 * fl
+
+    def fault(text):
+        return re.sub(r'(when\s*:\s*)"(!?)A"', lambda m: m.group(1) + ('"A"' if m.group(2) else '"!A"'), text)
+
+    rest = _assert_caught(meas, texts, fault, {"leakage_power"}, None, differ)
+    assert len(rest) < len(ARCS) * len(LIBS), "no cell whose states differ enough"
+    print(f"when swap: states within twice the tolerance, not applicable: {', '.join(rest)}")
+
+
+def test_limits_at_the_table_minimum_are_caught(meas, texts):
+    _assert_caught(meas, texts, lambda t: set_attr(t, "max_capacitance", smallest(t, "index_2")),
+                   {"max_capacitance"})
+    _assert_caught(meas, texts, lambda t: set_attr(t, "default_max_transition", smallest(t, "index_1")),
+                   {"default_max_transition"}, ["-"])
+
+
+def test_an_untouched_copy_changes_nothing(meas, texts):
+    """The fault helpers leave a text alone when asked for a factor of 1, so every catch above is the fault's."""
+    for (b, k), text in texts.items():
+        assert scale_table(text, "cell_rise", 1.0).count("values") == text.count("values")
+        a = [(r.entry, r.ok) for r in rows_of(text, b, k, meas)]
+        assert a == [(r.entry, r.ok) for r in rows_of(scale_attr(text, "capacitance", 1.0), b, k, meas)]
+
+
+# ------------------------------------------------------------------------------------------ the bench itself
+def test_crossings_and_integrals_on_a_known_ramp():
+    t = np.linspace(0.0, 1.0, 11)
+    v = np.clip((t - 0.2) / 0.5, 0, 1) * 0.45  # 0 -> 0.45 V from 0.2 to 0.7 s
+    e = wave.edge(t, v, 0.0, 1.0, 0.45, True)
+    assert e == pytest.approx({"start": 0.25, "t50": 0.45, "end": 0.65})
+    assert wave.edge(t, v, 0.0, 1.0, 0.45, False) is None
+    assert wave.integral(t, np.ones_like(t), 0.05, 0.95) == pytest.approx(0.9)
+    assert wave.mean(t, t, 0.0, 1.0) == pytest.approx(0.5)
+
+
+def test_the_netlist_copy_does_not_depend_on_the_element_order():
+    name = "ulvb_lean__boot_ee"
+    ports, body = netlist.cut(runs.EXT.joinpath(f"{name}.pex.spice").read_text(), name)
+    shuffled = [f"{e.split()[0]}x {' '.join(e.split()[1:])}" for e in reversed(body)]  # other order, other names
+    assert netlist.canonical(name, ports, shuffled) == netlist.canonical(name, ports, body)
+    assert netlist.canonical(name, ports, body[1:]) != netlist.canonical(name, ports, body)
+
+
+def test_measure_cell_gives_the_saved_kit_row(meas, tmp_path):
+    """measure_cell (for the datasheets' kit rows) on the kit's inv_16 at tt repeats the main run's numbers."""
+    saved = meas["kit__inv_16.tt"]
+    p = saved["p22"]
+    got = runs.measure_cell(runs.KIT_SPICE, "sky130_fd_sc_hd__inv_16", "tt", p["slew"], p["load"], p["phase"],
+                            saved["leak"]["hold"], tmp_path)
+    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
+              "rise_capacitance", "fall_capacitance"):
+        assert got[k] == pytest.approx(p[k], rel=1e-6), k
+    assert got["leakage"] == pytest.approx(saved["leak"]["power"], rel=1e-6)
+    assert got["level"]["A"] < 0.1 * 0.45 < 0.9 * 0.45 < got["level"]["!A"]  # an inverter
+
+
+def test_a_driver_point_holds_when_the_time_grid_is_halved(tmp_path):
+    """fast boot_ee at tt, the smallest table point (slew 10 ns, 1 fF): every quantity moves < 0.5 % when every
+    breakpoint grid of the bench is twice as dense."""
+    name = "ulvb_fast__boot_ee"
+    d = runs.dut(runs.EXT / f"{name}.pex.spice", name, tmp_path)
+    ph = LIB_HOLD[("fast", "tt")]
+    one = bench.point(d, "tt", 1e-8, 1e-15, ph, tmp_path / "x1", "p", density=1)
+    two = bench.point(d, "tt", 1e-8, 1e-15, ph, tmp_path / "x2", "p", density=2)
+    keys = [k for k in one if isinstance(one[k], float) and not k.startswith(("level", "slew", "load", "phase"))]
+    assert set(TABLES) | {"rise_capacitance", "fall_capacitance"} <= set(keys)
+    moved = {k: abs(two[k] / one[k] - 1) for k in keys}
+    assert max(moved.values()) < 0.005, moved
+
+
+@pytest.mark.parametrize("entry", sorted(limits.TOL))
+def test_each_tolerance_just_inside_and_just_past(entry):
+    """Every tolerance gates on both sides: a Liberty value just inside it agrees, one just past it does not,
+    above and below the bench's value (values far above the entry's absolute floor)."""
+    tol, meas = limits.TOL[entry], 1.0
+    for side in (1, -1):
+        assert compare.within(entry, meas * (1 + side * tol * 0.99), meas, 1.0, 1.0)[0], (entry, side)
+        assert not compare.within(entry, meas * (1 + side * tol * 1.01), meas, 1.0, 1.0)[0], (entry, side)
+
+
+@pytest.mark.parametrize("entry", ["rise_power", "leakage_power"])
+def test_each_floor_just_inside_and_just_past(entry):
+    """The absolute floors of energy and leakage: a difference just inside passes whatever the ratio, just past
+    it fails (the bench's value is zero, so no ratio can help)."""
+    f = limits.floor(entry, 1.0)
+    assert f > 0
+    for side in (1, -1):
+        assert compare.within(entry, side * f * 0.99, 0.0, 1.0, 1.0)[0], (entry, side)
+        assert not compare.within(entry, side * f * 1.01, 0.0, 1.0, 1.0)[0], (entry, side)

@@ -10,7 +10,7 @@ make test    # the same, then the unit and planted-fault tests (this is what .ci
 ```
 
 Both commands need only what the `chip` machine image has (Magic, netgen, KLayout, ngspice, OpenROAD, OpenSTA,
-Python 3.11, `$PDK_ROOT/sky130A`, `$FLOW_HOME`); the Python packages come from PyPI: the project's (gdstk,
+Python 3.11, `$PDK_ROOT/sky130A`, `$FLOW_HOME`); the Python packages come from PyPI: the project's (gdstk, numpy,
 matplotlib, pytest) into `build/venv`, and Hdl21 with sky130-hdl21 into a venv of their own, `build/hdl-venv`, in
 whose Python the schematic writer runs (if they will not install there, the plain CDL writer takes over and
 `make setup` says so). `.ci/run` installs the Debian packages it uses that are missing (after `apt-get update`),
@@ -43,10 +43,9 @@ structure of `../shared/STATEMENT-OF-WORK.md` (`src/ulvbootlabs/statement.py`) a
 a copy of the statement with one more acceptance bullet, planted fault, next-release bullet, CI check or damaged
 copy, requirement or paragraph fails it, and a map row naming a check no stage records fails the stage.
 
-**The list is empty only when every row of the map is shown and every figure met.** Today it holds 16 rows: the
+**The list is empty only when every row of the map is shown and every figure met.** Today it holds 13 rows: the
 drivers' absolute boost past the rails at 0.30 and 0.45 V; `make mc`, the claim lab and the conditional-bootstrap
-cell (and requirement 6 as a whole); the Liberty against an independent bench (and with it the Liberty and the views
-as a whole); the spec file and a case past every gate; the stick fuzz, no `eval` of a student's text and no unquoted
+cell (and requirement 6 as a whole); the spec file and a case past every gate; the stick fuzz, no `eval` of a student's text and no unquoted
 Tcl; the student kit and class grading; each driver against a plain buffer of its footprint. What empties it: the
 work each row names, after which its check passes and the stage requires the row to leave the list.
 
@@ -163,7 +162,7 @@ leakage (the current averaged over its last 10 %), as Liberty's internal power l
 at 30-100 pA would otherwise add 15-45 fJ per edge that depends only on how long the bench holds the input. The
 total with the leakage left in is kept beside it ("with leakage, 500 Hz": the bench's 1 ms per input level). The
 gate is on the switching energy: with the leakage in, the fast drivers come to 1.53x (boot_conv) and 1.62x
-(boot_ee) of inv_16 at this 500 Hz cycle, because their lvt/svt devices leak 11-39 pA against inv_16's 0.2-0.5 pA;
+(boot_ee) of inv_16 at this 500 Hz cycle, because their lvt/svt devices leak 4-18 pW in the steady state against inv_16's 0.08-0.23 pW;
 the leakage stands in its own column (and `reports/leakage.md`), and at a 500 Hz cycle it is the fast build's
 leakage, not its switching, that the difference measures. **Every sign-off runs it on the four drivers** (build step
 `energy tt 0.45V 4 segments`): at most **1.5x inv_16** (`tech.ENERGY_RATIO_LIMIT`). Tests: the limit from both
@@ -172,13 +171,13 @@ double-counted edge falls outside), and the planted fault, the fast boot_ee's MP
 
 The table (`reports/drivers.md`):
 
-| cell, build | delay 1 seg rise / fall (us) | delay 4 seg rise / fall (us) | energy / cycle (fJ) | x inv_16 | with leakage, 500 Hz (fJ) | leakage A=1 / A=0 (pA) | ss slew rise / fall (us) | static hold tt 0.30 V / ss 0.30 V |
+| cell, build | delay 1 seg rise / fall (us) | delay 4 seg rise / fall (us) | energy / cycle (fJ) | x inv_16 | with leakage, 500 Hz (fJ) | leakage A=1 / A=0 (pW, steady state) | ss slew rise / fall (us) | static hold tt 0.30 V / ss 0.30 V |
 |---|---|---|---|---|---|---|---|---|
-| boot_conv fast | 0.430 / 0.709 | 0.638 / 0.823 | 76.0 | 1.18 | 98.7 (1.53x) | 11.3 / 39.1 | 212 / 605 | holds / holds |
-| boot_ee fast | 0.493 / 0.487 | 0.729 / 0.644 | 79.3 | 1.23 | 104.5 (1.62x) | 22.9 / 33.0 | 302 / 95.3 | holds / holds |
-| boot_conv sleep-lean | 4.16 / 8.15 | 5.84 / 10.3 | 75.7 | 1.18 | 75.7 (1.17x) | 0.092 / 0.0067 | 4.0e5 / 2.6e4 | holds / holds |
-| boot_ee sleep-lean | 4.70 / 11.9 | 6.84 / 14.8 | 76.8 | 1.19 | 76.9 (1.19x) | 0.158 / 0.134 | 4.2e5 / 3.2e4 | holds / holds |
-| sky130_fd_sc_hd__inv_16 (kit) | 3.14 / 0.419 | 10.9 / 1.45 | 64.3 | 1.00 | 64.6 (1.00x) | 0.177 / 0.518 | - | - |
+| boot_conv fast | 0.430 / 0.709 | 0.638 / 0.823 | 76.0 | 1.18 | 98.7 (1.53x) | 4.38 / 17.5 | 114 / 640 | holds / holds |
+| boot_ee fast | 0.493 / 0.487 | 0.729 / 0.644 | 79.3 | 1.23 | 104.5 (1.62x) | 10.5 / 15.0 | 235 / 115 | holds / holds |
+| boot_conv sleep-lean | 4.16 / 8.15 | 5.84 / 10.3 | 75.7 | 1.18 | 75.7 (1.17x) | 0.0777 / 0.026 | 8.1e4 / 3.6e4 | holds / holds |
+| boot_ee sleep-lean | 4.70 / 11.9 | 6.84 / 14.8 | 76.8 | 1.19 | 76.9 (1.19x) | 0.0794 / 0.052 | 1.9e5 / 3.7e4 | holds / holds |
+| sky130_fd_sc_hd__inv_16 (kit) | 3.14 / 0.419 | 10.9 / 1.45 | 64.3 | 1.00 | 64.6 (1.00x) | 0.0795 / 0.233 | - | - |
 
 The library's max_transition at ss is 960 us (fast) and 0.96 s (sleep-lean). inv_16 inverts: its columns are its
 output edges. The fast drivers:
@@ -190,25 +189,82 @@ output edges. The fast drivers:
   cannot both turn MP1 off in time and keep the held boost).
 - Both lab references score 100/100 (hold included: fast boot_ee vp keeps 91 % of its boost after 100 us, vn
   97 %); junction safety passes (`reports/junction.md`); the handouts and stubs carry these devices.
-- The fast boot_ee's Liberty `fall_power` (tt, the internal energy of the output fall over the table) is
-  0.026-0.030 pJ (`views/ulvb_fast/ulvb_fast__tt_025C_0v45.lib`).
+- The fast boot_ee's Liberty `fall_power` (tt, the internal energy of the output fall over the table, leakage
+  left out) is 0.012-0.018 pJ and `rise_power` 0.0058-0.0072 pJ (`views/ulvb_fast/ulvb_fast__tt_025C_0v45.lib`).
 
 ## Views (`views/`, committed; regenerated and compared by `make all`)
 - `views/ulv15t.lef`: the SITE (0.46 x 5.10, SYMMETRY Y, CLASS CORE), to read after the kit's tech LEF.
 - `views/<lib>/lef/<cell>.lef`: Magic's LEF (pins on li1/met1 with their full shapes, OBS).
 - `views/<lib>/<lib>__tt_025C_0v45.lib` and `__ss_n40C_0v45.lib`: NLDM Liberty from the project's own
   characterizer (`src/ulvbootlabs/characterize.py`): ngspice on the C-only Magic extraction (the R+C netlist has
-  ~10x the nodes; on inv_4 the two agree within 11 %), 5 input transitions x 5 loads (1 fF to 320 fF), time axes
-  scaled per build and corner (tens of ns for fast at tt up to ms for sleep-lean at ss), delays 50-50 %, slews
-  10-90 %, internal energy, pin capacitance, leakage per input state, pg_pins, cell_footprint, area. Each input
-  state is held as long as in the function check (5 s for the sleep-lean build at ss: with 1 s its inv_4 fall
-  into 5 fF read 1148 us instead of 1735 us), with a preamble edge, so a driver's boosted nodes are in their
-  steady-state condition when its tables are measured. The power tables are indexed by input_transition_time,
-  so OpenSTA's `report_power` reads them.
+  ~10x the nodes; on inv_4 the two agree within 11 %), 6 input transitions x 5 loads (1 fF to 320 fF), time axes
+  scaled per build and corner (10 ns to 9.6 us for fast at tt, up to 1 ms to 0.96 s for sleep-lean at ss), pin
+  capacitance (rise, fall and their mean), leakage per input state, max_transition and max_capacitance,
+  pg_pins, cell_footprint, area. The power tables are indexed by input_transition_time, so OpenSTA's
+  `report_power` reads them. The conventions, stated in every Liberty's header comment:
+  - **edges**: each input level is held 1 ms at tt, 1 s at ss (5 s for the sleep-lean build at ss): the input
+    is high from the DC point, falls (a preamble edge that sets a driver's boosted nodes), rises and falls (the
+    measured edges), each a linear ramp of slew / 0.8; delays 50 %-50 %, transitions 10-90 % (slew_derate 1).
+  - **time steps from the edge, not the hold**: a breakpoint grid of 50 points per decade, geometric from the
+    start of each edge, and 100 corners along each input ramp (an output edge inside a slow input's ramp is
+    resolved on the ramp's scale). Twice as many points move a driver's table by less than 0.5 % (a test).
+  - **internal energy without leakage**: VDD x the integral, over the hold after the edge starts, of the current
+    drawn from VPWR and VPB less that current's mean over the hold's last 10 %, less C_load VDD^2 on an output
+    rise. An inverter's output fall can be slightly negative (the rising input pushes charge into VPWR and VPB
+    through the pull-up's gate), never below -C_in VDD^2 (a test; measured down to -0.27 C_in VDD^2).
+  - **pin capacitance**: the input's charge during its ramp / VDD at the middle table point, rise and fall.
+  - **leakage**: VDD x (I(VPWR) + I(VPB)) in the steady state: the DC operating point of each input state, or,
+    where ngspice's DC needs its pseudo-transient fallback (the drivers' boosted gates at ss -40 C), the end of a
+    1 s (tt) / 1000 s (ss) hold after an edge into the state. Values within 1e-4 pW of zero are at the
+    simulator's resolution (gmin 1e-18 S over the cell's junctions).
+  - **limits**: max_transition is the largest input-slew index (STA never extrapolates on slew), and every output
+    transition up to the largest load stays inside it (the axis runs to 960x its scale because the slowest
+    output, the fast boot_conv at ss into 320 fF, is ~640x); max_capacitance is the largest load whose output
+    transitions stay within max_transition (320 fF for every cell today).
+  - `tests/test_characterize.py` holds every table to physics with a planted fault for each rule: delays and
+    transitions never fall as the load rises (transitions only where the input is faster than the output: deep in
+    a slow ramp a larger load can shorten the output's 10-90 %, seen on the sleep-lean drivers at the 960x slew),
+    no energy below -C_in VDD^2, no leakage below -1e-4 pW, the limits above.
+- **Independent check** (`src/ulvbootlabs/libcheck`, `reports/liberty-check.md`): see "The Liberty against an
+  independent bench" below.
 - `views/<lib>/<lib>.v`: behavioural Verilog with specify delays from the tt Liberty.
 - `make update-views` rewrites `views/` after a deliberate change; `make all` fails if the regenerated views differ.
 - Datasheets: `docs/datasheets/<cell>.md` (`make datasheets`): layout pictures, delay and energy against load,
   both builds and corners, with the kit's sky130_fd_sc_hd__inv_16 / buf_8 / clkbuf_16 simulated on the same bench.
+
+## The Liberty against an independent bench (`src/ulvbootlabs/libcheck`, `reports/liberty-check.md`)
+Every stage of the main job that writes the views also runs an independent bench on them (`ulvbootlabs views`;
+alone: `python -m ulvbootlabs.libcheck -j 2`, or `--report-only` to compare the saved measurements again). It
+shares no code with the characterizer beyond the extracted netlist and the kit's models: its own Liberty reader, its
+own sorted copy of each netlist, its own decks (supplies and input ramp up together from 0 V, no DC point), its own
+time steps (a geometric breakpoint grid after every edge, then a second pass with 1500 evenly spaced points over
+each measured output edge) and its own measurement (ngspice `wrdata`, interpolated crossings and trapezoid
+integrals in Python). For every cell with an arc, both builds, tt and ss, at the smallest, middle and largest table
+points it measures cell_rise, cell_fall, rise_transition, fall_transition, rise_power and fall_power; pin
+capacitance rise and fall at the middle point; leakage per `when` state at the end of a 1 s (tt) / 1000 s (ss)
+hold; timing_sense and related_pin from the held output levels; and the limits (a sweep of every load and
+max_capacitance at slew = max_transition). Cells without an arc: their leakage. The kit's inv_16, buf_8 and
+clkbuf_16 are measured on the same bench for the datasheets' kit rows.
+
+| entry | agrees within | measured, worst row |
+|---|---|---|
+| cell_rise, cell_fall | 2 % | 0.32 % |
+| rise_transition, fall_transition | 4 % | 2.5 % (sleep-lean ss, largest point) |
+| rise_power, fall_power | 5 %, or 5e-17 A x VDD x hold absolute | 2.5 % above the floor |
+| capacitance, rise_ and fall_capacitance | 6 % | 4.4 % (fast inv_16 ss rise) |
+| leakage_power, cell_leakage_power | 5 %, or 9e-5 pW absolute | 0.41 % at tt; within the floor at ss |
+| max_capacitance, max_transition | 5 % | all 24 outputs reach 320 fF within 960x their scale |
+
+The delay and transition tolerances sit below the smallest rise/fall difference at the compared points (9.3 % and
+8.3 %), so a swapped edge is caught on every cell, clkbuf_16 included. `tests/test_liberty_check.py` plants on
+copies of the Liberty, each caught for every cell, build and corner it applies to: every entry type x2 and x0.5,
+rise and fall tables swapped, timing_sense flipped, the two `when` states swapped (where they differ by more than
+twice the floor), max_capacitance set to the smallest load and max_transition to the smallest slew; the unchanged
+Liberty passes, and the committed report equals the one regenerated from the saved measurements. The sign-off
+records one check per cell and build (`views: <cell>: liberty agrees with the independent bench`), and
+`reports/liberty-check.md` and `reports/leakage.md` (the bench's steady-state leakage) must regenerate byte for
+byte. `tests/test_reports_bench.py` holds every datasheet row (the library's and the kit's) to the bench's
+measurement at the middle point, with a planted x2 and x0.5 of each column.
 
 ## Junction safety of the bootstrapped drivers (`make junction`, `reports/junction.md`)
 The limit is derived from the kit's diode models (sky130_fd_pr__diode_pw2nd_05v5, _pd2nw_05v5): the forward
@@ -378,6 +434,17 @@ sleep-lean inv_16 (leakage); broken submissions (no stick, garbage, bad cell.tom
 score zero with a message and no traceback. The block (`tests/test_block.py`, above), and seams: two tap cells
 abutted in a KLayout merge are clean, and without the edge implant the deck catches the gap (`tests/test_seams.py`);
 OpenSTA's `report_power` reads every Liberty, and a power template on the wrong axis is caught.
+
+Liberty (`tests/test_liberty_check.py`, `tests/test_characterize.py`, `tests/test_reports_bench.py`): every entry
+of every Liberty agrees with the independent bench, each tolerance and floor just inside and just past on both
+sides, and the planted faults above (every entry type x2 and x0.5, rise/fall swapped, timing_sense flipped, `when`
+states swapped, limits at the table's minimum) are caught; the bench's report regenerates from its saved
+measurements; crossings and integrals on a known ramp, and the bench's own grid halved on a driver point; the
+characterizer's grid halved on the fast boot_ee (within 0.5 % for delays and transitions, 1 % for energy); every
+table keeps the physics and limits of "Views" (each rule with a planted fault, the energy and leakage floors just
+inside and just past); every datasheet row (the library's and the kit's) agrees with the bench at the middle point
+(a column x2 or x0.5 is caught); reports/leakage.md is the bench's, and reports/drivers.md quotes the Liberty's
+leakage and ss transitions.
 
 Static state (`tests/test_static.py`): the 10 % limit just inside and just past on both rails at every case; a
 dynamically held inverter (`tests/cases/static_dyn_inv.spice`: its pull-up gate only kicked by a capacitor) passes

@@ -8,17 +8,17 @@ Function: Y = A; footprint `boot_conv`; height 5.10 um.
 
 | build | corner | area um^2 | input cap fF | rise us | fall us | rise slew us | fall slew us | energy fJ | leakage pW (per input state) |
 |---|---|---|---|---|---|---|---|---|---|
-| sleep-lean | tt | 110.26 | 8.77 | 3.11 | 7.259 | 1.189 | 3.798 | 7.5 | A=0: 0.00373, A=1: 0.000234 |
-| sleep-lean | ss | 110.26 | 9.01 | 2792 | 3.954e+04 | 2463 | 2.168e+04 | 6.84 | A=0: 4.25e-07, A=1: 1.39e-06 |
-| fast | tt | 107.92 | 7.06 | 0.2961 | 0.7487 | 0.1512 | 0.2734 | 19.1 | A=0: 17.6, A=1: 5.09 |
-| fast | ss | 107.92 | 6.84 | 40.5 | 164.1 | 24.14 | 125.2 | 33.5 | A=0: 0.000597, A=1: 0.000107 |
-| kit inv_16 tt | (kit) | - | 21.9 | 1.012 | 0.4969 | 1.004 | 0.2048 | 1.4 | A=0: 0.233, A=1: 0.0076 |
-| kit inv_16 ss | (kit) | - | 22.3 | 5138 | 651.2 | 6248 | 2728 | 159 | A=0: 0.0597, A=1: 8.45e-06 |
-| kit buf_8 tt | (kit) | - | 4.15 | 1.965 | 4.86 | 1.615 | 2.01 | 2.13 | A=0: 0.0475, A=1: 0.118 |
-| kit buf_8 ss | (kit) | - | 4.19 | 6572 | 2.008e+04 | 9759 | 1.434e+04 | 110 | A=0: 0.0112, A=1: 0.0299 |
-| kit clkbuf_16 tt | (kit) | - | 4.5 | 2.871 | 5.754 | 1.369 | 2.515 | 3.2 | A=0: 0.0358, A=1: 0.115 |
-| kit clkbuf_16 ss | (kit) | - | 4.56 | 6331 | 2.926e+04 | 7596 | 2.251e+04 | 200 | A=0: 0.0149, A=1: 0.0596 |
+| sleep-lean | tt | 110.26 | 7.1 | 4.695 | 8.991 | 1.504 | 2.706 | 7.46 | A=0: 0.026, A=1: 0.0777 |
+| sleep-lean | ss | 110.26 | 7.98 | 8403 | 4.739e+04 | 2046 | 1.41e+04 | 6.52 | A=0: -2.15e-05, A=1: -1.36e-05 |
+| fast | tt | 107.92 | 6.28 | 0.3955 | 0.8465 | 0.1667 | 0.2399 | 7.74 | A=0: 17.5, A=1: 4.38 |
+| fast | ss | 107.92 | 6.13 | 50.2 | 193.3 | 23.5 | 97.72 | 6.43 | A=0: 0.000565, A=1: 0.00056 |
+| kit inv_16 tt | (kit) | - | 20.3 | 2.74 | 1.66 | 2.008 | 0.6252 | 1.25 | A=0: 0.233, A=1: 0.0796 |
+| kit inv_16 ss | (kit) | - | 20.5 | 1.418e+04 | 3567 | 1.183e+04 | 3340 | 0.673 | A=0: 0.072, A=1: 0.072 |
+| kit buf_8 tt | (kit) | - | 3.66 | 4.193 | 6.592 | 3.48 | 1.891 | 2.04 | A=0: 0.0835, A=1: 0.131 |
+| kit buf_8 ss | (kit) | - | 3.82 | 1.607e+04 | 2.687e+04 | 1.969e+04 | 8375 | 1.59 | A=0: 0.0494, A=1: 0.0495 |
+| kit clkbuf_16 tt | (kit) | - | 3.89 | 4.639 | 7.543 | 2.233 | 2.169 | 3.17 | A=0: 0.108, A=1: 0.133 |
+| kit clkbuf_16 ss | (kit) | - | 4.21 | 1.57e+04 | 3.719e+04 | 1.145e+04 | 1.187e+04 | 2.4 | A=0: 0.0899, A=1: 0.0901 |
 
-Delays, slews and energy at the second table point of each axis: input transition (10-90 %) index 2, load 5 fF; all at 0.45 V, from ngspice on the Magic extraction (C-only parasitics). tt is 25 C, ss -40 C. The kit rows simulate the kit's own netlists on the same bench with the sleep-lean axes.
+Delays, slews and energy (the mean of the rise and fall internal energy, leakage left out) at the middle table point: input transition (10-90 %) index 3 of each library's axis, load 20 fF; leakage in the steady state, drawn from VPWR and VPB; all at 0.45 V, from ngspice on the Magic extraction (C-only parasitics). tt is 25 C, ss -40 C. The kit rows simulate the kit's own netlists on the same bench with the sleep-lean axes. Every figure is checked against an independent bench (reports/liberty-check.md, tests/test_liberty_check.py).
 
 ![delay and energy against load](boot_conv.plot.png)

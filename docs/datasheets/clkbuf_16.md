@@ -8,17 +8,17 @@ Function: X = A; footprint `clkbuf`; height 5.10 um.
 
 | build | corner | area um^2 | input cap fF | rise us | fall us | rise slew us | fall slew us | energy fJ | leakage pW (per input state) |
 |---|---|---|---|---|---|---|---|---|---|
-| sleep-lean | tt | 58.65 | 11.5 | 8.026 | 7.214 | 4.262 | 3.711 | 7.16 | A=0: 0.0192, A=1: 0.0445 |
-| sleep-lean | ss | 58.65 | 12.1 | 7397 | 2.454e+04 | 9385 | 1.939e+04 | 7.19 | A=0: 8.76e-06, A=1: 4.13e-05 |
-| fast | tt | 32.84 | 8.31 | 0.2407 | 0.2307 | 0.1245 | 0.09604 | 25.2 | A=0: 29.1, A=1: 12.5 |
-| fast | ss | 32.84 | 7.86 | 25.1 | 40.39 | 24.16 | 21.57 | 83.8 | A=0: 0.000804, A=1: 0.000485 |
-| kit inv_16 tt | (kit) | - | 21.9 | 1.012 | 0.4969 | 1.004 | 0.2048 | 1.4 | A=0: 0.233, A=1: 0.0076 |
-| kit inv_16 ss | (kit) | - | 22.3 | 5138 | 651.2 | 6248 | 2728 | 159 | A=0: 0.0597, A=1: 8.45e-06 |
-| kit buf_8 tt | (kit) | - | 4.15 | 1.965 | 4.86 | 1.615 | 2.01 | 2.13 | A=0: 0.0475, A=1: 0.118 |
-| kit buf_8 ss | (kit) | - | 4.19 | 6572 | 2.008e+04 | 9759 | 1.434e+04 | 110 | A=0: 0.0112, A=1: 0.0299 |
-| kit clkbuf_16 tt | (kit) | - | 4.5 | 2.871 | 5.754 | 1.369 | 2.515 | 3.2 | A=0: 0.0358, A=1: 0.115 |
-| kit clkbuf_16 ss | (kit) | - | 4.56 | 6331 | 2.926e+04 | 7596 | 2.251e+04 | 200 | A=0: 0.0149, A=1: 0.0596 |
+| sleep-lean | tt | 58.65 | 10.3 | 9.748 | 8.968 | 3.581 | 2.843 | 6.91 | A=0: 0.0204, A=1: 0.0452 |
+| sleep-lean | ss | 58.65 | 11.4 | 1.511e+04 | 3.422e+04 | 1.247e+04 | 8314 | 6.88 | A=0: 0.000415, A=1: 0.000429 |
+| fast | tt | 32.84 | 7.53 | 0.3255 | 0.3008 | 0.1275 | 0.09866 | 5.15 | A=0: 29.1, A=1: 12.5 |
+| fast | ss | 32.84 | 7.2 | 33 | 45.21 | 16.26 | 12.68 | 5.09 | A=0: 0.000831, A=1: 0.00103 |
+| kit inv_16 tt | (kit) | - | 20.3 | 2.74 | 1.66 | 2.008 | 0.6252 | 1.25 | A=0: 0.233, A=1: 0.0796 |
+| kit inv_16 ss | (kit) | - | 20.5 | 1.418e+04 | 3567 | 1.183e+04 | 3340 | 0.673 | A=0: 0.072, A=1: 0.072 |
+| kit buf_8 tt | (kit) | - | 3.66 | 4.193 | 6.592 | 3.48 | 1.891 | 2.04 | A=0: 0.0835, A=1: 0.131 |
+| kit buf_8 ss | (kit) | - | 3.82 | 1.607e+04 | 2.687e+04 | 1.969e+04 | 8375 | 1.59 | A=0: 0.0494, A=1: 0.0495 |
+| kit clkbuf_16 tt | (kit) | - | 3.89 | 4.639 | 7.543 | 2.233 | 2.169 | 3.17 | A=0: 0.108, A=1: 0.133 |
+| kit clkbuf_16 ss | (kit) | - | 4.21 | 1.57e+04 | 3.719e+04 | 1.145e+04 | 1.187e+04 | 2.4 | A=0: 0.0899, A=1: 0.0901 |
 
-Delays, slews and energy at the second table point of each axis: input transition (10-90 %) index 2, load 5 fF; all at 0.45 V, from ngspice on the Magic extraction (C-only parasitics). tt is 25 C, ss -40 C. The kit rows simulate the kit's own netlists on the same bench with the sleep-lean axes.
+Delays, slews and energy (the mean of the rise and fall internal energy, leakage left out) at the middle table point: input transition (10-90 %) index 3 of each library's axis, load 20 fF; leakage in the steady state, drawn from VPWR and VPB; all at 0.45 V, from ngspice on the Magic extraction (C-only parasitics). tt is 25 C, ss -40 C. The kit rows simulate the kit's own netlists on the same bench with the sleep-lean axes. Every figure is checked against an independent bench (reports/liberty-check.md, tests/test_liberty_check.py).
 
 ![delay and energy against load](clkbuf_16.plot.png)

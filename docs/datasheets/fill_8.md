@@ -8,9 +8,9 @@ Function: none (physical cell); footprint `fill`; height 5.10 um.
 
 | build | corner | area um^2 | input cap fF | rise us | fall us | rise slew us | fall slew us | energy fJ | leakage pW (per input state) |
 |---|---|---|---|---|---|---|---|---|---|
-| sleep-lean | tt | 18.77 | - | - | - | - | - | - | all: 0 |
-| sleep-lean | ss | 18.77 | - | - | - | - | - | - | all: 0 |
-| fast | tt | 18.77 | - | - | - | - | - | - | all: 0 |
-| fast | ss | 18.77 | - | - | - | - | - | - | all: 0 |
+| sleep-lean | tt | 18.77 | - | - | - | - | - | - | all: -0 |
+| sleep-lean | ss | 18.77 | - | - | - | - | - | - | all: -0 |
+| fast | tt | 18.77 | - | - | - | - | - | - | all: -0 |
+| fast | ss | 18.77 | - | - | - | - | - | - | all: -0 |
 
-Delays, slews and energy at the second table point of each axis: input transition (10-90 %) index 2, load 5 fF; all at 0.45 V, from ngspice on the Magic extraction (C-only parasitics). tt is 25 C, ss -40 C. The kit rows simulate the kit's own netlists on the same bench with the sleep-lean axes.
+Delays, slews and energy (the mean of the rise and fall internal energy, leakage left out) at the middle table point: input transition (10-90 %) index 3 of each library's axis, load 20 fF; leakage in the steady state, drawn from VPWR and VPB; all at 0.45 V, from ngspice on the Magic extraction (C-only parasitics). tt is 25 C, ss -40 C. The kit rows simulate the kit's own netlists on the same bench with the sleep-lean axes. Every figure is checked against an independent bench (reports/liberty-check.md, tests/test_liberty_check.py).

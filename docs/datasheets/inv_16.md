@@ -8,17 +8,17 @@ Function: Y = ~A; footprint `inv`; height 5.10 um.
 
 | build | corner | area um^2 | input cap fF | rise us | fall us | rise slew us | fall slew us | energy fJ | leakage pW (per input state) |
 |---|---|---|---|---|---|---|---|---|---|
-| sleep-lean | tt | 44.57 | 32.1 | 1.261 | 0.999 | 1.628 | 1.161 | 2.78 | A=0: 0.0415, A=1: 0.00886 |
-| sleep-lean | ss | 44.57 | 33.8 | 6518 | 1716 | 9803 | 1279 | 2.82 | A=0: 1.73e-05, A=1: 1.37e-06 |
-| fast | tt | 25.81 | 24.7 | 0.04407 | 0.03976 | 0.05199 | 0.0403 | 18.3 | A=0: 1.74, A=1: 28.7 |
-| fast | ss | 25.81 | 23 | 6.509 | 3.507 | 9.383 | 3.357 | 6.71 | A=0: 0.000761, A=1: 0.000621 |
-| kit inv_16 tt | (kit) | - | 21.9 | 1.012 | 0.4969 | 1.004 | 0.2048 | 1.4 | A=0: 0.233, A=1: 0.0076 |
-| kit inv_16 ss | (kit) | - | 22.3 | 5138 | 651.2 | 6248 | 2728 | 159 | A=0: 0.0597, A=1: 8.45e-06 |
-| kit buf_8 tt | (kit) | - | 4.15 | 1.965 | 4.86 | 1.615 | 2.01 | 2.13 | A=0: 0.0475, A=1: 0.118 |
-| kit buf_8 ss | (kit) | - | 4.19 | 6572 | 2.008e+04 | 9759 | 1.434e+04 | 110 | A=0: 0.0112, A=1: 0.0299 |
-| kit clkbuf_16 tt | (kit) | - | 4.5 | 2.871 | 5.754 | 1.369 | 2.515 | 3.2 | A=0: 0.0358, A=1: 0.115 |
-| kit clkbuf_16 ss | (kit) | - | 4.56 | 6331 | 2.926e+04 | 7596 | 2.251e+04 | 200 | A=0: 0.0149, A=1: 0.0596 |
+| sleep-lean | tt | 44.57 | 28.8 | 2.886 | 2.467 | 2.326 | 1.609 | 2.71 | A=0: 0.0416, A=1: 0.00978 |
+| sleep-lean | ss | 44.57 | 31.5 | 1.507e+04 | 5798 | 1.256e+04 | 2598 | 2.61 | A=0: 0.000131, A=1: 0.000109 |
+| fast | tt | 25.81 | 23 | 0.1099 | 0.1111 | 0.08615 | 0.06099 | 1.81 | A=0: 1.74, A=1: 28.7 |
+| fast | ss | 25.81 | 22 | 15.15 | 10.76 | 13.97 | 4.8 | 1.88 | A=0: 0.000738, A=1: 0.000586 |
+| kit inv_16 tt | (kit) | - | 20.3 | 2.74 | 1.66 | 2.008 | 0.6252 | 1.25 | A=0: 0.233, A=1: 0.0796 |
+| kit inv_16 ss | (kit) | - | 20.5 | 1.418e+04 | 3567 | 1.183e+04 | 3340 | 0.673 | A=0: 0.072, A=1: 0.072 |
+| kit buf_8 tt | (kit) | - | 3.66 | 4.193 | 6.592 | 3.48 | 1.891 | 2.04 | A=0: 0.0835, A=1: 0.131 |
+| kit buf_8 ss | (kit) | - | 3.82 | 1.607e+04 | 2.687e+04 | 1.969e+04 | 8375 | 1.59 | A=0: 0.0494, A=1: 0.0495 |
+| kit clkbuf_16 tt | (kit) | - | 3.89 | 4.639 | 7.543 | 2.233 | 2.169 | 3.17 | A=0: 0.108, A=1: 0.133 |
+| kit clkbuf_16 ss | (kit) | - | 4.21 | 1.57e+04 | 3.719e+04 | 1.145e+04 | 1.187e+04 | 2.4 | A=0: 0.0899, A=1: 0.0901 |
 
-Delays, slews and energy at the second table point of each axis: input transition (10-90 %) index 2, load 5 fF; all at 0.45 V, from ngspice on the Magic extraction (C-only parasitics). tt is 25 C, ss -40 C. The kit rows simulate the kit's own netlists on the same bench with the sleep-lean axes.
+Delays, slews and energy (the mean of the rise and fall internal energy, leakage left out) at the middle table point: input transition (10-90 %) index 3 of each library's axis, load 20 fF; leakage in the steady state, drawn from VPWR and VPB; all at 0.45 V, from ngspice on the Magic extraction (C-only parasitics). tt is 25 C, ss -40 C. The kit rows simulate the kit's own netlists on the same bench with the sleep-lean axes. Every figure is checked against an independent bench (reports/liberty-check.md, tests/test_liberty_check.py).
 
 ![delay and energy against load](inv_16.plot.png)
