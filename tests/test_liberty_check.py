@@ -13,7 +13,7 @@ import pytest
 
 from ulvbootlabs import ROOT
 from ulvbootlabs.cells import library
-from ulvbootlabs.libcheck import bench, compare, libparse as lp, limits, netlist, report, runs, wave
+from ulvbootlabs.libcheck import bench, compare, deck, libparse as lp, limits, netlist, report, runs, wave
 from ulvbootlabs.tech import BUILDS, CORNERS, LIB_HOLD
 
 VIEWS = Path(os.environ.get("LIBCHECK_LIBS", ROOT / "views"))  # another Liberty tree, e.g. build/views
@@ -259,3 +259,14 @@ def test_each_floor_just_inside_and_just_past(entry):
     for side in (1, -1):
         assert compare.within(entry, side * f * 0.99, 0.0, 1.0, 1.0)[0], (entry, side)
         assert not compare.within(entry, side * f * 1.01, 0.0, 1.0, 1.0)[0], (entry, side)
+
+
+def test_the_supply_sets_the_supplies_and_the_input_levels():
+    """bench runs take a supply (default tech.VDD = 0.45 V, the Liberty's): the deck's supply ramp ends at it and
+    the input toggles between 0 and it; a deck that kept 0.45 V would fail here."""
+    d = deck.Dut(Path("cell.spice"), "cell", ("A", "VGND", "VPWR", "Y"), "A", "Y")
+    for vdd, args in ((0.3, (0.3,)), (0.45, ())):
+        stim = deck.input_wave(1e-4, [1e-3, 2e-3], 1e-8, *args)
+        assert sorted({v for _, v in stim}) == [0.0, vdd]
+        text = deck.deck(d, "tt", Path("m.spice"), 3e-3, 1e-4, stim, [1e-15], [1e-3], "w.txt", ["v(out)"], *args)
+        assert f"Vsup sup 0 pwl(0.000000000000000e+00 0 1.000000000000000e-04 {vdd:g})" in text, vdd

@@ -35,8 +35,9 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from .cells import Cell
-from .tech import LIB_HOLD, STATIC_HOLD, VDD
-from .verify.sim import _head, _inst, py_expr
+from .tech import CORNERS, LIB_HOLD, STATIC_HOLD, VDD
+from .verify import models
+from .verify.sim import _inst, py_expr
 from .verify.tools import ngspice
 
 LOADS = [0.001e-12, 0.005e-12, 0.02e-12, 0.08e-12, 0.32e-12]  # F
@@ -105,6 +106,14 @@ def _unate(cell: Cell) -> str:
     return "positive_unate" if hi else "negative_unate"
 
 
+def _head(corner: str, folder: Path) -> list[str]:
+    """The corner's models (the kit's section cut to its fet and diode models, written into the run's own folder:
+    the same tables as the whole section, ~4 s less start-up a run), temperature and options."""
+    lib, temp = CORNERS[corner]
+    return [f"* ulvbootlabs characterization, corner {corner}", f".include {models.section(lib, folder)}",
+            f".temp {temp:g}", ".option gmin=1e-18 reltol=1e-4"]
+
+
 def _supplies(cell: Cell, tag: str = "") -> list[str]:
     return [f"V{p}{tag} {p}{tag} 0 {VDD if p in ('VPWR', 'VPB') else 0.0}" for p in cell.power]
 
@@ -125,7 +134,7 @@ def deck(cell: Cell, build: str, corner: str, netlist: Path, name: str, points=N
          per_decade: int | None = None, ramp_points: int | None = None) -> str:
     ph = LIB_HOLD[(build, corner)]
     sl = slews(build, corner)
-    lines = _head(corner) + [f".include {netlist.resolve()}", f".param slew={sl[0]} cl={LOADS[0]}"]
+    lines = _head(corner, netlist.parent) + [f".include {netlist.resolve()}", f".param slew={sl[0]} cl={LOADS[0]}"]
     lines += _supplies(cell) + [_inst(cell, netlist, name)]
     a, o = cell.inputs[0], cell.outputs[0]
     v, h = VDD, VDD / 2
@@ -165,7 +174,7 @@ def leakage_deck(cell: Cell, corner: str, netlist: Path, name: str) -> str:
     """The DC operating point of every input state, one copy of the cell per state on its own supplies."""
     # abstol 1e-16 A: ngspice's default (1e-12 A) counts a current as converged within a pA, far above a cell's
     # leakage at ss -40 C (fA); gmin stays 1e-18 S (TOOLCHAIN-NOTES section 8)
-    lines = _head(corner) + [".option abstol=1e-16", f".include {netlist.resolve()}"]
+    lines = _head(corner, netlist.parent) + [".option abstol=1e-16", f".include {netlist.resolve()}"]
     ports = _inst(cell, netlist, name).split()[1:-1]
     states = [{}] if not cell.inputs else [{cell.inputs[0]: 1}, {cell.inputs[0]: 0}]
     for k, st in enumerate(states):
@@ -189,7 +198,7 @@ def held_deck(cell: Cell, corner: str, netlist: Path, name: str) -> str:
     a = cell.inputs[0]
     hold = STATIC_HOLD[corner]
     pre, ramp = hold / 10, 10e-9
-    lines = _head(corner) + [".option abstol=1e-16", f".include {netlist.resolve()}"]
+    lines = _head(corner, netlist.parent) + [".option abstol=1e-16", f".include {netlist.resolve()}"]
     ports = _inst(cell, netlist, name).split()[1:-1]
     bps = " ".join(f"{t:.12g} 0" for t in grid(pre, pre + hold, ramp))
     lines += [f"Vbp bp 0 pwl(0 0 {bps} {pre + hold:.12g} 0)", "Rbp bp 0 1"]

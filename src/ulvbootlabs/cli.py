@@ -131,6 +131,15 @@ def _independent_bench(jobs: int, update: bool, subjects: list[str]) -> dict:
     lib_rows = [r for r in rows if r.cell == "-"]
     checks[unmet.check_id("views", "library", "library entries agree with the independent bench")] = (
         bool(lib_rows) and all(r.ok for r in lib_rows), f"{len(lib_rows)} entries")
+    # the drivers' reports (grader benches on the R+C extraction) against the same bench (libcheck/ladders.py)
+    from .libcheck import driver_reports, ladders
+    doc = ladders.run(ladders.plan(), jobs)
+    bad = driver_reports.faults(*((ROOT / "reports" / f).read_text() for f in ("driver-delays.md", "drivers.md")),
+                                doc)
+    print(f"independent bench: reports/drivers.md and driver-delays.md, {len(bad)} figures outside tolerance "
+          f"({time.time() - t0:.0f} s)", flush=True)
+    checks[unmet.check_id("views", "library", "drivers' reports agree with the independent bench")] = (
+        not bad, "; ".join(bad[:5]) or f"{len(doc['runs'])} runs agree")
     for name, text in (("liberty-check.md", report.render(views.COMMITTED, meas, rows)),
                        ("leakage.md", tables.leakage_md())):
         (BUILD / "reports").mkdir(parents=True, exist_ok=True)

@@ -9,14 +9,15 @@ The bench drives one copy of the cell per ladder length from one input, each wit
   phase 1  input falls (the preamble edge, reported only),
   phase 2  input rises  (checked: function, delay, negative boost),
   phase 3  input falls  (checked: function, delay, positive boost).
-Each phase is held PHASE[corner] (scaled for lower supplies), and the far end of each ladder is read at 95 % of
-each phase; delays are 50 %-50 % from the input to the far end; the supply current of the first copy, averaged
+Each phase is held PHASE[corner] (scaled for lower supplies), with breakpoints at geometric distances after each
+edge (edge_grid), and the far end of each ladder is read at 95 % of each phase; delays are 50 %-50 % from the input to the far end; the supply current of the first copy, averaged
 over the last 10 % of phases 2 and 3, is the leakage with the input held high and held low.
 """
 from __future__ import annotations
 
 import fcntl
 import json
+import math
 import re
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -31,6 +32,7 @@ SEGMENT_TCL = ROOT / "tests" / "cases" / "met4_segment.tcl"
 PHASE = {"tt": 1e-3, "ss": 1.0}  # s at 0.45 V: as the sign-off function check (README, Corners)
 PHASE_VDD = {"tt": {0.3: 30.0, 0.4: 3.0}, "ss": {0.3: 150.0, 0.4: 5.0}}  # stretch below 0.45 V (junction.py)
 STIM = (1, 0, 1, 0)  # input value per phase
+EDGE_GRID = 50  # breakpoints per decade of time after each edge (edge_grid)
 HIGH, LOW = 0.9, 0.1
 
 
@@ -111,6 +113,15 @@ def connect(ports: list[str], sup: str, a: str, y: str) -> str:
     return " ".join(out)
 
 
+def edge_grid(ph: float) -> list[float]:
+    """Distances after an edge's ramp at which the held input gets a corner (each a breakpoint, and ngspice keeps
+    its step under the distance to the next): geometric from RAMP / 10 to the phase, EDGE_GRID per decade, so an
+    edge is resolved on its own time scale, not on the phase's (a 1 ms phase with steps up to phase / 2000 put
+    inv_16's 0.30 V fall 2 % and a fast boot_ee ss rise 11 % off the independent bench, libcheck/ladders.py)."""
+    n = int(math.ceil(EDGE_GRID * math.log10(ph * 10 / RAMP)))
+    return [d for d in (RAMP / 10 * 10 ** (i / EDGE_GRID) for i in range(n)) if d < ph - RAMP]
+
+
 def phase_for(corner: str, vdd: float) -> float:
     tab = PHASE_VDD[corner]
     f = 1.0 if vdd >= 0.45 - 1e-9 else tab[0.4] if vdd >= 0.4 - 1e-9 else tab[0.3]
@@ -147,7 +158,10 @@ def run_bench(netlist: Path, name: str, function: str, corner: str, workdir: Pat
     pts = []
     for k, s in enumerate(STIM):
         t0 = k * ph
-        pts += [f"{t0 + (RAMP if k else 0):.9g}", f"{s * vdd:g}", f"{t0 + ph:.9g}", f"{s * vdd:g}"]
+        pts += [f"{t0 + (RAMP if k else 0):.9g}", f"{s * vdd:g}"]
+        if k:  # time steps from the edge: held corners at geometric distances after it (module doc)
+            pts += [x for d in edge_grid(ph) for x in (f"{t0 + RAMP + d:.12g}", f"{s * vdd:g}")]
+        pts += [f"{t0 + ph:.9g}", f"{s * vdd:g}"]
     lines.append(f"VA A 0 pwl({' '.join(pts)})")
     far = {}
     for n in segs:

@@ -8,4 +8,8 @@ Imports run one way: limits -> bench -> compare -> report.
 
 Run it: `python -m ulvbootlabs.libcheck -j 2`. Measurements go to build/libcheck/*.json (one folder per run
 under build/libcheck/<lib>__<cell>.<corner>/<run>/), the report to reports/liberty-check.md.
+
+The drivers' reports (reports/drivers.md, reports/driver-delays.md) on the same bench, at their own supplies, holds
+and loads: `python -m ulvbootlabs.libcheck.ladders -j 2` (ladders.py) -> build/libcheck/ladders.json, compared with
+the reports by driver_reports.py (tests/test_driver_reports.py).
 """

@@ -61,11 +61,13 @@ def _coarse_grid(ph: float, r: float, edges: list[float], density: int) -> list[
 
 
 def transient(dut: dk.Dut, corner: str, slew: float, loads: list[float], ph: float, folder: Path, tag: str,
-              density: int = 1, vdd: float = VDD, stuck_ok: bool = False) -> dict:
+              density: int = 1, vdd: float = VDD, stuck_ok: bool = False,
+              fine_points: int = dk.FINE_POINTS) -> dict:
     """Both passes of one table point (or a limit sweep: several loads) at supply vdd (V). Returns the measuring
     pass's waveforms plus the times: {"w": waves, "r": ramp, "ph": ph, "edges": [...], "fine": [(t0, t1), ...]}.
     stuck_ok: an output without an edge on the locating pass is no error (the caller finds none on the measuring
-    pass either); the fine grid follows the outputs that have one, or spans the whole phase if none has."""
+    pass either); the fine grid follows the outputs that have one, or spans the whole phase if none has.
+    fine_points: the uniform breakpoints over each measured edge on the measuring pass (x density)."""
     folder = folder.resolve()
     r = dk.ramp(slew)
     edges = _edges(ph)
@@ -91,7 +93,7 @@ def transient(dut: dk.Dut, corner: str, slew: float, loads: list[float], ph: flo
         span = min(dk.FINE_SPAN * (max(ends) - te), ph) if ends else ph
         span = max(span, r)
         fine.append((te, te + span))
-        grid += dk.uniform(te, te + span, dk.FINE_POINTS * density)
+        grid += dk.uniform(te, te + span, fine_points * density)
         grid += dk.geometric(te, span, ph, dk.GEO_PER_DECADE * density)
         grid += dk.irregular(te + (1 - END_WINDOW) * ph, te + ph, dk.MEAN_POINTS * density)
     w = _run(dk.deck(dut, corner, models, 4 * ph, ph * dk.SUPPLY_RAMP, stim, loads, grid, f"{tag}_b.txt",
@@ -101,10 +103,11 @@ def transient(dut: dk.Dut, corner: str, slew: float, loads: list[float], ph: flo
 
 def point(dut: dk.Dut, corner: str, slew: float, load: float, ph: float, folder: Path, tag: str,
           density: int = 1, vdd: float = VDD) -> dict:
-    """One table point at supply vdd (V): delays (s), transitions (s), internal energies (J) keyed by the OUTPUT edge (rise/fall),
-    plus which input edge made it; input capacitances (F) keyed by the INPUT edge: the charge into the input
-    during its ramp / VDD (the Liberty's convention), and over the whole phase (`*_capacitance_phase`: equal for
-    rise and fall to within leakage, by charge conservation, so it cannot tell them apart)."""
+    """One table point at supply vdd (V): delays (s), transitions (s), internal energies (J) keyed by the OUTPUT
+    edge (rise/fall), plus which input edge made it; input capacitances (F) keyed by the INPUT edge: the charge
+    into the input during its ramp / VDD (the Liberty's convention), and over the whole phase
+    (`*_capacitance_phase`: equal for rise and fall to within leakage, by charge conservation, so it cannot tell
+    them apart)."""
     run = transient(dut, corner, slew, [load], ph, folder, tag, density, vdd)
     w, r = run["w"], run["r"]
     t, out = w["time"], w["v(out)"]
@@ -158,8 +161,8 @@ def limit(dut: dk.Dut, corner: str, slew: float, loads: list[float], ph: float, 
 
 
 def leakage(dut: dk.Dut, corner: str, ph: float, hold: float, folder: Path, tag: str, vdd: float = VDD) -> dict:
-    """Steady-state supply power (W) at supply vdd (V) per input state after a `hold`-s transient hold, and the output level then.
-    With an input: keys "A" and "!A" (Liberty `when` names); without: "" (one value)."""
+    """Steady-state supply power (W) at supply vdd (V) per input state after a `hold`-s transient hold, and the
+    output level then. With an input: keys "A" and "!A" (Liberty `when` names); without: "" (one value)."""
     folder = folder.resolve()
     models = section(CORNERS[corner][0], folder)
     t_sup = ph * dk.SUPPLY_RAMP

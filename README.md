@@ -173,11 +173,11 @@ The table (`reports/drivers.md`):
 
 | cell, build | delay 1 seg rise / fall (us) | delay 4 seg rise / fall (us) | energy / cycle (fJ) | x inv_16 | with leakage, 500 Hz (fJ) | leakage A=1 / A=0 (pW, steady state) | ss slew rise / fall (us) | static hold tt 0.30 V / ss 0.30 V |
 |---|---|---|---|---|---|---|---|---|
-| boot_conv fast | 0.430 / 0.709 | 0.638 / 0.823 | 76.0 | 1.18 | 98.7 (1.53x) | 4.38 / 17.5 | 114 / 640 | holds / holds |
-| boot_ee fast | 0.493 / 0.487 | 0.729 / 0.644 | 79.3 | 1.23 | 104.5 (1.62x) | 10.5 / 15.0 | 235 / 115 | holds / holds |
-| boot_conv sleep-lean | 4.16 / 8.15 | 5.84 / 10.3 | 75.7 | 1.18 | 75.7 (1.17x) | 0.0777 / 0.026 | 8.1e4 / 3.6e4 | holds / holds |
-| boot_ee sleep-lean | 4.70 / 11.9 | 6.84 / 14.8 | 76.8 | 1.19 | 76.9 (1.19x) | 0.0794 / 0.052 | 1.9e5 / 3.7e4 | holds / holds |
-| sky130_fd_sc_hd__inv_16 (kit) | 3.14 / 0.419 | 10.9 / 1.45 | 64.3 | 1.00 | 64.6 (1.00x) | 0.0795 / 0.233 | - | - |
+| boot_conv fast | 0.431 / 0.708 | 0.639 / 0.822 | 76.0 | 1.18 | 98.7 (1.53x) | 4.38 / 17.5 | 114 / 640 | holds / holds |
+| boot_ee fast | 0.494 / 0.488 | 0.731 / 0.645 | 79.3 | 1.23 | 104.5 (1.62x) | 10.5 / 15.0 | 235 / 115 | holds / holds |
+| boot_conv sleep-lean | 4.17 / 8.15 | 5.85 / 10.3 | 75.7 | 1.18 | 75.7 (1.17x) | 0.0777 / 0.026 | 8.1e4 / 3.6e4 | holds / holds |
+| boot_ee sleep-lean | 4.71 / 11.9 | 6.86 / 14.9 | 76.8 | 1.19 | 76.9 (1.19x) | 0.0794 / 0.052 | 1.9e5 / 3.7e4 | holds / holds |
+| sky130_fd_sc_hd__inv_16 (kit) | 3.13 / 0.419 | 10.9 / 1.44 | 64.3 | 1.00 | 64.6 (1.00x) | 0.0795 / 0.233 | - | - |
 
 The library's max_transition at ss is 960 us (fast) and 0.96 s (sleep-lean). inv_16 inverts: its columns are its
 output edges. The fast drivers:
@@ -266,6 +266,26 @@ records one check per cell and build (`views: <cell>: liberty agrees with the in
 byte. `tests/test_reports_bench.py` holds every datasheet row (the library's and the kit's) to the bench's
 measurement at the middle point, with a planted x2 and x0.5 of each column.
 
+**The drivers' reports on the same bench** (`src/ulvbootlabs/libcheck/ladders.py`, `driver_reports.py`, run by
+`ulvbootlabs views` after the Liberty check; alone: `python -m ulvbootlabs.libcheck.ladders -j 2`): every delay
+(1 and 4 segments, rise and fall) and the energy per cycle, with leakage and its ratios of `reports/drivers.md`,
+and of `reports/driver-delays.md` the 1- and 4-segment rows at tt at every supply and the 4-segment rows at ss at
+every supply and 1 segment at ss 0.45 V (65 runs, 156 of its 384 figures; the 2- and 3-segment rows and the other
+1-segment ss rows would take the CI past its budget), re-measured by the bench's own code on the R+C extraction
+with the ladder as a lumped N x C (within 0.005 % of the four pi sections). Tolerances: delays 1 % at tt, 4 % at
+ss, energies 1 %, ratios 2 % (measured worst 0.88 %, 2.8 %, 0.39 %, 0.5 %; the closest rise/fall pair, fast
+boot_ee into 1 segment at 0.494 / 0.488 us, swapped, is 1.3 % off, so a swap is caught); `n/s` only where the
+bench's output did not switch either. `tests/test_driver_reports.py` plants a figure x2 and x0.5, a swap, a row
+of another supply and `n/s` for a number. Found on the way: the ladder bench let ngspice step up to phase / 2000,
+longer than the fastest edges (inv_16's 0.30 V fall read 19.2 us, 18.79 us with the step cut; a fast boot_ee ss
+0.40 V rise 1.61e3 us against 1.43e3 us); it now puts breakpoints at geometric distances after every edge (50 per
+decade), and both reports were regenerated with it.
+
+The Liberty is characterized on the C-only extraction (as before; the R+C one has ~10x the nodes). On the
+drivers at tt 0.45 V the C-only netlist comes out slower than the R+C one that the grader and the drivers' reports
+use: 0.5-11 % on the rise, 9-26 % on the fall (fast boot_conv's fall into 1 segment: 0.882 us against 0.709 us),
+its internal nodes carrying up to 2x the capacitance (measured with libcheck/ladders.py on both netlists).
+
 ## Junction safety of the bootstrapped drivers (`make junction`, `reports/junction.md`)
 The limit is derived from the kit's diode models (sky130_fd_pr__diode_pw2nd_05v5, _pd2nw_05v5): the forward
 bias at which the largest boosted-node junction carries 1 % of the weakest output device's on-current, at the
@@ -304,7 +324,7 @@ What is still open:
 - **Fast boot_ee junction margin.** Its worst node, vneg2, is 180 mV against the 191 mV limit
   (`reports/junction.md`).
 - **Sleep-lean fall drive.** The sleep-lean fall is 7-10x slower than the kit's inv_16: 10.3 us (boot_conv)
-  and 14.8 us (boot_ee) into 4 segments at tt 0.45 V, against 1.45 us. The fall waits for the boost:
+  and 14.9 us (boot_ee) into 4 segments at tt 0.45 V, against 1.44 us. The fall waits for the boost:
   - x rises through the hvt MP7 (MP5 in boot_conv) into the capacitors' ~50 fF.
   - vn charges from vpos1 through the hvt MP4.
   - A wider MN1, MP2 or MP4 alone does not shorten it (what-ifs: 12.2-14.2 us). An svt MP7 would, but would cost

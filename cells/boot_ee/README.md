@@ -260,6 +260,9 @@ static state passes in every case; vp 91.3 mV below ground (1.3 % off its charge
 excursion 180 mV (tt 0.5 V, vneg2). The margins that are thin: vp's hold (91 % against 90 %) and the junction
 (against the derived limit, `reports/junction.md`). Against the kit's inv_16 on the same benches (`reports/drivers.md`, `reports/drivers-before.md`):
 
+The record of the revision, as measured then (leakage after a 1 ms hold, ss slews from the characterizer of
+then); today's figures, checked against the independent bench, are in `reports/drivers.md`.
+
 | fast boot_ee | delay 1 seg rise / fall (us) | delay 4 seg rise / fall (us) | energy / cycle (fJ) | x inv_16 | with leakage, 500 Hz (fJ) | leakage A=1 / A=0 (pA) | ss slew rise / fall (us) | static hold tt 0.30 V (1 s) / ss 0.30 V (1000 s) |
 |---|---|---|---|---|---|---|---|---|---|
 | before (revision 3) | 0.484 / 1.49 | 0.721 / 1.57 | 2112 | 32.9 | 2134 (33.0x) | 14.5 / 33.1 | 377 / 2510 | fails / fails |
