@@ -8,7 +8,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import BUILD, ROOT, unmet
+from . import BUILD, unmet
 from .cells import library
 from .tech import BUILDS
 
@@ -100,57 +100,9 @@ def cmd_views(a) -> int:
         subjects.append(lib.stem)
         checks[unmet.check_id("views", lib.stem, "tables keep physics and limits")] = (
             not faults, "; ".join(faults[:5]) + (f" (+{len(faults) - 5})" if len(faults) > 5 else "") or "kept")
-    checks.update(_independent_bench(_jobs(a.jobs), a.update, subjects))
+    from .independent import checks as independent
+    checks.update(independent(_jobs(a.jobs), a.update, subjects))
     return _judge("views", subjects, checks)
-
-
-def _independent_bench(jobs: int, update: bool, subjects: list[str]) -> dict:
-    """The committed Liberty against the independent bench (libcheck), every cell and build, tt and ss; the
-    bench's report and the leakage table it feeds, regenerated and compared with reports/ byte for byte."""
-    from . import views
-    from .grader import tables
-    from .libcheck import compare, report, runs
-    t0 = time.time()
-    todo = runs.plan(views.COMMITTED, library())
-    print(f"independent bench: {len(todo)} runs on {jobs} workers", flush=True)
-    runs.run(todo, jobs)
-    meas = runs.load_saved()
-    rows = compare.compare_all(views.COMMITTED, meas)
-    print(f"independent bench: {len(rows)} comparisons, {sum(not r.ok for r in rows)} outside tolerance "
-          f"({time.time() - t0:.0f} s)", flush=True)
-    checks = {}
-    for c in library():
-        for b in BUILDS:
-            name = c.full_name(b)
-            mine = [r for r in rows if r.cell == c.name and r.build == b]
-            bad = [f"{r.entry} {r.corner} {r.point}: Liberty {report.fmt(r.liberty)} bench {report.fmt(r.measured)}"
-                   for r in mine if not r.ok]
-            subjects.append(name)
-            checks[unmet.check_id("views", name, "liberty agrees with the independent bench")] = (
-                bool(mine) and not bad, "; ".join(bad[:5]) or f"{len(mine)} entries within tolerance")
-    lib_rows = [r for r in rows if r.cell == "-"]
-    checks[unmet.check_id("views", "library", "library entries agree with the independent bench")] = (
-        bool(lib_rows) and all(r.ok for r in lib_rows), f"{len(lib_rows)} entries")
-    # the drivers' reports (grader benches on the R+C extraction) against the same bench (libcheck/ladders.py)
-    from .libcheck import driver_reports, ladders
-    doc = ladders.run(ladders.plan(), jobs)
-    bad = driver_reports.faults(*((ROOT / "reports" / f).read_text() for f in ("driver-delays.md", "drivers.md")),
-                                doc)
-    print(f"independent bench: reports/drivers.md and driver-delays.md, {len(bad)} figures outside tolerance "
-          f"({time.time() - t0:.0f} s)", flush=True)
-    checks[unmet.check_id("views", "library", "drivers' reports agree with the independent bench")] = (
-        not bad, "; ".join(bad[:5]) or f"{len(doc['runs'])} runs agree")
-    for name, text in (("liberty-check.md", report.render(views.COMMITTED, meas, rows)),
-                       ("leakage.md", tables.leakage_md())):
-        (BUILD / "reports").mkdir(parents=True, exist_ok=True)
-        (BUILD / "reports" / name).write_text(text)
-        committed = ROOT / "reports" / name
-        if update:
-            committed.write_text(text)
-        same = committed.exists() and committed.read_text() == text
-        checks[unmet.check_id("views", "library", f"reports/{name} regenerates byte for byte")] = (
-            same, "equal" if same else f"differs from build/reports/{name}")
-    return checks
 
 
 def cmd_datasheets(a) -> int:
@@ -248,8 +200,12 @@ def cmd_ci_time(a) -> int:
 def cmd_tables(a) -> int:
     from .grader import drivers, tables
     if a.only in (None, "leakage", "delays"):
-        for f in tables.generate(jobs=_jobs(a.jobs), only=a.only):
-            print(f"wrote {f}")
+        try:
+            for f in tables.generate(jobs=_jobs(a.jobs), only=a.only):
+                print(f"wrote {f}")
+        except RuntimeError as e:
+            print(f"tables: {e}")
+            return 1
     if a.only in (None, "drivers"):
         print(f"wrote {drivers.generate(jobs=_jobs(a.jobs))}")
     return 0

@@ -11,5 +11,8 @@ under build/libcheck/<lib>__<cell>.<corner>/<run>/), the report to reports/liber
 
 The drivers' reports (reports/drivers.md, reports/driver-delays.md) on the same bench, at their own supplies, holds
 and loads: `python -m ulvbootlabs.libcheck.ladders -j 2` (ladders.py) -> build/libcheck/ladders.json, compared with
-the reports by driver_reports.py (tests/test_driver_reports.py).
+the reports by driver_reports.py (tests/test_driver_reports.py). reports/junction.md's worst nodes and its limit,
+and the README's figures of them: `python -m ulvbootlabs.libcheck.junction -j 2` (junction.py, junction_limit.py)
+-> build/libcheck/junction.json, compared by junction_compare.py and junction_terms.py
+(tests/test_junction_report.py). `ulvbootlabs views` runs all three after the views and records their verdicts.
 """

@@ -37,7 +37,6 @@ measures every row of both reports into ladders-all.json (development; not read 
 """
 from __future__ import annotations
 
-import argparse
 import json
 import sys
 import time
@@ -183,11 +182,7 @@ def run(jobs: list[Job], workers: int, out: Path = OUT) -> dict:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m ulvbootlabs.libcheck.ladders", description=__doc__.splitlines()[0])
-    ap.add_argument("-j", type=int, default=2, help="worker processes (one ngspice each)")
-    ap.add_argument("--all", action="store_true", help=f"every row of both reports, into {OUT_ALL.name}")
-    ap.add_argument("--compare-only", action="store_true", help=f"compare the reports with {OUT.name}; no runs")
-    args = ap.parse_args(argv)
+    args = runs.report_bench_args(argv, "python -m ulvbootlabs.libcheck.ladders", __doc__, OUT, OUT_ALL, "every row of both reports")
     start = time.monotonic()
     if not args.compare_only:
         jobs = plan(every_row() if args.all else ROWS)

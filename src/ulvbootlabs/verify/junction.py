@@ -10,6 +10,7 @@ Run: python -m ulvbootlabs.verify.junction  (writes build/reports/junction.md; e
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 import sys
@@ -48,6 +49,13 @@ PHASE_X = 5.0
 MAX_STRETCH = 3     # counted runs per case at most (phase, 5x, 25x)
 MAX_SHORT = 2       # stretches allowed to reach a phase in which Y switches
 CONVERGE_V = 0.005  # a longer phase growing no excursion by more than this: converged
+# Time steps from the edge: the 10 ns input edge in EDGE_POINTS corners, then held corners EDGE_GRID per decade
+# after it. With only the phase's step bound (phase / 50) and reltol 1e-4, ngspice cut short the spike an edge
+# couples into a boosted node: fast boot_ee's vneg2 at tt 0.5 V read 179.7 mV, 184.4 mV at reltol 1e-6 and on the
+# independent bench (libcheck/junction.py). Times are written to 12 digits (9 merged a 10 ns ramp at t >= 10 s
+# into the corner before it).
+EDGE_POINTS = 20
+EDGE_GRID = 50
 SETTLE_V = 0.005    # a node moving more than this over the last 20 % of a phase is still moving (reported only)
 
 
@@ -78,6 +86,12 @@ def _spice(deck: str, workdir: Path, tag: str) -> str:
 
 
 # ------------------------------------------------------------------------------------------- excursions
+def after_edge(ph: float) -> list[float]:
+    """Distances after an edge's ramp, geometric from RAMP / 10 to the phase, EDGE_GRID per decade."""
+    n = int(math.ceil(EDGE_GRID * math.log10(ph * 10 / RAMP)))
+    return [d for d in (RAMP / 10 * 10 ** (i / EDGE_GRID) for i in range(n)) if d < ph - RAMP]
+
+
 def phase_for(build: str, corner: str, vdd: float) -> float:
     tab = PHASE_VDD[corner]
     f = 1.0 if vdd >= 0.45 else tab[0.4] if vdd >= 0.4 else tab[0.3]
@@ -103,10 +117,16 @@ def excursions(netlist: Path, name: str, corner: str, vdd: float, workdir: Path,
             lines.append(f"V{p} {p} 0 {vdd:g}")
         elif p.upper() in ("VGND", "VNB"):
             lines.append(f"V{p} {p} 0 0")
-    pts = []
+    pts = [f"0 {stim[0] * vdd:g}"]
     for k, s in enumerate(stim):
         t0 = k * ph
-        pts += [f"{t0 + (RAMP if k else 0):.9g}", f"{s * vdd:g}", f"{t0 + ph:.9g}", f"{s * vdd:g}"]
+        if k:  # the edge itself in EDGE_POINTS steps (a boosted node's spike is coupled in during it), then
+            # held corners at geometric distances after it: every corner is a breakpoint (edge_times)
+            v0 = stim[k - 1] * vdd
+            pts += [f"{t0 + RAMP * m / EDGE_POINTS:.12g} {v0 + (s * vdd - v0) * m / EDGE_POINTS:.6g}"
+                    for m in range(1, EDGE_POINTS + 1)]
+            pts += [f"{t0 + RAMP + d:.12g} {s * vdd:g}" for d in after_edge(ph)]
+        pts.append(f"{t0 + ph:.12g} {s * vdd:g}")
     lines.append(f"VA A 0 pwl({' '.join(pts)})")
     lines.append(f"Cl Y 0 {LOAD_F:g}")
     tstop = len(stim) * ph

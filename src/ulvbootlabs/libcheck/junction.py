@@ -1,0 +1,250 @@
+"""reports/junction.md's worst nodes on the independent bench: how far the bootstrapped drivers' diffusion nodes go
+beyond the rails, on the bench's own decks, time steps and waveform arithmetic; and the report's junction limit
+re-derived (junction_limit.py).
+
+python -m ulvbootlabs.libcheck.junction -j N   ->  build/libcheck/junction.json (tests/test_junction_report.py)
+
+CASES: for each driver (boot_conv, boot_ee) and build, the corner and supply at which the report's table "Worst
+node per cell and build" puts its worst node below GND and its worst node above VDD (one case when both are at the
+same one): 6 cases. Each case runs at every phase the report counted there (its "Runs" table: PHASE and 5x PHASE),
+and per net the worst over them is kept, as the report does. Conditions as the report states them: the R+C
+extraction, 300 fF on Y, supplies and A high from the DC operating point (the preamble), then A falls, rises, falls
+and rises, one phase each, with edges of 10 ns (0-100 %, the report bench's). Measured: every terminal of every net
+on a transistor's drain or source, its lowest and highest voltage over every time point of the run (the DC point
+included); per net the worst over its terminals; and whether Y reached 90 % / 10 % of VDD in every phase.
+
+Deck (deck.py's helpers, not its transient deck: no supply ramp, no `uic`): the bench's OPTIONS, its dummy
+breakpoint source with RAMP_POINTS points over each input edge and a geometric grid of GEO_PER_DECADE points a
+decade from GEO_FIRST x the edge to the end of the phase; ngspice's trapezoidal rule.
+
+Resolution (the 12 runs, worst over the phases per net and side): GEO_PER_DECADE 100 and 100 points over each edge
+instead of 50 and 20 moved no figure by more than 0.06 mV; gear instead of trap 0.13 mV; reltol 1e-6 instead of
+1e-4 0.05 mV (1e-3: 0.48 mV).
+Netlist: the R+C extraction, as the report (build/ext/<lib>__<cell>.rc.spice; 25-40 terminals probed a driver): a
+run costs 3-6 s on one core, the 12 runs and the limit ~30 s on 2 cores (taskset -c 4,5, -j 2). The C-only one
+(.pex.spice) costs 2.5-3.5x less (1.7 s against 6.0 s for fast boot_ee at tt 0.5 V) but is not the report's
+netlist and moves the worst figures by 3-5 mV (that run: vneg2 189.2 mV below GND against 184.5; sleep-lean
+boot_conv v1n 174.1 mV above VDD against 179.1), past the tolerance.
+`--all` (development, not read by the tests): every case and counted phase of the report's "Runs" table, the edges
+from DC where it ran them, into junction-all.json, and the worst per driver against the limit.
+The comparison and its tolerances: junction_compare.py; the conditions: junction_terms.py.
+"""
+from __future__ import annotations
+
+import json
+import re
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import BUILD
+from ..tech import ALL_CORNERS, BUILDS
+from ..verify.models import section
+from ..verify.tools import ngspice
+from . import bench, deck as dk, junction_limit, runs, wave
+
+OUT = BUILD / "libcheck" / "junction.json"
+OUT_ALL = BUILD / "libcheck" / "junction-all.json"
+WORK = BUILD / "libcheck" / "junction"
+EXTRACTION = "rc"          # build/ext/<lib>__<cell>.<EXTRACTION>.spice: the report's netlist
+LOAD = 300e-15             # F on Y
+EDGE = 10e-9               # s, 0-100 %, every input edge
+STIM = (1, 0, 1, 0, 1)     # A per phase: high (the preamble, from DC), fall, rise, fall, rise
+STIM_LOW = (0, 1, 0, 1, 0)  # the report's extra run where a case did not converge: the rising edge from DC
+STRETCH = (1, 5)           # the phases counted: PHASE x these
+PHASE = {("fast", "ff"): 10e-6, ("fast", "tt"): 100e-6, ("sleep-lean", "ff"): 20e-6, ("sleep-lean", "tt"): 1e-3}
+GEO_PER_DECADE = 50        # breakpoints a decade after each edge
+GEO_FIRST = 0.05           # first breakpoint after an edge start, in edges
+RAMP_POINTS = 20           # breakpoints over each input edge
+# (cell, build, corner, vdd): where the report's "Worst node per cell and build" puts the worst nodes.
+CASES = (("boot_conv", "fast", "ff", 0.5), ("boot_conv", "sleep-lean", "ff", 0.5),
+         ("boot_ee", "fast", "tt", 0.5), ("boot_ee", "fast", "ff", 0.5),
+         ("boot_ee", "sleep-lean", "tt", 0.5), ("boot_ee", "sleep-lean", "ff", 0.5))
+
+
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    build: str
+    corner: str
+    vdd: float
+    phase: float
+    stim: tuple[int, ...] = STIM
+
+    @property
+    def key(self) -> str:
+        return f"{self.cell} {self.build} {self.corner} {self.vdd:g}"
+
+    @property
+    def name(self) -> str:
+        return f"{BUILDS[self.build]['lib']}__{self.cell}"
+
+    @property
+    def folder(self) -> Path:
+        low = "" if self.stim == STIM else "_low"
+        return WORK / f"{self.key.replace(' ', '_')}_{self.phase:g}{low}"
+
+
+def net(node: str) -> str:
+    """The extracted net of an R+C terminal: `a_1443_74.t0` -> `a_1443_74`."""
+    return re.sub(r"\.t\d+$", "", node)
+
+
+def diffusion_terminals(spice: Path, subckt: str) -> dict[str, str]:
+    """Every terminal on a transistor's drain or source -> the diffusion it touches ('n', 'p' or 'np')."""
+    kinds: dict[str, set] = {}
+    for t in junction_limit.fets(spice, subckt):
+        for node in (t["d"], t["s"]):
+            kinds.setdefault(node, set()).add(t["kind"])
+    return {n: "".join(sorted(k)) for n, k in kinds.items()}
+
+
+def grid(ph: float, n_phases: int) -> list[float]:
+    g = dk.geometric(0.0, 1e-4 * ph, ph, GEO_PER_DECADE)
+    for k in range(1, n_phases):
+        te = k * ph
+        g += dk.uniform(te, te + EDGE, RAMP_POINTS) + dk.geometric(te, GEO_FIRST * EDGE, ph, GEO_PER_DECADE)
+    return g
+
+
+def deck_text(d: dk.Dut, job: Job, models: Path, probes: list[str], wave_file: str) -> str:
+    _, temp = ALL_CORNERS[job.corner]
+    ph, v, s = job.phase, job.vdd, job.stim
+    tstop = len(s) * ph
+    stim = [(0.0, s[0] * v)]
+    for k in range(1, len(s)):
+        stim += [(k * ph, s[k - 1] * v), (k * ph + EDGE, s[k] * v)]
+    stim.append((tstop, s[-1] * v))
+    nodes = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr", d.inp: "in", d.out: "out"}
+    lines = [f"* ulvbootlabs.libcheck.junction {d.subckt} {job.corner} {v:g} V phase {ph:g} s",
+             f".include {models}", f".include {d.spice}", f".temp {temp:g}", dk.OPTIONS,
+             f"Vpwr vpwr 0 {v:g}", dk.pwl("Vin", "in", stim), f"Cload out 0 {LOAD:.6e}",
+             f"Xdut {' '.join(nodes[p] for p in d.ports)} {d.subckt}", dk.breakpoints(grid(ph, len(s)), tstop),
+             f".tran {ph / 1000:.6e} {tstop:.6e} 0 {ph / 20:.6e}",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+             f"wrdata {wave_file} {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure(job: Job, folder: Path | None = None) -> dict:
+    """One run: {"phase", "stim", "nets": {net: {"kinds", "below", "above" (V, 0 inside the rails), "min", "max",
+    "terminal_below", "terminal_above"}}, "switched": Y reached 90 % / 10 % of VDD in every phase after the
+    first, "op_fallback": ngspice reached the DC point only by its transient fallback, "points": time points}."""
+    folder = (folder or job.folder).resolve()
+    d = runs.dut(runs.EXT / f"{job.name}.{EXTRACTION}.spice", job.name, folder)
+    terms = diffusion_terminals(d.spice, job.name)
+    probes = ["v(out)"] + [f"v(xdut.{t})" for t in sorted(terms)]
+    models = section(ALL_CORNERS[job.corner][0], folder)
+    p = ngspice(deck_text(d, job, models, probes, "jn.txt"), folder, "jn")
+    if p.returncode != 0 or not (folder / "jn.txt").exists():
+        raise bench.BenchError(f"ngspice failed in {folder}: {(p.stdout + p.stderr)[-400:]}")
+    w = wave.read(folder / "jn.txt")
+    nets: dict[str, dict] = {}
+    for t in sorted(terms):
+        v = w[f"v(xdut.{t.lower()})"]
+        lo, hi = float(v.min()), float(v.max())
+        e = nets.setdefault(net(t), {"kinds": "", "min": lo, "max": hi, "terminal_below": t, "terminal_above": t})
+        e["kinds"] = "".join(sorted(set(e["kinds"] + terms[t])))
+        if lo < e["min"]:
+            e["min"], e["terminal_below"] = lo, t
+        if hi > e["max"]:
+            e["max"], e["terminal_above"] = hi, t
+    for e in nets.values():
+        e["below"], e["above"] = max(0.0, -e["min"]), max(0.0, e["max"] - job.vdd)
+    t, y, ph = w["time"], w["v(out)"], job.phase
+    switched = all((y[(t >= k * ph) & (t <= (k + 1) * ph)].max() >= 0.9 * job.vdd) if job.stim[k] else
+                   (y[(t >= k * ph) & (t <= (k + 1) * ph)].min() <= 0.1 * job.vdd) for k in range(1, len(job.stim)))
+    return {"phase": ph, "stim": list(job.stim), "nets": nets, "switched": bool(switched), "points": len(t),
+            "op_fallback": "Transient op started" in p.stdout + p.stderr}
+
+
+def plan(cases=CASES) -> list[Job]:
+    return [Job(c, b, k, v, PHASE[(b, k)] * s) for c, b, k, v in cases for s in STRETCH]
+
+
+def _one(job: Job) -> tuple[Job, dict, float]:
+    start = time.monotonic()
+    return job, measure(job), time.monotonic() - start
+
+
+def worst(case_runs: list[dict]) -> dict:
+    """Per net, the worst below GND and above VDD over the runs of one case (V), with the run that gave each."""
+    out: dict[str, dict] = {}
+    for r in case_runs:
+        for n, e in r["nets"].items():
+            w = out.setdefault(n, {"kinds": e["kinds"], "below": -1.0, "above": -1.0})
+            for side in ("below", "above"):
+                if e[side] > w[side]:
+                    w[side], w[f"{side}_phase"], w[f"terminal_{side}"] = e[side], r["phase"], e[f"terminal_{side}"]
+                    w[f"{side}_stim"] = r["stim"]
+    return out
+
+
+def run(jobs: list[Job], workers: int, out: Path = OUT, limit_folder: Path | None = WORK / "limit") -> dict:
+    """Every job in a pool of `workers` (one ngspice each, each job in its own folder), and the limit derivation
+    (limit_folder; None: not run); saves `out`, sorted and rounded (runs._fmt): it reads the same from run to run."""
+    done: dict[str, list[dict]] = {}
+    failed = []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        lim = pool.submit(junction_limit.derive, limit_folder) if limit_folder else None
+        futs = {pool.submit(_one, j): j for j in sorted(jobs, key=lambda j: (-j.phase, j.key, j.stim))}
+        for n, fut in enumerate(as_completed(futs), 1):
+            j = futs[fut]
+            try:
+                _, res, secs = fut.result()
+            except bench.BenchError as e:
+                failed.append(f"{j.key} {j.phase:g}: {e}")
+                print(f"[{n}/{len(jobs)}] {j.key} V phase {j.phase:g} s FAILED: {e}", flush=True)
+                continue
+            done.setdefault(j.key, []).append(res)
+            top = max(res["nets"].items(), key=lambda kv: max(kv[1]["below"], kv[1]["above"]))
+            print(f"[{n}/{len(jobs)}] {j.key} V phase {j.phase:g} s{'' if j.stim == STIM else ' (low start)'}: "
+                  f"worst {top[0]} {max(top[1]['below'], top[1]['above']) * 1e3:.1f} mV ({secs:.1f} s)", flush=True)
+        limit = lim.result() if lim else None
+    ordered = {k: sorted(rs, key=lambda r: (r["phase"], r["stim"])) for k, rs in done.items()}  # not as completed
+    cases = {k: {"runs": rs, "worst": worst(rs)} for k, rs in ordered.items()}
+    doc = {"extraction": EXTRACTION, "load": LOAD, "edge": EDGE, "stim": list(STIM), "options": dk.OPTIONS,
+           "geo_per_decade": GEO_PER_DECADE, "ramp_points": RAMP_POINTS, "cases": cases, "limit": limit}
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(runs._fmt(doc), indent=1, sort_keys=True) + "\n")
+    if failed:
+        raise bench.BenchError("junction runs failed:\n" + "\n".join(failed))
+    return doc
+
+
+def every_job() -> list[Job]:
+    """--all: every case and counted phase of the committed report's "Runs" table (and its edges from DC)."""
+    from .. import ROOT
+    from .junction_terms import runs_table
+    jobs = []
+    for (cell, build, corner, vdd), row in runs_table((ROOT / "reports" / "junction.md").read_text()).items():
+        jobs += [Job(cell, build, corner, vdd, ph) for ph in row["phases"]]
+        if row["dc"] is not None:
+            jobs.append(Job(cell, build, corner, vdd, row["phases"][-1], STIM_LOW))
+    return jobs
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = runs.report_bench_args(argv, "python -m ulvbootlabs.libcheck.junction", __doc__, OUT, OUT_ALL, "every case of the report's Runs table")
+    start = time.monotonic()
+    from .. import ROOT
+    from .junction_terms import faults, summary
+    report = (ROOT / "reports" / "junction.md").read_text()
+    if not args.compare_only:
+        jobs = every_job() if args.all else plan()
+        out = OUT_ALL if args.all else OUT
+        print(f"junction: {len(jobs)} runs on {args.j} workers", flush=True)
+        doc = run(jobs, args.j, out, None if args.all else WORK / "limit")
+        print(f"junction: {out} in {time.monotonic() - start:.0f} s", flush=True)
+        if args.all:
+            print(*summary(doc, json.loads(OUT.read_text())["limit"] if OUT.exists() else None, report), sep="\n")
+            return 0
+    bad = faults(report, (ROOT / "README.md").read_text(), json.loads(OUT.read_text()))
+    print(f"junction: {len(bad)} figures of the reports outside tolerance", *bad, sep="\n  ", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -290,10 +290,16 @@ its internal nodes carrying up to 2x the capacitance (measured with libcheck/lad
 The limit is derived from the kit's diode models (sky130_fd_pr__diode_pw2nd_05v5, _pd2nw_05v5): the forward
 bias at which the largest boosted-node junction carries 1 % of the weakest output device's on-current, at the
 same corner. Every diffusion node of both drivers, both builds, is simulated from the R+C extraction at tt 25 C,
-ss -40 C and ff 100 C and 0.3, 0.4, 0.45 and 0.5 V (48 cases; `make junction` took 26 s on 8 cores). Its benches
+ss -40 C and ff 100 C and 0.3, 0.4, 0.45 and 0.5 V (48 cases; `make junction` took 86 s on 6 workers). Its benches
 read the kit's corner section cut to its parameters, fet and diode models (the whole section costs ~10 s of
 ngspice start-up per run and gives the same tables: `python -m ulvbootlabs.verify.junction --full-lib` re-checks).
-`make all` and `make test` run the check and fail if any node is past the limit.
+`make all` and `make test` run the check and fail if any node is past the limit. Each 10 ns input edge is cut into
+20 corners and followed by breakpoints 50 per decade: with only the phase's step bound, ngspice cut short the
+spike an edge couples into a boosted node (fast boot_ee's vneg2 read 180 mV where the independent bench reads
+184.5 mV), and times written to 9 digits merged the ramp into the corner before it from 10 s on (the ss rows). The
+worst node of every driver (6 corner/supply cases, both counted phases), the limit's derivation and the README's
+figures below are re-measured on the independent bench (`python -m ulvbootlabs.libcheck.junction`, in the views
+stage; `tests/test_junction_report.py`: within 1 mV plus the report's rounding, with planted faults).
 
 **All four drivers meet the limit** (reports/junction.md: 0 of 2040 node/corner/supply entries past it). The limit
 is **191 mV** (p+/n-well at ff 100 C; 255 mV at tt). The weakest output device of the four drivers is sleep-lean
@@ -302,10 +308,10 @@ MP1 (9.4 um pfet_01v8_hvt, 4.31e-7 A at ff 100 C); the largest p+ diffusion on o
 
 | driver | worst | where |
 |---|---|---|
-| boot_conv fast | 138 mV | v2p, ff 0.5 V |
-| boot_conv sleep-lean | 181 mV | v1n, ff 0.5 V |
-| boot_ee fast | 180 mV | vneg2, tt 0.5 V (the MP2 stack's inner nodes stay below it) |
-| boot_ee sleep-lean | 175 mV | vneg2, tt 0.5 V |
+| boot_conv fast | 139 mV | v2p, ff 0.5 V |
+| boot_conv sleep-lean | 179 mV | v2n, ff 0.5 V |
+| boot_ee fast | 185 mV | vneg2, tt 0.5 V (the MP2 stack's inner nodes stay below it) |
+| boot_ee sleep-lean | 178 mV | vneg2, tt 0.5 V |
 
 The sleep-lean drivers are sized to the limit (found with `python -m ulvbootlabs.verify.whatif`, then drawn and
 signed off; the cells' READMEs say why):
@@ -321,7 +327,7 @@ the sleep-lean fall faster (below); a stronger output device only raises the cur
 junction current against.
 
 What is still open:
-- **Fast boot_ee junction margin.** Its worst node, vneg2, is 180 mV against the 191 mV limit
+- **Fast boot_ee junction margin.** Its worst node, vneg2, is 185 mV against the 191 mV limit
   (`reports/junction.md`).
 - **Sleep-lean fall drive.** The sleep-lean fall is 7-10x slower than the kit's inv_16: 10.3 us (boot_conv)
   and 14.9 us (boot_ee) into 4 segments at tt 0.45 V, against 1.44 us. The fall waits for the boost:
@@ -361,7 +367,7 @@ inverter, and tie-hi and tie-lo each feeding an inverter's input; the flow adds 
 | place | global and detailed placement (the self-tapped drivers fixed at the row starts); `insert_decap` (three fast decaps and one sleep-lean, to 63.4 fF); `filler_placement` with the fast fill, kept in even rows |
 | route | the sleep-lean fill in odd rows; global and detailed route on met1-met5 (seed 1): **0 violations**; OpenRCX parasitics; DEF, Verilog, SPEF |
 | placement checks | every one of the 28 cells placed; in every row no run of cells between taps (or a self-tapped driver's ends) wider than 26.68 um, and both row ends taps; the routed netlist keeps every instance and connection of the source |
-| timing | OpenSTA with the project's Liberty at tt 25 C and ss -40 C (0.45 V) and the extracted SPEF: arrival at every output driven from an input, no unannotated net. tt: slowest 34.42 us (sleep-lean boot_ee), fast boot_ee 1.19 us; ss: 0.152 s (sleep-lean), fast boot_ee 197 us |
+| timing | OpenSTA with the project's Liberty at tt 25 C and ss -40 C (0.45 V) and the extracted SPEF: arrival at every output driven from an input, no unannotated net. tt: slowest 33.05 us (sleep-lean boot_ee), fast boot_ee 1.16 us; ss: 0.147 s (sleep-lean boot_ee), fast boot_ee 179 us |
 | merge | KLayout: the DEF with each cell's own GDS (`build/gds`), every cell filled, no stray cell |
 | DRC | Magic `drc(full)` on the flattened merged GDS and the kit's `sky130A_mr.drc` (feol, beol, offgrid): **0 and 0** |
 | LVS | Magic extraction of the merged GDS against OpenROAD's powered Verilog of the routed block, every cell read from its Hdl21 netlist (`build/netlist`): **"Circuits match uniquely"**, no property errors |
@@ -386,8 +392,9 @@ Seams, power tables and limits:
   calculation stops with "unsupported table axes"), and the view tests run `report_power` on every Liberty (a
   damaged template is caught). Place and route load LEF only, and `insert_decap` uses one nominal power per
   instance.
-- At ss the fast boot_ee's tables stay inside 303 us (rise) and 95 us (fall), under its library's
-  `default_max_transition` of 960 us, and the block has no limit violation at tt or ss. Each limit violation is a
+- At ss every output transition of the library's tables stays inside its `default_max_transition` (960 us fast,
+  0.96 s sleep-lean: the largest slew index; the slowest, fast boot_conv's fall into 320 fF, is 640 us), and the
+  block has no limit violation at tt or ss. Each limit violation is a
   check of its own (corner and pin) that would have to be a row of `unmet.toml`;
   `test_slew_cap_fanout_limit_violations_are_exactly_the_listed_ones` fails on any other.
 
@@ -398,7 +405,7 @@ route 6.4 s, timing 0.2 s, merge 3.8 s, DRC 10.5 s, LVS 7.9 s, picture 3.6 s. `m
 ## Grader and labs (`labs/`, `src/ulvbootlabs/grader/`)
 ```sh
 make grade LAB=lab4 CELL=labs/lab4/stub   # = build/venv/bin/ulvbootlabs grade lab4 labs/lab4/stub [-j 2] [--build fast]
-make tables                               # regenerate reports/leakage.md and reports/driver-delays.md
+make tables                               # regenerate reports/driver-delays.md and drivers.md, and leakage.md from the bench
 ```
 `labs/lab1..lab4` each hold a handout, a rubric (`rubric.json`: points per check and marks as `{metric: {value,
 compare}}`) and a student stub (`stub/`: cell.toml + an incomplete .stick). The reference cells are the library's
@@ -417,8 +424,8 @@ with full marks. Both builds are graded. The checks, on what the student drew:
   and every device charge from the models at the bias they see; the extracted capacitors), within 10 % of the
   excursion. Printed beside it: Cb at its bias, Cpar, and the textbook VDD*Cb/(Cb+Cpar) (about twice too deep).
 - **hold** (scored in lab 4, printed in lab 3): >= 90 % of the boost left 100 us after the edge (tt).
-- **leakage**: supply current with the input held high and low (last 10 % of the held phase, tt): <= 100 pA
-  fast, <= 1 pA sleep-lean; ss printed.
+- **leakage**: the current drawn from every supply pin (VPWR and VPB share the bench's source) with the input
+  held high and low (last 10 % of the held phase, tt): <= 100 pA fast, <= 1 pA sleep-lean; ss printed.
 A missing or unparsable file, a layout Magic cannot save, or a failed simulation gives a message and zero for
 the checks it affects, never a traceback; a floating node (singular matrix) is solved again with 1e12 ohm shunts
 and said so. Times (2 cores, `taskset -c 2,3`, `-j 2`, both builds, on a machine shared with other jobs): lab4
@@ -431,11 +438,13 @@ stubs hold exactly the reference's devices (a test keeps them in step), so a com
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
 The whole `.ci/run` on a fresh clone of main (2 cores, `taskset -c 2,3`, HOME an empty folder, this machine's
-packages already installed): **17 min 10 s** wall, of which `make test` **1029 s**, 413 passed, none skipped.
-`ulvbootlabs build` (28 cells with the static-state check at six cases and the drivers' energy step, abutment
-array twice merged, kit XOR) 352 s; `ulvbootlabs views` (56 characterizations) 184 s; the block 17 s; the tests
-411 s (the grader's reference, stub and planted-fault grades are most of it). `.ci/run` fails a run past the
-statement's 60 minutes (`ulvbootlabs ci-time`).
+packages already installed, other simulations running on the machine's other cores meanwhile): **49 min 28 s**
+wall (2968 s), 495 passed, none skipped. `ulvbootlabs build` (28 cells with the static-state check at six cases
+and the drivers' energy step, abutment array twice merged, kit XOR) 727 s; `ulvbootlabs views` about 1100 s: the
+56 characterizations 417 s, the independent bench on the Liberty (164 runs) 434 s, on the drivers' reports (65
+runs) 244 s, and on the junction report (12 runs and the limit, about 30 s on 2 idle cores); the junction check,
+the block and the map about 100 s; the tests 1007 s (the grader's reference, stub and planted-fault grades are
+most of it). `.ci/run` fails a run past the statement's 60 minutes (`ulvbootlabs ci-time`).
 
 ## Tests (`make test`)
 Stick parser errors (file:line:column), the Magic and gdstk back ends XOR-equal for every cell, the Hdl21 and CDL
