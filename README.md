@@ -438,13 +438,13 @@ stubs hold exactly the reference's devices (a test keeps them in step), so a com
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
 The whole `.ci/run` on a fresh clone of main (2 cores, `taskset -c 2,3`, HOME an empty folder, this machine's
-packages already installed, other simulations running on the machine's other cores meanwhile): **49 min 28 s**
-wall (2968 s), 495 passed, none skipped. `ulvbootlabs build` (28 cells with the static-state check at six cases
-and the drivers' energy step, abutment array twice merged, kit XOR) 727 s; `ulvbootlabs views` about 1100 s: the
-56 characterizations 417 s, the independent bench on the Liberty (164 runs) 434 s, on the drivers' reports (65
-runs) 244 s, and on the junction report (12 runs and the limit, about 30 s on 2 idle cores); the junction check,
-the block and the map about 100 s; the tests 1007 s (the grader's reference, stub and planted-fault grades are
-most of it). `.ci/run` fails a run past the statement's 60 minutes (`ulvbootlabs ci-time`).
+packages already installed, nothing else running): **52 min 18 s** wall (3138 s), 507 passed, none skipped.
+`ulvbootlabs build` (28 cells with the static-state check at six cases and the drivers' energy step, abutment
+array twice merged, kit XOR) 749 s; `ulvbootlabs views` about 1200 s: the 56 characterizations about 460 s, then
+the independent bench on the Liberty (164 runs) 466 s, on the drivers' reports (65 runs) 247 s and on the junction
+report (12 runs and the limit) 27 s; the junction check, the block and the map about 130 s; the tests 911 s (the
+grader's reference, stub and planted-fault grades are most of it). `.ci/run` fails a run past the statement's
+60 minutes (`ulvbootlabs ci-time`); the run is within 8 minutes of it on 2 cores.
 
 ## Tests (`make test`)
 Stick parser errors (file:line:column), the Magic and gdstk back ends XOR-equal for every cell, the Hdl21 and CDL
