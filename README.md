@@ -43,8 +43,9 @@ structure of `../shared/STATEMENT-OF-WORK.md` (`src/ulvbootlabs/statement.py`) a
 a copy of the statement with one more acceptance bullet, planted fault, next-release bullet, CI check or damaged
 copy, requirement or paragraph fails it, and a map row naming a check no stage records fails the stage.
 
-**The list is empty only when every row of the map is shown and every figure met.** Today it holds 13 rows: the
-drivers' absolute boost past the rails at 0.30 and 0.45 V; `make mc`, the claim lab and the conditional-bootstrap
+**The list is empty only when every row of the map is shown and every figure met.** Today it holds 14 rows: the
+report figures not yet compared with the independent bench (most of driver-delays.md's 2- and 3-segment rows,
+most of junction.md's corner/supply cases, the static-hold levels, a few README figures); the drivers' absolute boost past the rails at 0.30 and 0.45 V; `make mc`, the claim lab and the conditional-bootstrap
 cell (and requirement 6 as a whole); the spec file and a case past every gate; the stick fuzz, no `eval` of a student's text and no unquoted
 Tcl; the student kit and class grading; each driver against a plain buffer of its footprint. What empties it: the
 work each row names, after which its check passes and the stage requires the row to leave the list.
