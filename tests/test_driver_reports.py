@@ -56,10 +56,24 @@ def with_driver(text: str, cell: str, build: str | None, col: str, value: str) -
 
 def test_the_bench_measured_every_compared_row():
     b = bench()
-    assert (b["extraction"], b["slew"], b["fine_points"], b["segment"]) == (
-        L.EXTRACTION, L.SLEW, L.FINE_POINTS, {"r_ohm": L.SEG_R, "c_f": L.SEG_C})
+    assert (b["extraction"], b["slew"], b["fine_points"], b["geo_per_decade"], b["mean_points"], b["segment"]) == (
+        L.EXTRACTION, L.SLEW, L.FINE_POINTS, L.GEO_PER_DECADE, L.MEAN_POINTS, {"r_ohm": L.SEG_R, "c_f": L.SEG_C})
     missing = sorted({j.key for j in L.plan()} - set(b["runs"]))
     assert not missing, f"{L.OUT} lacks {missing}: python -m ulvbootlabs.libcheck.ladders -j 2"
+
+
+def test_every_row_of_driver_delays_is_compared():
+    """Every figure of driver-delays.md (each section's every row, each cell's rise and fall: 384) is one the bench
+    measured and compares; a run missing from the bench's file leaves its figures failing as not measured."""
+    b, text = bench(), DELAYS_MD.read_text()
+    tab = delays_table(text)
+    rows = list(delay_rows(text.splitlines()))
+    assert len(rows) == 2 * 2 * 4 * 4 and len(tab) == len(rows) * len(CELLS) * 2 == 384
+    assert set(tab) == set(FIGURES) and all(v != "-" for v in tab.values())
+    gone = key("boot_ee", "fast", "ss", 0.4, 3)
+    bad = delay_faults(text, {**b, "runs": {k: v for k, v in b["runs"].items() if k != gone}})
+    assert [f for f in bad if "not measured" in f] == [f"{label('fast', 'ss', 0.4, 3, 'boot_ee', e)}: not measured"
+                                                       for e in ("rise", "fall")]
 
 
 def test_the_reports_state_the_benchs_conditions():

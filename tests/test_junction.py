@@ -73,3 +73,20 @@ def test_whatif_finds_every_device_and_resizes_it(name, count, tmp_path):
         assert {k: round(v, 4) for k, v in f.params.items()} == {k: round(v, 4) for k, v in want.items()}, inst
     with pytest.raises(SystemExit):
         whatif.resized(name, {"MN9": {"l": 0.5}}, tmp_path / "y.spice")
+
+
+def _corner_times(pts: list[str]) -> list[float]:
+    return [float(p.split()[0]) for p in pts]
+
+
+def test_every_ramp_corner_keeps_its_own_time_at_the_longest_phase():
+    """The input's corners stay distinct and in order at the longest phase the report counts (3750 s: edges up to
+    15000 s); each 10 ns edge spans its RAMP. Planted: the same corners written to 12 digits merge."""
+    pts = junction.stimulus(3750.0, (1, 0, 1, 0, 1), 0.3)
+    t = _corner_times(pts)
+    assert all(b > a for a, b in zip(t, t[1:]))
+    last = 4 * 3750.0
+    ramp = [x for x in t if last <= x <= last + junction.RAMP * 1.0001]
+    assert len(ramp) == junction.EDGE_POINTS + 1 and abs(ramp[-1] - ramp[0] - junction.RAMP) < 1e-12
+    short = [float(f"{x:.12g}") for x in t]
+    assert not all(b > a for a, b in zip(short, short[1:]))

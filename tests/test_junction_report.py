@@ -18,10 +18,11 @@ from ulvbootlabs import ROOT
 from ulvbootlabs.libcheck import junction as J
 from ulvbootlabs.libcheck.junction_compare import TOL_MV, TOL_REL, cells, figures, table
 from ulvbootlabs.libcheck.junction_terms import bench_faults, condition_faults
+from ulvbootlabs.tech import ALL_CORNERS, BUILDS
 
 REPORT, README = ROOT / "reports" / "junction.md", ROOT / "README.md"
 CMD = "python -m ulvbootlabs.libcheck.junction -j 2"
-SAME = 1.0e-3  # V: two figures this close are the same figure (the report's rounding, and the bench's 0.38 mV)
+CASES = {f"{c} {b} {k} {v:g}" for c in J.DRIVERS for b in BUILDS for k in ALL_CORNERS for v in J.VDDS}  # 48
 
 
 def bench(path=J.OUT) -> dict:
@@ -84,6 +85,23 @@ def test_the_bench_measured_every_case_and_phase():
     assert bench_faults({**b, "cases": {**b["cases"], key: {**b["cases"][key], "runs": runs}}})
 
 
+def test_every_case_of_the_junction_report_is_compared():
+    """Every case of the report (2 drivers x 2 builds x 3 corners x 4 supplies) is run by the bench at the phases
+    the report counted, and every figure of the per-run and per-net tables is compared: both sides of each case,
+    both sides of each net. Planted: a case left out of the bench's file leaves its figures unmeasured."""
+    b, t = bench(), texts()
+    assert len(CASES) == 48 and {j.key for j in J.plan()} == CASES == set(b["cases"])
+    fs = figs(t, b)
+    runs = [f for f in fs if f.label.startswith("junction.md run ")]
+    assert len(runs) == 2 * len(CASES) and {f.case for f in runs} == CASES
+    net_rows = list(table(t["report"].splitlines(), "| cell | build | net | type |"))
+    assert len([f for f in fs if f.label.startswith("junction.md net ")]) == 2 * len(net_rows) > 0
+    key = "boot_conv sleep-lean ss 0.3"
+    less = {**b, "cases": {k: v for k, v in b["cases"].items() if k != key}}
+    assert any(f.label == f"junction.md run {key} below" for f in figs(t, less)) is False
+    assert bench_faults(less) and condition_faults(t["report"], less)
+
+
 def test_the_report_states_the_benchs_conditions():
     b, report = bench(), REPORT.read_text()
     assert not (bad := condition_faults(report, b)), "\n".join(bad)
@@ -92,7 +110,9 @@ def test_the_report_states_the_benchs_conditions():
                ("= 1% of the on-current", "= 2% of the on-current"), ("ff 100 C; VDD", "ff 125 C; VDD"),
                ("| boot_conv | fast | ff | 0.5 | - | 1e-05, 5e-05 |", "| boot_conv | fast | ff | 0.5 | - | 1e-05, 5e-05, 0.00025 |"),
                ("| boot_ee | sleep-lean | tt | 0.5 | - | 0.001, 0.005 | yy |", "| boot_ee | sleep-lean | tt | 0.5 | - | 0.001, 0.005 | yN |"),
-               ("(v2p (a_1443_74), ff 0.5 V)", "(v2p (a_1443_74), tt 0.5 V)"),
+               ("| boot_conv | fast | ff | 0.5 | - | 1e-05, 5e-05 |", "| boot_conv | fast | ff | 0.5 | - | 1e-05, 4e-05 |"),
+               ("| boot_ee | fast | ss | 0.3 | - | 7.5, 37.5 |", "| boot_ee | fast | ss | 0.3 | 7.5 | 37.5 |"),
+               ("(v2p (a_1443_74), ff 0.5 V)", "(v2p (a_1443_74), ff 0.55 V)"),
                ("in ulvb_lean__boot_conv: I_on = 4.31e-07", "in ulvb_fast__boot_conv: I_on = 4.31e-07")]
     for old, new in planted:
         assert old in report, old
@@ -135,17 +155,26 @@ def test_a_figure_off_by_two_is_caught():
 
 
 def test_a_figure_moved_to_the_other_rails_column_is_caught():
+    """The two rails' figures swapped, on every worst-node row and every case of the per-run table; a swap is no
+    fault only where the two sides agree within the tolerance on the bench: 6 of the 52, all sleep-lean boot_ee
+    (ss 0.3-0.5 V: 31.4 / 31.6 up to 67.7 / 68.9 mV; tt 0.3 V, ff 0.4 V)."""
     b = bench()
     t = agreeing(b)
     pairs: dict = {}
     for f in figs(t, b):
         if f.label.startswith(("junction.md worst ", "junction.md run ")):
-            pairs.setdefault((f.label.split()[1], f.line), {})[f.side] = f
-    assert len(pairs) == 4 + len(J.CASES)
+            kind = f.label.split()[1]
+            pairs.setdefault((kind, f.line, f.case if kind == "run" else ""), {})[f.side] = f
+    assert len(pairs) == 4 + len(CASES)
+    same = []
     for where, p in pairs.items():
         lo, hi = p["below"], p["above"]
+        if abs(lo.got - hi.got) <= max(slack(lo), slack(hi)):
+            same.append(where)
+            continue
         swapped = put(t, [(lo, hi.text), (hi, lo.text)])
         assert caught(swapped, b, lo.label) and caught(swapped, b, hi.label), where
+    assert len(same) <= 6, same
 
 
 def _run_cells(t: dict) -> dict:
@@ -158,9 +187,9 @@ def _run_cells(t: dict) -> dict:
 
 def test_another_corners_or_supplys_figure_is_caught():
     """Each worst-node, per-run and README worst figure replaced by the same driver's (and side's) figure of the
-    per-run table at the two other corners (same supply) and at 0.45 V (same corner). A candidate within SAME of the
-    bench's figure is the same figure, no fault (sleep-lean boot_ee above VDD: 162.0 mV at both tt and ff 0.5 V);
-    every other one must be caught (the closest: 135 against 138.7 mV), and every figure must have two caught."""
+    per-run table at the two other corners (same supply) and at 0.45 V (same corner). A candidate within the
+    figure's tolerance of the bench's is the same figure, no fault (sleep-lean boot_ee above VDD: 162.0 mV at both
+    tt and ff 0.5 V); every other one must be caught, and every figure must have two caught."""
     b = bench()
     t = agreeing(b)
     runs = _run_cells(t)
@@ -171,7 +200,7 @@ def test_another_corners_or_supplys_figure_is_caught():
         hits = 0
         for k, v in [(k, float(vdd)) for k in ("tt", "ss", "ff") if k != corner] + [(corner, 0.45)]:
             for s, text in zip(("below", "above"), runs[(cell, build, k, v)]):
-                if f.side not in (None, s) or abs(float(text) * 1e-3 - f.got) <= SAME:
+                if f.side not in (None, s) or abs(float(text) * 1e-3 - f.got) <= slack(f):
                     continue
                 assert caught(put(t, [(f, text)]), b, f.label), (f.label, k, v, text)
                 hits += 1

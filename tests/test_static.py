@@ -114,3 +114,20 @@ def test_dc_that_needs_the_pseudo_transient_gets_a_dc_point(tmp_path):
     assert good.ok and "by pseudo-transient over 1000 s" in good.why, good.why
     short = static.dc(cell, rc, name, "ss", 0.45, tmp_path / "short", span=10e-6)
     assert not short.ok and "by pseudo-transient over 1e-05 s" in short.why, short.why
+
+
+def test_a_preamble_edge_that_does_not_complete_fails(tmp_path, monkeypatch):
+    """At ss -40 C 0.30 V the sleep-lean boot_ee needs ~36 s to fall: with 2 s preamble levels (the hold's former
+    setting) its preamble falls do not complete and the hold fails, naming the preamble edge; with the library's
+    setting every one completes (the build's own check passes)."""
+    cell = load(CELLS / "boot_ee")
+    name = cell.full_name("sleep-lean")
+    rc = BUILD / "ext" / f"{name}.rc.spice"
+    assert rc.exists(), f"no {rc}: run the main job first (make all)"
+    monkeypatch.setattr(static, "STATIC_PREAMBLE_PHASE", {"tt": 0.1, "ss": 2.0, "ff": 0.01})
+    case = static.hold(cell, rc, name, "ss", 0.30, tmp_path / "short")
+    assert not case.ok and "preamble edge 1 into A=0: Y" in case.why, case.why
+    monkeypatch.undo()
+    assert static.STATIC_PREAMBLE_PHASE["ss"] >= 200.0
+    case = static.hold(cell, rc, name, "ss", 0.30, tmp_path / "long")
+    assert case.ok, case.why

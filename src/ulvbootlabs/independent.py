@@ -1,5 +1,6 @@
 """The views stage's independent checks: the committed Liberty against the independent bench (libcheck), every
-cell and build, tt and ss; the drivers' reports and the junction report against the same bench; the bench's report
+cell and build, tt and ss; the drivers' reports (every delay, energy and static-hold level) and the junction report
+(every case) against the same bench; the bench's report
 and the leakage table it feeds, regenerated and compared with reports/ byte for byte. One check id per verdict
 (unmet.check_id), recorded by `ulvbootlabs views` with the rest of its stage."""
 from __future__ import annotations
@@ -9,7 +10,8 @@ import time
 from . import BUILD, ROOT, unmet, views
 from .cells import library
 from .grader import tables
-from .libcheck import compare, driver_reports, junction, junction_terms, ladders, report, runs
+from .libcheck import (compare, driver_reports, junction, junction_terms, ladders, report, runs, signoff_figures,
+                       static_hold)
 from .tech import BUILDS
 
 
@@ -45,6 +47,20 @@ def checks(jobs: int, update: bool, subjects: list[str]) -> dict:
           f"({time.time() - t0:.0f} s)", flush=True)
     out[unmet.check_id("views", "library", "drivers' reports agree with the independent bench")] = (
         not bad, "; ".join(bad[:5]) or f"{len(doc['runs'])} runs agree")
+    # drivers.md's static-hold levels and verdicts (libcheck/static_hold.py)
+    sdoc = static_hold.run(static_hold.plan(), jobs)
+    bad = static_hold.faults((ROOT / "reports" / "drivers.md").read_text(), sdoc)
+    print(f"independent bench: reports/drivers.md's static hold, {len(bad)} figures outside tolerance "
+          f"({time.time() - t0:.0f} s)", flush=True)
+    out[unmet.check_id("views", "library", "drivers' static hold agrees with the independent bench")] = (
+        not bad, "; ".join(bad[:5]) or f"{len(sdoc['runs'])} runs agree")
+    # the README's sign-off figures: rise/fall ratios, the decap's value, the fast boot_ee's hold
+    fdoc = signoff_figures.run(signoff_figures.plan(), jobs)
+    bad = signoff_figures.faults((ROOT / "README.md").read_text(), fdoc)
+    print(f"independent bench: README's sign-off figures, {len(bad)} outside tolerance ({time.time() - t0:.0f} s)",
+          flush=True)
+    out[unmet.check_id("views", "library", "README's sign-off figures agree with the independent bench")] = (
+        not bad, "; ".join(bad[:5]) or f"{len(fdoc['runs'])} runs agree")
     # the junction report's worst nodes and limit, and the README's figures of it (libcheck/junction.py)
     jdoc = junction.run(junction.plan(), jobs)
     bad = junction_terms.faults((ROOT / "reports" / "junction.md").read_text(), (ROOT / "README.md").read_text(),

@@ -46,7 +46,10 @@ STATIC_CASES = (("tt", 0.30), ("tt", 0.45), ("tt", 0.50), ("ss", 0.30), ("ss", 0
 # what it leaks in 1.4 s or more at tt; at ff 100 C they are above tt's, and 1 s is kept. tests/test_static.py
 # measures the ratios (verify/static.needed_holds) and checks these holds against them.
 STATIC_HOLD = {"tt": 1.0, "ss": 1000.0, "ff": 1.0}
-STATIC_PREAMBLE_PHASE = {"tt": 0.1, "ss": 2.0, "ff": 0.01}  # s per preamble edge: every edge completes
+# s per preamble edge; every edge must complete (verify/static.hold checks it): at ss -40 C 0.30 V the sleep-lean
+# drivers need 10 s (boot_conv) and 36 s (boot_ee) to fall to 10 % of VDD, so 2 s left their A=1 hold continuing
+# the DC point's output (found by the independent bench, libcheck/static_hold.py).
+STATIC_PREAMBLE_PHASE = {"tt": 0.1, "ss": 200.0, "ff": 0.01}
 STATIC_WITHIN = 0.10  # outputs within 10 % of VDD of their rail
 
 # Energy per cycle of the bootstrapped drivers (grader/energy.py): into ENERGY_SEGS segments of the lab's met4

@@ -30,7 +30,10 @@ from .spice import SpiceError, header, spice
 
 SEGMENT_TCL = ROOT / "tests" / "cases" / "met4_segment.tcl"
 PHASE = {"tt": 1e-3, "ss": 1.0}  # s at 0.45 V: as the sign-off function check (README, Corners)
-PHASE_VDD = {"tt": {0.3: 30.0, 0.4: 3.0}, "ss": {0.3: 150.0, 0.4: 5.0}}  # stretch below 0.45 V (junction.py)
+# stretch below 0.45 V. At ss 0.30 V 600x: at 150x the sleep-lean boot_ee's far end was still 36 mV (of 300) at the end
+# of its low phase, and its rise came 9.94 s after a start from DC against 11.1 s after a supply ramp (the
+# independent bench); at 600x it is at 0.15 mV and both read 12.24 s.
+PHASE_VDD = {"tt": {0.3: 30.0, 0.4: 3.0}, "ss": {0.3: 600.0, 0.4: 5.0}}
 STIM = (1, 0, 1, 0)  # input value per phase
 EDGE_GRID = 50  # breakpoints per decade of time after each edge (edge_grid)
 HIGH, LOW = 0.9, 0.1
@@ -156,12 +159,12 @@ def run_bench(netlist: Path, name: str, function: str, corner: str, workdir: Pat
     inverting = not bool(eval(py_expr(function), {}, {"A": 1}))
     lines = header(corner, workdir, full_models) + ([options] if options else []) + [f".include {netlist.resolve()}"]
     pts = []
-    for k, s in enumerate(STIM):
-        t0 = k * ph
-        pts += [f"{t0 + (RAMP if k else 0):.9g}", f"{s * vdd:g}"]
+    for k, s in enumerate(STIM):  # times in 16 digits: with 9, the 10 ns edge at t >= 10 s (ss, 0.30 / 0.40 V) was
+        t0 = k * ph               # a step at a repeated time (a sleep-lean boot_ee ss 0.30 V rise 11 % off)
+        pts += [f"{t0 + (RAMP if k else 0):.15e}", f"{s * vdd:g}"]
         if k:  # time steps from the edge: held corners at geometric distances after it (module doc)
-            pts += [x for d in edge_grid(ph) for x in (f"{t0 + RAMP + d:.12g}", f"{s * vdd:g}")]
-        pts += [f"{t0 + ph:.9g}", f"{s * vdd:g}"]
+            pts += [x for d in edge_grid(ph) for x in (f"{t0 + RAMP + d:.15e}", f"{s * vdd:g}")]
+        pts += [f"{t0 + ph:.15e}", f"{s * vdd:g}"]
     lines.append(f"VA A 0 pwl({' '.join(pts)})")
     far = {}
     for n in segs:

@@ -21,7 +21,7 @@ from ..cells import CELLS, load
 from ..characterize import canonical
 from ..tech import BUILDS, CORNERS
 from ..verify.tools import SafetyNetTimeout
-from .ladder import Segment, phase_for, run_bench, segment
+from .ladder import HIGH, LOW, Segment, phase_for, run_bench, segment
 
 OUT = ROOT / "reports"
 WORK = BUILD / "grader" / "tables"
@@ -54,7 +54,10 @@ def _delay(r: dict | None, n: int, edge: str) -> str:
         return "fail"
     d = r["delay"][n].get(edge)
     lv = r["levels"][n]
-    switched = lv.get(2) is not None and lv.get(3) is not None and abs(lv[2] - lv[3]) >= 0.8 * r["vdd"]
+    # as the report states it: the far end at 90 % of VDD in one held state and at 10 % in the other (a swing of
+    # 80 % alone let a sleep-lean boot_ee at ss 0.30 V count as switched with its low level at 36 mV of 300)
+    both = [lv.get(2), lv.get(3)]
+    switched = None not in both and max(both) >= HIGH * r["vdd"] and min(both) <= LOW * r["vdd"]
     if d is None or d <= 0 or not switched:
         return "n/s"
     return f"{d * 1e6:.3g}"
@@ -66,7 +69,7 @@ def delays_md(res: dict, seg: Segment) -> str:
              f"Bench: the input steps (10 ns edges) and each driver drives a ladder of N segments of {seg.describe()},",
              "each segment a pi section (C/2, R, C/2). Delay: 50 % of the input to 50 % of the far end, in us, on the "
              "edges after a preamble edge (the boosted nodes in their steady-state condition). Each input level is held "
-             "1 ms at tt and 1 s at ss at 0.45 V, 3x / 5x longer at 0.4 V and 30x / 150x at 0.3 V; `n/s`: the far end was "
+             "1 ms at tt and 1 s at ss at 0.45 V, 3x / 5x longer at 0.4 V and 30x / 600x at 0.3 V; `n/s`: the far end was "
              "not at 90 % / 10 % of VDD at 95 % of the held time on both edges (it did not switch, or did not stay "
              "switched: a driver whose output gate is held only dynamically can drift back). ngspice on the R+C Magic extraction; tt is 25 C, ss -40 C. "
              f"The kit's {KIT} is its own SPICE netlist (no layout parasitics) on the same bench; its devices are "

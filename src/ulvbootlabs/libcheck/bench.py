@@ -51,8 +51,8 @@ def _edges(ph: float) -> list[float]:
     return [ph, 2 * ph, 3 * ph]
 
 
-def _coarse_grid(ph: float, r: float, edges: list[float], density: int) -> list[float]:
-    per = dk.GEO_PER_DECADE * density
+def _coarse_grid(ph: float, r: float, edges: list[float], density: int, geo: int = dk.GEO_PER_DECADE) -> list[float]:
+    per = geo * density
     g = dk.geometric(0.0, SUPPLY_FIRST * ph, ph * dk.SUPPLY_RAMP, per)
     g += dk.geometric(ph * dk.SUPPLY_RAMP, ph * 1e-4, ph, per)
     for te in edges:
@@ -62,19 +62,22 @@ def _coarse_grid(ph: float, r: float, edges: list[float], density: int) -> list[
 
 def transient(dut: dk.Dut, corner: str, slew: float, loads: list[float], ph: float, folder: Path, tag: str,
               density: int = 1, vdd: float = VDD, stuck_ok: bool = False,
-              fine_points: int = dk.FINE_POINTS) -> dict:
+              fine_points: int = dk.FINE_POINTS, geo_per_decade: int = dk.GEO_PER_DECADE,
+              mean_points: int = dk.MEAN_POINTS) -> dict:
     """Both passes of one table point (or a limit sweep: several loads) at supply vdd (V). Returns the measuring
     pass's waveforms plus the times: {"w": waves, "r": ramp, "ph": ph, "edges": [...], "fine": [(t0, t1), ...]}.
     stuck_ok: an output without an edge on the locating pass is no error (the caller finds none on the measuring
     pass either); the fine grid follows the outputs that have one, or spans the whole phase if none has.
-    fine_points: the uniform breakpoints over each measured edge on the measuring pass (x density)."""
+    fine_points: the uniform breakpoints over each measured edge on the measuring pass (x density);
+    geo_per_decade: the geometric breakpoints a decade after each edge; mean_points: the breakpoints over the window
+    a steady current is averaged on (both x density)."""
     folder = folder.resolve()
     r = dk.ramp(slew)
     edges = _edges(ph)
     models = section(CORNERS[corner][0], folder)
     stim = dk.input_wave(ph * dk.SUPPLY_RAMP, edges, r, vdd)
     probes = _probes(dut, len(loads))
-    grid = _coarse_grid(ph, r, edges, density)
+    grid = _coarse_grid(ph, r, edges, density, geo_per_decade)
     w = _run(dk.deck(dut, corner, models, 4 * ph, ph * dk.SUPPLY_RAMP, stim, loads, grid, f"{tag}_a.txt",
                      probes, vdd), folder, f"{tag}_a")
     fine = []
@@ -94,8 +97,8 @@ def transient(dut: dk.Dut, corner: str, slew: float, loads: list[float], ph: flo
         span = max(span, r)
         fine.append((te, te + span))
         grid += dk.uniform(te, te + span, fine_points * density)
-        grid += dk.geometric(te, span, ph, dk.GEO_PER_DECADE * density)
-        grid += dk.irregular(te + (1 - END_WINDOW) * ph, te + ph, dk.MEAN_POINTS * density)
+        grid += dk.geometric(te, span, ph, geo_per_decade * density)
+        grid += dk.irregular(te + (1 - END_WINDOW) * ph, te + ph, mean_points * density)
     w = _run(dk.deck(dut, corner, models, 4 * ph, ph * dk.SUPPLY_RAMP, stim, loads, grid, f"{tag}_b.txt",
                      probes, vdd), folder, f"{tag}_b")
     return {"w": w, "r": r, "ph": ph, "edges": edges, "fine": fine}

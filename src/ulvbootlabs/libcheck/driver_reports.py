@@ -1,7 +1,7 @@
 """reports/drivers.md and reports/driver-delays.md read and compared with the bench's runs (ladders.py).
 
-Compared: every figure of the rows in ladders.ROWS: driver-delays.md's delays of both drivers in both builds and of
-the kit's inv_16; drivers.md's delays into 1 and 4 segments, its energy per cycle, its energy with leakage and both
+Compared: every figure of driver-delays.md (ladders.ROWS: every row), the delays of both drivers in both builds and
+of the kit's inv_16; drivers.md's delays into 1 and 4 segments, its energy per cycle, its energy with leakage and both
 energy ratios to inv_16 (tt 0.45 V). A figure agrees when it is within its tolerance of the bench's beyond the
 report's rounding (delays 3 significant digits, energies 0.1 fJ, ratios 0.01); `n/s` agrees only with a bench run
 whose output did not switch (not at 90 % / 10 % of VDD at 95 % of the held level).

@@ -4,14 +4,15 @@ re-derived (junction_limit.py).
 
 python -m ulvbootlabs.libcheck.junction -j N   ->  build/libcheck/junction.json (tests/test_junction_report.py)
 
-CASES: for each driver (boot_conv, boot_ee) and build, the corner and supply at which the report's table "Worst
-node per cell and build" puts its worst node below GND and its worst node above VDD (one case when both are at the
-same one): 6 cases. Each case runs at every phase the report counted there (its "Runs" table: PHASE and 5x PHASE),
-and per net the worst over them is kept, as the report does. Conditions as the report states them: the R+C
-extraction, 300 fF on Y, supplies and A high from the DC operating point (the preamble), then A falls, rises, falls
-and rises, one phase each, with edges of 10 ns (0-100 %, the report bench's). Measured: every terminal of every net
-on a transistor's drain or source, its lowest and highest voltage over every time point of the run (the DC point
-included); per net the worst over its terminals; and whether Y reached 90 % / 10 % of VDD in every phase.
+Cases (plan()): every case of the report's "Runs" table: each driver (boot_conv, boot_ee), build, corner (tt
+25 C, ss -40 C, ff 100 C) and supply (0.3, 0.4, 0.45, 0.5 V), 48 in all, at every phase the report counted there
+(its "phases counted"; the conditions come from the report, as the holds of the drivers' reports do) and, where
+the report also ran the rising edge from DC ("edges from DC"), that run too; per net the worst over them is kept,
+as the report does. Conditions as the report states them: the R+C extraction, 300 fF on Y, supplies and A high
+from the DC operating point (the preamble), then A falls, rises, falls and rises, one phase each, with edges of
+10 ns (0-100 %, the report bench's). Measured: every terminal of every net on a transistor's drain or source, its
+lowest and highest voltage over every time point of the run (the DC point included); per net the worst over its
+terminals; and whether Y reached 90 % / 10 % of VDD in every phase (a phase too short for Y is a fault).
 
 Deck (deck.py's helpers, not its transient deck: no supply ramp, no `uic`): the bench's OPTIONS, its dummy
 breakpoint source with RAMP_POINTS points over each input edge and a geometric grid of GEO_PER_DECADE points a
@@ -21,12 +22,12 @@ Resolution (the 12 runs, worst over the phases per net and side): GEO_PER_DECADE
 instead of 50 and 20 moved no figure by more than 0.06 mV; gear instead of trap 0.13 mV; reltol 1e-6 instead of
 1e-4 0.05 mV (1e-3: 0.48 mV).
 Netlist: the R+C extraction, as the report (build/ext/<lib>__<cell>.rc.spice; 25-40 terminals probed a driver): a
-run costs 3-6 s on one core, the 12 runs and the limit ~30 s on 2 cores (taskset -c 4,5, -j 2). The C-only one
+run costs 2-3 s on one core; the 98 runs of the 48 cases 112 s on 2 cores (taskset -c 2,3, -j 2). The C-only one
 (.pex.spice) costs 2.5-3.5x less (1.7 s against 6.0 s for fast boot_ee at tt 0.5 V) but is not the report's
 netlist and moves the worst figures by 3-5 mV (that run: vneg2 189.2 mV below GND against 184.5; sleep-lean
 boot_conv v1n 174.1 mV above VDD against 179.1), past the tolerance.
-`--all` (development, not read by the tests): every case and counted phase of the report's "Runs" table, the edges
-from DC where it ran them, into junction-all.json, and the worst per driver against the limit.
+Times in the decks are written to 16 digits (deck.pwl, deck.breakpoints): the report's bench wrote 12 and merged
+each 10 ns edge at t >= 1000 s into one instant, 2-4 mV too much at ss 0.30 V; found by this comparison.
 The comparison and its tolerances: junction_compare.py; the conditions: junction_terms.py.
 """
 from __future__ import annotations
@@ -46,22 +47,18 @@ from ..verify.tools import ngspice
 from . import bench, deck as dk, junction_limit, runs, wave
 
 OUT = BUILD / "libcheck" / "junction.json"
-OUT_ALL = BUILD / "libcheck" / "junction-all.json"
 WORK = BUILD / "libcheck" / "junction"
 EXTRACTION = "rc"          # build/ext/<lib>__<cell>.<EXTRACTION>.spice: the report's netlist
 LOAD = 300e-15             # F on Y
 EDGE = 10e-9               # s, 0-100 %, every input edge
 STIM = (1, 0, 1, 0, 1)     # A per phase: high (the preamble, from DC), fall, rise, fall, rise
-STIM_LOW = (0, 1, 0, 1, 0)  # the report's extra run where a case did not converge: the rising edge from DC
-STRETCH = (1, 5)           # the phases counted: PHASE x these
-PHASE = {("fast", "ff"): 10e-6, ("fast", "tt"): 100e-6, ("sleep-lean", "ff"): 20e-6, ("sleep-lean", "tt"): 1e-3}
+STIM_LOW = (0, 1, 0, 1, 0)  # the report's extra run where an excursion still grew: the rising edge from DC
 GEO_PER_DECADE = 50        # breakpoints a decade after each edge
 GEO_FIRST = 0.05           # first breakpoint after an edge start, in edges
 RAMP_POINTS = 20           # breakpoints over each input edge
-# (cell, build, corner, vdd): where the report's "Worst node per cell and build" puts the worst nodes.
-CASES = (("boot_conv", "fast", "ff", 0.5), ("boot_conv", "sleep-lean", "ff", 0.5),
-         ("boot_ee", "fast", "tt", 0.5), ("boot_ee", "fast", "ff", 0.5),
-         ("boot_ee", "sleep-lean", "tt", 0.5), ("boot_ee", "sleep-lean", "ff", 0.5))
+DRIVERS = ("boot_conv", "boot_ee")
+PHASE_X = 5.0              # the report's rule: each counted phase 5x the one before
+VDDS = (0.3, 0.4, 0.45, 0.5)
 
 
 @dataclass(frozen=True)
@@ -160,8 +157,18 @@ def measure(job: Job, folder: Path | None = None) -> dict:
             "op_fallback": "Transient op started" in p.stdout + p.stderr}
 
 
-def plan(cases=CASES) -> list[Job]:
-    return [Job(c, b, k, v, PHASE[(b, k)] * s) for c, b, k, v in cases for s in STRETCH]
+def plan(report: str | None = None) -> list[Job]:
+    """Every case and counted phase of the report's "Runs" table (default: the committed reports/junction.md), and
+    the rising edge from DC at its longest phase where the report ran it."""
+    from .. import ROOT
+    from .junction_terms import runs_table
+    text = report if report is not None else (ROOT / "reports" / "junction.md").read_text()
+    jobs = []
+    for (cell, build, corner, vdd), row in runs_table(text).items():
+        jobs += [Job(cell, build, corner, vdd, ph) for ph in row["phases"]]
+        if row["dc"] is not None:
+            jobs.append(Job(cell, build, corner, vdd, row["phases"][-1], STIM_LOW))
+    return jobs
 
 
 def _one(job: Job) -> tuple[Job, dict, float]:
@@ -214,33 +221,17 @@ def run(jobs: list[Job], workers: int, out: Path = OUT, limit_folder: Path | Non
     return doc
 
 
-def every_job() -> list[Job]:
-    """--all: every case and counted phase of the committed report's "Runs" table (and its edges from DC)."""
-    from .. import ROOT
-    from .junction_terms import runs_table
-    jobs = []
-    for (cell, build, corner, vdd), row in runs_table((ROOT / "reports" / "junction.md").read_text()).items():
-        jobs += [Job(cell, build, corner, vdd, ph) for ph in row["phases"]]
-        if row["dc"] is not None:
-            jobs.append(Job(cell, build, corner, vdd, row["phases"][-1], STIM_LOW))
-    return jobs
-
-
 def main(argv: list[str] | None = None) -> int:
-    args = runs.report_bench_args(argv, "python -m ulvbootlabs.libcheck.junction", __doc__, OUT, OUT_ALL, "every case of the report's Runs table")
+    args = runs.report_bench_args(argv, "python -m ulvbootlabs.libcheck.junction", __doc__, OUT)
     start = time.monotonic()
     from .. import ROOT
-    from .junction_terms import faults, summary
+    from .junction_terms import faults
     report = (ROOT / "reports" / "junction.md").read_text()
     if not args.compare_only:
-        jobs = every_job() if args.all else plan()
-        out = OUT_ALL if args.all else OUT
+        jobs = plan(report)
         print(f"junction: {len(jobs)} runs on {args.j} workers", flush=True)
-        doc = run(jobs, args.j, out, None if args.all else WORK / "limit")
-        print(f"junction: {out} in {time.monotonic() - start:.0f} s", flush=True)
-        if args.all:
-            print(*summary(doc, json.loads(OUT.read_text())["limit"] if OUT.exists() else None, report), sep="\n")
-            return 0
+        run(jobs, args.j, OUT, WORK / "limit")
+        print(f"junction: {OUT} in {time.monotonic() - start:.0f} s", flush=True)
     bad = faults(report, (ROOT / "README.md").read_text(), json.loads(OUT.read_text()))
     print(f"junction: {len(bad)} figures of the reports outside tolerance", *bad, sep="\n  ", flush=True)
     return 0

@@ -17,11 +17,12 @@ Tolerances, from the measured agreement:
   against 184.4 at reltol 1e-6, 184.4 at 1e-7 and 184.5 here) and by 14 mV on smaller nets: its step control
   truncates the spike that an input edge couples into the boosted nodes. The report's bench (verify/junction*)
   run whole at tt and ff 0.5 V with reltol 1e-7 wrote a report whose 98 figures compared here all agree (1e-6:
-  one 1.7 mV off; 1e-4: 26 off). 1.5 mV in all (with the rounding) is
-  below every difference a fault makes on the bench: the other rail's column (closest: fast boot_conv,
-  138.7 / 134.6 mV), another corner (closest: fast boot_conv below GND at 0.5 V, ff 138.7 against tt 135),
-  0.45 V (113); a factor of 2 moves every compared figure over 3 mV by more. One coincidence: sleep-lean
-  boot_ee goes 162.0 mV above VDD at both tt and ff 0.5 V, so tt's figure in ff's place is no fault.
+  one 1.7 mV off; 1e-4: 26 off). 1.5 mV in all (with the rounding) is below most differences a fault makes on
+  the bench, over the 48 cases: a factor of 2 moves every compared figure over 3 mV by more; the other rail's
+  column is caught on 46 of the 52 rows (the 6 others, all sleep-lean boot_ee, have both sides within 1.5 mV:
+  ss 0.3-0.5 V, tt 0.3 V, ff 0.4 V); another corner's figure at the same supply, or 0.45 V's at the same corner, is
+  caught except where the two agree within 1.5 mV on the bench (7 of 384 candidates, e.g. sleep-lean boot_ee
+  162.0 mV above VDD at both tt and ff 0.5 V; fast boot_conv above VDD at 0.4 V, tt 90.9 against ff 91.7 mV).
 - forward biases, TOL_MV as well: this bench's 1 mV sweep and the report's 5 mV one, both log-linear, agree within
   0.4 mV (255.2, 287.4, 206.2, 191.1 mV against 255, 287, 206, 191); corners are 49 mV apart, junctions 15 mV.
 - currents (on-currents, criteria, I at 0.3 V), TOL_REL = 1 %: the same models at the same bias; agreement 0.1 %.

@@ -1,12 +1,14 @@
 """The conditions reports/junction.md states, against the bench's (junction.py): its bench paragraph, its criterion,
-the phases its "Runs" table counted at the measured cases, and where its worst-node table puts the worst nodes; and
-the bench's own file against its module. Also the "Runs" table read for `--all` and that run's summary."""
+its "Runs" table (one row per driver, build, corner and supply; each counted phase 5x the one before; Y switched
+in each), and where its worst-node table puts the worst nodes; and the bench's own file against its module. The
+"Runs" table is also what the bench runs (junction.plan)."""
 from __future__ import annotations
 
 import re
 
+from ..tech import BUILDS
 from . import junction as J, junction_limit as JL
-from .junction_compare import TOL_MV, case_key, cells, table
+from .junction_compare import case_key, table
 
 RUNS_HEAD = "| cell | build | corner | VDD | too short"
 
@@ -51,39 +53,47 @@ def condition_faults(report: str, b: dict) -> list[str]:
     if len(re.findall(r"weakest output device", report)) != len(JL.CORNERS):
         out.append("junction.md limit: not one weakest output device per corner of the bench")
     rt = runs_table(report)
-    for cell, build, corner, vdd in J.CASES:
-        lab, row = f"junction.md runs {cell} {build} {corner} {vdd:g} V", rt.get((cell, build, corner, vdd))
-        want = [J.PHASE[(build, corner)] * s for s in J.STRETCH]
-        if row is None:
-            out.append(f"{lab}: no row")
-        elif not _same(row["phases"], want) or row["short"] or row["dc"] is not None:
-            out.append(f"{lab}: phases {row['phases']} (too short {row['short']}, edges from DC {row['dc']}); "
-                       f"the bench runs {want} only")
-        elif row["switched"] != "y" * len(want):
-            out.append(f"{lab}: Y did not switch in every phase ({row['switched']})")
+    want = {(c, b_, k, v) for c in J.DRIVERS for b_ in BUILDS for k in J.ALL_CORNERS for v in J.VDDS}
+    if set(rt) != want:
+        out.append(f"junction.md runs: cases {sorted(set(rt) ^ want)} missing or not the bench's")
+    for (cell, build, corner, vdd), row in sorted(rt.items()):
+        lab, ph = f"junction.md runs {cell} {build} {corner} {vdd:g} V", row["phases"]
+        if not ph or any(abs(b_ / a - J.PHASE_X) > 1e-6 * J.PHASE_X for a, b_ in zip(ph, ph[1:])):
+            out.append(f"{lab}: phases counted {ph} are not each {J.PHASE_X:g}x the one before")
+        elif row["short"] and abs(ph[0] / row["short"][-1] - J.PHASE_X) > 1e-6 * J.PHASE_X:
+            out.append(f"{lab}: the first phase counted {ph[0]:g} s is not {J.PHASE_X:g}x the last too short")
+        if row["switched"] != "y" * (len(ph) + (row["dc"] is not None)):
+            out.append(f"{lab}: Y did not switch in every run ({row['switched']})")
     named = set()
     for _, c in table(report.splitlines(), "| cell | build | worst net |"):
         for col in (4, 5):
             m = re.search(r", (\w+ [0-9.]+ V)\)$", c[col])
             named.add(case_key(c[0], c[1], m[1]) if m else None)
-    cases = {f"{c} {b_} {k} {v:g}" for c, b_, k, v in J.CASES}
-    if named != cases:
-        out.append(f"junction.md's worst nodes are at {sorted(map(str, named))}; the bench's CASES are "
-                   f"{sorted(cases)}")
-    return out + bench_faults(b)
+    cases = {f"{c} {b_} {k} {v:g}" for c, b_, k, v in rt}
+    if not named <= cases:
+        out.append(f"junction.md's worst nodes are at {sorted(map(str, named - cases))}, not cases of its runs")
+    return out + bench_faults(b, report)
 
 
-def bench_faults(b: dict) -> list[str]:
-    """The bench's file against its module: conditions, every case and phase, Y switched, DC point reached."""
+def bench_faults(b: dict, report: str | None = None) -> list[str]:
+    """The bench's file against its module: conditions, every case and phase of the report's runs (default: the
+    committed one), Y switched, DC point reached."""
     out = []
     want = {"extraction": J.EXTRACTION, "load": J.LOAD, "edge": J.EDGE, "stim": list(J.STIM),
             "options": J.dk.OPTIONS, "geo_per_decade": J.GEO_PER_DECADE, "ramp_points": J.RAMP_POINTS}
     for k, v in want.items():
         if b.get(k) != v:
             out.append(f"{J.OUT.name}: {k} is {b.get(k)!r}, the bench's is {v!r}: run it again")
-    for job in J.plan():
+    jobs = J.plan(report)
+    want = {k: sorted((j.phase, list(j.stim)) for j in jobs if j.key == k) for k in {j.key for j in jobs}}
+    for key, case in sorted(b.get("cases", {}).items()):
+        got = sorted((r["phase"], r["stim"]) for r in case.get("runs", []))
+        if len(got) != len(want.get(key, [])):
+            out.append(f"{J.OUT.name}: {key} V: runs at {got}, the report counted {want.get(key, [])}")
+    for job in jobs:
         runs = b.get("cases", {}).get(job.key, {}).get("runs", [])
-        r = next((r for r in runs if abs(r["phase"] - job.phase) <= 1e-9 * job.phase), None)
+        r = next((r for r in runs if abs(r["phase"] - job.phase) <= 1e-9 * job.phase
+                  and r["stim"] == list(job.stim)), None)
         if r is None:
             out.append(f"{J.OUT.name}: {job.key} V phase {job.phase:g} s not measured")
         elif not r["switched"] or r["op_fallback"]:
@@ -91,34 +101,6 @@ def bench_faults(b: dict) -> list[str]:
                        f"DC point by the transient fallback {r['op_fallback']}")
     if not b.get("limit"):
         out.append(f"{J.OUT.name}: no limit derivation")
-    return out
-
-
-def summary(doc: dict, limit: dict | None, report: str) -> list[str]:
-    """--all: per driver the worst net below and above over every case, against the limit; and every figure of the
-    report's "Worst excursion per run" table more than TOL_MV (+ rounding) from the bench."""
-    lim = limit["limit"] if limit else None
-    out, per = [], {}
-    for key, case in sorted(doc["cases"].items()):
-        cell, build = key.split()[:2]
-        for n, w in case["worst"].items():
-            for side in ("below", "above"):
-                p = per.setdefault((cell, build, side), (0.0, ""))
-                per[(cell, build, side)] = max(p, (w[side], f"{n} {key.split(' ', 2)[2]} V"))
-    for (cell, build, side), (v, where) in sorted(per.items()):
-        flag = "" if lim is None or v <= lim else f"  PAST THE LIMIT {lim * 1e3:.1f} mV"
-        out.append(f"worst {side:5s} {cell} {build}: {v * 1e3:.1f} mV ({where}){flag}")
-    head = next((cells(ln) for ln in report.splitlines() if ln.startswith("| cell | build | corner | 0.3 V")), [])
-    for _, c in table(report.splitlines(), "| cell | build | corner | 0.3 V"):
-        for col in range(3, len(c)):
-            key = case_key(c[0], c[1], f"{c[2]} {head[col]}")
-            case = doc["cases"].get(key)
-            if not case:
-                continue
-            for fig, side in zip(c[col].split(" / "), ("below", "above")):
-                got = max(w[side] for w in case["worst"].values())
-                if abs(float(fig) * 1e-3 - got) > TOL_MV + 0.5e-3:
-                    out.append(f"per-run table {key} V {side}: report {fig} mV, bench {got * 1e3:.1f} mV")
     return out
 
 

@@ -19,21 +19,20 @@ C-only extraction every driver came out slower at tt 0.45 V, by 0.5-11 % on the 
 boot_conv fall into 1 segment: 0.882 us against the report's 0.709 us; its internal nodes carry up to 2x the
 capacitance they have in the R+C netlist); on the R+C one all tt 0.45 V figures are within 0.7 %.
 
-Resolution: the bench's own two passes, with FINE_POINTS = 300 uniform breakpoints over each measured edge instead
-of the Liberty runs' 1500: on the 50 runs of the 4-segment and 0.45 V rows that moved no delay by more than 0.05 %
-at tt and 0.2 % at ss (transitions 0.3 %) and cut their time on 2 cores from 337 s to 210 s. With 1500 the bench
-itself moves 0.1 % when its grid is halved.
+Resolution: the bench's own two passes, with FINE_POINTS = 100 uniform breakpoints over each measured edge instead
+of the Liberty runs' 1500: 300 moved no delay by more than 0.05 % at tt and 0.2 % at ss (transitions 0.3 %) from
+1500 on the 50 runs of the 4-segment and 0.45 V rows; 100 moved none by more than 0.006 % from 300 (fast boot_ee
+and inv_16 at tt 0.45 V 1 segment, tt 0.30 V 1 segment, ss 0.30 V 4 segments) and cut a run by 12 %. Breakpoints
+are most of a run's cost (ngspice restarts its step after each): GEO_PER_DECADE = 10 instead of 25 and
+MEAN_POINTS = 30 instead of 300 moved no delay by more than 0.1 % (8 runs: fast boot_ee and sleep-lean boot_conv at
+tt 0.45 V 1 segment, tt 0.30 V 1 segment, ss 0.30 V 4 segments, ss 0.45 V 2 segments) and halved a run (4.3 s
+to 2.3 s on one core).
+With 1500 the bench itself moves 0.1 % when its grid is halved.
 
-Rows compared (ROWS): a run costs 5-20 s on one core, one run per driver, build, corner, supply and N (inv_16 once
-for both builds); all of driver-delays.md is 160 runs. Within the CI budget of ~6 min on 2 cores (taskset -c 2,3,
--j 2) the 65 runs of ROWS took 267-280 s (three runs, other jobs on the machine's other cores):
-- drivers.md: every delay (1 and 4 segments, rise and fall) and the energy per cycle (4 segments), tt 0.45 V;
-- driver-delays.md: at tt the 1- and 4-segment rows of every supply; at ss the 4-segment rows of every supply and
-  the 1-segment row at 0.45 V; `n/s` included (ss 0.30 V: inv_16, sleep-lean boot_ee).
-Not compared: the 2- and 3-segment rows and the 1-segment rows at ss 0.30, 0.40 and 0.50 V: ~40 s more for every
-five runs, past the budget.
-The comparison and its tolerances: driver_reports.py. `--compare-only` prints it from the saved file; `--all`
-measures every row of both reports into ladders-all.json (development; not read by the tests).
+Rows compared (ROWS): every row of driver-delays.md (both corners, the four supplies, 1-4 segments), which
+includes drivers.md's (tt 0.45 V, 1 and 4 segments). One run per driver, build, corner, supply and N (inv_16 once
+for both builds): 160 runs, 2-5 s each on one core.
+The comparison and its tolerances: driver_reports.py. `--compare-only` prints it from the saved file.
 """
 from __future__ import annotations
 
@@ -49,14 +48,15 @@ from ..tech import BUILDS
 from . import bench, runs, wave
 
 OUT = BUILD / "libcheck" / "ladders.json"
-OUT_ALL = BUILD / "libcheck" / "ladders-all.json"
 WORK = BUILD / "libcheck" / "ladders"
 EXTRACTION = "rc"                 # build/ext/<lib>__<cell>.<EXTRACTION>.spice (see above)
 SEG_R, SEG_C = 157.0, 75.91e-15   # one met4 segment as the reports state it (R only in the text: not simulated)
 SLEW = 8e-9                       # 10-90 % of the reports' 10 ns (0-100 %) input edge
-FINE_POINTS = 300                 # uniform breakpoints over each measured edge (the Liberty runs' 1500: see above)
+FINE_POINTS = 100                 # uniform breakpoints over each measured edge (the Liberty runs' 1500: see above)
+GEO_PER_DECADE = 10               # geometric breakpoints a decade after each edge (the Liberty runs' 25: see above)
+MEAN_POINTS = 30                  # breakpoints over the window the steady current is averaged on (Liberty: 300)
 HOLD = {"tt": 1e-3, "ss": 1.0}    # s per input level at 0.45 V and above ...
-STRETCH = {0.3: {"tt": 30.0, "ss": 150.0}, 0.4: {"tt": 3.0, "ss": 5.0}}  # ... and x this at 0.4 V, 0.3 V
+STRETCH = {0.3: {"tt": 30.0, "ss": 600.0}, 0.4: {"tt": 3.0, "ss": 5.0}}  # ... and x this at 0.3 V, 0.4 V
 READ_AT = 0.95                    # the reports read the far end at 95 % of each held level ...
 SWITCHED = 0.9                    # ... and call it switched at 90 % / 10 % of VDD
 DRIVERS = ("boot_conv", "boot_ee")
@@ -64,8 +64,8 @@ KIT = "sky130_fd_sc_hd__inv_16"
 VDDS = (0.3, 0.4, 0.45, 0.5)
 SEGS = (1, 2, 3, 4)
 ENERGY = ("tt", 0.45, 4)          # drivers.md's energy per cycle: tt 0.45 V into 4 segments
-# (corner, supply, segments) of every row compared in CI.
-ROWS = tuple(("tt", v, n) for v in VDDS for n in (1, 4)) + (("ss", 0.45, 1),) + tuple(("ss", v, 4) for v in VDDS)
+# (corner, supply, segments) of every row compared: all of driver-delays.md.
+ROWS = tuple((k, v, n) for k in HOLD for v in VDDS for n in SEGS)
 
 
 def hold(corner: str, vdd: float) -> float:
@@ -103,10 +103,6 @@ def plan(rows=ROWS) -> list[Job]:
     return jobs + [Job(KIT, None, k, v, n) for k, v, n in rows]
 
 
-def every_row() -> tuple:
-    return tuple((k, v, n) for k in HOLD for v in VDDS for n in SEGS)
-
-
 def measure(job: Job, folder: Path | None = None) -> dict:
     """One run of the bench: a lumped load of nseg x SEG_C at the job's supply and hold. Returns (SI units)
     "rise"/"fall": delays keyed by the output edge (None when the output did not switch), "switched", the
@@ -119,7 +115,7 @@ def measure(job: Job, folder: Path | None = None) -> dict:
     d = runs.dut(spice, subckt, folder)
     ph, load = hold(job.corner, job.vdd), job.nseg * SEG_C
     run = bench.transient(d, job.corner, SLEW, [load], ph, folder, "lad", vdd=job.vdd, stuck_ok=True,
-                          fine_points=FINE_POINTS)
+                          fine_points=FINE_POINTS, geo_per_decade=GEO_PER_DECADE, mean_points=MEAN_POINTS)
     w, r = run["w"], run["r"]
     t, out, isup = w["time"], w["v(out)"], bench._supply_current(w, d)
     res: dict = {"load": load, "hold": ph, "vdd": job.vdd, "rise": None, "fall": None}
@@ -172,7 +168,7 @@ def run(jobs: list[Job], workers: int, out: Path = OUT) -> dict:
             d = " / ".join("n/s" if res[k] is None else f"{res[k] * 1e6:.4g}" for k in ("rise", "fall"))
             print(f"[{n}/{len(jobs)}] {key}: rise / fall {d} us ({secs:.1f} s)", flush=True)
     doc = {"extraction": EXTRACTION, "segment": {"r_ohm": SEG_R, "c_f": SEG_C}, "slew": SLEW,
-           "fine_points": FINE_POINTS, "rows": [list(r) for r in sorted({(j.corner, j.vdd, j.nseg) for j in jobs})],
+           "fine_points": FINE_POINTS, "geo_per_decade": GEO_PER_DECADE, "mean_points": MEAN_POINTS, "rows": [list(r) for r in sorted({(j.corner, j.vdd, j.nseg) for j in jobs})],
            "runs": results}
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(runs._fmt(doc), indent=1, sort_keys=True) + "\n")
@@ -182,20 +178,18 @@ def run(jobs: list[Job], workers: int, out: Path = OUT) -> dict:
 
 
 def main(argv: list[str] | None = None) -> int:
-    args = runs.report_bench_args(argv, "python -m ulvbootlabs.libcheck.ladders", __doc__, OUT, OUT_ALL, "every row of both reports")
+    args = runs.report_bench_args(argv, "python -m ulvbootlabs.libcheck.ladders", __doc__, OUT)
     start = time.monotonic()
     if not args.compare_only:
-        jobs = plan(every_row() if args.all else ROWS)
-        out = OUT_ALL if args.all else OUT
+        jobs = plan()
         print(f"ladders: {len(jobs)} runs on {args.j} workers", flush=True)
-        run(jobs, args.j, out)
-        print(f"ladders: {out} in {time.monotonic() - start:.0f} s", flush=True)
-    if not args.all:  # what tests/test_driver_reports.py will say (the tests are the gate, not this exit status)
-        from .. import ROOT
-        from .driver_reports import faults
-        bad = faults(*((ROOT / "reports" / f).read_text() for f in ("driver-delays.md", "drivers.md")),
-                     json.loads(OUT.read_text()))
-        print(f"ladders: {len(bad)} figures of the reports outside tolerance", *bad, sep="\n  ", flush=True)
+        run(jobs, args.j, OUT)
+        print(f"ladders: {OUT} in {time.monotonic() - start:.0f} s", flush=True)
+    from .. import ROOT  # what tests/test_driver_reports.py will say (the tests are the gate, not this exit status)
+    from .driver_reports import faults
+    bad = faults(*((ROOT / "reports" / f).read_text() for f in ("driver-delays.md", "drivers.md")),
+                 json.loads(OUT.read_text()))
+    print(f"ladders: {len(bad)} figures of the reports outside tolerance", *bad, sep="\n  ", flush=True)
     return 0
 
 

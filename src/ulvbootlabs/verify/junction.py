@@ -52,8 +52,8 @@ CONVERGE_V = 0.005  # a longer phase growing no excursion by more than this: con
 # Time steps from the edge: the 10 ns input edge in EDGE_POINTS corners, then held corners EDGE_GRID per decade
 # after it. With only the phase's step bound (phase / 50) and reltol 1e-4, ngspice cut short the spike an edge
 # couples into a boosted node: fast boot_ee's vneg2 at tt 0.5 V read 179.7 mV, 184.4 mV at reltol 1e-6 and on the
-# independent bench (libcheck/junction.py). Times are written to 12 digits (9 merged a 10 ns ramp at t >= 10 s
-# into the corner before it).
+# independent bench (libcheck/junction.py). Times are written to 16 digits (stimulus(): 12 merged a 10 ns ramp at
+# t >= 1000 s into one instant, 9 at t >= 10 s).
 EDGE_POINTS = 20
 EDGE_GRID = 50
 SETTLE_V = 0.005    # a node moving more than this over the last 20 % of a phase is still moving (reported only)
@@ -98,6 +98,27 @@ def phase_for(build: str, corner: str, vdd: float) -> float:
     return PHASE[(build, corner)] * f
 
 
+def stimulus(ph: float, stim: tuple[int, ...], vdd: float) -> list[str]:
+    """The input's PWL corners ("time value"): A at stim[k] x vdd in phase k; each edge in EDGE_POINTS corners
+    over RAMP (a boosted node's spike is coupled in during it), then held corners at geometric distances after it
+    (every corner is a breakpoint). Times in 16 significant digits: with 12, a 10 ns ramp at t >= 1000 s merged
+    into one instant (several corners at one time: a step), and the sleep-lean drivers' ss 0.30 V runs (edges at
+    up to 3000 s and 15000 s) read 2-4 mV more (boot_conv below GND: 15.1 mV against 12.4 mV with the times
+    written out; the independent bench, libcheck/junction.py, reads 12.3 mV)."""
+    def t(x: float) -> str:
+        return f"{x:.15e}"
+    pts = [f"0 {stim[0] * vdd:g}"]
+    for k, s in enumerate(stim):
+        t0 = k * ph
+        if k:
+            v0 = stim[k - 1] * vdd
+            pts += [f"{t(t0 + RAMP * m / EDGE_POINTS)} {v0 + (s * vdd - v0) * m / EDGE_POINTS:.6g}"
+                    for m in range(1, EDGE_POINTS + 1)]
+            pts += [f"{t(t0 + RAMP + d)} {s * vdd:g}" for d in after_edge(ph)]
+        pts.append(f"{t(t0 + ph)} {s * vdd:g}")
+    return pts
+
+
 def excursions(netlist: Path, name: str, corner: str, vdd: float, workdir: Path, phase: float | None = None,
                build: str = "sleep-lean", settle: dict | None = None,
                stim: tuple[int, ...] = (1, 0, 1, 0, 1)) -> dict[str, tuple[float, float]]:
@@ -117,17 +138,7 @@ def excursions(netlist: Path, name: str, corner: str, vdd: float, workdir: Path,
             lines.append(f"V{p} {p} 0 {vdd:g}")
         elif p.upper() in ("VGND", "VNB"):
             lines.append(f"V{p} {p} 0 0")
-    pts = [f"0 {stim[0] * vdd:g}"]
-    for k, s in enumerate(stim):
-        t0 = k * ph
-        if k:  # the edge itself in EDGE_POINTS steps (a boosted node's spike is coupled in during it), then
-            # held corners at geometric distances after it: every corner is a breakpoint (edge_times)
-            v0 = stim[k - 1] * vdd
-            pts += [f"{t0 + RAMP * m / EDGE_POINTS:.12g} {v0 + (s * vdd - v0) * m / EDGE_POINTS:.6g}"
-                    for m in range(1, EDGE_POINTS + 1)]
-            pts += [f"{t0 + RAMP + d:.12g} {s * vdd:g}" for d in after_edge(ph)]
-        pts.append(f"{t0 + ph:.12g} {s * vdd:g}")
-    lines.append(f"VA A 0 pwl({' '.join(pts)})")
+    lines.append(f"VA A 0 pwl({' '.join(stimulus(ph, stim, vdd))})")
     lines.append(f"Cl Y 0 {LOAD_F:g}")
     tstop = len(stim) * ph
     # a port on a drain/source (C-only netlists) is the bench's own net of that name; internal nodes are Xdut's

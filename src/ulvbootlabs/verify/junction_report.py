@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import BUILD, unmet
+from .. import BUILD, ROOT, unmet
 from ..tech import BUILDS
 from .extracted import diffusion_nodes, net_of, schematic_names
 from .junction import (CONVERGE_V, DRIVERS, JCORNERS, LOAD_F, MAX_SHORT, MAX_STRETCH, PHASE_X, VDDS, beyond, excursions,
@@ -235,8 +235,8 @@ def report_markdown(rows: list[Row], limit: float, derivation: str, notes: list[
                 f"precharge a DC start has). The worst over all runs is reported. The last column is "
                 f"the largest movement of a node over the last 20 % of the longest phase (a boosted node decaying "
                 f"through leakage; for information).", "",
-                "| cell | build | corner | VDD | too short for Y (s) | phases counted (s) | Y switched in each | growth at the last (mV) | edges from DC: longest phase exceeds them by (mV) | still moving (mV, node) | run time (s) |",
-                "|---|---|---|---|---|---|---|---|---|---|---|"]
+                "| cell | build | corner | VDD | too short for Y (s) | phases counted (s) | Y switched in each | growth at the last (mV) | edges from DC: longest phase exceeds them by (mV) | still moving (mV, node) |",
+                "|---|---|---|---|---|---|---|---|---|---|"]
         for n in sorted(notes, key=lambda n: (n["cell"], n["build"], n["corner"], n["vdd"])):
             flag = "" if n["converged"] else " **not converged**"
             out.append(f"| {n['cell']} | {n['build']} | {n['corner']} | {n['vdd']:g} | "
@@ -244,7 +244,7 @@ def report_markdown(rows: list[Row], limit: float, derivation: str, notes: list[
                        f"{', '.join(f'{p:.3g}' for p in n['phases'])} | {''.join('y' if x else 'N' for x in n['switched'])} | "
                        f"{n['delta'] * 1000:.1f} | "
                        f"{'-' if n['dc'] is None else format(n['dc'] * 1000, '.1f')}{flag} | "
-                       f"{n['drift'] * 1000:.1f} ({n['node']}) | {n['time']:.1f} |")
+                       f"{n['drift'] * 1000:.1f} ({n['node']}) |")
     return "\n".join(out) + "\n"
 
 
@@ -266,12 +266,15 @@ def main(argv: list[str] | None = None) -> int:
     cells = driver_cases(ext)
     rows, notes = table(cells, lim, work, workers=args.jobs, log=lambda s: print(s, flush=True))
     md = report_markdown(rows, lim, der, notes)
-    md += f"\nTotal run time {time.time() - t0:.0f} s.\n"
     out = BUILD / "reports" / "junction.md"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(md)
+    out.write_text(md)  # no run times in it: it regenerates byte for byte
     print(md)
-    checks = {}
+    print(f"Total run time {time.time() - t0:.0f} s.", flush=True)
+    committed = ROOT / "reports" / "junction.md"
+    same = committed.exists() and committed.read_text() == md
+    checks = {unmet.check_id("junction", "library", "reports/junction.md regenerates byte for byte"): (
+        same, "equal" if same else f"differs from {out} (make junction writes it)")}
     for key in sorted({(r.cell, r.build) for r in rows} | {(n["cell"], n["build"]) for n in notes}):
         rs = [r for r in rows if (r.cell, r.build) == key]
         ns = [n for n in notes if (n["cell"], n["build"]) == key]
@@ -280,7 +283,7 @@ def main(argv: list[str] | None = None) -> int:
         subject = f"{BUILDS[key[1]]['lib']}__{key[0]}"
         checks[unmet.check_id("junction", subject, "every diffusion node within the diode limit")] = (
             v == "PASS", f"{v}: worst {worst * 1000:.0f} mV against {lim * 1000:.0f} mV")
-    subjects = [s.split(": ")[1] for s in checks] + ["library"]
+    subjects = sorted({s.split(": ")[1] for s in checks} - {"library"}) + ["library"]
     want = len(DRIVERS) * len(BUILDS)
     checks[unmet.check_id("junction", "library", "every driver checked")] = (
         len(subjects) - 1 == want, f"{len(subjects) - 1} of {want} drivers, {len(rows)} node/corner/supply entries")

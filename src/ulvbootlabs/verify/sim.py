@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import itertools
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,6 +15,7 @@ HIGH, LOW = 0.9, 0.1  # fractions of VDD a settled logic level must reach
 LOAD_FF = 5.0         # load on each output (fF)
 RAMP = 10e-9          # input edge, 0-100 % (s)
 PHASE = {"tt": 1e-3, "ss": 1.0}  # time each input vector is held (s): ss at -40 C is slow (sleep-lean precharge ~0.1 s)
+EDGE_GRID = 50        # breakpoints per decade of time after each input edge (after_edge)
 
 
 @dataclass
@@ -34,7 +36,7 @@ def subckt_ports(netlist: Path, name: str) -> list[str]:
 def _head(corner: str) -> list[str]:
     lib, temp = CORNERS[corner]
     return [f"* ulvbootlabs bench, corner {corner}", f".lib {SPICE_LIB} {lib}", f".temp {temp:g}",
-            ".option gmin=1e-18 reltol=1e-4"]
+            ".option gmin=1e-18 reltol=1e-5"]  # 1e-4 read the fast inv_16's 29 ns fall 1.6 % short (after_edge)
 
 
 def _supplies(cell: Cell) -> list[str]:
@@ -71,6 +73,15 @@ def _ngspice(deck: str, workdir: Path, tag: str) -> dict[str, float]:
     return out
 
 
+def after_edge(ph: float) -> list[float]:
+    """Distances after an input edge's ramp, geometric from RAMP / 10 to the phase, EDGE_GRID per decade: each a
+    breakpoint, so ngspice does not step phase / 2000 (0.5 us at tt) across the fast cells' 30-50 ns output edges.
+    With them and reltol 1e-4 the fast inv_16's fall still read 28.69 ns (rise/fall 1.22); reltol 1e-5 gives
+    29.15 ns (1.20), 1e-6 29.37 ns; the independent bench (libcheck/signoff_figures.py) 29.40 ns (1.203)."""
+    n = int(math.ceil(EDGE_GRID * math.log10(ph * 10 / RAMP)))
+    return [d for d in (RAMP / 10 * 10 ** (i / EDGE_GRID) for i in range(n)) if d < ph - RAMP]
+
+
 def logic(cell: Cell, netlist: Path, name: str, corner: str, workdir: Path, build: str) -> SimResult:
     """Every input vector after a preamble vector (not checked): a bootstrapped driver's boosted nodes are
     dynamic, set by the edge before, so the check starts as the cell would be used, after an edge."""
@@ -81,8 +92,11 @@ def logic(cell: Cell, netlist: Path, name: str, corner: str, workdir: Path, buil
     for a in cell.inputs:
         pts = []
         for k, v in enumerate(stim):
-            t0 = k * ph
-            pts += [f"{t0 + (RAMP if k else 0):.9g}", f"{v[a] * VDD:g}", f"{t0 + ph:.9g}", f"{v[a] * VDD:g}"]
+            t0, level = k * ph, f"{v[a] * VDD:g}"
+            pts += [f"{t0 + (RAMP if k else 0):.15e}", level]
+            if k:  # held corners after the edge: each a breakpoint, so the output edge is resolved on its scale
+                pts += [x for d in after_edge(ph) for x in (f"{t0 + RAMP + d:.15e}", level)]
+            pts += [f"{t0 + ph:.15e}", level]
         lines.append(f"V{a} {a} 0 pwl({' '.join(pts)})")
     for o in cell.outputs:
         lines.append(f"Cl{o} {o} 0 {LOAD_FF}f")

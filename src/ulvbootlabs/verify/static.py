@@ -182,12 +182,14 @@ def hold(cell: Cell, netlist: Path, name: str, corner: str, vdd: float, workdir:
                 pts[a] += [f"{g:.12g} {st[a] * vdd:g}" for g in grid + [t + ph]]  # held to the next edge
             t += ph
             reads.append(t * (1 - 1e-6))
+        pre = list(zip(range(PREAMBLE), reads[:PREAMBLE]))  # each preamble edge must complete (read at its end)
         lines.append(f"Vsup sup 0 {vdd:g}")
         for a in cell.inputs:
             lines.append(f"V{a} {a} 0 pwl({' '.join(pts[a])})")
         lines += _instance(cell, ports, name, "h", "sup", {a: a for a in cell.inputs})
         reads = reads[PREAMBLE:]
     else:  # tie cells: power-up, then held
+        pre = []
         grid = " ".join(f"{g:.12g} {vdd:g}" for g in _grid(0.0, th))
         lines.append(f"Vsup sup 0 pwl(0 0 {RAMP:.12g} {vdd:g} {grid})")
         lines += _instance(cell, ports, name, "h", "sup", {})
@@ -196,11 +198,20 @@ def hold(cell: Cell, netlist: Path, name: str, corner: str, vdd: float, workdir:
     order = [sts.index(s) for s, _ in seq[PREAMBLE:]] if cell.inputs else [0]
     for k, r in zip(order, reads):
         lines += [f"meas tran {o.lower()}_s{k} find v({o}_h) at={r:.12g}" for o in cell.outputs]
+    for i, r in pre:
+        lines += [f"meas tran {o.lower()}_p{i} find v({o}_h) at={r:.12g}" for o in cell.outputs]
     lines += [".endc", ".end"]
     tag = f"hold_{corner}_{vdd:.2f}"
     p = ngspice("\n".join(lines) + "\n", workdir, tag, timeout=3600)
     got = _parse(p.stdout)
     bad, values = _verdict(cell, vdd, got, STATIC_WITHIN)
+    for i, _ in pre:  # a preamble edge that did not complete leaves the checked hold starting from the DC point
+        st = seq[i][0]
+        for o in cell.outputs:
+            v = got.get(f"{o.lower()}_p{i}")
+            if v is None or abs(v - want(cell, o, st) * vdd) > STATIC_WITHIN * vdd:
+                bad.append(f"preamble edge {i + 1} into {label(st)}: {o} "
+                           f"{'not measured' if v is None else f'{v * 1000:.0f} mV'} after {tp:g} s, not at its rail")
     text = f"{case_label(corner, vdd)} held {th:g} s: " + (
         "; ".join(bad) if bad else ", ".join(f"{k} {v * 1000:.0f} mV" for k, v in values.items()))
     return Case(corner, vdd, "hold", not bad, text, values)

@@ -76,7 +76,7 @@ Each cell with transistors comes in two builds, as two libraries that can sit in
 At 0.45 V the hvt pfet gives about 14x less current per um than nfet_01v8 (and nfet_01v8 at W = 0.42 um is far
 weaker than at 0.65 um), so the sleep-lean inverters use one 0.65 um nfet finger against four 2.35 um pfet
 fingers; the fast ones 0.99 um against 2.35 um. Post-extraction rise/fall ratio into 5 fF at 0.45 V tt (from
-`make all`; each cell's `build/work/<name>/result.json`): fast inv_4 1.22, inv_16 1.24; sleep-lean inv_4 1.44,
+`make all`; each cell's `build/work/<name>/result.json`): fast inv_4 1.24, inv_16 1.20; sleep-lean inv_4 1.45,
 inv_16 1.43 (stated limit: within 2x); clock buffer clkbuf_16 fast 1.04, sleep-lean 1.10 (stated limit 1.15).
 At ss, -40 C the hvt pull-up of the sleep-lean build is ~100x slower than its pull-down: that build is for
 sleep leakage, not speed. The MOS coupling capacitors of the bootstrapped drivers are nfet_01v8_lvt in both
@@ -134,8 +134,9 @@ at **tt 25 C 0.30, 0.45 and 0.50 V, ss -40 C 0.30 and 0.45 V and ff 100 C 0.45 V
   pseudo-transient from a zero state. Its default span, 10 us, ends long before such nodes settle, so the span is
   the corner's hold (1000 s at ss, 10 000 steps); the report says when it was used, and a test shows the 10 us
   span failing where the hold's span reaches the DC point.
-- **hold**: from DC in the last state, three preamble edges (0.1 s apart at tt, 2 s at ss, 10 ms at ff), then an
-  edge into each input state, each held **1 s at tt, 1000 s at ss, 1 s at ff**, and every output read at the end
+- **hold**: from DC in the last state, three preamble edges (0.1 s apart at tt, 200 s at ss, 10 ms at ff; each
+  must complete, its output at its rail at the end: the sleep-lean drivers fall to 10 % of VDD in 10 s and 36 s
+  at ss 0.30 V), then an edge into each input state, each held **1 s at tt, 1000 s at ss, 1 s at ff**, and every output read at the end
   of its hold, within 10 % of its rail. Tie cells: the supply ramps up from 0 V and is held as long. The holds
   follow the kit's leakage: at ss -40 C the off-state drain currents (channel, junction and gate) of the four
   devices at 0.45 V are 1.1x to 700x below tt's, so 1000 s at ss leaks at least what 1 s leaks at tt; at ff they
@@ -267,40 +268,48 @@ records one check per cell and build (`views: <cell>: liberty agrees with the in
 byte. `tests/test_reports_bench.py` holds every datasheet row (the library's and the kit's) to the bench's
 measurement at the middle point, with a planted x2 and x0.5 of each column.
 
-**The drivers' reports on the same bench** (`src/ulvbootlabs/libcheck/ladders.py`, `driver_reports.py`, run by
-`ulvbootlabs views` after the Liberty check; alone: `python -m ulvbootlabs.libcheck.ladders -j 2`): every delay
-(1 and 4 segments, rise and fall) and the energy per cycle, with leakage and its ratios of `reports/drivers.md`,
-and of `reports/driver-delays.md` the 1- and 4-segment rows at tt at every supply and the 4-segment rows at ss at
-every supply and 1 segment at ss 0.45 V (65 runs, 156 of its 384 figures; the 2- and 3-segment rows and the other
-1-segment ss rows would take the CI past its budget), re-measured by the bench's own code on the R+C extraction
-with the ladder as a lumped N x C (within 0.005 % of the four pi sections). Tolerances: delays 1 % at tt, 4 % at
-ss, energies 1 %, ratios 2 % (measured worst 0.88 %, 2.8 %, 0.39 %, 0.5 %; the closest rise/fall pair, fast
-boot_ee into 1 segment at 0.494 / 0.488 us, swapped, is 1.3 % off, so a swap is caught); `n/s` only where the
-bench's output did not switch either. `tests/test_driver_reports.py` plants a figure x2 and x0.5, a swap, a row
-of another supply and `n/s` for a number. Found on the way: the ladder bench let ngspice step up to phase / 2000,
-longer than the fastest edges (inv_16's 0.30 V fall read 19.2 us, 18.79 us with the step cut; a fast boot_ee ss
-0.40 V rise 1.61e3 us against 1.43e3 us); it now puts breakpoints at geometric distances after every edge (50 per
-decade), and both reports were regenerated with it.
+**The drivers' reports on the same bench** (`src/ulvbootlabs/libcheck/ladders.py`, `driver_reports.py`,
+`static_hold.py`, run by `ulvbootlabs views` after the Liberty check; alone: `python -m ulvbootlabs.libcheck.ladders
+-j 2`): every figure of `reports/driver-delays.md` (both builds and corners, the four supplies, 1 to 4 segments, the
+drivers and the kit's inv_16: 384 figures, 160 runs) and every delay, energy per cycle, energy with leakage and
+ratio of `reports/drivers.md`, re-measured by the bench's own code on the R+C extraction with the ladder as a lumped
+N x C (within 0.005 % of the four pi sections). Tolerances: delays 1 % at tt, 4 % at ss, energies 1 %, ratios 2 %
+(measured worst beyond the reports' rounding 0.1 %, 1.4 %, 0.4 %, 0.5 %; the closest rise/fall pair, fast boot_ee
+into 1 segment at 0.494 / 0.488 us, swapped, is 1.3 % off, so a swap is caught); `n/s` only where the bench's
+output did not reach 90 % / 10 % of VDD either. drivers.md's static-hold levels (16, each driver and build at tt
+and ss 0.30 V, both input states) and verdicts agree within 0.6 mV. `tests/test_driver_reports.py` and
+`tests/test_reports_bench.py` plant a figure x2 and x0.5, a swap, a row of another supply, `n/s` for a number, a
+level moved just past its tolerance and the two input states swapped. The reports' bench writes its input times to
+16 digits (with 9, an edge at t >= 10 s, the ss 0.30 V and 0.40 V rows, was a step at a repeated time: the fast
+boot_ee's ss 0.40 V fall read 269 us for 257 us) and holds each level 600 s at ss 0.30 V (at 150 s the sleep-lean
+boot_ee's output had not settled and its rise depended on how the run started: 9.94 s from a DC point, 11.1 s
+after a supply ramp; at 600 s both read 12.2 s).
 
-The Liberty is characterized on the C-only extraction (as before; the R+C one has ~10x the nodes). On the
-drivers at tt 0.45 V the C-only netlist comes out slower than the R+C one that the grader and the drivers' reports
-use: 0.5-11 % on the rise, 9-26 % on the fall (fast boot_conv's fall into 1 segment: 0.882 us against 0.709 us),
-its internal nodes carrying up to 2x the capacitance (measured with libcheck/ladders.py on both netlists).
+**The README's sign-off figures on the same bench** (`src/ulvbootlabs/libcheck/signoff_figures.py`,
+`tests/test_signoff_figures.py`): the rise/fall ratios of the inverters and clock buffers (1 %), the decap's value
+by a transient charge instead of the sign-off's AC analysis (1 %; the two agree within 0.03 %) and the fast
+boot_ee's kept boost after 100 us (0.5 points).
+
+The Liberty is characterized on the C-only extraction (the R+C one has ~10x the nodes). On the drivers the C-only
+netlist comes out slower than the R+C one that the grader and the drivers' reports use, most on the fall: its
+internal nodes carry more capacitance (compare `EXTRACTION` in libcheck/ladders.py set to `pex`).
 
 ## Junction safety of the bootstrapped drivers (`make junction`, `reports/junction.md`)
 The limit is derived from the kit's diode models (sky130_fd_pr__diode_pw2nd_05v5, _pd2nw_05v5): the forward
 bias at which the largest boosted-node junction carries 1 % of the weakest output device's on-current, at the
 same corner. Every diffusion node of both drivers, both builds, is simulated from the R+C extraction at tt 25 C,
-ss -40 C and ff 100 C and 0.3, 0.4, 0.45 and 0.5 V (48 cases; `make junction` took 86 s on 6 workers). Its benches
+ss -40 C and ff 100 C and 0.3, 0.4, 0.45 and 0.5 V (48 cases; `python -m ulvbootlabs.verify.junction -j 3` took 74 s). Its benches
 read the kit's corner section cut to its parameters, fet and diode models (the whole section costs ~10 s of
 ngspice start-up per run and gives the same tables: `python -m ulvbootlabs.verify.junction --full-lib` re-checks).
-`make all` and `make test` run the check and fail if any node is past the limit. Each 10 ns input edge is cut into
-20 corners and followed by breakpoints 50 per decade: with only the phase's step bound, ngspice cut short the
-spike an edge couples into a boosted node (fast boot_ee's vneg2 read 180 mV where the independent bench reads
-184.5 mV), and times written to 9 digits merged the ramp into the corner before it from 10 s on (the ss rows). The
-worst node of every driver (6 corner/supply cases, both counted phases), the limit's derivation and the README's
-figures below are re-measured on the independent bench (`python -m ulvbootlabs.libcheck.junction`, in the views
-stage; `tests/test_junction_report.py`: within 1 mV plus the report's rounding, with planted faults).
+`make all` and `make test` run the check and fail if any node is past the limit, or if `reports/junction.md` does
+not regenerate byte for byte (it holds no run times). Each 10 ns input edge is cut into 20 corners and followed by
+breakpoints 50 per decade, and every time is written to 16 digits: with only the phase's step bound, ngspice cut
+short the spike an edge couples into a boosted node, and with 12 digits an edge at t >= 1000 s (the ss 0.30 V runs,
+phases up to 3750 s) became a step at a repeated time, which read 2-4 mV too much (sleep-lean boot_conv at ss
+0.30 V: 15 mV below GND against 12). Every figure of the report (the 48 cases at every phase the report counted,
+every net, the limit's derivation) and the README's figures below are re-measured on the independent bench
+(`python -m ulvbootlabs.libcheck.junction -j 2`, in the views stage; 98 runs; `tests/test_junction_report.py`:
+within 1 mV plus the report's rounding, worst 0.72 mV, with planted faults).
 
 **All four drivers meet the limit** (reports/junction.md: 0 of 2040 node/corner/supply entries past it). The limit
 is **191 mV** (p+/n-well at ff 100 C; 255 mV at tt). The weakest output device of the four drivers is sleep-lean
@@ -434,7 +443,7 @@ boot_ee 98 s, lab3 boot_conv 83 s, lab1 inv_16 62 s, lab2 clkbuf_16 59 s, the la
 (56 benches, 4 jobs on 8 shared cores) 4.5-7 min; it regenerates the same files byte for byte.
 Reference results: every lab's reference scores full marks, both builds (`tests/test_grader.py` grades all six
 reference cells; the cells' READMEs give the sizing behind it). Worst depth: boot_ee fast's vn, 8.8 % off its
-charge balance (mark 10 %); its hold is 91 % for vp and 97 % for vn (mark 90 %). The lab 3 and 4
+charge balance (mark 10 %); its hold is above the 90 % mark (figures above). The lab 3 and 4
 stubs hold exactly the reference's devices (a test keeps them in step), so a completed stub can reach full marks.
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
