@@ -37,6 +37,7 @@ from pathlib import Path
 from .cells import Cell
 from .tech import CORNERS, LIB_HOLD, STATIC_HOLD, VDD
 from .verify import models
+from .verify.extracted import canonical
 from .verify.sim import _inst, py_expr
 from .verify.tools import ngspice
 
@@ -71,29 +72,6 @@ class Tables:
     leakage: dict = field(default_factory=dict)  # input state ("A=0") -> W
     sense: str = ""  # positive_unate / negative_unate
     dc_fallback: list = field(default_factory=list)  # states whose DC point needed the pseudo-transient
-
-
-def canonical(netlist: Path, out: Path) -> Path:
-    """A copy of an extracted netlist with its element lines in a fixed order. Magic writes the same elements in
-    a varying order from run to run, and ngspice's results move in the last digits with the order."""
-    lines = netlist.read_text().replace("\n+", " ").splitlines()
-    head, body, tail = [], [], []
-    for ln in lines:
-        low = ln.lower()
-        if not body and not low.startswith((".ends",)) and (not ln.strip() or ln.startswith("*") or low.startswith(".subckt")):
-            head.append(ln)
-        elif low.startswith(".ends") or tail:
-            tail.append(ln)
-        else:
-            body.append(ln)
-    caps = sorted(tuple(sorted(ln.split()[1:3])) + (ln.split()[3],) for ln in body if ln[:1] in "Cc")
-    devs = sorted(ln.split(None, 1)[1] for ln in body if ln[:1] in "Xx")  # by terminals and values, not name
-    others = sorted(ln for ln in body if ln[:1] not in "CcXx")
-    text = (head + [f"X{k} {d}" for k, d in enumerate(devs)] + others
-            + [f"C{k} {a} {b} {v}" for k, (a, b, v) in enumerate(caps)] + tail)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(text) + "\n")
-    return out
 
 
 def slews(build: str, corner: str) -> list[float]:

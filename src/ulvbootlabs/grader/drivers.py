@@ -22,7 +22,8 @@ from pathlib import Path
 
 from .. import BUILD, ROOT
 from ..cells import CELLS, load
-from ..characterize import canonical, slews
+from ..characterize import slews
+from ..verify.extracted import canonical
 from ..tech import BUILDS, VDD
 from .ladder import phase_for, run_bench, segment
 

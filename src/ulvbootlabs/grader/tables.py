@@ -18,7 +18,7 @@ from pathlib import Path
 
 from .. import BUILD, ROOT
 from ..cells import CELLS, load
-from ..characterize import canonical
+from ..verify.extracted import canonical
 from ..tech import BUILDS, CORNERS
 from ..verify.tools import SafetyNetTimeout
 from .ladder import HIGH, LOW, Segment, phase_for, run_bench, segment
@@ -73,7 +73,11 @@ def delays_md(res: dict, seg: Segment) -> str:
              "not at 90 % / 10 % of VDD at 95 % of the held time on both edges (it did not switch, or did not stay "
              "switched: a driver whose output gate is held only dynamically can drift back). ngspice on the R+C Magic extraction; tt is 25 C, ss -40 C. "
              f"The kit's {KIT} is its own SPICE netlist (no layout parasitics) on the same bench; its devices are "
-             "those of the sleep-lean build, and its rise/fall columns are its output edges (it inverts).", ""]
+             "those of the sleep-lean build, and its rise/fall columns are its output edges (it inverts).", "",
+             "The sleep-lean boot_ee at ss 0.3 V is below its range: its hvt pfets stay off, nothing is boosted, and its "
+             "output gate is charged by about 1e-17 A, so its delays there move with ngspice's settings (3 segments, "
+             "fall: 86 s at gmin 1e-18, 90 s at gmin 1e-22, one driver alone on the bench): read them to one "
+             "significant digit.", ""]
     for corner in CORNERS:
         for build in BUILDS:
             lines += [f"## {build}, {corner}", "",

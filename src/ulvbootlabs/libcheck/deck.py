@@ -15,11 +15,12 @@ from pathlib import Path
 
 from ..tech import CORNERS, VDD
 
-GEO_PER_DECADE = 25     # breakpoints a decade after each edge: a few hundred steps for phases up to 1e7 ramps
+GEO_PER_DECADE = 10     # breakpoints a decade after each edge (25 moved no Liberty entry by more than 0.25 %, at 1.5x the time)
 GEO_FIRST = 0.05        # first geometric breakpoint after an edge start, in input ramps
 FINE_POINTS = 1500      # uniform breakpoints over each measured edge on the measuring pass
 FINE_SPAN = 2.0         # ... up to this many times the edge's finish time (from the input ramp's start)
-MEAN_POINTS = 300       # breakpoints over each window a steady current is averaged on (I_end, leakage)
+MEAN_POINTS = 300       # breakpoints over each window a steady current is averaged on (I_end, leakage; 30 moved
+                        # the sleep-lean ss energies, where leakage over the phase is most of the edge's, by 1-5 %)
 SUPPLY_RAMP = 0.1       # supplies rise from 0 over this fraction of the first phase (no DC operating point)
 OPTIONS = ".option gmin=1e-18 reltol=1e-4 abstol=1e-16"  # gmin: TOOLCHAIN-NOTES section 8; abstol: pA leakage
 

@@ -36,7 +36,7 @@ import json
 import re
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -171,11 +171,6 @@ def plan(report: str | None = None) -> list[Job]:
     return jobs
 
 
-def _one(job: Job) -> tuple[Job, dict, float]:
-    start = time.monotonic()
-    return job, measure(job), time.monotonic() - start
-
-
 def worst(case_runs: list[dict]) -> dict:
     """Per net, the worst below GND and above VDD over the runs of one case (V), with the run that gave each."""
     out: dict[str, dict] = {}
@@ -189,27 +184,22 @@ def worst(case_runs: list[dict]) -> dict:
     return out
 
 
+def _show(j: Job, res: dict, secs: float) -> str:
+    top = max(res["nets"].items(), key=lambda kv: max(kv[1]["below"], kv[1]["above"]))
+    return (f"{j.key} V phase {j.phase:g} s{'' if j.stim == STIM else ' (low start)'}: worst {top[0]} "
+            f"{max(top[1]['below'], top[1]['above']) * 1e3:.1f} mV ({secs:.1f} s)")
+
+
 def run(jobs: list[Job], workers: int, out: Path = OUT, limit_folder: Path | None = WORK / "limit") -> dict:
     """Every job in a pool of `workers` (one ngspice each, each job in its own folder), and the limit derivation
     (limit_folder; None: not run); saves `out`, sorted and rounded (runs._fmt): it reads the same from run to run."""
-    done: dict[str, list[dict]] = {}
-    failed = []
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        lim = pool.submit(junction_limit.derive, limit_folder) if limit_folder else None
-        futs = {pool.submit(_one, j): j for j in sorted(jobs, key=lambda j: (-j.phase, j.key, j.stim))}
-        for n, fut in enumerate(as_completed(futs), 1):
-            j = futs[fut]
-            try:
-                _, res, secs = fut.result()
-            except bench.BenchError as e:
-                failed.append(f"{j.key} {j.phase:g}: {e}")
-                print(f"[{n}/{len(jobs)}] {j.key} V phase {j.phase:g} s FAILED: {e}", flush=True)
-                continue
-            done.setdefault(j.key, []).append(res)
-            top = max(res["nets"].items(), key=lambda kv: max(kv[1]["below"], kv[1]["above"]))
-            print(f"[{n}/{len(jobs)}] {j.key} V phase {j.phase:g} s{'' if j.stim == STIM else ' (low start)'}: "
-                  f"worst {top[0]} {max(top[1]['below'], top[1]['above']) * 1e3:.1f} mV ({secs:.1f} s)", flush=True)
+    with ProcessPoolExecutor(max_workers=1) as side:  # the limit derivation beside the pool's runs
+        lim = side.submit(junction_limit.derive, limit_folder) if limit_folder else None
+        pairs, failed = runs.in_pool(sorted(jobs, key=lambda j: (-j.phase, j.key, j.stim)), workers, measure, _show)
         limit = lim.result() if lim else None
+    done: dict[str, list[dict]] = {}
+    for j, res in pairs:
+        done.setdefault(j.key, []).append(res)
     ordered = {k: sorted(rs, key=lambda r: (r["phase"], r["stim"])) for k, rs in done.items()}  # not as completed
     cases = {k: {"runs": rs, "worst": worst(rs)} for k, rs in ordered.items()}
     doc = {"extraction": EXTRACTION, "load": LOAD, "edge": EDGE, "stim": list(STIM), "options": dk.OPTIONS,

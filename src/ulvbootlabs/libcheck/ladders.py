@@ -24,7 +24,7 @@ of the Liberty runs' 1500: 300 moved no delay by more than 0.05 % at tt and 0.2 
 1500 on the 50 runs of the 4-segment and 0.45 V rows; 100 moved none by more than 0.006 % from 300 (fast boot_ee
 and inv_16 at tt 0.45 V 1 segment, tt 0.30 V 1 segment, ss 0.30 V 4 segments) and cut a run by 12 %. Breakpoints
 are most of a run's cost (ngspice restarts its step after each): GEO_PER_DECADE = 10 instead of 25 and
-MEAN_POINTS = 30 instead of 300 moved no delay by more than 0.1 % (8 runs: fast boot_ee and sleep-lean boot_conv at
+MEAN_POINTS = 30 instead of 300 (GEO_PER_DECADE now the deck's default too) moved no delay by more than 0.1 % (8 runs: fast boot_ee and sleep-lean boot_conv at
 tt 0.45 V 1 segment, tt 0.30 V 1 segment, ss 0.30 V 4 segments, ss 0.45 V 2 segments) and halved a run (4.3 s
 to 2.3 s on one core).
 With 1500 the bench itself moves 0.1 % when its grid is halved.
@@ -39,7 +39,6 @@ from __future__ import annotations
 import json
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -53,8 +52,8 @@ EXTRACTION = "rc"                 # build/ext/<lib>__<cell>.<EXTRACTION>.spice (
 SEG_R, SEG_C = 157.0, 75.91e-15   # one met4 segment as the reports state it (R only in the text: not simulated)
 SLEW = 8e-9                       # 10-90 % of the reports' 10 ns (0-100 %) input edge
 FINE_POINTS = 100                 # uniform breakpoints over each measured edge (the Liberty runs' 1500: see above)
-GEO_PER_DECADE = 10               # geometric breakpoints a decade after each edge (the Liberty runs' 25: see above)
-MEAN_POINTS = 30                  # breakpoints over the window the steady current is averaged on (Liberty: 300)
+GEO_PER_DECADE = 10               # geometric breakpoints a decade after each edge (see above)
+MEAN_POINTS = 30                  # breakpoints over the window the steady current is averaged on
 HOLD = {"tt": 1e-3, "ss": 1.0}    # s per input level at 0.45 V and above ...
 STRETCH = {0.3: {"tt": 30.0, "ss": 600.0}, 0.4: {"tt": 3.0, "ss": 5.0}}  # ... and x this at 0.3 V, 0.4 V
 READ_AT = 0.95                    # the reports read the far end at 95 % of each held level ...
@@ -144,29 +143,17 @@ def measure(job: Job, folder: Path | None = None) -> dict:
     return res
 
 
-def _one(job: Job) -> tuple[str, dict, float]:
-    start = time.monotonic()
-    return job.key, measure(job), time.monotonic() - start
+def _show(j: Job, res: dict, secs: float) -> str:
+    d = " / ".join("n/s" if res[k] is None else f"{res[k] * 1e6:.4g}" for k in ("rise", "fall"))
+    return f"{j.key}: rise / fall {d} us ({secs:.1f} s)"
 
 
 def run(jobs: list[Job], workers: int, out: Path = OUT) -> dict:
-    """Every job in a pool of `workers` (one ngspice each, each job in its own folder); saves `out` with the
-    conditions, sorted and rounded (runs._fmt), so the file reads the same from run to run."""
-    results, failed = {}, []
+    """Every job in a pool of `workers` (runs.in_pool); saves `out` with the conditions, sorted and rounded
+    (runs._fmt), so the file reads the same from run to run."""
     order = sorted(jobs, key=lambda j: (j.build is None, -hold(j.corner, j.vdd), j.key))
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futs = {pool.submit(_one, j): j for j in order}
-        for n, fut in enumerate(as_completed(futs), 1):
-            j = futs[fut]
-            try:
-                key, res, secs = fut.result()
-            except bench.BenchError as e:
-                failed.append(f"{j.key}: {e}")
-                print(f"[{n}/{len(jobs)}] {j.key} FAILED: {e}", flush=True)
-                continue
-            results[key] = res
-            d = " / ".join("n/s" if res[k] is None else f"{res[k] * 1e6:.4g}" for k in ("rise", "fall"))
-            print(f"[{n}/{len(jobs)}] {key}: rise / fall {d} us ({secs:.1f} s)", flush=True)
+    done, failed = runs.in_pool(order, workers, measure, _show)
+    results = {j.key: res for j, res in done}
     doc = {"extraction": EXTRACTION, "segment": {"r_ohm": SEG_R, "c_f": SEG_C}, "slew": SLEW,
            "fine_points": FINE_POINTS, "geo_per_decade": GEO_PER_DECADE, "mean_points": MEAN_POINTS, "rows": [list(r) for r in sorted({(j.corner, j.vdd, j.nseg) for j in jobs})],
            "runs": results}

@@ -138,6 +138,31 @@ def _fmt(x):
     return x
 
 
+def _timed(measure, job) -> tuple[object, float]:
+    start = time.monotonic()
+    return measure(job), time.monotonic() - start
+
+
+def in_pool(jobs: list, workers: int, measure, show) -> tuple[list[tuple[object, dict]], list[str]]:
+    """measure(job) for every job, in the order given, in a pool of `workers` processes (one ngspice each; each job
+    runs in its own folder); prints show(job, result, seconds) as each finishes. Returns the (job, result) pairs in
+    the order they finished and the failed jobs (`<key>: <BenchError>`), so the caller saves what ran first."""
+    done, failed = [], []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futs = {pool.submit(_timed, measure, j): j for j in jobs}
+        for n, fut in enumerate(as_completed(futs), 1):
+            j = futs[fut]
+            try:
+                res, secs = fut.result()
+            except bench.BenchError as e:
+                failed.append(f"{j.key}: {e}")
+                print(f"[{n}/{len(jobs)}] {j.key} FAILED: {e}", flush=True)
+                continue
+            done.append((j, res))
+            print(f"[{n}/{len(jobs)}] {show(j, res, secs)}", flush=True)
+    return done, failed
+
+
 def run(jobs: list[Job], workers: int, out: Path = OUT) -> dict[str, dict]:
     """Run every job (-j workers), print a line per finished job, save one JSON per key; return them."""
     out.mkdir(parents=True, exist_ok=True)

@@ -46,7 +46,6 @@ import json
 import re
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -270,31 +269,19 @@ def measure(job: Job, folder: Path | None = None) -> dict:
             "hold": HOLD[job.corner], "preamble_phase": PREAMBLE_PHASE[job.corner]}
 
 
-def _one(job: Job) -> tuple[Job, dict, float]:
-    start = time.monotonic()
-    return job, measure(job), time.monotonic() - start
+def _show(j: Job, res: dict, secs: float) -> str:
+    lv = ", ".join(f"Y {s} {v * 1e3:.3f} mV" for s, v in sorted(res["levels"].items()))
+    return (f"{j.key} V held {HOLD[j.corner]:g} s: {lv}, {'holds' if res['holds'] else 'FAILS'} "
+            f"({res['points']} points, {secs:.1f} s)")
 
 
 def run(jobs: list[Job], workers: int, out: Path = OUT) -> dict:
     """Every job in a pool of `workers` (one ngspice each, each job in its own folder); saves `out` with the
     conditions, sorted and rounded (runs._fmt), so the file reads the same from run to run; returns that doc
     (the `doc` of `faults`). A run that fails raises bench.BenchError after the others are saved."""
-    results, failed = {}, []
     order = sorted(jobs, key=lambda j: (-HOLD[j.corner], j.key))  # the long ss runs first
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futs = {pool.submit(_one, j): j for j in order}
-        for n, fut in enumerate(as_completed(futs), 1):
-            j = futs[fut]
-            try:
-                _, res, secs = fut.result()
-            except bench.BenchError as e:
-                failed.append(f"{j.key}: {e}")
-                print(f"[{n}/{len(jobs)}] {j.key} V FAILED: {e}", flush=True)
-                continue
-            results[j.key] = res
-            lv = ", ".join(f"Y {s} {v * 1e3:.3f} mV" for s, v in sorted(res["levels"].items()))
-            print(f"[{n}/{len(jobs)}] {j.key} V held {HOLD[j.corner]:g} s: {lv}, "
-                  f"{'holds' if res['holds'] else 'FAILS'} ({res['points']} points, {secs:.1f} s)", flush=True)
+    done, failed = runs.in_pool(order, workers, measure, _show)
+    results = {j.key: res for j, res in done}
     doc = {"extraction": EXTRACTION, "load": LOAD, "edge": EDGE, "cases": [list(c) for c in CASES],
            "hold": HOLD, "preamble_phase": PREAMBLE_PHASE, "start": START, "preamble": list(PREAMBLE),
            "held": list(HELD), "read_before": READ_BEFORE, "within": WITHIN, "options": dk.OPTIONS,

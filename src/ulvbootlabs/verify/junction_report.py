@@ -12,7 +12,7 @@ from pathlib import Path
 
 from .. import BUILD, ROOT, unmet
 from ..tech import BUILDS
-from .extracted import diffusion_nodes, net_of, schematic_names
+from .extracted import canonical, diffusion_nodes, net_of, schematic_names
 from .junction import (CONVERGE_V, DRIVERS, JCORNERS, LOAD_F, MAX_SHORT, MAX_STRETCH, PHASE_X, VDDS, beyond, excursions,
                        phase_for)
 from .junction_limit import diode_limit, driver_cases
@@ -53,6 +53,9 @@ def _job(netlist: str, name: str, build: str, corner: str, vdd: float, workdir: 
     Returns the worst min/max per node over every counted run, and notes."""
     t = time.time()
     ph = phase_for(build, corner, vdd)
+    # elements in a fixed order: Magic writes them in an order that varies from run to run, and the last digits of
+    # ngspice's results (the "still moving" column) moved with it
+    netlist = str(canonical(Path(netlist), Path(workdir) / "canon" / Path(netlist).name))
     runs, short = [], []
     delta = math.inf
     while True:

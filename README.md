@@ -73,13 +73,13 @@ Each cell with transistors comes in two builds, as two libraries that can sit in
 | sleep-lean | `ulvb_lean__` | nfet_01v8 | pfet_01v8_hvt |
 | fast | `ulvb_fast__` | nfet_01v8_lvt | pfet_01v8 |
 
-At 0.45 V the hvt pfet gives about 14x less current per um than nfet_01v8 (and nfet_01v8 at W = 0.42 um is far
-weaker than at 0.65 um), so the sleep-lean inverters use one 0.65 um nfet finger against four 2.35 um pfet
-fingers; the fast ones 0.99 um against 2.35 um. Post-extraction rise/fall ratio into 5 fF at 0.45 V tt (from
+At 0.45 V tt 25 C the hvt pfet gives 12x less current per um than nfet_01v8 (|Vgs| = |Vds| = 0.45 V, L 0.15 um, W 1 um)
+(and nfet_01v8 at W = 0.42 um is far weaker than at 0.65 um), so the sleep-lean inverters use one 0.65 um nfet
+finger against four 2.35 um pfet fingers; the fast ones 0.99 um against 2.35 um. Post-extraction rise/fall ratio into 5 fF at 0.45 V tt (from
 `make all`; each cell's `build/work/<name>/result.json`): fast inv_4 1.24, inv_16 1.20; sleep-lean inv_4 1.45,
 inv_16 1.43 (stated limit: within 2x); clock buffer clkbuf_16 fast 1.04, sleep-lean 1.10 (stated limit 1.15).
-At ss, -40 C the hvt pull-up of the sleep-lean build is ~100x slower than its pull-down: that build is for
-sleep leakage, not speed. The MOS coupling capacitors of the bootstrapped drivers are nfet_01v8_lvt in both
+At ss -40 C 0.45 V the sleep-lean inv_16's rise into 5 fF is 116x its fall: that build is for sleep leakage, not
+speed. The MOS coupling capacitors of the bootstrapped drivers are nfet_01v8_lvt in both
 builds (stick symbol `K`): most capacitance per um^2 at 0.45 V, and still inverted at -40 C.
 
 ## Corners
@@ -343,15 +343,15 @@ What is still open:
   and 14.9 us (boot_ee) into 4 segments at tt 0.45 V, against 1.44 us. The fall waits for the boost:
   - x rises through the hvt MP7 (MP5 in boot_conv) into the capacitors' ~50 fF.
   - vn charges from vpos1 through the hvt MP4.
-  - A wider MN1, MP2 or MP4 alone does not shorten it (what-ifs: 12.2-14.2 us). An svt MP7 would, but would cost
-    the lab's 1 pA leakage mark.
+  - A wider MN1, MP2 or MP4 alone did not shorten it in what-ifs (`python -m ulvbootlabs.verify.whatif`, below).
+    An svt MP7 would, but would cost the lab's 1 pA leakage mark.
   - The output devices themselves out-drive inv_16's once their gates are boosted (`ngspice -b
     docs/benches/output_drive.sp`, tt 0.45 V, gates at the boosted levels the grader measures):
 
     | device | sleep-lean boot_conv | sleep-lean boot_ee | inv_16 |
     |---|---|---|---|
-    | MN1 (pull-down) | 964 nA | 259 nA | 142 nA |
-    | MP1 (pull-up) | 36 nA | 25 nA | 2.8 nA |
+    | MN1 (pull-down) | 584 nA | 149 nA | 60.7 nA |
+    | MP1 (pull-up) | 48.4 nA | 34.6 nA | 7.96 nA |
 
     The gap in delay is the hvt predriver, not the output stage.
 

@@ -6,16 +6,16 @@ Power (pW) drawn from every supply pin (VPWR and VPB; the drivers have only VPWR
 
 | cell | build | tt A=1 | tt A=0 | ss A=1 | ss A=0 |
 |---|---|---|---|---|---|
-| inv_4 | sleep-lean | 0.00247 | 0.0104 | 8.62e-06 | 1.34e-05 |
+| inv_4 | sleep-lean | 0.00247 | 0.0104 | 8.6e-06 | 1.33e-05 |
 | inv_4 | fast | 7.17 | 0.436 | 0.000156 | 0.000194 |
 | inv_16 | sleep-lean | 0.00978 | 0.0416 | 0.000114 | 0.000143 |
 | inv_16 | fast | 28.7 | 1.74 | 0.000592 | 0.000745 |
-| buf_8 | sleep-lean | 0.022 | 0.0153 | -1.78e-05 | -2.78e-05 |
+| buf_8 | sleep-lean | 0.022 | 0.0153 | -1.78e-05 | -2.79e-05 |
 | buf_8 | fast | 4.46 | 14.6 | 0.000469 | 0.000416 |
-| clkbuf_16 | sleep-lean | 0.045 | 0.0205 | 0.000404 | 0.000375 |
+| clkbuf_16 | sleep-lean | 0.045 | 0.0205 | 0.000405 | 0.000375 |
 | clkbuf_16 | fast | 12.5 | 29.1 | 0.00101 | 0.000816 |
-| boot_conv | sleep-lean | 0.0778 | 0.026 | -3.43e-05 | -4.39e-05 |
-| boot_conv | fast | 4.38 | 17.5 | 0.000554 | 0.000575 |
-| boot_ee | sleep-lean | 0.0794 | 0.052 | 1.19e-05 | 2.81e-05 |
+| boot_conv | sleep-lean | 0.0778 | 0.026 | -3.42e-05 | -4.39e-05 |
+| boot_conv | fast | 4.38 | 17.5 | 0.000553 | 0.000576 |
+| boot_ee | sleep-lean | 0.0794 | 0.052 | 1.12e-05 | 2.81e-05 |
 | boot_ee | fast | 10.5 | 15 | 0.00103 | 0.000665 |
 | sky130_fd_sc_hd__inv_16 (kit) | - | 0.0795 | 0.233 | 0.0719 | 0.0721 |
