@@ -10,8 +10,8 @@ import time
 from . import BUILD, ROOT, unmet, views
 from .cells import library
 from .grader import tables
-from .libcheck import (compare, driver_reports, junction, junction_terms, ladders, report, runs, signoff_figures,
-                       static_hold)
+from .libcheck import (boost_depth, compare, driver_reports, junction, junction_terms, ladders, report, runs,
+                       signoff_figures, static_hold)
 from .tech import BUILDS
 
 
@@ -61,6 +61,16 @@ def checks(jobs: int, update: bool, subjects: list[str]) -> dict:
           flush=True)
     out[unmet.check_id("views", "library", "README's sign-off figures agree with the independent bench")] = (
         not bad, "; ".join(bad[:5]) or f"{len(fdoc['runs'])} runs agree")
+    # the boost depth the labs grade, settled on the bench: the README's worst, and every driver against its mark
+    ddoc = boost_depth.run(boost_depth.plan(), jobs)
+    bad = boost_depth.faults((ROOT / "README.md").read_text(), ddoc)
+    over = boost_depth.past_mark(ddoc)
+    print(f"independent bench: README's worst depth, {len(bad)} faults; {len(over)} past the labs' mark "
+          f"({time.time() - t0:.0f} s)", flush=True)
+    out[unmet.check_id("views", "library", "README's worst depth agrees with the independent bench")] = (
+        not bad, "; ".join(bad[:5]) or "agrees")
+    out[unmet.check_id("views", "library", "every driver's settled depth within its lab's mark")] = (
+        not over, "; ".join(over) or "within")
     # the junction report's worst nodes and limit, and the README's figures of it (libcheck/junction.py)
     jdoc = junction.run(junction.plan(), jobs)
     bad = junction_terms.faults((ROOT / "reports" / "junction.md").read_text(), (ROOT / "README.md").read_text(),

@@ -1,0 +1,574 @@
+"""The boosted nodes' depth against their charge balance, re-measured on the independent bench.
+
+python -m ulvbootlabs.libcheck.boost_depth -j N   ->  build/libcheck/boost_depth.json
+(tests/test_boost_depth.py; faults(readme_text, doc) compares the README's "Worst depth: ..." sentence with it)
+
+What the grader scores (labs/lab3 and lab4 rubric.json: `depth__error` <= 0.1, bench.corners.depth = tt only;
+grader/checks.py boost_items): for each lab driver (boot_conv, lab 3; boot_ee, lab 4), each build (fast,
+sleep-lean) and each boosted side, error = |measured excursion beyond the rail - expected excursion| / expected,
+- sides: vp, the output pfets' gate (boot_conv's v1p), pushed below ground on the input's rise; vn, the output
+  nfets' gate (boot_conv's v1n), pushed above VDD on the input's fall;
+- measured: the node's peak (vp's minimum, vn's maximum) over the 1 ms phase after the edge, on the R+C extraction
+  (build/ext/<name>.rc.spice) driving 4 met4 segments, tt 25 C, 0.45 V, 10 ns input edges after a preamble edge
+  (grader/ladder.run_bench, the copy driving 4 segments);
+- expected: the level charge conservation gives (grader/boost.py): the switches join a group of nodes (boot_ee vp,
+  vneg1, vneg2 on the rise, vn, vpos1, vpos2 on the fall; boot_conv v1p, v2p / v1n, v2n), each precharged to a rail,
+  while the kick node x swings the MOS coupling capacitor's other plate; with the input, x and the output at their
+  new levels, the group's common voltage V at which the charge on every device terminal and extracted capacitor of
+  the group equals that of the precharged state (the coupling device at the bias it sees: Cb; the rest: Cpar).
+
+The bench here shares no code with grader/ or verify/ beyond the kit's model section (verify.models.section) and
+the ngspice runner under bench._run, as every libcheck module:
+- nodes, from the extraction alone (the bench's sorted copy, runs.dut): x is the net the input inverter drives (the
+  drain of a pfet from VPWR and of an nfet from VGND, both gated by A) that is a plate of a MOS capacitor (a fet
+  whose source and drain are one net); vp and vn as signoff_figures.boosted_nodes (the gate of the output pfets /
+  of the widest output nfets, at the output device's gate terminal first in name order); vp's group is every net
+  reached from vp through nfets gated by A (on once A has risen), vn's through pfets gated by A (on once A has
+  fallen); the side's coupling device is the one MOS capacitor between x and the group. Each group node's
+  precharge and x's swing are read off the bench's own driver transient (just before the edge; x at 95 % of the
+  phase) and snapped to the rail they sit at (within PRECHARGE_TOL, else the run fails; all are within 1.1 mV), as
+  is Y's final level; the grader takes the same rails from the rubric.
+- measured peak: the driver transient of signoff_figures part (c) for every driver and build: the same netlist,
+  phases, edges and corner on deck.deck with the load lumped (4 x ladders.SEG_C), the bench's coarse grid plus
+  PEAK_PER_DECADE geometric breakpoints from PEAK_FIRST after each edge to the phase's end (the peaks come 0.9 us
+  to 67 us after their edges); the peak is the extreme ngspice time point over the phase.
+- expected level: the charge the coupling device moves against the charge the rest of the group takes. One deck
+  per side: the cell with the group's nodes, x, A and Y forced by sources (every other node free), the coupling
+  device in place with its group-side terminals behind 0 V sources; supplies and sources ramp up from 0 and settle
+  (T_SETTLE) in the precharged state; A, x and Y move to their final levels over T_MOVE (the bench's 10 ns edge)
+  with the group held; T_HOLD after the move's start every group node ramps to the rail (T_JOIN), then the common
+  voltage sweeps to the far side of it (-VDD / 2 VDD, T_SWEEP, SWEEP_POINTS breakpoints). The charges since the
+  move's start are integrals of the source currents (less the precharged state's steady current): Q_cb(V) into the
+  coupling device's group side, Q_par(V) = the group sources' total less Q_cb. The expected level is the V at which
+  Q_cb + Q_par = 0 (linear interpolation between time points). Cb (Q_cb over the change of the device's voltage,
+  group side minus kick side), Cpar (dQ_par/dV over +-CPAR_SPAN) and the textbook VDD*Cb/(Cb+Cpar) are saved beside
+  it. Equivalence with the grader's definition: the total is the group's charge on every terminal and extracted
+  capacitor (the 0 V sources change nothing), and the model charges are functions of the terminal voltages, so the
+  change is the same along the bench's path as along the grader's, PROVIDED the path is quasi-static: the R+C
+  extraction's resistances (VGND's tap path to the capacitors' bodies up to 8.2 kohm, the coupling gates' poly) must
+  carry no charging current when the charges are read. The bench's ramps (10-200 ns) are; the grader's (x and the
+  group moved in 1 ns, swept in 2 ns) are not (see below). The group must also join before leakage through the
+  off devices around it moves charge in: the same deck is run a second time joined T_HOLD_LATE after the move; the
+  two errors' difference is the entry's `spread`, the definition's own resolution (< 0.01 points for seven
+  entries; 0.75 points for fast boot_ee's vp, whose MP2 stack's inner node shares charge with vp through an off
+  pfet). Leakage over the deck otherwise: pA x 0.3 us against charges of ~5 fC.
+
+Measured (tt 0.45 V; the bench's error / the grader's own figure / the grader's charge balance re-run with its
+time constants x100 against its own peak; the grader's benches run on the same extractions for comparison only, in
+build/libcheck/boost_depth/grader_cmp): boot_conv fast vp 10.24 / 6.66 / 10.25 %, vn 0.93 / 6.84 / 0.95 %; boot_conv
+sleep-lean vp 8.30 / 5.46 / 8.31 %, vn 12.39 / 7.27 / 12.48 %; boot_ee fast vp 3.82 (late join 4.57) / 1.45 /
+4.88 %, vn 0.17 / 8.66 / 0.16 %; boot_ee sleep-lean vp 7.28 / 3.94 / 7.37 %, vn 7.52 / 2.79 / 7.70 %.
+- The peaks agree with the grader's ladder bench within 0.26 mV (fast boot_ee vp; the rest within 0.19 mV).
+  The grader's charge balance and Cb/Cpar as it runs: Cb within 0.5 %, Cpar within 5.3 %, of the bench's.
+- The expected levels agree with the grader's charge balance re-run quasi-statically (grader/boost.expected with
+  T_SET, T_MOVE, T_JOIN, T_START, T_SWEEP and TSTEP x100, comparison only) within 0.14 mV, and so the errors within
+  0.18 points (fast boot_ee vp: 0.31 points against the late join, which the x100 run's 0.9 us hold resembles).
+- As the grader runs it, its expected level is not settled: x10 and x100 move it by up to 8.9 mV (fast boot_ee vn:
+  551.25 -> 543.25 -> 542.33 mV; the bench 542.44 mV), and its own 2 ns deck on the extraction with every resistance
+  divided by 1000 gives 542.34 mV. So the grader's depth figures are off by up to 8.5 points, in both directions
+  (the README's 8.8 % for fast boot_ee vn is the grader's unsettled figure, 8.66 % on build/ext today).
+Tolerance, TOL_POINTS = 0.5 percentage points of the error plus the entry's spread, plus the README's
+rounding (ROUND_POINTS, 0.05 points): the error is the small difference of two nearly equal excursions
+(55-130 mV), so an absolute tolerance in points is the resolution that applies. The bench's own figures moved by
+at most 0.35 points under 4x its breakpoints (sweep, move, peak grid; fast boot_conv vn, a 55 mV excursion whose
+peak moved 0.13 mV), joins and sweeps 2x faster or slower, a 30 ns hold, a 10x longer settle and a 1 ns move
+(charge injection of the switches: up to 0.32 points); agreement with the grader's settled charge balance is
+within 0.18 points. A factor of 2 on the README's 8.8 % (17.6 / 4.4 %) is 4.4+ points off. The named entry must be
+the bench's worst, or no other entry above it by more than TOL_POINTS plus the larger spread of the two. The
+sentence's mark must be the rubric's, and no entry's error may exceed the mark by more than its tolerance.
+Time: the 4 runs (a driver transient and four charge decks each) took 16.4-19.7 s of wall time on 2 shared cores
+(`taskset -c 6,7 ... -j 2`, load ~8 on the machine); the JSON is the same byte for byte from run to run.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import shutil
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import BUILD, ROOT
+from ..tech import BUILDS, CORNERS, VDD
+from ..verify.models import section
+from . import bench, netlist, runs, wave
+from . import deck as dk
+from .ladders import SEG_C
+from .signoff_figures import boosted_nodes
+
+OUT = BUILD / "libcheck" / "boost_depth.json"
+WORK = BUILD / "libcheck" / "boost_depth"
+CORNER = "tt"                     # rubric bench.corners.depth (lab 3 and lab 4): tt only
+EXTRACTION = "rc"                 # build/ext/<lib>__<cell>.rc.spice: the netlist the grader benches
+DRIVERS = ("boot_conv", "boot_ee")
+SIDES = ("vp", "vn")              # vp: below ground on the input's rise; vn: above VDD on the input's fall
+# driver transient (signoff_figures part (c))
+SLEW = 8e-9                       # 10-90 % of the 10 ns (0-100 %) input edge
+PHASE = 1e-3                      # s each input level is held at tt
+N_SEG = 4                         # the probed copy drives 4 segments
+PEAK_FIRST = 1e-9                 # s after each edge: the first of the fine grid's breakpoints
+PEAK_PER_DECADE = 100             # ... geometric to the phase's end (2.3 % of the time apart)
+PEAK_LAST = 2e-4                  # s: a peak later than this after its edge is an error (peaks: 0.9 to 67 us)
+PRECHARGE_TOL = 0.01              # V: a group node must sit this close to a rail before its edge
+# charge balance deck
+T_SUPPLY = 1e-6                   # s: supplies and forced nodes ramp up from 0
+T_SETTLE = 1e-4                   # s: the move starts here (free nodes settled in the precharged state)
+T_MOVE = 1e-8                     # s: A, x and Y move to their final levels (the bench's 10 ns input edge)
+T_HOLD = 1e-7                     # s after the move's start before the group joins
+T_HOLD_LATE = 1e-6                # s: the same, joined late (the spread between the two: the definition's resolution)
+T_JOIN = 1e-7                     # s: each group node ramps from its precharge to the rail
+T_SWEEP = 2e-7                    # s: the common voltage sweeps from the rail to the far side
+SWEEP_POINTS = 300                # uniform breakpoints over the sweep (1.5 mV apart)
+MOVE_POINTS = 50                  # uniform breakpoints over the move and over the join
+CPAR_SPAN = 0.01                  # V either side of the expected level for the fit of dQ_par/dV
+# tolerance (module doc) and the README's rounding, as fractions (0.005 = 0.5 percentage points)
+TOL_POINTS, ROUND_POINTS = 0.005, 0.0005
+COST = {("boot_ee", "fast"): 4.0, ("boot_ee", "sleep-lean"): 3.5, ("boot_conv", "fast"): 3.0,
+        ("boot_conv", "sleep-lean"): 3.0}
+RUBRICS = {"boot_conv": ROOT / "labs" / "lab3" / "rubric.json", "boot_ee": ROOT / "labs" / "lab4" / "rubric.json"}
+
+
+class DepthError(bench.BenchError):
+    pass
+
+
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    build: str
+
+    @property
+    def key(self) -> str:
+        return f"{self.cell} {self.build}"
+
+    @property
+    def folder(self) -> Path:
+        return WORK / self.key.replace(" ", "_")
+
+    @property
+    def name(self) -> str:
+        return f"{BUILDS[self.build]['lib']}__{self.cell}"
+
+    @property
+    def spice(self) -> Path:
+        return runs.EXT / f"{self.name}.{EXTRACTION}.spice"
+
+    @property
+    def cost(self) -> float:
+        return COST.get((self.cell, self.build), 1.0)
+
+
+def plan() -> list[Job]:
+    """Every driver and build (each job: one driver transient and a charge-balance deck per side)."""
+    return [Job(c, b) for c in DRIVERS for b in BUILDS]
+
+
+# ---- the netlist: x, the groups, the coupling devices -----------------------------------------------------------
+def net(node: str) -> str:
+    """The net of an R+C extraction's node (Magic names terminals <net>.t<k> and inner nodes <net>.n<k>)."""
+    return re.sub(r"\.[tn]\d+$", "", node)
+
+
+@dataclass(frozen=True)
+class Fet:
+    name: str
+    d: str
+    g: str
+    s: str
+    b: str
+    model: str
+    params: tuple[str, ...]
+    line: str
+
+    @property
+    def kind(self) -> str:
+        return "p" if "pfet" in self.model else "n"
+
+
+def fets(spice: Path) -> list[Fet]:
+    """The transistors of the bench's netlist copy (one element a line), in file order."""
+    out = []
+    for line in spice.read_text().splitlines():
+        f = line.split()
+        if len(f) >= 6 and f[0][0].upper() == "X" and "fet" in f[5]:
+            out.append(Fet(f[0], f[1], f[2], f[3], f[4], f[5], tuple(f[6:]), line))
+    return out
+
+
+SUPPLY = {"VPWR", "VGND", "VPB", "VNB"}
+
+
+def _terminals(devs: list[Fet], n: str) -> list[str]:
+    return sorted({t for f in devs for t in (f.d, f.g, f.s) if net(t) == n})
+
+
+def topology(spice: Path) -> dict:
+    """x, and per side: the probe node, the group (net -> forced node), the coupling device and its group side."""
+    devs = fets(spice)
+    inv_p = {net(f.d) if net(f.s) == "VPWR" else net(f.s) for f in devs
+             if f.kind == "p" and net(f.g) == "A" and "VPWR" in (net(f.d), net(f.s))}
+    inv_n = {net(f.d) if net(f.s) == "VGND" else net(f.s) for f in devs
+             if f.kind == "n" and net(f.g) == "A" and "VGND" in (net(f.d), net(f.s))}
+    caps = [f for f in devs if net(f.d) == net(f.s) and net(f.d) not in SUPPLY]
+    plates = {net(f.g) for f in caps} | {net(f.d) for f in caps}
+    xs = sorted((inv_p & inv_n & plates) - {"Y"})
+    if len(xs) != 1:
+        raise DepthError(f"no single kick node (inverter from A onto a capacitor plate) in {spice}: {xs}")
+    x = xs[0]
+    probes = boosted_nodes(spice)
+    out: dict = {"x": _terminals(devs, x)[0], "x_net": x, "sides": {}}
+    for side, kind in (("vp", "n"), ("vn", "p")):
+        start = net(probes[side])
+        group, todo = [start], [start]
+        while todo:
+            cur = todo.pop()
+            for f in devs:
+                if f.kind != kind or net(f.g) != "A" or cur not in (net(f.d), net(f.s)):
+                    continue
+                other = net(f.s) if net(f.d) == cur else net(f.d)
+                if other not in SUPPLY and other not in group and other not in ("A", "Y"):
+                    group.append(other)
+                    todo.append(other)
+        cps = [f for f in caps if (net(f.g) == x and net(f.d) in group) or (net(f.d) == x and net(f.g) in group)]
+        if len(cps) != 1:
+            raise DepthError(f"{side}: want one coupling device between {x} and the group {group}, found "
+                             f"{[f.name for f in cps]} ({spice})")
+        cb = cps[0]
+        gside = "channel" if net(cb.g) == x else "gate"
+        forced = {n: (probes[side] if n == start else _terminals(devs, n)[0]) for n in group}
+        out["sides"][side] = {"probe": probes[side], "group": forced, "cap": cb.name, "cap_side": gside,
+                              "cap_net": net(cb.d) if gside == "channel" else net(cb.g),
+                              "edge": "rise" if kind == "n" else "fall", "rail": 0.0 if side == "vp" else VDD}
+    return out
+
+
+# ---- the driver transient: peaks and the precharged levels -------------------------------------------------------
+def _snap(v: float, what: str) -> float:
+    r = 0.0 if abs(v) < abs(v - VDD) else VDD
+    if abs(v - r) > PRECHARGE_TOL:
+        raise DepthError(f"{what} is at {v * 1000:.1f} mV, not within {PRECHARGE_TOL * 1000:g} mV of a rail")
+    return r
+
+
+def transient(d: dk.Dut, topo: dict, folder: Path) -> dict:
+    """The driver transient (module doc): per side its peak and when, the group's levels just before the edge
+    (measured and snapped to their rails), x's swing and Y's final level."""
+    models = section(CORNERS[CORNER][0], folder)
+    r, ph = dk.ramp(SLEW), PHASE
+    edges = [ph, 2 * ph, 3 * ph]        # preamble fall, rise (vp boosted), fall (vn boosted)
+    stim = dk.input_wave(ph * dk.SUPPLY_RAMP, edges, r)
+    grid = bench._coarse_grid(ph, r, edges, 1)
+    for te in edges[1:]:
+        grid += dk.geometric(te, PEAK_FIRST, ph, PEAK_PER_DECADE)
+    nodes = sorted({topo["x"]} | {n for s in topo["sides"].values() for n in s["group"].values()})
+    probes = ["v(in)", "v(out)"] + [f"v(xdut.{n})" for n in nodes]
+    text = dk.deck(d, CORNER, models, 4 * ph, ph * dk.SUPPLY_RAMP, stim, [N_SEG * SEG_C], grid, "peak.txt", probes)
+    w = bench._run(text, folder, "peak")
+    t = w["time"]
+    res: dict = {}
+    for side, te in (("vp", 2 * ph), ("vn", 3 * ph)):
+        s = topo["sides"][side]
+        v = w[f"v(xdut.{s['probe']})".lower()]
+        m = (t >= te) & (t <= te + ph)
+        k = int(np.argmin(v[m]) if side == "vp" else np.argmax(v[m]))
+        peak, t_peak = float(v[m][k]), float(t[m][k]) - te
+        if t_peak > PEAK_LAST:
+            raise DepthError(f"{side} peaks {t_peak:.3g} s after its edge, later than {PEAK_LAST:g} s")
+        pre = {g: wave.level(t, w[f"v(xdut.{n})".lower()], te) for g, n in s["group"].items()}
+        xv = w[f"v(xdut.{topo['x']})".lower()]
+        x0, x1 = wave.level(t, xv, te), wave.level(t, xv, te + 0.95 * ph)
+        y1 = wave.level(t, w["v(out)"], te + 0.95 * ph)
+        res[side] = {"peak": peak, "t_peak": t_peak, "pre": pre, "x": [x0, x1], "y_end": y1,
+                     "precharge": {g: _snap(v0, f"{side} group node {g} before its edge") for g, v0 in pre.items()},
+                     "kick": [_snap(x0, "x before the edge"), _snap(x1, "x after the edge")],
+                     "y_final": _snap(y1, "Y after the edge")}
+    return res
+
+
+# ---- the charge balance -------------------------------------------------------------------------------------------
+def charge_deck(spice: Path, name: str, topo: dict, side: str, lv: dict, models: Path, folder: Path,
+                hold: float | None = None, tag: str = "") -> tuple:
+    """The deck of one side's charge balance (module doc); returns (text, times, group sources, sense sources)."""
+    s = topo["sides"][side]
+    ports, body = netlist.cut(spice.read_text(), name)
+    forced = {f"fg_{g}": n for g, n in s["group"].items()}
+    forced["fk"] = topo["x"]
+    cells = []
+    for e in body:
+        f = e.split()
+        if f[0] != s["cap"]:
+            cells.append(e)
+            continue
+        # the coupling device in place, its group-side terminal(s) behind 0 V sources (the charge it moves)
+        pins = (1, 3) if s["cap_side"] == "channel" else (2,)
+        for k in pins:
+            cells.append(f"Vcb{k} {f[k]} cbsense{k} 0")
+            f[k] = f"cbsense{k}"
+        cells.append(" ".join(f))
+    sub = folder / f"{name}.{side}.forced.spice"
+    sub.write_text(f"* {name}, forced nodes as ports, {s['cap']} sensed (ulvbootlabs.libcheck.boost_depth)\n"
+                   + netlist.canonical(name, ports + list(forced.values()), cells))
+    # canonical renames elements in sorted order: the sense sources keep a unique text (their node cbsense<k>)
+    names = {}
+    for line in sub.read_text().splitlines():
+        f = line.split()
+        if len(f) >= 3 and f[0][0] == "V" and f[2].startswith("cbsense"):
+            names[f[2]] = f[0]
+    sense = [f"i(v.xdut.{names[f'cbsense{k}'].lower()})" for k in ((1, 3) if s["cap_side"] == "channel" else (2,))]
+    rise = s["edge"] == "rise"
+    a0, a1 = (0.0, VDD) if rise else (VDD, 0.0)
+    y1 = lv["y_final"]
+    y0 = VDD - y1
+    k0, k1 = lv["kick"]
+    rail = s["rail"]
+    far = rail - VDD if rail == 0.0 else rail + VDD
+    t1 = T_SETTLE
+    t2 = t1 + (T_HOLD if hold is None else hold)
+    t3 = t2 + T_JOIN
+    t4 = t3 + T_SWEEP
+
+    def moving(v0: float, v1: float) -> list[tuple[float, float]]:
+        return [(0.0, 0.0), (T_SUPPLY, v0), (t1, v0), (t1 + T_MOVE, v1)]
+
+    def group_wave(v0: float) -> list[tuple[float, float]]:
+        return [(0.0, 0.0), (T_SUPPLY, v0), (t2, v0), (t3, rail), (t4, far)]
+
+    conn = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "A": "a", "Y": "y"}
+    conn.update({n: f for f, n in forced.items()})
+    _, temp = CORNERS[CORNER]
+    lines = [f"* ulvbootlabs.libcheck.boost_depth charge balance {name} {side}", f".include {models}",
+             f".include {sub}", f".temp {temp:g}", dk.OPTIONS,
+             dk.pwl("Vsup", "vpwr", [(0.0, 0.0), (T_SUPPLY, VDD)]), dk.pwl("Va", "a", moving(a0, a1)),
+             dk.pwl("Vy", "y", moving(y0, y1)), dk.pwl("Vk", "fk", moving(k0, k1))]
+    for g in s["group"]:
+        lines.append(dk.pwl(f"Vg_{g}", f"fg_{g}", group_wave(lv["precharge"][g])))
+    lines.append(f"Xdut {' '.join(conn.get(p, p) for p in ports + list(forced.values()))} {name}")
+    grid = dk.geometric(0.0, 1e-3 * T_SUPPLY, T_SUPPLY) + dk.geometric(T_SUPPLY, 1e-2 * T_SUPPLY, t1)
+    grid += dk.uniform(t1 - 0.1 * T_SUPPLY, t1, 20) + dk.uniform(t1, t1 + T_MOVE, MOVE_POINTS)
+    grid += dk.geometric(t1, T_MOVE, t2 - t1) + dk.uniform(t2, t3, MOVE_POINTS) + dk.uniform(t3, t4, SWEEP_POINTS)
+    src = [f"i(vg_{g})" for g in s["group"]]
+    probes = ["v(fg_" + next(iter(s["group"])) + ")"] + src + sense
+    lines += [dk.breakpoints(grid, t4), f".tran {t4 / 1000:.6e} {t4:.6e} 0 {T_SUPPLY / 20:.6e} uic", ".control",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+              f"wrdata charge_{side}{tag}.txt {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", (t1, t2, t3, t4), src, sense
+
+
+def balance(spice: Path, name: str, topo: dict, side: str, lv: dict, folder: Path, hold: float | None = None,
+            tag: str = "") -> dict:
+    """The expected level of one side (module doc), the group joined `hold` s after the move's start: V where
+    Q_cb + Q_par = 0 on the sweep; Cb, Cpar, textbook."""
+    models = section(CORNERS[CORNER][0], folder)
+    text, (t1, t2, t3, t4), src, sense = charge_deck(spice, name, topo, side, lv, models, folder, hold, tag)
+    w = bench._run(text, folder, f"charge_{side}{tag}")
+    t = w["time"]
+    s = topo["sides"][side]
+    m = t >= t1
+
+    def charge(i: np.ndarray) -> np.ndarray:
+        """Charge delivered since t1 (the move's start) by a current, less the precharged state's steady one."""
+        base = wave.mean(t, i, t1 - 0.1 * T_SUPPLY, t1)
+        q = np.zeros_like(t)
+        yy = (i - base)[m]
+        q[m] = np.concatenate(([0.0], np.cumsum(np.diff(t[m]) * (yy[1:] + yy[:-1]) / 2)))
+        return q
+
+    q_tot = charge(-sum(w[c] for c in src))          # into the group from its sources
+    q_cb = charge(sum(w[c] for c in sense))          # into the coupling device's group side
+    q_par = q_tot - q_cb
+    sw = (t >= t3) & (t <= t4)
+    v = w[f"v(fg_{next(iter(s['group']))})".lower()][sw]
+    q = q_tot[sw]
+    idx = np.nonzero((q[:-1] > 0) != (q[1:] > 0))[0]
+    if len(idx) != 1:
+        raise DepthError(f"{side}: the group's charge balances {len(idx)} times on the sweep (want once)")
+    k = int(idx[0])
+    frac = q[k] / (q[k] - q[k + 1]) if q[k] != q[k + 1] else 0.0
+    vstar = float(v[k] + frac * (v[k + 1] - v[k]))
+    up = v[-1] > v[0]
+    at = (lambda y: float(np.interp(vstar, v, y))) if up else (lambda y: float(np.interp(-vstar, -v, y)))
+    qcb = at(q_cb[sw])
+    k0, k1 = lv["kick"]
+    v0 = lv["precharge"][s["cap_net"]]
+    dvc = (vstar - k1) - (v0 - k0)                     # the device's voltage change, group side minus kick side
+    cb = abs(qcb / dvc) if dvc else 0.0
+    near = np.abs(v - vstar) <= CPAR_SPAN
+    cpar = abs(float(np.polyfit(v[near], q_par[sw][near], 1)[0]))
+    rail = s["rail"]
+    xe = (rail - vstar) if rail == 0.0 else (vstar - rail)
+    return {"expected": vstar, "xe": xe, "cb": cb, "cpar": cpar, "naive": VDD * cb / (cb + cpar), "q_cb": qcb}
+
+
+# ---- one job -----------------------------------------------------------------------------------------------------
+def measure(job: Job, folder: Path | None = None) -> dict:
+    """One driver and build (SI units): per side (vp, vn) the measured peak, its time after the edge and its
+    excursion beyond the rail (xm), the expected level and excursion from the charge balance (expected, xe),
+    error = |xm - xe| / xe, Cb, Cpar, the textbook excursion (naive), the same joined late (expected_late,
+    error_late) and spread = |error_late - error|, the group (extraction net names) with each node's precharge,
+    the coupling device, and x's swing. The job's own folder is emptied first."""
+    if folder is None:
+        shutil.rmtree(job.folder, ignore_errors=True)
+    folder = (folder or job.folder).resolve()
+    d = runs.dut(job.spice, job.name, folder)
+    topo = topology(d.spice)
+    lv = transient(d, topo, folder)
+    res: dict = {"x": topo["x"]}
+    for side in SIDES:
+        s, m = topo["sides"][side], lv[side]
+        b = balance(d.spice, job.name, topo, side, m, folder)
+        late = balance(d.spice, job.name, topo, side, m, folder, T_HOLD_LATE, "_late")
+        rail = s["rail"]
+        xm = (rail - m["peak"]) if rail == 0.0 else (m["peak"] - rail)
+        if min(b["xe"], late["xe"]) <= 0:
+            raise DepthError(f"{job.key} {side}: the charge balance gives no boost ({b['expected']:.4g} V)")
+        err, err_late = abs(xm - b["xe"]) / b["xe"], abs(xm - late["xe"]) / late["xe"]
+        res[side] = {"probe": s["probe"], "group": {g: m["precharge"][g] for g in s["group"]},
+                     "coupling": s["cap"], "coupling_side": s["cap_side"], "kick": m["kick"], "edge": s["edge"],
+                     "precharge_measured": m["pre"], "x_measured": m["x"],
+                     "rail": rail, "peak": m["peak"], "t_peak": m["t_peak"], "xm": xm, **b, "error": err,
+                     "expected_late": late["expected"], "error_late": err_late, "spread": abs(err_late - err)}
+    return res
+
+
+def _one(job: Job) -> tuple[str, dict, float]:
+    start = time.monotonic()
+    return job.key, measure(job), time.monotonic() - start
+
+
+def conditions() -> dict:
+    return {"extraction": EXTRACTION, "corner": CORNER, "vdd": VDD, "slew": SLEW, "phase": PHASE,
+            "load": N_SEG * SEG_C, "peak_first": PEAK_FIRST, "peak_per_decade": PEAK_PER_DECADE,
+            "t_settle": T_SETTLE, "t_move": T_MOVE, "t_hold": T_HOLD, "t_hold_late": T_HOLD_LATE, "t_join": T_JOIN,
+            "t_sweep": T_SWEEP, "sweep_points": SWEEP_POINTS, "move_points": MOVE_POINTS}
+
+
+def run(jobs: list[Job], workers: int, out: Path = OUT) -> dict:
+    """Every job in a pool of `workers` (one ngspice each, each job in its own folder); saves `out` with the
+    conditions, sorted and rounded (runs._fmt), so the file reads the same from run to run."""
+    results, failed = {}, []
+    order = sorted(jobs, key=lambda j: (-j.cost, j.key))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futs = {pool.submit(_one, j): j for j in order}
+        for n, fut in enumerate(as_completed(futs), 1):
+            j = futs[fut]
+            try:
+                key, res, secs = fut.result()
+            except bench.BenchError as e:
+                failed.append(f"{j.key}: {e}")
+                print(f"[{n}/{len(jobs)}] {j.key} FAILED: {e}", flush=True)
+                continue
+            results[key] = res
+            print(f"[{n}/{len(jobs)}] {key}: {_short(res)} ({secs:.1f} s)", flush=True)
+    doc = {"conditions": conditions(), "runs": results}
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(runs._fmt(doc), indent=1, sort_keys=True) + "\n")
+    if failed:
+        raise bench.BenchError("boost depth runs failed:\n" + "\n".join(failed))
+    return doc
+
+
+def _short(res: dict) -> str:
+    return ", ".join(f"{s} {res[s]['xm'] * 1e3:.2f} mV against {res[s]['xe'] * 1e3:.2f} mV "
+                     f"({res[s]['error'] * 100:.2f} %, late join {res[s]['error_late'] * 100:.2f} %)" for s in SIDES)
+
+
+# ---- the README against the bench ---------------------------------------------------------------------------------
+NUM = r"([0-9]+(?:\.[0-9]+)?)"
+WORST_RE = re.compile(rf"Worst depth: (\S+) (\S+?)'s (\S+?), {NUM} % off its charge balance \(mark {NUM} %\)")
+SENTENCE = "Worst depth: <cell> <build>'s <side>, X % off its charge balance (mark M %)"
+ALIAS = {"v1p": "vp", "v1n": "vn"}   # boot_conv's schematic names of its boosted gates
+CMD = "build/venv/bin/python -m ulvbootlabs.libcheck.boost_depth -j 2"
+
+
+def flat(text: str) -> str:
+    return " ".join(text.split())
+
+
+def entries(doc: dict) -> dict[tuple[str, str, str], tuple[float, float]]:
+    """(cell, build, side) -> (the bench's depth error, its spread between an early and a late join), every run."""
+    out = {}
+    for key, res in doc.get("runs", {}).items():
+        cell, build = key.split(" ", 1)
+        for side in SIDES:
+            if side in res:
+                out[(cell, build, side)] = (res[side]["error"], res[side]["spread"])
+    return out
+
+
+def mark(cell: str) -> float:
+    """The rubric's depth mark (fraction) of the lab whose reference the driver is."""
+    return float(json.loads(RUBRICS[cell].read_text())["metrics"]["depth__error"]["value"])
+
+
+def tolerance(spread: float) -> float:
+    """What the bench resolves of one entry's error (fraction): TOL_POINTS plus the entry's own spread."""
+    return TOL_POINTS + spread
+
+
+def faults(readme_text: str, doc: dict) -> list[str]:
+    """What the README's "Worst depth: ..." sentence says that the bench's `doc` (boost_depth.json) does not: a
+    missing sentence, a run missing from doc, a named entry that is not the bench's worst (another beyond both
+    entries' tolerance), a figure outside its tolerance plus the README's rounding of the bench's, a mark other than
+    the rubric's. (A bench error past the rubric's mark: past_mark.)"""
+    m = WORST_RE.search(flat(readme_text))
+    if not m:
+        return [f"README: no sentence '{SENTENCE}'"]
+    cell, build, side = m.group(1), m.group(2), m.group(3)
+    fig, mk = float(m.group(4)) / 100, float(m.group(5)) / 100
+    side = ALIAS.get(side, side)
+    out = []
+    got = entries(doc)
+    missing = [f"{c} {b}" for c in DRIVERS for b in BUILDS if any((c, b, s) not in got for s in SIDES)]
+    if missing:
+        out.append(f"boost depth: not measured: {', '.join(missing)} (run {CMD})")
+    named = (cell, build, side)
+    if cell not in DRIVERS or build not in BUILDS or side not in SIDES:
+        return out + [f"README worst depth: {cell} {build}'s {m.group(3)} is no driver, build and boosted side"]
+    if named not in got:
+        return out + [f"README worst depth {cell} {build} {side}: not measured"]
+    e, sp = got[named]
+    above = [f"{k[0]} {k[1]}'s {k[2]} {v * 100:.2f} %" for k, (v, spk) in sorted(got.items(), key=lambda kv: -kv[1][0])
+             if v - e > TOL_POINTS + max(sp, spk)]
+    if above:
+        out.append(f"README worst depth: {cell} {build}'s {side} ({e * 100:.2f} % on the bench) is not the worst: "
+                   f"{', '.join(above)}")
+    slack = tolerance(sp) + ROUND_POINTS
+    if abs(fig - e) > slack:
+        out.append(f"README worst depth {cell} {build} {side}: README {fig * 100:.4g} %, bench {e * 100:.4g} % "
+                   f"({(fig - e) * 100:+.2f} points; allowed +-{slack * 100:.2f})")
+    if abs(mk - mark(cell)) > 1e-9:
+        out.append(f"README worst depth: mark {mk * 100:g} % is not the rubric's {mark(cell) * 100:g} % ({cell})")
+    return out
+
+
+def past_mark(doc: dict) -> list[str]:
+    """Every driver, build and side whose depth error on the bench is past its lab's mark beyond its tolerance (the
+    reference cells must meet the marks the students are graded on)."""
+    over = [f"{k[0]} {k[1]} {k[2]} {v * 100:.2f} % (+-{tolerance(spk) * 100:.2f})"
+            for k, (v, spk) in sorted(entries(doc).items()) if v - tolerance(spk) > mark(k[0])]
+    return [f"boost depth past the rubric's mark on the bench: {', '.join(over)}"] if over else []
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m ulvbootlabs.libcheck.boost_depth", description=__doc__.splitlines()[0])
+    ap.add_argument("-j", type=int, default=2, help="worker processes (one ngspice each)")
+    ap.add_argument("--compare-only", action="store_true", help=f"compare the README with {OUT.name}; no runs")
+    args = ap.parse_args(argv)
+    start = time.monotonic()
+    if not args.compare_only:
+        jobs = plan()
+        print(f"boost depth: {len(jobs)} runs on {args.j} workers", flush=True)
+        run(jobs, args.j)
+        print(f"boost depth: {OUT} in {time.monotonic() - start:.1f} s", flush=True)
+    bad = faults((ROOT / "README.md").read_text(), json.loads(OUT.read_text()))
+    print(f"boost depth: {len(bad)} README figures outside tolerance", *bad, sep="\n  ", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

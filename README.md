@@ -441,9 +441,13 @@ the checks it affects, never a traceback; a floating node (singular matrix) is s
 and said so. Times (2 cores, `taskset -c 2,3`, `-j 2`, both builds, on a machine shared with other jobs): lab4
 boot_ee 98 s, lab3 boot_conv 83 s, lab1 inv_16 62 s, lab2 clkbuf_16 59 s, the lab4 stub 78 s. `make tables`
 (56 benches, 4 jobs on 8 shared cores) 4.5-7 min; it regenerates the same files byte for byte.
-Reference results: every lab's reference scores full marks, both builds (`tests/test_grader.py` grades all six
-reference cells; the cells' READMEs give the sizing behind it). Worst depth: boot_ee fast's vn, 8.8 % off its
-charge balance (mark 10 %); its hold is above the 90 % mark (figures above). The lab 3 and 4
+Reference results: every lab's reference scores full marks as graded, both builds (`tests/test_grader.py` grades
+all six reference cells; the cells' READMEs give the sizing behind it); the fast boot_ee's hold is above the 90 %
+mark (figures above). The grader's depth mark compares each boost with a charge balance that it sweeps in 1-2 ns,
+too fast for the extraction's resistances (the taps' paths to the capacitors' bodies) to settle, so its depths are
+off. Settled, on the independent bench (`python -m ulvbootlabs.libcheck.boost_depth
+-j 2`): Worst depth: boot_conv sleep-lean's v1n, 12.4 % off its charge balance (mark 10 %), past the lab 3 mark: a
+row of `unmet.toml` until the grader settles its charge balance and the reference meets the mark. The lab 3 and 4
 stubs hold exactly the reference's devices (a test keeps them in step), so a completed stub can reach full marks.
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
