@@ -452,13 +452,14 @@ stubs hold exactly the reference's devices (a test keeps them in step), so a com
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
 The whole `.ci/run` on a fresh clone of main (2 cores, `taskset -c 2,3`, HOME an empty folder, this machine's
-packages already installed, nothing else running): **52 min 18 s** wall (3138 s), 507 passed, none skipped.
-`ulvbootlabs build` (28 cells with the static-state check at six cases and the drivers' energy step, abutment
-array twice merged, kit XOR) 749 s; `ulvbootlabs views` about 1200 s: the 56 characterizations about 460 s, then
-the independent bench on the Liberty (164 runs) 466 s, on the drivers' reports (65 runs) 247 s and on the junction
-report (12 runs and the limit) 27 s; the junction check, the block and the map about 130 s; the tests 911 s (the
-grader's reference, stub and planted-fault grades are most of it). `.ci/run` fails a run past the statement's
-60 minutes (`ulvbootlabs ci-time`); the run is within 8 minutes of it on 2 cores.
+packages already installed; another `.ci/run` on the machine's other six cores for its first 16 minutes): **30 min
+41 s** wall (1841 s), 684 passed, none skipped. `ulvbootlabs build` (28 cells with the static-state check at six
+cases and the drivers' energy step, abutment array twice merged, kit XOR) 450 s; `ulvbootlabs views` about 680 s:
+the 56 characterizations 218 s, then the independent bench 465 s: on the Liberty (164 runs) 176 s, on the drivers'
+reports (160 ladder runs, 8 static holds) 139 s, the README's sign-off figures (14 runs) 11 s, the boost depth (4
+drivers) 17 s and on the junction report (98 runs and the limit) 122 s; the set-up (venvs), the junction check, the
+block and the map about 175 s; the tests 532 s (the grader's reference, stub and planted-fault grades are most of
+it). `.ci/run` fails a run past the statement's 60 minutes (`ulvbootlabs ci-time`).
 
 ## Tests (`make test`)
 Stick parser errors (file:line:column), the Magic and gdstk back ends XOR-equal for every cell, the Hdl21 and CDL

@@ -9,7 +9,7 @@ finger's poly, drains joined to Y on li1 (inv_4) or li1 + met1 (inv_16), sources
 | inv_16 | 8 x 0.99 / 8 x 2.35 | 4 x 0.65 / 16 x 2.35 |
 
 (The sizes are those of `cells/inv_4/cell.toml` and `cells/inv_16/cell.toml`: if the library cell changes, the
-lab changes with it.) The hvt pull-up is ~14x weaker per um than the nfet at 0.45 V, hence the sleep-lean ratio.
+lab changes with it.) The hvt pull-up is ~12x weaker per um than the nfet at 0.45 V (tt 25 C, W 1 um), hence the sleep-lean ratio.
 
 **Start from** `labs/lab1/stub` (inv_4): fingers, gate strap and pins are there; the drains are not joined to Y.
 As given it scores low (15/100): DRC li.6 (a lone li1 piece) in the fast build, LVS fails, Y never switches,
