@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from ulvbootlabs import ROOT
 from ulvbootlabs.verify import extracted, junction, junction_limit, junction_report
 
 CASES = Path(__file__).parent / "cases"
@@ -90,3 +91,16 @@ def test_every_ramp_corner_keeps_its_own_time_at_the_longest_phase():
     assert len(ramp) == junction.EDGE_POINTS + 1 and abs(ramp[-1] - ramp[0] - junction.RAMP) < 1e-12
     short = [float(f"{x:.12g}") for x in t]
     assert not all(b > a for a, b in zip(short, short[1:]))
+
+
+def test_the_committed_report_must_regenerate_byte_for_byte(tmp_path):
+    """The junction stage's check: equal text passes; one changed figure, a missing report, or one byte more fail."""
+    md = (ROOT / "reports" / "junction.md").read_text()
+    committed = tmp_path / "junction.md"
+    committed.write_text(md)
+    assert junction_report.regenerates(md, committed, tmp_path / "new.md") == (True, "equal")
+    for planted in (md.replace("| 185 |", "| 186 |", 1), md + "\n"):
+        assert planted != md
+        ok, why = junction_report.regenerates(planted, committed, tmp_path / "new.md")
+        assert not ok and "differs" in why
+    assert not junction_report.regenerates(md, tmp_path / "none.md", tmp_path / "new.md")[0]

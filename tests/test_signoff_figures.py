@@ -17,6 +17,7 @@ import re
 import pytest
 
 from ulvbootlabs import ROOT
+from ulvbootlabs.libcheck import netlist as N
 from ulvbootlabs.libcheck import signoff_figures as S
 
 README = ROOT / "README.md"
@@ -318,13 +319,13 @@ def test_the_hold_nodes_are_the_output_devices_gates(doc):
     """vp is MP1's gate net and vn MN1's (the fast build's keeper MN8, also between Y and VGND, has its gate on x)."""
     nodes = doc["runs"][S.Job("hold", "boot_ee", "fast").key]["nodes"]
     spice = S.runs.EXT / "ulvb_fast__boot_ee.rc.spice"
-    fets = S._fets(spice)
-    gates = {S._net(f["g"]) for f in fets if {S._net(f["d"]), S._net(f["s"])} == {"Y", "VGND"}}
-    assert len(gates) == 2 and S._net(nodes["vn"]) in gates
-    keeper = (gates - {S._net(nodes["vn"])}).pop()
-    assert sum(f["w"] for f in fets if S._net(f["g"]) == keeper and "Y" in (S._net(f["d"]), S._net(f["s"]))) < \
-        sum(f["w"] for f in fets if S._net(f["g"]) == S._net(nodes["vn"]))
-    assert all(f["kind"] == "p" for f in fets if f["g"] == nodes["vp"])
+    fets = N.fets(spice.read_text().splitlines())
+    gates = {N.net(f.g) for f in fets if {N.net(f.d), N.net(f.s)} == {"Y", "VGND"}}
+    assert len(gates) == 2 and N.net(nodes["vn"]) in gates
+    keeper = (gates - {N.net(nodes["vn"])}).pop()
+    assert sum(f.w for f in fets if N.net(f.g) == keeper and "Y" in (N.net(f.d), N.net(f.s))) < \
+        sum(f.w for f in fets if N.net(f.g) == N.net(nodes["vn"]))
+    assert all(f.kind == "p" for f in fets if f.g == nodes["vp"])
 
 
 def test_the_output_devices_are_the_drawn_fingers(tmp_path):
@@ -338,15 +339,15 @@ def test_the_output_devices_are_the_drawn_fingers(tmp_path):
         for label, (model, w, n) in want.items():
             g = groups[label]
             w, n = ((0.65, 16) if label == "pull_down" else (1.0, 16)) if kit else (w, n)
-            assert [f["model"] for f in g["fingers"]] == [model] * n, (job.key, label)
-            assert [f["w"] for f in g["fingers"]] == pytest.approx([w] * n), (job.key, label)
-            assert all(abs(f["l"] - 0.15) < 1e-9 for f in g["fingers"]), (job.key, label)
-            assert all("Y" in (S._net(f["d"]), S._net(f["s"])) for f in g["fingers"])
+            assert [f.model for f in g["fingers"]] == [model] * n, (job.key, label)
+            assert [f.w for f in g["fingers"]] == pytest.approx([w] * n), (job.key, label)
+            assert all(abs(f.l - 0.15) < 1e-9 for f in g["fingers"]), (job.key, label)
+            assert all("Y" in (N.net(f.d), N.net(f.s)) for f in g["fingers"])
         if kit:
             assert groups["pull_down"]["net"] == groups["pull_up"]["net"] == "A"
         else:
             nodes = S.boosted_nodes(spice)
-            assert S._net(nodes["vn"]) == groups["pull_down"]["net"] and S._net(nodes["vp"]) == groups["pull_up"]["net"]
+            assert N.net(nodes["vn"]) == groups["pull_down"]["net"] and N.net(nodes["vp"]) == groups["pull_up"]["net"]
 
 
 def test_the_drive_runs_probe_the_output_gates(doc):
@@ -356,7 +357,7 @@ def test_the_drive_runs_probe_the_output_gates(doc):
             if job.build == "kit":
                 assert "levels" not in run and run[group]["gate"] == (S.VDD if group == "pull_down" else 0.0)
                 continue
-            assert S._net(run["levels"][level]["node"]) == run[group]["net"]
+            assert N.net(run["levels"][level]["node"]) == run[group]["net"]
             assert run[group]["gate"] == run["levels"][level]["peak"]
             assert 0 < run["levels"][level]["t_peak"] <= S.DRIVE_SPAN
 
@@ -374,7 +375,7 @@ def test_the_current_tolerance_covers_the_level_tolerance(doc):
 @pytest.mark.parametrize("text,value", [("0.99", 0.99), ("650000u", 0.65), ("1e+06u", 1.0), ("150000u", 0.15),
                                         ("5f", 5e-15), ("2meg", 2e6), ("3.3", 3.3)])
 def test_spice_numbers(text, value):
-    assert S.spice_number(text) == pytest.approx(value)
+    assert N.spice_number(text) == pytest.approx(value)
 
 
 def test_sig_round():

@@ -127,6 +127,13 @@ def test_a_preamble_edge_that_does_not_complete_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(static, "STATIC_PREAMBLE_PHASE", {"tt": 0.1, "ss": 2.0, "ff": 0.01})
     case = static.hold(cell, rc, name, "ss", 0.30, tmp_path / "short")
     assert not case.ok and "preamble edge 1 into A=0: Y" in case.why, case.why
+    # the other side, an output rise that does not complete: the sleep-lean inv_4's hvt pull-up at ss 0.30 V takes
+    # seconds, its pull-down well under 0.1 s; with 0.1 s levels only the edges into A=0 (Y rising) fail
+    inv = load(CELLS / "inv_4")
+    inv_name = inv.full_name("sleep-lean")
+    monkeypatch.setattr(static, "STATIC_PREAMBLE_PHASE", {"tt": 0.1, "ss": 0.1, "ff": 0.01})
+    case = static.hold(inv, BUILD / "ext" / f"{inv_name}.rc.spice", inv_name, "ss", 0.30, tmp_path / "inv")
+    assert not case.ok and "into A=0: Y" in case.why and "into A=1" not in case.why, case.why
     monkeypatch.undo()
     assert static.STATIC_PREAMBLE_PHASE["ss"] >= 200.0
     case = static.hold(cell, rc, name, "ss", 0.30, tmp_path / "long")

@@ -169,53 +169,22 @@ def plan() -> list[Job]:
 
 
 # ---- the netlist: x, the groups, the coupling devices -----------------------------------------------------------
-def net(node: str) -> str:
-    """The net of an R+C extraction's node (Magic names terminals <net>.t<k> and inner nodes <net>.n<k>)."""
-    return re.sub(r"\.[tn]\d+$", "", node)
-
-
-@dataclass(frozen=True)
-class Fet:
-    name: str
-    d: str
-    g: str
-    s: str
-    b: str
-    model: str
-    params: tuple[str, ...]
-    line: str
-
-    @property
-    def kind(self) -> str:
-        return "p" if "pfet" in self.model else "n"
-
-
-def fets(spice: Path) -> list[Fet]:
-    """The transistors of the bench's netlist copy (one element a line), in file order."""
-    out = []
-    for line in spice.read_text().splitlines():
-        f = line.split()
-        if len(f) >= 6 and f[0][0].upper() == "X" and "fet" in f[5]:
-            out.append(Fet(f[0], f[1], f[2], f[3], f[4], f[5], tuple(f[6:]), line))
-    return out
-
-
 SUPPLY = {"VPWR", "VGND", "VPB", "VNB"}
 
 
-def _terminals(devs: list[Fet], n: str) -> list[str]:
-    return sorted({t for f in devs for t in (f.d, f.g, f.s) if net(t) == n})
+def _terminals(devs: list[netlist.Fet], n: str) -> list[str]:
+    return sorted({t for f in devs for t in (f.d, f.g, f.s) if netlist.net(t) == n})
 
 
 def topology(spice: Path) -> dict:
     """x, and per side: the probe node, the group (net -> forced node), the coupling device and its group side."""
-    devs = fets(spice)
-    inv_p = {net(f.d) if net(f.s) == "VPWR" else net(f.s) for f in devs
-             if f.kind == "p" and net(f.g) == "A" and "VPWR" in (net(f.d), net(f.s))}
-    inv_n = {net(f.d) if net(f.s) == "VGND" else net(f.s) for f in devs
-             if f.kind == "n" and net(f.g) == "A" and "VGND" in (net(f.d), net(f.s))}
-    caps = [f for f in devs if net(f.d) == net(f.s) and net(f.d) not in SUPPLY]
-    plates = {net(f.g) for f in caps} | {net(f.d) for f in caps}
+    devs = netlist.fets(spice.read_text().splitlines())
+    inv_p = {netlist.net(f.d) if netlist.net(f.s) == "VPWR" else netlist.net(f.s) for f in devs
+             if f.kind == "p" and netlist.net(f.g) == "A" and "VPWR" in (netlist.net(f.d), netlist.net(f.s))}
+    inv_n = {netlist.net(f.d) if netlist.net(f.s) == "VGND" else netlist.net(f.s) for f in devs
+             if f.kind == "n" and netlist.net(f.g) == "A" and "VGND" in (netlist.net(f.d), netlist.net(f.s))}
+    caps = [f for f in devs if netlist.net(f.d) == netlist.net(f.s) and netlist.net(f.d) not in SUPPLY]
+    plates = {netlist.net(f.g) for f in caps} | {netlist.net(f.d) for f in caps}
     xs = sorted((inv_p & inv_n & plates) - {"Y"})
     if len(xs) != 1:
         raise DepthError(f"no single kick node (inverter from A onto a capacitor plate) in {spice}: {xs}")
@@ -223,26 +192,26 @@ def topology(spice: Path) -> dict:
     probes = boosted_nodes(spice)
     out: dict = {"x": _terminals(devs, x)[0], "x_net": x, "sides": {}}
     for side, kind in (("vp", "n"), ("vn", "p")):
-        start = net(probes[side])
+        start = netlist.net(probes[side])
         group, todo = [start], [start]
         while todo:
             cur = todo.pop()
             for f in devs:
-                if f.kind != kind or net(f.g) != "A" or cur not in (net(f.d), net(f.s)):
+                if f.kind != kind or netlist.net(f.g) != "A" or cur not in (netlist.net(f.d), netlist.net(f.s)):
                     continue
-                other = net(f.s) if net(f.d) == cur else net(f.d)
+                other = netlist.net(f.s) if netlist.net(f.d) == cur else netlist.net(f.d)
                 if other not in SUPPLY and other not in group and other not in ("A", "Y"):
                     group.append(other)
                     todo.append(other)
-        cps = [f for f in caps if (net(f.g) == x and net(f.d) in group) or (net(f.d) == x and net(f.g) in group)]
+        cps = [f for f in caps if (netlist.net(f.g) == x and netlist.net(f.d) in group) or (netlist.net(f.d) == x and netlist.net(f.g) in group)]
         if len(cps) != 1:
             raise DepthError(f"{side}: want one coupling device between {x} and the group {group}, found "
                              f"{[f.name for f in cps]} ({spice})")
         cb = cps[0]
-        gside = "channel" if net(cb.g) == x else "gate"
+        gside = "channel" if netlist.net(cb.g) == x else "gate"
         forced = {n: (probes[side] if n == start else _terminals(devs, n)[0]) for n in group}
         out["sides"][side] = {"probe": probes[side], "group": forced, "cap": cb.name, "cap_side": gside,
-                              "cap_net": net(cb.d) if gside == "channel" else net(cb.g),
+                              "cap_net": netlist.net(cb.d) if gside == "channel" else netlist.net(cb.g),
                               "edge": "rise" if kind == "n" else "fall", "rail": 0.0 if side == "vp" else VDD}
     return out
 

@@ -33,7 +33,6 @@ The comparison and its tolerances: junction_compare.py; the conditions: junction
 from __future__ import annotations
 
 import json
-import re
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -44,7 +43,7 @@ from .. import BUILD
 from ..tech import ALL_CORNERS, BUILDS
 from ..verify.models import section
 from ..verify.tools import ngspice
-from . import bench, deck as dk, junction_limit, runs, wave
+from . import bench, deck as dk, junction_limit, netlist, runs, wave
 
 OUT = BUILD / "libcheck" / "junction.json"
 WORK = BUILD / "libcheck" / "junction"
@@ -84,17 +83,12 @@ class Job:
         return WORK / f"{self.key.replace(' ', '_')}_{self.phase:g}{low}"
 
 
-def net(node: str) -> str:
-    """The extracted net of an R+C terminal: `a_1443_74.t0` -> `a_1443_74`."""
-    return re.sub(r"\.t\d+$", "", node)
-
-
 def diffusion_terminals(spice: Path, subckt: str) -> dict[str, str]:
     """Every terminal on a transistor's drain or source -> the diffusion it touches ('n', 'p' or 'np')."""
     kinds: dict[str, set] = {}
     for t in junction_limit.fets(spice, subckt):
-        for node in (t["d"], t["s"]):
-            kinds.setdefault(node, set()).add(t["kind"])
+        for node in (t.d, t.s):
+            kinds.setdefault(node, set()).add(t.kind)
     return {n: "".join(sorted(k)) for n, k in kinds.items()}
 
 
@@ -142,7 +136,7 @@ def measure(job: Job, folder: Path | None = None) -> dict:
     for t in sorted(terms):
         v = w[f"v(xdut.{t.lower()})"]
         lo, hi = float(v.min()), float(v.max())
-        e = nets.setdefault(net(t), {"kinds": "", "min": lo, "max": hi, "terminal_below": t, "terminal_above": t})
+        e = nets.setdefault(netlist.net(t), {"kinds": "", "min": lo, "max": hi, "terminal_below": t, "terminal_above": t})
         e["kinds"] = "".join(sorted(set(e["kinds"] + terms[t])))
         if lo < e["min"]:
             e["min"], e["terminal_below"] = lo, t

@@ -36,17 +36,9 @@ DIODES = {"n": "sky130_fd_pr__diode_pw2nd_05v5", "p": "sky130_fd_pr__diode_pd2nw
 OPTIONS = ".option gmin=1e-18 abstol=1e-18"
 
 
-def fets(spice: Path, subckt: str) -> list[dict]:
-    """The transistors of one subcircuit: nodes, model, and numeric parameters (w, l, ad, pd, as, ps)."""
-    _, body = netlist.cut(spice.read_text(), subckt)
-    out = []
-    for elem in body:
-        f = elem.split()
-        if f[0][0].upper() == "X" and len(f) > 5 and "fet" in f[5]:
-            par = {k.lower(): float(v) for k, v in (kv.split("=", 1) for kv in f[6:] if "=" in kv)}
-            out.append({"d": f[1], "g": f[2], "s": f[3], "b": f[4], "model": f[5], "kind": f[5].split("__")[1][0],
-                        **par})
-    return out
+def fets(spice: Path, subckt: str) -> list[netlist.Fet]:
+    """The transistors of one subcircuit."""
+    return netlist.fets(netlist.cut(spice.read_text(), subckt)[1])
 
 
 def netlists() -> list[tuple[Path, str]]:
@@ -61,10 +53,10 @@ def geometry(nls: list[tuple[Path, str]]) -> dict[str, dict]:
     for spice, subckt in nls:
         geo: dict[tuple[str, str], list[float]] = {}
         for t in fets(spice, subckt):
-            for node, a, p in ((t["d"], "ad", "pd"), (t["s"], "as", "ps")):
+            for node, a, p in ((t.d, "ad", "pd"), (t.s, "as", "ps")):
                 if node.lower() not in RAILS:
-                    g = geo.setdefault((t["kind"], node), [0.0, 0.0])
-                    g[0], g[1] = g[0] + t.get(a, 0.0), g[1] + t.get(p, 0.0)
+                    g = geo.setdefault((t.kind, node), [0.0, 0.0])
+                    g[0], g[1] = g[0] + t.num(a), g[1] + t.num(p)
         for (k, node), (a, p) in sorted(geo.items()):
             b = best[k]
             if a > b["area"]:
@@ -79,11 +71,11 @@ def output_devices(nls: list[tuple[Path, str]]) -> dict[str, dict]:
     out: dict[str, dict] = {}
     for spice, subckt in nls:
         for t in fets(spice, subckt):
-            if "Y" in (t["d"], t["s"]):
-                e = out.setdefault(f"{subckt} {t['model']}", {"w": 0.0, "l": t["l"]})
-                if abs(e["l"] - t["l"]) > 1e-9:
-                    raise bench.BenchError(f"{subckt}: output devices of {t['model']} with different L")
-                e["w"] += t["w"]
+            if "Y" in (t.d, t.s):
+                e = out.setdefault(f"{subckt} {t.model}", {"w": 0.0, "l": t.l})
+                if abs(e["l"] - t.l) > 1e-9:
+                    raise bench.BenchError(f"{subckt}: output devices of {t.model} with different L")
+                e["w"] += t.w
     return out
 
 

@@ -1,4 +1,5 @@
-"""The bench's own copy of a cell's netlist: one `.subckt` cut out of a file, its elements in a fixed order.
+"""The bench's own copy of a cell's netlist: one `.subckt` cut out of a file, its elements in a fixed order; and
+the bench's own reading of it: its transistors (fets) and the net of an R+C terminal (net).
 
 Magic writes the elements of an extraction in an order that varies between runs, and ngspice's last digits move
 with that order; so the copy sorts its element lines (by their text without the element name, the two nodes of a
@@ -8,6 +9,7 @@ capacitor in order) and numbers them afresh. The kit's netlist file holds every 
 from __future__ import annotations
 
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 
@@ -71,3 +73,59 @@ def copy(netlist: Path, name: str, folder: Path) -> tuple[Path, list[str]]:
     path.write_text(f"* {name} from {netlist.name}, elements sorted by ulvbootlabs.libcheck\n"
                     + canonical(name, ports, body))
     return path, ports
+
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text: str) -> float:
+    """A SPICE number with its scale suffix: '0.99' -> 0.99, '650000u' -> 0.65, '1e+06u' -> 1.0 (the kit's netlist
+    writes its widths so; under the models' `.option scale=1e-6` both mean um)."""
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
+
+
+def net(node: str) -> str:
+    """The net of an R+C extraction's node: Magic names device terminals <net>.t<k> and inner nodes <net>.n<k>."""
+    return re.sub(r"\.[tn]\d+$", "", node)
+
+
+@dataclass(frozen=True)
+class Fet:
+    """One transistor: its instance name, terminals, model (the kit's name) and parameters as written."""
+    name: str
+    d: str
+    g: str
+    s: str
+    b: str
+    model: str
+    params: str
+
+    @property
+    def kind(self) -> str:
+        return "p" if "pfet" in self.model else "n"
+
+    def num(self, key: str) -> float:
+        """A numeric parameter (w, l, ad, pd, as, ps, ...), 0 when absent."""
+        return next((spice_number(p.split("=", 1)[1]) for p in self.params.split()
+                     if p.lower().startswith(f"{key}=")), 0.0)
+
+    @property
+    def w(self) -> float:
+        return self.num("w")
+
+    @property
+    def l(self) -> float:
+        return self.num("l")
+
+
+def fets(lines: list[str]) -> list[Fet]:
+    """The transistors among element lines (a subcircuit's body, or a netlist copy's lines), in their order."""
+    out = []
+    for line in lines:
+        f = line.split()
+        if len(f) >= 6 and f[0][0].upper() == "X" and "fet" in f[5]:
+            out.append(Fet(f[0], f[1], f[2], f[3], f[4], f[5], " ".join(f[6:])))
+    return out

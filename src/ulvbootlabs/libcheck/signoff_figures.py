@@ -123,7 +123,7 @@ from .. import BUILD, ROOT
 from ..tech import BUILDS, CORNERS, VDD
 from ..verify.models import section
 from ..verify.tools import ngspice
-from . import bench, runs, wave
+from . import bench, netlist, runs, wave
 from . import deck as dk
 from .ladders import SEG_C
 
@@ -288,61 +288,13 @@ def measure_decap(job: Job, folder: Path) -> dict:
 
 
 # ---- (c) boost hold -----------------------------------------------------------------------------------------------
-def _net(node: str) -> str:
-    """The net of an R+C extraction's node: Magic names device terminals <net>.t<k> and inner nodes <net>.n<k>."""
-    return re.sub(r"\.[tn]\d+$", "", node)
-
-
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text: str) -> float:
-    """A SPICE number with its scale suffix: '0.99' -> 0.99, '650000u' -> 0.65, '1e+06u' -> 1.0 (the kit's netlist
-    writes its widths so; under the models' `.option scale=1e-6` both mean um)."""
-    m = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
-    if not m:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
-
-
-def _param(fields: list[str], name: str) -> float:
-    return next((spice_number(p.split("=", 1)[1]) for p in fields if p.lower().startswith(f"{name}=")), 0.0)
-
-
-def _fets(spice: Path) -> list[dict]:
-    """The transistors of the bench's netlist copy: d, g, s, b (nodes), kind (n/p), w and l (um), model (the kit's
-    name) and params (the instance's parameters as written)."""
-    out = []
-    for line in spice.read_text().splitlines():
-        f = line.split()
-        if not f or f[0][0].upper() != "X" or len(f) < 6:
-            continue
-        model = f[5]
-        if "fet" not in model:
-            continue
-        out.append({"d": f[1], "g": f[2], "s": f[3], "b": f[4], "kind": "p" if "pfet" in model else "n",
-                    "w": _param(f[6:], "w"), "l": _param(f[6:], "l"), "model": model, "params": " ".join(f[6:])})
-    return out
-
-
 def boosted_nodes(spice: Path) -> dict[str, str]:
-    """vp: the gate of the pfets between Y and VPWR; vn: of the nfets between Y and VGND, the gate net with the most
-    width (not a keeper's). Each as the output device's gate terminal first in name order."""
-    fets = _fets(spice)
-    out = {}
-    for label, kind, rail in (("vp", "p", "VPWR"), ("vn", "n", "VGND")):
-        width: dict[str, float] = {}
-        terms: dict[str, list[str]] = {}
-        for f in fets:
-            if f["kind"] == kind and {_net(f["d"]), _net(f["s"])} == {"Y", rail}:
-                g = _net(f["g"])
-                width[g] = width.get(g, 0.0) + f["w"]
-                terms.setdefault(g, []).append(f["g"])
-        if not width:
-            raise FigureError(f"no {kind}fet between Y and {rail} in {spice}")
-        net = max(sorted(width), key=lambda n: width[n])
-        out[label] = sorted(terms[net])[0]
-    return out
+    """vp: the gate of the output pfets (between Y and VPWR); vn: of the output nfets (between Y and VGND), the gate
+    net with the most width (not a keeper's): output_groups. Each as the output device's gate terminal first in
+    name order."""
+    groups = output_groups(spice)
+    return {label: sorted(f.g for f in groups[group]["fingers"])[0]
+            for label, group in (("vp", "pull_up"), ("vn", "pull_down"))}
 
 
 def measure_hold(job: Job, folder: Path) -> dict:
@@ -420,18 +372,18 @@ def measure_ss_ratio(job: Job, folder: Path) -> dict:
 # ---- (f) output drive ---------------------------------------------------------------------------------------------
 def output_groups(spice: Path) -> dict[str, dict]:
     """The output devices of a netlist: "pull_down" the nfets between Y and VGND, "pull_up" the pfets between Y and
-    VPWR, each only those on the gate net with the most width (not a keeper's): {net, fingers (each _fets' dict)}."""
-    fets = _fets(spice)
+    VPWR, each only those on the gate net with the most width (not a keeper's): {net, fingers (netlist.Fet)}."""
+    fets = netlist.fets(spice.read_text().splitlines())
     out = {}
     for label, kind, rail in (("pull_down", "n", "VGND"), ("pull_up", "p", "VPWR")):
-        on = [f for f in fets if f["kind"] == kind and {_net(f["d"]), _net(f["s"])} == {"Y", rail}]
+        on = [f for f in fets if f.kind == kind and {netlist.net(f.d), netlist.net(f.s)} == {"Y", rail}]
         if not on:
             raise FigureError(f"no {kind}fet between Y and {rail} in {spice}")
         width: dict[str, float] = {}
         for f in on:
-            width[_net(f["g"])] = width.get(_net(f["g"]), 0.0) + f["w"]
+            width[netlist.net(f.g)] = width.get(netlist.net(f.g), 0.0) + f.w
         net = max(sorted(width), key=lambda n: width[n])
-        out[label] = {"net": net, "fingers": [f for f in on if _net(f["g"]) == net]}
+        out[label] = {"net": net, "fingers": [f for f in on if netlist.net(f.g) == net]}
     return out
 
 
@@ -480,31 +432,30 @@ def measure_drive(job: Job, folder: Path) -> dict:
     if job.build == "kit":
         gates = {"pull_down": VDD, "pull_up": 0.0}
     else:
-        nodes = {k: sorted(f["g"] for f in groups[g]["fingers"])[0]
-                 for k, g in (("vn", "pull_down"), ("vp", "pull_up"))}
+        nodes = {k: sorted(f.g for f in groups[g]["fingers"])[0] for k, g in (("vn", "pull_down"), ("vp", "pull_up"))}
         res["levels"] = _boost_levels(d, nodes, folder)
         gates = {"pull_down": res["levels"]["vn"]["peak"], "pull_up": res["levels"]["vp"]["peak"]}
     devs, index = [], {}
     for label, g in groups.items():
-        kind = g["fingers"][0]["kind"]
+        kind = g["fingers"][0].kind
         more = 1.0 if kind == "n" else -1.0          # the gate's direction of more drive
         for step in (0.0, 1.0, -1.0):
             index[(label, step)] = (len(devs), len(devs) + len(g["fingers"]))
-            devs += [{"kind": kind, "model": f["model"], "params": f["params"],
+            devs += [{"kind": kind, "model": f.model, "params": f.params,
                       "gate": gates[label] + more * step * DRIVE_DV} for f in g["fingers"]]
-        models, lengths = {f["model"] for f in g["fingers"]}, {f["l"] for f in g["fingers"]}
+        models, lengths = {f.model for f in g["fingers"]}, {f.l for f in g["fingers"]}
         if len(models) == 1 and len(lengths) == 1:
             index[(label, "one")] = (len(devs), len(devs) + 1)
             devs.append({"kind": kind, "model": models.pop(), "gate": gates[label],
-                         "params": f"w={sum(f['w'] for f in g['fingers']):.6g} l={lengths.pop():.6g}"})
+                         "params": f"w={sum(f.w for f in g['fingers']):.6g} l={lengths.pop():.6g}"})
     cur = dc_currents(devs, CORNER, folder, "drive_dc")
     for label, g in groups.items():
         total = {k: sum(cur[a:b]) for k, (a, b) in index.items() if k[0] == label}
         i0 = total[(label, 0.0)]
         fg = g["fingers"]
-        res[label] = {"net": g["net"], "fingers": len(fg), "w": sum(f["w"] for f in fg),
-                      "widths": sorted({f["w"] for f in fg}), "l": sorted({f["l"] for f in fg}),
-                      "model": sorted({f["model"].removeprefix("sky130_fd_pr__") for f in fg}),
+        res[label] = {"net": g["net"], "fingers": len(fg), "w": sum(f.w for f in fg),
+                      "widths": sorted({f.w for f in fg}), "l": sorted({f.l for f in fg}),
+                      "model": sorted({f.model.removeprefix("sky130_fd_pr__") for f in fg}),
                       "gate": gates[label], "current": i0,
                       "sensitivity": (total[(label, 1.0)] - total[(label, -1.0)]) / (2 * DRIVE_DV * i0),
                       "one_device": total.get((label, "one"))}

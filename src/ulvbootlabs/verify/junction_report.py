@@ -251,6 +251,12 @@ def report_markdown(rows: list[Row], limit: float, derivation: str, notes: list[
     return "\n".join(out) + "\n"
 
 
+def regenerates(md: str, committed: Path, written: Path) -> tuple[bool, str]:
+    """The committed report against the one just written: equal byte for byte, or a failed check naming both."""
+    same = committed.exists() and committed.read_text() == md
+    return same, "equal" if same else f"{committed} differs from {written} (make junction writes it)"
+
+
 def main(argv: list[str] | None = None) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="python -m ulvbootlabs.verify.junction",
@@ -274,10 +280,8 @@ def main(argv: list[str] | None = None) -> int:
     out.write_text(md)  # no run times in it: it regenerates byte for byte
     print(md)
     print(f"Total run time {time.time() - t0:.0f} s.", flush=True)
-    committed = ROOT / "reports" / "junction.md"
-    same = committed.exists() and committed.read_text() == md
-    checks = {unmet.check_id("junction", "library", "reports/junction.md regenerates byte for byte"): (
-        same, "equal" if same else f"differs from {out} (make junction writes it)")}
+    checks = {unmet.check_id("junction", "library", "reports/junction.md regenerates byte for byte"):
+              regenerates(md, ROOT / "reports" / "junction.md", out)}
     for key in sorted({(r.cell, r.build) for r in rows} | {(n["cell"], n["build"]) for n in notes}):
         rs = [r for r in rows if (r.cell, r.build) == key]
         ns = [n for n in notes if (n["cell"], n["build"]) == key]
