@@ -81,7 +81,6 @@ Time: the 4 runs (a driver transient and four charge decks each) took 16.4-19.7 
 """
 from __future__ import annotations
 
-import argparse
 import json
 import re
 import shutil
@@ -524,10 +523,7 @@ def past_mark(doc: dict) -> list[str]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m ulvbootlabs.libcheck.boost_depth", description=__doc__.splitlines()[0])
-    ap.add_argument("-j", type=int, default=2, help="worker processes (one ngspice each)")
-    ap.add_argument("--compare-only", action="store_true", help=f"compare the README with {OUT.name}; no runs")
-    args = ap.parse_args(argv)
+    args = runs.report_bench_args(argv, "python -m ulvbootlabs.libcheck.boost_depth", __doc__, OUT)
     start = time.monotonic()
     if not args.compare_only:
         jobs = plan()

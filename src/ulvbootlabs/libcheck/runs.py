@@ -204,14 +204,10 @@ def load_saved(out: Path = OUT) -> dict[str, dict]:
     return {p.stem: json.loads(p.read_text()) for p in sorted(out.glob("*.json"))}
 
 
-def report_bench_args(argv: list[str] | None, prog: str, doc: str, out: Path, out_all: Path | None = None,
-                      every: str = ""):
-    """The command line of a report's bench: -j, --compare-only (compare the report with the saved out; no runs);
-    with out_all also --all (`every`, into out_all)."""
+def report_bench_args(argv: list[str] | None, prog: str, doc: str, out: Path):
+    """The command line of a report's bench: -j, --compare-only (compare the report with the saved out; no runs)."""
     import argparse
     ap = argparse.ArgumentParser(prog=prog, description=doc.splitlines()[0])
     ap.add_argument("-j", type=int, default=2, help="worker processes (one ngspice each)")
-    if out_all is not None:
-        ap.add_argument("--all", action="store_true", help=f"{every}, into {out_all.name}")
     ap.add_argument("--compare-only", action="store_true", help=f"compare the report with {out.name}; no runs")
     return ap.parse_args(argv)

@@ -108,7 +108,6 @@ from run to run.
 """
 from __future__ import annotations
 
-import argparse
 import json
 import math
 import re
@@ -738,11 +737,7 @@ def faults(readme_text: str, doc: dict, deck_text: str | None = None) -> list[st
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m ulvbootlabs.libcheck.signoff_figures",
-                                 description=__doc__.splitlines()[0])
-    ap.add_argument("-j", type=int, default=2, help="worker processes (one ngspice each)")
-    ap.add_argument("--compare-only", action="store_true", help=f"compare the README with {OUT.name}; no runs")
-    args = ap.parse_args(argv)
+    args = runs.report_bench_args(argv, "python -m ulvbootlabs.libcheck.signoff_figures", __doc__, OUT)
     start = time.monotonic()
     if not args.compare_only:
         jobs = plan()
