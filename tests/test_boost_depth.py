@@ -1,13 +1,12 @@
-"""The README's worst boosted-node depth against the independent bench (ulvbootlabs.libcheck.boost_depth, whose doc
-states the method, its equivalence with the grader's charge balance and the tolerance with its reasons).
+"""The boost depth against the statement's mark on the independent bench (ulvbootlabs.libcheck.boost_depth, whose doc
+states the method and the tolerances with their reasons), and the README's depth table against that bench.
 
 Reads build/libcheck/boost_depth.json, written by `python -m ulvbootlabs.libcheck.boost_depth -j 2`; without it every
-test fails and names the command. The real README must agree. The planted faults are made on a copy of the
-README's text whose "Worst depth" sentence first names the bench's own worst entry with the bench's figure (printed
-as the README prints it), so each plant is the only disagreement with it: the figure x2 and x0.5, the tolerance just
-inside and just past on both sides (for every entry), another driver, build or side named as the worst, a mark
-other than the rubric's, the sentence missing, a run missing; and, on copies of the bench's results, an entry past
-the rubric's mark by just more and just less than its tolerance.
+test fails and names the command. The real README must agree. The planted faults are made on a copy of the README
+whose depth table is regenerated from the bench (boost_depth.table), so each plant is the only disagreement: every
+figure x2 and x0.5, every figure just inside and just past its tolerance above and below, the two sides of a driver
+swapped, two drivers' rows swapped, a row missing or twice, the table missing, a run missing; and, on copies of the
+bench's results, every side's peak just inside and just past the mark, too shallow and too deep.
 """
 import copy
 import json
@@ -19,7 +18,7 @@ from ulvbootlabs import ROOT
 from ulvbootlabs.libcheck import boost_depth as D
 
 README = ROOT / "README.md"
-STEP = 0.0001  # 0.01 percentage points: "just" inside / past a tolerance
+STEP = 1e-4  # "just" inside / past: 0.01 % of the figure, or 0.0001 of the ratio
 
 
 def load() -> dict:
@@ -39,54 +38,53 @@ def entries(doc: dict) -> dict:
     return got
 
 
-def worst(doc: dict) -> tuple[str, str, str]:
-    got = entries(doc)
-    return max(got, key=lambda k: got[k][0])
-
-
-def plant(text: str, entry: tuple[str, str, str], pct: str, mark: str | None = None, side: str | None = None) -> str:
-    """The README's text (white space flattened, as faults reads it) with its "Worst depth" sentence naming `entry`
-    (cell, build, side) with the figure `pct` (as printed, in %)."""
-    t = D.flat(text)
-    m = D.WORST_RE.search(t)
-    assert m, f"the README has no sentence '{D.SENTENCE}'"
-    cell, build, s = entry
-    new = (f"Worst depth: {cell} {build}'s {side or s}, {pct} % off its charge balance "
-           f"(mark {mark if mark is not None else m.group(5)} %)")
-    return t[:m.start()] + new + t[m.end():]
-
-
-def figure_faults(bad: list[str], entry: tuple[str, str, str]) -> list[str]:
-    """The faults about the named entry's figure (not about which entry is the worst, nor the mark)."""
-    cell, build, side = entry
-    return [f for f in bad if f.startswith(f"README worst depth {cell} {build} {side}: README ")]
-
-
-def not_worst(bad: list[str]) -> list[str]:
-    return [f for f in bad if "is not the worst" in f]
+def with_table(text: str, table: str) -> str:
+    """The README's text with its depth table (the first table after the heading) replaced by `table`."""
+    at = text.index(D.HEADING)
+    start = text.index("\n|", at) + 1
+    end = start
+    while end < len(text) and text[end] == "|":
+        end = text.index("\n", end) + 1
+    return text[:start] + table + "\n" + text[end:]
 
 
 @pytest.fixture(scope="module")
 def agreeing(doc) -> str:
-    """The README with its sentence naming the bench's worst entry and the bench's figure (to 0.1 %)."""
-    w = worst(doc)
-    return plant(README.read_text(), w, f"{entries(doc)[w][0] * 100:.1f}")
+    return with_table(README.read_text(), D.table(doc))
 
 
-# ---- the real README --------------------------------------------------------------------------------------------
-def test_readme_worst_depth_agrees_with_the_bench(doc):
+def set_row(text: str, key: tuple[str, str, str], figs: dict) -> str:
+    """The text with one row of the table rewritten from SI figures (its label kept)."""
+    cell, build, side = key
+    return re.sub(rf"^\| {cell} \| {build} \| {D.probe_name(cell, side)} \|.*$",
+                  D.row_text(cell, build, side, figs).replace("\\", "\\\\"), text, count=1, flags=re.M)
+
+
+def bench_figs(doc, key) -> dict:
+    cell, build, side = key
+    return D.figures(doc["runs"][f"{cell} {build}"][side])
+
+
+def figure_faults(bad: list[str], key, col: str) -> list[str]:
+    cell, build, side = key
+    return [f for f in bad if f.startswith(f"README depth table {cell} {build} {side} {col}:")]
+
+
+# ---- the real README and the bench's own runs -------------------------------------------------------------------
+def test_readme_depth_table_agrees_with_the_bench(doc):
     bad = D.faults(README.read_text(), doc)
-    assert bad == [], f"the README's worst depth disagrees with the independent bench ({D.CMD}):\n" + "\n".join(bad)
+    assert bad == [], f"the README's depth table disagrees with the independent bench ({D.CMD}):\n" + "\n".join(bad)
 
 
 def test_bench_ran_every_driver_build_and_side_at_the_graders_conditions(doc):
     c = doc["conditions"]
     assert (c["corner"], c["vdd"], c["extraction"]) == ("tt", 0.45, "rc")
-    got = entries(doc)
-    for (cell, build, side), (e, spread) in got.items():
+    for (cell, build, side), (e, spread) in entries(doc).items():
         r = doc["runs"][f"{cell} {build}"][side]
-        assert r["xe"] > 0 and r["xm"] > 0, (cell, build, side)
-        assert e == pytest.approx(abs(r["xm"] - r["xe"]) / r["xe"], rel=1e-6)
+        assert r["xm"] > 0 and r["naive"] > 0 and r["xe"] > 0, (cell, build, side)
+        assert r["naive"] == pytest.approx(0.45 * r["cb"] / (r["cb"] + r["cpar"]), rel=1e-6)
+        assert e == pytest.approx(abs(r["xm"] - r["naive"]) / r["naive"], rel=1e-6)
+        assert r["ratio"] == pytest.approx(r["xm"] / r["naive"], rel=1e-6)
         assert spread >= 0
     # each group as the rubric describes it (found on the bench from the netlist, precharges read off its
     # transient): as many nodes, precharged to the same rails, the same edge and kick
@@ -101,81 +99,90 @@ def test_bench_ran_every_driver_build_and_side_at_the_graders_conditions(doc):
             assert r["edge"] == spec["edge"], (key, side)
 
 
-def test_mark_is_the_rubrics():
+def test_mark_is_the_statements_ten_percent():
     assert D.mark("boot_conv") == D.mark("boot_ee") == 0.1
+    assert D.check_name("boot_ee", "vp") == "vp depth within 10 % of VDD*Cb/(Cb+Cpar)"
+    assert D.check_name("boot_conv", "vn") == "v1n depth within 10 % of VDD*Cb/(Cb+Cpar)"
 
 
-# ---- planted faults on the README's text ----------------------------------------------------------------------
-def test_agreeing_copy_has_no_figure_or_worst_fault(doc, agreeing):
+# ---- planted faults on the README's table -----------------------------------------------------------------------
+def test_agreeing_copy_has_no_fault(doc, agreeing):
     assert D.faults(agreeing, doc) == []
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
-def test_figure_scaled_is_caught(doc, agreeing, factor):
-    w = worst(doc)
-    e = entries(doc)[w][0]
-    bad = D.faults(plant(agreeing, w, f"{e * factor * 100:.1f}"), doc)
-    assert figure_faults(bad, w), bad
+def test_every_figure_scaled_is_caught(doc, agreeing, factor):
+    for key in entries(doc):
+        for col in D.COLUMNS:
+            f = bench_figs(doc, key)
+            f[col] *= factor
+            bad = D.faults(set_row(agreeing, key, f), doc)
+            assert figure_faults(bad, key, col), (key, col, bad)
 
 
 @pytest.mark.parametrize("sign", [+1, -1])
 @pytest.mark.parametrize("inside", [True, False])
-def test_tolerance_edges_every_entry(doc, agreeing, sign, inside):
-    """For every entry named with a figure just inside / just past its tolerance (TOL_POINTS + its spread + the
-    README's rounding), above and below the bench's: only the figure check is looked at."""
-    for entry, (e, spread) in entries(doc).items():
-        slack = D.tolerance(spread) + D.ROUND_POINTS
-        fig = e + sign * (slack - STEP if inside else slack + STEP)
-        if fig <= 0:
-            continue
-        bad = figure_faults(D.faults(plant(agreeing, entry, f"{fig * 100:.4f}"), doc), entry)
-        assert (bad == []) == inside, (entry, fig, bad)
+def test_tolerance_edges_every_figure(doc, agreeing, sign, inside):
+    """Every figure of every row printed just inside / just past its tolerance plus the rounding, above and below
+    the bench's: only that figure is looked at (printed to 8 decimals)."""
+    for key in entries(doc):
+        for col in D.COLUMNS:
+            rel, ab, rnd, scale = D.TOL[col]
+            want = bench_figs(doc, key)[col] * scale
+            slack = rel * abs(want) + ab + rnd
+            printed = want + sign * slack * (1 - STEP if inside else 1 + STEP)
+            cell, build, side = key
+            row = D.row_text(cell, build, side, bench_figs(doc, key))
+            cells = row[2:-2].split(" | ")
+            cells[3 + D.COLUMNS.index(col)] = f"{printed:.8f}"
+            text = re.sub(rf"^\| {cell} \| {build} \| {D.probe_name(cell, side)} \|.*$",
+                          "| " + " | ".join(cells) + " |", agreeing, count=1, flags=re.M)
+            bad = figure_faults(D.faults(text, doc), key, col)
+            assert (bad == []) == inside, (key, col, printed, want, bad)
 
 
-def test_another_entry_named_as_the_worst_is_caught(doc, agreeing):
-    got = entries(doc)
-    w = worst(doc)
-    told = 0
-    for entry, (e, spread) in got.items():
-        if entry == w:
-            continue
-        bad = D.faults(plant(agreeing, entry, f"{e * 100:.1f}"), doc)
-        apart = got[w][0] - e > D.TOL_POINTS + max(spread, got[w][1])
-        assert bool(not_worst(bad)) == apart, (entry, bad)
-        assert figure_faults(bad, entry) == [], bad  # its figure is the bench's: only the ranking is wrong
-        told += apart
-    assert told >= 1, "no entry is told apart from the worst: the planted ranking faults test nothing"
+def test_two_sides_swapped_are_caught(doc, agreeing):
+    for cell in D.DRIVERS:
+        for build in ("fast", "sleep-lean"):
+            text = set_row(agreeing, (cell, build, "vp"), bench_figs(doc, (cell, build, "vn")))
+            text = set_row(text, (cell, build, "vn"), bench_figs(doc, (cell, build, "vp")))
+            bad = D.faults(text, doc)
+            assert any(f.startswith(f"README depth table {cell} {build} v") for f in bad), (cell, build, bad)
 
 
-def test_boot_conv_schematic_side_names_are_accepted(doc, agreeing):
-    """boot_conv's boosted gates are v1p / v1n in its schematic: the sentence may name them so."""
+def test_two_drivers_swapped_are_caught(doc, agreeing):
     for build in ("fast", "sleep-lean"):
-        for side, alias in (("vp", "v1p"), ("vn", "v1n")):
-            entry = ("boot_conv", build, side)
-            e = entries(doc)[entry][0]
-            bad = D.faults(plant(agreeing, entry, f"{e * 100:.1f}", side=alias), doc)
-            assert figure_faults(bad, entry) == [], bad
+        for side in D.SIDES:
+            a, b = ("boot_conv", build, side), ("boot_ee", build, side)
+            text = set_row(set_row(agreeing, a, bench_figs(doc, b)), b, bench_figs(doc, a))
+            bad = D.faults(text, doc)
+            assert any(f.startswith(f"README depth table boot_conv {build} {side}") for f in bad), bad
+            assert any(f.startswith(f"README depth table boot_ee {build} {side}") for f in bad), bad
+
+
+def test_missing_row_is_caught(doc, agreeing):
+    for key in entries(doc):
+        cell, build, side = key
+        text = re.sub(rf"^\| {cell} \| {build} \| {D.probe_name(cell, side)} \|.*\n", "", agreeing, count=1,
+                      flags=re.M)
+        assert f"README depth table: no row for {cell} {build} {side}" in D.faults(text, doc)
+
+
+def test_row_twice_is_caught(doc, agreeing):
+    m = D.ROW_RE.search(agreeing, agreeing.index(D.HEADING))
+    text = agreeing[:m.end()] + "\n" + m.group(0) + agreeing[m.end():]
+    bad = D.faults(text, doc)
+    assert len(bad) == 1 and "twice" in bad[0], bad
 
 
 def test_unknown_side_is_caught(doc, agreeing):
-    bad = D.faults(plant(agreeing, ("boot_ee", "fast", "vx"), "1.0"), doc)
-    assert any("is no driver, build and boosted side" in f for f in bad), bad
+    text = re.sub(r"^\| boot_ee \| fast \| vp \|", "| boot_ee | fast | vx |", agreeing, count=1, flags=re.M)
+    bad = D.faults(text, doc)
+    assert any("vx is no driver, build and boosted side" in f for f in bad), bad
 
 
-def test_other_mark_is_caught(doc, agreeing):
-    w = worst(doc)
-    bad = D.faults(plant(agreeing, w, f"{entries(doc)[w][0] * 100:.1f}", mark="20"), doc)
-    assert any("is not the rubric's" in f for f in bad), bad
-
-
-def test_missing_sentence_is_caught(doc, agreeing):
-    text = D.WORST_RE.sub("Worst depth: see the grader.", agreeing)
-    assert D.faults(text, doc) == [f"README: no sentence '{D.SENTENCE}'"]
-
-
-def test_reworded_sentence_is_caught(doc, agreeing):
-    text = re.sub(r"off its charge balance", "off its expected level", agreeing)
-    assert D.faults(text, doc) == [f"README: no sentence '{D.SENTENCE}'"]
+def test_missing_heading_is_caught(doc, agreeing):
+    assert D.faults(agreeing.replace(D.HEADING, "Depth"), doc) == [f"README: no section '{D.HEADING}'"]
 
 
 @pytest.mark.parametrize("key", ["boot_conv fast", "boot_conv sleep-lean", "boot_ee fast", "boot_ee sleep-lean"])
@@ -186,31 +193,44 @@ def test_missing_run_is_caught(doc, agreeing, key):
     assert any(f.startswith("boost depth: not measured") and key in f and D.CMD in f for f in bad), bad
 
 
-def test_missing_side_is_caught(doc, agreeing):
-    d = copy.deepcopy(doc)
-    del d["runs"]["boot_ee fast"]["vn"]
-    bad = D.faults(agreeing, d)
-    assert any(f.startswith("boost depth: not measured") and "boot_ee fast" in f for f in bad), bad
-
-
 def test_no_bench_file_is_a_fail_naming_the_command(tmp_path, monkeypatch):
     monkeypatch.setattr(D, "OUT", tmp_path / "boost_depth.json")
     with pytest.raises(pytest.fail.Exception, match=re.escape(D.CMD)):
         load()
 
 
-# ---- the mark, on copies of the bench's results ---------------------------------------------------------------
-@pytest.mark.parametrize("inside", [True, False])
-def test_entry_past_the_mark_by_its_tolerance(doc, agreeing, inside):
-    """Every entry set just inside / just past mark + its tolerance (the others below the mark) is (not) flagged."""
-    for key, res in doc["runs"].items():
-        for side in D.SIDES:
-            d = copy.deepcopy(doc)
-            for r in d["runs"].values():
-                for s in D.SIDES:
-                    r[s]["error"] = min(r[s]["error"], 0.05)
-            r = d["runs"][key][side]
-            cell = key.split()[0]
-            r["error"] = D.mark(cell) + D.tolerance(r["spread"]) + (-STEP if inside else STEP)
-            bad = D.past_mark(d)
-            assert (bad == []) == inside, (key, side, bad)
+# ---- the statement's mark, on copies of the bench's results ----------------------------------------------------
+@pytest.mark.parametrize("deep", [False, True], ids=["too-shallow", "too-deep"])
+@pytest.mark.parametrize("inside", [True, False], ids=["inside", "past"])
+def test_mark_just_inside_and_past_on_both_sides(doc, inside, deep):
+    """Every side's peak set just inside / just past 10 % of VDD*Cb/(Cb+Cpar), short of it and beyond it: the verdict
+    of that side follows, and no other side's changes."""
+    for key in entries(doc):
+        cell, build, side = key
+        d = copy.deepcopy(doc)
+        r = d["runs"][f"{cell} {build}"][side]
+        off = D.mark(cell) + (-STEP if inside else STEP)
+        r["xm"] = r["naive"] * (1 + off if deep else 1 - off)
+        got = D.verdicts(d)
+        assert got[key][0] == inside, (key, got[key])
+        base = D.verdicts(doc)
+        assert {k: v[0] for k, v in got.items() if k != key} == {k: v[0] for k, v in base.items() if k != key}
+
+
+@pytest.mark.parametrize("old,new,what", [
+    (r"each reaches (\S+) to (\S+) of it", r"each reaches 0.50 to \2 of it", "peaks reach"),
+    (r"each reaches (\S+) to (\S+) of it", r"each reaches \1 to 1.04 of it", "peaks reach"),
+    (r"is within (\S+) mV of every peak", "is within 5 mV of every peak", "within 5 mV"),
+    (r"is within (\S+) mV of every peak", "is within 30 mV of every peak", "within 30 mV"),
+    (r"where VDD\*Cb/\(Cb\+Cpar\) is (\S+)-(\S+) mV away", r"where VDD*Cb/(Cb+Cpar) is 60-\2 mV away", "60-"),
+    (r"where VDD\*Cb/\(Cb\+Cpar\) is (\S+)-(\S+) mV away", r"where VDD*Cb/(Cb+Cpar) is \1-340 mV away", "-340"),
+    (r"each reaches (\S+) to (\S+) of it", "each reaches most of it", "no sentence"),
+])
+def test_summary_sentences_against_the_bench(doc, agreeing, old, new, what):
+    """The sentences that sum the table up: the real ones agree (test_agreeing_copy_has_no_fault); a ratio range
+    that does not bound the bench's, a peak-to-balance bound that does not hold or is loose, a distance range that
+    does not hold or is loose, and a missing sentence are caught."""
+    text = re.sub(old, new, " ".join(agreeing.split()), count=1)
+    assert text != " ".join(agreeing.split())
+    bad = D.summary_faults(text, doc)
+    assert any(what in f for f in bad), bad

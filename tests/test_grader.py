@@ -57,17 +57,128 @@ REFERENCES = [(lab, part) for lab in ("lab1", "lab2", "lab3", "lab4")
               for part in json.loads((LABS / lab / "rubric.json").read_text())["parts"]]
 
 
+SIDE = {"neg": "vp", "pos": "vn"}  # the rubric's boosted sides -> the independent bench's
+# The grader's depth figures against the independent bench (libcheck/boost_depth.py, the same definitions on its own
+# decks): (relative, absolute) tolerance of each. Measured on the four drivers: peaks within 0.2 mV, VDD*Cb/(Cb+Cpar)
+# within 0.3 %, Cb within 0.6 %, Cpar within 1 %, charge balance within 0.2 mV but fast boot_ee's vp (0.85 mV: the
+# bench's own early and late joins differ by 0.63 mV there, its `spread`, which the balance's tolerance adds). Each
+# is tight enough for a factor of 2, the two sides swapped (their Cb differ by 28 % or more), or the charge
+# balance given for VDD*Cb/(Cb+Cpar).
+DEPTH_TOL = {"peak": (0.0, 0.5e-3), "balance": (0.0, 0.5e-3), "cb": (0.02, 0.0), "cpar": (0.03, 0.0),
+             "textbook": (0.02, 0.0)}
+
+
+def _bench_depth() -> dict:
+    from ulvbootlabs.libcheck import boost_depth as D
+    if not D.OUT.exists():
+        pytest.fail(f"no {D.OUT}: run the independent bench first ({D.CMD})")
+    return json.loads(D.OUT.read_text())
+
+
+def depth_against_bench(items, part: str, bench: dict) -> list[str]:
+    """Every depth item of a driver's grade against the independent bench's figures and verdict: what disagrees."""
+    from ulvbootlabs.libcheck import boost_depth as D
+    bad = []
+    verdict = D.verdicts(bench)
+    for i in [i for i in items if i.check == "depth"]:
+        build, corner, side = i.label.split()
+        r = bench["runs"][f"{part} {build}"][SIDE[side]]
+        got = {"peak": abs(i.data["peak"] - i.data["rail"]), "balance": abs(i.data["balance"] - i.data["rail"]),
+               "cb": i.data["cb"], "cpar": i.data["cpar"], "textbook": i.data["textbook"]}
+        want = {"peak": r["xm"], "balance": r["xe"], "cb": r["cb"], "cpar": r["cpar"], "textbook": r["naive"]}
+        for k, (rel, ab) in DEPTH_TOL.items():
+            if k == "balance":
+                ab += abs(r["expected_late"] - r["expected"])
+            if abs(got[k] - want[k]) > rel * abs(want[k]) + ab:
+                bad.append(f"{i.label} {k}: grader {got[k]:.4g}, bench {want[k]:.4g}")
+        if i.ok != verdict[(part, build, SIDE[side])][0]:
+            bad.append(f"{i.label}: grader {'passes' if i.ok else 'fails'} the depth mark, the bench does not")
+    return bad
+
+
 @pytest.mark.parametrize("lab,part", REFERENCES, ids=[f"{lab}-{part}" for lab, part in REFERENCES])
-def test_reference_scores_full_marks(tmp_path, lab, part):
-    """Each lab's reference cell (both builds) gets every point: DRC, LVS, swing, and for the drivers the
-    boosted-node depth against charge conservation (10 %), hold and leakage. Any lost item that carries points is a
-    regression (Lab 3's hold is reported without points: the conventional driver is expected to decay)."""
+def test_reference_scores_full_marks_except_the_unmet_depth(tmp_path, lab, part):
+    """Each lab's reference cell (both builds) gets every point of DRC, LVS, swing, hold and leakage (Lab 3's hold is
+    reported without points: the conventional driver is expected to decay). The drivers' depth is judged by the
+    statement's mark, VDD*Cb/(Cb+Cpar) within 10 %: each depth item agrees with the independent bench (figures and
+    verdict), and every one lost stands in unmet.toml as its views check; nothing else may be lost."""
+    from ulvbootlabs import unmet
+    from ulvbootlabs.libcheck import boost_depth as D
+    from ulvbootlabs.tech import BUILDS
     text, items, sc = graded(tmp_path, lab, CELLS / part)
-    assert items and not [i for i in items if not i.ok and sc[i.check][1] > 0], text
+    assert items and not [i for i in items if not i.ok and sc[i.check][1] > 0 and i.check != "depth"], text
     for check, (got, pts, its) in sc.items():
-        assert got == pts, f"{check}: {got} of {pts}\n{text}"
-    if lab in ("lab3", "lab4"):
-        assert len(kept(items, "depth")) == 4, text  # two builds x two boosted sides
+        assert check == "depth" or got == pts, f"{check}: {got} of {pts}\n{text}"
+    if lab not in ("lab3", "lab4"):
+        assert "depth" not in sc or not kept(items, "depth") and not lost(items, "depth")
+        return
+    assert len(items_of(items, "depth")) == 4, text  # two builds x two boosted sides
+    assert depth_against_bench(items, part, _bench_depth()) == [], text
+    listed = {r.check for r in unmet.rows()}
+    for i in lost(items, "depth"):
+        build, _, side = i.label.split()
+        check = unmet.check_id("views", f"{BUILDS[build]['lib']}__{part}", D.check_name(part, SIDE[side]))
+        assert check in listed, f"{i.label} misses the depth mark and is not a row of unmet.toml ({check})\n{text}"
+
+
+def items_of(items, check):
+    return [i for i in items if i.check == check]
+
+
+@pytest.mark.parametrize("deep", [False, True], ids=["too-shallow", "too-deep"])
+@pytest.mark.parametrize("rail", [0.0, 0.45], ids=["below-ground", "above-vdd"])
+def test_depth_mark_is_the_statements_both_ways(rail, deep):
+    """The grader's depth verdict on a side whose VDD*Cb/(Cb+Cpar) is 200 mV: an excursion just inside 10 % of it
+    passes and one just past fails, short of it and beyond it, for a node boosted below ground and above VDD; the
+    charge-balance level (here equal to the peak) plays no part."""
+    from ulvbootlabs.grader.labs import lab
+    lb = lab("lab4")
+    cb, cpar = 20e-15, 25e-15
+    xt = 0.45 * cb / (cb + cpar)
+    for off, ok in ((0.1 - 1e-4, True), (0.1 + 1e-4, False)):
+        x = xt * (1 + off if deep else 1 - off)
+        peak = rail - x if rail == 0.0 else rail + x
+        e = {"v": peak, "cb_eff": cb, "cpar": cpar, "naive": rail - xt if rail == 0.0 else rail + xt, "textbook": xt}
+        got, why, data = checks.depth_verdict(lb, "vp", peak, rail, e)
+        assert got == ok, why
+        assert data["error"] == pytest.approx(off, rel=1e-9)
+        assert "VDD*Cb/(Cb+Cpar) = 200.0 mV" in why
+
+
+def test_depth_figures_against_the_bench_catch_planted_faults():
+    """The comparison of the grader's depth items with the bench catches a factor of 2 on any figure, the two sides
+    swapped, the charge balance given for VDD*Cb/(Cb+Cpar), and a verdict the bench does not share."""
+    from ulvbootlabs.grader.labs import Item
+    bench = _bench_depth()
+
+    def item(build, side, r, **over):
+        d = {"peak": -r["xm"] if side == "neg" else 0.45 + r["xm"], "rail": 0.0 if side == "neg" else 0.45,
+             "balance": -r["xe"] if side == "neg" else 0.45 + r["xe"], "cb": r["cb"], "cpar": r["cpar"],
+             "textbook": r["naive"]}
+        d.update(over)
+        return Item("depth", f"{build} tt {side}", r["error"] <= 0.1, "", d)
+
+    for part in ("boot_conv", "boot_ee"):
+        for build in ("fast", "sleep-lean"):
+            rs = {s: bench["runs"][f"{part} {build}"][SIDE[s]] for s in SIDE}
+            good = [item(build, s, rs[s]) for s in SIDE]
+            assert depth_against_bench(good, part, bench) == []
+            for s in SIDE:
+                for k in ("cb", "cpar", "textbook"):
+                    for f in (2.0, 0.5):
+                        bad = [item(build, s, rs[s], **{k: good[list(SIDE).index(s)].data[k] * f})]
+                        assert depth_against_bench(bad, part, bench), (part, build, s, k, f)
+                r = rs[s]
+                for k in ("peak", "balance"):
+                    for f in (2.0, 0.5):
+                        x = r["xm" if k == "peak" else "xe"] * f
+                        bad = [item(build, s, r, **{k: -x if s == "neg" else 0.45 + x})]
+                        assert depth_against_bench(bad, part, bench), (part, build, s, k, f)
+                assert depth_against_bench([item(build, s, r, textbook=r["xe"])], part, bench)
+                flipped = Item("depth", f"{build} tt {s}", not (r["error"] <= 0.1), "", item(build, s, r).data)
+                assert depth_against_bench([flipped], part, bench)
+            swapped = [Item("depth", f"{build} tt {o}", i.ok, "", i.data) for i, o in zip(good, ("pos", "neg"))]
+            assert depth_against_bench(swapped, part, bench), (part, build)
 
 
 @pytest.mark.parametrize("lab,part", [("lab3", "boot_conv"), ("lab4", "boot_ee")])

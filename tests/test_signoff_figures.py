@@ -226,7 +226,7 @@ def test_a_ratio_inverted_fails(doc, agreeing, deck, fig):
 
 @pytest.mark.parametrize("which,cut", [("ratio", "Post-extraction rise/fall ratio into"),
                                        ("decap", "checked +-15 % by AC simulation"),
-                                       ("hold", "Both lab references score 100/100 (hold included:"),
+                                       ("hold", "Both lab references score every point but depth (hold included:"),
                                        ("device", "the hvt pfet gives"),
                                        ("ss", "the sleep-lean inv_16's rise into")])
 def test_a_missing_sentence_fails(doc, agreeing, deck, which, cut):

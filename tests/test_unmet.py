@@ -92,3 +92,29 @@ def test_make_release_refuses_a_list_with_a_row():
     p = subprocess.run(["make", "-s", "release", f"UNMET_LIST={ONE_ROW}"], cwd=ROOT, capture_output=True, text=True,
                        stdin=subprocess.DEVNULL)
     assert p.returncode != 0 and "release refused" in p.stdout + p.stderr, p.stdout + p.stderr
+
+
+# ---- the README's summary of the list ----------------------------------------------------------------------------
+def _summary(checks, n=None):
+    return ("intro\n" + f"Today it holds {len(checks) if n is None else n} rows, one per check:\n"
+            + "".join(f"- `{c}` (what)\n" for c in checks) + "\nnext paragraph\n")
+
+
+def test_readme_summary_names_every_row_of_the_list():
+    bad = unmet.readme_faults((ROOT / "README.md").read_text(), unmet.rows())
+    assert bad == [], "\n".join(bad)
+
+
+def test_readme_summary_planted_faults_are_caught():
+    listed = [_row("build: ulvb_fast__x: lvs"), _row("views: ulvb_fast__y: depth"), _row("brief: z: shown")]
+    ids = [r.check for r in listed]
+    assert unmet.readme_faults(_summary(ids), listed) == []
+    # a row left out, a row that is no longer in the list, a count that is off by one, a row twice, no sentence
+    assert any("leaves out its row 'views: ulvb_fast__y: depth'" in f
+               for f in unmet.readme_faults(_summary([ids[0], ids[2]], 3), listed))
+    assert any("names 'build: gone: row', which is no row" in f
+               for f in unmet.readme_faults(_summary(ids + ["build: gone: row"], 3), listed))
+    assert unmet.readme_faults(_summary(ids, 4), listed) == [
+        "README: says the list holds 4 rows; unmet.toml holds 3"]
+    assert any("twice" in f for f in unmet.readme_faults(_summary(ids + [ids[1]], 3), listed))
+    assert unmet.readme_faults("no summary here", listed)[0].startswith("README: no sentence")

@@ -61,16 +61,18 @@ def checks(jobs: int, update: bool, subjects: list[str]) -> dict:
           flush=True)
     out[unmet.check_id("views", "library", "README's sign-off figures agree with the independent bench")] = (
         not bad, "; ".join(bad[:5]) or f"{len(fdoc['runs'])} runs agree")
-    # the boost depth the labs grade, settled on the bench: the README's worst, and every driver against its mark
+    # the boost depth the labs grade, against the statement's mark VDD*Cb/(Cb+Cpar): every driver, build and side,
+    # and the README's table of it
     ddoc = boost_depth.run(boost_depth.plan(), jobs)
     bad = boost_depth.faults((ROOT / "README.md").read_text(), ddoc)
-    over = boost_depth.past_mark(ddoc)
-    print(f"independent bench: README's worst depth, {len(bad)} faults; {len(over)} past the labs' mark "
-          f"({time.time() - t0:.0f} s)", flush=True)
-    out[unmet.check_id("views", "library", "README's worst depth agrees with the independent bench")] = (
+    marks = boost_depth.verdicts(ddoc)
+    print(f"independent bench: README's depth table, {len(bad)} faults; {sum(not ok for ok, _ in marks.values())} "
+          f"of {len(marks)} sides miss the statement's depth mark ({time.time() - t0:.0f} s)", flush=True)
+    out[unmet.check_id("views", "library", "README's depth table agrees with the independent bench")] = (
         not bad, "; ".join(bad[:5]) or "agrees")
-    out[unmet.check_id("views", "library", "every driver's settled depth within its lab's mark")] = (
-        not over, "; ".join(over) or "within")
+    for (cell, build, side), (ok, why) in marks.items():
+        name = f"{BUILDS[build]['lib']}__{cell}"
+        out[unmet.check_id("views", name, boost_depth.check_name(cell, side))] = (ok, why)
     # the junction report's worst nodes and limit, and the README's figures of it (libcheck/junction.py)
     jdoc = junction.run(junction.plan(), jobs)
     bad = junction_terms.faults((ROOT / "reports" / "junction.md").read_text(), (ROOT / "README.md").read_text(),

@@ -161,3 +161,38 @@ def text(folder: Path = RECORDS) -> str:
         out += [f"- [issue {r.issue}] {r.check}  ({r.cell}, {r.build}, {r.corner})",
                 f"    {r.what}: measured {r.measured}; target {r.target}; this run: {now}"]
     return "\n".join(out) + "\n"
+
+
+README_HEAD = "Today it holds"
+README_RE = r"Today it holds (\d+) rows?"
+
+
+def readme_faults(readme_text: str, listed: list[Row]) -> list[str]:
+    """What the README's summary of the list says that the list does not: the sentence "Today it holds N rows"
+    with N the list's length, then (after the sentence, before any blank line) one bullet per row, "- `<check>`",
+    each row once and no other."""
+    import re
+    m = re.search(README_RE, readme_text)
+    if not m:
+        return [f"README: no sentence '{README_HEAD} N rows' summing up {LIST.name}"]
+    out = []
+    if int(m.group(1)) != len(listed):
+        out.append(f"README: says the list holds {m.group(1)} rows; {LIST.name} holds {len(listed)}")
+    lines = readme_text[m.end():].split("\n")
+    first = next((k for k, line in enumerate(lines) if line.startswith("- `") or not line.strip()), len(lines))
+    named = []
+    for line in lines[first:]:
+        b = re.match(r"^- `([^`]+)`", line)
+        if not b:
+            break
+        named.append(b.group(1))
+    want = [r.check for r in listed]
+    for c in want:
+        if c not in named:
+            out.append(f"README: the summary of {LIST.name} leaves out its row '{c}'")
+    for c in named:
+        if c not in want:
+            out.append(f"README: the summary of {LIST.name} names '{c}', which is no row of it")
+    dup = sorted({c for c in named if named.count(c) > 1})
+    out += [f"README: the summary of {LIST.name} names '{c}' twice" for c in dup]
+    return out

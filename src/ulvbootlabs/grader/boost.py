@@ -1,23 +1,32 @@
 """Boosted nodes of the bootstrapped drivers: where they are in the extraction, and how deep they should go.
 
-Expected level (the handouts state this model). When the input switches, the switches join a group of nodes
-(boot_ee: vp, vneg1, vneg2 on the rising edge) that were precharged to given rails (vneg1 to 0, vp and vneg2 to
-VDD), and the kick node x swings by VDD across the coupling capacitor. Nothing else charges the group, so its
-total charge is conserved:
+The mark (requirement 4 of the statement): the boosted node's excursion beyond its rail must reach the
+charge-sharing value VDD * Cb / (Cb + Cpar), computed from the extracted capacitances, within 10 % (the rubric's
+`depth__error`, both ways: |excursion - VDD Cb/(Cb+Cpar)| / (VDD Cb/(Cb+Cpar)) <= 0.1).
+- Cb: the MOS coupling capacitor of the side (the device between the kick node x and the group, as extracted, its
+  charge from the kit's model) as a large-signal capacitance: the charge it moves on the group side over the change
+  of its own voltage, from the precharged state to the group's level below.
+- Cpar: the rest of the boosted group's capacitance at that level (every other device terminal on the group's nets,
+  from the models, and every extracted capacitor), incremental: dQ/dV of the group less the coupling device's.
+
+Both come from one ngspice deck on the R+C extraction, the charge balance of the group. When the input switches,
+the switches join a group of nodes (boot_ee: vp, vneg1, vneg2 on the rising edge) that were precharged to given
+rails (vneg1 to 0, vp and vneg2 to VDD), and the kick node x swings by VDD across the coupling capacitor. Nothing
+else charges the group, so its total charge is conserved:
 
     Q_group(V, final terminals) = Q_group(initial voltages, initial terminals)
 
-where Q_group is the charge on every device terminal on the group's nets (from the transistor models: the MOS
-coupling capacitor at the bias it actually sees, the gates of the output devices, junctions) plus every
-extracted capacitor (R+C extraction) times the voltage across it. The final terminals are the input, x and the
-output at their new rails (the level is the one held once the output has switched). V is found by ngspice: the
-group nodes and x are forced by sources, first to their initial voltages, then the input, x and the output move
-to their final values, then the group (one common voltage) sweeps; V is where the charge delivered to the group
-is zero. With linear capacitors this is V = [Cb (Vg0 - dVx) + sum_i C_i V_i0] / (Cb + Cpar), i.e. the textbook
-VDD * Cb / (Cb + Cpar) below ground (above VDD) only when every part of the group starts at the same rail; parts
-precharged to the opposite rail take charge back, which is why the textbook value is about twice too deep here.
-Reported beside it: Cb at the bias it sees (large-signal charge / voltage of the coupling device alone over the
-same swing), the group's other capacitance at the final bias (Cpar), and the textbook VDD * Cb / (Cb + Cpar).
+where Q_group is the charge on every device terminal on the group's nets plus every extracted capacitor times the
+voltage across it. The final terminals are the input, x and the output at their new rails. V is found by ngspice:
+the group nodes and x are forced by sources, first to their initial voltages, then the input, x and the output move
+to their final values, then the group (one common voltage) sweeps; V is where the charge delivered to the group is
+zero. The deck is quasi-static: every move and the sweep take hundreds of ns, so the extraction's resistances (the
+taps' paths to the capacitors' bodies, up to ~8 kohm, the coupling gates' poly) carry no charging current when the
+charges are read (a 1-2 ns sweep moved V by up to 9 mV). With linear capacitors and every part of the group
+precharged to the same rail, V is the textbook level: rail -/+ VDD * Cb / (Cb + Cpar). Parts precharged to the
+opposite rail (boot_ee's vp and vneg2 sit at VDD before the rise) take charge back, so the drawn drivers reach
+only 0.25-0.52 of the textbook value (README, the depth table): the level V is printed beside the mark to say why,
+and is not itself a mark.
 """
 from __future__ import annotations
 
@@ -28,8 +37,9 @@ from ..tech import VDD
 from ..verify.extracted import fets, net_of, schematic_names
 from .spice import header, spice, subckt_with_ports
 
-T_SET, T_MOVE, T_JOIN, T_START, T_SWEEP = 10e-9, 1e-9, 20e-9, 1e-9, 2e-9
-TSTEP = "10p"
+# deck times (s): set the precharged state, move A/x/Y, join the group, start the sweep, sweep; quasi-static (doc)
+T_SET, T_MOVE, T_JOIN, T_START, T_SWEEP = 1e-6, 1e-7, 1.2e-6, 1e-7, 2e-7
+TSTEP = "1n"
 
 
 class BoostError(Exception):
@@ -61,17 +71,17 @@ def find_nodes(pex: Path, rc: Path, name: str, part: str, build: str, wanted: li
 @dataclass
 class Expected:
     side: str
-    v: float  # expected level (V)
+    v: float  # the group's level by charge conservation (V): the explanation, not the mark
     cb_eff: float  # F, coupling device(s) large-signal over the actual swing
     cpar: float  # F, the group's other incremental capacitance at the final bias
-    naive: float  # V, rail -/+ VDD * Cb / (Cb + Cpar)
+    naive: float  # V, the statement's level: rail -/+ VDD * Cb / (Cb + Cpar)
     group: dict  # schematic node -> initial voltage
+    textbook: float = 0.0  # V, the statement's excursion beyond the rail: VDD * Cb / (Cb + Cpar)
 
     def describe(self) -> str:
         init = ", ".join(f"{k} from {v:g} V" for k, v in self.group.items())
-        return (f"{self.side}: expected {self.v * 1000:.1f} mV by charge conservation ({init}); "
-                f"Cb at its bias {self.cb_eff * 1e15:.1f} fF, Cpar {self.cpar * 1e15:.1f} fF, textbook "
-                f"VDD*Cb/(Cb+Cpar) would give {self.naive * 1000:.1f} mV")
+        return (f"{self.side}: VDD*Cb/(Cb+Cpar) {self.textbook * 1000:.1f} mV beyond the rail (Cb {self.cb_eff * 1e15:.1f}"
+                f" fF, Cpar {self.cpar * 1e15:.1f} fF); charge conservation ({init}) gives {self.v * 1000:.1f} mV")
 
 
 def coupling_devices(rc: Path, name: str, kick_net: str, group_nets: set[str]) -> list:
@@ -138,7 +148,7 @@ def expected(rc: Path, name: str, nodes: dict[str, str], spec: dict, side: str, 
     qsum = " + ".join(f"i(VG_{n})" for n in group)
     csum = " + ".join(f"i(VCG{i})" for i in range(len(caps)))
     dv = (ve - vs) / 40
-    lines += [".control", f"tran {TSTEP} {t4 + T_SWEEP:.4g}", f"let q = integ({qsum})", f"let qc = integ({csum})",
+    lines += [".control", f"tran {TSTEP} {t4 + T_SWEEP:.4g} 0 {TSTEP}", f"let q = integ({qsum})", f"let qc = integ({csum})",
               f"meas tran tstar when q=0 from={t4:.4g}", f"meas tran vstar find v(f_{next(iter(group))}) when q=0 "
               f"from={t4:.4g}", f"meas tran qcs find qc when q=0 from={t4:.4g}",
               f"let tplus = tstar + {T_SWEEP / 40:.4g}", "meas tran qp find q at=$&tplus",
@@ -156,8 +166,9 @@ def expected(rc: Path, name: str, nodes: dict[str, str], spec: dict, side: str, 
     ctot = abs(got.get("qp", 0.0) / dv)
     cb_inc = abs((got.get("qcp", 0.0) - got.get("qcs", 0.0)) / dv)
     cpar = max(ctot - cb_inc, 0.0)
-    naive = rail - vdd * cb / (cb + cpar) if rail == 0.0 else rail + vdd * cb / (cb + cpar)
-    return Expected(side, v, cb, cpar, naive, group)
+    tb = vdd * cb / (cb + cpar) if cb + cpar > 0 else 0.0
+    naive = rail - tb if rail == 0.0 else rail + tb
+    return Expected(side, v, cb, cpar, naive, group, tb)
 
 
 def excursion(v: float, rail: float) -> float:

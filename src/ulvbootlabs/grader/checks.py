@@ -51,6 +51,28 @@ def swing_items(lb: Lab, build: str, corner: str, b: dict, function: str) -> lis
     return [Item("swing", f"{build} {corner}", not bad, why)]
 
 
+def depth_verdict(lb: Lab, probe: str, peak: float | None, rail: float, e: dict) -> tuple[bool, str, dict]:
+    """The statement's depth mark on one boosted side: the excursion beyond the rail against the charge-sharing
+    value VDD*Cb/(Cb+Cpar) of the extraction (e: grader/boost.Expected as a dict), within the rubric's
+    `depth__error` either way. The charge-conservation level is printed beside it (why the two differ)."""
+    xt = e.get("textbook", 0.0)
+    data = {"peak": peak, "rail": rail, "textbook": xt, "cb": e["cb_eff"], "cpar": e["cpar"], "balance": e["v"]}
+    caps = f"Cb {e['cb_eff'] * 1e15:.1f} fF, Cpar {e['cpar'] * 1e15:.1f} fF"
+    balance = (f"charge conservation over the group from its precharges gives {e['v'] * 1000:.1f} mV "
+               f"({excursion(e['v'], rail) * 1000:.1f} mV beyond the rail)")
+    if peak is None:
+        return False, f"no value of {probe} in the bench", data
+    if xt <= 0:
+        return False, f"VDD*Cb/(Cb+Cpar) gives no boost of {probe} ({caps})", data
+    xm = excursion(peak, rail)
+    err = abs(xm - xt) / xt
+    data.update(excursion=xm, error=err)
+    mark = lb.mark("depth__error")[0]
+    return lb.passes("depth__error", err), (
+        f"{probe} reaches {peak * 1000:.1f} mV ({xm * 1000:.1f} mV beyond the rail) against VDD*Cb/(Cb+Cpar) = "
+        f"{xt * 1000:.1f} mV ({caps}): {xm / xt:.0%} of it, {err:.1%} off (mark {mark:.0%}); {balance}"), data
+
+
 def boost_items(lb: Lab, build: str, corner: str, b: dict | None, exp: dict, scored: bool) -> tuple[list, list]:
     """depth and hold of each boosted side; returns (items, info lines)."""
     items, info = [], []
@@ -67,19 +89,7 @@ def boost_items(lb: Lab, build: str, corner: str, b: dict | None, exp: dict, sco
         pr = b["probes"].get(probe) or {}
         peak = pr.get(f"min{p}") if rail == 0.0 else pr.get(f"max{p}")
         held = pr.get(f"hold{p}")
-        xe = excursion(e["v"], rail)
-        if peak is None:
-            d_ok, d_why = False, f"no value of {probe} in the bench"
-        elif xe <= 0:
-            d_ok, d_why = False, f"charge conservation predicts no boost of {probe} ({e['v'] * 1000:.1f} mV)"
-        else:
-            xm = excursion(peak, rail)
-            err = abs(xm - xe) / xe
-            d_ok = lb.passes("depth__error", err)
-            d_why = (f"{probe} reaches {peak * 1000:.1f} mV ({xm * 1000:.1f} mV beyond the rail) against "
-                     f"{e['v'] * 1000:.1f} mV expected ({xe * 1000:.1f} mV): {err:.1%} off "
-                     f"(mark {lb.mark('depth__error')[0]:.0%}); Cb at its bias {e['cb_eff'] * 1e15:.1f} fF, "
-                     f"Cpar {e['cpar'] * 1e15:.1f} fF, textbook VDD*Cb/(Cb+Cpar) {e['naive'] * 1000:.1f} mV")
+        d_ok, d_why, d_data = depth_verdict(lb, probe, peak, rail, e)
         th = b.get("t_hold")
         if peak is None or held is None or excursion(peak, rail) <= 0:
             h_ok, h_why = False, f"no boosted level of {probe} to hold"
@@ -89,7 +99,8 @@ def boost_items(lb: Lab, build: str, corner: str, b: dict | None, exp: dict, sco
             h_why = (f"{probe}: {peak * 1000:.1f} mV at its peak, {held * 1000:.1f} mV {_us(th)} after the edge: "
                      f"{kept:.0%} of the boost kept (mark {lb.mark('hold__retained')[0]:.0%})")
         if scored:
-            items += [Item("depth", f"{label} {side}", d_ok, d_why), Item("hold", f"{label} {side}", h_ok, h_why)]
+            items += [Item("depth", f"{label} {side}", d_ok, d_why, d_data),
+                      Item("hold", f"{label} {side}", h_ok, h_why)]
         else:
             info += [f"depth [{label} {side}] {d_why}", f"hold [{label} {side}] {h_why}"]
     return items, info

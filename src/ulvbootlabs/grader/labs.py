@@ -144,6 +144,7 @@ class Item:
     label: str
     ok: bool
     why: str
+    data: dict = field(default_factory=dict)  # the figures behind the verdict (SI units), for tests and reports
 
 
 def score(lb: Lab, items: list[Item]) -> dict[str, tuple[float, float, list[Item]]]:

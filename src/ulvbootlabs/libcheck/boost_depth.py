@@ -1,21 +1,29 @@
-"""The boosted nodes' depth against their charge balance, re-measured on the independent bench.
+"""The boosted nodes' depth against the statement's mark, re-measured on the independent bench.
 
-python -m ulvbootlabs.libcheck.boost_depth -j N   ->  build/libcheck/boost_depth.json
-(tests/test_boost_depth.py; faults(readme_text, doc) compares the README's "Worst depth: ..." sentence with it)
+python -m ulvbootlabs.libcheck.boost_depth -j N   ->  build/libcheck/boost_depth.json, and prints the README's table
+(tests/test_boost_depth.py; faults(readme_text, doc) compares the README's depth table with it; verdicts(doc) judges
+every driver, build and side against the mark, recorded by the views stage)
 
-What the grader scores (labs/lab3 and lab4 rubric.json: `depth__error` <= 0.1, bench.corners.depth = tt only;
-grader/checks.py boost_items): for each lab driver (boot_conv, lab 3; boot_ee, lab 4), each build (fast,
-sleep-lean) and each boosted side, error = |measured excursion beyond the rail - expected excursion| / expected,
+The mark (requirement 4 of the statement; labs/lab3 and lab4 rubric.json `depth__error` <= 0.1, bench.corners.depth
+= tt only; grader/checks.py depth_verdict): for each lab driver (boot_conv, lab 3; boot_ee, lab 4), each build (fast,
+sleep-lean) and each boosted side, error = |measured excursion beyond the rail - VDD Cb/(Cb+Cpar)| / (VDD Cb/(Cb+Cpar)),
 - sides: vp, the output pfets' gate (boot_conv's v1p), pushed below ground on the input's rise; vn, the output
   nfets' gate (boot_conv's v1n), pushed above VDD on the input's fall;
 - measured: the node's peak (vp's minimum, vn's maximum) over the 1 ms phase after the edge, on the R+C extraction
   (build/ext/<name>.rc.spice) driving 4 met4 segments, tt 25 C, 0.45 V, 10 ns input edges after a preamble edge
   (grader/ladder.run_bench, the copy driving 4 segments);
-- expected: the level charge conservation gives (grader/boost.py): the switches join a group of nodes (boot_ee vp,
-  vneg1, vneg2 on the rise, vn, vpos1, vpos2 on the fall; boot_conv v1p, v2p / v1n, v2n), each precharged to a rail,
-  while the kick node x swings the MOS coupling capacitor's other plate; with the input, x and the output at their
-  new levels, the group's common voltage V at which the charge on every device terminal and extracted capacitor of
-  the group equals that of the precharged state (the coupling device at the bias it sees: Cb; the rest: Cpar).
+- Cb: the MOS coupling capacitor alone (the device between x and the group, as extracted, its charge from the kit's
+  model), large-signal: the charge it moves on the group side over the change of its own voltage between the
+  precharged state and the group's charge-balance level below; Cpar: the rest of the group's capacitance at that
+  level, incremental (dQ_par/dV, every other device terminal on the group's nets and every extracted capacitor).
+- beside it, the charge-balance level (grader/boost.py): the switches join a group of nodes (boot_ee vp, vneg1,
+  vneg2 on the rise, vn, vpos1, vpos2 on the fall; boot_conv v1p, v2p / v1n, v2n), each precharged to a rail, while
+  the kick node x swings the coupling capacitor's other plate; with the input, x and the output at their new levels,
+  the group's common voltage V at which the charge on every device terminal and extracted capacitor of the group
+  equals that of the precharged state. The peaks sit near it; VDD Cb/(Cb+Cpar) assumes every part of the group
+  starts at the one rail with linear capacitors, which the drawn drivers do not (their groups join nodes precharged
+  to opposite rails), so they reach 0.3-0.5 of it: the README says so, and each side that misses the mark is a row
+  of unmet.toml.
 
 The bench here shares no code with grader/ or verify/ beyond the kit's model section (verify.models.section) and
 the ngspice runner under bench._run, as every libcheck module:
@@ -46,38 +54,17 @@ the ngspice runner under bench._run, as every libcheck module:
   capacitor (the 0 V sources change nothing), and the model charges are functions of the terminal voltages, so the
   change is the same along the bench's path as along the grader's, PROVIDED the path is quasi-static: the R+C
   extraction's resistances (VGND's tap path to the capacitors' bodies up to 8.2 kohm, the coupling gates' poly) must
-  carry no charging current when the charges are read. The bench's ramps (10-200 ns) are; the grader's (x and the
-  group moved in 1 ns, swept in 2 ns) are not (see below). The group must also join before leakage through the
+  carry no charging current when the charges are read. The bench's ramps (10-200 ns) are, and so are the grader's
+  (moves of 100 ns, a 200 ns sweep; at 1-2 ns they moved its level by up to 9 mV). The group must also join before leakage through the
   off devices around it moves charge in: the same deck is run a second time joined T_HOLD_LATE after the move; the
-  two errors' difference is the entry's `spread`, the definition's own resolution (< 0.01 points for seven
-  entries; 0.75 points for fast boot_ee's vp, whose MP2 stack's inner node shares charge with vp through an off
-  pfet). Leakage over the deck otherwise: pA x 0.3 us against charges of ~5 fC.
+  two errors' difference is the entry's `spread`, the definition's own resolution (fast boot_ee's vp moves most:
+  its MP2 stack's inner node shares charge with vp through an off pfet). Leakage over the deck otherwise: pA x 0.3 us against charges of ~5 fC.
 
-Measured (tt 0.45 V; the bench's error / the grader's own figure / the grader's charge balance re-run with its
-time constants x100 against its own peak; the grader's benches run on the same extractions for comparison only, in
-build/libcheck/boost_depth/grader_cmp): boot_conv fast vp 10.24 / 6.66 / 10.25 %, vn 0.93 / 6.84 / 0.95 %; boot_conv
-sleep-lean vp 8.30 / 5.46 / 8.31 %, vn 12.39 / 7.27 / 12.48 %; boot_ee fast vp 3.82 (late join 4.57) / 1.45 /
-4.88 %, vn 0.17 / 8.66 / 0.16 %; boot_ee sleep-lean vp 7.28 / 3.94 / 7.37 %, vn 7.52 / 2.79 / 7.70 %.
-- The peaks agree with the grader's ladder bench within 0.26 mV (fast boot_ee vp; the rest within 0.19 mV).
-  The grader's charge balance and Cb/Cpar as it runs: Cb within 0.5 %, Cpar within 5.3 %, of the bench's.
-- The expected levels agree with the grader's charge balance re-run quasi-statically (grader/boost.expected with
-  T_SET, T_MOVE, T_JOIN, T_START, T_SWEEP and TSTEP x100, comparison only) within 0.14 mV, and so the errors within
-  0.18 points (fast boot_ee vp: 0.31 points against the late join, which the x100 run's 0.9 us hold resembles).
-- As the grader runs it, its expected level is not settled: x10 and x100 move it by up to 8.9 mV (fast boot_ee vn:
-  551.25 -> 543.25 -> 542.33 mV; the bench 542.44 mV), and its own 2 ns deck on the extraction with every resistance
-  divided by 1000 gives 542.34 mV. So the grader's depth figures are off by up to 8.5 points, in both directions
-  (the README's 8.8 % for fast boot_ee vn is the grader's unsettled figure, 8.66 % on build/ext today).
-Tolerance, TOL_POINTS = 0.5 percentage points of the error plus the entry's spread, plus the README's
-rounding (ROUND_POINTS, 0.05 points): the error is the small difference of two nearly equal excursions
-(55-130 mV), so an absolute tolerance in points is the resolution that applies. The bench's own figures moved by
-at most 0.35 points under 4x its breakpoints (sweep, move, peak grid; fast boot_conv vn, a 55 mV excursion whose
-peak moved 0.13 mV), joins and sweeps 2x faster or slower, a 30 ns hold, a 10x longer settle and a 1 ns move
-(charge injection of the switches: up to 0.32 points); agreement with the grader's settled charge balance is
-within 0.18 points. A factor of 2 on the README's 8.8 % (17.6 / 4.4 %) is 4.4+ points off. The named entry must be
-the bench's worst, or no other entry above it by more than TOL_POINTS plus the larger spread of the two. The
-sentence's mark must be the rubric's, and no entry's error may exceed the mark by more than its tolerance.
-Time: the 4 runs (a driver transient and four charge decks each) took 16.4-19.7 s of wall time on 2 shared cores
-(`taskset -c 6,7 ... -j 2`, load ~8 on the machine); the JSON is the same byte for byte from run to run.
+Tolerances of the README's table against the bench (TOL): 1 % of each figure (peak, Cb, Cpar, VDD Cb/(Cb+Cpar),
+charge balance) and 0.01 of the ratio, plus the README's rounding; the bench is deterministic (the JSON is the same
+byte for byte from run to run), so the table is the bench's own figures, and a factor of 2, the two sides swapped
+(their Cb differ by 28 % or more) or another driver's row is caught. The grader's own figures are
+compared with this bench in tests/test_grader.py (the references' depth items).
 """
 from __future__ import annotations
 
@@ -125,8 +112,6 @@ T_SWEEP = 2e-7                    # s: the common voltage sweeps from the rail t
 SWEEP_POINTS = 300                # uniform breakpoints over the sweep (1.5 mV apart)
 MOVE_POINTS = 50                  # uniform breakpoints over the move and over the join
 CPAR_SPAN = 0.01                  # V either side of the expected level for the fit of dQ_par/dV
-# tolerance (module doc) and the README's rounding, as fractions (0.005 = 0.5 percentage points)
-TOL_POINTS, ROUND_POINTS = 0.005, 0.0005
 COST = {("boot_ee", "fast"): 4.0, ("boot_ee", "sleep-lean"): 3.5, ("boot_conv", "fast"): 3.0,
         ("boot_conv", "sleep-lean"): 3.0}
 RUBRICS = {"boot_conv": ROOT / "labs" / "lab3" / "rubric.json", "boot_ee": ROOT / "labs" / "lab4" / "rubric.json"}
@@ -392,14 +377,17 @@ def measure(job: Job, folder: Path | None = None) -> dict:
         late = balance(d.spice, job.name, topo, side, m, folder, T_HOLD_LATE, "_late")
         rail = s["rail"]
         xm = (rail - m["peak"]) if rail == 0.0 else (m["peak"] - rail)
-        if min(b["xe"], late["xe"]) <= 0:
+        if min(b["xe"], late["xe"], b["naive"], late["naive"]) <= 0:
             raise DepthError(f"{job.key} {side}: the charge balance gives no boost ({b['expected']:.4g} V)")
-        err, err_late = abs(xm - b["xe"]) / b["xe"], abs(xm - late["xe"]) / late["xe"]
+        err, err_late = abs(xm - b["naive"]) / b["naive"], abs(xm - late["naive"]) / late["naive"]
+        berr, berr_late = abs(xm - b["xe"]) / b["xe"], abs(xm - late["xe"]) / late["xe"]
         res[side] = {"probe": s["probe"], "group": {g: m["precharge"][g] for g in s["group"]},
                      "coupling": s["cap"], "coupling_side": s["cap_side"], "kick": m["kick"], "edge": s["edge"],
                      "precharge_measured": m["pre"], "x_measured": m["x"],
-                     "rail": rail, "peak": m["peak"], "t_peak": m["t_peak"], "xm": xm, **b, "error": err,
-                     "expected_late": late["expected"], "error_late": err_late, "spread": abs(err_late - err)}
+                     "rail": rail, "peak": m["peak"], "t_peak": m["t_peak"], "xm": xm, **b,
+                     "ratio": xm / b["naive"], "error": err, "naive_late": late["naive"], "error_late": err_late,
+                     "spread": abs(err_late - err), "balance_error": berr, "expected_late": late["expected"],
+                     "balance_error_late": berr_late}
     return res
 
 
@@ -441,24 +429,31 @@ def run(jobs: list[Job], workers: int, out: Path = OUT) -> dict:
 
 
 def _short(res: dict) -> str:
-    return ", ".join(f"{s} {res[s]['xm'] * 1e3:.2f} mV against {res[s]['xe'] * 1e3:.2f} mV "
-                     f"({res[s]['error'] * 100:.2f} %, late join {res[s]['error_late'] * 100:.2f} %)" for s in SIDES)
+    return ", ".join(f"{s} {res[s]['xm'] * 1e3:.2f} mV against VDD*Cb/(Cb+Cpar) {res[s]['naive'] * 1e3:.2f} mV "
+                     f"({res[s]['ratio']:.2f} of it; charge balance {res[s]['xe'] * 1e3:.2f} mV)" for s in SIDES)
 
 
-# ---- the README against the bench ---------------------------------------------------------------------------------
-NUM = r"([0-9]+(?:\.[0-9]+)?)"
-WORST_RE = re.compile(rf"Worst depth: (\S+) (\S+?)'s (\S+?), {NUM} % off its charge balance \(mark {NUM} %\)")
-SENTENCE = "Worst depth: <cell> <build>'s <side>, X % off its charge balance (mark M %)"
+# ---- the mark and the README against the bench -------------------------------------------------------------------
+NUM = r"(-?[0-9]+(?:\.[0-9]+)?)"
+ROW_RE = re.compile(rf"^\| (\S+) \| (\S+) \| (\S+) \| {NUM} \| {NUM} \| {NUM} \| {NUM} \| {NUM} \| {NUM} \|\s*$", re.M)
+HEADING = "Depth against the statement's mark"
+COLUMNS = ("peak", "cb", "cpar", "textbook", "ratio", "balance")   # the README table's figure columns, in order
+# per column: (relative tolerance, absolute tolerance, the README's rounding, scale from SI to the printed unit)
+TOL = {"peak": (0.01, 0.0, 0.05, 1e3), "cb": (0.01, 0.0, 0.05, 1e15), "cpar": (0.01, 0.0, 0.05, 1e15),
+       "textbook": (0.01, 0.0, 0.05, 1e3), "ratio": (0.0, 0.01, 0.005, 1.0), "balance": (0.01, 0.0, 0.05, 1e3)}
 ALIAS = {"v1p": "vp", "v1n": "vn"}   # boot_conv's schematic names of its boosted gates
 CMD = "build/venv/bin/python -m ulvbootlabs.libcheck.boost_depth -j 2"
 
 
-def flat(text: str) -> str:
-    return " ".join(text.split())
+def figures(res: dict) -> dict[str, float]:
+    """One side's figures as the README table prints them (SI units; the ratio is a plain number)."""
+    return {"peak": res["xm"], "cb": res["cb"], "cpar": res["cpar"], "textbook": res["naive"], "ratio": res["ratio"],
+            "balance": res["xe"]}
 
 
 def entries(doc: dict) -> dict[tuple[str, str, str], tuple[float, float]]:
-    """(cell, build, side) -> (the bench's depth error, its spread between an early and a late join), every run."""
+    """(cell, build, side) -> (|peak - VDD Cb/(Cb+Cpar)| / VDD Cb/(Cb+Cpar) on the bench, its spread between an
+    early and a late join), every run."""
     out = {}
     for key, res in doc.get("runs", {}).items():
         cell, build = key.split(" ", 1)
@@ -473,53 +468,140 @@ def mark(cell: str) -> float:
     return float(json.loads(RUBRICS[cell].read_text())["metrics"]["depth__error"]["value"])
 
 
-def tolerance(spread: float) -> float:
-    """What the bench resolves of one entry's error (fraction): TOL_POINTS plus the entry's own spread."""
-    return TOL_POINTS + spread
+def probe_name(cell: str, side: str) -> str:
+    """The rubric's name of a side's boosted node (boot_conv: v1p / v1n)."""
+    spec = json.loads(RUBRICS[cell].read_text())["boost"]["neg" if side == "vp" else "pos"]
+    return spec["probe"]
 
 
-def faults(readme_text: str, doc: dict) -> list[str]:
-    """What the README's "Worst depth: ..." sentence says that the bench's `doc` (boost_depth.json) does not: a
-    missing sentence, a run missing from doc, a named entry that is not the bench's worst (another beyond both
-    entries' tolerance), a figure outside its tolerance plus the README's rounding of the bench's, a mark other than
-    the rubric's. (A bench error past the rubric's mark: past_mark.)"""
-    m = WORST_RE.search(flat(readme_text))
-    if not m:
-        return [f"README: no sentence '{SENTENCE}'"]
-    cell, build, side = m.group(1), m.group(2), m.group(3)
-    fig, mk = float(m.group(4)) / 100, float(m.group(5)) / 100
-    side = ALIAS.get(side, side)
-    out = []
-    got = entries(doc)
-    missing = [f"{c} {b}" for c in DRIVERS for b in BUILDS if any((c, b, s) not in got for s in SIDES)]
-    if missing:
-        out.append(f"boost depth: not measured: {', '.join(missing)} (run {CMD})")
-    named = (cell, build, side)
-    if cell not in DRIVERS or build not in BUILDS or side not in SIDES:
-        return out + [f"README worst depth: {cell} {build}'s {m.group(3)} is no driver, build and boosted side"]
-    if named not in got:
-        return out + [f"README worst depth {cell} {build} {side}: not measured"]
-    e, sp = got[named]
-    above = [f"{k[0]} {k[1]}'s {k[2]} {v * 100:.2f} %" for k, (v, spk) in sorted(got.items(), key=lambda kv: -kv[1][0])
-             if v - e > TOL_POINTS + max(sp, spk)]
-    if above:
-        out.append(f"README worst depth: {cell} {build}'s {side} ({e * 100:.2f} % on the bench) is not the worst: "
-                   f"{', '.join(above)}")
-    slack = tolerance(sp) + ROUND_POINTS
-    if abs(fig - e) > slack:
-        out.append(f"README worst depth {cell} {build} {side}: README {fig * 100:.4g} %, bench {e * 100:.4g} % "
-                   f"({(fig - e) * 100:+.2f} points; allowed +-{slack * 100:.2f})")
-    if abs(mk - mark(cell)) > 1e-9:
-        out.append(f"README worst depth: mark {mk * 100:g} % is not the rubric's {mark(cell) * 100:g} % ({cell})")
+def check_name(cell: str, side: str) -> str:
+    return f"{probe_name(cell, side)} depth within {mark(cell) * 100:g} % of VDD*Cb/(Cb+Cpar)"
+
+
+def verdicts(doc: dict) -> dict[tuple[str, str, str], tuple[bool, str]]:
+    """The statement's depth mark on every driver, build and side of the bench's `doc`: the peak beyond the rail
+    within the rubric's mark of VDD*Cb/(Cb+Cpar), either way (the recorded views checks)."""
+    out = {}
+    for key, res in sorted(doc.get("runs", {}).items()):
+        cell, build = key.split(" ", 1)
+        for side in SIDES:
+            r = res.get(side)
+            if r is None:
+                continue
+            ratio = r["xm"] / r["naive"] if r["naive"] > 0 else float("inf")
+            err = abs(ratio - 1.0)
+            out[(cell, build, side)] = (err <= mark(cell), f"{probe_name(cell, side)} {r['xm'] * 1e3:.1f} mV beyond the "
+                                        f"rail against VDD*Cb/(Cb+Cpar) {r['naive'] * 1e3:.1f} mV (Cb {r['cb'] * 1e15:.1f}"
+                                        f" fF, Cpar {r['cpar'] * 1e15:.1f} fF): {ratio:.2f} of it, "
+                                        f"{err * 100:.1f} % off (mark {mark(cell) * 100:g} %)")
     return out
 
 
-def past_mark(doc: dict) -> list[str]:
-    """Every driver, build and side whose depth error on the bench is past its lab's mark beyond its tolerance (the
-    reference cells must meet the marks the students are graded on)."""
-    over = [f"{k[0]} {k[1]} {k[2]} {v * 100:.2f} % (+-{tolerance(spk) * 100:.2f})"
-            for k, (v, spk) in sorted(entries(doc).items()) if v - tolerance(spk) > mark(k[0])]
-    return [f"boost depth past the rubric's mark on the bench: {', '.join(over)}"] if over else []
+def readme_rows(text: str) -> dict[tuple[str, str, str], dict[str, float]] | str:
+    """The README's depth table (the first table after HEADING): (cell, build, side) -> printed figures; a string says
+    what is wrong with the table itself."""
+    at = text.find(HEADING)
+    if at < 0:
+        return f"README: no section '{HEADING}'"
+    start = text.find("\n|", at)
+    end = text.find("\n\n", start) if start >= 0 else -1
+    block = text[start:end if end >= 0 else len(text)] if start >= 0 else ""
+    out: dict = {}
+    for m in ROW_RE.finditer(block):
+        cell, build, side = m.group(1), m.group(2), ALIAS.get(m.group(3), m.group(3))
+        key = (cell, build, side)
+        if key in out:
+            return f"README depth table: {cell} {build} {side} twice"
+        out[key] = {c: float(m.group(4 + k)) for k, c in enumerate(COLUMNS)}
+    return out or f"README: no depth table under '{HEADING}'"
+
+
+def row_text(cell: str, build: str, side: str, f: dict[str, float]) -> str:
+    """One row of the README table from SI figures (what the README holds)."""
+    v = {c: f[c] * TOL[c][3] for c in COLUMNS}
+    return (f"| {cell} | {build} | {probe_name(cell, side)} | {v['peak']:.1f} | {v['cb']:.1f} | {v['cpar']:.1f} | "
+            f"{v['textbook']:.1f} | {v['ratio']:.2f} | {v['balance']:.1f} |")
+
+
+def faults(readme_text: str, doc: dict) -> list[str]:
+    """What the README's depth table says that the bench's `doc` (boost_depth.json) does not: no table, a run or a
+    side missing from doc or from the table, a row that is no driver, build and side, every figure outside its
+    tolerance plus the README's rounding, and the sentences summing it up (summary_faults)."""
+    got = readme_rows(readme_text)
+    if isinstance(got, str):
+        return [got]
+    out = []
+    missing = [f"{c} {b}" for c in DRIVERS for b in BUILDS if any(f"{c} {b}" not in doc.get("runs", {}) or
+                                                                  s not in doc["runs"][f"{c} {b}"] for s in SIDES)]
+    if missing:
+        out.append(f"boost depth: not measured: {', '.join(missing)} (run {CMD})")
+    for c in DRIVERS:
+        for b in BUILDS:
+            for s in SIDES:
+                if (c, b, s) not in got:
+                    out.append(f"README depth table: no row for {c} {b} {s}")
+    out += summary_faults(readme_text, doc)
+    for (c, b, s), printed in sorted(got.items()):
+        if c not in DRIVERS or b not in BUILDS or s not in SIDES:
+            out.append(f"README depth table: {c} {b} {s} is no driver, build and boosted side")
+            continue
+        res = doc.get("runs", {}).get(f"{c} {b}", {}).get(s)
+        if res is None:
+            continue
+        bench_f = figures(res)
+        for col in COLUMNS:
+            rel, ab, rnd, scale = TOL[col]
+            want = bench_f[col] * scale
+            slack = rel * abs(want) + ab + rnd
+            if abs(printed[col] - want) > slack:
+                out.append(f"README depth table {c} {b} {s} {col}: README {printed[col]:g}, bench {want:.4g} "
+                           f"(allowed +-{slack:.3g})")
+    return out
+
+
+SUMMARY_RE = (re.compile(rf"each reaches {NUM} to {NUM} of it"), re.compile(rf"is within {NUM} mV of every peak"),
+              re.compile(rf"where VDD\*Cb/\(Cb\+Cpar\) is {NUM}-{NUM} mV away"))
+
+
+def summary_faults(readme_text: str, doc: dict) -> list[str]:
+    """The README's sentences summing up the table against the bench: the range of peak / VDD*Cb/(Cb+Cpar) (to the
+    printed 0.01), a bound on |peak - charge balance| that holds and is no more than 5 mV loose, and a range that
+    holds every VDD*Cb/(Cb+Cpar) - peak and is no more than 10 mV loose at either end."""
+    text = " ".join(readme_text.split())
+    f = [figures(r[s]) for r in doc.get("runs", {}).values() for s in SIDES if s in r]
+    if not f:
+        return []
+    found = [rx.search(text) for rx in SUMMARY_RE]
+    out = [f"README: no sentence matching '{rx.pattern}'" for rx, m in zip(SUMMARY_RE, found) if not m]
+    if out:
+        return out
+    lo, hi = min(x["ratio"] for x in f), max(x["ratio"] for x in f)
+    a, b = float(found[0].group(1)), float(found[0].group(2))
+    if abs(a - lo) > 0.0051 or abs(b - hi) > 0.0051:
+        out.append(f"README: peaks reach {a:g} to {b:g} of VDD*Cb/(Cb+Cpar); the bench {lo:.3f} to {hi:.3f}")
+    gap = max(abs(x["peak"] - x["balance"]) for x in f) * 1e3
+    n = float(found[1].group(1))
+    if not gap <= n <= gap + 5:
+        out.append(f"README: peaks within {n:g} mV of the charge balance; the bench's largest gap is {gap:.1f} mV")
+    away = [(x["textbook"] - x["peak"]) * 1e3 for x in f]
+    c, d = float(found[2].group(1)), float(found[2].group(2))
+    if not (c <= min(away) <= c + 10 and d - 10 <= max(away) <= d):
+        out.append(f"README: VDD*Cb/(Cb+Cpar) {c:g}-{d:g} mV from the peaks; the bench {min(away):.1f}-"
+                   f"{max(away):.1f} mV")
+    return out
+
+
+def table(doc: dict) -> str:
+    """The README's depth table from the bench's results (to paste after a deliberate change)."""
+    lines = ["| driver | build | side | peak beyond the rail (mV) | Cb (fF) | Cpar (fF) | VDD·Cb/(Cb+Cpar) (mV) | "
+             "peak / VDD·Cb/(Cb+Cpar) | charge balance (mV beyond the rail) |", "|---|---|---|---|---|---|---|---|---|"]
+    for c in DRIVERS:
+        for b in BUILDS:
+            for s in SIDES:
+                res = doc.get("runs", {}).get(f"{c} {b}", {}).get(s)
+                if res is not None:
+                    lines.append(row_text(c, b, s, figures(res)))
+    return "\n".join(lines)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -530,8 +612,12 @@ def main(argv: list[str] | None = None) -> int:
         print(f"boost depth: {len(jobs)} runs on {args.j} workers", flush=True)
         run(jobs, args.j)
         print(f"boost depth: {OUT} in {time.monotonic() - start:.1f} s", flush=True)
-    bad = faults((ROOT / "README.md").read_text(), json.loads(OUT.read_text()))
+    doc = json.loads(OUT.read_text())
+    print(table(doc), flush=True)
+    bad = faults((ROOT / "README.md").read_text(), doc)
     print(f"boost depth: {len(bad)} README figures outside tolerance", *bad, sep="\n  ", flush=True)
+    for (c, b, side), (ok, why) in verdicts(doc).items():
+        print(f"  {'meets' if ok else 'MISSES'} the statement's depth mark: {c} {b}: {why}", flush=True)
     return 0
 
 

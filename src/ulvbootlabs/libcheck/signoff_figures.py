@@ -522,7 +522,8 @@ DECAP_RE = re.compile(
     rf"\| decap \|[^|]*\| stated {NUM} fF \(fast\) / {NUM} fF \(sleep-lean\) at {NUM} V, checked \+-{NUM} % by AC "
     rf"simulation of the extraction \(tt: {NUM} / {NUM} fF\) \|")
 HOLD_RE = re.compile(
-    rf"Both lab references score 100/100 \(hold included: fast boot_ee vp keeps {NUM} % of its boost after {NUM} "
+    rf"Both lab references score every point but depth \(hold included: fast boot_ee vp keeps {NUM} % of its boost "
+    rf"after {NUM} "
     rf"us, vn {NUM} %\)")
 SNUM = r"([-+]?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?)"
 DEVICE_RE = re.compile(
@@ -540,7 +541,7 @@ LEVELS = (("v1n", "boot_conv", "vn"), ("v1p", "boot_conv", "vp"), ("vn", "boot_e
 SENTENCES = {"ratio": "Post-extraction rise/fall ratio into ... fF at ... V tt ...",
              "decap": "| decap | ... | stated ... fF (fast) / ... fF (sleep-lean) at ... V, checked +-... % ... "
                       "(tt: ...)",
-             "hold": "Both lab references score 100/100 (hold included: fast boot_ee vp keeps ... % ...)",
+             "hold": "Both lab references score every point but depth (hold included: fast boot_ee vp keeps ... % ...)",
              "device": "At ... V tt ... C the hvt pfet gives ...x less current per um than nfet_01v8 (|Vgs| = |Vds| = "
                        "... V, L ... um, W ... um)",
              "ss": "At ss ... C ... V the sleep-lean inv_16's rise into ... fF is ...x its fall",

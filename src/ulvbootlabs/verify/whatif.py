@@ -2,9 +2,9 @@
 
 Takes the cell's R+C extraction (build/ext/<name>.rc.spice), changes the size of named devices (schematic names
 MN1.., MP1.., CNEG/CPOS, CBP/CBN, found by their nets), and runs the grader's boosted-node benches (depth against
-charge conservation and hold, tt, 0.45 V), the energy bench (switching energy per cycle into 4 segments against the
-kit's inv_16, grader/energy.py), the ss output transitions of the Liberty table (characterize.py) and the junction
-excursion bench (worst node beyond a rail) on it; with --static,
+VDD*Cb/(Cb+Cpar), the charge balance beside it, and hold, tt, 0.45 V), the energy bench (switching energy per cycle
+into 4 segments against the kit's inv_16, grader/energy.py), the ss output transitions of the Liberty table
+(characterize.py) and the junction excursion bench (worst node beyond a rail) on it; with --static,
 also the static-state check (DC and hold at every case of tech.STATIC_CASES, verify/static.py). The
 layout's wiring stays that of the drawn cell, so the numbers are a guide: a resize is only real once it is drawn
 and signed off. Example:
@@ -97,8 +97,10 @@ def _depth(rc: str, name: str, work: str) -> list[str]:
         pr = b.probes[spec["probe"]]
         xe, xm = boost.excursion(e.v, rail), boost.excursion(pr[f"min{p}"] if rail == 0 else pr[f"max{p}"], rail)
         held = boost.excursion(pr[f"hold{p}"], rail) / xm if xm > 0 else float("nan")
-        out.append(f"{side}: {spec['probe']} {xm * 1e3:.1f} mV beyond the rail, charge balance {xe * 1e3:.1f} mV "
-                   f"({abs(xm - xe) / xe:.1%} off), {held:.0%} held after 100 us")
+        xt = e.textbook
+        out.append(f"{side}: {spec['probe']} {xm * 1e3:.1f} mV beyond the rail against VDD*Cb/(Cb+Cpar) "
+                   f"{xt * 1e3:.1f} mV ({abs(xm - xt) / xt:.1%} off, the depth mark), charge balance {xe * 1e3:.1f} mV, "
+                   f"{held:.0%} held after 100 us")
     d = b.delay[4]
     out.append(f"delay into 4 segments: rise {d['rise'] * 1e6:.3g} us, fall {d['fall'] * 1e6:.3g} us"
                if d.get("rise") and d.get("fall") else "delay into 4 segments: the output did not switch")

@@ -43,12 +43,32 @@ structure of `../shared/STATEMENT-OF-WORK.md` (`src/ulvbootlabs/statement.py`) a
 a copy of the statement with one more acceptance bullet, planted fault, next-release bullet, CI check or damaged
 copy, requirement or paragraph fails it, and a map row naming a check no stage records fails the stage.
 
-**The list is empty only when every row of the map is shown and every figure met.** Today it holds 14 rows: the
-report figures not yet compared with the independent bench (most of driver-delays.md's 2- and 3-segment rows,
-most of junction.md's corner/supply cases, the static-hold levels, a few README figures); the drivers' absolute boost past the rails at 0.30 and 0.45 V; `make mc`, the claim lab and the conditional-bootstrap
-cell (and requirement 6 as a whole); the spec file and a case past every gate; the stick fuzz, no `eval` of a student's text and no unquoted
-Tcl; the student kit and class grading; each driver against a plain buffer of its footprint. What empties it: the
+**The list is empty only when every row of the map is shown and every figure met.** What empties it: the
 work each row names, after which its check passes and the stage requires the row to leave the list.
+Today it holds 22 rows, one per check (`make unmet` prints each with what it measures, the figure and the
+target; `tests/test_unmet.py` holds this list to `unmet.toml`):
+- `brief: drivers-boost: shown`
+- `brief: mc: shown`
+- `brief: claim-lab: shown`
+- `brief: cond-boot: shown`
+- `brief: requirement-6: shown`
+- `brief: spec-one-place: shown`
+- `brief: gates-each-side: shown`
+- `brief: stick-fuzz: shown`
+- `brief: no-eval: shown`
+- `brief: no-unquoted-tcl: shown`
+- `brief: student-kit: shown`
+- `brief: class-grading: shown`
+- `brief: beats-plain-buffer: shown`
+- `views: ulvb_fast__boot_conv: v1p depth within 10 % of VDD*Cb/(Cb+Cpar)`
+- `views: ulvb_fast__boot_conv: v1n depth within 10 % of VDD*Cb/(Cb+Cpar)`
+- `views: ulvb_lean__boot_conv: v1p depth within 10 % of VDD*Cb/(Cb+Cpar)`
+- `views: ulvb_lean__boot_conv: v1n depth within 10 % of VDD*Cb/(Cb+Cpar)`
+- `views: ulvb_fast__boot_ee: vp depth within 10 % of VDD*Cb/(Cb+Cpar)`
+- `views: ulvb_fast__boot_ee: vn depth within 10 % of VDD*Cb/(Cb+Cpar)`
+- `views: ulvb_lean__boot_ee: vp depth within 10 % of VDD*Cb/(Cb+Cpar)`
+- `views: ulvb_lean__boot_ee: vn depth within 10 % of VDD*Cb/(Cb+Cpar)`
+- `brief: references-pass: shown`
 
 ## Row template (`tech/row.toml`, the one place these numbers live)
 | item | value |
@@ -189,8 +209,9 @@ output edges. The fast drivers:
   26 gate columns and a keeper nfet MN8 (gate x, Y to VGND); 58 sites. Lab 4's fast build is 8 nfets + 9 pfets +
   2 capacitors ([its README](cells/boot_ee/README.md), with the what-if table behind the sizing: one short pfet
   cannot both turn MP1 off in time and keep the held boost).
-- Both lab references score 100/100 (hold included: fast boot_ee vp keeps 91 % of its boost after 100 us, vn
-  97 %); junction safety passes (`reports/junction.md`); the handouts and stubs carry these devices.
+- Both lab references score every point but depth (hold included: fast boot_ee vp keeps 91 % of its boost after
+  100 us, vn 97 %); their depth misses the statement's mark on every side (the depth table under "Grader and
+  labs"); junction safety passes (`reports/junction.md`); the handouts and stubs carry these devices.
 - The fast boot_ee's Liberty `fall_power` (tt, the internal energy of the output fall over the table, leakage
   left out) is 0.012-0.018 pJ and `rise_power` 0.0058-0.0072 pJ (`views/ulvb_fast/ulvb_fast__tt_025C_0v45.lib`).
 
@@ -429,10 +450,12 @@ with full marks. Both builds are graded. The checks, on what the student drew:
   that the project draws (`tests/cases/met4_segment.tcl`) and Magic extracts at run time (157.0 ohm, 75.9 fF per
   segment, as pi sections); input high from DC, a preamble fall, then a checked rise and fall, each held 1 ms
   (tt 25 C) or 1 s (ss -40 C); the far end must reach 90 % / 10 % of VDD; 50 %-50 % delays are printed.
-- **depth** (labs 3-4, tt): the boosted node's peak against the level charge conservation gives on the
-  extraction (the group of nodes the switches join, each from its precharge rail; the MOS coupling capacitor
-  and every device charge from the models at the bias they see; the extracted capacitors), within 10 % of the
-  excursion. Printed beside it: Cb at its bias, Cpar, and the textbook VDD*Cb/(Cb+Cpar) (about twice too deep).
+- **depth** (labs 3-4, tt): the statement's mark. The boosted node's peak beyond its rail against the
+  charge-sharing value VDD*Cb/(Cb+Cpar) of the R+C extraction, within 10 % either way: Cb is the MOS coupling
+  capacitor alone (its charge from the kit's model over the change of its own voltage), Cpar the rest of the
+  boosted group (every other device terminal on the group's nets and every extracted capacitor, incremental at the
+  level the group reaches), both from one quasi-static ngspice deck (`grader/boost.py`). Printed beside it: the level
+  charge conservation gives from the group's precharges, which is where the drawn drivers' peaks sit.
 - **hold** (scored in lab 4, printed in lab 3): >= 90 % of the boost left 100 us after the edge (tt).
 - **leakage**: the current drawn from every supply pin (VPWR and VPB share the bench's source) with the input
   held high and low (last 10 % of the held phase, tt): <= 100 pA fast, <= 1 pA sleep-lean; ss printed.
@@ -441,14 +464,32 @@ the checks it affects, never a traceback; a floating node (singular matrix) is s
 and said so. Times (2 cores, `taskset -c 2,3`, `-j 2`, both builds, on a machine shared with other jobs): lab4
 boot_ee 98 s, lab3 boot_conv 83 s, lab1 inv_16 62 s, lab2 clkbuf_16 59 s, the lab4 stub 78 s. `make tables`
 (56 benches, 4 jobs on 8 shared cores) 4.5-7 min; it regenerates the same files byte for byte.
-Reference results: every lab's reference scores full marks as graded, both builds (`tests/test_grader.py` grades
-all six reference cells; the cells' READMEs give the sizing behind it); the fast boot_ee's hold is above the 90 %
-mark (figures above). The grader's depth mark compares each boost with a charge balance that it sweeps in 1-2 ns,
-too fast for the extraction's resistances (the taps' paths to the capacitors' bodies) to settle, so its depths are
-off. Settled, on the independent bench (`python -m ulvbootlabs.libcheck.boost_depth
--j 2`): Worst depth: boot_conv sleep-lean's v1n, 12.4 % off its charge balance (mark 10 %), past the lab 3 mark: a
-row of `unmet.toml` until the grader settles its charge balance and the reference meets the mark. The lab 3 and 4
-stubs hold exactly the reference's devices (a test keeps them in step), so a completed stub can reach full marks.
+Reference results: the lab 1 and lab 2 references score full marks, both builds; the lab 3 and lab 4 references
+score every point but depth (`tests/test_grader.py` grades all six reference cells and compares every depth figure
+and verdict of the grader with the independent bench). The lab 3/4 stubs hold exactly the reference's devices (a
+test keeps them in step).
+
+**Depth against the statement's mark: the lab 3 and lab 4 references do not meet it.** The acceptance item "all
+reference cells pass" does not hold for them. No boosted side of either driver, in either build, comes within 10 %
+of VDD*Cb/(Cb+Cpar); each reaches 0.25 to 0.52 of it, and each side is a row of `unmet.toml`. The cause is the
+drivers' topology, not the grader: each boosted group joins nodes precharged to opposite rails (boot_ee's vp and
+vneg2 sit at VDD, vneg1 at 0 V, before the rise), whose charge cancels part of what Cb brings. The charge-balance
+level, which counts it, is within 15 mV of every peak (last column), where VDD*Cb/(Cb+Cpar) is 120-170 mV away.
+Meeting the mark needs a group that starts at one rail, a different circuit from the labs' drivers, and it is not
+built. Measured on the independent bench
+(`python -m ulvbootlabs.libcheck.boost_depth -j 2`, which prints this table; tt 25 C, 0.45 V, 4 met4 segments; the
+views stage records each verdict and compares this table):
+
+| driver | build | side | peak beyond the rail (mV) | Cb (fF) | Cpar (fF) | VDD·Cb/(Cb+Cpar) (mV) | peak / VDD·Cb/(Cb+Cpar) | charge balance (mV beyond the rail) |
+|---|---|---|---|---|---|---|---|---|
+| boot_conv | sleep-lean | v1p | 122.1 | 16.4 | 11.5 | 263.9 | 0.46 | 112.7 |
+| boot_conv | sleep-lean | v1n | 130.5 | 12.2 | 9.6 | 252.2 | 0.52 | 116.2 |
+| boot_conv | fast | v1p | 100.5 | 16.0 | 12.7 | 250.8 | 0.40 | 91.2 |
+| boot_conv | fast | v1n | 55.2 | 8.7 | 9.2 | 218.4 | 0.25 | 55.7 |
+| boot_ee | sleep-lean | vp | 106.3 | 17.6 | 12.9 | 259.5 | 0.41 | 99.1 |
+| boot_ee | sleep-lean | vn | 73.2 | 11.9 | 10.3 | 240.8 | 0.30 | 68.1 |
+| boot_ee | fast | vp | 91.4 | 18.2 | 14.4 | 250.9 | 0.36 | 88.0 |
+| boot_ee | fast | vn | 92.3 | 14.2 | 11.8 | 245.9 | 0.38 | 92.4 |
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
 The whole `.ci/run` on a fresh clone of main (2 cores, `taskset -c 2,3`, HOME an empty folder, this machine's
@@ -470,9 +511,12 @@ the regenerated ones, every LEF pin lies on its layout shape (a pin moved off it
 cell re-simulates within 10 % of its Liberty table (a halved delay is caught), OpenSTA reads every Liberty
 without warnings and times a path through every cell (a library missing a cell is caught); the junction check
 catches a node kicked 0.9 V below ground, and `make all` / `make test` fail if a driver's node is past the limit. A high-Vt gate `H` drawn in the n region is a stick error. The grader (`tests/test_grader.py`): every lab's
-reference scores full marks (both builds), the lab 3/4 stubs place exactly the reference's devices, the Lab 1 stub
+reference scores full marks (both builds) but the lab 3/4 depth, whose every lost item is a row of `unmet.toml`
+and whose figures (peak, Cb, Cpar, VDD*Cb/(Cb+Cpar), charge balance) and verdict agree with the independent bench
+(a factor of 2 on any of them, the two sides swapped and a flipped verdict are caught); the depth mark just inside
+and just past 10 % on both sides of VDD*Cb/(Cb+Cpar), below ground and above VDD; the lab 3/4 stubs place exactly the reference's devices, the Lab 1 stub
 scores low with reasons (and fails both DRC decks on its li.6), and planted faults fail their check: the Lab 4
-node from the coupling capacitor to the output gate cut (swing, and depth), MN5's gate given to x, the
+node from the coupling capacitor to the output gate cut (swing), MN5's gate given to x, the
 conventional leakage path (hold), the only contact on the capacitor plate removed (LVS), lvt pull-downs in a
 sleep-lean inv_16 (leakage); broken submissions (no stick, garbage, bad cell.toml, a layout Magic cannot save)
 score zero with a message and no traceback. The block (`tests/test_block.py`, above), and seams: two tap cells

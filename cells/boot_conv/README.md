@@ -148,7 +148,7 @@ CBN:l=5.21 CBP:l=5.21`, then drawn and signed off:
 - Worst junction excursion (`make junction`): 181 mV at v1n (ff 0.5 V) and 158 mV at v1p, against the 198 mV limit.
   The limit was 149 mV before this revision. It rose because MN1 is no longer the weakest output device of the
   drivers; see the top-level README, "Junction safety".
-- `make grade LAB=lab3 CELL=cells/boot_conv`: 100/100. Sleep-lean v1p is 122.3 mV below ground (5.7 % off its
+- `make grade LAB=lab3 CELL=cells/boot_conv`: 100/100 (then judged against the grader's charge balance; against the statement's mark, VDD*Cb/(Cb+Cpar) within 10 %, the depth points are lost on every side: top-level README, "Depth against the statement's mark"). Sleep-lean v1p is 122.3 mV below ground (5.7 % off its
   charge balance, 95 % held after 100 us). v1n is 130.6 mV above VDD (7.3 % off, 100 % held).
 - Leakage is 0.111 pA (A = 1) and 0.025 pA (A = 0).
 - Into 4 segments at tt 0.45 V: rise 5.84 us and fall 10.31 us (was 5.05 / 10.0). The fall is still about 7x slower
@@ -165,7 +165,7 @@ with A = 0 gave Y = 0.44 V), and its ss fall transition reached 1.12 ms, over th
 - Cost (`reports/drivers.md`, tt 0.45 V, 4 segments): delay rise 0.638 us (was 0.614), fall 0.823 us (was 0.775);
   switching energy 76.0 fJ per cycle (75.2), 1.18x inv_16; leakage with A held low 39.1 pA (32.6); the ss fall
   transition is 605 us (was 1120 us), inside max_transition.
-- The cell is 46 sites (was 44). `make grade LAB=lab3 CELL=cells/boot_conv`: 100/100. Lab 3's fast build is 6 nfets
+- The cell is 46 sites (was 44). `make grade LAB=lab3 CELL=cells/boot_conv`: 100/100 at the time (depth: see above). Lab 3's fast build is 6 nfets
   + 6 pfets + 2 capacitors; the sleep-lean build keeps the paper's 5 + 5, and holds without a keeper.
 
 | fast boot_conv | delay 1 seg rise / fall (us) | delay 4 seg rise / fall (us) | energy / cycle (fJ) | x inv_16 | with leakage, 500 Hz (fJ) | leakage A=1 / A=0 (pA) | ss slew rise / fall (us) | static hold tt 0.30 V (1 s) / ss 0.30 V (1000 s) |

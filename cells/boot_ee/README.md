@@ -151,7 +151,7 @@ Found with `python -m ulvbootlabs.verify.whatif`, then drawn and signed off:
   sleep-lean 175 mV (vneg2, tt 0.5 V). The limit is 198 mV. It was 149 mV before this revision and rose because
   the sleep-lean MN1 is no longer the weakest output device of the drivers (top-level README, "Junction safety").
   Against 149 mV these sizings would still fail.
-- `make grade LAB=lab4 CELL=cells/boot_ee`: 100/100.
+- `make grade LAB=lab4 CELL=cells/boot_ee`: 100/100 (then judged against the grader's charge balance; against the statement's mark, VDD*Cb/(Cb+Cpar) within 10 %, the depth points are lost on every side: top-level README, "Depth against the statement's mark").
   - fast: vp 4.8 % off its charge balance and 96 % held; vn 8.8 % off and 94 % held.
   - sleep-lean: vp 4.2 % off and 96 % held; vn 2.4 % off and 100 % held.
   - Leakage, sleep-lean: 0.153 pA (A = 1) and 0.130 pA (A = 0).

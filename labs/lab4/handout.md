@@ -73,23 +73,25 @@ the checks it affects; the other checks still run. (A floating node makes ngspic
 is then solved again with 1e12 ohm shunts and says so; leakage is not measurable then.)
 
 ## Boosted-node checks (Labs 3 and 4)
-5. **depth**: the boosted node must reach, within 10 % of its excursion beyond the rail, the level that charge
-   conservation predicts from *your* extraction. The model: when the input switches, the switches join a group
-   of nodes that were precharged to given rails, and the kick node x swings by VDD across the coupling
-   capacitor Cb; nothing else charges the group, so
+5. **depth**: the boosted node's excursion beyond its rail must reach the charge-sharing value
+   VDD * Cb / (Cb + Cpar), computed from *your* extraction, within 10 % either way (the statement's mark). Cb is
+   the MOS coupling capacitor as extracted, its charge from the transistor model: the charge it moves on the
+   group's side over the change of its own voltage. Cpar is the rest of the boosted group's capacitance (every
+   other device terminal on the group's nets and every extracted capacitor, R+C extraction), incremental at the
+   level the group reaches. The grader prints the peak of the node in the ladder bench (4 segments, tt), Cb, Cpar,
+   VDD * Cb / (Cb + Cpar) and how far the peak is from it.
+   Beside it the grader prints the level charge conservation gives, which says why a layout misses the mark: when
+   the input switches, the switches join a group of nodes that were precharged to given rails, and the kick node
+   x swings by VDD across Cb; nothing else charges the group, so
 
        Q_group(V, input/x/output at their new rails) = Q_group(precharge voltages, old rails)
 
-   where Q_group is the charge on every device terminal on the group's nets (transistor models, so each MOS
-   capacitance - the coupling capacitor included - counts at the bias it actually sees) plus every extracted
-   capacitor times its voltage (R+C extraction). With linear capacitors this is
-   V = [Cb (V_group,0 - dVx) + sum_i C_i V_i0] / (Cb + Cpar); the textbook VDD * Cb / (Cb + Cpar) below ground
-   (above VDD) holds only if the whole group starts at one rail. Here parts start at the opposite rail and take
-   charge back, so the textbook value is about twice too deep. The grader finds V with ngspice (the group and x
-   forced by sources, then swept until the charge balances) and prints beside it Cb at its bias (the coupling
-   device's charge over its own swing), Cpar and the textbook value. It compares V with the peak of the node in
-   the ladder bench (4 segments, tt). Charge that leaks away *during* the boost (a switch that conducts to a
-   rail while the node is pushed) is what makes a layout miss it.
+   With linear capacitors this is V = [Cb (V_group,0 - dVx) + sum_i C_i V_i0] / (Cb + Cpar), which equals the
+   charge-sharing value only if the whole group starts at one rail. Where parts start at the opposite rail they
+   take charge back, and the node stops short of VDD * Cb / (Cb + Cpar). Charge that leaks away *during* the boost (a switch that conducts to a rail while
+   the node is pushed) takes more. **The reference cells miss this mark on every side** (the README's depth
+   table gives the figures): their groups join nodes precharged to opposite rails. A submission that copies the
+   reference loses the depth points; reaching the mark needs a group that starts at one rail.
 6. **hold**: the boost kept 100 us after the edge (tt) must be >= 90 % of its peak excursion.
 Depth and hold are scored at tt 25 C; at ss -40 C the lvt coupling capacitors are barely inverted (Cb at its
 bias drops to ~9-11 fF) and the boost is small.
