@@ -493,14 +493,13 @@ views stage records each verdict and compares this table):
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
 The whole `.ci/run` on a fresh clone of main (2 cores, `taskset -c 2,3`, HOME an empty folder, this machine's
-packages already installed; another `.ci/run` on the machine's other six cores for its first 16 minutes): **30 min
-41 s** wall (1841 s), 684 passed, none skipped. `ulvbootlabs build` (28 cells with the static-state check at six
-cases and the drivers' energy step, abutment array twice merged, kit XOR) 450 s; `ulvbootlabs views` about 680 s:
-the 56 characterizations 218 s, then the independent bench 465 s: on the Liberty (164 runs) 176 s, on the drivers'
-reports (160 ladder runs, 8 static holds) 139 s, the README's sign-off figures (14 runs) 11 s, the boost depth (4
-drivers) 17 s and on the junction report (98 runs and the limit) 122 s; the set-up (venvs), the junction check, the
-block and the map about 175 s; the tests 532 s (the grader's reference, stub and planted-fault grades are most of
-it). `.ci/run` fails a run past the statement's 60 minutes (`ulvbootlabs ci-time`).
+packages already installed, no other job on the machine): **21 min 33 s** wall (1293 s), 702 passed, none
+skipped. `ulvbootlabs build` (28 cells with the static-state check at six cases and the drivers' energy step,
+abutment array twice merged, kit XOR) 309 s; `ulvbootlabs views` about 510 s: the 56 characterizations 154 s, then
+the independent bench 356 s: on the Liberty (164 runs) 131 s, on the drivers' reports (160 ladder runs, 8 static
+holds) 101 s, the README's sign-off figures (14 runs) 8 s, the boost depth (4 drivers) 14 s and on the junction
+report (98 runs and the limit) 102 s; the set-up (venvs), the junction check, the block and the map about 125 s;
+the tests 351 s (the grader's reference, stub and planted-fault grades are most of it). `.ci/run` fails a run past the statement's 60 minutes (`ulvbootlabs ci-time`).
 
 ## Tests (`make test`)
 Stick parser errors (file:line:column), the Magic and gdstk back ends XOR-equal for every cell, the Hdl21 and CDL
