@@ -104,3 +104,35 @@ def test_the_committed_report_must_regenerate_byte_for_byte(tmp_path):
         ok, why = junction_report.regenerates(planted, committed, tmp_path / "new.md")
         assert not ok and "differs" in why
     assert not junction_report.regenerates(md, tmp_path / "none.md", tmp_path / "new.md")[0]
+
+
+# ---- the report regenerates byte for byte whatever the last digits of Magic's extraction ----------------------------
+NOISY = ("* two extractions of one layout\n.subckt cell A Y VPWR VGND\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=1 "
+         "l=0.15\nR1 Y Y.n1 169.026\nC1 VGND Y.n1 {c}f\nC2 A Y 0.0775f\n.ends\n")
+
+
+def test_canonical_values_hide_magics_last_digit(tmp_path):
+    """Magic gives the same capacitor 1.18277f on one run and 1.18276f on another (seen on the sleep-lean
+    boot_conv): the junction bench's canonical copy (VALUE_DIGITS) is the same for both; without rounding (the
+    planted fault) it is not."""
+    from ulvbootlabs.verify.extracted import canonical
+    from ulvbootlabs.verify.junction_report import VALUE_DIGITS
+    a, b = tmp_path / "a.spice", tmp_path / "b.spice"
+    a.write_text(NOISY.format(c="1.18277"))
+    b.write_text(NOISY.format(c="1.18276"))
+    ra = canonical(a, tmp_path / "ca.spice", VALUE_DIGITS).read_text()
+    rb = canonical(b, tmp_path / "cb.spice", VALUE_DIGITS).read_text()
+    assert ra == rb and "1.183f" in ra and "169" in ra and "0.0775f" in ra
+    assert canonical(a, tmp_path / "na.spice").read_text() != canonical(b, tmp_path / "nb.spice").read_text()
+
+
+def test_the_worst_node_of_a_tie_is_the_first_in_order():
+    """Two terminals of one net at the same level but for simulator noise (1e-9 V): the report names the first in
+    the rows' order, whichever is larger by the noise; 0.02 mV apart, the larger (the planted fault: a real gap)."""
+    from ulvbootlabs.verify.junction_report import Row, _top
+    r = [Row("c", "fast", "tt", 0.5, f"a_1_2.t{k}", "n", v, 0.0, 0.2) for k, v in enumerate((0.1850, 0.1850))]
+    for noise in (1e-9, -1e-9):
+        r[1].below = 0.1850 + noise
+        assert _top(r, lambda x: x.below).node == "a_1_2.t0"
+    r[1].below = 0.1850 + 2e-5
+    assert _top(r, lambda x: x.below).node == "a_1_2.t1"

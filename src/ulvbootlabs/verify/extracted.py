@@ -122,9 +122,25 @@ def schematic_names(netlist: Path, name: str, cell: str, build: str) -> dict[str
     return {k: v for k, v in names.items() if k != v}
 
 
-def canonical(netlist: Path, out: Path) -> Path:
+_VALUE = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$")
+
+
+def _rounded(line: str, digits: int) -> str:
+    """An R or C line with its value (the last field, a number and an optional scale suffix) to `digits` significant
+    digits."""
+    f = line.split()
+    m = _VALUE.match(f[-1])
+    if m:
+        f[-1] = f"{float(m.group(1)):.{digits}g}{m.group(2)}"
+    return " ".join(f)
+
+
+def canonical(netlist: Path, out: Path, digits: int | None = None) -> Path:
     """A copy of an extracted netlist with its element lines in a fixed order. Magic writes the same elements in
-    a varying order from run to run, and ngspice's results move in the last digits with the order."""
+    a varying order from run to run, and ngspice's results move in the last digits with the order. With `digits`,
+    every R and C value is also rounded to that many significant digits: Magic's R+C extraction gives a capacitor
+    a last digit that varies from run to run (1.18277f / 1.18276f on the same layout), which is enough to tip a
+    figure printed at a rounding boundary, or the choice between two nodes at the same level."""
     lines = netlist.read_text().replace("\n+", " ").splitlines()
     head, body, tail = [], [], []
     for ln in lines:
@@ -135,6 +151,8 @@ def canonical(netlist: Path, out: Path) -> Path:
             tail.append(ln)
         else:
             body.append(ln)
+    if digits is not None:
+        body = [_rounded(ln, digits) if ln[:1] in "CcRr" else ln for ln in body]
     caps = sorted(tuple(sorted(ln.split()[1:3])) + (ln.split()[3],) for ln in body if ln[:1] in "Cc")
     devs = sorted(ln.split(None, 1)[1] for ln in body if ln[:1] in "Xx")  # by terminals and values, not name
     others = sorted(ln for ln in body if ln[:1] not in "CcXx")

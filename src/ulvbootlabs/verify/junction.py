@@ -29,6 +29,7 @@ DRIVERS = ("boot_conv", "boot_ee")
 LOAD_F = 300e-15  # plain capacitive load on Y (F)
 FRACTION = 0.01   # criterion: junction forward current = this fraction of the weakest output device's on-current
 RAILS = {"vgnd", "vpwr", "vpb", "vnb"}
+TIE_V = 5  # decimals of a volt (0.01 mV) to which a report chooses "the worst" node: nearer values are a tie
 
 NDIODE = "sky130_fd_pr__diode_pw2nd_05v5"  # n+ diffusion in p-well (anode = p-well)
 PDIODE = "sky130_fd_pr__diode_pd2nw_05v5"  # p+ diffusion in n-well (cathode = n-well)
@@ -171,8 +172,8 @@ def excursions(netlist: Path, name: str, corner: str, vdd: float, workdir: Path,
         out[n] = (vals[0], vals[1])
         first[n] = (vals[2], vals[3])
         vals = vals[2:]
-        d = max(abs(vals[3] - vals[2]), abs(vals[5] - vals[4]))
-        if d > drift[0]:
+        d = round(max(abs(vals[3] - vals[2]), abs(vals[5] - vals[4])), TIE_V)
+        if d > drift[0]:  # to TIE_V: a tie below it keeps the first node in the netlist's order, on every run
             drift = (d, n)
     if len(out) != len(nodes):
         raise RuntimeError(f"ngspice gave {len(out)} of {len(nodes)} nodes (see {workdir}/{tag}.log)")

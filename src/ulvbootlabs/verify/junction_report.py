@@ -13,9 +13,12 @@ from pathlib import Path
 from .. import BUILD, ROOT, unmet
 from ..tech import BUILDS
 from .extracted import canonical, diffusion_nodes, net_of, schematic_names
-from .junction import (CONVERGE_V, DRIVERS, JCORNERS, LOAD_F, MAX_SHORT, MAX_STRETCH, PHASE_X, VDDS, beyond, excursions,
-                       phase_for)
+from .junction import (CONVERGE_V, DRIVERS, JCORNERS, LOAD_F, MAX_SHORT, MAX_STRETCH, PHASE_X, TIE_V, VDDS, beyond,
+                       excursions, phase_for)
 from .junction_limit import diode_limit, driver_cases
+
+VALUE_DIGITS = 4  # significant digits of every R and C value of the simulated netlist (run-to-run noise is in the 6th)
+
 
 @dataclass
 class Row:
@@ -54,8 +57,10 @@ def _job(netlist: str, name: str, build: str, corner: str, vdd: float, workdir: 
     t = time.time()
     ph = phase_for(build, corner, vdd)
     # elements in a fixed order: Magic writes them in an order that varies from run to run, and the last digits of
-    # ngspice's results (the "still moving" column) moved with it
-    netlist = str(canonical(Path(netlist), Path(workdir) / "canon" / Path(netlist).name))
+    # ngspice's results (the "still moving" column) moved with it; R and C values to VALUE_DIGITS significant
+    # digits: Magic's last digit of a capacitor varies too, and tipped a figure printed at a rounding boundary
+    # (0.0 / 0.1 mV) and the node named between two at the same level
+    netlist = str(canonical(Path(netlist), Path(workdir) / "canon" / Path(netlist).name, VALUE_DIGITS))
     runs, short = [], []
     delta = math.inf
     while True:
@@ -152,6 +157,12 @@ def table(cells: list[tuple[Path, str, str, str]], limit: float, workdir: Path, 
 
 
 # ---------------------------------------------------------------------------------------------- report
+def _top(rows: list[Row], value) -> Row:
+    """The row of the largest value to TIE_V (0.01 mV): among rows nearer than that, the first in the rows' fixed
+    order (cell, build, corner, VDD, node), so the node a report names does not follow run-to-run noise."""
+    return max(rows, key=lambda r: round(value(r), TIE_V))
+
+
 def overall(rows: list[Row], notes: list[dict] | None = None) -> str:
     """FAIL if any node exceeds the limit; INCONCLUSIVE if none does but some case did not converge; else PASS."""
     if not rows or not all(r.ok for r in rows):
@@ -189,10 +200,10 @@ def report_markdown(rows: list[Row], limit: float, derivation: str, notes: list[
             "| cell | build | worst net | type | worst below GND (mV) | worst above VDD (mV) | worst at | result |",
             "|---|---|---|---|---|---|---|---|"]
     for (cell, build), rs in sorted(groups.items()):
-        w = max(rs, key=lambda r: max(r.below, r.above))
+        w = _top(rs, lambda r: max(r.below, r.above))
         at = f"{w.corner} {w.vdd:g} V"
-        wb = max(rs, key=lambda r: r.below)
-        wa = max(rs, key=lambda r: r.above)
+        wb = _top(rs, lambda r: r.below)
+        wa = _top(rs, lambda r: r.above)
         res = "PASS" if all(r.ok for r in rs) else "FAIL"
         out.append(f"| {cell} | {build} | {w.label}, terminal {w.node} | {w.kinds} | {wb.below * 1000:.0f} "
                    f"({wb.label}, {wb.corner} {wb.vdd:g} V) | {wa.above * 1000:.0f} ({wa.label}, {wa.corner} {wa.vdd:g} V) "
@@ -204,9 +215,10 @@ def report_markdown(rows: list[Row], limit: float, derivation: str, notes: list[
         nets: dict[str, list[Row]] = {}
         for r in rs:
             nets.setdefault(net_of(r.node), []).append(r)
-        for net, nr in sorted(nets.items(), key=lambda kv: -max(max(r.below, r.above) for r in kv[1])):
-            b = max(nr, key=lambda r: r.below)
-            a = max(nr, key=lambda r: r.above)
+        for net, nr in sorted(nets.items(), key=lambda kv: (-round(max(max(r.below, r.above) for r in kv[1]), TIE_V),
+                                                            kv[0])):
+            b = _top(nr, lambda r: r.below)
+            a = _top(nr, lambda r: r.above)
             kinds = "".join(sorted(set("".join(r.kinds for r in nr))))
             res = "PASS" if all(r.ok for r in nr) else "FAIL"
             out.append(f"| {cell} | {build} | {nr[0].label} | {kinds} | {b.below * 1000:.0f} | {b.corner} {b.vdd:g} V "

@@ -323,7 +323,11 @@ ss -40 C and ff 100 C and 0.3, 0.4, 0.45 and 0.5 V (48 cases; `python -m ulvboot
 read the kit's corner section cut to its parameters, fet and diode models (the whole section costs ~10 s of
 ngspice start-up per run and gives the same tables: `python -m ulvbootlabs.verify.junction --full-lib` re-checks).
 `make all` and `make test` run the check and fail if any node is past the limit, or if `reports/junction.md` does
-not regenerate byte for byte (it holds no run times). Each 10 ns input edge is cut into 20 corners and followed by
+not regenerate byte for byte (it holds no run times). Magic's R+C extraction of one layout varies in a capacitor's
+last digit from run to run (1.18277 / 1.18276 fF), which tipped a figure printed at a rounding boundary and the node
+named between two at one level; so the bench simulates every R and C to 4 significant digits, and among nodes within
+0.01 mV of each other the report names the first in a fixed order (two differing extractions now give the same
+report; `tests/test_junction.py` plants both). Each 10 ns input edge is cut into 20 corners and followed by
 breakpoints 50 per decade, and every time is written to 16 digits: with only the phase's step bound, ngspice cut
 short the spike an edge couples into a boosted node, and with 12 digits an edge at t >= 1000 s (the ss 0.30 V runs,
 phases up to 3750 s) became a step at a repeated time, which read 2-4 mV too much (sleep-lean boot_conv at ss
