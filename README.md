@@ -498,7 +498,7 @@ views stage records each verdict and compares this table):
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
 The whole `.ci/run` on a fresh clone of main (2 cores, `taskset -c 2,3`, HOME an empty folder, this machine's
 packages already installed, no other job on the machine): **21 min 33 s** wall (1293 s), 702 passed, none
-skipped. `ulvbootlabs build` (28 cells with the static-state check at six cases and the drivers' energy step,
+skipped (two junction tests added since take 0.3 s; 704 pass on 8 cores in 513 s). `ulvbootlabs build` (28 cells with the static-state check at six cases and the drivers' energy step,
 abutment array twice merged, kit XOR) 309 s; `ulvbootlabs views` about 510 s: the 56 characterizations 154 s, then
 the independent bench 356 s: on the Liberty (164 runs) 131 s, on the drivers' reports (160 ladder runs, 8 static
 holds) 101 s, the README's sign-off figures (14 runs) 8 s, the boost depth (4 drivers) 14 s and on the junction
