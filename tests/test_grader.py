@@ -138,7 +138,7 @@ def test_depth_mark_is_the_statements_both_ways(rail, deep):
     for off, ok in ((0.1 - 1e-4, True), (0.1 + 1e-4, False)):
         x = xt * (1 + off if deep else 1 - off)
         peak = rail - x if rail == 0.0 else rail + x
-        e = {"v": peak, "cb_eff": cb, "cpar": cpar, "naive": rail - xt if rail == 0.0 else rail + xt, "textbook": xt}
+        e = {"v": peak, "cb_eff": cb, "cpar": cpar, "textbook": xt}
         got, why, data = checks.depth_verdict(lb, "vp", peak, rail, e)
         assert got == ok, why
         assert data["error"] == pytest.approx(off, rel=1e-9)

@@ -74,14 +74,14 @@ class Expected:
     v: float  # the group's level by charge conservation (V): the explanation, not the mark
     cb_eff: float  # F, coupling device(s) large-signal over the actual swing
     cpar: float  # F, the group's other incremental capacitance at the final bias
-    naive: float  # V, the statement's level: rail -/+ VDD * Cb / (Cb + Cpar)
+    textbook: float  # V, the statement's mark as an excursion beyond the rail: VDD * Cb / (Cb + Cpar)
     group: dict  # schematic node -> initial voltage
-    textbook: float = 0.0  # V, the statement's excursion beyond the rail: VDD * Cb / (Cb + Cpar)
 
     def describe(self) -> str:
         init = ", ".join(f"{k} from {v:g} V" for k, v in self.group.items())
-        return (f"{self.side}: VDD*Cb/(Cb+Cpar) {self.textbook * 1000:.1f} mV beyond the rail (Cb {self.cb_eff * 1e15:.1f}"
-                f" fF, Cpar {self.cpar * 1e15:.1f} fF); charge conservation ({init}) gives {self.v * 1000:.1f} mV")
+        return (f"{self.side}: VDD*Cb/(Cb+Cpar) {self.textbook * 1000:.1f} mV beyond the rail "
+                f"(Cb {self.cb_eff * 1e15:.1f} fF, Cpar {self.cpar * 1e15:.1f} fF); charge conservation ({init}) "
+                f"gives {self.v * 1000:.1f} mV")
 
 
 def coupling_devices(rc: Path, name: str, kick_net: str, group_nets: set[str]) -> list:
@@ -148,7 +148,8 @@ def expected(rc: Path, name: str, nodes: dict[str, str], spec: dict, side: str, 
     qsum = " + ".join(f"i(VG_{n})" for n in group)
     csum = " + ".join(f"i(VCG{i})" for i in range(len(caps)))
     dv = (ve - vs) / 40
-    lines += [".control", f"tran {TSTEP} {t4 + T_SWEEP:.4g} 0 {TSTEP}", f"let q = integ({qsum})", f"let qc = integ({csum})",
+    lines += [".control", f"tran {TSTEP} {t4 + T_SWEEP:.4g} 0 {TSTEP}", f"let q = integ({qsum})",
+              f"let qc = integ({csum})",
               f"meas tran tstar when q=0 from={t4:.4g}", f"meas tran vstar find v(f_{next(iter(group))}) when q=0 "
               f"from={t4:.4g}", f"meas tran qcs find qc when q=0 from={t4:.4g}",
               f"let tplus = tstar + {T_SWEEP / 40:.4g}", "meas tran qp find q at=$&tplus",
@@ -167,8 +168,7 @@ def expected(rc: Path, name: str, nodes: dict[str, str], spec: dict, side: str, 
     cb_inc = abs((got.get("qcp", 0.0) - got.get("qcs", 0.0)) / dv)
     cpar = max(ctot - cb_inc, 0.0)
     tb = vdd * cb / (cb + cpar) if cb + cpar > 0 else 0.0
-    naive = rail - tb if rail == 0.0 else rail + tb
-    return Expected(side, v, cb, cpar, naive, group, tb)
+    return Expected(side, v, cb, cpar, tb, group)
 
 
 def excursion(v: float, rail: float) -> float:

@@ -55,7 +55,7 @@ def depth_verdict(lb: Lab, probe: str, peak: float | None, rail: float, e: dict)
     """The statement's depth mark on one boosted side: the excursion beyond the rail against the charge-sharing
     value VDD*Cb/(Cb+Cpar) of the extraction (e: grader/boost.Expected as a dict), within the rubric's
     `depth__error` either way. The charge-conservation level is printed beside it (why the two differ)."""
-    xt = e.get("textbook", 0.0)
+    xt = e["textbook"]
     data = {"peak": peak, "rail": rail, "textbook": xt, "cb": e["cb_eff"], "cpar": e["cpar"], "balance": e["v"]}
     caps = f"Cb {e['cb_eff'] * 1e15:.1f} fF, Cpar {e['cpar'] * 1e15:.1f} fF"
     balance = (f"charge conservation over the group from its precharges gives {e['v'] * 1000:.1f} mV "

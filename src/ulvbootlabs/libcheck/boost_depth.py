@@ -22,7 +22,7 @@ sleep-lean) and each boosted side, error = |measured excursion beyond the rail -
   the group's common voltage V at which the charge on every device terminal and extracted capacitor of the group
   equals that of the precharged state. The peaks sit near it; VDD Cb/(Cb+Cpar) assumes every part of the group
   starts at the one rail with linear capacitors, which the drawn drivers do not (their groups join nodes precharged
-  to opposite rails), so they reach 0.3-0.5 of it: the README says so, and each side that misses the mark is a row
+  to opposite rails), so they reach 0.25-0.52 of it: the README says so, and each side that misses the mark is a row
   of unmet.toml.
 
 The bench here shares no code with grader/ or verify/ beyond the kit's model section (verify.models.section) and
