@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ulvbootlabs import cli
+from ulvbootlabs import cli, flow
 from ulvbootlabs.cells import CELLS
 from ulvbootlabs.grader import checks, ladder, spice, tasks
 from ulvbootlabs.grader.checks import grade
@@ -255,8 +255,8 @@ def _broken(tmp_path, kind: str) -> Path:
         (d / "cell.toml").write_text('[cell]\npart = "boot_ee"\n' if kind != "badtoml" else "this is = not [toml\n")
     if kind == "garbage":
         (d / "garbage.stick").write_text("hello\x00world\n")
-    if kind in ("badtoml", "magic"):
-        shutil.copy(LABS / "lab4" / "stub" / "stub.stick", d / ("stub.stick" if kind == "badtoml" else "my cell.stick"))
+    if kind in ("badtoml", "magic", "badname"):
+        shutil.copy(LABS / "lab4" / "stub" / "stub.stick", d / {"badname": "my cell.stick"}.get(kind, "stub.stick"))
     return d
 
 
@@ -267,9 +267,11 @@ def grade_home(tmp_path, monkeypatch):
     return tmp_path / "build"
 
 
-@pytest.mark.parametrize("kind", ["nostick", "garbage", "badtoml", "magic"])
-def test_broken_submission_gives_zeros_with_messages(tmp_path, grade_home, capsys, kind):
+@pytest.mark.parametrize("kind", ["nostick", "garbage", "badtoml", "badname", "magic"])
+def test_broken_submission_gives_zeros_with_messages(tmp_path, grade_home, capsys, monkeypatch, kind):
     d = _broken(tmp_path, kind)
+    if kind == "magic":  # a layout Magic cannot save: the paint script stops before `save` (the grade's workers fork)
+        monkeypatch.setattr(flow, "paint_tcl", lambda lay, name: f"load {name} -silent\nno_such_command\n")
     # lab1 has two parts: with no readable cell.toml the part cannot be told, and nothing is graded
     lab = "lab1" if kind == "badtoml" else "lab4"
     rc = cli.main(["grade", lab, str(d), "-j", "2"] + (["--build", "fast"] if kind == "magic" else []))
@@ -278,7 +280,7 @@ def test_broken_submission_gives_zeros_with_messages(tmp_path, grade_home, capsy
     assert "Traceback" not in out.out + out.err
     assert f"Score {lab}: 0.0 / 100" in out.out, out.out
     want = {"nostick": "no .stick file", "garbage": "does not parse", "badtoml": "not valid TOML",
-            "magic": "Magic did not save"}[kind]
+            "badname": "the file's name is the cell's name", "magic": "Magic did not save"}[kind]
     assert want in out.out
 
 

@@ -26,7 +26,7 @@ def test_library_sticks_parse_with_pins_on_the_grid(cell):
     ("bad_symbol.stick", 6, 2, "unknown symbol 'Q'"),
     ("bad_ragged.stick", 7, 4, "ragged row"),
     ("bad_contact.stick", 15, 3, "contact on nothing"),
-    ("bad_pin.stick", 19, 1, "off the site grid"),
+    ("bad_pin.stick", 19, 13, "off the site grid"),
     ("bad_hvt_gate.stick", 16, 3, "high-Vt gate 'H' below the nwell edge"),
 ])
 def test_bad_stick_names_file_line_column(case, line, col, words):

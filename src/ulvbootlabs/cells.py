@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT
+from .names import name_problem
 from .tech import BUILDS
 
 CELLS = ROOT / "cells"
@@ -40,9 +41,41 @@ class Cell:
         return self.inputs + self.outputs + self.power
 
 
+class CellError(Exception):
+    """A cell folder or cell.toml that cannot be a cell: the file, the key and why."""
+
+
+def _names(toml: Path, key: str, value, required: bool = False) -> list[str]:
+    """A list of plain names (names.NAME) under [cell] key: they become SPICE, Liberty, LEF and Tcl words."""
+    if value is None and not required:
+        return []
+    if not isinstance(value, list) or not all(isinstance(v, str) for v in value):
+        raise CellError(f"{toml}: [cell] {key}: expected a list of names")
+    for v in value:
+        why = name_problem(v)
+        if why:
+            raise CellError(f"{toml}: [cell] {key}: {why}")
+    return value
+
+
 def load(folder: Path) -> Cell:
-    d = tomllib.loads((folder / "cell.toml").read_text())
-    c = d["cell"]
+    toml = folder / "cell.toml"
+    why = name_problem(folder.name)
+    if why:
+        raise CellError(f"{folder}: the folder's name is the cell's name, and {why}")
+    try:
+        d = tomllib.loads(toml.read_text(encoding="utf-8"))
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as e:
+        raise CellError(f"{toml}: cannot be read as TOML ({e})") from None
+    c = d.get("cell")
+    if not isinstance(c, dict):
+        raise CellError(f"{toml}: no [cell] table")
+    for key in ("kind", "topology"):
+        if not isinstance(c.get(key), str):
+            raise CellError(f"{toml}: [cell] {key}: missing or not a string")
+    _names(toml, "inputs", c.get("inputs"))
+    _names(toml, "outputs", c.get("outputs"))
+    _names(toml, "power", c.get("power"))
     params = d.get("build", {})
     return Cell(
         name=folder.name, folder=folder, kind=c["kind"], topology=c["topology"],

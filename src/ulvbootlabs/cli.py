@@ -262,9 +262,13 @@ def main(argv: list[str] | None = None) -> int:
         from . import kit
         if not kit.check():  # one `nokit:` line, before anything reads it
             return 2
+    from .cells import CellError
     from .verify.tools import SafetyNetTimeout
     try:
         return a.func(a)
+    except CellError as e:  # a cell folder or cell.toml that cannot be a cell: its file and key, never a traceback
+        print(e, flush=True)
+        return 2
     except SafetyNetTimeout as e:  # a hung tool run (a table run, a Magic run of the flow): loud, never a result
         print(e if str(e).startswith("SAFETY NET:") else f"SAFETY NET: {e}", flush=True)
         return 3

@@ -18,6 +18,7 @@ from pathlib import Path
 
 from .. import ROOT
 from ..cells import Cell, load
+from ..names import name_problem
 from ..stick import StickError, parse
 
 LABS = ROOT / "labs"
@@ -101,6 +102,10 @@ def submission(folder: Path, lb: Lab) -> Submission:
     else:
         name = sticks[0].stem
     stem = name
+    why = name_problem(name) if name else None
+    if why:  # the file's name becomes the cell's name in Magic, SPICE and LEF: a plain identifier or nothing
+        notes.append((False, f"{folder / (name + '.stick')}: the file's name is the cell's name, and {why}"))
+        name = stem = None
     if name:
         try:
             parse(folder / f"{name}.stick")
@@ -117,9 +122,16 @@ def submission(folder: Path, lb: Lab) -> Submission:
         notes.append((False, f"no cell.toml in {folder} (the part is taken from the cell name or the lab)"))
     else:
         try:
-            declared = tomllib.loads(toml.read_text()).get("cell", {}).get("part")
-            notes.append((True, "cell.toml read"))
-        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
+            doc = tomllib.loads(toml.read_text(encoding="utf-8"))
+            table = doc.get("cell", {})
+            declared = table.get("part") if isinstance(table, dict) else None
+            if not isinstance(table, dict) or not isinstance(declared, (str, type(None))):
+                notes.append((False, f"{toml}: [cell] part must be a string (the name of one of the lab's parts); "
+                                     "the part is taken from the cell name or the lab"))
+                declared = None
+            else:
+                notes.append((True, "cell.toml read"))
+        except (tomllib.TOMLDecodeError, UnicodeDecodeError, OSError) as e:
             notes.append((False, f"{toml}: not valid TOML ({e}); the part is taken from the cell name or the lab"))
     part = declared if declared in lb.parts else stem if stem in lb.parts else (
         next(iter(lb.parts)) if len(lb.parts) == 1 else None)

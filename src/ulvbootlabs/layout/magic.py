@@ -1,7 +1,9 @@
-"""Layout -> Tcl that paints it in Magic and saves the .mag (run by verify.magic.run)."""
+"""Layout -> Tcl that paints it in Magic and saves the .mag (run by verify.tools.magic). Every name and path is
+one quoted Tcl word (names.tcl): a cell or pin name is data, never a command."""
 from __future__ import annotations
 
-from ..tech import BUILDS, row
+from ..names import tcl
+from ..tech import row
 from .geom import Layout
 
 PAINT = {  # our layer -> Magic paint type, in paint order
@@ -22,7 +24,7 @@ def _box(r) -> str:
 
 
 def paint_tcl(lay: Layout, mag_path: str) -> str:
-    out = [f"load {lay.name} -silent", "drc off"]
+    out = [f"load {tcl(lay.name)} -silent", "drc off"]
     for layer, mtype in PAINT.items():
         for r in lay.shapes.get(layer, []):
             out.append(f"{_box(r)}; paint {mtype}")
@@ -30,12 +32,12 @@ def paint_tcl(lay: Layout, mag_path: str) -> str:
             for dev, r in lay.gates:
                 out.append(f"{_box(r)}; paint {GATE[dev]}")
     for k, (name, direction, layer, r) in enumerate(lay.pins, 1):
-        out.append(f"{_box(r)}; label {name} FreeSans 0.1 0 0 0 c {LABEL_LAYER[layer]}")
-        out.append(f"port make {k}; port class {direction}; port use {USE.get(name, 'signal')}")
+        out.append(f"{_box(r)}; label {tcl(name)} FreeSans 0.1 0 0 0 c {LABEL_LAYER[layer]}")
+        out.append(f"port make {k}; port class {tcl(direction)}; port use {USE.get(name, 'signal')}")
     R = row()
     out += [
         f'property FIXED_BBOX "0 0 {round(lay.width * 100)} {round(lay.height * 100)}"',
         "property LEFclass CORE", f"property LEFsite {R.site}", 'property LEFsymmetry "X Y"',
-        f"save {mag_path}",
+        f"save {tcl(mag_path)}",
     ]
     return "\n".join(out) + "\n"

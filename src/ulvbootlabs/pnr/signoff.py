@@ -9,6 +9,7 @@ import time
 from pathlib import Path
 
 from .. import BUILD
+from ..names import Script, tcl
 from ..tech import NETGEN_SETUP
 from ..verify import drc, lvs
 from ..verify.tools import TEMPLATES, magic, run, template
@@ -41,9 +42,9 @@ def merge(sp: Spec, pf: Platform, out: Path) -> Stage:
 def magic_drc(gds: Path, top: str, work: Path) -> drc.DrcResult:
     work.mkdir(parents=True, exist_ok=True)
     # flattened: every shape at the top, so nothing hides in the hierarchy
-    opened = (f"gds read {gds.resolve()}\nload {top}\nselect top cell\nflatten {top}_flat\n"
-              f"load {top}_flat\nselect top cell")
-    log = magic(template("drc.tcl", open=opened, after=""), work, f"drc_{top}")
+    opened = Script(f"gds read {tcl(gds.resolve())}\nload {tcl(top)}\nselect top cell\nflatten {tcl(top + '_flat')}\n"
+                    f"load {tcl(top + '_flat')}\nselect top cell")
+    log = magic(template("drc.tcl", open=opened, after=Script("")), work, f"drc_{top}")
     return drc.magic_verdict(log, work / f"drc_{top}.log")
 
 

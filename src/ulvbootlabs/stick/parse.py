@@ -2,12 +2,17 @@
 
 Column j (1-based; x = 0.23*j um) is character j-1 of a grid line; row i (y = 0.17 + 0.34*i um)
 counts from the bottom, so the first grid line of a section is the top row (i = 14).
+
+The file is data: a number is ASCII digits within its range (never handed to int() unchecked), a pin name is a plain
+identifier (names.NAME), and every error is a StickError at the file, line and column of the text at fault.
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..names import name_problem
 from ..tech import BUILDS, row
 
 # symbol -> what it draws (docs/stick-format.md holds the same table for people)
@@ -32,6 +37,8 @@ SYMBOLS = {
 }
 MET1_SYMBOLS = {".": "nothing", "m": "met1", "v": "met1 + mcon down to the li1 below"}
 PIN_CLASSES = ("input", "output", "inout")
+MAX_SITES = 999  # a cell at most 459.5 um wide; the library's widest is 58 sites
+TEMPLATE_PINS = ("VPWR", "VGND", "VPB", "VNB")  # drawn by the row template, never by a stick diagram
 DIFFISH = set("dGKHx")
 POLYISH = set("GKH|-o+#*")
 LI = set("xTo=v+")
@@ -91,7 +98,7 @@ class Stick:
 def parse(path: str | Path) -> Stick:
     p = Path(path)
     try:
-        text = p.read_text()
+        text = p.read_text(encoding="utf-8-sig")  # an editor's byte-order mark is not part of the text
     except (OSError, UnicodeDecodeError) as e:
         raise StickError(str(p), 0, 0, f"cannot read stick diagram ({getattr(e, 'strerror', None) or e})") from None
     return parse_text(text, str(p))
@@ -106,44 +113,72 @@ def _strip_comment(raw: str) -> str:
     return (raw[:k] if k >= 0 else raw).rstrip()
 
 
-def _overlay(st: "Stick", name: str, lines: list[tuple[int, str]]) -> list[str]:
+def _words(line: str) -> list[tuple[int, str]]:
+    """The words of a line, each with its 1-based column."""
+    return [(m.start() + 1, m.group()) for m in re.finditer(r"\S+", line)]
+
+
+def _shown(text: str, most: int = 24) -> str:
+    return repr(text if len(text) <= most else text[:most] + "...")
+
+
+def _number(path: str, n: int, col: int, text: str, what: str, lo: int, hi: int) -> int:
+    """A whole number in ASCII digits within lo..hi, or a StickError at its place (int() sees only short digits)."""
+    if not re.fullmatch(r"[0-9]+", text):
+        raise StickError(path, n, col, f"{what}: {_shown(text)} is not a whole number in the digits 0-9")
+    digits = text.lstrip("0") or "0"
+    if len(digits) > len(str(hi)) or not lo <= int(digits) <= hi:
+        shown = _shown(text) if len(digits) <= 12 else f"a number of {len(digits)} digits"
+        raise StickError(path, n, col, f"{what}: {shown} is outside {lo}..{hi}")
+    return int(digits)
+
+
+def _overlay(st: "Stick", name: str, lines: list[tuple[int, str]], lead: dict[int, int]) -> list[str]:
     tracks, width = row().tracks, 2 * st.sites_by[name] - 1
     if len(lines) != tracks:
         raise StickError(st.path, lines[-1][0] if lines else 1, 1,
                          f"section [{name}:met1] has {len(lines)} grid rows; the row template needs {tracks}")
     rows = []
     for k, (n, s) in enumerate(lines):
+        at = lead.get(n, 0)
         if len(s) != width:
-            raise StickError(st.path, n, min(len(s), width) + 1, f"ragged row: {len(s)} columns, expected {width}")
+            raise StickError(st.path, n, at + min(len(s), width) + 1,
+                             f"ragged row: {len(s)} columns, expected {width}")
         for c, ch in enumerate(s, 1):
             if ch not in MET1_SYMBOLS:
-                raise StickError(st.path, n, c, f"unknown met1 symbol {ch!r}; known: {''.join(MET1_SYMBOLS)}")
+                raise StickError(st.path, n, at + c, f"unknown met1 symbol {ch!r}; known: {''.join(MET1_SYMBOLS)}")
             if ch == "v" and st.grids[name][tracks - 1 - k][c - 1] not in LI:
-                raise StickError(st.path, n, c, "contact on nothing: met1 'v' has no li1 under it")
+                raise StickError(st.path, n, at + c, "contact on nothing: met1 'v' has no li1 under it")
         rows.append(s)
     return rows[::-1]
 
 
-def _sites(path: str, n: int, word: list[str]) -> int:
-    if len(word) != 2 or not word[1].isdigit() or int(word[1]) < 1:
-        raise StickError(path, n, 1, "expected 'sites N' with N a positive whole number")
-    return int(word[1])
+def _sites(path: str, n: int, word: list[tuple[int, str]]) -> int:
+    if len(word) != 2:
+        raise StickError(path, n, word[2][0] if len(word) > 2 else word[0][0],
+                         f"expected 'sites N' with N a whole number 1..{MAX_SITES}")
+    return _number(path, n, word[1][0], word[1][1], "sites", 1, MAX_SITES)
 
 
 def parse_text(text: str, path: str = "<stick>") -> Stick:
     tracks = row().tracks
-    sites = {}
+    sites, sites_at = {}, {}
     section = None
     sections: dict[str, list[tuple[int, str]]] = {}
-    pins: dict[str | None, list[tuple[int, list[str]]]] = {None: []}
+    lead: dict[int, int] = {}  # grid line -> characters before its first symbol
+    pins: dict[str | None, list[tuple[int, list[tuple[int, str]]]]] = {None: []}
     for n, raw in enumerate(text.splitlines(), 1):
         line = _strip_comment(raw)
         if not line.strip():
             continue
-        word = line.split()
-        if word[0] == "sites":
-            sites[section.removesuffix(":met1") if section else None] = _sites(path, n, word)
-        elif word[0] == "pin":  # a pin under [b:met1] belongs to build b
+        word = _words(line)
+        if word[0][1] == "sites":
+            key = section.removesuffix(":met1") if section else None
+            if key in sites_at:
+                raise StickError(path, n, word[0][0], f"a second 'sites' line for "
+                                 f"{'[' + key + ']' if key else 'the file'} (the first is on line {sites_at[key]})")
+            sites[key], sites_at[key] = _sites(path, n, word), n
+        elif word[0][1] == "pin":  # a pin under [b:met1] belongs to build b
             pins.setdefault(section.removesuffix(":met1") if section else None, []).append((n, word))
         elif line.startswith("["):
             name = line.strip()[1:-1] if line.strip().endswith("]") else None
@@ -157,6 +192,7 @@ def parse_text(text: str, path: str = "<stick>") -> Stick:
         else:
             if section is None:
                 raise StickError(path, n, 1, "grid line before any [section] header")
+            lead[n] = len(line) - len(line.lstrip())
             sections[section].append((n, line.strip()))
     overlays = {k.removesuffix(":met1"): v for k, v in sections.items() if k.endswith(":met1")}
     sections = {k: v for k, v in sections.items() if not k.endswith(":met1")}
@@ -177,23 +213,24 @@ def parse_text(text: str, path: str = "<stick>") -> Stick:
             raise StickError(path, where, 1, f"section [{name}] has {len(lines)} grid rows; the row template needs {tracks}")
         rows = []
         for k, (n, s) in enumerate(lines):
+            at = lead.get(n, 0)
             if len(s) != width:
-                raise StickError(path, n, min(len(s), width) + 1,
+                raise StickError(path, n, at + min(len(s), width) + 1,
                                  f"ragged row: {len(s)} columns, expected {width} (2 x sites - 1)")
             for c, ch in enumerate(s, 1):
                 if ch not in SYMBOLS:
-                    raise StickError(path, n, c, f"unknown symbol {ch!r}; known: {''.join(SYMBOLS)}")
-                origin[(name, c, tracks - 1 - k)] = (n, c)
+                    raise StickError(path, n, at + c, f"unknown symbol {ch!r}; known: {''.join(SYMBOLS)}")
+                origin[(name, c, tracks - 1 - k)] = (n, at + c)
             rows.append(s)
         grids[name] = rows[::-1]
     st = Stick(path, grids, sites_by, {}, origin)
     for name, lines in overlays.items():
         if name not in sections:
             raise StickError(path, lines[0][0] if lines else 1, 1, f"[{name}:met1] has no [{name}] grid to lie on")
-        st.met1[name] = _overlay(st, name, lines)
+        st.met1[name] = _overlay(st, name, lines, lead)
     _check_contacts(st)
     for name in sections:
-        st.pins_by[name] = [_pin(st, name, n, w) for n, w in pins[None] + pins.get(name, [])]
+        st.pins_by[name] = _pins(st, name, pins[None] + pins.get(name, []))
     names = {b: sorted(p.name for p in ps) for b, ps in st.pins_by.items()}
     if len({tuple(v) for v in names.values()}) > 1:
         raise StickError(path, 1, 1, f"builds declare different pins: {names}")
@@ -225,17 +262,40 @@ def _check_contacts(st: Stick) -> None:
                                      f"{ch!r} in the cell's edge column: only li1/met1 may sit within half a spacing of the edge")
 
 
-def _pin(st: Stick, b: str, n: int, w: list[str]) -> Pin:
-    if len(w) != 5 or not w[3].isdigit() or not w[4].isdigit():
-        raise StickError(st.path, n, 1, "expected 'pin NAME input|output|inout COLUMN ROW'")
-    name, direction, c, r = w[1], w[2], int(w[3]), int(w[4])
+def _pins(st: Stick, b: str, lines: list[tuple[int, list[tuple[int, str]]]]) -> list[Pin]:
+    """The pins of one build; a name given twice (SPICE and LVS do not tell case apart) is an error on its line."""
+    out, seen = [], {}
+    for n, w in lines:
+        p = _pin(st, b, n, w)
+        if p.name.upper() in seen:
+            first, line = seen[p.name.upper()]
+            raise StickError(st.path, n, w[1][0], f"pin {p.name}: {first} is already a pin of [{b}] (line {line}); "
+                             "names are told apart without regard to case")
+        seen[p.name.upper()] = (p.name, n)
+        out.append(p)
+    return out
+
+
+def _pin(st: Stick, b: str, n: int, w: list[tuple[int, str]]) -> Pin:
+    if len(w) != 5:
+        raise StickError(st.path, n, w[5][0] if len(w) > 5 else w[0][0],
+                         "expected 'pin NAME input|output|inout COLUMN ROW'")
+    (_, name), (dc, direction) = w[1], w[2]
+    why = name_problem(name)
+    if why:
+        raise StickError(st.path, n, w[1][0], f"pin name: {why}")
+    if name.upper() in TEMPLATE_PINS:
+        raise StickError(st.path, n, w[1][0], f"pin {name}: a power pin of the row template (rails and wells "
+                         "carry VPWR, VGND, VPB, VNB); a stick diagram does not declare it")
     if direction not in PIN_CLASSES:
-        raise StickError(st.path, n, 1, f"pin {name}: direction {direction!r} is not one of {', '.join(PIN_CLASSES)}")
-    if not (1 <= c <= 2 * st.sites_by[b] - 1 and 0 <= r < row().tracks):
-        raise StickError(st.path, n, 1, f"pin {name}: column {c}, row {r} is outside the cell")
+        raise StickError(st.path, n, dc, f"pin {name}: direction {_shown(direction)} is not one of "
+                         f"{', '.join(PIN_CLASSES)}")
+    width = 2 * st.sites_by[b] - 1
+    c = _number(st.path, n, w[3][0], w[3][1], f"pin {name}: column", 1, width)
+    r = _number(st.path, n, w[4][0], w[4][1], f"pin {name}: row", 0, row().tracks - 1)
     if c % 2 == 0:
-        raise StickError(st.path, n, 1, f"pin {name}: column {c} is off the site grid "
+        raise StickError(st.path, n, w[3][0], f"pin {name}: column {c} is off the site grid "
                          "(pins sit on odd columns, x = 0.23 + k*0.46 um)")
     if st.at(b, c, r) not in LI:
-        raise StickError(st.path, n, 1, f"pin {name}: no li1 at column {c}, row {r} in [{b}]")
+        raise StickError(st.path, n, w[3][0], f"pin {name}: no li1 at column {c}, row {r} in [{b}]")
     return Pin(name, direction, c, r)

@@ -7,6 +7,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..names import Script, tcl
 from ..tech import KLAYOUT_DRC, row
 from .tools import magic, run, template
 
@@ -31,7 +32,8 @@ class DrcResult:
 
 
 def magic_drc(cell: str, workdir: Path, after: str = "") -> DrcResult:
-    log = magic(template("drc.tcl", open=f"load {cell}\nselect top cell\nexpand", after=after), workdir, f"drc_{cell}")
+    log = magic(template("drc.tcl", open=Script(f"load {tcl(cell)}\nselect top cell\nexpand"), after=Script(after)),
+                workdir, f"drc_{cell}")
     return magic_verdict(log, workdir / f"drc_{cell}.log")
 
 
@@ -66,9 +68,9 @@ def place_script(top: str, placements: list[tuple[str, float, float, bool]], wid
     lines = []
     for k, (cell, x, y, flip) in enumerate(placements):
         lines.append(f"box {x:g}um {y:g}um {x:g}um {y:g}um")
-        lines.append(f"getcell {cell}" + (" v" if flip else ""))
+        lines.append(f"getcell {tcl(cell)}" + (" v" if flip else ""))
         lines.append(f"identify i{k}")
-    return template("place.tcl", cell=top, placements="\n".join(lines), w100=round(width * 100),
+    return template("place.tcl", cell=top, placements=Script("\n".join(lines)), w100=round(width * 100),
                     h100=round(height * 100), mag=top, gds=gds)
 
 

@@ -5,6 +5,7 @@ import os
 import subprocess
 from pathlib import Path
 
+from ..names import tcl
 from ..tech import MAGICRC
 
 TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
@@ -17,7 +18,9 @@ ENV = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE", GOMP_SPIN
 
 
 def template(name: str, **kw) -> str:
-    return (TEMPLATES / name).read_text().format(**kw)
+    """A Tcl template filled in: every value becomes one quoted Tcl word (names.tcl), except a names.Script,
+    which is Tcl this package wrote with its own words quoted."""
+    return (TEMPLATES / name).read_text().format(**{k: tcl(v) for k, v in kw.items()})
 
 
 def magic(script: str, cwd: Path, name: str, timeout: int = 3600) -> str:

@@ -45,7 +45,7 @@ copy, requirement or paragraph fails it, and a map row naming a check no stage r
 
 **The list is empty only when every row of the map is shown and every figure met.** What empties it: the
 work each row names, after which its check passes and the stage requires the row to leave the list.
-Today it holds 22 rows, one per check (`make unmet` prints each with what it measures, the figure and the
+Today it holds 20 rows, one per check (`make unmet` prints each with what it measures, the figure and the
 target; `tests/test_unmet.py` holds this list to `unmet.toml`):
 - `brief: drivers-boost: shown`
 - `brief: mc: shown`
@@ -54,9 +54,7 @@ target; `tests/test_unmet.py` holds this list to `unmet.toml`):
 - `brief: requirement-6: shown`
 - `brief: spec-one-place: shown`
 - `brief: gates-each-side: shown`
-- `brief: stick-fuzz: shown`
 - `brief: no-eval: shown`
-- `brief: no-unquoted-tcl: shown`
 - `brief: student-kit: shown`
 - `brief: class-grading: shown`
 - `brief: beats-plain-buffer: shown`
@@ -464,7 +462,10 @@ with full marks. Both builds are graded. The checks, on what the student drew:
 - **leakage**: the current drawn from every supply pin (VPWR and VPB share the bench's source) with the input
   held high and low (last 10 % of the held phase, tt): <= 100 pA fast, <= 1 pA sleep-lean; ss printed.
 A missing or unparsable file, a layout Magic cannot save, or a failed simulation gives a message and zero for
-the checks it affects, never a traceback; a floating node (singular matrix) is solved again with 1e12 ohm shunts
+the checks it affects, never a traceback. A submission is data: its file name (the cell's name) and its pin names
+must be plain identifiers (ASCII letters, digits, `_`), a number must be ASCII digits in range, and a stick error
+names `file:line:column`; every word the grader writes into a Magic script is quoted, so no text of a submission
+is evaluated by Tcl (`tests/test_untrusted.py` fuzzes the parser and runs the scripts through tclsh); a floating node (singular matrix) is solved again with 1e12 ohm shunts
 and said so. Times (2 cores, `taskset -c 2,3`, `-j 2`, both builds, on a machine shared with other jobs): lab4
 boot_ee 98 s, lab3 boot_conv 83 s, lab1 inv_16 62 s, lab2 clkbuf_16 59 s, the lab4 stub 78 s. `make tables`
 (56 benches, 4 jobs on 8 shared cores) 4.5-7 min; it regenerates the same files byte for byte.
@@ -521,7 +522,8 @@ and just past 10 % on both sides of VDD*Cb/(Cb+Cpar), below ground and above VDD
 scores low with reasons (and fails both DRC decks on its li.6), and planted faults fail their check: the Lab 4
 node from the coupling capacitor to the output gate cut (swing), MN5's gate given to x, the
 conventional leakage path (hold), the only contact on the capacitor plate removed (LVS), lvt pull-downs in a
-sleep-lean inv_16 (leakage); broken submissions (no stick, garbage, bad cell.toml, a layout Magic cannot save)
+sleep-lean inv_16 (leakage); broken submissions (no stick, garbage, bad cell.toml, a file name that is not a plain name, a layout Magic
+cannot save)
 score zero with a message and no traceback. The block (`tests/test_block.py`, above), and seams: two tap cells
 abutted in a KLayout merge are clean, and without the edge implant the deck catches the gap (`tests/test_seams.py`);
 OpenSTA's `report_power` reads every Liberty, and a power template on the wrong axis is caught.

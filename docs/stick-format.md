@@ -6,12 +6,23 @@ drawn layers (a test XORs them).
 
 ```
 # comment                      anything after '#' is ignored
-sites 5                        cell width in 0.46 um sites (may also stand inside a section)
+sites 5                        cell width in 0.46 um sites, 1..999 (may also stand inside a section, once per section)
 [fast]                         a grid per build: [fast] and [sleep-lean], or one [all] for both
 ..=|.|=..                      15 grid rows, top row first; each row has 2 x sites - 1 columns
 ...
 pin A input 3 5                pin NAME input|output|inout COLUMN ROW (inside a section: that build only)
 ```
+
+## Text
+The file is UTF-8 (a byte-order mark and CRLF line ends are read). It is data: nothing of it is ever evaluated.
+- Numbers (`sites`, a pin's COLUMN and ROW) are written in the ASCII digits 0-9 and lie in their range (sites
+  1..999; a pin inside the cell). `⁵`, `٥`, `５`, `5.0`, `-1` are not numbers here.
+- A pin NAME is a plain identifier: ASCII letters, digits and `_`, starting with a letter or `_`, at most 64
+  characters (`A`, `Y`, `EN_B`). It becomes a word of SPICE, Liberty, LEF, Verilog and Magic's Tcl, so `A[0]`,
+  `A-B` or `A[expr{6*7}]` is a stick error on the pin's line, at the name's column. Names are told apart without
+  regard to case (SPICE and LVS do), so `A` and `a` in one build is an error; `VPWR`, `VGND`, `VPB` and `VNB` are
+  the row template's power pins and are not declared in a stick diagram.
+- The cell's name is the file's name (`inv_4.stick` draws `inv_4`) and follows the same rule.
 
 ## The grid
 - Column `j` (1 = first character) is at x = 0.23*j um: odd columns are site centres (pins, contacts, li1 straps),
@@ -46,7 +57,9 @@ Wires (poly, li1, met1) join every 4-neighbour that carries the same layer. Widt
 rule values in `tech/row.toml` (kit rule IDs beside each).
 
 ## Errors
-Bad input stops with `file:line:column: message`, never a traceback: unknown symbol, ragged row (wrong number of
-columns), wrong number of rows, a contact on nothing (`x` with no diffusion beside it, `o` with no poly), a pin off
-the site grid (even column) or not on li1, a device or contact in an edge column, builds with different pins.
-Check files with `ulvbootlabs check-stick FILE...`.
+Bad input stops with `file:line:column: message` (one line, and a non-zero exit from `check-stick`), never a
+traceback: unknown symbol, ragged row (wrong number of columns), wrong number of rows, a number that is not ASCII
+digits or is out of range, a pin name that is not a plain identifier, a pin given twice, a contact on nothing (`x`
+with no diffusion beside it, `o` with no poly), a pin off the site grid (even column) or not on li1, a device or
+contact in an edge column, builds with different pins. The column points at the word or symbol at fault. A file
+that cannot be read gives `file:0:0: cannot read ...`. Check files with `ulvbootlabs check-stick FILE...`.

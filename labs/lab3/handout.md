@@ -41,7 +41,8 @@ in this lab **hold** is measured and printed but carries no points (Lab 4 remove
   `build/venv/bin/ulvbootlabs check-stick FILE`.
 
 ## Your submission
-A folder with one `<name>.stick` and a `cell.toml` whose `[cell]` table says `part = "<part>"` (see `stub/`).
+A folder with one `<name>.stick` (`<name>` and every pin name a plain identifier: ASCII letters, digits,
+`_`) and a `cell.toml` whose `[cell]` table says `part = "<part>"` (see `stub/`).
 The schematic you are checked against is the part's definition in `cells/<part>/cell.toml` (devices and sizes),
 written as a netlist by Hdl21; your layout must realise it exactly (netgen: "match uniquely", no property errors).
 
