@@ -498,13 +498,16 @@ views stage records each verdict and compares this table):
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
 The whole `.ci/run` on a fresh clone of main (2 cores, `taskset -c 2,3`, HOME an empty folder, this machine's
-packages already installed, no other job on the machine): **21 min 33 s** wall (1293 s), 702 passed, none
-skipped (two junction tests added since take 0.3 s; 704 pass on 8 cores in 513 s). `ulvbootlabs build` (28 cells with the static-state check at six cases and the drivers' energy step,
-abutment array twice merged, kit XOR) 309 s; `ulvbootlabs views` about 510 s: the 56 characterizations 154 s, then
-the independent bench 356 s: on the Liberty (164 runs) 131 s, on the drivers' reports (160 ladder runs, 8 static
-holds) 101 s, the README's sign-off figures (14 runs) 8 s, the boost depth (4 drivers) 14 s and on the junction
-report (98 runs and the limit) 102 s; the set-up (venvs), the junction check, the block and the map about 125 s;
-the tests 351 s (the grader's reference, stub and planted-fault grades are most of it). `.ci/run` fails a run past the statement's 60 minutes (`ulvbootlabs ci-time`).
+packages already installed, no other job on the machine): **38 min 37 s** wall (2317 s), 763 passed, none
+skipped; on 8 cores the same day 1038 s. This machine's speed varies from day to day: an earlier day gave 1293 s on
+2 cores for a run with the same flow (`ulvbootlabs build` 309 s then, 555 s in this run). The stages of this run:
+`ulvbootlabs build` (28 cells with the static-state check at six cases and the drivers' energy step, abutment array
+twice merged, kit XOR) 555 s; `ulvbootlabs views`: the 56 characterizations 259 s, then the independent bench
+594 s: on the Liberty (164 runs) 222 s, on the drivers' reports (160 ladder runs) 177 s and their 8 static holds
+11 s, the README's sign-off figures (14 runs) 12 s, the boost depth (4 drivers) 25 s and on the junction report (98
+runs and the limit) 147 s; the tests 687 s (the grader's reference, stub and planted-fault grades are most of it);
+the set-up (venvs), the junction check, the block and the map the rest.
+`.ci/run` fails a run past the statement's 60 minutes (`ulvbootlabs ci-time`).
 
 ## Tests (`make test`)
 Stick parser errors (file:line:column), the Magic and gdstk back ends XOR-equal for every cell, the Hdl21 and CDL
