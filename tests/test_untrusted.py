@@ -39,6 +39,8 @@ TOKENS = ["⁵", "٥", "５", "9" * 4400, "0" * 4400 + "5", "-1", "0", "1e3", "5
 LINES = ["sites 5", "sites ⁵", "sites 5 5", "pin A input 3 5", "pin A input 3 5 6", "pin", "sites", "[fast:met1]",
          "[sleep-lean:met1]", "[]", "[fast", "[all]", "#", "# comment", "  ..=|.|=..", "pin B[0] output 3 5",
          "pin a output 3 5", "pin Y output 99999999999999999999999 5", "\ufeffsites 5", "..=|.|=.. # trailing"]
+CASES_INV4 = (ROOT / "cells" / "inv_4" / "inv_4.stick").read_text()
+assert CASES_INV4.splitlines()[4] == "sites 5"  # the line the cases below edit (line 5)
 HOSTILE = ["A[pwned]", "A[expr{6*7}]", "$x", "a b", "{A", "A}", '"A', "A;pwned", "A\\", "é[pwned]", "A\\[pwned]"]
 
 
@@ -106,7 +108,7 @@ def fuzz(items: list[tuple[str, str]]) -> tuple[list[str], int, int]:
             if not 1 <= st.sites(b) <= P.MAX_SITES:
                 faults.append(f"{name}: [{b}] parsed with sites {st.sites(b)}")
             for p in st.pins(b):
-                if name_problem(p.name) or p.name.upper() in P.TEMPLATE_PINS:
+                if name_problem(p.name) or p.name.upper() in cells.POWER:
                     faults.append(f"{name}: [{b}] parsed with pin name {p.name!r}")
     return faults, parsed, refused
 
@@ -172,10 +174,6 @@ def test_sites_just_inside_the_range_parse():
     for n in (1, 999):
         with pytest.raises(StickError, match="ragged row"):
             parse_text(CASES_INV4.replace("sites 5", f"sites {n:03d}", 1), "s.stick")
-
-
-CASES_INV4 = (ROOT / "cells" / "inv_4" / "inv_4.stick").read_text()
-assert CASES_INV4.splitlines()[4] == "sites 5"  # the line the cases above edit (line 5)
 
 
 @pytest.mark.parametrize("name", HOSTILE + ["1A", "", "A" * (NAME_MAX + 1), "VPWR", "vnb", "Ā", "A-B", "A.B"])
@@ -396,4 +394,6 @@ def test_cell_folder_name_must_be_a_plain_name(tmp_path):
 def test_every_library_name_is_plain():
     for c in cells.library():
         assert NAME.fullmatch(c.name) and all(NAME.fullmatch(p) for p in c.ports), c.name
-    assert set(P.TEMPLATE_PINS) == set(cells.POWER)
+    for power in cells.POWER:  # the row template's power pins are never a stick diagram's
+        with pytest.raises(StickError, match="power pin of the row template"):
+            parse_text(CASES_INV4.replace("pin A input", f"pin {power.lower()} input"), "s.stick")

@@ -45,17 +45,16 @@ class CellError(Exception):
     """A cell folder or cell.toml that cannot be a cell: the file, the key and why."""
 
 
-def _names(toml: Path, key: str, value, required: bool = False) -> list[str]:
-    """A list of plain names (names.NAME) under [cell] key: they become SPICE, Liberty, LEF and Tcl words."""
-    if value is None and not required:
-        return []
+def _check_names(toml: Path, key: str, value) -> None:
+    """An optional list of plain names (names.NAME) under [cell] key: they become SPICE, Liberty, LEF and Tcl words."""
+    if value is None:
+        return
     if not isinstance(value, list) or not all(isinstance(v, str) for v in value):
         raise CellError(f"{toml}: [cell] {key}: expected a list of names")
     for v in value:
         why = name_problem(v)
         if why:
             raise CellError(f"{toml}: [cell] {key}: {why}")
-    return value
 
 
 def load(folder: Path) -> Cell:
@@ -73,9 +72,8 @@ def load(folder: Path) -> Cell:
     for key in ("kind", "topology"):
         if not isinstance(c.get(key), str):
             raise CellError(f"{toml}: [cell] {key}: missing or not a string")
-    _names(toml, "inputs", c.get("inputs"))
-    _names(toml, "outputs", c.get("outputs"))
-    _names(toml, "power", c.get("power"))
+    for key in ("inputs", "outputs", "power"):
+        _check_names(toml, key, c.get(key))
     params = d.get("build", {})
     return Cell(
         name=folder.name, folder=folder, kind=c["kind"], topology=c["topology"],

@@ -40,8 +40,6 @@ def tcl(value) -> str:
     """`value` as one Tcl word that Tcl reads back as exactly str(value), never substituted or split."""
     if isinstance(value, Script):
         return str(value)
-    if isinstance(value, bool):
-        raise TypeError("a Tcl word from a bool is ambiguous")
     text = str(value)
     if not text:
         return "{}"

@@ -12,6 +12,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..cells import POWER
 from ..names import name_problem
 from ..tech import BUILDS, row
 
@@ -38,7 +39,6 @@ SYMBOLS = {
 MET1_SYMBOLS = {".": "nothing", "m": "met1", "v": "met1 + mcon down to the li1 below"}
 PIN_CLASSES = ("input", "output", "inout")
 MAX_SITES = 999  # a cell at most 459.5 um wide; the library's widest is 58 sites
-TEMPLATE_PINS = ("VPWR", "VGND", "VPB", "VNB")  # drawn by the row template, never by a stick diagram
 DIFFISH = set("dGKHx")
 POLYISH = set("GKH|-o+#*")
 LI = set("xTo=v+")
@@ -284,7 +284,7 @@ def _pin(st: Stick, b: str, n: int, w: list[tuple[int, str]]) -> Pin:
     why = name_problem(name)
     if why:
         raise StickError(st.path, n, w[1][0], f"pin name: {why}")
-    if name.upper() in TEMPLATE_PINS:
+    if name.upper() in POWER:  # drawn by the row template, never by a stick diagram
         raise StickError(st.path, n, w[1][0], f"pin {name}: a power pin of the row template (rails and wells "
                          "carry VPWR, VGND, VPB, VNB); a stick diagram does not declare it")
     if direction not in PIN_CLASSES:
