@@ -10,6 +10,11 @@ the verdict its README requires. A case that still fails its required verdict is
   each give one line `file:line:column: message` from `ulvbootlabs check-stick` and a non-zero exit; a pin named
   `A[expr{6*7}]` is a stick error on its line, from check-stick and from `ulvbootlabs grade lab1 FOLDER --build
   fast`, and no Tcl script is written with it.
+- c-hold-history: a driver's next edge depends on how long its input held the level. At slew index 1, load index 3
+  every driver, build and corner is re-simulated on the independent bench after the Liberty's two input histories
+  and after two holds between them; no delay or transition may exceed its committed Liberty entry by more than
+  10 %, and each entry is the larger history within the bench's tolerance. The case's ss row (sleep-lean boot_conv
+  rising after 1000 s holds) and its tt rows run here, in CI.
 """
 import json
 import re
@@ -20,8 +25,11 @@ import sys
 import pytest
 
 from ulvbootlabs import ROOT, unmet
+from ulvbootlabs.libcheck import bench, libparse as lp, runs
 from ulvbootlabs.libcheck import boost_depth as D
-from ulvbootlabs.tech import BUILDS
+from ulvbootlabs.libcheck.compare import TABLES as TIMING
+from ulvbootlabs.libcheck.limits import TOL
+from ulvbootlabs.tech import BUILDS, CORNERS, LIB_HOLD, LIB_WINDOW
 
 CASES = ROOT.parent / "shared" / "cases"
 
@@ -138,3 +146,86 @@ def test_c_student_text_grade_rejects_the_pin_name(tmp_path):
     hits = [f for f in grade_dir.rglob("*.tcl") if "expr{6*7}" in f.read_text(errors="replace")] \
         if grade_dir.exists() else []
     assert hits == [], hits
+
+
+# ------------------------------------------------------------------------------------------------ c-hold-history
+# A driver's next edge depends on how long its input held the level before it; each Liberty entry is the larger of
+# the two histories its header names (every level held LIB_HOLD, every level held LIB_WINDOW) and must cover every
+# hold between them. The case's rows (point slew 1, load 3) are re-simulated on the independent bench at both
+# histories and at two holds between them, for every driver, build and corner; the case's own rows first.
+HOLD_POINT = (1, 3)
+HOLD_ROWS = {  # (cell, build, corner) -> the case's entries
+    ("boot_conv", "sleep-lean", "ss"): ("cell_rise", "rise_transition"),
+    ("boot_ee", "sleep-lean", "tt"): ("cell_fall",),
+    ("boot_conv", "fast", "tt"): ("fall_transition",),
+}
+HOLD_CELLS = list(HOLD_ROWS) + [(c, b, k) for c in ("boot_conv", "boot_ee") for b in BUILDS for k in CORNERS
+                                if (c, b, k) not in HOLD_ROWS]
+COVER = 0.10  # the statement's re-simulation tolerance: no hold the Liberty covers may exceed an entry by more
+
+
+def _liberty_point(build: str, corner: str, cell: str) -> dict[str, float]:
+    """The committed Liberty's four timing entries of the cell at HOLD_POINT (s), read with the bench's reader."""
+    lib = lp.load(runs.lib_path(ROOT / "views", build, corner))
+    tm = lp.timing(lp.pins(lib.cells()[f"{BUILDS[build]['lib']}__{cell}"])["Y"])
+    i, j = HOLD_POINT
+    return {e: lp.table(tm.first(e), lib.templates).values[i][j] * lib.time for e in TIMING}
+
+
+def uncovered(table: dict[str, float], sims: dict[str, dict[str, float]]) -> list[str]:
+    """Entries some simulated hold exceeds by more than COVER: '<entry> after <hold>: <sim> > <table> + 10 %'."""
+    return [f"{e} after {h}: {s[e]:.6g} s > {table[e]:.6g} s + {COVER * 100:g} %"
+            for h, s in sims.items() for e in TIMING if s[e] > (1 + COVER) * table[e]]
+
+
+def disagrees(table: dict[str, float], largest: dict[str, float]) -> list[str]:
+    """Entries beyond the bench's tolerance of the larger of the two histories (what the header says it is)."""
+    return [f"{e}: Liberty {table[e]:.6g} s, bench {largest[e]:.6g} s" for e in TIMING
+            if abs(table[e] / largest[e] - 1) > TOL[e]]
+
+
+def _hold_sims(cell: str, build: str, corner: str, folder) -> dict[str, dict[str, float]]:
+    """The cell at HOLD_POINT on the bench: the Liberty's two histories in one run, two holds between them in
+    another (a third and two thirds of the way on a log scale); keyed by the holds."""
+    name = f"{BUILDS[build]['lib']}__{cell}"
+    w, lng = LIB_WINDOW[(build, corner)], LIB_HOLD[(build, corner)]
+    m1, m2 = (w * (lng / w) ** (k / 3) for k in (1, 2))
+    lib = lp.load(runs.lib_path(ROOT / "views", build, corner))
+    tab = lp.table(lp.timing(lp.pins(lib.cells()[name])["Y"]).first("cell_rise"), lib.templates)
+    slew, load = tab.index_1[HOLD_POINT[0]] * lib.time, tab.index_2[HOLD_POINT[1]] * lib.cap
+    d = runs.dut(runs.EXT / f"{name}.pex.spice", name, folder)
+    out = {}
+    for holds in ((lng, lng, w, w), (m1, m1, m2, m2)):
+        r = bench.point(d, corner, slew, load, w, folder / f"h{holds[0]:.6g}", "p", holds=holds)
+        for k, h in enumerate(r["history"]):
+            out[f"{holds[2 * k]:.4g} s"] = {e: h[e] for e in TIMING}
+    return out
+
+
+@pytest.mark.parametrize("cell,build,corner", HOLD_CELLS, ids=[f"{c}-{b}-{k}" for c, b, k in HOLD_CELLS])
+def test_c_hold_history_every_covered_hold_within_the_table(cell, build, corner, tmp_path):
+    text = case("c-hold-history").joinpath("README.md").read_text()
+    assert "1 s at tt, 1000 s at ss" in text and "within 10 %" in text  # the verdict this test requires
+    table = _liberty_point(build, corner, cell)
+    sims = _hold_sims(cell, build, corner, tmp_path)
+    w, lng = LIB_WINDOW[(build, corner)], LIB_HOLD[(build, corner)]
+    long, short = sims[f"{lng:.4g} s"], sims[f"{w:.4g} s"]
+    largest = {e: max(long[e], short[e]) for e in TIMING}
+    assert disagrees(table, largest) == [], "the Liberty is not the larger of its two histories"
+    assert uncovered(table, sims) == [], f"{cell} {build} {corner}: a covered hold exceeds the Liberty"
+    # an absolute figure: the case's ss row, sleep-lean boot_conv rising into 80 fF after 1000 s, is ~6.0 ms
+    if (cell, build, corner) == ("boot_conv", "sleep-lean", "ss"):
+        assert 5.5e-3 < table["cell_rise"] < 6.6e-3 and 8.6e-3 < table["rise_transition"] < 1.0e-2, table
+    # planted faults: the Liberty of one history (each entry the short hold's, the convention before) fails the
+    # case's ss row on both its entries; just inside and just past COVER on the entry the holds push hardest
+    old = uncovered(short, sims)
+    for e in HOLD_ROWS.get((cell, build, corner), ()) if corner == "ss" else ():
+        assert any(f.startswith(f"{e} after {lng:.4g} s") for f in old), (e, old)
+    e, h = max(((e, h) for e in TIMING for h in sims), key=lambda eh: sims[eh[1]][eh[0]] / table[eh[0]])
+    edge = sims[h][e] / (1 + COVER)
+    assert uncovered({**table, e: edge * 1.001}, sims) == []
+    assert uncovered({**table, e: edge * 0.999}, sims) != []
+    for k in (2.0, 0.5):  # the agreement with the larger history catches a factor of 2 either way
+        assert disagrees({**table, e: table[e] * k}, largest) != []
+    assert disagrees({**table, e: min(long[e], short[e]) * (1 - TOL[e])}, largest) != [] or \
+        abs(long[e] / short[e] - 1) <= 2 * TOL[e]  # the smaller history for the larger, where they differ

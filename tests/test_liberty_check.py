@@ -14,7 +14,7 @@ import pytest
 from ulvbootlabs import ROOT
 from ulvbootlabs.cells import library
 from ulvbootlabs.libcheck import bench, compare, deck, libparse as lp, limits, netlist, report, runs, wave
-from ulvbootlabs.tech import BUILDS, CORNERS, LIB_HOLD
+from ulvbootlabs.tech import BUILDS, CORNERS, LIB_HOLD, LIB_WINDOW
 
 VIEWS = Path(os.environ.get("LIBCHECK_LIBS", ROOT / "views"))  # another Liberty tree, e.g. build/views
 LIBS = [(b, k) for b in BUILDS for k in CORNERS]
@@ -186,6 +186,46 @@ def test_limits_at_the_table_minimum_are_caught(meas, texts):
                    {"default_max_transition"}, ["-"])
 
 
+def set_point(text: str, cell: str, entry: str, i: int, j: int, value: str) -> str:
+    """text with one value of one table of one cell replaced (value in the Liberty's unit)."""
+    start = text.index(f"cell ({cell})")
+    end = text.find("\n  cell (", start + 1)
+    m = re.compile(rf"\b{entry}\s*\([^)]*\)\s*\{{[^}}]*?values\s*\(([^)]*)\)", re.S).search(text, start, end)
+    rows = re.findall(r'"([^"]*)"', m.group(1))
+    vals = [v.strip() for v in rows[i].split(",")]
+    vals[j] = value
+    body = m.group(1).replace(f'"{rows[i]}"', f'"{", ".join(vals)}"', 1)
+    return text[:m.start(1)] + body + text[m.end(1):]
+
+
+def test_a_liberty_of_one_input_history_is_caught(meas, texts):
+    """Each entry is the larger of the two input histories the header names. Wherever the bench's two histories
+    differ by more than twice an entry's tolerance at a compared point, the Liberty given the smaller one there
+    (the table of one history, as the convention was before) is caught on that entry."""
+    planted = []
+    for (b, k), text in texts.items():
+        lib = lp.read(text)
+        for c in ARCS:
+            name = c.full_name(b)
+            for part, p in sorted(meas[f"{name}.{k}"].items()):
+                if not part.startswith("p") or len(p.get("history", [])) != 2:
+                    continue
+                for e in TABLES:
+                    lo, hi = sorted(h[e] for h in p["history"])
+                    if hi <= 0 or lo <= 0 or 1 - lo / hi <= 2 * limits.TOL[e]:
+                        continue
+                    unit = lib.time if "power" not in e else lib.energy
+                    bad = set_point(text, name, e, int(part[1]), int(part[2]), f"{lo / unit:.6g}")
+                    rows = rows_of(bad, b, k, meas)
+                    hit = [r for r in rows if r.entry == e and r.cell == c.name and r.point == f"{part[1]},{part[2]}"]
+                    assert hit and not hit[0].ok, (name, k, e, part)
+                    assert all(r.ok for r in rows if r is not hit[0]), (name, k, e, part)
+                    planted.append((name, k, e))
+    drivers = {(n, k) for n, k, _ in planted}
+    assert ("ulvb_lean__boot_conv", "ss") in drivers and len(drivers) >= 4, sorted(drivers)
+    assert all("boot_" in n for n, _ in drivers), sorted(drivers)  # only the drivers depend on the history
+
+
 def test_an_untouched_copy_changes_nothing(meas, texts):
     """The fault helpers leave a text alone when asked for a factor of 1, so every catch above is the fault's."""
     for (b, k), text in texts.items():
@@ -227,13 +267,14 @@ def test_measure_cell_gives_the_saved_kit_row(meas, tmp_path):
 
 
 def test_a_driver_point_holds_when_the_time_grid_is_halved(tmp_path):
-    """fast boot_ee at tt, the smallest table point (slew 10 ns, 1 fF): every quantity moves < 0.5 % when every
-    breakpoint grid of the bench is twice as dense."""
+    """fast boot_ee at tt, the smallest table point (slew 10 ns, 1 fF), both input histories: every quantity
+    moves < 0.5 % when every breakpoint grid of the bench is twice as dense."""
     name = "ulvb_fast__boot_ee"
     d = runs.dut(runs.EXT / f"{name}.pex.spice", name, tmp_path)
-    ph = LIB_HOLD[("fast", "tt")]
-    one = bench.point(d, "tt", 1e-8, 1e-15, ph, tmp_path / "x1", "p", density=1)
-    two = bench.point(d, "tt", 1e-8, 1e-15, ph, tmp_path / "x2", "p", density=2)
+    ph, long = LIB_WINDOW[("fast", "tt")], LIB_HOLD[("fast", "tt")]
+    holds = (long, long, ph, ph)
+    one = bench.point(d, "tt", 1e-8, 1e-15, ph, tmp_path / "x1", "p", density=1, holds=holds)
+    two = bench.point(d, "tt", 1e-8, 1e-15, ph, tmp_path / "x2", "p", density=2, holds=holds)
     keys = [k for k in one if isinstance(one[k], float) and not k.startswith(("level", "slew", "load", "phase"))]
     assert set(TABLES) | {"rise_capacitance", "fall_capacitance"} <= set(keys)
     moved = {k: abs(two[k] / one[k] - 1) for k in keys}

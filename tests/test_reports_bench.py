@@ -14,7 +14,7 @@ from ulvbootlabs import BUILD, ROOT
 from ulvbootlabs.cells import library
 from ulvbootlabs.libcheck import static_hold as SH
 from ulvbootlabs.libcheck.limits import TOL, floor
-from ulvbootlabs.tech import BUILDS, CORNERS, LIB_HOLD
+from ulvbootlabs.tech import BUILDS, CORNERS, LIB_WINDOW
 from ulvbootlabs.views.datasheet import KIT, OUT
 
 BENCH = BUILD / "libcheck"
@@ -58,7 +58,7 @@ def faults(text: str, rows_of: dict[str, tuple[str, str]]) -> list[str]:
             continue
         m = _bench(key)
         got = _at_middle(m)
-        ph = LIB_HOLD[(build, key.rsplit(".", 1)[1])]
+        ph = LIB_WINDOW[(build, key.rsplit(".", 1)[1])]
         for col, (k, unit, entry) in COLS.items():
             sheet = float(rows[label][col]) * unit
             bench = got[k]

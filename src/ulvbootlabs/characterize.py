@@ -3,27 +3,32 @@
 The conventions (stated in every Liberty's header, `views/liberty.py`, and checked by the independent bench in
 `libcheck/`, which shares none of this code):
 
-- An input of table slew s is a linear ramp lasting s / 0.8 (0-100 %). Each input level is held
-  ph = tech.LIB_HOLD[(build, corner)]: the input is high from the DC point, falls at ph (a preamble edge that also
-  sets a bootstrapped driver's boosted nodes, so its tables are those of a driver in steady operation), rises at
-  2 ph and falls at 3 ph (the measured edges), and the run ends at 4 ph.
+- An input of table slew s is a linear ramp lasting s / 0.8 (0-100 %). A bootstrapped driver's boosted nodes leak
+  while its input holds a level, so its next edge depends on how long the level was held; a table has one value
+  per point, so each entry is the larger of two input histories (`history`): every level held
+  L = tech.LIB_HOLD[(build, corner)] (the static check's hold, the longest the library covers) and every level held
+  W = tech.LIB_WINDOW[(build, corner)] (the shortest). The input is high from the DC point for W, falls (a
+  preamble edge that also sets a driver's boosted nodes), is low L, rises, high L, falls, low W, rises, high W,
+  falls (four measured edges), and the run ends W after the last. Each measured edge is read over the window W
+  after its start; each history's own tables are kept in Tables.history.
 - Delays 50 % of the input to 50 % of the output; transitions 10-90 % of the output (slew_derate 1).
-- Internal energy of an edge: VDD x the integral over [t_e, t_e + ph] of (I(t) - I_end), I the current drawn from
+- Internal energy of an edge: VDD x the integral over [t_e, t_e + W] of (I(t) - I_end), I the current drawn from
   the cell's supply pins (VPWR and VPB), t_e the start of the input ramp, I_end its mean over the last 10 % of the
-  phase (the state's leakage then), less C_load VDD^2 on an output rise (the charge the load takes from VPWR):
+  window (the state's leakage then), less C_load VDD^2 on an output rise (the charge the load takes from VPWR):
   leakage is left out, as Liberty's internal power does.
 - Pin capacitance: the charge the input source delivers during its ramp (0-100 %), / VDD, on the input rise and
-  fall at the middle table point; `capacitance` is their mean. (Over a whole hold, the rise and fall charges
-  are equal by charge conservation; over the ramp they differ by when the output moves.)
+  fall at the middle table point (each the larger of the two histories); `capacitance` is their mean. (Over a
+  whole hold, the rise and fall charges are equal by charge conservation; over the ramp they differ by when the
+  output moves.)
 - Leakage per input state: VDD x (I_VPWR + I_VPB) at the DC operating point (the steady state); where Newton,
   gmin and source stepping fail (a driver's boosted gates at ss -40 C), at the end of the static check's hold
   (tech.STATIC_HOLD) after an edge into the state.
 
 Time steps come from the edge, not from the hold: a dummy source carries a breakpoint grid of GRID_PER_DECADE
-points per decade, geometric from SCALE/100 after each edge start to the end of the phase (ngspice puts a time
-point on every corner and keeps its step under the distance to the next), so every edge is resolved on its own
-time scale (TOOLCHAIN-NOTES section 9), and the input carries RAMP_POINTS corners along each ramp, so an output
-edge inside a slow input's ramp is resolved on the ramp's scale; `tests/test_characterize.py` halves the spacing
+points per decade, geometric from SCALE/100 after each edge start to the end of its window, TAIL_PER_DECADE from
+there to the next edge (ngspice puts a time point on every corner and keeps its step under the distance to the
+next), so every edge is resolved on its own time scale (TOOLCHAIN-NOTES section 9), and the input carries
+RAMP_POINTS corners along each ramp, so an output edge inside a slow input's ramp is resolved on the ramp's scale; `tests/test_characterize.py` halves the spacing
 and finds the same table.
 """
 from __future__ import annotations
@@ -35,7 +40,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from .cells import Cell
-from .tech import CORNERS, LIB_HOLD, STATIC_HOLD, VDD
+from .tech import CORNERS, LIB_HOLD, LIB_WINDOW, STATIC_HOLD, VDD
 from .verify import models
 from .verify.extracted import canonical
 from .verify.sim import _inst, py_expr
@@ -44,7 +49,7 @@ from .verify.tools import ngspice
 LOADS = [0.001e-12, 0.005e-12, 0.02e-12, 0.08e-12, 0.32e-12]  # F
 # Input transitions (10-90 %), in units of the build/corner's time scale: up to 960, so the axis covers the
 # output transitions the library's own cells drive into the largest load (the slowest, fast boot_conv at ss into
-# 320 fF, is ~640 x its scale), and max_transition, the largest index, is inside the characterized range.
+# 320 fF, is ~690 x its scale), and max_transition, the largest index, is inside the characterized range.
 SLEW_BASE = [1, 4, 15, 60, 240, 960]
 SCALE = {  # (build, corner) -> time scale (s): about the delay of inv_4 into a few fF
     ("fast", "tt"): 10e-9, ("sleep-lean", "tt"): 200e-9,
@@ -54,6 +59,9 @@ MID = (2, 2)  # the table point of the pin capacitance
 LO, HI = 0.1, 0.9
 GRID_PER_DECADE = 50  # breakpoints per decade of time after each edge start
 RAMP_POINTS = 100  # corners along each input ramp: a slow input's output edge lies inside its ramp
+TAIL_PER_DECADE = 10  # breakpoints per decade over a long hold after its edge's window (50 moved no entry by 0.3 %)
+TMAX_PER_HOLD = 50  # the largest time step: the longest hold / this (400 moved no entry by 0.3 %)
+MEAN_POINTS = 20  # uniform breakpoints over the window's last 10 %, where a state's leakage is read
 OPTRAN_STEPS = 10000  # time steps of the DC pseudo-transient fallback over the corner's static hold
 
 
@@ -72,6 +80,7 @@ class Tables:
     leakage: dict = field(default_factory=dict)  # input state ("A=0") -> W
     sense: str = ""  # positive_unate / negative_unate
     dc_fallback: list = field(default_factory=list)  # states whose DC point needed the pseudo-transient
+    history: list = field(default_factory=list)  # per pair of holds: {"holds", "arcs", "energy", "input_cap_*"}
 
 
 def slews(build: str, corner: str) -> list[float]:
@@ -108,42 +117,72 @@ def grid(t0: float, t1: float, start: float, per_decade: int = GRID_PER_DECADE) 
     return [t0 + d for d in steps if d < t1 - t0]
 
 
+def history(build: str, corner: str) -> tuple[float, ...]:
+    """The holds of a table point's input, in pairs (the low level before a measured rise, the high level before
+    the following measured fall): first the longest hold the library covers, then the shortest."""
+    long, short = LIB_HOLD[(build, corner)], LIB_WINDOW[(build, corner)]
+    return (long, long, short, short)
+
+
 def deck(cell: Cell, build: str, corner: str, netlist: Path, name: str, points=None,
-         per_decade: int | None = None, ramp_points: int | None = None) -> str:
-    ph = LIB_HOLD[(build, corner)]
+         per_decade: int | None = None, ramp_points: int | None = None, holds=None) -> str:
+    """One deck for a cell's table points. The input is high from the DC point for one window LIB_WINDOW, falls
+    (the preamble edge), and then stays at each level for the next of `holds` (default history(): pairs of the low
+    level before a measured rise and the high level before the measured fall that follows); the run ends a window
+    after the last fall. Each measured edge is read over the window after its start."""
+    win = LIB_WINDOW[(build, corner)]
+    h = tuple(holds or history(build, corner))
+    if not h or len(h) % 2 or min(h) < win:
+        raise ValueError(f"holds {h}: pairs, each at least the edge window {win:g} s")
+    starts = [win]
+    for x in h:
+        starts.append(starts[-1] + x)
+    end = starts[-1] + win
     sl = slews(build, corner)
     lines = _head(corner, netlist.parent) + [f".include {netlist.resolve()}", f".param slew={sl[0]} cl={LOADS[0]}"]
     lines += _supplies(cell) + [_inst(cell, netlist, name)]
     a, o = cell.inputs[0], cell.outputs[0]
-    v, h = VDD, VDD / 2
+    v, half = VDD, VDD / 2
     n = ramp_points or RAMP_POINTS
     pwl = [f"0 {v}"]
-    for k, (t0, v0, v1) in enumerate(((ph, v, 0.0), (2 * ph, 0.0, v), (3 * ph, v, 0.0)), 1):
+    for k, t0 in enumerate(starts):
+        v0, v1 = (v, 0.0) if k % 2 == 0 else (0.0, v)
         pwl += [f"{t0:.12g} {v0:g}"] + [f"{{{t0:.12g}+slew/0.8*{m / n:.6g}}} {v0 + (v1 - v0) * m / n:.6g}"
                                          for m in range(1, n + 1)]
-    pwl.append(f"{4 * ph:.12g} 0")
+    pwl.append(f"{end:.12g} 0")
     lines.append(f"V{a} {a} 0 pwl({' '.join(pwl)})")
     lines.append(f"Cl {o} 0 {{cl}}")
-    bps = [t for k in (1, 2, 3)
-           for t in grid(k * ph, (k + 1) * ph, SCALE[(build, corner)] / 100, per_decade or GRID_PER_DECADE)]
-    lines += [f"Vbp bp 0 pwl(0 0 {' '.join(f'{t:.12g} 0' for t in bps)} {4 * ph:.12g} 0)", "Rbp bp 0 1"]
+    per = per_decade or GRID_PER_DECADE
+    bps = []
+    for t0, t1 in zip(starts, starts[1:] + [end]):  # the edge's window on the fine grid, a long hold's rest coarser
+        bps += grid(t0, min(t1, t0 + win), SCALE[(build, corner)] / 100, per)
+        bps += grid(t0, t1, win, per * TAIL_PER_DECADE // GRID_PER_DECADE) if t1 - t0 > win else []
+    # the window's last 10 %, where a state's leakage is read, on a uniform grid whatever the hold's length
+    bps += [t0 + win * (1 - 0.1 * m / MEAN_POINTS) for t0 in starts[1:] for m in range(MEAN_POINTS)]
+    bps = sorted(set(round(t, 15) for t in bps))
+    lines += [f"Vbp bp 0 pwl(0 0 {' '.join(f'{t:.12g} 0' for t in bps)} {end:.12g} 0)", "Rbp bp 0 1"]
     pos = _unate(cell) == "positive_unate"
     e1, e2 = ("rise", "fall") if pos else ("fall", "rise")  # output edge after the input's rise, fall
     pts = points or [(i, j) for i in range(len(SLEW_BASE)) for j in range(len(LOADS))]
     ctl = [".control", "set noaskquit"]
     for i, j in pts:
         ctl += [f"alterparam slew = {sl[i]}", f"alterparam cl = {LOADS[j]}", "reset",
-                f"tran {ph / 400:.4g} {4 * ph:.6g}", f"let isup = {_drawn(cell)}", f"let iin = -i(V{a})"]
-        for k, (edge, t0, trig) in enumerate(((e1, 2 * ph, "rise=1"), (e2, 3 * ph, "fall=1")), 1):
+                f"tran {win / 400:.4g} {end:.12g} 0 {max(h) / TMAX_PER_HOLD:.4g}", f"let isup = {_drawn(cell)}",
+                f"let iin = -i(V{a})"]
+        names = []
+        for k, t0 in enumerate(starts[1:], 1):
+            edge, trig = (e1, "rise=1") if k % 2 else (e2, "fall=1")
             first, last = (LO, HI) if edge == "rise" else (HI, LO)
-            t1, t9 = t0 + ph, t0 + 0.9 * ph
-            ctl += [f"meas tran d{k} trig v({a}) val={h} {trig} td={t0:.6g} targ v({o}) val={h} cross=1 td={t0:.6g}",
-                    f"meas tran t{k} trig v({o}) val={first * v:.4g} cross=1 td={t0:.6g} "
-                    f"targ v({o}) val={last * v:.4g} cross=1 td={t0:.6g}",
-                    f"meas tran q{k} integ isup from={t0:.6g} to={t1:.6g}",
-                    f"meas tran l{k} avg isup from={t9:.6g} to={t1:.6g}",
-                    f"meas tran qa{k} integ iin from={t0:.6g} to={t0 + sl[i] / 0.8:.6g}"]
-        ctl.append(f'echo "ULVB {i} {j} {e1} {e2} $&d1 $&t1 $&q1 $&l1 $&qa1 $&d2 $&t2 $&q2 $&l2 $&qa2"')
+            t1, t9 = t0 + win, t0 + 0.9 * win
+            ctl += [f"meas tran d{k} trig v({a}) val={half} {trig} td={t0:.12g} targ v({o}) val={half} cross=1 "
+                    f"td={t0:.12g}",
+                    f"meas tran t{k} trig v({o}) val={first * v:.4g} cross=1 td={t0:.12g} "
+                    f"targ v({o}) val={last * v:.4g} cross=1 td={t0:.12g}",
+                    f"meas tran q{k} integ isup from={t0:.12g} to={t1:.12g}",
+                    f"meas tran l{k} avg isup from={t9:.12g} to={t1:.12g}",
+                    f"meas tran qa{k} integ iin from={t0:.12g} to={t0 + sl[i] / 0.8:.12g}"]
+            names += [f"$&{x}{k}" for x in ("d", "t", "q", "l", "qa")]
+        ctl.append(f'echo "ULVB {i} {j} {e1} {e2} {" ".join(names)}"')
     lines += ctl + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -216,7 +255,8 @@ def leakage(cell: Cell, corner: str, netlist: Path, name: str, workdir: Path, ta
 
 
 def characterize(cell: Cell, build: str, corner: str, netlist: Path, name: str, workdir: Path,
-                 points=None, per_decade: int | None = None, ramp_points: int | None = None) -> Tables:
+                 points=None, per_decade: int | None = None, ramp_points: int | None = None,
+                 holds=None) -> Tables:
     workdir.mkdir(parents=True, exist_ok=True)
     tag = f"char_{corner}" + ("_spot" if points else "")
     # one copy per run: the tt and ss jobs of a cell run at once, and a shared copy was read while rewritten
@@ -226,36 +266,49 @@ def characterize(cell: Cell, build: str, corner: str, netlist: Path, name: str, 
     t.dc_fallback = sorted(t.leakage) if fb else []
     if not cell.inputs:
         return t
-    p = ngspice(deck(cell, build, corner, netlist, name, points, per_decade, ramp_points), workdir, tag)  # default safety net
+    h = tuple(holds or history(build, corner))
+    p = ngspice(deck(cell, build, corner, netlist, name, points, per_decade, ramp_points, h), workdir, tag)
     t.sense = _unate(cell)
     n_s, n_l = len(SLEW_BASE), len(LOADS)
     grid_ = lambda: [[None] * n_l for _ in range(n_s)]  # noqa: E731
-    for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        t.arcs[key] = grid_()
-    t.energy = {"rise": grid_(), "fall": grid_()}
-    ph = LIB_HOLD[(build, corner)]
+    kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    t.history = [{"holds": list(h[k:k + 2]), "arcs": {key: grid_() for key in kinds},
+                  "energy": {"rise": grid_(), "fall": grid_()}, "input_cap_rise": 0.0, "input_cap_fall": 0.0}
+                 for k in range(0, len(h), 2)]
+    win = LIB_WINDOW[(build, corner)]
     found = 0
     for line in p.stdout.splitlines():
         if not line.startswith("ULVB "):
             continue
         w = line.split()
         i, j, e1, e2 = int(w[1]), int(w[2]), w[3], w[4]
-        vals = [float(x) for x in w[5:15]]
+        vals = [float(x) for x in w[5:]]
+        if len(vals) != 10 * len(t.history):
+            raise RuntimeError(f"point ({i}, {j}): {len(vals)} measurements, not {10 * len(t.history)} "
+                               f"(see {workdir}/{tag}.log)")
         cl = LOADS[j]
-        for (edge, (d, tr, q, lk, qa)), k in zip(((e1, vals[:5]), (e2, vals[5:])), (1, 2)):
-            t.arcs[f"cell_{edge}"][i][j] = d
-            t.arcs[f"{edge}_transition"][i][j] = tr
-            t.energy[edge][i][j] = VDD * (q - lk * ph) - (cl * VDD * VDD if edge == "rise" else 0.0)
-            if (i, j) == MID:  # the input rose on the first measured edge, fell on the second
-                c = qa / VDD
-                if k == 1:
-                    t.input_cap_rise = c
-                else:
-                    t.input_cap_fall = -c
+        for hist, part in zip(t.history, (vals[k:k + 10] for k in range(0, len(vals), 10))):
+            for edge, (d, tr, q, lk, qa), rose in ((e1, part[:5], True), (e2, part[5:], False)):
+                hist["arcs"][f"cell_{edge}"][i][j] = d
+                hist["arcs"][f"{edge}_transition"][i][j] = tr
+                hist["energy"][edge][i][j] = VDD * (q - lk * win) - (cl * VDD * VDD if edge == "rise" else 0.0)
+                if (i, j) == MID:  # the input rose on the first measured edge of a pair, fell on the second
+                    hist["input_cap_rise" if rose else "input_cap_fall"] = qa / VDD if rose else -qa / VDD
         found += 1
     want = len(points) if points else n_s * n_l
     if found != want:
         raise RuntimeError(f"{found} of {want} table points measured (see {workdir}/{tag}.log)")
+    # every entry the largest over the histories: a table one value per point must not be exceeded by any of them
+    pts = points or [(i, j) for i in range(n_s) for j in range(n_l)]
+    t.arcs = {key: grid_() for key in kinds}
+    t.energy = {"rise": grid_(), "fall": grid_()}
+    for i, j in pts:
+        for key in kinds:
+            t.arcs[key][i][j] = max(hist["arcs"][key][i][j] for hist in t.history)
+        for edge in t.energy:
+            t.energy[edge][i][j] = max(hist["energy"][edge][i][j] for hist in t.history)
+    t.input_cap_rise = max(hist["input_cap_rise"] for hist in t.history)
+    t.input_cap_fall = max(hist["input_cap_fall"] for hist in t.history)
     t.input_cap = (t.input_cap_rise + t.input_cap_fall) / 2
     return t
 

@@ -29,12 +29,16 @@ BUILDS = {
 # Corners signed off at 0.45 V. Near threshold the cold corner is the slow one (see README).
 CORNERS = {"tt": ("tt", 25.0), "ss": ("ss", -40.0)}
 VDD = 0.45
-# Liberty (characterize.py, and the independent bench libcheck/ that checks it): every input level of a table
-# point is held LIB_HOLD[(build, corner)] s; edges start at 1, 2 and 3 holds (a preamble fall, then the measured
-# rise and fall), each a linear ramp of slew / 0.8 (0-100 %). Long enough for the slowest edge at the largest load
-# (sleep-lean boot_ee at ss -40 C rises 10-90 % into 320 fF in ~3 s) and for a bootstrapped driver's precharge to
-# finish before the next edge, so its tables are those of a driver in steady operation.
-LIB_HOLD = {("fast", "tt"): 1e-3, ("sleep-lean", "tt"): 1e-3, ("fast", "ss"): 1.0, ("sleep-lean", "ss"): 5.0}
+# Liberty (characterize.py, and the independent bench libcheck/ that checks it). A bootstrapped driver's boosted
+# nodes leak while its input holds a level, so its next edge depends on how long that level was held (between the
+# two holds below, by up to 26 % on a transition at the bench's points: reports/liberty-check.md, "Input history").
+# A table has one value per point; each entry is the larger of two input histories, every level held LIB_HOLD (the
+# longest the library covers: the static check's hold, below) and every level held LIB_WINDOW (the shortest), and
+# tests/test_cases.py (case c-hold-history) re-simulates every driver after holds between them. LIB_WINDOW is also
+# the window after each edge start over which its output and energy are read: long enough for the slowest edge at
+# the largest load (sleep-lean boot_ee at ss -40 C rises 10-90 % into 320 fF in ~3 s) and for a driver's precharge
+# to finish. Shorter holds are not covered.
+LIB_WINDOW = {("fast", "tt"): 1e-3, ("sleep-lean", "tt"): 1e-3, ("fast", "ss"): 1.0, ("sleep-lean", "ss"): 5.0}
 # Every corner any check simulates: the signed-off two, and ff at the hot end (where junctions leak most).
 ALL_CORNERS = {**CORNERS, "ff": ("ff", 100.0)}
 
@@ -46,6 +50,7 @@ STATIC_CASES = (("tt", 0.30), ("tt", 0.45), ("tt", 0.50), ("ss", 0.30), ("ss", 0
 # what it leaks in 1.4 s or more at tt; at ff 100 C they are above tt's, and 1 s is kept. tests/test_static.py
 # measures the ratios (verify/static.needed_holds) and checks these holds against them.
 STATIC_HOLD = {"tt": 1.0, "ss": 1000.0, "ff": 1.0}
+LIB_HOLD = {key: STATIC_HOLD[key[1]] for key in LIB_WINDOW}  # the Liberty covers every hold the static check signs
 # s per preamble edge; every edge must complete (verify/static.hold checks it): at ss -40 C 0.30 V the sleep-lean
 # drivers need 10 s (boot_conv) and 36 s (boot_ee) to fall to 10 % of VDD, so 2 s left their A=1 hold continuing
 # the DC point's output (found by the independent bench, libcheck/static_hold.py).

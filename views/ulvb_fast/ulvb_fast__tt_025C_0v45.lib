@@ -1,16 +1,24 @@
 library (ulvb_fast__tt_025C_0v45) {
   /* ulvbootlabs, characterized by ngspice on the Magic C-only extraction (src/ulvbootlabs/characterize.py)
      and checked against an independent bench (src/ulvbootlabs/libcheck, reports/liberty-check.md).
-     Each input level is held 0.001 s; the input is high from the DC point, falls at 1 hold (preamble), rises
-     at 2 and falls at 3 holds (the measured edges), each a linear ramp of slew / 0.8.
+     Input history: a bootstrapped driver's next edge depends on how long its input held the level before it, so
+     each timing and power entry is the larger of two histories, every input level held 1 s and every
+     level held 0.001 s, and covers an input that holds each level for any time between the two (1 s is
+     the static check's hold). Shorter holds are not covered: a driver's precharge is then cut short. An edge
+     after a hold in that range can be faster than its entry (reports/liberty-check.md gives how much at the
+     points the bench measures); a min-delay check through a driver should allow for it.
+     The input is high from the DC point for 0.001 s, falls (preamble), is low 1 s, rises, high
+     1 s, falls, low 0.001 s, rises, high 0.001 s, falls (the four measured edges), each a linear
+     ramp of slew / 0.8; each measured edge is read over the 0.001 s window after its start.
      Delays 50 % in to 50 % out; transitions 10-90 %.
-     Internal energy (rise_power, fall_power, pJ): VDD x the integral, over the hold after the edge starts, of the
-     current drawn from VPWR and VPB less that current's mean over the hold's last 10 % (leakage left out), less
-     C_load x VDD^2 on an output rise. Pin capacitance: the input's charge during its ramp / VDD at the middle
-     table point, rise and fall; capacitance is their mean. Leakage: VDD x (I(VPWR) + I(VPB)) at the DC
-     operating point of each input state (the steady state; where DC needs ngspice's pseudo-transient, at the end
-     of a 1 s (tt) or 1000 s (ss) hold after an edge into the state). max_transition is the largest input-slew index;
-     max_capacitance the largest load whose output transitions stay within it. */
+     Internal energy (rise_power, fall_power, pJ): VDD x the integral, over the window after the edge starts, of
+     the current drawn from VPWR and VPB less that current's mean over the window's last 10 % (leakage left out),
+     less C_load x VDD^2 on an output rise. Pin capacitance: the input's charge during its ramp / VDD at the middle
+     table point, rise and fall (each the larger of the two histories); capacitance is their mean. Leakage:
+     VDD x (I(VPWR) + I(VPB)) at the DC operating point of each input state (the steady state; where DC needs
+     ngspice's pseudo-transient, at the end of a 1 s (tt) or 1000 s (ss) hold after an edge into the state).
+     max_transition is the largest input-slew index; max_capacitance the largest load whose output transitions
+     stay within it. */
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1us";
@@ -93,9 +101,9 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.006283;
-      rise_capacitance : 0.006306;
-      fall_capacitance : 0.00626;
+      capacitance : 0.006269;
+      rise_capacitance : 0.00629;
+      fall_capacitance : 0.006249;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -113,45 +121,45 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.2748, 0.2916, 0.3356, 0.4406, 0.6558",\
-            "0.286, 0.3026, 0.3463, 0.4507, 0.6643",\
-            "0.3358, 0.3523, 0.3955, 0.4989, 0.7104",\
-            "0.559, 0.5753, 0.618, 0.7206, 0.9303",\
-            "1.447, 1.467, 1.516, 1.623, 1.836",\
-            "4.008, 4.063, 4.207, 4.479, 4.929" );
+            "0.2778, 0.2943, 0.3372, 0.4406, 0.6558",\
+            "0.289, 0.3054, 0.348, 0.4507, 0.6643",\
+            "0.339, 0.3552, 0.3975, 0.4989, 0.7104",\
+            "0.5621, 0.5785, 0.6204, 0.7206, 0.9303",\
+            "1.453, 1.473, 1.521, 1.624, 1.836",\
+            "4.033, 4.091, 4.236, 4.505, 4.938" );
         }
         rise_transition (delay_6x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.1196, 0.1314, 0.1691, 0.2752, 0.4917",\
-            "0.1186, 0.1304, 0.168, 0.2734, 0.4874",\
-            "0.1171, 0.1291, 0.1667, 0.2711, 0.4813",\
-            "0.1164, 0.1284, 0.167, 0.27, 0.477",\
-            "0.1686, 0.1769, 0.2045, 0.2908, 0.4845",\
-            "0.5891, 0.6225, 0.6793, 0.7854, 1.039" );
+            "0.1251, 0.1363, 0.1714, 0.2752, 0.4917",\
+            "0.1244, 0.1354, 0.1705, 0.2733, 0.4875",\
+            "0.1236, 0.1345, 0.1693, 0.2711, 0.4814",\
+            "0.1244, 0.1343, 0.17, 0.27, 0.477",\
+            "0.1791, 0.1855, 0.2067, 0.2908, 0.4845",\
+            "0.6059, 0.6359, 0.6899, 0.7854, 1.039" );
         }
         cell_fall (delay_6x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.7188, 0.7403, 0.7914, 0.8862, 1.048",\
-            "0.7306, 0.7521, 0.803, 0.8976, 1.059",\
-            "0.7744, 0.7959, 0.8465, 0.9402, 1.1",\
-            "0.9623, 0.9834, 1.033, 1.126, 1.282",\
-            "1.742, 1.762, 1.813, 1.904, 2.061",\
-            "4.265, 4.32, 4.445, 4.656, 4.959" );
+            "0.7434, 0.7659, 0.8193, 0.9201, 1.097",\
+            "0.755, 0.7775, 0.8307, 0.9312, 1.108",\
+            "0.7989, 0.8212, 0.8742, 0.9737, 1.148",\
+            "0.9865, 1.009, 1.061, 1.159, 1.33",\
+            "1.766, 1.787, 1.84, 1.938, 2.108",\
+            "4.317, 4.372, 4.499, 4.717, 5.037" );
         }
         fall_transition (delay_6x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.1977, 0.2101, 0.2417, 0.312, 0.515",\
-            "0.1979, 0.2097, 0.2411, 0.311, 0.5132",\
-            "0.1966, 0.2092, 0.2399, 0.3089, 0.5063",\
-            "0.198, 0.2083, 0.2382, 0.3054, 0.496",\
-            "0.1988, 0.2122, 0.2414, 0.3065, 0.4952",\
-            "0.5462, 0.5623, 0.6025, 0.6869, 0.8821" );
+            "0.2063, 0.2205, 0.2568, 0.3364, 0.5746",\
+            "0.2059, 0.2201, 0.2555, 0.3346, 0.5713",\
+            "0.2054, 0.219, 0.2545, 0.3315, 0.5638",\
+            "0.2041, 0.2195, 0.2534, 0.3274, 0.5507",\
+            "0.2065, 0.2279, 0.2554, 0.3339, 0.5522",\
+            "0.5468, 0.5658, 0.6137, 0.7109, 0.9378" );
         }
       }
       internal_power () {
@@ -160,22 +168,22 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.005603, 0.005619, 0.005672, 0.005751, 0.005791",\
-            "0.00561, 0.005625, 0.005677, 0.005756, 0.005794",\
-            "0.005613, 0.005627, 0.005675, 0.00575, 0.005793",\
-            "0.005603, 0.005613, 0.005646, 0.005703, 0.005757",\
-            "0.005754, 0.005736, 0.005705, 0.005697, 0.005718",\
-            "0.007008, 0.006931, 0.006739, 0.006431, 0.006145" );
+            "0.006877, 0.006876, 0.006876, 0.006873, 0.006863",\
+            "0.006883, 0.006882, 0.006883, 0.00688, 0.006867",\
+            "0.006885, 0.006883, 0.006883, 0.006881, 0.00687",\
+            "0.006874, 0.006868, 0.006863, 0.006861, 0.006848",\
+            "0.007015, 0.006991, 0.006943, 0.006892, 0.006865",\
+            "0.008153, 0.008077, 0.007891, 0.007582, 0.007275" );
         }
         fall_power (energy_6x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.00974, 0.009762, 0.009809, 0.009856, 0.009873",\
+            "0.009739, 0.009761, 0.009809, 0.009855, 0.009873",\
             "0.009737, 0.009759, 0.009807, 0.009854, 0.009871",\
-            "0.00973, 0.009752, 0.0098, 0.009849, 0.009865",\
-            "0.009705, 0.009725, 0.009771, 0.00982, 0.009841",\
-            "0.00963, 0.009644, 0.009678, 0.009728, 0.009764",\
+            "0.00973, 0.009752, 0.009801, 0.00985, 0.009866",\
+            "0.009704, 0.009725, 0.009771, 0.00982, 0.009841",\
+            "0.00963, 0.009644, 0.009678, 0.009727, 0.009764",\
             "0.009552, 0.009555, 0.009567, 0.009599, 0.009639" );
         }
       }
@@ -203,9 +211,9 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.01232;
-      rise_capacitance : 0.01256;
-      fall_capacitance : 0.01208;
+      capacitance : 0.01225;
+      rise_capacitance : 0.01244;
+      fall_capacitance : 0.01206;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -224,29 +232,29 @@ library (ulvb_fast__tt_025C_0v45) {
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
             "0.3504, 0.3686, 0.4172, 0.5386, 0.8059",\
-            "0.358, 0.3759, 0.4239, 0.5438, 0.8069",\
-            "0.406, 0.4237, 0.4711, 0.5895, 0.8487",\
+            "0.358, 0.3759, 0.4239, 0.5438, 0.8068",\
+            "0.406, 0.4236, 0.4711, 0.5895, 0.8487",\
             "0.6297, 0.6472, 0.6942, 0.8117, 1.069",\
             "1.536, 1.554, 1.602, 1.72, 1.978",\
-            "4.351, 4.406, 4.544, 4.797, 5.242" );
+            "4.363, 4.417, 4.55, 4.797, 5.242" );
         }
         rise_transition (delay_6x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.1466, 0.1584, 0.198, 0.3266, 0.6333",\
-            "0.1447, 0.1563, 0.1955, 0.3219, 0.6195",\
-            "0.143, 0.1543, 0.1931, 0.3179, 0.6071",\
-            "0.143, 0.1549, 0.1936, 0.3174, 0.6027",\
+            "0.1467, 0.1583, 0.198, 0.3266, 0.6333",\
+            "0.1447, 0.1563, 0.1954, 0.3219, 0.6193",\
+            "0.1431, 0.1544, 0.1935, 0.3179, 0.607",\
+            "0.143, 0.1549, 0.1936, 0.3173, 0.6018",\
             "0.1802, 0.1835, 0.212, 0.3263, 0.6099",\
-            "0.6017, 0.6265, 0.6678, 0.7518, 1.041" );
+            "0.6017, 0.6264, 0.6678, 0.7518, 1.041" );
         }
         cell_fall (delay_6x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
             "0.4327, 0.4458, 0.4845, 0.583, 0.775",\
-            "0.4406, 0.4534, 0.4914, 0.5885, 0.7782",\
+            "0.4406, 0.4534, 0.4915, 0.5885, 0.7782",\
             "0.4821, 0.4946, 0.5319, 0.6273, 0.8142",\
             "0.6721, 0.6844, 0.7212, 0.8155, 1.001",\
             "1.445, 1.458, 1.497, 1.597, 1.789",\
@@ -256,12 +264,12 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.1502, 0.162, 0.1999, 0.2953, 0.4674",\
-            "0.15, 0.1615, 0.1988, 0.293, 0.461",\
-            "0.15, 0.1611, 0.1977, 0.2901, 0.4544",\
-            "0.1515, 0.1638, 0.1996, 0.2893, 0.4518",\
-            "0.1845, 0.1951, 0.231, 0.3178, 0.4769",\
-            "0.5702, 0.582, 0.6246, 0.7811, 1.134" );
+            "0.1501, 0.162, 0.2, 0.2953, 0.4674",\
+            "0.1499, 0.1615, 0.1988, 0.2929, 0.4609",\
+            "0.1501, 0.1612, 0.1982, 0.29, 0.4544",\
+            "0.1515, 0.1638, 0.1996, 0.2894, 0.4519",\
+            "0.1931, 0.2021, 0.235, 0.3182, 0.4769",\
+            "0.625, 0.6373, 0.6759, 0.8051, 1.143" );
         }
       }
       internal_power () {
@@ -270,12 +278,12 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.00588, 0.005887, 0.005941, 0.006077, 0.006117",\
-            "0.00587, 0.005877, 0.005929, 0.006076, 0.006143",\
-            "0.005852, 0.005859, 0.005909, 0.006042, 0.006138",\
-            "0.005847, 0.005851, 0.005883, 0.00599, 0.006091",\
-            "0.00602, 0.006008, 0.005987, 0.006014, 0.006128",\
-            "0.007209, 0.007149, 0.007005, 0.006763, 0.006589" );
+            "0.007068, 0.00707, 0.007082, 0.007093, 0.007092",\
+            "0.007082, 0.007084, 0.007099, 0.007112, 0.007103",\
+            "0.007084, 0.007087, 0.007106, 0.007129, 0.007116",\
+            "0.007061, 0.00706, 0.007068, 0.0071, 0.007104",\
+            "0.007095, 0.00708, 0.007055, 0.007035, 0.007069",\
+            "0.007909, 0.007851, 0.007711, 0.00747, 0.007249" );
         }
         fall_power (energy_6x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
@@ -285,8 +293,8 @@ library (ulvb_fast__tt_025C_0v45) {
             "0.01316, 0.01306, 0.01282, 0.01248, 0.01224",\
             "0.01332, 0.01322, 0.01295, 0.01255, 0.01228",\
             "0.01346, 0.01335, 0.01306, 0.01262, 0.01229",\
-            "0.01396, 0.01383, 0.01347, 0.01288, 0.01236",\
-            "0.01833, 0.01812, 0.01747, 0.01601, 0.01419" );
+            "0.01396, 0.01382, 0.01347, 0.01287, 0.01236",\
+            "0.01833, 0.01811, 0.01747, 0.01601, 0.01419" );
         }
       }
     }
@@ -321,9 +329,9 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.002956;
-      rise_capacitance : 0.002936;
-      fall_capacitance : 0.002976;
+      capacitance : 0.002948;
+      rise_capacitance : 0.002927;
+      fall_capacitance : 0.002969;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -343,7 +351,7 @@ library (ulvb_fast__tt_025C_0v45) {
           values ( \
             "0.2258, 0.2416, 0.2835, 0.417, 0.9384",\
             "0.2409, 0.2567, 0.2987, 0.4322, 0.9536",\
-            "0.2965, 0.3123, 0.3543, 0.4878, 1.009",\
+            "0.2965, 0.3124, 0.3543, 0.4878, 1.009",\
             "0.5252, 0.5411, 0.583, 0.7165, 1.238",\
             "1.408, 1.431, 1.483, 1.617, 2.138",\
             "3.838, 3.919, 4.101, 4.393, 4.944" );
@@ -352,10 +360,10 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.09734, 0.1112, 0.1653, 0.4129, 1.471",\
-            "0.09752, 0.1113, 0.1652, 0.413, 1.471",\
-            "0.09764, 0.1113, 0.1654, 0.4132, 1.471",\
-            "0.1, 0.113, 0.1672, 0.4134, 1.471",\
+            "0.09735, 0.1114, 0.1652, 0.4129, 1.471",\
+            "0.0974, 0.1113, 0.1653, 0.4129, 1.471",\
+            "0.09748, 0.1114, 0.1653, 0.4132, 1.472",\
+            "0.1, 0.113, 0.1672, 0.4134, 1.472",\
             "0.1726, 0.1788, 0.2108, 0.4277, 1.473",\
             "0.676, 0.7039, 0.7401, 0.8175, 1.604" );
         }
@@ -365,7 +373,7 @@ library (ulvb_fast__tt_025C_0v45) {
           values ( \
             "0.3083, 0.3233, 0.3618, 0.4723, 0.8791",\
             "0.3212, 0.3362, 0.3747, 0.4852, 0.892",\
-            "0.3686, 0.3835, 0.4221, 0.5325, 0.9394",\
+            "0.3686, 0.3836, 0.4221, 0.5325, 0.9394",\
             "0.5629, 0.578, 0.6164, 0.7268, 1.134",\
             "1.275, 1.299, 1.352, 1.471, 1.876",\
             "2.527, 2.605, 2.778, 3.057, 3.541" );
@@ -376,10 +384,10 @@ library (ulvb_fast__tt_025C_0v45) {
           values ( \
             "0.1025, 0.1138, 0.1559, 0.3405, 1.133",\
             "0.1024, 0.1141, 0.1559, 0.3405, 1.133",\
-            "0.1026, 0.1139, 0.156, 0.3407, 1.133",\
+            "0.1025, 0.114, 0.1564, 0.3408, 1.133",\
             "0.1036, 0.1153, 0.1576, 0.3415, 1.133",\
             "0.1903, 0.1968, 0.2212, 0.3704, 1.138",\
-            "0.68, 0.704, 0.7384, 0.8102, 1.375" );
+            "0.68, 0.704, 0.7384, 0.8103, 1.375" );
         }
       }
       internal_power () {
@@ -388,10 +396,10 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.002338, 0.002358, 0.002396, 0.002432, 0.002448",\
-            "0.002334, 0.002354, 0.002394, 0.002432, 0.002446",\
-            "0.002324, 0.002343, 0.00238, 0.002418, 0.002438",\
-            "0.002302, 0.002315, 0.002343, 0.002379, 0.002411",\
+            "0.002338, 0.002358, 0.002397, 0.002432, 0.002448",\
+            "0.002334, 0.002354, 0.002394, 0.002432, 0.002447",\
+            "0.002324, 0.002343, 0.00238, 0.00242, 0.002439",\
+            "0.002302, 0.002315, 0.002343, 0.002378, 0.002411",\
             "0.002321, 0.002324, 0.002334, 0.002366, 0.002409",\
             "0.002731, 0.002704, 0.002653, 0.002606, 0.002579" );
         }
@@ -401,7 +409,7 @@ library (ulvb_fast__tt_025C_0v45) {
           values ( \
             "0.002787, 0.00281, 0.002863, 0.002929, 0.002955",\
             "0.002785, 0.002808, 0.002861, 0.002928, 0.002954",\
-            "0.002778, 0.0028, 0.002851, 0.002917, 0.002947",\
+            "0.002777, 0.0028, 0.002851, 0.002917, 0.002947",\
             "0.002754, 0.002771, 0.00281, 0.002865, 0.002909",\
             "0.002733, 0.002738, 0.002756, 0.002796, 0.002847",\
             "0.003041, 0.003006, 0.002949, 0.00291, 0.002916" );
@@ -439,9 +447,9 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.007535;
-      rise_capacitance : 0.007455;
-      fall_capacitance : 0.007614;
+      capacitance : 0.007513;
+      rise_capacitance : 0.007433;
+      fall_capacitance : 0.007592;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -461,7 +469,7 @@ library (ulvb_fast__tt_025C_0v45) {
           values ( \
             "0.2216, 0.2303, 0.2553, 0.327, 0.5886",\
             "0.2366, 0.2453, 0.2702, 0.342, 0.6036",\
-            "0.2919, 0.3006, 0.3255, 0.3973, 0.6589",\
+            "0.2919, 0.3006, 0.3255, 0.3973, 0.659",\
             "0.5204, 0.529, 0.554, 0.6258, 0.8874",\
             "1.401, 1.414, 1.449, 1.527, 1.788",\
             "3.838, 3.883, 4.005, 4.24, 4.6" );
@@ -470,11 +478,11 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.09427, 0.1014, 0.1273, 0.2433, 0.762",\
-            "0.09425, 0.1014, 0.1273, 0.2433, 0.7621",\
-            "0.09471, 0.1015, 0.1275, 0.2436, 0.7619",\
-            "0.09791, 0.1031, 0.1295, 0.2452, 0.7622",\
-            "0.1712, 0.1741, 0.1864, 0.2727, 0.7686",\
+            "0.09441, 0.1014, 0.1273, 0.2434, 0.762",\
+            "0.09427, 0.1014, 0.1274, 0.2433, 0.7621",\
+            "0.09463, 0.1015, 0.1275, 0.2435, 0.7619",\
+            "0.0979, 0.1031, 0.1295, 0.2452, 0.7621",\
+            "0.1712, 0.174, 0.1864, 0.2727, 0.7686",\
             "0.6579, 0.6753, 0.7072, 0.7471, 1.019" );
         }
         cell_fall (delay_6x5) {
@@ -492,10 +500,10 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.071, 0.07683, 0.09859, 0.1911, 0.5853",\
-            "0.07105, 0.07677, 0.09866, 0.191, 0.5852",\
-            "0.0711, 0.07714, 0.09866, 0.1912, 0.5853",\
-            "0.07283, 0.07925, 0.101, 0.1929, 0.5856",\
+            "0.07097, 0.07679, 0.09863, 0.1911, 0.5853",\
+            "0.07119, 0.07694, 0.09866, 0.191, 0.5853",\
+            "0.07113, 0.07733, 0.09879, 0.1911, 0.5854",\
+            "0.07282, 0.07924, 0.101, 0.1929, 0.5854",\
             "0.185, 0.1881, 0.1999, 0.2608, 0.6111",\
             "0.6457, 0.6607, 0.6874, 0.7289, 0.9412" );
         }
@@ -506,10 +514,10 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.004424, 0.004446, 0.004503, 0.004589, 0.004636",\
-            "0.00441, 0.004433, 0.00449, 0.004579, 0.004631",\
-            "0.004377, 0.0044, 0.004455, 0.004536, 0.004597",\
-            "0.004324, 0.004342, 0.004381, 0.004449, 0.004516",\
+            "0.004424, 0.004446, 0.004504, 0.004589, 0.004637",\
+            "0.00441, 0.004433, 0.00449, 0.00458, 0.004632",\
+            "0.004377, 0.004399, 0.004455, 0.004538, 0.004599",\
+            "0.004324, 0.004342, 0.004381, 0.004449, 0.004517",\
             "0.004372, 0.004375, 0.004387, 0.004439, 0.004516",\
             "0.005256, 0.005225, 0.005151, 0.005048, 0.00498" );
         }
@@ -518,8 +526,8 @@ library (ulvb_fast__tt_025C_0v45) {
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
             "0.005761, 0.005791, 0.005871, 0.005998, 0.00607",\
-            "0.005756, 0.005786, 0.005866, 0.005995, 0.006069",\
-            "0.005739, 0.005768, 0.005842, 0.00596, 0.006045",\
+            "0.005755, 0.005786, 0.005866, 0.005995, 0.006069",\
+            "0.005738, 0.005768, 0.005842, 0.00596, 0.006045",\
             "0.005664, 0.005684, 0.005737, 0.005835, 0.005941",\
             "0.005646, 0.005651, 0.00567, 0.00573, 0.005829",\
             "0.006382, 0.006342, 0.006256, 0.006157, 0.006136" );
@@ -682,9 +690,9 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.02296;
-      rise_capacitance : 0.02276;
-      fall_capacitance : 0.02316;
+      capacitance : 0.02281;
+      rise_capacitance : 0.02259;
+      fall_capacitance : 0.02304;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -713,9 +721,9 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.03508, 0.04397, 0.07728, 0.2105, 0.7437",\
-            "0.03508, 0.04398, 0.07729, 0.2106, 0.7436",\
-            "0.05329, 0.05946, 0.08615, 0.2111, 0.7437",\
+            "0.03508, 0.04397, 0.07728, 0.2106, 0.7437",\
+            "0.03508, 0.04398, 0.07729, 0.2105, 0.7437",\
+            "0.05329, 0.05946, 0.08615, 0.2112, 0.7437",\
             "0.2068, 0.2152, 0.235, 0.3014, 0.7573",\
             "0.6964, 0.7353, 0.8306, 0.9792, 1.201",\
             "1.95, 2.078, 2.44, 3.158, 3.957" );
@@ -735,9 +743,9 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.02661, 0.03331, 0.05842, 0.1589, 0.5606",\
+            "0.02661, 0.03331, 0.05843, 0.1589, 0.5606",\
             "0.02662, 0.03331, 0.05842, 0.1589, 0.5606",\
-            "0.03406, 0.03927, 0.06099, 0.1589, 0.5608",\
+            "0.03406, 0.03927, 0.06099, 0.1589, 0.5607",\
             "0.1311, 0.1349, 0.1435, 0.1999, 0.5628",\
             "0.5119, 0.5315, 0.5743, 0.6268, 0.7838",\
             "1.628, 1.714, 1.94, 2.308, 2.584" );
@@ -749,23 +757,23 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.004767, 0.004779, 0.004796, 0.004809, 0.004817",\
-            "0.004688, 0.004711, 0.004754, 0.004793, 0.004813",\
+            "0.004767, 0.004779, 0.004796, 0.004809, 0.004818",\
+            "0.004688, 0.004711, 0.004754, 0.004793, 0.004814",\
             "0.004596, 0.004618, 0.004672, 0.004749, 0.0048",\
-            "0.004587, 0.004592, 0.004613, 0.004676, 0.004762",\
+            "0.004587, 0.004592, 0.004613, 0.004675, 0.004761",\
             "0.004986, 0.00496, 0.004897, 0.004801, 0.004773",\
-            "0.007226, 0.007137, 0.006886, 0.006355, 0.005647" );
+            "0.007226, 0.007137, 0.006885, 0.006355, 0.005647" );
         }
         fall_power (energy_6x5) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-0.0008647, -0.0008482, -0.0008212, -0.0008008, -0.0007987",\
-            "-0.0009961, -0.000965, -0.0009008, -0.0008345, -0.0008094",\
-            "-0.001147, -0.001119, -0.001047, -0.0009272, -0.0008456",\
-            "-0.001222, -0.001212, -0.001176, -0.001085, -0.0009521",\
+            "-0.0008646, -0.0008482, -0.0008212, -0.0008007, -0.0007987",\
+            "-0.0009961, -0.000965, -0.0009008, -0.0008345, -0.0008093",\
+            "-0.001147, -0.001119, -0.001047, -0.0009273, -0.0008456",\
+            "-0.001222, -0.001212, -0.001176, -0.001085, -0.0009522",\
             "-0.0009768, -0.001002, -0.001057, -0.001117, -0.001101",\
-            "0.0008371, 0.0007223, 0.0004158, -0.0001516, -0.0007636" );
+            "0.0008371, 0.0007223, 0.0004158, -0.0001516, -0.0007635" );
         }
       }
     }
@@ -800,9 +808,9 @@ library (ulvb_fast__tt_025C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.005666;
-      rise_capacitance : 0.005629;
-      fall_capacitance : 0.005702;
+      capacitance : 0.00565;
+      rise_capacitance : 0.005611;
+      fall_capacitance : 0.005689;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -831,10 +839,10 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.04154, 0.07708, 0.2103, 0.7435, 2.876",\
-            "0.04157, 0.07708, 0.2103, 0.7434, 2.876",\
+            "0.04154, 0.07708, 0.2104, 0.7435, 2.876",\
+            "0.04157, 0.07708, 0.2103, 0.7435, 2.876",\
             "0.05785, 0.0861, 0.211, 0.7435, 2.876",\
-            "0.2136, 0.2353, 0.3016, 0.7572, 2.876",\
+            "0.2136, 0.2353, 0.3016, 0.7571, 2.876",\
             "0.7257, 0.8305, 0.9795, 1.202, 2.951",\
             "2.044, 2.438, 3.157, 3.957, 4.815" );
         }
@@ -853,9 +861,9 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.03149, 0.05826, 0.1587, 0.5605, 2.168",\
-            "0.0315, 0.05827, 0.1587, 0.5604, 2.167",\
-            "0.0379, 0.06091, 0.1587, 0.5606, 2.168",\
+            "0.03149, 0.05827, 0.1587, 0.5605, 2.168",\
+            "0.0315, 0.05827, 0.1587, 0.5605, 2.167",\
+            "0.0379, 0.06091, 0.1587, 0.5605, 2.167",\
             "0.1343, 0.1438, 0.2, 0.5627, 2.168",\
             "0.5273, 0.5747, 0.6273, 0.7839, 2.182",\
             "1.692, 1.939, 2.308, 2.585, 3.132" );
@@ -867,11 +875,11 @@ library (ulvb_fast__tt_025C_0v45) {
           index_1 ("0.01, 0.04, 0.15, 0.6, 2.4, 9.6");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.001197, 0.001202, 0.001205, 0.001207, 0.00121",\
+            "0.001197, 0.001202, 0.001205, 0.001207, 0.001212",\
             "0.00118, 0.001191, 0.001201, 0.001206, 0.001211",\
-            "0.001157, 0.001171, 0.00119, 0.001203, 0.001211",\
+            "0.001157, 0.001171, 0.00119, 0.001202, 0.00121",\
             "0.001152, 0.001157, 0.001172, 0.001193, 0.001209",\
-            "0.001246, 0.001228, 0.001204, 0.001196, 0.001208",\
+            "0.001246, 0.001228, 0.001204, 0.001196, 0.001209",\
             "0.001794, 0.001726, 0.001593, 0.001416, 0.001306" );
         }
         fall_power (energy_6x5) {

@@ -14,7 +14,7 @@ module ulvb_lean__boot_conv (Y, A, VPWR, VGND);
   inout VPWR, VGND;
   assign Y = A;
   specify
-    (A +=> Y) = (4.695, 8.991);
+    (A +=> Y) = (4.695, 9.039);
   endspecify
 endmodule
 `endcelldefine
@@ -26,7 +26,7 @@ module ulvb_lean__boot_ee (Y, A, VPWR, VGND);
   inout VPWR, VGND;
   assign Y = A;
   specify
-    (A +=> Y) = (5.257, 12.61);
+    (A +=> Y) = (5.257, 13.66);
   endspecify
 endmodule
 `endcelldefine

@@ -1,16 +1,24 @@
 library (ulvb_lean__ss_n40C_0v45) {
   /* ulvbootlabs, characterized by ngspice on the Magic C-only extraction (src/ulvbootlabs/characterize.py)
      and checked against an independent bench (src/ulvbootlabs/libcheck, reports/liberty-check.md).
-     Each input level is held 5 s; the input is high from the DC point, falls at 1 hold (preamble), rises
-     at 2 and falls at 3 holds (the measured edges), each a linear ramp of slew / 0.8.
+     Input history: a bootstrapped driver's next edge depends on how long its input held the level before it, so
+     each timing and power entry is the larger of two histories, every input level held 1000 s and every
+     level held 5 s, and covers an input that holds each level for any time between the two (1000 s is
+     the static check's hold). Shorter holds are not covered: a driver's precharge is then cut short. An edge
+     after a hold in that range can be faster than its entry (reports/liberty-check.md gives how much at the
+     points the bench measures); a min-delay check through a driver should allow for it.
+     The input is high from the DC point for 5 s, falls (preamble), is low 1000 s, rises, high
+     1000 s, falls, low 5 s, rises, high 5 s, falls (the four measured edges), each a linear
+     ramp of slew / 0.8; each measured edge is read over the 5 s window after its start.
      Delays 50 % in to 50 % out; transitions 10-90 %.
-     Internal energy (rise_power, fall_power, pJ): VDD x the integral, over the hold after the edge starts, of the
-     current drawn from VPWR and VPB less that current's mean over the hold's last 10 % (leakage left out), less
-     C_load x VDD^2 on an output rise. Pin capacitance: the input's charge during its ramp / VDD at the middle
-     table point, rise and fall; capacitance is their mean. Leakage: VDD x (I(VPWR) + I(VPB)) at the DC
-     operating point of each input state (the steady state; where DC needs ngspice's pseudo-transient, at the end
-     of a 1 s (tt) or 1000 s (ss) hold after an edge into the state). max_transition is the largest input-slew index;
-     max_capacitance the largest load whose output transitions stay within it. */
+     Internal energy (rise_power, fall_power, pJ): VDD x the integral, over the window after the edge starts, of
+     the current drawn from VPWR and VPB less that current's mean over the window's last 10 % (leakage left out),
+     less C_load x VDD^2 on an output rise. Pin capacitance: the input's charge during its ramp / VDD at the middle
+     table point, rise and fall (each the larger of the two histories); capacitance is their mean. Leakage:
+     VDD x (I(VPWR) + I(VPB)) at the DC operating point of each input state (the steady state; where DC needs
+     ngspice's pseudo-transient, at the end of a 1 s (tt) or 1000 s (ss) hold after an edge into the state).
+     max_transition is the largest input-slew index; max_capacitance the largest load whose output transitions
+     stay within it. */
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1us";
@@ -93,9 +101,9 @@ library (ulvb_lean__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00798;
-      rise_capacitance : 0.009;
-      fall_capacitance : 0.006961;
+      capacitance : 0.007977;
+      rise_capacitance : 0.008997;
+      fall_capacitance : 0.006957;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -113,45 +121,45 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1250, 1403, 1966, 4203, 1.318e+04",\
-            "2789, 2912, 3363, 5155, 1.233e+04",\
-            "7862, 8000, 8403, 9960, 1.626e+04",\
-            "2.272e+04, 2.314e+04, 2.415e+04, 2.612e+04, 3.209e+04",\
-            "5.81e+04, 5.943e+04, 6.281e+04, 6.915e+04, 7.89e+04",\
-            "1.094e+05, 1.129e+05, 1.221e+05, 1.431e+05, 1.774e+05" );
+            "1337, 1541, 2299, 5333, 1.762e+04",\
+            "2853, 3015, 3623, 6049, 1.584e+04",\
+            "7862, 8006, 8521, 1.062e+04, 1.915e+04",\
+            "2.273e+04, 2.314e+04, 2.415e+04, 2.627e+04, 3.418e+04",\
+            "5.852e+04, 5.975e+04, 6.286e+04, 6.915e+04, 7.896e+04",\
+            "1.12e+05, 1.153e+05, 1.239e+05, 1.432e+05, 1.774e+05" );
         }
         rise_transition (delay_6x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "892.6, 1279, 2737, 8595, 3.237e+04",\
-            "721.8, 1028, 2188, 6855, 2.576e+04",\
-            "932.1, 1149, 2046, 5998, 2.253e+04",\
-            "2796, 3134, 3872, 6792, 2.23e+04",\
-            "8837, 9886, 1.257e+04, 1.671e+04, 3.078e+04",\
-            "2.674e+04, 2.936e+04, 3.759e+04, 5.516e+04, 8.075e+04" );
+            "1215, 1746, 3739, 1.179e+04, 4.501e+04",\
+            "976.9, 1397, 2988, 9391, 3.566e+04",\
+            "1062, 1379, 2666, 8145, 3.094e+04",\
+            "2796, 3134, 3995, 8239, 2.975e+04",\
+            "8836, 9885, 1.257e+04, 1.671e+04, 3.525e+04",\
+            "2.674e+04, 2.936e+04, 3.759e+04, 5.515e+04, 8.075e+04" );
         }
         cell_fall (delay_6x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "3.84e+04, 3.96e+04, 4.222e+04, 4.638e+04, 5.151e+04",\
-            "3.915e+04, 4.034e+04, 4.295e+04, 4.709e+04, 5.219e+04",\
-            "4.363e+04, 4.481e+04, 4.739e+04, 5.147e+04, 5.65e+04",\
-            "6.681e+04, 6.799e+04, 7.052e+04, 7.454e+04, 7.95e+04",\
-            "1.649e+05, 1.661e+05, 1.685e+05, 1.725e+05, 1.773e+05",\
-            "5.338e+05, 5.367e+05, 5.43e+05, 5.52e+05, 5.616e+05" );
+            "3.85e+04, 3.971e+04, 4.232e+04, 4.648e+04, 5.162e+04",\
+            "3.926e+04, 4.045e+04, 4.306e+04, 4.72e+04, 5.232e+04",\
+            "4.375e+04, 4.493e+04, 4.751e+04, 5.159e+04, 5.664e+04",\
+            "6.693e+04, 6.81e+04, 7.063e+04, 7.466e+04, 7.963e+04",\
+            "1.65e+05, 1.662e+05, 1.686e+05, 1.726e+05, 1.774e+05",\
+            "5.338e+05, 5.367e+05, 5.431e+05, 5.521e+05, 5.617e+05" );
         }
         fall_transition (delay_6x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.301e+04, 1.344e+04, 1.431e+04, 1.543e+04, 1.671e+04",\
-            "1.299e+04, 1.342e+04, 1.427e+04, 1.538e+04, 1.662e+04",\
-            "1.291e+04, 1.331e+04, 1.41e+04, 1.52e+04, 1.638e+04",\
-            "1.288e+04, 1.332e+04, 1.405e+04, 1.532e+04, 1.634e+04",\
-            "1.377e+04, 1.408e+04, 1.671e+04, 1.636e+04, 1.665e+04",\
-            "3.612e+04, 3.597e+04, 3.507e+04, 3.303e+04, 3.108e+04" );
+            "1.301e+04, 1.345e+04, 1.432e+04, 1.547e+04, 1.677e+04",\
+            "1.3e+04, 1.342e+04, 1.427e+04, 1.542e+04, 1.669e+04",\
+            "1.291e+04, 1.33e+04, 1.411e+04, 1.522e+04, 1.642e+04",\
+            "1.288e+04, 1.332e+04, 1.405e+04, 1.532e+04, 1.64e+04",\
+            "1.377e+04, 1.408e+04, 1.671e+04, 1.636e+04, 1.669e+04",\
+            "3.695e+04, 3.64e+04, 3.516e+04, 3.303e+04, 3.108e+04" );
         }
       }
       internal_power () {
@@ -160,23 +168,23 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.004236, 0.004248, 0.004257, 0.00428, 0.004307",\
-            "0.004231, 0.004232, 0.004254, 0.004281, 0.004306",\
-            "0.004187, 0.004195, 0.004215, 0.004228, 0.004273",\
-            "0.004137, 0.004147, 0.004151, 0.004187, 0.004225",\
-            "0.004088, 0.004118, 0.004126, 0.004149, 0.004159",\
-            "0.004113, 0.004114, 0.004128, 0.00413, 0.004145" );
+            "0.005238, 0.005237, 0.005232, 0.005223, 0.005228",\
+            "0.005236, 0.005236, 0.005243, 0.00524, 0.005239",\
+            "0.005244, 0.005237, 0.005245, 0.005246, 0.005244",\
+            "0.005235, 0.005239, 0.005233, 0.005233, 0.005242",\
+            "0.005252, 0.005242, 0.005242, 0.005237, 0.005226",\
+            "0.005235, 0.005232, 0.00523, 0.005218, 0.005195" );
         }
         fall_power (energy_6x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.00884, 0.00885, 0.008867, 0.00889, 0.008906",\
-            "0.008798, 0.008806, 0.008829, 0.008851, 0.00887",\
-            "0.008786, 0.008794, 0.008817, 0.008846, 0.00887",\
-            "0.008799, 0.008805, 0.00882, 0.008842, 0.008864",\
-            "0.00881, 0.008805, 0.008819, 0.008853, 0.00888",\
-            "0.008927, 0.00892, 0.008901, 0.008894, 0.008907" );
+            "0.008867, 0.008881, 0.008891, 0.008908, 0.008908",\
+            "0.00885, 0.008859, 0.008871, 0.00889, 0.008892",\
+            "0.008837, 0.008846, 0.008866, 0.00888, 0.00888",\
+            "0.008823, 0.008835, 0.008852, 0.00887, 0.008882",\
+            "0.008834, 0.008831, 0.008854, 0.008888, 0.008903",\
+            "0.008912, 0.0089, 0.008881, 0.00889, 0.008912" );
         }
       }
     }
@@ -205,7 +213,7 @@ library (ulvb_lean__ss_n40C_0v45) {
       direction : input;
       capacitance : 0.01057;
       rise_capacitance : 0.01183;
-      fall_capacitance : 0.009309;
+      fall_capacitance : 0.009303;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -223,44 +231,44 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "3317, 4234, 7615, 2.102e+04, 7.455e+04",\
-            "4696, 5528, 8605, 2.082e+04, 6.96e+04",\
-            "9519, 1.028e+04, 1.309e+04, 2.425e+04, 6.881e+04",\
-            "2.515e+04, 2.583e+04, 2.806e+04, 3.75e+04, 7.786e+04",\
-            "6.49e+04, 6.645e+04, 7.054e+04, 7.973e+04, 1.102e+05",\
-            "1.324e+05, 1.36e+05, 1.456e+05, 1.669e+05, 2.07e+05" );
+            "3317, 4234, 7633, 2.131e+04, 7.6e+04",\
+            "4695, 5528, 8646, 2.109e+04, 7.089e+04",\
+            "9519, 1.028e+04, 1.31e+04, 2.447e+04, 6.996e+04",\
+            "2.515e+04, 2.583e+04, 2.806e+04, 3.751e+04, 7.869e+04",\
+            "6.51e+04, 6.664e+04, 7.069e+04, 7.99e+04, 1.11e+05",\
+            "1.344e+05, 1.38e+05, 1.474e+05, 1.686e+05, 2.085e+05" );
         }
         rise_transition (delay_6x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "5375, 7702, 1.642e+04, 5.134e+04, 1.912e+05",\
-            "4897, 7014, 1.495e+04, 4.673e+04, 1.74e+05",\
-            "4433, 6370, 1.363e+04, 4.267e+04, 1.588e+05",\
-            "4538, 5906, 1.165e+04, 3.762e+04, 1.433e+05",\
-            "1.01e+04, 1.175e+04, 1.623e+04, 3.266e+04, 1.205e+05",\
-            "2.76e+04, 3.059e+04, 3.966e+04, 6.099e+04, 1.166e+05" );
+            "5486, 7864, 1.678e+04, 5.249e+04, 1.955e+05",\
+            "4997, 7158, 1.527e+04, 4.775e+04, 1.778e+05",\
+            "4515, 6494, 1.392e+04, 4.357e+04, 1.623e+05",\
+            "4538, 5906, 1.179e+04, 3.838e+04, 1.464e+05",\
+            "1.01e+04, 1.175e+04, 1.623e+04, 3.31e+04, 1.233e+05",\
+            "2.76e+04, 3.059e+04, 3.966e+04, 6.099e+04, 1.17e+05" );
         }
         cell_fall (delay_6x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "5.997e+04, 6.18e+04, 6.579e+04, 7.217e+04, 8.026e+04",\
-            "6.053e+04, 6.234e+04, 6.628e+04, 7.259e+04, 8.057e+04",\
-            "6.466e+04, 6.644e+04, 7.029e+04, 7.644e+04, 8.417e+04",\
-            "8.771e+04, 8.947e+04, 9.326e+04, 9.929e+04, 1.069e+05",\
-            "1.857e+05, 1.874e+05, 1.911e+05, 1.972e+05, 2.046e+05",\
-            "5.751e+05, 5.78e+05, 5.835e+05, 5.915e+05, 6.002e+05" );
+            "6.021e+04, 6.205e+04, 6.604e+04, 7.242e+04, 8.052e+04",\
+            "6.08e+04, 6.262e+04, 6.657e+04, 7.289e+04, 8.088e+04",\
+            "6.499e+04, 6.677e+04, 7.062e+04, 7.677e+04, 8.452e+04",\
+            "8.811e+04, 8.986e+04, 9.365e+04, 9.969e+04, 1.073e+05",\
+            "1.861e+05, 1.878e+05, 1.915e+05, 1.976e+05, 2.05e+05",\
+            "5.757e+05, 5.785e+05, 5.84e+05, 5.92e+05, 6.007e+05" );
         }
         fall_transition (delay_6x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2.075e+04, 2.138e+04, 2.272e+04, 2.481e+04, 2.773e+04",\
-            "2.064e+04, 2.127e+04, 2.253e+04, 2.459e+04, 2.738e+04",\
-            "2.032e+04, 2.093e+04, 2.208e+04, 2.394e+04, 2.651e+04",\
-            "2.025e+04, 2.08e+04, 2.192e+04, 2.36e+04, 2.621e+04",\
-            "2.085e+04, 2.146e+04, 2.302e+04, 2.491e+04, 2.649e+04",\
+            "2.074e+04, 2.136e+04, 2.275e+04, 2.486e+04, 2.774e+04",\
+            "2.062e+04, 2.124e+04, 2.256e+04, 2.464e+04, 2.742e+04",\
+            "2.031e+04, 2.091e+04, 2.214e+04, 2.395e+04, 2.654e+04",\
+            "2.025e+04, 2.08e+04, 2.192e+04, 2.369e+04, 2.63e+04",\
+            "2.085e+04, 2.151e+04, 2.308e+04, 2.484e+04, 2.665e+04",\
             "3.729e+04, 3.615e+04, 3.431e+04, 3.107e+04, 3.005e+04" );
         }
       }
@@ -270,23 +278,23 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.004703, 0.00471, 0.004718, 0.004737, 0.004767",\
-            "0.004716, 0.004725, 0.004735, 0.004762, 0.004778",\
-            "0.004693, 0.004733, 0.004739, 0.004761, 0.00479",\
-            "0.004666, 0.004665, 0.004673, 0.004683, 0.004709",\
-            "0.004617, 0.004623, 0.00464, 0.004661, 0.004686",\
-            "0.004598, 0.0046, 0.004623, 0.004645, 0.004656" );
+            "0.005264, 0.005266, 0.005257, 0.005247, 0.00527",\
+            "0.005267, 0.005268, 0.005266, 0.005264, 0.005262",\
+            "0.005256, 0.005253, 0.00526, 0.005255, 0.005255",\
+            "0.005242, 0.005247, 0.005247, 0.005245, 0.00525",\
+            "0.005225, 0.005231, 0.005234, 0.005246, 0.005266",\
+            "0.005237, 0.005241, 0.005265, 0.005273, 0.0053" );
         }
         fall_power (energy_6x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.009278, 0.009287, 0.009305, 0.009313, 0.009307",\
-            "0.009245, 0.00926, 0.009276, 0.009278, 0.009278",\
-            "0.009229, 0.009238, 0.009257, 0.009273, 0.009277",\
-            "0.00921, 0.009222, 0.00925, 0.009251, 0.009274",\
-            "0.009213, 0.009213, 0.009222, 0.009241, 0.009254",\
-            "0.009217, 0.00922, 0.009229, 0.009222, 0.009368" );
+            "0.009289, 0.009302, 0.009309, 0.009328, 0.00932",\
+            "0.00928, 0.009286, 0.009298, 0.009306, 0.009304",\
+            "0.009245, 0.009252, 0.009273, 0.009282, 0.009286",\
+            "0.009237, 0.00924, 0.009254, 0.00927, 0.009269",\
+            "0.009215, 0.009218, 0.009229, 0.009251, 0.009262",\
+            "0.009252, 0.009252, 0.009257, 0.00928, 0.009274" );
         }
       }
     }
@@ -321,9 +329,9 @@ library (ulvb_lean__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.004445;
-      rise_capacitance : 0.004779;
-      fall_capacitance : 0.004112;
+      capacitance : 0.004444;
+      rise_capacitance : 0.004778;
+      fall_capacitance : 0.004109;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -352,11 +360,11 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "7372, 9690, 1.839e+04, 5.317e+04, 1.923e+05",\
-            "7372, 9689, 1.839e+04, 5.317e+04, 1.923e+05",\
+            "7371, 9690, 1.839e+04, 5.317e+04, 1.923e+05",\
+            "7372, 9688, 1.839e+04, 5.317e+04, 1.923e+05",\
             "7376, 9690, 1.839e+04, 5.317e+04, 1.923e+05",\
             "7653, 9913, 1.85e+04, 5.321e+04, 1.923e+05",\
-            "1.042e+04, 1.244e+04, 2.038e+04, 5.401e+04, 1.924e+05",\
+            "1.042e+04, 1.244e+04, 2.038e+04, 5.401e+04, 1.925e+05",\
             "2.741e+04, 2.925e+04, 3.523e+04, 6.401e+04, 1.963e+05" );
         }
         cell_fall (delay_6x5) {
@@ -364,8 +372,8 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
             "3.474e+04, 3.569e+04, 3.803e+04, 4.224e+04, 4.795e+04",\
-            "3.628e+04, 3.724e+04, 3.957e+04, 4.379e+04, 4.949e+04",\
-            "4.225e+04, 4.319e+04, 4.553e+04, 4.974e+04, 5.545e+04",\
+            "3.628e+04, 3.724e+04, 3.957e+04, 4.379e+04, 4.95e+04",\
+            "4.224e+04, 4.319e+04, 4.553e+04, 4.974e+04, 5.545e+04",\
             "6.695e+04, 6.791e+04, 7.022e+04, 7.444e+04, 8.016e+04",\
             "1.661e+05, 1.671e+05, 1.694e+05, 1.736e+05, 1.792e+05",\
             "5.398e+05, 5.422e+05, 5.477e+05, 5.567e+05, 5.672e+05" );
@@ -374,9 +382,9 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.107e+04, 1.152e+04, 1.251e+04, 1.4e+04, 1.583e+04",\
-            "1.108e+04, 1.151e+04, 1.25e+04, 1.401e+04, 1.582e+04",\
-            "1.111e+04, 1.151e+04, 1.253e+04, 1.405e+04, 1.584e+04",\
+            "1.106e+04, 1.153e+04, 1.25e+04, 1.4e+04, 1.583e+04",\
+            "1.107e+04, 1.152e+04, 1.253e+04, 1.4e+04, 1.582e+04",\
+            "1.111e+04, 1.151e+04, 1.253e+04, 1.402e+04, 1.582e+04",\
             "1.119e+04, 1.163e+04, 1.272e+04, 1.441e+04, 1.611e+04",\
             "1.27e+04, 1.281e+04, 1.539e+04, 1.546e+04, 1.643e+04",\
             "3.09e+04, 3.08e+04, 3.101e+04, 3.006e+04, 2.843e+04" );
@@ -388,23 +396,23 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.003072, 0.003091, 0.003105, 0.003121, 0.003151",\
-            "0.003065, 0.00305, 0.003063, 0.003101, 0.003117",\
-            "0.003028, 0.003028, 0.003072, 0.003079, 0.003089",\
-            "0.002971, 0.002998, 0.003008, 0.003083, 0.00307",\
-            "0.00293, 0.002939, 0.002952, 0.003014, 0.003023",\
-            "0.002929, 0.002949, 0.00295, 0.002977, 0.002999" );
+            "0.003134, 0.003135, 0.003155, 0.003179, 0.0032",\
+            "0.003084, 0.003093, 0.003106, 0.003138, 0.003169",\
+            "0.003055, 0.003068, 0.003081, 0.003107, 0.003149",\
+            "0.003033, 0.003035, 0.003057, 0.003081, 0.003124",\
+            "0.002986, 0.002989, 0.003016, 0.00304, 0.003096",\
+            "0.002968, 0.002968, 0.002986, 0.003014, 0.003049" );
         }
         fall_power (energy_6x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.003767, 0.003775, 0.003794, 0.003811, 0.003819",\
-            "0.003754, 0.003764, 0.003783, 0.0038, 0.003805",\
-            "0.003741, 0.003755, 0.003771, 0.003788, 0.003793",\
-            "0.003733, 0.003735, 0.003753, 0.003777, 0.003786",\
-            "0.003689, 0.003678, 0.003701, 0.003763, 0.003781",\
-            "0.003695, 0.003703, 0.003714, 0.003727, 0.003759" );
+            "0.00377, 0.003777, 0.003795, 0.003811, 0.003819",\
+            "0.003748, 0.003755, 0.003776, 0.003797, 0.003802",\
+            "0.003748, 0.00376, 0.003775, 0.003795, 0.003802",\
+            "0.00373, 0.003731, 0.003747, 0.003772, 0.003778",\
+            "0.00369, 0.003678, 0.003704, 0.003767, 0.003785",\
+            "0.003703, 0.003708, 0.003722, 0.003734, 0.003765" );
         }
       }
     }
@@ -441,7 +449,7 @@ library (ulvb_lean__ss_n40C_0v45) {
       direction : input;
       capacitance : 0.01144;
       rise_capacitance : 0.01221;
-      fall_capacitance : 0.01068;
+      fall_capacitance : 0.01067;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -460,7 +468,7 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
             "5198, 5787, 7976, 1.664e+04, 5.11e+04",\
-            "6778, 7366, 9553, 1.821e+04, 5.269e+04",\
+            "6778, 7366, 9553, 1.822e+04, 5.269e+04",\
             "1.233e+04, 1.292e+04, 1.511e+04, 2.377e+04, 5.825e+04",\
             "3.07e+04, 3.128e+04, 3.344e+04, 4.202e+04, 7.646e+04",\
             "8.45e+04, 8.515e+04, 8.741e+04, 9.6e+04, 1.301e+05",\
@@ -470,10 +478,10 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "6973, 8133, 1.248e+04, 2.987e+04, 9.943e+04",\
-            "6971, 8131, 1.248e+04, 2.987e+04, 9.943e+04",\
+            "6973, 8134, 1.248e+04, 2.987e+04, 9.944e+04",\
+            "6971, 8130, 1.248e+04, 2.987e+04, 9.944e+04",\
             "6985, 8137, 1.247e+04, 2.987e+04, 9.943e+04",\
-            "7222, 8350, 1.262e+04, 2.993e+04, 9.946e+04",\
+            "7222, 8350, 1.262e+04, 2.993e+04, 9.944e+04",\
             "9933, 1.094e+04, 1.483e+04, 3.119e+04, 9.988e+04",\
             "2.681e+04, 2.749e+04, 3.024e+04, 4.362e+04, 1.063e+05" );
         }
@@ -481,8 +489,8 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2.521e+04, 2.559e+04, 2.666e+04, 2.901e+04, 3.262e+04",\
-            "2.678e+04, 2.716e+04, 2.823e+04, 3.059e+04, 3.419e+04",\
+            "2.521e+04, 2.558e+04, 2.666e+04, 2.901e+04, 3.262e+04",\
+            "2.678e+04, 2.715e+04, 2.823e+04, 3.059e+04, 3.419e+04",\
             "3.277e+04, 3.314e+04, 3.422e+04, 3.657e+04, 4.016e+04",\
             "5.751e+04, 5.789e+04, 5.895e+04, 6.13e+04, 6.491e+04",\
             "1.567e+05, 1.571e+05, 1.581e+05, 1.604e+05, 1.64e+05",\
@@ -492,11 +500,11 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "7593, 7783, 8287, 9234, 1.049e+04",\
-            "7613, 7777, 8298, 9228, 1.049e+04",\
-            "7620, 7786, 8314, 9279, 1.051e+04",\
+            "7597, 7794, 8289, 9238, 1.05e+04",\
+            "7602, 7783, 8308, 9240, 1.046e+04",\
+            "7620, 7785, 8316, 9277, 1.05e+04",\
             "7783, 8058, 8382, 9581, 1.061e+04",\
-            "8973, 8883, 8757, 1.037e+04, 1.111e+04",\
+            "8974, 8883, 8757, 1.037e+04, 1.111e+04",\
             "3.108e+04, 3.081e+04, 3.034e+04, 3.028e+04, 2.873e+04" );
         }
       }
@@ -506,23 +514,23 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.00587, 0.005872, 0.005891, 0.005929, 0.005972",\
-            "0.005796, 0.005826, 0.005836, 0.00588, 0.005946",\
-            "0.005732, 0.005744, 0.005798, 0.005837, 0.005881",\
-            "0.005642, 0.005641, 0.005687, 0.005749, 0.005803",\
-            "0.005506, 0.005523, 0.005548, 0.005556, 0.005673",\
-            "0.005287, 0.005305, 0.005319, 0.005347, 0.005417" );
+            "0.005991, 0.006002, 0.006026, 0.006065, 0.006083",\
+            "0.005908, 0.005923, 0.005944, 0.005986, 0.006026",\
+            "0.00585, 0.005874, 0.005875, 0.005911, 0.00596",\
+            "0.005748, 0.005761, 0.005785, 0.005832, 0.005864",\
+            "0.005596, 0.005592, 0.005606, 0.005658, 0.005711",\
+            "0.005374, 0.005389, 0.005414, 0.005443, 0.005487" );
         }
         fall_power (energy_6x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.007976, 0.007985, 0.008011, 0.008045, 0.008057",\
-            "0.007951, 0.00796, 0.007985, 0.008022, 0.00804",\
-            "0.007926, 0.007929, 0.007956, 0.007995, 0.008011",\
-            "0.007863, 0.00788, 0.007901, 0.007918, 0.007951",\
-            "0.007687, 0.007674, 0.007685, 0.007877, 0.007921",\
-            "0.007667, 0.007673, 0.007675, 0.007716, 0.007751" );
+            "0.008011, 0.008013, 0.008045, 0.008072, 0.008092",\
+            "0.008001, 0.008014, 0.008033, 0.008067, 0.008081",\
+            "0.007949, 0.007955, 0.007983, 0.00802, 0.008045",\
+            "0.007902, 0.007915, 0.00794, 0.007947, 0.007985",\
+            "0.0077, 0.007691, 0.007704, 0.00789, 0.007934",\
+            "0.007709, 0.007709, 0.007719, 0.007753, 0.007788" );
         }
       }
     }
@@ -682,9 +690,9 @@ library (ulvb_lean__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.03152;
-      rise_capacitance : 0.03356;
-      fall_capacitance : 0.02947;
+      capacitance : 0.0315;
+      rise_capacitance : 0.03355;
+      fall_capacitance : 0.02944;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -713,12 +721,12 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "7057, 8219, 1.257e+04, 2.996e+04, 9.952e+04",\
-            "7056, 8216, 1.256e+04, 2.996e+04, 9.952e+04",\
+            "7058, 8218, 1.257e+04, 2.996e+04, 9.952e+04",\
+            "7056, 8218, 1.256e+04, 2.996e+04, 9.953e+04",\
             "7070, 8220, 1.256e+04, 2.995e+04, 9.952e+04",\
-            "1.026e+04, 1.101e+04, 1.44e+04, 3.024e+04, 9.953e+04",\
-            "3.918e+04, 3.96e+04, 4.071e+04, 4.688e+04, 1.03e+05",\
-            "1.594e+05, 1.614e+05, 1.659e+05, 1.721e+05, 1.843e+05" );
+            "1.026e+04, 1.101e+04, 1.44e+04, 3.024e+04, 9.955e+04",\
+            "3.918e+04, 3.96e+04, 4.071e+04, 4.688e+04, 1.028e+05",\
+            "1.594e+05, 1.614e+05, 1.659e+05, 1.721e+05, 1.857e+05" );
         }
         cell_fall (delay_6x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
@@ -729,7 +737,7 @@ library (ulvb_lean__ss_n40C_0v45) {
             "5195, 5351, 5798, 6754, 8137",\
             "1.402e+04, 1.466e+04, 1.65e+04, 2.038e+04, 2.594e+04",\
             "2.911e+04, 3.175e+04, 3.923e+04, 5.497e+04, 7.731e+04",\
-            "1.153e+04, 2.181e+04, 5.129e+04, 1.141e+05, 2.036e+05" );
+            "1.154e+04, 2.182e+04, 5.129e+04, 1.141e+05, 2.036e+05" );
         }
         fall_transition (delay_6x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
@@ -739,8 +747,8 @@ library (ulvb_lean__ss_n40C_0v45) {
             "603.5, 622.7, 672.7, 748.5, 1092",\
             "2375, 2437, 2598, 2843, 3021",\
             "1.012e+04, 1.032e+04, 1.082e+04, 1.158e+04, 1.215e+04",\
-            "4.309e+04, 4.369e+04, 4.516e+04, 4.736e+04, 4.898e+04",\
-            "1.734e+05, 1.764e+05, 1.831e+05, 1.92e+05, 1.974e+05" );
+            "4.309e+04, 4.369e+04, 4.516e+04, 4.736e+04, 4.899e+04",\
+            "1.734e+05, 1.763e+05, 1.831e+05, 1.92e+05, 1.974e+05" );
         }
       }
       internal_power () {
@@ -749,23 +757,23 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.006452, 0.006454, 0.006536, 0.006557, 0.00659",\
-            "0.00639, 0.0064, 0.006435, 0.006479, 0.006573",\
-            "0.006313, 0.006345, 0.006373, 0.006371, 0.00648",\
-            "0.006216, 0.006238, 0.006297, 0.006284, 0.006392",\
-            "0.006158, 0.006198, 0.006186, 0.006245, 0.006284",\
-            "0.006162, 0.00614, 0.006119, 0.006152, 0.006217" );
+            "0.006486, 0.00649, 0.006518, 0.006563, 0.0066",\
+            "0.006396, 0.006416, 0.00643, 0.006488, 0.006539",\
+            "0.006357, 0.006338, 0.006385, 0.006425, 0.006477",\
+            "0.006271, 0.006269, 0.00631, 0.006351, 0.006393",\
+            "0.006189, 0.006199, 0.006205, 0.006249, 0.006315",\
+            "0.006176, 0.006168, 0.006142, 0.006161, 0.006217" );
         }
         fall_power (energy_6x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-0.001112, -0.001111, -0.001106, -0.001104, -0.001103",\
-            "-0.001134, -0.001129, -0.001121, -0.001113, -0.001105",\
-            "-0.001182, -0.001173, -0.001154, -0.00113, -0.001115",\
-            "-0.001254, -0.001246, -0.001222, -0.001178, -0.001139",\
-            "-0.001317, -0.001312, -0.001296, -0.001257, -0.001199",\
-            "-0.001268, -0.001276, -0.001295, -0.001318, -0.001323" );
+            "-0.00108, -0.001079, -0.001074, -0.001071, -0.001071",\
+            "-0.001101, -0.001096, -0.001088, -0.00108, -0.001073",\
+            "-0.001152, -0.001143, -0.001123, -0.001099, -0.001085",\
+            "-0.001226, -0.001217, -0.001193, -0.00115, -0.001111",\
+            "-0.001285, -0.00128, -0.001264, -0.001225, -0.001167",\
+            "-0.001234, -0.001242, -0.001261, -0.001284, -0.001289" );
         }
       }
     }
@@ -800,9 +808,9 @@ library (ulvb_lean__ss_n40C_0v45) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.007981;
-      rise_capacitance : 0.00851;
-      fall_capacitance : 0.007452;
+      capacitance : 0.007977;
+      rise_capacitance : 0.008507;
+      fall_capacitance : 0.007447;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -831,12 +839,12 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "7916, 1.256e+04, 2.995e+04, 9.951e+04, 3.778e+05",\
-            "7914, 1.255e+04, 2.994e+04, 9.951e+04, 3.778e+05",\
+            "7916, 1.256e+04, 2.994e+04, 9.951e+04, 3.778e+05",\
+            "7914, 1.255e+04, 2.994e+04, 9.952e+04, 3.778e+05",\
             "7916, 1.255e+04, 2.994e+04, 9.95e+04, 3.778e+05",\
-            "1.08e+04, 1.438e+04, 3.023e+04, 9.952e+04, 3.777e+05",\
-            "3.949e+04, 4.07e+04, 4.687e+04, 1.029e+05, 3.777e+05",\
-            "1.609e+05, 1.659e+05, 1.721e+05, 1.843e+05, 3.943e+05" );
+            "1.08e+04, 1.438e+04, 3.023e+04, 9.954e+04, 3.777e+05",\
+            "3.949e+04, 4.07e+04, 4.687e+04, 1.028e+05, 3.778e+05",\
+            "1.609e+05, 1.659e+05, 1.721e+05, 1.857e+05, 3.944e+05" );
         }
         cell_fall (delay_6x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
@@ -854,7 +862,7 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
             "149.5, 175.3, 294.9, 879.5, 3339",\
-            "617.6, 672.3, 748.3, 1092, 3344",\
+            "617.6, 672.3, 748.2, 1092, 3344",\
             "2420, 2596, 2842, 3021, 4193",\
             "1.027e+04, 1.081e+04, 1.158e+04, 1.215e+04, 1.239e+04",\
             "4.352e+04, 4.513e+04, 4.734e+04, 4.898e+04, 4.97e+04",\
@@ -867,23 +875,23 @@ library (ulvb_lean__ss_n40C_0v45) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.001666, 0.001672, 0.001683, 0.001699, 0.001702",\
-            "0.001644, 0.001649, 0.001663, 0.001682, 0.001693",\
-            "0.00163, 0.001631, 0.001646, 0.001666, 0.001677",\
-            "0.001608, 0.001612, 0.001629, 0.001647, 0.001662",\
-            "0.001592, 0.001598, 0.001609, 0.001631, 0.001638",\
-            "0.0016, 0.001594, 0.001599, 0.001623, 0.001613" );
+            "0.001632, 0.001636, 0.001651, 0.001664, 0.001674",\
+            "0.001612, 0.001623, 0.001634, 0.001651, 0.001668",\
+            "0.001593, 0.001601, 0.001614, 0.001634, 0.001653",\
+            "0.001578, 0.001585, 0.0016, 0.001616, 0.001639",\
+            "0.001559, 0.001566, 0.001579, 0.001596, 0.001618",\
+            "0.001565, 0.001563, 0.001564, 0.001587, 0.001608" );
         }
         fall_power (energy_6x5) {
           index_1 ("1000, 4000, 1.5e+04, 6e+04, 2.4e+05, 9.6e+05");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-0.000272, -0.0002708, -0.0002702, -0.0002701, -0.000271",\
-            "-0.0002776, -0.0002753, -0.0002733, -0.0002714, -0.000271",\
-            "-0.0002881, -0.0002827, -0.0002767, -0.0002731, -0.0002709",\
-            "-0.0003049, -0.0002984, -0.0002875, -0.0002776, -0.0002735",\
-            "-0.0003181, -0.0003138, -0.0003043, -0.0002903, -0.0002797",\
-            "-0.0003061, -0.0003091, -0.0003121, -0.0003084, -0.0002973" );
+            "-0.0002819, -0.0002807, -0.0002801, -0.00028, -0.0002809",\
+            "-0.0002895, -0.0002872, -0.0002852, -0.0002833, -0.0002829",\
+            "-0.0002994, -0.000294, -0.000288, -0.0002844, -0.0002822",\
+            "-0.0003188, -0.0003123, -0.0003014, -0.0002915, -0.0002874",\
+            "-0.00033, -0.0003255, -0.0003159, -0.0003019, -0.0002916",\
+            "-0.0003147, -0.0003177, -0.0003209, -0.0003174, -0.000306" );
         }
       }
     }

@@ -1,16 +1,24 @@
 library (ulvb_lean__tt_025C_0v45) {
   /* ulvbootlabs, characterized by ngspice on the Magic C-only extraction (src/ulvbootlabs/characterize.py)
      and checked against an independent bench (src/ulvbootlabs/libcheck, reports/liberty-check.md).
-     Each input level is held 0.001 s; the input is high from the DC point, falls at 1 hold (preamble), rises
-     at 2 and falls at 3 holds (the measured edges), each a linear ramp of slew / 0.8.
+     Input history: a bootstrapped driver's next edge depends on how long its input held the level before it, so
+     each timing and power entry is the larger of two histories, every input level held 1 s and every
+     level held 0.001 s, and covers an input that holds each level for any time between the two (1 s is
+     the static check's hold). Shorter holds are not covered: a driver's precharge is then cut short. An edge
+     after a hold in that range can be faster than its entry (reports/liberty-check.md gives how much at the
+     points the bench measures); a min-delay check through a driver should allow for it.
+     The input is high from the DC point for 0.001 s, falls (preamble), is low 1 s, rises, high
+     1 s, falls, low 0.001 s, rises, high 0.001 s, falls (the four measured edges), each a linear
+     ramp of slew / 0.8; each measured edge is read over the 0.001 s window after its start.
      Delays 50 % in to 50 % out; transitions 10-90 %.
-     Internal energy (rise_power, fall_power, pJ): VDD x the integral, over the hold after the edge starts, of the
-     current drawn from VPWR and VPB less that current's mean over the hold's last 10 % (leakage left out), less
-     C_load x VDD^2 on an output rise. Pin capacitance: the input's charge during its ramp / VDD at the middle
-     table point, rise and fall; capacitance is their mean. Leakage: VDD x (I(VPWR) + I(VPB)) at the DC
-     operating point of each input state (the steady state; where DC needs ngspice's pseudo-transient, at the end
-     of a 1 s (tt) or 1000 s (ss) hold after an edge into the state). max_transition is the largest input-slew index;
-     max_capacitance the largest load whose output transitions stay within it. */
+     Internal energy (rise_power, fall_power, pJ): VDD x the integral, over the window after the edge starts, of
+     the current drawn from VPWR and VPB less that current's mean over the window's last 10 % (leakage left out),
+     less C_load x VDD^2 on an output rise. Pin capacitance: the input's charge during its ramp / VDD at the middle
+     table point, rise and fall (each the larger of the two histories); capacitance is their mean. Leakage:
+     VDD x (I(VPWR) + I(VPB)) at the DC operating point of each input state (the steady state; where DC needs
+     ngspice's pseudo-transient, at the end of a 1 s (tt) or 1000 s (ss) hold after an edge into the state).
+     max_transition is the largest input-slew index; max_capacitance the largest load whose output transitions
+     stay within it. */
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1us";
@@ -115,43 +123,43 @@ library (ulvb_lean__tt_025C_0v45) {
           values ( \
             "2.749, 2.922, 3.371, 4.312, 5.979",\
             "2.999, 3.17, 3.612, 4.54, 6.174",\
-            "4.088, 4.258, 4.695, 5.611, 7.22",\
+            "4.088, 4.258, 4.695, 5.611, 7.221",\
             "8.687, 8.853, 9.289, 10.19, 11.77",\
             "25.15, 25.48, 26.3, 27.88, 30.06",\
-            "68.19, 69.15, 71.38, 75.95, 83.58" );
+            "68.74, 69.65, 71.74, 75.95, 83.58" );
         }
         rise_transition (delay_6x5) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.948, 1.117, 1.535, 2.346, 3.987",\
-            "0.9393, 1.103, 1.516, 2.306, 3.867",\
-            "0.9316, 1.095, 1.504, 2.281, 3.78",\
-            "0.9438, 1.109, 1.499, 2.278, 3.681",\
-            "2.008, 2.265, 2.875, 3.765, 4.772",\
-            "7.398, 7.78, 8.96, 11.98, 16.22" );
+            "0.9477, 1.117, 1.536, 2.344, 4.019",\
+            "0.9391, 1.103, 1.515, 2.306, 3.867",\
+            "0.9316, 1.095, 1.504, 2.281, 3.779",\
+            "0.954, 1.109, 1.499, 2.278, 3.681",\
+            "2.009, 2.265, 2.875, 3.765, 4.772",\
+            "7.398, 7.779, 8.96, 11.98, 16.22" );
         }
         cell_fall (delay_6x5) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "7.119, 7.38, 7.969, 9.097, 11.39",\
-            "7.287, 7.546, 8.132, 9.255, 11.54",\
-            "8.154, 8.411, 8.991, 10.1, 12.36",\
-            "12.54, 12.79, 13.37, 14.47, 16.7",\
-            "30.75, 31, 31.58, 32.68, 34.88",\
-            "89.86, 90.73, 92.65, 95.64, 99.7" );
+            "7.169, 7.428, 8.014, 9.147, 11.48",\
+            "7.337, 7.595, 8.178, 9.305, 11.62",\
+            "8.207, 8.462, 9.039, 10.15, 12.44",\
+            "12.59, 12.84, 13.41, 14.52, 16.78",\
+            "30.78, 31.04, 31.62, 32.72, 34.94",\
+            "89.86, 90.73, 92.65, 95.65, 99.72" );
         }
         fall_transition (delay_6x5) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2.297, 2.426, 2.741, 3.649, 5.981",\
-            "2.288, 2.415, 2.729, 3.631, 5.947",\
-            "2.276, 2.406, 2.706, 3.596, 5.885",\
-            "2.291, 2.417, 2.697, 3.574, 5.834",\
-            "2.709, 2.683, 2.785, 3.564, 5.82",\
-            "8.992, 9.232, 9.558, 9.725, 11.72" );
+            "2.296, 2.423, 2.742, 3.69, 6.061",\
+            "2.289, 2.415, 2.731, 3.668, 6.028",\
+            "2.276, 2.404, 2.707, 3.623, 5.963",\
+            "2.291, 2.417, 2.697, 3.598, 5.903",\
+            "2.709, 2.683, 2.785, 3.571, 5.878",\
+            "9.988, 9.939, 9.832, 9.754, 11.75" );
         }
       }
       internal_power () {
@@ -160,23 +168,23 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.004728, 0.004743, 0.004775, 0.004819, 0.004876",\
-            "0.004722, 0.004738, 0.004769, 0.004813, 0.004869",\
-            "0.004706, 0.004721, 0.004748, 0.004786, 0.004836",\
-            "0.004665, 0.004677, 0.004706, 0.004731, 0.00481",\
-            "0.004635, 0.004648, 0.004671, 0.004713, 0.00473",\
-            "0.004714, 0.00472, 0.004736, 0.004762, 0.004804" );
+            "0.006801, 0.006798, 0.006783, 0.00673, 0.006532",\
+            "0.006808, 0.006805, 0.006792, 0.006737, 0.006536",\
+            "0.006811, 0.006807, 0.006792, 0.006739, 0.006543",\
+            "0.006811, 0.006804, 0.006792, 0.006734, 0.006547",\
+            "0.006794, 0.006791, 0.006774, 0.006719, 0.006497",\
+            "0.006771, 0.006766, 0.006751, 0.006692, 0.006475" );
         }
         fall_power (energy_6x5) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.01013, 0.01014, 0.01017, 0.01022, 0.01026",\
-            "0.01013, 0.01014, 0.01017, 0.01022, 0.01026",\
-            "0.01012, 0.01014, 0.01017, 0.01021, 0.01026",\
-            "0.0101, 0.01012, 0.01014, 0.01018, 0.01022",\
-            "0.01012, 0.01013, 0.01015, 0.01017, 0.0102",\
-            "0.01047, 0.01045, 0.01039, 0.01033, 0.0103" );
+            "0.01038, 0.01039, 0.01041, 0.01042, 0.01042",\
+            "0.01038, 0.01039, 0.01042, 0.01043, 0.01043",\
+            "0.01038, 0.01039, 0.01042, 0.01044, 0.01043",\
+            "0.01036, 0.01038, 0.0104, 0.01042, 0.01043",\
+            "0.01035, 0.01036, 0.01038, 0.01041, 0.01043",\
+            "0.01048, 0.01045, 0.01042, 0.01044, 0.01045" );
         }
       }
     }
@@ -205,7 +213,7 @@ library (ulvb_lean__tt_025C_0v45) {
       direction : input;
       capacitance : 0.009737;
       rise_capacitance : 0.01005;
-      fall_capacitance : 0.009427;
+      fall_capacitance : 0.009426;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -224,20 +232,20 @@ library (ulvb_lean__tt_025C_0v45) {
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
             "3.236, 3.438, 3.978, 5.18, 7.553",\
-            "3.455, 3.652, 4.178, 5.345, 7.618",\
-            "4.544, 4.738, 5.257, 6.407, 8.632",\
-            "9.164, 9.356, 9.871, 11.01, 13.2",\
-            "26.34, 26.66, 27.49, 29.14, 31.67",\
-            "73.19, 74.03, 76.09, 80.51, 88.24" );
+            "3.455, 3.652, 4.178, 5.346, 7.619",\
+            "4.548, 4.738, 5.257, 6.407, 8.632",\
+            "9.205, 9.393, 9.901, 11.02, 13.21",\
+            "26.65, 26.96, 27.76, 29.35, 31.84",\
+            "74.43, 75.23, 77.19, 81.45, 88.93" );
         }
         rise_transition (delay_6x5) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.111, 1.324, 1.884, 3.082, 6.258",\
-            "1.086, 1.293, 1.834, 2.982, 5.869",\
-            "1.073, 1.284, 1.815, 2.937, 5.686",\
-            "1.104, 1.293, 1.836, 2.929, 5.56",\
+            "1.11, 1.324, 1.885, 3.082, 6.262",\
+            "1.086, 1.293, 1.834, 2.985, 5.884",\
+            "1.073, 1.284, 1.815, 2.937, 5.704",\
+            "1.104, 1.293, 1.836, 2.929, 5.602",\
             "1.92, 2.198, 2.897, 4.024, 6.192",\
             "6.455, 6.831, 8.213, 11.75, 16.99" );
         }
@@ -245,22 +253,22 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "10.64, 11.02, 11.88, 13.52, 16.85",\
-            "10.67, 11.05, 11.9, 13.52, 16.81",\
-            "11.41, 11.77, 12.61, 14.19, 17.42",\
-            "15.74, 16.1, 16.92, 18.49, 21.66",\
-            "34.32, 34.69, 35.52, 37.08, 40.24",\
-            "102.4, 103.4, 105.4, 108.3, 112.8" );
+            "11.57, 11.96, 12.84, 14.49, 17.84",\
+            "11.66, 12.05, 12.91, 14.54, 17.86",\
+            "12.42, 12.8, 13.66, 15.26, 18.52",\
+            "16.76, 17.14, 17.98, 19.57, 22.78",\
+            "35.29, 35.67, 36.53, 38.11, 41.28",\
+            "104.6, 105.5, 107.4, 110.1, 114.3" );
         }
         fall_transition (delay_6x5) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "3.432, 3.621, 4.095, 5.415, 8.931",\
-            "3.392, 3.579, 4.054, 5.342, 8.81",\
-            "3.343, 3.524, 3.972, 5.243, 8.617",\
-            "3.334, 3.492, 3.952, 5.192, 8.479",\
-            "3.552, 3.647, 4.008, 5.255, 8.546",\
+            "3.472, 3.672, 4.159, 5.49, 8.998",\
+            "3.442, 3.635, 4.111, 5.419, 8.888",\
+            "3.391, 3.592, 4.051, 5.339, 8.708",\
+            "3.411, 3.578, 4.046, 5.28, 8.588",\
+            "3.552, 3.656, 4.191, 5.401, 8.546",\
             "10.77, 10.63, 10.12, 9.966, 12.26" );
         }
       }
@@ -270,23 +278,23 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.005418, 0.005433, 0.005461, 0.005502, 0.005528",\
-            "0.005409, 0.005423, 0.005452, 0.005489, 0.005523",\
-            "0.005374, 0.005386, 0.005409, 0.005441, 0.005476",\
-            "0.005314, 0.005325, 0.005346, 0.005382, 0.005425",\
-            "0.005277, 0.005289, 0.00531, 0.005333, 0.005372",\
-            "0.005354, 0.005365, 0.005385, 0.005416, 0.005465" );
+            "0.006179, 0.006178, 0.006176, 0.006175, 0.00618",\
+            "0.006199, 0.006197, 0.006192, 0.006188, 0.006191",\
+            "0.006192, 0.006196, 0.006196, 0.00619, 0.006195",\
+            "0.006159, 0.006166, 0.006178, 0.00619, 0.006188",\
+            "0.006106, 0.006117, 0.006133, 0.006145, 0.006167",\
+            "0.006072, 0.006082, 0.006101, 0.006125, 0.00616" );
         }
         fall_power (energy_6x5) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.01071, 0.01072, 0.01075, 0.01079, 0.01083",\
-            "0.0107, 0.01071, 0.01074, 0.01078, 0.01083",\
-            "0.01069, 0.0107, 0.01073, 0.01077, 0.01082",\
-            "0.01067, 0.01068, 0.01071, 0.01075, 0.01079",\
-            "0.01068, 0.01068, 0.0107, 0.01073, 0.01077",\
-            "0.01082, 0.01083, 0.01084, 0.01085, 0.01088" );
+            "0.01088, 0.0109, 0.01091, 0.01091, 0.01091",\
+            "0.01088, 0.0109, 0.01091, 0.01092, 0.01091",\
+            "0.01088, 0.01089, 0.01092, 0.01093, 0.01092",\
+            "0.01086, 0.01087, 0.01089, 0.01091, 0.01091",\
+            "0.01082, 0.01082, 0.01084, 0.01087, 0.01089",\
+            "0.01083, 0.01084, 0.01085, 0.01087, 0.0109" );
         }
       }
     }
@@ -352,11 +360,11 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.902, 2.313, 3.885, 10.33, 36.36",\
+            "1.901, 2.313, 3.885, 10.33, 36.37",\
             "1.901, 2.312, 3.885, 10.33, 36.36",\
-            "1.908, 2.315, 3.89, 10.33, 36.36",\
+            "1.907, 2.315, 3.889, 10.33, 36.36",\
             "1.94, 2.344, 3.895, 10.34, 36.37",\
-            "2.391, 2.74, 4.233, 10.41, 36.37",\
+            "2.391, 2.74, 4.233, 10.41, 36.38",\
             "8.064, 8.397, 9.238, 13.84, 37.54" );
         }
         cell_fall (delay_6x5) {
@@ -374,12 +382,12 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "3.041, 3.32, 4.292, 8.357, 26.02",\
-            "3.045, 3.319, 4.293, 8.36, 26.01",\
-            "3.048, 3.324, 4.295, 8.359, 26.02",\
-            "3.08, 3.357, 4.311, 8.37, 26.02",\
+            "3.041, 3.32, 4.295, 8.361, 26.02",\
+            "3.044, 3.318, 4.291, 8.359, 26.01",\
+            "3.052, 3.324, 4.297, 8.359, 26.02",\
+            "3.08, 3.357, 4.311, 8.38, 26.02",\
             "3.305, 3.492, 4.492, 8.445, 26.02",\
-            "7.829, 7.98, 8.44, 11.15, 26.91" );
+            "7.829, 7.98, 8.44, 11.15, 26.89" );
         }
       }
       internal_power () {
@@ -388,23 +396,23 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.003036, 0.003049, 0.003072, 0.003088, 0.003098",\
-            "0.003035, 0.003048, 0.003072, 0.00309, 0.003098",\
-            "0.003028, 0.00304, 0.003062, 0.003084, 0.003097",\
-            "0.002996, 0.003006, 0.003027, 0.003055, 0.003081",\
-            "0.002938, 0.002948, 0.00297, 0.00301, 0.003043",\
-            "0.002896, 0.002905, 0.002925, 0.002959, 0.002982" );
+            "0.003036, 0.00305, 0.003072, 0.003088, 0.003098",\
+            "0.003035, 0.003048, 0.003072, 0.00309, 0.003099",\
+            "0.003028, 0.00304, 0.003062, 0.003085, 0.003097",\
+            "0.002996, 0.003006, 0.003027, 0.003056, 0.003081",\
+            "0.002938, 0.002948, 0.00297, 0.003011, 0.003047",\
+            "0.002896, 0.002905, 0.002925, 0.002959, 0.003012" );
         }
         fall_power (energy_6x5) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
             "0.003721, 0.003736, 0.003768, 0.003802, 0.003816",\
-            "0.003718, 0.003733, 0.003766, 0.003802, 0.003816",\
+            "0.003719, 0.003733, 0.003766, 0.003802, 0.003816",\
             "0.003712, 0.003727, 0.003758, 0.003797, 0.003812",\
             "0.003694, 0.003707, 0.003734, 0.003769, 0.003795",\
             "0.003653, 0.003658, 0.003681, 0.003717, 0.003756",\
-            "0.003609, 0.003618, 0.003636, 0.003671, 0.003711" );
+            "0.003609, 0.003618, 0.003636, 0.003671, 0.003712" );
         }
       }
     }
@@ -470,18 +478,18 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2.643, 2.837, 3.573, 6.618, 19.41",\
-            "2.643, 2.837, 3.574, 6.618, 19.41",\
-            "2.643, 2.845, 3.581, 6.624, 19.41",\
+            "2.643, 2.836, 3.573, 6.619, 19.41",\
+            "2.641, 2.839, 3.574, 6.619, 19.41",\
+            "2.644, 2.846, 3.581, 6.619, 19.41",\
             "2.662, 2.871, 3.614, 6.644, 19.42",\
-            "2.736, 2.986, 3.656, 6.793, 19.42",\
+            "2.736, 2.986, 3.656, 6.784, 19.45",\
             "7.874, 8.023, 8.502, 10.51, 21.19" );
         }
         cell_fall (delay_6x5) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "6.957, 7.089, 7.504, 8.771, 13.17",\
+            "6.957, 7.089, 7.504, 8.772, 13.17",\
             "7.271, 7.402, 7.818, 9.086, 13.49",\
             "8.421, 8.553, 8.968, 10.24, 14.64",\
             "13.13, 13.26, 13.68, 14.95, 19.35",\
@@ -492,9 +500,9 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "2.203, 2.339, 2.841, 4.878, 13.63",\
-            "2.202, 2.345, 2.842, 4.879, 13.62",\
-            "2.21, 2.342, 2.843, 4.882, 13.63",\
+            "2.204, 2.34, 2.845, 4.878, 13.63",\
+            "2.202, 2.346, 2.841, 4.879, 13.63",\
+            "2.209, 2.342, 2.844, 4.885, 13.63",\
             "2.244, 2.372, 2.876, 4.898, 13.63",\
             "2.375, 2.458, 2.951, 4.964, 13.64",\
             "7.587, 7.719, 7.989, 9.074, 15.79" );
@@ -506,20 +514,20 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.005791, 0.005807, 0.005849, 0.005914, 0.005957",\
-            "0.005787, 0.005803, 0.005846, 0.005913, 0.00596",\
-            "0.005775, 0.005791, 0.005832, 0.005897, 0.00595",\
+            "0.005791, 0.005807, 0.005849, 0.005914, 0.005958",\
+            "0.005787, 0.005804, 0.005846, 0.005913, 0.005959",\
+            "0.005774, 0.005791, 0.005832, 0.005898, 0.005952",\
             "0.005736, 0.005749, 0.005784, 0.00584, 0.005896",\
-            "0.005628, 0.005642, 0.005672, 0.005746, 0.005812",\
-            "0.005533, 0.005543, 0.005568, 0.005623, 0.005617" );
+            "0.005628, 0.005642, 0.005672, 0.005748, 0.005815",\
+            "0.005533, 0.005543, 0.005568, 0.005624, 0.005688" );
         }
         fall_power (energy_6x5) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.007944, 0.007962, 0.008006, 0.008071, 0.008106",\
-            "0.007942, 0.00796, 0.008005, 0.008074, 0.00811",\
-            "0.007934, 0.00795, 0.007994, 0.008064, 0.008109",\
+            "0.007945, 0.007963, 0.008007, 0.008071, 0.008106",\
+            "0.007942, 0.007959, 0.008005, 0.008074, 0.00811",\
+            "0.007934, 0.007951, 0.007995, 0.008064, 0.008109",\
             "0.007895, 0.007907, 0.007941, 0.008002, 0.008062",\
             "0.007807, 0.007804, 0.007825, 0.007887, 0.00796",\
             "0.007694, 0.007704, 0.007727, 0.007784, 0.007861" );
@@ -713,11 +721,11 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.293, 1.511, 2.325, 5.581, 18.61",\
             "1.294, 1.511, 2.325, 5.581, 18.61",\
-            "1.298, 1.512, 2.326, 5.582, 18.61",\
+            "1.294, 1.511, 2.325, 5.582, 18.61",\
+            "1.298, 1.512, 2.326, 5.581, 18.61",\
             "2.33, 2.459, 3.022, 5.789, 18.61",\
-            "9.748, 9.904, 10.33, 11.27, 20.41",\
+            "9.748, 9.904, 10.33, 11.27, 20.42",\
             "40.25, 40.82, 42.23, 44.42, 46.67" );
         }
         cell_fall (delay_6x5) {
@@ -735,7 +743,7 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.8852, 1.036, 1.601, 3.864, 12.91",\
+            "0.8851, 1.036, 1.602, 3.864, 12.91",\
             "0.8853, 1.036, 1.602, 3.864, 12.91",\
             "0.9272, 1.067, 1.609, 3.864, 12.91",\
             "2.387, 2.453, 2.734, 4.4, 12.92",\
@@ -750,20 +758,20 @@ library (ulvb_lean__tt_025C_0v45) {
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
             "0.006452, 0.006456, 0.006463, 0.00647, 0.006478",\
-            "0.006407, 0.006417, 0.006438, 0.00646, 0.006476",\
-            "0.006325, 0.00634, 0.006378, 0.006431, 0.006469",\
-            "0.006225, 0.006241, 0.006279, 0.006354, 0.006436",\
-            "0.006146, 0.006157, 0.006187, 0.006252, 0.006358",\
-            "0.006192, 0.00619, 0.006188, 0.006202, 0.006115" );
+            "0.006407, 0.006417, 0.006438, 0.00646, 0.006475",\
+            "0.006325, 0.00634, 0.006378, 0.00643, 0.006468",\
+            "0.006225, 0.006241, 0.006279, 0.006354, 0.006437",\
+            "0.006146, 0.006157, 0.006187, 0.006252, 0.006367",\
+            "0.006192, 0.00619, 0.006188, 0.006202, 0.006245" );
         }
         fall_power (energy_6x5) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "-0.0008841, -0.000881, -0.0008752, -0.0008693, -0.0008659",\
-            "-0.0009269, -0.000918, -0.0008992, -0.0008793, -0.0008685",\
-            "-0.001017, -0.001001, -0.0009637, -0.0009117, -0.0008791",\
-            "-0.00113, -0.001115, -0.001073, -0.0009933, -0.0009154",\
+            "-0.000884, -0.0008809, -0.0008752, -0.0008693, -0.0008659",\
+            "-0.0009269, -0.0009179, -0.0008992, -0.0008793, -0.0008685",\
+            "-0.001017, -0.001001, -0.0009637, -0.0009118, -0.0008791",\
+            "-0.00113, -0.001115, -0.001073, -0.0009933, -0.0009153",\
             "-0.001209, -0.001199, -0.00117, -0.001103, -0.001003",\
             "-0.001144, -0.001145, -0.001149, -0.001139, -0.001088" );
         }
@@ -831,12 +839,12 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "1.453, 2.321, 5.578, 18.6, 70.7",\
-            "1.453, 2.322, 5.578, 18.6, 70.71",\
+            "1.453, 2.322, 5.578, 18.6, 70.7",\
+            "1.453, 2.322, 5.579, 18.6, 70.7",\
             "1.458, 2.323, 5.578, 18.61, 70.7",\
             "2.428, 3.019, 5.785, 18.61, 70.71",\
-            "9.856, 10.32, 11.26, 20.41, 70.7",\
-            "40.67, 42.21, 44.41, 46.67, 79.29" );
+            "9.856, 10.32, 11.26, 20.42, 70.71",\
+            "40.67, 42.21, 44.41, 46.67, 79.48" );
         }
         cell_fall (delay_6x5) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
@@ -854,11 +862,11 @@ library (ulvb_lean__tt_025C_0v45) {
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
             "0.9969, 1.6, 3.863, 12.91, 49.1",\
-            "0.9969, 1.6, 3.863, 12.91, 49.1",\
-            "1.029, 1.608, 3.863, 12.91, 49.11",\
+            "0.9969, 1.6, 3.862, 12.91, 49.11",\
+            "1.029, 1.608, 3.863, 12.91, 49.1",\
             "2.434, 2.732, 4.399, 12.92, 49.11",\
-            "10.5, 11.06, 11.87, 16.43, 49.22",\
-            "43.49, 45.63, 48.38, 50.44, 65.09" );
+            "10.5, 11.06, 11.87, 16.43, 49.23",\
+            "43.49, 45.63, 48.38, 50.44, 65.24" );
         }
       }
       internal_power () {
@@ -867,12 +875,12 @@ library (ulvb_lean__tt_025C_0v45) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
           index_2 ("0.001, 0.005, 0.02, 0.08, 0.32");
           values ( \
-            "0.001626, 0.001628, 0.00163, 0.001632, 0.001635",\
-            "0.001616, 0.001622, 0.001627, 0.001631, 0.001635",\
-            "0.001596, 0.001607, 0.00162, 0.001629, 0.001635",\
-            "0.001571, 0.001582, 0.001601, 0.001621, 0.001633",\
-            "0.001551, 0.001559, 0.001575, 0.001602, 0.001621",\
-            "0.00156, 0.001559, 0.001562, 0.001541, 0.001592" );
+            "0.001626, 0.001628, 0.00163, 0.001632, 0.001638",\
+            "0.001616, 0.001622, 0.001627, 0.001631, 0.001638",\
+            "0.001596, 0.001607, 0.00162, 0.001629, 0.001638",\
+            "0.001571, 0.001582, 0.001601, 0.001622, 0.001636",\
+            "0.001551, 0.001559, 0.001575, 0.001604, 0.00163",\
+            "0.00156, 0.001559, 0.001562, 0.001573, 0.00162" );
         }
         fall_power (energy_6x5) {
           index_1 ("0.2, 0.8, 3, 12, 48, 192");
@@ -880,10 +888,10 @@ library (ulvb_lean__tt_025C_0v45) {
           values ( \
             "-0.0002339, -0.0002321, -0.0002306, -0.0002301, -0.00023",\
             "-0.0002435, -0.0002382, -0.0002328, -0.0002307, -0.0002301",\
-            "-0.0002648, -0.0002545, -0.0002408, -0.0002331, -0.0002309",\
+            "-0.0002648, -0.0002545, -0.0002409, -0.0002331, -0.0002309",\
             "-0.000293, -0.0002816, -0.0002618, -0.0002414, -0.0002333",\
-            "-0.0003139, -0.0003059, -0.000289, -0.0002632, -0.0002418",\
-            "-0.0003002, -0.0003011, -0.0002985, -0.0002856, -0.0002622" );
+            "-0.0003139, -0.0003059, -0.000289, -0.0002632, -0.0002417",\
+            "-0.0003002, -0.0003011, -0.0002985, -0.0002856, -0.0002619" );
         }
       }
     }

@@ -4,10 +4,13 @@ the bench's own decks (deck.py) and measured from ngspice's own time points (wav
 
 Table point (slew s, load C, phase ph): supplies and input rise together from 0 (no DC operating point); the
 input falls at ph (preamble), rises at 2 ph and falls at 3 ph (measured), each a linear ramp of s / 0.8; the run
-ends at 4 ph. A locating pass on the geometric grid finds where each measured output edge ends; the measuring
-pass adds a uniform grid over each. Leakage: the input (if any) is toggled into each state and held `hold` s, and
-the supply current is read over the last LEAK_WINDOW of the hold; a cell without inputs gets its supplies ramped
-up and held.
+ends at 4 ph. With `holds` (the Liberty's input histories), the input instead stays at each level after the
+preamble for the next hold in turn, each pair a low level before a measured rise and a high level before the
+measured fall; every measured edge is read over the phase after its start, each entry is the largest over the
+pairs, and each pair's own figures are kept under "history". A locating pass on the geometric grid finds where
+each measured output edge ends; the measuring pass adds a uniform grid over each. Leakage: the input (if any) is
+toggled into each state and held `hold` s, and the supply current is read over the last LEAK_WINDOW of the hold; a
+cell without inputs gets its supplies ramped up and held.
 """
 from __future__ import annotations
 
@@ -47,38 +50,45 @@ def _supply_current(w: dict, dut: dk.Dut):
     return -sum(w[f"i(v{p.lower()})"] for p in dut.supplies)
 
 
-def _edges(ph: float) -> list[float]:
-    return [ph, 2 * ph, 3 * ph]
+def _edges(ph: float, holds: tuple[float, ...] | None = None) -> list[float]:
+    """Edge starts: the preamble at ph, then one after each hold (default: two of ph)."""
+    out = [ph]
+    for h in holds or (ph, ph):
+        out.append(out[-1] + h)
+    return out
 
 
 def _coarse_grid(ph: float, r: float, edges: list[float], density: int, geo: int = dk.GEO_PER_DECADE) -> list[float]:
     per = geo * density
     g = dk.geometric(0.0, SUPPLY_FIRST * ph, ph * dk.SUPPLY_RAMP, per)
     g += dk.geometric(ph * dk.SUPPLY_RAMP, ph * 1e-4, ph, per)
-    for te in edges:
-        g += dk.uniform(te, te + r, RAMP_POINTS * density) + dk.geometric(te, dk.GEO_FIRST * r, ph, per)
+    for te, nxt in zip(edges, edges[1:] + [edges[-1] + ph]):
+        g += dk.uniform(te, te + r, RAMP_POINTS * density) + dk.geometric(te, dk.GEO_FIRST * r, nxt - te, per)
     return g
 
 
 def transient(dut: dk.Dut, corner: str, slew: float, loads: list[float], ph: float, folder: Path, tag: str,
               density: int = 1, vdd: float = VDD, stuck_ok: bool = False,
               fine_points: int = dk.FINE_POINTS, geo_per_decade: int = dk.GEO_PER_DECADE,
-              mean_points: int = dk.MEAN_POINTS) -> dict:
+              mean_points: int = dk.MEAN_POINTS, holds: tuple[float, ...] | None = None) -> dict:
     """Both passes of one table point (or a limit sweep: several loads) at supply vdd (V). Returns the measuring
     pass's waveforms plus the times: {"w": waves, "r": ramp, "ph": ph, "edges": [...], "fine": [(t0, t1), ...]}.
     stuck_ok: an output without an edge on the locating pass is no error (the caller finds none on the measuring
     pass either); the fine grid follows the outputs that have one, or spans the whole phase if none has.
     fine_points: the uniform breakpoints over each measured edge on the measuring pass (x density);
     geo_per_decade: the geometric breakpoints a decade after each edge; mean_points: the breakpoints over the window
-    a steady current is averaged on (both x density)."""
+    a steady current is averaged on (both x density); holds: see the module's doc (each at least ph)."""
+    if holds is not None and (not holds or len(holds) % 2 or min(holds) < ph):
+        raise BenchError(f"holds {holds}: pairs, each at least the phase {ph:g} s")
     folder = folder.resolve()
     r = dk.ramp(slew)
-    edges = _edges(ph)
+    edges = _edges(ph, holds)
+    stop = edges[-1] + ph
     models = section(CORNERS[corner][0], folder)
     stim = dk.input_wave(ph * dk.SUPPLY_RAMP, edges, r, vdd)
     probes = _probes(dut, len(loads))
     grid = _coarse_grid(ph, r, edges, density, geo_per_decade)
-    w = _run(dk.deck(dut, corner, models, 4 * ph, ph * dk.SUPPLY_RAMP, stim, loads, grid, f"{tag}_a.txt",
+    w = _run(dk.deck(dut, corner, models, stop, ph * dk.SUPPLY_RAMP, stim, loads, grid, f"{tag}_a.txt",
                      probes, vdd), folder, f"{tag}_a")
     fine = []
     for te in edges[1:]:
@@ -99,25 +109,16 @@ def transient(dut: dk.Dut, corner: str, slew: float, loads: list[float], ph: flo
         grid += dk.uniform(te, te + span, fine_points * density)
         grid += dk.geometric(te, span, ph, geo_per_decade * density)
         grid += dk.irregular(te + (1 - END_WINDOW) * ph, te + ph, mean_points * density)
-    w = _run(dk.deck(dut, corner, models, 4 * ph, ph * dk.SUPPLY_RAMP, stim, loads, grid, f"{tag}_b.txt",
+    w = _run(dk.deck(dut, corner, models, stop, ph * dk.SUPPLY_RAMP, stim, loads, grid, f"{tag}_b.txt",
                      probes, vdd), folder, f"{tag}_b")
     return {"w": w, "r": r, "ph": ph, "edges": edges, "fine": fine}
 
 
-def point(dut: dk.Dut, corner: str, slew: float, load: float, ph: float, folder: Path, tag: str,
-          density: int = 1, vdd: float = VDD) -> dict:
-    """One table point at supply vdd (V): delays (s), transitions (s), internal energies (J) keyed by the OUTPUT
-    edge (rise/fall), plus which input edge made it; input capacitances (F) keyed by the INPUT edge: the charge
-    into the input during its ramp / VDD (the Liberty's convention), and over the whole phase
-    (`*_capacitance_phase`: equal for rise and fall to within leakage, by charge conservation, so it cannot tell
-    them apart)."""
-    run = transient(dut, corner, slew, [load], ph, folder, tag, density, vdd)
-    w, r = run["w"], run["r"]
-    t, out = w["time"], w["v(out)"]
-    isup = _supply_current(w, dut)
-    iin = -w[f"i(v{dut.inp.lower()})"]
-    res: dict = {"slew": slew, "load": load, "phase": ph}
-    for te, in_rising in zip(run["edges"][1:], (True, False)):
+def _pair(t, out, isup, iin, ph: float, r: float, load: float, vdd: float, starts, dut: dk.Dut, corner: str,
+          folder: Path) -> dict:
+    """The figures of one measured rise and the fall after it (see `point`)."""
+    res: dict = {}
+    for te, in_rising in zip(starts, (True, False)):
         before, after = wave.level(t, out, te), wave.level(t, out, te + ph)
         out_rising = after > before
         e = wave.edge(t, out, te, te + ph, vdd, out_rising)
@@ -143,10 +144,40 @@ def point(dut: dk.Dut, corner: str, slew: float, load: float, ph: float, folder:
     return res
 
 
+LARGEST = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
+           "rise_capacitance", "fall_capacitance", "rise_capacitance_phase", "fall_capacitance_phase")
+
+
+def point(dut: dk.Dut, corner: str, slew: float, load: float, ph: float, folder: Path, tag: str,
+          density: int = 1, vdd: float = VDD, holds: tuple[float, ...] | None = None) -> dict:
+    """One table point at supply vdd (V): delays (s), transitions (s), internal energies (J) keyed by the OUTPUT
+    edge (rise/fall), plus which input edge made it; input capacitances (F) keyed by the INPUT edge: the charge
+    into the input during its ramp / VDD (the Liberty's convention), and over the whole phase
+    (`*_capacitance_phase`: equal for rise and fall to within leakage, by charge conservation, so it cannot tell
+    them apart). With holds: each of these the largest over the pairs of holds, and "history" the figures of each
+    pair in turn."""
+    run = transient(dut, corner, slew, [load], ph, folder, tag, density, vdd, holds=holds)
+    w, r = run["w"], run["r"]
+    t, out = w["time"], w["v(out)"]
+    isup = _supply_current(w, dut)
+    iin = -w[f"i(v{dut.inp.lower()})"]
+    edges = run["edges"]
+    hist = [_pair(t, out, isup, iin, ph, r, load, vdd, edges[k:k + 2], dut, corner, folder)
+            for k in range(1, len(edges), 2)]
+    res: dict = {"slew": slew, "load": load, "phase": ph, **hist[0]}
+    if holds is not None:
+        res["holds"] = list(holds)
+        res["history"] = hist
+        for key in LARGEST:
+            res[key] = max(h[key] for h in hist)
+    return res
+
+
 def limit(dut: dk.Dut, corner: str, slew: float, loads: list[float], ph: float, folder: Path, tag: str,
-          vdd: float = VDD) -> dict:
-    """Output transitions (s) of both edges at one input slew for each load (one cell instance per load)."""
-    run = transient(dut, corner, slew, loads, ph, folder, tag, vdd=vdd)
+          vdd: float = VDD, holds: tuple[float, ...] | None = None) -> dict:
+    """Output transitions (s) of both edges at one input slew for each load (one cell instance per load); with
+    holds, the largest over the pairs of holds."""
+    run = transient(dut, corner, slew, loads, ph, folder, tag, vdd=vdd, holds=holds)
     w = run["w"]
     t = w["time"]
     rows = []
@@ -158,9 +189,13 @@ def limit(dut: dk.Dut, corner: str, slew: float, loads: list[float], ph: float, 
             e = wave.edge(t, v, te, te + ph, vdd, rising)
             if e is None:
                 raise BenchError(f"{dut.subckt} {corner}: no output edge at load {c:g} ({folder})")
-            row[f"{'rise' if rising else 'fall'}_transition"] = e["end"] - e["start"]
+            key = f"{'rise' if rising else 'fall'}_transition"
+            row[key] = max(row.get(key, 0.0), e["end"] - e["start"])
         rows.append(row)
-    return {"slew": slew, "phase": ph, "loads": rows}
+    out = {"slew": slew, "phase": ph, "loads": rows}
+    if holds is not None:
+        out["holds"] = list(holds)
+    return out
 
 
 def leakage(dut: dk.Dut, corner: str, ph: float, hold: float, folder: Path, tag: str, vdd: float = VDD) -> dict:

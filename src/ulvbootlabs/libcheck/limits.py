@@ -23,11 +23,13 @@ def points(n_slew: int, n_load: int) -> tuple[tuple[int, int], ...]:
 # Relative tolerances. Measured agreement with the Liberty of the characterizer written to these conventions
 # (worst row over both builds, both corners and the three points; reports/liberty-check.md lists every row):
 # delays 0.32 %, transitions 2.5 % (sleep-lean ss, largest point: the characterizer's geometric grid is coarse on
-# an output edge that ends long after its input's), internal energy 2.5 % above its floor, pin capacitance 4.4 %
-# (fast inv_16 ss rise; the bench moves 0.004 % when its grid is halved), leakage 0.41 % at tt and within the floor
-# at ss. Each tolerance sits above its worst agreement and far below the 50 % / 100 % of a factor of 2; the delay
-# and transition tolerances also stay below the smallest rise/fall difference of any cell at the compared points
-# (delays 9.3 %, sleep-lean clkbuf_16 tt; transitions 8.3 %, fast boot_ee tt), so a rise/fall swap is caught.
+# an output edge that ends long after its input's), internal energy 2.1 % above its floor, pin capacitance 0.10 %
+# (fast boot_conv ss fall; the bench moves 0.004 % when its grid is halved), leakage 0.41 % at tt and within the
+# floor at ss. Each tolerance sits above its worst agreement and far below the 50 % / 100 % of a factor of 2; the
+# delay and transition tolerances also stay below the smallest rise/fall difference of any cell at the compared
+# points (delays 9.3 %, sleep-lean clkbuf_16 tt; transitions 8.9 %, fast boot_ee tt), so a rise/fall swap is caught,
+# and below the two input histories' difference wherever it is more than twice theirs (26 % on a sleep-lean
+# boot_conv ss transition), so a table of one history is caught (tests/test_liberty_check.py).
 TOL = {
     "cell_rise": 0.02, "cell_fall": 0.02,
     "rise_transition": 0.04, "fall_transition": 0.04,
@@ -67,16 +69,16 @@ def explained() -> dict[str, tuple[str, str, str]]:
     for entry, tol in TOL.items():
         if entry in ("rise_power", "fall_power"):
             fl = f"{ENERGY_CURRENT:g} A x VDD x phase"
-            why = "worst 2.5 %; floor: 2x the bench's own scatter of a steady current over a phase"
+            why = "worst 2.1 %; floor: 2x the bench's own scatter of a steady current over a phase"
         elif entry in ("leakage_power", "cell_leakage_power"):
             fl = f"{LEAK_CURRENT * VDD * 1e12:g} pW"
             why = "worst 0.41 % at tt; floor: 2x the worst difference at sleep-lean ss (~1e-4 pW values)"
         elif entry.startswith("cell_"):
             fl, why = "-", "worst 0.32 %; below the smallest rise/fall difference (9.3 %)"
         elif entry.endswith("transition"):
-            fl, why = "-", "worst 2.5 %; below the smallest rise/fall difference (8.3 %)"
+            fl, why = "-", "worst 2.5 %; below the smallest rise/fall difference (8.9 %)"
         elif entry.endswith("capacitance"):
-            fl, why = "-", "worst 4.4 %; the bench's own value moves 0.004 % with a halved grid"
+            fl, why = "-", "worst 0.10 %; the bench's own value moves 0.004 % with a halved grid"
         else:
             fl, why = "-", "transitions at the limit load, interpolated between simulated loads"
         out[entry] = (f"{tol * 100:g} %", fl, why)

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from .. import BUILD
 from ..cells import Cell
-from ..tech import BUILDS, CORNERS, LIB_HOLD, PDK, STATIC_HOLD, VDD
+from ..tech import BUILDS, CORNERS, LIB_HOLD, LIB_WINDOW, PDK, STATIC_HOLD, VDD
 from . import bench, libparse, netlist
 from .deck import Dut
 from .limits import MIDDLE, points
@@ -34,7 +34,13 @@ class Job:
     phase: float
     slew: float = 0.0
     loads: tuple[float, ...] = ()
-    hold: float = 0.0
+    hold: float = 0.0  # leak: the steady state's hold; table points and limits: the Liberty's longest input hold
+
+    @property
+    def holds(self) -> tuple[float, ...]:
+        """A table point's or limit's input history (the Liberty's header): every level held `hold`, then every
+        level held one phase."""
+        return (self.hold, self.hold, self.phase, self.phase)
 
     @property
     def cost(self) -> float:
@@ -64,15 +70,16 @@ def run_job(job: Job) -> tuple[str, str, dict, float]:
     if job.part == "leak":
         res = bench.leakage(d, job.corner, job.phase, job.hold, folder, "leak")
     elif job.part == "limit":
-        res = bench.limit(d, job.corner, job.slew, list(job.loads), job.phase, folder, "limit")
+        res = bench.limit(d, job.corner, job.slew, list(job.loads), job.phase, folder, "limit", holds=job.holds)
     else:
-        res = bench.point(d, job.corner, job.slew, job.loads[0], job.phase, folder, job.part)
+        res = bench.point(d, job.corner, job.slew, job.loads[0], job.phase, folder, job.part, holds=job.holds)
     return job.key, job.part, res, time.monotonic() - start
 
 
 def cell_jobs(cell: Cell, build: str, corner: str, lib: libparse.Library) -> list[Job]:
     name = cell.full_name(build)
-    key, spice, ph = f"{name}.{corner}", str(EXT / f"{name}.pex.spice"), LIB_HOLD[(build, corner)]
+    key, spice, ph = f"{name}.{corner}", str(EXT / f"{name}.pex.spice"), LIB_WINDOW[(build, corner)]
+    longest = LIB_HOLD[(build, corner)]
     jobs = [Job(key, "leak", spice, name, corner, ph, hold=STATIC_HOLD[corner])]
     if not (cell.inputs and cell.outputs):
         return jobs
@@ -80,14 +87,15 @@ def cell_jobs(cell: Cell, build: str, corner: str, lib: libparse.Library) -> lis
     tab = libparse.table(libparse.timing(pin).first("cell_rise"), lib.templates)
     for i, j in points(len(tab.index_1), len(tab.index_2)):
         jobs.append(Job(key, f"p{i}{j}", spice, name, corner, ph, tab.index_1[i] * lib.time,
-                        (tab.index_2[j] * lib.cap,)))
+                        (tab.index_2[j] * lib.cap,), longest))
     max_tr = pin.get("max_transition") or lib.root.get("default_max_transition")
     max_cap = pin.get("max_capacitance")
     loads = {round(c * lib.cap, 18) for c in tab.index_2}
     if max_cap is not None:
         loads.add(round(float(max_cap) * lib.cap, 18))
     if max_tr is not None:
-        jobs.append(Job(key, "limit", spice, name, corner, ph, float(max_tr) * lib.time, tuple(sorted(loads))))
+        jobs.append(Job(key, "limit", spice, name, corner, ph, float(max_tr) * lib.time, tuple(sorted(loads)),
+                        longest))
     return jobs
 
 
@@ -109,11 +117,11 @@ def kit_jobs(libs: Path) -> list[Job]:
         lib = libparse.load(lib_path(libs, KIT_BUILD, corner))
         tab = _any_table(lib)
         i, j = MIDDLE
-        ph = LIB_HOLD[(KIT_BUILD, corner)]
+        ph, longest = LIB_WINDOW[(KIT_BUILD, corner)], LIB_HOLD[(KIT_BUILD, corner)]
         for name in KIT:
             sub, key = f"sky130_fd_sc_hd__{name}", f"kit__{name}.{corner}"
             jobs.append(Job(key, f"p{i}{j}", str(KIT_SPICE), sub, corner, ph, tab.index_1[i] * lib.time,
-                            (tab.index_2[j] * lib.cap,)))
+                            (tab.index_2[j] * lib.cap,), longest))
             jobs.append(Job(key, "leak", str(KIT_SPICE), sub, corner, ph, hold=STATIC_HOLD[corner]))
     return jobs
 
@@ -192,10 +200,11 @@ def measure_cell(spice: Path, subckt: str, corner: str, slew: float, load: float
                  folder: Path, vdd: float = VDD) -> dict:
     """One cell from any netlist (e.g. the kit's sky130_fd_sc_hd__inv_16: ports A VGND VNB VPB VPWR Y/X) at one
     slew (s, 10-90 %), load (F) and supply vdd (V): delays, transitions, internal energies (J) and input
-    capacitances (F) as `point`, plus "leakage": steady-state power (W) per input state after a `hold`-s hold,
-    and output levels."""
+    capacitances (F) as `point` with the Liberty's input history (every level held `hold`, then one phase each),
+    plus "leakage": steady-state power (W) per input state after a `hold`-s hold, and output levels."""
     d = dut(spice, subckt, folder)
-    res = bench.point(d, corner, slew, load, phase, folder / "point", "p", vdd=vdd)
+    res = bench.point(d, corner, slew, load, phase, folder / "point", "p", vdd=vdd,
+                      holds=(hold, hold, phase, phase))
     leak = bench.leakage(d, corner, phase, hold, folder / "leak", "leak", vdd)
     return {**res, "leakage": leak["power"], "level": leak["level"]}
 

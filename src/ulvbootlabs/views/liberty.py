@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from ..cells import Cell
 from ..characterize import Tables
-from ..tech import CORNERS, LIB_HOLD, VDD, row
+from ..tech import CORNERS, LIB_HOLD, LIB_WINDOW, VDD, row
 
 TIME = 1e-6   # time_unit 1us
 CAP = 1e-12   # capacitive_load_unit pf
@@ -72,16 +72,24 @@ def max_capacitance(t: Tables) -> float:
 
 HEADER = """  /* ulvbootlabs, characterized by ngspice on the Magic C-only extraction (src/ulvbootlabs/characterize.py)
      and checked against an independent bench (src/ulvbootlabs/libcheck, reports/liberty-check.md).
-     Each input level is held {hold:g} s; the input is high from the DC point, falls at 1 hold (preamble), rises
-     at 2 and falls at 3 holds (the measured edges), each a linear ramp of slew / 0.8.
+     Input history: a bootstrapped driver's next edge depends on how long its input held the level before it, so
+     each timing and power entry is the larger of two histories, every input level held {long:g} s and every
+     level held {short:g} s, and covers an input that holds each level for any time between the two ({long:g} s is
+     the static check's hold). Shorter holds are not covered: a driver's precharge is then cut short. An edge
+     after a hold in that range can be faster than its entry (reports/liberty-check.md gives how much at the
+     points the bench measures); a min-delay check through a driver should allow for it.
+     The input is high from the DC point for {short:g} s, falls (preamble), is low {long:g} s, rises, high
+     {long:g} s, falls, low {short:g} s, rises, high {short:g} s, falls (the four measured edges), each a linear
+     ramp of slew / 0.8; each measured edge is read over the {short:g} s window after its start.
      Delays 50 % in to 50 % out; transitions 10-90 %.
-     Internal energy (rise_power, fall_power, pJ): VDD x the integral, over the hold after the edge starts, of the
-     current drawn from VPWR and VPB less that current's mean over the hold's last 10 % (leakage left out), less
-     C_load x VDD^2 on an output rise. Pin capacitance: the input's charge during its ramp / VDD at the middle
-     table point, rise and fall; capacitance is their mean. Leakage: VDD x (I(VPWR) + I(VPB)) at the DC
-     operating point of each input state (the steady state; where DC needs ngspice's pseudo-transient, at the end
-     of a 1 s (tt) or 1000 s (ss) hold after an edge into the state). max_transition is the largest input-slew index;
-     max_capacitance the largest load whose output transitions stay within it. */"""
+     Internal energy (rise_power, fall_power, pJ): VDD x the integral, over the window after the edge starts, of
+     the current drawn from VPWR and VPB less that current's mean over the window's last 10 % (leakage left out),
+     less C_load x VDD^2 on an output rise. Pin capacitance: the input's charge during its ramp / VDD at the middle
+     table point, rise and fall (each the larger of the two histories); capacitance is their mean. Leakage:
+     VDD x (I(VPWR) + I(VPB)) at the DC operating point of each input state (the steady state; where DC needs
+     ngspice's pseudo-transient, at the end of a 1 s (tt) or 1000 s (ss) hold after an edge into the state).
+     max_transition is the largest input-slew index; max_capacitance the largest load whose output transitions
+     stay within it. */"""
 
 
 PG = [("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")]
@@ -136,9 +144,10 @@ def library_text(lib: str, corner: str, cells: list[tuple[Cell, str, float, Tabl
     name = lib_name(lib, corner)
     proc, temp = CORNERS[corner]
     any_t = next((t for _, _, _, t in cells if t.arcs), None)
-    hold = LIB_HOLD[(cells[0][1], corner)] if cells else 0.0
+    build = cells[0][1] if cells else "fast"
+    text = HEADER.format(long=LIB_HOLD[(build, corner)], short=LIB_WINDOW[(build, corner)])
     head = [
-        f"library ({name}) {{", HEADER.format(hold=hold), "  technology (cmos);", "  delay_model : table_lookup;",
+        f"library ({name}) {{", text, "  technology (cmos);", "  delay_model : table_lookup;",
         '  time_unit : "1us";', '  voltage_unit : "1V";', '  current_unit : "1uA";', '  leakage_power_unit : "1pW";',
         "  capacitive_load_unit (1, pf);", '  pulling_resistance_unit : "1kohm";',
         "  nom_process : 1;", f"  nom_temperature : {temp:g};", f"  nom_voltage : {VDD:g};",

@@ -193,10 +193,10 @@ The table (`reports/drivers.md`):
 
 | cell, build | delay 1 seg rise / fall (us) | delay 4 seg rise / fall (us) | energy / cycle (fJ) | x inv_16 | with leakage, 500 Hz (fJ) | leakage A=1 / A=0 (pW, steady state) | ss slew rise / fall (us) | static hold tt 0.30 V / ss 0.30 V |
 |---|---|---|---|---|---|---|---|---|
-| boot_conv fast | 0.431 / 0.708 | 0.639 / 0.822 | 76.0 | 1.18 | 98.7 (1.53x) | 4.38 / 17.5 | 114 / 640 | holds / holds |
-| boot_ee fast | 0.494 / 0.488 | 0.731 / 0.645 | 79.3 | 1.23 | 104.5 (1.62x) | 10.5 / 15.0 | 235 / 115 | holds / holds |
-| boot_conv sleep-lean | 4.17 / 8.15 | 5.85 / 10.3 | 75.7 | 1.18 | 75.7 (1.17x) | 0.0777 / 0.026 | 8.1e4 / 3.6e4 | holds / holds |
-| boot_ee sleep-lean | 4.71 / 11.9 | 6.86 / 14.9 | 76.8 | 1.19 | 76.9 (1.19x) | 0.0794 / 0.052 | 1.9e5 / 3.7e4 | holds / holds |
+| boot_conv fast | 0.431 / 0.708 | 0.639 / 0.822 | 76.0 | 1.18 | 98.7 (1.53x) | 4.38 / 17.5 | 126 / 687 | holds / holds |
+| boot_ee fast | 0.494 / 0.488 | 0.731 / 0.645 | 79.3 | 1.23 | 104.5 (1.62x) | 10.5 / 15.0 | 236 / 115 | holds / holds |
+| boot_conv sleep-lean | 4.17 / 8.15 | 5.85 / 10.3 | 75.7 | 1.18 | 75.7 (1.17x) | 0.0777 / 0.026 | 8.1e4 / 3.7e4 | holds / holds |
+| boot_ee sleep-lean | 4.71 / 11.9 | 6.86 / 14.9 | 76.8 | 1.19 | 76.9 (1.19x) | 0.0794 / 0.052 | 2.0e5 / 3.7e4 | holds / holds |
 | sky130_fd_sc_hd__inv_16 (kit) | 3.13 / 0.419 | 10.9 / 1.44 | 64.3 | 1.00 | 64.6 (1.00x) | 0.0795 / 0.233 | - | - |
 
 The library's max_transition at ss is 960 us (fast) and 0.96 s (sleep-lean). inv_16 inverts: its columns are its
@@ -223,24 +223,32 @@ output edges. The fast drivers:
   capacitance (rise, fall and their mean), leakage per input state, max_transition and max_capacitance,
   pg_pins, cell_footprint, area. The power tables are indexed by input_transition_time, so OpenSTA's
   `report_power` reads them. The conventions, stated in every Liberty's header comment:
-  - **edges**: each input level is held 1 ms at tt, 1 s at ss (5 s for the sleep-lean build at ss): the input
-    is high from the DC point, falls (a preamble edge that sets a driver's boosted nodes), rises and falls (the
-    measured edges), each a linear ramp of slew / 0.8; delays 50 %-50 %, transitions 10-90 % (slew_derate 1).
+  - **input history**: a bootstrapped driver's boosted nodes leak while its input holds a level, so its next
+    edge depends on how long that level was held. A table has one value per point, so every timing and power
+    entry is the larger of two histories: every input level held the static check's hold (1 s at tt, 1000 s at
+    ss) and every level held one window (1 ms at tt, 1 s at ss, 5 s for the sleep-lean build at ss). The Liberty
+    covers an input that holds each level for any time between the two, and its header says so. The input is
+    high from the DC point for one window and falls (a preamble edge that sets a driver's boosted nodes). It then
+    holds each level for the long hold (low, a measured rise, high, a measured fall), then for one window each
+    (two more measured edges). Each edge is a linear ramp of slew / 0.8 and is read over the window after its
+    start; delays 50 %-50 %, transitions 10-90 % (slew_derate 1).
   - **time steps from the edge, not the hold**: a breakpoint grid of 50 points per decade, geometric from the
-    start of each edge, and 100 corners along each input ramp (an output edge inside a slow input's ramp is
-    resolved on the ramp's scale). Twice as many points move a driver's table by less than 0.5 % (a test).
-  - **internal energy without leakage**: VDD x the integral, over the hold after the edge starts, of the current
-    drawn from VPWR and VPB less that current's mean over the hold's last 10 %, less C_load VDD^2 on an output
-    rise. An inverter's output fall can be slightly negative (the rising input pushes charge into VPWR and VPB
+    start of each edge to the end of its window, 10 per decade over the rest of a long hold, and 100 corners
+    along each input ramp (an output edge inside a slow input's ramp is resolved on the ramp's scale). Twice as
+    many points move a driver's table by less than 0.5 % (a test).
+  - **internal energy without leakage**: VDD x the integral, over the window after the edge starts, of the
+    current drawn from VPWR and VPB less that current's mean over the window's last 10 %, less C_load VDD^2 on an
+    output rise. An inverter's output fall can be slightly negative (the rising input pushes charge into VPWR and VPB
     through the pull-up's gate), never below -C_in VDD^2 (a test; measured down to -0.27 C_in VDD^2).
-  - **pin capacitance**: the input's charge during its ramp / VDD at the middle table point, rise and fall.
+  - **pin capacitance**: the input's charge during its ramp / VDD at the middle table point, rise and fall
+    (each the larger of the two histories).
   - **leakage**: VDD x (I(VPWR) + I(VPB)) in the steady state: the DC operating point of each input state, or,
     where ngspice's DC needs its pseudo-transient fallback (the drivers' boosted gates at ss -40 C), the end of a
     1 s (tt) / 1000 s (ss) hold after an edge into the state. Values within 1e-4 pW of zero are at the
     simulator's resolution (gmin 1e-18 S over the cell's junctions).
   - **limits**: max_transition is the largest input-slew index (STA never extrapolates on slew), and every output
     transition up to the largest load stays inside it (the axis runs to 960x its scale because the slowest
-    output, the fast boot_conv at ss into 320 fF, is ~640x); max_capacitance is the largest load whose output
+    output, the fast boot_conv at ss into 320 fF, is ~690x); max_capacitance is the largest load whose output
     transitions stay within max_transition (320 fF for every cell today).
   - `tests/test_characterize.py` holds every table to physics with a planted fault for each rule: delays and
     transitions never fall as the load rises (transitions only where the input is faster than the output: deep in
@@ -260,7 +268,8 @@ shares no code with the characterizer beyond the extracted netlist and the kit's
 own sorted copy of each netlist, its own decks (supplies and input ramp up together from 0 V, no DC point), its own
 time steps (a geometric breakpoint grid after every edge, then a second pass with 1500 evenly spaced points over
 each measured output edge) and its own measurement (ngspice `wrdata`, interpolated crossings and trapezoid
-integrals in Python). For every cell with an arc, both builds, tt and ss, at the smallest, middle and largest table
+integrals in Python). It follows the input histories the Liberty's header names (both in one run, every entry the
+larger). For every cell with an arc, both builds, tt and ss, at the smallest, middle and largest table
 points it measures cell_rise, cell_fall, rise_transition, fall_transition, rise_power and fall_power; pin
 capacitance rise and fall at the middle point; leakage per `when` state at the end of a 1 s (tt) / 1000 s (ss)
 hold; timing_sense and related_pin from the held output levels; and the limits (a sweep of every load and
@@ -271,21 +280,34 @@ clkbuf_16 are measured on the same bench for the datasheets' kit rows.
 |---|---|---|
 | cell_rise, cell_fall | 2 % | 0.32 % |
 | rise_transition, fall_transition | 4 % | 2.5 % (sleep-lean ss, largest point) |
-| rise_power, fall_power | 5 %, or 5e-17 A x VDD x hold absolute | 2.5 % above the floor |
-| capacitance, rise_ and fall_capacitance | 6 % | 4.4 % (fast inv_16 ss rise) |
+| rise_power, fall_power | 5 %, or 5e-17 A x VDD x window absolute | 2.1 % above the floor |
+| capacitance, rise_ and fall_capacitance | 6 % | 0.10 % (fast boot_conv ss fall) |
 | leakage_power, cell_leakage_power | 5 %, or 9e-5 pW absolute | 0.41 % at tt; within the floor at ss |
 | max_capacitance, max_transition | 5 % | all 24 outputs reach 320 fF within 960x their scale |
 
 The delay and transition tolerances sit below the smallest rise/fall difference at the compared points (9.3 % and
-8.3 %), so a swapped edge is caught on every cell, clkbuf_16 included. `tests/test_liberty_check.py` plants on
+8.9 %), so a swapped edge is caught on every cell, clkbuf_16 included. `tests/test_liberty_check.py` plants on
 copies of the Liberty, each caught for every cell, build and corner it applies to: every entry type x2 and x0.5,
 rise and fall tables swapped, timing_sense flipped, the two `when` states swapped (where they differ by more than
-twice the floor), max_capacitance set to the smallest load and max_transition to the smallest slew; the unchanged
-Liberty passes, and the committed report equals the one regenerated from the saved measurements. The sign-off
+twice the floor), max_capacitance set to the smallest load and max_transition to the smallest slew, and a table
+of one input history (the smaller history's value wherever the two differ by more than twice the tolerance: only
+on the drivers); the unchanged Liberty passes, and the committed report equals the one regenerated from the saved
+measurements. The sign-off
 records one check per cell and build (`views: <cell>: liberty agrees with the independent bench`), and
 `reports/liberty-check.md` and `reports/leakage.md` (the bench's steady-state leakage) must regenerate byte for
 byte. `tests/test_reports_bench.py` holds every datasheet row (the library's and the kit's) to the bench's
 measurement at the middle point, with a planted x2 and x0.5 of each column.
+
+**Input history.** Only the bootstrapped drivers' edges depend on how long the input held its level: at the
+compared points the bench's two histories differ by up to 26 % (sleep-lean boot_conv at ss, rise transition at the
+smallest point) and 10 % (fast boot_conv at ss), and by under 0.05 % on every other cell (`reports/liberty-check.md`,
+"Input history"). `tests/test_cases.py` re-simulates every driver, build and corner on the bench at slew index 1,
+load index 3, after both histories and after two holds between them (a third and two thirds of the way on a log
+scale), and fails if any delay or transition exceeds its Liberty entry by more than 10 % (the sleep-lean boot_conv's
+cell_rise at ss must also lie between 5.5 and 6.6 ms); a Liberty of the short history alone fails it on that cell.
+What does not hold: an input that changes less than one window after its last edge (1 ms at tt, 1 s or 5 s at ss) is
+not covered, as the header says; and because each entry is the larger history, an edge after the other one is
+faster than the table, by up to the report's shortfall (26 %): a min-delay check through a driver must allow for it.
 
 **The drivers' reports on the same bench** (`src/ulvbootlabs/libcheck/ladders.py`, `driver_reports.py`,
 `static_hold.py`, run by `ulvbootlabs views` after the Liberty check; alone: `python -m ulvbootlabs.libcheck.ladders
@@ -426,7 +448,7 @@ Seams, power tables and limits:
   damaged template is caught). Place and route load LEF only, and `insert_decap` uses one nominal power per
   instance.
 - At ss every output transition of the library's tables stays inside its `default_max_transition` (960 us fast,
-  0.96 s sleep-lean: the largest slew index; the slowest, fast boot_conv's fall into 320 fF, is 640 us), and the
+  0.96 s sleep-lean: the largest slew index; the slowest, fast boot_conv's fall into 320 fF, is 687 us), and the
   block has no limit violation at tt or ss. Each limit violation is a
   check of its own (corner and pin) that would have to be a row of `unmet.toml`;
   `test_slew_cap_fanout_limit_violations_are_exactly_the_listed_ones` fails on any other.
