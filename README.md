@@ -520,15 +520,15 @@ views stage records each verdict and compares this table):
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
 The whole `.ci/run` on a fresh clone of main (2 cores, `taskset -c 2,3`, HOME an empty folder, this machine's
-packages already installed, no other job on the machine): **38 min 37 s** wall (2317 s), 763 passed, none
-skipped; on 8 cores the same day 1038 s. This machine's speed varies from day to day: an earlier day gave 1293 s on
-2 cores for a run with the same flow (`ulvbootlabs build` 309 s then, 555 s in this run). The stages of this run:
+packages already installed, no other job on the machine): **39 min 0 s** wall (2339 s), 772 passed, none
+skipped. This machine's speed varies from day to day: an earlier day gave 1293 s on 2 cores for a run with a
+shorter characterization (`ulvbootlabs build` 309 s then, 493 s in this run). The stages of this run:
 `ulvbootlabs build` (28 cells with the static-state check at six cases and the drivers' energy step, abutment array
-twice merged, kit XOR) 555 s; `ulvbootlabs views`: the 56 characterizations 259 s, then the independent bench
-594 s: on the Liberty (164 runs) 222 s, on the drivers' reports (160 ladder runs) 177 s and their 8 static holds
-11 s, the README's sign-off figures (14 runs) 12 s, the boost depth (4 drivers) 25 s and on the junction report (98
-runs and the limit) 147 s; the tests 687 s (the grader's reference, stub and planted-fault grades are most of it);
-the set-up (venvs), the junction check, the block and the map the rest.
+twice merged, kit XOR) 493 s; `ulvbootlabs views`: the 56 characterizations (both input histories) 312 s, then the
+independent bench 787 s: on the Liberty (164 runs, both histories) 447 s, on the drivers' reports (160 ladder runs)
+148 s and their 8 static holds 7 s, the README's sign-off figures (14 runs) 11 s, the boost depth (4 drivers) 20 s
+and on the junction report (98 runs and the limit) 154 s; the tests 569 s (the grader's reference, stub and
+planted-fault grades are most of it); the set-up (venvs), the junction check, the block and the map the rest.
 `.ci/run` fails a run past the statement's 60 minutes (`ulvbootlabs ci-time`).
 
 ## Tests (`make test`)
@@ -537,7 +537,9 @@ netlists netgen-equal, and planted faults that must fail: an li1 spacing cut bel
 without taps (LU.2), the only contact of a node removed (LVS), an inner node cut (post-extraction function),
 wrong stated tie level and decap value, a kit cell XORed against itself; views: committed LEF/Liberty/Verilog equal
 the regenerated ones, every LEF pin lies on its layout shape (a pin moved off its shape is caught), one arc per
-cell re-simulates within 10 % of its Liberty table (a halved delay is caught), OpenSTA reads every Liberty
+cell re-simulates within 10 % of its Liberty table (a halved delay is caught), every driver re-simulated after
+the Liberty's two input histories and two holds between them stays within 10 % of its entries (a Liberty of one
+history is caught), OpenSTA reads every Liberty
 without warnings and times a path through every cell (a library missing a cell is caught); the junction check
 catches a node kicked 0.9 V below ground, and `make all` / `make test` fail if a driver's node is past the limit. A high-Vt gate `H` drawn in the n region is a stick error. The grader (`tests/test_grader.py`): every lab's
 reference scores full marks (both builds) but the lab 3/4 depth, whose every lost item is a row of `unmet.toml`
