@@ -227,5 +227,9 @@ def test_c_hold_history_every_covered_hold_within_the_table(cell, build, corner,
     assert uncovered({**table, e: edge * 0.999}, sims) != []
     for k in (2.0, 0.5):  # the agreement with the larger history catches a factor of 2 either way
         assert disagrees({**table, e: table[e] * k}, largest) != []
-    assert disagrees({**table, e: min(long[e], short[e]) * (1 - TOL[e])}, largest) != [] or \
-        abs(long[e] / short[e] - 1) <= 2 * TOL[e]  # the smaller history for the larger, where they differ
+    # the smaller history for the larger, on the entry where the two differ most: caught wherever they differ by
+    # more than twice the tolerance, which the case's ss row must
+    e = max(TIMING, key=lambda x: 1 - min(long[x], short[x]) / largest[x])
+    gap = 1 - min(long[e], short[e]) / largest[e]
+    if gap > 2 * TOL[e] or (cell, build, corner) == ("boot_conv", "sleep-lean", "ss"):
+        assert disagrees({**table, e: min(long[e], short[e])}, largest) != [], (e, gap)
