@@ -164,12 +164,16 @@ HOLD_CELLS = list(HOLD_ROWS) + [(c, b, k) for c in ("boot_conv", "boot_ee") for 
 COVER = 0.10  # the statement's re-simulation tolerance: no hold the Liberty covers may exceed an entry by more
 
 
-def _liberty_point(build: str, corner: str, cell: str) -> dict[str, float]:
-    """The committed Liberty's four timing entries of the cell at HOLD_POINT (s), read with the bench's reader."""
+def _liberty_point(build: str, corner: str, cell: str) -> tuple[dict[str, float], float, float]:
+    """The committed Liberty's four timing entries of the cell at HOLD_POINT (s), read with the bench's reader, and
+    the point's slew (s) and load (F)."""
     lib = lp.load(runs.lib_path(ROOT / "views", build, corner))
     tm = lp.timing(lp.pins(lib.cells()[f"{BUILDS[build]['lib']}__{cell}"])["Y"])
     i, j = HOLD_POINT
-    return {e: lp.table(tm.first(e), lib.templates).values[i][j] * lib.time for e in TIMING}
+    tabs = {e: lp.table(tm.first(e), lib.templates) for e in TIMING}
+    axes = tabs["cell_rise"]
+    return ({e: t.values[i][j] * lib.time for e, t in tabs.items()}, axes.index_1[i] * lib.time,
+            axes.index_2[j] * lib.cap)
 
 
 def uncovered(table: dict[str, float], sims: dict[str, dict[str, float]]) -> list[str]:
@@ -184,15 +188,12 @@ def disagrees(table: dict[str, float], largest: dict[str, float]) -> list[str]:
             if abs(table[e] / largest[e] - 1) > TOL[e]]
 
 
-def _hold_sims(cell: str, build: str, corner: str, folder) -> dict[str, dict[str, float]]:
-    """The cell at HOLD_POINT on the bench: the Liberty's two histories in one run, two holds between them in
+def _hold_sims(cell: str, build: str, corner: str, slew: float, load: float, folder) -> dict[str, dict[str, float]]:
+    """The cell at one table point on the bench: the Liberty's two histories in one run, two holds between them in
     another (a third and two thirds of the way on a log scale); keyed by the holds."""
     name = f"{BUILDS[build]['lib']}__{cell}"
     w, lng = LIB_WINDOW[(build, corner)], LIB_HOLD[(build, corner)]
     m1, m2 = (w * (lng / w) ** (k / 3) for k in (1, 2))
-    lib = lp.load(runs.lib_path(ROOT / "views", build, corner))
-    tab = lp.table(lp.timing(lp.pins(lib.cells()[name])["Y"]).first("cell_rise"), lib.templates)
-    slew, load = tab.index_1[HOLD_POINT[0]] * lib.time, tab.index_2[HOLD_POINT[1]] * lib.cap
     d = runs.dut(runs.EXT / f"{name}.pex.spice", name, folder)
     out = {}
     for holds in ((lng, lng, w, w), (m1, m1, m2, m2)):
@@ -206,8 +207,8 @@ def _hold_sims(cell: str, build: str, corner: str, folder) -> dict[str, dict[str
 def test_c_hold_history_every_covered_hold_within_the_table(cell, build, corner, tmp_path):
     text = case("c-hold-history").joinpath("README.md").read_text()
     assert "1 s at tt, 1000 s at ss" in text and "within 10 %" in text  # the verdict this test requires
-    table = _liberty_point(build, corner, cell)
-    sims = _hold_sims(cell, build, corner, tmp_path)
+    table, slew, load = _liberty_point(build, corner, cell)
+    sims = _hold_sims(cell, build, corner, slew, load, tmp_path)
     w, lng = LIB_WINDOW[(build, corner)], LIB_HOLD[(build, corner)]
     long, short = sims[f"{lng:.4g} s"], sims[f"{w:.4g} s"]
     largest = {e: max(long[e], short[e]) for e in TIMING}

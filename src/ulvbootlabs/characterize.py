@@ -28,8 +28,8 @@ Time steps come from the edge, not from the hold: a dummy source carries a break
 points per decade, geometric from SCALE/100 after each edge start to the end of its window, TAIL_PER_DECADE from
 there to the next edge (ngspice puts a time point on every corner and keeps its step under the distance to the
 next), so every edge is resolved on its own time scale (TOOLCHAIN-NOTES section 9), and the input carries
-RAMP_POINTS corners along each ramp, so an output edge inside a slow input's ramp is resolved on the ramp's scale; `tests/test_characterize.py` halves the spacing
-and finds the same table.
+RAMP_POINTS corners along each ramp, so an output edge inside a slow input's ramp is resolved on the ramp's scale;
+`tests/test_characterize.py` halves the spacing and finds the same table.
 """
 from __future__ import annotations
 
