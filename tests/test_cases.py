@@ -15,6 +15,10 @@ the verdict its README requires. A case that still fails its required verdict is
   and after two holds between them; no delay or transition may exceed its committed Liberty entry by more than
   10 %, and each entry is the larger history within the bench's tolerance. The case's ss row (sleep-lean boot_conv
   rising after 1000 s holds) and its tt rows run here, in CI.
+- c-lvs-ports: Magic's extraction of the fast inv_4 against its Hdl21 schematic and five damaged copies; the
+  project's LVS verdict (verify.lvs.lvs, the one sign-off, grader and block use) must give each the verdict of the
+  case's table, read from its README: W +0.5 % matches; W or L +1.02 % (past the kit setup's 1 % tolerance), two
+  ports exchanged in the .SUBCKT line and the names A and Y exchanged do not.
 """
 import json
 import re
@@ -234,3 +238,31 @@ def test_c_hold_history_every_covered_hold_within_the_table(cell, build, corner,
     gap = 1 - min(long[e], short[e]) / largest[e]
     if gap > 2 * TOL[e] or (cell, build, corner) == ("boot_conv", "sleep-lean", "ss"):
         assert disagrees({**table, e: min(long[e], short[e])}, largest) != [], (e, gap)
+
+
+# ------------------------------------------------------------------------------------------------ c-lvs-ports
+def _lvs_rows(folder) -> dict[str, bool]:
+    """The case's table: schematic file -> required verdict (True: match)."""
+    rows = {}
+    for line in (folder / "README.md").read_text().splitlines():
+        cols = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cols) == 3 and cols[0].endswith(".spice"):
+            assert cols[2] in ("match", "no match"), line
+            rows[cols[0]] = cols[2] == "match"
+    return rows
+
+
+def test_c_lvs_ports_each_schematic_gets_its_required_verdict(tmp_path):
+    from ulvbootlabs.verify.lvs import lvs
+    folder = case("c-lvs-ports")
+    rows = _lvs_rows(folder)
+    assert set(rows) == {p.name for p in folder.glob("schematic_*.spice")} and len(rows) == 6, rows
+    assert sum(rows.values()) == 2, rows  # clean and W +0.5 %: the rest must fail
+    got = {}
+    for name, want in rows.items():
+        work = tmp_path / name
+        work.mkdir()
+        got[name] = lvs(folder / "layout_inv_4_fast.spice", folder / name, "ulvb_fast__inv_4", work)
+    wrong = {n: r.why for n, r in got.items() if r.match != rows[n]}
+    assert not wrong, wrong
+    assert "port order" in got["schematic_ports_swapped.spice"].why

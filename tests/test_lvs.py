@@ -1,6 +1,7 @@
 """LVS (issue 13): a layout with no devices never matches a schematic that has some, and a cell without devices
 (fill, tap) matches only if its extraction has none either and the pins agree. Device counts and pins are read from
 the two netlists; netgen's report alone says "Cell pin lists are equivalent" in every one of these cases."""
+import re
 import shutil
 from pathlib import Path
 
@@ -25,7 +26,8 @@ def with_stick(tmp_path: Path, name: str, case: str) -> cells.Cell:
 
 
 def judged(report: str, cell: str, layout: Path, schematic: Path) -> lvs.LvsResult:
-    return lvs.verdict(NETGEN / report, NETGEN / "none.log", cell, lvs.count(layout, cell), lvs.count(schematic, cell))
+    return lvs.verdict(NETGEN / report, NETGEN / "none.log", cell, lvs.count(layout, cell),
+                       lvs.count(schematic, cell), ports=lvs.declared_ports(cell))
 
 
 def spice(tmp_path: Path, name: str, text: str) -> Path:
@@ -92,7 +94,8 @@ def test_no_devices_on_either_side_with_differing_pins_fails():
     assert not r.match and "pins differ" in r.why and "VNB" in r.why
     # the same report with pins that agree in the netlists: netgen's "(no matching pin)" still fails it
     pins = lvs.count(NETGEN / "fill_4.sch.spice", FILL)
-    assert not lvs.verdict(NETGEN / "fill_4_no_vnb.out", NETGEN / "none.log", FILL, pins, pins).match
+    assert not lvs.verdict(NETGEN / "fill_4_no_vnb.out", NETGEN / "none.log", FILL, pins, pins,
+                            ports=pins.pins).match
 
 
 def test_devices_on_both_sides_keep_the_netgen_rule(tmp_path):
@@ -100,8 +103,8 @@ def test_devices_on_both_sides_keep_the_netgen_rule(tmp_path):
     bad = tmp_path / "prop.out"
     bad.write_text((NETGEN / "inv_4_clean.out").read_text() + "\nProperty errors were found.\n")
     lay, sch = lvs.count(NETGEN / "inv_4.lay.spice", INV), lvs.count(NETGEN / "inv_4.sch.spice", INV)
-    assert not lvs.verdict(bad, NETGEN / "none.log", INV, lay, sch).match
-    assert not lvs.verdict(tmp_path / "missing.out", NETGEN / "none.log", INV, lay, sch).match
+    assert not lvs.verdict(bad, NETGEN / "none.log", INV, lay, sch, ports=sch.pins).match
+    assert not lvs.verdict(tmp_path / "missing.out", NETGEN / "none.log", INV, lay, sch, ports=sch.pins).match
 
 
 def test_count_follows_hierarchy_continuations_and_verilog(tmp_path):
@@ -124,5 +127,105 @@ def test_unusable_netlist_is_a_message(tmp_path):
     for c in (lvs.count(tmp_path / "none.spice", FILL), lvs.count(garbage, FILL)):
         assert c.devices is None and c.error
     r = lvs.verdict(NETGEN / "fill_4_clean.out", NETGEN / "none.log", FILL, lvs.count(garbage, FILL),
-                    lvs.count(NETGEN / "fill_4.sch.spice", FILL))
+                    lvs.count(NETGEN / "fill_4.sch.spice", FILL), ports=lvs.declared_ports(FILL))
     assert not r.match and "layout netlist not usable" in r.why and FILL in r.why
+
+
+# ------------------------------------------------------------------------------------------ damage LVS alone catches
+# The kit's netgen setup compares W and L with a 1 % tolerance (sky130A_setup.tcl: tolerance {l 0.01} {w 0.01});
+# netgen pairs the top-level pins by name, so the order of the schematic's .SUBCKT line is the verdict's own check.
+INSIDE, PAST = 0.0098, 0.0102
+DAMAGED = [("inv_4", "fast"), ("boot_ee", "sleep-lean")]
+
+
+@pytest.fixture(scope="module", params=DAMAGED, ids=[f"{c}-{b}" for c, b in DAMAGED])
+def built(request, tmp_path_factory):
+    """One cell drawn, extracted and checked (LVS only) in a folder of its own: (cell, name, layout, schematic)."""
+    name, build = request.param
+    base = tmp_path_factory.mktemp(f"lvs_{name}_{build}")
+    cell = cells.load(cells.CELLS / name)
+    r = flow.signoff(cell, build, None, base=base, steps=("lvs",))
+    assert r.steps["lvs"][0], r.steps
+    d = flow.dirs(base)
+    return cell, r.name, d["ext"] / f"{r.name}.lvs.spice", d["netlist"] / f"{r.name}.spice"
+
+
+def scaled(text: str, key: str, factor: float) -> str:
+    """The schematic with the first device's w or l (after the .SUBCKT line) multiplied by factor."""
+    start = text.lower().index(".subckt")
+    m = re.compile(rf"(?<=\s){key}='?([0-9.eE+-]+)'?").search(text, start)
+    assert m, f"no {key}= after the .SUBCKT line"
+    return text[:m.start()] + f"{key}='{float(m.group(1)) * factor:.6g}'" + text[m.end():]
+
+
+def reordered(text: str, first: str, second: str) -> str:
+    """The schematic with two ports exchanged in its .SUBCKT line (continuation lines included), body unchanged."""
+    lines = text.splitlines()
+    i = next(k for k, line in enumerate(lines) if line.lower().startswith(".subckt"))
+    j = i + 1
+    while j < len(lines) and lines[j].startswith("+"):
+        j += 1
+    head = " ".join(lines[i:j]).replace("+", " ").split()
+    a, b = head.index(first), head.index(second)
+    head[a], head[b] = head[b], head[a]
+    return "\n".join(lines[:i] + [" ".join(head)] + lines[j:]) + "\n"
+
+
+def judge(built, tmp_path, label: str, text: str) -> lvs.LvsResult:
+    cell, name, layout, _ = built
+    sch = tmp_path / f"{label}.spice"
+    sch.write_text(text)
+    work = tmp_path / label
+    work.mkdir()
+    return lvs.lvs(layout, sch, name, work)
+
+
+@pytest.mark.parametrize("key", ["w", "l"])
+@pytest.mark.parametrize("sign", [+1, -1], ids=["high", "low"])
+def test_w_and_l_just_inside_the_tolerance_match_and_just_past_fail(built, tmp_path, key, sign):
+    clean = built[3].read_text()
+    inside = judge(built, tmp_path, "inside", scaled(clean, key, 1 + sign * INSIDE))
+    past = judge(built, tmp_path, "past", scaled(clean, key, 1 + sign * PAST))
+    assert inside.match, inside.why
+    assert not past.match and "property errors" in past.why, past.why
+
+
+@pytest.mark.parametrize("pair", [(0, 1), ("VPWR", "VGND")], ids=["first-two", "supplies"])
+def test_two_ports_exchanged_in_the_subckt_line_fail(built, tmp_path, pair):
+    cell, name, _, sch = built
+    first, second = (cell.ports[k] for k in pair) if isinstance(pair[0], int) else pair
+    r = judge(built, tmp_path, "swapped", reordered(sch.read_text(), first, second))
+    assert not r.match and "port order" in r.why and name in r.why, r.why
+    want = " ".join(cell.ports)
+    assert want in r.why and want.startswith(" ".join(cell.inputs + cell.outputs)), r.why
+
+
+def test_the_port_order_is_the_cells_inputs_outputs_then_supplies():
+    """The order stated in the README for the cells the case names, read back from the library."""
+    assert lvs.declared_ports("ulvb_fast__inv_4") == ["A", "Y", "VPWR", "VGND", "VPB", "VNB"]
+    assert lvs.declared_ports("ulvb_lean__boot_ee") == ["A", "Y", "VPWR", "VGND"]
+    assert lvs.declared_ports("ulvb_lean__tie_lo") == ["LO", "VPWR", "VGND", "VPB", "VNB"]
+    assert lvs.declared_ports("ulvb_fast__nocell") is None and lvs.declared_ports("inv_4") is None
+
+
+def test_a_cell_with_no_port_order_is_no_match(built, tmp_path):
+    _, name, layout, sch = built
+    r = lvs.lvs(layout, sch, "ulvb_nolib__inv_4", tmp_path)
+    assert not r.match and "no port order" in r.why
+
+
+def test_a_schematic_writer_that_exchanges_two_ports_fails_signoff_lvs(built, tmp_path, monkeypatch):
+    """The whole sign-off with a writer that exchanges the first two ports of the .SUBCKT line: LVS fails."""
+    cell, name, _, _ = built
+    build = "fast" if name.startswith("ulvb_fast") else "sleep-lean"
+    real = flow.netlist.write
+
+    def swapping(c, b, path, which=None):
+        out = real(c, b, path, which)
+        path.write_text(reordered(path.read_text(), c.ports[0], c.ports[1]))
+        return out
+
+    monkeypatch.setattr(flow.netlist, "write", swapping)
+    r = flow.signoff(cell, build, None, base=tmp_path / "build", steps=("lvs",))
+    ok, why = r.steps["lvs"]
+    assert not ok and "port order" in why, r.steps

@@ -118,7 +118,7 @@ def _extract_lvs_sim(res: Result, cell: Cell, build: str, d: dict[str, Path], wo
         res.set("lvs", False, "Magic wrote no extracted netlist")
         return
     if "lvs" in steps:
-        lv = lvs.lvs(lvs_sp, d["netlist"] / f"{name}.spice", name, work)
+        lv = lvs.lvs(lvs_sp, d["netlist"] / f"{name}.spice", name, work, ports=cell.ports)
         res.set("lvs", lv.match, lv.summary())
     net = rc_sp if rc_sp.exists() else pex_sp
     if "sim" in steps:

@@ -88,8 +88,10 @@ def run_lvs(layout: Path, verilog: Path, cells: list[Path], top: str, work: Path
     script.write_text("\n".join(tcl) + "\n")
     log = work / f"lvs_{top}.log"
     run(["netgen", "-batch", "source", str(script.resolve())], work, log)
-    # device counts from the netlists themselves: the extraction (hierarchical) and the Verilog over the cells
-    return lvs.verdict(out, log, top, lvs.count(layout, top), lvs.count(list(cells) + [verilog], top))
+    # device counts from the netlists themselves: the extraction (hierarchical) and the Verilog over the cells; no
+    # port order: the block's schematic is Verilog, whose instances connect to the cells by pin name (each cell's
+    # schematic order was checked at its own sign-off), and the routed netlist's port order is OpenROAD's
+    return lvs.verdict(out, log, top, lvs.count(layout, top), lvs.count(list(cells) + [verilog], top), ports=None)
 
 
 def check_lvs(sp: Spec, pf: Platform, gds: Path, verilog: Path, work: Path) -> Stage:

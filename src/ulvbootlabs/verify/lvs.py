@@ -3,7 +3,14 @@
 Whether each side has devices is read from the two netlists themselves (`count`), not from netgen's wording: netgen
 reports a cell without devices as "has no elements ... Not checked" and calls its pin lists "equivalent" even when
 a pin is missing on one side, so a layout with no devices at all must never be taken for a match of a schematic
-that has some (issue 13)."""
+that has some.
+
+netgen pairs the top-level pins of the two netlists by name, so it calls a schematic whose .SUBCKT line lists two
+ports exchanged "equivalent" (the body still names the right nets). Everything that calls the schematic by position
+(a SPICE bench, a user's netlist) would then connect the input to the output. For a cell, the verdict therefore also
+compares the schematic's .SUBCKT order with the cell's own order (`declared_ports`: inputs, outputs, then the power
+pins, as its cell.toml lists them). The layout's order is Magic's port numbering; nothing calls the extraction by
+position (every bench reads its .subckt line), so only its pin names count, through netgen."""
 from __future__ import annotations
 
 import re
@@ -11,7 +18,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Sequence
 
-from ..tech import NETGEN_SETUP
+from ..cells import CELLS, CellError, load
+from ..tech import BUILDS, NETGEN_SETUP
 from .tools import run
 
 DEVICE_LETTERS = frozenset("MCRDQ")  # SPICE primitives counted as devices; X is followed (or is a model call)
@@ -143,18 +151,52 @@ def count(netlists: Path | Sequence[Path], cell: str) -> Count:
 
 
 # ------------------------------------------------------------------------------------------ netgen and verdict
-def lvs(layout_spice: Path, schematic_spice: Path, cell: str, workdir: Path) -> LvsResult:
+def declared_ports(cell: str) -> list[str] | None:
+    """The port order of library cell `cell` (<lib>__<name> of a build): inputs, outputs, then the power pins, as
+    cells/<name>/cell.toml lists them (cells.Cell.ports). None when `cell` names no cell of the library."""
+    lib, _, name = cell.partition("__")
+    if lib in {b["lib"] for b in BUILDS.values()} and name and (CELLS / name / "cell.toml").is_file():
+        try:
+            return load(CELLS / name).ports
+        except CellError:
+            return None
+    return None
+
+
+def lvs(layout_spice: Path, schematic_spice: Path, cell: str, workdir: Path,
+        ports: Sequence[str] | None = None) -> LvsResult:
+    """netgen on the two netlists, then `verdict`. `ports`: the order the schematic's .SUBCKT line must give (a
+    submission's cell passes its part's); by default the library's order of `cell`. A cell with neither is no
+    match: its schematic's order could not be checked."""
+    want = list(ports) if ports is not None else declared_ports(cell)
+    if want is None:
+        return LvsResult(False, f"{cell}: not a cell of the library and no port order given, so the order of the "
+                                f"schematic's .SUBCKT line cannot be checked")
     out = (workdir / f"lvs_{cell}.out").resolve()
     if out.exists():
         out.unlink()
     run(["netgen", "-batch", "lvs", f"{layout_spice.resolve()} {cell}", f"{schematic_spice.resolve()} {cell}",
          str(NETGEN_SETUP), str(out)], workdir, workdir / f"lvs_{cell}.log")
-    return verdict(out, workdir / f"lvs_{cell}.log", cell, count(layout_spice, cell), count(schematic_spice, cell))
+    return verdict(out, workdir / f"lvs_{cell}.log", cell, count(layout_spice, cell), count(schematic_spice, cell),
+                   ports=want)
 
 
-def verdict(out: Path, log: Path, cell: str, layout: Count, schematic: Count) -> LvsResult:
-    """The LVS verdict from netgen's report and the device counts of the two netlists:
-    - a side that cannot be read, or devices on one side only: no match (the message names the cell and counts);
+def verdict(out: Path, log: Path, cell: str, layout: Count, schematic: Count, *,
+            ports: Sequence[str] | None) -> LvsResult:
+    """The LVS verdict from netgen's report and the device counts of the two netlists (`_netgen_verdict`); then, when
+    that is a match and `ports` is given (a cell), the schematic's .SUBCKT line must list exactly these ports in this
+    order (names compared without case, as SPICE does). `ports` is None only where the schematic connects by name
+    (the block's Verilog)."""
+    r = _netgen_verdict(out, log, cell, layout, schematic)
+    if r.match and ports is not None and [p.lower() for p in schematic.pins] != [p.lower() for p in ports]:
+        return LvsResult(False, f"{cell}: port order: the schematic's .SUBCKT line gives "
+                                f"{' '.join(schematic.pins) or 'no ports'}, the cell's order is {' '.join(ports)} "
+                                f"(netgen pairs pins by name; a call by position would not)")
+    return r
+
+
+def _netgen_verdict(out: Path, log: Path, cell: str, layout: Count, schematic: Count) -> LvsResult:
+    """- a side that cannot be read, or devices on one side only: no match (the message names the cell and counts);
     - no devices on either side (fill, tap): a match only if both netlists have the same pins and netgen found
       the pin lists equivalent with no pin left unmatched;
     - devices on both sides: "Circuits match uniquely." with no property errors and no pin mismatch."""

@@ -129,7 +129,14 @@ a bootstrapped driver's boosted nodes are dynamic and are set by the edge before
    (pass = "match uniquely" and no property errors). Whether each side has devices is read from the two netlists
    (`verify/lvs.count`), not from netgen's wording: a layout with no devices never matches a schematic that has
    some (netgen calls such a cell "Not checked"), and a cell with no devices (fill, tap) matches only when the
-   extraction has none either and the pins agree. The same verdict serves the grader and the block.
+   extraction has none either and the pins agree. netgen pairs the top-level pins by name, so a schematic whose
+   `.SUBCKT` line lists two ports exchanged would pass it; the verdict also requires the schematic's `.SUBCKT` line
+   to give the cell's port order: inputs, outputs, then the power pins, as `cell.toml` lists them (inv_4:
+   `A Y VPWR VGND VPB VNB`; the self-tapped drivers: `A Y VPWR VGND`). The extraction's order is Magic's port
+   numbering (inv_4: `VGND VPWR VPB VNB A Y`); every bench here connects an extraction by the names on its
+   `.subckt` line, so only its pin names are compared (by netgen). W and L are compared with the kit setup's 1 %
+   tolerance. The same verdict serves the grader (with the lab part's order) and the block, whose schematic is
+   Verilog connected by pin name, so there no order is compared.
 5. ngspice on the R+C extraction at tt and ss: every input vector and both edges against the cell's function
    (the function in `cell.toml`); tie cells' DC level; the decap's capacitance; fill and tap supply current.
 6. The static state of every cell with a function (below).
@@ -578,7 +585,12 @@ between C V^2 and 1.5 C V^2 of the ladder (on the edge that charges it), and the
 MP2 stack at L 0.38: more than 5x). Netlists: the drivers' device counts and the keepers' and stack's nets. LVS
 (`tests/test_lvs.py`): inv_4 with only its pin straps (`tests/cases/inv_4_pins_only.stick`) fails LVS in sign-off
 (both builds) and gets 0 LVS points in the grader; fill_4 with a stray transistor fails; verdicts on captured
-netgen reports (`tests/fixtures/netgen/`). The list (`tests/test_unmet.py`): the run's checks agree with
+netgen reports (`tests/fixtures/netgen/`); on the fast inv_4 and the sleep-lean boot_ee, drawn and extracted in the
+test, the first device's W or L 0.98 % above or below the schematic's matches and 1.02 % above or below fails
+(property errors), two ports exchanged in the schematic's `.SUBCKT` line (the first two, or VPWR and VGND) fail
+on the port order, and so does the whole sign-off with a schematic writer that exchanges the first two ports.
+`tests/test_cases.py` runs the six schematics of the case c-lvs-ports against their extraction with the verdicts
+the case requires. The list (`tests/test_unmet.py`): the run's checks agree with
 `unmet.toml`, and an unlisted failure, a row that passes, a row whose check is gone and a broken list file (naming
 its row) are caught; `make release` refuses a planted list with a row (`tests/cases/unmet_one_row.toml`). The map
 (`tests/test_brief.py`): every item of the statement has a row and every row names an item or a house rule; eight
