@@ -140,14 +140,15 @@ DAMAGED = [("inv_4", "fast"), ("boot_ee", "sleep-lean")]
 
 @pytest.fixture(scope="module", params=DAMAGED, ids=[f"{c}-{b}" for c, b in DAMAGED])
 def built(request, tmp_path_factory):
-    """One cell drawn, extracted and checked (LVS only) in a folder of its own: (cell, name, layout, schematic)."""
+    """One cell drawn, extracted and checked (LVS only) in a folder of its own:
+    (cell, build, name, layout, schematic)."""
     name, build = request.param
     base = tmp_path_factory.mktemp(f"lvs_{name}_{build}")
     cell = cells.load(cells.CELLS / name)
     r = flow.signoff(cell, build, None, base=base, steps=("lvs",))
     assert r.steps["lvs"][0], r.steps
     d = flow.dirs(base)
-    return cell, r.name, d["ext"] / f"{r.name}.lvs.spice", d["netlist"] / f"{r.name}.spice"
+    return cell, build, r.name, d["ext"] / f"{r.name}.lvs.spice", d["netlist"] / f"{r.name}.spice"
 
 
 def scaled(text: str, key: str, factor: float) -> str:
@@ -172,7 +173,7 @@ def reordered(text: str, first: str, second: str) -> str:
 
 
 def judge(built, tmp_path, label: str, text: str) -> lvs.LvsResult:
-    cell, name, layout, _ = built
+    _, _, name, layout, _ = built
     sch = tmp_path / f"{label}.spice"
     sch.write_text(text)
     work = tmp_path / label
@@ -183,17 +184,17 @@ def judge(built, tmp_path, label: str, text: str) -> lvs.LvsResult:
 @pytest.mark.parametrize("key", ["w", "l"])
 @pytest.mark.parametrize("sign", [+1, -1], ids=["high", "low"])
 def test_w_and_l_just_inside_the_tolerance_match_and_just_past_fail(built, tmp_path, key, sign):
-    clean = built[3].read_text()
+    clean = built[4].read_text()
     inside = judge(built, tmp_path, "inside", scaled(clean, key, 1 + sign * INSIDE))
     past = judge(built, tmp_path, "past", scaled(clean, key, 1 + sign * PAST))
     assert inside.match, inside.why
     assert not past.match and "property errors" in past.why, past.why
 
 
-@pytest.mark.parametrize("pair", [(0, 1), ("VPWR", "VGND")], ids=["first-two", "supplies"])
+@pytest.mark.parametrize("pair", ["first-two", "supplies"])
 def test_two_ports_exchanged_in_the_subckt_line_fail(built, tmp_path, pair):
-    cell, name, _, sch = built
-    first, second = (cell.ports[k] for k in pair) if isinstance(pair[0], int) else pair
+    cell, _, name, _, sch = built
+    first, second = cell.ports[:2] if pair == "first-two" else ("VPWR", "VGND")
     r = judge(built, tmp_path, "swapped", reordered(sch.read_text(), first, second))
     assert not r.match and "port order" in r.why and name in r.why, r.why
     want = " ".join(cell.ports)
@@ -209,15 +210,14 @@ def test_the_port_order_is_the_cells_inputs_outputs_then_supplies():
 
 
 def test_a_cell_with_no_port_order_is_no_match(built, tmp_path):
-    _, name, layout, sch = built
+    _, _, _, layout, sch = built
     r = lvs.lvs(layout, sch, "ulvb_nolib__inv_4", tmp_path)
     assert not r.match and "no port order" in r.why
 
 
 def test_a_schematic_writer_that_exchanges_two_ports_fails_signoff_lvs(built, tmp_path, monkeypatch):
     """The whole sign-off with a writer that exchanges the first two ports of the .SUBCKT line: LVS fails."""
-    cell, name, _, _ = built
-    build = "fast" if name.startswith("ulvb_fast") else "sleep-lean"
+    cell, build, _, _, _ = built
     real = flow.netlist.write
 
     def swapping(c, b, path, which=None):
