@@ -19,6 +19,10 @@ the verdict its README requires. A case that still fails its required verdict is
   project's LVS verdict (verify.lvs.lvs, the one sign-off, grader and block use) must give each the verdict of the
   case's table, read from its README: W +0.5 % matches; W or L +1.02 % (past the kit setup's 1 % tolerance), two
   ports exchanged in the .SUBCKT line and the names A and Y exchanged do not.
+- c-liberty-column: the fast tt Liberty with load index 1 simulated at 2.5 fF under its 5 fF heading. The project's
+  comparison with the independent bench (`python -m ulvbootlabs.libcheck --report-only`, every row and column of
+  every table) must fail on it, naming cell, table and point, and only at load index 1; the case's three figures
+  of the fast inv_4 are simulated on the bench here, and must be the case's bench figures within 1 %.
 """
 import json
 import re
@@ -29,6 +33,7 @@ import sys
 import pytest
 
 from ulvbootlabs import ROOT, unmet
+from ulvbootlabs.cells import library
 from ulvbootlabs.libcheck import bench, libparse as lp, runs
 from ulvbootlabs.libcheck import boost_depth as D
 from ulvbootlabs.libcheck.compare import TABLES as TIMING
@@ -266,3 +271,134 @@ def test_c_lvs_ports_each_schematic_gets_its_required_verdict(tmp_path):
     wrong = {n: r.why for n, r in got.items() if r.match != rows[n]}
     assert not wrong, wrong
     assert "port order" in got["schematic_ports_swapped.spice"].why
+
+
+# ------------------------------------------------------------------------------------------------ c-liberty-column
+COLUMN_LIB = "ulvb_fast__tt_025C_0v45.column1_at_half_load.lib"
+ARC_CELLS = [c for c in library() if c.inputs and c.outputs]
+US = 1e-6
+
+
+def _column_rows(folder) -> list[tuple[str, int, int, float, float]]:
+    """The case's table: (entry, slew index, load index, this file's value, the case's bench value), in us."""
+    rows = []
+    for line in (folder / "README.md").read_text().splitlines():
+        m = re.match(r"\|\s*(\w+) \((\d), (\d)\)[^|]*\|\s*([\d.]+) us\s*\|\s*([\d.]+) us\s*\|", line)
+        if m:
+            rows.append((m.group(1), int(m.group(2)), int(m.group(3)), float(m.group(4)), float(m.group(5))))
+    return rows
+
+
+def _libcheck(tree, out) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", "ulvbootlabs.libcheck", "--report-only", "--libs", str(tree),
+                           "--out", str(out)], capture_output=True, text=True, cwd=ROOT)
+
+
+def test_c_liberty_column_the_comparison_fails_naming_cell_table_and_point(tmp_path):
+    """The project's comparison (python -m ulvbootlabs.libcheck --report-only, the views stage's, on the saved
+    bench measurements) on the views with the case's fast tt Liberty: exit 1, and every cell with an arc has a row
+    outside tolerance at load index 1, each naming entry, cell, build, corner and point; the committed views pass
+    the same command. (The case's file was written by an earlier characterizer, so rows at other points can fail
+    too; the fault on its own is planted by the test below.)"""
+    folder = case("c-liberty-column")
+    readme = (folder / "README.md").read_text()
+    assert "load index 1 simulated at 2.5 fF" in readme and "fails on this file" in readme  # the verdict
+    tree = tmp_path / "views"
+    shutil.copytree(ROOT / "views", tree)
+    assert _libcheck(tree, tmp_path / "clean.md").returncode == 0, "the committed views fail the comparison"
+    shutil.copyfile(folder / COLUMN_LIB, runs.lib_path(tree, "fast", "tt"))
+    r = _libcheck(tree, tmp_path / "damaged.md")
+    assert r.returncode == 1, r.stdout + r.stderr
+    bad = re.findall(r"^  (\w+) (\w+) (\S+) (\w+) (\d),(\d): Liberty (\S+) bench (\S+) \((.*)\)$", r.stdout, re.M)
+    tables = set(TIMING) | {"rise_power", "fall_power"}
+    assert bad and all(e in tables and (b, k) == ("fast", "tt") for e, _, b, k, *_ in bad), r.stdout
+    column = {c for e, c, b, k, i, j, *_ in bad if j == "1"}
+    assert column == {c.name for c in ARC_CELLS}, sorted(column)
+    inv = [x for x in bad if x[1] == "inv_4" and x[0] == "cell_rise" and x[5] == "1"]
+    assert inv and float(inv[0][6]) < float(inv[0][7]) * (1 - TOL["cell_rise"]), inv  # the column's delay is short
+    print(f"c-liberty-column: {len(bad)} rows outside tolerance; at load index 1 on {', '.join(sorted(column))}")
+
+
+def _splice_column(text: str, cell: str, entry: str, j: int, values: list[str]) -> str:
+    """text with column j of one table of one cell replaced by values (one per row, in the Liberty's unit)."""
+    start = text.index(f"cell ({cell})")
+    end = text.find("\n  cell (", start + 1)
+    m = re.compile(rf"\b{entry}\s*\([^)]*\)\s*\{{[^}}]*?values\s*\(([^)]*)\)", re.S).search(text, start, end)
+    new = iter(values)
+
+    def row(q):
+        vals = [v.strip() for v in q.group(1).split(",")]
+        vals[j] = next(new)
+        return '"' + ", ".join(vals) + '"'
+    body = re.sub(r'"([^"]*)"', row, m.group(1))
+    return text[:m.start(1)] + body + text[m.end(1):]
+
+
+def test_c_liberty_column_the_characterizers_fault_is_caught_on_its_column(tmp_path, monkeypatch):
+    """The case's input made again from today's characterizer: load index 1 simulated at 2.5 fF (the fault the
+    case names, planted in characterize.LOADS) for every cell with an arc at fast tt, its column written into a
+    copy of the committed Liberty under the 5 fF heading. The comparison fails on every cell whose compared point
+    on that column moves by more than twice a tolerance, on load index 1 only; the inv_4 among them."""
+    from ulvbootlabs import characterize as ch
+    from ulvbootlabs.libcheck import compare, limits
+    from ulvbootlabs.views.liberty import ENERGY, TIME, f
+    loads = list(ch.LOADS)
+    monkeypatch.setattr(ch, "LOADS", [c / 2 if k == 1 else c for k, c in enumerate(loads)])
+    good_text = runs.lib_path(ROOT / "views", "fast", "tt").read_text()
+    text = good_text
+    for c in ARC_CELLS:
+        name = c.full_name("fast")
+        t = ch.characterize(c, "fast", "tt", runs.EXT / f"{name}.pex.spice", name, tmp_path / c.name,
+                            points=[(i, 1) for i in range(len(ch.SLEW_BASE))])
+        for e in TIMING:
+            text = _splice_column(text, name, e, 1, [f(r[1] / TIME) for r in t.arcs[e]])
+        for edge in ("rise", "fall"):
+            text = _splice_column(text, name, f"{edge}_power", 1, [f(r[1] / ENERGY) for r in t.energy[edge]])
+    meas = runs.load_saved()
+    good = {(r.entry, r.cell, r.point): r for r in compare.compare(lp.read(good_text), "fast", "tt", meas)}
+    rows = compare.compare(lp.read(text), "fast", "tt", meas)
+    bad = [r for r in rows if not r.ok]
+    assert bad and all(r.point.endswith(",1") for r in bad), [(r.entry, r.cell, r.point) for r in bad]
+    lib = lp.read(text)
+    must = set()
+    for r in rows:
+        g = good[(r.entry, r.cell, r.point)]
+        if r.point.endswith(",1") and isinstance(r.liberty, float) and isinstance(g.liberty, float) and g.liberty:
+            unit = lib.energy if "power" in r.entry else lib.time
+            if abs(r.liberty / g.liberty - 1) > 2 * limits.TOL[r.entry] and \
+                    abs(r.liberty - g.liberty) * unit > 2 * limits.floor(r.entry, LIB_WINDOW[("fast", "tt")]):
+                must.add(r.cell)
+    caught = {r.cell for r in bad}
+    assert "inv_4" in must and must <= caught, (sorted(must), sorted(caught))
+    print(f"planted column: caught on {', '.join(sorted(caught))}; moved past twice a tolerance on "
+          f"{', '.join(sorted(must))}")
+
+
+def test_c_liberty_column_the_bench_gives_the_cells_figures_at_the_case_points(tmp_path):
+    """The case's points of the fast inv_4 at tt, simulated on the independent bench: each figure within 1 % of
+    the case's bench column (an absolute delay a designer signs: 0.3875 us rising into 5 fF after a 9.6 us slew),
+    the committed Liberty within the comparison's tolerance of it, and the case file's value past it."""
+    folder = case("c-liberty-column")
+    rows = _column_rows(folder)
+    assert len(rows) == 3 and {j for _, _, j, _, _ in rows} == {1}, rows
+    name = "ulvb_fast__inv_4"
+    lib = lp.load(runs.lib_path(ROOT / "views", "fast", "tt"))
+    damaged = lp.read((folder / COLUMN_LIB).read_text())
+    tm = lp.timing(lp.pins(lib.cells()[name])["Y"])
+    bad_tm = lp.timing(lp.pins(damaged.cells()[name])["Y"])
+    d = runs.dut(runs.EXT / f"{name}.pex.spice", name, tmp_path)
+    w, lng = LIB_WINDOW[("fast", "tt")], LIB_HOLD[("fast", "tt")]
+    sims = {}
+    for e, i, j, in_file, want in rows:
+        tab = lp.table(tm.first(e), lib.templates)
+        slew, load = tab.index_1[i] * lib.time, tab.index_2[j] * lib.cap
+        assert load == pytest.approx(5e-15), load  # the heading's 5 fF
+        if (i, j) not in sims:
+            sims[(i, j)] = bench.point(d, "tt", slew, load, w, tmp_path / f"p{i}{j}", "p", holds=(lng, lng, w, w))
+        got = sims[(i, j)][e] / US
+        assert got == pytest.approx(want, rel=0.01), (e, i, j, got, want)
+        committed = tab.values[i][j] * lib.time / US
+        assert abs(committed / got - 1) <= TOL[e], (e, i, j, committed, got)
+        file_v = lp.table(bad_tm.first(e), damaged.templates).values[i][j] * damaged.time / US
+        assert file_v == pytest.approx(in_file, rel=1e-3), (e, i, j, file_v, in_file)
+        assert abs(file_v / got - 1) > TOL[e], (e, i, j, file_v, got)

@@ -9,6 +9,7 @@ import pytest
 
 from ulvbootlabs import BUILD, views
 from ulvbootlabs.cells import CELLS, load
+from ulvbootlabs import characterize as characterize_mod
 from ulvbootlabs.characterize import characterize
 from ulvbootlabs.tech import BUILDS, CORNERS
 from ulvbootlabs.views import check, liberty
@@ -36,6 +37,33 @@ def test_halving_the_time_grid_keeps_a_drivers_table(tmp_path):
         for edge in a.energy:
             x, y = a.energy[edge][i][j], b.energy[edge][i][j]
             assert abs(x - y) <= 0.01 * abs(y), (edge, i, j, x, y)
+
+
+def _moved(a, b, pts) -> dict:
+    return {(kind, i, j): a.arcs[kind][i][j] / b.arcs[kind][i][j] - 1 for kind in a.arcs for i, j in pts}
+
+
+def test_halving_the_time_grid_keeps_a_slow_input_into_a_small_load(tmp_path, monkeypatch):
+    """fast buf_8 at ss, slew index 4 (240 us) into 1 and 5 fF: its output edge ends just after the input's ramp,
+    where the geometric grid is as coarse as the edge; twice the breakpoints per decade and along and after each
+    ramp move no delay or transition by 0.5 %. Planted: the grid of ramp corners stopping at the ramp's end (as
+    it did) moves a transition by more than 2 %."""
+    c = load(CELLS / "buf_8")
+    name = c.full_name("fast")
+    net = BUILD / "ext" / f"{name}.pex.spice"
+    pts = [(4, 0), (4, 1)]
+
+    def pair(tag):
+        a = characterize(c, "fast", "ss", net, name, tmp_path / f"{tag}a", points=pts)
+        b = characterize(c, "fast", "ss", net, name, tmp_path / f"{tag}b", points=pts, per_decade=100,
+                         ramp_points=2 * characterize_mod.RAMP_POINTS)
+        return _moved(a, b, pts)
+    moved = pair("now")
+    assert max(abs(v) for v in moved.values()) <= 0.005, moved
+    monkeypatch.setattr(characterize_mod, "AFTER_RAMP", 1)
+    monkeypatch.setattr(characterize_mod, "RAMP_POINTS", 100)
+    old = pair("old")
+    assert max(abs(v) for k, v in old.items() if "transition" in k[0]) > 0.02, old
 
 
 @pytest.mark.parametrize("build,corner", LIBS, ids=[f"{b}-{k}" for b, k in LIBS])

@@ -226,12 +226,152 @@ def test_a_liberty_of_one_input_history_is_caught(meas, texts):
     assert all("boot_" in n for n, _ in drivers), sorted(drivers)  # only the drivers depend on the history
 
 
+# ------------------------------------------------------------------------------ rows and columns of the tables
+def shape(text: str, build: str, cell) -> tuple[int, int]:
+    """(slew indices, load indices) of the cell's compared table (its first output's cell_rise)."""
+    lib = lp.read(text)
+    out = lp.pins(lib.cells()[cell.full_name(build)])[cell.outputs[0]]
+    tab = lp.table(lp.timing(out).first("cell_rise"), lib.templates)
+    return len(tab.index_1), len(tab.index_2)
+
+
+def edit_line(text: str, entry: str, axis: str, k: int, edit) -> str:
+    """text with line k of every `entry` table changed: axis "row" is slew index k (the k-th quoted row of
+    values), "column" load index k (the k-th number of every row); edit(values of the table as a list of rows of
+    strings, k) returns the new values, written back row by row in place."""
+    pat = re.compile(rf"(\b{entry}\s*\([^)]*\)\s*\{{[^}}]*?values\s*\()([^)]*)(\))", re.S)
+
+    def one(m):
+        rows = [[v.strip() for v in r.split(",")] for r in re.findall(r'"([^"]*)"', m.group(2))]
+        new = iter(edit(rows, k))
+        body = re.sub(r'"[^"]*"', lambda _: '"' + ", ".join(next(new)) + '"', m.group(2))
+        return m.group(1) + body + m.group(3)
+    return pat.sub(one, text)
+
+
+def scaled_line(axis: str, f: float):
+    def edit(rows, k):
+        return [[f"{float(v) * f:.6g}" if (i if axis == "row" else j) == k else v for j, v in enumerate(r)]
+                for i, r in enumerate(rows)]
+    return edit
+
+
+def neighbour_line(axis: str):
+    """line k takes the values of line k + 1 (k - 1 for the last): the line simulated at its neighbour's slew or
+    load, as a characterizer that reads one index wrong would write it."""
+    def edit(rows, k):
+        n = len(rows) if axis == "row" else len(rows[0])
+        src = k + 1 if k + 1 < n else k - 1
+        if axis == "row":
+            return [list(rows[src]) if i == k else r for i, r in enumerate(rows)]
+        return [[r[src] if j == k else v for j, v in enumerate(r)] for r in rows]
+    return edit
+
+
+def on_line(point: str, axis: str, k: int) -> bool:
+    i, j = (int(x) for x in point.split(","))
+    return (i if axis == "row" else j) == k
+
+
+@pytest.mark.parametrize("n_slew,n_load", [(6, 5), (5, 6), (3, 3), (8, 4)])
+def test_the_points_cover_every_row_and_column_at_any_shift(n_slew, n_load):
+    """limits.points on any table shape: at every shift each row and each column once at least, the smallest and
+    largest point always; n_load cells with consecutive shifts compare every point."""
+    union = set()
+    for shift in range(3 * n_load):
+        pts = limits.points(n_slew, n_load, shift)
+        assert {i for i, _ in pts} == set(range(n_slew)) and {j for _, j in pts} == set(range(n_load)), (shift, pts)
+        assert {(0, 0), limits.MIDDLE, (n_slew - 1, n_load - 1)} <= set(pts)
+        assert len(pts) <= max(n_slew, n_load) + 3
+        if shift < n_load:
+            union |= set(pts)
+    assert union == {(i, j) for i in range(n_slew) for j in range(n_load)}
+
+
+def test_every_row_and_column_of_every_table_is_compared(meas, texts):
+    """Each cell's tables are compared on every slew index (row) and every load index (column), and the cells of
+    each Liberty together compare every point of the table."""
+    for (b, k), text in texts.items():
+        rows = [r for r in rows_of(text, b, k, meas) if r.entry in TABLES]
+        union = set()
+        for c in ARCS:
+            n_slew, n_load = shape(text, b, c)
+            for e in TABLES:
+                pts = {tuple(int(x) for x in r.point.split(",")) for r in rows if r.cell == c.name and r.entry == e}
+                assert {i for i, _ in pts} == set(range(n_slew)), (c.name, b, k, e, sorted(pts))
+                assert {j for _, j in pts} == set(range(n_load)), (c.name, b, k, e, sorted(pts))
+                union |= pts
+        assert union == {(i, j) for i in range(n_slew) for j in range(n_load)}, (b, k, sorted(union))
+
+
+@pytest.mark.parametrize("axis", ["row", "column"])
+@pytest.mark.parametrize("entry", TABLES)
+def test_each_row_and_column_scaled_is_caught(meas, texts, entry, axis):
+    """Every row and every column of each table type, x2 and x0.5 on its own: caught for every cell, build and
+    corner, on a point of that line and nowhere else."""
+    n_slew, n_load = shape(texts[LIBS[0]], LIBS[0][0], ARCS[0])
+    for line in range(n_slew if axis == "row" else n_load):
+        for f in (2.0, 0.5):
+            missed = []
+            for (b, k), text in texts.items():
+                rows = rows_of(edit_line(text, entry, axis, line, scaled_line(axis, f)), b, k, meas)
+                bad = [r for r in rows if not r.ok]
+                assert all(r.entry == entry and on_line(r.point, axis, line) for r in bad), \
+                    [(r.entry, r.cell, r.point) for r in bad]
+                missed += [f"{c.name} {b} {k}" for c in ARCS if not caught(rows, {entry}, c.name)]
+            assert not missed, f"{entry} {axis} {line} x{f:g} not caught on: {missed}"
+
+
+def _moved(good: compare.Row, bad: compare.Row, lib: lp.Library, phase: float) -> bool:
+    """The fault moved this compared value by more than twice its tolerance and twice its floor."""
+    unit = lib.energy if "power" in good.entry else lib.time
+    return (abs(bad.liberty / good.liberty - 1) > 2 * limits.TOL[good.entry]
+            and abs(bad.liberty - good.liberty) * unit > 2 * limits.floor(good.entry, phase))
+
+
+@pytest.mark.parametrize("axis", ["row", "column"])
+@pytest.mark.parametrize("entry", TABLES)
+def test_a_line_simulated_at_its_neighbours_index_is_caught(meas, texts, entry, axis):
+    """Each row (column) given the values of the next one, as if simulated at the neighbouring slew (load):
+    caught on every cell whose compared point on that line it moves by more than twice the tolerance (a line
+    along which the entry hardly changes, such as the transitions of the two fastest slews, cannot be told from
+    its neighbour), on a point of that line and nowhere else."""
+    n_slew, n_load = shape(texts[LIBS[0]], LIBS[0][0], ARCS[0])
+    applied, seen = [], 0
+    for line in range(n_slew if axis == "row" else n_load):
+        for (b, k), text in texts.items():
+            lib = lp.read(text)
+            good = {(r.cell, r.point): r for r in rows_of(text, b, k, meas) if r.entry == entry}
+            rows = rows_of(edit_line(text, entry, axis, line, neighbour_line(axis)), b, k, meas)
+            bad = [r for r in rows if not r.ok]
+            assert all(r.entry == entry and on_line(r.point, axis, line) for r in bad), \
+                [(r.entry, r.cell, r.point) for r in bad]
+            for r in rows:
+                if r.entry != entry or not on_line(r.point, axis, line):
+                    continue
+                c = next(c for c in ARCS if c.name == r.cell)
+                phase = meas[f"{c.full_name(b)}.{k}"][f"p{r.point[0]}{r.point[2]}"]["phase"]
+                seen += 1
+                if _moved(good[(r.cell, r.point)], r, lib, phase):
+                    applied.append((line, b, k, r.cell, r.point))
+                    assert not r.ok, f"{entry} {axis} {line} in {b} {k}: {r.cell} {r.point} moved and passed"
+    lines = {a[0] for a in applied}
+    if entry in compare.TABLES:  # delays and transitions: every line moves somewhere, so every line is tried
+        assert lines == set(range(n_slew if axis == "row" else n_load)), sorted(lines)
+    assert applied  # internal energy hardly moves along either axis but at its ends
+    print(f"{entry} {axis}: {len(applied)} of {seen} compared points moved past twice the tolerance, all caught")
+
+
 def test_an_untouched_copy_changes_nothing(meas, texts):
     """The fault helpers leave a text alone when asked for a factor of 1, so every catch above is the fault's."""
     for (b, k), text in texts.items():
         assert scale_table(text, "cell_rise", 1.0).count("values") == text.count("values")
         a = [(r.entry, r.ok) for r in rows_of(text, b, k, meas)]
         assert a == [(r.entry, r.ok) for r in rows_of(scale_attr(text, "capacitance", 1.0), b, k, meas)]
+        for axis in ("row", "column"):
+            same = edit_line(text, "cell_rise", axis, 1, scaled_line(axis, 1.0))
+            assert [(r.entry, r.liberty, r.ok) for r in rows_of(same, b, k, meas)] == \
+                [(r.entry, r.liberty, r.ok) for r in rows_of(text, b, k, meas)]
 
 
 # ------------------------------------------------------------------------------------------ the bench itself

@@ -28,8 +28,9 @@ Time steps come from the edge, not from the hold: a dummy source carries a break
 points per decade, geometric from SCALE/100 after each edge start to the end of its window, TAIL_PER_DECADE from
 there to the next edge (ngspice puts a time point on every corner and keeps its step under the distance to the
 next), so every edge is resolved on its own time scale (TOOLCHAIN-NOTES section 9), and the input carries
-RAMP_POINTS corners along each ramp, so an output edge inside a slow input's ramp is resolved on the ramp's scale;
-`tests/test_characterize.py` halves the spacing and finds the same table.
+RAMP_POINTS corners along each ramp and as many again after its end, so an output edge inside or just after a slow
+input's ramp is resolved on the ramp's scale; `tests/test_characterize.py` halves the spacing and finds the same
+table.
 """
 from __future__ import annotations
 
@@ -58,7 +59,13 @@ SCALE = {  # (build, corner) -> time scale (s): about the delay of inv_4 into a 
 MID = (2, 2)  # the table point of the pin capacitance
 LO, HI = 0.1, 0.9
 GRID_PER_DECADE = 50  # breakpoints per decade of time after each edge start
-RAMP_POINTS = 100  # corners along each input ramp: a slow input's output edge lies inside its ramp
+# Corners along each input ramp and on after its end, every ramp / RAMP_POINTS up to AFTER_RAMP ramps from its
+# start: a slow input's output edge lies inside its ramp or just after its end, where the geometric grid's
+# spacing (~5 % of the time since the edge's start) is as long as the output edge itself. With the grid stopping
+# at the ramp's end (100 corners) the transitions a slow input gives a small load came out up to 10 % long
+# (fast buf_8 at ss, slew index 4, found by the independent bench); with these, within 0.4 % of 16x the grid.
+RAMP_POINTS = 200
+AFTER_RAMP = 2
 TAIL_PER_DECADE = 10  # breakpoints per decade over a long hold after its edge's window (50 moved no entry by 0.3 %)
 TMAX_PER_HOLD = 50  # the largest time step: the longest hold / this (400 moved no entry by 0.3 %)
 MEAN_POINTS = 20  # uniform breakpoints over the window's last 10 %, where a state's leakage is read
@@ -139,6 +146,8 @@ def deck(cell: Cell, build: str, corner: str, netlist: Path, name: str, points=N
         starts.append(starts[-1] + x)
     end = starts[-1] + win
     sl = slews(build, corner)
+    if AFTER_RAMP * max(sl) / 0.8 >= win:
+        raise ValueError(f"{AFTER_RAMP} ramps of the slowest slew {max(sl):g} s do not fit the edge window {win:g} s")
     lines = _head(corner, netlist.parent) + [f".include {netlist.resolve()}", f".param slew={sl[0]} cl={LOADS[0]}"]
     lines += _supplies(cell) + [_inst(cell, netlist, name)]
     a, o = cell.inputs[0], cell.outputs[0]
@@ -147,8 +156,8 @@ def deck(cell: Cell, build: str, corner: str, netlist: Path, name: str, points=N
     pwl = [f"0 {v}"]
     for k, t0 in enumerate(starts):
         v0, v1 = (v, 0.0) if k % 2 == 0 else (0.0, v)
-        pwl += [f"{t0:.12g} {v0:g}"] + [f"{{{t0:.12g}+slew/0.8*{m / n:.6g}}} {v0 + (v1 - v0) * m / n:.6g}"
-                                         for m in range(1, n + 1)]
+        pwl += [f"{t0:.12g} {v0:g}"] + [f"{{{t0:.12g}+slew/0.8*{m / n:.6g}}} {v0 + (v1 - v0) * min(m, n) / n:.6g}"
+                                         for m in range(1, AFTER_RAMP * n + 1)]
     pwl.append(f"{end:.12g} 0")
     lines.append(f"V{a} {a} 0 pwl({' '.join(pwl)})")
     lines.append(f"Cl {o} 0 {{cl}}")

@@ -14,7 +14,7 @@ module ulvb_fast__boot_conv (Y, A, VPWR, VGND);
   inout VPWR, VGND;
   assign Y = A;
   specify
-    (A +=> Y) = (0.3975, 0.8742);
+    (A +=> Y) = (0.3975, 0.8741);
   endspecify
 endmodule
 `endcelldefine

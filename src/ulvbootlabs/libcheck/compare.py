@@ -9,7 +9,7 @@ from pathlib import Path
 from ..cells import Cell, library
 from ..tech import BUILDS, CORNERS, VDD
 from . import libparse as lp
-from .limits import LEVEL, MIDDLE, TOL, floor, points
+from .limits import LEVEL, MIDDLE, TOL, floor, points, shift_of
 from .runs import lib_path
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -101,7 +101,7 @@ class Checker:
                                  "no timing tables in the Liberty"))
             return
         shape = lp.table(tm.first("cell_rise"), self.lib.templates)
-        for i, j in points(len(shape.index_1), len(shape.index_2)):
+        for i, j in points(len(shape.index_1), len(shape.index_2), shift_of(self.lib, g.args[0])):
             p = m.get(f"p{i}{j}")
             for entry in TABLES + ENERGIES:
                 grp = (tm if entry in TABLES else pw)

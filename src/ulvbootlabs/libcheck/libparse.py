@@ -145,6 +145,12 @@ class Library:
     def cells(self) -> dict[str, Group]:
         return {c.args[0]: c for c in self.root.find("cell")}
 
+    def timing_cells(self) -> list[str]:
+        """Names of the cells with a timing table (a cell_rise on any pin), sorted."""
+        return sorted(name for name, c in self.cells().items()
+                      if any(timing(p) is not None and timing(p).first("cell_rise") is not None
+                             for p in pins(c).values()))
+
     def default_max_transition(self) -> float | None:
         v = self.root.get("default_max_transition")
         return float(v) if v is not None else None

@@ -14,7 +14,7 @@ from ..cells import Cell
 from ..tech import BUILDS, CORNERS, LIB_HOLD, LIB_WINDOW, PDK, STATIC_HOLD, VDD
 from . import bench, libparse, netlist
 from .deck import Dut
-from .limits import MIDDLE, points
+from .limits import MIDDLE, points, shift_of
 
 OUT = BUILD / "libcheck"
 EXT = BUILD / "ext"
@@ -85,7 +85,7 @@ def cell_jobs(cell: Cell, build: str, corner: str, lib: libparse.Library) -> lis
         return jobs
     pin = libparse.pins(lib.cells()[name])[cell.outputs[0]]
     tab = libparse.table(libparse.timing(pin).first("cell_rise"), lib.templates)
-    for i, j in points(len(tab.index_1), len(tab.index_2)):
+    for i, j in points(len(tab.index_1), len(tab.index_2), shift_of(lib, name)):
         jobs.append(Job(key, f"p{i}{j}", spice, name, corner, ph, tab.index_1[i] * lib.time,
                         (tab.index_2[j] * lib.cap,), longest))
     max_tr = pin.get("max_transition") or lib.root.get("default_max_transition")

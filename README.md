@@ -201,9 +201,9 @@ The table (`reports/drivers.md`):
 | cell, build | delay 1 seg rise / fall (us) | delay 4 seg rise / fall (us) | energy / cycle (fJ) | x inv_16 | with leakage, 500 Hz (fJ) | leakage A=1 / A=0 (pW, steady state) | ss slew rise / fall (us) | static hold tt 0.30 V / ss 0.30 V |
 |---|---|---|---|---|---|---|---|---|
 | boot_conv fast | 0.431 / 0.708 | 0.639 / 0.822 | 76.0 | 1.18 | 98.7 (1.53x) | 4.38 / 17.5 | 126 / 687 | holds / holds |
-| boot_ee fast | 0.494 / 0.488 | 0.731 / 0.645 | 79.3 | 1.23 | 104.5 (1.62x) | 10.5 / 15.0 | 236 / 115 | holds / holds |
+| boot_ee fast | 0.494 / 0.488 | 0.731 / 0.645 | 79.3 | 1.23 | 104.5 (1.62x) | 10.5 / 15.0 | 236 / 114 | holds / holds |
 | boot_conv sleep-lean | 4.17 / 8.15 | 5.85 / 10.3 | 75.7 | 1.18 | 75.7 (1.17x) | 0.0777 / 0.026 | 8.1e4 / 3.7e4 | holds / holds |
-| boot_ee sleep-lean | 4.71 / 11.9 | 6.86 / 14.9 | 76.8 | 1.19 | 76.9 (1.19x) | 0.0794 / 0.052 | 2.0e5 / 3.7e4 | holds / holds |
+| boot_ee sleep-lean | 4.71 / 11.9 | 6.86 / 14.9 | 76.8 | 1.19 | 76.9 (1.19x) | 0.0794 / 0.052 | 1.9e5 / 3.7e4 | holds / holds |
 | sky130_fd_sc_hd__inv_16 (kit) | 3.13 / 0.419 | 10.9 / 1.44 | 64.3 | 1.00 | 64.6 (1.00x) | 0.0795 / 0.233 | - | - |
 
 The library's max_transition at ss is 960 us (fast) and 0.96 s (sleep-lean). inv_16 inverts: its columns are its
@@ -276,8 +276,12 @@ own sorted copy of each netlist, its own decks (supplies and input ramp up toget
 time steps (a geometric breakpoint grid after every edge, then a second pass with 1500 evenly spaced points over
 each measured output edge) and its own measurement (ngspice `wrdata`, interpolated crossings and trapezoid
 integrals in Python). It follows the input histories the Liberty's header names (both in one run, every entry the
-larger). For every cell with an arc, both builds, tt and ss, at the smallest, middle and largest table
-points it measures cell_rise, cell_fall, rise_transition, fall_transition, rise_power and fall_power; pin
+larger). For every cell with an arc, both builds, tt and ss, it measures cell_rise, cell_fall, rise_transition,
+fall_transition, rise_power and fall_power at the smallest, middle and largest table points and along a diagonal
+that crosses every slew index (row) and every load index (column) of the table: 7 to 9 of the 30 points a cell
+(`limits.points`). Each cell of a Liberty has its diagonal at another offset (its rank among the Liberty's cells
+with a timing table), so the Liberty's cells together compare all 30 points; a single point of a single cell off
+its diagonal is the one thing not compared. Only the first input's arc is compared on a cell with more inputs; pin
 capacitance rise and fall at the middle point; leakage per `when` state at the end of a 1 s (tt) / 1000 s (ss)
 hold; timing_sense and related_pin from the held output levels; and the limits (a sweep of every load and
 max_capacitance at slew = max_transition). Cells without an arc: their leakage. The kit's inv_16, buf_8 and
@@ -285,21 +289,28 @@ clkbuf_16 are measured on the same bench for the datasheets' kit rows.
 
 | entry | agrees within | measured, worst row |
 |---|---|---|
-| cell_rise, cell_fall | 2 % | 0.32 % |
-| rise_transition, fall_transition | 4 % | 2.5 % (sleep-lean ss, largest point) |
-| rise_power, fall_power | 5 %, or 5e-17 A x VDD x window absolute | 2.1 % above the floor |
+| cell_rise, cell_fall | 2 % | 0.77 % (sleep-lean boot_ee ss, point 0,1) |
+| rise_transition, fall_transition | 4 % | 1.2 % (fast boot_ee ss, point 3,4) |
+| rise_power, fall_power | 5 %, or 5e-17 A x VDD x window absolute | 1.6 % above the floor (sleep-lean clkbuf_16 ss) |
 | capacitance, rise_ and fall_capacitance | 6 % | 0.10 % (fast boot_conv ss fall) |
-| leakage_power, cell_leakage_power | 5 %, or 9e-5 pW absolute | 0.41 % at tt; within the floor at ss |
+| leakage_power, cell_leakage_power | 5 %, or 9e-5 pW absolute | 0.37 % at tt; within the floor at ss |
 | max_capacitance, max_transition | 5 % | all 24 outputs reach 320 fF within 960x their scale |
 
-The delay and transition tolerances sit below the smallest rise/fall difference at the compared points (9.3 % and
-8.9 %), so a swapped edge is caught on every cell, clkbuf_16 included. `tests/test_liberty_check.py` plants on
+At one of its compared points at least, every cell's rise and fall differ by far more than the delay and
+transition tolerances (delays by 24 % or more, transitions by 30 % or more), so a swapped edge is caught on every
+cell, clkbuf_16 included. `tests/test_liberty_check.py` plants on
 copies of the Liberty, each caught for every cell, build and corner it applies to: every entry type x2 and x0.5,
+each row and each column of every table type x2 and x0.5 on its own (caught on that line and nowhere else), each
+row or column given its neighbour's values (a line simulated at the next slew or load: caught in every Liberty),
 rise and fall tables swapped, timing_sense flipped, the two `when` states swapped (where they differ by more than
 twice the floor), max_capacitance set to the smallest load and max_transition to the smallest slew, and a table
 of one input history (the smaller history's value wherever the two differ by more than twice the tolerance: only
 on the drivers); the unchanged Liberty passes, and the committed report equals the one regenerated from the saved
-measurements. The sign-off
+measurements. `tests/test_cases.py` runs the comparison (`python -m ulvbootlabs.libcheck --report-only`) on the
+views with the case c-liberty-column's fast tt Liberty (load index 1 simulated at 2.5 fF under its 5 fF heading):
+it must fail on every cell with an arc at load index 1, each row naming cell, table and point; the case's three
+points of the fast inv_4 are simulated on the bench (0.3875 us rising into 5 fF after a 9.6 us slew, within 1 %);
+and the same fault planted in today's characterizer fails at load index 1 and nowhere else. The sign-off
 records one check per cell and build (`views: <cell>: liberty agrees with the independent bench`), and
 `reports/liberty-check.md` and `reports/leakage.md` (the bench's steady-state leakage) must regenerate byte for
 byte. `tests/test_reports_bench.py` holds every datasheet row (the library's and the kit's) to the bench's
@@ -544,7 +555,8 @@ netlists netgen-equal, and planted faults that must fail: an li1 spacing cut bel
 without taps (LU.2), the only contact of a node removed (LVS), an inner node cut (post-extraction function),
 wrong stated tie level and decap value, a kit cell XORed against itself; views: committed LEF/Liberty/Verilog equal
 the regenerated ones, every LEF pin lies on its layout shape (a pin moved off its shape is caught), one arc per
-cell re-simulates within 10 % of its Liberty table (a halved delay is caught), every driver re-simulated after
+cell re-simulated with the characterizer's own code at the middle point stays within 10 % of its Liberty table
+(a regression check, not an independent one; a halved delay is caught), every driver re-simulated after
 the Liberty's two input histories and two holds between them stays within 10 % of its entries (a Liberty of one
 history is caught), OpenSTA reads every Liberty
 without warnings and times a path through every cell (a library missing a cell is caught); the junction check
