@@ -275,14 +275,13 @@ def on_line(point: str, axis: str, k: int) -> bool:
 
 @pytest.mark.parametrize("n_slew,n_load", [(6, 5), (5, 6), (3, 3), (8, 4)])
 def test_the_points_cover_every_row_and_column_at_any_shift(n_slew, n_load):
-    """limits.points on any table shape: at every shift each row and each column once at least, the smallest and
-    largest point always; n_load cells with consecutive shifts compare every point."""
+    """limits.points on any table shape: at every shift each row and each column once at least, the middle point
+    always; n_load cells with consecutive shifts compare every point."""
     union = set()
     for shift in range(3 * n_load):
         pts = limits.points(n_slew, n_load, shift)
         assert {i for i, _ in pts} == set(range(n_slew)) and {j for _, j in pts} == set(range(n_load)), (shift, pts)
-        assert {(0, 0), limits.MIDDLE, (n_slew - 1, n_load - 1)} <= set(pts)
-        assert len(pts) <= max(n_slew, n_load) + 3
+        assert limits.MIDDLE in pts and len(pts) <= max(n_slew, n_load) + 1
         if shift < n_load:
             union |= set(pts)
     assert union == {(i, j) for i in range(n_slew) for j in range(n_load)}

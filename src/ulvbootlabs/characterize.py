@@ -63,8 +63,8 @@ GRID_PER_DECADE = 50  # breakpoints per decade of time after each edge start
 # start: a slow input's output edge lies inside its ramp or just after its end, where the geometric grid's
 # spacing (~5 % of the time since the edge's start) is as long as the output edge itself. With the grid stopping
 # at the ramp's end (100 corners) the transitions a slow input gives a small load came out up to 10 % long
-# (fast buf_8 at ss, slew index 4, found by the independent bench); with these, within 0.4 % of 16x the grid.
-RAMP_POINTS = 200
+# (fast buf_8 at ss, slew index 4, found by the independent bench); with these, within 0.7 % of 16x the grid.
+RAMP_POINTS = 100
 AFTER_RAMP = 2
 TAIL_PER_DECADE = 10  # breakpoints per decade over a long hold after its edge's window (50 moved no entry by 0.3 %)
 TMAX_PER_HOLD = 50  # the largest time step: the longest hold / this (400 moved no entry by 0.3 %)

@@ -14,7 +14,7 @@ module ulvb_fast__boot_conv (Y, A, VPWR, VGND);
   inout VPWR, VGND;
   assign Y = A;
   specify
-    (A +=> Y) = (0.3975, 0.8741);
+    (A +=> Y) = (0.3975, 0.8742);
   endspecify
 endmodule
 `endcelldefine
@@ -26,7 +26,7 @@ module ulvb_fast__boot_ee (Y, A, VPWR, VGND);
   inout VPWR, VGND;
   assign Y = A;
   specify
-    (A +=> Y) = (0.4711, 0.5319);
+    (A +=> Y) = (0.4711, 0.5318);
   endspecify
 endmodule
 `endcelldefine

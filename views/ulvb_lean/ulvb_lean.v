@@ -14,7 +14,7 @@ module ulvb_lean__boot_conv (Y, A, VPWR, VGND);
   inout VPWR, VGND;
   assign Y = A;
   specify
-    (A +=> Y) = (4.696, 9.039);
+    (A +=> Y) = (4.695, 9.039);
   endspecify
 endmodule
 `endcelldefine
@@ -26,7 +26,7 @@ module ulvb_lean__boot_ee (Y, A, VPWR, VGND);
   inout VPWR, VGND;
   assign Y = A;
   specify
-    (A +=> Y) = (5.258, 13.66);
+    (A +=> Y) = (5.257, 13.66);
   endspecify
 endmodule
 `endcelldefine
@@ -104,7 +104,7 @@ module ulvb_lean__inv_4 (Y, A, VPWR, VGND, VPB, VNB);
   inout VPWR, VGND, VPB, VNB;
   assign Y = ~A;
   specify
-    (A -=> Y) = (4.503, 3.556);
+    (A -=> Y) = (4.502, 3.556);
   endspecify
 endmodule
 `endcelldefine

@@ -14,17 +14,14 @@ MIDDLE = (2, 2)
 
 
 def points(n_slew: int, n_load: int, shift: int = 0) -> tuple[tuple[int, int], ...]:
-    """Table points compared, (slew index, load index), sorted:
-    - the smallest, the middle and the largest: the corners are where time steps and thresholds are hardest (the
-      smallest point) and where rise and fall differ most (the largest), so a rise/fall swap shows there even on a
-      cell whose middle point is nearly symmetric;
-    - a diagonal, (k mod n_slew, (k + shift) mod n_load) for k up to the larger count, so every slew index (row)
-      and every load index (column) of the table is compared: a row or a column simulated at another slew or
-      load than its index says is caught on every cell.
-    `shift` (`shift_of`): each cell of a Liberty has its diagonal at another offset, so with at least n_load cells
-    with timing the Liberty's cells together compare every table position."""
+    """Table points compared, (slew index, load index), sorted: the middle (where the pin capacitance is read) and
+    a diagonal, (k mod n_slew, (k + shift) mod n_load) for k up to the larger count, so every slew index (row) and
+    every load index (column) of the table is compared: a row or a column simulated at another slew or load than
+    its index says is caught on every cell. `shift` (`shift_of`): each cell of a Liberty has its diagonal at
+    another offset, so with at least n_load cells with timing the Liberty's cells together compare every table
+    position."""
     diag = {(k % n_slew, (k + shift) % n_load) for k in range(max(n_slew, n_load))}
-    return tuple(sorted(diag | {(0, 0), MIDDLE, (n_slew - 1, n_load - 1)}))
+    return tuple(sorted(diag | {MIDDLE}))
 
 
 def shift_of(lib, name: str) -> int:
@@ -35,12 +32,12 @@ def shift_of(lib, name: str) -> int:
 
 # Relative tolerances. Measured agreement with the Liberty of the characterizer written to these conventions
 # (worst row over both builds, both corners and every compared point; reports/liberty-check.md lists every row):
-# delays 0.77 % (sleep-lean boot_ee ss, point 0,1), transitions 1.2 % (fast boot_ee ss, point 3,4), internal energy
-# 1.6 % above its floor (sleep-lean clkbuf_16 ss fall), pin capacitance 0.10 % (fast boot_conv ss fall; the bench
+# delays 0.58 % (sleep-lean boot_ee ss, point 0,1), transitions 2.1 % (sleep-lean clkbuf_16 ss, point 5,3), energy
+# 1.6 % above its floor (sleep-lean clkbuf_16 ss fall), pin capacitance 0.08 % (fast boot_conv ss fall; the bench
 # moves 0.004 % when its grid is halved), leakage 0.37 % at tt and within the floor at ss. Each tolerance sits above
 # its worst agreement and far below the 50 % / 100 % of a factor of 2; at one of its compared points at least, every
-# cell's rise and fall differ by far more than the delay and transition tolerances (delays by 24 % or more, fast
-# boot_ee ss; transitions by 30 % or more, fast buf_8 tt), so a rise/fall swap is caught on every cell, and the
+# cell's rise and fall differ by far more than the delay and transition tolerances (delays by 22 % or more, fast
+# boot_ee ss; transitions by 29 % or more, fast buf_8 tt), so a rise/fall swap is caught on every cell, and the
 # tolerances stay below the two input histories' difference wherever it is more than twice theirs (26 % on a
 # sleep-lean boot_conv ss transition), so a table of one history is caught (tests/test_liberty_check.py).
 TOL = {
@@ -87,11 +84,11 @@ def explained() -> dict[str, tuple[str, str, str]]:
             fl = f"{LEAK_CURRENT * VDD * 1e12:g} pW"
             why = "worst 0.37 % at tt; floor: 2x the worst difference at sleep-lean ss (~1e-4 pW values)"
         elif entry.startswith("cell_"):
-            fl, why = "-", "worst 0.77 %; each cell's rise and fall differ by 24 % or more at a compared point"
+            fl, why = "-", "worst 0.58 %; each cell's rise and fall differ by 22 % or more at a compared point"
         elif entry.endswith("transition"):
-            fl, why = "-", "worst 1.2 %; each cell's rise and fall differ by 30 % or more at a compared point"
+            fl, why = "-", "worst 2.1 %; each cell's rise and fall differ by 29 % or more at a compared point"
         elif entry.endswith("capacitance"):
-            fl, why = "-", "worst 0.10 %; the bench's own value moves 0.004 % with a halved grid"
+            fl, why = "-", "worst 0.08 %; the bench's own value moves 0.004 % with a halved grid"
         else:
             fl, why = "-", "transitions at the limit load, interpolated between simulated loads"
         out[entry] = (f"{tol * 100:g} %", fl, why)

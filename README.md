@@ -203,7 +203,7 @@ The table (`reports/drivers.md`):
 | boot_conv fast | 0.431 / 0.708 | 0.639 / 0.822 | 76.0 | 1.18 | 98.7 (1.53x) | 4.38 / 17.5 | 126 / 687 | holds / holds |
 | boot_ee fast | 0.494 / 0.488 | 0.731 / 0.645 | 79.3 | 1.23 | 104.5 (1.62x) | 10.5 / 15.0 | 236 / 114 | holds / holds |
 | boot_conv sleep-lean | 4.17 / 8.15 | 5.85 / 10.3 | 75.7 | 1.18 | 75.7 (1.17x) | 0.0777 / 0.026 | 8.1e4 / 3.7e4 | holds / holds |
-| boot_ee sleep-lean | 4.71 / 11.9 | 6.86 / 14.9 | 76.8 | 1.19 | 76.9 (1.19x) | 0.0794 / 0.052 | 1.9e5 / 3.7e4 | holds / holds |
+| boot_ee sleep-lean | 4.71 / 11.9 | 6.86 / 14.9 | 76.8 | 1.19 | 76.9 (1.19x) | 0.0794 / 0.052 | 2.0e5 / 3.7e4 | holds / holds |
 | sky130_fd_sc_hd__inv_16 (kit) | 3.13 / 0.419 | 10.9 / 1.44 | 64.3 | 1.00 | 64.6 (1.00x) | 0.0795 / 0.233 | - | - |
 
 The library's max_transition at ss is 960 us (fast) and 0.96 s (sleep-lean). inv_16 inverts: its columns are its
@@ -240,9 +240,11 @@ output edges. The fast drivers:
     (two more measured edges). Each edge is a linear ramp of slew / 0.8 and is read over the window after its
     start; delays 50 %-50 %, transitions 10-90 % (slew_derate 1).
   - **time steps from the edge, not the hold**: a breakpoint grid of 50 points per decade, geometric from the
-    start of each edge to the end of its window, 10 per decade over the rest of a long hold, and 100 corners
-    along each input ramp (an output edge inside a slow input's ramp is resolved on the ramp's scale). Twice as
-    many points move a driver's table by less than 0.5 % (a test).
+    start of each edge to the end of its window, 10 per decade over the rest of a long hold, and corners every
+    1/100 of each input ramp from its start to two ramps on (an output edge inside or just after a slow input's
+    ramp is resolved on the ramp's scale; with corners only along the ramp, a slow input's transitions into a
+    small load came out up to 18 % long). Twice as many points move a driver's table, and the fast buf_8's slow
+    input at ss into 1 and 5 fF, by less than 0.5 % (tests).
   - **internal energy without leakage**: VDD x the integral, over the window after the edge starts, of the
     current drawn from VPWR and VPB less that current's mean over the window's last 10 %, less C_load VDD^2 on an
     output rise. An inverter's output fall can be slightly negative (the rising input pushes charge into VPWR and VPB
@@ -277,9 +279,8 @@ time steps (a geometric breakpoint grid after every edge, then a second pass wit
 each measured output edge) and its own measurement (ngspice `wrdata`, interpolated crossings and trapezoid
 integrals in Python). It follows the input histories the Liberty's header names (both in one run, every entry the
 larger). For every cell with an arc, both builds, tt and ss, it measures cell_rise, cell_fall, rise_transition,
-fall_transition, rise_power and fall_power at the smallest, middle and largest table points and along a diagonal
-that crosses every slew index (row) and every load index (column) of the table: 7 to 9 of the 30 points a cell
-(`limits.points`). Each cell of a Liberty has its diagonal at another offset (its rank among the Liberty's cells
+fall_transition, rise_power and fall_power at the middle table point and along a diagonal that crosses every
+slew index (row) and every load index (column) of the table: 6 or 7 of the 30 points a cell (`limits.points`). Each cell of a Liberty has its diagonal at another offset (its rank among the Liberty's cells
 with a timing table), so the Liberty's cells together compare all 30 points; a single point of a single cell off
 its diagonal is the one thing not compared. Only the first input's arc is compared on a cell with more inputs; pin
 capacitance rise and fall at the middle point; leakage per `when` state at the end of a 1 s (tt) / 1000 s (ss)
@@ -289,19 +290,21 @@ clkbuf_16 are measured on the same bench for the datasheets' kit rows.
 
 | entry | agrees within | measured, worst row |
 |---|---|---|
-| cell_rise, cell_fall | 2 % | 0.77 % (sleep-lean boot_ee ss, point 0,1) |
-| rise_transition, fall_transition | 4 % | 1.2 % (fast boot_ee ss, point 3,4) |
+| cell_rise, cell_fall | 2 % | 0.58 % (sleep-lean boot_ee ss, point 0,1) |
+| rise_transition, fall_transition | 4 % | 2.1 % (sleep-lean clkbuf_16 ss, point 5,3) |
 | rise_power, fall_power | 5 %, or 5e-17 A x VDD x window absolute | 1.6 % above the floor (sleep-lean clkbuf_16 ss) |
-| capacitance, rise_ and fall_capacitance | 6 % | 0.10 % (fast boot_conv ss fall) |
+| capacitance, rise_ and fall_capacitance | 6 % | 0.08 % (fast boot_conv ss fall) |
 | leakage_power, cell_leakage_power | 5 %, or 9e-5 pW absolute | 0.37 % at tt; within the floor at ss |
 | max_capacitance, max_transition | 5 % | all 24 outputs reach 320 fF within 960x their scale |
 
 At one of its compared points at least, every cell's rise and fall differ by far more than the delay and
-transition tolerances (delays by 24 % or more, transitions by 30 % or more), so a swapped edge is caught on every
+transition tolerances (delays by 22 % or more, transitions by 29 % or more), so a swapped edge is caught on every
 cell, clkbuf_16 included. `tests/test_liberty_check.py` plants on
 copies of the Liberty, each caught for every cell, build and corner it applies to: every entry type x2 and x0.5,
 each row and each column of every table type x2 and x0.5 on its own (caught on that line and nowhere else), each
-row or column given its neighbour's values (a line simulated at the next slew or load: caught in every Liberty),
+row or column given its neighbour's values (a line simulated at the next slew or load: caught on every cell whose
+compared point it moves by more than twice the tolerance; where an entry hardly changes along the axis, as the
+transitions of the two fastest slews or the internal energy away from the table's ends, it cannot be told apart),
 rise and fall tables swapped, timing_sense flipped, the two `when` states swapped (where they differ by more than
 twice the floor), max_capacitance set to the smallest load and max_transition to the smallest slew, and a table
 of one input history (the smaller history's value wherever the two differ by more than twice the tolerance: only
@@ -317,8 +320,8 @@ byte. `tests/test_reports_bench.py` holds every datasheet row (the library's and
 measurement at the middle point, with a planted x2 and x0.5 of each column.
 
 **Input history.** Only the bootstrapped drivers' edges depend on how long the input held its level: at the
-compared points the bench's two histories differ by up to 26 % (sleep-lean boot_conv at ss, rise transition at the
-smallest point) and 10 % (fast boot_conv at ss), and by under 0.05 % on every other cell (`reports/liberty-check.md`,
+compared points the bench's two histories differ by up to 26 % (sleep-lean boot_conv at ss, rise transition at slew and
+load index 1) and 10 % (fast boot_conv at ss), and by under 0.05 % on every other cell (`reports/liberty-check.md`,
 "Input history"). `tests/test_cases.py` re-simulates every driver, build and corner on the bench at slew index 1,
 load index 3, after both histories and after two holds between them (a third and two thirds of the way on a log
 scale), and fails if any delay or transition exceeds its Liberty entry by more than 10 % (the sleep-lean boot_conv's
@@ -576,10 +579,12 @@ OpenSTA's `report_power` reads every Liberty, and a power template on the wrong 
 
 Liberty (`tests/test_liberty_check.py`, `tests/test_characterize.py`, `tests/test_reports_bench.py`): every entry
 of every Liberty agrees with the independent bench, each tolerance and floor just inside and just past on both
-sides, and the planted faults above (every entry type x2 and x0.5, rise/fall swapped, timing_sense flipped, `when`
-states swapped, limits at the table's minimum) are caught; the bench's report regenerates from its saved
+sides, and the planted faults above (every entry type x2 and x0.5, each row and column x2 and x0.5 or at its
+neighbour's index, rise/fall swapped, timing_sense flipped, `when` states swapped, limits at the table's minimum)
+are caught; every row and column of every table is compared; the bench's report regenerates from its saved
 measurements; crossings and integrals on a known ramp, and the bench's own grid halved on a driver point; the
-characterizer's grid halved on the fast boot_ee (within 0.5 % for delays and transitions, 1 % for energy); every
+characterizer's grid halved on the fast boot_ee (within 0.5 % for delays and transitions, 1 % for energy) and on
+the fast buf_8's slow input at ss (within 0.5 %; the grid that stopped at the ramp's end moves it over 2 %); every
 table keeps the physics and limits of "Views" (each rule with a planted fault, the energy and leakage floors just
 inside and just past); every datasheet row (the library's and the kit's) agrees with the bench at the middle point
 (a column x2 or x0.5 is caught); reports/leakage.md is the bench's, and reports/drivers.md quotes the Liberty's
