@@ -541,14 +541,14 @@ views stage records each verdict and compares this table):
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
 The whole `.ci/run` on a fresh clone of main (2 cores, `taskset -c 2,3`, HOME an empty folder, this machine's
-packages already installed, no other job on the machine): **39 min 0 s** wall (2339 s), 772 passed, none
+packages already installed, no other job on the machine): **40 min 40 s** wall (2440 s), 823 passed, none
 skipped. This machine's speed varies from day to day: an earlier day gave 1293 s on 2 cores for a run with a
-shorter characterization (`ulvbootlabs build` 309 s then, 493 s in this run). The stages of this run:
+shorter characterization (`ulvbootlabs build` 309 s then, 480 s in this run). The stages of this run:
 `ulvbootlabs build` (28 cells with the static-state check at six cases and the drivers' energy step, abutment array
-twice merged, kit XOR) 493 s; `ulvbootlabs views`: the 56 characterizations (both input histories) 312 s, then the
-independent bench 787 s: on the Liberty (164 runs, both histories) 447 s, on the drivers' reports (160 ladder runs)
-148 s and their 8 static holds 7 s, the README's sign-off figures (14 runs) 11 s, the boost depth (4 drivers) 20 s
-and on the junction report (98 runs and the limit) 154 s; the tests 569 s (the grader's reference, stub and
+twice merged, kit XOR) 480 s; `ulvbootlabs views`: the 56 characterizations (both input histories) 386 s, then the
+independent bench 872 s: on the Liberty (252 runs, both histories) 580 s, on the drivers' reports (160 ladder runs)
+137 s and their 8 static holds 7 s, the README's sign-off figures (14 runs) 10 s, the boost depth (4 drivers) 17 s
+and on the junction report (98 runs and the limit) 121 s; the tests 537 s (the grader's reference, stub and
 planted-fault grades are most of it); the set-up (venvs), the junction check, the block and the map the rest.
 `.ci/run` fails a run past the statement's 60 minutes (`ulvbootlabs ci-time`).
 
