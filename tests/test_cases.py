@@ -21,8 +21,9 @@ the verdict its README requires. A case that still fails its required verdict is
   ports exchanged in the .SUBCKT line and the names A and Y exchanged do not.
 - c-liberty-column: the fast tt Liberty with load index 1 simulated at 2.5 fF under its 5 fF heading. The project's
   comparison with the independent bench (`python -m ulvbootlabs.libcheck --report-only`, every row and column of
-  every table) must fail on it, naming cell, table and point, and only at load index 1; the case's three figures
-  of the fast inv_4 are simulated on the bench here, and must be the case's bench figures within 1 %.
+  every table) must fail on it, on every cell with an arc at load index 1, each row naming cell, table and point;
+  the case's three figures of the fast inv_4 are simulated on the bench here, and must be the case's bench figures
+  within 1 %; and the case's fault planted in today's characterizer fails at load index 1 and nowhere else.
 """
 import json
 import re

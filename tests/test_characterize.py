@@ -8,8 +8,8 @@ import re
 import pytest
 
 from ulvbootlabs import BUILD, views
-from ulvbootlabs.cells import CELLS, load
 from ulvbootlabs import characterize as characterize_mod
+from ulvbootlabs.cells import CELLS, load
 from ulvbootlabs.characterize import characterize
 from ulvbootlabs.tech import BUILDS, CORNERS
 from ulvbootlabs.views import check, liberty
@@ -61,7 +61,6 @@ def test_halving_the_time_grid_keeps_a_slow_input_into_a_small_load(tmp_path, mo
     moved = pair("now")
     assert max(abs(v) for v in moved.values()) <= 0.005, moved
     monkeypatch.setattr(characterize_mod, "AFTER_RAMP", 1)
-    monkeypatch.setattr(characterize_mod, "RAMP_POINTS", 100)
     old = pair("old")
     assert max(abs(v) for k, v in old.items() if "transition" in k[0]) > 0.02, old
 

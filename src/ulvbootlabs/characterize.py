@@ -62,8 +62,9 @@ GRID_PER_DECADE = 50  # breakpoints per decade of time after each edge start
 # Corners along each input ramp and on after its end, every ramp / RAMP_POINTS up to AFTER_RAMP ramps from its
 # start: a slow input's output edge lies inside its ramp or just after its end, where the geometric grid's
 # spacing (~5 % of the time since the edge's start) is as long as the output edge itself. With the grid stopping
-# at the ramp's end (100 corners) the transitions a slow input gives a small load came out up to 10 % long
-# (fast buf_8 at ss, slew index 4, found by the independent bench); with these, within 0.7 % of 16x the grid.
+# at the ramp's end the transitions a slow input gives a small load came out up to 18 % long (sleep-lean buf_8 at
+# ss, slew index 4, found by the independent bench); with these, the fast buf_8's ss table is within 0.7 % of a
+# run with 16x the breakpoints per decade.
 RAMP_POINTS = 100
 AFTER_RAMP = 2
 TAIL_PER_DECADE = 10  # breakpoints per decade over a long hold after its edge's window (50 moved no entry by 0.3 %)
