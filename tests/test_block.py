@@ -6,9 +6,10 @@ import xml.etree.ElementTree as ET
 
 import gdstk
 import pytest
+import spec_check
 
 from ulvbootlabs import BUILD, unmet
-from ulvbootlabs.array import plan
+from ulvbootlabs.array import plan, rows_of
 from ulvbootlabs.pnr import BLOCK, route, signoff, spec, sta
 from ulvbootlabs.pnr import platform as plat
 from ulvbootlabs.pnr.block import STAGES
@@ -53,12 +54,14 @@ def test_platform_has_the_site_rails_and_tap_distance(pf):
 
 def test_route_has_zero_violations(block):
     final, entries = route.route_violations(BLOCK, (BLOCK / "route.log").read_text())
-    assert (final, entries) == (0, 0)
+    assert (final, entries) == (0, 0) and route.routed_clean(final, entries)
 
 
 def test_route_violation_count_is_read(tmp_path):
     (tmp_path / "3_route_drc.rpt").write_text("violation type: Short\n  srcs: net1 net2\nviolation type: Metal Spacing\n")
     assert route.route_violations(tmp_path, "Number of violations = 7.\nNumber of violations = 2.\n") == (2, 2)
+    assert not route.routed_clean(2, 2) and not route.routed_clean(1, 0) and not route.routed_clean(0, 1)
+    assert not route.routed_clean(-1, 0) and not route.routed_clean(0, -1)  # a count not found is no pass
 
 
 def test_every_cell_of_both_builds_is_placed(block, pf):
@@ -78,6 +81,24 @@ def test_taps_within_the_derived_gap_and_row_ends_covered(block, pf):
     end = max((c for c in comps if c.y == inner[0].y), key=lambda c: c.x)
     assert any("row ends" in p for p in route.tap_gaps([c for c in comps if c is not end], width, taps,
                                                        pf.self_tapped))
+
+
+def test_tap_gap_at_the_spec_value_from_both_sides():
+    """A run of cells exactly the spec's tap gap (26.68 um, 58 sites) between two taps, or between a tap and a
+    self-tapped driver, passes the block's check and stands in one row of the abutment array; a site more fails."""
+    gap, site = spec_check.load()["limit"]["tap_gap_max"]["value"], row().site_width
+    C = route.Comp
+    for run, ok in ((gap, True), (round(gap + site, 3), False)):
+        width = {"TAP": 0.92, "CELL": run, "DRV": 10.0}
+        two_taps = [C("t0", "TAP", 0, 0), C("c", "CELL", 0.92, 0), C("t1", "TAP", round(0.92 + run, 3), 0)]
+        driver = [C("t0", "TAP", 0, 0), C("c", "CELL", 0.92, 0), C("d", "DRV", round(0.92 + run, 3), 0),
+                  C("t1", "TAP", round(10.92 + run, 3), 0)]
+        for comps in (two_taps, driver):
+            assert (route.tap_gaps(comps, width, {"TAP"}, {"DRV"}) == []) is ok, (run, comps)
+        for seq, tapped in ((["a", "b", "c"], set()), (["d", "a", "b", "c"], {"d"})):  # the run: a, b, c
+            thirds = {"a": 20 * site, "b": 20 * site, "c": round(run - 40 * site, 3), "d": 10.0}  # whole sites
+            rows = rows_of(seq, thirds, tapped=tapped)
+            assert any(r[i:i + 3] == ["a", "b", "c"] for r in rows for i in range(len(r))) is ok, (run, rows)
 
 
 def test_routed_netlist_keeps_the_source(block):
@@ -113,6 +134,8 @@ def test_timing_reported_at_tt_and_ss(block):
     for k, r in got.items():
         assert set(sta.timed_outputs(SP)) <= set(r["arrival"]), k
         assert r["unannotated"] == 0 and not r["problems"], (k, r["problems"])
+        assert sta.corner_ok(r, sta.timed_outputs(SP)), k
+        assert not sta.corner_ok(dict(r, unannotated=r["unannotated"] + 1), sta.timed_outputs(SP)), k  # planted
     assert all(got["ss"]["arrival"][o] > got["tt"]["arrival"][o] for o in sta.timed_outputs(SP))
 
 

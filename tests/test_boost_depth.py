@@ -14,11 +14,23 @@ import re
 
 import pytest
 
+import spec_check
 from ulvbootlabs import ROOT
 from ulvbootlabs.libcheck import boost_depth as D
 
 README = ROOT / "README.md"
 STEP = 1e-4  # "just" inside / past: 0.01 % of the figure, or 0.0001 of the ratio
+
+
+def spec_limit(name: str) -> float:
+    """A limit's value in the spec (tech/spec.toml)."""
+    return spec_check.load()["limit"][name]["value"]
+
+
+def spec_tol(col: str) -> tuple[float, float]:
+    """(relative, absolute) tolerance of a README table column, from the spec: 1 % of each figure, 0.01 of the
+    ratio."""
+    return (0.0, spec_limit("boost_ratio_tol")) if col == "ratio" else (spec_limit("boost_figure_tol"), 0.0)
 
 
 def load() -> dict:
@@ -123,11 +135,11 @@ def test_every_figure_scaled_is_caught(doc, agreeing, factor):
 @pytest.mark.parametrize("sign", [+1, -1])
 @pytest.mark.parametrize("inside", [True, False])
 def test_tolerance_edges_every_figure(doc, agreeing, sign, inside):
-    """Every figure of every row printed just inside / just past its tolerance plus the rounding, above and below
-    the bench's: only that figure is looked at (printed to 8 decimals)."""
+    """Every figure of every row printed just inside / just past the spec's tolerance plus the rounding, above and
+    below the bench's: only that figure is looked at (printed to 8 decimals)."""
     for key in entries(doc):
         for col in D.COLUMNS:
-            rel, ab, rnd, scale = D.TOL[col]
+            (rel, ab), (_, _, rnd, scale) = spec_tol(col), D.TOL[col]
             want = bench_figs(doc, key)[col] * scale
             slack = rel * abs(want) + ab + rnd
             printed = want + sign * slack * (1 - STEP if inside else 1 + STEP)
@@ -203,13 +215,13 @@ def test_no_bench_file_is_a_fail_naming_the_command(tmp_path, monkeypatch):
 @pytest.mark.parametrize("deep", [False, True], ids=["too-shallow", "too-deep"])
 @pytest.mark.parametrize("inside", [True, False], ids=["inside", "past"])
 def test_mark_just_inside_and_past_on_both_sides(doc, inside, deep):
-    """Every side's peak set just inside / just past 10 % of VDD*Cb/(Cb+Cpar), short of it and beyond it: the verdict
-    of that side follows, and no other side's changes."""
+    """Every side's peak set just inside / just past the spec's depth mark (10 % of VDD*Cb/(Cb+Cpar)), short of it
+    and beyond it: the verdict of that side follows, and no other side's changes."""
     for key in entries(doc):
         cell, build, side = key
         d = copy.deepcopy(doc)
         r = d["runs"][f"{cell} {build}"][side]
-        off = D.mark(cell) + (-STEP if inside else STEP)
+        off = spec_limit("depth_within") + (-STEP if inside else STEP)
         r["xm"] = r["naive"] * (1 + off if deep else 1 - off)
         got = D.verdicts(d)
         assert got[key][0] == inside, (key, got[key])

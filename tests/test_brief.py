@@ -10,6 +10,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+import spec_check
 
 from ulvbootlabs import ROOT, brief, cli, statement, unmet
 
@@ -174,7 +175,9 @@ def test_a_row_with_a_part_not_shown_is_not_shown(tmp_path):
 
 
 def test_core_set_size_from_both_sides(tmp_path):
-    for n, ok in ((11, False), (12, True), (16, True), (17, False)):
+    limits = spec_check.load()["limit"]
+    lo, hi = int(limits["core_set_min"]["value"]), int(limits["core_set_max"]["value"])  # the spec's: 12 and 16
+    for n, ok in ((lo - 1, False), (lo, True), (hi, True), (hi + 1, False)):
         pr = brief.Project(tmp_path, {}, [f"c{i}" for i in range(n)], None)
         assert brief.PROBES["core-set-size"](pr)[0] is ok, n
 
@@ -225,10 +228,12 @@ def test_broken_map_fails_the_stage_with_its_message(tmp_path, capsys):
 
 # -------------------------------------------------------------------------------------------------- CI's time
 def test_ci_time_limit_from_both_sides(capsys):
-    assert brief.ci_time(3600)[0] and not brief.ci_time(3601)[0]
-    assert cli.main(["ci-time", "3600"]) == 0
-    assert cli.main(["ci-time", "3601"]) == 1
-    assert "PAST the statement's 60 min" in capsys.readouterr().out
+    minutes = spec_check.load()["limit"]["ci_minutes"]["value"]  # the spec's: 60
+    limit = int(minutes * 60)
+    assert brief.ci_time(limit)[0] and not brief.ci_time(limit + 1)[0]
+    assert cli.main(["ci-time", str(limit)]) == 0
+    assert cli.main(["ci-time", str(limit + 1)]) == 1
+    assert f"PAST the statement's {minutes:g} min" in capsys.readouterr().out
     assert "ci-time" in (ROOT / ".ci" / "run").read_text()
 
 

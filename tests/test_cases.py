@@ -33,6 +33,7 @@ import sys
 
 import pytest
 
+import spec_check
 from ulvbootlabs import ROOT, unmet
 from ulvbootlabs.cells import library
 from ulvbootlabs.libcheck import bench, libparse as lp, runs
@@ -172,6 +173,7 @@ HOLD_ROWS = {  # (cell, build, corner) -> the case's entries
 HOLD_CELLS = list(HOLD_ROWS) + [(c, b, k) for c in ("boot_conv", "boot_ee") for b in BUILDS for k in CORNERS
                                 if (c, b, k) not in HOLD_ROWS]
 COVER = 0.10  # the statement's re-simulation tolerance: no hold the Liberty covers may exceed an entry by more
+# (tech/spec.toml [limit.history_cover]; its probe: tests/probes_bench.py)
 
 
 def _liberty_point(build: str, corner: str, cell: str) -> tuple[dict[str, float], float, float]:
@@ -233,7 +235,7 @@ def test_c_hold_history_every_covered_hold_within_the_table(cell, build, corner,
     for e in HOLD_ROWS.get((cell, build, corner), ()) if corner == "ss" else ():
         assert any(f.startswith(f"{e} after {lng:.4g} s") for f in old), (e, old)
     e, h = max(((e, h) for e in TIMING for h in sims), key=lambda eh: sims[eh[1]][eh[0]] / table[eh[0]])
-    edge = sims[h][e] / (1 + COVER)
+    edge = sims[h][e] / (1 + spec_check.load()["limit"]["history_cover"]["value"])   # the spec's 10 %
     assert uncovered({**table, e: edge * 1.001}, sims) == []
     assert uncovered({**table, e: edge * 0.999}, sims) != []
     for k in (2.0, 0.5):  # the agreement with the larger history catches a factor of 2 either way
@@ -403,3 +405,70 @@ def test_c_liberty_column_the_bench_gives_the_cells_figures_at_the_case_points(t
         file_v = lp.table(bad_tm.first(e), damaged.templates).values[i][j] * damaged.time / US
         assert file_v == pytest.approx(in_file, rel=1e-3), (e, i, j, file_v, in_file)
         assert abs(file_v / got - 1) > TOL[e], (e, i, j, file_v, got)
+
+
+# --- c-gate-values ------------------------------------------------------------------------------------------------
+# The case's limits.toml: each limit as the README states it. Each of its rows is an entry of tech/spec.toml; the
+# case's value must be the spec's and every place the code and the checks' data files hold it (spec_check).
+GATE_VALUES = {
+    ("static_within", "value"): "limit.static_within",
+    ("static_hold_s", "tt"): "value.static_hold_tt",
+    ("static_hold_s", "ss"): "value.static_hold_ss",
+    ("static_hold_s", "ff"): "value.static_hold_ff",
+    ("energy_ratio_max", "value"): "limit.energy_ratio_max",
+    ("tie_level_within", "value"): "limit.tie_level_within",
+    ("decap_within", "value"): "limit.decap_within",
+    ("rise_fall_ratio_max", "inverters"): "limit.rise_fall_ratio_inverters",
+    ("rise_fall_ratio_max", "clkbuf_16"): "limit.rise_fall_ratio_clkbuf_16",
+    ("grader_swing", "high"): "limit.swing_high",
+    ("grader_swing", "low"): "limit.swing_low",
+    ("grader_hold_retained_min", "value"): "limit.hold_retained_min",
+    ("grader_leakage_max_A", "fast"): "limit.leakage_fast",
+    ("grader_leakage_max_A", "sleep_lean"): "limit.leakage_sleep_lean",
+    ("grader_depth_within", "value"): "limit.depth_within",
+    ("arc_resimulation_within", "value"): "limit.arc_resimulation_within",
+    ("latchup_distance_um", "value"): "value.latchup_distance",
+    ("ci_minutes_max", "value"): "limit.ci_minutes",
+}
+
+
+def _gate_values_against_the_code(listed: dict) -> list[str]:
+    """Every row of the case's list against the spec's entry and each place the code holds it."""
+    import spec_check as S
+    spec = S.load()
+    out = []
+    for table, rows in listed.items():
+        for key, v in rows.items():
+            if key == "where":
+                continue
+            name = GATE_VALUES.get((table, key))
+            if name is None:
+                out.append(f"{table}.{key}: no entry of tech/spec.toml")
+                continue
+            section, entry = name.split(".")
+            e = spec[section][entry]
+            if e["value"] != pytest.approx(v, rel=1e-9):
+                out.append(f"{table}.{key} = {v!r}: tech/spec.toml [{name}] says {e['value']!r}")
+            for ref in e["code"]:
+                got = S.resolve(ref)
+                if got != pytest.approx(v, rel=1e-9):
+                    out.append(f"{table}.{key} = {v!r}: {ref} = {got!r}")
+    return out
+
+
+def test_c_gate_values_every_listed_limit_is_the_codes():
+    """Required verdict: every limit the code uses equals the README's as the case lists it; none differs."""
+    import tomllib
+    listed = tomllib.loads((case("c-gate-values") / "limits.toml").read_text())
+    assert sum(len(r) - 1 for r in listed.values()) == len(GATE_VALUES) == 18
+    assert _gate_values_against_the_code(listed) == []
+
+
+def test_c_gate_values_the_loosened_static_gate_is_a_difference(monkeypatch):
+    """The case's own change, STATIC_WITHIN = 0.45, fails the comparison with the case's list (the whole copy of the
+    project with that line changed: tests/test_spec.py)."""
+    import tomllib
+    from ulvbootlabs import tech
+    monkeypatch.setattr(tech, "STATIC_WITHIN", 0.45)
+    listed = tomllib.loads((case("c-gate-values") / "limits.toml").read_text())
+    assert _gate_values_against_the_code(listed) == ["static_within.value = 0.1: ulvbootlabs.tech:STATIC_WITHIN = 0.45"]

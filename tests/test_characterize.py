@@ -7,6 +7,7 @@ import re
 
 import pytest
 
+import spec_check
 from ulvbootlabs import BUILD, views
 from ulvbootlabs import characterize as characterize_mod
 from ulvbootlabs.cells import CELLS, load
@@ -76,12 +77,12 @@ def _cell_span(text: str, cell: str) -> tuple[int, int]:
     return start, end if end > 0 else len(text)
 
 
-def _edit_table(text: str, cell: str, kind: str, fn) -> str:
-    """text with one table of one cell replaced by fn(rows) (rows of floats)."""
+def _edit_table(text: str, cell: str, kind: str, fn, fmt: str = ".4g") -> str:
+    """text with one table of one cell replaced by fn(rows) (rows of floats, written with `fmt`)."""
     s, e = _cell_span(text, cell)
     m = re.compile(rf"({kind} \(\w+\) \{{.*?values \()(.*?)(\);)", re.S).search(text, s, e)
     rows = [[float(v) for v in r.split(",")] for r in re.findall(r'"([^"]*)"', m.group(2))]
-    new = ",\\\n".join('            "' + ", ".join(f"{v:.4g}" for v in r) + '"' for r in fn(rows))
+    new = ",\\\n".join('            "' + ", ".join(f"{v:{fmt}}" for v in r) + '"' for r in fn(rows))
     return text[:m.start(2)] + " \\\n" + new + " " + text[m.end(2):]
 
 
@@ -92,6 +93,11 @@ def _set_attr(text: str, cell: str | None, name: str, value: str) -> str:
 
 
 CELL = "ulvb_fast__inv_4"
+
+
+def spec_limit(name: str) -> float:
+    """A limit's value in the spec (tech/spec.toml)."""
+    return spec_check.load()["limit"][name]["value"]
 
 
 def test_planted_table_faults_are_caught():
@@ -106,8 +112,8 @@ def test_planted_table_faults_are_caught():
         bad = check.table_faults(_edit_table(text, CELL, kind, swap01))
         assert any(f"{CELL} {kind}[0]" in b for b in bad), (kind, bad)
     cin = float(re.search(r"^\s*capacitance : ([-0-9.e]+);", text[slice(*_cell_span(text, CELL))], re.M).group(1))
-    floor = -cin * 0.45 ** 2
-    for k, want in ((0.999, False), (1.001, True)):  # just inside and just past -C VDD^2
+    floor = -spec_limit("views_energy_floor") * cin * 0.45 ** 2
+    for k, want in ((0.999, False), (1.001, True)):  # just inside and just past the spec's -C VDD^2
         def low(rows, k=k):
             rows[0][0] = floor * k
             return rows
@@ -125,7 +131,15 @@ def test_planted_table_faults_are_caught():
 
     bad = check.table_faults(_edit_table(text, CELL, "rise_transition", slow))
     assert any("past max_transition" in b for b in bad), bad
-    for v, want in ((-0.99 * check.LEAK_FLOOR_PW, False), (-1.01 * check.LEAK_FLOOR_PW, True)):
+    slack = spec_limit("views_max_transition_slack")
+    for k, want in ((0.99, False), (1.01, True)):  # just inside and just past the spec's slack over max_transition
+        def edge(rows, k=k):
+            rows[0][0] = max(slews) * (1 + k * slack)
+            return rows
+        bad = check.table_faults(_edit_table(text, CELL, "rise_transition", edge, ".10g"))
+        assert any("past max_transition" in b for b in bad) is want, (k, bad)
+    leak = spec_limit("views_leakage_floor")
+    for v, want in ((-0.99 * leak, False), (-1.01 * leak, True)):
         bad = check.table_faults(_set_attr(text, CELL, "value", f"{v:.4g}"))
         assert any("below" in b and "pW" in b for b in bad) is want, (v, bad)
 

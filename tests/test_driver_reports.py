@@ -10,12 +10,13 @@ import json
 
 import pytest
 
+import spec_check
 from ulvbootlabs import ROOT
 from ulvbootlabs.libcheck import ladders as L
 from ulvbootlabs.libcheck.driver_reports import (CELLS, DELAY_COLS, DRIVER_ROWS, ENERGY_COL, FIGURES, RATIO_COL,
-                                                 TOL, TOL_ENERGY, TOL_RATIO, TOTAL_COL, cells, check,
-                                                 condition_faults, delay_faults, delay_rows, delays_table,
-                                                 driver_faults, drivers_rows, half_ulp, key, label)
+                                                 TOL, TOTAL_COL, cells, check, condition_faults, delay_check,
+                                                 delay_faults, delay_rows, delays_table, driver_faults,
+                                                 drivers_rows, energy_check, half_ulp, key, label, ratio_check)
 from ulvbootlabs.tech import BUILDS
 
 DELAYS_MD, DRIVERS_MD = ROOT / "reports" / "driver-delays.md", ROOT / "reports" / "drivers.md"
@@ -183,20 +184,30 @@ def test_drivers_report_faults_are_caught():
             assert any(f.startswith(f"{lab} {what}") for f in bad), (lab, what)
 
 
+def _spec(name: str) -> float:
+    return spec_check.load()["limit"][name]["value"]
+
+
 def test_tolerances_pass_just_inside_and_fail_just_outside():
+    """Each tolerance of the spec, beyond the figure's printed rounding (delays 3 significant digits, energies
+    0.1 fJ, ratios 0.01), on the checks the comparison runs (delay_check, energy_check, ratio_check)."""
     b = bench()
-    for corner, tol in TOL.items():
+    for corner in TOL:
+        tol = _spec(f"driver_delay_tol_{corner}")
         k = next(r for r in L.ROWS if r[0] == corner)
         got = b["runs"][key("boot_conv", "fast", *k)]["rise"]
-        edge = got * (1 + tol)
-        h = half_ulp(edge)
-        assert check("in", f"{(edge + 0.9 * h) * 1e6:.8g}", got, tol, 1e-6) is None, corner
-        assert check("out", f"{(edge + 1.1 * h) * 1e6:.8g}", got, tol, 1e-6), corner
-        assert check("out", f"{(got * (1 - tol) - 1.1 * h) * 1e6:.8g}", got, tol, 1e-6), corner
+        for sign in (1, -1):
+            edge = got * (1 + sign * tol)
+            h = half_ulp(edge)
+            h_in = min(h, half_ulp(edge + sign * 0.9 * h))  # the figure's own rounding, where it crosses a decade
+            assert delay_check("in", f"{(edge + sign * 0.9 * h_in) * 1e6:.8g}", got, corner) is None, (corner, sign)
+            assert delay_check("out", f"{(edge + sign * 1.1 * h) * 1e6:.8g}", got, corner), (corner, sign)
     run = b["runs"][key("boot_ee", "fast", *L.ENERGY)]
-    for got, tol, unit, rnd in ((run["energy_cycle"], TOL_ENERGY, 1e-15, 0.05), (run["energy_total"], TOL_ENERGY,
-                                1e-15, 0.05), (1.2, TOL_RATIO, 1, 0.005)):
-        edge = got * (1 + tol) / unit
-        assert check("in", f"{edge + 0.8 * rnd:.6f}", got, tol, unit, rnd * unit) is None, (got, tol)
-        assert check("out", f"{edge + 1.2 * rnd:.6f}", got, tol, unit, rnd * unit), (got, tol)
+    for got, fn, tol, unit, rnd in ((run["energy_cycle"], energy_check, _spec("driver_energy_tol"), 1e-15, 0.05),
+                                    (run["energy_total"], energy_check, _spec("driver_energy_tol"), 1e-15, 0.05),
+                                    (1.2, ratio_check, _spec("driver_ratio_tol"), 1, 0.005)):
+        for sign in (1, -1):
+            edge = got * (1 + sign * tol) / unit
+            assert fn("in", f"{edge + sign * 0.8 * rnd:.6f}", got) is None, (got, tol, sign)
+            assert fn("out", f"{edge + sign * 1.2 * rnd:.6f}", got), (got, tol, sign)
     assert check("n/s", "n/s", None, 0.01, 1e-6) is None and check("n/s", "n/s", got, 0.01, 1e-6)

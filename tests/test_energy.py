@@ -4,13 +4,15 @@ through a long pfet: the crowbar that made ulvb_fast__boot_ee draw 2 pJ per fall
 from pathlib import Path
 
 import pytest
+import spec_check
 
 from ulvbootlabs import BUILD
 from ulvbootlabs.grader import energy, ladder
-from ulvbootlabs.tech import ENERGY_RATIO_LIMIT, ENERGY_SEGS
+from ulvbootlabs.tech import ENERGY_SEGS
 from ulvbootlabs.verify import whatif
 
 EXT = BUILD / "ext"
+LIMIT = spec_check.load()["limit"]["energy_ratio_max"]["value"]  # the spec's, not tech.ENERGY_RATIO_LIMIT
 
 
 def _e(cell_j: float, kit_j: float, switched=(True, True)) -> energy.Energy:
@@ -22,9 +24,9 @@ def _e(cell_j: float, kit_j: float, switched=(True, True)) -> energy.Energy:
 
 def test_limit_from_both_sides():
     kit = 64e-15
-    assert energy.verdict(_e(kit * ENERGY_RATIO_LIMIT * 0.999, kit))[0]
-    ok, why = energy.verdict(_e(kit * ENERGY_RATIO_LIMIT * 1.001, kit))
-    assert not ok and "limit 1.5x" in why, why
+    assert energy.verdict(_e(kit * LIMIT * 0.999, kit))[0]
+    ok, why = energy.verdict(_e(kit * LIMIT * 1.001, kit))
+    assert not ok and f"limit {LIMIT:g}x" in why, why
     assert energy.verdict(_e(kit * 0.5, kit))[0]  # far below: passes (the limit is an upper one)
 
 

@@ -1,10 +1,11 @@
 """Planted faults: damaged copies of library cells that each check must catch."""
 import pytest
+import spec_check
 
 from ulvbootlabs import flow
 from ulvbootlabs.array import plan
 from ulvbootlabs.kitxor import compare
-from ulvbootlabs.tech import KIT_GDS, rule
+from ulvbootlabs.tech import KIT_GDS, row, rule
 
 from conftest import copy_cell
 
@@ -71,8 +72,12 @@ def test_kit_xor_finds_a_kit_cell_equal_to_itself(tmp_path):
 
 
 def test_tap_distance_is_derived_from_the_latchup_rule():
-    p = plan()
-    assert p.lu_distance == rule("latchup_distance") == 15.0
-    assert p.max_gap <= 2 * (p.lu_distance - p.margin) - p.tap_width
-    assert p.max_gap > 2 * (p.lu_distance - p.margin) - p.tap_width - 0.46
+    """The derivation from the spec's LU distance (15.0 um) and margin (1.0 um) to its tap gap (26.68 um): whole
+    sites, at most 2 x (LU - margin) - the tap's width, and less than a site short of it."""
+    spec = spec_check.load()
+    p, site = plan(), row().site_width
+    assert p.lu_distance == rule("latchup_distance") == spec["value"]["latchup_distance"]["value"]
+    assert p.margin == spec["value"]["tap_margin"]["value"]
+    assert p.max_gap == spec["limit"]["tap_gap_max"]["value"]
+    assert p.max_gap <= 2 * (p.lu_distance - p.margin) - p.tap_width < p.max_gap + site
     assert "LU.2/LU.3" in p.report()

@@ -125,40 +125,49 @@ def items_of(items, check):
     return [i for i in items if i.check == check]
 
 
+@pytest.mark.parametrize("lab_key", ["lab3", "lab4"])
 @pytest.mark.parametrize("deep", [False, True], ids=["too-shallow", "too-deep"])
-@pytest.mark.parametrize("rail", [0.0, 0.45], ids=["below-ground", "above-vdd"])
-def test_depth_mark_is_the_statements_both_ways(rail, deep):
-    """The grader's depth verdict on a side whose VDD*Cb/(Cb+Cpar) is 200 mV: an excursion just inside 10 % of it
-    passes and one just past fails, short of it and beyond it, for a node boosted below ground and above VDD; the
-    charge-balance level (here equal to the peak) plays no part."""
+@pytest.mark.parametrize("side", ["neg", "pos"], ids=["below-ground", "above-vdd"])
+def test_depth_mark_is_the_statements_both_ways(lab_key, side, deep):
+    """The grader's depth verdict (with the lab's own rubric mark) on each boosted side of a side whose
+    VDD*Cb/(Cb+Cpar) is 200 mV: an excursion just inside the spec's depth limit (tech/spec.toml, the statement's
+    10 %) passes and one just past fails, short of it and beyond it, for the node boosted below ground and the
+    one boosted above VDD; the charge-balance level (here equal to the peak) plays no part."""
+    import spec_check
+    from ulvbootlabs.grader.boost import rail_of
     from ulvbootlabs.grader.labs import lab
-    lb = lab("lab4")
+    from ulvbootlabs.tech import VDD
+    lb = lab(lab_key)
+    spec = lb.boost[side]
+    rail = rail_of(spec)
+    limit = spec_check.load()["limit"]["depth_within"]
     cb, cpar = 20e-15, 25e-15
-    xt = 0.45 * cb / (cb + cpar)
-    for off, ok in ((0.1 - 1e-4, True), (0.1 + 1e-4, False)):
+    xt = VDD * cb / (cb + cpar)
+    for off, ok in zip(spec_check.side_cases(limit), (True, False)):
         x = xt * (1 + off if deep else 1 - off)
         peak = rail - x if rail == 0.0 else rail + x
         e = {"v": peak, "cb_eff": cb, "cpar": cpar, "textbook": xt}
-        got, why, data = checks.depth_verdict(lb, "vp", peak, rail, e)
+        got, why, data = checks.depth_verdict(lb, spec["probe"], peak, rail, e)
         assert got == ok, why
         assert data["error"] == pytest.approx(off, rel=1e-9)
-        assert "VDD*Cb/(Cb+Cpar) = 200.0 mV" in why
+        assert f"VDD*Cb/(Cb+Cpar) = {xt * 1000:.1f} mV" in why
 
 
 def test_depth_figures_against_the_bench_catch_planted_faults():
     """The comparison of the grader's depth items with the bench catches a factor of 2 on any figure, the two sides
     swapped, the charge balance given for VDD*Cb/(Cb+Cpar), and a verdict the bench does not share."""
-    from ulvbootlabs.grader.labs import Item
+    from ulvbootlabs.grader.labs import Item, lab
+    from ulvbootlabs.tech import VDD
     bench = _bench_depth()
 
     def item(build, side, r, **over):
-        d = {"peak": -r["xm"] if side == "neg" else 0.45 + r["xm"], "rail": 0.0 if side == "neg" else 0.45,
-             "balance": -r["xe"] if side == "neg" else 0.45 + r["xe"], "cb": r["cb"], "cpar": r["cpar"],
+        d = {"peak": -r["xm"] if side == "neg" else VDD + r["xm"], "rail": 0.0 if side == "neg" else VDD,
+             "balance": -r["xe"] if side == "neg" else VDD + r["xe"], "cb": r["cb"], "cpar": r["cpar"],
              "textbook": r["naive"]}
         d.update(over)
-        return Item("depth", f"{build} tt {side}", r["error"] <= 0.1, "", d)
+        return Item("depth", f"{build} tt {side}", lb.passes("depth__error", r["error"]), "", d)
 
-    for part in ("boot_conv", "boot_ee"):
+    for part, lb in (("boot_conv", lab("lab3")), ("boot_ee", lab("lab4"))):
         for build in ("fast", "sleep-lean"):
             rs = {s: bench["runs"][f"{part} {build}"][SIDE[s]] for s in SIDE}
             good = [item(build, s, rs[s]) for s in SIDE]
@@ -172,13 +181,82 @@ def test_depth_figures_against_the_bench_catch_planted_faults():
                 for k in ("peak", "balance"):
                     for f in (2.0, 0.5):
                         x = r["xm" if k == "peak" else "xe"] * f
-                        bad = [item(build, s, r, **{k: -x if s == "neg" else 0.45 + x})]
+                        bad = [item(build, s, r, **{k: -x if s == "neg" else VDD + x})]
                         assert depth_against_bench(bad, part, bench), (part, build, s, k, f)
                 assert depth_against_bench([item(build, s, r, textbook=r["xe"])], part, bench)
-                flipped = Item("depth", f"{build} tt {s}", not (r["error"] <= 0.1), "", item(build, s, r).data)
+                flipped = Item("depth", f"{build} tt {s}", not lb.passes("depth__error", r["error"]), "",
+                               item(build, s, r).data)
                 assert depth_against_bench([flipped], part, bench)
             swapped = [Item("depth", f"{build} tt {o}", i.ok, "", i.data) for i, o in zip(good, ("pos", "neg"))]
             assert depth_against_bench(swapped, part, bench), (part, build)
+
+
+@pytest.mark.parametrize("lab_key", ["lab1", "lab2", "lab3", "lab4"])
+def test_drc_and_lvs_verdicts_are_the_rubrics_marks(lab_key):
+    """Each DRC deck's error count against the rubric's drc_<deck>__errors, through the grader's verdict: the spec's
+    limit (tech/spec.toml) just inside passes and one past fails; a deck that did not run fails whatever its count;
+    netgen's match counts 1 and passes the rubric's lvs__match, no match counts 0 and fails. A rubric edited to
+    allow 2 errors (the planted edit) lets 2 pass and fails 3: the mark is the rubric's."""
+    import dataclasses
+
+    import spec_check
+    from ulvbootlabs.grader.labs import lab
+    lb = lab(lab_key)
+    limits = spec_check.load()["limit"]
+    inside, past = spec_check.side_cases(limits["grader_drc_errors"])
+    for c in DRC:
+        assert checks.drc_verdict(lb, c, int(inside)) and not checks.drc_verdict(lb, c, int(past))
+        assert not checks.drc_verdict(lb, c, 0, "KLayout wrote no report")
+        assert not checks.drc_verdict(lb, c, -1)
+        edited = dataclasses.replace(lb, metrics={**lb.metrics, f"{c}__errors": {"value": 2, "compare": "<="}})
+        assert checks.drc_verdict(edited, c, 2) and not checks.drc_verdict(edited, c, 3)
+    inside, past = spec_check.side_cases(limits["grader_lvs_match"])
+    assert checks.lvs_verdict(lb, bool(inside)) and not checks.lvs_verdict(lb, bool(past))
+
+
+def _planted_draw(cell, build, base):
+    return tasks.Out(True, "drawn (planted: no Magic)", {"width": 1.0, "tap": ("tap", 1.0)})
+
+
+def _planted_drc(cell, build, base, width, tap):
+    return tasks.Out(True, "", {s: {"count": 1, "error": "", "summary": f"{s}: 1 errors: 1 x planted"}
+                                for s in ("magic_drc", "klayout_drc")})
+
+
+def _planted_extract(cell, schematic, build, base, nodes, part):
+    return tasks.Out(True, "", {"lvs": (False, "lvs: planted mismatch"), "writer": "planted", "rc": None,
+                                "pex": None})
+
+
+def test_grade_scores_drc_and_lvs_by_the_rubric(tmp_path, monkeypatch):
+    """grade() scores the DRC and LVS items through the rubric's marks. Planted (the grade's workers fork): one
+    error in each deck and no LVS match. Lab 1's rubric loses all three items; a copy of it whose marks allow one
+    error per deck and no match keeps them, with the same results."""
+    from ulvbootlabs.grader import labs
+    monkeypatch.setattr(tasks, "draw", _planted_draw)
+    monkeypatch.setattr(tasks, "drc", _planted_drc)
+    monkeypatch.setattr(tasks, "extract", _planted_extract)
+    monkeypatch.setattr(checks, "segment", lambda d: ladder.Segment(1000, 0.3, 157.0, 76e-15))
+
+    def judged():
+        text, items, _ = graded(tmp_path, "lab1", CELLS / "inv_4", ["fast"])
+        got = {i.check: i.ok for i in items if i.check in DRC + ("lvs",)}
+        assert set(got) == set(DRC + ("lvs",)), text
+        return got, text
+
+    got, text = judged()
+    assert not any(got.values()), text
+    edited = tmp_path / "labs"
+    shutil.copytree(LABS, edited)
+    f = edited / "lab1" / "rubric.json"
+    rubric = json.loads(f.read_text())
+    for c in DRC:
+        rubric["metrics"][f"{c}__errors"]["value"] = 1
+    rubric["metrics"]["lvs__match"]["value"] = 0
+    f.write_text(json.dumps(rubric))
+    monkeypatch.setattr(labs, "LABS", edited)
+    got, text = judged()
+    assert all(got.values()), text
 
 
 @pytest.mark.parametrize("lab,part", [("lab3", "boot_conv"), ("lab4", "boot_ee")])

@@ -4,6 +4,7 @@ checked by `make all` / `make test`, which run `python -m ulvbootlabs.verify.jun
 from pathlib import Path
 
 import pytest
+import spec_check
 
 from ulvbootlabs import ROOT
 from ulvbootlabs.verify import extracted, junction, junction_limit, junction_report
@@ -50,6 +51,18 @@ def test_small_swing_passes(limit, tmp_path):
     assert -0.2 < lo < -0.02  # it is kicked, just not far
     assert junction_report.overall(rows) == "PASS", [(r.node, r.below, r.above) for r in rows if not r.ok]
 
+
+
+def test_y_switched_at_the_spec_levels_from_both_sides():
+    """A phase counts as switched when Y reaches the spec's 90 % of VDD (A high: Y = A) or 10 % (A low); just short
+    of either level in one phase, the run has not switched."""
+    spec, vdd, stim, eps = spec_check.load()["value"], 0.45, (1, 0, 1, 0, 1), 1e-6
+    hi, lo = spec["junction_y_high"]["value"] * vdd, spec["junction_y_low"]["value"] * vdd
+    at = {k: hi if stim[k] else lo for k in range(1, len(stim))}
+    assert junction.y_switched(at, stim, vdd)
+    assert not junction.y_switched({**at, 1: lo + eps}, stim, vdd)  # A low in phase 1: Y short of 10 %
+    assert not junction.y_switched({**at, 2: hi - eps}, stim, vdd)  # A high in phase 2: Y short of 90 %
+    assert not junction.y_switched({k: at[k] for k in (1, 2, 3)}, stim, vdd)  # a phase not measured
 
 
 @pytest.mark.parametrize("name,count", [("ulvb_fast__boot_ee", 19), ("ulvb_lean__boot_conv", 12)])

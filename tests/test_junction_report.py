@@ -14,9 +14,10 @@ import json
 
 import pytest
 
+import spec_check
 from ulvbootlabs import ROOT
 from ulvbootlabs.libcheck import junction as J
-from ulvbootlabs.libcheck.junction_compare import TOL_MV, TOL_REL, cells, figures, table
+from ulvbootlabs.libcheck.junction_compare import cells, figures, table
 from ulvbootlabs.libcheck.junction_terms import bench_faults, condition_faults
 from ulvbootlabs.tech import ALL_CORNERS, BUILDS
 
@@ -239,13 +240,15 @@ def test_the_limits_corners_and_junctions_swapped_are_caught():
 
 
 def test_tolerances_pass_just_inside_and_fail_just_outside():
+    """The spec's tolerances (1 mV, currents 1 %; geometry exact) plus each figure's printed rounding."""
     b = bench()
+    lim = spec_check.load()["limit"]
+    tol_mv, tol_rel = lim["junction_mv_tol"]["value"], lim["junction_rel_tol"]["value"]
     fs = {f.label: f for f in figs(texts(), b)}
     kinds = [next(f for f in fs.values() if f.label.startswith("junction.md worst boot_ee fast below")),
              fs["junction.md limit on_current ff"], fs["junction.md limit area n"]]  # mV, relative, geometry
     for f in kinds:
-        s = slack(f)
-        assert s == pytest.approx((TOL_MV if f.unit == 1e-3 else TOL_REL * f.got if f.rel else 0) + f.rounding)
+        s = (tol_mv if f.unit == 1e-3 else tol_rel * abs(f.got) if f.rel else 0) + f.rounding
         for sign in (1, -1):
             inside = dataclasses.replace(f, text=repr((f.got + sign * 0.98 * s) / f.unit))
             outside = dataclasses.replace(f, text=repr((f.got + sign * 1.02 * s) / f.unit))

@@ -11,10 +11,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import spec_check
 from ulvbootlabs import ROOT
 from ulvbootlabs.cells import library
 from ulvbootlabs.libcheck import bench, compare, deck, libparse as lp, limits, netlist, report, runs, wave
-from ulvbootlabs.tech import BUILDS, CORNERS, LIB_HOLD, LIB_WINDOW
+from ulvbootlabs.tech import BUILDS, CORNERS, LIB_HOLD, LIB_WINDOW, VDD
 
 VIEWS = Path(os.environ.get("LIBCHECK_LIBS", ROOT / "views"))  # another Liberty tree, e.g. build/views
 LIBS = [(b, k) for b in BUILDS for k in CORNERS]
@@ -420,25 +421,66 @@ def test_a_driver_point_holds_when_the_time_grid_is_halved(tmp_path):
     assert max(moved.values()) < 0.005, moved
 
 
-@pytest.mark.parametrize("entry", sorted(limits.TOL))
+# each entry type's tolerance in the spec (tech/spec.toml)
+SPEC_TOL = {"cell_rise": "liberty_delay_tol", "cell_fall": "liberty_delay_tol",
+            "rise_transition": "liberty_transition_tol", "fall_transition": "liberty_transition_tol",
+            "rise_power": "liberty_energy_tol", "fall_power": "liberty_energy_tol",
+            "rise_capacitance": "liberty_capacitance_tol", "fall_capacitance": "liberty_capacitance_tol",
+            "capacitance": "liberty_capacitance_tol", "leakage_power": "liberty_leakage_tol",
+            "cell_leakage_power": "liberty_leakage_tol", "limit": "liberty_limit_tol"}
+
+
+def _spec(name: str) -> float:
+    return spec_check.load()["limit"][name]["value"]
+
+
+def test_every_entry_type_has_its_tolerance_in_the_spec():
+    assert set(SPEC_TOL) == set(limits.TOL)
+
+
+@pytest.mark.parametrize("entry", sorted(SPEC_TOL))
 def test_each_tolerance_just_inside_and_just_past(entry):
-    """Every tolerance gates on both sides: a Liberty value just inside it agrees, one just past it does not,
-    above and below the bench's value (values far above the entry's absolute floor)."""
-    tol, meas = limits.TOL[entry], 1.0
+    """Every tolerance of the spec gates on both sides: a Liberty value just inside it agrees, one just past it
+    does not, above and below the bench's value (values far above the entry's absolute floor); the limit entry:
+    the worst transition at max_capacitance against max_transition (compare.limit_miss), max_capacitance below
+    the largest load index."""
+    tol, meas = _spec(SPEC_TOL[entry]), 1.0
     for side in (1, -1):
+        if entry == "limit":
+            assert compare.limit_miss(meas * (1 + side * tol * 0.99), meas, True) is None, side
+            assert compare.limit_miss(meas * (1 + side * tol * 1.01), meas, True) is not None, side
+            continue
         assert compare.within(entry, meas * (1 + side * tol * 0.99), meas, 1.0, 1.0)[0], (entry, side)
         assert not compare.within(entry, meas * (1 + side * tol * 1.01), meas, 1.0, 1.0)[0], (entry, side)
 
 
-@pytest.mark.parametrize("entry", ["rise_power", "leakage_power"])
-def test_each_floor_just_inside_and_just_past(entry):
-    """The absolute floors of energy and leakage: a difference just inside passes whatever the ratio, just past
-    it fails (the bench's value is zero, so no ratio can help)."""
-    f = limits.floor(entry, 1.0)
+@pytest.mark.parametrize("entry,current", [("rise_power", "liberty_energy_floor"),
+                                           ("fall_power", "liberty_energy_floor"),
+                                           ("leakage_power", "liberty_leakage_floor"),
+                                           ("cell_leakage_power", "liberty_leakage_floor")])
+def test_each_floor_just_inside_and_just_past(entry, current):
+    """The absolute floors of energy (the spec's current x VDD x the phase) and leakage (the spec's current x VDD):
+    a difference just inside passes whatever the ratio, just past it fails (the bench's value is zero, so no ratio
+    can help)."""
+    phase = 1.0
+    f = _spec(current) * VDD * (phase if current == "liberty_energy_floor" else 1.0)
     assert f > 0
     for side in (1, -1):
-        assert compare.within(entry, side * f * 0.99, 0.0, 1.0, 1.0)[0], (entry, side)
-        assert not compare.within(entry, side * f * 1.01, 0.0, 1.0, 1.0)[0], (entry, side)
+        assert compare.within(entry, side * f * 0.99, 0.0, 1.0, phase)[0], (entry, side)
+        assert not compare.within(entry, side * f * 1.01, 0.0, 1.0, phase)[0], (entry, side)
+
+
+@pytest.mark.parametrize("rail", ["high", "low"])
+def test_settled_level_just_inside_and_just_past(rail):
+    """timing_sense from the held levels: a level just inside the spec's fraction of VDD from its rail gives the
+    sense, one just past gives none."""
+    lev = _spec("liberty_settled_level")
+    for k, want in ((0.99, True), (1.01, False)):
+        hi, lo = ((1 - k * lev) * VDD, 0.0) if rail == "high" else (VDD, k * lev * VDD)
+        sense = compare._sense({"leak": {"level": {"A": hi, "!A": lo}}}, "A")
+        assert (sense == "positive_unate") is want, (k, sense)
+        sense = compare._sense({"leak": {"level": {"A": lo, "!A": hi}}}, "A")
+        assert (sense == "negative_unate") is want, (k, sense)
 
 
 def test_the_supply_sets_the_supplies_and_the_input_levels():

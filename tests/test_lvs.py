@@ -6,6 +6,7 @@ import shutil
 from pathlib import Path
 
 import pytest
+import spec_check
 
 from ulvbootlabs import cells, flow
 from ulvbootlabs.grader.checks import grade
@@ -132,9 +133,12 @@ def test_unusable_netlist_is_a_message(tmp_path):
 
 
 # ------------------------------------------------------------------------------------------ damage LVS alone catches
-# The kit's netgen setup compares W and L with a 1 % tolerance (sky130A_setup.tcl: tolerance {l 0.01} {w 0.01});
-# netgen pairs the top-level pins by name, so the order of the schematic's .SUBCKT line is the verdict's own check.
-INSIDE, PAST = 0.0098, 0.0102
+# The kit's netgen setup compares W and L with a 1 % tolerance (sky130A_setup.tcl: tolerance {l 0.01} {w 0.01}),
+# relative to the mean of the two values; the spec states it (limit.lvs_wl_tolerance), and a schematic's W or L
+# scaled by 1 -+ 2 % of it lies inside / past it either way. netgen pairs the top-level pins by name, so the order
+# of the schematic's .SUBCKT line is the verdict's own check.
+TOL = spec_check.load()["limit"]["lvs_wl_tolerance"]["value"]
+INSIDE, PAST = 0.98 * TOL, 1.02 * TOL
 DAMAGED = [("inv_4", "fast"), ("boot_ee", "sleep-lean")]
 
 

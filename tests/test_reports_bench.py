@@ -10,6 +10,7 @@ import re
 
 import pytest
 
+import spec_check
 from ulvbootlabs import BUILD, ROOT
 from ulvbootlabs.cells import library
 from ulvbootlabs.libcheck import static_hold as SH
@@ -194,12 +195,19 @@ def test_static_hold_levels_agree_with_the_bench():
     assert sum(cell in SH.DRIVERS for cell, _ in SH.column(_drivers_md())[1]) == 4
 
 
+def _spec_hold_tol(build: str, corner: str) -> float:
+    """The spec's tolerance on a static-hold level: 1.5 mV for the sleep-lean build at ss, else 0.6 mV."""
+    name = "static_hold_slow_level_tol" if (build, corner) == ("sleep-lean", "ss") else "static_hold_level_tol"
+    return spec_check.load()["limit"][name]["value"]
+
+
 def test_a_static_hold_level_past_its_tolerance_fails_and_just_inside_passes():
+    """Each level set just past / just inside the spec's tolerance (printed to 0.001 mV, so 0.05 mV either side)."""
     doc, text = _hold_doc(), _drivers_md()
     bit = 0.05e-3
     for cell, build, k, corner, vdd, state in _every_level():
         run = doc["runs"][SH.Job(cell, build, corner, vdd).key]
-        b, tol = run["levels"][state], SH.tolerance(run)
+        b, tol = run["levels"][state], _spec_hold_tol(build, corner)
         for sign in (1, -1):
             out = _with_level(text, cell, build, k, state, f"{(b + sign * (tol + bit)) * 1e3:.3f}")
             bad = SH.faults(out, doc)

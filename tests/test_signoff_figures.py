@@ -16,6 +16,7 @@ import re
 
 import pytest
 
+import spec_check
 from ulvbootlabs import ROOT
 from ulvbootlabs.libcheck import netlist as N
 from ulvbootlabs.libcheck import signoff_figures as S
@@ -158,22 +159,26 @@ def planted(agreeing: str, deck: str, fig: str, value: float, digits: int | None
     return put(agreeing, fig, value, digits), deck
 
 
+def spec(section: str, name: str) -> float:
+    return spec_check.load()[section][name]["value"]
+
+
 def slack(doc: dict, fig: str) -> float:
-    """The allowed difference (SI) of a figure: tolerance plus the README's rounding."""
+    """The allowed difference (SI) of a figure: the spec's tolerance plus the README's rounding."""
     g = got(doc, fig)
     if fig.startswith("ratio"):
-        return S.TOL_RATIO * abs(g) + S.ROUND_RATIO
+        return spec("limit", "signoff_ratio_tol") * abs(g) + S.ROUND_RATIO
     if fig.startswith("decap"):
-        return S.TOL_CAP * abs(g) + S.ROUND_CAP
+        return spec("limit", "signoff_cap_tol") * abs(g) + S.ROUND_CAP
     if fig == "device":
-        return S.TOL_DEVICE * abs(g) + S.sig_round(g, S.SIG_DEVICE)
+        return spec("limit", "signoff_device_tol") * abs(g) + S.sig_round(g, S.SIG_DEVICE)
     if fig == "ss":
-        return S.TOL_SS * abs(g) + S.ROUND_SS
+        return spec("limit", "signoff_ratio_tol") * abs(g) + S.ROUND_SS
     if fig.startswith("drive"):
-        return S.TOL_DRIVE * abs(g) + S.sig_round(g, S.SIG_DRIVE)
+        return spec("limit", "signoff_drive_tol") * abs(g) + S.sig_round(g, S.SIG_DRIVE)
     if fig.startswith("level"):
-        return S.TOL_LEVEL + S.ROUND_LEVEL
-    return S.TOL_HOLD + S.ROUND_HOLD
+        return spec("limit", "signoff_level_tol") + spec("value", "signoff_level_rounding")
+    return spec("limit", "signoff_hold_tol") + S.ROUND_HOLD
 
 
 def test_the_bench_measured_every_figure(doc):
@@ -295,7 +300,7 @@ def test_a_stated_limit_the_bench_breaks_fails(doc, agreeing, deck, group, value
 @pytest.mark.parametrize("build", list(STATED))
 def test_the_stated_decap_value_and_its_tolerance(doc, agreeing, deck, build):
     c = got(doc, f"decap {build}") * 1e15
-    tol = 0.15  # the README's +-15 %
+    tol = spec("limit", "decap_within")  # the README's +-15 %
     grp = STATED[build]
 
     def bad(stated: float) -> list[str]:

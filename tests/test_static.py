@@ -5,15 +5,17 @@ import json
 from pathlib import Path
 
 import pytest
+import spec_check
 
 from ulvbootlabs import BUILD, unmet
 from ulvbootlabs.cells import CELLS, Cell, library, load
-from ulvbootlabs.tech import ALL_CORNERS, BUILDS, STATIC_CASES, STATIC_HOLD, STATIC_WITHIN
+from ulvbootlabs.tech import ALL_CORNERS, BUILDS, STATIC_CASES, STATIC_HOLD
 from ulvbootlabs.verify import sim, static
 
 CASES = Path(__file__).parent / "cases"
 DYN = CASES / "static_dyn_inv.spice"
 EPS = 1e-4  # V: just inside / just past the limit
+WITHIN = spec_check.load()["limit"]["static_within"]["value"]  # the spec's, not the code's constant
 
 
 def _dyn_cell() -> Cell:
@@ -23,14 +25,18 @@ def _dyn_cell() -> Cell:
 
 @pytest.mark.parametrize("corner,vdd", STATIC_CASES)
 def test_ten_percent_limit_on_both_rails(corner, vdd):
-    """Y = ~A: A=0 wants Y >= 90 % of VDD, A=1 wants Y <= 10 %; just inside passes, just past fails, each side."""
+    """Y = ~A: A=0 wants Y >= 90 % of VDD, A=1 wants Y <= 10 %; just inside passes, just past fails, each side,
+    at the DC point and the end of a hold (_verdict) and at the end of a preamble edge (completed), each with the
+    limit the check itself uses, the spec's 10 % planted."""
     cell = _dyn_cell()
-    hi, lo = (1 - STATIC_WITHIN) * vdd, STATIC_WITHIN * vdd
-    assert static._verdict(cell, vdd, {"y_s0": hi + EPS, "y_s1": lo - EPS}, STATIC_WITHIN)[0] == []
+    hi, lo = (1 - WITHIN) * vdd, WITHIN * vdd
+    assert static._verdict(cell, vdd, {"y_s0": hi + EPS, "y_s1": lo - EPS})[0] == []
     for got, bad in [({"y_s0": hi - EPS, "y_s1": lo - EPS}, "A=0"), ({"y_s0": hi + EPS, "y_s1": lo + EPS}, "A=1"),
                      ({"y_s1": lo - EPS}, "A=0")]:
-        why = static._verdict(cell, vdd, got, STATIC_WITHIN)[0]
+        why = static._verdict(cell, vdd, got)[0]
         assert len(why) == 1 and bad in why[0], why
+    assert static.completed(hi + EPS, 1, vdd) and static.completed(lo - EPS, 0, vdd)
+    assert not static.completed(hi - EPS, 1, vdd) and not static.completed(lo + EPS, 0, vdd)
 
 
 def test_dynamically_held_inverter_passes_1ms_check_but_fails_static(tmp_path):

@@ -16,13 +16,14 @@ import sys
 from pathlib import Path
 
 import pytest
+import spec_check
 
 from ulvbootlabs import ROOT, cells
 from ulvbootlabs.grader import checks as grader_checks
 from ulvbootlabs.grader.labs import lab, submission
 from ulvbootlabs.layout import magic as paint
 from ulvbootlabs.layout.geom import build_layout
-from ulvbootlabs.names import NAME, NAME_MAX, Script, name_problem, tcl
+from ulvbootlabs.names import NAME, Script, name_problem, tcl
 from ulvbootlabs.pnr import signoff
 from ulvbootlabs.stick import StickError, parse, parse_text
 from ulvbootlabs.verify import drc, tools
@@ -30,6 +31,8 @@ from ulvbootlabs.verify import drc, tools
 P = importlib.import_module("ulvbootlabs.stick.parse")  # the module (the package exports its function)
 SOURCES = sorted([*ROOT.glob("cells/*/*.stick"), *ROOT.glob("labs/*/*/*.stick"), *ROOT.glob("tests/cases/*.stick")])
 SEED, PER_FILE = 20261217, 160
+_SPEC = spec_check.load()["limit"]
+SITES_MAX, NAME_LEN = int(_SPEC["stick_sites_max"]["value"]), int(_SPEC["name_max"]["value"])  # the spec's: 999, 64
 
 POOL = list(".dGKHxtT|-#+*o=vm") + ["⁵", "٥", "５", "\u00a0", "\t", "[", "]", "{", "}", "$", ";", "\\", '"', "'",
                                    "Q", "\x00", "é", "0", "9", " ", "\ufeff"]
@@ -105,7 +108,7 @@ def fuzz(items: list[tuple[str, str]]) -> tuple[list[str], int, int]:
             continue
         parsed += 1
         for b in st.grids:
-            if not 1 <= st.sites(b) <= P.MAX_SITES:
+            if not 1 <= st.sites(b) <= SITES_MAX:
                 faults.append(f"{name}: [{b}] parsed with sites {st.sites(b)}")
             for p in st.pins(b):
                 if name_problem(p.name) or p.name.upper() in cells.POWER:
@@ -156,9 +159,9 @@ def test_fuzz_catches_a_pin_name_let_through(monkeypatch):
 @pytest.mark.parametrize("line,col,words", [
     ("sites ⁵", 7, "sites: '⁵' is not a whole number in the digits 0-9"),
     ("sites ٥", 7, "sites: '٥' is not a whole number"),
-    ("sites " + "9" * 4400, 7, "sites: a number of 4400 digits is outside 1..999"),
-    ("sites 1000", 7, "sites: '1000' is outside 1..999"),
-    ("sites 0", 7, "sites: '0' is outside 1..999"),
+    ("sites " + "9" * 4400, 7, f"sites: a number of 4400 digits is outside 1..{SITES_MAX}"),
+    (f"sites {SITES_MAX + 1}", 7, f"sites: '{SITES_MAX + 1}' is outside 1..{SITES_MAX}"),
+    ("sites 0", 7, f"sites: '0' is outside 1..{SITES_MAX}"),
     ("  sites 5 5", 11, "expected 'sites N'"),
 ])
 def test_numbers_are_ascii_digits_in_range(line, col, words):
@@ -170,13 +173,13 @@ def test_numbers_are_ascii_digits_in_range(line, col, words):
 
 
 def test_sites_just_inside_the_range_parse():
-    """The edges of the site count: 1 and 999 are numbers the format takes (the grid is then the error)."""
-    for n in (1, 999):
+    """The edges of the site count: 1 and the spec's 999 are numbers the format takes (the grid is then the error)."""
+    for n in (1, SITES_MAX):
         with pytest.raises(StickError, match="ragged row"):
             parse_text(CASES_INV4.replace("sites 5", f"sites {n:03d}", 1), "s.stick")
 
 
-@pytest.mark.parametrize("name", HOSTILE + ["1A", "", "A" * (NAME_MAX + 1), "VPWR", "vnb", "Ā", "A-B", "A.B"])
+@pytest.mark.parametrize("name", HOSTILE + ["1A", "", "A" * (NAME_LEN + 1), "VPWR", "vnb", "Ā", "A-B", "A.B"])
 def test_pin_name_outside_a_plain_name_is_a_stick_error_on_its_line(name):
     text = CASES_INV4.replace("pin A input 3 5", f"pin {name} input 3 5", 1).replace("pin A input", "pin Z input")
     lineno = next(k for k, s in enumerate(text.splitlines(), 1) if s.startswith("pin ") and "input 3 5" in s)
@@ -188,7 +191,7 @@ def test_pin_name_outside_a_plain_name_is_a_stick_error_on_its_line(name):
 
 
 def test_plain_names_just_inside_parse():
-    for name in ("_", "a" * NAME_MAX, "A_1", "VPWR_x", "b9"):
+    for name in ("_", "a" * NAME_LEN, "A_1", "VPWR_x", "b9"):
         text = CASES_INV4.replace("pin A input", f"pin {name} input")
         st = parse_text(text, "s.stick")
         assert {p.name for p in st.pins("fast")} == {name, "Y"}

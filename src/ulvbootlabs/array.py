@@ -18,6 +18,11 @@ def plan() -> TapPlan:
     return tap_plan(max(st.sites_by.values()))
 
 
+def max_gap() -> float:
+    """The widest run of cells (um) allowed between two taps of the library (or a self-tapped cell's ends)."""
+    return plan().max_gap
+
+
 def pair_sequence(n: int) -> list[int]:
     """An Eulerian circuit of the complete digraph with loops: every ordered pair (a, b) is adjacent once."""
     if n == 0:
@@ -33,10 +38,12 @@ def pair_sequence(n: int) -> list[int]:
     return seq[::-1]
 
 
-def rows_of(seq: list[str], width: dict[str, float], gap: float, tapped: set[str] = frozenset()) -> list[list[str]]:
-    """Cut the sequence into rows in which no run of cells between two taps is wider than gap (a self-tapped
-    cell counts as a tap at each of its ends); each row repeats the last cell of the row before, so every
-    adjacent pair of the sequence stands abutted in some row."""
+def rows_of(seq: list[str], width: dict[str, float], gap: float | None = None,
+            tapped: set[str] = frozenset()) -> list[list[str]]:
+    """Cut the sequence into rows in which no run of cells between two taps is wider than gap (default
+    max_gap(); a self-tapped cell counts as a tap at each of its ends); each row repeats the last cell of the row
+    before, so every adjacent pair of the sequence stands abutted in some row."""
+    gap = max_gap() if gap is None else gap
     rows, cur, w = [], [], 0.0
 
     def run_after(name: str) -> float:
@@ -79,7 +86,7 @@ def check(results, taps, base=BUILD) -> tuple[str, bool, str]:
     build_of = {r.name: r.build for r in ok_cells}
     seq = [names[i] for i in pair_sequence(len(names))]
     tapped = {r.name for r in ok_cells if getattr(r, "self_tapped", False)}
-    rows = rows_of(seq, width, plan().max_gap, tapped)
+    rows = rows_of(seq, width, tapped=tapped)
     pl, w, h = placements(rows, width, taps, build_of)
     mag, gds = base / "mag", base / "gds" / f"{TOP}.gds"
     fresh(mag, TOP)

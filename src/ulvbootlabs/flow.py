@@ -86,8 +86,9 @@ def signoff(cell: Cell, build: str, tap: tuple[str, float] | None, base: Path = 
     return res
 
 
-def _drc(res: Result, cell: Cell, tap, d: dict[str, Path], work: Path) -> None:
-    """Magic drc(full) and the KLayout deck on the cell between two taps (the tap cell alone)."""
+def _drc(res: Result, cell: Cell, tap, d: dict[str, Path], work: Path) -> dict[str, drc.DrcResult]:
+    """Magic drc(full) and the KLayout deck on the cell between two taps (the tap cell alone); each deck's result
+    is also returned (the grader marks its error count against the rubric)."""
     name = res.name
     if tap and cell.kind != "tap":
         top = f"{name}__wrap"
@@ -102,6 +103,7 @@ def _drc(res: Result, cell: Cell, tap, d: dict[str, Path], work: Path) -> None:
     res.set("magic_drc", m.clean, m.summary())
     k = drc.klayout_drc(gds, top, work)
     res.set("klayout_drc", k.clean, k.summary())
+    return {"magic_drc": m, "klayout_drc": k}
 
 
 def _extract_lvs_sim(res: Result, cell: Cell, build: str, d: dict[str, Path], work: Path, steps) -> None:

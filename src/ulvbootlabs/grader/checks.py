@@ -29,6 +29,16 @@ def _fail_all(lb: Lab, checks, label: str, why: str) -> list[Item]:
     return [Item(c, label, False, why) for c in checks if c in lb.points]
 
 
+def drc_verdict(lb: Lab, check: str, count: int, error: str = "") -> bool:
+    """One DRC deck's mark: the tool ran (no error) and its error count meets the rubric's `<check>__errors`."""
+    return not error and count >= 0 and lb.passes(f"{check}__errors", count)
+
+
+def lvs_verdict(lb: Lab, match: bool) -> bool:
+    """The LVS mark: netgen's match (lvs.LvsResult.match) as 1 / 0 against the rubric's `lvs__match`."""
+    return lb.passes("lvs__match", 1 if match else 0)
+
+
 def swing_items(lb: Lab, build: str, corner: str, b: dict, function: str) -> list[Item]:
     vdd, bad, dl = b["vdd"], [], []
     for n, lv in b["levels"].items():
@@ -73,6 +83,18 @@ def depth_verdict(lb: Lab, probe: str, peak: float | None, rail: float, e: dict)
         f"{xt * 1000:.1f} mV ({caps}): {xm / xt:.0%} of it, {err:.1%} off (mark {mark:.0%}); {balance}"), data
 
 
+def hold_verdict(lb: Lab, probe: str, peak: float | None, held: float | None, rail: float,
+                 th: float | None) -> tuple[bool, str]:
+    """The hold mark on one boosted side: the excursion beyond the rail left at the bench's hold time (`held`) over
+    the one at the peak, against the rubric's `hold__retained`. No boost at all (nothing beyond the rail) fails."""
+    if peak is None or held is None or excursion(peak, rail) <= 0:
+        return False, f"no boosted level of {probe} to hold"
+    kept = excursion(held, rail) / excursion(peak, rail)
+    return lb.passes("hold__retained", kept), (
+        f"{probe}: {peak * 1000:.1f} mV at its peak, {held * 1000:.1f} mV {_us(th)} after the edge: "
+        f"{kept:.0%} of the boost kept (mark {lb.mark('hold__retained')[0]:.0%})")
+
+
 def boost_items(lb: Lab, build: str, corner: str, b: dict | None, exp: dict, scored: bool) -> tuple[list, list]:
     """depth and hold of each boosted side; returns (items, info lines)."""
     items, info = [], []
@@ -90,14 +112,7 @@ def boost_items(lb: Lab, build: str, corner: str, b: dict | None, exp: dict, sco
         peak = pr.get(f"min{p}") if rail == 0.0 else pr.get(f"max{p}")
         held = pr.get(f"hold{p}")
         d_ok, d_why, d_data = depth_verdict(lb, probe, peak, rail, e)
-        th = b.get("t_hold")
-        if peak is None or held is None or excursion(peak, rail) <= 0:
-            h_ok, h_why = False, f"no boosted level of {probe} to hold"
-        else:
-            kept = excursion(held, rail) / excursion(peak, rail)
-            h_ok = lb.passes("hold__retained", kept)
-            h_why = (f"{probe}: {peak * 1000:.1f} mV at its peak, {held * 1000:.1f} mV {_us(th)} after the edge: "
-                     f"{kept:.0%} of the boost kept (mark {lb.mark('hold__retained')[0]:.0%})")
+        h_ok, h_why = hold_verdict(lb, probe, peak, held, rail, b.get("t_hold"))
         if scored:
             items += [Item("depth", f"{label} {side}", d_ok, d_why, d_data),
                       Item("hold", f"{label} {side}", h_ok, h_why)]
@@ -165,17 +180,21 @@ def grade(lab_key: str, folder: Path, jobs: int = 2, builds: list[str] | None = 
                 elif kind == "drc":
                     steps = out.data if out.ok else {}
                     for c, step in (("drc_magic", "magic_drc"), ("drc_klayout", "klayout_drc")):
-                        ok, why = steps.get(step, (False, out.msg or "DRC did not run"))
-                        items.append(Item(c, b, ok, why))
-                    say(f"{b}: DRC " + "; ".join(v[1] for v in steps.values()) if steps else f"{b}: DRC {out.msg}")
+                        r = steps.get(step)
+                        if r is None:
+                            items.append(Item(c, b, False, out.msg or "DRC did not run"))
+                        else:
+                            items.append(Item(c, b, drc_verdict(lb, c, r["count"], r["error"]), r["summary"]))
+                    say(f"{b}: DRC " + "; ".join(v["summary"] for v in steps.values()) if steps
+                        else f"{b}: DRC {out.msg}")
                 elif kind == "ext":
                     if not out.ok:
                         items += _fail_all(lb, ("lvs",) + SIM_CHECKS, b, f"extraction failed: {out.msg}")
                         say(f"{b}: extraction failed: {out.msg}")
                         continue
-                    ok, why = out.data["lvs"]
-                    items.append(Item("lvs", b, ok, f"{why} (schematic: {out.data['writer']} from "
-                                                    f"cells/{sub.part}/cell.toml)"))
+                    match, why = out.data["lvs"]
+                    items.append(Item("lvs", b, lvs_verdict(lb, match), f"{why} (schematic: {out.data['writer']} "
+                                                                        f"from cells/{sub.part}/cell.toml)"))
                     say(f"{b}: LVS {why}")
                     rc = out.data["rc"]
                     if not rc or seg is None:

@@ -95,10 +95,15 @@ def bench(netlist: Path, name: str, function: str, corner: str, vdd: float, seg:
         e["leak1"], e["leak0"] = -got[f"i{t}_rise"], -got[f"i{t}_fall"]
         e["input"] = got[f"e{t}_in2"] + got[f"e{t}_in3"]
         res[t] = e
-        want = {p: int(bool(eval(py_expr(fn), {}, {"A": STIM[p]}))) for p in (2, 3)}
-        sw["cell" if t == "c" else "kit"] = all(
-            (got[f"l{t}_{p}"] >= HIGH * vdd) if want[p] else (got[f"l{t}_{p}"] <= LOW * vdd) for p in (2, 3))
+        sw["cell" if t == "c" else "kit"] = switched({p: got[f"l{t}_{p}"] for p in (2, 3)}, fn, vdd)
     return Energy(corner, vdd, nseg, ph, res["c"], res["k"], sw)
+
+
+def switched(levels: dict[int, float], function: str, vdd: float) -> bool:
+    """Both far ends where `function` of the input puts them: the level read at 95 % of phases 2 and 3 (V) at
+    >= HIGH x VDD where the output is high, <= LOW x VDD where it is low (ladder.py)."""
+    want = {p: bool(eval(py_expr(function), {}, {"A": STIM[p]})) for p in (2, 3)}
+    return all((levels[p] >= HIGH * vdd) if want[p] else (levels[p] <= LOW * vdd) for p in (2, 3))
 
 
 def verdict(e: Energy, limit: float = ENERGY_RATIO_LIMIT) -> tuple[bool, str]:

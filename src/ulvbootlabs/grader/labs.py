@@ -2,7 +2,10 @@
 
 A lab is labs/<lab>/ with handout.md, rubric.json and stub/. The rubric names the lab's parts (reference cells
 in cells/, pointed at, never copied), the points of each check, and its marks in the shape of an
-OpenROAD-flow-scripts rules file: {metric: {"value": v, "compare": "<=" | ">=" | "=="}}.
+OpenROAD-flow-scripts rules file: {metric: {"value": v, "compare": "<=" | ">=" | "=="}}. The grader reads every
+mark through Lab.passes: drc_magic__errors and drc_klayout__errors (each deck's error count; a deck that did not
+run fails), lvs__match (1 when netgen matches, else 0), swing__high / swing__low (the far end's level over VDD),
+leakage__<build> (A), depth__error (the relative error of the depth) and hold__retained (the boost kept).
 A submission is a cell folder: <name>.stick (required) and cell.toml (its [cell] `part` says which of the lab's
 parts it is; without it the part is the cell's name, or the lab's only part).
 The lab's schematic (LVS, function, boosted nodes) is the part's reference definition, cells/<part>/cell.toml,

@@ -36,6 +36,8 @@ PHASE = {"tt": 1e-3, "ss": 1.0}  # s at 0.45 V: as the sign-off function check (
 PHASE_VDD = {"tt": {0.3: 30.0, 0.4: 3.0}, "ss": {0.3: 600.0, 0.4: 5.0}}
 STIM = (1, 0, 1, 0)  # input value per phase
 EDGE_GRID = 50  # breakpoints per decade of time after each edge (edge_grid)
+# a far end read at 95 % of a held phase has switched at these fractions of VDD: the energy gate's (energy.switched)
+# and the delay tables' (tables._delay: otherwise `n/s`); the rubric's swing marks are the labs' own
 HIGH, LOW = 0.9, 0.1
 
 

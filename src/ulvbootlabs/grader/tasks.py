@@ -57,13 +57,15 @@ def draw(cell: Cell, build: str, base: Path) -> Out:
 
 @guarded
 def drc(cell: Cell, build: str, base: Path, width: float, tap: tuple[str, float]) -> Out:
+    """The sign-off's DRC (flow._drc: Magic drc(full) and the kit's KLayout deck on the cell between two taps), with
+    each deck's error count kept for the rubric's marks: {'magic_drc' | 'klayout_drc': {count, error, summary}}."""
     from .. import flow
     d = flow.dirs(base)
     res = flow.Result(cell.name, build, cell.full_name(build), width=width, self_tapped=cell.self_tapped)
     work = d["work"] / res.name
     work.mkdir(parents=True, exist_ok=True)
-    flow._drc(res, cell, tap, d, work)
-    return Out(True, "", {k: v for k, v in res.steps.items()})
+    got = flow._drc(res, cell, tap, d, work)
+    return Out(True, "", {k: {"count": r.count, "error": r.error, "summary": r.summary()} for k, r in got.items()})
 
 
 @guarded

@@ -69,6 +69,7 @@ compared with this bench in tests/test_grader.py (the references' depth items).
 from __future__ import annotations
 
 import json
+import operator
 import re
 import shutil
 import sys
@@ -230,8 +231,7 @@ def transient(d: dk.Dut, topo: dict, folder: Path) -> dict:
         m = (t >= te) & (t <= te + ph)
         k = int(np.argmin(v[m]) if side == "vp" else np.argmax(v[m]))
         peak, t_peak = float(v[m][k]), float(t[m][k]) - te
-        if t_peak > PEAK_LAST:
-            raise DepthError(f"{side} peaks {t_peak:.3g} s after its edge, later than {PEAK_LAST:g} s")
+        peak_in_time(side, t_peak)
         pre = {g: wave.level(t, w[f"v(xdut.{n})".lower()], te) for g, n in s["group"].items()}
         xv = w[f"v(xdut.{topo['x']})".lower()]
         x0, x1 = wave.level(t, xv, te), wave.level(t, xv, te + 0.95 * ph)
@@ -241,6 +241,12 @@ def transient(d: dk.Dut, topo: dict, folder: Path) -> dict:
                      "kick": [_snap(x0, "x before the edge"), _snap(x1, "x after the edge")],
                      "y_final": _snap(y1, "Y after the edge")}
     return res
+
+
+def peak_in_time(side: str, t_peak: float) -> None:
+    """A side's peak `t_peak` s after its edge must come within PEAK_LAST of it (else the run fails: DepthError)."""
+    if t_peak > PEAK_LAST:
+        raise DepthError(f"{side} peaks {t_peak:.3g} s after its edge, later than {PEAK_LAST:g} s")
 
 
 # ---- the charge balance -------------------------------------------------------------------------------------------
@@ -468,6 +474,16 @@ def mark(cell: str) -> float:
     return float(json.loads(RUBRICS[cell].read_text())["metrics"]["depth__error"]["value"])
 
 
+COMPARE = {"<=": operator.le, ">=": operator.ge, "==": operator.eq, "<": operator.lt, ">": operator.gt}
+
+
+def meets_mark(cell: str, err: float) -> bool:
+    """A side's error (|peak / VDD*Cb/(Cb+Cpar) - 1|) against the rubric's depth mark, with the rubric's own
+    comparison (`compare`) of the lab whose reference the driver is."""
+    m = json.loads(RUBRICS[cell].read_text())["metrics"]["depth__error"]
+    return COMPARE[m["compare"]](err, float(m["value"]))
+
+
 def probe_name(cell: str, side: str) -> str:
     """The rubric's name of a side's boosted node (boot_conv: v1p / v1n)."""
     spec = json.loads(RUBRICS[cell].read_text())["boost"]["neg" if side == "vp" else "pos"]
@@ -490,7 +506,7 @@ def verdicts(doc: dict) -> dict[tuple[str, str, str], tuple[bool, str]]:
                 continue
             ratio = r["xm"] / r["naive"] if r["naive"] > 0 else float("inf")
             err = abs(ratio - 1.0)
-            out[(cell, build, side)] = (err <= mark(cell), f"{probe_name(cell, side)} {r['xm'] * 1e3:.1f} mV beyond the "
+            out[(cell, build, side)] = (meets_mark(cell, err), f"{probe_name(cell, side)} {r['xm'] * 1e3:.1f} mV beyond the "
                                         f"rail against VDD*Cb/(Cb+Cpar) {r['naive'] * 1e3:.1f} mV (Cb {r['cb'] * 1e15:.1f}"
                                         f" fF, Cpar {r['cpar'] * 1e15:.1f} fF): {ratio:.2f} of it, "
                                         f"{err * 100:.1f} % off (mark {mark(cell) * 100:g} %)")
@@ -523,6 +539,18 @@ def row_text(cell: str, build: str, side: str, f: dict[str, float]) -> str:
             f"{v['textbook']:.1f} | {v['ratio']:.2f} | {v['balance']:.1f} |")
 
 
+def figure_slack(col: str, want: float) -> float:
+    """The difference a README figure of column `col` may have from the bench's `want` (both in the printed unit):
+    TOL[col]'s relative and absolute tolerance plus the README's rounding."""
+    rel, ab, rnd, _ = TOL[col]
+    return rel * abs(want) + ab + rnd
+
+
+def figure_agrees(col: str, printed: float, want: float) -> bool:
+    """A README figure of column `col` agrees with the bench's `want` (both in the printed unit): figure_slack."""
+    return not abs(printed - want) > figure_slack(col, want)
+
+
 def faults(readme_text: str, doc: dict) -> list[str]:
     """What the README's depth table says that the bench's `doc` (boost_depth.json) does not: no table, a run or a
     side missing from doc or from the table, a row that is no driver, build and side, every figure outside its
@@ -550,23 +578,46 @@ def faults(readme_text: str, doc: dict) -> list[str]:
             continue
         bench_f = figures(res)
         for col in COLUMNS:
-            rel, ab, rnd, scale = TOL[col]
-            want = bench_f[col] * scale
-            slack = rel * abs(want) + ab + rnd
-            if abs(printed[col] - want) > slack:
+            want = bench_f[col] * TOL[col][3]
+            if not figure_agrees(col, printed[col], want):
                 out.append(f"README depth table {c} {b} {s} {col}: README {printed[col]:g}, bench {want:.4g} "
-                           f"(allowed +-{slack:.3g})")
+                           f"(allowed +-{figure_slack(col, want):.3g})")
     return out
 
 
 SUMMARY_RE = (re.compile(rf"each reaches {NUM} to {NUM} of it"), re.compile(rf"is within {NUM} mV of every peak"),
               re.compile(rf"where VDD\*Cb/\(Cb\+Cpar\) is {NUM}-{NUM} mV away"))
+# How closely the summing-up sentences must hold: the ratio range's ends to the bench's within half the printed
+# 0.01 (and 0.0001 for the bench's own rounding); the peak-to-balance bound at most 5 mV above the largest gap (it
+# must hold); the distance range's ends at most 10 mV inside the bench's smallest and largest distance (it must
+# hold them).
+SUMMARY_RATIO_TOL = 0.0051
+SUMMARY_GAP_SLACK_MV = 5.0
+SUMMARY_AWAY_SLACK_MV = 10.0
+
+
+def ratio_range_off(a: float, b: float, lo: float, hi: float) -> bool:
+    """The README's range a to b of peak / VDD*Cb/(Cb+Cpar) is not the bench's lo to hi within SUMMARY_RATIO_TOL."""
+    return abs(a - lo) > SUMMARY_RATIO_TOL or abs(b - hi) > SUMMARY_RATIO_TOL
+
+
+def gap_bound_off(n: float, gap: float) -> bool:
+    """The README's bound n (mV) on |peak - charge balance| does not hold the bench's largest gap (mV), or is more
+    than SUMMARY_GAP_SLACK_MV above it."""
+    return not gap <= n <= gap + SUMMARY_GAP_SLACK_MV
+
+
+def away_range_off(c: float, d: float, lo: float, hi: float) -> bool:
+    """The README's range c-d (mV) of VDD*Cb/(Cb+Cpar) - peak does not hold the bench's lo..hi (mV), or an end is
+    more than SUMMARY_AWAY_SLACK_MV inside it."""
+    return not (c <= lo <= c + SUMMARY_AWAY_SLACK_MV and d - SUMMARY_AWAY_SLACK_MV <= hi <= d)
 
 
 def summary_faults(readme_text: str, doc: dict) -> list[str]:
     """The README's sentences summing up the table against the bench: the range of peak / VDD*Cb/(Cb+Cpar) (to the
-    printed 0.01), a bound on |peak - charge balance| that holds and is no more than 5 mV loose, and a range that
-    holds every VDD*Cb/(Cb+Cpar) - peak and is no more than 10 mV loose at either end."""
+    printed 0.01: ratio_range_off), a bound on |peak - charge balance| that holds and is no more than 5 mV loose
+    (gap_bound_off), and a range that holds every VDD*Cb/(Cb+Cpar) - peak and is no more than 10 mV loose at either
+    end (away_range_off)."""
     text = " ".join(readme_text.split())
     f = [figures(r[s]) for r in doc.get("runs", {}).values() for s in SIDES if s in r]
     if not f:
@@ -577,15 +628,15 @@ def summary_faults(readme_text: str, doc: dict) -> list[str]:
         return out
     lo, hi = min(x["ratio"] for x in f), max(x["ratio"] for x in f)
     a, b = float(found[0].group(1)), float(found[0].group(2))
-    if abs(a - lo) > 0.0051 or abs(b - hi) > 0.0051:
+    if ratio_range_off(a, b, lo, hi):
         out.append(f"README: peaks reach {a:g} to {b:g} of VDD*Cb/(Cb+Cpar); the bench {lo:.3f} to {hi:.3f}")
     gap = max(abs(x["peak"] - x["balance"]) for x in f) * 1e3
     n = float(found[1].group(1))
-    if not gap <= n <= gap + 5:
+    if gap_bound_off(n, gap):
         out.append(f"README: peaks within {n:g} mV of the charge balance; the bench's largest gap is {gap:.1f} mV")
     away = [(x["textbook"] - x["peak"]) * 1e3 for x in f]
     c, d = float(found[2].group(1)), float(found[2].group(2))
-    if not (c <= min(away) <= c + 10 and d - 10 <= max(away) <= d):
+    if away_range_off(c, d, min(away), max(away)):
         out.append(f"README: VDD*Cb/(Cb+Cpar) {c:g}-{d:g} mV from the peaks; the bench {min(away):.1f}-"
                    f"{max(away):.1f} mV")
     return out

@@ -152,13 +152,26 @@ class Checker:
             whys.append("outside the measured loads: run the bench")
         else:
             tr = _interp(loads, worst, c_si)
-            if tr > t_si * (1 + TOL["limit"]):
+            miss = limit_miss(tr, t_si, max_cap < max(tab.index_2) * (1 - 1e-9))
+            if miss == "above":
                 whys.append(f"transition {tr / self.lib.time:.4g} exceeds max_transition {max_tr:.4g}")
-            if max_cap < max(tab.index_2) * (1 - 1e-9) and tr < t_si * (1 - TOL["limit"]):
+            if miss == "below":
                 whys.append(f"transition {tr / self.lib.time:.4g} below max_transition {max_tr:.4g}: "
                             f"not the largest load")
         self.rows.append(Row("max_capacitance", cell.name, self.build, self.corner, "limit", max_cap,
                              own / self.lib.cap, not whys, "; ".join(whys)))
+
+
+def limit_miss(tr: float, max_tr: float, below_largest: bool) -> str | None:
+    """How the bench's worst output transition `tr` at max_capacitance misses max_transition `max_tr` (both s):
+    "above" when it exceeds it by more than TOL["limit"]; "below" when it falls short of it by more and
+    max_capacitance is below the largest load index (`below_largest`: then it is not the largest load whose
+    transitions stay within max_transition); None when it agrees."""
+    if tr > max_tr * (1 + TOL["limit"]):
+        return "above"
+    if below_largest and tr < max_tr * (1 - TOL["limit"]):
+        return "below"
+    return None
 
 
 def _same(a: float, b: float) -> bool:

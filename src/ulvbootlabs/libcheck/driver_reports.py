@@ -33,6 +33,9 @@ from . import ladders as L
 
 TOL = {"tt": 0.01, "ss": 0.04}
 TOL_ENERGY, TOL_RATIO = 0.01, 0.02
+# The reports' rounding: drivers.md prints energies to 0.1 fJ and ratios to 0.01 (half a unit of the last digit);
+# delays are printed to 3 significant digits (half_ulp).
+ROUND_ENERGY, ROUND_RATIO = 0.05e-15, 0.005
 CELLS = {"boot_conv": "boot_conv", "boot_ee": "boot_ee", L.KIT: "inv_16 (kit)"}  # cell -> driver-delays column
 DELAY_COLS = {1: "delay 1 seg rise / fall", 4: "delay 4 seg rise / fall"}
 ENERGY_COL, RATIO_COL, TOTAL_COL = "energy / cycle (fJ)", "x inv_16", "with leakage (fJ, x inv_16)"
@@ -66,6 +69,21 @@ def check(label: str, text: str, got: float | None, tol: float, unit: float, rou
     slack = tol * abs(got) + (half_ulp(rep) if rounding is None else rounding)
     return None if abs(rep - got) <= slack else \
         f"{label}: report {text}, bench {got / unit:.4g} ({(rep / got - 1) * 100:+.1f} %, tolerance {tol * 100:g} %)"
+
+
+def delay_check(label: str, text: str, got: float | None, corner: str):
+    """check() of a delay (printed in us) at `corner`: TOL[corner] beyond the 3-digit rounding."""
+    return check(label, text, got, TOL[corner], 1e-6)
+
+
+def energy_check(label: str, text: str, got: float):
+    """check() of an energy (printed in fJ): TOL_ENERGY beyond ROUND_ENERGY."""
+    return check(label, text, got, TOL_ENERGY, 1e-15, ROUND_ENERGY)
+
+
+def ratio_check(label: str, text: str, got: float):
+    """check() of an energy ratio to inv_16: TOL_RATIO beyond ROUND_RATIO."""
+    return check(label, text, got, TOL_RATIO, 1, ROUND_RATIO)
 
 
 def delay_rows(lines: list[str]):
@@ -102,7 +120,7 @@ def delay_faults(text: str, b: dict) -> list[str]:
         if fig is None or run is None:
             out.append(f"{lab}: {'not in the report' if fig is None else 'not measured'}")
             continue
-        out.append(check(lab, fig, run[edge], TOL[corner], 1e-6))
+        out.append(delay_check(lab, fig, run[edge], corner))
     return [f for f in out if f]
 
 
@@ -134,15 +152,14 @@ def driver_faults(text: str, b: dict) -> list[str]:
                 out.append(f"{lab} {col}: {row[col]!r} is not rise / fall")
                 continue
             for fig, edge in zip(figs, ("rise", "fall")):
-                out.append(check(f"{lab} {n} seg {edge}", fig, run[edge], TOL[corner], 1e-6))
+                out.append(delay_check(f"{lab} {n} seg {edge}", fig, run[edge], corner))
         run = b["runs"][key(cell, build, corner, vdd, n_e)]
         m = re.fullmatch(r"(\S+) \((\S+)x\)", row[TOTAL_COL])
         total, ratio_total = m.groups() if m else (row[TOTAL_COL], "-")
-        out += [check(f"{lab} energy", row[ENERGY_COL], run["energy_cycle"], TOL_ENERGY, 1e-15, 0.05e-15),
-                check(f"{lab} ratio", row[RATIO_COL], run["energy_cycle"] / kit["energy_cycle"], TOL_RATIO, 1, 0.005),
-                check(f"{lab} with leakage", total, run["energy_total"], TOL_ENERGY, 1e-15, 0.05e-15),
-                check(f"{lab} ratio with leakage", ratio_total, run["energy_total"] / kit["energy_total"], TOL_RATIO,
-                      1, 0.005)]
+        out += [energy_check(f"{lab} energy", row[ENERGY_COL], run["energy_cycle"]),
+                ratio_check(f"{lab} ratio", row[RATIO_COL], run["energy_cycle"] / kit["energy_cycle"]),
+                energy_check(f"{lab} with leakage", total, run["energy_total"]),
+                ratio_check(f"{lab} ratio with leakage", ratio_total, run["energy_total"] / kit["energy_total"])]
     return [f for f in out if f]
 
 

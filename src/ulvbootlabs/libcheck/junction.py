@@ -57,6 +57,7 @@ GEO_FIRST = 0.05           # first breakpoint after an edge start, in edges
 RAMP_POINTS = 20           # breakpoints over each input edge
 DRIVERS = ("boot_conv", "boot_ee")
 PHASE_X = 5.0              # the report's rule: each counted phase 5x the one before
+SWITCHED = 0.9             # Y switched in a phase: reached 90 % of VDD (A high) / 10 % of VDD (A low)
 VDDS = (0.3, 0.4, 0.45, 0.5)
 
 
@@ -144,11 +145,17 @@ def measure(job: Job, folder: Path | None = None) -> dict:
             e["max"], e["terminal_above"] = hi, t
     for e in nets.values():
         e["below"], e["above"] = max(0.0, -e["min"]), max(0.0, e["max"] - job.vdd)
-    t, y, ph = w["time"], w["v(out)"], job.phase
-    switched = all((y[(t >= k * ph) & (t <= (k + 1) * ph)].max() >= 0.9 * job.vdd) if job.stim[k] else
-                   (y[(t >= k * ph) & (t <= (k + 1) * ph)].min() <= 0.1 * job.vdd) for k in range(1, len(job.stim)))
+    t, ph = w["time"], job.phase
+    switched = all_switched(t, w["v(out)"], ph, job.stim, job.vdd)
     return {"phase": ph, "stim": list(job.stim), "nets": nets, "switched": bool(switched), "points": len(t),
             "op_fallback": "Transient op started" in p.stdout + p.stderr}
+
+
+def all_switched(t, y, ph: float, stim: tuple[int, ...], vdd: float) -> bool:
+    """Y (`y` at times `t`) switched in every phase of `ph` s after the first: its maximum over the phase at least
+    SWITCHED x VDD where `stim` is 1, its minimum at most (1 - SWITCHED) x VDD where it is 0."""
+    return all((y[(t >= k * ph) & (t <= (k + 1) * ph)].max() >= SWITCHED * vdd) if stim[k] else
+               (y[(t >= k * ph) & (t <= (k + 1) * ph)].min() <= (1 - SWITCHED) * vdd) for k in range(1, len(stim)))
 
 
 def plan(report: str | None = None) -> list[Job]:

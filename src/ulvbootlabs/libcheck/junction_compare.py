@@ -35,6 +35,7 @@ import re
 from dataclasses import dataclass
 
 TOL_MV, TOL_REL = 1.0e-3, 0.01
+ROUND_MV = 0.5e-3  # V: the report and the README print mV with no decimals
 SIDES = ("below", "above")
 MV = r"(\d+)"
 
@@ -111,7 +112,7 @@ def half(text: str, digits: int) -> float:
 
 
 def _mv(label, line, span, text, got, case=None, side=None, netname=None, doc="report") -> Figure:
-    return Figure(label, doc, line, span, text, 1e-3, got, TOL_MV, False, 0.5e-3, case, side, netname)
+    return Figure(label, doc, line, span, text, 1e-3, got, TOL_MV, False, ROUND_MV, case, side, netname)
 
 
 def _bench_net(b: dict, key: str | None, netname: str, side: str) -> float | None:
@@ -128,7 +129,7 @@ def worst_table(lines: list[str], b: dict) -> list[Figure]:
             m = re.fullmatch(MV + r" \((.+), (\w+ [0-9.]+ V)\)", c[col])
             lab = f"junction.md worst {c[0]} {c[1]} {side}"
             if not m:
-                out.append(Figure(lab, "report", i, sp[col], c[col], 1e-3, None, TOL_MV, False, 0.5e-3))
+                out.append(Figure(lab, "report", i, sp[col], c[col], 1e-3, None, TOL_MV, False, ROUND_MV))
                 continue
             key, n = case_key(c[0], c[1], m[3]), net_of(m[2])
             out.append(_mv(f"{lab} {m[2]} {m[3]}", i, (sp[col][0], sp[col][0] + len(m[1])), m[1],
@@ -191,7 +192,7 @@ def _derived(lim: dict | None, what: str, kind: str | None, corner: str | None) 
 
 
 def _fig(label, doc, i, m, g, unit, kind, got) -> Figure:
-    tol, rel, rnd = {"mv": (TOL_MV, False, 0.5e-3), "rel": (TOL_REL, True, half(m[g], 3) * unit),
+    tol, rel, rnd = {"mv": (TOL_MV, False, ROUND_MV), "rel": (TOL_REL, True, half(m[g], 3) * unit),
                      "geo": (0.0, False, half(m[g], 4) * unit)}[kind]
     return Figure(label, doc, i, m.span(g), m[g], unit, got, tol, rel, rnd)
 

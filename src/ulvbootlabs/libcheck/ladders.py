@@ -73,6 +73,12 @@ def hold(corner: str, vdd: float) -> float:
     return HOLD[corner] * f
 
 
+def switched_to(v: float, vdd: float, rising: bool) -> bool:
+    """The far end's level `v` read at READ_AT of the held level has switched: at least SWITCHED x VDD after a rising
+    output edge, at most (1 - SWITCHED) x VDD after a falling one."""
+    return v >= SWITCHED * vdd if rising else v <= (1 - SWITCHED) * vdd
+
+
 @dataclass(frozen=True)
 class Job:
     cell: str          # boot_conv, boot_ee or KIT
@@ -124,7 +130,7 @@ def measure(job: Job, folder: Path | None = None) -> dict:
         before, v_end = wave.level(t, out, te), wave.level(t, out, te + READ_AT * ph)
         res["level_A1" if in_rising else "level_A0"] = v_end
         rising = v_end > before
-        on_rail = v_end >= SWITCHED * job.vdd if rising else v_end <= (1 - SWITCHED) * job.vdd
+        on_rail = switched_to(v_end, job.vdd, rising)
         e = wave.edge(t, out, te, t1, job.vdd, rising)
         switched = switched and on_rail and e is not None
         i_end = wave.mean(t, isup, t1 - bench.END_WINDOW * ph, t1)

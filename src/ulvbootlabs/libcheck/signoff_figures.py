@@ -572,6 +572,41 @@ def sig_round(x: float, sig: int) -> float:
     return 0.5 * 10 ** (math.floor(math.log10(abs(x))) - sig + 1)
 
 
+def ratio_check(label: str, fig: float, got: float) -> str | None:
+    """check() of a rise/fall ratio at tt: TOL_RATIO plus ROUND_RATIO."""
+    return check(label, fig, got, TOL_RATIO, ROUND_RATIO)
+
+
+def cap_check(label: str, fig: float, got: float) -> str | None:
+    """check() of the decap's capacitance (F): TOL_CAP plus ROUND_CAP."""
+    return check(label, fig, got, TOL_CAP, ROUND_CAP, 1e-15)
+
+
+def hold_check(label: str, fig: float, got: float) -> str | None:
+    """check() of a kept boost (fraction): TOL_HOLD absolute plus ROUND_HOLD."""
+    return check(label, fig, got, TOL_HOLD, ROUND_HOLD, 0.01, relative=False)
+
+
+def device_check(label: str, fig: float, got: float) -> str | None:
+    """check() of the device current ratio: TOL_DEVICE plus half its SIG_DEVICE-th digit."""
+    return check(label, fig, got, TOL_DEVICE, sig_round(got, SIG_DEVICE))
+
+
+def ss_check(label: str, fig: float, got: float) -> str | None:
+    """check() of the ss rise/fall ratio: TOL_SS plus ROUND_SS."""
+    return check(label, fig, got, TOL_SS, ROUND_SS)
+
+
+def drive_check(label: str, fig: float, got: float) -> str | None:
+    """check() of an output-drive current (A): TOL_DRIVE plus half its SIG_DRIVE-th digit."""
+    return check(label, fig, got, TOL_DRIVE, sig_round(got, SIG_DRIVE), 1e-9)
+
+
+def level_check(label: str, fig: float, got: float) -> str | None:
+    """check() of a boosted level in the deck's header (V): TOL_LEVEL absolute plus ROUND_LEVEL."""
+    return check(label, fig, got, TOL_LEVEL, ROUND_LEVEL, 1e-3, relative=False)
+
+
 def _run_of(doc: dict, job: Job) -> dict | None:
     return doc.get("runs", {}).get(job.key)
 
@@ -594,7 +629,7 @@ def ratio_faults(text: str, doc: dict) -> list[str]:
         if run is None:
             out.append(f"{label}: not measured")
             continue
-        out.append(check(label, fig, run["ratio"], TOL_RATIO, ROUND_RATIO))
+        out.append(ratio_check(label, fig, run["ratio"]))
         if not 1 / lim <= run["ratio"] <= lim:
             out.append(f"{label}: the bench's {run['ratio']:.4g} is outside the stated limit 1/{lim:g}..{lim:g}")
     return [f for f in out if f]
@@ -615,7 +650,7 @@ def decap_faults(text: str, doc: dict) -> list[str]:
             out.append(f"{label}: not measured")
             continue
         c = run["c"]
-        out.append(check(f"{label} tt", fig * 1e-15, c, TOL_CAP, ROUND_CAP, 1e-15))
+        out.append(cap_check(f"{label} tt", fig * 1e-15, c))
         if abs(c - stated * 1e-15) > tol_pct / 100 * stated * 1e-15:
             out.append(f"{label}: the bench's {c * 1e15:.4g} fF is not within the stated {stated:g} fF "
                        f"+-{tol_pct:g} %")
@@ -634,8 +669,7 @@ def hold_faults(text: str, doc: dict) -> list[str]:
     if run is None:
         return out + [f"README hold {HOLD_BUILD} {HOLD_CELL}: not measured"]
     for label, fig in (("vp", vp), ("vn", vn)):
-        out.append(check(f"README hold {HOLD_BUILD} {HOLD_CELL} {label} kept", fig / 100, run[label]["kept"],
-                         TOL_HOLD, ROUND_HOLD, 0.01, relative=False))
+        out.append(hold_check(f"README hold {HOLD_BUILD} {HOLD_CELL} {label} kept", fig / 100, run[label]["kept"]))
     return [f for f in out if f]
 
 
@@ -654,8 +688,7 @@ def device_faults(text: str, doc: dict) -> list[str]:
     run = _run_of(doc, Job("device", "ion", DEVICE_BUILD))
     if run is None:
         return out + ["README device ratio hvt pfet / nfet_01v8: not measured"]
-    out.append(check("README device ratio hvt pfet / nfet_01v8", fig, run["ratio"], TOL_DEVICE,
-                     sig_round(run["ratio"], SIG_DEVICE)))
+    out.append(device_check("README device ratio hvt pfet / nfet_01v8", fig, run["ratio"]))
     return [f for f in out if f]
 
 
@@ -671,7 +704,7 @@ def ss_faults(text: str, doc: dict) -> list[str]:
     run = _run_of(doc, Job("ss_ratio", SS_CELL, SS_BUILD))
     if run is None:
         return out + [f"README ss ratio {SS_BUILD} {SS_CELL}: not measured"]
-    out.append(check(f"README ss ratio {SS_BUILD} {SS_CELL}", fig, run["ratio"], TOL_SS, ROUND_SS))
+    out.append(ss_check(f"README ss ratio {SS_BUILD} {SS_CELL}", fig, run["ratio"]))
     return [f for f in out if f]
 
 
@@ -692,7 +725,7 @@ def drive_faults(text: str, doc: dict) -> list[str]:
                 out.append(f"{label}: not measured")
                 continue
             g = run[group]
-            f = check(label, fig, g["current"], TOL_DRIVE, sig_round(g["current"], SIG_DRIVE), 1e-9)
+            f = drive_check(label, fig, g["current"])
             if f and g.get("one_device"):
                 f += (f"; {g['fingers']} fingers of {'/'.join(f'{w:g}' for w in g['widths'])} um {'/'.join(g['model'])}"
                       f"; one device of their total {g['w']:g} um gives {g['one_device'] * 1e9:.4g} nA")
@@ -721,7 +754,7 @@ def level_faults(deck_text: str, doc: dict) -> list[str]:
         if run is None or "levels" not in run:
             out.append(f"{label}: not measured")
             continue
-        out.append(check(label, fig, run["levels"][level]["peak"], TOL_LEVEL, ROUND_LEVEL, 1e-3, relative=False))
+        out.append(level_check(label, fig, run["levels"][level]["peak"]))
     return [f for f in out if f]
 
 

@@ -315,6 +315,11 @@ def tolerance(run: dict) -> float:
     return TOL_SLOW if (run["build"], run["corner"]) == ("sleep-lean", "ss") else TOL_SETTLED
 
 
+def level_agrees(report: float, bench_level: float, run: dict) -> bool:
+    """The report's level and the bench's (V) of a run agree: within the run's `tolerance`."""
+    return not abs(report - bench_level) > tolerance(run)
+
+
 def _cells(line: str) -> list[str]:
     return [c.strip() for c in line.strip().strip("|").split("|")]
 
@@ -511,7 +516,7 @@ def faults(drivers_md: str, doc: dict) -> list[str]:
                         r = case["levels"].get(s)
                         if r is None and not case["failing"]:
                             out.append(f"{clab} Y {s}: no level in the line")
-                        elif r is not None and abs(r - b) > tol:
+                        elif r is not None and not level_agrees(r, b, got):
                             out.append(f"{clab} Y {s}: report {r * 1e3:g} mV, bench {b * 1e3:.3f} mV (tolerance "
                                        f"{tol * 1e3:g} mV)")
                 if k < len(verdicts):

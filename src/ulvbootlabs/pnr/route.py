@@ -9,14 +9,18 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..array import plan
+from ..array import max_gap
 from ..tech import VDD, row
 from ..verify.tools import TEMPLATES, run
 from . import Spec, Stage
 from .platform import Platform
 
-# OpenRCX rules for sky130 (ORFS's sky130hd platform), read in place.
+ROUTE_VIOLATIONS_MAX = 0  # the most the router's final violation count and its DRC report's entries may each be
+
+# OpenRCX rules for sky130 (ORFS's sky130hd platform), read in place, and the one corner of them the block is
+# extracted at (its model index 0); STA reads that SPEF at every sign-off corner (pnr/sta.py).
 RCX_RULES = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/sky130hd/rcx_patterns.rules"
+RC_CORNER = "nom"
 
 
 def _tcl_list(items) -> str:
@@ -61,6 +65,7 @@ def write_vars(sp: Spec, pf: Platform, out: Path, threads: int) -> None:
     for k, val in v.items():
         lines.append(f"set {k} {val}" if str(val).startswith("{") else f'set {k} "{val}"')
     lines.append(f'set rcx_rules "{RCX_RULES}"')
+    lines.append(f'set rc_corner "{RC_CORNER}"')
     (out / "vars.tcl").write_text("\n".join(lines) + "\n")
 
 
@@ -76,6 +81,12 @@ def openroad(stage: str, out: Path) -> Stage:
     st.summary = "ok" if st.ok else f"failed: {'; '.join(errors[:3]) or 'see ' + str(log)}"
     st.data["log"] = str(log)
     return st
+
+
+def routed_clean(final: int, entries: int) -> bool:
+    """The route passes: the router's final count and its DRC report's entries (-1: not found) each within
+    ROUTE_VIOLATIONS_MAX."""
+    return 0 <= final <= ROUTE_VIOLATIONS_MAX and 0 <= entries <= ROUTE_VIOLATIONS_MAX
 
 
 def route_violations(out: Path, log_text: str) -> tuple[int, int]:
@@ -120,7 +131,7 @@ def components(def_text: str) -> list[Comp]:
 def tap_gaps(comps: list[Comp], width: dict[str, float], taps: set[str], self_tapped: set[str]) -> list[str]:
     """Problems with the taps of each row: a run of cells between two taps (or a self-tapped cell's end) wider
     than the derived gap, or a row that does not start and end with a tap."""
-    gap, problems = plan().max_gap, []
+    gap, problems = max_gap(), []
     rows: dict[float, list[Comp]] = {}
     for c in comps:
         rows.setdefault(c.y, []).append(c)
@@ -183,7 +194,7 @@ def place_and_route(sp: Spec, pf: Platform, out: Path, threads: int) -> list[Sta
     def_text = (out / f"{sp.design}.def").read_text()
     st.data.update(violations=final, drc_report_entries=entries,
                    wires={n: wire_length(def_text, n) for n in long_nets(pf, sp.verilog.read_text())})
-    st.ok = final == 0 and entries == 0
+    st.ok = routed_clean(final, entries)
     st.summary = f"{final} routing violations ({entries} in the router's DRC report)"
     stages.append(check_placement(sp, pf, out))
     return stages
@@ -204,7 +215,7 @@ def check_placement(sp: Spec, pf: Platform, out: Path) -> Stage:
     st.data.update(missing=missing, tap_problems=taps, netlist_problems=lost, cells=counts, instances=len(comps))
     st.ok = not missing and not taps and not lost
     st.summary = (f"{len(comps)} instances, {len(used)} of {len(every)} library cells used; taps: "
-                  f"{'every row within ' + str(plan().max_gap) + ' um, ends covered' if not taps else taps[0]}; "
+                  f"{'every row within ' + str(max_gap()) + ' um, ends covered' if not taps else taps[0]}; "
                   f"netlist: {'source kept' if not lost else lost[0]}"
                   + (f"; missing {', '.join(missing)}" if missing else ""))
     st.seconds = round(time.time() - t0, 1)

@@ -11,6 +11,9 @@ from ..verify.tools import run
 from . import Spec, Stage
 from .platform import Platform
 
+DERATE = 1.0  # early and late timing derate at every corner: no on-chip-variation margin on the arrival times
+UNANNOTATED_MAX = 0  # drivers OpenSTA may find without parasitics from the routed block's SPEF, at each corner
+
 
 def smallest_transition(lib: Path) -> float:
     """The first input-transition index of the library's delay template (time unit of the Liberty)."""
@@ -27,7 +30,8 @@ def script(sp: Spec, pf: Platform, corner: str, out: Path) -> str:
     for b, lib in zip(BUILDS, libs):
         pins = [p for p in sp.pins["left"] if p.endswith("_" + suffix[b])]
         tcl.append(f"set_input_transition {smallest_transition(lib):g} [get_ports {{{' '.join(pins)}}}]")
-    tcl += [f"set_load {sp.output_load_pf} [all_outputs]",
+    tcl += [f"set_timing_derate -early {DERATE:g}", f"set_timing_derate -late {DERATE:g}",
+            f"set_load {sp.output_load_pf} [all_outputs]",
             'puts "ULVB_SECTION annotation"', "report_parasitic_annotation",
             'puts "ULVB_SECTION paths"',
             "report_checks -unconstrained -group_path_count 100 -endpoint_path_count 1 -fields {slew cap} -digits 4",
@@ -52,6 +56,13 @@ def timed_outputs(sp: Spec) -> list[str]:
     return [p for p in sp.pins["right"] if not re.search(r"_(hi|lo)_", p)]
 
 
+def corner_ok(r: dict, want: list[str]) -> bool:
+    """One corner's timing passes: an arrival at every output of `want`, at most UNANNOTATED_MAX unannotated
+    drivers, and no Warning or Error line."""
+    missing = [o for o in want if o not in r["arrival"]]
+    return not missing and r["unannotated"] <= UNANNOTATED_MAX and not r["problems"]
+
+
 def check(sp: Spec, pf: Platform, out: Path) -> Stage:
     st = Stage("timing (OpenSTA)")
     t0 = time.time()
@@ -69,8 +80,7 @@ def check(sp: Spec, pf: Platform, out: Path) -> Stage:
             continue
         st.data[corner] = r
         missing = [o for o in want if o not in r["arrival"]]
-        good = not missing and r["unannotated"] == 0 and not r["problems"]
-        ok = ok and good
+        ok = ok and corner_ok(r, want)
         worst = max(r["arrival"].values()) if r["arrival"] else float("nan")
         notes.append(f"{corner}: {len(r['arrival'])} outputs timed, slowest {worst:.4g} us; "
                      f"{r['unannotated']} unannotated; {len(r['limit_violations'])} slew/cap/fanout limit violations"

@@ -8,7 +8,7 @@ check_placement -verbose
 set_routing_layers -signal $min_layer-$max_layer
 global_route
 detailed_route -output_drc 3_route_drc.rpt -or_seed $seed
-define_process_corner -ext_model_index 0 nom
+define_process_corner -ext_model_index 0 $rc_corner
 extract_parasitics -ext_model_file $rcx_rules
 write_spef $design.spef
 write_def $design.def

@@ -11,6 +11,8 @@ from ..names import Script, tcl
 from ..tech import KLAYOUT_DRC, row
 from .tools import magic, run, template
 
+DRC_ERRORS_MAX = 0  # errors a clean layout may have, in each deck (nothing is filtered or waived)
+
 
 @dataclass
 class DrcResult:
@@ -21,7 +23,7 @@ class DrcResult:
 
     @property
     def clean(self) -> bool:
-        return self.count == 0 and not self.error
+        return 0 <= self.count <= DRC_ERRORS_MAX and not self.error
 
     def summary(self) -> str:
         if self.error:

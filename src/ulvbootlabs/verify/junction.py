@@ -50,6 +50,7 @@ PHASE_X = 5.0
 MAX_STRETCH = 3     # counted runs per case at most (phase, 5x, 25x)
 MAX_SHORT = 2       # stretches allowed to reach a phase in which Y switches
 CONVERGE_V = 0.005  # a longer phase growing no excursion by more than this: converged
+Y_HIGH, Y_LOW = 0.9, 0.1  # fractions of VDD Y must reach in a phase for it to count as switched (y_switched)
 # Time steps from the edge: the 10 ns input edge in EDGE_POINTS corners, then held corners EDGE_GRID per decade
 # after it. With only the phase's step bound (phase / 50) and reltol 1e-4, ngspice cut short the spike an edge
 # couples into a boosted node: fast boot_ee's vneg2 at tt 0.5 V read 179.7 mV, 184.4 mV at reltol 1e-6 and on the
@@ -178,11 +179,17 @@ def excursions(netlist: Path, name: str, corner: str, vdd: float, workdir: Path,
     if len(out) != len(nodes):
         raise RuntimeError(f"ngspice gave {len(out)} of {len(nodes)} nodes (see {workdir}/{tag}.log)")
     ys = {int(m.group(1)): float(m.group(2)) for m in re.finditer(r"^ULVBY (\d+) (\S+)$", log, re.M)}
-    switched = len(ys) == len(stim) - 1 and all(
-        (ys[k] >= 0.9 * vdd) if stim[k] else (ys[k] <= 0.1 * vdd) for k in ys)
+    switched = y_switched(ys, stim, vdd)
     if settle is not None:
         settle.update(drift=drift[0], node=drift[1], phase=ph, switched=switched, first=first)
     return out
+
+
+def y_switched(ys: dict[int, float], stim: tuple[int, ...], vdd: float) -> bool:
+    """Y switched in every phase after the preamble: ys[k], how far Y got in phase k (its max where the input is
+    high, its min where low: Y = A), at least Y_HIGH x VDD / at most Y_LOW x VDD."""
+    return len(ys) == len(stim) - 1 and all(
+        (ys[k] >= Y_HIGH * vdd) if stim[k] else (ys[k] <= Y_LOW * vdd) for k in ys)
 
 
 def beyond(vmin: float, vmax: float, vdd: float) -> tuple[float, float]:

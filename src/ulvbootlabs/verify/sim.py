@@ -12,6 +12,7 @@ from ..tech import CORNERS, SPICE_LIB, VDD
 from .tools import NGSPICE_SAFETY_NET, SafetyNetTimeout, ngspice
 
 HIGH, LOW = 0.9, 0.1  # fractions of VDD a settled logic level must reach
+SUPPLY_CURRENT_MAX = 1e-12  # A: the supply current a cell with no logic (tap, fill) may draw (cell.toml max_current)
 LOAD_FF = 5.0         # load on each output (fF)
 RAMP = 10e-9          # input edge, 0-100 % (s)
 PHASE = {"tt": 1e-3, "ss": 1.0}  # time each input vector is held (s): ss at -40 C is slow (sleep-lean precharge ~0.1 s)
@@ -82,6 +83,21 @@ def after_edge(ph: float) -> list[float]:
     return [d for d in (RAMP / 10 * 10 ** (i / EDGE_GRID) for i in range(n)) if d < ph - RAMP]
 
 
+def level_ok(v: float, want: bool) -> bool:
+    """A settled output at its logic level: >= HIGH x VDD when it should be 1, <= LOW x VDD when 0."""
+    return v >= HIGH * VDD if want else v <= LOW * VDD
+
+
+def rise_fall_limit(cell: Cell, corner: str) -> float | None:
+    """The cell's stated limit on its rise/fall delay ratio at the corner (cell.toml [check]), None if it states none."""
+    return cell.checks.get("rise_fall_ratio_max", {}).get(corner)
+
+
+def rise_fall_ok(ratio: float, lim: float | None) -> bool:
+    """The rise/fall delay ratio within 1/lim..lim (no stated limit: not checked)."""
+    return not lim or 1 / lim <= ratio <= lim
+
+
 def logic(cell: Cell, netlist: Path, name: str, corner: str, workdir: Path, build: str) -> SimResult:
     """Every input vector after a preamble vector (not checked): a bootstrapped driver's boosted nodes are
     dynamic, set by the edge before, so the check starts as the cell would be used, after an edge."""
@@ -124,8 +140,7 @@ def logic(cell: Cell, netlist: Path, name: str, corner: str, workdir: Path, buil
             key = f"{o.lower()}_{k}"
             if key not in got:
                 return SimResult(False, f"{corner}: ngspice gave no value for {o} (see {workdir}/logic_{corner}.log)", got)
-            ok = got[key] >= HIGH * VDD if want else got[key] <= LOW * VDD
-            if not ok:
+            if not level_ok(got[key], want):
                 bad.append(f"{o}={got[key]:.3f} V for {v} (want {int(want)})")
     if bad:
         return SimResult(False, f"{corner}: " + "; ".join(bad), got)
@@ -133,10 +148,16 @@ def logic(cell: Cell, netlist: Path, name: str, corner: str, workdir: Path, buil
     if timed and "trise" in got and "tfall" in got:
         ratio = got["trise"] / got["tfall"]
         text += f"; into {LOAD_FF:g} fF rise {got['trise'] * 1e9:.4g} ns, fall {got['tfall'] * 1e9:.4g} ns (ratio {ratio:.2f})"
-        lim = cell.checks.get("rise_fall_ratio_max", {}).get(corner)
-        if lim and not (1 / lim <= ratio <= lim):
+        lim = rise_fall_limit(cell, corner)
+        if not rise_fall_ok(ratio, lim):
             return SimResult(False, text + f", outside the stated 1/{lim:g}..{lim:g}", got)
     return SimResult(True, text, got)
+
+
+def tie_ok(cell: Cell, v: float) -> bool:
+    """A tie cell's DC level within its stated fraction (cell.toml [check] within) of VDD of its stated rail."""
+    lim = cell.checks["within"] * VDD
+    return v >= VDD - lim if cell.checks["level"] == "high" else v <= lim
 
 
 def tie_level(cell: Cell, netlist: Path, name: str, corner: str, workdir: Path, build: str) -> SimResult:
@@ -149,8 +170,14 @@ def tie_level(cell: Cell, netlist: Path, name: str, corner: str, workdir: Path, 
     if v is None:
         return SimResult(False, f"{corner}: no DC level (see {workdir}/tie_{corner}.log)", got)
     lim = cell.checks["within"] * VDD
-    ok = v >= VDD - lim if want == "high" else v <= lim
-    return SimResult(ok, f"{corner}: {o} = {v * 1000:.2f} mV (stated: within {lim * 1000:.1f} mV of {want})", {"v": v})
+    return SimResult(tie_ok(cell, v), f"{corner}: {o} = {v * 1000:.2f} mV (stated: within {lim * 1000:.1f} mV of {want})",
+                     {"v": v})
+
+
+def decap_ok(cell: Cell, build: str, c: float) -> bool:
+    """The decap's capacitance (F) within its stated tolerance of its stated value for the build (cell.toml [check])."""
+    stated = cell.checks["cap_ff"][build] * 1e-15
+    return abs(c - stated) <= cell.checks["tolerance"] * stated
 
 
 def decap(cell: Cell, netlist: Path, name: str, corner: str, workdir: Path, build: str) -> SimResult:
@@ -165,9 +192,18 @@ def decap(cell: Cell, netlist: Path, name: str, corner: str, workdir: Path, buil
         return SimResult(False, f"{corner}: no capacitance (see {workdir}/decap_{corner}.log)", got)
     stated = cell.checks["cap_ff"][build] * 1e-15
     tol = cell.checks["tolerance"]
-    ok = abs(c - stated) <= tol * stated
-    return SimResult(ok, f"{corner}: {c * 1e15:.2f} fF between VPWR and VGND (stated {stated * 1e15:g} fF +-{tol:.0%})",
-                     {"c": c})
+    return SimResult(decap_ok(cell, build, c),
+                     f"{corner}: {c * 1e15:.2f} fF between VPWR and VGND (stated {stated * 1e15:g} fF +-{tol:.0%})", {"c": c})
+
+
+def supply_limit(cell: Cell) -> float:
+    """The largest supply current (A) a cell with no logic may draw: SUPPLY_CURRENT_MAX, or its cell.toml's max_current."""
+    return cell.checks.get("max_current", SUPPLY_CURRENT_MAX)
+
+
+def quiet_ok(cell: Cell, isup: float) -> bool:
+    """The supply current (A, either direction) of a cell with no logic within its limit."""
+    return abs(isup) <= supply_limit(cell)
 
 
 def quiet(cell: Cell, netlist: Path, name: str, corner: str, workdir: Path, build: str) -> SimResult:
@@ -179,8 +215,8 @@ def quiet(cell: Cell, netlist: Path, name: str, corner: str, workdir: Path, buil
     if not vals:
         return SimResult(False, f"{corner}: no supply current (see {workdir}/quiet_{corner}.log)", got)
     i = abs(vals[0])
-    lim = cell.checks.get("max_current", 1e-12)
-    return SimResult(i <= lim, f"{corner}: supply current {i:.2e} A (stated <= {lim:g} A)", {"i": i})
+    lim = supply_limit(cell)
+    return SimResult(quiet_ok(cell, vals[0]), f"{corner}: supply current {i:.2e} A (stated <= {lim:g} A)", {"i": i})
 
 
 CHECKS = {"logic": logic, "tie": tie_level, "decap": decap, "tap": quiet, "fill": quiet}

@@ -97,7 +97,10 @@ def _instance(cell: Cell, ports: list[str], name: str, tag: str, supply: str, in
     return lines
 
 
-def _verdict(cell: Cell, vdd: float, got: dict, within: float) -> tuple[list[str], dict]:
+def _verdict(cell: Cell, vdd: float, got: dict, within: float | None = None) -> tuple[list[str], dict]:
+    """Problems (one per output and state) and the values: each output within `within` (STATIC_WITHIN) x VDD of
+    the rail its function gives."""
+    within = STATIC_WITHIN if within is None else within
     bad, values = [], {}
     for k, st in enumerate(states(cell)):
         for o in cell.outputs:
@@ -111,6 +114,11 @@ def _verdict(cell: Cell, vdd: float, got: dict, within: float) -> tuple[list[str
                 bad.append(f"{o} = {v * 1000:.0f} mV for {label(st)} (want {'>=' if w else '<='} "
                            f"{(1 - within if w else within) * vdd * 1000:.0f} mV)")
     return bad, values
+
+
+def completed(v: float, level: int, vdd: float) -> bool:
+    """A preamble edge completed: its output `v` within STATIC_WITHIN x VDD of the rail `level` (0/1) gives."""
+    return abs(v - level * vdd) <= STATIC_WITHIN * vdd
 
 
 def _parse(log: str) -> dict[str, float]:
@@ -146,7 +154,7 @@ def dc(cell: Cell, netlist: Path, name: str, corner: str, vdd: float, workdir: P
                                                 f"pseudo-transient failed too (see {workdir}/{tag}.log)")
     how = (f" (by pseudo-transient over {span:g} s: Newton, gmin and source stepping failed)"
            if "Transient op finished" in log else "")
-    bad, values = _verdict(cell, vdd, got, STATIC_WITHIN)
+    bad, values = _verdict(cell, vdd, got)
     text = f"{case_label(corner, vdd)} DC{how}: " + ("; ".join(bad) if bad else
                                                       ", ".join(f"{k} {v * 1000:.0f} mV" for k, v in values.items()))
     return Case(corner, vdd, "dc", not bad, text, values)
@@ -204,12 +212,12 @@ def hold(cell: Cell, netlist: Path, name: str, corner: str, vdd: float, workdir:
     tag = f"hold_{corner}_{vdd:.2f}"
     p = ngspice("\n".join(lines) + "\n", workdir, tag, timeout=3600)
     got = _parse(p.stdout)
-    bad, values = _verdict(cell, vdd, got, STATIC_WITHIN)
+    bad, values = _verdict(cell, vdd, got)
     for i, _ in pre:  # a preamble edge that did not complete leaves the checked hold starting from the DC point
         st = seq[i][0]
         for o in cell.outputs:
             v = got.get(f"{o.lower()}_p{i}")
-            if v is None or abs(v - want(cell, o, st) * vdd) > STATIC_WITHIN * vdd:
+            if v is None or not completed(v, want(cell, o, st), vdd):
                 bad.append(f"preamble edge {i + 1} into {label(st)}: {o} "
                            f"{'not measured' if v is None else f'{v * 1000:.0f} mV'} after {tp:g} s, not at its rail")
     text = f"{case_label(corner, vdd)} held {th:g} s: " + (

@@ -45,15 +45,13 @@ copy, requirement or paragraph fails it, and a map row naming a check no stage r
 
 **The list is empty only when every row of the map is shown and every figure met.** What empties it: the
 work each row names, after which its check passes and the stage requires the row to leave the list.
-Today it holds 20 rows, one per check (`make unmet` prints each with what it measures, the figure and the
+Today it holds 18 rows, one per check (`make unmet` prints each with what it measures, the figure and the
 target; `tests/test_unmet.py` holds this list to `unmet.toml`):
 - `brief: drivers-boost: shown`
 - `brief: mc: shown`
 - `brief: claim-lab: shown`
 - `brief: cond-boot: shown`
 - `brief: requirement-6: shown`
-- `brief: spec-one-place: shown`
-- `brief: gates-each-side: shown`
 - `brief: no-eval: shown`
 - `brief: student-kit: shown`
 - `brief: class-grading: shown`
@@ -67,6 +65,32 @@ target; `tests/test_unmet.py` holds this list to `unmet.toml`):
 - `views: ulvb_lean__boot_ee: vp depth within 10 % of VDD*Cb/(Cb+Cpar)`
 - `views: ulvb_lean__boot_ee: vn depth within 10 % of VDD*Cb/(Cb+Cpar)`
 - `brief: references-pass: shown`
+
+## The spec (`tech/spec.toml`): every limit in one place
+`tech/spec.toml` holds every pass/fail limit a check of the project uses (`[limit.*]`: the sign-off's, the static
+state's, the energy gate's, junction safety's, the taps', DRC's and the block's, the independent bench's
+tolerances, the grader's marks, the map's and CI's), the conditions they are read under (`[value.*]`: supply,
+corner temperatures, holds, stated targets) and the block flow's settings (parasitic corner, derate, output load,
+the Liberty's max_transition and max_capacitance). Each entry gives its value, unit, the README's words that state it
+and every place the code and the checks' data files hold it (a constant of the package, a lab's `rubric.json`, a
+cell's `cell.toml`, the kit's netgen setup, a committed Liberty). `tests/test_spec.py` (with `tests/spec_check.py`,
+which reads the file with its own parser) fails on any difference:
+- every place that holds an entry's number holds the spec's (a rubric's `compare` must also be `<=` for a maximum,
+  `>=` for a minimum), and the README states each entry as written (`10 %` is 0.10 of VDD);
+- every constant of the package whose name says it is a limit (`..._TOL`, `..._MAX`, `WITHIN`, `LIMIT`, `HIGH`/`LOW`
+  ...), every mark of every rubric and every number of a cell's `[check]` is named by an entry;
+- every limit has a case just inside and just past each of its sides (`tests/probes_*.py`: the limit x (1 -+ 0.001),
+  a count at the limit and one past it), run on the code's own check with the limit the code itself uses, at every
+  build, corner and site it gates; the inside/past tests of each module read the limit from the spec, not from the
+  code's constant, so a loosened constant fails them;
+- the block's STA scripts of the last run read each corner's own Liberty (equal to `views/`), the one SPEF, the
+  spec's derate and load.
+Planted: a copy of the project with `STATIC_WITHIN = 0.45` in `tech.py` fails (and the unchanged copy passes); so
+does a constant of the code doubled, a rubric mark or a cell's tolerance loosened in its file, a rubric's comparison
+flipped, the spec changed alone (the README still states the old value), a new limit constant or a rubric mark not
+in the spec, a limit without a case, and a case that passes everything. `tests/test_cases.py` compares every limit
+of the case c-gate-values (the limits as the README states them) with the spec and with each place the code holds
+it. A limit is changed deliberately in the spec, the code and the README together.
 
 ## Row template (`tech/row.toml`, the one place these numbers live)
 | item | value |
@@ -112,7 +136,7 @@ a bootstrapped driver's boosted nodes are dynamic and are set by the edge before
 |---|---|---|
 | tap | n-tap to VPWR, p-tap to VGND | 2 sites |
 | tie_hi, tie_lo | constant 1 / 0 through a device whose gate is held by a diode-connected device | DC level within 2 % of the rail, checked at tt and ss |
-| fill_1, fill_2, fill_4, fill_8 | rails and wells | supply current checked at 0 |
+| fill_1, fill_2, fill_4, fill_8 | rails and wells | supply current at most 1 pA, checked at tt and ss (tap too; 0 A measured) |
 | decap | one nfet, W 1.33 x L 1.99 um, gate on VPWR | stated 16.2 fF (fast) / 13.8 fF (sleep-lean) at 0.45 V, checked +-15 % by AC simulation of the extraction (tt: 17.7 / 15.6 fF) |
 | inv_4, inv_16 | Lab 1 inverters, folded fingers | fast 5 / 11 sites, sleep-lean 7 / 19 sites |
 | buf_8, clkbuf_16 | Lab 2 buffer (drive 8) and clock buffer (drive 16, rise/fall matched at tt) | fast 8 / 14 sites, sleep-lean 13 / 25 sites |
@@ -138,7 +162,7 @@ a bootstrapped driver's boosted nodes are dynamic and are set by the edge before
    tolerance. The same verdict serves the grader (with the lab part's order) and the block, whose schematic is
    Verilog connected by pin name, so there no order is compared.
 5. ngspice on the R+C extraction at tt and ss: every input vector and both edges against the cell's function
-   (the function in `cell.toml`); tie cells' DC level; the decap's capacitance; fill and tap supply current.
+   (the function in `cell.toml`; a settled output at least 90 % of VDD for 1, at most 10 % for 0); tie cells' DC level; the decap's capacitance; fill and tap supply current.
 6. The static state of every cell with a function (below).
 7. For the four bootstrapped drivers, the switching energy per cycle into 4 met4 segments against the kit's
    inv_16 in the same run, at most 1.5x (below, "The drivers against inv_16").
@@ -167,7 +191,7 @@ at **tt 25 C 0.30, 0.45 and 0.50 V, ss -40 C 0.30 and 0.45 V and ff 100 C 0.45 V
   devices at 0.45 V are 1.1x to 700x below tt's, so 1000 s at ss leaks at least what 1 s leaks at tt; at ff they
   are higher than at tt (`tests/test_static.py` measures the ratios and checks the holds against them).
 - Time steps come from breakpoints: the input carries extra PWL corners at geometric distances after each edge
-  (4 per decade, from the 10 ns ramp to the hold), so every edge is resolved on its own time scale; a test runs a
+  (4 per decade, from the 10 ns ramp to the hold), so every edge is resolved on its own time scale, and no time step is longer than 5 % of the hold; a test runs a
   driver's hold on twice the grid and a tenth of the largest step and finds the same outputs within 2 mV.
 - **Where it runs**: every case, DC and hold, in every sign-off (`make all`, `make test`, so in CI): all 16 cells
   take about 21 s on three cores (5 s for a driver). A case that fails is FAIL in the report's "static state"
@@ -192,7 +216,7 @@ gate is on the switching energy: with the leakage in, the fast drivers come to 1
 (boot_ee) of inv_16 at this 500 Hz cycle, because their lvt/svt devices leak 4-18 pW in the steady state against inv_16's 0.08-0.23 pW;
 the leakage stands in its own column (and `reports/leakage.md`), and at a 500 Hz cycle it is the fast build's
 leakage, not its switching, that the difference measures. **Every sign-off runs it on the four drivers** (build step
-`energy tt 0.45V 4 segments`): at most **1.5x inv_16** (`tech.ENERGY_RATIO_LIMIT`). Tests: the limit from both
+`energy tt 0.45V 4 segments`): at most **1.5x inv_16** (`tech.ENERGY_RATIO_LIMIT`), with both far ends (the cell's and inv_16's) at >= 90 % / <= 10 % of VDD at 95 % of each phase (`grader/ladder.py` HIGH, LOW; the same levels mark `n/s` in `reports/driver-delays.md`). Tests: the limit from both
 sides, a far end that does not switch, both sides' energy between C V^2 and 1.5 C V^2 of the ladder (a missed or
 double-counted edge falls outside), and the planted fault, the fast boot_ee's MP2 at L 0.38 um (more than 5x).
 
@@ -206,7 +230,7 @@ The table (`reports/drivers.md`):
 | boot_ee sleep-lean | 4.71 / 11.9 | 6.86 / 14.9 | 76.8 | 1.19 | 76.9 (1.19x) | 0.0794 / 0.052 | 2.0e5 / 3.7e4 | holds / holds |
 | sky130_fd_sc_hd__inv_16 (kit) | 3.13 / 0.419 | 10.9 / 1.44 | 64.3 | 1.00 | 64.6 (1.00x) | 0.0795 / 0.233 | - | - |
 
-The library's max_transition at ss is 960 us (fast) and 0.96 s (sleep-lean). inv_16 inverts: its columns are its
+The library's max_transition is 9.6 us (fast) and 192 us (sleep-lean) at tt, 960 us (fast) and 0.96 s (sleep-lean) at ss. inv_16 inverts: its columns are its
 output edges. The fast drivers:
 - **fast boot_conv**: a static keeper MN6/MP6 (an inverter from x onto Y, 0.65 um each); 46 sites. Lab 3's fast
   build is 6 nfets + 6 pfets + 2 capacitors ([its README](cells/boot_conv/README.md)).
@@ -243,12 +267,13 @@ output edges. The fast drivers:
     start of each edge to the end of its window, 10 per decade over the rest of a long hold, and corners every
     1/100 of each input ramp from its start to two ramps on (an output edge inside or just after a slow input's
     ramp is resolved on the ramp's scale; with corners only along the ramp, a slow input's transitions into a
-    small load came out up to 18 % long). Twice as many points move a driver's table, and the fast buf_8's slow
+    small load came out up to 18 % long); no step is longer than the longest hold / 50. Twice as many points move a driver's table, and the fast buf_8's slow
     input at ss into 1 and 5 fF, by less than 0.5 % (tests).
   - **internal energy without leakage**: VDD x the integral, over the window after the edge starts, of the
     current drawn from VPWR and VPB less that current's mean over the window's last 10 %, less C_load VDD^2 on an
     output rise. An inverter's output fall can be slightly negative (the rising input pushes charge into VPWR and VPB
-    through the pull-up's gate), never below -C_in VDD^2 (a test; measured down to -0.27 C_in VDD^2).
+    through the pull-up's gate), never below -1.0 x C_in VDD^2, what the input's own charge can give back (a test;
+    measured down to -0.27 C_in VDD^2).
   - **pin capacitance**: the input's charge during its ramp / VDD at the middle table point, rise and fall
     (each the larger of the two histories).
   - **leakage**: VDD x (I(VPWR) + I(VPB)) in the steady state: the DC operating point of each input state, or,
@@ -256,7 +281,7 @@ output edges. The fast drivers:
     1 s (tt) / 1000 s (ss) hold after an edge into the state. Values within 1e-4 pW of zero are at the
     simulator's resolution (gmin 1e-18 S over the cell's junctions).
   - **limits**: max_transition is the largest input-slew index (STA never extrapolates on slew), and every output
-    transition up to the largest load stays inside it (the axis runs to 960x its scale because the slowest
+    transition up to the largest load stays inside it (within 0.1 %: the Liberty's 4 significant digits; the axis runs to 960x its scale because the slowest
     output, the fast boot_conv at ss into 320 fF, is ~690x); max_capacitance is the largest load whose output
     transitions stay within max_transition (320 fF for every cell today).
   - `tests/test_characterize.py` holds every table to physics with a planted fault for each rule: delays and
@@ -284,7 +309,7 @@ slew index (row) and every load index (column) of the table: 6 or 7 of the 30 po
 with a timing table), so the Liberty's cells together compare all 30 points; a single point of a single cell off
 its diagonal is the one thing not compared. Only the first input's arc is compared on a cell with more inputs; pin
 capacitance rise and fall at the middle point; leakage per `when` state at the end of a 1 s (tt) / 1000 s (ss)
-hold; timing_sense and related_pin from the held output levels; and the limits (a sweep of every load and
+hold; timing_sense and related_pin from the held output levels (each within 10 % of VDD of its rail); and the limits (a sweep of every load and
 max_capacitance at slew = max_transition). Cells without an arc: their leakage. The kit's inv_16, buf_8 and
 clkbuf_16 are measured on the same bench for the datasheets' kit rows.
 
@@ -294,7 +319,7 @@ clkbuf_16 are measured on the same bench for the datasheets' kit rows.
 | rise_transition, fall_transition | 4 % | 2.1 % (sleep-lean clkbuf_16 ss, point 5,3) |
 | rise_power, fall_power | 5 %, or 5e-17 A x VDD x window absolute | 1.6 % above the floor (sleep-lean clkbuf_16 ss) |
 | capacitance, rise_ and fall_capacitance | 6 % | 0.08 % (fast boot_conv ss fall) |
-| leakage_power, cell_leakage_power | 5 %, or 9e-5 pW absolute | 0.37 % at tt; within the floor at ss |
+| leakage_power, cell_leakage_power | 5 %, or 2e-16 A x VDD (9e-5 pW) absolute | 0.37 % at tt; within the floor at ss |
 | max_capacitance, max_transition | 5 % | all 24 outputs reach 320 fF within 960x their scale |
 
 At one of its compared points at least, every cell's rise and fall differ by far more than the delay and
@@ -338,8 +363,11 @@ ratio of `reports/drivers.md`, re-measured by the bench's own code on the R+C ex
 N x C (within 0.005 % of the four pi sections). Tolerances: delays 1 % at tt, 4 % at ss, energies 1 %, ratios 2 %
 (measured worst beyond the reports' rounding 0.1 %, 1.4 %, 0.4 %, 0.5 %; the closest rise/fall pair, fast boot_ee
 into 1 segment at 0.494 / 0.488 us, swapped, is 1.3 % off, so a swap is caught); `n/s` only where the bench's
-output did not reach 90 % / 10 % of VDD either. drivers.md's static-hold levels (16, each driver and build at tt
-and ss 0.30 V, both input states) and verdicts agree within 0.6 mV. `tests/test_driver_reports.py` and
+output did not reach 90 % / 10 % of VDD at 95 % of the held level either. drivers.md's static-hold levels (16, each
+driver and build at tt and ss 0.30 V, both input states) and verdicts agree within 0.6 mV (the report prints whole
+mV: 0.5 mV of it is its rounding), 1.5 mV for the sleep-lean build at ss, whose A=1 level is set by leakage alone
+over the 1000 s hold and moves with the numerics (299.07-299.78 mV over the bench's and the report's own deck with
+other steps, methods and tolerances). `tests/test_driver_reports.py` and
 `tests/test_reports_bench.py` plant a figure x2 and x0.5, a swap, a row of another supply, `n/s` for a number, a
 level moved just past its tolerance and the two input states swapped. The reports' bench writes its input times to
 16 digits (with 9, an edge at t >= 10 s, the ss 0.30 V and 0.40 V rows, was a step at a repeated time: the fast
@@ -349,8 +377,11 @@ after a supply ramp; at 600 s both read 12.2 s).
 
 **The README's sign-off figures on the same bench** (`src/ulvbootlabs/libcheck/signoff_figures.py`,
 `tests/test_signoff_figures.py`): the rise/fall ratios of the inverters and clock buffers (1 %), the decap's value
-by a transient charge instead of the sign-off's AC analysis (1 %; the two agree within 0.03 %) and the fast
-boot_ee's kept boost after 100 us (0.5 points).
+by a transient charge instead of the sign-off's AC analysis (1 %; the two agree within 0.03 %), the fast
+boot_ee's kept boost after 100 us (0.5 % of the boost), the hvt pfet / nfet_01v8 current ratio (1 %), the
+sleep-lean inv_16's rise/fall ratio at ss (1 %), the output-drive currents (1.5 %) and the boosted levels in
+`docs/benches/output_drive.sp`'s header (0.5 mV, plus 0.05 mV as they are printed to 0.1 mV); each beyond the
+README's rounding.
 
 The Liberty is characterized on the C-only extraction (the R+C one has ~10x the nodes). On the drivers the C-only
 netlist comes out slower than the R+C one that the grader and the drivers' reports use, most on the fall: its
@@ -360,7 +391,7 @@ internal nodes carry more capacitance (compare `EXTRACTION` in libcheck/ladders.
 The limit is derived from the kit's diode models (sky130_fd_pr__diode_pw2nd_05v5, _pd2nw_05v5): the forward
 bias at which the largest boosted-node junction carries 1 % of the weakest output device's on-current, at the
 same corner. Every diffusion node of both drivers, both builds, is simulated from the R+C extraction at tt 25 C,
-ss -40 C and ff 100 C and 0.3, 0.4, 0.45 and 0.5 V (48 cases; `python -m ulvbootlabs.verify.junction -j 3` took 74 s). Its benches
+ss -40 C and ff 100 C and 0.3, 0.4, 0.45 and 0.5 V (48 cases; `python -m ulvbootlabs.verify.junction -j 3` took 74 s). Each case starts at a phase in which Y reaches 90 % / 10 % of VDD (a phase too short for that is stretched x5, at most 2 times) and is run at growing phases (x5) until a longer phase grows no node's excursion by more than 5 mV, at most 3 counted phases; if an excursion still grows, the rising edge is also run from DC, and the case converges only if its longest phase exceeds the edges from DC by no more than 5 mV. A case that does not converge is INCONCLUSIVE, and the check fails. Its benches
 read the kit's corner section cut to its parameters, fet and diode models (the whole section costs ~10 s of
 ngspice start-up per run and gives the same tables: `python -m ulvbootlabs.verify.junction --full-lib` re-checks).
 `make all` and `make test` run the check and fail if any node is past the limit, or if `reports/junction.md` does
@@ -373,9 +404,10 @@ breakpoints 50 per decade, and every time is written to 16 digits: with only the
 short the spike an edge couples into a boosted node, and with 12 digits an edge at t >= 1000 s (the ss 0.30 V runs,
 phases up to 3750 s) became a step at a repeated time, which read 2-4 mV too much (sleep-lean boot_conv at ss
 0.30 V: 15 mV below GND against 12). Every figure of the report (the 48 cases at every phase the report counted,
-every net, the limit's derivation) and the README's figures below are re-measured on the independent bench
+and the run from a DC point with A = 0 where the report made one, every net, the limit's derivation) and the README's figures below are re-measured on the independent bench
 (`python -m ulvbootlabs.libcheck.junction -j 2`, in the views stage; 98 runs; `tests/test_junction_report.py`:
-within 1 mV plus the report's rounding, worst 0.72 mV, with planted faults).
+within 1 mV plus the report's rounding, worst 0.72 mV; currents (on-currents, criteria) within 1 %; with planted
+faults).
 
 **All four drivers meet the limit** (reports/junction.md: 0 of 2040 node/corner/supply entries past it). The limit
 is **191 mV** (p+/n-well at ff 100 C; 255 mV at tt). The weakest output device of the four drivers is sleep-lean
@@ -443,7 +475,7 @@ inverter, and tie-hi and tie-lo each feeding an inverter's input; the flow adds 
 | place | global and detailed placement (the self-tapped drivers fixed at the row starts); `insert_decap` (three fast decaps and one sleep-lean, to 63.4 fF); `filler_placement` with the fast fill, kept in even rows |
 | route | the sleep-lean fill in odd rows; global and detailed route on met1-met5 (seed 1): **0 violations**; OpenRCX parasitics; DEF, Verilog, SPEF |
 | placement checks | every one of the 28 cells placed; in every row no run of cells between taps (or a self-tapped driver's ends) wider than 26.68 um, and both row ends taps; the routed netlist keeps every instance and connection of the source |
-| timing | OpenSTA with the project's Liberty at tt 25 C and ss -40 C (0.45 V) and the extracted SPEF: arrival at every output driven from an input, no unannotated net. tt: slowest 33.05 us (sleep-lean boot_ee), fast boot_ee 1.16 us; ss: 0.147 s (sleep-lean boot_ee), fast boot_ee 179 us |
+| timing | OpenSTA with the project's Liberty at tt 25 C and ss -40 C (0.45 V) and, at both, the SPEF OpenRCX extracted at its one RC corner, nom (the sky130hd platform's `rcx_patterns.rules`); no clock (arrival times, `report_checks -unconstrained`), derate 1 (early and late), 5 fF on every output, each input's transition the smallest slew index of its build's Liberty: arrival at every output driven from an input, 0 unannotated drivers. tt: slowest 33.05 us (sleep-lean boot_ee), fast boot_ee 1.16 us; ss: 0.147 s (sleep-lean boot_ee), fast boot_ee 179 us |
 | merge | KLayout: the DEF with each cell's own GDS (`build/gds`), every cell filled, no stray cell |
 | DRC | Magic `drc(full)` on the flattened merged GDS and the kit's `sky130A_mr.drc` (feol, beol, offgrid): **0 and 0** |
 | LVS | Magic extraction of the merged GDS against OpenROAD's powered Verilog of the routed block, every cell read from its Hdl21 netlist (`build/netlist`): **"Circuits match uniquely"**, no property errors |
@@ -489,8 +521,8 @@ own (lab1 inv_4/inv_16, lab2 buf_8/clkbuf_16, lab3 boot_conv, lab4 boot_ee): the
 and the part's `cell.toml` is the lab's schematic. A submission is a cell folder (`<name>.stick` + `cell.toml` with
 `part = ...`). `grade` prints progress, then each check's points, each line with why it was lost; it exits 0 only
 with full marks. Both builds are graded. The checks, on what the student drew:
-- **drc_magic, drc_klayout**: the sign-off's DRC (cell between two taps).
-- **lvs**: netgen against the lab's Hdl21 netlist.
+- **drc_magic, drc_klayout**: the sign-off's DRC (cell between two taps): at most 0 errors in each deck (the rubric's `drc_magic__errors`, `drc_klayout__errors`); a deck that did not run fails.
+- **lvs**: netgen against the lab's Hdl21 netlist, scored as `lvs__match` 1 (a match) or 0; the mark is 1.
 - **swing**: ngspice on the R+C extraction driving a ladder of 1 and 4 segments of a 1 mm, 0.30 um met4 wire
   that the project draws (`tests/cases/met4_segment.tcl`) and Magic extracts at run time (157.0 ohm, 75.9 fF per
   segment, as pi sections); input high from DC, a preamble fall, then a checked rise and fall, each held 1 ms
@@ -506,7 +538,7 @@ with full marks. Both builds are graded. The checks, on what the student drew:
   held high and low (last 10 % of the held phase, tt): <= 100 pA fast, <= 1 pA sleep-lean; ss printed.
 A missing or unparsable file, a layout Magic cannot save, or a failed simulation gives a message and zero for
 the checks it affects, never a traceback. A submission is data: its file name (the cell's name) and its pin names
-must be plain identifiers (ASCII letters, digits, `_`), a number must be ASCII digits in range, and a stick error
+must be plain identifiers (ASCII letters, digits, `_`, at most 64 characters), a number must be ASCII digits in range (a cell's width 1 to 999 sites), and a stick error
 names `file:line:column`; every word the grader writes into a Magic script is quoted, so no text of a submission
 is evaluated by Tcl (`tests/test_untrusted.py` fuzzes the parser and runs the scripts through tclsh); a floating node (singular matrix) is solved again with 1e12 ohm shunts
 and said so. Times (2 cores, `taskset -c 2,3`, `-j 2`, both builds, on a machine shared with other jobs): lab4
@@ -525,8 +557,11 @@ vneg2 sit at VDD, vneg1 at 0 V, before the rise), whose charge cancels part of w
 level, which counts it, is within 15 mV of every peak (last column), where VDD*Cb/(Cb+Cpar) is 120-170 mV away.
 Meeting the mark needs a group that starts at one rail, a different circuit from the labs' drivers, and it is not
 built. Measured on the independent bench
-(`python -m ulvbootlabs.libcheck.boost_depth -j 2`, which prints this table; tt 25 C, 0.45 V, 4 met4 segments; the
-views stage records each verdict and compares this table):
+(`python -m ulvbootlabs.libcheck.boost_depth -j 2`, which prints this table; tt 25 C, 0.45 V, 4 met4 segments; a
+run fails if a group node or the kick node is not within 10 mV of its rail before its edge, or if a peak comes later
+than 200 us after it; the views stage records each verdict and compares this table, each figure within 1 % (the
+ratio within 0.01) plus its rounding, and the sentences above: the ratio range to 0.0051, the bound on the peaks'
+distance from the charge balance at most 5 mV loose, the distance range at most 10 mV loose at either end):
 
 | driver | build | side | peak beyond the rail (mV) | Cb (fF) | Cpar (fF) | VDD·Cb/(Cb+Cpar) (mV) | peak / VDD·Cb/(Cb+Cpar) | charge balance (mV beyond the rail) |
 |---|---|---|---|---|---|---|---|---|
@@ -640,7 +675,7 @@ and a time limit is only a safety net whose expiry is an error (`SAFETY NET:`), 
 only seed is the router's (`or_seed` 1, `tests/cases/ulvb_block.toml`).
 
 ## Layout
-`tech/` row template and rule values with kit rule IDs, and the map of the brief (`brief.toml`); `cells/<cell>/` stick diagram and definition;
+`tech/` row template and rule values with kit rule IDs, the spec (`spec.toml`: every limit) and the map of the brief (`brief.toml`); `cells/<cell>/` stick diagram and definition;
 `src/ulvbootlabs/` (`stick/` parser, `layout/` geometry + Magic/gdstk writers, `netlist/` topologies + Hdl21/CDL
 writers, `verify/` DRC/LVS/simulation drivers, `templates/` Tcl and KLayout scripts, `flow.py`, `array.py`,
 `kitxor.py`, `statement.py` (the statement's structure), `brief.py` (the map's stage and probes), `pnr/` the block: platform, route, sta, signoff, `grader/` labs, checks, ladder, boost, leakage,
