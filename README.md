@@ -90,7 +90,11 @@ does a constant of the code doubled, a rubric mark or a cell's tolerance loosene
 flipped, the spec changed alone (the README still states the old value), a new limit constant or a rubric mark not
 in the spec, a limit without a case, and a case that passes everything. `tests/test_cases.py` compares every limit
 of the case c-gate-values (the limits as the README states them) with the spec and with each place the code holds
-it. A limit is changed deliberately in the spec, the code and the README together.
+it. A limit is changed deliberately in the spec, the code and the README together. What this does not
+catch: a limit kept under a name that does not say it is one, or written as a bare number inside a comparison, is
+found only by review; floating-point equality margins and the safety nets' times are not limits and are not in the
+spec; the junction check's limit (191 mV) is derived on every run, so the spec holds its criterion (1 %), not the
+figure.
 
 ## Row template (`tech/row.toml`, the one place these numbers live)
 | item | value |
