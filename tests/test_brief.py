@@ -1,14 +1,16 @@
 """The map of the brief (tech/brief.toml): every item of the statement of work has a row and every row names an item
 (a planted statement with one more item fails), the main job recorded one check per row and a planted row naming a
 check no stage records fails it, each kind of evidence fails when it is missing, a broken map is a message naming
-its file and row, CI's time limit from both sides, and the README and the cells' pages name no issue and no process
-that is not on this machine."""
+its file and row, CI's time limit from both sides, the README names no issue, and no file of the project names a
+process or foundry that is not under $PDK_ROOT (tests/kit_names.py; every planted name and figure invented)."""
 import json
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
+import kit_names
 import pytest
 import spec_check
 
@@ -247,24 +249,84 @@ def test_readme_names_no_issue():
     assert issue_mentions("What changed (issue 14)\nthe cells at 96011ea\n") == ["issue 14", "at 96011ea"]
 
 
-def process_names(text: str) -> list[str]:
-    """A process named by its node ("65 nm", "0.18 um CMOS") or a foundry that is not on this machine."""
-    return re.findall(r"\b\d+(?:\.\d+)?\s?nm\b|\b\d?\.\d+\s?um\s+(?:CMOS|process|technology|node)\b|"
-                      r"\b(?:TSMC|UMC|GlobalFoundries|GF180\w*|SMIC|X-FAB|Samsung|Intel)\b", text, re.I)
+# Names of processes and foundries (tests/kit_names.py). Every planted name and figure below is invented; the
+# templates put them in context only when a test runs, so this file names none.
+INVENTED = ["nokit", "Zorvane", "qellix", "Qellix-Semi", "QX90LP"]
+FIGURES = ["37", "91", "4.5"]
+NAME_FORMS = ["the {x} kit", "the {x} PDK", "{x}'s foundry", "a {x} MPW shuttle", "fabricated at {x}",
+              "taped out on {x}", 'pdk = "{x}"', "PDK={x}", "kit: '{x}'", "a kit named {x}", "$PDK_ROOT/{x}/libs.tech",
+              "/opt/pdk/{x}"]
+PROPER_FORMS = ["a {x} CMOS run", "made at {x}", "{x} FinFET"]
+FIGURE_FORMS = ["the paper's {n} nm test chip", "a {n}nm run", "the {n}-nm node", "{n} nanometer", "a {n} um CMOS process",
+                "a {n} micron technology", "{n} um SOI"]
 
 
-DOCS = ["README.md", "cells/*/README.md", "labs/*.md", "labs/*/handout.md", "docs/*.md", "docs/datasheets/*.md",
-        "reports/*.md"]
+def test_no_file_of_the_project_names_a_process_not_under_the_kit_root():
+    found = kit_names.scan()
+    assert found == {}, "\n".join(f"{f}:{x.line}: {x.text!r} ({x.why})" for f, hits in found.items() for x in hits)
+    assert len(kit_names.project_files()) > 250
 
 
-def test_docs_name_no_process_but_the_kits_here():
-    files = sorted({f for pattern in DOCS for f in ROOT.glob(pattern)})
-    assert len(files) > 20
-    found = {str(f.relative_to(ROOT)): process_names(f.read_text()) for f in files}
-    assert {f: v for f, v in found.items() if v} == {}
-    assert process_names("the paper's own 65 nm test chip, a 0.18 um CMOS run at TSMC") == [
-        "65 nm", "0.18 um CMOS", "TSMC"]
-    assert process_names("sky130A, the paper's test chip, nokit, a 1.2 um wire") == []
+@pytest.mark.parametrize("form", NAME_FORMS + PROPER_FORMS)
+@pytest.mark.parametrize("name", INVENTED)
+def test_an_invented_name_in_context_is_found(form, name):
+    if form in PROPER_FORMS and name.islower():
+        name = name.capitalize()
+    text = "first line\n" + form.format(x=name) + "\n"
+    got = kit_names.names(text, made_up=())
+    assert [x.line for x in got] == [2] * len(got) and name in {x.text for x in got}, got
+    if name == "nokit":  # the brief's made-up name stands in a scan of the project, and only it
+        assert kit_names.names(text) == []
+
+
+@pytest.mark.parametrize("form", FIGURE_FORMS)
+@pytest.mark.parametrize("n", FIGURES)
+def test_an_invented_node_is_found(form, n):
+    got = kit_names.names(form.format(n=n))
+    assert len(got) == 1 and got[0].text.startswith(n) and got[0].why == "a process by its node", got
+
+
+def test_digests_find_a_bare_name_without_naming_it():
+    """A bare name in no context is found through its digest: planted with the digest of an invented name, in
+    each form the digest layer reads (the word, without its hyphen, its leading letters, two words joined)."""
+    extra = frozenset({kit_names.digest("zorvane")})
+    for text in ("as Zorvane does", "Zor-vane", "zorvane28hp", "Zorvane Semi", "zor vane"):
+        assert [x.text for x in kit_names.names(text, extra_digests=extra)] == ["zorvane"], text
+        assert kit_names.names(text) == [], text
+    here = kit_names.here()
+    assert not {kit_names.digest(n) for n in here.names} & kit_names.DIGESTS and len(kit_names.DIGESTS) > 50
+
+
+@pytest.mark.parametrize("text", [
+    "the sky130A kit", "SkyWater's 130 nm process (0.13 um CMOS)", "$PDK_ROOT/sky130A/libs.tech", 'PDK = "sky130A"',
+    "the paper's test chip", "the kit's own models", "a 1.2 um wire", "the 1 nm grid", "a static CMOS gate",
+    "from ulvbootlabs import kit", "a fresh Magic run", "a wrong kit stops with the word nokit", "pdk = 'nokit'",
+    "SKY130 process", "the sky130_fd_sc_hd cells", "ihp-sg13g2 and asap7 lie under the kit root too"])
+def test_what_is_here_is_not_found(text):
+    assert kit_names.here().names >= {"sky130a", "sky130", "skywater"} and 130.0 in kit_names.here().nodes_nm
+    assert kit_names.names(text) == []
+
+
+def test_a_planted_file_fails_the_scan(tmp_path):
+    """A project (a git folder) with a tracked file and an untracked one, each naming an invented kit or node: the
+    scan exits 1 and names each file and line; with the names taken out it passes."""
+    subprocess.run(["git", "init", "-q", str(tmp_path)], check=True)
+    (tmp_path / ".gitignore").write_text("build/\n")
+    (tmp_path / "README.md").write_text("# A library\nbuilt for " + NAME_FORMS[0].format(x="qellix") + "\n")
+    subprocess.run(["git", "-C", str(tmp_path), "add", "README.md", ".gitignore"], check=True)
+    (tmp_path / "notes.txt").write_text("ok\n\nthe paper's " + FIGURES[0] + " nm chip\n")
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "log.txt").write_text(NAME_FORMS[1].format(x="Zorvane") + "\n")  # ignored: not the project's
+    run = [sys.executable, str(ROOT / "tests" / "kit_names.py"), str(tmp_path)]
+    p = subprocess.run(run, capture_output=True, text=True)
+    assert p.returncode == 1, p.stdout + p.stderr
+    assert p.stdout.splitlines() == [
+        "README.md:2: 'qellix': a name before 'kit', not under $PDK_ROOT",
+        f"notes.txt:3: '{FIGURES[0]} nm chip': a process by its node, not under $PDK_ROOT"], p.stdout
+    (tmp_path / "README.md").write_text("# A library\nbuilt for the sky130A kit\n")
+    (tmp_path / "notes.txt").write_text("ok\n")
+    p = subprocess.run(run, capture_output=True, text=True)
+    assert p.returncode == 0 and "names a process" in p.stdout and "(3 files)" in p.stdout, p.stdout + p.stderr
 
 
 def test_make_has_the_brief_stage_and_runs_it_in_all_and_test():

@@ -655,8 +655,18 @@ check, requirement sentence, requirement, paragraph) each leave exactly the new 
 recorded one check per row; a planted row naming a check no stage records fails the stage; each kind of evidence
 fails when missing (a check failing or not recorded, a test or target that does not exist, an output missing or not
 committed, a part not shown, the core-set size just past 12 and 16, an `eval` in the source); a broken map is a
-message naming its file and row; CI's time limit at 3600 s passes and at 3601 s fails; the README names no issue,
-and no page names a process by its node or a foundry. The template (`tests/test_template.py`, on every drawn cell):
+message naming its file and row; CI's time limit at 3600 s passes and at 3601 s fails; the README names no issue.
+No file of the project (all that git tracks or would track, their paths too) names a process or foundry that is not
+under `$PDK_ROOT` (`tests/kit_names.py`, run alone as `python tests/kit_names.py`): it finds a node by its figure
+(in nm, or in um before a process word), a name before a kit word (PDK, foundry, fab, MPW, shuttle, kit; CMOS, SOI,
+FinFET after a capitalised name; process or technology after a name with a digit), after a fabrication verb,
+given as a kit (`pdk = "..."`, `PDK=...`, a kit named ...) or as a folder of the kit root, and a name whose SHA-256
+is in its list of foundries and open kits known elsewhere (kept as digests, so no file names them). What lies under
+`$PDK_ROOT` passes (its folders' names, a kit's `nodeinfo.json` foundry, node and feature size: 130 nm), and so does
+`nokit`, the made-up name of a wrong kit. Every planted name and figure is invented, and a planted project (one
+tracked file, one untracked) fails the scan with file and line. What it does not find: a bare name in no such
+context that its digest list does not know, a lowercase name before CMOS or after "made at", and a node written
+without a unit; review finds those. The template (`tests/test_template.py`, on every drawn cell):
 met1 rails 0.62 um wide over both edges (a rail 0.005 um short is caught), the nwell edge at 2.04 um (moved one
 grid step is caught), and only the kit's devices of each build in the schematics (an svt pull-up in the sleep-lean
 build, a high-Vt output device in the fast build and a device of another kit are caught). Views: each committed
@@ -683,5 +693,7 @@ only seed is the router's (`or_seed` 1, `tests/cases/ulvb_block.toml`).
 `src/ulvbootlabs/` (`stick/` parser, `layout/` geometry + Magic/gdstk writers, `netlist/` topologies + Hdl21/CDL
 writers, `verify/` DRC/LVS/simulation drivers, `templates/` Tcl and KLayout scripts, `flow.py`, `array.py`,
 `kitxor.py`, `statement.py` (the statement's structure), `brief.py` (the map's stage and probes), `pnr/` the block: platform, route, sta, signoff, `grader/` labs, checks, ladder, boost, leakage,
-tables, `cli.py`); `labs/lab1..lab4` handouts, rubrics, stubs; `reports/` committed tables; `tests/cases/` inputs we
-write (the block, the met4 segment among them), `tests/fixtures/` inputs from elsewhere.
+tables, `cli.py`); `labs/lab1..lab4` handouts, rubrics, stubs; `reports/` committed tables; `tests/cases/` test inputs
+the project writes itself (faulty stick diagrams, SPICE decks of a faulty junction and a dynamically held inverter,
+the block's netlist and settings, the met4 segment, a one-row unmet list), `tests/fixtures/` inputs taken from
+elsewhere (netgen's reports and the netlists it read, `tests/fixtures/netgen/README.md` says how they were made).
