@@ -14,7 +14,7 @@ import kit_names
 import pytest
 import spec_check
 
-from ulvbootlabs import ROOT, brief, cli, statement, unmet
+from ulvbootlabs import ROOT, brief, cli, statement, tech, unmet
 
 STATEMENT = statement.STATEMENT
 
@@ -301,10 +301,16 @@ def test_digests_find_a_bare_name_without_naming_it():
     "the sky130A kit", "SkyWater's 130 nm process (0.13 um CMOS)", "$PDK_ROOT/sky130A/libs.tech", 'PDK = "sky130A"',
     "the paper's test chip", "the kit's own models", "a 1.2 um wire", "the 1 nm grid", "a static CMOS gate",
     "from ulvbootlabs import kit", "a fresh Magic run", "a wrong kit stops with the word nokit", "pdk = 'nokit'",
-    "SKY130 process", "the sky130_fd_sc_hd cells", "ihp-sg13g2 and asap7 lie under the kit root too"])
+    "SKY130 process", "the sky130_fd_sc_hd cells"])
 def test_what_is_here_is_not_found(text):
     assert kit_names.here().names >= {"sky130a", "sky130", "skywater"} and 130.0 in kit_names.here().nodes_nm
     assert kit_names.names(text) == []
+
+
+def test_every_folder_under_the_kit_root_may_be_named():
+    entries = sorted(p.name for p in tech.PDK_ROOT.iterdir())
+    assert "sky130A" in entries
+    assert {e: kit_names.names(f"the {e} kit, {e}'s PDK, $PDK_ROOT/{e}") for e in entries} == {e: [] for e in entries}
 
 
 def test_a_planted_file_fails_the_scan(tmp_path):
