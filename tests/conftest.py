@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from ulvbootlabs import cells, flow, kit
+from readme_count import pytest_sessionfinish  # noqa: F401  (the README's test count, checked at the end)
 
 CASES = Path(__file__).parent / "cases"
 

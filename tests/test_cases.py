@@ -24,6 +24,10 @@ the verdict its README requires. A case that still fails its required verdict is
   every table) must fail on it, on every cell with an arc at load index 1, each row naming cell, table and point;
   the case's three figures of the fast inv_4 are simulated on the bench here, and must be the case's bench figures
   within 1 %; and the case's fault planted in today's characterizer fails at load index 1 and nowhere else.
+- c-readme-figures: figures the README stated about the block run and the committed Liberty that no check held to
+  the run. Each of the case's stale figures (block timing at tt and ss, the fast boot_ee's tt rise_power range, the
+  test count), put back into today's README, must fail the comparison with the run (readme_figures, the check the
+  views and block stages run), while today's README agrees with the run.
 """
 import json
 import re
@@ -472,3 +476,38 @@ def test_c_gate_values_the_loosened_static_gate_is_a_difference(monkeypatch):
     monkeypatch.setattr(tech, "STATIC_WITHIN", 0.45)
     listed = tomllib.loads((case("c-gate-values") / "limits.toml").read_text())
     assert _gate_values_against_the_code(listed) == ["static_within.value = 0.1: ulvbootlabs.tech:STATIC_WITHIN = 0.45"]
+
+
+# ---- c-readme-figures ---------------------------------------------------------------------------------------------
+# the case's rows -> (the first words of the ledger entry that holds the figure, its holes in order)
+README_FIGURE_ROWS = {"block_tt_slowest_us": ("tt: slowest", [1]), "block_ss_fast_boot_ee_us": ("tt: slowest", [6]),
+                      "liberty_fast_boot_ee_tt_rise_power_pJ": ("The fast boot_ee's Liberty fall_power", [3, 4])}
+
+
+def test_c_readme_figures_each_stale_figure_fails_against_the_run():
+    import tomllib
+
+    from ulvbootlabs import figure_sources as S
+    from ulvbootlabs import readme_figures as R
+    rows = tomllib.loads(case("c-readme-figures").joinpath("figures.toml").read_text())
+    assert set(rows) == set(README_FIGURE_ROWS) | {"time_section_tests_passed"}, sorted(rows)
+    text = (ROOT / "README.md").read_text()
+    entries = R.ledger()
+    assert R.faults(text, entries) == []  # today's README: the run's figures
+    ctx = S.Context()
+    for key, (words, holes) in README_FIGURE_ROWS.items():
+        e = next(e for e in entries if e.words.startswith(words))
+        got = R.run_values(e, ctx)
+        stale = rows[key]["readme"] if isinstance(rows[key]["readme"], list) else [rows[key]["readme"]]
+        flat = R.flatten(text).text
+        m = R._pattern(e.words).search(flat)
+        for k, old in sorted(zip(holes, stale), reverse=True):
+            flat = flat[:m.start(k)] + f"{old:g}" + flat[m.end(k):]
+        bad = R.entry_faults(R.flatten(flat), e, got)
+        assert len(bad) == len(holes) and all("but the run gives" in b for b in bad), (key, bad)
+    old = rows["time_section_tests_passed"]["readme"]
+    planted = re.sub(r"\b\d+ passed, none skipped", f"{old} passed, none skipped", text)
+    n = int(re.search(r"\b(\d+) passed, none skipped", R.flatten(text).text).group(1))
+    assert R.count_fault(text, n) is None and R.count_fault(planted, n) == (
+        f"README: '{old} passed, none skipped', but this run passed {n} and skipped 0")
+

@@ -114,7 +114,8 @@ def cmd_datasheets(a) -> int:
 def cmd_block(a) -> int:
     """Place and route the block (tests/cases/ulvb_block.v) and sign it off; outputs in build/block."""
     from .pnr.block import run
-    ok, _ = run(_jobs(a.jobs), docs=a.docs)
+    from .readme_figures import block_stage
+    ok, _ = run(_jobs(a.jobs), docs=a.docs, last=(block_stage,))
     return 0 if ok else 1
 
 

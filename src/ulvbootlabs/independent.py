@@ -7,7 +7,7 @@ from __future__ import annotations
 
 import time
 
-from . import BUILD, ROOT, unmet, views
+from . import BUILD, ROOT, readme_figures, unmet, views
 from .cells import library
 from .grader import tables
 from .libcheck import (boost_depth, compare, driver_reports, junction, junction_terms, ladders, report, runs,
@@ -81,6 +81,12 @@ def checks(jobs: int, update: bool, subjects: list[str]) -> dict:
           f"({time.time() - t0:.0f} s)", flush=True)
     out[unmet.check_id("views", "library", "junction report agrees with the independent bench")] = (
         not bad, "; ".join(bad[:5]) or "agrees")
+    # every figure the README states about the views, the reports and the bench's comparison (readme_figures.py)
+    bad, n = readme_figures.check("views")
+    print(f"README's figures of the views: {len(bad)} of {n} disagree with this run", *bad[:10], sep="\n  ",
+          flush=True)
+    out[unmet.check_id("views", "library", "README's figures of the views agree with them")] = (
+        not bad, "; ".join(bad[:5]) or f"{n} figures agree")
     for name, text in (("liberty-check.md", report.render(views.COMMITTED, meas, rows)),
                        ("leakage.md", tables.leakage_md())):
         (BUILD / "reports").mkdir(parents=True, exist_ok=True)

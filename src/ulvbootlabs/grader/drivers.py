@@ -32,6 +32,7 @@ WORK = BUILD / "grader" / "drivers"
 DRIVERS = ("boot_conv", "boot_ee")
 KIT = "sky130_fd_sc_hd__inv_16"
 HOLD_CASES = (("tt", 0.30), ("ss", 0.30))
+SEGMENTS = (1, 4)  # the delay columns: into 1 and into 4 segments of the lab's met4 ladder
 
 
 def _extract(cell: str, build: str) -> str:
@@ -45,11 +46,13 @@ def _bench(cell: str | None, build: str | None, rc: str | None) -> dict:
     from . import energy
     seg = segment(WORK / "wire")
     if cell is None:  # the kit's inv_16 alone (its energy comes from each driver's run)
-        b = run_bench(KIT_SPICE, KIT, "~A", "tt", WORK / "sim" / KIT, [1, 4], seg, phase=phase_for("tt", VDD))
+        b = run_bench(KIT_SPICE, KIT, "~A", "tt", WORK / "sim" / KIT, list(SEGMENTS), seg,
+                      phase=phase_for("tt", VDD))
         return {"delay": b.delay, "leak": b.leak}
     c = load(CELLS / cell)
     name, fn = c.full_name(build), c.function[c.outputs[0]]
-    b = run_bench(Path(rc), name, fn, "tt", WORK / "sim" / name, [1, 4], seg, phase=phase_for("tt", VDD))
+    b = run_bench(Path(rc), name, fn, "tt", WORK / "sim" / name, list(SEGMENTS), seg,
+                  phase=phase_for("tt", VDD))
     e = energy.bench(Path(rc), name, fn, "tt", VDD, seg, WORK / "energy" / name)
     return {"delay": b.delay, "leak": b.leak, "energy": e.cell["cycle"], "kit_energy": e.kit["cycle"],
             "ratio": e.ratio, "switched": e.switched["cell"], "total": e.cell["total"], "kit_total": e.kit["total"]}

@@ -26,6 +26,7 @@ from .ladder import HIGH, LOW, STIM, Segment, connect, ladder, phase_for
 from .spice import SpiceError, header, spice
 
 KIT = "sky130_fd_sc_hd__inv_16"
+LEAK_TAIL = 0.1  # a phase's leakage: the supply current averaged over this last fraction of the phase
 
 
 @dataclass
@@ -67,7 +68,8 @@ def deck(netlist: Path, name: str, kit_netlist: Path, corner: str, vdd: float, s
         for p, edge in ((2, "rise"), (3, "fall")):
             lines += [f"meas tran q{tag}_{edge} integ i(VDD{tag}) from={p * ph:.9g} to={(p + 1) * ph:.9g}",
                       f"meas tran e{tag}_in{p} integ pin{tag} from={p * ph:.9g} to={(p + 1) * ph:.9g}",
-                      f"meas tran i{tag}_{edge} avg i(VDD{tag}) from={(p + 0.9) * ph:.9g} to={(p + 1) * ph:.9g}",
+                      f"meas tran i{tag}_{edge} avg i(VDD{tag}) from={(p + 1 - LEAK_TAIL) * ph:.9g} "
+                      f"to={(p + 1) * ph:.9g}",
                       f"meas tran l{tag}_{p} find v({far[tag]}) at={(p + 0.95) * ph:.9g}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

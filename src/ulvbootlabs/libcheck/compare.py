@@ -27,6 +27,7 @@ class Row:
     measured: float | str | None
     ok: bool
     why: str = ""
+    by_floor: bool = False  # it agrees because |Liberty - bench| is within the entry's absolute floor
 
     @property
     def ratio(self) -> float | None:
@@ -35,12 +36,17 @@ class Row:
         return None
 
 
+def under_floor(entry: str, lib: float, meas: float, unit: float, phase: float) -> bool:
+    """|Liberty - bench| (SI) is within the entry's absolute floor (limits.floor)."""
+    return math.isfinite(lib) and math.isfinite(meas) and abs(lib - meas) * unit <= floor(entry, phase)
+
+
 def within(entry: str, lib: float, meas: float, unit: float, phase: float) -> tuple[bool, str]:
     """lib and meas in the Liberty's unit (unit: its SI value). Relative tolerance TOL[entry], or an absolute
     difference below the entry's floor (limits.floor, SI)."""
     if not (math.isfinite(lib) and math.isfinite(meas)):
         return False, "not a number"
-    if abs(lib - meas) * unit <= floor(entry, phase):
+    if under_floor(entry, lib, meas, unit, phase):
         return True, ""
     tol = TOL[entry]
     if meas != 0 and abs(lib / meas - 1) <= tol:
@@ -63,7 +69,8 @@ class Checker:
                                  None if lib_v is None else float(lib_v), meas, False, why))
             return
         ok, why = within(entry, float(lib_v), meas, unit, phase)
-        self.rows.append(Row(entry, cell, self.build, self.corner, point, float(lib_v), meas, ok, why))
+        self.rows.append(Row(entry, cell, self.build, self.corner, point, float(lib_v), meas, ok, why,
+                             under_floor(entry, float(lib_v), meas, unit, phase)))
 
     def text(self, entry: str, cell: str, lib_v: str | None, meas: str | None) -> None:
         ok = lib_v is not None and lib_v == meas
@@ -239,3 +246,46 @@ def compare_all(libs: Path, meas: dict[str, dict]) -> list[Row]:
         for corner in CORNERS:
             rows += compare(lp.load(lib_path(libs, build, corner)), build, corner, meas)
     return rows
+
+
+# ---- figures of the comparison (reports/liberty-check.md and the README state them) ---------------------------
+def worst(rows: list[Row], entries: tuple[str, ...], corner: str | None = None) -> Row | None:
+    """The row of `entries` (at `corner`, or any) with the largest |Liberty / bench - 1| among the rows whose
+    difference is above the entry's absolute floor (the first of equals); None when there is none."""
+    best = None
+    for r in rows:
+        if r.entry in entries and r.ratio is not None and not r.by_floor and corner in (None, r.corner):
+            if best is None or abs(r.ratio - 1) > abs(best.ratio - 1):
+                best = r
+    return best
+
+
+def rise_fall_split(libs: Path, tables: tuple[str, str]) -> tuple[float, str]:
+    """How far a swapped edge is from agreeing: for each cell with an arc, both builds and corners, the largest
+    |rise / fall - 1| of `tables` (cell_rise, cell_fall or the transitions) over the points the bench compares;
+    the smallest of those over the cells, and which cell it is."""
+    rise, fall = tables
+    cells: dict[str, list[tuple[float, float]]] = {}
+    for build in BUILDS:
+        for corner in CORNERS:
+            lib = lp.load(lib_path(libs, build, corner))
+            for name in lib.timing_cells():
+                out = [p for p in lp.pins(lib.cells()[name]).values() if lp.timing(p) is not None][0]
+                r = lp.table(lp.timing(out).first(rise), lib.templates)
+                f = lp.table(lp.timing(out).first(fall), lib.templates)
+                cells[f"{name} {corner}"] = [(r.values[i][j], f.values[i][j])
+                                             for i, j in points(len(r.index_1), len(r.index_2), shift_of(lib, name))]
+    if not cells:
+        raise ValueError(f"no cell with {rise} in {libs}")
+    return least_split(cells)
+
+
+def least_split(cells: dict[str, list[tuple[float, float]]]) -> tuple[float, str]:
+    """Over the cells, the smallest of each cell's largest |rise / fall - 1| over its (rise, fall) pairs; and the
+    cell (the first of equals)."""
+    best = None
+    for name, pairs in cells.items():
+        split = max(abs(r / f - 1) for r, f in pairs)
+        if best is None or split < best[0]:
+            best = (split, name)
+    return best

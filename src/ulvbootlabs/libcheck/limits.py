@@ -73,22 +73,36 @@ def floor(entry: str, phase: float) -> float:
 LEVEL = 0.1
 
 
-def explained() -> dict[str, tuple[str, str, str]]:
-    """entry -> (relative tolerance, absolute floor, reason) for the report."""
+# The groups of entries whose worst agreement the report states (reports/liberty-check.md, "Tolerances").
+GROUPS = {"delays": ("cell_rise", "cell_fall"), "transitions": ("rise_transition", "fall_transition"),
+          "energy": ("rise_power", "fall_power"),
+          "capacitance": ("rise_capacitance", "fall_capacitance", "capacitance"),
+          "leakage": ("leakage_power", "cell_leakage_power")}
+
+
+def group_of(entry: str) -> str | None:
+    return next((g for g, es in GROUPS.items() if entry in es), None)
+
+
+def explained(measured: dict[str, str]) -> dict[str, tuple[str, str, str]]:
+    """entry -> (relative tolerance, absolute floor, reason) for the report. measured: what this run measured,
+    as printed: the worst agreement of each group of GROUPS (of leakage: at tt) and, as "delays split" and
+    "transitions split", by how much each cell's rise and fall differ at one of its compared points at least."""
     out = {}
     for entry, tol in TOL.items():
-        if entry in ("rise_power", "fall_power"):
+        g = group_of(entry)
+        worst = f"worst {measured[g]} %" if g else ""
+        if g == "energy":
             fl = f"{ENERGY_CURRENT:g} A x VDD x phase"
-            why = "worst 1.6 %; floor: 2x the bench's own scatter of a steady current over a phase"
-        elif entry in ("leakage_power", "cell_leakage_power"):
+            why = f"{worst}; floor: 2x the bench's own scatter of a steady current over a phase"
+        elif g == "leakage":
             fl = f"{LEAK_CURRENT * VDD * 1e12:g} pW"
-            why = "worst 0.37 % at tt; floor: 2x the worst difference at sleep-lean ss (~1e-4 pW values)"
-        elif entry.startswith("cell_"):
-            fl, why = "-", "worst 0.58 %; each cell's rise and fall differ by 22 % or more at a compared point"
-        elif entry.endswith("transition"):
-            fl, why = "-", "worst 2.1 %; each cell's rise and fall differ by 29 % or more at a compared point"
-        elif entry.endswith("capacitance"):
-            fl, why = "-", "worst 0.08 %; the bench's own value moves 0.004 % with a halved grid"
+            why = f"{worst} at tt; floor: 2x the worst difference at sleep-lean ss (~1e-4 pW values)"
+        elif g in ("delays", "transitions"):
+            fl, why = "-", (f"{worst}; each cell's rise and fall differ by {measured[g + ' split']} % or more at a "
+                            "compared point")
+        elif g == "capacitance":
+            fl, why = "-", f"{worst}; the bench's own value moves 0.004 % with a halved grid"
         else:
             fl, why = "-", "transitions at the limit load, interpolated between simulated loads"
         out[entry] = (f"{tol * 100:g} %", fl, why)

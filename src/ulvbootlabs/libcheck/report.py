@@ -2,12 +2,13 @@
 order, numbers to 4 significant digits, no dates), then the kit's cells measured on the same bench."""
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 from .. import ROOT
 from ..tech import CORNERS, LIB_HOLD, LIB_WINDOW, STATIC_HOLD
 from . import limits
-from .compare import Row, compare_all
+from .compare import Row, compare_all, rise_fall_split, worst
 from .runs import KIT, KIT_BUILD
 
 OUT = ROOT / "reports" / "liberty-check.md"
@@ -67,6 +68,16 @@ def history(meas: dict[str, dict]) -> list[str]:
            "and by how much the other history falls short of the larger (an edge after it is that much faster "
            "than the Liberty). Units: us.", "",
            "| cell | corner | entry | point | long hold | short hold | shortfall |", "|---|---|---|---|---|---|---|"]
+    for (cell, corner), (gap, e, part, a, b) in history_gaps(meas).items():
+        out.append(f"| {cell} | {corner} | {e} | {part[1]},{part[2]} | {fmt(a * 1e6)} | {fmt(b * 1e6)} "
+                   f"| {gap * 100:.1f} % |")
+    return out + [""]
+
+
+def history_gaps(meas: dict[str, dict]) -> dict[tuple[str, str], tuple[float, str, str, float, float]]:
+    """(cell, corner) -> (shortfall, entry, point 'pIJ', long-hold value, short-hold value) where the two input
+    histories differ most on the bench: the shortfall is 1 - smaller / larger (the first of equals)."""
+    out = {}
     for key, parts in sorted(meas.items()):
         if key.startswith("kit__") or "__" not in key or not isinstance(parts, dict):
             continue
@@ -81,11 +92,25 @@ def history(meas: dict[str, dict]) -> list[str]:
                 if worst is None or gap > worst[0]:
                     worst = (gap, e, part, a, b)
         if worst is not None:
-            gap, e, part, a, b = worst
-            cell, corner = key.rsplit(".", 1)
-            out.append(f"| {cell} | {corner} | {e} | {part[1]},{part[2]} | {fmt(a * 1e6)} | {fmt(b * 1e6)} "
-                       f"| {gap * 100:.1f} % |")
-    return out + [""]
+            out[tuple(key.rsplit(".", 1))] = worst
+    return out
+
+
+def percent(x: float) -> str:
+    """A fraction as the report and the README print a percentage: 2 significant digits (0.0058 -> '0.58')."""
+    return f"{x * 100:.2g}"
+
+
+def measured(libs: Path, rows: list[Row]) -> dict[str, str]:
+    """What the Tolerances table states of this run: each group's worst agreement above its floor (leakage: at
+    tt) and how far each cell's rise and fall lie apart (compare.worst, compare.rise_fall_split)."""
+    out = {}
+    for g, entries in limits.GROUPS.items():
+        r = worst(rows, entries, "tt" if g == "leakage" else None)
+        out[g] = percent(abs(r.ratio - 1)) if r is not None else "-"
+    for g, tables in (("delays", ("cell_rise", "cell_fall")), ("transitions", ("rise_transition", "fall_transition"))):
+        out[g + " split"] = f"{math.floor(rise_fall_split(libs, tables)[0] * 100)}"  # "or more": rounded down
+    return out
 
 
 def render(libs: Path, meas: dict[str, dict], rows: list[Row] | None = None) -> str:
@@ -112,7 +137,7 @@ def render(libs: Path, meas: dict[str, dict], rows: list[Row] | None = None) -> 
              "Units as in the Liberty: us, pF, pJ (internal energy per edge), pW. Points are (slew index, load "
              "index) of the Liberty's own tables; ratio = Liberty / bench.", "",
              "## Tolerances", "", "| entry | within | floor (absolute) | why |", "|---|---|---|---|"]
-    for entry, (tol, floor, why) in limits.explained().items():
+    for entry, (tol, floor, why) in limits.explained(measured(libs, rows)).items():
         lines.append(f"| {entry} | {tol} | {floor} | {why} |")
     lines += [""] + history(meas)
     lines += [f"## Rows: {len(rows)}, outside tolerance: {len(bad)}", "",

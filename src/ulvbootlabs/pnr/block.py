@@ -2,13 +2,15 @@
 
 Stages: cells (draw any cell whose GDS or schematic is missing or older than its source), platform, floorplan,
 place, route (OpenROAD), placement checks, timing (OpenSTA, tt and ss), merge (KLayout), DRC (Magic and
-KLayout), LVS (Magic extraction + netgen), picture. Outputs go to build/block/.
+KLayout), LVS (Magic extraction + netgen), picture, then what the caller adds (the CLI: the README's figures of
+the block, readme_figures.block_stage). Outputs go to build/block/.
 """
 from __future__ import annotations
 
 import json
 import shutil
 import time
+from collections.abc import Callable
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
@@ -49,7 +51,8 @@ def cells_stage(jobs: int) -> Stage:
     return st
 
 
-STAGES = 12  # cells, platform, floorplan, place, route, placement checks, timing, limits, merge, DRC, LVS, picture
+STAGES = 13  # cells, platform, floorplan, place, route, placement checks, timing, limits, merge, DRC, LVS, picture,
+#              the README's figures of the block
 
 
 def report(stages: list[Stage], total: float, judged: list[str]) -> str:
@@ -71,9 +74,12 @@ def checks(sp_design: str, stages: list[Stage]) -> dict[str, tuple[bool, str]]:
     return out
 
 
-def run(jobs: int = 2, out: Path = BLOCK, docs: bool = False) -> tuple[bool, list[Stage]]:
-    """Run every stage; the block passes when each failing check is a row of unmet.toml and no row passes (a run
-    into build/block records its checks in build/checks/block.json for that; a run elsewhere only reports)."""
+def run(jobs: int = 2, out: Path = BLOCK, docs: bool = False,
+        last: tuple[Callable[[Path], Stage], ...] = ()) -> tuple[bool, list[Stage]]:
+    """Run every stage, then each of `last` on the output folder (the CLI passes the README's figures of the
+    block: readme_figures.block_stage); the block passes when each failing check is a row of unmet.toml and no row
+    passes (a run into build/block records its checks in build/checks/block.json for that; a run elsewhere only
+    reports)."""
     record = out.resolve() == BLOCK.resolve()
     t0 = time.time()
     out.mkdir(parents=True, exist_ok=True)
@@ -104,6 +110,8 @@ def run(jobs: int = 2, out: Path = BLOCK, docs: bool = False) -> tuple[bool, lis
             pic = step(signoff.picture(gds, out / f"{sp.design}.png"))
             if pic and docs:
                 shutil.copy(out / f"{sp.design}.png", DOCS_PNG)
+            for stage in last:
+                step(stage(out))
     total = time.time() - t0
     found = checks(sp.design, stages)
     if record:

@@ -21,8 +21,11 @@ def lib_name(lib: str, corner: str) -> str:
     return f"{lib}__{corner_name(corner)}"
 
 
+DIGITS = 4  # significant digits of every number the Liberty writes
+
+
 def f(v: float) -> str:
-    return f"{v + 0.0:.4g}"  # + 0.0: no "-0"
+    return f"{v + 0.0:.{DIGITS}g}"  # + 0.0: no "-0"
 
 
 def _row(vals, unit) -> str:

@@ -96,6 +96,28 @@ found only by review; floating-point equality margins and the safety nets' times
 spec; the junction check's limit (191 mV) is derived on every run, so the spec holds its criterion (1 %), not the
 figure.
 
+## The README's figures against the run (`tech/readme_figures.toml`)
+Every figure this README states about the block run and about the committed views (the Liberty, the LEF, the
+reports and the independent bench's comparison of them) has a row in `tech/readme_figures.toml`: the README's words
+around it, with a hole for the figure, and the source that reads the run's value (`src/ulvbootlabs/figure_sources.py`:
+the block's own OpenSTA reports, DEF and flow scripts in `build/block`, the committed Liberty and LEF, `reports/`,
+the bench's saved measurements, or a constant of the package). The views stage and the block stage each compare
+their rows (`views: library: README's figures of the views agree with them`, `block: ulvb_block: README figures of
+the block`) and fail on a difference: a figure must be the run's to the README's rounding, half a unit of its last
+printed digit, in the unit printed after it; a named cell, edge or corner must be the run's. So a Liberty
+regenerated after a change, or a block routed again, cannot leave a stale figure behind. `tests/test_readme_figures.py`
+holds the same on the last run, moves every figure one unit of its last digit up and down and changes every named
+word (each caught), changes the run's outputs under an unchanged README (a timing report, a Liberty table, a LEF, a
+DEF), feeds each worst, least and greatest value unequal inputs in both orders, and times the block's outputs again
+with an OpenSTA script of its own. Which numbers must have a row: every number of the Block section and of every
+sentence, table row or bullet elsewhere that names the Liberty or one of its attributes (`Liberty`, `.lib`,
+`max_transition`, `max_capacitance`, `cell_rise`, `rise_power`, `leakage_power` ...), outside code spans; a number
+there that is neither a hole of the ledger nor the value a spec entry shows in its README words fails the test. Not
+in that scan: the sections Time and Tests (run times of one machine, and what the tests plant), sentences that name
+a test file (they say what a test plants), and figures of other sentences (those of the sign-off, the depth table
+and the junction report have benches of their own, above and below; others are found only by review). The test
+count in "Time" is the suite's: a run of the whole suite fails when the README states another (`tests/readme_count.py`).
+
 ## Row template (`tech/row.toml`, the one place these numbers live)
 | item | value |
 |---|---|
@@ -213,8 +235,9 @@ over the Liberty table, and the static hold at tt 0.30 V (1 s) and ss -40 C 0.30
 **Energy per cycle** (`grader/energy.py`): one transient holds the cell and the kit's inv_16, each on its own
 supply, input source and 4-segment ladder, driven by the same input (high, fall, rise, fall; 1 ms per level at tt).
 The switching energy of an edge is VDD x the integral of the supply current over its phase less the phase's
-leakage (the current averaged over its last 10 %), as Liberty's internal power leaves leakage out; a 1 ms phase
-at 30-100 pA would otherwise add 15-45 fJ per edge that depends only on how long the bench holds the input. The
+leakage (the current averaged over its last 10 %), as Liberty's internal power leaves leakage out; left in, the
+leakage times the phase's length would be added to each edge, a figure that depends only on how long the bench holds
+the input. The
 total with the leakage left in is kept beside it ("with leakage, 500 Hz": the bench's 1 ms per input level). The
 gate is on the switching energy: with the leakage in, the fast drivers come to 1.53x (boot_conv) and 1.62x
 (boot_ee) of inv_16 at this 500 Hz cycle, because their lvt/svt devices leak 4-18 pW in the steady state against inv_16's 0.08-0.23 pW;
@@ -230,8 +253,8 @@ The table (`reports/drivers.md`):
 |---|---|---|---|---|---|---|---|---|
 | boot_conv fast | 0.431 / 0.708 | 0.639 / 0.822 | 76.0 | 1.18 | 98.7 (1.53x) | 4.38 / 17.5 | 126 / 687 | holds / holds |
 | boot_ee fast | 0.494 / 0.488 | 0.731 / 0.645 | 79.3 | 1.23 | 104.5 (1.62x) | 10.5 / 15.0 | 236 / 114 | holds / holds |
-| boot_conv sleep-lean | 4.17 / 8.15 | 5.85 / 10.3 | 75.7 | 1.18 | 75.7 (1.17x) | 0.0777 / 0.026 | 8.1e4 / 3.7e4 | holds / holds |
-| boot_ee sleep-lean | 4.71 / 11.9 | 6.86 / 14.9 | 76.8 | 1.19 | 76.9 (1.19x) | 0.0794 / 0.052 | 2.0e5 / 3.7e4 | holds / holds |
+| boot_conv sleep-lean | 4.17 / 8.15 | 5.85 / 10.3 | 75.7 | 1.18 | 75.7 (1.17x) | 0.0777 / 0.026 | 8.08e4 / 3.7e4 | holds / holds |
+| boot_ee sleep-lean | 4.71 / 11.9 | 6.86 / 14.9 | 76.8 | 1.19 | 76.9 (1.19x) | 0.0794 / 0.052 | 1.95e5 / 3.73e4 | holds / holds |
 | sky130_fd_sc_hd__inv_16 (kit) | 3.13 / 0.419 | 10.9 / 1.44 | 64.3 | 1.00 | 64.6 (1.00x) | 0.0795 / 0.233 | - | - |
 
 The library's max_transition is 9.6 us (fast) and 192 us (sleep-lean) at tt, 960 us (fast) and 0.96 s (sleep-lean) at ss. inv_16 inverts: its columns are its
@@ -246,14 +269,14 @@ output edges. The fast drivers:
   100 us, vn 97 %); their depth misses the statement's mark on every side (the depth table under "Grader and
   labs"); junction safety passes (`reports/junction.md`); the handouts and stubs carry these devices.
 - The fast boot_ee's Liberty `fall_power` (tt, the internal energy of the output fall over the table, leakage
-  left out) is 0.012-0.018 pJ and `rise_power` 0.0058-0.0072 pJ (`views/ulvb_fast/ulvb_fast__tt_025C_0v45.lib`).
+  left out) is 0.012-0.018 pJ and `rise_power` 0.0070-0.0079 pJ (`views/ulvb_fast/ulvb_fast__tt_025C_0v45.lib`).
 
 ## Views (`views/`, committed; regenerated and compared by `make all`)
 - `views/ulv15t.lef`: the SITE (0.46 x 5.10, SYMMETRY Y, CLASS CORE), to read after the kit's tech LEF.
 - `views/<lib>/lef/<cell>.lef`: Magic's LEF (pins on li1/met1 with their full shapes, OBS).
 - `views/<lib>/<lib>__tt_025C_0v45.lib` and `__ss_n40C_0v45.lib`: NLDM Liberty from the project's own
   characterizer (`src/ulvbootlabs/characterize.py`): ngspice on the C-only Magic extraction (the R+C netlist has
-  ~10x the nodes; on inv_4 the two agree within 11 %), 6 input transitions x 5 loads (1 fF to 320 fF), time axes
+  far more nodes), 6 input transitions x 5 loads (1 fF to 320 fF), time axes
   scaled per build and corner (10 ns to 9.6 us for fast at tt, up to 1 ms to 0.96 s for sleep-lean at ss), pin
   capacitance (rise, fall and their mean), leakage per input state, max_transition and max_capacitance,
   pg_pins, cell_footprint, area. The power tables are indexed by input_transition_time, so OpenSTA's
@@ -286,7 +309,7 @@ output edges. The fast drivers:
     simulator's resolution (gmin 1e-18 S over the cell's junctions).
   - **limits**: max_transition is the largest input-slew index (STA never extrapolates on slew), and every output
     transition up to the largest load stays inside it (within 0.1 %: the Liberty's 4 significant digits; the axis runs to 960x its scale because the slowest
-    output, the fast boot_conv at ss into 320 fF, is ~690x); max_capacitance is the largest load whose output
+    output, the fast boot_conv at ss into 320 fF, is 687x); max_capacitance is the largest load whose output
     transitions stay within max_transition (320 fF for every cell today).
   - `tests/test_characterize.py` holds every table to physics with a planted fault for each rule: delays and
     transitions never fall as the load rises (transitions only where the input is faster than the output: deep in
@@ -303,7 +326,7 @@ output edges. The fast drivers:
 Every stage of the main job that writes the views also runs an independent bench on them (`ulvbootlabs views`;
 alone: `python -m ulvbootlabs.libcheck -j 2`, or `--report-only` to compare the saved measurements again). It
 shares no code with the characterizer beyond the extracted netlist and the kit's models: its own Liberty reader, its
-own sorted copy of each netlist, its own decks (supplies and input ramp up together from 0 V, no DC point), its own
+own sorted copy of each netlist, its own decks (supplies and input ramp up together from zero, no DC point), its own
 time steps (a geometric breakpoint grid after every edge, then a second pass with 1500 evenly spaced points over
 each measured output edge) and its own measurement (ngspice `wrdata`, interpolated crossings and trapezoid
 integrals in Python). It follows the input histories the Liberty's header names (both in one run, every entry the
@@ -327,7 +350,7 @@ clkbuf_16 are measured on the same bench for the datasheets' kit rows.
 | max_capacitance, max_transition | 5 % | all 24 outputs reach 320 fF within 960x their scale |
 
 At one of its compared points at least, every cell's rise and fall differ by far more than the delay and
-transition tolerances (delays by 22 % or more, transitions by 29 % or more), so a swapped edge is caught on every
+transition tolerances (on the closest cell, delays by 23 % and transitions by 30 %), so a swapped edge is caught on every
 cell, clkbuf_16 included. `tests/test_liberty_check.py` plants on
 copies of the Liberty, each caught for every cell, build and corner it applies to: every entry type x2 and x0.5,
 each row and each column of every table type x2 and x0.5 on its own (caught on that line and nowhere else), each
@@ -349,9 +372,9 @@ byte. `tests/test_reports_bench.py` holds every datasheet row (the library's and
 measurement at the middle point, with a planted x2 and x0.5 of each column.
 
 **Input history.** Only the bootstrapped drivers' edges depend on how long the input held its level: at the
-compared points the bench's two histories differ by up to 26 % (sleep-lean boot_conv at ss, rise transition at slew and
-load index 1) and 10 % (fast boot_conv at ss), and by under 0.05 % on every other cell (`reports/liberty-check.md`,
-"Input history"). `tests/test_cases.py` re-simulates every driver, build and corner on the bench at slew index 1,
+compared points the bench's two histories differ by up to 26 % (sleep-lean boot_conv at ss, rise transition at slew
+index 1, load index 1) and in the fast build by up to 10 % (fast boot_conv at tt), and by 0.03 % at most on every
+other cell (`reports/liberty-check.md`, "Input history"). `tests/test_cases.py` re-simulates every driver, build and corner on the bench at slew index 1,
 load index 3, after both histories and after two holds between them (a third and two thirds of the way on a log
 scale), and fails if any delay or transition exceeds its Liberty entry by more than 10 % (the sleep-lean boot_conv's
 cell_rise at ss must also lie between 5.5 and 6.6 ms); a Liberty of the short history alone fails it on that cell.
@@ -362,9 +385,8 @@ faster than the table, by up to the report's shortfall (26 %): a min-delay check
 **The drivers' reports on the same bench** (`src/ulvbootlabs/libcheck/ladders.py`, `driver_reports.py`,
 `static_hold.py`, run by `ulvbootlabs views` after the Liberty check; alone: `python -m ulvbootlabs.libcheck.ladders
 -j 2`): every figure of `reports/driver-delays.md` (both builds and corners, the four supplies, 1 to 4 segments, the
-drivers and the kit's inv_16: 384 figures, 160 runs) and every delay, energy per cycle, energy with leakage and
-ratio of `reports/drivers.md`, re-measured by the bench's own code on the R+C extraction with the ladder as a lumped
-N x C (within 0.005 % of the four pi sections). Tolerances: delays 1 % at tt, 4 % at ss, energies 1 %, ratios 2 %
+drivers and the kit's inv_16) and every delay, energy per cycle, energy with leakage and ratio of
+`reports/drivers.md`, re-measured by the bench's own code on the R+C extraction with the ladder as a lumped N x C. Tolerances: delays 1 % at tt, 4 % at ss, energies 1 %, ratios 2 %
 (measured worst beyond the reports' rounding 0.1 %, 1.4 %, 0.4 %, 0.5 %; the closest rise/fall pair, fast boot_ee
 into 1 segment at 0.494 / 0.488 us, swapped, is 1.3 % off, so a swap is caught); `n/s` only where the bench's
 output did not reach 90 % / 10 % of VDD at 95 % of the held level either. drivers.md's static-hold levels (16, each
@@ -387,7 +409,7 @@ sleep-lean inv_16's rise/fall ratio at ss (1 %), the output-drive currents (1.5 
 `docs/benches/output_drive.sp`'s header (0.5 mV, plus 0.05 mV as they are printed to 0.1 mV); each beyond the
 README's rounding.
 
-The Liberty is characterized on the C-only extraction (the R+C one has ~10x the nodes). On the drivers the C-only
+The Liberty is characterized on the C-only extraction (the R+C one has far more nodes). On the drivers the C-only
 netlist comes out slower than the R+C one that the grader and the drivers' reports use, most on the fall: its
 internal nodes carry more capacitance (compare `EXTRACTION` in libcheck/ladders.py set to `pex`).
 
@@ -469,21 +491,22 @@ stays the drawn cell's).
 `tests/cases/ulvb_block.v` (floorplan and pins in `ulvb_block.toml`) from netlist to signed-off GDS, on a fresh
 clone too (it draws any cell whose GDS or schematic is missing). The block holds every cell of both builds: per
 build, inv_4 -> inv_16 -> buf_8 driving both bootstrapped drivers, whose outputs cross the block to pins on the far
-edge (75-94 um routes; the drivers stand fixed at the left ends of rows 1, 3, 5, 7), a clock buffer into an
+edge (71-96 um routes; the drivers stand fixed at the left ends of rows 1, 3, 5, 7), a clock buffer into an
 inverter, and tie-hi and tie-lo each feeding an inverter's input; the flow adds the taps, decaps and fill.
 
 | stage | what it does and checks |
 |---|---|
 | platform | an ORFS-style platform generated into `build/block/platform/ulv15` (`config.mk`; the kit's `sky130_fd_sc_hd__nom.tlef` with the `ulv15t` SITE appended; merged cell LEF and Liberty from `views/`; the GDS list; `tapcell.tcl`, `pdn.tcl`, `make_tracks.tcl`) by `src/ulvbootlabs/pnr/platform.py` |
-| floorplan | 9 rows x 192 sites; `tapcell -distance 13.8` with the fast tap and the sleep-lean tap as end caps: a checkerboard whose pitch in every row is 27.6 um, the derived tap pitch (`make taps`), and a tap at both ends of every row; power grid: 0.62 um met1 followpins on the rails, met4 straps (the VPWR/VGND pins); pins left (inputs) and right (outputs) |
+| floorplan | 9 rows x 192 sites; `tapcell -distance 13.8` with the fast tap and the sleep-lean tap as end caps: a checkerboard whose pitch is 27.6 um in the inner rows, the derived tap pitch (`make taps`), and 13.8 um in the first and last rows (tapcell's boundary rows), and a tap at both ends of every row; power grid: 0.62 um met1 followpins on the rails, met4 straps (the VPWR/VGND pins); pins left (inputs) and right (outputs) |
 | place | global and detailed placement (the self-tapped drivers fixed at the row starts); `insert_decap` (three fast decaps and one sleep-lean, to 63.4 fF); `filler_placement` with the fast fill, kept in even rows |
 | route | the sleep-lean fill in odd rows; global and detailed route on met1-met5 (seed 1): **0 violations**; OpenRCX parasitics; DEF, Verilog, SPEF |
 | placement checks | every one of the 28 cells placed; in every row no run of cells between taps (or a self-tapped driver's ends) wider than 26.68 um, and both row ends taps; the routed netlist keeps every instance and connection of the source |
-| timing | OpenSTA with the project's Liberty at tt 25 C and ss -40 C (0.45 V) and, at both, the SPEF OpenRCX extracted at its one RC corner, nom (the sky130hd platform's `rcx_patterns.rules`); no clock (arrival times, `report_checks -unconstrained`), derate 1 (early and late), 5 fF on every output, each input's transition the smallest slew index of its build's Liberty: arrival at every output driven from an input, 0 unannotated drivers. tt: slowest 33.05 us (sleep-lean boot_ee), fast boot_ee 1.16 us; ss: 0.147 s (sleep-lean boot_ee), fast boot_ee 179 us |
+| timing | OpenSTA with the project's Liberty at tt 25 C and ss -40 C (0.45 V) and, at both, the SPEF OpenRCX extracted at its one RC corner, nom (the sky130hd platform's `rcx_patterns.rules`); no clock (arrival times, `report_checks -unconstrained`), derate 1 (early and late), 5 fF on every output, each input's transition the smallest slew index of its build's Liberty: arrival at every output driven from an input, 0 unannotated drivers. tt: slowest 34.1 us (sleep-lean boot_ee), fast boot_ee 1.15 us; ss: 0.147 s (sleep-lean boot_ee), fast boot_ee 177 us |
 | merge | KLayout: the DEF with each cell's own GDS (`build/gds`), every cell filled, no stray cell |
 | DRC | Magic `drc(full)` on the flattened merged GDS and the kit's `sky130A_mr.drc` (feol, beol, offgrid): **0 and 0** |
 | LVS | Magic extraction of the merged GDS against OpenROAD's powered Verilog of the routed block, every cell read from its Hdl21 netlist (`build/netlist`): **"Circuits match uniquely"**, no property errors |
 | picture | KLayout PNG of the merged GDS (`--docs` copies it to `docs/block.png`) |
+| README figures | every figure this section states about the run against this run's reports, DEF and scripts (`tech/readme_figures.toml`, above) |
 
 The flow is deterministic (the DEF is byte-equal between runs and on a fresh clone). It drives OpenROAD directly
 with the platform's Tcl files; the ORFS makefiles were not run with this platform. Tests (`tests/test_block.py`):
@@ -496,7 +519,7 @@ Seams, power tables and limits:
 - Each cell's GDS carries an nsdm/psdm implant that stops within 0.02 um of a side edge out to the edge
   (`templates/edge_implant.py`, as the kit's cells draw theirs; the tap cell and the drivers' own end taps
   included): two cells abutted in a GDS merged by KLayout (as a block's stream-out is) would otherwise leave a
-  0.02 um implant gap (nsdm.1/psdm.1 in the kit's deck). Magic's own GDS writer fills such seams in the parent
+  narrow implant gap (nsdm.1/psdm.1 in the kit's deck). Magic's own GDS writer fills such seams in the parent
   cell, so the abutment array is also merged by KLayout from the cells' own GDS and checked (`tests/test_seams.py`
   plants the seam). The drivers are not padded by a site and abut the end cap (the fast boot_ee is 26.68 um, the
   full tap gap); the block keeps the last checkerboard tap off the end cap, though DRC does not need it.
@@ -509,10 +532,6 @@ Seams, power tables and limits:
   block has no limit violation at tt or ss. Each limit violation is a
   check of its own (corner and pin) that would have to be a row of `unmet.toml`;
   `test_slew_cap_fanout_limit_violations_are_exactly_the_listed_ones` fails on any other.
-
-Stage times inside `.ci/run` on 2 cores (`taskset -c 2,3`, cells already drawn): floorplan 0.8 s, place 0.3 s,
-route 6.4 s, timing 0.2 s, merge 3.8 s, DRC 10.5 s, LVS 7.9 s, picture 3.6 s. `make block` on a fresh clone
-(drawing the cells first) took 3 min 51 s on 2 shared cores: venv about 1.8 min, the 28 cells 52 s, the block 71 s.
 
 ## Grader and labs (`labs/`, `src/ulvbootlabs/grader/`)
 ```sh
@@ -579,9 +598,9 @@ distance from the charge balance at most 5 mV loose, the distance range at most 
 | boot_ee | fast | vn | 92.3 | 14.2 | 11.8 | 245.9 | 0.38 | 92.4 |
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
-The whole `.ci/run` on a fresh clone of main (2 cores, `taskset -c 2,3`, HOME an empty folder, this machine's
-packages already installed, no other job on the machine): **40 min 40 s** wall (2440 s), 823 passed, none
-skipped. This machine's speed varies from day to day: an earlier day gave 1293 s on 2 cores for a run with a
+The suite: 1082 passed, none skipped (a run of the whole suite fails when this is not its own count,
+`tests/readme_count.py`). The whole `.ci/run` on a fresh clone of main (2 cores, `taskset -c 2,3`, HOME an empty
+folder, this machine's packages already installed, no other job on the machine): **40 min 40 s** wall (2440 s). This machine's speed varies from day to day: an earlier day gave 1293 s on 2 cores for a run with a
 shorter characterization (`ulvbootlabs build` 309 s then, 480 s in this run). The stages of this run:
 `ulvbootlabs build` (28 cells with the static-state check at six cases and the drivers' energy step, abutment array
 twice merged, kit XOR) 480 s; `ulvbootlabs views`: the 56 characterizations (both input histories) 386 s, then the
@@ -646,7 +665,15 @@ test, the first device's W or L 0.98 % above or below the schematic's matches an
 (property errors), two ports exchanged in the schematic's `.SUBCKT` line (the first two, or VPWR and VGND) fail
 on the port order, and so does the whole sign-off with a schematic writer that exchanges the first two ports.
 `tests/test_cases.py` runs the six schematics of the case c-lvs-ports against their extraction with the verdicts
-the case requires. The list (`tests/test_unmet.py`): the run's checks agree with
+the case requires. README figures (`tests/test_readme_figures.py`, "The README's figures against the run" above):
+every figure of the ledger is the run's, each moved one unit of its last digit either way or given another word is
+caught, the rounding gate just inside and just past on both sides, the run's outputs changed under the README (a
+later arrival, another output slowest, a Liberty table x1.1, a wider LEF, a row fewer) are caught, missing outputs
+are a fault and not a pass, a number without a source in the scan's scope is caught (and one in a code span, in
+"Time" or outside the scope is not), a broken ledger names its file and figure, and the block's arrivals agree within
+0.1 % with an OpenSTA script of the test's own; the test count hook fails a planted suite whose README states one
+test more or fewer, and not a part of it (`-k`); `tests/test_cases.py` puts the stale figures of the case
+c-readme-figures back into the README, and each fails. The list (`tests/test_unmet.py`): the run's checks agree with
 `unmet.toml`, and an unlisted failure, a row that passes, a row whose check is gone and a broken list file (naming
 its row) are caught; `make release` refuses a planted list with a row (`tests/cases/unmet_one_row.toml`). The map
 (`tests/test_brief.py`): every item of the statement has a row and every row names an item or a house rule; eight
@@ -689,10 +716,10 @@ and a time limit is only a safety net whose expiry is an error (`SAFETY NET:`), 
 only seed is the router's (`or_seed` 1, `tests/cases/ulvb_block.toml`).
 
 ## Layout
-`tech/` row template and rule values with kit rule IDs, the spec (`spec.toml`: every limit) and the map of the brief (`brief.toml`); `cells/<cell>/` stick diagram and definition;
+`tech/` row template and rule values with kit rule IDs, the spec (`spec.toml`: every limit) and the map of the brief (`brief.toml`), the README's figures and their sources (`readme_figures.toml`); `cells/<cell>/` stick diagram and definition;
 `src/ulvbootlabs/` (`stick/` parser, `layout/` geometry + Magic/gdstk writers, `netlist/` topologies + Hdl21/CDL
 writers, `verify/` DRC/LVS/simulation drivers, `templates/` Tcl and KLayout scripts, `flow.py`, `array.py`,
-`kitxor.py`, `statement.py` (the statement's structure), `brief.py` (the map's stage and probes), `pnr/` the block: platform, route, sta, signoff, `grader/` labs, checks, ladder, boost, leakage,
+`kitxor.py`, `statement.py` (the statement's structure), `brief.py` (the map's stage and probes), `readme_figures.py` and `figure_sources.py` (the README's figures against the run), `pnr/` the block: platform, route, sta, signoff, `grader/` labs, checks, ladder, boost, leakage,
 tables, `cli.py`); `labs/lab1..lab4` handouts, rubrics, stubs; `reports/` committed tables; `tests/cases/` test inputs
 the project writes itself (faulty stick diagrams, SPICE decks of a faulty junction and a dynamically held inverter,
 the block's netlist and settings, the met4 segment, a one-row unmet list), `tests/fixtures/` inputs taken from

@@ -16,9 +16,9 @@ Units as in the Liberty: us, pF, pJ (internal energy per edge), pW. Points are (
 | fall_transition | 4 % | - | worst 2.1 %; each cell's rise and fall differ by 29 % or more at a compared point |
 | rise_power | 5 % | 5e-17 A x VDD x phase | worst 1.6 %; floor: 2x the bench's own scatter of a steady current over a phase |
 | fall_power | 5 % | 5e-17 A x VDD x phase | worst 1.6 %; floor: 2x the bench's own scatter of a steady current over a phase |
-| rise_capacitance | 6 % | - | worst 0.08 %; the bench's own value moves 0.004 % with a halved grid |
-| fall_capacitance | 6 % | - | worst 0.08 %; the bench's own value moves 0.004 % with a halved grid |
-| capacitance | 6 % | - | worst 0.08 %; the bench's own value moves 0.004 % with a halved grid |
+| rise_capacitance | 6 % | - | worst 0.083 %; the bench's own value moves 0.004 % with a halved grid |
+| fall_capacitance | 6 % | - | worst 0.083 %; the bench's own value moves 0.004 % with a halved grid |
+| capacitance | 6 % | - | worst 0.083 %; the bench's own value moves 0.004 % with a halved grid |
 | leakage_power | 5 % | 9e-05 pW | worst 0.37 % at tt; floor: 2x the worst difference at sleep-lean ss (~1e-4 pW values) |
 | cell_leakage_power | 5 % | 9e-05 pW | worst 0.37 % at tt; floor: 2x the worst difference at sleep-lean ss (~1e-4 pW values) |
 | limit | 5 % | - | transitions at the limit load, interpolated between simulated loads |
