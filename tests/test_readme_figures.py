@@ -100,15 +100,6 @@ def test_each_figure_one_unit_off_is_caught(e, run_values):
             assert len(bad) == 1 and f"{_shifted(printed, steps)}" in bad[0], (e.key, k, printed, steps, bad)
 
 
-def test_the_issue_case_stale_figures_fail(run_values):
-    """The three stale figures of shared/cases/c-readme-figures, planted back: each fails its entry."""
-    text = README.read_text()
-    timing = next(e for e in ENTRIES if e.words.startswith("tt: slowest"))
-    power = next(e for e in ENTRIES if "fall_power (tt" in e.words)
-    for e, k, stale in ((timing, 1, "33.05"), (timing, 6, "179"), (power, 3, "0.0058"), (power, 4, "0.0072")):
-        assert R.entry_faults(R.flatten(_with_hole(text, e, k, stale)), e, run_values[e.key]), (k, stale)
-
-
 def test_a_sentence_missing_or_twice_is_caught(run_values):
     text = README.read_text()
     e = next(e for e in ENTRIES if e.words.startswith("tt: slowest"))

@@ -598,7 +598,7 @@ distance from the charge balance at most 5 mV loose, the distance range at most 
 | boot_ee | fast | vn | 92.3 | 14.2 | 11.8 | 245.9 | 0.38 | 92.4 |
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
-The suite: 1082 passed, none skipped (a run of the whole suite fails when this is not its own count,
+The suite: 1081 passed, none skipped (a run of the whole suite fails when this is not its own count,
 `tests/readme_count.py`). The whole `.ci/run` on a fresh clone of main (2 cores, `taskset -c 2,3`, HOME an empty
 folder, this machine's packages already installed, no other job on the machine): **40 min 40 s** wall (2440 s). This machine's speed varies from day to day: an earlier day gave 1293 s on 2 cores for a run with a
 shorter characterization (`ulvbootlabs build` 309 s then, 480 s in this run). The stages of this run:
