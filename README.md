@@ -600,15 +600,17 @@ distance from the charge balance at most 5 mV loose, the distance range at most 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
 The suite: 1081 passed, none skipped (a run of the whole suite fails when this is not its own count,
 `tests/readme_count.py`). The whole `.ci/run` on a fresh clone of main (2 cores, `taskset -c 2,3`, HOME an empty
-folder, this machine's packages already installed, no other job on the machine): **40 min 40 s** wall (2440 s). This machine's speed varies from day to day: an earlier day gave 1293 s on 2 cores for a run with a
-shorter characterization (`ulvbootlabs build` 309 s then, 480 s in this run). The stages of this run:
-`ulvbootlabs build` (28 cells with the static-state check at six cases and the drivers' energy step, abutment array
-twice merged, kit XOR) 480 s; `ulvbootlabs views`: the 56 characterizations (both input histories) 386 s, then the
-independent bench 872 s: on the Liberty (252 runs, both histories) 580 s, on the drivers' reports (160 ladder runs)
-137 s and their 8 static holds 7 s, the README's sign-off figures (14 runs) 10 s, the boost depth (4 drivers) 17 s
-and on the junction report (98 runs and the limit) 121 s; the tests 537 s (the grader's reference, stub and
-planted-fault grades are most of it); the set-up (venvs), the junction check, the block and the map the rest.
-`.ci/run` fails a run past the statement's 60 minutes (`ulvbootlabs ci-time`).
+folder, this machine's packages already installed, no other job on the machine): **40 min 0 s** wall (2400 s). This
+machine's speed varies from day to day. The stages of this run: `ulvbootlabs build` (28 cells with the static-state
+check at six cases and the drivers' energy step, abutment array twice merged, kit XOR) 449 s; `ulvbootlabs views`: the
+56 characterizations (both input histories) 362 s, then the independent bench 877 s: on the Liberty (252 runs, both
+histories) 587 s, on the drivers' reports (160 ladder runs) 138 s and their 8 static holds 8 s, the README's sign-off
+figures (14 runs) 11 s, the boost depth (4 drivers) 17 s and on the junction report (98 runs and the limit) 116 s,
+then the README's figures of the views (no simulation) at once; the tests 557 s (the grader's reference, stub and
+planted-fault grades are most of it); the set-up (venvs), the junction check, the block and the map the rest. The
+block's stages in that run (cells already drawn): floorplan 0.3 s, place 0.2 s, route 3 s, timing 0.1 s, merge 2.2 s,
+DRC 5.2 s, LVS 5 s, picture 1.9 s, the README's figures of the block 0.1 s; 18 s in all. `.ci/run` fails a run past
+the statement's 60 minutes (`ulvbootlabs ci-time`).
 
 ## Tests (`make test`)
 Stick parser errors (file:line:column), the Magic and gdstk back ends XOR-equal for every cell, the Hdl21 and CDL
