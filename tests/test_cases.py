@@ -28,6 +28,9 @@ the verdict its README requires. A case that still fails its required verdict is
   the run. Each of the case's stale figures (block timing at tt and ss, the fast boot_ee's tt rise_power range, the
   test count), put back into today's README, must fail the comparison with the run (readme_figures, the check the
   views and block stages run), while today's README agrees with the run.
+- c-abutment-pairs: an order of the array's 26 cells that abuts 26 of the 676 ordered pairs (a round robin). Laid into
+  rows and placed as the array lays its own order, the array's check must count 26 distinct ordered pairs on the
+  placements and fail naming pairs never abutted (tests/test_array.py plants the same kind of fault in other ways).
 """
 import json
 import re
@@ -511,3 +514,24 @@ def test_c_readme_figures_each_stale_figure_fails_against_the_run():
     assert R.count_fault(text, n) is None and R.count_fault(planted, n) == (
         f"README: '{old} passed, none skipped', but this run passed {n} and skipped 0")
 
+
+
+# ---- c-abutment-pairs ---------------------------------------------------------------------------------------------
+def test_c_abutment_pairs_the_round_robin_order_fails_naming_a_pair_never_abutted():
+    """The case's 677-long order, laid as the array lays its order: the check counts the distinct ordered pairs
+    that stand abutted in the placements (the case's 26 of 676, as counted here by the test's own parser) and fails
+    naming pairs never abutted; main's order passes with 676."""
+    import test_array as A
+    seq = case("c-abutment-pairs").joinpath("sequence.txt").read_text().split()
+    res, taps = A.results()
+    names = [r.name for r in res if r.cell != "tap"]
+    assert len(seq) == 677 and set(seq) == set(names)
+    _, width, tapped, _, pl, _, _ = A.array.lay_out(res, taps, lambda n: [names.index(s) for s in seq])
+    counted = A.count_pairs([f"{n} {x:g} {y:g} {int(f)}" for n, x, y, f in pl])
+    assert len(counted) == 26
+    ok, text = A.array.survey(pl, names, width, {t for t, _ in taps.values()}, tapped)
+    assert not ok and "26 of 676 ordered pairs abutted (650 never abutted: " in text, text
+    shown = re.findall(r"(\w+) followed by (\w+)", text)
+    assert shown and not set(shown) & counted, shown
+    (ok, text), _ = A.judged()
+    assert ok and "676 of 676" in text, text

@@ -9,7 +9,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..array import max_gap
+from ..array import max_gap, tap_gaps as array_tap_gaps
 from ..tech import VDD, row
 from ..verify.tools import TEMPLATES, run
 from . import Spec, Stage
@@ -130,22 +130,9 @@ def components(def_text: str) -> list[Comp]:
 
 def tap_gaps(comps: list[Comp], width: dict[str, float], taps: set[str], self_tapped: set[str]) -> list[str]:
     """Problems with the taps of each row: a run of cells between two taps (or a self-tapped cell's end) wider
-    than the derived gap, or a row that does not start and end with a tap."""
-    gap, problems = max_gap(), []
-    rows: dict[float, list[Comp]] = {}
-    for c in comps:
-        rows.setdefault(c.y, []).append(c)
-    for y, cs in sorted(rows.items()):
-        cs.sort(key=lambda c: c.x)
-        if cs[0].master not in taps or cs[-1].master not in taps:
-            problems.append(f"row y={y:g}: row ends not both taps ({cs[0].master}, {cs[-1].master})")
-        start = None  # right edge of the last tap
-        for c in cs:
-            if c.master in taps or c.master in self_tapped:
-                if start is not None and c.x - start > gap + 1e-6:
-                    problems.append(f"row y={y:g}: {c.x - start:.2f} um between taps at x={start:g} (max {gap})")
-                start = round(c.x + width[c.master], 3)
-    return problems
+    than the derived gap, or a row that does not start and end with a tap (the abutment array's check, on the
+    block's placed components)."""
+    return array_tap_gaps([(c.master, c.x, c.y) for c in comps], width, taps, self_tapped)
 
 
 def instances(verilog: str) -> dict[str, tuple[str, dict[str, str]]]:

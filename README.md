@@ -193,7 +193,10 @@ a bootstrapped driver's boosted nodes are dynamic and are set by the edge before
 7. For the four bootstrapped drivers, the switching energy per cycle into 4 met4 segments against the kit's
    inv_16 in the same run, at most 1.5x (below, "The drivers against inv_16").
 Then for the whole library: both DRC decks on an abutment array (every cell abutted to every other in both
-orders, rows flipped in pairs sharing rails, taps at the derived distance), and a KLayout XOR of diff, poly, li1
+orders, rows flipped in pairs sharing rails, taps at the derived distance; the check reads these back from the
+placements it hands to Magic and KLayout, `build/work/ulvb_abutment_array/placements.txt`, counts the distinct
+ordered pairs that stand edge to edge in one row and fails naming any pair never abutted, a row without its end
+taps or with a run wider than the tap gap, or a row not flipped in turn), and a KLayout XOR of diff, poly, li1
 and met1 against every cell of `sky130_fd_sc_hd` (none may be equal). The report is printed and written to
 `build/report.md`. After the views, the junction check and the block, the `brief` stage judges every row of the
 map of the brief on what the stages recorded (above, "Unmet figures").
@@ -598,7 +601,7 @@ distance from the charge balance at most 5 mV loose, the distance range at most 
 | boot_ee | fast | vn | 92.3 | 14.2 | 11.8 | 245.9 | 0.38 | 92.4 |
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
-The suite: 1081 passed, none skipped (a run of the whole suite fails when this is not its own count,
+The suite: 1091 passed, none skipped (a run of the whole suite fails when this is not its own count,
 `tests/readme_count.py`). The whole `.ci/run` on a fresh clone of main (2 cores, `taskset -c 2,3`, HOME an empty
 folder, this machine's packages already installed, no other job on the machine): **40 min 0 s** wall (2400 s). This
 machine's speed varies from day to day. The stages of this run: `ulvbootlabs build` (28 cells with the static-state
