@@ -116,7 +116,7 @@ def _rows(placed) -> dict[float, list]:
 
 def abutted_pairs(placed, width: dict[str, float], taps: set[str]) -> set[tuple[str, str]]:
     """The ordered pairs (left, right) of cells that stand abutted in the placements: in one row, the right one's
-    left edge at the left one's right edge (to 1 nm); taps left out."""
+    left edge at the left one's right edge (to 0.001 um); taps left out."""
     pairs = set()
     for cs in _rows(placed).values():
         for (a, xa, *_), (b, xb, *_) in zip(cs, cs[1:]):
