@@ -39,8 +39,8 @@ def judged(order=None, edit=None):
 
 def count_pairs(lines: list[str]) -> set[tuple[str, str]]:
     """The test's own count: cells left and right of each other in one row, touching, taps left out."""
-    width = {r.name: r.width for r in results()[0]}
-    width.update({t: w for t, w in results()[1].values()})
+    res, taps = results()
+    width = {r.name: r.width for r in res} | {t: w for t, w in taps.values()}
     rows: dict[str, list[tuple[float, str]]] = {}
     for line in lines:
         name, x, y, _ = line.split()

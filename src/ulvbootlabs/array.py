@@ -77,8 +77,8 @@ def placements(rows: list[list[str]], width: dict[str, float], taps: dict[str, t
 
 
 def lay_out(results, taps, order=None):
-    """The array's cells, widths and placements: the cells that have a layout (taps left out) in the order
-    `order(n)` gives (default pair_sequence), cut into rows and placed between taps."""
+    """The array's cells (every result but the taps), their widths (the taps' too), the self-tapped ones, and the
+    rows and placements of the order `order(n)` gives (default pair_sequence), cut into rows between taps."""
     cells = [r for r in results if r.cell != "tap"]
     names = [r.name for r in cells]
     width = {r.name: r.width for r in cells}
@@ -189,7 +189,7 @@ def check(results, taps, base=BUILD, order=None) -> tuple[str, bool, str]:
     k = drc.klayout_drc(gds, TOP, work)
     # the same array merged by KLayout from each cell's own GDS: Magic's writer fills implant seams in the
     # parent cell, a block's stream-out does not
-    km = drc.klayout_drc(merged(pl, base, work), f"{TOP}_merged", work)
+    km = drc.klayout_drc(merge_file(spec, base, work), f"{TOP}_merged", work)
     text = (f"{text}, {len(rows)} rows (flipped in pairs); "
             f"{m.summary()}; {k.summary()}; merged outside Magic: {km.summary()}")
     return ("abutment array", ok and m.clean and k.clean and km.clean, text)
@@ -199,6 +199,11 @@ def merged(pl, base, work) -> "Path":
     """Write the placements as one GDS built by KLayout from the cells' own GDS files."""
     spec = work / "placements.txt"
     write_placements(pl, spec)
+    return merge_file(spec, base, work)
+
+
+def merge_file(spec, base, work) -> "Path":
+    """One GDS built by KLayout from the cells' own GDS files at the placements written in spec."""
     out = (base / "gds" / f"{TOP}_merged.gds").resolve()
     out.unlink(missing_ok=True)
     run(["klayout", "-b", "-r", str(TEMPLATES / "merge.py"), "-rd", f"top_name={TOP}_merged",
