@@ -31,12 +31,18 @@ the verdict its README requires. A case that still fails its required verdict is
 - c-abutment-pairs: an order of the array's 26 cells that abuts 26 of the 676 ordered pairs (a round robin). Laid into
   rows and placed as the array lays its own order, the array's check must count 26 distinct ordered pairs on the
   placements and fail naming pairs never abutted (tests/test_array.py plants the same kind of fault in other ways).
+- c-magic-empty: the project's Magic DRC drivers on input that is not there (no .mag in the folder, a GDS path that
+  does not exist, a top the block's GDS does not hold) must each fail with a message, as the KLayout driver does on
+  the same kinds of input; Magic alone calls the empty cell its `load` makes clean (count 0), shown here too. The
+  same kinds of input for every Magic DRC the project runs (cell, wrapper, abutment array, block, grader), and
+  empty cells, are in tests/test_magic_drc.py.
 """
 import json
 import re
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -535,3 +541,45 @@ def test_c_abutment_pairs_the_round_robin_order_fails_naming_a_pair_never_abutte
     assert shown and not set(shown) & counted, shown
     (ok, text), _ = A.judged()
     assert ok and "676 of 676" in text, text
+
+
+# ---- c-magic-empty ------------------------------------------------------------------------------------------------
+def test_c_magic_empty_each_call_fails_with_a_message(tmp_path):
+    """The case's rows, each called as the case calls it (a built clone: the routed block's GDS and the fast inv_4's
+    GDS of the main job); each must fail, Magic's as KLayout's, with a message naming what is not there."""
+    from ulvbootlabs import BUILD
+    from ulvbootlabs.pnr import BLOCK, signoff
+    from ulvbootlabs.verify import drc
+    text = case("c-magic-empty").joinpath("README.md").read_text()
+    d = tmp_path / "empty"
+    d.mkdir()
+    block, inv = BLOCK / "ulvb_block.gds", BUILD / "gds" / "ulvb_fast__inv_4.gds"
+    assert block.is_file() and inv.is_file(), "run `make all` first (make test does)"
+    rows = [
+        ("magic_drc(\"ulvb_no_such_cell\", d)", lambda: drc.magic_drc("ulvb_no_such_cell", d),
+         "no ulvb_no_such_cell.mag in"),
+        ("magic_drc(\"ulvb_fast__inv_4\", d)", lambda: drc.magic_drc("ulvb_fast__inv_4", d),
+         "no ulvb_fast__inv_4.mag in"),
+        ("magic_drc(Path(\"no_such.gds\"), \"ulvb_block\", d)",
+         lambda: signoff.magic_drc(Path("no_such.gds"), "ulvb_block", d), "no GDS file no_such.gds"),
+        ("\"ulvb_blokc\", d)", lambda: signoff.magic_drc(block, "ulvb_blokc", d / "b"),
+         "no cell ulvb_blokc in ulvb_block.gds"),
+        ("klayout_drc(<fast inv_4 GDS>, \"ulvb_no_such_top\", d)",
+         lambda: drc.klayout_drc(inv, "ulvb_no_such_top", d / "k"), "KLayout wrote no report"),
+        ("klayout_drc(Path(\"no_such.gds\"), \"ulvb_fast__inv_4\", d)",
+         lambda: drc.klayout_drc(Path("no_such.gds"), "ulvb_fast__inv_4", d / "k2"), "KLayout wrote no report"),
+    ]
+    for call, run, words in rows:
+        assert call in text, f"the case no longer lists {call}"
+        r = run()
+        assert r.count == -1 and not r.clean and words in r.error, (call, r.summary())
+    assert text.count("| `ulvbootlabs.") == len(rows)
+
+
+def test_c_magic_empty_magic_alone_calls_the_cell_its_load_makes_clean(tmp_path):
+    """The cause, as the case states it: Magic's `load` of a name it cannot read makes a new, empty cell whose DRC
+    count is 0. So the drivers' refusal above is theirs, not Magic's."""
+    from ulvbootlabs.verify.tools import magic
+    log = magic("load ulvb_no_such_cell\nselect top cell\ndrc style drc(full)\ndrc check\ndrc catchup\n"
+                "puts \"COUNT [drc list count total]\"", tmp_path, "raw")
+    assert "Creating new cell" in log and re.search(r"^COUNT 0$", log, re.M), log[-400:]

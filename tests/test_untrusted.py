@@ -287,7 +287,10 @@ def _scripts(captured: list[str], h: str, path: Path) -> dict[str, str]:
            for t in ("views.tcl", "extract.tcl", "extract_rc.tcl", "block_extract.tcl")}
     out["place.tcl"] = drc.place_script(h, [(h + "2", 0.0, 0.0, False), (h + "3", 1.0, 0.0, True)], 2.0, 2.72,
                                         path / "w.gds")
-    drc.magic_drc(h, path)
+    path.mkdir(parents=True, exist_ok=True)
+    for f in (f"{h}.mag", f"{h}2.mag", "b.gds"):  # the drivers check these are there before Magic runs
+        (path / f).write_text("")
+    drc.magic_drc(h, path, parts=[h + "2"])
     signoff.magic_drc(path / "b.gds", h, path)
     out["drc.tcl (cell)"], out["drc.tcl (block)"] = captured[-2:]
     return out

@@ -185,7 +185,7 @@ def check(results, taps, base=BUILD, order=None) -> tuple[str, bool, str]:
     mag, gds = base / "mag", base / "gds" / f"{TOP}.gds"
     fresh(mag, TOP)
     magic(drc.place_script(TOP, pl, w, h, gds), mag, f"wrap_{TOP}")
-    m = drc.magic_drc(TOP, mag)
+    m = drc.magic_drc(TOP, mag, parts=[p[0] for p in pl])
     k = drc.klayout_drc(gds, TOP, work)
     # the same array merged by KLayout from each cell's own GDS: Magic's writer fills implant seams in the
     # parent cell, a block's stream-out does not

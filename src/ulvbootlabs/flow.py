@@ -94,12 +94,12 @@ def _drc(res: Result, cell: Cell, tap, d: dict[str, Path], work: Path) -> dict[s
         top = f"{name}__wrap"
         tap_name, tap_w = tap
         gds = d["gds"] / f"{top}.gds"
+        placed = drc.between_taps(name, tap_name, res.width, tap_w)
         fresh(d["mag"], top)
-        magic(drc.place_script(top, drc.between_taps(name, tap_name, res.width, tap_w), res.width + 2 * tap_w,
-                               drc.row_height(), gds), d["mag"], f"wrap_{name}")
+        magic(drc.place_script(top, placed, res.width + 2 * tap_w, drc.row_height(), gds), d["mag"], f"wrap_{name}")
     else:
-        top, gds = name, d["gds"] / f"{name}.gds"
-    m = drc.magic_drc(top, d["mag"])
+        top, gds, placed = name, d["gds"] / f"{name}.gds", []
+    m = drc.magic_drc(top, d["mag"], parts=[p[0] for p in placed])
     res.set("magic_drc", m.clean, m.summary())
     k = drc.klayout_drc(gds, top, work)
     res.set("klayout_drc", k.clean, k.summary())

@@ -40,11 +40,18 @@ def merge(sp: Spec, pf: Platform, out: Path) -> Stage:
 
 
 def magic_drc(gds: Path, top: str, work: Path) -> drc.DrcResult:
+    """Magic drc(full) on `top` of a GDS, flattened. A GDS that is not there, a top it does not hold, or a top with
+    nothing in it fails with a message, never a count of 0."""
     work.mkdir(parents=True, exist_ok=True)
+    if not gds.is_file():
+        return drc.DrcResult("magic", -1, error=f"nothing to check: no GDS file {gds}")
     # flattened: every shape at the top, so nothing hides in the hierarchy
-    opened = Script(f"gds read {tcl(gds.resolve())}\nload {tcl(top)}\nselect top cell\nflatten {tcl(top + '_flat')}\n"
-                    f"load {tcl(top + '_flat')}\nselect top cell")
-    log = magic(template("drc.tcl", open=opened, after=Script("")), work, f"drc_{top}")
+    opened = Script(f"gds read {tcl(gds.resolve())}\n"
+                    f"if {{[cellname list exists {tcl(top)}] eq 0}} {{ ulvb_nocell [concat no cell {tcl(top)} in "
+                    f"{tcl(gds.name)}] }}\n"
+                    f"load {tcl(top)}\nselect top cell\nflatten {tcl(top + '_flat')}\nload {tcl(top + '_flat')}")
+    log = magic(template("drc.tcl", open=opened, top=top + "_flat", parts=drc.words(()), after=Script("")), work,
+                f"drc_{top}")
     return drc.magic_verdict(log, work / f"drc_{top}.log")
 
 

@@ -33,14 +33,30 @@ class DrcResult:
         return f"{self.tool}: {self.count} errors: " + "; ".join(f"{n} x {r}" for r, n in self.rules.most_common(6))
 
 
-def magic_drc(cell: str, workdir: Path, after: str = "") -> DrcResult:
-    log = magic(template("drc.tcl", open=Script(f"load {tcl(cell)}\nselect top cell\nexpand"), after=Script(after)),
-                workdir, f"drc_{cell}")
+def magic_drc(cell: str, workdir: Path, after: str = "", parts=()) -> DrcResult:
+    """Magic drc(full) on <workdir>/<cell>.mag; `parts` are the cells it places, each of which must be in its
+    hierarchy. A .mag that is not there, a part Magic could not read, or a cell with no paint and no instances fails
+    with a message (Magic would call it clean: its `load` of an unknown name makes a new, empty cell)."""
+    missing = [f"{c}.mag" for c in dict.fromkeys((cell, *parts)) if not (workdir / f"{c}.mag").is_file()]
+    if missing:
+        return DrcResult("magic", -1, error=f"nothing to check: no {', '.join(missing)} in {workdir}")
+    log = magic(template("drc.tcl", open=Script(f"load {tcl(cell)}"), top=cell, parts=words(parts),
+                         after=Script(after)), workdir, f"drc_{cell}")
     return magic_verdict(log, workdir / f"drc_{cell}.log")
 
 
+def words(names) -> Script:
+    """Names as Tcl words (for `[list ...]` in a template), each quoted."""
+    return Script(" ".join(tcl(n) for n in names))
+
+
 def magic_verdict(log: str, where: Path) -> DrcResult:
-    """The count and rules a drc.tcl-style script printed (ULVB_DRC_COUNT / ULVB_DRC_ERROR lines)."""
+    """The count and rules a drc.tcl-style script printed (ULVB_DRC_COUNT / ULVB_DRC_ERROR lines); a cell the script
+    found missing or empty (ULVB_DRC_NOCELL lines) is an error, never a count."""
+    nocell = re.findall(r"^ULVB_DRC_NOCELL \{(.*)\}$", log, re.M)
+    if nocell:
+        return DrcResult("magic", -1, error=f"{'; '.join(nocell[:3])}{'; ...' if len(nocell) > 3 else ''} "
+                                            f"(see {where})")
     m = re.search(r"ULVB_DRC_COUNT (\d+)", log)
     if not m:
         return DrcResult("magic", -1, error=f"Magic did not report a DRC count (see {where})")

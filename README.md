@@ -175,6 +175,10 @@ a bootstrapped driver's boosted nodes are dynamic and are set by the edge before
 2. Writes the schematic `build/netlist/<name>.spice` with Hdl21 + sky130-hdl21 (run in `build/hdl-venv`) from `cells/<cell>/cell.toml`
    (never from the layout). If Hdl21 will not install, the plain CDL writer takes over and says so.
 3. Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol, offgrid) on the cell placed between two tap cells.
+   A cell that is not there is never clean: Magic's `load` of a name it cannot read makes a new, empty cell whose
+   count is 0, so every Magic DRC here (cell, wrapper, abutment array, block, grader) fails with a message when
+   the .mag or GDS is missing, the GDS does not hold the top, a placed cell was not read, or a cell of the
+   hierarchy holds no paint and no instances.
 4. Magic extraction in fresh processes (LVS netlist, C-only and R+C parasitics), netgen LVS against the schematic
    (pass = "match uniquely" and no property errors). Whether each side has devices is read from the two netlists
    (`verify/lvs.count`), not from netgen's wording: a layout with no devices never matches a schematic that has
@@ -601,7 +605,7 @@ distance from the charge balance at most 5 mV loose, the distance range at most 
 | boot_ee | fast | vn | 92.3 | 14.2 | 11.8 | 245.9 | 0.38 | 92.4 |
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
-The suite: 1091 passed, none skipped (a run of the whole suite fails when this is not its own count,
+The suite: 1112 passed, none skipped (a run of the whole suite fails when this is not its own count,
 `tests/readme_count.py`). The whole `.ci/run` on a fresh clone of main (2 cores, `taskset -c 2,3`, HOME an empty
 folder, this machine's packages already installed, no other job on the machine): **40 min 0 s** wall (2400 s). This
 machine's speed varies from day to day. The stages of this run: `ulvbootlabs build` (28 cells with the static-state
