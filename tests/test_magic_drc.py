@@ -7,11 +7,13 @@ import shutil
 
 import gdstk
 import pytest
+import test_array as A
 
 from ulvbootlabs import BUILD, array, flow
 from ulvbootlabs.cells import CELLS, load
 from ulvbootlabs.grader import checks, labs, tasks
 from ulvbootlabs.pnr import BLOCK, signoff, spec
+from ulvbootlabs.tech import BUILDS
 from ulvbootlabs.verify import drc
 
 SP = spec()
@@ -74,6 +76,7 @@ def test_a_cell_whose_only_instance_is_empty_fails_naming_the_instance(tmp_path)
 
 # ---- the cell between two taps (flow._drc, the sign-off's and the grader's) ---------------------------------------
 PARTS = [TAP, CELL, TAP]
+WIDTH = {c: A.lef_width(BUILDS["fast"]["lib"], c) for c in ("inv_4", "tap")}  # the committed LEF's, as test_array
 
 
 def test_the_wrapper_of_the_main_job_is_clean(tmp_path):
@@ -106,10 +109,8 @@ def _signoff_drc(tmp_path, cell_mag: bool):
     """flow._drc as the sign-off runs it, in a build folder holding the tap and, or not, the cell."""
     d = flow.dirs(tmp_path)
     built(d["mag"], TAP, *([CELL] if cell_mag else []))
-    width = float((BUILD / "lef" / f"{CELL}.lef").read_text().split(" SIZE ")[1].split()[0])
-    tap_w = float((BUILD / "lef" / f"{TAP}.lef").read_text().split(" SIZE ")[1].split()[0])
-    res = flow.Result("inv_4", "fast", CELL, width=width)
-    return res, flow._drc(res, load(CELLS / "inv_4"), (TAP, tap_w), d, d["work"] / CELL)
+    res = flow.Result("inv_4", "fast", CELL, width=WIDTH["inv_4"])
+    return res, flow._drc(res, load(CELLS / "inv_4"), (TAP, WIDTH["tap"]), d, d["work"] / CELL)
 
 
 def test_the_signoff_drc_of_a_cell_without_its_mag_fails(tmp_path):
@@ -124,8 +125,7 @@ def test_the_signoff_drc_of_a_cell_without_its_mag_fails(tmp_path):
 def test_the_graders_drc_of_a_cell_without_its_mag_loses_the_mark(tmp_path):
     d = flow.dirs(tmp_path)
     built(d["mag"], TAP)
-    tap_w = float((BUILD / "lef" / f"{TAP}.lef").read_text().split(" SIZE ")[1].split()[0])
-    out = tasks.drc(load(CELLS / "inv_4"), "fast", tmp_path, 1.38, (TAP, tap_w))
+    out = tasks.drc(load(CELLS / "inv_4"), "fast", tmp_path, WIDTH["inv_4"], (TAP, WIDTH["tap"]))
     got = out.data["magic_drc"]
     assert got["count"] == -1 and f"no {CELL}.mag" in got["error"], out
     lb = labs.lab("lab1")
@@ -137,7 +137,6 @@ def test_the_graders_drc_of_a_cell_without_its_mag_loses_the_mark(tmp_path):
 def _array(tmp_path, monkeypatch, edit):
     """array.check on copies of the main job's .mag files with one edited; the KLayout decks are left out (their
     own tests are elsewhere), so the verdict here is Magic's."""
-    import test_array as A
     res, taps = A.results()
     base = tmp_path / "b"
     built(base / "mag", *[r.name for r in res], *[t for t, _ in taps.values()])
