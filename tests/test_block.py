@@ -177,6 +177,22 @@ def test_met1_spacing_cut_caught_by_both_decks(block, tmp_path):
     assert not k.clean and "m1.2" in k.rules, k.summary()
 
 
+def test_offgrid_vertex_caught_by_the_block_signoff_deck(block, tmp_path):
+    """A met1 square beside the routed block with one edge 1 nm off the 5 nm grid: the block's sign-off deck fails
+    on m1_OFFGRID alone (only the kit deck's off-grid part sees it); the same square on the grid is clean."""
+    def square(dx):
+        def edit(top):
+            (x0, y0), (x1, y1) = top.bounding_box()
+            x, y = round(x1 + 2, 2), round(y0, 2)
+            top.add(gdstk.rectangle((x, y), (round(x + 0.5 + dx, 3), y + 0.5), layer=68, datatype=20))
+        return edit
+
+    k = drc.klayout_drc(_damaged_gds(tmp_path, square(0.001)), SP.design, tmp_path)
+    assert not k.clean and k.rules == {"m1_OFFGRID": 2}, k.summary()  # the moved edge's two vertices
+    ok = drc.klayout_drc(_damaged_gds(tmp_path, square(0.0)), SP.design, tmp_path)
+    assert ok.clean, ok.summary()
+
+
 def test_block_without_taps_fails_latchup(block, tmp_path):
     def untap(top):
         for ref in [r for r in top.references if r.cell.name.endswith("__tap")]:

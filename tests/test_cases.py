@@ -36,6 +36,12 @@ the verdict its README requires. A case that still fails its required verdict is
   the same kinds of input; Magic alone calls the empty cell its `load` makes clean (count 0), shown here too. The
   same kinds of input for every Magic DRC the project runs (cell, wrapper, abutment array, block, grader), and
   empty cells, are in tests/test_magic_drc.py.
+- c-offgrid: the fast inv_4 with one li1 edge 2 nm off the kit's 5 nm grid. The sign-off's KLayout DRC
+  (verify.drc.klayout_drc, the one every cell, the array, the block and the grader use) must fail on it with the
+  case's count of `li_OFFGRID` items, alone and placed in a row between two tap cells; with its off-grid part
+  switched off the driver must fail naming the part, never call it clean (the raw deck then gives 0 items, shown
+  here too). Shapes that only one part of the deck sees, and every part switched off, are in
+  tests/test_klayout_drc.py.
 """
 import json
 import re
@@ -583,3 +589,57 @@ def test_c_magic_empty_magic_alone_calls_the_cell_its_load_makes_clean(tmp_path)
     log = magic("load ulvb_no_such_cell\nselect top cell\ndrc style drc(full)\ndrc check\ndrc catchup\n"
                 "puts \"COUNT [drc list count total]\"", tmp_path, "raw")
     assert "Creating new cell" in log and re.search(r"^COUNT 0$", log, re.M), log[-400:]
+
+
+# ---- c-offgrid ----------------------------------------------------------------------------------------------------
+def _offgrid_case():
+    text = case("c-offgrid").joinpath("README.md").read_text()
+    m = re.search(r"offgrid=1 \| (\d+) items, both `(\w+)`", text)
+    off = re.search(r"offgrid=0 \| (\d+) items", text)
+    assert m and off, "the case's table no longer gives the deck's counts"
+    gds = case("c-offgrid") / "ulvb_fast__inv_4_offgrid.gds"
+    return gds, "ulvb_fast__inv_4", int(m.group(1)), m.group(2), int(off.group(1))
+
+
+def test_c_offgrid_the_signoff_klayout_drc_fails_on_the_offgrid_shape(tmp_path, monkeypatch):
+    from ulvbootlabs.verify import drc
+    gds, top, n, rule_name, n_off = _offgrid_case()
+    r = drc.klayout_drc(gds, top, tmp_path / "on")
+    assert not r.clean and r.rules == {rule_name: n} and r.count == n, r.summary()
+    # the raw deck with its off-grid part off sees nothing (the case's second row) ...
+    report = tmp_path / "raw.lyrdb"
+    subprocess.run(["klayout", "-b", "-r", str(drc.KLAYOUT_DRC), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
+                    "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=0"],
+                   capture_output=True, check=True, cwd=tmp_path)
+    assert report.read_text().count("<item>") == n_off == 0
+    # ... and the driver with that switch off fails naming the part, never clean
+    real = drc.run
+    monkeypatch.setattr(drc, "run", lambda cmd, *a, **k: real([c.replace("offgrid=1", "offgrid=0") for c in cmd],
+                                                             *a, **k))
+    r = drc.klayout_drc(gds, top, tmp_path / "off")
+    assert r.count == -1 and not r.clean and "did not run: offgrid (" in r.error, r.summary()
+
+
+def test_c_offgrid_fails_placed_between_two_taps(tmp_path):
+    """The case's cell placed in a row between two fast tap cells and merged from the cells' own GDS files (as the
+    abutment array's merged check and a block's stream-out do): the same off-grid items, nothing else."""
+    from test_array import lef_width
+    from ulvbootlabs import BUILD
+    from ulvbootlabs.array import merged
+    from ulvbootlabs.verify import drc
+    gds, top, n, rule_name, _ = _offgrid_case()
+    tap = "ulvb_fast__tap"
+    assert (BUILD / "gds" / f"{tap}.gds").is_file(), "run `make all` first (make test does)"
+    (tmp_path / "gds").mkdir()
+    shutil.copy(BUILD / "gds" / f"{tap}.gds", tmp_path / "gds")
+    shutil.copy(gds, tmp_path / "gds" / f"{top}.gds")
+    tw, cw = lef_width("ulvb_fast", "tap"), lef_width("ulvb_fast", "inv_4")
+    row = drc.between_taps(top, tap, cw, tw)
+    out = merged(row, tmp_path, tmp_path)
+    r = drc.klayout_drc(out, out.stem, tmp_path)
+    assert not r.clean and r.rules == {rule_name: n}, r.summary()
+    # just inside: the library's own inv_4 in the same row is clean
+    shutil.copy(BUILD / "gds" / f"{top}.gds", tmp_path / "gds" / f"{top}.gds")
+    out = merged(row, tmp_path, tmp_path)
+    ok = drc.klayout_drc(out, out.stem, tmp_path)
+    assert ok.clean, ok.summary()

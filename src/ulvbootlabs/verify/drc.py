@@ -5,6 +5,7 @@ import re
 import xml.etree.ElementTree as ET
 from collections import Counter
 from dataclasses import dataclass, field
+from functools import lru_cache
 from pathlib import Path
 
 from ..names import Script, tcl
@@ -66,16 +67,70 @@ def magic_verdict(log: str, where: Path) -> DrcResult:
     return DrcResult("magic", max(count, sum(rules.values())), rules)
 
 
+# A line of the kit deck that opens a Ruby block closed by `end`, and one that closes it; a rule it writes.
+_OPENS = re.compile(r"^\s*(if|unless|while|until|case|begin|def|class|module)\b|\bdo\s*(\|[^|]*\|)?\s*(#.*)?$")
+_ENDS = re.compile(r"^\s*end\b")
+_PART = re.compile(r"^if\s+([A-Z][A-Z_]*)\s*(#.*)?$")
+_OUTPUT = re.compile(r"""\.output\(\s*(["'])(.+?)\1""")
+
+
+def deck_parts(deck: Path | None = None) -> dict[str, frozenset[str]]:
+    """The parts of the kit's KLayout deck, each with the rules it writes: every block `if NAME ... end` at the top
+    of the deck that writes rules and is switched on by `-rd name=1` (the deck sets NAME from `$name`). A part's
+    rules are those it writes whatever else is set (rules under a further `if` inside it, such as SEAL, are left
+    out). The sign-off runs every part and requires every one of these rules in its report (klayout_drc)."""
+    return _parts((deck or KLAYOUT_DRC).read_text())
+
+
+@lru_cache(maxsize=4)
+def _parts(text: str) -> dict[str, frozenset[str]]:
+    parts: dict[str, set[str]] = {}
+    stack: list[str | None] = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("#"):  # a comment (a rule commented out is not run)
+            continue
+        if _ENDS.match(line):
+            if stack:
+                stack.pop()
+            continue
+        if len(stack) == 1 and stack[0]:
+            parts[stack[0]].update(m.group(2) for m in _OUTPUT.finditer(line))
+        if _OPENS.search(line):
+            m = _PART.match(line) if not stack else None
+            name = m.group(1).lower() if m and f"${m.group(1).lower()}" in text else None
+            if name:
+                parts.setdefault(name, set())
+            stack.append(name)
+    return {p: frozenset(r) for p, r in parts.items() if r}
+
+
 def klayout_drc(gds: Path, top: str, workdir: Path) -> DrcResult:
+    """The kit's KLayout deck on `top` of `gds`, every part of it switched on. A report that lacks any rule of a
+    part (the part did not run: a switch off, misspelt or not read) is an error, never clean: only the deck's
+    off-grid part sees a vertex off the 5 nm grid (Magic snaps it when it reads the GDS)."""
+    parts = deck_parts()
+    if not parts:
+        return DrcResult("klayout", -1, error=f"found no parts (if FEOL ... end) in the kit deck {KLAYOUT_DRC}")
     report = (workdir / f"{top}.lyrdb").resolve()
     if report.exists():
         report.unlink()
     cmd = ["klayout", "-b", "-r", str(KLAYOUT_DRC), "-rd", f"input={gds.resolve()}", "-rd", f"top_cell={top}",
-           "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"]
-    run(cmd, workdir, workdir / f"klayout_{top}.log")
+           "-rd", f"report={report}"] + [a for part in parts for a in ("-rd", f"{part}=1")]
+    log = workdir / f"klayout_{top}.log"
+    run(cmd, workdir, log)
     if not report.exists():
-        return DrcResult("klayout", -1, error=f"KLayout wrote no report (see {workdir}/klayout_{top}.log)")
-    items = ET.parse(report).getroot().find("items")
+        return DrcResult("klayout", -1, error=f"KLayout wrote no report (see {log})")
+    root = ET.parse(report).getroot()
+    declared = {(c.findtext("name") or "").strip("'") for c in root.iterfind("categories/category")}
+    unrun = []
+    for part, rules in parts.items():
+        lost = sorted(rules - declared)
+        if lost:
+            unrun.append(f"{part} ({len(lost)} of its {len(rules)} rules not in the report, {', '.join(lost[:3])}"
+                         f"{', ...' if len(lost) > 3 else ''})")
+    if unrun:
+        return DrcResult("klayout", -1, error=f"a part of the kit deck did not run: {'; '.join(unrun)} (see {log})")
+    items = root.find("items")
     cats = Counter((i.findtext("category") or "?").strip("'") for i in items) if items is not None else Counter()
     return DrcResult("klayout", sum(cats.values()), cats)
 

@@ -178,7 +178,10 @@ a bootstrapped driver's boosted nodes are dynamic and are set by the edge before
    A cell that is not there is never clean: Magic's `load` of a name it cannot read makes a new, empty cell whose
    count is 0, so every Magic DRC here (cell, wrapper, abutment array, block, grader) fails with a message when
    the .mag or GDS is missing, the GDS does not hold the top, a placed cell was not read, or a cell of the
-   hierarchy holds no paint and no instances.
+   hierarchy holds no paint and no instances. The KLayout deck is run with each of its parts switched on, and its
+   report must hold every rule of each part (read from the deck): a part switched off, misspelt or not passed fails
+   the DRC by name, never counts as clean. Only the off-grid part sees a vertex off the 5 nm grid: Magic moves such
+   a vertex onto its grid when it reads a GDS and reports nothing.
 4. Magic extraction in fresh processes (LVS netlist, C-only and R+C parasitics), netgen LVS against the schematic
    (pass = "match uniquely" and no property errors). Whether each side has devices is read from the two netlists
    (`verify/lvs.count`), not from netgen's wording: a layout with no devices never matches a schematic that has
@@ -605,7 +608,7 @@ distance from the charge balance at most 5 mV loose, the distance range at most 
 | boot_ee | fast | vn | 92.3 | 14.2 | 11.8 | 245.9 | 0.38 | 92.4 |
 
 ## Time (2 cores, `taskset -c 2,3`, measured with `.ci/run` on a fresh clone)
-The suite: 1112 passed, none skipped (a run of the whole suite fails when this is not its own count,
+The suite: 1136 passed, none skipped (a run of the whole suite fails when this is not its own count,
 `tests/readme_count.py`). The whole `.ci/run` on a fresh clone of main (2 cores, `taskset -c 2,3`, HOME an empty
 folder, this machine's packages already installed, no other job on the machine): **40 min 0 s** wall (2400 s). This
 machine's speed varies from day to day. The stages of this run: `ulvbootlabs build` (28 cells with the static-state
