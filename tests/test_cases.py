@@ -613,9 +613,8 @@ def test_c_offgrid_the_signoff_klayout_drc_fails_on_the_offgrid_shape(tmp_path, 
                    capture_output=True, check=True, cwd=tmp_path)
     assert report.read_text().count("<item>") == n_off == 0
     # ... and the driver with that switch off fails naming the part, never clean
-    real = drc.run
-    monkeypatch.setattr(drc, "run", lambda cmd, *a, **k: real([c.replace("offgrid=1", "offgrid=0") for c in cmd],
-                                                             *a, **k))
+    from test_klayout_drc import switched
+    switched(monkeypatch, lambda cmd: [c.replace("offgrid=1", "offgrid=0") for c in cmd])
     r = drc.klayout_drc(gds, top, tmp_path / "off")
     assert r.count == -1 and not r.clean and "did not run: offgrid (" in r.error, r.summary()
 

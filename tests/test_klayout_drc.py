@@ -30,7 +30,7 @@ def _gds(tmp_path, layer: str, rect) -> Path:
     return out
 
 
-def _switched(monkeypatch, edit):
+def switched(monkeypatch, edit):
     """Run the driver's KLayout command after `edit` (a planted fault in the switches it passes)."""
     real = drc.run
 
@@ -86,7 +86,7 @@ def test_a_deck_without_parts_is_never_clean(tmp_path, monkeypatch):
 def test_every_part_is_switched_on(tmp_path, monkeypatch):
     """Just inside: the driver as it is passes each part's switch and calls a legal met1 square clean."""
     seen = []
-    _switched(monkeypatch, lambda cmd: seen.append(cmd) or cmd)
+    switched(monkeypatch, lambda cmd: seen.append(cmd) or cmd)
     r = drc.klayout_drc(_gds(tmp_path, "met1", (0, 0, 0.5, 0.5)), TOP, tmp_path)
     assert r.clean and r.count == 0 and not r.error, r.summary()
     assert {"feol=1", "beol=1", "offgrid=1"} <= set(_rd(seen[0])), seen
@@ -100,7 +100,7 @@ def test_a_part_switched_off_is_an_error_naming_it(tmp_path, monkeypatch, part, 
     def edit(cmd):
         k = cmd.index(f"{part}=1")
         return cmd[:k - 1] + cmd[k + 1:] if how == "dropped" else cmd[:k] + [f"{part}={how}"] + cmd[k + 1:]
-    _switched(monkeypatch, edit)
+    switched(monkeypatch, edit)
     r = drc.klayout_drc(_gds(tmp_path, "met1", (0, 0, 0.5, 0.5)), TOP, tmp_path)
     n = len(drc.deck_parts()[part])
     assert r.count == -1 and not r.clean, r.summary()
